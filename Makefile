@@ -1,14 +1,17 @@
 # Receiver slice: build, simulate, test and sign off.
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
-#   make lane       the transistor lane at the typical corner
+#   make lane       the transistor lane at the typical corner, through signoff
 #   make test       the project's own tests
-#   make signoff    signoff run on every configuration in signoff/
+#   make signoff    signoff run, whole, on every configuration in signoff/
+#   make docs       the plots in docs/ (generated files, committed)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+PYTHON := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists lane test signoff clean
+.PHONY: netlists lane test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -16,6 +19,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@ (see build/xschem/$*.log)"; exit 1; }
+
+$(PYTHON): requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+lane: netlists $(PYTHON)
+	signoff sim signoff/lane.toml lane --corner tt
+
+test: netlists $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists $(PYTHON)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
+
+docs: $(PYTHON)
+	$(PYTHON) channel/plot_loss.py
 
 clean:
 	rm -rf build
