@@ -1,0 +1,1 @@
+One note a design failure: its cause, its fix and the run that showed it.
