@@ -24,7 +24,9 @@
 * Timing and alignment. D0 samples on CKD rising, D1 on CKDB rising (500 ps later), E0 on CKE
 * rising (code + 16: 250 ps after CKD, the edge between D0's bit and D1's), E1 on CKEB, the
 * monitor on CKM. Each sampler's demux4 loads its nibble on its own CK4 rising, Q0 the
-* earliest of its four bits. RSTB must rise in the quarter period before a CKD rising edge;
+* earliest of its four bits. RSTB must rise 200 to 320 ps before a CKD rising edge: a div4
+* counts an edge that comes 200 ps or more after RSTB rises (its recovery at ss) and none
+* that comes within 80 ps, so E1's edge 250 ps before CKD is not counted, and
 * the five div4 then start on the next rising edge of their own clocks, D0's first, so E0's,
 * D1's and E1's CK4 lag CK250 by 250, 500 and 750 ps, and the monitor's CK4 lags by its
 * phase against CKD. Read at CK250 falling, the nibbles of one CK250 period then hold eight

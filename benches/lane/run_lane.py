@@ -47,6 +47,7 @@ LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "s
 # no sampler trim (16), the monitor's threshold at zero (64).
 TABLE = {
     "PID": 0,
+    "CKD_DELAY_PS": 151,  # CKD's rising edge after CKI's at code PID, at tt: it times the reset
     "TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16,
     "TM": 64,
 }
@@ -58,7 +59,10 @@ BIT_RATE = 1 / UI
 T_DATA = 2e-9  # s: the far end leaves its midpoint and starts the PRBS
 T_CLOCK = 1e-9  # s: CKI's first rising edge (Q 250 ps later, IB 500 ps, QB 750 ps)
 CLOCK_EDGE = 50e-12 / 0.6  # s, 0 to 100 %: 50 ps from 20 to 80 %
-RSTB_RISE = 6.0e-9  # s: the dividers' reset lets go (checked against CKD below)
+# The dividers' reset lets go 275 ps before a CKD rising edge, inside the 200 to 320 ps that
+# rx_slice's header asks for (checked against the simulated CKD below).
+RSTB_LEAD = 275e-12
+RSTB_RISE = T_CLOCK + 5e-9 + TABLE["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
 T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
@@ -124,8 +128,8 @@ def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
         "* Quadrature clocks: 1 GHz CMOS squares, 50 ps 20-80 % edges, through 50 ohm",
         clock("CKI", 0, "{vdd}", T_CLOCK), clock("CKQ", 0, "{vdd}", T_CLOCK + 250e-12),
         clock("CKIB", "{vdd}", 0, T_CLOCK), clock("CKQB", "{vdd}", 0, T_CLOCK + 250e-12),
-        "* Reset: released at RSTB_RISE through 1 kohm, 100 ps edge",
-        f"vrst s_rstb 0 pwl(0 0 {RSTB_RISE:.4e} 0 {RSTB_RISE + 100e-12:.4e} {{vdd}})",
+        "* Reset: released through 1 kohm, 100 ps edge, its mid-point RSTB_LEAD before a CKD rising edge",
+        f"vrst s_rstb 0 pwl(0 0 {RSTB_RISE - 50e-12:.4e} 0 {RSTB_RISE + 50e-12:.4e} {{vdd}})",
         "rrst s_rstb RSTB 1k",
         "* Codes and trims, from the stated table",
         *code_sources(),
@@ -257,9 +261,9 @@ def main() -> None:
         if not len(after):
             raise MeasureError("CKD never rose after the reset")
         lead = after[0] - rstb[0]
-        if not 0 < lead <= 250e-12:
-            raise MeasureError(f"RSTB rose {lead * 1e12:.0f} ps before CKD, outside the quarter period that "
-                               "rx_slice asks for: move RSTB_RISE")
+        if not 200e-12 <= lead <= 320e-12:
+            raise MeasureError(f"RSTB rose {lead * 1e12:.0f} ps before CKD, outside the 200 to 320 ps that "
+                               "rx_slice asks for: set CKD_DELAY_PS in the table")
 
         t_from, t_to = reads[0] - 7e-9, reads[-1] - 2e-9
         diff = wave["v(xslice.sip)"] - wave["v(xslice.sin)"]
