@@ -1,0 +1,385 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sa_dac5: 5-bit offset DAC of a data or edge sampler, offset binary, code 16 = no trim (ports T0..T4 OP ON IB VDD VSS, none added).
+OP and ON drive the gates TRP and TRN of the sampler's trim pair (sa M1A/M2A), where the trim is injected.
+
+Topology
+- Binary current-steering DAC into two resistor loads. Cell k (k = 0..4): the sink MCk (2^k units of
+  0.5 uA) and two switches: MSNk (gate Tk) steers it to ON, MSPk (gate TkB) to OP. The local inverter
+  MIPk/MINk makes TkB from Tk, so every unit always flows to one side and the total is code-independent.
+- Fixed cell: MF (1 unit) through MFS (gate at VDD, the same switch as a unit's) always into OP.
+  I(ON) = code x Iu, I(OP) = (32 - code) x Iu, so code 16 gives 16 units a side and OP - ON = 0;
+  OP - ON = R x Iu x (2 code - 32): 15 steps of 2 Iu R above code 16, 16 below.
+- Unit current: IB (20 uA sourced by rx_bias) sinks in the diode M0 (40 units), so Iu = IB / 40.
+- Common mode: MX (40 units, 20 uA) feeds the pfet diode MPD (8 x W=4 L=1); MPF (14 x) sources 14/8 of
+  it into CMN. The nfet diode stack MK1 over MK2 takes what the DAC does not use and holds CMN at two
+  Vgs; CC filters CMN. RS carries the DAC's whole current from CMN to CMR; RP and RN load OP and ON from CMR.
+  CP and CN hold OP and ON against the sampler's kickback and set the settling time.
+
+Operating point (tt 1.8 V 27 C, code 16, ideal 20 uA into IB, sa as load: benches/blocks/sa_dac5_tb.sp, schematic)
+- V(IB) = 0.734 V; Iu = 0.503 uA (Vgs 0.734 V, Vth 0.540 V, Vdsat 0.177 V); DAC total 32 Iu = 16.1 uA.
+- MPD 20.0 uA, V(PG) = 0.688 V; MPF 33.9 uA, Vds 0.349 V against a Vdsat of 0.136 V; stack 17.8 uA.
+- V(CMN) = 1.450 V, V(KM) = 0.659 V, V(CMR) = 1.281 V, V(OP) = V(ON) = 1.257 V (the CM); sink drains
+  (CS0..CS4, CSF) at 0.961 V: the on switch works as a cascode above the sink.
+- OP - ON: -48.3 mV at code 0, 0 at 16, +45.3 mV at 31; step 3.02 mV at every code, monotonic; settles to
+  half a step 2.17 ns after a 15 -> 16 change (every bit switches), the sampler clocked at 1 GHz.
+- IDD 73.9 uA: MPD 20.0 + MPF 33.9 + the bench's 20 uA IB source, which hangs on the DAC supply.
+- At the sampler input (benches/blocks/sa_tb.sp, tt): threshold -52.8 / 0.0 / +49.4 mV at codes 0 / 16 / 31,
+  LSB 3.30 mV, trim gain 1.09 (threshold span over OP - ON span); kickback on OP - ON 0.59 mV peak
+  over one clock cycle.
+- Corners (copies of the two benches at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, ideal IB):
+  ss: OP - ON LSB 3.02 mV (-48.3 / +45.3 mV), CM 1.215 V, IDD 73.8 uA, settle 2.21 ns; at the input
+  -49.8 / +0.6 / +47.8 mV, LSB 3.15 mV, trim gain 1.04. ff: OP - ON LSB 3.10 mV (-49.6 / +46.5 mV),
+  CM 1.249 V, IDD 74.2 uA, settle 2.15 ns; at the input -54.4 / 0.0 / +51.0 mV, LSB 3.40 mV.
+  The range stays beyond +/-40 mV at the input at all three corners (narrowest +47.8 mV, ss).
+
+Sizes and why
+- M0, MX, MF, MC0..MC4: one device, nfet_01v8 W=1 L=8, counted 40, 40, 1, 1, 2, 4, 8, 16: the binary
+  weights and the fixed cell are device counts of one unit, mirrored from M0 at IB / 40. L=8 for matching
+  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 3 kohm load.
+- MSPk, MSNk: nfet_01v8 W=0.42 L=0.15, counted as their sink (2^k), so each unit sees the same switch;
+  MFS the same as a unit switch, gate at VDD, so the fixed unit sees the same drop as a steered one.
+- MIPk/MINk: pfet W=0.84 / nfet W=0.42, L=0.15: a minimum inverter per bit for the complement.
+- RP, RN: res_high_po_0p35 L=2.05, 3.01 kohm (2.29 kohm body + 0.72 kohm heads): a step of 2 Iu R = 3.02 mV,
+  3.3 mV at the input, so that 16 steps cover more than 40 mV at every corner.
+- RS: res_high_po_0p35 L=9.59, 10.52 kohm: 16.1 uA x 10.52 kohm = 0.169 V from CMN to CMR, so that the CM
+  (CMR less 8.05 uA x 3.01 kohm) sits at 1.257 V, the sampler's input CM of 1.25 V, where the trim pair
+  has the bias of the input pair.
+- MK1, MK2: nfet_01v8 W=16 L=1 nf=2: two Vgs (0.79 + 0.66 V) give CMN 1.45 V; gm 0.31 and 0.30 mS, so the
+  node is about 6.6 kohm. MPD 8 x and MPF 14 x pfet W=4 L=1: 33.9 uA leaves 17.8 uA in the stack (the
+  same share as in sa_dac7), with MPF still saturated at ss (Vds 0.30 V, Vdsat 0.16 V).
+- CC: cap_mim_m3_1 14 x 14 um, 0.40 pF: with the stack's 6.6 kohm a pole near 60 MHz on CMN.
+- CP, CN: cap_mim_m3_1 14 x 14 um, 0.40 pF each: they take the sampler's kickback on the trim gates
+  (0.59 mV left on OP - ON); R x C = 1.2 ns sets the settling (2.17 ns to half a step).} -900 -1950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M0 L=8 W=1 nf=1 mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l1 lab=IB}
+C {lab_pin.sym} -20 300 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 20 330 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MX L=8 W=1 nf=1 mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l5 lab=PG}
+C {lab_pin.sym} 180 300 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 220 330 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 300 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MPD L=1 W=4 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -770 0 1 {name=l9 lab=PG}
+C {lab_pin.sym} 180 -800 0 0 {name=l10 lab=PG}
+C {lab_pin.sym} 220 -830 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 220 -800 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPF L=1 W=4 nf=1 mult=14
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -770 0 1 {name=l13 lab=CMN}
+C {lab_pin.sym} -20 -800 0 0 {name=l14 lab=PG}
+C {lab_pin.sym} 20 -830 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 20 -800 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -700 0 0 {name=MK1 L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -730 0 1 {name=l17 lab=CMN}
+C {lab_pin.sym} -420 -700 0 0 {name=l18 lab=CMN}
+C {lab_pin.sym} -380 -670 0 1 {name=l19 lab=KM}
+C {lab_pin.sym} -380 -700 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MK2 L=1 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -530 0 1 {name=l21 lab=KM}
+C {lab_pin.sym} -420 -500 0 0 {name=l22 lab=KM}
+C {lab_pin.sym} -380 -470 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} -380 -500 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -700 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} -600 -730 0 0 {name=l25 lab=CMN}
+C {lab_pin.sym} -600 -670 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RS L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -530 0 1 {name=l27 lab=CMN}
+C {lab_pin.sym} 0 -470 0 1 {name=l28 lab=CMR}
+C {lab_pin.sym} -20 -500 0 0 {name=l29 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -200 -330 0 1 {name=l30 lab=CMR}
+C {lab_pin.sym} -200 -270 0 1 {name=l31 lab=OP}
+C {lab_pin.sym} -220 -300 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=CMR}
+C {lab_pin.sym} 200 -270 0 1 {name=l34 lab=ON}
+C {lab_pin.sym} 180 -300 0 0 {name=l35 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -330 0 0 {name=l36 lab=OP}
+C {lab_pin.sym} -400 -270 0 0 {name=l37 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -330 0 0 {name=l38 lab=ON}
+C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MF L=8 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l40 lab=CSF}
+C {lab_pin.sym} 580 300 0 0 {name=l41 lab=IB}
+C {lab_pin.sym} 620 330 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l43 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MFS L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l44 lab=OP}
+C {lab_pin.sym} 580 100 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 620 130 0 1 {name=l46 lab=CSF}
+C {lab_pin.sym} 620 100 0 1 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MC0 L=8 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l48 lab=CS0}
+C {lab_pin.sym} 1180 300 0 0 {name=l49 lab=IB}
+C {lab_pin.sym} 1220 330 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1220 300 0 1 {name=l51 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MSN0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l52 lab=ON}
+C {lab_pin.sym} 1280 100 0 0 {name=l53 lab=T0}
+C {lab_pin.sym} 1320 130 0 1 {name=l54 lab=CS0}
+C {lab_pin.sym} 1320 100 0 1 {name=l55 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MSP0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l56 lab=OP}
+C {lab_pin.sym} 1080 100 0 0 {name=l57 lab=T0B}
+C {lab_pin.sym} 1120 130 0 1 {name=l58 lab=CS0}
+C {lab_pin.sym} 1120 100 0 1 {name=l59 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 1 {name=l60 lab=T0B}
+C {lab_pin.sym} 1180 -300 0 0 {name=l61 lab=T0}
+C {lab_pin.sym} 1220 -330 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 1220 -300 0 1 {name=l63 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l64 lab=T0B}
+C {lab_pin.sym} 1180 -150 0 0 {name=l65 lab=T0}
+C {lab_pin.sym} 1220 -120 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 1220 -150 0 1 {name=l67 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MC1 L=8 W=1 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l68 lab=CS1}
+C {lab_pin.sym} 1780 300 0 0 {name=l69 lab=IB}
+C {lab_pin.sym} 1820 330 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1820 300 0 1 {name=l71 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=MSN1 L=0.15 W=0.42 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 1 {name=l72 lab=ON}
+C {lab_pin.sym} 1880 100 0 0 {name=l73 lab=T1}
+C {lab_pin.sym} 1920 130 0 1 {name=l74 lab=CS1}
+C {lab_pin.sym} 1920 100 0 1 {name=l75 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MSP1 L=0.15 W=0.42 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 1 {name=l76 lab=OP}
+C {lab_pin.sym} 1680 100 0 0 {name=l77 lab=T1B}
+C {lab_pin.sym} 1720 130 0 1 {name=l78 lab=CS1}
+C {lab_pin.sym} 1720 100 0 1 {name=l79 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -270 0 1 {name=l80 lab=T1B}
+C {lab_pin.sym} 1780 -300 0 0 {name=l81 lab=T1}
+C {lab_pin.sym} 1820 -330 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 1820 -300 0 1 {name=l83 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -180 0 1 {name=l84 lab=T1B}
+C {lab_pin.sym} 1780 -150 0 0 {name=l85 lab=T1}
+C {lab_pin.sym} 1820 -120 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 1820 -150 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MC2 L=8 W=1 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l88 lab=CS2}
+C {lab_pin.sym} 2380 300 0 0 {name=l89 lab=IB}
+C {lab_pin.sym} 2420 330 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 2420 300 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=MSN2 L=0.15 W=0.42 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 70 0 1 {name=l92 lab=ON}
+C {lab_pin.sym} 2480 100 0 0 {name=l93 lab=T2}
+C {lab_pin.sym} 2520 130 0 1 {name=l94 lab=CS2}
+C {lab_pin.sym} 2520 100 0 1 {name=l95 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MSP2 L=0.15 W=0.42 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l96 lab=OP}
+C {lab_pin.sym} 2280 100 0 0 {name=l97 lab=T2B}
+C {lab_pin.sym} 2320 130 0 1 {name=l98 lab=CS2}
+C {lab_pin.sym} 2320 100 0 1 {name=l99 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -270 0 1 {name=l100 lab=T2B}
+C {lab_pin.sym} 2380 -300 0 0 {name=l101 lab=T2}
+C {lab_pin.sym} 2420 -330 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 2420 -300 0 1 {name=l103 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -180 0 1 {name=l104 lab=T2B}
+C {lab_pin.sym} 2380 -150 0 0 {name=l105 lab=T2}
+C {lab_pin.sym} 2420 -120 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 2420 -150 0 1 {name=l107 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MC3 L=8 W=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l108 lab=CS3}
+C {lab_pin.sym} 2980 300 0 0 {name=l109 lab=IB}
+C {lab_pin.sym} 3020 330 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 3020 300 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 100 0 0 {name=MSN3 L=0.15 W=0.42 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 70 0 1 {name=l112 lab=ON}
+C {lab_pin.sym} 3080 100 0 0 {name=l113 lab=T3}
+C {lab_pin.sym} 3120 130 0 1 {name=l114 lab=CS3}
+C {lab_pin.sym} 3120 100 0 1 {name=l115 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MSP3 L=0.15 W=0.42 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 1 {name=l116 lab=OP}
+C {lab_pin.sym} 2880 100 0 0 {name=l117 lab=T3B}
+C {lab_pin.sym} 2920 130 0 1 {name=l118 lab=CS3}
+C {lab_pin.sym} 2920 100 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -270 0 1 {name=l120 lab=T3B}
+C {lab_pin.sym} 2980 -300 0 0 {name=l121 lab=T3}
+C {lab_pin.sym} 3020 -330 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 3020 -300 0 1 {name=l123 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -180 0 1 {name=l124 lab=T3B}
+C {lab_pin.sym} 2980 -150 0 0 {name=l125 lab=T3}
+C {lab_pin.sym} 3020 -120 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 3020 -150 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MC4 L=8 W=1 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 270 0 1 {name=l128 lab=CS4}
+C {lab_pin.sym} 3580 300 0 0 {name=l129 lab=IB}
+C {lab_pin.sym} 3620 330 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 3620 300 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=MSN4 L=0.15 W=0.42 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 70 0 1 {name=l132 lab=ON}
+C {lab_pin.sym} 3680 100 0 0 {name=l133 lab=T4}
+C {lab_pin.sym} 3720 130 0 1 {name=l134 lab=CS4}
+C {lab_pin.sym} 3720 100 0 1 {name=l135 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=MSP4 L=0.15 W=0.42 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 70 0 1 {name=l136 lab=OP}
+C {lab_pin.sym} 3480 100 0 0 {name=l137 lab=T4B}
+C {lab_pin.sym} 3520 130 0 1 {name=l138 lab=CS4}
+C {lab_pin.sym} 3520 100 0 1 {name=l139 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MIP4 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -270 0 1 {name=l140 lab=T4B}
+C {lab_pin.sym} 3580 -300 0 0 {name=l141 lab=T4}
+C {lab_pin.sym} 3620 -330 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 3620 -300 0 1 {name=l143 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -150 0 0 {name=MIN4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -180 0 1 {name=l144 lab=T4B}
+C {lab_pin.sym} 3580 -150 0 0 {name=l145 lab=T4}
+C {lab_pin.sym} 3620 -120 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 3620 -150 0 1 {name=l147 lab=VSS}
+C {ipin.sym} -900 -500 0 0 {name=p1 lab=T0}
+C {ipin.sym} -900 -460 0 0 {name=p2 lab=T1}
+C {ipin.sym} -900 -420 0 0 {name=p3 lab=T2}
+C {ipin.sym} -900 -380 0 0 {name=p4 lab=T3}
+C {ipin.sym} -900 -340 0 0 {name=p5 lab=T4}
+C {opin.sym} -900 -300 0 0 {name=p6 lab=OP}
+C {opin.sym} -900 -260 0 0 {name=p7 lab=ON}
+C {iopin.sym} -900 -220 0 0 {name=p8 lab=IB}
+C {iopin.sym} -900 -180 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -900 -140 0 0 {name=p10 lab=VSS}
