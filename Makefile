@@ -3,7 +3,7 @@
 #   make lane       the transistor lane at the typical corner, through signoff
 #   make test       the project's own tests
 #   make signoff    signoff run, whole, on every configuration in signoff/
-#   make docs       the plots in docs/ (generated files, committed)
+#   make docs       the plots in docs/ (generated files, committed; the eye needs make lane first)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -34,8 +34,12 @@ test: netlists $(PYTHON)
 signoff: netlists $(PYTHON)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
+LANE_TT := build/signoff/lane.sim.lane/spec/lane/tt
 docs: $(PYTHON)
 	$(PYTHON) channel/plot_loss.py
+	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
+	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \
+	  "Schematic netlists, tt 1.8 V 27 C, from make lane (signoff sim signoff/lane.toml lane --corner tt); PRBS7, the eye window's bits in the title"
 
 clean:
 	rm -rf build

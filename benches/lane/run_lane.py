@@ -42,17 +42,29 @@ BLOCKS = ["rx_pad", "rx_term", "ctle", "sa", "sa_dac5", "sa_dac7", "pi", "div4",
 LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "spice/rx_slice.spice"]
 
 # ---- the stated table: codes and trims, until the logic finds them on the model ----------
-# The data code puts CKD's rising edge at the eye's centre at tt (sample_offset_ps near 0);
-# the edge interpolator runs 16 codes (90 degrees) later; the monitor sits at the data phase;
-# no sampler trim (16), the monitor's threshold at zero (64).
+# The data code puts CKD's rising edge at the eye's centre (sample_offset_ps near 0); the
+# edge interpolator runs 16 codes (90 degrees) later; the monitor sits at the data phase;
+# no sampler trim (16), the monitor's threshold at zero (64). The pi's delay moves with the
+# corner (449 ps at code 0 at tt, 524 ps at ss, 375 ps at ff: benches/blocks/pi_tb.sp), so the
+# data code is stated per corner, as the CDR would move it: the code that puts CKD about
+# 150 ps after CKI in the pi's block bench. In the lane at tt, code 45 put CKD 168 ps after
+# CKI and 4 ps before the eye's best phase.
 TABLE = {
-    "PID": 0,
-    "CKD_DELAY_PS": 151,  # CKD's rising edge after CKI's at code PID, at tt: it times the reset
+    "PID": 45,
+    "CKD_DELAY_PS": 151,  # CKD's rising edge after CKI's at code PID: it times the reset
     "TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16,
     "TM": 64,
 }
-TABLE["PIE"] = (TABLE["PID"] + 16) % 64
-TABLE["PIM"] = TABLE["PID"]
+CORNER_PID = {"tt": 45, "ss": 40, "ff": 53}
+
+
+def derive_table() -> None:
+    """The edge code 16 after the data code, the monitor at the data code, the reset time."""
+    global RSTB_RISE
+    TABLE["PIE"] = (TABLE["PID"] + 16) % 64
+    TABLE["PIM"] = TABLE["PID"]
+    RSTB_RISE = T_CLOCK + 5e-9 + TABLE["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
+
 
 UI = farend.UI
 BIT_RATE = 1 / UI
@@ -62,12 +74,12 @@ CLOCK_EDGE = 50e-12 / 0.6  # s, 0 to 100 %: 50 ps from 20 to 80 %
 # The dividers' reset lets go 275 ps before a CKD rising edge, inside the 200 to 320 ps that
 # rx_slice's header asks for (checked against the simulated CKD below).
 RSTB_LEAD = 275e-12
-RSTB_RISE = T_CLOCK + 5e-9 + TABLE["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
+RSTB_RISE = 0.0  # set by derive_table()
 T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
 T_STOP = T_DATA + SENT * UI
-STEP = 5e-12  # s: transient step and the waveform table's grid
+STEP = 10e-12  # s: transient step (ngspice's largest step) and the waveform table's grid
 IREF = 20e-6  # A
 
 
@@ -108,9 +120,18 @@ VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(rs
 def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
     points = farend.levels(bits, T_DATA)
     period, width = 1e-9, 0.5e-9 - CLOCK_EDGE
-    clock = lambda name, low, high, delay: (  # noqa: E731
-        f"vck_{name} s_{name} 0 pulse({low} {high} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.4e} {period:.4e})\n"
-        f"rck_{name} s_{name} {name} 50")
+
+    def clock(name: str, low: str, high: str, delay: float) -> str:
+        """A CMOS square through 50 ohm, its first rising edge at delay; it idles at mid-rail
+        until 250 ps before, so that the interpolators' AC-coupled pair gates start at their
+        running average, as once the clocks have run a while."""
+        edge = CLOCK_EDGE
+        points = [(0, "{vdd/2}"), (delay - 250e-12, "{vdd/2}"), (delay - 250e-12 + edge, low),
+                  (delay, low), (delay + edge, high), (delay + edge + width, high),
+                  (delay + 2 * edge + width, low), (delay + period, low)]
+        pwl = " ".join(f"{at:.4e} {level}" for at, level in points)
+        return f"vck_{name} s_{name} 0 pwl({pwl}) r={delay:.4e}\nrck_{name} s_{name} {name} 50"
+
     lines = [
         "* lane: PRBS7 at 2 Gb/s through board and channel into rx_slice in transistors",
         f".include {header}",
@@ -125,9 +146,9 @@ def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
         "* Board: 100 nF coupling a side, then the channel to the pads",
         "cbp txop chp 100n", "cbn txon chn 100n",
         "xch chp chn PADP PADN channel",
-        "* Quadrature clocks: 1 GHz CMOS squares, 50 ps 20-80 % edges, through 50 ohm",
-        clock("CKI", 0, "{vdd}", T_CLOCK), clock("CKQ", 0, "{vdd}", T_CLOCK + 250e-12),
-        clock("CKIB", "{vdd}", 0, T_CLOCK), clock("CKQB", "{vdd}", 0, T_CLOCK + 250e-12),
+        "* Quadrature clocks: 1 GHz CMOS squares, 50 ps 20-80 % edges, through 50 ohm, mid-rail before their first edge",
+        clock("CKI", "0", "{vdd}", T_CLOCK), clock("CKQ", "0", "{vdd}", T_CLOCK + 250e-12),
+        clock("CKIB", "{vdd}", "0", T_CLOCK), clock("CKQB", "{vdd}", "0", T_CLOCK + 250e-12),
         "* Reset: released through 1 kohm, 100 ps edge, its mid-point RSTB_LEAD before a CKD rising edge",
         f"vrst s_rstb 0 pwl(0 0 {RSTB_RISE - 50e-12:.4e} 0 {RSTB_RISE + 50e-12:.4e} {{vdd}})",
         "rrst s_rstb RSTB 1k",
@@ -138,6 +159,8 @@ def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
         "riref IREF 0 100meg",
         "vdd VDD 0 {vdd}",
         f"xslice {slice_ports()} rx_slice",
+        "* KLU: the first 20 ns of this deck took 263 s with it and had not ended after 360 s without it",
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -213,18 +236,35 @@ def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dev", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
     parser.add_argument("--twins", default="", help="blocks to take from their behavioural twins (with --dev)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change one entry of the stated table (with --dev; the pi twin needs PID=0)")
     args = parser.parse_args()
+    if args.set and not args.dev:
+        fail("--set changes the stated table and is only for --dev runs")
+    for item in args.set:
+        name, _, value = item.partition("=")
+        if name not in TABLE or not value.isdigit():
+            fail(f"--set {item}: not NAME=VALUE with NAME one of {', '.join(TABLE)} and VALUE a whole number")
+        TABLE[name] = int(value)
     if args.dev:
+        corner = "tt"
         folder = Path(args.dev).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = dev_inputs(folder, [name for name in args.twins.split(",") if name])
         vdd = 1.8
     else:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+        missing = [name for name in needed if not os.environ.get(name)]
         if missing:
             fail(f"{', '.join(missing)} unset: run it through signoff (make lane), or with --dev")
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in CORNER_PID:
+        fail(f"the stated table has no data code for corner {corner}")
+    if not any(item.startswith("PID=") for item in args.set):
+        TABLE["PID"] = CORNER_PID[corner]
+    derive_table()
     text = netlist.read_text()
     absent = [name for name in BLOCKS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
     if absent:
@@ -285,6 +325,7 @@ def main() -> None:
     print(f"eye_bits = {opening.bits}")
     print(f"sample_offset_ps = {offset * 1e12:.1f}")
     print(f"rstb_lead_ps = {lead * 1e12:.1f}")
+    print(f"data_code = {TABLE['PID']}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
 
 
