@@ -39,7 +39,7 @@ docs: $(PYTHON)
 	$(PYTHON) channel/plot_loss.py
 	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
 	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \
-	  "Schematic netlists, tt 1.8 V 27 C, from make lane (signoff sim signoff/lane.toml lane --corner tt); PRBS7, the eye window's bits in the title"
+	  "Schematic, tt 1.8 V 27 C, make lane (signoff sim signoff/lane.toml lane --corner tt), PRBS7, bits counted in the title"
 
 clean:
 	rm -rf build

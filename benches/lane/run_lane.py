@@ -42,20 +42,24 @@ BLOCKS = ["rx_pad", "rx_term", "ctle", "sa", "sa_dac5", "sa_dac7", "pi", "div4",
 LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "spice/rx_slice.spice"]
 
 # ---- the stated table: codes and trims, until the logic finds them on the model ----------
-# The data code puts CKD's rising edge at the eye's centre (sample_offset_ps near 0); the
+# The data code puts CKD's rising edge at the eye's best phase (sample_offset_ps near 0); the
 # edge interpolator runs 16 codes (90 degrees) later; the monitor sits at the data phase;
 # no sampler trim (16), the monitor's threshold at zero (64). The pi's delay moves with the
 # corner (449 ps at code 0 at tt, 524 ps at ss, 375 ps at ff: benches/blocks/pi_tb.sp), so the
-# data code is stated per corner, as the CDR would move it: the code that puts CKD about
-# 150 ps after CKI in the pi's block bench. In the lane at tt, code 45 put CKD 168 ps after
-# CKI and 4 ps before the eye's best phase.
+# data code is stated per corner, as the CDR would move it, with the delay from CKI to CKD
+# that it gives in the lane, which times the reset. First runs: codes 45 (tt), 40 (ss) and 50
+# (ff), which put CKD about 150 ps after CKI in the pi's block bench, gave sample offsets of
+# +10, -4 and -52 ps; ff moved to 53 (+3 codes, +47 ps), which gave +7 ps. The delays are those
+# the lane measured at these codes (rstb_lead_ps with a stated delay of 151 ps).
 TABLE = {
     "PID": 45,
-    "CKD_DELAY_PS": 151,  # CKD's rising edge after CKI's at code PID: it times the reset
+    "CKD_DELAY_PS": 167,  # CKD's rising edge after CKI's at code PID: it times the reset
     "TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16,
     "TM": 64,
 }
-CORNER_PID = {"tt": 45, "ss": 40, "ff": 53}
+CORNER_TABLE = {"tt": {"PID": 45, "CKD_DELAY_PS": 167},
+                "ss": {"PID": 40, "CKD_DELAY_PS": 185},
+                "ff": {"PID": 53, "CKD_DELAY_PS": 192}}
 
 
 def derive_table() -> None:
@@ -260,10 +264,11 @@ def main() -> None:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in CORNER_PID:
+    if corner not in CORNER_TABLE:
         fail(f"the stated table has no data code for corner {corner}")
-    if not any(item.startswith("PID=") for item in args.set):
-        TABLE["PID"] = CORNER_PID[corner]
+    for name, value in CORNER_TABLE[corner].items():
+        if not any(item.startswith(f"{name}=") for item in args.set):
+            TABLE[name] = value
     derive_table()
     text = netlist.read_text()
     absent = [name for name in BLOCKS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]

@@ -23,7 +23,37 @@ that the logic can scan the eye in the field while data flows.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
+drawn yet), made by the lane bench `lane` (benches/lane/run_lane.py) in `signoff run
+signoff/lane.toml` and `signoff sim signoff/lane.toml lane --corner C`, one run a corner:
+PRBS7 from the far end through the 100 nF couplings and the 14 dB channel into the whole slice
+in transistors, 300 bits sent, 256 compared. A run of 256 bits proves no low error rate; the
+error rate awaits the statistical model. The interpolator codes and trims come from the
+bench's stated table (one data code a corner, standing in for the CDR; no trim).
+
+| figure (the specification's row) | tt 1.8 V 27 C | ss 1.71 V 100 C | ff 1.89 V 0 C | limit |
+|---|---|---|---|---|
+| errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
+| monitor at the data phase and zero threshold against D0, mismatches / bits | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
+| eye height at the sampler input (eye_height_slow at ss) | 348 mV | 404 mV | 294 mV | at least 50 mV at ss (stretch 70) |
+| eye width at the sampler input (eye_width_slow at ss) | 0.83 UI | 0.76 UI | 0.89 UI | at least 0.30 UI at ss |
+| channel SDD21 loss at 1 GHz (channel_loss) | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | 8.35 pJ/bit | 7.37 pJ/bit | 10.33 pJ/bit | at most 32 pJ/bit at tt |
+| data code of the stated table / CKD against the eye's best phase | 45 / +10 ps | 40 / -4 ps | 53 / +7 ps | (read beside) |
+
+The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
+by benches/lane/plot_eye.py from the tt run), and the channel's loss (docs/channel_loss.png,
+made by channel/plot_loss.py from channel/channel.sp):
+
+![eye at the sampler input, tt](docs/eye_tt.png)
+![channel loss](docs/channel_loss.png)
+
+Block benches (benches/blocks, schematic, tt unless named): the interpolator spans 360 degrees
+in 64 monotonic codes with 2.5 degrees of INL (ss 2.0, ff 3.2); the sampler's 5-bit trim
+reaches -52.8 to +49.4 mV at the input in 3.3 mV steps, and the monitor's 7-bit DAC -207 to
++203 mV in 3.2 mV steps; the sampler decides in 281 ps (ss 375 ps). The order in which the
+blocks went from behavioural twins to transistors, with the lane's figures at each step, is in
+docs/lane_closure.md. What is not met or not built is in `signoff/pending`.
 
 ## Using it
 
@@ -55,5 +85,6 @@ into build/venv.
 | tests/ | the project's own tests; tests/cases own inputs, tests/fixtures files from elsewhere |
 
 Not built yet, and listed in `signoff/pending`: the logic (SystemVerilog), the statistical
-model, the block benches that the sampler, monitor and interpolator rows need, the drawn
-interpolator, the planted faults and the datasheet.
+model, the sign-off benches that the sampler, monitor and interpolator rows need (the block
+benches in benches/blocks were used to design the leaves, and signoff does not run them), the
+drawn interpolator, the planted faults and the datasheet.
