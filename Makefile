@@ -1,5 +1,6 @@
 # Receiver slice: build, simulate, test and sign off.
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
+#   make venv       the pinned Python packages of requirements.txt into build/venv
 #   make lane       the transistor lane at the typical corner, through signoff
 #   make test       the project's own tests
 #   make signoff    signoff run, whole, on every configuration in signoff/
@@ -9,9 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 PYTHON := build/venv/bin/python
+VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists lane test signoff docs clean
+.PHONY: netlists venv lane test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -20,22 +22,23 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@ (see build/xschem/$*.log)"; exit 1; }
 
-$(PYTHON): requirements.txt
+venv: $(VENV)
+$(VENV): requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-lane: netlists $(PYTHON)
+lane: netlists $(VENV)
 	signoff sim signoff/lane.toml lane --corner tt
 
-test: netlists $(PYTHON)
+test: netlists $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(PYTHON)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
+signoff: netlists $(VENV)
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; exit $$status
 
 LANE_TT := build/signoff/lane.sim.lane/spec/lane/tt
-docs: $(PYTHON)
+docs: $(VENV)
 	$(PYTHON) channel/plot_loss.py
 	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
 	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \

@@ -20,12 +20,11 @@ from prbs import prbs7  # noqa: E402
 
 
 def main(folder: Path, out: Path, caption: str) -> None:
+    """The tt run's eye (1.8 V: its CK250 read at 0.9 V)."""
     wave = measure.load_table(folder / "lane.txt", run_lane.VECTORS)
     t = wave["time"]
     step = measure.uniform_step(t)
-    reads = measure.crossings(t, wave["v(ck250)"], 0.9, "fall")
-    reads = reads[reads >= run_lane.T_READ][:run_lane.READS]
-    t_from, t_to = reads[0] - 7e-9, reads[-1] - 2e-9
+    t_from, t_to = run_lane.eye_window(run_lane.read_times(t, wave, 1.8))
     diff = (wave["v(xslice.sip)"] - wave["v(xslice.sin)"]) * 1e3
     bits = prbs7(run_lane.SENT)
     eye = measure.eye(t, diff / 1e3, bits, run_lane.UI, t_from, t_to)

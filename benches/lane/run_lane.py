@@ -51,23 +51,27 @@ LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "s
 # (ff), which put CKD about 150 ps after CKI in the pi's block bench, gave sample offsets of
 # +10, -4 and -52 ps; ff moved to 53 (+3 codes, +47 ps), which gave +7 ps. The delays are those
 # the lane measured at these codes (rstb_lead_ps with a stated delay of 151 ps).
-TABLE = {
-    "PID": 45,
-    "CKD_DELAY_PS": 167,  # CKD's rising edge after CKI's at code PID: it times the reset
-    "TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16,
-    "TM": 64,
-}
+TRIMS = {"TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16, "TM": 64}
+# CKD_DELAY_PS: CKD's rising edge after CKI's at code PID, in the lane; it times the reset.
 CORNER_TABLE = {"tt": {"PID": 45, "CKD_DELAY_PS": 167},
                 "ss": {"PID": 40, "CKD_DELAY_PS": 185},
                 "ff": {"PID": 53, "CKD_DELAY_PS": 192}}
 
 
-def derive_table() -> None:
-    """The edge code 16 after the data code, the monitor at the data code, the reset time."""
-    global RSTB_RISE
-    TABLE["PIE"] = (TABLE["PID"] + 16) % 64
-    TABLE["PIM"] = TABLE["PID"]
-    RSTB_RISE = T_CLOCK + 5e-9 + TABLE["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
+def stated_table(corner: str, changes: list[str]) -> dict[str, int]:
+    """The corner's codes and trims with --set's changes; the edge code 16 after the data code,
+    the monitor at the data code."""
+    if corner not in CORNER_TABLE:
+        fail(f"the stated table has no data code for corner {corner}")
+    table = {**CORNER_TABLE[corner], **TRIMS}
+    for item in changes:
+        name, _, value = item.partition("=")
+        if name not in table or not value.isdigit():
+            fail(f"--set {item}: not NAME=VALUE with NAME one of {', '.join(table)} and VALUE a whole number")
+        table[name] = int(value)
+    table["PIE"] = (table["PID"] + 16) % 64
+    table["PIM"] = table["PID"]
+    return table
 
 
 UI = farend.UI
@@ -78,7 +82,6 @@ CLOCK_EDGE = 50e-12 / 0.6  # s, 0 to 100 %: 50 ps from 20 to 80 %
 # The dividers' reset lets go 275 ps before a CKD rising edge, inside the 200 to 320 ps that
 # rx_slice's header asks for (checked against the simulated CKD below).
 RSTB_LEAD = 275e-12
-RSTB_RISE = 0.0  # set by derive_table()
 T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
@@ -96,12 +99,12 @@ def bits_of(value: int, count: int) -> list[int]:
     return [(value >> index) & 1 for index in range(count)]
 
 
-def code_sources() -> list[str]:
+def code_sources(table: dict[str, int]) -> list[str]:
     """Each code bit from a DC level through 1 kohm: the logic's output stands behind it."""
     ports = {"PID": 6, "PIE": 6, "PIM": 6, "TD0": 5, "TD1": 5, "TE0": 5, "TE1": 5, "TM": 7}
     lines = []
     for name, count in ports.items():
-        for index, bit in enumerate(bits_of(TABLE[name], count)):
+        for index, bit in enumerate(bits_of(table[name], count)):
             node = f"{name}{index}" if name.startswith(("PI", "TM")) else f"{name}_{index}"
             lines.append(f"vc_{node} c_{node} 0 {'{vdd}' if bit else '0'}")
             lines.append(f"rc_{node} c_{node} {node} 1k")
@@ -121,8 +124,9 @@ VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(rs
            + [f"v({p}q{i})" for p in ("d0", "d1", "m") for i in range(4)])
 
 
-def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
+def deck(header: str, netlist: str, out: Path, bits: list[int], table: dict[str, int]) -> str:
     points = farend.levels(bits, T_DATA)
+    rstb_rise = T_CLOCK + 5e-9 + table["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
     period, width = 1e-9, 0.5e-9 - CLOCK_EDGE
 
     def clock(name: str, low: str, high: str, delay: float) -> str:
@@ -154,10 +158,10 @@ def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
         clock("CKI", "0", "{vdd}", T_CLOCK), clock("CKQ", "0", "{vdd}", T_CLOCK + 250e-12),
         clock("CKIB", "{vdd}", "0", T_CLOCK), clock("CKQB", "{vdd}", "0", T_CLOCK + 250e-12),
         "* Reset: released through 1 kohm, 100 ps edge, its mid-point RSTB_LEAD before a CKD rising edge",
-        f"vrst s_rstb 0 pwl(0 0 {RSTB_RISE - 50e-12:.4e} 0 {RSTB_RISE + 50e-12:.4e} {{vdd}})",
+        f"vrst s_rstb 0 pwl(0 0 {rstb_rise - 50e-12:.4e} 0 {rstb_rise + 50e-12:.4e} {{vdd}})",
         "rrst s_rstb RSTB 1k",
         "* Codes and trims, from the stated table",
-        *code_sources(),
+        *code_sources(table),
         "* Reference current and supply",
         f"iiref 0 IREF {IREF}",
         "riref IREF 0 100meg",
@@ -171,7 +175,7 @@ def deck(header: str, netlist: str, table: Path, bits: list[int]) -> str:
         "set wr_vecnames",
         f"tran {STEP:.3e} {T_STOP:.4e}",
         "linearize " + " ".join(VECTORS),
-        f"wrdata {table} " + " ".join(VECTORS),
+        f"wrdata {out} " + " ".join(VECTORS),
         "echo lane_deck_done",
         ".endc",
         ".end",
@@ -216,6 +220,21 @@ def channel_loss(folder: Path) -> float:
     return -float(found.group(1))
 
 
+def read_times(t: np.ndarray, wave: dict, vdd: float) -> np.ndarray:
+    """The CK250 falling edges at which the nibbles are read: READS of them from T_READ."""
+    reads = measure.crossings(t, wave["v(ck250)"], vdd / 2, "fall")
+    reads = reads[reads >= T_READ][:READS]
+    if len(reads) < READS:
+        raise MeasureError(f"CK250 fell {len(reads)} times after {T_READ * 1e9:g} ns, not {READS}")
+    return reads
+
+
+def eye_window(reads: np.ndarray) -> tuple[float, float]:
+    """The eye at the sampler input is measured from 7 ns before the first read to 2 ns before
+    the last: the stretch of the input that the compared bits come from."""
+    return reads[0] - 7e-9, reads[-1] - 2e-9
+
+
 def dev_inputs(folder: Path, twins: list[str]) -> tuple[Path, Path]:
     """Outside signoff: a typical-corner header and a netlist of built leaves and twins."""
     unknown = [name for name in twins if name not in BLOCKS]
@@ -245,11 +264,6 @@ def main() -> None:
     args = parser.parse_args()
     if args.set and not args.dev:
         fail("--set changes the stated table and is only for --dev runs")
-    for item in args.set:
-        name, _, value = item.partition("=")
-        if name not in TABLE or not value.isdigit():
-            fail(f"--set {item}: not NAME=VALUE with NAME one of {', '.join(TABLE)} and VALUE a whole number")
-        TABLE[name] = int(value)
     if args.dev:
         corner = "tt"
         folder = Path(args.dev).resolve()
@@ -264,12 +278,7 @@ def main() -> None:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in CORNER_TABLE:
-        fail(f"the stated table has no data code for corner {corner}")
-    for name, value in CORNER_TABLE[corner].items():
-        if not any(item.startswith(f"{name}=") for item in args.set):
-            TABLE[name] = value
-    derive_table()
+    table = stated_table(corner, args.set)
     text = netlist.read_text()
     absent = [name for name in BLOCKS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
     if absent:
@@ -277,22 +286,19 @@ def main() -> None:
 
     loss = channel_loss(folder)
     bits = prbs7(SENT)
-    table = folder / "lane.txt"
+    out = folder / "lane.txt"
     path = folder / "lane.sp"
-    path.write_text(deck(header, netlist, table, bits))
+    path.write_text(deck(header, netlist, out, bits, table))
     log = ngspice(path, folder / "lane.log", folder, "lane's transient")
     if "lane_deck_done" not in log:
         fail(f"the lane's transient stopped before its end; see {folder / 'lane.log'}")
 
     try:
-        wave = measure.load_table(table, VECTORS)
+        wave = measure.load_table(out, VECTORS)
         t = wave["time"]
         measure.uniform_step(t)
         half = vdd / 2
-        reads = measure.crossings(t, wave["v(ck250)"], half, "fall")
-        reads = reads[reads >= T_READ][:READS]
-        if len(reads) < READS:
-            raise MeasureError(f"CK250 fell {len(reads)} times after {T_READ * 1e9:g} ns, not {READS}")
+        reads = read_times(t, wave, vdd)
         nibble = lambda p: measure.read_bits(t, [wave[f"v({p}q{i})"] for i in range(4)], reads, vdd)  # noqa: E731
         d0, d1, mon = nibble("d0"), nibble("d1"), nibble("m")
         found = measure.align(bits, measure.interleave(d0, d1))
@@ -310,7 +316,7 @@ def main() -> None:
             raise MeasureError(f"RSTB rose {lead * 1e12:.0f} ps before CKD, outside the 200 to 320 ps that "
                                "rx_slice asks for: set CKD_DELAY_PS in the table")
 
-        t_from, t_to = reads[0] - 7e-9, reads[-1] - 2e-9
+        t_from, t_to = eye_window(reads)
         diff = wave["v(xslice.sip)"] - wave["v(xslice.sin)"]
         opening = measure.eye(t, diff, bits, UI, t_from, t_to)
         best = t_from + opening.phase
@@ -330,7 +336,7 @@ def main() -> None:
     print(f"eye_bits = {opening.bits}")
     print(f"sample_offset_ps = {offset * 1e12:.1f}")
     print(f"rstb_lead_ps = {lead * 1e12:.1f}")
-    print(f"data_code = {TABLE['PID']}")
+    print(f"data_code = {table['PID']}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
 
 
