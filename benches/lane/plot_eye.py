@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import measure  # noqa: E402
 import run_lane  # noqa: E402
 from prbs import prbs7  # noqa: E402

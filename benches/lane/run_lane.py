@@ -32,10 +32,12 @@ from pathlib import Path
 
 import numpy as np
 
-import farend
-import measure
-from measure import MeasureError
-from prbs import SEED, prbs7
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import farend  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from prbs import SEED, prbs7  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["rx_pad", "rx_term", "ctle", "sa", "sa_dac5", "sa_dac7", "pi", "div4", "demux4", "rx_bias"]
@@ -183,20 +185,11 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], table: dict[str,
     return "\n".join(lines) + "\n"
 
 
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                    r"unable to open|undefined parameter|could not find|unknown subckt|no such vector")
-
-
 def ngspice(deck_path: Path, log: Path, folder: Path, what: str) -> str:
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        cause = found.group(0).strip() if found else f"exit code {done.returncode}"
-        line = next((l for l in text.splitlines() if found and found.group(0).strip() in l), cause)
-        fail(f"ngspice failed in the {what} ({line.strip()[:200]}); see {log}")
-    return text
+    try:
+        return spice.run(deck_path, what)
+    except spice.BenchError as error:
+        fail(str(error))
 
 
 def channel_loss(folder: Path) -> float:

@@ -1,0 +1,103 @@
+"""Running ngspice from the benches, and the environment that signoff gives a command bench.
+
+Shared by the command benches (lane, sampler, monitor, pi, model): each writes its decks into
+its run folder, runs them here one thread a run, and stops with a non-zero exit naming the
+cause when ngspice fails, aborts or leaves a measure undone.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Lines of an ngspice log that void a run.
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|undefined parameter|could not find|unknown subckt|no such vector")
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give its figures: a simulation failed or its output is unusable."""
+
+
+def fail(bench: str, message: str) -> None:
+    """Stop the bench with exit code 1 and its cause on stderr."""
+    print(f"{bench} bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run(deck_path: Path, what: str, done_mark: str | None = None) -> str:
+    """Run ngspice in batch on deck_path in its folder; returns the log (also written beside
+    the deck as .log). Raises BenchError on a non-zero exit, an error line, or a missing
+    done_mark (an echo that the deck's control section prints last)."""
+    deck_path = Path(deck_path)
+    log = deck_path.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        cause = found.group(0).strip() if found else f"exit code {done.returncode}"
+        line = next((l for l in text.splitlines() if found and found.group(0).strip() in l), cause)
+        raise BenchError(f"ngspice failed in the {what} ({line.strip()[:200]}); see {log}")
+    if done_mark and done_mark not in text:
+        raise BenchError(f"the {what} stopped before its end (no '{done_mark}'); see {log}")
+    return text
+
+
+def measures(text: str, names: list[str], what: str) -> dict[str, float]:
+    """The values of ngspice `meas` or `print` lines `name = value` in a log; a missing or
+    failed one raises BenchError (ngspice keeps a failed meas's old value, so each is checked)."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        if not found or re.search(rf"(?im)^\s*{re.escape(name)}\b.*\bfailed\b", text):
+            raise BenchError(f"the measure {name} failed in the {what}")
+        values[name] = float(found[-1])
+    return values
+
+
+@dataclasses.dataclass
+class Corner:
+    """What signoff gives a command bench: the corner, its header (models, temperature, vdd)
+    and the netlist of the leaf cells; the bench works in folder."""
+    name: str
+    process: str
+    vdd: float  # V
+    temp: float  # C
+    seed: int | None  # mismatch sample's seed, None for a corner run
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def signoff_corner() -> Corner:
+    """The corner from signoff's environment; a missing variable raises BenchError."""
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} unset: run it through signoff (signoff sim signoff/lane.toml BENCH)")
+    seed = os.environ.get("SIGNOFF_SEED")
+    return Corner(name=os.environ["SIGNOFF_CORNER"], process=os.environ.get("SIGNOFF_PROCESS", ""),
+                  vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+                  seed=int(seed) if seed not in (None, "") else None,
+                  header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                  folder=Path(os.environ["SIGNOFF_DIR"]))
+
+
+def require_blocks(netlist: Path, blocks: list[str]) -> None:
+    """Raise BenchError if the netlist lacks a .subckt of any of the blocks."""
+    text = Path(netlist).read_text()
+    absent = [name for name in blocks if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if absent:
+        raise BenchError(f"the netlist {netlist} lacks the blocks {', '.join(absent)}")
+
+
+def levels(*names: str) -> list[str]:
+    """`.include` lines of the hand-written levels above the leaves, from spice/."""
+    return [f".include {ROOT / 'spice' / name}.spice" for name in names]
