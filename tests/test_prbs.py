@@ -1,4 +1,4 @@
-"""PRBS7 of the far end: period, balance, runs, and refused seeds."""
+"""PRBS7 of the far end: period, balance, runs, its polynomial, and refused seeds."""
 import pytest
 
 from prbs import prbs7
@@ -27,3 +27,11 @@ def test_bad_seed_fails():
         prbs7(10, seed=0)
     with pytest.raises(ValueError):
         prbs7(10, seed=128)
+
+
+def test_recurrence_of_the_polynomial():
+    # x^7 + x^6 + 1: every bit is the xor of the bits 6 and 7 before it (x^7 + x + 1, also
+    # maximal, would give the xor of the bits 1 and 7 before it).
+    bits = prbs7(300)
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 300))
+    assert not all(bits[n] == bits[n - 1] ^ bits[n - 7] for n in range(7, 300))

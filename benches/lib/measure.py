@@ -1,4 +1,5 @@
-"""Measurements of the lane bench: waveform tables, bit compare with latency search, eye, energy.
+"""Measurements of the lane bench: waveform tables, bit compare with latency search, the eye at the
+best phase and at the decision instants, energy and the power that a bench source delivers.
 
 Units: seconds, volts and amperes throughout, as ngspice writes them; figures are converted
 only where they are printed (mV, UI, pJ/bit).
@@ -123,20 +124,54 @@ def align(sent: np.ndarray, received: np.ndarray, most_errors: float = 0.25) -> 
 class Eye:
     height: float  # V: lowest one minus highest zero at the best phase (negative: closed)
     width: float  # UI: span of phases around the best one where the height is positive
-    phase: float  # s: the best sampling time less t_from, within the window's first UI
+    phase: float  # s: the best sampling time less t_from, within [0, UI)
     latency: int  # index in the sent sequence of the bit sampled at t_from + phase
     bits: int  # bits in the eye
+    threshold: float  # V: the decision threshold of width_threshold
+    width_zero: float  # UI: span of phases where every one lies above 0 V and every zero below
+    width_threshold: float  # UI: the same about threshold
 
 
-def eye(t: np.ndarray, v: np.ndarray, sent: np.ndarray, ui: float, t_from: float, t_to: float) -> Eye:
-    """The eye of v against the sent bits between t_from and t_to.
+def _span(curve: np.ndarray, centre: int) -> float:
+    """The span, in grid steps, of the run of positive values of curve around index centre, its
+    ends interpolated to the zero crossings; 0 where curve[centre] is not positive."""
+    if curve[centre] <= 0:
+        return 0.0
+    low = centre
+    while low > 0 and curve[low - 1] > 0:
+        low -= 1
+    high = centre
+    while high < len(curve) - 1 and curve[high + 1] > 0:
+        high += 1
+    # The zero crossings at each end, interpolated between the last positive and first non-positive sample.
+    left = low - (curve[low] / (curve[low] - curve[low - 1]) if low > 0 else 0.0)
+    right = high + (curve[high] / (curve[high] - curve[high + 1]) if high < len(curve) - 1 else 0.0)
+    return right - left
+
+
+def eye(t: np.ndarray, v: np.ndarray, sent: np.ndarray, ui: float, t_from: float, t_to: float,
+        latency: int | None = None, t_decision: float | None = None, threshold: float = 0.0) -> Eye:
+    """The eye of v (V) against the sent bits between t_from and t_to (s), UI ui (s).
 
     v is sampled at t_from + n*UI + phase for whole UIs n. For each latency L and phase, with
-    b_n = sent[n + L]: height(L, phase) = min_{b_n=1} v - max_{b_n=0} v. The best (L, phase)
-    has the largest height, the phase searched in the window's middle UI of three; the
-    width is the span of phases around it, in the same L, where the height stays positive.
+    b_n = sent[n + L]: height(L, phase) = min_{b_n=1} v - max_{b_n=0} v. The best phase has the
+    largest height within one UI of phases; the width is the span of phases around it, in the
+    same L, where the height stays positive. At a threshold th, margin(phase) =
+    min(min_{b_n=1} v - th, th - max_{b_n=0} v); width_threshold (and width_zero, th = 0) is
+    the span of phases where it stays positive, around the phase where it is largest.
+
+    Without latency, the phase is searched in the window's middle UI of three and L among all
+    latencies, the best height winning. With latency and t_decision, the bit compare's: the
+    bit sent[latency] was decided at t_decision (s), so a sample at time tau holds the bit
+    sent[latency + round((tau - t_decision) / UI)]; the phase is searched in the UI of phases
+    centred on the decision instants, at that L alone. A latency of the search that opens the
+    eye more than the bit compare's is a mismatch, and an error.
     """
+    if (latency is None) != (t_decision is None):
+        raise MeasureError("the bit compare's latency and its decision instant go together")
     step = uniform_step(t)
+    if len(v) != len(t):
+        raise MeasureError(f"the waveform has {len(v)} values on {len(t)} times")
     per_ui = round(ui / step)
     if per_ui < 4 or abs(per_ui * step - ui) > 1e-3 * ui:
         raise MeasureError(f"the time step {step:.3g} s does not divide the UI {ui:.3g} s into whole steps")
@@ -149,37 +184,183 @@ def eye(t: np.ndarray, v: np.ndarray, sent: np.ndarray, ui: float, t_from: float
     rows = start + per_ui * np.arange(count)[:, None] + np.arange(3 * per_ui)[None, :]
     samples = v[rows]
     sent = np.asarray(sent, dtype=int)
+    if not np.isin(sent, (0, 1)).all():
+        raise MeasureError("bits must be 0 or 1")
     latencies = len(sent) - count + 1
     if latencies < 1:
         raise MeasureError(f"the eye's window holds {count} UIs but only {len(sent)} bits were sent")
-    best = (-math.inf, 0, 0, None)
-    for latency in range(latencies):
-        ones = sent[latency:latency + count] == 1
+    # The searched UI of phases: [first, first + per_ui) of the 3 UIs of a row.
+    first = per_ui
+    if t_decision is not None:
+        shift = int(round((t_decision - t[start]) / step)) % per_ui
+        first = per_ui + shift - per_ui // 2
+        centre = t[start] + (per_ui + shift) * step  # a decision instant, in row 0
+        given = latency + int(round((centre - t_decision) / ui))
+        if not 0 <= given < latencies:
+            raise MeasureError(f"the bit compare's latency {latency} puts the eye's {count} UIs outside "
+                               f"the {len(sent)} bits sent")
+
+    def lowest_highest(row_latency: int) -> tuple[np.ndarray, np.ndarray] | None:
+        ones = sent[row_latency:row_latency + count] == 1
         if ones.all() or not ones.any():
-            continue
-        height = samples[ones].min(axis=0) - samples[~ones].max(axis=0)
-        phase = per_ui + int(np.argmax(height[per_ui:2 * per_ui]))
-        if height[phase] > best[0]:
-            best = (float(height[phase]), latency, phase, height)
-    top, latency, phase, height = best
-    if height is None:
+            return None
+        return samples[ones].min(axis=0), samples[~ones].max(axis=0)
+
+    best = (-math.inf, None)
+    for row_latency in range(latencies):
+        found = lowest_highest(row_latency)
+        if found is not None:
+            top = float(np.max((found[0] - found[1])[first:first + per_ui]))
+            if top > best[0]:
+                best = (top, row_latency)
+    if best[1] is None:
         raise MeasureError("the sent bits in the eye's window are all equal")
-    width = 0.0
-    if top > 0:
-        low = phase
-        while low > 0 and height[low - 1] > 0:
-            low -= 1
-        high = phase
-        while high < len(height) - 1 and height[high + 1] > 0:
-            high += 1
-        # The zero crossings at each end, interpolated between the last positive and first negative sample.
-        left = low - (height[low] / (height[low] - height[low - 1]) if low > 0 else 0.0)
-        right = high + (height[high] / (height[high] - height[high + 1]) if high < len(height) - 1 else 0.0)
-        width = (right - left) * step / ui
-    return Eye(top, width, (phase - per_ui) * step, latency - 1, count)
+    chosen = best[1]
+    if t_decision is not None:
+        found = lowest_highest(given)
+        if found is None:
+            raise MeasureError("the sent bits in the eye's window are all equal")
+        top = float(np.max((found[0] - found[1])[first:first + per_ui]))
+        if best[0] > top and best[0] > 0:
+            raise MeasureError(f"the eye opens most {best[1] - given:+d} bits from the bit compare's latency "
+                               f"({best[0] * 1e3:.1f} mV against {top * 1e3:.1f} mV): the decision instants "
+                               "and the compared bits disagree")
+        chosen = given
+    lowest, highest = lowest_highest(chosen)
+    height = lowest - highest
+    phase = first + int(np.argmax(height[first:first + per_ui]))
+
+    def width_at(level: float) -> float:
+        margin = np.minimum(lowest - level, level - highest)
+        return _span(margin, first + int(np.argmax(margin[first:first + per_ui]))) * step / ui
+
+    # The sample at t[start] + (phase - per_ui) * step, in row -1, holds sent[chosen - 1]; keep
+    # the phase within [0, UI), moving the latency with it.
+    offset, bit = phase - per_ui, chosen - 1
+    if offset < 0:
+        offset, bit = offset + per_ui, bit + 1
+    elif offset >= per_ui:
+        offset, bit = offset - per_ui, bit - 1
+    return Eye(height=float(height[phase]), width=_span(height, phase) * step / ui, phase=offset * step,
+               latency=bit, bits=count, threshold=threshold, width_zero=width_at(0.0),
+               width_threshold=width_at(threshold))
+
+
+@dataclasses.dataclass
+class DecisionEye:
+    height: float  # V: lowest one minus highest zero at the decision instants (negative: closed)
+    lowest_one: float  # V
+    highest_zero: float  # V
+    worst_one: float  # s: the decision instant of the lowest one
+    worst_zero: float  # s: the decision instant of the highest zero
+    bits: int  # decisions in the eye
+
+
+def decision_instants(ckd: np.ndarray, ckdb: np.ndarray, first: float, count: int, aperture: float) -> np.ndarray:
+    """The decision instants (s) of count D0 decisions and the D1 decision after each, in the
+    order of measure.interleave: D0 decides at CKD's rising crossings from the first at or
+    after first (s), D1 at CKDB's rising crossing that follows each, both aperture (s) after
+    the crossing. ckd and ckdb are rising crossing times (s), as crossings() gives them; each
+    CKDB crossing must lie between 1/4 and 3/4 of the way from its CKD crossing to the next.
+    """
+    ckd, ckdb = np.asarray(ckd, dtype=float), np.asarray(ckdb, dtype=float)
+    if count < 1:
+        raise MeasureError(f"{count} decisions asked for")
+    if len(ckd) < 2 or np.any(np.diff(ckd) <= 0) or np.any(np.diff(ckdb) <= 0):
+        raise MeasureError("the clocks' crossings are too few or not in order")
+    index = int(np.searchsorted(ckd, first))
+    if index + count >= len(ckd):
+        raise MeasureError(f"CKD rises {len(ckd) - index} times after {first * 1e9:.3f} ns, "
+                           f"fewer than the {count} decisions and one more")
+    d0 = ckd[index:index + count]
+    following = ckd[index + 1:index + count + 1]
+    position = np.searchsorted(ckdb, d0, side="right")
+    if position[-1] >= len(ckdb):
+        raise MeasureError("CKDB does not rise after the last D0 decision")
+    d1 = ckdb[position]
+    share = (d1 - d0) / (following - d0)
+    if np.any(share < 0.25) or np.any(share > 0.75):
+        worst = float(share[np.argmax(np.abs(share - 0.5))])
+        raise MeasureError(f"CKDB rises {worst:.2f} of a CKD period after CKD, not near 0.5: "
+                           "the clocks are swapped, unrelated or not both rising")
+    return np.stack([d0, d1], axis=1).reshape(-1) + aperture
+
+
+def nibble_first_decision(ck: np.ndarray, ck4: np.ndarray, read: float, depth: int = 4) -> float:
+    """The clock's rising crossing (s) at which the first bit (Q0) of the nibble read at read (s)
+    was decided. demux4 loads, at CK4's rising edge that follows CK rising edge n, the decisions
+    of CK edges n - depth .. n - 1, Q0 the earliest; the nibble read is the one loaded at the
+    last CK4 rising edge before read. ck and ck4 are rising crossing times (s)."""
+    ck, ck4 = np.asarray(ck, dtype=float), np.asarray(ck4, dtype=float)
+    loads = ck4[ck4 < read]
+    if not len(loads):
+        raise MeasureError(f"CK4 never rose before the read at {read * 1e9:.3f} ns")
+    edges = np.nonzero(ck < loads[-1])[0]
+    if len(edges) < depth + 1 or len(ck) < 2:
+        raise MeasureError(f"the clock rose {len(edges)} times before the nibble's load, fewer than {depth + 1}")
+    n = int(edges[-1])
+    period = float(np.median(np.diff(ck)))
+    if loads[-1] - ck[n] > period / 2:
+        raise MeasureError(f"CK4 rose {(loads[-1] - ck[n]) * 1e12:.0f} ps after its clock's edge, more than half "
+                           "a period: not the divided clock of this clock")
+    return float(ck[n - depth])
+
+
+def decision_eye(t: np.ndarray, v: np.ndarray, sent: np.ndarray, instants: np.ndarray, latency: int) -> DecisionEye:
+    """The eye of v (V) at the samplers' decision instants (s): the decision at instants[j] is
+    of the bit sent[latency + j] (latency: the bit compare's, measure.align's). height =
+    min_{b=1} v(instant) - max_{b=0} v(instant), v linearly interpolated. A latency that opens
+    the eye more than the bit compare's is a mismatch, and an error.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    instants, sent = np.asarray(instants, dtype=float), np.asarray(sent, dtype=int)
+    if len(t) != len(v) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the waveform's times are too few, not increasing, or not one a value")
+    if len(instants) < 2 or np.any(np.diff(instants) <= 0) or not np.all(np.isfinite(instants)):
+        raise MeasureError("the decision instants are too few or not in order")
+    if instants[0] < t[0] or instants[-1] > t[-1]:
+        raise MeasureError("a decision instant lies outside the waveform")
+    if not np.isin(sent, (0, 1)).all():
+        raise MeasureError("bits must be 0 or 1")
+    if not 0 <= latency <= len(sent) - len(instants):
+        raise MeasureError(f"latency {latency} with {len(instants)} decisions lies outside the {len(sent)} bits sent")
+    values = np.interp(instants, t, v)
+    windows = np.lib.stride_tricks.sliding_window_view(sent, len(instants)) == 1
+    balanced = windows.any(axis=1) & ~windows.all(axis=1)
+    if not balanced[latency]:
+        raise MeasureError("the bits at the decision instants are all equal")
+    heights = np.where(windows, values, np.inf).min(axis=1) - np.where(windows, -np.inf, values).max(axis=1)
+    heights[~balanced] = -np.inf
+    best = int(np.argmax(heights))
+    if heights[best] > heights[latency] and heights[best] > 0:
+        raise MeasureError(f"the decisions open most {best - latency:+d} bits from the bit compare's latency "
+                           f"({heights[best] * 1e3:.1f} mV against {heights[latency] * 1e3:.1f} mV): "
+                           "the decision instants and the compared bits disagree")
+    ones = windows[latency]
+    low = int(np.argmin(np.where(ones, values, np.inf)))
+    high = int(np.argmax(np.where(ones, -np.inf, values)))
+    return DecisionEye(height=float(values[low] - values[high]), lowest_one=float(values[low]),
+                       highest_zero=float(values[high]), worst_one=float(instants[low]),
+                       worst_zero=float(instants[high]), bits=len(instants))
 
 
 # ---- energy ------------------------------------------------------------------------------
+
+def window_mean(t: np.ndarray, values: np.ndarray, t_from: float, t_to: float) -> float:
+    """The mean of values over [t_from, t_to] (s): the trapezoidal integral of the samples
+    inside the window and of the values linearly interpolated at its two ends, divided by
+    t_to - t_from."""
+    if len(values) != len(t) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the waveform's times are too few, not increasing, or not one a value")
+    if t_to <= t_from or t_from < t[0] or t_to > t[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (t > t_from) & (t < t_to)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the averaging window holds fewer than three points")
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    samples = np.concatenate([[np.interp(t_from, t, values)], values[inside], [np.interp(t_to, t, values)]])
+    return float(np.trapezoid(samples, times) / (t_to - t_from))
+
 
 def energy_per_bit(t: np.ndarray, i_vdd: np.ndarray, vdd: float, v_iref: np.ndarray, i_iref: float,
                    t_from: float, t_to: float, bit_rate: float) -> float:
@@ -188,14 +369,25 @@ def energy_per_bit(t: np.ndarray, i_vdd: np.ndarray, vdd: float, v_iref: np.ndar
     i_vdd is ngspice's branch current of the supply source, negative while it delivers; i_iref
     is the reference current pushed into the slice at the node v_iref.
     """
-    if t_to <= t_from or t_from < t[0] or t_to > t[-1]:
-        raise MeasureError("the energy's window lies outside the waveform")
-    inside = (t >= t_from) & (t <= t_to)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError("the energy's window holds fewer than three points")
-    window = t[inside]
-    mean = lambda values: np.trapezoid(values[inside], window) / (window[-1] - window[0])  # noqa: E731
-    power = vdd * mean(-i_vdd) + mean(v_iref) * i_iref
+    power = vdd * window_mean(t, -i_vdd, t_from, t_to) + window_mean(t, v_iref, t_from, t_to) * i_iref
     if power <= 0:
         raise MeasureError(f"the slice draws {power:.3g} W: the supply current has the wrong sign")
     return power / bit_rate
+
+
+def source_power(t: np.ndarray, v_node: np.ndarray, i_source: np.ndarray, t_from: float, t_to: float) -> float:
+    """Mean power in W that a bench source delivers into the slice through its series resistor:
+    mean(v_node * -i_source) over [t_from, t_to] (s).
+
+    v_node is the node on the slice's side of the resistor (V), i_source ngspice's branch
+    current of the source (A), negative while it delivers: the resistor's own loss is not
+    counted. A slice that takes no power, or gives it back (the node or the current's sign
+    swapped), is refused.
+    """
+    if len(v_node) != len(i_source):
+        raise MeasureError(f"the node has {len(v_node)} values and the current {len(i_source)}")
+    power = window_mean(t, -np.asarray(v_node) * np.asarray(i_source), t_from, t_to)
+    if power <= 0:
+        raise MeasureError(f"the source delivers {power:.3g} W into the slice: not a load, or the current's "
+                           "sign or the node is wrong")
+    return power
