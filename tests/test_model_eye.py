@@ -1,0 +1,208 @@
+"""model/eye.py: the deterministic and statistical eyes, against known answers."""
+import math
+
+import numpy as np
+import pytest
+
+from model import eye
+from model.params import UI, Pulse
+from prbs import prbs7
+
+BITS = prbs7(300)
+DT = 5e-12
+
+
+def q_inverse(p):
+    """x with Q(x) = 0.5 erfc(x / sqrt 2) = p, by bisection."""
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if 0.5 * math.erfc(mid / math.sqrt(2)) > p else (low, mid)
+    return 0.5 * (low + high)
+
+
+def rect(amplitude, cursors=(), dt=DT, start=1e-9):
+    """A pulse of `amplitude` (V) over one UI from `start`, and cursors (n, V) one UI each."""
+    t = dt * np.arange(int(40e-9 / dt))
+    v = np.where((t >= start) & (t < start + UI - 1e-15), amplitude, 0.0)
+    for n, value in cursors:
+        v = v + np.where((t >= start + n * UI) & (t < start + (n + 1) * UI - 1e-15), value, 0.0)
+    return Pulse(dt=dt, t0=0.0, v=v)
+
+
+NONE = eye.Jitter(0.0, np.array([0.0]), np.array([1.0]))
+
+
+# ---- deterministic eye ---------------------------------------------------------------------
+
+def test_pulse_of_amplitude_a_gives_an_eye_of_2a():
+    found = eye.det_eye(rect(0.1), BITS)
+    assert found.height * 1e3 == pytest.approx(200.0, abs=0.01)
+    assert found.width == pytest.approx(1.0, abs=0.03)
+    assert found.bits == 256
+
+
+def test_swapped_sign_closes_the_eye():
+    # every phase but the bits' boundary (where the grid's sample sees neither) holds -2A
+    found = eye.det_eye(rect(-0.1), BITS)
+    assert found.height <= 0 and found.width == 0
+
+
+@pytest.mark.parametrize("n, value", [(1, 0.03), (1, -0.03), (-1, 0.03), (2, -0.01)])
+def test_one_cursor_takes_twice_its_size(n, value):
+    # PRBS7 holds every pattern of seven bits: the worst case 2 (A - |c|) is in the bits
+    found = eye.det_eye(rect(0.1, [(n, value)]), BITS)
+    assert found.height * 1e3 == pytest.approx(2 * (100 - abs(value) * 1e3), abs=0.01)
+
+
+def test_two_cursors_add():
+    found = eye.det_eye(rect(0.1, [(1, 0.03), (2, -0.01)]), BITS)
+    assert found.height * 1e3 == pytest.approx(2 * (100 - 30 - 10), abs=0.01)
+
+
+def test_waveform_is_the_sum_of_pulses():
+    t, v = eye.waveform(rect(0.1), [1, 0, 1, 1])
+    at = lambda when: v[int(round(when / 10e-12))]  # noqa: E731
+    assert at(1e-9 + 0.25e-9) == pytest.approx(0.1)  # bit 0, a one
+    assert at(1e-9 + 0.75e-9) == pytest.approx(-0.1)  # bit 1, a zero
+    assert at(1e-9 + 1.25e-9) == pytest.approx(0.1)
+
+
+def test_bad_bits_fail():
+    with pytest.raises(eye.EyeError):
+        eye.det_eye(rect(0.1), [0, 1, 2] * 100)
+    with pytest.raises(eye.EyeError):
+        eye.det_eye(rect(0.1), [])
+    with pytest.raises(eye.EyeError, match="too few"):
+        eye.det_eye(rect(0.1), BITS[:100])
+
+
+# ---- statistical eye -----------------------------------------------------------------------
+
+def test_no_isi_gaussian_noise_gives_2_a_less_7_03_sigma():
+    a, sigma = 0.1, 2e-3
+    found = eye.stat_eye(rect(a), sigma, NONE)
+    assert q_inverse(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert found.height * 1e3 == pytest.approx(2 * (a - 7.034 * sigma) * 1e3, abs=0.05)
+
+
+def test_noise_twice_as_large():
+    one = eye.stat_eye(rect(0.1), 2e-3, NONE).height
+    two = eye.stat_eye(rect(0.1), 4e-3, NONE).height
+    assert (0.2 - two) == pytest.approx(2 * (0.2 - one), rel=0.01)
+
+
+@pytest.mark.parametrize("value", [0.02, -0.02])
+def test_one_cursor_with_noise(value):
+    # ones' level: A - |c| below which half the ones (those with the cursor against them) hold
+    # 2e-12, so the 1e-12 level of all ones lies Q^-1(2e-12) sigma below it
+    a, sigma = 0.1, 1e-3
+    found = eye.stat_eye(rect(a, [(1, value)]), sigma, NONE)
+    expected = 2 * (a - abs(value) - q_inverse(2e-12) * sigma)
+    assert found.height * 1e3 == pytest.approx(expected * 1e3, abs=0.05)
+
+
+def test_offset_takes_twice_itself():
+    plain = eye.stat_eye(rect(0.1), 1e-3, NONE).height
+    shifted = eye.stat_eye(rect(0.1), 1e-3, NONE, offset=5e-3).height
+    assert (plain - shifted) * 1e3 == pytest.approx(10.0, abs=0.05)
+
+
+def test_dual_dirac_jitter_narrows_the_span_by_twice_itself():
+    p = rect(0.1, dt=1e-12)
+    plain = eye.stat_eye(p, 1e-3, NONE)
+    dj = eye.Jitter(0.0, np.array([-20e-12, 20e-12]), np.array([0.5, 0.5]))
+    narrowed = eye.stat_eye(p, 1e-3, dj)
+    assert plain.span == pytest.approx(1.0, abs=0.01)
+    assert narrowed.span == pytest.approx(1.0 - 2 * 20e-12 / UI, abs=0.01)
+
+
+def test_random_jitter_narrows_the_span():
+    # past the pulse's end a sample sees the neighbour's +/-A: an error half the time, so
+    # BER(d) = 1/2 Q(d / rj) at a distance d from each end; 1e-12 at d = Q^-1(2e-12) rj
+    rj = 5e-12
+    found = eye.stat_eye(rect(0.1, dt=1e-12), 1e-3, eye.Jitter(rj, np.array([0.0]), np.array([1.0])))
+    assert found.span == pytest.approx(1.0 - 2 * q_inverse(2e-12) * rj / UI, abs=0.01)
+    assert found.span < 0.9  # 2 x 6.9 x 5 ps = 69 ps: not 35 ps, not 138 ps
+
+
+def test_margin_is_the_span_less_tracking():
+    found = eye.stat_eye(rect(0.1, dt=1e-12), 1e-3, NONE, tracking=25e-12)
+    assert found.margin == pytest.approx(found.span - 0.05, abs=1e-9)
+
+
+def test_bathtub_is_low_inside_and_half_outside():
+    found = eye.stat_eye(rect(0.1), 1e-3, NONE)
+    inside = np.abs(found.phases - found.best_phase) < 0.3 * UI
+    assert np.all(found.ber[inside] < 1e-12)
+    assert np.max(found.ber) == pytest.approx(0.5, abs=0.01)
+
+
+def test_closed_eye_has_no_span():
+    found = eye.stat_eye(rect(0.1, [(1, 0.06), (2, 0.06)]), 1e-3, NONE)
+    assert found.height < 0
+    assert found.span == 0.0
+
+
+def test_bad_arguments_fail():
+    with pytest.raises(eye.EyeError):
+        eye.stat_eye(rect(0.1), -1e-3, NONE)
+    with pytest.raises(eye.EyeError):
+        eye.stat_eye(rect(0.1), 1e-3, NONE, ber=0.7)
+    with pytest.raises(eye.EyeError):
+        eye.stat_eye(Pulse(DT, 0.0, np.zeros(1000)), 1e-3, NONE)
+
+
+# ---- jitter and offset from the tables -----------------------------------------------------
+
+def test_ideal_table_gives_the_dither_alone():
+    phase = np.arange(64) * 15.625e-12
+    offsets, weights = eye.deterministic_jitter(phase)
+    assert sorted(set(np.round(offsets * 1e12, 6))) == [-15.625, 15.625]
+    assert weights.sum() == pytest.approx(1.0)
+
+
+def test_inl_moves_the_data_sample():
+    # code 20 late by 5 ps: its steps become 20.625 and 10.625 ps; the spacing to the edge
+    # code (c + 16) shrinks at c = 20 and grows at c = 4
+    phase = np.arange(64) * 15.625e-12
+    phase[20] += 5e-12
+    offsets, _ = eye.deterministic_jitter(phase)
+    inl = np.round((offsets.reshape(64, 2).mean(axis=1)) * 1e12, 6)
+    assert inl[20] == pytest.approx(-5.0 - 0.0, abs=1e-6)
+    assert inl[4] == pytest.approx(5.0, abs=1e-6)
+    assert np.max(np.abs(offsets)) * 1e12 == pytest.approx(20.625 + 5.0, abs=1e-6)
+
+
+def test_garbled_phase_table_fails():
+    with pytest.raises(eye.EyeError):
+        eye.deterministic_jitter(np.array([0.0, np.nan, 1e-12]))
+
+
+def test_residual_offset_is_the_largest_step_of_either_table():
+    even = (np.arange(32) - 16) * 3.2e-3
+    uneven = even.copy()
+    uneven[20:] += 1e-3  # one step of 4.2 mV
+    assert eye.residual_offset([even, uneven]) * 1e3 == pytest.approx(4.2)
+    assert eye.residual_offset([uneven, even]) * 1e3 == pytest.approx(4.2)
+    with pytest.raises(eye.EyeError):
+        eye.residual_offset([])
+
+
+def test_many_small_cursors_off_the_grid_match_the_binomial():
+    # 40 cursors of 0.73 mV (off the 0.1 mV grid): X = 0.73 mV (2 B - 40), B binomial(40, 1/2),
+    # plus noise sigma; the ones' 1e-12 level q solves sum_b P(b) Phi((q - x_b) / sigma) = 1e-12
+    a, c, sigma, count = 0.1, 0.73e-3, 1.5e-3, 40
+    found = eye.stat_eye(rect(a, [(n, c) for n in range(1, count + 1)]), sigma, NONE)
+    b = np.arange(count + 1)
+    weight = np.array([math.comb(count, k) for k in b]) / 2.0 ** count
+    x = c * (2 * b - count)
+    phi = lambda q: float(np.sum(weight * 0.5 * np.array([math.erfc(-(q - xb) / (sigma * math.sqrt(2))) for xb in x])))  # noqa: E731
+    low, high = -0.2, 0.0
+    for _ in range(100):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if phi(mid) < 1e-12 else (low, mid)
+    assert found.height * 1e3 == pytest.approx(2 * (a + low) * 1e3, abs=0.1)
+    # and not the worst case of all cursors against the bit, nor ISI ignored
+    assert abs(found.height - 2 * (a - count * c - 7.034 * sigma)) > 0.5e-3 * 2
+    assert abs(found.height - 2 * (a - 7.034 * sigma)) > 0.5e-3 * 2

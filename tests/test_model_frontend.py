@@ -1,0 +1,124 @@
+"""model/frontend.py: the front end's AC and .noise runs, on a circuit with known answers, on the
+slice's own leaves, and on missing or garbled ngspice output."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+from spice import BenchError, Corner  # noqa: E402
+
+from model import corners, frontend, pulse  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SMALL = pulse.Grid(dt=5e-12, count=1024)  # bins every 195 MHz up to 20 GHz
+R, C, R_LOAD = 1e3, 1e-12, 50.0
+K, T = 1.380649e-23, 300.15
+
+
+def known_circuit(corner):
+    """The deck's sources and probes into a passive network with known H, Z_in and noise:
+    50 ohm from each pad to ground, and 1 kohm + 1 pF from each pad to SIP/SIN."""
+    return ["* known-answer circuit for tests/test_model_frontend.py", ".temp 27",
+            "vsp sp 0 dc 0 ac 0.5", "vsn sn 0 dc 0 ac -0.5", "rsp sp cp 50", "rsn sn cn 50",
+            "cbp cp xp 100n", "cbn cn xn 100n", "vip xp PADP dc 0", "vin xn PADN dc 0",
+            f"rlp PADP 0 {R_LOAD:g}", f"rln PADN 0 {R_LOAD:g}",
+            f"r1p PADP SIP {R:g}", f"r1n PADN SIN {R:g}", f"c1p SIP 0 {C:g}", f"c1n SIN 0 {C:g}"]
+
+
+def fake_corner(tmp_path):
+    return Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+
+
+def test_ac_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(frontend, "circuit", known_circuit)
+    front = frontend.ac_front_end(fake_corner(tmp_path), tmp_path / "ac", SMALL)
+    f = SMALL.ac_freqs()
+    w = 2 * np.pi * f
+    h = 1 / (1 + 1j * w * R * C)
+    side = 1 / (1 / R_LOAD + 1 / (R + 1 / (1j * w * C)))
+    assert front.h == pytest.approx(h, rel=1e-4)
+    assert front.z_in == pytest.approx(2 * side, rel=1e-4)  # differential: twice a side
+    assert front.freqs == pytest.approx(f, rel=1e-12)
+
+
+def test_noise_known_answer(tmp_path, monkeypatch):
+    # a passive network at one temperature: v^2 = integral of 4 k T Re(Z_out) df a side, the two
+    # sides independent; Z_out = (R + Z_pad) || 1/(j w C), Z_pad = 50 || (50 + 1/(j w 100 nF))
+    monkeypatch.setattr(frontend, "circuit", known_circuit)
+    got = frontend.noise_front_end(fake_corner(tmp_path), tmp_path / "noise")
+    f = np.geomspace(1e6, 20e9, 200001)
+    w = 2 * np.pi * f
+    pad = 1 / (1 / R_LOAD + 1 / (50 + 1 / (1j * w * 100e-9)))
+    out = 1 / (1 / (R + pad) + 1j * w * C)
+    density = 4 * K * T * out.real
+    expected = math.sqrt(2 * np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(f)))
+    assert got * 1e6 == pytest.approx(expected * 1e6, rel=0.02)
+    assert got * 1e6 == pytest.approx(math.sqrt(2 * K * T / C) * 1e6, rel=0.1)  # nearly kT/C a side
+
+
+def test_deck_has_no_klu_and_states_its_band(tmp_path, monkeypatch):
+    monkeypatch.setattr(frontend, "circuit", known_circuit)
+    text = frontend.frontend_deck(fake_corner(tmp_path), tmp_path, SMALL)
+    assert not any(line.lower().startswith(".option") and "klu" in line.lower() for line in text.splitlines())
+    assert "noise v(SIP,SIN) vsp dec 20 1.0000e+06 2.0000e+10" in text
+    assert "set num_threads=1" in text
+
+
+def test_netlist_without_the_blocks_fails(tmp_path):
+    (tmp_path / "n.spice").write_text(".subckt ctle INP INN OUTP OUTN IB VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="lacks the blocks"):
+        frontend.circuit(fake_corner(tmp_path))
+
+
+def test_wire_load_is_read_from_the_slice(tmp_path):
+    found = frontend.wire_load()
+    assert set(found) == {"SIP", "SIN"} and found["SIP"] == found["SIN"]
+    (tmp_path / "slice.spice").write_text("* no wire load\n.subckt rx_slice A\n.ends\n")
+    with pytest.raises(frontend.FrontEndError):
+        frontend.wire_load(tmp_path / "slice.spice")
+
+
+def test_missing_or_garbled_ac_tables_fail(tmp_path):
+    freqs = np.array([1e6, 2e6, 3e6])
+    with pytest.raises(frontend.FrontEndError, match="no table"):
+        frontend.read_ac(tmp_path / "none.txt", freqs)
+    for case in ("model_ac_garbled.txt", "model_ac_short.txt", "model_ac_nan.txt", "model_ac_offgrid.txt"):
+        with pytest.raises(frontend.FrontEndError):
+            frontend.read_ac(CASES / case, freqs)
+    h, z = frontend.read_ac(CASES / "model_ac_good.txt", freqs)
+    assert h == pytest.approx([0.5 - 0.1j, 0.4 - 0.2j, 0.3 - 0.3j])
+    assert z == pytest.approx([100 + 0j, 99 - 1j, 98 - 2j])
+
+
+@pytest.mark.parametrize("case", ["model_noise_missing.log", "model_noise_nan.log", "model_noise_zero.log",
+                                  "model_noise_failed.log"])
+def test_missing_or_garbled_noise_fails(case):
+    with pytest.raises(frontend.FrontEndError):
+        frontend.read_noise((CASES / case).read_text())
+
+
+def test_noise_read():
+    assert frontend.read_noise("inoise_total = 1.2e-02\nonoise_total = 1.455325e-03\n") == pytest.approx(1.455325e-3)
+
+
+def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(frontend, "circuit", lambda corner: known_circuit(corner) + ["xbad SIP SIN nosuchcell"])
+    with pytest.raises(BenchError):
+        frontend.ac_front_end(fake_corner(tmp_path), tmp_path / "bad", SMALL)
+
+
+@pytest.mark.skipif(not (ROOT / "build" / "xschem" / "ctle.spice").is_file(), reason="make netlists first")
+def test_the_slice_at_tt(tmp_path):
+    """The real leaves at tt: physics only, no figure of today's design (it is being redesigned)."""
+    corner = corners.dev_corner("tt", tmp_path)
+    front = frontend.ac_front_end(corner, tmp_path / "ac")
+    i = int(np.argmin(np.abs(front.freqs - 100e6)))
+    assert 80 < abs(front.z_in[i]) < 120  # the 100 ohm termination, behind 200 fF a side
+    assert np.all(np.isfinite(front.h)) and abs(front.h[0]) > 0.1
+    noise = frontend.noise_front_end(corner, tmp_path / "noise")
+    assert 1e-5 < noise < 2e-2
