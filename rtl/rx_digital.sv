@@ -1,0 +1,204 @@
+// rx_digital: the logic of the receiver slice (top). Gearbox, CDR, offset calibration, PRBS
+// checker, eye scan and the register block, between rx_slice's nibbles and the user's bus.
+//
+// Ports (rx_slice's names in brackets):
+//   clk250_i          [CK250] sampler D0's divided clock, 250 MHz
+//   rst_ni            the logic's reset, active low, asynchronous; released on CK250
+//   d0q_i .. mq_i     [D0Q0..3 D1Q0..3 E0Q0..3 E1Q0..3 MQ0..3] the nibbles, bit k = Qk
+//   pid_o pie_o pim_o [PID0..5 PIE0..5 PIM0..5] the interpolator codes, binary (pie = pid + 16)
+//   td0_o td1_o te0_o te1_o [TD0_0..4 ..] the samplers' trims (16 = no trim), 5 bits each
+//   tm_o              [TM0..6] the monitor's threshold and trim (64 = 0 mV)
+//   rstb_o            [RSTB] the dividers' reset
+//   clk125_o          the 125 MHz clock of word_o and of the bus
+//   word_o            the 16-bit word, bit 0 the earliest UI (rx_gearbox), word_valid_o
+//   bus_*             the register bus (rx_regs), synchronous to clk125_o
+//
+// Clocks: clk125 is CK250 divided by two here (a flop on CK250 rising; exception: a clock made
+// by a flop, which the flow declares as a generated clock of CK250 by two). The only 250 MHz
+// flops are rx_gearbox's input register (on CK250 falling) and the divider and the reset
+// synchroniser below. Every other flop is on clk125's rising edge.
+//
+// Reset: RSTB must let the dividers go before CK250 runs at all, so it can come from no flop
+// clocked by CK250: rstb_o is rst_ni itself (exception: a port passed through). rx_slice's
+// header lets RSTB rise at any moment (the dividers retime its rise) and asks that it rise
+// with PIM = PID: in reset both codes are 0, and they stay equal until the registers move
+// them, so the monitor's divider starts at the data phase (MQk = D0Qk). Inside, rst_ni resets
+// every flop at once and is released through two flops on CK250, then two on clk125.
+module rx_digital (
+  input  logic        clk250_i,
+  input  logic        rst_ni,
+  input  logic [3:0]  d0q_i,
+  input  logic [3:0]  d1q_i,
+  input  logic [3:0]  e0q_i,
+  input  logic [3:0]  e1q_i,
+  input  logic [3:0]  mq_i,
+  output logic [5:0]  pid_o,
+  output logic [5:0]  pie_o,
+  output logic [5:0]  pim_o,
+  output logic [4:0]  td0_o,
+  output logic [4:0]  td1_o,
+  output logic [4:0]  te0_o,
+  output logic [4:0]  te1_o,
+  output logic [6:0]  tm_o,
+  output logic        rstb_o,
+  output logic        clk125_o,
+  output logic [15:0] word_o,
+  output logic        word_valid_o,
+  input  logic [5:0]  bus_addr_i,
+  input  logic [15:0] bus_wdata_i,
+  input  logic        bus_we_i,
+  input  logic        bus_re_i,
+  output logic [15:0] bus_rdata_o
+);
+
+  // ---- reset and the 125 MHz clock ----
+  logic [1:0] rst250_sync_q, rst125_sync_q;
+  logic       rst250_n, rst125_n, clk125_q;
+
+  always_ff @(posedge clk250_i or negedge rst_ni) begin
+    if (!rst_ni) rst250_sync_q <= '0;
+    else         rst250_sync_q <= {rst250_sync_q[0], 1'b1};
+  end
+  assign rst250_n = rst250_sync_q[1];
+
+  always_ff @(posedge clk250_i or negedge rst250_n) begin
+    if (!rst250_n) clk125_q <= 1'b0;
+    else           clk125_q <= ~clk125_q;
+  end
+
+  always_ff @(posedge clk125_q or negedge rst250_n) begin
+    if (!rst250_n) rst125_sync_q <= '0;
+    else           rst125_sync_q <= {rst125_sync_q[0], 1'b1};
+  end
+  assign rst125_n = rst125_sync_q[1];
+
+  // ---- the word ----
+  logic [15:0] data, edges;
+  logic [7:0]  mon;
+  logic        valid;
+
+  rx_gearbox u_gearbox (
+    .clk250_i, .rst250_ni(rst250_n), .clk125_i(clk125_q), .rst125_ni(rst125_n),
+    .d0q_i, .d1q_i, .e0q_i, .e1q_i, .mq_i,
+    .data_o(data), .edge_o(edges), .mon_o(mon), .valid_o(valid));
+
+  // ---- registers ----
+  logic        cal_start, cdr_en, scan_start, prbs_sel, prbs_clear, scan_ack;
+  logic [15:0] cdr_kp, cdr_ki, scan_dwell;
+  logic [5:0]  code_init;
+  logic signed [5:0] mon_ph_idle, scan_ph_min, scan_ph_max, mon_ph, point_ph;
+  logic signed [7:0] mon_thr_idle, scan_thr_min, scan_thr_max, point_thr;
+  logic [3:0]  scan_ph_step, scan_thr_step;
+  logic        cal_done, cal_busy, cdr_locked, prbs_locked, scan_busy, scan_done, point_valid;
+  logic [4:0]  cal_timeout;
+  logic [15:0] prbs_errors, point_count;
+  logic signed [15:0] cdr_freq;
+  logic [5:0]  pid, pie;
+  logic [4:0]  td0, td1, te0, te1;
+  logic [6:0]  cal_tm, scan_tm;
+  logic [5:0]  pim_q;
+  logic [6:0]  tm_q;
+
+  rx_regs u_regs (
+    .clk_i(clk125_q), .rst_ni(rst125_n),
+    .bus_addr_i, .bus_wdata_i, .bus_we_i, .bus_re_i, .bus_rdata_o,
+    .cal_start_o(cal_start), .cdr_en_o(cdr_en), .scan_start_o(scan_start),
+    .prbs_sel_o(prbs_sel), .prbs_clear_o(prbs_clear), .cdr_kp_o(cdr_kp), .cdr_ki_o(cdr_ki),
+    .code_init_o(code_init), .mon_ph_o(mon_ph_idle), .mon_thr_o(mon_thr_idle),
+    .scan_ph_min_o(scan_ph_min), .scan_ph_max_o(scan_ph_max),
+    .scan_thr_min_o(scan_thr_min), .scan_thr_max_o(scan_thr_max),
+    .scan_ph_step_o(scan_ph_step), .scan_thr_step_o(scan_thr_step), .scan_dwell_o(scan_dwell),
+    .scan_ack_o(scan_ack),
+    .cal_done_i(cal_done), .cal_busy_i(cal_busy), .cal_timeout_i(cal_timeout),
+    .cdr_locked_i(cdr_locked), .prbs_locked_i(prbs_locked), .scan_busy_i(scan_busy),
+    .scan_done_i(scan_done), .word_valid_i(valid), .prbs_errors_i(prbs_errors),
+    .pid_i(pid), .pie_i(pie), .pim_i(pim_q), .tm_i(tm_q),
+    .td0_i(td0), .td1_i(td1), .te0_i(te0), .te1_i(te1), .mon_zero_i(cal_tm),
+    .cdr_freq_i(cdr_freq), .point_valid_i(point_valid), .point_ph_i(point_ph),
+    .point_thr_i(point_thr), .point_count_i(point_count));
+
+  // ---- the loops ----
+  rx_cdr u_cdr (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .en_i(cdr_en), .code_init_i(code_init),
+    .kp_i(cdr_kp), .ki_i(cdr_ki), .data_i(data), .edge_i(edges), .valid_i(valid),
+    .code_o(pid), .edge_code_o(pie), .freq_o(cdr_freq), .locked_o(cdr_locked));
+
+  rx_offset_cal u_cal (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .start_i(cal_start),
+    .data_i(data), .edge_i(edges), .mon_i(mon), .valid_i(valid),
+    .td0_o(td0), .td1_o(td1), .te0_o(te0), .te1_o(te1), .tm_o(cal_tm),
+    .busy_o(cal_busy), .done_o(cal_done), .timeout_o(cal_timeout));
+
+  rx_prbs_check u_prbs (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .sel_i(prbs_sel), .clear_i(prbs_clear),
+    .data_i(data), .valid_i(valid), .errors_o(prbs_errors), .locked_o(prbs_locked));
+
+  rx_scan u_scan (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .start_i(scan_start),
+    .ph_min_i(scan_ph_min), .ph_max_i(scan_ph_max), .ph_step_i(scan_ph_step),
+    .thr_min_i(scan_thr_min), .thr_max_i(scan_thr_max), .thr_step_i(scan_thr_step),
+    .dwell_i(scan_dwell), .mon_ph_idle_i(mon_ph_idle), .mon_thr_idle_i(mon_thr_idle),
+    .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid), .ack_i(scan_ack),
+    .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done),
+    .point_valid_o(point_valid), .point_ph_o(point_ph), .point_thr_o(point_thr),
+    .point_count_o(point_count));
+
+  // ---- the monitor's codes, registered toward the slice ----
+  // While the calibration runs its search drives the monitor's DAC; after it, the scan (the
+  // trimmed zero plus the threshold offset). The monitor's code follows the data code plus the
+  // phase offset (mod 64) one step a cycle, the shortest way round, as the data code moves:
+  // one interpolator step at a time (docs/failures/pi-code-glitch.md). At reset both codes are
+  // 0, so the monitor's divider starts at the data phase (rx_slice: MQk = D0Qk).
+  logic [5:0] pim_target, pim_gap;
+  assign pim_target = pid + mon_ph;
+  assign pim_gap    = pim_target - pim_q;
+
+  always_ff @(posedge clk125_q or negedge rst125_n) begin
+    if (!rst125_n) begin
+      pim_q <= '0;
+      tm_q  <= 7'd64;  // 0 mV
+    end else begin
+      if (pim_gap != '0) pim_q <= (pim_gap < 6'd32) ? pim_q + 6'd1 : pim_q - 6'd1;
+      tm_q <= cal_busy ? cal_tm : scan_tm;
+    end
+  end
+
+  assign pid_o        = pid;
+  assign pie_o        = pie;
+  assign pim_o        = pim_q;
+  assign td0_o        = td0;
+  assign td1_o        = td1;
+  assign te0_o        = te0;
+  assign te1_o        = te1;
+  assign tm_o         = tm_q;
+  assign rstb_o       = rst_ni;
+  assign clk125_o     = clk125_q;
+  assign word_o       = data;
+  assign word_valid_o = valid;
+
+`ifndef SYNTHESIS
+  // Rules of the top, checked in simulation:
+  // Rule #1: the edge code is the data code + 16 (mod 64) at every cycle.
+  // Rule #2: the monitor's code moves by at most one code a cycle, so its divider never loses
+  //          its alignment.
+  logic       chk_q;
+  logic [5:0] pim_last_q;
+  always_ff @(posedge clk125_q or negedge rst125_n) begin
+    if (!rst125_n) begin
+      chk_q      <= 1'b0;
+      pim_last_q <= '0;
+    end else begin
+      chk_q      <= 1'b1;
+      pim_last_q <= pim_q;
+    end
+  end
+  always @(posedge clk125_q) begin
+    if (chk_q) begin
+      Rule1_edge: assert (pie_o == pid_o + 6'd16) else $error("rx_digital rule 1");
+      Rule2_monitor_walk: assert ((6'(pim_q - pim_last_q) <= 6'd1) || (6'(pim_last_q - pim_q) <= 6'd1))
+        else $error("rx_digital rule 2: monitor code %0d -> %0d", pim_last_q, pim_q);
+    end
+  end
+`endif
+
+endmodule

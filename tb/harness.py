@@ -1,0 +1,181 @@
+"""The cocotb side of the logic's benches: rx_digital in Icarus around the bit-level link
+(model/link.py), as the slice would hold it.
+
+The slice, one CK250 period (4 ns) at a time: CK250 rises, and the nibbles that the link made
+for this period are driven (the demuxes load on CK4 rising); 2 ns later CK250 falls (the
+gearbox reads the nibbles) and the codes that the logic drives now are read and handed to the
+link, which makes the next period's nibbles. So a code reaches the samplers one period after
+it is read, as the interpolators' retiming does. The register bus is driven half a 125 MHz
+cycle before the edge that takes it.
+
+Units: SI (s) in the link, ns in the simulator's timers.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+import os
+import pickle
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from model.link import Codes, Link
+
+HALF_PERIOD_NS = 2  # CK250 at 250 MHz
+CODE_PORTS = ("pid_o", "pie_o", "pim_o", "td0_o", "td1_o", "te0_o", "te1_o", "tm_o")
+
+# Register addresses (rtl/rx_regs.sv).
+CTRL, CDR_KP, CDR_KI, CODE_INIT, MON_PH, MON_THR = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
+SCAN_PH, SCAN_THR_MIN, SCAN_THR_MAX, SCAN_STEP, SCAN_DWELL = 0x06, 0x07, 0x08, 0x09, 0x0A
+STATUS, PRBS_ERRORS, CODES_D, CODES_M, TRIM_D, TRIM_E = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15
+MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT = 0x16, 0x17, 0x18, 0x19
+CAL_START, CDR_EN, SCAN_START, PRBS31, PRBS_CLEAR = 1, 2, 4, 8, 16
+
+
+def signed(value: int, bits: int) -> int:
+    """Two's complement of a bits-wide field."""
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def load_inputs() -> dict:
+    """The bench's inputs, pickled by tb/sim.py into the file that LOGIC_INPUTS names."""
+    path = os.environ.get("LOGIC_INPUTS")
+    if not path or not Path(path).is_file():
+        raise RuntimeError(f"LOGIC_INPUTS does not name the bench's inputs ({path!r})")
+    return pickle.loads(Path(path).read_bytes())
+
+
+class Results:
+    """Named checks and figures of one simulation, appended to the JSON-lines file that
+    LOGIC_RESULTS names (tb/sim.py reads it)."""
+
+    def __init__(self):
+        path = os.environ.get("LOGIC_RESULTS")
+        if not path:
+            raise RuntimeError("LOGIC_RESULTS is unset")
+        self.path = Path(path)
+
+    def _write(self, record: dict) -> None:
+        with self.path.open("a") as handle:
+            handle.write(json.dumps(record) + "\n")
+
+    def check(self, name: str, passed: bool, detail: str) -> bool:
+        self._write({"kind": "check", "name": name, "passed": bool(passed), "detail": detail})
+        cocotb.log.info("%s %s: %s", "pass" if passed else "FAIL", name, detail)
+        return bool(passed)
+
+    def value(self, name: str, value) -> None:
+        self._write({"kind": "value", "name": name, "value": value})
+
+    def done(self, test: str) -> None:
+        self._write({"kind": "done", "name": test})
+
+
+@dataclasses.dataclass
+class Flip:
+    """An injected error: the bits of mask flipped in one nibble (field d0 d1 e0 e1 mon) of the
+    CK250 period `period` (counted from the slice's start)."""
+    period: int
+    field: str
+    mask: int
+
+
+class Slice:
+    """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives."""
+
+    def __init__(self, dut, link: Link):
+        self.dut = dut
+        self.link = link
+        self.period = 0
+        self.flips: dict[int, list[Flip]] = {}
+        self._task = None
+
+    def codes(self) -> Codes:
+        values = [int(getattr(self.dut, name).value) for name in CODE_PORTS]
+        return Codes(*values)
+
+    def flip(self, flip: Flip) -> None:
+        self.flips.setdefault(flip.period, []).append(flip)
+
+    async def _clock(self) -> None:
+        dut = self.dut
+        nibbles = self.link.step(Codes(0, 16, 0))
+        while True:
+            for flip in self.flips.pop(self.period, []):
+                setattr(nibbles, flip.field, getattr(nibbles, flip.field) ^ flip.mask)
+            dut.clk250_i.value = 1
+            dut.d0q_i.value = nibbles.d0
+            dut.d1q_i.value = nibbles.d1
+            dut.e0q_i.value = nibbles.e0
+            dut.e1q_i.value = nibbles.e1
+            dut.mq_i.value = nibbles.mon
+            await Timer(HALF_PERIOD_NS, unit="ns")
+            dut.clk250_i.value = 0
+            nibbles = self.link.step(self.codes_or_rest())
+            self.period += 1
+            await Timer(HALF_PERIOD_NS, unit="ns")
+
+    def codes_or_rest(self) -> Codes:
+        """The codes the logic drives, or the rest codes (0, 16, 0 and the mid trims) while it
+        is in reset or drives an unknown (the reset test counts those)."""
+        dut = self.dut
+        if not (dut.rst_ni.value.is_resolvable and int(dut.rst_ni.value)):
+            return Codes(0, 16, 0)
+        if not all(getattr(dut, name).value.is_resolvable for name in CODE_PORTS):
+            return Codes(0, 16, 0)
+        return self.codes()
+
+    def start(self) -> None:
+        self._task = cocotb.start_soon(self._clock())
+
+
+class Bus:
+    """The register bus of rx_regs, driven on clk125's falling edge, taken on its rising edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        dut.bus_addr_i.value = 0
+        dut.bus_wdata_i.value = 0
+        dut.bus_we_i.value = 0
+        dut.bus_re_i.value = 0
+
+    async def write(self, addr: int, data: int) -> None:
+        dut = self.dut
+        await FallingEdge(dut.clk125_o)
+        dut.bus_addr_i.value = addr
+        dut.bus_wdata_i.value = data & 0xFFFF
+        dut.bus_we_i.value = 1
+        await FallingEdge(dut.clk125_o)
+        dut.bus_we_i.value = 0
+
+    async def read(self, addr: int) -> int:
+        dut = self.dut
+        await FallingEdge(dut.clk125_o)
+        dut.bus_addr_i.value = addr
+        dut.bus_re_i.value = 1
+        await FallingEdge(dut.clk125_o)
+        dut.bus_re_i.value = 0
+        return int(dut.bus_rdata_o.value)
+
+
+async def cycles(dut, count: int) -> None:
+    """Wait count rising edges of clk125."""
+    for _ in range(count):
+        await RisingEdge(dut.clk125_o)
+
+
+async def reset(dut, periods: int = 4) -> None:
+    """Hold rst_ni low for some CK250 periods (the clock runs), then release it and wait for
+    the word to be valid."""
+    dut.rst_ni.value = 0
+    await Timer(periods * 2 * HALF_PERIOD_NS, unit="ns")
+    dut.rst_ni.value = 1
+    for _ in range(64):
+        await RisingEdge(dut.clk250_i)
+        if dut.word_valid_o.value.is_resolvable and int(dut.word_valid_o.value):
+            return
+    raise RuntimeError("word_valid_o never rose after reset")

@@ -1,0 +1,65 @@
+"""The reset test (signoff bench `reset`): rx_digital in Icarus, every output checked for x or z
+at every CK250 period through a reset, the stated periods after it (with the calibration, the
+CDR and a scan started from the registers), a second reset in the middle of that and the same
+periods after it. Prints `unknown_outputs = N`: output bits found unknown, summed over the
+samples. The outputs are rtl/rx_digital.sv's output ports, read from its port list.
+
+Works in $SIGNOFF_DIR (else build/rtl/reset); exits non-zero, naming the cause, when the RTL does
+not build, the simulation cannot run or the test stops before its end.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tb"), str(ROOT / "benches" / "lib")]
+
+import inputs  # noqa: E402
+import sim  # noqa: E402
+from prbs import prbs7  # noqa: E402
+
+COUNTS = {"reset_periods": 16,     # CK250 periods in reset (64 ns), each checked
+          "after_periods": 4000}   # CK250 periods after each release (16 us, 2000 cycles at 125 MHz)
+
+
+def output_ports(path: Path = ROOT / "rtl" / "rx_digital.sv") -> list[str]:
+    """The output ports of rx_digital, from its port list; none found is an error."""
+    text = path.read_text()
+    header = text[text.index("module rx_digital"):text.index(");")]
+    names = re.findall(r"^\s*output\s+logic\s*(?:\[[^\]]*\]\s*)?(\w+)", header, re.M)
+    if not names:
+        raise sim.SimError(f"no output ports found in {path}")
+    return names
+
+
+def main() -> int:
+    started = time.time()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / "reset")
+    try:
+        names = output_ports()
+        params, _ = inputs.bench_params()
+        recorded = sim.simulate(folder, "cocotb_reset", {"params": params, "prbs7": prbs7(127),
+                                                         "outputs": names, "counts": COUNTS},
+                                expect=["reset_known"])
+    except sim.SimError as error:
+        print(f"reset test failed: {error}", file=sys.stderr)
+        return 1
+    if "reset_known" not in recorded.done or "unknown" not in recorded.values:
+        print("reset test failed: the test stopped before its end", file=sys.stderr)
+        return 1
+    for check in recorded.checks:
+        print(f"{'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
+    print(f"outputs = {len(names)}")
+    print(f"samples = {recorded.values['samples']}")
+    print(f"seconds = {time.time() - started:.1f}")
+    print(f"unknown_outputs = {sum(recorded.values['unknown'].values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+# rtl: the logic of the receiver slice (SystemVerilog)
+
+| file | block |
+|---|---|
+| rx_gearbox.sv | CK250 nibbles to the 16-UI word at 125 MHz (the only 250 MHz register, on CK250 falling) |
+| rx_cdr.sv | Alexander bang-bang detector, proportional plus integral loop, data code c and edge code c + 16 |
+| rx_trim_search.sv | the trim search of one sampler (docs/contracts.md), used five times by rx_offset_cal |
+| rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
+| rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag |
+| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI |
+| rx_regs.sv | the register block and its bus (the register map is in its header) |
+| rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), reset synchronisers |
+
+Each file's header states its rules; the numbered rules stand beside the logic as immediate
+assertions inside `ifndef SYNTHESIS`, checked in every simulation.
+
+Clocks, as the flow must time them: CK250 (clk250_i, 4 ns) clocks the gearbox's input register
+on its falling edge, the divider and the first reset synchroniser on its rising edge; clk125 is
+a generated clock, CK250 divided by two by the flop clk125_q (on CK250 rising), and clocks
+everything else. The gearbox's slot B is written on a CK250 falling edge 2 ns before the
+clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns.
+
+Lint, from the project's root (all three clean on this tree):
+
+    iverilog -g2012 -Wall -o /tmp/rx_digital.vvp -s rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv
+    verilator --lint-only -Wall --top-module rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv
+    yosys -p "read_slang --top rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv rtl/rx_trim_search.sv \
+      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv; \
+      hierarchy -check -top rx_digital; proc; check -assert"
+
+Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
+- `signoff sim signoff/lane.toml logic`: tb/run_logic.py, the self-checking bench (checks and
+  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`.
+- `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N`.
+- tb/train.py: `train(params, folder)` and `cdr_run(params, ppm, ramp_s, bits, folder)` for the
+  lane and model benches.
+- tests/faults/logic_pd_sign.patch: the phase detector's sign reversed; the logic bench fails on it.
