@@ -2,6 +2,8 @@
 #   make netlists   xschem leaves -> build/xschem/CELL.spice
 #   make venv       the pinned Python packages of requirements.txt into build/venv
 #   make lane       the transistor lane at the typical corner, through signoff
+#   make model sampler monitor pi   the model bench and the block benches at the typical corner
+#   make logic reset                the logic's self-checking bench and its reset test (Icarus)
 #   make test       the project's own tests
 #   make signoff    signoff run, whole, on every configuration in signoff/
 #   make docs       the plots in docs/ (generated files, committed; the eye needs make lane first)
@@ -13,7 +15,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv lane test signoff docs clean
+.PHONY: netlists venv lane model sampler monitor pi logic reset test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -28,8 +30,11 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-lane: netlists $(VENV)
-	signoff sim signoff/lane.toml lane --corner tt
+lane model sampler monitor pi: netlists $(VENV)
+	signoff sim signoff/lane.toml $@ --corner tt
+
+logic reset: $(VENV)
+	signoff sim signoff/lane.toml $@
 
 test: netlists $(VENV)
 	$(PYTHON) -m pytest -q tests

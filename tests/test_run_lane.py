@@ -1,0 +1,119 @@
+"""The lane bench's own functions: code bits, code sources, the clock sources, read times, the
+eye's window, the error of the model against the lane, and the deck they make."""
+import re
+
+import numpy as np
+import pytest
+
+import run_lane
+from measure import MeasureError
+
+
+def test_bits_of_is_lsb_first():
+    assert run_lane.bits_of(6, 3) == [0, 1, 1]
+    assert run_lane.bits_of(1, 6) == [1, 0, 0, 0, 0, 0]
+
+
+def codes(**more):
+    base = {"PID": 45, "PIE": 61, "PIM": 45, "TD0": 16, "TD1": 17, "TE0": 15, "TE1": 16, "TM": 64}
+    return {**base, **more}
+
+
+def levels(lines):
+    """node -> 1 or 0 from the code sources' lines."""
+    found = {}
+    for line in lines:
+        match = re.match(r"vc_(\S+) c_\S+ 0 (\S+)$", line)
+        if match:
+            found[match.group(1)] = 1 if match.group(2) == "{vdd}" else 0
+    return found
+
+
+def test_code_sources_put_each_bit_on_its_port():
+    found = levels(run_lane.code_sources(codes()))
+    assert [found[f"PID{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]  # 45 = 0b101101, LSB first
+    assert [found[f"TD1_{i}"] for i in range(5)] == [1, 0, 0, 0, 1]  # 17
+    assert [found[f"TE0_{i}"] for i in range(5)] == [1, 1, 1, 1, 0]  # 15
+    assert [found[f"TM{i}"] for i in range(7)] == [0, 0, 0, 0, 0, 0, 1]  # 64
+    assert len(found) == 6 * 3 + 5 * 4 + 7
+    lines = run_lane.code_sources(codes())
+    assert "rc_PID0 c_PID0 PID0 1k" in lines  # each through 1 kohm
+
+
+def test_with_changes_keeps_the_edge_code_16_after():
+    changed = run_lane.with_changes(codes(), ["PID=60"])
+    assert changed["PID"] == 60 and changed["PIE"] == 12  # (60 + 16) mod 64
+    assert run_lane.with_changes(codes(), [])["PIE"] == 61
+
+
+@pytest.mark.parametrize("item", ["PID=64", "TD0=32", "TM=128", "NOPE=1", "PID=x", "PID"])
+def test_with_changes_refuses_bad_items(item):
+    with pytest.raises(SystemExit):
+        run_lane.with_changes(codes(), [item])
+
+
+def pwl_points(line):
+    body = re.search(r"pwl\(([^)]*)\)", line).group(1).split()
+    return [(float(body[i]), body[i + 1]) for i in range(0, len(body), 2)]
+
+
+def test_clock_source_edges_and_period():
+    text = run_lane.clock_source("CKI", "0", "{vdd}", 1e-9)
+    source, resistor = text.splitlines()
+    assert resistor == "rck_CKI s_CKI CKI 50"
+    points = pwl_points(source)
+    rise = [(t, v) for t, v in points if v == "{vdd}"][0][0]
+    assert rise * 1e12 == pytest.approx(1000 + run_lane.CLOCK_EDGE * 1e12, abs=0.1)  # high after the edge
+    assert run_lane.CLOCK_EDGE * 1e12 == pytest.approx(50 / 0.6, abs=0.01)  # 50 ps 20-80 %
+    assert points[-1][0] * 1e12 == pytest.approx(2000, abs=0.1)  # one period, repeated from delay
+    assert re.search(r"r=1\.0+e-09", source)
+    high = [t for t, v in points if v == "{vdd}"]
+    assert (high[1] - high[0]) * 1e12 == pytest.approx(500 - run_lane.CLOCK_EDGE * 1e12, abs=0.1)  # 50 % duty
+    inverted = pwl_points(run_lane.clock_source("CKIB", "{vdd}", "0", 1e-9).splitlines()[0])
+    assert [v for _, v in inverted][2:5] == ["{vdd}", "{vdd}", "0"]  # starts high, falls at delay
+
+
+def ck250(t, first_fall):
+    """A 250 MHz square whose falling mid-rail crossings are at first_fall + n 4 ns."""
+    return np.where(((t - first_fall) % 4e-9) < 2e-9, 0.0, 1.8)
+
+
+def test_read_times_from_t_read():
+    t = np.arange(0, 160e-9, 10e-12)
+    reads = run_lane.read_times(t, {"v(ck250)": ck250(t, 1.005e-9)}, 1.8)
+    assert len(reads) == run_lane.READS
+    assert reads[0] >= run_lane.T_READ and reads[0] - 4e-9 < run_lane.T_READ
+    assert np.allclose(np.diff(reads), 4e-9)
+
+
+def test_read_times_refuses_a_short_run():
+    t = np.arange(0, 60e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        run_lane.read_times(t, {"v(ck250)": ck250(t, 1e-9)}, 1.8)
+
+
+def test_eye_window():
+    reads = np.array([20e-9, 24e-9, 28e-9])
+    start, end = run_lane.eye_window(reads)
+    assert (start * 1e12, end * 1e12) == pytest.approx((13000, 26000), abs=0.01)  # ps
+
+
+def test_percent_error_against_the_lane():
+    assert run_lane.percent_error(0.110, 0.100) == pytest.approx(10.0)
+    assert run_lane.percent_error(0.090, 0.100) == pytest.approx(10.0)
+    assert run_lane.percent_error(0.100, 0.090) == pytest.approx(11.111, abs=1e-3)  # the lane is the reference
+    with pytest.raises(MeasureError):
+        run_lane.percent_error(0.1, 0.0)
+    with pytest.raises(MeasureError):
+        run_lane.percent_error(float("nan"), 0.1)
+
+
+def test_deck_states_codes_reset_and_clocks(tmp_path):
+    text = run_lane.deck("HEADER", "NETLIST", tmp_path / "lane.txt", [1, 0, 1, 1], codes())
+    assert ".include HEADER" in text and ".include NETLIST" in text
+    assert f"{run_lane.T_RSTB - 50e-12:.4e} 0 {run_lane.T_RSTB + 50e-12:.4e} {{vdd}}" in text
+    assert text.count("rck_") == 4 and "rrst s_rstb RSTB 1k" in text
+    assert "vc_PID0 c_PID0 0 {vdd}" in text and "vc_PID1 c_PID1 0 0" in text
+    assert "set num_threads=1" in text and "wrdata" in text
+    for vector in run_lane.VECTORS:
+        assert vector in text
