@@ -5,11 +5,22 @@
 * a t0 buffer then six stages, stage k adding 2^k * 15.625 ps when Pk is high.
 * OUT keeps CKI's duty; OUTB is OUT's complement; 30 ps 0-100 % ramps, 0/VDD.
 * Idealised: exact 360/64-degree steps (no INL), no jitter other than the time-step
-* quantisation of CKI's crossing, CKIB/CKQ/CKQB unused (no load on them),
-* a code change takes effect on the next edge through each stage (it may glitch).
+* quantisation of CKI's crossing, CKIB/CKQ/CKQB unused (no load on them).
+* As in the transistor cell, the code is retimed by the output clock: six d_dff
+* registers take P0..P5 on OUT's rising edge, and the delay stages follow the
+* registered bits, so a code change lands just after an OUT edge (set and reset held
+* low through Alo: NULL inside a subckt is taken as a node). (The cell registers
+* its decoded thermometer; the twin's binary registers make the same timing.)
 * IB is terminated in 30 kohm to VSS (0.6 V at 20 uA). VSS is taken to be ground.
 .subckt pi CKI CKIB CKQ CKQB P0 P1 P2 P3 P4 P5 OUT OUTB IB VDD VSS t0=150p
-Aadc [CKI P0 P1 P2 P3 P4 P5] [x b0 b1 b2 b3 b4 b5] pi_adc
+Aadc [CKI P0 P1 P2 P3 P4 P5] [x q0 q1 q2 q3 q4 q5] pi_adc
+Alo [VSS] [lo] pi_adc
+Ar0 q0 x6p lo lo b0 nb0 pi_ff
+Ar1 q1 x6p lo lo b1 nb1 pi_ff
+Ar2 q2 x6p lo lo b2 nb2 pi_ff
+Ar3 q3 x6p lo lo b3 nb3 pi_ff
+Ar4 q4 x6p lo lo b4 nb4 pi_ff
+Ar5 q5 x6p lo lo b5 nb5 pi_ff
 Ad0 x x0 pi_t0
 Ainv0 b0 n0 pi_g
 Ainv1 b1 n1 pi_g
@@ -52,6 +63,7 @@ Rib IB VSS 30k
 .model pi_b d_buffer(rise_delay=1f fall_delay=1f)
 .model pi_and d_and(rise_delay=1f fall_delay=1f)
 .model pi_or d_or(rise_delay=1f fall_delay=1f)
+.model pi_ff d_dff(clk_delay=1f set_delay=1f reset_delay=1f ic=0 rise_delay=1f fall_delay=1f)
 * XSPICE holds each gate and bridge delay to at least 1 ps: t0 less the 15 ps to the
 * output ramp's mid-point and the 14 ps of the bridge and the 13 gates in the path
 .model pi_t0 d_buffer(rise_delay={t0-29p} fall_delay={t0-29p})

@@ -11,9 +11,14 @@
 * Loads: OUT and OUTB each drive a kit inverter of 10/20 um (about 35 to 40 fF of
 * gate, the sampler, div4 and demux4 clock inputs) and a 3.7 x 3.7 um kit MIM
 * capacitor (about 30 fF, the wire).
-* Per code: one 10 ns transient; the phase is the delay from CKI's rising 0.9 V
-* crossing near 8 ns to the next rising 0.9 V crossing of OUT, in degrees of 1 ns.
-* The same delay one period earlier checks settling (pi_settle_max_deg).
+* Per code: one 10 ns transient; the phase is the delay of OUT's first rising 0.9 V
+* crossing after 7.5 ns from the CKI rising 0.9 V crossing that precedes it by less than
+* one period, in degrees of 1 ns. The same delay one period earlier checks settling
+* (pi_settle_max_deg). This is a design bench: at 8 ns the AC-coupled nodes are still
+* settling from the start (the code-0 delay is about 6 ps short of its settled value at
+* 9 ns, benches/pi/run_pi.py's settle_up.txt), so its phases are not the sign-off ones;
+* those come from the sign-off bench benches/pi/run_pi.py, after 40 ns of settling and
+* with the code stepped live.
 * Figures: pi_nonmonotonic_steps (steps <= 0 over the 64 steps, 63 -> 0 included),
 * pi_inl_deg (largest distance from the line of slope 5.625 deg/code whose offset
 * is the least-squares best fit), pi_dnl_max_deg (largest |step - 5.625|),
@@ -112,10 +117,15 @@ while c < ncode
   let trise = -1
   let tfal = -1
   let iavg = 0
-  meas tran tck when v(cki)=$&vh rise=7
-  meas tran tck0 when v(cki)=$&vh rise=6
-  meas tran tout when v(out)=$&vh rise=1 td=$&tck
-  meas tran tout0 when v(out)=$&vh rise=1 td=$&tck0
+  * OUT's rising crossings after 6.5 ns and one period later; each is timed against the
+  * CKI rising crossing that precedes it by less than one period (the first after OUT - 1 ns)
+  meas tran tout0 when v(out)=$&vh rise=1 td=6.5n
+  let tw = tout0 + 0.5n
+  meas tran tout when v(out)=$&vh rise=1 td=$&tw
+  let tw = tout0 - 1n
+  meas tran tck0 when v(cki)=$&vh rise=1 td=$&tw
+  let tw = tout - 1n
+  meas tran tck when v(cki)=$&vh rise=1 td=$&tw
   meas tran toutb when v(outb)=$&vh rise=1 td=$&tout
   meas tran tfall when v(out)=$&vh fall=1 td=$&tout
   let tn = tout + 0.1n

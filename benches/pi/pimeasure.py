@@ -1,0 +1,193 @@
+"""Measurements of the interpolator bench: reference edges, the phase table and its unwrapping,
+INL, DNL, monotonicity, codes per UI, and the count of wrong output edges of a live code sweep.
+
+Units: seconds for times, degrees of the 1 GHz period for phases (360 deg = one period), as
+each function's docstring states; figures are converted to ps or deg only where printed.
+Every function refuses input it cannot measure (MeasureError), rather than return a zero.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+
+import numpy as np
+
+from measure import MeasureError
+
+CODES = 64  # interpolator codes over one clock period
+STEP_DEG = 360.0 / CODES  # 5.625 deg, the ideal phase step
+
+
+def _finite_1d(values, name: str, length: int | None = None) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    if length is not None and array.size != length:
+        raise MeasureError(f"{name} holds {array.size} values, not {length}")
+    return array
+
+
+def _sorted_times(values, name: str) -> np.ndarray:
+    array = _finite_1d(values, name)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} are not in increasing order")
+    return array
+
+
+# ---- reference edges and delays ------------------------------------------------------------
+
+def delays_after_reference(ref_rises, out_rises, period: float) -> np.ndarray:
+    """Delay of each output rising crossing after the reference (CKI) rising crossing that
+    precedes it by less than one period: d_i = t_out_i - max{t_ref <= t_out_i}, 0 <= d_i < T.
+
+    An output edge with no reference edge before it, or one whose preceding reference edge is
+    a period or more earlier (a missing reference edge), is refused.
+    """
+    ref = _sorted_times(ref_rises, "the reference edges")
+    out = _sorted_times(out_rises, "the output edges")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    index = np.searchsorted(ref, out, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("an output edge comes before the first reference edge")
+    delay = out - ref[index]
+    if np.any(delay >= period * (1 + 1e-6)):
+        raise MeasureError("an output edge lies a period or more after its preceding reference edge")
+    return delay
+
+
+def unwrap_delays(delays, period: float) -> np.ndarray:
+    """One delay a code, each in [0, T), unwrapped so that it rises with the code:
+    u_0 = d_0, u_(c+1) = u_c + wrap(d_(c+1) - d_c) with wrap into (-T/2, T/2]. A step that
+    goes down stays down (the measurement does not hide it)."""
+    d = _finite_1d(delays, "the delays")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    steps = np.diff(d)
+    steps = steps - period * np.ceil(steps / period - 0.5)
+    return np.concatenate([[d[0]], d[0] + np.cumsum(steps)])
+
+
+def phase_steps_deg(table, period: float) -> np.ndarray:
+    """The 64 steps of an unwrapped table of 64 delays (s), in deg: table[c+1] - table[c] for
+    c = 0..62 and the wrap, table[0] + T - table[63], as the 64th."""
+    u = _finite_1d(table, "the phase table", CODES)
+    steps = np.append(np.diff(u), u[0] + period - u[-1])
+    return steps * 360.0 / period
+
+
+def nonmonotonic_steps(steps_deg) -> int:
+    """Steps with no phase advance (step <= 0) over the 64 steps of a full turn, wrap included."""
+    s = _finite_1d(steps_deg, "the phase steps", CODES)
+    return int(np.count_nonzero(s <= 0))
+
+
+def inl_deg(table, period: float) -> float:
+    """Largest distance, in deg, of the unwrapped phase from the line of 360/64 deg a code
+    whose offset fits best (least squares): e_c = phi_c - 5.625 c - mean(phi - 5.625 c)."""
+    u = _finite_1d(table, "the phase table", CODES) * 360.0 / period
+    error = u - STEP_DEG * np.arange(CODES)
+    return float(np.max(np.abs(error - error.mean())))
+
+
+def dnl_max_deg(steps_deg) -> float:
+    """Largest |step - 5.625 deg| over the 64 steps, wrap included."""
+    s = _finite_1d(steps_deg, "the phase steps", CODES)
+    return float(np.max(np.abs(s - STEP_DEG)))
+
+
+def codes_per_ui(steps_deg) -> float:
+    """Codes with a positive phase step per UI (half the period): positive steps of the 64 / 2."""
+    s = _finite_1d(steps_deg, "the phase steps", CODES)
+    return float(np.count_nonzero(s > 0)) / 2.0
+
+
+def settled_delay(delays, period: float, most_spread: float) -> tuple[float, float]:
+    """The mean of the delays (each in [0, T)) of one code's settled periods, and their spread
+    (max - min), both in s. Delays on both sides of the period's end (T - e and +e) are taken
+    as one phase: each is moved by whole periods to the nearest of the first. The mean is
+    returned in [0, T). A spread above most_spread means the code has not settled: refused."""
+    d = _finite_1d(delays, "a code's delays")
+    if d.size < 2:
+        raise MeasureError("a code needs at least two settled periods")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    d = d - period * np.round((d - d[0]) / period)
+    spread = float(d.max() - d.min())
+    if spread > most_spread:
+        raise MeasureError(f"a code's delays spread {1e12 * spread:.2f} ps over its settled "
+                           f"periods, more than {1e12 * most_spread:.2f} ps")
+    return float(np.mod(d.mean(), period)), spread
+
+
+# ---- edges of a live sweep -----------------------------------------------------------------
+
+@dataclasses.dataclass
+class EdgeCount:
+    missing: int  # periods with no rising edge
+    extra: int  # rising edges beyond the one a period
+    runts: int  # high or low pulses shorter than the shortest allowed
+
+    @property
+    def wrong(self) -> int:
+        return self.missing + self.extra + self.runts
+
+
+def count_wrong_edges(rises, falls, period: float, t_from: float, t_to: float,
+                      shortest: float = 200e-12) -> EdgeCount:
+    """Count the wrong edges of a clock between t_from and t_to against one rising edge a period.
+
+    rises and falls are its mid-level crossings. First the runts: a high time (rise to the next
+    fall) or a low time (fall to the next rise) under `shortest` is one runt, and its two edges
+    are taken out. Then the rising edges left are walked in order from an accepted one: an edge
+    less than 3/4 of a period after the last accepted edge is extra (and not accepted); a gap of
+    g periods (rounded) means g - 1 missing edges, and so does a first edge 1.25 periods or more
+    after t_from, or a last one as far before t_to.
+    """
+    if not (period > 0 and shortest > 0 and t_to > t_from):
+        raise MeasureError("the edge count needs a positive period, a positive shortest pulse and a window")
+    r = _finite_1d(rises, "the rising edges")
+    f = _finite_1d(falls, "the falling edges")
+    if np.any(np.diff(r) <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("the edges are not in increasing order")
+    r = r[(r >= t_from) & (r <= t_to)]
+    f = f[(f >= t_from) & (f <= t_to)]
+    periods = (t_to - t_from) / period
+    if r.size < 2 or r.size < 0.5 * periods:
+        raise MeasureError(f"{r.size} rising edges in a window of {periods:.0f} periods: the clock does not run")
+    merged = sorted([(t, 1) for t in r] + [(t, 0) for t in f])
+    if any(k0 == k1 for (_, k0), (_, k1) in zip(merged, merged[1:])):
+        raise MeasureError("two rising (or two falling) crossings follow each other: the edges are garbled")
+    runts = 0
+    kept = []
+    for when, kind in merged:
+        if kept and when - kept[-1][0] < shortest:
+            kept.pop()  # the pulse that this edge ends is a runt: drop both its edges
+            runts += 1
+            continue
+        kept.append((when, kind))
+    # Dropping a runt can leave two edges of one kind side by side: keep the first of each.
+    clean = [e for k, e in enumerate(kept) if k == 0 or e[1] != kept[k - 1][1]]
+    r = np.array([when for when, kind in clean if kind == 1])
+    if r.size < 2:
+        raise MeasureError("fewer than two clean rising edges: the clock does not run")
+    missing = max(0, int(np.floor((r[0] - t_from) / period - 0.25)))
+    missing += max(0, int(np.floor((t_to - r[-1]) / period - 0.25)))
+    extra = 0
+    last = r[0]
+    for edge in r[1:]:
+        gap = (edge - last) / period
+        if gap < 0.75:
+            extra += 1
+            continue
+        missing += int(round(gap)) - 1
+        last = edge
+    return EdgeCount(missing, extra, runts)
+
+
+def farthest_from(values, centre: float) -> float:
+    """The value farthest from centre (the first of equals): the worst duty cycle of the codes."""
+    v = _finite_1d(values, "the values")
+    return float(v[int(np.argmax(np.abs(v - centre)))])
