@@ -5,6 +5,11 @@
   cdr_run  the same, then `bits` bits with the far end at `ppm` and the drift ramp of `ramp_s`
            over the run; records each 125 MHz update's data code, frequency word, PRBS error
            count and checker lock
+  scan_eye the same bring-up (the CDR from INPUTS["start_code"], else code 0), the codes read,
+           then rx_scan through the registers over tb/train.py's stages with PRBS7 flowing and
+           the CDR closed: the map and the row at the trimmed zero (map_grids), then the edge
+           windows that the map points to (edge_grids); records every point's phase offset,
+           threshold offset and mismatch count, each stage's grid, and what stopped it early
 """
 
 from __future__ import annotations
@@ -12,7 +17,8 @@ from __future__ import annotations
 import cocotb
 
 import harness
-from harness import Bus, Results, Slice, cycles, reset
+import train as training
+from harness import Bus, Results, Slice, cycles, reset, signed
 from model.link import Link
 
 INPUTS = harness.load_inputs()
@@ -89,3 +95,68 @@ async def cdr_run(dut):
     results.value("run", {**found, "start_s": link.start, "code": code, "freq": freq, "errors": errors,
                           "locked": locked})
     results.done("cdr_run")
+
+
+async def scan_grid(dut, bus: Bus, grid: dict) -> tuple[list[list[int]], str]:
+    """One rx_scan run over grid (tb/train.py's keys) through the registers, the CDR kept
+    closed; returns [phase, threshold, count] a point in the order read, and '' or what went
+    wrong. Polls STATUS at most (dwell + 40) times a point (by count, never by time)."""
+    await bus.write(harness.SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
+    await bus.write(harness.SCAN_THR_MIN, grid["thr_min"] & 255)
+    await bus.write(harness.SCAN_THR_MAX, grid["thr_max"] & 255)
+    await bus.write(harness.SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
+    await bus.write(harness.SCAN_DWELL, grid["dwell"])
+    await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+    points = training.grid_points(grid)
+    got: list[list[int]] = []
+    for _ in range(len(points) * (grid["dwell"] + 40)):
+        status = await bus.read(harness.STATUS)
+        if (status >> 11) & 1:
+            point = await bus.read(harness.SCAN_POINT)
+            count = await bus.read(harness.SCAN_COUNT)
+            got.append([signed(point, 6), signed(point >> 8, 8), count])
+        elif (status >> 10) & 1 and len(got) >= len(points):
+            return got, ""
+    return got, f"the scan of {grid} read {len(got)} of {len(points)} points before its poll limit"
+
+
+@cocotb.test()
+async def scan_eye(dut):
+    results = Results()
+    params = INPUTS["params"]
+    link = Link(params, INPUTS["prbs7"], seed=INPUTS.get("seed", 1))
+    _, bus, found = await bring_up(dut, link)
+    codes = await read_codes(bus)
+    results.value("codes", {**codes, **found})
+    stages, points = [], []
+    stopped = training.bring_up_differs(codes, INPUTS.get("trained"))
+    if found["lock_cycles"] < 0 or not codes["cal_done"]:
+        stopped = f"no scan: calibration done {codes['cal_done']}, CDR lock after {found['lock_cycles']} cycles"
+    if not stopped:
+        dwell = INPUTS["scan_dwell"]
+        threshold = params.samplers["MON"].threshold
+        try:
+            grids = training.map_grids(codes["mon_zero"], dwell)
+        except training.ScanError as error:
+            grids, stopped = [], str(error)
+        for grid in grids:
+            got, stopped = await scan_grid(dut, bus, grid)
+            stages.append(grid)
+            points += got
+            if stopped:
+                break
+        if not stopped:
+            try:
+                grids = training.edge_grids(training.merge(points)[0], threshold, codes["mon_zero"], dwell)
+            except training.ScanError as error:
+                grids, stopped = [], str(error)
+            for grid in grids:
+                got, stopped = await scan_grid(dut, bus, grid)
+                stages.append(grid)
+                points += got
+                if stopped:
+                    break
+        codes_after = await read_codes(bus)
+        results.value("codes_after", codes_after)
+    results.value("scan", {"stages": stages, "points": points, "stopped": stopped})
+    results.done("scan_eye")
