@@ -13,7 +13,7 @@
 *   PADP PADN               the pads
 *   CKI CKIB CKQ CKQB       1 GHz quadrature clocks, CMOS, from outside the slice
 *   IREF                    20 uA reference current, pushed in
-*   RSTB                    divider reset, active low
+*   RSTB                    divider reset, active low, asynchronous (its rise is retimed inside)
 *   PID0..5 PIE0..5 PIM0..5 the three interpolators' codes, binary, LSB first
 *   TD0_0..4 TD1_0..4 TE0_0..4 TE1_0..4   the samplers' trim codes (16 = no trim)
 *   TM0..6                  the monitor's threshold and trim (64 = 0 mV)
@@ -24,15 +24,47 @@
 * Timing and alignment. D0 samples on CKD rising, D1 on CKDB rising (500 ps later), E0 on CKE
 * rising (code + 16: 250 ps after CKD, the edge between D0's bit and D1's), E1 on CKEB, the
 * monitor on CKM. Each sampler's demux4 loads its nibble on its own CK4 rising, Q0 the
-* earliest of its four bits. RSTB must rise 200 to 320 ps before a CKD rising edge: a div4
-* counts an edge that comes 200 ps or more after RSTB rises (its recovery at ss) and none
-* that comes within 80 ps, so E1's edge 250 ps before CKD is not counted, and
-* the five div4 then start on the next rising edge of their own clocks, D0's first, so E0's,
-* D1's and E1's CK4 lag CK250 by 250, 500 and 750 ps, and the monitor's CK4 lags by its
-* phase against CKD. Read at CK250 falling, the nibbles of one CK250 period then hold eight
-* consecutive UIs in the order D0Q0 D1Q0 D0Q1 D1Q1 D0Q2 D1Q2 D0Q3 D1Q3 (earliest first);
-* E0Qk is the edge between D0Qk and D1Qk, E1Qk the edge after D1Qk; the monitor at the data
-* phase (PIM = PID) gives MQk = D0Qk.
+* earliest of its four bits.
+* Reset: RSTB (active low) may rise at any moment, from the logic or a pin: no window against
+* any clock. Its fall clears every divider at once (asynchronous). Its rise is retimed: D0's
+* div4 takes it on CKDB rising (rt1) and passes it on as R1 (D0's RSTBO); each divider takes
+* R1 (D0 its own rt1) on its CKR and lets its counter go at its own CK falling edge (rt2), and
+* its CK4 first rises on the next CK rising edge. Calling N0 the CKD rising edge on which CK250
+* first rises, D0's rt1 took RSTB at N0 - 1.5 ns (on CKDB; an RSTB rise at any moment lands on
+* one CKDB edge or the next, and either is fine, as everything after it counts from that
+* edge); R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the route: 0.28 ns at tt,
+* 0.36 ns at ss, 0.23 ns at ff, with six or seven dividers on R1 in div4_align.py). The clocks, chosen so that no data or edge divider takes R1 or its own rt1 output
+* within about 100 ps of the moment it changes:
+*   D0  CK = CKD   CKR = CKDB  rt1 at N0 - 1.5 ns (RSTB), rt2 at N0 - 0.5 ns, CK4 at N0
+*   E0  CK = CKE   CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 - 0.25 ns, CK4 at N0 + 0.25 ns
+*   D1  CK = CKDB  CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0, CK4 at N0 + 0.5 ns
+*   E1  CK = CKEB  CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 + 0.25 ns, CK4 at N0 + 0.75 ns
+*   MON CK = CKM   CKR = CKM   rt1 on the first CKM rising edge after R1, rt2 0.5 ns later
+* so E0's, D1's and E1's CK4 lag CK250 by 250, 500 and 750 ps whatever moment RSTB rose.
+* Read at CK250 falling, the nibbles of one CK250 period then hold eight consecutive UIs in the
+* order D0Q0 D1Q0 D0Q1 D1Q1 D0Q2 D1Q2 D0Q3 D1Q3 (earliest first); E0Qk is the edge between D0Qk
+* and D1Qk, E1Qk the edge after D1Qk.
+* Monitor: with phi = ((PIM - PID) mod 64) x 15.625 ps, CKM's nominal delay after CKD, the
+* monitor's CK4 lags CK250 by phi when phi lies below the step phase phi_S, and by phi - 1 ns
+* (it leads CK250) above it. Below phi_S, MQk is the monitor's sample taken phi after D0Qk's;
+* above it, the sample taken 1 ns - phi before D0Qk's. The monitor at the data phase
+* (PIM = PID, phi = 0) gives MQk = D0Qk. phi_S sits where CKM's rising edge meets R1's change
+* (about 0.5 ns + t_R1 after CKD): measured with ten dividers on R1 (div4_align.py sweep; the
+* slice has four, so its phi_S is a little earlier) between 844 and 875 ps at tt (codes 54
+* and 56), 938 and 969 ps at ss (60 and 62), 781 and 813 ps at ff (50 and 52). So, over
+* the three corners, a code difference of 0 to 46 gives a lag of phi, 62 and 63 a lag of
+* phi - 1 ns, and 47 to 61 one or the other by corner and temperature. At every code the
+* alignment is set by the clocks and the R1 path alone, never by the moment RSTB rose; the
+* logic releases RSTB with PIM = PID and moves PIM afterwards: a running divider follows its
+* clock's phase, so the monitor's alignment then follows the unwrapped phase (one monitor
+* sample more of lag for each full turn of PIM upwards).
+* Figures: benches/blocks/div4_align.py align tt ss ff (schematic; the five dividers with
+* their demux4 on 1 GHz squares through 50 ohm, RSTB through 1 kohm at 16 moments across one
+* CKD period): misaligned moments 0 of 16 at tt, at ss and at ff; at every moment and corner
+* E0, D1 and E1 lag CK250 by 250.5, 500.2 and 750.0 ps, and monitor dividers at phi = 0, 500
+* and 968.75 ps by 0.2, 501.4 to 502.0 and -29.9 to -29.2 ps; RSTB's rise to CK250's first
+* rise 1.66 to 2.60 ns at tt (1.69 to 2.63 at ss, 1.64 to 2.58 at ff). The phi_S figures come
+* from its sweep at one moment. Not run: the whole lane with this reset (benches/lane).
 *
 * Floorplan (um), from which the wire loads below are estimated at 0.2 fF a um of route plus
 * 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in
@@ -53,18 +85,20 @@ xbias IREF IB_CTLE1 IB_CTLE2 IB_PID IB_PIE IB_PIM IB_TD0 IB_TD1 IB_TE0 IB_TE1 IB
 xpid CKI CKIB CKQ CKQB PID0 PID1 PID2 PID3 PID4 PID5 CKD CKDB IB_PID VDD VSS pi
 xpie CKI CKIB CKQ CKQB PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 CKE CKEB IB_PIE VDD VSS pi
 xpim CKI CKIB CKQ CKQB PIM0 PIM1 PIM2 PIM3 PIM4 PIM5 CKM CKMB IB_PIM VDD VSS pi
-xd0 SIP SIN CKD RSTB TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 IB_TD0 D0Q0 D0Q1 D0Q2 D0Q3 CK250 VDD VSS sampler
-xd1 SIP SIN CKDB RSTB TD1_0 TD1_1 TD1_2 TD1_3 TD1_4 IB_TD1 D1Q0 D1Q1 D1Q2 D1Q3 CK4_D1 VDD VSS sampler
-xe0 SIP SIN CKE RSTB TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 IB_TE0 E0Q0 E0Q1 E0Q2 E0Q3 CK4_E0 VDD VSS sampler
-xe1 SIP SIN CKEB RSTB TE1_0 TE1_1 TE1_2 TE1_3 TE1_4 IB_TE1 E1Q0 E1Q1 E1Q2 E1Q3 CK4_E1 VDD VSS sampler
-xmon SIP SIN CKM RSTB TM0 TM1 TM2 TM3 TM4 TM5 TM6 IB_TM MQ0 MQ1 MQ2 MQ3 CK4_M VDD VSS monitor
+xd0 SIP SIN CKD CKDB RSTB TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 IB_TD0 D0Q0 D0Q1 D0Q2 D0Q3 CK250 R1 VDD VSS sampler
+xd1 SIP SIN CKDB CKE R1 TD1_0 TD1_1 TD1_2 TD1_3 TD1_4 IB_TD1 D1Q0 D1Q1 D1Q2 D1Q3 CK4_D1 RSTBO_D1 VDD VSS sampler
+xe0 SIP SIN CKE CKE R1 TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 IB_TE0 E0Q0 E0Q1 E0Q2 E0Q3 CK4_E0 RSTBO_E0 VDD VSS sampler
+xe1 SIP SIN CKEB CKE R1 TE1_0 TE1_1 TE1_2 TE1_3 TE1_4 IB_TE1 E1Q0 E1Q1 E1Q2 E1Q3 CK4_E1 RSTBO_E1 VDD VSS sampler
+xmon SIP SIN CKM CKM R1 TM0 TM1 TM2 TM3 TM4 TM5 TM6 IB_TM MQ0 MQ1 MQ2 MQ3 CK4_M RSTBO_M VDD VSS monitor
 * Sampler input: ctle 2 to the five samplers, a 125 um spine plus 10 um stubs.
 C_WL_SIP SIP VSS 37f
 C_WL_SIN SIN VSS 37f
-* Sampler clocks: pi to its samplers, 40 um (data, edge) and 60 um (monitor).
+* Sampler clocks: pi to its samplers, 40 um (data, edge) and 60 um (monitor); CKDB on to D0's
+* row (25 um more, 5 fF) for its divider's CKR; CKE on from E0's row up to D1's and E1's
+* (75 um more, 15 fF) for their dividers' CKR.
 C_WL_CKD CKD VSS 10f
-C_WL_CKDB CKDB VSS 10f
-C_WL_CKE CKE VSS 10f
+C_WL_CKDB CKDB VSS 15f
+C_WL_CKE CKE VSS 25f
 C_WL_CKEB CKEB VSS 10f
 C_WL_CKM CKM VSS 14f
 * The monitor pi's unused output: its 10 um stub, so that its buffer sees a small load.
@@ -85,8 +119,15 @@ C_WL_IB_TD1 IB_TD1 VSS 37f
 C_WL_IB_TE0 IB_TE0 VSS 27f
 C_WL_IB_TE1 IB_TE1 VSS 42f
 C_WL_IB_TM IB_TM VSS 22f
-* Divider reset along the bank, 150 um.
-C_WL_RSTB RSTB VSS 32f
+* Divider reset: RSTB from the bottom pins to D0's row, 100 um; R1 (D0's RSTBO) along the bank
+* to E1's row (50 um up) and the monitor's (50 um down), 100 um and five pins; the other
+* dividers' RSTBO unused, a pin each.
+C_WL_RSTB RSTB VSS 22f
+C_WL_R1 R1 VSS 22f
+C_WL_RSTBO_D1 RSTBO_D1 VSS 2f
+C_WL_RSTBO_E0 RSTBO_E0 VSS 2f
+C_WL_RSTBO_E1 RSTBO_E1 VSS 2f
+C_WL_RSTBO_M RSTBO_M VSS 2f
 * To the logic at the right edge: CK250 and the twenty nibble bits, 100 um each.
 C_WL_CK250 CK250 VSS 22f
 C_WL_CK4_D1 CK4_D1 VSS 2f

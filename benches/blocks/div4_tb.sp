@@ -2,13 +2,16 @@
 * Corner lines: tt 1.8 V 27 C (as written); ss: lib ss, vdd=1.71, temp 100; ff: lib ff, vdd=1.89, temp 0.
 * CK: 1 GHz rail-to-rail square, 50 ps 20-80 % edges, through 50 ohm (the interpolator's CMOS
 * buffer stands behind it in the slice). CK rises (50 % at the source) at 0.5 ns + k ns.
-* Two divs on the same CK: XA has RSTB released while CK is high (10.75 ns), XB while CK is low
-* (11.25 ns); both must first raise CK4 on the CK rising edge at 11.5 ns (edge 1 after release).
+* Two divs on the same CK, each retiming its own RSTB on CK (CKR = CK, as D0 would with its own
+* clock): XA has RSTB released while CK is high (10.75 ns), XB while CK is low (11.25 ns); both
+* take the release on the CK rising edge at 11.5 ns (retiming flip-flop rt1), pass it on at CK
+* falling (12.0 ns, rt2) and must first raise CK4 on the CK rising edge at 12.5 ns (edge 2 after
+* the release). The five dividers' alignment in the slice is div4_align.py's.
 * Load on each CK4: a demux4 (its CK4 input, the real next stage) plus a kit MIM capacitor of
 * about 23 fF standing in for the logic's register clock pin and the wire (about 30 fF in all).
 * Figures: div4_clk_q_ps (CK 50 % at the pin to CK4 50 %, rising, steady state; worst of XA, XB),
 * div4_duty_pct (CK4 high time over its period), div4_first_edge (which CK rising edge after
-* release gave the first CK4 rise: 1 = the first), div4_period_ns, div4_reset_max_mv (CK4 while
+* release gave the first CK4 rise: 2 = the second), div4_period_ns, div4_reset_max_mv (CK4 while
 * held in reset), div4_idd_ua (mean current from VDD of XA alone, with its CK4 load).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/div4.spice
@@ -30,14 +33,17 @@ Rra rsas rstba 50
 Vrb rsbs 0 PWL(0 0 11.208n 0 11.292n {vdd})
 Rrb rsbs rstbb 50
 
-XA ck rstba ck4a vdda 0 div4
-XB ck rstbb ck4b vddb 0 div4
+XA ck ck rstba ck4a roa vdda 0 div4
+XB ck ck rstbb ck4b rob vddb 0 div4
 
 * next stage: demux4 (CK4 input, CK input) and logic + wire stand-in
 XLA 0 ck ck4a qa0 qa1 qa2 qa3 vddl 0 demux4
 XLB 0 ck ck4b qb0 qb1 qb2 qb3 vddl 0 demux4
 XCA ck4a 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 XCB ck4b 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+* XA stands where D0 stands: its RSTBO carries the retimed reset along the bank to four
+* dividers (about 24 fF of wire and 4 x 8 fF of RSTB pins): a kit MIM capacitor of about 56 fF.
+XRA roa 0 sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2 MF=1 m=1
 
 .control
 set num_threads=1
