@@ -2,19 +2,25 @@
 * Corner lines: tt 1.8 V 27 C (as written); ss: lib ss, vdd=1.71, temp 100; ff: lib ff, vdd=1.89, temp 0.
 * CK: 1 GHz rail-to-rail square, 50 ps 20-80 % edges, through 50 ohm (the interpolator's CMOS
 * buffer stands behind it in the slice); CK rising edge k (50 % at the source) at 0.5 ns + k ns.
-* RSTB (div4) released at 6.75 ns through 50 ohm, so edge 7 (7.5 ns) is the first CK rising edge
-* with RSTB high: div4 raises CK4 on it and on every fourth edge after it (7, 11, 15 ...).
+* RSTB (div4) released at 6.75 ns through 50 ohm; div4's CKR is CK here, so its rt1 takes the
+* release on edge 7 (7.5 ns), its rt2 on CK falling at 8 ns, and CK4 first rises on edge 8
+* (8.5 ns), then on every fourth edge after it (8, 12, 16 ...). RSTBO (ro) drives a 2 fF stub.
 * D: the sampler's QP stand-in, a PWL through 50 ohm with 50 ps 20-80 % edges, holding bit k
 * (vector pat below, PRBS7 x^7 + x^6 + 1 from seed 1011010) from 200 ps after CK rising edge k
 * to 200 ps after edge k+1.
 * Check: on CK4 rising at edge n the demux loads the bits of edges n-4 .. n-1 into Q0 .. Q3
 * (Q0 the earliest). Each Q is read 2 ns after the CK4 edge (mid 250 MHz cycle) and must be a
-* clean level (below 20 % or above 80 % of VDD) equal to its bit; 18 nibbles, n = 7 .. 75.
+* clean level (below 20 % or above 80 % of VDD) equal to its bit; 18 nibbles, n = 8 .. 76.
 * Loads: each Q drives a kit MIM capacitor of about 20 fF (logic input register and wire); CK4
 * drives the demux4 and a kit MIM capacitor of about 25 fF (logic clock pin and wire).
 * Figures: demux_errors, demux_nibbles, ck_cin_ff (charge drawn on CK by div4 + demux4 over a CK
 * rising edge / VDD, mean of four edges; ck_cin_div4_ff and ck_cin_demux4_ff split it),
 * div4_idd_ua and demux4_idd_ua (mean supply currents, 8 CK4 periods).
+* Run at tt (ngspice, the schematic netlists of build/xschem): demux_errors 0 of 18 nibbles;
+* ck_cin_ff 18.7 (div4 15.5, its CK and CKR together; demux4 3.2); div4_idd_ua 71.6;
+* demux4_idd_ua 94.3; CK4 first rising 106 ps after edge 8 (a meas added to a copy of the
+* deck). Before div4's reset retiming (ports CK RSTB CK4, same bench): 13.6 (10.4; 3.2), 63.3
+* and 92.7, CK4 first on edge 7.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/div4.spice
 .include ../../build/xschem/demux4.spice
@@ -46,7 +52,8 @@ Vd ds 0 PWL(0 0 0.6583n 0 0.7417n {vdd} 2.6583n {vdd} 2.7416n 0 3.6583n 0 3.7416
 + 77.7416n {vdd} 78.6583n {vdd} 78.7416n 0)
 Rd ds d 50
 
-XDIV ckd rstb ck4 vddd 0 div4
+XDIV ckd ckd rstb ck4 ro vddd 0 div4
+C_WL_RO ro 0 2f
 XDMX d ckm ck4 q0 q1 q2 q3 vddm 0 demux4
 
 XC4 ck4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
@@ -57,13 +64,13 @@ XCQ3 q3 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
 
 .control
 set num_threads=1
-tran 5p 78n
+tran 5p 79n
 let vd = v(vdd)[0]
 let lo = 0.2 * vd
 let hi = 0.8 * vd
 let ok = 1
 compose pat values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
-let k1 = 7
+let k1 = 8
 let nnib = 18
 let nerr = 0
 let nchk = 0

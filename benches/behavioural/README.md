@@ -16,8 +16,12 @@ offset, noise, metastability, kickback or input load; `sa_dac5` and `sa_dac7` ar
 3 mV-a-code threshold sources (offset binary at 16 and 64, OP = 1.2 V - thr/2, ON = 1.2 V +
 thr/2) with no INL, settling or output resistance; `pi` is an exact digitally selected delay
 of CKI (150 ps plus code x 15.625 ps, six binary transport-delay stages) with no INL and no
-load on CKIB/CKQ/CKQB; `div4` is a two-flop Johnson counter (CK4 rises 50 ps after the first
-CK rising edge with RSTB high, then every fourth); `demux4` is an ideal 4-bit shift register
+load on CKIB/CKQ/CKQB; `div4` is a two-flop Johnson counter whose reset release is retimed as
+in the cell (RSTB low clears everything at once; its rise is taken by a flop on CKR rising,
+whose output is RSTBO, 280 ps after that CKR edge, then by a flop on CK falling, and CK4 rises
+50 ps after the next CK rising edge, then every fourth; with CKR = CK, on CK rising edge 2
+after RSTB's rise), with no setup, hold or recovery window and one fixed RSTBO delay;
+`demux4` is an ideal 4-bit shift register
 on CK falling loaded into Q0..Q3 (Q0 the earliest bit) on CK4 rising, with no setup or hold
 window; `rx_bias` terminates IREF in 30 kohm and sources 20 uA from ideal current sources
 with no compliance limit; every other IB pin is a 30 kohm termination (0.6 V at 20 uA).
@@ -25,9 +29,16 @@ Digital outputs switch between 0 and V(VDD) with 30 ps ramps, and VSS is taken t
 Clock and data crossings are seen through XSPICE adc_bridge at the simulator's time points,
 and XSPICE holds every gate and bridge delay to at least 1 ps, which the models' internal
 delays allow for: with a 2 ps maximum time step the measured delays are 151.35 ps (pi,
-code 0, 15.625 ps a code exactly), 81.35 ps (sa), 51.35 ps (div4) and 51 ps (demux4), so
+code 0, 15.625 ps a code exactly), 81.35 ps (sa), 51.35 ps (div4, CK to CK4; 281.3 ps CKR to
+RSTBO) and 51 ps (demux4), so
 decks using these twins should set a maximum step of about 2 ps. `twins_tb.sp` closes the
 whole chain on them (PRBS7 at 2 Gb/s through pads, termination, two CTLE stages, three PIs
-and five samplers with their DACs, dividers and demuxes to the nibbles) and prints
-`twins_errors = N`; it was run at VDD 1.8 V (and, by editing `vsup`, at 1.71 V and 1.89 V)
-with 0 errors over 304 data decisions plus 152 monitor and 304 edge decisions.
+and five samplers with their DACs, dividers and demuxes to the nibbles; the dividers wired
+as in rx_slice.spice, D0's RSTBO passed on to the other four) and prints `twins_errors = N`;
+run with ngspice at VDD 1.8 V (and, by editing `vsup`, at 1.71 V and 1.89 V), it gave 0 errors
+over 296 data decisions plus 148 monitor and 296 edge decisions at each, with D0's CK4 first
+rising at 7.31 ns (RSTB rising at 5.05 ns, taken on CKDB at 5.76 ns) and E0's, D1's and E1's
+250, 500 and 750 ps after it, the monitor's with it; with RSTB's rise moved to 5.55 ns and
+5.80 ns (by editing `Vrst`, at 1.8 V), also 0 errors, D0's CK4 first at 7.31 and 8.31 ns and
+the same lags. (Before the dividers' retiming, its CK4 first rose at 5.31 ns and 304 data
+decisions were compared.)
