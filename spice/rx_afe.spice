@@ -1,8 +1,11 @@
 * rx_afe: the analog front end of the receiver slice, from the two pads to the sampler input.
-*   PADP/PADN -> rx_pad x2 -> rx_term -> ctle (stage 1) -> ctle (stage 2) -> OUTP/OUTN
+*   PADP/PADN -> rx_pad x2 -> rx_term -> ctle (stage 1) -> ctle2 (stage 2) -> OUTP/OUTN
+* The two stages are two cells that differ in their degeneration (xschem/ctle.sch, xschem/ctle2.sch):
+* stage 1 the low zero (118 MHz), stage 2 the higher (556 MHz), split against the channel's pulse.
+* Each stage holds its own output CM at about 1.27 V against a reference made from its IB.
 * Ports: PADP PADN  the receiver's pads (200 fF each, in rx_pad)
 *        OUTP OUTN  ctle stage 2's outputs: the sampler input, where the eye is measured
-*        IB1 IB2    20 uA bias from rx_bias into each ctle stage
+*        IB1 IB2    20 uA bias from rx_bias into each ctle stage (each IB pin sits near 1.29 V)
 *        VDD VSS
 * Wire loads (C_WL_*): estimated routing capacitance, one a net between blocks, from the
 * slice's floorplan in rx_slice.spice at 0.2 fF a um of route plus 2 fF of pins a net;
@@ -16,7 +19,7 @@ xpadp PADP INTP VDD VSS rx_pad
 xpadn PADN INTN VDD VSS rx_pad
 xterm INTP INTN VDD VSS rx_term
 xctle1 INTP INTN M1P M1N IB1 VDD VSS ctle
-xctle2 M1P M1N OUTP OUTN IB2 VDD VSS ctle
+xctle2 M1P M1N OUTP OUTN IB2 VDD VSS ctle2
 C_WL_INTP INTP VSS 10f
 C_WL_INTN INTN VSS 10f
 C_WL_M1P M1P VSS 8f

@@ -16,7 +16,9 @@ Topology
 - MB: diode-connected pmos with a sixteenth of the cascode's W/L, driven by MN2: it makes PCAS,
   the gate of all cascodes, about one overdrive below the mirror gates' level.
 - MP1..MP10 + MC1..MC10: ten cascoded pmos outputs, each sourcing 20 uA out of its IB_* pin into
-  the diode-connected nfet of its block (V(IB) 0.45 to 0.9 V).
+  the diode-connected nfet of its block (V(IB) 0.45 to 0.9 V); IB_CTLE1 and IB_CTLE2 go instead into
+  each ctle stage's Vgs multiplier, its common-mode reference, at 1.28 to 1.29 V (ctle_vref_v of
+  benches/blocks/ctle_tb.sp), inside the 1 % compliance below.
   IB_CTLE1, IB_CTLE2: the two ctle stages; IB_PID, IB_PIE, IB_PIM: the data, edge and monitor
   interpolators; IB_TD0, IB_TD1, IB_TE0, IB_TE1: the sa_dac5 of the data and edge samplers;
   IB_TM: the monitor's sa_dac7.

@@ -1,37 +1,52 @@
-* ctle bench: two ctle stages in cascade, AC and DC figures, and a 2 Gb/s PRBS7 eye through the channel.
-* Corner lines: tt 1.8 V 27 C (as written); ss: lib ss, vdd=1.71, .temp 100; ff: lib ff, vdd=1.89, .temp 0.
+* ctle bench: stage 1 (ctle) and stage 2 (ctle2) in cascade, their AC and DC figures, output common
+* mode and supply rejection, output impedance, and a 2 Gb/s PRBS7 eye through the channel.
+* Corner lines: tt 1.8 V 27 C as written (the three lines after this header). ss and ff, as signoff's
+* corners: the kit's section ss (ff) of combined/sky130.lib.spice with parameters_res_high and
+* parameters_cap_high (res_low, cap_low) and rescap/res_high__cap_high (res_low__cap_low) in place of
+* the nominal ones, .param vdd=1.71 (1.89), .temp 100 (0).
 *
-* Circuit A (AC and DC figures): a 100 ohm differential source (50 ohm a side, plain bench resistors)
-*   at an input common mode of 1.25 V drives X1A, whose output drives X2A through about 10 fF of wire.
-* Circuit B (transient eye): the far-end source of the bench model (50 ohm a side, 800 mVppd into a
-*   matched load, 1.6 Vppd open circuit, 60 ps 20-80 % edges, PRBS7 x^7+x^6+1 from seed 1111111,
-*   2 Gb/s) -> 100 nF board capacitors a side -> channel/channel.sp -> 200 fF a side standing for
-*   the pad and ESD load (rx_pad) -> 2 x 50 ohm to a centre tap held at 1.25 V (standing for rx_term)
-*   -> X1B -> X2B. Bench-side resistors and capacitors are plain elements: they are not IP.
-* In both circuits each ctle IB takes 20 uA from an ideal current source from VDD, standing for an
-*   IB_CTLE output of rx_bias. Each stage has its own VDD source, so its supply current is measured
-*   alone (the 20 uA of IB is not counted: it belongs to rx_bias).
+* Bias: each circuit has its own rx_bias (build/xschem/rx_bias.spice) fed by a 20 uA bench source into
+* IREF, as the lane feeds the slice; IB_CTLE1 and IB_CTLE2 bias the two stages, and the outputs
+* that no stage takes here go into diode-connected nfet_01v8 W=2 L=1 (the rx_bias bench's load).
+* Circuit A (AC, DC, supply): a 100 ohm differential source (50 ohm a side, plain bench resistors) at
+*   an input common mode of 1.25 V drives X1A (ctle), whose output drives X2A (ctle2) through about
+*   8 fF of wire; one supply VDDA feeds both stages and rx_bias through 0 V sense sources.
+* Circuit C (output impedance): a second ctle2, X2C, inputs at 1.275 V through 500 ohm a side, no
+*   load: AC currents of +0.5 A into OUTP and -0.5 A into OUTN; V(OUTP)-V(OUTN) is then the
+*   impedance of one side (its admittance Y = 1/Z).
+* Circuit B (transient eye): the far-end source of the bench model (50 ohm a side, 1.6 Vppd open
+*   circuit, 60 ps 20-80 % edges, PRBS7 x^7+x^6+1 from seed 1111111, 2 Gb/s) -> 100 nF board
+*   capacitors a side -> channel/channel.sp -> rx_afe (spice/rx_afe.spice: rx_pad x2, rx_term, ctle,
+*   ctle2 and their wire loads) -> the sampler load.
 * Load of stage 2, a side: five sampler input gates (kit nfet_01v8 W=2 L=0.4, mult=5, source, drain
 *   and body at VSS, about 6 fF each) and about 40 fF of wire (kit MIM 4.3 x 4.3 um to VSS).
-*   Load of stage 1: stage 2's input and about 10 fF of wire a side (kit MIM 2 x 2 um).
+*   Load of stage 1 in circuit A: stage 2's input and about 10 fF of wire a side (kit MIM 2 x 2 um).
 *
-* Figures (name = value lines; a failed measurement prints -999):
-*   ctle_dc_db, ctle_500m_db, ctle_1g_db, ctle_peak_db, ctle_peak_ghz: stage 1 of circuit A, gain
-*     from its input pins to its output pins (differential), at 1 MHz, 500 MHz, 1 GHz and at the peak.
-*   ctle_boost_db: stage 1 gain at 1 GHz over its gain at 1 MHz.
-*   ctle2_*: the same for stage 2 (loaded by the samplers); ctle_casc_*: the cascade.
-*   ctle_vcm_v, ctle1_vcm_v: output common mode of stage 2 and of stage 1 at an input CM of 1.25 V;
+* Figures (name = value lines; the deck quits with exit code 1 naming the figure when a measure fails):
+*   ctle_dc_db, ctle_500m_db, ctle_1g_db, ctle_peak_db, ctle_peak_ghz, ctle_boost_db: stage 1 (X1A),
+*     gain from its input pins to its output pins at 1 MHz, 500 MHz, 1 GHz and at the peak; boost =
+*     gain at 1 GHz over gain at 1 MHz. ctle2_*: the same for stage 2 (X2A, loaded by the samplers);
+*     ctle_casc_*: the cascade.
+*   ctle1_vcm_v, ctle_vcm_v: output common mode of stage 1 and stage 2 at input CM 1.25 V;
 *   ctle_vcm_lo_v, ctle_vcm_hi_v: stage 1 output CM at input CM 1.15 V and 1.40 V.
-*   ctle_vib_v: V(IB) of stage 1. ctle_idd_ma: VDD current of one stage (stage 1, mA);
-*   ctle_casc_idd_ma: both stages.
-*   ctle_compr_db: stage 1 large-signal DC gain for -350 mV -> +350 mV differential (700 mVppd)
-*     over its small-signal DC gain; ctle_casc_compr_db: the same for the cascade.
+*   ctle_vref_v: V(IB) of stage 1, the common-mode reference; ctle_tg_v: its tail gate.
+*   ctle_vcm_min_v, ctle_vcm_max_v: lowest and highest output CM of the two stages over VDD 1.71 to
+*     1.89 V (DC sweep, 10 mV steps); ctle_cm_dc_rej_db: 20 log10 of the largest |dVcm/dVDD| of the
+*     two stages over that sweep (end points); ctle_dm_dc_rej_db: the same for the differential output.
+*   ctle_cm_psrr_1m_db, _10m_db, _100m_db: stage 2's output CM against an AC ripple on VDDA (input
+*     source quiet); ctle_dm_psrr_*: its differential output against the same ripple.
+*   ctle_idd_ma, ctle2_idd_ma: VDD current of each stage (its bias loop included, IB not: IB belongs
+*     to rx_bias); ctle_casc_idd_ma: both.
+*   ctle_compr_db, ctle_casc_compr_db: large-signal DC gain for -350 -> +350 mV differential
+*     (700 mVppd) over the small-signal DC gain, stage 1 and cascade.
+*   ctle2_rout_ohm, ctle2_cout_ff: stage 2's own output resistance a side (1 MHz) and output
+*     capacitance a side (from the imaginary part of its admittance at 500 MHz), with no load.
 *   ctle_eye_mv, ctle_eye_ui: eye at stage 2's output (the sampler input, circuit B), over
 *     ctle_eye_bits bits after 30 settling bits: height = lowest one minus highest zero at the best
 *     of 64 phases 1/32 UI apart; width = contiguous span of phases with positive height, in UI.
 *   ctle_eye_best_phase_ui: the best phase, in UI after 1.75 ns past the start of each bit as sent.
 *   ctle_eye_in_mvpp: differential peak-to-peak at stage 1's input pins during the eye bits.
-* Run from benches/blocks (the includes are relative): ngspice -b ctle_tb.sp; about 1.5 minutes a corner.
+* Run from benches/blocks (the includes are relative): ngspice -b ctle_tb.sp.
 * The eye is that of the linear path alone: no sampler kickback, no noise, no jitter.
 *
 * PRBS7 bits as sent (bit k starts at k x 500 ps):
@@ -40,34 +55,53 @@
 *   00010100011110010001011001110101001111101000011100010010011011010110111
 *   10110001101001011101110011001010101111111000000100000110000101000111100
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/ctle.spice
-.include ../../channel/channel.sp
 .param vdd=1.8
 .temp 27
+.include ../../build/xschem/ctle.spice
+.include ../../build/xschem/ctle2.spice
+.include ../../build/xschem/rx_bias.spice
+.include ../../build/xschem/rx_pad.spice
+.include ../../build/xschem/rx_term.spice
+.include ../../spice/rx_afe.spice
+.include ../../channel/channel.sp
 
-*** circuit A: AC and DC
-VDD1A vdd1a 0 {vdd}
-VDD2A vdd2a 0 {vdd}
-VDDBA vddba 0 {vdd}
+*** circuit A: AC, DC and supply
+VDDA vdda 0 {vdd}
+VS1A vdda vdd1a 0
+VS2A vdda vdd2a 0
+VSBA vdda vddba 0
 VAP sap 0 dc 1.25 ac 0.5
 VAN san 0 dc 1.25 ac -0.5
 RAP sap ainp 50
 RAN san ainn 50
-IB1A vddba aib1 20u
-IB2A vddba aib2 20u
+IREFA 0 airef 20u
+XBA airef aib1 aib2 cib al3 al4 al5 al6 al7 al8 al9 vddba 0 rx_bias
+XLA3 al3 al3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA4 al4 al4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA5 al5 al5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA6 al6 al6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA7 al7 al7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA8 al8 al8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLA9 al9 al9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 X1A ainp ainn am1p am1n aib1 vdd1a 0 ctle
 XW1AP am1p 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 XW1AN am1n 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-X2A am1p am1n aoutp aoutn aib2 vdd2a 0 ctle
+X2A am1p am1n aoutp aoutn aib2 vdd2a 0 ctle2
 XSAP 0 aoutp 0 0 sky130_fd_pr__nfet_01v8 L=0.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 XSAN 0 aoutn 0 0 sky130_fd_pr__nfet_01v8 L=0.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
-XW2AP aoutp 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
-XW2AN aoutn 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
+XWAP aoutp 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
+XWAN aoutn 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
 
-*** circuit B: PRBS7 through the channel
-VDD1B vdd1b 0 {vdd}
-VDD2B vdd2b 0 {vdd}
-VDDBB vddbb 0 {vdd}
+*** circuit C: stage 2's own output impedance (its IB from circuit A's rx_bias)
+VCI cin 0 1.275
+RCP cin cinp 500
+RCN cin cinn 500
+X2C cinp cinn coutp coutn cib vdda 0 ctle2
+IZP 0 coutp dc 0 ac 0.5
+IZN 0 coutn dc 0 ac -0.5
+
+*** circuit B: PRBS7 through the channel and rx_afe
+VDDB vddb 0 {vdd}
 VFP fp 0 PWL(
 + 0p 0.50 3000p 0.50 3100p 1.30 3500p 1.30 3600p 0.50 6000p 0.50 6100p 1.30 7000p 1.30
 + 7100p 0.50 9000p 0.50 9100p 1.30 9500p 1.30 9600p 0.50 10000p 0.50 10100p 1.30 10500p 1.30
@@ -154,43 +188,44 @@ RFP fp fp1 50
 RFN fn fn1 50
 CBP fp1 chp 100n
 CBN fn1 chn 100n
-XCH chp chn binp binn channel
-CPADP binp 0 200f
-CPADN binn 0 200f
-RTP binp bct 50
-RTN binn bct 50
-VCT bct 0 1.25
-IB1B vddbb bib1 20u
-IB2B vddbb bib2 20u
-X1B binp binn bm1p bm1n bib1 vdd1b 0 ctle
-XW1BP bm1p 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-XW1BN bm1n 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-X2B bm1p bm1n boutp boutn bib2 vdd2b 0 ctle
+XCH chp chn bpadp bpadn channel
+IREFB 0 biref 20u
+XBB biref bib1 bib2 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 vddb 0 rx_bias
+XLB2 bl2 bl2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB3 bl3 bl3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB4 bl4 bl4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB5 bl5 bl5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB6 bl6 bl6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB7 bl7 bl7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB8 bl8 bl8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XLB9 bl9 bl9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XAFE bpadp bpadn boutp boutn bib1 bib2 vddb 0 rx_afe
 XSBP 0 boutp 0 0 sky130_fd_pr__nfet_01v8 L=0.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
 XSBN 0 boutn 0 0 sky130_fd_pr__nfet_01v8 L=0.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=5 m=5
-XW2BP boutp 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
-XW2BN boutn 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
+XWBP boutp 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
+XWBN boutn 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
 
 .control
 set num_threads=1
 set noaskquit
+let bad = 0
 
 * ---- operating point at input CM 1.25 V
 op
-let ctle_vcm_v = (v(aoutp)+v(aoutn))/2
 let ctle1_vcm_v = (v(am1p)+v(am1n))/2
-let ctle_vib_v = v(aib1)
-let ctle_idd_ma = -i(vdd1a)*1000
-let ctle_casc_idd_ma = -(i(vdd1a)+i(vdd2a))*1000
-let vo1_0 = v(am1p)-v(am1n)
-let vo2_0 = v(aoutp)-v(aoutn)
-echo ctle_vcm_v = $&ctle_vcm_v
+let ctle_vcm_v = (v(aoutp)+v(aoutn))/2
+let ctle_vref_v = v(aib1)
+let ctle_tg_v = v(x1a.tg)
+let ctle_idd_ma = i(vs1a)*1000
+let ctle2_idd_ma = i(vs2a)*1000
+let ctle_casc_idd_ma = ctle_idd_ma + ctle2_idd_ma
 echo ctle1_vcm_v = $&ctle1_vcm_v
-echo ctle_vib_v = $&ctle_vib_v
+echo ctle_vcm_v = $&ctle_vcm_v
+echo ctle_vref_v = $&ctle_vref_v
+echo ctle_tg_v = $&ctle_tg_v
 echo ctle_idd_ma = $&ctle_idd_ma
+echo ctle2_idd_ma = $&ctle2_idd_ma
 echo ctle_casc_idd_ma = $&ctle_casc_idd_ma
-let cgg = @m.xsap.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo ctle_load_cgg_ff = $&cgg
 
 * ---- output CM at the ends of the input CM range
 alter vap dc=1.15
@@ -206,11 +241,39 @@ echo ctle_vcm_hi_v = $&ctle_vcm_hi_v
 alter vap dc=1.25
 alter van dc=1.25
 
+* ---- supply: DC sweep of VDDA over 1.71 to 1.89 V
+dc vdda 1.71 1.89 0.01
+let c1 = (v(am1p)+v(am1n))/2
+let c2 = (v(aoutp)+v(aoutn))/2
+let d2 = v(aoutp)-v(aoutn)
+let n = length(c1)
+let ctle_vcm_min_v = vecmin(c1)
+let ctle_vcm_max_v = vecmax(c1)
+if vecmin(c2) < ctle_vcm_min_v
+  let ctle_vcm_min_v = vecmin(c2)
+end
+if vecmax(c2) > ctle_vcm_max_v
+  let ctle_vcm_max_v = vecmax(c2)
+end
+let s1 = abs(c1[n-1]-c1[0])/0.18
+let s2 = abs(c2[n-1]-c2[0])/0.18
+let sd = abs(d2[n-1]-d2[0])/0.18
+if s2 > s1
+  let s1 = s2
+end
+let ctle_cm_dc_rej_db = db(s1)
+let ctle_dm_dc_rej_db = db(sd + 1e-12)
+echo ctle_vcm_min_v = $&ctle_vcm_min_v
+echo ctle_vcm_max_v = $&ctle_vcm_max_v
+echo ctle_cm_dc_rej_db = $&ctle_cm_dc_rej_db
+echo ctle_dm_dc_rej_db = $&ctle_dm_dc_rej_db
+
 * ---- AC at input CM 1.25 V
 ac dec 100 1e6 20e9
 let g1 = db((v(am1p)-v(am1n))/(v(ainp)-v(ainn)))
 let g2 = db((v(aoutp)-v(aoutn))/(v(am1p)-v(am1n)))
 let gc = db((v(aoutp)-v(aoutn))/(v(ainp)-v(ainn)))
+let zd = (v(coutp)-v(coutn))
 let fr = real(frequency)
 let npt = length(fr)
 * ctle
@@ -231,11 +294,9 @@ while i < npt
   let i = i + 1
 end
 let m_boost = m_1g - m_dc
-if m_dc < -998
-  let m_boost = -999
-end
-if m_1g < -998
-  let m_boost = -999
+if m_dc < -998 or m_1g < -998 or m_500 < -998 or m_fpk < -998
+  echo "ctle_tb: the AC measure of ctle failed"
+  let bad = 1
 end
 echo ctle_dc_db = $&m_dc
 echo ctle_500m_db = $&m_500
@@ -262,11 +323,9 @@ while i < npt
   let i = i + 1
 end
 let m_boost = m_1g - m_dc
-if m_dc < -998
-  let m_boost = -999
-end
-if m_1g < -998
-  let m_boost = -999
+if m_dc < -998 or m_1g < -998 or m_500 < -998 or m_fpk < -998
+  echo "ctle_tb: the AC measure of ctle2 failed"
+  let bad = 1
 end
 echo ctle2_dc_db = $&m_dc
 echo ctle2_500m_db = $&m_500
@@ -293,11 +352,9 @@ while i < npt
   let i = i + 1
 end
 let m_boost = m_1g - m_dc
-if m_dc < -998
-  let m_boost = -999
-end
-if m_1g < -998
-  let m_boost = -999
+if m_dc < -998 or m_1g < -998 or m_500 < -998 or m_fpk < -998
+  echo "ctle_tb: the AC measure of ctle_casc failed"
+  let bad = 1
 end
 echo ctle_casc_dc_db = $&m_dc
 echo ctle_casc_500m_db = $&m_500
@@ -306,8 +363,83 @@ echo ctle_casc_peak_db = $&m_pk
 echo ctle_casc_peak_ghz = $&m_fpk
 echo ctle_casc_boost_db = $&m_boost
 let a_ctle_casc = 10^(m_dc/20)
+* stage 2's own output impedance (circuit C)
+let rzd = real(zd)
+let yse = 1/zd
+let iy = imag(yse)
+let m_r = -999
+let m_iy = -999
+meas ac m_r find rzd at=1e6
+meas ac m_iy find iy at=500e6
+let ctle2_rout_ohm = m_r
+let ctle2_cout_ff = m_iy/(2*pi*500e6)*1e15
+if m_r < -998 or m_iy < -998
+  echo "ctle_tb: the output impedance measure failed"
+  let bad = 1
+end
+echo ctle2_rout_ohm = $&ctle2_rout_ohm
+echo ctle2_cout_ff = $&ctle2_cout_ff
 set a1v = "$&a_ctle"
 set acv = "$&a_ctle_casc"
+
+* ---- supply rejection in AC: a 1 V ripple on VDDA, the input source quiet
+alter @vap[acmag] = 0
+alter @van[acmag] = 0
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @vdda[acmag] = 1
+ac dec 20 1e6 1e9
+let pcm = db((v(aoutp)+v(aoutn))/2)
+let pdm = db(v(aoutp)-v(aoutn))
+let m_x = -999
+meas ac m_x find pcm at=1e6
+if m_x < -998
+  echo "ctle_tb: the supply measure cm at 1m failed"
+  let bad = 1
+end
+let ctle_cm_psrr_1m_db = m_x
+echo ctle_cm_psrr_1m_db = $&ctle_cm_psrr_1m_db
+let m_x = -999
+meas ac m_x find pdm at=1e6
+if m_x < -998
+  echo "ctle_tb: the supply measure dm at 1m failed"
+  let bad = 1
+end
+let ctle_dm_psrr_1m_db = m_x
+echo ctle_dm_psrr_1m_db = $&ctle_dm_psrr_1m_db
+let m_x = -999
+meas ac m_x find pcm at=10e6
+if m_x < -998
+  echo "ctle_tb: the supply measure cm at 10m failed"
+  let bad = 1
+end
+let ctle_cm_psrr_10m_db = m_x
+echo ctle_cm_psrr_10m_db = $&ctle_cm_psrr_10m_db
+let m_x = -999
+meas ac m_x find pdm at=10e6
+if m_x < -998
+  echo "ctle_tb: the supply measure dm at 10m failed"
+  let bad = 1
+end
+let ctle_dm_psrr_10m_db = m_x
+echo ctle_dm_psrr_10m_db = $&ctle_dm_psrr_10m_db
+let m_x = -999
+meas ac m_x find pcm at=100e6
+if m_x < -998
+  echo "ctle_tb: the supply measure cm at 100m failed"
+  let bad = 1
+end
+let ctle_cm_psrr_100m_db = m_x
+echo ctle_cm_psrr_100m_db = $&ctle_cm_psrr_100m_db
+let m_x = -999
+meas ac m_x find pdm at=100e6
+if m_x < -998
+  echo "ctle_tb: the supply measure dm at 100m failed"
+  let bad = 1
+end
+let ctle_dm_psrr_100m_db = m_x
+echo ctle_dm_psrr_100m_db = $&ctle_dm_psrr_100m_db
+alter @vdda[acmag] = 0
 
 * ---- large-signal DC transfer, 700 mVppd differential at the input
 alter vap dc=1.425
@@ -330,12 +462,16 @@ echo ctle_compr_db = $&ctle_compr_db
 echo ctle_casc_compr_db = $&ctle_casc_compr_db
 
 * ---- transient: PRBS7 through the channel, eye at stage 2's output
-save boutp boutn binp binn
+save boutp boutn xafe.intp xafe.intn
 tran 15.625p 145n
 let vd = v(boutp)-v(boutn)
-let vi = v(binp)-v(binn)
-let m_inpp = -0.999
+let vi = v(xafe.intp)-v(xafe.intn)
+let m_inpp = -999
 meas tran m_inpp pp vi from=15n to=142n
+if m_inpp < -998
+  echo "ctle_tb: the input swing measure failed"
+  let bad = 1
+end
 let ctle_eye_in_mvpp = m_inpp*1000
 echo ctle_eye_in_mvpp = $&ctle_eye_in_mvpp
 set tplot = $curplot
@@ -418,5 +554,10 @@ echo ctle_eye_ui = $&ctle_eye_ui
 let ctle_eye_best_phase_ui = jb/32
 echo ctle_eye_best_phase_ui = $&ctle_eye_best_phase_ui
 echo ctle_eye_bits = $&ctle_eye_bits
+if bad = 1
+  echo "ctle_tb: a measurement failed"
+  quit 1
+end
+quit 0
 .endc
 .end
