@@ -20,41 +20,46 @@ Topology
   Vgs; CC filters CMN. RS carries the DAC's whole current from CMN to CMR; RP and RN load OP and ON from CMR.
   CP and CN hold OP and ON against the sampler's kickback and set the settling time.
 
-Operating point (tt 1.8 V 27 C, code 16, ideal 20 uA into IB, sa as load: benches/blocks/sa_dac5_tb.sp, schematic)
-- V(IB) = 0.734 V; Iu = 0.503 uA (Vgs 0.734 V, Vth 0.540 V, Vdsat 0.177 V); DAC total 32 Iu = 16.1 uA.
-- MPD 20.0 uA, V(PG) = 0.688 V; MPF 33.9 uA, Vds 0.349 V against a Vdsat of 0.136 V; stack 17.8 uA.
-- V(CMN) = 1.450 V, V(KM) = 0.659 V, V(CMR) = 1.281 V, V(OP) = V(ON) = 1.257 V (the CM); sink drains
-  (CS0..CS4, CSF) at 0.961 V: the on switch works as a cascode above the sink.
-- OP - ON: -48.3 mV at code 0, 0 at 16, +45.3 mV at 31; step 3.02 mV at every code, monotonic; settles to
-  half a step 2.17 ns after a 15 -> 16 change (every bit switches), the sampler clocked at 1 GHz.
-- IDD 73.9 uA: MPD 20.0 + MPF 33.9 + the bench's 20 uA IB source, which hangs on the DAC supply.
-- At the sampler input (benches/blocks/sa_tb.sp, tt): threshold -52.8 / 0.0 / +49.4 mV at codes 0 / 16 / 31,
-  LSB 3.30 mV, trim gain 1.09 (threshold span over OP - ON span); kickback on OP - ON 0.59 mV peak
-  over one clock cycle.
-- Corners (copies of the two benches at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, ideal IB):
-  ss: OP - ON LSB 3.02 mV (-48.3 / +45.3 mV), CM 1.215 V, IDD 73.8 uA, settle 2.21 ns; at the input
-  -49.8 / +0.6 / +47.8 mV, LSB 3.15 mV, trim gain 1.04. ff: OP - ON LSB 3.10 mV (-49.6 / +46.5 mV),
-  CM 1.249 V, IDD 74.2 uA, settle 2.15 ns; at the input -54.4 / 0.0 / +51.0 mV, LSB 3.40 mV.
-  The range stays beyond +/-40 mV at the input at all three corners (narrowest +47.8 mV, ss).
+Operating point (tt 1.8 V 27 C, code 16, IB from rx_bias (its IB_TD0 output, fed with a 20 uA IREF), sa as load:
+benches/blocks/sa_dac5_tb.sp, schematic)
+- V(IB) = 0.734 V; Iu = IB / 40, about 0.5 uA; DAC total 32 Iu, about 16 uA.
+- V(OP) = V(ON) = 1.259 V (the CM): CMN about 1.45 V, less the drop on RS to CMR, less 8 uA x RP; the sink drains
+  (CS0..CS4, CSF) near 0.96 V: the on switch works as a cascode above the sink.
+- OP - ON: -65.0 mV at code 0, 0 at 16, +60.9 mV at 31; step 4.06 mV at every code, monotonic; within half a step
+  7.2 ns after a 15 -> 16 change (every bit switches), the sampler clocked at 1 GHz: the trim pair's kick (2.9 mV peak
+  on OP - ON with 0.4 pF, 1.55 mV with 0.8 pF, sa_tb at tt) is what the criterion waits out.
+- IDD 53.7 uA (MPD and MPF; in the bench rx_bias and its 20 uA are on a supply of their own).
+- At the sampler input (benches/blocks/sa_tb.sp, tt, CM 1.25 V): threshold -69.8 / -0.6 / +64.4 mV at codes
+  0 / 16 / 31, LSB 4.33 mV, trim gain 1.07 (threshold span over OP - ON span).
+- Corners (copies of the two benches at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, IB from rx_bias):
+  ss: OP - ON step 4.07 mV (-65.1 / +61.0 mV), CM 1.217 V, IDD 53.7 uA, settle 8.2 ns; at the input -67.8 / -0.4 /
+  +62.4 mV, LSB 4.20 mV. ff: OP - ON step 4.18 mV (-66.9 / +62.7 mV), CM 1.251 V, IDD 54.2 uA, settle 7.2 ns; at the
+  input -70.4 / -0.4 / +65.4 mV, LSB 4.38 mV.
+  Input CM 1.20 to 1.35 V (the ctle output's window; the trim gain falls as the input pair's CM rises above the trim
+  pair's): the narrower side is 58.4 mV at worst (ss, CM 1.35 V, CP/CN 0.8 pF), at least 40 mV everywhere; the largest step 4.61 mV
+  (ff, CM 1.20 V). Against the offset that calibration sees (20 seeds with the ctle, sa.sch), 10.3 mV sigma, that
+  reach is 5.6 sigma (4.4 sigma of the 13.3 mV that the sampler's and the ctle's sigmas give as independent sums).
+  (The corner thresholds were run with CP/CN at 0.4 pF; at ss CM 1.35 V 0.8 pF moved them by under 1.3 mV.)
 
 Sizes and why
 - M0, MX, MF, MC0..MC4: one device, nfet_01v8 W=1 L=8, counted 40, 40, 1, 1, 2, 4, 8, 16: the binary
   weights and the fixed cell are device counts of one unit, mirrored from M0 at IB / 40. L=8 for matching
-  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 3 kohm load.
+  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 4 kohm load.
 - MSPk, MSNk: nfet_01v8 W=0.42 L=0.15, counted as their sink (2^k), so each unit sees the same switch;
   MFS the same as a unit switch, gate at VDD, so the fixed unit sees the same drop as a steered one.
 - MIPk/MINk: pfet W=0.84 / nfet W=0.42, L=0.15: a minimum inverter per bit for the complement.
-- RP, RN: res_high_po_0p35 L=2.05, 3.01 kohm (2.29 kohm body + 0.72 kohm heads): a step of 2 Iu R = 3.02 mV,
-  3.3 mV at the input, so that 16 steps cover more than 40 mV at every corner.
-- RS: res_high_po_0p35 L=9.59, 10.52 kohm: 16.1 uA x 10.52 kohm = 0.169 V from CMN to CMR, so that the CM
-  (CMR less 8.05 uA x 3.01 kohm) sits at 1.257 V, the sampler's input CM of 1.25 V, where the trim pair
-  has the bias of the input pair.
+- RP, RN: res_high_po_0p35 L=3.1, about 4.06 kohm: a step of 2 Iu R = 4.06 mV, 4.3 mV at the input, so that the
+  narrower side reaches 59 mV at the worst corner, about 5 sigma of the offset that calibration sees and more than
+  40 mV; one step (the most that the trim search leaves) stays under 5 mV (3.01 kohm gave 47.8 mV at ss:
+  docs/failures/sa-offset-trim-reach.md).
+- RS: res_high_po_0p35 L=8.95: it sets the drop from CMN to CMR so that the CM (CMR less 8 uA x RP) stays at
+  1.259 V, inside the samplers' input CM window of 1.20 to 1.35 V, where the trim pair has about the input pair's bias.
 - MK1, MK2: nfet_01v8 W=16 L=1 nf=2: two Vgs (0.79 + 0.66 V) give CMN 1.45 V; gm 0.31 and 0.30 mS, so the
   node is about 6.6 kohm. MPD 8 x and MPF 14 x pfet W=4 L=1: 33.9 uA leaves 17.8 uA in the stack (the
   same share as in sa_dac7), with MPF still saturated at ss (Vds 0.30 V, Vdsat 0.16 V).
 - CC: cap_mim_m3_1 14 x 14 um, 0.40 pF: with the stack's 6.6 kohm a pole near 60 MHz on CMN.
-- CP, CN: cap_mim_m3_1 14 x 14 um, 0.40 pF each: they take the sampler's kickback on the trim gates
-  (0.59 mV left on OP - ON); R x C = 1.2 ns sets the settling (2.17 ns to half a step).} -900 -1950 0 0 0.25 0.25 {}
+- CP, CN: cap_mim_m3_1 20 x 20 um, about 0.8 pF each: they take the sampler's kickback on the trim gates, which the
+  trim pair of 8/0.6 um makes four times that of the old 4/0.3 pair (2.9 mV peak with 0.4 pF); R x C about 3.3 ns.} -900 -1950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M0 L=8 W=1 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,22 +117,22 @@ C {lab_pin.sym} -380 -500 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -700 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -600 -730 0 0 {name=l25 lab=CMN}
 C {lab_pin.sym} -600 -670 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RS L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RS L=8.95 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l27 lab=CMN}
 C {lab_pin.sym} 0 -470 0 1 {name=l28 lab=CMR}
 C {lab_pin.sym} -20 -500 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=3.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -330 0 1 {name=l30 lab=CMR}
 C {lab_pin.sym} -200 -270 0 1 {name=l31 lab=OP}
 C {lab_pin.sym} -220 -300 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=2.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=3.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=CMR}
 C {lab_pin.sym} 200 -270 0 1 {name=l34 lab=ON}
 C {lab_pin.sym} 180 -300 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -330 0 0 {name=l36 lab=OP}
 C {lab_pin.sym} -400 -270 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l38 lab=ON}
 C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MF L=8 W=1 nf=1 mult=1

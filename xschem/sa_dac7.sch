@@ -21,39 +21,40 @@ Topology
   Vgs; CC filters CMN. RS carries the DAC's whole current from CMN to CMR; RP and RN load OP and ON from CMR.
   CP and CN filter the sampler's kickback on OP and ON.
 
-Operating point (tt 1.8 V 27 C, code 64, ideal 20 uA into IB, sa as load: benches/blocks/sa_dac7_tb.sp, schematic)
-- V(IB) = 0.734 V; Iu = 0.503 uA (Vgs 0.734 V, Vth 0.540 V, Vdsat 0.177 V); DAC total 128 Iu = 64.4 uA.
-- MPD 20.0 uA, V(PG) = 0.688 V; MPF 82.3 uA, Vds 0.349 V against a Vdsat of 0.136 V; stack 17.9 uA.
-- V(CMN) = 1.451 V, V(KM) = 0.660 V, V(CMR) = 1.348 V, V(OP) = V(ON) = 1.254 V (the CM); sink drains
-  (CS0..CS6, CSF) at 0.960 V: the on switch works as a cascode above the sink.
-- Input-referred thresholds: -207.2 / -160.8 / 0.0 / +160.2 / +202.8 mV at codes 0 / 14 / 64 / 114 / 127;
-  LSB 3.23 mV, steps 3.2 mV from 63 to 64 and from 64 to 65; trim gain 1.11 (threshold span over OP - ON
-  span, which is 369.7 mV); OP - ON steps 2.91 mV at every code, monotonic.
-- IDD 122.2 uA: MPD 20.0 + MPF 82.3 + the bench's 20 uA IB source, which hangs on the DAC supply.
-- Corners (copies of the bench at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, ideal IB):
-  ss: -196.2 / +0.6 / +193.2 mV at codes 0 / 64 / 127, LSB 3.07 mV, steps 3.2 and 3.0 mV about 64,
-  CM 1.215 V, IDD 122.0 uA. ff: -214.4 / 0.0 / +210.7 mV, LSB 3.35 mV, steps 3.4 and 3.2 mV about 64,
-  CM 1.247 V, IDD 123.0 uA (the bench with its fine ramp from 12 mV below the first estimate, run at ff,
-  gives +210.6 mV at code 127, LSB 3.35 mV, 0 failures). OP - ON monotonic at both corners.
+Operating point (tt 1.8 V 27 C, code 64, IB from rx_bias (its IB_TM output, fed with a 20 uA IREF), sa as load:
+benches/blocks/sa_dac7_tb.sp, schematic)
+- V(IB) = 0.734 V; Iu = IB / 40, about 0.5 uA; DAC total 128 Iu, about 64 uA.
+- V(OP) = V(ON) = 1.254 V (the CM); the sink drains near 0.96 V: the on switch works as a cascode above the sink.
+- Input-referred thresholds: -216.4 / -172.4 / -0.2 / 170.8 / 210.8 mV at codes 0 / 14 / 64 / 114 / 127;
+  LSB 3.36 mV, steps 3.8 mV from 63 to 64 and 3.6 mV from 64 to 65; trim gain 1.00; OP - ON steps
+  3.36 mV at every code, monotonic.
+- IDD 102.0 uA (MPD and MPF; in the bench rx_bias and its 20 uA are on a supply of their own).
+- Corners (copies of the bench at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, IB from rx_bias):
+  ss: -211.4 / 0.0 / 205.2 mV at codes 0 / 64 / 127, LSB 3.28 mV, steps 3.6 and 3.4 mV about 64, CM 1.214 V, IDD 101.8 uA.
+  ff: -218.6 / -0.2 / 214.0 mV at codes 0 / 64 / 127, LSB 3.41 mV, steps 3.6 and 3.6 mV about 64, CM 1.247 V, IDD 103.0 uA.
+  OP - ON monotonic at both corners. The narrower side of the range about code 64 is 205.2 mV at worst (ss):
+  the scan rows want 150 mV about the trimmed zero, which the monitor's offset moves: against the offset that calibration
+  sees (10.3 mV sigma with the ctle, sa.sch) 150 mV + 5 sigma is 201.8 mV; against the 13.3 mV of the sampler's and the
+  ctle's sigmas as independent sums it is 216.5 mV.
 
 Sizes and why
 - M0, MX, MF, MC0..MC6: one device, nfet_01v8 W=1 L=8, counted 40, 40, 1, 1, 2, 4 ... 64: the binary
   weights and the fixed cell are device counts of one unit, mirrored from M0 at IB / 40. L=8 for matching
-  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 2.9 kohm load.
+  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 3.4 kohm load.
 - MSPk, MSNk: nfet_01v8 W=0.42 L=0.15, counted as their sink (2^k), so each unit sees the same switch;
   MFS the same as a unit switch, gate at VDD, so the fixed unit sees the same drop as a steered one.
 - MIPk/MINk: pfet W=0.84 / nfet W=0.42, L=0.15: a minimum inverter per bit for the complement.
-- RP, RN: res_high_po_0p35 L=1.94, 2.90 kohm (2.18 kohm body + 0.72 kohm heads): a step of 2 Iu R = 2.91 mV,
-  3.2 mV at the input with the trim gain of 1.11; about +/-200 mV of range at every corner.
-- RS: res_high_po_0p35 L=0.64, 1.60 kohm: 64.4 uA x 1.60 kohm = 0.103 V from CMN to CMR, so that the CM
-  (CMR less 32.2 uA x 2.90 kohm) sits at 1.254 V, the sampler's input CM of 1.25 V, where the trim pair
-  has the bias of the input pair.
+- RP, RN: res_high_po_0p35 L=2.40, about 3.42 kohm: a step of 2 Iu R of about 3.4 mV, 3.36 mV at the input at tt
+  (3.41 ff, 3.28 ss), under 4 mV between adjacent codes, with room for the monitor's offset
+  (2.90 kohm gave +193 mV at ss: docs/failures/sa-dac7-reach.md).
+- RS: res_high_po_0p35 L=0.42: it sets the drop from CMN to CMR so that the CM (CMR less 32 uA x RP) stays at 1.254 V,
+  inside the samplers' input CM window, where the trim pair has about the input pair's bias.
 - MK1, MK2: nfet_01v8 W=16 L=1 nf=2, as in sa_dac5: two Vgs (0.79 + 0.66 V) give CMN 1.45 V. MPD 8 x and
   MPF 34 x pfet W=4 L=1: 82.3 uA leaves 17.9 uA in the stack, the same as in sa_dac5, so CMN is the same;
   MPF still saturated at ss (Vds 0.30 V, Vdsat 0.16 V).
 - CC: cap_mim_m3_1 14 x 14 um, 0.40 pF: with the stack's 1/gm (about 6.6 kohm) a pole near 60 MHz on CMN.
-- CP, CN: cap_mim_m3_1 14 x 14 um, 0.40 pF each: they take the sampler's kickback on the trim gates;
-  R x C = 1.2 ns.} -900 -2000 0 0 0.25 0.25 {}
+- CP, CN: cap_mim_m3_1 20 x 20 um, about 0.8 pF each: they take the sampler's kickback on the trim gates, which the
+  trim pair of 8/0.6 um makes about four times that of the old 4/0.3 pair; R x C about 2.7 ns.} -900 -2000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M0 L=8 W=1 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,22 +112,22 @@ C {lab_pin.sym} -380 -500 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -700 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -600 -730 0 0 {name=l25 lab=CMN}
 C {lab_pin.sym} -600 -670 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RS L=0.64 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RS L=0.42 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l27 lab=CMN}
 C {lab_pin.sym} 0 -470 0 1 {name=l28 lab=CMR}
 C {lab_pin.sym} -20 -500 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=1.94 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=2.40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -330 0 1 {name=l30 lab=CMR}
 C {lab_pin.sym} -200 -270 0 1 {name=l31 lab=OP}
 C {lab_pin.sym} -220 -300 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=1.94 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=2.40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=CMR}
 C {lab_pin.sym} 200 -270 0 1 {name=l34 lab=ON}
 C {lab_pin.sym} 180 -300 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -330 0 0 {name=l36 lab=OP}
 C {lab_pin.sym} -400 -270 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l38 lab=ON}
 C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MF L=8 W=1 nf=1 mult=1

@@ -2,11 +2,13 @@
 * of the monitor sampler. Bits M0..M6 (LSB first) read against VDD/2 (a 10 mV-wide
 * tanh step); code offset binary, 64 = 0 mV. The threshold it sets at its sampler's
 * input is
-*   thr = (code - 64) * 3 mV   (-192 .. +189 mV)
-* and it drives OP = 1.2 V - thr/2, ON = 1.2 V + thr/2 (so thr = -(V(OP)-V(ON))),
+*   thr = (code - 64) * 3.36 mV   (-215 .. +212 mV: the transistor pair sa + sa_dac7 at tt)
+* and it drives OP = vmid + thr/2, ON = vmid - thr/2 (so thr = V(OP)-V(ON), the sign of the
+* transistor DAC, whose OP - ON rises with the code), vmid = 1.254 V: the transistor DAC's common
+* mode at tt (benches/blocks/sa_dac7_tb.sp),
 * ideal voltage sources: no output resistance, no INL, no settling.
 * IB is terminated in 30 kohm to VSS (0.6 V at 20 uA).
-.subckt sa_dac7 M0 M1 M2 M3 M4 M5 M6 OP ON IB VDD VSS lsb=3m vmid=1.2
+.subckt sa_dac7 M0 M1 M2 M3 M4 M5 M6 OP ON IB VDD VSS lsb=3.36m vmid=1.254
 Bthr thr VSS V = {lsb}*(
 + 1*0.5*(1+tanh((V(M0,VSS)-V(VDD,VSS)/2)/10m))
 + + 2*0.5*(1+tanh((V(M1,VSS)-V(VDD,VSS)/2)/10m))
@@ -15,7 +17,7 @@ Bthr thr VSS V = {lsb}*(
 + + 16*0.5*(1+tanh((V(M4,VSS)-V(VDD,VSS)/2)/10m))
 + + 32*0.5*(1+tanh((V(M5,VSS)-V(VDD,VSS)/2)/10m))
 + + 64*0.5*(1+tanh((V(M6,VSS)-V(VDD,VSS)/2)/10m)) - 64)
-Bop OP VSS V = {vmid} - V(thr,VSS)/2
-Bon ON VSS V = {vmid} + V(thr,VSS)/2
+Bop OP VSS V = {vmid} + V(thr,VSS)/2
+Bon ON VSS V = {vmid} - V(thr,VSS)/2
 Rib IB VSS 30k
 .ends sa_dac7

@@ -8,7 +8,10 @@
 *
 * Bench models (not IP):
 *  - VDD (sampler) and VDDD (DAC): ideal supplies at {vdd}.
-*  - IB: an ideal 20 uA source from VDDD into IB stands in for rx_bias (a pmos mirror output).
+*  - IB: from the rx_bias cell (its IB_TD0 output, D0's DAC bias in the slice), which mirrors an
+*    ideal 20 uA IREF; rx_bias hangs on its own supply VDDB, so that VDD and VDDD carry the
+*    sampler's and the DAC's own current alone. Its other nine outputs sink into nfet diodes
+*    (W=2 L=1) like their blocks' inputs.
 *  - Code inputs T0..T4: ideal sources at 0 or vdd (static CMOS levels); for the settling run
 *    T4 steps with 100 ps edges.
 *  - Load: the sampler sa (its TRP/TRN gates), clocked at 1 GHz through 50 ohm, inputs at 1.25 V
@@ -16,6 +19,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/sa.spice
+.include build/xschem/rx_bias.spice
 .include build/xschem/sa_dac5.spice
 
 .param vdd=1.8
@@ -30,7 +34,18 @@ VIP ips 0 {vcm}
 VIN ins 0 {vcm}
 RIP ips inp 500
 RIN ins inn 500
-IB vddd ib 20u
+VDDB vddb 0 {vdd}
+IREF vddb iref 20u
+XBIAS iref bo1 bo2 bo3 bo4 bo5 ib bo7 bo8 bo9 bo10 vddb 0 rx_bias
+XBD1 bo1 bo1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD2 bo2 bo2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD3 bo3 bo3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD4 bo4 bo4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD5 bo5 bo5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD7 bo7 bo7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD8 bo8 bo8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD9 bo9 bo9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD10 bo10 bo10 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 VT0 t0 0 dc 0 pulse(0 0 5n 100p 100p 20n 40n)
 VT1 t1 0 dc 0 pulse(0 0 5n 100p 100p 20n 40n)
 VT2 t2 0 dc 0 pulse(0 0 5n 100p 100p 20n 40n)

@@ -13,7 +13,10 @@
 *  - Input: each side an ideal ramp/step source through 500 ohm (the ctle's output
 *    resistance) with a 20 fF kit MIM capacitor at the pin (the ctle's own output node);
 *    common mode 1.25 V.  A 0 V source at each pin reads the current into the sampler.
-*  - IB: an ideal 20 uA source from VDD into IB stands in for rx_bias (a pmos mirror output).
+*  - IB: from the rx_bias cell (its IB_TM output, the monitor DAC's bias in the slice), which
+*    mirrors an ideal 20 uA IREF; rx_bias hangs on its own supply VDDB, so that VDD and VDDD
+*    carry the sampler's and the DAC's own current alone. Its other nine outputs sink into nfet
+*    diodes (W=2 L=1) like their blocks' inputs.
 *  - Code inputs M0..M6: static CMOS levels from ideal sources (0 or vdd).
 *  - Load on QP and QN: a kit inverter (nfet 2 um / pfet 4 um, about 10 fF: the demux D input)
 *    plus a 20 fF kit MIM capacitor (the wire).
@@ -26,6 +29,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/sa.spice
+.include build/xschem/rx_bias.spice
 .include build/xschem/sa_dac7.spice
 
 .param vdd=1.8
@@ -50,7 +54,18 @@ VSP inp inp_pin 0
 VSN inn inn_pin 0
 
 * bias and code
-IB vddd ib 20u
+VDDB vddb 0 {vdd}
+IREF vddb iref 20u
+XBIAS iref bo1 bo2 bo3 bo4 bo5 bo6 bo7 bo8 bo9 ib vddb 0 rx_bias
+XBD1 bo1 bo1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD2 bo2 bo2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD3 bo3 bo3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD4 bo4 bo4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD5 bo5 bo5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD6 bo6 bo6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD7 bo7 bo7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD8 bo8 bo8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD9 bo9 bo9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 VM0 m0 0 0
 VM1 m1 0 0
 VM2 m2 0 0

@@ -2,7 +2,8 @@
 * Thresholds at trim codes 0, 16 and 31, the clock-to-QP delay with 5 mV of overdrive,
 * kickback at the input and at the DAC outputs, input capacitance and supply current.
 * Run from the project root: ngspice -b benches/blocks/sa_tb.sp (after make netlists).
-* Corner: tt, 1.8 V, 27 C as written; for ss/ff use the lib section ss/ff, vdd 1.71/1.89 and
+* Corner: tt, 1.8 V, 27 C, input common mode vcm 1.25 V as written; vcm may be set from 1.20 to
+* 1.35 V (the ctle output's window); for ss/ff use the lib section ss/ff, vdd 1.71/1.89 and
 * temperature 100/0 C.
 *
 * Bench models (not IP):
@@ -13,7 +14,10 @@
 *    resistance) with a 20 fF kit MIM capacitor at the pin (the ctle's own output node);
 *    common mode 1.25 V.  A 0 V source at each input pin and at CK reads the current into the
 *    sampler (input and clock capacitance).
-*  - IB: an ideal 20 uA source from VDD into IB stands in for rx_bias (a pmos mirror output).
+*  - IB: from the rx_bias cell (its IB_TD0 output, D0's DAC bias in the slice), which mirrors an
+*    ideal 20 uA IREF; rx_bias hangs on its own supply VDDB, so that VDD and VDDD carry the
+*    sampler's and the DAC's own current alone. Its other nine outputs sink into nfet diodes
+*    (W=2 L=1) like their blocks' inputs.
 *  - Code inputs T0..T4: static CMOS levels from ideal sources (0 or vdd).
 *  - Load on QP and QN: a kit inverter (nfet 2 um / pfet 4 um, about 10 fF: the demux D input)
 *    plus a 20 fF kit MIM capacitor (the wire).
@@ -25,6 +29,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/sa.spice
+.include build/xschem/rx_bias.spice
 .include build/xschem/sa_dac5.spice
 
 .param vdd=1.8
@@ -49,7 +54,18 @@ VSP inp inp_pin 0
 VSN inn inn_pin 0
 
 * bias and code
-IB vddd ib 20u
+VDDB vddb 0 {vdd}
+IREF vddb iref 20u
+XBIAS iref bo1 bo2 bo3 bo4 bo5 ib bo7 bo8 bo9 bo10 vddb 0 rx_bias
+XBD1 bo1 bo1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD2 bo2 bo2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD3 bo3 bo3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD4 bo4 bo4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD5 bo5 bo5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD7 bo7 bo7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD8 bo8 bo8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD9 bo9 bo9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
+XBD10 bo10 bo10 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 VT0 t0 0 0
 VT1 t1 0 0
 VT2 t2 0 0
