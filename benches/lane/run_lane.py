@@ -1,89 +1,94 @@
-"""The lane bench: PRBS7 at 2 Gb/s from the far end, through the board and the channel, into the
-whole receiver slice in transistors; the bits out of the D0 and D1 demuxes are compared with
-those sent.
+"""The lane and model benches: the block runs of this corner, the model built from them, the
+logic trained on the model, and PRBS7 at 2 Gb/s from the far end through the board and the
+channel into the whole receiver slice in transistors at the codes the logic found; the bits
+out of the D0 and D1 demuxes are compared with those sent.
 
-Run by signoff as the command bench `lane` (`make lane` runs it at the typical corner). It
-reads $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the leaf cells), adds
-the levels above from spice/, writes its deck and its waveform table into $SIGNOFF_DIR, and
-prints its figures as `name = value`:
+Run by signoff as the command benches `lane` and `model` (`make lane` runs the lane at the
+typical corner). It reads $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the
+leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
+ 1. the blocks at this corner (benches/lane/blocks.py): the interpolator's phase table, the
+    sampler's and the monitor's threshold tables and the aperture, the front end's AC and
+    .noise runs, and from them the model's parameters and figures (model/run.py);
+ 2. bench `model` (--model-only) stops after the model's figures, the slow-to-fast drift
+    (front end's AC and the sampler's aperture at ss and ff, run here) and the real rx_cdr in
+    Icarus on the model through +300 and -300 ppm plus that drift over 200,000 bits each;
+ 3. bench `lane`: rx_digital's calibration and CDR in Icarus on the model (tb/train.py) give
+    the codes and trims; the transistor lane runs at them, and prints
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
   channel_loss_db       the channel's SDD21 loss at 1 GHz (ngspice AC of channel/channel.sp)
-  eye_height_mv, eye_width_ui   the eye at the sampler input (ctle stage 2's output)
-  energy_pj_bit         mean supply power of the slice (IREF included) / 2 Gb/s
-  monitor_mismatches    the monitor, at the data phase and its zero threshold, against D0
-and, to read beside them: latency_bits, sample_offset_ps (where CKD rises against the eye's
-best phase), rstb_lead_ps, monitor_bits.
+  eye_height_mv, eye_width_ui   the eye at the sampler input (ctle stage 2's output), at the
+                        best phase (blocks.md's shared measure), its latency the bit compare's
+  eye_decision_height_mv        the eye at D0's and D1's decision instants (CKD and CKDB
+                        rising crossings plus the aperture), over the bits compared
+  eye_width_zero_ui, eye_width_threshold_ui   widths at 0 V and at D0's trimmed threshold
+  energy_pj_bit         mean supply power of the slice (IREF included) / 2 Gb/s; the bench's
+                        quadrature clock drive into the slice is printed beside it (clock_pj_bit)
+  monitor_mismatches    the monitor, at the logic's monitor code and its trimmed zero, against D0
+  height_error_pct, width_error_pct   the model's deterministic eye (same node, bits, corner)
+                        against this eye
+and, to read beside them: latency_bits, sample_offset_ps (where D0 decides against the eye's
+best phase), the codes, the model's eye.
 It exits non-zero, naming the cause, when ngspice fails or aborts, a measure fails, the
-netlist lacks a block, or no latency aligns the bits.
+netlist lacks a block, the logic does not train, or no latency aligns the bits.
 
 --dev runs it outside signoff at the typical corner, for closing the lane: the leaves come from
 build/xschem, or from the behavioural twins in benches/behavioural for the blocks named in
---twins.
+--twins; --set overrides a code that the logic found.
 """
 
 from __future__ import annotations
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sampler"))
+import blocks  # noqa: E402
 import farend  # noqa: E402
 import measure  # noqa: E402
+import sampler_bench  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model import corners, drift  # noqa: E402
+from model.run import run_model  # noqa: E402
 from prbs import SEED, prbs7  # noqa: E402
+from tb import train  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-BLOCKS = ["rx_pad", "rx_term", "ctle", "sa", "sa_dac5", "sa_dac7", "pi", "div4", "demux4", "rx_bias"]
+BLOCKS = ["rx_pad", "rx_term", "ctle", "ctle2", "sa", "sa_dac5", "sa_dac7", "pi", "div4", "demux4", "rx_bias"]
+EXTRA_LEAVES: list[str] = []  # leaves of the slice that no bench names on their own
 LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "spice/rx_slice.spice"]
 
-# ---- the stated table: codes and trims, until the logic finds them on the model ----------
-# The data code puts CKD's rising edge at the eye's best phase (sample_offset_ps near 0); the
-# edge interpolator runs 16 codes (90 degrees) later; the monitor sits at the data phase;
-# no sampler trim (16), the monitor's threshold at zero (64). The pi's delay moves with the
-# corner (449 ps at code 0 at tt, 524 ps at ss, 375 ps at ff: benches/blocks/pi_tb.sp), so the
-# data code is stated per corner, as the CDR would move it, with the delay from CKI to CKD
-# that it gives in the lane, which times the reset. First runs: codes 45 (tt), 40 (ss) and 50
-# (ff), which put CKD about 150 ps after CKI in the pi's block bench, gave sample offsets of
-# +10, -4 and -52 ps; ff moved to 53 (+3 codes, +47 ps), which gave +7 ps. The delays are those
-# the lane measured at these codes (rstb_lead_ps with a stated delay of 151 ps).
-TRIMS = {"TD0": 16, "TD1": 16, "TE0": 16, "TE1": 16, "TM": 64}
-# CKD_DELAY_PS: CKD's rising edge after CKI's at code PID, in the lane; it times the reset.
-CORNER_TABLE = {"tt": {"PID": 45, "CKD_DELAY_PS": 167},
-                "ss": {"PID": 40, "CKD_DELAY_PS": 185},
-                "ff": {"PID": 53, "CKD_DELAY_PS": 192}}
+# ---- codes and trims: found by the logic on the model of this corner ---------------------
+# The lane runs at the codes that rx_digital's calibration and CDR settled on in Icarus around
+# the model (tb/train.py), never at typed-in codes; --dev runs outside signoff may --set them.
+CODE_PORTS = {"PID": 6, "PIE": 6, "PIM": 6, "TD0": 5, "TD1": 5, "TE0": 5, "TE1": 5, "TM": 7}
 
 
-def stated_table(corner: str, changes: list[str]) -> dict[str, int]:
-    """The corner's codes and trims with --set's changes; the edge code 16 after the data code,
-    the monitor at the data code."""
-    if corner not in CORNER_TABLE:
-        fail(f"the stated table has no data code for corner {corner}")
-    table = {**CORNER_TABLE[corner], **TRIMS}
+def with_changes(codes: dict[str, int], changes: list[str]) -> dict[str, int]:
+    """The codes with --set's changes (dev runs only); the edge code stays 16 after the data code."""
+    codes = dict(codes)
     for item in changes:
         name, _, value = item.partition("=")
-        if name not in table or not value.isdigit():
-            fail(f"--set {item}: not NAME=VALUE with NAME one of {', '.join(table)} and VALUE a whole number")
-        table[name] = int(value)
-    table["PIE"] = (table["PID"] + 16) % 64
-    table["PIM"] = table["PID"]
-    return table
+        if name not in CODE_PORTS or not value.isdigit() or int(value) >= 1 << CODE_PORTS[name]:
+            fail(f"--set {item}: not NAME=VALUE with NAME one of {', '.join(CODE_PORTS)} and VALUE a code")
+        codes[name] = int(value)
+    codes["PIE"] = (codes["PID"] + 16) % 64
+    return codes
 
 
 UI = farend.UI
 BIT_RATE = 1 / UI
-T_DATA = 2e-9  # s: the far end leaves its midpoint and starts the PRBS
-T_CLOCK = 1e-9  # s: CKI's first rising edge (Q 250 ps later, IB 500 ps, QB 750 ps)
-CLOCK_EDGE = 50e-12 / 0.6  # s, 0 to 100 %: 50 ps from 20 to 80 %
-# The dividers' reset lets go 275 ps before a CKD rising edge, inside the 200 to 320 ps that
-# rx_slice's header asks for (checked against the simulated CKD below).
-RSTB_LEAD = 275e-12
+T_DATA, T_CLOCK, CLOCK_EDGE = blocks.T_DATA, blocks.T_CLOCK, blocks.CLOCK_EDGE  # s: the time reference
+CDR_BITS = 200_000  # bits of each CDR run on the model: 100 us at 2 Gb/s
+# The dividers' reset lets go at one stated moment at every corner: each divider retimes the
+# release on its own clock (rx_slice's header), so no corner states its own reset time.
+T_RSTB = 6.37e-9  # s: RSTB's mid-point, at no particular phase of the clocks
 T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
@@ -101,12 +106,11 @@ def bits_of(value: int, count: int) -> list[int]:
     return [(value >> index) & 1 for index in range(count)]
 
 
-def code_sources(table: dict[str, int]) -> list[str]:
+def code_sources(codes: dict[str, int]) -> list[str]:
     """Each code bit from a DC level through 1 kohm: the logic's output stands behind it."""
-    ports = {"PID": 6, "PIE": 6, "PIM": 6, "TD0": 5, "TD1": 5, "TE0": 5, "TE1": 5, "TM": 7}
     lines = []
-    for name, count in ports.items():
-        for index, bit in enumerate(bits_of(table[name], count)):
+    for name, count in CODE_PORTS.items():
+        for index, bit in enumerate(bits_of(codes[name], count)):
             node = f"{name}{index}" if name.startswith(("PI", "TM")) else f"{name}_{index}"
             lines.append(f"vc_{node} c_{node} 0 {'{vdd}' if bit else '0'}")
             lines.append(f"rc_{node} c_{node} {node} 1k")
@@ -122,25 +126,29 @@ def slice_ports() -> str:
     return " ".join(names + ["CK250", "VDD", "0"])
 
 
-VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(rstb)", "v(iref)", "i(vdd)"]
+CLOCKS = ("CKI", "CKIB", "CKQ", "CKQB")
+VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(xslice.ckdb)", "v(rstb)",
+            "v(iref)", "i(vdd)"]
+           + [f"v({name.lower()})" for name in CLOCKS] + [f"i(vck_{name.lower()})" for name in CLOCKS]
            + [f"v({p}q{i})" for p in ("d0", "d1", "m") for i in range(4)])
 
 
-def deck(header: str, netlist: str, out: Path, bits: list[int], table: dict[str, int]) -> str:
-    points = farend.levels(bits, T_DATA)
-    rstb_rise = T_CLOCK + 5e-9 + table["CKD_DELAY_PS"] * 1e-12 - RSTB_LEAD
-    period, width = 1e-9, 0.5e-9 - CLOCK_EDGE
+def clock_source(name: str, low: str, high: str, delay: float) -> str:
+    """A 1 GHz CMOS square through 50 ohm, its first edge from low to high starting at delay
+    (0 to 100 % in CLOCK_EDGE, 50 ps from 20 to 80 %); it idles at mid-rail until 250 ps
+    before, so that the interpolators' AC-coupled pair gates start at their running average,
+    as once the clocks have run a while."""
+    edge, period, width = CLOCK_EDGE, 1e-9, 0.5e-9 - CLOCK_EDGE
+    points = [(0, "{vdd/2}"), (delay - 250e-12, "{vdd/2}"), (delay - 250e-12 + edge, low),
+              (delay, low), (delay + edge, high), (delay + edge + width, high),
+              (delay + 2 * edge + width, low), (delay + period, low)]
+    pwl = " ".join(f"{at:.4e} {level}" for at, level in points)
+    return f"vck_{name} s_{name} 0 pwl({pwl}) r={delay:.4e}\nrck_{name} s_{name} {name} 50"
 
-    def clock(name: str, low: str, high: str, delay: float) -> str:
-        """A CMOS square through 50 ohm, its first rising edge at delay; it idles at mid-rail
-        until 250 ps before, so that the interpolators' AC-coupled pair gates start at their
-        running average, as once the clocks have run a while."""
-        edge = CLOCK_EDGE
-        points = [(0, "{vdd/2}"), (delay - 250e-12, "{vdd/2}"), (delay - 250e-12 + edge, low),
-                  (delay, low), (delay + edge, high), (delay + edge + width, high),
-                  (delay + 2 * edge + width, low), (delay + period, low)]
-        pwl = " ".join(f"{at:.4e} {level}" for at, level in points)
-        return f"vck_{name} s_{name} 0 pwl({pwl}) r={delay:.4e}\nrck_{name} s_{name} {name} 50"
+
+def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str, int]) -> str:
+    points = farend.levels(bits, T_DATA)
+    clock = clock_source
 
     lines = [
         "* lane: PRBS7 at 2 Gb/s through board and channel into rx_slice in transistors",
@@ -159,11 +167,11 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], table: dict[str,
         "* Quadrature clocks: 1 GHz CMOS squares, 50 ps 20-80 % edges, through 50 ohm, mid-rail before their first edge",
         clock("CKI", "0", "{vdd}", T_CLOCK), clock("CKQ", "0", "{vdd}", T_CLOCK + 250e-12),
         clock("CKIB", "{vdd}", "0", T_CLOCK), clock("CKQB", "{vdd}", "0", T_CLOCK + 250e-12),
-        "* Reset: released through 1 kohm, 100 ps edge, its mid-point RSTB_LEAD before a CKD rising edge",
-        f"vrst s_rstb 0 pwl(0 0 {rstb_rise - 50e-12:.4e} 0 {rstb_rise + 50e-12:.4e} {{vdd}})",
+        "* Reset: released through 1 kohm, 100 ps edge, at T_RSTB: each divider retimes it on its own clock",
+        f"vrst s_rstb 0 pwl(0 0 {T_RSTB - 50e-12:.4e} 0 {T_RSTB + 50e-12:.4e} {{vdd}})",
         "rrst s_rstb RSTB 1k",
-        "* Codes and trims, from the stated table",
-        *code_sources(table),
+        "* Codes and trims, from the logic's calibration and CDR on the model of this corner",
+        *code_sources(codes),
         "* Reference current and supply",
         f"iiref 0 IREF {IREF}",
         "riref IREF 0 100meg",
@@ -228,16 +236,17 @@ def eye_window(reads: np.ndarray) -> tuple[float, float]:
     return reads[0] - 7e-9, reads[-1] - 2e-9
 
 
-def dev_inputs(folder: Path, twins: list[str]) -> tuple[Path, Path]:
-    """Outside signoff: a typical-corner header and a netlist of built leaves and twins."""
+def dev_corner(folder: Path, twins: list[str]) -> spice.Corner:
+    """Outside signoff: the typical corner's header (model/corners.py) and a netlist of built
+    leaves, the blocks named in twins taken from their behavioural twins."""
     unknown = [name for name in twins if name not in BLOCKS]
     if unknown:
         fail(f"--twins names blocks that the slice does not have: {', '.join(unknown)}")
-    header = folder / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n")
+    if "ctle2" in twins and "ctle" not in twins:
+        fail("the ctle2 twin instances the ctle twin: --twins ctle2 needs ctle too")
+    folder.mkdir(parents=True, exist_ok=True)
     parts = []
-    for name in BLOCKS:
+    for name in BLOCKS + EXTRA_LEAVES:
         path = ROOT / ("benches/behavioural" if name in twins else "build/xschem") / f"{name}.spice"
         if not path.is_file():
             fail(f"there is no {path} for block {name}")
@@ -245,47 +254,111 @@ def dev_inputs(folder: Path, twins: list[str]) -> tuple[Path, Path]:
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(parts))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    return header, netlist
+    return corners.corner("tt", folder, netlist)
+
+
+def codes_of(trained) -> dict[str, int]:
+    """The slice's code ports from the logic's training run."""
+    return {"PID": trained.pid, "PIE": trained.pie, "PIM": trained.pim, "TD0": trained.td0, "TD1": trained.td1,
+            "TE0": trained.te0, "TE1": trained.te1, "TM": trained.tm}
+
+
+def percent_error(model: float, lane: float) -> float:
+    """100 |model - lane| / |lane|: the model's figure against the transistors'."""
+    if lane == 0 or not np.isfinite(model) or not np.isfinite(lane):
+        raise MeasureError(f"no error against a lane figure of {lane} (model {model})")
+    return 100 * abs(model - lane) / abs(lane)
+
+
+def model_bench(corner: spice.Corner, folder: Path, params, figures) -> None:
+    """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
+    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp."""
+    try:
+        apertures = {}
+        for name in ("ss", "ff"):
+            other = corners.corner(name, folder / "drift" / f"aperture_{name}", corner.netlist)
+            found = sampler_bench.thresholds_session(other, sampler_bench.kind_of("sampler"), other.folder, full=False)
+            apertures[name] = sampler_bench.aperture(other, other.folder, found)
+        shift = drift.drift(corner.netlist, folder / "drift", apertures)
+        runs = {ppm: train.cdr_run(params, float(ppm), shift.total, CDR_BITS, folder / f"cdr_{ppm:+d}ppm",
+                                   trace_png=folder / f"training_trace_{ppm:+d}ppm.png")
+                for ppm in (+300, -300)}
+    except (spice.BenchError, train.TrainError, ValueError) as error:
+        fail(str(error))
+    print(f"eye_height_mv = {figures.eye_height * 1e3:.2f}")
+    print(f"timing_margin_ui = {figures.timing_margin:.3f}")
+    print(f"det_height_mv = {figures.det_height * 1e3:.2f}")
+    print(f"det_width_ui = {figures.det_width:.3f}")
+    print(f"det_bits = {figures.eye_bits}")
+    print(f"ber_target = {figures.ber:.0e}")
+    print(f"noise_mv = {figures.noise * 1e3:.3f}")
+    print(f"rj_ps = {figures.rj * 1e12:.3f}")
+    print(f"dj_ps = {figures.dj * 1e12:.2f}")
+    print(f"drift_ps = {shift.total * 1e12:.2f}")
+    print(f"drift_front_end_ps = {shift.front_end * 1e12:.2f}")
+    print(f"drift_sampler_ps = {shift.sampler * 1e12:.2f}")
+    for ppm, run in runs.items():
+        name = f"{'plus' if ppm > 0 else 'minus'}300ppm"
+        half = run.trace.freq[len(run.trace.freq) // 2:]
+        # The frequency word in ppm of the far end, as tb/train.py's trace plots it: the loop's
+        # integral path must have found the far end's offset (its sign and size).
+        found_ppm = float(np.mean(-half * train.measures.CODE_STEP / train.UPDATE * 1e6))
+        print(f"cdr_slips_{name} = {run.slips}")
+        print(f"cdr_freq_ppm_{name} = {found_ppm:.1f}")
+        print(f"cdr_lock_cycles_{name} = {run.lock_cycles}")
+    print(f"cdr_slips = {sum(run.slips for run in runs.values())}")
+    print(f"cdr_bits = {min(run.bits for run in runs.values())}")
 
 
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--model-only", action="store_true",
+                        help="bench `model`: the block runs, the model and the CDR run, no transistor lane")
     parser.add_argument("--dev", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
     parser.add_argument("--twins", default="", help="blocks to take from their behavioural twins (with --dev)")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="change one entry of the stated table (with --dev; the pi twin needs PID=0)")
+                        help="override one code the logic found (with --dev only)")
     args = parser.parse_args()
     if args.set and not args.dev:
-        fail("--set changes the stated table and is only for --dev runs")
-    if args.dev:
-        corner = "tt"
-        folder = Path(args.dev).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = dev_inputs(folder, [name for name in args.twins.split(",") if name])
-        vdd = 1.8
-    else:
-        needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-        missing = [name for name in needed if not os.environ.get(name)]
-        if missing:
-            fail(f"{', '.join(missing)} unset: run it through signoff (make lane), or with --dev")
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    table = stated_table(corner, args.set)
-    text = netlist.read_text()
-    absent = [name for name in BLOCKS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
-    if absent:
-        fail(f"the netlist {netlist} lacks the blocks {', '.join(absent)}")
+        fail("--set overrides the logic's codes and is only for --dev runs")
+    try:
+        if args.dev:
+            corner = dev_corner(Path(args.dev).resolve(), [name for name in args.twins.split(",") if name])
+        else:
+            corner = spice.signoff_corner()
+        spice.require_blocks(corner.netlist, BLOCKS)
+    except spice.BenchError as error:
+        fail(str(error))
+    folder, vdd = corner.folder, corner.vdd
+
+    bits = prbs7(SENT)
+    try:
+        found = blocks.measure_blocks(corner, folder / "blocks")
+        params = found.at.params
+        figures = run_model(params, bits)
+    except (spice.BenchError, MeasureError, ValueError) as error:
+        fail(f"the block runs or the model failed: {error}")
+    if args.model_only:
+        model_bench(corner, folder, params, figures)
+        return
+    try:
+        trained = train.train(params, folder / "train")
+    except train.TrainError as error:
+        fail(f"the logic's training on the model failed: {error}")
+    if not (trained.cal_done and trained.locked) or trained.timeouts:
+        fail(f"the logic did not train on the model: calibration done {trained.cal_done}, time-outs "
+             f"{trained.timeouts:#04b}, locked {trained.locked}")
+    codes = with_changes(codes_of(trained), args.set)
+    try:
+        scan = train.scan_eye(params, folder / "scan", trained)
+    except train.TrainError as error:
+        fail(f"the eye scan on the model failed: {error}")
 
     loss = channel_loss(folder)
-    bits = prbs7(SENT)
     out = folder / "lane.txt"
     path = folder / "lane.sp"
-    path.write_text(deck(header, netlist, out, bits, table))
-    log = ngspice(path, folder / "lane.log", folder, "lane's transient")
-    if "lane_deck_done" not in log:
-        fail(f"the lane's transient stopped before its end; see {folder / 'lane.log'}")
-
+    path.write_text(deck(corner.header, corner.netlist, out, bits, codes))
+    ngspice(path, folder / "lane.log", folder, "lane's transient")
     try:
         wave = measure.load_table(out, VECTORS)
         t = wave["time"]
@@ -294,43 +367,63 @@ def main() -> None:
         reads = read_times(t, wave, vdd)
         nibble = lambda p: measure.read_bits(t, [wave[f"v({p}q{i})"] for i in range(4)], reads, vdd)  # noqa: E731
         d0, d1, mon = nibble("d0"), nibble("d1"), nibble("m")
-        found = measure.align(bits, measure.interleave(d0, d1))
+        compared = measure.align(bits, measure.interleave(d0, d1))
         mismatches = int(np.count_nonzero(mon != d0))
 
-        rstb = measure.crossings(t, wave["v(rstb)"], half, "rise")
         ckd = measure.crossings(t, wave["v(xslice.ckd)"], half, "rise")
-        if len(rstb) != 1:
-            raise MeasureError(f"RSTB rose {len(rstb)} times, not once")
-        after = ckd[ckd > rstb[0]]
-        if not len(after):
-            raise MeasureError("CKD never rose after the reset")
-        lead = after[0] - rstb[0]
-        if not 200e-12 <= lead <= 320e-12:
-            raise MeasureError(f"RSTB rose {lead * 1e12:.0f} ps before CKD, outside the 200 to 320 ps that "
-                               "rx_slice asks for: set CKD_DELAY_PS in the table")
-
-        t_from, t_to = eye_window(reads)
+        ckdb = measure.crossings(t, wave["v(xslice.ckdb)"], half, "rise")
+        ck250 = measure.crossings(t, wave["v(ck250)"], half, "rise")
+        first = measure.nibble_first_decision(ckd, ck250, reads[0])
+        instants = measure.decision_instants(ckd, ckdb, first, 4 * READS, params.aperture)
         diff = wave["v(xslice.sip)"] - wave["v(xslice.sin)"]
-        opening = measure.eye(t, diff, bits, UI, t_from, t_to)
+        at_decision = measure.decision_eye(t, diff, bits, instants, compared.latency)
+        t_from, t_to = eye_window(reads)
+        # The trimmed threshold: D0's threshold at its trimmed code, from this run's block table.
+        trimmed = float(found.sampler_table[codes["TD0"]] - found.sampler_vidle)
+        opening = measure.eye(t, diff, bits, UI, t_from, t_to, latency=compared.latency,
+                              t_decision=instants[0], threshold=trimmed)
         best = t_from + opening.phase
-        offset = ((ckd[(ckd > t_from) & (ckd < t_to)] - best + UI / 2) % UI - UI / 2).mean()
-        energy = measure.energy_per_bit(t, wave["i(vdd)"], vdd, wave["v(iref)"], IREF, reads[0] - 4e-9, reads[-1], BIT_RATE)
+        inside = ckd[(ckd > t_from) & (ckd < t_to)] + params.aperture
+        offset = ((inside - best + UI / 2) % UI - UI / 2).mean()
+        window = (reads[0] - 4e-9, reads[-1])
+        energy = measure.energy_per_bit(t, wave["i(vdd)"], vdd, wave["v(iref)"], IREF, *window, BIT_RATE)
+        clock = sum(measure.source_power(t, wave[f"v({n.lower()})"], wave[f"i(vck_{n.lower()})"], *window)
+                    for n in CLOCKS) / BIT_RATE
+        height_error = percent_error(figures.det_height, opening.height)
+        width_error = percent_error(figures.det_width, opening.width)
+        scan_error = percent_error(scan.height, opening.height)
     except MeasureError as error:
         fail(str(error))
 
     print(f"channel_loss_db = {loss:.3f}")
-    print(f"bits = {found.bits}")
-    print(f"errors = {found.errors}")
-    print(f"latency_bits = {found.latency}")
+    print(f"bits = {compared.bits}")
+    print(f"errors = {compared.errors}")
+    print(f"latency_bits = {compared.latency}")
     print(f"monitor_bits = {mon.size}")
     print(f"monitor_mismatches = {mismatches}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width:.3f}")
+    print(f"eye_width_zero_ui = {opening.width_zero:.3f}")
+    print(f"eye_width_threshold_ui = {opening.width_threshold:.3f}")
+    print(f"eye_threshold_mv = {trimmed * 1e3:.2f}")
     print(f"eye_bits = {opening.bits}")
+    print(f"eye_decision_height_mv = {at_decision.height * 1e3:.2f}")
+    print(f"eye_decision_bits = {at_decision.bits}")
     print(f"sample_offset_ps = {offset * 1e12:.1f}")
-    print(f"rstb_lead_ps = {lead * 1e12:.1f}")
-    print(f"data_code = {table['PID']}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
+    print(f"clock_pj_bit = {clock * 1e12:.3f}")
+    print(f"model_det_height_mv = {figures.det_height * 1e3:.2f}")
+    print(f"model_det_width_ui = {figures.det_width:.3f}")
+    print(f"height_error_pct = {height_error:.2f}")
+    print(f"width_error_pct = {width_error:.2f}")
+    print(f"scan_height_mv = {scan.height * 1e3:.2f}")
+    print(f"scan_width_ui = {scan.width:.3f}")
+    print(f"scan_dwell_bits = {scan.dwell_bits}")
+    print(f"scan_height_error_pct = {scan_error:.2f}")
+    for name, value in codes.items():
+        print(f"code_{name.lower()} = {value}")
+    print(f"train_lock_cycles = {trained.cycles}")
+    print(f"aperture_ps = {params.aperture * 1e12:.1f}")
 
 
 if __name__ == "__main__":

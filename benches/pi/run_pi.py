@@ -115,7 +115,9 @@ def slot_start(k: int) -> float:
     return 0.0 if k == 0 else T_SETTLE + CODE_PHASE + (k - 1) * SLOT
 
 
-CLOCKED = {"sa": "CK", "div4": "CK", "demux4": "CK"}  # the clock pin of each cell a sampler clock drives
+# The clock pins of each cell that a sampler clock drives: a div4 takes its sampler's clock on CK
+# and, in the slice, another's on CKR (D0's on CKDB, the others' on CKE): one of each is counted.
+CLOCKED = {"sa": ("CK",), "div4": ("CK", "CKR"), "demux4": ("CK",)}
 
 
 def clock_load(netlist: Path) -> list[str]:
@@ -125,7 +127,7 @@ def clock_load(netlist: Path) -> list[str]:
     overlaps of one sampler's cells. Raises BenchError if a cell has no device on its clock."""
     text = Path(netlist).read_text()
     lines = [".subckt pi_ck_load CK VDD VSS"]
-    for cell, pin in CLOCKED.items():
+    for cell, pins in CLOCKED.items():
         body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)^\.ends", text)
         if not body:
             raise spice.BenchError(f"the netlist {netlist} lacks the block {cell}")
@@ -133,12 +135,12 @@ def clock_load(netlist: Path) -> list[str]:
         found = 0
         for line in joined.splitlines():
             words = line.split()
-            if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] == pin:
+            if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in pins:
                 rail = "VDD" if "pfet" in words[5] else "VSS"
                 lines.append(f"X{cell}_{words[0][1:]} {rail} CK {rail} {rail} " + " ".join(words[5:]))
                 found += 1
         if not found:
-            raise spice.BenchError(f"no device of {cell} has its gate on {pin}")
+            raise spice.BenchError(f"no device of {cell} has its gate on {' or '.join(pins)}")
     return lines + [".ends pi_ck_load"]
 
 

@@ -1,0 +1,71 @@
+"""The block measurements that the model and lane benches make at their own corner, and the
+model's parameters built from them (benches share no results: each bench runs these itself).
+
+    phase      the interpolator's 64-code phase table     benches/pi/run_pi.py phase_table()
+    samplers   the threshold tables of a data sampler (32 codes) and of the monitor (128
+               codes), less the input's differential at electrical idle, so that they are
+               thresholds against the signal the model sums       benches/sampler/sampler_bench.py
+               (its short form, as in a mismatch sample: the thresholds at the mid, bottom
+               and top codes searched, the others on straight lines through them in the DAC's
+               swept output; the sampler and monitor benches search more codes)
+    aperture   the sampler's decision instant after its clock's rising crossing   (the same)
+    pulse, noise   the front end's AC and .noise runs, then the pulse at the sampler input
+                                                                    model/run.py params_at()
+The four data and edge samplers share one measured table, and so do their positions: at a
+corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
+sampler and monitor benches' business, not the lane's.
+
+Time reference (model/params.py): the model's t = 0 is CKI's rising crossing at the pi's input,
+which in the lane comes CLOCK_EDGE/2 after its source starts the edge at T_CLOCK (the 50 ohm
+source into the CKI wire and three interpolator inputs, about 5 ps more, is not counted); the
+far end starts bit 0's edge at T_DATA, so t_launch = T_DATA - T_CLOCK - CLOCK_EDGE/2.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for path in (ROOT, ROOT / "benches" / "lib", ROOT / "benches" / "pi", ROOT / "benches" / "sampler"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import run_pi  # noqa: E402
+import sampler_bench  # noqa: E402
+import spice  # noqa: E402
+from model.params import Sampler  # noqa: E402
+from model.run import AtCorner, params_at  # noqa: E402
+
+T_DATA = 2e-9  # s: the far end leaves its midpoint and starts the PRBS
+T_CLOCK = 1e-9  # s: CKI's first rising edge starts (Q 250 ps later, IB 500 ps, QB 750 ps)
+CLOCK_EDGE = 50e-12 / 0.6  # s, 0 to 100 %: 50 ps from 20 to 80 %
+T_LAUNCH = T_DATA - T_CLOCK - CLOCK_EDGE / 2  # s: bit 0 after CKI's rising crossing
+
+
+@dataclasses.dataclass
+class Blocks:
+    """What the block runs gave at this corner, and the model's parameters made of it."""
+    at: AtCorner  # LinkParams, the front end's AC and its noise
+    sampler_vidle: float  # V: the sampler fixture's input differential at electrical idle
+    monitor_vidle: float  # V
+    sampler_table: np.ndarray  # V a code, as measured (before vidle is taken off)
+    monitor_table: np.ndarray  # V a code
+
+
+def measure_blocks(corner: spice.Corner, folder: Path) -> Blocks:
+    """Run the block measurements at corner in folder and build the model's parameters."""
+    folder = Path(folder)
+    phase = run_pi.phase_table(corner, folder / "pi")
+    found = {kind: sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
+             for kind in ("sampler", "monitor")}
+    aperture = sampler_bench.aperture(corner, folder / "aperture", found["sampler"])
+    data = Sampler(found["sampler"].table - found["sampler"].vidle)
+    samplers = {"D0": data, "D1": data, "E0": data, "E1": data,
+                "MON": Sampler(found["monitor"].table - found["monitor"].vidle)}
+    at = params_at(corner, folder / "front", phase, samplers, aperture=aperture, t_launch=T_LAUNCH)
+    return Blocks(at, found["sampler"].vidle, found["monitor"].vidle, found["sampler"].table, found["monitor"].table)

@@ -1,0 +1,100 @@
+"""The sign-off benches `sampler` and `monitor`: one data sampler (spice/sampler.spice) or the
+monitor (spice/monitor.spice) in transistors, driven by a ctle stage and loaded by the other
+four samplers on the same input pair (the fixture and the methods: sampler_bench.py).
+
+    build/venv/bin/python benches/sampler/run_sampler.py sampler|monitor
+
+Run by signoff (signoff sim signoff/lane.toml sampler --corner tt, and ss, ff; --samples N for
+mismatch at tt). It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and
+prints `name = value`:
+  sampler: offset_raw_mv (the magnitude of the threshold at code 16 less the input's DC
+           differential at electrical idle: the sampler's and the ctle's offset; signed in
+           offset_raw_signed_mv), trim_code and trim_timeout (the trim
+           search of docs/contracts.md, 40-step time-out), offset_trimmed_mv (magnitude at that
+           code), trim_span_mv (the lesser of threshold(31) - threshold(16) and threshold(16) -
+           threshold(0)), clk_q_5mv_ps and clk_q_10uv_ps (CK rising vdd/2 to QP vdd/2 at 5 mV
+           and 10 uV past the trimmed threshold, the slower of QP rising and falling), and
+           aperture_ps (the decision instant after CK's rising crossing: the latest crossing of
+           a 20 mV input step through the trimmed threshold that the decision still follows,
+           the mean of a rising and a falling step);
+  monitor: offset_raw_mv, trim_code, trim_timeout (mid code 64, 160-step time-out),
+           offset_trimmed_mv, scan_half_range_mv (the lesser of threshold(127) - threshold(trim)
+           and threshold(trim) - threshold(0)), max_step_mv and lsb_mv (the largest and the mean
+           step between adjacent codes over the trimmed zero +/- 150 mV);
+  and to read beside them: vidle_mv (the input's DC differential at idle: the ctle's offset),
+  ctle_dc_gain, hysteresis_mv (the trimmed code's threshold approached from decisions of 0 less
+  that from decisions of 1), table_fit_mv (the table's largest residual at a searched code),
+  trials (transients run), the clock-to-QP and aperture of each direction.
+offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1).
+In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out clock-to-QP and the
+aperture (rows judge neither; they take about a minute of a sample's two).
+It exits non-zero, naming the cause, when ngspice fails, a measure or a search fails, the
+netlist lacks a block, or the two sessions disagree.
+
+--dev FOLDER runs it outside signoff at tt, with a header written like the lane's and the
+leaves in build/xschem (or --netlist FILE).
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sampler_bench  # noqa: E402
+from sampler_bench import BenchError, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+ORDER = {"sampler": ["offset_raw_mv", "trim_code", "trim_timeout", "offset_trimmed_mv", "trim_span_mv",
+                     "clk_q_5mv_ps", "clk_q_10uv_ps", "aperture_ps"],
+         "monitor": ["offset_raw_mv", "trim_code", "trim_timeout", "offset_trimmed_mv", "scan_half_range_mv",
+                     "max_step_mv", "lsb_mv"]}
+INTEGERS = {"trim_code", "trim_timeout", "trials", "scan_steps"}
+
+
+def dev_corner(folder: Path, netlist: Path | None) -> spice.Corner:
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 27\n.param vdd=1.8\n")
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        parts = []
+        for name in sampler_bench.blocks():
+            path = ROOT / "build/xschem" / f"{name}.spice"
+            if not path.is_file():
+                raise BenchError(f"there is no {path}: make netlists first")
+            parts.append(path.read_text())
+        netlist.write_text("\n".join(parts))
+    return spice.Corner("tt", "tt", 1.8, 27.0, None, header, Path(netlist).resolve(), folder)
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("kind", choices=sorted(sampler_bench.KINDS))
+    parser.add_argument("--dev", metavar="FOLDER", help="run outside signoff, at tt, in this folder")
+    parser.add_argument("--netlist", metavar="FILE", help="with --dev: the leaves' netlist")
+    args = parser.parse_args()
+    try:
+        if args.dev:
+            corner = dev_corner(Path(args.dev).resolve(), Path(args.netlist) if args.netlist else None)
+        else:
+            corner = spice.signoff_corner()
+        spice.require_blocks(corner.netlist, sampler_bench.blocks())
+        full = corner.seed is None
+        figures = sampler_bench.bench(corner, args.kind, corner.folder, timing=full, full=full)
+    except BenchError as error:
+        spice.fail(args.kind, str(error))
+    for name in ORDER[args.kind]:
+        if name not in figures and not (corner.seed is not None and name.startswith(("clk_q", "aperture"))):
+            spice.fail(args.kind, f"the figure {name} was not made")
+    names = [n for n in ORDER[args.kind] if n in figures] + sorted(set(figures) - set(ORDER[args.kind]))
+    for name in names:
+        value = figures[name]
+        print(f"{name} = {int(value)}" if name in INTEGERS else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
