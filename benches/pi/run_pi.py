@@ -48,7 +48,6 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures
-import os
 import re
 import sys
 from pathlib import Path
@@ -57,11 +56,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import measure  # noqa: E402
 import pimeasure  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model import corners  # noqa: E402
 
 ROOT = spice.ROOT
 BLOCKS = ["pi", "rx_bias", "sa", "div4", "demux4"]
@@ -371,16 +372,9 @@ def run_turns(corner: spice.Corner) -> dict[str, dict]:
 
 
 def dev_corner(folder: Path, name: str = "tt") -> spice.Corner:
-    """Outside signoff: a corner header and the netlists of build/xschem."""
-    settings = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 100), "ff": ("ff", 1.89, 0)}[name]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {settings[0]}\n"
-                      f".temp {settings[2]}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{b}.spice").read_text() for b in BLOCKS))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    return spice.Corner(name, settings[0], settings[1], settings[2], None, header, netlist, folder)
+    """Outside signoff: the corner's header as the limits file states it and the netlists of
+    build/xschem (model/corners.py)."""
+    return corners.dev_corner(name, folder)
 
 
 def main() -> int:
@@ -392,7 +386,7 @@ def main() -> int:
         corner = dev_corner(Path(args.dev).resolve(), args.corner) if args.dev else spice.signoff_corner()
         spice.require_blocks(corner.netlist, BLOCKS)
         values = figures(run_turns(corner), corner.folder)
-    except (spice.BenchError, MeasureError) as error:
+    except (spice.BenchError, MeasureError, FileNotFoundError) as error:
         spice.fail("pi", str(error))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

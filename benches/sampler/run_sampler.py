@@ -38,12 +38,13 @@ leaves in build/xschem (or --netlist FILE).
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import sampler_bench  # noqa: E402
+from model import corners  # noqa: E402
 from sampler_bench import BenchError, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -55,20 +56,11 @@ INTEGERS = {"trim_code", "trim_timeout", "trials", "scan_steps"}
 
 
 def dev_corner(folder: Path, netlist: Path | None) -> spice.Corner:
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n")
+    """Outside signoff: the typical corner's header (model/corners.py) and the given netlist, or
+    every leaf of build/xschem."""
     if netlist is None:
-        netlist = folder / "cells.spice"
-        parts = []
-        for name in sampler_bench.blocks():
-            path = ROOT / "build/xschem" / f"{name}.spice"
-            if not path.is_file():
-                raise BenchError(f"there is no {path}: make netlists first")
-            parts.append(path.read_text())
-        netlist.write_text("\n".join(parts))
-    return spice.Corner("tt", "tt", 1.8, 27.0, None, header, Path(netlist).resolve(), folder)
+        return corners.dev_corner("tt", folder)
+    return corners.corner("tt", folder, Path(netlist).resolve())
 
 
 def main() -> None:
@@ -85,7 +77,7 @@ def main() -> None:
         spice.require_blocks(corner.netlist, sampler_bench.blocks())
         full = corner.seed is None
         figures = sampler_bench.bench(corner, args.kind, corner.folder, timing=full, full=full)
-    except BenchError as error:
+    except (BenchError, FileNotFoundError) as error:
         spice.fail(args.kind, str(error))
     for name in ORDER[args.kind]:
         if name not in figures and not (corner.seed is not None and name.startswith(("clk_q", "aperture"))):
