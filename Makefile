@@ -43,11 +43,14 @@ signoff: netlists $(VENV)
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; exit $$status
 
 LANE_TT := build/signoff/lane.sim.lane/spec/lane/tt
+MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
 docs: $(VENV)
 	$(PYTHON) channel/plot_loss.py
 	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
 	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \
 	  "Schematic, tt 1.8 V 27 C, make lane (signoff sim signoff/lane.toml lane --corner tt), PRBS7, bits counted in the title"
+	@test -f $(MODEL_TT)/training_trace_+300ppm.png || { echo "no $(MODEL_TT)/training_trace_+300ppm.png: run make model first"; exit 1; }
+	cp $(MODEL_TT)/training_trace_+300ppm.png docs/training_trace.png  # made by tb/train.py cdr_run, as its title says
 
 clean:
 	rm -rf build
