@@ -10,7 +10,7 @@ that the logic can scan the eye in the field while data flows.
 ```
  bench: far-end source (100 ohm, 800 mVppd, PRBS7) -> 100 nF a side -> RLGC channel (14 dB at 1 GHz)
    |
- PADP/PADN -> rx_pad x2 -> rx_term -> ctle -> ctle --+--> sa D0  (CKD)  -> demux4 + div4 --> D0Q0..3, CK250
+ PADP/PADN -> rx_pad x2 -> rx_term -> ctle -> ctle2 -+--> sa D0  (CKD)  -> demux4 + div4 --> D0Q0..3, CK250
                                                      +--> sa D1  (CKDB) -> demux4 + div4 --> D1Q0..3
                                                      +--> sa E0  (CKE)  -> demux4 + div4 --> E0Q0..3
                                                      +--> sa E1  (CKEB) -> demux4 + div4 --> E1Q0..3
@@ -19,6 +19,8 @@ that the logic can scan the eye in the field while data flows.
                            -> pi edge (code c + 16) -> CKE, CKEB
                            -> pi monitor (code m) -> CKM
  sa_dac5 (5-bit trim) on D0 D1 E0 E1; sa_dac7 (threshold and trim) on MON; rx_bias from IREF
+ nibbles, CK250 -> rx_digital: gearbox, CDR (codes c, c + 16), offset calibration (trims), PRBS
+                   checker, eye scan (m and the monitor's threshold), registers, 16-bit word at 125 MHz
 ```
 
 ## Results
