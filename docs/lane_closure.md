@@ -24,3 +24,24 @@ transistor pi use the table's code; both put CKD about 151 ps after CKI.
 | 8 | sa, sa_dac5, sa_dac7 (pi still a twin, at code 0) | 0 / 256 | 0 / 128 | 349 mV, 0.83 UI | 5.12 pJ/bit |
 | 9 | pi alone over step 6 (sa and its DACs twins; pi at code 45) | 0 / 256 | 0 / 128 | 344 mV, 0.84 UI | 7.27 pJ/bit |
 | 10 | every leaf (pi at code 45) | 0 / 256 | 0 / 128 | 346 mV, 0.83 UI | 8.34 pJ/bit |
+
+## The second lane: repaired leaves, on the codes the logic found
+
+After the design review of the first lane, the leaves were repaired one block at a time (each
+repair has its note in docs/failures/): the ctle re-split into two cells (ctle, ctle2) with a
+common-mode loop; the sa's output latch made race-free, its trim pair and latch widened; the
+DACs' steps and reach resized; the pi made glitch-free (thermometer units, clock swaps at zero
+weight, the code retimed by its own output); each div4's reset release retimed on its own clock.
+The stated table of codes and reset times went: the lane bench now measures the blocks at its
+corner, builds the model, trains rx_digital on it in Icarus, and runs the transistors at the
+codes and trims that the logic found.
+
+| step | run | tt | ss | ff |
+|---|---|---|---|---|
+| 11 | the re-split ctle cells, every other leaf as in step 10, the stated table's codes (a copy of the bench of step 10 with signoff's corner headers) | 0 / 256, 330.5 mV, 0.93 UI, 8.45 pJ/bit | 0 / 256, 367.1 mV, 0.89 UI, 6.95 pJ/bit | 0 / 256, 261.8 mV, 0.96 UI, 11.14 pJ/bit |
+| 12 | every repaired leaf, the logic's codes (`signoff sim signoff/lane.toml lane`, all three corners) | 0 / 256, 330.9 mV, 0.93 UI, 9.20 pJ/bit; codes (data / edge / monitor) 14 / 30 / 14, trims 16 | 0 / 256, 355.9 mV, 0.88 UI, 7.65 pJ/bit; codes 10 / 26 / 10 | 0 / 256, 260.2 mV, 0.96 UI, 11.98 pJ/bit; codes 52 / 4 / 53 |
+
+In step 12 the decision-instant eye was 306.3 / 351.5 / 248.2 mV, D0 decided 51 / 40 / 41 ps
+before the ngspice eye's best phase (sample_offset_ps; its cause is not yet separated: the
+model's timing reference, the aperture, or the loop's lock point), and the model's noiseless eye over the same
+bits was within 3.9 / 7.3 / 2.9 % of the lane's height and 0.6 / 1.1 / 0.3 % of its width.

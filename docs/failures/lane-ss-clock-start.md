@@ -23,3 +23,8 @@ operating point is then the running average of the coupled gates, as once the cl
 a while), and the stated table gives each corner its data code and its CKI-to-CKD delay, as
 the CDR would set the code (tt 45 / 167 ps, ss 40 / 185 ps, ff 53 / 192 ps). At ss the lane
 then compared 256 bits with 0 errors; CKD stood 4 ps from the best phase.
+
+**Since.** The stated table and its per-corner reset times are gone: each div4 now retimes the
+reset's release on its own clock (docs/failures/div4-retime-r1-late.md, rx_slice's header), the
+lane releases RSTB at one moment at every corner, and the codes come from the logic trained on
+the model of the corner (benches/lane/run_lane.py).
