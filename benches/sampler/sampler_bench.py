@@ -106,6 +106,12 @@ SETTLE = 3  # edges before the contract's 8 decisions at idle (the DAC settles u
 STEP = 20e-12  # s, the transient's largest step
 SOURCE_EDGE = 100e-12  # s, 0 to 100 % of the input source's steps (60 ps 20-80 %, the far end's)
 RESOLUTION = 0.1e-3  # V, the threshold search's bracket at the sampler input
+# V: how far the sampler's threshold may move between a level trial (4 periods from the
+# operating point) and the contract's 3 + 8 decisions of one value at idle, beyond the trials'
+# own hysteresis: the trim pair's kick charges TRP/TRN a little more each period. Seen: 0.80 mV
+# (mismatch sample 3 at tt, code 18: thresholds 0.45 and 0.00 mV after 0s and 1s, idle input
+# 1.25 mV, yet 0 ones of 8 at idle); docs/failures/sampler-bench-idle-memory.md.
+MEMORY = 1.5e-3
 IREF = 20e-6  # A into rx_bias
 R_SOURCE = 50.0  # ohm a side, the source in front of the ctle
 R_CODE = 1e3  # ohm, behind each code bit's level
@@ -780,9 +786,9 @@ def bench(corner: spice.Corner, kind_name: str, folder: Path, timing: bool, full
                              f"{done.vidle * 1e3:.4f} mV: not the same circuit or mismatch draw")
         for at, thr, ones in ((code, done.thr_final, done.ones_final), (before, done.thr_before, done.ones_before)):
             if (ones >= 5) != (thr < found.vidle):
-                # within the hysteresis and the search's resolution of the idle input the
-                # decisions decide
-                band = abs(done.thr_final - done.thr_final_down) + RESOLUTION
+                # within the hysteresis, the sampler's memory over the decisions at idle
+                # (MEMORY) and the search's resolution of the idle input, the decisions decide
+                band = abs(done.thr_final - done.thr_final_down) + MEMORY + RESOLUTION
                 if abs(thr - found.vidle) > band:
                     raise BenchError(f"at code {at} the decisions at idle ({ones} ones of 8) disagree with the "
                                      f"searched threshold ({thr * 1e3:.3f} mV against the idle input "
