@@ -135,27 +135,25 @@ async def scan_eye(dut):
     if not stopped:
         dwell = INPUTS["scan_dwell"]
         threshold = params.samplers["MON"].threshold
-        try:
-            grids = training.map_grids(codes["mon_zero"], dwell)
-        except training.ScanError as error:
-            grids, stopped = [], str(error)
-        for grid in grids:
-            got, stopped = await scan_grid(dut, bus, grid)
-            stages.append(grid)
-            points += got
-            if stopped:
-                break
-        if not stopped:
+
+        async def run_grids(make):
+            """Scan the grids that make() gives, in order, until one stops; returns the reason or ""."""
             try:
-                grids = training.edge_grids(training.merge(points)[0], threshold, codes["mon_zero"], dwell)
+                grids = make()
             except training.ScanError as error:
-                grids, stopped = [], str(error)
+                return str(error)
             for grid in grids:
-                got, stopped = await scan_grid(dut, bus, grid)
+                got, why = await scan_grid(dut, bus, grid)
                 stages.append(grid)
-                points += got
-                if stopped:
-                    break
+                points.extend(got)
+                if why:
+                    return why
+            return ""
+
+        stopped = await run_grids(lambda: training.map_grids(codes["mon_zero"], dwell))
+        if not stopped:
+            stopped = await run_grids(lambda: training.edge_grids(training.merge(points)[0], threshold,
+                                                                  codes["mon_zero"], dwell))
         codes_after = await read_codes(bus)
         results.value("codes_after", codes_after)
     results.value("scan", {"stages": stages, "points": points, "stopped": stopped})
