@@ -26,67 +26,135 @@ that the logic can scan the eye in the field while data flows.
 ## Results
 
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
-drawn yet), made by the lane bench `lane` (benches/lane/run_lane.py) in `signoff run
-signoff/lane.toml` and `signoff sim signoff/lane.toml lane --corner C`, one run a corner:
-PRBS7 from the far end through the 100 nF couplings and the 14 dB channel into the whole slice
-in transistors, 300 bits sent, 256 compared. A run of 256 bits proves no low error rate; the
-error rate awaits the statistical model. The interpolator codes and trims come from the
-bench's stated table (one data code a corner, standing in for the CDR; no trim).
+drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
+high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. The lane figures
+come from `signoff sim signoff/lane.toml lane` (all three corners) on this change's cells and
+logic; the block and model figures from CI's `signoff run signoff/lane.toml` of the same
+change (the run that `.ci/run` makes), unless a row names another run. A lane run sends 300
+bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
+in transistors and compares 256: that proves no low error rate. Figures of the model are
+estimates, with the noise and jitter that they assume stated beside them.
 
-| figure (the specification's row) | tt 1.8 V 27 C | ss 1.71 V 100 C | ff 1.89 V 0 C | limit |
-|---|---|---|---|---|
-| errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| monitor at the data phase and zero threshold against D0, mismatches / bits | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input (eye_height_slow at ss) | 348 mV | 404 mV | 294 mV | at least 50 mV at ss (stretch 70) |
-| eye width at the sampler input (eye_width_slow at ss) | 0.83 UI | 0.76 UI | 0.89 UI | at least 0.30 UI at ss |
-| channel SDD21 loss at 1 GHz (channel_loss) | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | 8.35 pJ/bit | 7.37 pJ/bit | 10.33 pJ/bit | at most 32 pJ/bit at tt |
-| data code of the stated table / CKD against the eye's best phase | 45 / +10 ps | 40 / -4 ps | 53 / +7 ps | (read beside) |
+How a corner runs (benches/lane/run_lane.py): the bench measures the blocks at its corner (the
+interpolator's phase table, the sampler's and the monitor's threshold tables and the
+sampler's aperture, the front end's AC and .noise), builds the model from them, trains
+rx_digital on the model in Icarus (offset calibration with the far end idle, then the CDR on
+PRBS7), and simulates the transistor lane at the codes and trims the logic found.
+
+| figure (the specification's row) | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 10 / 26 / 10, 16 | 52 / 4 / 53, 16 | (read beside) |
+| monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 330.9 mV | 355.9 mV | 260.2 mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic | 306.3 mV | 351.5 mV | 248.2 mV | (read beside) |
+| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -40 ps | -41 ps | (read beside) |
+| channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.20 pJ/bit | 7.65 pJ/bit | 11.98 pJ/bit | at most 32 pJ/bit at tt |
+| the bench's quadrature clock drive into the slice, not counted above | schematic | 0.20 pJ/bit | 0.24 pJ/bit | 0.17 pJ/bit | (read beside) |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 3.9 %, 0.6 % | 7.3 %, 1.1 % | 2.9 %, 0.3 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 3.7 % | 7.6 % | 3.7 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.59 mV; 24.3 mV worst, 12.3 mV rms of 20 | 0.72 mV | 1.28 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.74 mV; 4.68 mV worst of 20 (see below) | 0.69 mV | 1.32 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 61.9 mV; 58.2 mV least of 20 | 66.0 mV | 57.8 mV | at least 40 mV |
+| sampler clock-to-QP at 5 mV / 10 uV of overdrive | schematic | 284 / 471 ps | 383 / 580 ps | 227 / 347 ps | (read beside) |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.70 mV; 5.20 mV worst of 20 (see below) | 0.69 mV | 1.23 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.4 mV least of 20 | 205.6 mV | 178.7 mV | at least 150 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.41 mV | 3.62 mV | 3.16 mV | at most 4 mV |
+| interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
+| interpolator INL (pi_inl) | schematic | 2.49 deg | 2.03 deg | 4.18 deg | at most 15 deg |
+| interpolator codes with a positive step a UI (scan_phase_resolution) | schematic | 32 | 32 | 32 | at least 32 |
+| interpolator live sweep, one code every 8 ns up and down across the wrap: wrong output edges | schematic | 0 | 0 | 0 | (must be 0) |
+| interpolator delay at code 0 after CKI, and its supply current | schematic | 444 ps, 1.39 mA | 542 ps, 1.30 mA | 346 ps, 1.65 mA | (read beside) |
+| statistical eye height at 1e-12 (model_eye_height, stated) | model | 293 mV | 330 mV | 218 mV | (stated) |
+| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.754 UI | 0.713 UI | 0.748 UI | at least 0.15 UI |
+| noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
+| random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
+| CDR through +300 and -300 ppm plus the 36.4 ps slow-to-fast drift over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
+| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.6 / -300.5 ppm | 299.5 / -300.5 ppm | (read beside) |
+| logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
+| outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
+
+Mismatch samples (20 at tt, fixed seeds): in CI's run, sample 3 of the sampler bench and sample 8
+of the monitor bench stopped on the sampler's memory at idle (docs/failures/
+sampler-bench-idle-memory.md); after the bench's fix each was rerun on its own with CI's header
+and netlist (benches/sampler/run_sampler.py): sampler sample 3 raw 15.8 mV, trimmed 2.77 mV,
+span 64.2 mV; monitor sample 8 raw 10.0 mV, trimmed 3.07 mV, range 202.5 mV, largest step 4.22
+mV. The figures of 20 above are the other 19 of CI's run with those reruns.
+
+The model's figures (bench `model`, `signoff sim signoff/lane.toml model`) assume Gaussian
+noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square with a stated
+1.0 mV of sampler input noise, which is not simulated), 1.12 ps rms of random jitter (stated:
+1.0 ps of the clock source and 0.5 ps of the interpolator, not simulated), deterministic jitter
+from the interpolator's phase table (its largest step, as the bang-bang dither, and its INL), a
+residual offset of one trim step, and one phase step of CDR tracking error. The drift ramp is
+the slow-to-fast shift measured in the same run: 24.7 ps of the front end's pulse peak and
+11.7 ps of the sampler's aperture.
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
-by benches/lane/plot_eye.py from the tt run), and the channel's loss (docs/channel_loss.png,
-made by channel/plot_loss.py from channel/channel.sp):
+by benches/lane/plot_eye.py from the tt run), the CDR's training trace on the model at tt,
++300 ppm (docs/training_trace.png, made by tb/train.py's cdr_run in bench `model`), and the
+channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel/channel.sp):
 
 ![eye at the sampler input, tt](docs/eye_tt.png)
+![training trace of the CDR on the model, tt, +300 ppm](docs/training_trace.png)
 ![channel loss](docs/channel_loss.png)
 
-Block benches (benches/blocks, schematic, tt unless named): the interpolator spans 360 degrees
-in 64 monotonic codes with 2.5 degrees of INL (ss 2.0, ff 3.2); the sampler's 5-bit trim
-reaches -52.8 to +49.4 mV at the input in 3.3 mV steps, and the monitor's 7-bit DAC -207 to
-+203 mV in 3.2 mV steps; the sampler decides in 281 ps (ss 375 ps). The order in which the
-blocks went from behavioural twins to transistors, with the lane's figures at each step, is in
-docs/lane_closure.md. What is not met or not built is in `signoff/pending`.
+The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pair's clock only
+while it carries no current, and retimes its code on its own output; its largest step is 1.5 /
+1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
+decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 471 ps at 10 uV (ss 580 ps);
+at ss the demux's capture edge comes first for overdrives below about 0.5 mV (benches/blocks/
+sa_clkq_tb.sp; docs/failures/sa-output-latch-race.md). The order in which the blocks went from
+behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
+figures at each step, are in docs/lane_closure.md; the contracts between blocks, benches,
+model and logic (the trim sign, the trim search, the time reference) in docs/contracts.md.
+What is not met or not built is in `signoff/pending`.
 
 ## Using it
 
-It needs the machine's tools on PATH: ngspice, xschem, make, python3, the SKY130 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off command (`signoff help`). Only a last
-line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
-the list of open items, `signoff/pending`, which CI prints.
+It needs the machine's tools on PATH: ngspice, xschem, Icarus Verilog, Verilator, Yosys, make,
+python3, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command
+(`signoff help`). Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
-    make lane     # the whole transistor lane at the typical corner (signoff sim ... lane --corner tt)
-    make test     # the project's own tests
+    make lane       # the model, the logic's training and the transistor lane at tt (signoff sim ... lane --corner tt)
+    make model      # the block runs, the model and the CDR run at tt
+    make sampler monitor pi   # the block sign-off benches at tt
+    make logic reset          # the logic's self-checking bench around the model, and its reset test
+    make test       # the project's own tests
+    make docs       # the plots in docs/, from the tt runs of make lane and make model
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
-signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone.
-Python packages (numpy, matplotlib, pytest, scikit-rf) are pinned in requirements.txt and go
-into build/venv.
+signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone (on 8
+cores about an hour: the lane takes about 36 minutes a corner, the three at once, and the
+mismatch samples and planted faults run beside them). Python packages (numpy, matplotlib,
+pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
 ## Where things are
 
 | folder | what |
 |---|---|
 | xschem/ | the analog leaves, one xschem schematic a block, its topology, operating point and sizes in its text |
-| spice/ | the levels above: rx_afe, sampler, monitor, rx_slice (the slice's ports, timing, nibble alignment and floorplan are in its header) |
+| spice/ | the levels above: rx_afe, sampler, monitor, rx_slice (the slice's ports, timing, reset, nibble alignment and floorplan are in its header) |
 | channel/ | the bench's RLGC channel with skin and dielectric loss, and its SDD21 and pulse tools |
-| benches/lane/ | the lane bench: far-end source, PRBS7, the deck, its measurements (bit compare, eye, energy) |
+| benches/lane/ | the lane and model benches: the block runs of a corner, the far-end deck, its measurements |
+| benches/sampler/, benches/pi/ | the sign-off benches of the sampler, the monitor and the interpolator |
+| benches/lib/ | shared bench code: ngspice runs, waveform tables, bit compare, eyes, energy, PRBS7, the far end |
 | benches/blocks/ | block benches used while designing each leaf |
 | benches/behavioural/ | behavioural twins of the leaves, bench models used to close the lane before the transistors |
+| model/ | the statistical-eye model: channel (scikit-rf), front end, pulse, eyes, drift, the bit-level link |
+| rtl/ | the logic in SystemVerilog (its README lists the blocks, clocks and lint commands) |
+| tb/ | the logic's cocotb benches on Icarus, training, CDR run and eye scan around the model |
 | signoff/ | sign-off configuration, the locked limits, and `pending` |
-| docs/ | plots, and failures/: one note a design failure, with its cause and fix |
-| tests/ | the project's own tests; tests/cases own inputs, tests/fixtures files from elsewhere |
+| docs/ | plots, contracts.md, lane_closure.md, and failures/: one note a design failure, with its cause and fix |
+| tests/ | the project's own tests; tests/cases own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
 
-Not built yet, and listed in `signoff/pending`: the logic (SystemVerilog), the statistical
-model, the sign-off benches that the sampler, monitor and interpolator rows need (the block
-benches in benches/blocks were used to design the leaves, and signoff does not run them), the
-drawn interpolator, the planted faults and the datasheet.
+Planted faults (tests/faults, each caught by the row it names in signoff/lane.toml): ctle stage
+2 wired to the pads' side (model_timing_margin), sa_dac5's top bit of half its weight
+(sampler_trim_span), the phase detector's sign reversed (logic_bench).
+
+Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
+drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
+datasheet and the long sweeps.
