@@ -1,0 +1,55 @@
+"""The benches' ngspice helpers: reading measures from a log, refusing failed or missing ones,
+and refusing a netlist that lacks a block."""
+import pytest
+
+import spice
+
+
+LOG = """Circuit: * deck
+thr_16 = -5.000000e-04
+gain = 8.5e-01
+width_16                = 1.0e-04
+thr_0 failed
+"""
+
+
+def test_measures_read_known_values():
+    found = spice.measures(LOG, ["thr_16", "gain", "width_16"], "test")
+    assert found["thr_16"] * 1e3 == pytest.approx(-0.5, abs=1e-9)  # in mV, its sign kept
+    assert found["gain"] == pytest.approx(0.85, abs=1e-12)
+    assert found["width_16"] * 1e3 == pytest.approx(0.1, abs=1e-9)
+
+
+def test_measures_take_the_last_value_printed():
+    assert spice.measures("x = 1\nx = 2\n", ["x"], "test")["x"] == 2
+
+
+@pytest.mark.parametrize("name", ["thr_0", "missing"])
+def test_measures_refuse_failed_or_missing(name):
+    with pytest.raises(spice.BenchError):
+        spice.measures(LOG, [name], "test")
+
+
+def test_require_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sa INP INN CK QP QN VDD VSS TRP TRN\n.ends\n.SUBCKT pi A B\n.ends\n")
+    spice.require_blocks(netlist, ["sa", "pi"])
+    with pytest.raises(spice.BenchError, match="div4"):
+        spice.require_blocks(netlist, ["sa", "div4"])
+
+
+def test_run_refuses_an_ngspice_error(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nr1 a 0 1k\nxnope a nosuchcell\n.control\nop\necho done_mark\n.endc\n.end\n")
+    with pytest.raises(spice.BenchError):
+        spice.run(deck, "bad deck", "done_mark")
+
+
+def test_run_refuses_a_missing_done_mark(tmp_path):
+    deck = tmp_path / "short.sp"
+    deck.write_text("* short\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(spice.BenchError, match="done_mark"):
+        spice.run(deck, "short deck", "done_mark")
+    good = tmp_path / "good.sp"
+    good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho done_mark\n.endc\n.end\n")
+    assert "done_mark" in spice.run(good, "good deck", "done_mark")
