@@ -151,9 +151,12 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | docs/ | plots, contracts.md, lane_closure.md, and failures/: one note a design failure, with its cause and fix |
 | tests/ | the project's own tests; tests/cases own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
 
-Planted faults (tests/faults, each caught by the row it names in signoff/lane.toml): ctle stage
-2 wired to the pads' side (model_timing_margin), sa_dac5's top bit of half its weight
-(sampler_trim_span), the phase detector's sign reversed (logic_bench).
+Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
+sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
+(logic_bench). A third, ctle stage 2 wired to the pads' side, is written for the model's row
+model_timing_margin but not yet in the configuration (signoff/pending says why); its effect,
+in `model/dev_run.py --corner ff` on a patched copy with the model's stand-in phase and DAC
+tables, was a timing margin of 0.10 UI against 0.75 UI unpatched.
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
