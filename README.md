@@ -128,8 +128,8 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone (on 8
-cores about 100 minutes: the lane takes about 36 minutes a corner, the three at once, and the
-mismatch samples and planted faults run beside them). Python packages (numpy, matplotlib,
+cores about 100 minutes: the lane takes about 36 minutes a corner, the three at once, beside the
+40 mismatch samples; the model bench comes after the samples, and the planted faults last). Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
 ## Where things are
