@@ -171,3 +171,58 @@ def test_tables_of_the_wrong_size_or_garbage_are_refused():
                                            ([52.0, 47.0], 47.0)])
 def test_worst_duty_in_both_orders(values, worst):
     assert pm.farthest_from(values, 50.0) == worst
+
+
+# ---- run_pi's sweep timing: the short table of the lane and model benches ----------------------
+
+import run_pi  # noqa: E402
+
+
+def synthetic_sweep(timing, unsettled_ps=(20.0, 21.0, 7.0)):
+    """Waves of CKI and OUT (s, V) for the upward sweep at `timing`: OUT rises at CKI's rising
+    crossing plus the ideal delay of the slot's code (0.45 ns + code/64 ns), off by
+    unsettled_ps after the first CKI edges of each slot. The bench's window holds the OUT
+    edges of a slot's last periods, which CKI edges up to 1.45 ns earlier launch."""
+    codes = run_pi.sweep("up")
+    t_stop = run_pi.slot_start(len(codes), timing)
+    period = run_pi.PERIOD
+    ref = np.arange(1, int(t_stop / period)) * period
+    out = []
+    for r in ref:
+        k = max(k for k in range(len(codes)) if run_pi.slot_start(k, timing) <= r)
+        since = int((r - run_pi.slot_start(k, timing)) // period) if k else 99
+        error = unsettled_ps[since] * 1e-12 if since < len(unsettled_ps) else 0.0
+        out.append(r + (0.45e-9 + codes[k] * period / 64) % period + error)
+    t = np.arange(0, t_stop, 1e-12)
+
+    def square(rises):
+        v = np.zeros_like(t)
+        for rise in rises:  # high for half a period after each rise, 2 ps edges about the crossing
+            v = np.maximum(v, np.clip((t - rise + 1e-12) / 2e-12, 0, 1) * np.clip((rise + period / 2 - t) / 2e-12, 0, 1))
+        return 1.8 * v
+
+    return {"time": t, "v(cki)": square(ref), "v(out)": square(np.array(out))}, codes
+
+
+def test_table_timing_measures_the_settled_periods_only():
+    wave, codes = synthetic_sweep(run_pi.TABLE)
+    per_slot, _, _ = run_pi.code_delays(wave, 1.8, codes, run_pi.TABLE)
+    table = run_pi.phase_table_from(per_slot, codes)
+    ideal = 0.45e-9 + np.arange(64) * 1e-9 / 64
+    assert np.abs(table - ideal).max() < 0.1e-12
+    # the live sweep's window (4 periods) over these 6 ns slots takes unsettled periods: refused
+    with pytest.raises(MeasureError):
+        run_pi.code_delays(wave, 1.8, codes, run_pi.Timing(run_pi.TABLE.settle, run_pi.TABLE.slot, 4))
+
+
+def test_slot_times_follow_the_timing():
+    assert run_pi.slot_start(0, run_pi.TABLE) == 0.0
+    assert run_pi.slot_start(1, run_pi.TABLE) == pytest.approx(run_pi.TABLE.settle + run_pi.CODE_PHASE, abs=1e-15)
+    assert run_pi.slot_start(3, run_pi.TABLE) - run_pi.slot_start(2, run_pi.TABLE) == pytest.approx(6e-9, abs=1e-15)
+    assert run_pi.slot_start(3) - run_pi.slot_start(2) == pytest.approx(8e-9, abs=1e-15)  # the live sweep's
+    codes = run_pi.sweep("up")
+    # code bit 0 changes at every slot start: its PWL corners sit about those starts
+    points = [float(x) for x in run_pi.code_pwl(0, codes, 1.8, run_pi.TABLE).split()[::2]]
+    starts = [run_pi.slot_start(k, run_pi.TABLE) for k in range(1, len(codes))]
+    assert points[1] == pytest.approx(starts[0] - run_pi.EDGE_CODE / 2, abs=1e-16)
+    assert points[-1] == pytest.approx(starts[-1] + run_pi.EDGE_CODE / 2, abs=1e-16)

@@ -149,29 +149,55 @@ def test_threshold_session_refuses_garbled_output(tmp_path, monkeypatch):
     good = (CASES / "sampler_log_ok.txt").read_text()
     corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
 
-    def fake_run(text, dac_lines):
+    def fake_run(text):
         def run(deck, what, done_mark=None):
-            (tmp_path / "sampler_dac.txt").write_text(dac_lines)
             if done_mark and done_mark not in text:
                 raise BenchError("stopped")
             return text
         return run
 
-    dac = " v-sweep dacd\n" + "".join(f" {c} {(c - 16) * 3e-3:.6e}\n" for c in range(32))
-    monkeypatch.setattr(sb.spice, "run", fake_run(good, dac))
+    monkeypatch.setattr(sb.spice, "run", fake_run(good))
     found = sb.thresholds_session(corner, sb.kind_of("sampler"), tmp_path)
     assert found.anchors[16] * 1e3 == pytest.approx(1.0, abs=1e-6)
     assert found.vidle * 1e3 == pytest.approx(-0.5, abs=1e-6)
     assert len(found.table) == 32
-    # a missing anchor, a garbled number, a missing end mark, a short DAC sweep: each fails
-    for broken, table_text in [(good.replace("thr_24 =", "thr_2x ="), dac),
-                               (good.replace("vidle = -5.0e-04", "vidle = nan"), dac),
-                               (good.replace("thresholds_done", ""), dac),
-                               (good, dac.splitlines(keepends=True)[0] + "".join(dac.splitlines(keepends=True)[1:20])),
-                               (good, dac.replace(" 5 ", " x "))]:
-        monkeypatch.setattr(sb.spice, "run", fake_run(broken, table_text))
+    assert found.dac[5] == pytest.approx((5 - 16) * 3e-3, abs=1e-9)  # superposed from codes 1 and 4
+    assert found.superposition == pytest.approx(0.0, abs=1e-12)
+    assert (tmp_path / "sampler_dac.txt").read_text().count("superposed") == 32 - 7
+    # a missing anchor, a garbled number, a missing end mark, a DAC code missing or garbled,
+    # a top code that its bits do not add up to (0.1 mV off): each fails
+    for broken in [good.replace("thr_24 =", "thr_2x ="),
+                   good.replace("vidle = -5.0e-04", "vidle = nan"),
+                   good.replace("thresholds_done", ""),
+                   good.replace("dac_4 =", "dac_5 ="),
+                   good.replace("dac_8 = -2.400000e-02", "dac_8 = x"),
+                   good.replace("dac_31 = 4.500000e-02", "dac_31 = 4.510000e-02")]:
+        monkeypatch.setattr(sb.spice, "run", fake_run(broken))
         with pytest.raises(BenchError):
             sb.thresholds_session(corner, sb.kind_of("sampler"), tmp_path)
+
+
+def test_dac_table_adds_the_bits_steps():
+    kind = sb.kind_of("monitor")
+    steps = [3.1e-3 * 2 ** k * (1 + 0.01 * k) for k in range(7)]  # unequal bits, as mismatch makes them
+    true = np.array([-0.2 + sum(steps[k] for k in range(7) if (c >> k) & 1) for c in range(128)])
+    measured = {c: float(true[c]) for c in sb.dac_codes(kind)}
+    table, residual = sb.dac_table(measured, kind)
+    assert np.abs(table - true).max() < 1e-12 and residual == pytest.approx(0.0, abs=1e-12)
+    # the top code 40 uV off its bits: within the limit, printed, and kept as measured; 60 uV: refused
+    for off, ok in ((40e-6, True), (-40e-6, True), (60e-6, False), (-60e-6, False)):
+        shifted = {**measured, 127: measured[127] + off}
+        if ok:
+            table, residual = sb.dac_table(shifted, kind)
+            assert residual == pytest.approx(off, abs=1e-12) and table[127] == shifted[127]
+            assert table[126] == pytest.approx(true[126], abs=1e-12)
+        else:
+            with pytest.raises(BenchError):
+                sb.dac_table(shifted, kind)
+    with pytest.raises(BenchError):
+        sb.dac_table({c: v for c, v in measured.items() if c != 16}, kind)
+    with pytest.raises(BenchError):
+        sb.dac_table({**measured, 0: float("nan")}, kind)
 
 
 def test_a_level_with_an_unknown_port_is_refused(monkeypatch):
@@ -200,3 +226,42 @@ def test_fit_table_straight_lines_pass_through_the_anchors():
         assert fitted[c] == pytest.approx(value, abs=1e-15)
     # halfway between anchors the chord lies off this curve by about 1.2 mV (0.4 d^3 over 0.2 V)
     assert 0.5e-3 < abs(fitted[32] - transfer(dac[32])) < 2e-3
+
+
+def test_code_bit_is_the_codes_bit_at_whole_codes():
+    import math
+
+    def value(k, x):
+        return eval(sb.code_bit(k).replace("v(vcode)", repr(x)), {"floor": math.floor})
+
+    for code in range(128):
+        for x in (code, code - 1e-9 if code else code, code + 1e-9):
+            assert [value(k, x) for k in range(7)] == [(code >> k) & 1 for k in range(7)], (code, x)
+    assert sb.dac_codes(sb.kind_of("sampler")) == [0, 1, 2, 4, 8, 16, 31]
+
+
+def test_aperture_takes_a_session_or_a_code(tmp_path, monkeypatch):
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    monkeypatch.setattr(sb.spice, "run", lambda *a, **k: pytest.fail("no simulation for a refused call"))
+    found = sb.Thresholds(sb.kind_of("sampler"), 0.0, {16: 0.0}, np.zeros(32), np.zeros(32), 0.0, 0.75, 1)
+    with pytest.raises(BenchError):
+        sb.aperture(corner, tmp_path, found, code=16)
+    for code in (-1, 32):
+        with pytest.raises(BenchError):
+            sb.aperture(corner, tmp_path, code=code)
+    monitor = sb.Thresholds(sb.kind_of("monitor"), 0.0, {64: 0.0}, np.zeros(128), np.zeros(128), 0.0, 0.75, 1)
+    with pytest.raises(BenchError):
+        sb.aperture(corner, tmp_path, monitor)
+
+
+def test_aperture_at_a_code_searches_it_from_idle(tmp_path, monkeypatch):
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    decks = []
+
+    def run(deck, what, done_mark=None):
+        decks.append(Path(deck).read_text())
+        return "aperture_r_ps = 12.0\naperture_f_ps = 18.0\ntrials = 30\nfailures = 0\naperture_done\n"
+
+    monkeypatch.setattr(sb.spice, "run", run)
+    assert sb.aperture(corner, tmp_path, code=16) == pytest.approx(15e-12, abs=1e-18)
+    assert "alter vcode dc = 16" in decks[0] and "let sx = (vidle - vidle)/gain" in decks[0]

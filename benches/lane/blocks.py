@@ -14,6 +14,10 @@ model's parameters built from them (benches share no results: each bench runs th
 The four data and edge samplers share one measured table, and so do their positions: at a
 corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
 sampler and monitor benches' business, not the lane's.
+Bench `model` (monitor=False) leaves the monitor's session out: none of its figures reads the
+monitor (the statistical eye takes D0 and D1, the CDR run's slips D0 D1 E0 E1), and the CDR
+run's bring-up, which calibrates all five samplers, gets an ideal sa_dac7 table for it
+(model/nominal.py dac(128)); monitor_vidle and monitor_table are then None.
 
 Time reference (model/params.py): the model's t = 0 is CKI's rising crossing at the pi's input,
 which in the lane comes CLOCK_EDGE/2 after its source starts the edge at T_CLOCK (the 50 ohm
@@ -38,6 +42,7 @@ for path in (ROOT, ROOT / "benches" / "lib", ROOT / "benches" / "pi", ROOT / "be
 import run_pi  # noqa: E402
 import sampler_bench  # noqa: E402
 import spice  # noqa: E402
+from model import nominal  # noqa: E402
 from model.params import Sampler  # noqa: E402
 from model.run import AtCorner, params_at  # noqa: E402
 
@@ -52,20 +57,24 @@ class Blocks:
     """What the block runs gave at this corner, and the model's parameters made of it."""
     at: AtCorner  # LinkParams, the front end's AC and its noise
     sampler_vidle: float  # V: the sampler fixture's input differential at electrical idle
-    monitor_vidle: float  # V
+    monitor_vidle: float | None  # V (None: not measured, bench model)
     sampler_table: np.ndarray  # V a code, as measured (before vidle is taken off)
-    monitor_table: np.ndarray  # V a code
+    monitor_table: np.ndarray | None  # V a code
 
 
-def measure_blocks(corner: spice.Corner, folder: Path) -> Blocks:
-    """Run the block measurements at corner in folder and build the model's parameters."""
+def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> Blocks:
+    """Run the block measurements at corner in folder and build the model's parameters
+    (monitor=False: without the monitor's session, as the module says)."""
     folder = Path(folder)
     phase = run_pi.phase_table(corner, folder / "pi")
+    kinds = ("sampler", "monitor") if monitor else ("sampler",)
     found = {kind: sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
-             for kind in ("sampler", "monitor")}
+             for kind in kinds}
     aperture = sampler_bench.aperture(corner, folder / "aperture", found["sampler"])
     data = Sampler(found["sampler"].table - found["sampler"].vidle)
-    samplers = {"D0": data, "D1": data, "E0": data, "E1": data,
-                "MON": Sampler(found["monitor"].table - found["monitor"].vidle)}
+    mon = Sampler(found["monitor"].table - found["monitor"].vidle) if monitor else nominal.dac(128)
+    samplers = {"D0": data, "D1": data, "E0": data, "E1": data, "MON": mon}
     at = params_at(corner, folder / "front", phase, samplers, aperture=aperture, t_launch=T_LAUNCH)
+    if not monitor:
+        return Blocks(at, found["sampler"].vidle, None, found["sampler"].table, None)
     return Blocks(at, found["sampler"].vidle, found["monitor"].vidle, found["sampler"].table, found["monitor"].table)

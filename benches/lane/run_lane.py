@@ -9,9 +9,10 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
  1. the blocks at this corner (benches/lane/blocks.py): the interpolator's phase table, the
     sampler's and the monitor's threshold tables and the aperture, the front end's AC and
     .noise runs, and from them the model's parameters and figures (model/run.py);
- 2. bench `model` (--model-only) stops after the model's figures, the slow-to-fast drift
-    (front end's AC and the sampler's aperture at ss and ff, run here) and the real rx_cdr in
-    Icarus on the model through +300 and -300 ppm plus that drift over 200,000 bits each;
+ 2. bench `model` (--model-only; its blocks without the monitor, which none of its figures
+    reads) stops after the model's figures, the slow-to-fast drift (front end's AC and the
+    sampler's aperture at ss and ff at the mid code, run here) and the real rx_cdr in Icarus on
+    the model through +300 and -300 ppm plus that drift over 200,000 bits each;
  3. bench `lane`: rx_digital's calibration and CDR in Icarus on the model (tb/train.py) give
     the codes and trims; the transistor lane runs at them, and prints
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
@@ -193,7 +194,8 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str,
     return "\n".join(lines) + "\n"
 
 
-def ngspice(deck_path: Path, log: Path, folder: Path, what: str) -> str:
+def ngspice(deck_path: Path, what: str) -> str:
+    """spice.run, the bench stopping with the cause when it fails (the log is written beside the deck)."""
     try:
         return spice.run(deck_path, what)
     except spice.BenchError as error:
@@ -214,7 +216,7 @@ def channel_loss(folder: Path) -> float:
         "let sdd21 = 2*(v(c)-v(d))",
         "meas ac sdd21_1g_db find vdb(sdd21) at=1e9",
         "echo channel_ac_done", ".endc", ".end"]) + "\n")
-    text = ngspice(path, folder / "channel_ac.log", folder, "channel's AC run")
+    text = ngspice(path, "channel's AC run")
     found = re.search(r"(?m)^sdd21_1g_db\s*=\s*(\S+)", text)
     if not found or "channel_ac_done" not in text:
         fail(f"the measure sdd21_1g_db failed in the channel's AC run; see {folder / 'channel_ac.log'}")
@@ -274,11 +276,18 @@ def model_bench(corner: spice.Corner, folder: Path, params, figures) -> None:
     """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
     this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp."""
     try:
+        # The sampler's aperture at ss and ff: at this run's own corner the blocks' (at the
+        # code the trim search ends at), at the other at the mid code, where the trim search
+        # ends at a corner (no mismatch; the sampler bench's trim_code is 16 at tt, ss and
+        # ff): a threshold session to find the code would double the drift's cost.
         apertures = {}
+        mid = sampler_bench.kind_of("sampler").mid
         for name in ("ss", "ff"):
+            if name == corner.name:
+                apertures[name] = params.aperture
+                continue
             other = corners.corner(name, folder / "drift" / f"aperture_{name}", corner.netlist)
-            found = sampler_bench.thresholds_session(other, sampler_bench.kind_of("sampler"), other.folder, full=False)
-            apertures[name] = sampler_bench.aperture(other, other.folder, found)
+            apertures[name] = sampler_bench.aperture(other, other.folder, code=mid)
         shift = drift.drift(corner.netlist, folder / "drift", apertures)
         runs = {ppm: train.cdr_run(params, float(ppm), shift.total, CDR_BITS, folder / f"cdr_{ppm:+d}ppm",
                                    trace_png=folder / f"training_trace_{ppm:+d}ppm.png")
@@ -333,7 +342,7 @@ def main() -> None:
 
     bits = prbs7(SENT)
     try:
-        found = blocks.measure_blocks(corner, folder / "blocks")
+        found = blocks.measure_blocks(corner, folder / "blocks", monitor=not args.model_only)
         params = found.at.params
         figures = run_model(params, bits)
     except (spice.BenchError, MeasureError, ValueError) as error:
@@ -358,7 +367,7 @@ def main() -> None:
     out = folder / "lane.txt"
     path = folder / "lane.sp"
     path.write_text(deck(corner.header, corner.netlist, out, bits, codes))
-    ngspice(path, folder / "lane.log", folder, "lane's transient")
+    ngspice(path, "lane's transient")
     try:
         wave = measure.load_table(out, VECTORS)
         t = wave["time"]

@@ -24,7 +24,9 @@ prints `name = value`:
   and to read beside them: vidle_mv (the input's DC differential at idle: the ctle's offset),
   ctle_dc_gain, hysteresis_mv (the trimmed code's threshold approached from decisions of 0 less
   that from decisions of 1), table_fit_mv (the table's largest residual at a searched code),
-  trials (transients run), the clock-to-QP and aperture of each direction.
+  dac_superposition_mv (the DAC's top code measured, less the sum of its bits' steps that the
+  table's other codes are made of), trials (transients run), the clock-to-QP and aperture of
+  each direction.
 offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1).
 In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out clock-to-QP and the
 aperture (rows judge neither; they take about a minute of a sample's two).

@@ -26,8 +26,8 @@ rx_afe, 41 fF a side) and five samplers:
   - IB: rx_bias fed with 20 uA at IREF; its outputs into the ctle, the five DACs, and, for the
     interpolators and ctle 1 that the fixture lacks, into kit nfet diodes (W=2 L=1).
   - codes: each bit a DC level through 1 kohm (the logic's output); the DUT's code bits are
-    made from one swept level (vcode) by behavioural sources, so that one DC sweep gives the
-    DAC's output at every code.
+    made from one level (vcode, the code) by behavioural sources, so that one `alter` sets the
+    code.
 
 How a threshold is found. The threshold of a code is the input's DC differential V(SIP) - V(SIN)
 (its level with the clocks still, as the operating point that starts each trial gives it) at
@@ -52,9 +52,18 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     the two trials that straddle the turn lie within RESOLUTION (0.1 mV) at the sampler input;
     the threshold is their midpoint, within 0.05 mV;
   - the anchor codes (ANCHORS: 0, 8, 16, 24, 31 for sa_dac5; 0, 16 ... 112, 127 for sa_dac7)
-    are searched so in one ngspice session (mismatch kept across alter); every code's DAC
-    output differential V(TRP) - V(TRN) comes from one DC sweep of the code in the same
-    session; the table is the measured sampler transfer (threshold against the DAC's output,
+    are searched so in one ngspice session (mismatch kept across alter); the DAC's output
+    differential V(TRP) - V(TRN) comes from operating points in the same session at code 0,
+    at each one-bit code (1, 2, 4 ... the MSB alone) and at the top code, and at every other
+    code from superposition of the bits' steps (dac_table): the binary cells' currents add.
+    Against a DC sweep of every code (the earlier form of the bench, at tt, its mismatch
+    samples 1 and 2 and the lane and model runs of the same day) superposition was within
+    7.6 uV at the monitor's 128 codes and 0.1 uV at the sampler's 32; each session prints the
+    residual at the top code (measured against superposed, dac_superposition_mv) and stops
+    above SUPERPOSITION_LIMIT. Under signoff's ngspice settings every point of a DC sweep
+    began from scratch and needed gmin stepping, 128 operating points of about 1.2 s for the
+    monitor (docs/failures/dac-sweep-gmin-stepping.md). The table is the measured sampler
+    transfer (threshold against the DAC's output,
     straight lines between the anchors) taken at each code's measured DAC output, so the DAC's
     own steps come through code by code and the transfer's slope from the two anchors about
     it. table_fit_mv is the largest distance of the anchors from a polynomial transfer (degree
@@ -117,7 +126,11 @@ R_SOURCE = 50.0  # ohm a side, the source in front of the ctle
 R_CODE = 1e3  # ohm, behind each code bit's level
 C_SIP = "41f"  # sampler input wire load a side: rx_slice C_WL_SIP (37 fF) + rx_afe C_WL_OUTP (4 fF)
 C_LOAD_Q = "6f"  # load samplers' QP/QN: 4 fF of wire + about 2 fF of the demux input's junctions
-GAIN_DAC = {"sampler": 1.1, "monitor": 1.1}  # first guess of threshold / DAC output (xschem/sa*.sch texts)
+# First guess of threshold / DAC output, for the search at code 0 (the tt corner runs: sampler
+# 65.3 mV of threshold against 65.0 mV of DAC output, monitor 199.7 against 215.2 mV); a wrong
+# guess costs trials, never a wrong threshold (the search steps out until the decision turns).
+GAIN_DAC = {"sampler": 1.0, "monitor": 0.93}
+SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (half RESOLUTION)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -266,6 +279,37 @@ def level_ports(name: str) -> list[str]:
     return found.group(1).replace("\n+", " ").split()
 
 
+def code_bit(k: int) -> str:
+    """Bit k (0 or 1) of the whole code set as the level v(vcode), as a B-source expression;
+    the half code added keeps floor() away from its steps at a whole code."""
+    return f"floor((v(vcode)+0.5)/{2 ** k}) - 2*floor((v(vcode)+0.5)/{2 ** (k + 1)})"
+
+
+def dac_codes(kind: Kind) -> list[int]:
+    """The codes at which a session measures the DAC's output: 0, each one-bit code, the top."""
+    return [0, *(1 << k for k in range(kind.bits)), kind.top]
+
+
+def dac_table(measured: dict[int, float], kind: Kind) -> tuple[np.ndarray, float]:
+    """Every code's DAC output (V) from the outputs measured at dac_codes: code 0 plus the step
+    of each of its bits (the bit's code less code 0), and the residual at the top code (V,
+    measured less superposed). Raises BenchError if a code is missing or not finite, or if the
+    residual exceeds SUPERPOSITION_LIMIT; measured codes keep their measured values."""
+    missing = [c for c in dac_codes(kind) if c not in measured or not np.isfinite(measured[c])]
+    if missing:
+        raise BenchError(f"the DAC's output was not measured at codes {missing}")
+    steps = [measured[1 << k] - measured[0] for k in range(kind.bits)]
+    table = np.array([measured[0] + sum(steps[k] for k in range(kind.bits) if (c >> k) & 1)
+                      for c in range(kind.codes)])
+    residual = measured[kind.top] - table[kind.top]
+    if abs(residual) > SUPERPOSITION_LIMIT:
+        raise BenchError(f"the DAC's top code gave {measured[kind.top] * 1e3:.4f} mV against {table[kind.top] * 1e3:.4f} mV "
+                         f"from its bits: the bits' steps do not add (limit {SUPERPOSITION_LIMIT * 1e3:.3f} mV)")
+    for c, value in measured.items():
+        table[c] = value
+    return table, residual
+
+
 def dut_line(kind: Kind) -> list[str]:
     """The DUT's instance and its code drivers: the ports of the level by name."""
     nets = {"INP": "SIP", "INN": "SIN", "CK": kind.clock, "CKR": kind.clock, "RSTB": "RSTB",
@@ -284,7 +328,7 @@ def dut_line(kind: Kind) -> list[str]:
             raise BenchError(f"spice/{kind.level}.spice has a port {port} that the bench does not know")
     lines.append(f"xdut {' '.join(ports)} {kind.level}")
     for k in range(kind.bits):
-        lines.append(f"bcode{k} cd{k} 0 v = {{vdd}}*(floor((v(vcode)+0.5)/{2 ** k}) - 2*floor((v(vcode)+0.5)/{2 ** (k + 1)}))")
+        lines.append(f"bcode{k} cd{k} 0 v = {{vdd}}*({code_bit(k)})")
         lines.append(f"rcode{k} cd{k} DUT_{letter}{k} {R_CODE:g}")
     lines += ["vcode vcode 0 dc 0", "rcode vcode 0 1meg",
               "* nibble and divided clock: 100 um to the logic (rx_slice)",
@@ -394,6 +438,11 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         "* clocks",
         *clock_lines(),
         "vdd VDD 0 {vdd}",
+        "* Every operating point of the fixture needs gmin stepping: Newton's method from the",
+        "* all-zero start fails in the ctle stage and the DACs (docs/failures/dac-sweep-gmin-stepping.md),",
+        "* so it starts there, without the 100 failed iterations first (same solution, about 22 %",
+        "* fewer iterations an operating point).",
+        ".option noopiter",
     ]
 
 
@@ -523,15 +572,20 @@ def common_start(program: Program, vdd: float) -> None:
     program.add("let vidle = vin", "echo vidle = $&vidle")
 
 
-def threshold_program(kind: Kind, vdd: float, table_file: Path, full: bool = True) -> str:
-    """Session 1: the DAC's output at every code (DC sweep), the anchors' thresholds."""
+def threshold_program(kind: Kind, vdd: float, full: bool = True) -> str:
+    """Session 1: the DAC's output at its bit codes (dac_codes; every code by dac_table), the
+    anchors' thresholds."""
     p = Program(kind)
     common_start(p, vdd)
-    p.add(f"dc vcode 0 {kind.top} 1", "let dacd = v(xdut.trp) - v(xdut.trn)",
-          "set wr_singlescale", "set wr_vecnames", f"wrdata {table_file} dacd")
+    measured = dac_codes(kind)
+    p.scalar(*(f"dac{c}" for c in measured))
+    for code in measured:  # the DAC's output at its bit codes (dac_table)
+        p.add(f"alter vcode dc = {code}", "op", f"let dac{code} = v(xdut.trp) - v(xdut.trn)", f"echo dac_{code} = $&dac{code}")
     anchors = kind.anchors(full)
-    p.scalar(*(f"dac{c}" for c in anchors))
-    p.add(*(f"let dac{c} = dacd[{c}]" for c in anchors))
+    bits = lambda c: [1 << k for k in range(kind.bits) if (c >> k) & 1]  # noqa: E731
+    p.scalar(*(f"dac{c}" for c in anchors if c not in measured))
+    p.add(*(f"let dac{c} = dac0 + " + " + ".join(f"(dac{b} - dac0)" for b in bits(c))
+            for c in anchors if c not in measured))
     mid, top = kind.mid, kind.top
     g = GAIN_DAC[kind.name]
     for code in anchors:
@@ -649,6 +703,7 @@ class Thresholds:
     fit_residual: float
     gain: float
     trials: int
+    superposition: float = 0.0  # V: the DAC's top code, measured less superposed (dac_table)
 
 
 def check_log(text: str, what: str) -> None:
@@ -658,15 +713,18 @@ def check_log(text: str, what: str) -> None:
         raise BenchError(f"{int(found['failures'])} trials failed in the {what}: {'; '.join(lines[:3])}")
 
 
-def read_dac(path: Path, kind: Kind) -> np.ndarray:
-    try:
-        wave = measure.load_table(path, ["dacd"])
-    except measure.MeasureError as error:
-        raise BenchError(f"the DAC sweep is unusable: {error}") from None
-    codes, dac = wave["time"], wave["dacd"]
-    if len(dac) != kind.codes or np.any(np.abs(codes - np.arange(kind.codes)) > 1e-6):
-        raise BenchError(f"the DAC sweep in {path} holds {len(dac)} codes, not 0..{kind.top}")
-    return dac
+def read_dac(text: str, kind: Kind, table_file: Path) -> tuple[np.ndarray, float]:
+    """The DAC table and its superposition residual (dac_table) from a session's log; the
+    table is also written to table_file, for the record."""
+    values = spice.measures(text, [f"dac_{c}" for c in dac_codes(kind)], f"{kind.name} threshold session")
+    table, residual = dac_table({c: values[f"dac_{c}"] for c in dac_codes(kind)}, kind)
+    measured = set(dac_codes(kind))
+    with open(table_file, "w") as handle:
+        handle.write(f"# {kind.name} DAC output V(TRP) - V(TRN) a code (V), generated by benches/sampler/sampler_bench.py: "
+                     f"measured at codes {sorted(measured)}, the others by superposition of the bits' steps\n")
+        for c, value in enumerate(table):
+            handle.write(f"{c} {value:.9e} {'measured' if c in measured else 'superposed'}\n")
+    return table, residual
 
 
 def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: bool = True) -> Thresholds:
@@ -679,7 +737,7 @@ def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: boo
     if table_file.exists():
         table_file.unlink()
     deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n"
-                    + threshold_program(kind, corner.vdd, table_file, full))
+                    + threshold_program(kind, corner.vdd, full))
     text = spice.run(deck, f"{kind.name} threshold session", "thresholds_done")
     check_log(text, f"{kind.name} threshold session")
     names = ["vidle", "ctle_dc_gain", "trials"] + [f"thr_{c}" for c in anchors] + [f"width_{c}" for c in anchors]
@@ -687,11 +745,12 @@ def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: boo
     for c in anchors:
         if not 0 <= values[f"width_{c}"] <= RESOLUTION * 1.0001:
             raise BenchError(f"the search at code {c} ended with a bracket of {values[f'width_{c}'] * 1e3:.3f} mV")
-    dac = read_dac(table_file, kind)
+    dac, superposition = read_dac(text, kind, table_file)
     searched = {c: values[f"thr_{c}"] for c in anchors}
     table, _ = fit_table(dac, searched, None)
     residual = fit_table(dac, searched, 3 if kind.bits == 5 else 5)[1] if full else 0.0
-    return Thresholds(kind, values["vidle"], searched, dac, table, residual, values["ctle_dc_gain"], int(values["trials"]))
+    return Thresholds(kind, values["vidle"], searched, dac, table, residual, values["ctle_dc_gain"], int(values["trials"]),
+                      superposition)
 
 
 def thresholds(corner: spice.Corner, kind: str, folder: Path) -> np.ndarray:
@@ -735,28 +794,39 @@ def confirm_session(corner: spice.Corner, found: Thresholds, final: int, before:
                      {n: values[n] for n in timing_names} if timing else {}, int(values["trials"]))
 
 
-def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None) -> float:
+def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None, code: int | None = None) -> float:
     """The sampler's aperture (s): its decision instant after CK's rising crossing, the mean of
     a rising and a falling 20 mV step (aperture_block), at the code the trim search ends at.
     With found (a sampler threshold session of this corner, as the lane and model benches run
-    one), one short session searches that code's threshold and times the two steps; without
-    it, the whole bench runs (its clock-to-QP too)."""
-    if found is None:
+    one), one short session searches that code's threshold and times the two steps. With code
+    instead, the same session at that code, its threshold searched from the idle input (the
+    model bench's drift at ss and ff, at the mid code: see run_lane.py). With neither, the
+    whole bench runs (its clock-to-QP too)."""
+    kind = kind_of("sampler")
+    if found is None and code is None:
         figures = bench(corner, "sampler", folder, timing=True)
         return figures["aperture_ps"] * 1e-12
-    if found.kind.name != "sampler":
-        raise BenchError("the aperture is the data sampler's: give a sampler threshold session")
-    code, _ = trim_search(found.table, found.kind.mid, found.kind.timeout, zero=found.vidle)
-    p = Program(found.kind)
+    if found is not None and code is not None:
+        raise BenchError("the aperture takes a threshold session or a code, not both")
+    if found is not None:
+        if found.kind.name != "sampler":
+            raise BenchError("the aperture is the data sampler's: give a sampler threshold session")
+        code, _ = trim_search(found.table, found.kind.mid, found.kind.timeout, zero=found.vidle)
+        prediction, first_step = f"{found.table[code]:.6e}", "0.4e-3"
+    elif not 0 <= code <= kind.top:
+        raise BenchError(f"the sampler's codes are 0..{kind.top}, not {code}")
+    else:
+        prediction, first_step = "vidle", "2e-3"
+    p = Program(kind)
     common_start(p, corner.vdd)
     p.set_code(str(code))
-    p.search("f", f"{found.table[code]:.6e}")
+    p.search("f", prediction, first_step=first_step)
     aperture_block(p)
     p.add("echo trials = $&ntrial", "echo failures = $&fails")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sampler_aperture.sp"
-    deck.write_text("\n".join(fixture(corner.header, corner.netlist, found.kind)) + "\n" + p.text("aperture_done"))
+    deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n" + p.text("aperture_done"))
     text = spice.run(deck, "sampler aperture session", "aperture_done")
     check_log(text, "sampler aperture session")
     values = spice.measures(text, ["aperture_r_ps", "aperture_f_ps"], "sampler aperture session")
@@ -810,6 +880,7 @@ def bench(corner: spice.Corner, kind_name: str, folder: Path, timing: bool, full
         "vidle_mv": found.vidle * mv,
         "ctle_dc_gain": found.gain,
         "table_fit_mv": found.fit_residual * mv,
+        "dac_superposition_mv": found.superposition * mv,
         "trials": found.trials + done.trials,
     }
     if kind.name == "sampler":

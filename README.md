@@ -39,7 +39,14 @@ How a corner runs (benches/lane/run_lane.py): the bench measures the blocks at i
 interpolator's phase table, the sampler's and the monitor's threshold tables and the
 sampler's aperture, the front end's AC and .noise), builds the model from them, trains
 rx_digital on the model in Icarus (offset calibration with the far end idle, then the CDR on
-PRBS7), and simulates the transistor lane at the codes and trims the logic found.
+PRBS7), and simulates the transistor lane at the codes and trims the logic found. The lane and
+model benches measure the phase table in 6 ns slots after 24 ns of settling (the pi bench's live
+sweep: 8 ns and 40 ns; within 1.13 ps of it at every corner, docs/failures/pi-table-short-slots.md),
+and each DAC's output at code 0, its one-bit codes and its top code, the other codes by
+superposition (within 7.6 uV of a sweep of every code, docs/failures/dac-sweep-gmin-stepping.md).
+Bench `model` leaves the monitor's session out (none of its figures reads the monitor) and takes
+the sampler's aperture for the drift at its own corner from its block runs and at the other
+extreme at the mid code.
 
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -153,10 +160,9 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
-(logic_bench). A third, ctle stage 2 wired to the pads' side, is written for the model's row
-model_timing_margin but not yet in the configuration (signoff/pending says why); its effect,
-in `model/dev_run.py --corner ff` on a patched copy with the model's stand-in phase and DAC
-tables, was a timing margin of 0.10 UI against 0.75 UI unpatched.
+(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: the model's
+timing margin at ff fell to 0.071 UI against the row's 0.15 in `signoff sim signoff/lane.toml
+model --corner ff` on a patched copy; at tt and ss it stays above 0.15, so ff catches it).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
