@@ -160,9 +160,10 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
-(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: the model's
-timing margin at ff fell to 0.071 UI against the row's 0.15 in `signoff sim signoff/lane.toml
-model --corner ff` on a patched copy; at tt and ss it stays above 0.15, so ff catches it).
+(logic_bench). A third, ctle stage 2 wired to the pads' side, is caught by model_timing_margin
+at ff (0.071 UI against the row's 0.15 in `signoff sim signoff/lane.toml model --corner ff` on
+a patched copy; 0.332 and 0.472 UI at tt and ss), but it is not in the configuration, for CI's
+time: signoff/pending says why.
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
