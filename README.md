@@ -27,10 +27,13 @@ that the logic can scan the eye in the field while data flows.
 
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
 drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
-high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. The lane figures
-come from `signoff sim signoff/lane.toml lane` (all three corners) on this change's cells and
-logic; the block and model figures from CI's `signoff run signoff/lane.toml` of the same
-change (the run that `.ci/run` makes), unless a row names another run. A lane run sends 300
+high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. The lane rows and
+the sampler rows (corners and 20 samples) come from the fresh-clone `.ci/run` of c526d8f, whose
+benches measure the blocks as this README's "How a corner runs" says. The monitor, interpolator,
+model and logic rows come from the runs of ca4a273 (CI's `signoff run` of b13467d and
+`signoff sim` runs; same cells and logic), unless a row names another run: c526d8f changed how
+the lane and model benches measure the blocks, and its run had not reached those rows when
+this was written. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
 estimates, with the noise and jitter that they assume stated beside them.
@@ -51,20 +54,20 @@ extreme at the mid code.
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 10 / 26 / 10, 16 | 52 / 4 / 53, 16 | (read beside) |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 8 / 24 / 8, 16 | 52 / 4 / 53, 16 | (read beside) |
 | monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 330.9 mV | 355.9 mV | 260.2 mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic | 306.3 mV | 351.5 mV | 248.2 mV | (read beside) |
-| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -40 ps | -41 ps | (read beside) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 330.9 mV | 364.7 mV | 260.2 mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic | 306.3 mV | 330.5 mV | 248.2 mV | (read beside) |
+| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.87 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -70 ps | -41 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.20 pJ/bit | 7.65 pJ/bit | 11.98 pJ/bit | at most 32 pJ/bit at tt |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.20 pJ/bit | 7.63 pJ/bit | 11.98 pJ/bit | at most 32 pJ/bit at tt |
 | the bench's quadrature clock drive into the slice, not counted above | schematic | 0.20 pJ/bit | 0.24 pJ/bit | 0.17 pJ/bit | (read beside) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 3.9 %, 0.6 % | 7.3 %, 1.1 % | 2.9 %, 0.3 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 3.7 % | 7.6 % | 3.7 % | at most 15 % |
-| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.59 mV; 24.3 mV worst, 12.3 mV rms of 20 | 0.72 mV | 1.28 mV | (stated) |
-| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.74 mV; 4.68 mV worst of 20 (see below) | 0.69 mV | 1.32 mV | at most 10 mV |
-| trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 61.9 mV; 58.2 mV least of 20 | 66.0 mV | 57.8 mV | at least 40 mV |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 3.9 %, 0.6 % | 4.7 %, 1.3 % | 2.9 %, 0.3 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 2.8 % | 5.0 % | 4.1 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.59 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.72 mV | 1.28 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.74 mV; 5.05 mV worst of 20 | 0.69 mV | 1.32 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 61.9 mV; 58.3 mV least of 20 | 66.0 mV | 57.8 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive | schematic | 284 / 471 ps | 383 / 580 ps | 227 / 347 ps | (read beside) |
 | monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.70 mV; 5.20 mV worst of 20 (see below) | 0.69 mV | 1.23 mV | at most 10 mV |
 | monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.4 mV least of 20 | 205.6 mV | 178.7 mV | at least 150 mV |
@@ -83,12 +86,12 @@ extreme at the mid code.
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): in CI's run, sample 3 of the sampler bench and sample 8
-of the monitor bench stopped on the sampler's memory at idle (docs/failures/
+Mismatch samples (20 at tt, fixed seeds): the sampler's 20 all ran in c526d8f's run. In the
+run of b13467d, sample 3 of the sampler bench and sample 8 of the monitor bench stopped on the sampler's memory at idle (docs/failures/
 sampler-bench-idle-memory.md); after the bench's fix each was rerun on its own with CI's header
 and netlist (benches/sampler/run_sampler.py): sampler sample 3 raw 15.8 mV, trimmed 2.77 mV,
 span 64.2 mV; monitor sample 8 raw 10.0 mV, trimmed 3.07 mV, range 202.5 mV, largest step 4.22
-mV. The figures of 20 above are the other 19 of CI's run with those reruns.
+mV. The monitor's figures of 20 above are the other 19 of that run with its rerun.
 
 The model's figures (bench `model`, `signoff sim signoff/lane.toml model`) assume Gaussian
 noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square with a stated
@@ -134,9 +137,13 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
-signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone (on 8
-cores about 100 minutes: the lane takes about 36 minutes a corner, the three at once, beside the
-40 mismatch samples; the model bench comes after the samples, and the planted faults last). Python packages (numpy, matplotlib,
+signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It takes far longer than its aim of 30 minutes (docs/failures/ci-time.md):
+the previous change's CI passed in 96 minutes on 8 cores; in a fresh-clone run of this change on
+this machine the tests took 5 minutes, and in the spec phase, which starts the lane at its
+three corners beside the 40 mismatch samples, the lane ended after 58 to 63 minutes (18 of them
+its block runs) and the sampler's corners and 20 samples after 55 minutes; the monitor's 23 runs, the
+interpolator's and the model's come after them in the limits file's order, and the planted
+faults last. Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
 ## Where things are

@@ -10,7 +10,7 @@ Newton iterations a point with dynamic gmin stepping at most points; each level 
 Cause: under the ngspice settings that signoff gives every bench (its .spiceinit:
 `ngbehavior=hsa`), a point of a DC sweep does not converge from the point before it. A sweep of
 a dummy source that touches nothing needed gmin stepping at all 11 of its points with those
-settings and at none without them; rx_bias alone took about 30 iterations a point, the ctle
+settings and at one without them; rx_bias alone took about 30 iterations a point, the ctle
 stage and the DACs needed gmin stepping. So the sweep costs one operating point from scratch a
 code. (Newton's method also fails from the all-zero start in the ctle stage and the DACs, so
 every operating point of the fixture, and each trial's, needs gmin stepping.)

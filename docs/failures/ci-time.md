@@ -1,0 +1,48 @@
+# CI takes far longer than its aim of 30 minutes
+
+Seen: `.ci/run` on a fresh clone (8 cores) took about 100 minutes, against an aim of 30 and a
+limit of 120. Nearly all of it is `signoff run signoff/lane.toml`: 49 ngspice runs of the
+spec rows (the lane and the model at three corners, the sampler and monitor benches at three
+corners and 20 mismatch samples each, the pi bench at three corners), then the planted faults,
+each rerunning its row's corners.
+
+Cause, as measured (schematic netlists, tt unless named):
+- Under signoff's ngspice settings every operating point begins from scratch with gmin
+  stepping (docs/failures/dac-sweep-gmin-stepping.md); a level trial of the sampler fixture is
+  about 1400 Newton iterations (4 or so a time point): about 5 s with five or six other runs on
+  the machine and 10 to 14 s in CI's run, with eight.
+- A mismatch sample searches 5 or 6 thresholds to 0.1 mV (about 35 to 50 trials): 8 to 11
+  minutes with the machine full. The 40 samples are about half of the spec phase's work.
+- The lane's transient: 13.5 s of run time a nanosecond at tt (152 ns; KLU; matrix load 96 of
+  127 s in an 8 ns piece), about 35 minutes with the machine full; its block runs before it
+  another 16 minutes alone.
+- signoff gives each fault `cores // faults` cores: with three faults, 2 each, so a fault
+  that reruns a bench at three corners takes two rounds.
+
+Attempt 1 (the change before this one): the ctle fault taken out of the configuration.
+CI passed in 5748 s (96 minutes).
+
+Attempt 2 (this change): the DAC's output by superposition at its bit codes instead of a
+sweep of every code (9 operating points for the monitor against 128, 7 against 32 for the
+sampler); `.option noopiter` (a third fewer iterations an operating point); first guesses at
+code 0 from measured gains; the lane's and model's phase table in 6 ns slots (408 ns against
+552 ns, docs/failures/pi-table-short-slots.md); bench `model` without the monitor's session
+and with the drift's apertures from one short session at the mid code (and its own corner's
+from its block runs), where it ran two threshold sessions and two aperture sessions. Block
+figures are unchanged: the sampler bench's corner figures of the fresh-clone run equal the
+previous change's to the printed digit (offset 0.59 / 0.72 / 1.28 mV, trimmed 0.74 / 0.69 /
+1.32 mV, span 61.9 / 66.0 / 57.8 mV, clock-to-QP 284 / 383 / 227 ps at 5 mV). With the ctle
+fault put back, the fresh-clone run was stopped: 40 minutes into its spec phase 12 of the 20
+sampler samples had ended and no monitor run; the fault is out again (signoff/pending).
+Without it, in a fresh-clone run of c526d8f on this machine: the tests 5 minutes; in the spec
+phase the lane ended after 58 to 63 minutes at its three corners (18 of them its block runs,
+then the transient), the sampler's corners and 20 samples after 55; the monitor's 23 runs,
+the interpolator's 3 and the model's 3 only then began to end, so the spec phase is still
+well over an hour here, with the faults after it.
+
+Not tried yet, and what each would give by the figures above: the sampler fixture's divider
+and demux as the gate load they put on QP and CK (the pi bench's way with its clock load:
+236 of the fixture's 660 devices); fewer trials a search (a resolution of 0.2 mV saves about
+one trial in seven); a larger largest step in the lane (20 ps against 10 ps: 28 % less
+transient time on an 8 ns piece, the input differential within 2.7 mV and CKD's edges within
+about 4 ps).
