@@ -1,7 +1,7 @@
 # CI takes far longer than its aim of 30 minutes
 
 Seen: `.ci/run` on a fresh clone (8 cores) took about 100 minutes, against an aim of 30 and a
-limit of 120. Nearly all of it is `signoff run signoff/lane.toml`: 49 ngspice runs of the
+limit of 120. Nearly all of it is `signoff run signoff/lane.toml`: 55 ngspice runs of the
 spec rows (the lane and the model at three corners, the sampler and monitor benches at three
 corners and 20 mismatch samples each, the pi bench at three corners), then the planted faults,
 each rerunning its row's corners.
