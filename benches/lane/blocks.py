@@ -75,6 +75,6 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
     mon = Sampler(found["monitor"].table - found["monitor"].vidle) if monitor else nominal.dac(128)
     samplers = {"D0": data, "D1": data, "E0": data, "E1": data, "MON": mon}
     at = params_at(corner, folder / "front", phase, samplers, aperture=aperture, t_launch=T_LAUNCH)
-    if not monitor:
-        return Blocks(at, found["sampler"].vidle, None, found["sampler"].table, None)
-    return Blocks(at, found["sampler"].vidle, found["monitor"].vidle, found["sampler"].table, found["monitor"].table)
+    measured = found.get("monitor")  # None for bench model
+    return Blocks(at, found["sampler"].vidle, measured.vidle if measured else None, found["sampler"].table,
+                  measured.table if measured else None)

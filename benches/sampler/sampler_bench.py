@@ -96,7 +96,6 @@ from typing import Callable, Sequence
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -440,8 +439,8 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         "vdd VDD 0 {vdd}",
         "* Every operating point of the fixture needs gmin stepping: Newton's method from the",
         "* all-zero start fails in the ctle stage and the DACs (docs/failures/dac-sweep-gmin-stepping.md),",
-        "* so it starts there, without the 100 failed iterations first (same solution, about 22 %",
-        "* fewer iterations an operating point).",
+        "* so it starts there, without the failed direct iterations first (the same solution;",
+        "* 208 against 309 iterations an operating point under signoff's ngspice settings).",
         ".option noopiter",
     ]
 
