@@ -52,25 +52,42 @@ def test_with_changes_refuses_bad_items(item):
         run_lane.with_changes(codes(), [item])
 
 
-def pwl_points(line):
-    body = re.search(r"pwl\(([^)]*)\)", line).group(1).split()
-    return [(float(body[i]), body[i + 1]) for i in range(0, len(body), 2)]
+def clock_wave(line, t, vdd=1.8):
+    """The value of a clock source line `bck_... v = time < A ? HOLD : WAVE` at the times t."""
+    expr = line.split(" v = ", 1)[1].replace("{vdd}", repr(vdd))
+    condition, rest = expr.split(" ? ")
+    hold, wave = rest.split(" : ")
+    limit = float(condition.split("<")[1])
+    names = {"tanh": np.tanh, "sin": np.sin}
+    return np.array([eval(hold, names) if x < limit else eval(wave.replace("time", repr(float(x))), names) for x in t])
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = [k for k in index if above[k + 1] == rising]
+    return np.array([t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]) for k in index])
 
 
 def test_clock_source_edges_and_period():
-    text = run_lane.clock_source("CKI", "0", "{vdd}", 1e-9)
+    text = run_lane.clock_source("CKI", False, 1e-9)
     source, resistor = text.splitlines()
-    assert resistor == "rck_CKI s_CKI CKI 50"
-    points = pwl_points(source)
-    rise = [(t, v) for t, v in points if v == "{vdd}"][0][0]
-    assert rise * 1e12 == pytest.approx(1000 + run_lane.CLOCK_EDGE * 1e12, abs=0.1)  # high after the edge
-    assert run_lane.CLOCK_EDGE * 1e12 == pytest.approx(50 / 0.6, abs=0.01)  # 50 ps 20-80 %
-    assert points[-1][0] * 1e12 == pytest.approx(2000, abs=0.1)  # one period, repeated from delay
-    assert re.search(r"r=1\.0+e-09", source)
-    high = [t for t, v in points if v == "{vdd}"]
-    assert (high[1] - high[0]) * 1e12 == pytest.approx(500 - run_lane.CLOCK_EDGE * 1e12, abs=0.1)  # 50 % duty
-    inverted = pwl_points(run_lane.clock_source("CKIB", "{vdd}", "0", 1e-9).splitlines()[0])
-    assert [v for _, v in inverted][2:5] == ["{vdd}", "{vdd}", "0"]  # starts high, falls at delay
+    assert resistor == "rck_CKI s_CKI CKI 50" and source.startswith("bck_CKI s_CKI 0 v = ")
+    t = np.arange(0, 4e-9, 0.1e-12)
+    v = clock_wave(source, t)
+    mid = 1e-9 + run_lane.CLOCK_EDGE / 2
+    rises = crossings(t, v, 0.9, True)
+    assert rises[0] * 1e12 == pytest.approx(mid * 1e12, abs=0.05)  # the first rising mid-point
+    assert np.diff(rises) * 1e12 == pytest.approx(1000, abs=0.05)  # 1 GHz
+    falls = crossings(t, v, 0.9, False)
+    assert (falls[falls > rises[0]][0] - rises[0]) * 1e12 == pytest.approx(500, abs=0.05)  # 50 % duty
+    r20, r80 = crossings(t, v, 0.36, True)[0], crossings(t, v, 1.44, True)[0]
+    assert (r80 - r20) * 1e12 == pytest.approx(50, abs=1)  # 50 ps from 20 to 80 %, not 25 or 100
+    assert np.all(v[t < mid - 500e-12] == 0.9)  # mid-rail until the mid-point half a period before
+    assert v.max() == pytest.approx(1.8, abs=1e-3) and v.min() == pytest.approx(0, abs=1e-3)  # rail to rail
+    inverted = clock_wave(run_lane.clock_source("CKIB", True, 1e-9).splitlines()[0], t)
+    assert crossings(t, inverted, 0.9, False)[0] * 1e12 == pytest.approx(mid * 1e12, abs=0.05)  # falls at mid
+    assert np.allclose(inverted + v, 1.8, atol=1e-9)  # the complement
 
 
 def ck250(t, first_fall):

@@ -210,6 +210,7 @@ def test_a_level_with_an_unknown_port_is_refused(monkeypatch):
 def test_kinds():
     assert sb.kind_of("sampler").anchors()[:3] == [16, 0, 31]
     assert sb.kind_of("monitor").anchors(False) == [64, 0, 127]
+    assert sb.kind_of("sampler").anchors(False, mid_only=True) == [16]
     assert len(sb.kind_of("monitor").anchors()) == 9
     assert sb.kind_of("monitor").timeout == 160
     with pytest.raises(BenchError):
@@ -265,3 +266,40 @@ def test_aperture_at_a_code_searches_it_from_idle(tmp_path, monkeypatch):
     monkeypatch.setattr(sb.spice, "run", run)
     assert sb.aperture(corner, tmp_path, code=16) == pytest.approx(15e-12, abs=1e-18)
     assert "alter vcode dc = 16" in decks[0] and "let sx = (vidle - vidle)/gain" in decks[0]
+
+
+def test_predicted_table_from_the_mid_code_and_the_dac():
+    kind = sb.kind_of("sampler")
+    dac = (np.arange(32) - 16) * 2e-3 + 0.7e-3  # the DAC's output, 2 mV a code
+    dac[20] += 0.4e-3  # one code's own step shows in the table
+    found = sb.predicted_table(dac, -3.5e-3, kind)
+    gain = sb.GAIN_DAC["sampler"]
+    assert found[16] == pytest.approx(-3.5e-3, abs=1e-12)  # the searched threshold itself
+    assert found[31] - found[16] == pytest.approx(gain * 30e-3, abs=1e-12)
+    assert found[0] - found[16] == pytest.approx(-gain * 32e-3, abs=1e-12)  # below mid, the sign kept
+    assert found[20] - found[19] == pytest.approx(gain * 2.4e-3, abs=1e-12)
+    with pytest.raises(BenchError):
+        sb.predicted_table(dac[:31], -3.5e-3, kind)  # a code short
+    dac[3] = np.nan
+    with pytest.raises(BenchError):
+        sb.predicted_table(dac, -3.5e-3, kind)
+
+
+def test_threshold_program_mid_only_searches_the_mid_code_alone():
+    kind = sb.kind_of("sampler")
+    text = sb.threshold_program(kind, 1.8, full=False, mid_only=True)
+    assert "echo thr_16 = " in text and "echo thr_0 = " not in text and "echo thr_31 = " not in text
+    assert all(f"echo dac_{c} = " in text for c in sb.dac_codes(kind))  # the DAC still measured
+    short = sb.threshold_program(kind, 1.8, full=False)
+    assert all(f"echo thr_{c} = " in short for c in (16, 0, 31))
+
+
+def test_threshold_session_mid_only_predicts_the_others(tmp_path, monkeypatch):
+    good = (CASES / "sampler_log_ok.txt").read_text()
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    monkeypatch.setattr(sb.spice, "run", lambda deck, what, done_mark=None: good)
+    found = sb.thresholds_session(corner, sb.kind_of("sampler"), tmp_path, full=False, mid_only=True)
+    assert list(found.anchors) == [16]
+    assert found.table == pytest.approx(found.anchors[16] + sb.GAIN_DAC["sampler"] * (found.dac - found.dac[16]))
+    assert found.fit_residual == 0.0
+

@@ -11,6 +11,8 @@ model's parameters built from them (benches share no results: each bench runs th
     aperture   the sampler's decision instant after its clock's rising crossing   (the same)
     pulse, noise   the front end's AC and .noise runs, then the pulse at the sampler input
                                                                     model/run.py params_at()
+The phase table, the sampler's session with the aperture after it, and the monitor's session
+run side by side (three ngspice runs of one thread each); the front end's runs follow.
 The four data and edge samplers share one measured table, and so do their positions: at a
 corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
 sampler and monitor benches' business, not the lane's.
@@ -29,6 +31,7 @@ from __future__ import annotations
 
 import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,11 +69,25 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
     """Run the block measurements at corner in folder and build the model's parameters
     (monitor=False: without the monitor's session, as the module says)."""
     folder = Path(folder)
-    phase = run_pi.phase_table(corner, folder / "pi")
-    kinds = ("sampler", "monitor") if monitor else ("sampler",)
-    found = {kind: sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
-             for kind in kinds}
-    aperture = sampler_bench.aperture(corner, folder / "aperture", found["sampler"])
+
+    def session(kind: str):
+        return sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
+
+    def sampler_and_aperture():
+        found = session("sampler")
+        return found, sampler_bench.aperture(corner, folder / "aperture", found)
+
+    # The three chains share nothing but the corner: each an ngspice run of one thread at a
+    # time, side by side, so that the bench's own wait is the longest chain, not their sum.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
+        sampler_job = pool.submit(sampler_and_aperture)
+        monitor_job = pool.submit(session, "monitor") if monitor else None
+        phase = phase_job.result()
+        found_sampler, aperture = sampler_job.result()
+        found = {"sampler": found_sampler}
+        if monitor_job is not None:
+            found["monitor"] = monitor_job.result()
     data = Sampler(found["sampler"].table - found["sampler"].vidle)
     mon = Sampler(found["monitor"].table - found["monitor"].vidle) if monitor else nominal.dac(128)
     samplers = {"D0": data, "D1": data, "E0": data, "E1": data, "MON": mon}

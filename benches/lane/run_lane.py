@@ -42,6 +42,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,7 @@ def with_changes(codes: dict[str, int], changes: list[str]) -> dict[str, int]:
 UI = farend.UI
 BIT_RATE = 1 / UI
 T_DATA, T_CLOCK, CLOCK_EDGE = blocks.T_DATA, blocks.T_CLOCK, blocks.CLOCK_EDGE  # s: the time reference
+PERIOD = 1e-9  # s: the 1 GHz quadrature clocks
 CDR_BITS = 200_000  # bits of each CDR run on the model: 100 us at 2 Gb/s
 # The dividers' reset lets go at one stated moment at every corner: each divider retimes the
 # release on its own clock (rx_slice's header), so no corner states its own reset time.
@@ -94,7 +96,10 @@ T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
 T_STOP = T_DATA + SENT * UI
-STEP = 10e-12  # s: transient step (ngspice's largest step) and the waveform table's grid
+STEP = 10e-12  # s: the waveform table's grid (linearize), the transient's print step
+# s: the transient's largest step. Against 10 ps, over the first 16 ns at tt with the smooth
+# clocks: 610 against 1366 time points in the first 10 ns (docs/failures/ci-time.md).
+MAX_STEP = 20e-12
 IREF = 20e-6  # A
 
 
@@ -130,21 +135,27 @@ def slice_ports() -> str:
 CLOCKS = ("CKI", "CKIB", "CKQ", "CKQB")
 VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(xslice.ckdb)", "v(rstb)",
             "v(iref)", "i(vdd)"]
-           + [f"v({name.lower()})" for name in CLOCKS] + [f"i(vck_{name.lower()})" for name in CLOCKS]
+           + [f"v({name.lower()})" for name in CLOCKS] + [f"i(bck_{name.lower()})" for name in CLOCKS]
            + [f"v({p}q{i})" for p in ("d0", "d1", "m") for i in range(4)])
 
 
-def clock_source(name: str, low: str, high: str, delay: float) -> str:
-    """A 1 GHz CMOS square through 50 ohm, its first edge from low to high starting at delay
-    (0 to 100 % in CLOCK_EDGE, 50 ps from 20 to 80 %); it idles at mid-rail until 250 ps
-    before, so that the interpolators' AC-coupled pair gates start at their running average,
-    as once the clocks have run a while."""
-    edge, period, width = CLOCK_EDGE, 1e-9, 0.5e-9 - CLOCK_EDGE
-    points = [(0, "{vdd/2}"), (delay - 250e-12, "{vdd/2}"), (delay - 250e-12 + edge, low),
-              (delay, low), (delay + edge, high), (delay + edge + width, high),
-              (delay + 2 * edge + width, low), (delay + period, low)]
-    pwl = " ".join(f"{at:.4e} {level}" for at, level in points)
-    return f"vck_{name} s_{name} 0 pwl({pwl}) r={delay:.4e}\nrck_{name} s_{name} {name} 50"
+TANH_K = 4.41  # the clocks' tanh(k sin(2 pi f t)): 20-80 % in 50 ps at 1 GHz (benches/pi/run_pi.py)
+
+
+def clock_source(name: str, inverted: bool, delay: float) -> str:
+    """A 1 GHz CMOS square through 50 ohm whose first stated edge (rising; inverted: falling)
+    has its mid-point at delay + CLOCK_EDGE/2, where the trapezoid that stood here (0 to 100 %
+    in CLOCK_EDGE from delay) had it: vdd/2 (1 +/- tanh(k sin(2 pi (t - mid) / T))), 50 ps
+    from 20 to 80 % as before, the pi bench's smooth square. It rests at mid-rail until the
+    mid-point half a period before, so that the interpolators' AC-coupled pair gates start at
+    their running average, as once the clocks have run a while. A smooth source sets no
+    breakpoints: the first 10 ns of the lane (tt) took 937 time points with the trapezoids and
+    610 with these, at the same 20 ps largest step (docs/failures/ci-time.md)."""
+    mid = delay + CLOCK_EDGE / 2
+    sign = "-" if inverted else "+"
+    wave = f"{{vdd}}/2*(1 {sign} tanh({TANH_K}*sin({2 * np.pi / PERIOD:.8e}*(time - {mid:.5e}))))"
+    return (f"bck_{name} s_{name} 0 v = time < {mid - PERIOD / 2:.5e} ? {{vdd}}/2 : {wave}\n"
+            f"rck_{name} s_{name} {name} 50")
 
 
 def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str, int]) -> str:
@@ -166,8 +177,8 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str,
         "cbp txop chp 100n", "cbn txon chn 100n",
         "xch chp chn PADP PADN channel",
         "* Quadrature clocks: 1 GHz CMOS squares, 50 ps 20-80 % edges, through 50 ohm, mid-rail before their first edge",
-        clock("CKI", "0", "{vdd}", T_CLOCK), clock("CKQ", "0", "{vdd}", T_CLOCK + 250e-12),
-        clock("CKIB", "{vdd}", "0", T_CLOCK), clock("CKQB", "{vdd}", "0", T_CLOCK + 250e-12),
+        clock("CKI", False, T_CLOCK), clock("CKQ", False, T_CLOCK + 250e-12),
+        clock("CKIB", True, T_CLOCK), clock("CKQB", True, T_CLOCK + 250e-12),
         "* Reset: released through 1 kohm, 100 ps edge, at T_RSTB: each divider retimes it on its own clock",
         f"vrst s_rstb 0 pwl(0 0 {T_RSTB - 50e-12:.4e} 0 {T_RSTB + 50e-12:.4e} {{vdd}})",
         "rrst s_rstb RSTB 1k",
@@ -184,7 +195,8 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str,
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP:.3e} {T_STOP:.4e}",
+        "save " + " ".join(VECTORS),
+        f"tran {STEP:.3e} {T_STOP:.4e} 0 {MAX_STEP:.3e}",
         "linearize " + " ".join(VECTORS),
         f"wrdata {out} " + " ".join(VECTORS),
         "echo lane_deck_done",
@@ -272,22 +284,28 @@ def percent_error(model: float, lane: float) -> float:
     return 100 * abs(model - lane) / abs(lane)
 
 
-def model_bench(corner: spice.Corner, folder: Path, params, figures) -> None:
-    """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
-    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp."""
-    try:
-        # The sampler's aperture at ss and ff: at this run's own corner the blocks' (at the
-        # code the trim search ends at), at the other at the mid code, where the trim search
-        # ends at a corner (no mismatch; the sampler bench's trim_code is 16 at tt, ss and
-        # ff): a threshold session to find the code would double the drift's cost.
-        apertures = {}
-        mid = sampler_bench.kind_of("sampler").mid
-        for name in ("ss", "ff"):
-            if name == corner.name:
-                apertures[name] = params.aperture
-                continue
+def drift_apertures(corner: spice.Corner, folder: Path) -> dict[str, float]:
+    """The sampler's aperture (s) at those of ss and ff that are not this run's own corner, at
+    the mid code, where the trim search ends at a corner (no mismatch; the sampler bench's
+    trim_code is 16 at tt, ss and ff): a threshold session to find the code would double the
+    drift's cost. The own corner's comes from the blocks (at the code the trim search ends at)."""
+    mid = sampler_bench.kind_of("sampler").mid
+    apertures = {}
+    for name in ("ss", "ff"):
+        if name != corner.name:
             other = corners.corner(name, folder / "drift" / f"aperture_{name}", corner.netlist)
             apertures[name] = sampler_bench.aperture(other, other.folder, code=mid)
+    return apertures
+
+
+def model_bench(corner: spice.Corner, folder: Path, params, figures, others: Future) -> None:
+    """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
+    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp.
+    others: drift_apertures(), run beside the blocks."""
+    try:
+        apertures = dict(others.result())
+        if corner.name in ("ss", "ff"):
+            apertures[corner.name] = params.aperture
         shift = drift.drift(corner.netlist, folder / "drift", apertures)
         runs = {ppm: train.cdr_run(params, float(ppm), shift.total, CDR_BITS, folder / f"cdr_{ppm:+d}ppm",
                                    trace_png=folder / f"training_trace_{ppm:+d}ppm.png")
@@ -341,15 +359,23 @@ def main() -> None:
     folder, vdd = corner.folder, corner.vdd
 
     bits = prbs7(SENT)
+    if args.model_only:
+        # The drift's apertures at the other corners need nothing of the blocks: they run beside them.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            others = pool.submit(drift_apertures, corner, folder)
+            try:
+                found = blocks.measure_blocks(corner, folder / "blocks", monitor=False)
+                figures = run_model(found.at.params, bits)
+            except (spice.BenchError, MeasureError, ValueError) as error:
+                fail(f"the block runs or the model failed: {error}")
+            model_bench(corner, folder, found.at.params, figures, others)
+        return
     try:
-        found = blocks.measure_blocks(corner, folder / "blocks", monitor=not args.model_only)
+        found = blocks.measure_blocks(corner, folder / "blocks")
         params = found.at.params
         figures = run_model(params, bits)
     except (spice.BenchError, MeasureError, ValueError) as error:
         fail(f"the block runs or the model failed: {error}")
-    if args.model_only:
-        model_bench(corner, folder, params, figures)
-        return
     try:
         trained = train.train(params, folder / "train")
     except train.TrainError as error:
@@ -396,7 +422,7 @@ def main() -> None:
         offset = ((inside - best + UI / 2) % UI - UI / 2).mean()
         window = (reads[0] - 4e-9, reads[-1])
         energy = measure.energy_per_bit(t, wave["i(vdd)"], vdd, wave["v(iref)"], IREF, *window, BIT_RATE)
-        clock = sum(measure.source_power(t, wave[f"v({n.lower()})"], wave[f"i(vck_{n.lower()})"], *window)
+        clock = sum(measure.source_power(t, wave[f"v({n.lower()})"], wave[f"i(bck_{n.lower()})"], *window)
                     for n in CLOCKS) / BIT_RATE
         height_error = percent_error(figures.det_height, opening.height)
         width_error = percent_error(figures.det_width, opening.width)

@@ -29,7 +29,11 @@ prints `name = value`:
   each direction.
 offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1).
 In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out clock-to-QP and the
-aperture (rows judge neither; they take about a minute of a sample's two).
+aperture, and searches the mid code alone in its first session, the walk's other codes
+predicted from the DAC's output (sampler_bench.predicted_table), so trim_span_mv is not made:
+the sampled rows judge the raw and trimmed offsets only (the trim span, clock-to-QP and the
+aperture are judged at the corners); the second session searches the codes that the walk
+ends at, as at a corner. The searches at codes 0 and 31 were 14 of a sample's 36 trials.
 It exits non-zero, naming the cause, when ngspice fails, a measure or a search fails, the
 netlist lacks a block, or the two sessions disagree.
 
@@ -82,7 +86,7 @@ def main() -> None:
     except (BenchError, FileNotFoundError) as error:
         spice.fail(args.kind, str(error))
     for name in ORDER[args.kind]:
-        if name not in figures and not (corner.seed is not None and name.startswith(("clk_q", "aperture"))):
+        if name not in figures and not (corner.seed is not None and name.startswith(("clk_q", "aperture", "trim_span"))):
             spice.fail(args.kind, f"the figure {name} was not made")
     names = [n for n in ORDER[args.kind] if n in figures] + sorted(set(figures) - set(ORDER[args.kind]))
     for name in names:

@@ -72,7 +72,11 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     search resolution; the largest step within the scan range from the polynomial table and
     from the straight lines agreed within 0.02 mV there: 3.139 / 3.156 mV at tt, 3.787 / 3.806
     mV at ss, recomputed from those runs' logs). In a mismatch sample only mid, 0 and
-    top are searched (table_fit_mv is then 0). The
+    top are searched for the monitor (table_fit_mv is then 0), and the mid code alone for the
+    data sampler, its other codes predicted from the DAC's output with the transfer's slope of
+    the corner runs (predicted_table; GAIN_DAC, 1.00 to 1.02 in the tt runs), which the
+    second session checks at the codes the walk ends at (the lane and model benches' short
+    sessions search mid, 0 and top: the model takes the table). The
     figures that rows judge at codes 0, mid and top, and at the trimmed code, use the searched
     thresholds themselves, not the table.
 The trim search (trim_search) walks the table as docs/contracts.md says, against the input's
@@ -153,9 +157,11 @@ class Kind:
     def top(self) -> int:
         return self.codes - 1
 
-    def anchors(self, full: bool = True) -> list[int]:
+    def anchors(self, full: bool = True, mid_only: bool = False) -> list[int]:
         """Codes searched directly, in the order searched: mid, 0, top, then (full) every 8th
-        (sa_dac5) or 16th (sa_dac7) code between them."""
+        (sa_dac5) or 16th (sa_dac7) code between them; mid_only: the mid code alone."""
+        if mid_only:
+            return [self.mid]
         spacing = 8 if self.bits == 5 else 16
         rest = [c for c in range(spacing, self.codes, spacing) if c != self.mid] if full else []
         return [self.mid, 0, self.top, *rest]
@@ -441,7 +447,9 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         "* all-zero start fails in the ctle stage and the DACs (docs/failures/dac-sweep-gmin-stepping.md),",
         "* so it starts there, without the failed direct iterations first (the same solution;",
         "* 208 against 309 iterations an operating point under signoff's ngspice settings).",
-        ".option noopiter",
+        "* KLU: a level trial's factor and solve took 1.3 s with it against 5.3 s with Sparse (tt, of 12",
+        "* to 19 s in all, with eight other runs on the machine).",
+        ".option noopiter klu",
     ]
 
 
@@ -571,16 +579,16 @@ def common_start(program: Program, vdd: float) -> None:
     program.add("let vidle = vin", "echo vidle = $&vidle")
 
 
-def threshold_program(kind: Kind, vdd: float, full: bool = True) -> str:
+def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool = False) -> str:
     """Session 1: the DAC's output at its bit codes (dac_codes; every code by dac_table), the
-    anchors' thresholds."""
+    anchors' thresholds (Kind.anchors)."""
     p = Program(kind)
     common_start(p, vdd)
     measured = dac_codes(kind)
     p.scalar(*(f"dac{c}" for c in measured))
     for code in measured:  # the DAC's output at its bit codes (dac_table)
         p.add(f"alter vcode dc = {code}", "op", f"let dac{code} = v(xdut.trp) - v(xdut.trn)", f"echo dac_{code} = $&dac{code}")
-    anchors = kind.anchors(full)
+    anchors = kind.anchors(full, mid_only)
     bits = lambda c: [1 << k for k in range(kind.bits) if (c >> k) & 1]  # noqa: E731
     p.scalar(*(f"dac{c}" for c in anchors if c not in measured))
     p.add(*(f"let dac{c} = dac0 + " + " + ".join(f"(dac{b} - dac0)" for b in bits(c))
@@ -726,17 +734,31 @@ def read_dac(text: str, kind: Kind, table_file: Path) -> tuple[np.ndarray, float
     return table, residual
 
 
-def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: bool = True) -> Thresholds:
+def predicted_table(dac: np.ndarray, thr_mid: float, kind: Kind) -> np.ndarray:
+    """Every code's threshold (V) from the mid code's searched threshold and the DAC's output
+    alone: thr(mid) + GAIN_DAC (dac(c) - dac(mid)), the transfer's slope as the corner runs
+    measured it (mid_only sessions: the trim walk's prediction, which the second session
+    checks by searching the codes it ends at)."""
+    dac = np.asarray(dac, dtype=float)
+    if len(dac) != kind.codes or not np.all(np.isfinite(dac)):
+        raise BenchError(f"the DAC table has {len(dac)} codes, not {kind.codes}, or a value that is not finite")
+    return thr_mid + GAIN_DAC[kind.name] * (dac - dac[kind.mid])
+
+
+def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: bool = True,
+                       mid_only: bool = False) -> Thresholds:
+    """Session 1 (threshold_program) run and read; mid_only: the mid code alone searched and
+    the others predicted (predicted_table), as in a mismatch sample of bench `sampler`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.require_blocks(corner.netlist, blocks())
-    anchors = kind.anchors(full)
+    anchors = kind.anchors(full, mid_only)
     deck = folder / f"{kind.name}_thresholds.sp"
     table_file = folder / f"{kind.name}_dac.txt"
     if table_file.exists():
         table_file.unlink()
     deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n"
-                    + threshold_program(kind, corner.vdd, full))
+                    + threshold_program(kind, corner.vdd, full, mid_only))
     text = spice.run(deck, f"{kind.name} threshold session", "thresholds_done")
     check_log(text, f"{kind.name} threshold session")
     names = ["vidle", "ctle_dc_gain", "trials"] + [f"thr_{c}" for c in anchors] + [f"width_{c}" for c in anchors]
@@ -746,8 +768,11 @@ def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: boo
             raise BenchError(f"the search at code {c} ended with a bracket of {values[f'width_{c}'] * 1e3:.3f} mV")
     dac, superposition = read_dac(text, kind, table_file)
     searched = {c: values[f"thr_{c}"] for c in anchors}
-    table, _ = fit_table(dac, searched, None)
-    residual = fit_table(dac, searched, 3 if kind.bits == 5 else 5)[1] if full else 0.0
+    if mid_only:
+        table = predicted_table(dac, searched[kind.mid], kind)
+    else:
+        table, _ = fit_table(dac, searched, None)
+    residual = fit_table(dac, searched, 3 if kind.bits == 5 else 5)[1] if full and not mid_only else 0.0
     return Thresholds(kind, values["vidle"], searched, dac, table, residual, values["ctle_dc_gain"], int(values["trials"]),
                       superposition)
 
@@ -836,9 +861,12 @@ def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None
 
 def bench(corner: spice.Corner, kind_name: str, folder: Path, timing: bool, full: bool = True) -> dict[str, float]:
     """Every figure of the bench, in the units of its rows (mV, ps) and counts. full: search
-    every anchor (else mid, 0 and top only)."""
+    every anchor (else, a mismatch sample: mid, 0 and top for the monitor, whose scan range
+    rows need them; the mid code alone for the data sampler, whose sampled rows judge its raw
+    and trimmed offsets only, so trim_span_mv is not made)."""
     kind = kind_of(kind_name)
-    found = thresholds_session(corner, kind, folder, full)
+    mid_only = not full and kind.name == "sampler"
+    found = thresholds_session(corner, kind, folder, full, mid_only)
     # The walk on the table; the second session searches its last two codes directly; the walk
     # is made again with them, and again (at most PASSES sessions) until it ends where it did.
     table = found.table.copy()
@@ -883,7 +911,8 @@ def bench(corner: spice.Corner, kind_name: str, folder: Path, timing: bool, full
         "trials": found.trials + done.trials,
     }
     if kind.name == "sampler":
-        figures["trim_span_mv"] = trim_span(found.anchors[0], found.anchors[kind.mid], found.anchors[kind.top]) * mv
+        if not mid_only:
+            figures["trim_span_mv"] = trim_span(found.anchors[0], found.anchors[kind.mid], found.anchors[kind.top]) * mv
         if done.timing:
             t = done.timing
             figures["clk_q_5mv_ps"] = max(t["clk_q_5mv_r_ps"], t["clk_q_5mv_f_ps"])

@@ -6,7 +6,8 @@ time, with the other leaves still twins, and at last all together. Each row is o
 `build/venv/bin/python benches/lane/run_lane.py --dev FOLDER --twins ...` at tt (1.8 V, 27 C),
 300 bits sent, 256 compared (32 CK250 periods of D0 and D1), schematic netlists.
 A swap that broke the lane has its note in docs/failures/. Rows 0 to 9 ran with the sparse
-solver and a 5 ps step; the lane bench now runs KLU with a 10 ps step (benches/lane/run_lane.py).
+solver and a 5 ps step; the lane bench later ran KLU with a 10 ps step, and now a 20 ps largest
+step with smooth clock sources (benches/lane/run_lane.py, docs/failures/ci-time.md).
 The pi twin is a delay of 150 ps plus 15.625 ps a code, the transistor pi 449 ps at code 0 at tt
 (benches/blocks/pi_tb.sp), so runs with the pi twin set PID=0 (`--set PID=0`) and those with the
 transistor pi use the table's code; both put CKD about 151 ps after CKI.

@@ -40,9 +40,44 @@ then the transient), the sampler's corners and 20 samples after 55; the monitor'
 the interpolator's 3 and the model's 3 only then began to end, so the spec phase is still
 well over an hour here, with the faults after it.
 
-Not tried yet, and what each would give by the figures above: the sampler fixture's divider
+Not tried in attempt 2, and what each would give by the figures above (attempt 3 below took
+the last; the first gave nothing measurable): the sampler fixture's divider
 and demux as the gate load they put on QP and CK (the pi bench's way with its clock load:
 236 of the fixture's 660 devices); fewer trials a search (a resolution of 0.2 mV saves about
 one trial in seven); a larger largest step in the lane (20 ps against 10 ps: 28 % less
 transient time on an 8 ns piece, the input differential within 2.7 mV and CKD's edges within
 about 4 ps).
+
+Attempt 3 (this change). Each figure from `signoff sim signoff/lane.toml BENCH --corner tt`
+(schematic) on a clone of the change, with up to ten other runs on the machine, against a run
+of the change before it at the same time or just before:
+- The sampler fixture solves with KLU (`.option klu`): a level trial's factor and solve took
+  1.3 s against 5.3 s with Sparse (of 12 to 19 s in all). Mismatch samples 1 and 2 of bench
+  `sampler` gave every printed figure equal to the Sparse run's; the tt corner run gave a raw
+  offset of 0.589 mV (0.59 before), a trim span of 61.88 mV (61.9), clock-to-QP at 5 mV of
+  284.0 ps (284) and a trimmed offset of 0.708 mV (0.74 in c526d8f's run: a different path
+  of the search within its 0.1 mV bracket).
+- A mismatch sample of bench `sampler` searches the mid code alone in its first session; the
+  walk's other codes come from the DAC's output with the corner runs' slope
+  (sampler_bench.predicted_table), and the second session searches the codes the walk ends at
+  as before. Samples 1 and 2: 23 and 35 trials against 36 and 51, the raw offset, trim code and
+  trimmed offset equal to the printed digit. The sampled rows judge only those; the trim span
+  is judged at the corners.
+- The lane and model benches run their block measurements side by side (the phase table; the
+  sampler's session, then its aperture; the monitor's session): the lane's took 8 minutes at tt
+  against about 18. Bench `model` runs the drift's apertures at the other corners beside its
+  blocks: 595 s at tt, every figure equal to the previous run's but the drift (36.73 against
+  36.74 ps).
+- The lane's transient: a largest step of 20 ps against 10 ps, and the four clock sources into
+  the interpolators smooth squares (the pi bench's tanh of a sine, the same mid-points and
+  20-80 % edges) in place of trapezoids, whose corners were breakpoints. Over the first 10 ns
+  at tt, four decks side by side: 1366 time points and 294 s (10 ps, trapezoids), 937 and 228 s
+  (20 ps, trapezoids), 610 and 162 s (20 ps, smooth). Against 10 ps with the smooth clocks over
+  16 ns, 20 ps kept the input differential within 5.0 mV (of 232 mV peak) and CKD's rising
+  edges within 1.8 ps. The tt lane: 20.4 minutes of transient (about 35 before), 0 errors of
+  256, eye 325.8 mV and 0.929 UI (330.9 mV and 0.93 UI before), model against lane 5.5 % and
+  0.5 %, codes 15 / 31 / 15.
+- Tried and dropped: smooth clocks in the sampler fixture (docs/failures/sampler-fixture-smooth-
+  clocks.md: the threshold at code 0 moved by 9.5 mV), and the DUT's divider standing as its
+  clock gates (100 of 660 devices): a trial took as long as with the whole divider, as a
+  divider held in reset switches nothing and its devices cost next to nothing a time point.
