@@ -49,7 +49,13 @@ and each DAC's output at code 0, its one-bit codes and its top code, the other c
 superposition (within 7.6 uV of a sweep of every code, docs/failures/dac-sweep-gmin-stepping.md).
 Bench `model` leaves the monitor's session out (none of its figures reads the monitor) and takes
 the sampler's aperture for the drift at its own corner from its block runs and at the other
-extreme at the mid code.
+extreme at the mid code. Both benches run their block measurements side by side (three ngspice
+runs of one thread), and bench `model` its drift's apertures beside them. The lane's transient
+runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
+same mid-points and 50 ps edges (docs/failures/ci-time.md, attempt 3). In a mismatch sample
+the sampler bench searches the mid code alone in its first session and predicts the walk's
+other codes from the DAC's output; the codes the walk ends at are searched in the second, as
+at a corner.
 
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
