@@ -3,6 +3,8 @@
 #   make venv       the pinned Python packages of requirements.txt into build/venv
 #   make lane       the transistor lane at the typical corner, through signoff
 #   make model sampler monitor pi   the model bench and the block benches at the typical corner
+#   make sampler-timing             the sampler bench with its clock-to-QP and aperture, at tt, ss
+#                                   and ff (not in CI: no row judges them; about 15 minutes a corner)
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
 #   make test       the project's own tests
 #   make signoff    signoff run, whole, on every configuration in signoff/
@@ -15,7 +17,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv lane model sampler monitor pi logic reset test signoff docs clean
+.PHONY: netlists venv lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -32,6 +34,9 @@ $(VENV): requirements.txt
 
 lane model sampler monitor pi: netlists $(VENV)
 	signoff sim signoff/lane.toml $@ --corner tt
+
+sampler-timing: netlists $(VENV)
+	@for corner in tt ss ff; do SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner $$corner --samples 0 || exit 1; done
 
 logic reset: $(VENV)
 	signoff sim signoff/lane.toml $@

@@ -28,8 +28,11 @@ prints `name = value`:
   table's other codes are made of), trials (transients run), the clock-to-QP and aperture of
   each direction.
 offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1).
-In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out clock-to-QP and the
-aperture, and searches the mid code alone in its first session, the walk's other codes
+Clock-to-QP and the aperture (the confirmation session's timing, 56 short transients, about
+half of a corner run) are made only with SAMPLER_TIMING=1 in the environment (`make
+sampler-timing`: the three corners, outside CI): no row judges them, the lane and model benches
+measure the aperture they use themselves, and CI's time is short (docs/failures/ci-time.md).
+In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out the timing always, and searches the mid code alone in its first session, the walk's other codes
 predicted from the DAC's output (sampler_bench.predicted_table), so trim_span_mv is not made:
 the sampled rows judge the raw and trimmed offsets only (the trim span, clock-to-QP and the
 aperture are judged at the corners); the second session searches the codes that the walk
@@ -44,6 +47,7 @@ leaves in build/xschem (or --netlist FILE).
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -82,11 +86,15 @@ def main() -> None:
             corner = spice.signoff_corner()
         spice.require_blocks(corner.netlist, sampler_bench.blocks())
         full = corner.seed is None
-        figures = sampler_bench.bench(corner, args.kind, corner.folder, timing=full, full=full)
+        timing = full and os.environ.get("SAMPLER_TIMING") == "1"
+        figures = sampler_bench.bench(corner, args.kind, corner.folder, timing=timing, full=full)
     except (BenchError, FileNotFoundError) as error:
         spice.fail(args.kind, str(error))
     for name in ORDER[args.kind]:
-        if name not in figures and not (corner.seed is not None and name.startswith(("clk_q", "aperture", "trim_span"))):
+        left_out = ("clk_q", "aperture") if not timing else ()
+        if corner.seed is not None:
+            left_out += ("trim_span",)
+        if name not in figures and not (left_out and name.startswith(left_out)):
             spice.fail(args.kind, f"the figure {name} was not made")
     names = [n for n in ORDER[args.kind] if n in figures] + sorted(set(figures) - set(ORDER[args.kind]))
     for name in names:

@@ -49,8 +49,9 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     decisions was -53.22, -50.04, -50.34 and -50.34 mV;
   - a search: a trial at the predicted threshold, steps of 0.4 mV (doubling; 2 mV at the mid
     code, 1 mV at codes 0 and top) away from it until the decision turns, then bisection until
-    the two trials that straddle the turn lie within RESOLUTION (0.1 mV) at the sampler input;
-    the threshold is their midpoint, within 0.05 mV;
+    the two trials that straddle the turn lie within RESOLUTION (0.2 mV) at the sampler input;
+    the threshold is their midpoint, within 0.1 mV (0.1 mV and 0.05 mV before, one trial more a
+    search: docs/failures/ci-time.md);
   - the anchor codes (ANCHORS: 0, 8, 16, 24, 31 for sa_dac5; 0, 16 ... 112, 127 for sa_dac7)
     are searched so in one ngspice session (mismatch kept across alter); the DAC's output
     differential V(TRP) - V(TRN) comes from operating points in the same session at code 0,
@@ -68,8 +69,8 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     own steps come through code by code and the transfer's slope from the two anchors about
     it. table_fit_mv is the largest distance of the anchors from a polynomial transfer (degree
     3 for sa_dac5, 5 for sa_dac7): how far the searched thresholds lie from a smooth function
-    of the DAC's output (0.43 mV for the monitor at tt and 0.42 mV at ss, against 0.05 mV of
-    search resolution; the largest step within the scan range from the polynomial table and
+    of the DAC's output (0.43 mV for the monitor at tt and 0.42 mV at ss, against the 0.05 mV of
+    search resolution of those runs; the largest step within the scan range from the polynomial table and
     from the straight lines agreed within 0.02 mV there: 3.139 / 3.156 mV at tt, 3.787 / 3.806
     mV at ss, recomputed from those runs' logs). In a mismatch sample only mid, 0 and
     top are searched for the monitor (table_fit_mv is then 0), and the mid code alone for the
@@ -117,7 +118,7 @@ TRIAL_EDGE = 3  # a level trial's decisive edge: the fourth decision after the o
 SETTLE = 3  # edges before the contract's 8 decisions at idle (the DAC settles under the clock)
 STEP = 20e-12  # s, the transient's largest step
 SOURCE_EDGE = 100e-12  # s, 0 to 100 % of the input source's steps (60 ps 20-80 %, the far end's)
-RESOLUTION = 0.1e-3  # V, the threshold search's bracket at the sampler input
+RESOLUTION = 0.2e-3  # V, the threshold search's bracket at the sampler input (a fiftieth of the tightest row, 10 mV)
 # V: how far the sampler's threshold may move between a level trial (4 periods from the
 # operating point) and the contract's 3 + 8 decisions of one value at idle, beyond the trials'
 # own hysteresis: the trim pair's kick charges TRP/TRN a little more each period. Seen: 0.80 mV
@@ -133,7 +134,7 @@ C_LOAD_Q = "6f"  # load samplers' QP/QN: 4 fF of wire + about 2 fF of the demux 
 # 65.3 mV of threshold against 65.0 mV of DAC output, monitor 199.7 against 215.2 mV); a wrong
 # guess costs trials, never a wrong threshold (the search steps out until the decision turns).
 GAIN_DAC = {"sampler": 1.0, "monitor": 0.93}
-SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (half RESOLUTION)
+SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (a quarter of RESOLUTION)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -81,3 +81,21 @@ of the change before it at the same time or just before:
   clocks.md: the threshold at code 0 moved by 9.5 mV), and the DUT's divider standing as its
   clock gates (100 of 660 devices): a trial took as long as with the whole divider, as a
   divider held in reset switches nothing and its devices cost next to nothing a time point.
+
+A fresh-clone `.ci/run` of 0596792 (attempt 3 with the ctle fault back in the configuration),
+on this machine, was stopped 28 minutes into its spec phase: the tests took 5 minutes; the lane's
+block runs took 12 minutes at each corner and its transients had run 16 minutes; of the
+sampler's 23 runs, 15 had ended (its corner runs after 17 to 18 minutes, its samples after 6 to
+11), and the monitor's 23 runs, the interpolator's, the model's and the faults were still to
+come. With eight runs on the eight cores, each run took about twice as long as alone. By those
+rates the spec phase would have ended after about 93 minutes and the faults, three of them at 2
+cores each (two rounds of about 15 minutes), after about 30 more: some 130 minutes in all.
+
+Attempt 4 (this change), on top of attempt 3:
+- The sampler bench makes clock-to-QP and the aperture (56 short transients of its corner run's
+  106) only with SAMPLER_TIMING=1, by `make sampler-timing`, outside CI. No row judges them; the
+  lane and model benches measure the aperture they use themselves. The planted sampler fault
+  reruns the bench at three corners, so this shortens the fault phase too.
+- The threshold search's resolution is 0.2 mV (0.1 mV before): one trial fewer a search, the
+  threshold within 0.1 mV, a fiftieth of the tightest row (10 mV).
+- The ctle fault is out of the configuration again (signoff/pending, fault_circuit_model).
