@@ -27,13 +27,9 @@ that the logic can scan the eye in the field while data flows.
 
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
 drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
-high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. The lane rows and
-the sampler rows (corners and 20 samples) come from the fresh-clone `.ci/run` of c526d8f, whose
-benches measure the blocks as this README's "How a corner runs" says. The monitor, interpolator,
-model and logic rows come from the runs of ca4a273 (CI's `signoff run` of b13467d and
-`signoff sim` runs; same cells and logic), unless a row names another run: c526d8f changed how
-the lane and model benches measure the blocks, and its run had not reached those rows when
-this was written. A lane run sends 300
+high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
+from the fresh-clone `.ci/run` of 7d04a65 (its `signoff run`), unless the row names another
+run. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
 estimates, with the noise and jitter that they assume stated beside them.
@@ -52,52 +48,52 @@ the sampler's aperture for the drift at its own corner from its block runs and a
 extreme at the mid code. Both benches run their block measurements side by side (three ngspice
 runs of one thread), and bench `model` its drift's apertures beside them. The lane's transient
 runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
-same mid-points and 50 ps edges (docs/failures/ci-time.md, attempt 3). In a mismatch sample
-the sampler bench searches the mid code alone in its first session and predicts the walk's
-other codes from the DAC's output; the codes the walk ends at are searched in the second, as
-at a corner.
+same mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4). In a mismatch
+sample the sampler bench searches the mid code alone in its first session and predicts the
+walk's other codes from the DAC's output; the codes the walk ends at are searched in the
+second, as at a corner. Every threshold search ends within 0.2 mV (the threshold within
+0.1 mV). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
+the sampler bench at tt, ss and ff with them (no row judges them; the lane and model benches
+measure the aperture they use themselves).
 
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 8 / 24 / 8, 16 | 52 / 4 / 53, 16 | (read beside) |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 15 / 31 / 15, 16 | 8 / 24 / 8, 16 | 52 / 4 / 53, 16 | (read beside) |
 | monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 330.9 mV | 364.7 mV | 260.2 mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic | 306.3 mV | 330.5 mV | 248.2 mV | (read beside) |
-| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.87 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -70 ps | -41 ps | (read beside) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 325.8 mV | 361.8 mV | 258.1 mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic | 312.8 mV | 330.8 mV | 247.3 mV | (read beside) |
+| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -40 ps | -69 ps | -41 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.20 pJ/bit | 7.63 pJ/bit | 11.98 pJ/bit | at most 32 pJ/bit at tt |
-| the bench's quadrature clock drive into the slice, not counted above | schematic | 0.20 pJ/bit | 0.24 pJ/bit | 0.17 pJ/bit | (read beside) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 3.9 %, 0.6 % | 4.7 %, 1.3 % | 2.9 %, 0.3 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 2.8 % | 5.0 % | 4.1 % | at most 15 % |
-| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.59 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.72 mV | 1.28 mV | (stated) |
-| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.74 mV; 5.05 mV worst of 20 | 0.69 mV | 1.32 mV | at most 10 mV |
-| trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 61.9 mV; 58.3 mV least of 20 | 66.0 mV | 57.8 mV | at least 40 mV |
-| sampler clock-to-QP at 5 mV / 10 uV of overdrive | schematic | 284 / 471 ps | 383 / 580 ps | 227 / 347 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.70 mV; 5.20 mV worst of 20 (see below) | 0.69 mV | 1.23 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.4 mV least of 20 | 205.6 mV | 178.7 mV | at least 150 mV |
-| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.41 mV | 3.62 mV | 3.16 mV | at most 4 mV |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.21 pJ/bit | 7.64 pJ/bit | 11.99 pJ/bit | at most 32 pJ/bit at tt |
+| the bench's quadrature clock drive into the slice, not counted above | schematic | 0.17 pJ/bit | 0.21 pJ/bit | 0.13 pJ/bit | (read beside) |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 5.5 %, 0.5 % | 5.5 %, 1.1 % | 3.7 %, 0.4 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 5.3 % | 4.9 % | 5.5 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.56 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.69 mV | 1.31 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.66 mV; 5.09 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.8 mV | 66.0 mV | 57.8 mV | at least 40 mV |
+| sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: tt from the corner run of 951852d, ss and ff from c526d8f's; `make sampler-timing`) | schematic | 284 / 478 ps | 383 / 580 ps | 227 / 347 ps | (read beside) |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.73 mV; 5.17 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.6 mV least of 20 | 205.7 mV | 175.8 mV | at least 150 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.40 mV | 3.62 mV | 3.17 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
 | interpolator INL (pi_inl) | schematic | 2.49 deg | 2.03 deg | 4.18 deg | at most 15 deg |
 | interpolator codes with a positive step a UI (scan_phase_resolution) | schematic | 32 | 32 | 32 | at least 32 |
 | interpolator live sweep, one code every 8 ns up and down across the wrap: wrong output edges | schematic | 0 | 0 | 0 | (must be 0) |
 | interpolator delay at code 0 after CKI, and its supply current | schematic | 444 ps, 1.39 mA | 542 ps, 1.30 mA | 346 ps, 1.65 mA | (read beside) |
-| statistical eye height at 1e-12 (model_eye_height, stated) | model | 293 mV | 330 mV | 218 mV | (stated) |
-| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.754 UI | 0.713 UI | 0.748 UI | at least 0.15 UI |
+| statistical eye height at 1e-12 (model_eye_height, stated) | model | 293 mV | 329 mV | 218 mV | (stated) |
+| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.749 UI | 0.703 UI | 0.747 UI | at least 0.15 UI |
 | noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
-| CDR through +300 and -300 ppm plus the 36.4 ps slow-to-fast drift over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
-| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.6 / -300.5 ppm | 299.5 / -300.5 ppm | (read beside) |
+| CDR through +300 and -300 ppm plus the slow-to-fast drift (36.7 ps; 36.4 ps in the ff run) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
+| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.4 ppm | 299.6 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): the sampler's 20 all ran in c526d8f's run. In the
-run of b13467d, sample 3 of the sampler bench and sample 8 of the monitor bench stopped on the sampler's memory at idle (docs/failures/
-sampler-bench-idle-memory.md); after the bench's fix each was rerun on its own with CI's header
-and netlist (benches/sampler/run_sampler.py): sampler sample 3 raw 15.8 mV, trimmed 2.77 mV,
-span 64.2 mV; monitor sample 8 raw 10.0 mV, trimmed 3.07 mV, range 202.5 mV, largest step 4.22
-mV. The monitor's figures of 20 above are the other 19 of that run with its rerun.
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 7d04a65's run. In an
+earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
+on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
 The model's figures (bench `model`, `signoff sim signoff/lane.toml model`) assume Gaussian
 noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square with a stated
@@ -106,7 +102,8 @@ noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square w
 from the interpolator's phase table (its largest step, as the bang-bang dither, and its INL), a
 residual offset of one trim step, and one phase step of CDR tracking error. The drift ramp is
 the slow-to-fast shift measured in the same run: 24.7 ps of the front end's pulse peak and
-11.7 ps of the sampler's aperture.
+12.1 ps of the sampler's aperture (11.7 ps in the ff run, whose own corner's aperture comes
+from its block runs at the trimmed code).
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
 by benches/lane/plot_eye.py from the tt run), the CDR's training trace on the model at tt,
@@ -120,7 +117,8 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pair's clock only
 while it carries no current, and retimes its code on its own output; its largest step is 1.5 /
 1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
-decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 471 ps at 10 uV (ss 580 ps);
+decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 478 ps at 10 uV (ss 580 ps;
+the runs that the table names);
 at ss the demux's capture edge comes first for overdrives below about 0.5 mV (benches/blocks/
 sa_clkq_tb.sp; docs/failures/sa-output-latch-race.md). The order in which the blocks went from
 behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
@@ -143,13 +141,13 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
-signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It takes far longer than its aim of 30 minutes (docs/failures/ci-time.md):
-the previous change's CI passed in 96 minutes on 8 cores; in a fresh-clone run of this change on
-this machine the tests took 5 minutes, and in the spec phase, which starts the lane at its
-three corners beside the 40 mismatch samples, the lane ended after 58 to 63 minutes (18 of them
-its block runs) and the sampler's corners and 20 samples after 55 minutes; the monitor's 23 runs, the
-interpolator's and the model's come after them in the limits file's order, and the planted
-faults last. Python packages (numpy, matplotlib,
+signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
+takes far longer than its aim of 30 minutes (docs/failures/ci-time.md): the fresh-clone run of
+7d04a65 on this machine (8 cores, empty HOME) took 85 minutes, of them 5 for the tests, 71 for
+the spec phase (the lane's three corners ended after 33 to 38 minutes, beside the 40 mismatch
+samples; then the monitor's, the interpolator's and the model's runs) and 8 for the two planted
+faults. With eight runs on the machine each run takes about twice as long as alone.
+Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
 ## Where things are

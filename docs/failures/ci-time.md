@@ -99,3 +99,22 @@ Attempt 4 (this change), on top of attempt 3:
 - The threshold search's resolution is 0.2 mV (0.1 mV before): one trial fewer a search, the
   threshold within 0.1 mV, a fiftieth of the tightest row (10 mV).
 - The ctle fault is out of the configuration again (signoff/pending, fault_circuit_model).
+
+The fresh-clone `.ci/run` of 7d04a65 (attempt 4) on this machine, with an empty HOME: 85 minutes
+(5097 s), SIGNOFF OPEN with only the three flow rows open. The tests took 5 minutes, the spec
+phase 71 (4250 s) and the two faults 8 (493 s). Each run's time in the spec phase, start to end,
+with eight runs on the machine: the lane 33 to 38 minutes a corner; the sampler's corners 11
+minutes and its samples 3 to 8; the monitor's corners 12 to 15 and its samples 4 to 10; the
+interpolator 12 to 13; the model 12 to 13. The previous change's official CI did not end within
+its 7200 s; the change before that passed in 5748 s.
+
+Still far from about 30 minutes. Each of the 40 mismatch samples and six corner runs of the
+sampler fixture is a sequence of searches whose trials cannot run side by side, and eight runs
+on the eight cores each take about twice as long as one alone, so the spec phase follows the
+total work: about 560 run-minutes at that load. What would cut it further, and what each costs:
+fewer clock periods a trial (the decision after the third edge, not the fourth: about a quarter
+of each trial, but the DAC's output at codes 0 and 31 settles over about three periods and the
+ctle's tail after the trial's 20 mV precondition over more); the interpolator bench's live sweep
+in the table's 6 ns slots (about a quarter of its 560 ns, with the CDR's 8 ns interval no
+longer what it sweeps at); and the monitor's corner runs with fewer searched codes (its largest
+step then rests on straight lines over 64 codes instead of 16).
