@@ -111,7 +111,8 @@ its 7200 s; the change before that passed in 5748 s.
 Still far from about 30 minutes. Each of the 40 mismatch samples and six corner runs of the
 sampler fixture is a sequence of searches whose trials cannot run side by side, and eight runs
 on the eight cores each take about twice as long as one alone, so the spec phase follows the
-total work: about 560 run-minutes at that load. What would cut it further, and what each costs:
+total work: the runs' times above add up to about 500 minutes (the lane's and model's block
+runs and the interpolator's two transients each side by side within their run's time). What would cut it further, and what each costs:
 fewer clock periods a trial (the decision after the third edge, not the fourth: about a quarter
 of each trial, but the DAC's output at codes 0 and 31 settles over about three periods and the
 ctle's tail after the trial's 20 mV precondition over more); the interpolator bench's live sweep
