@@ -73,7 +73,7 @@ measure the aperture they use themselves).
 | sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.56 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.69 mV | 1.31 mV | (stated) |
 | sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.66 mV; 5.09 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
 | trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.8 mV | 66.0 mV | 57.8 mV | at least 40 mV |
-| sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: tt from the corner run of 951852d, ss and ff from c526d8f's; `make sampler-timing`) | schematic | 284 / 478 ps | 383 / 580 ps | 227 / 347 ps | (read beside) |
+| sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
 | monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.73 mV; 5.17 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
 | monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.6 mV least of 20 | 205.7 mV | 175.8 mV | at least 150 mV |
 | largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.40 mV | 3.62 mV | 3.17 mV | at most 4 mV |
@@ -117,7 +117,7 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pair's clock only
 while it carries no current, and retimes its code on its own output; its largest step is 1.5 /
 1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
-decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 478 ps at 10 uV (ss 580 ps;
+decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 521 ps at 10 uV (ss 631 ps;
 the runs that the table names);
 at ss the demux's capture edge comes first for overdrives below about 0.5 mV (benches/blocks/
 sa_clkq_tb.sp; docs/failures/sa-output-latch-race.md). The order in which the blocks went from
