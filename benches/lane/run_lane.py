@@ -51,6 +51,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sampler"))
 import blocks  # noqa: E402
+from run_pi import TANH_K  # noqa: E402  (the pi bench's smooth clocks: 50 ps from 20 to 80 %)
 import farend  # noqa: E402
 import measure  # noqa: E402
 import sampler_bench  # noqa: E402
@@ -97,8 +98,9 @@ READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
 T_STOP = T_DATA + SENT * UI
 STEP = 10e-12  # s: the waveform table's grid (linearize), the transient's print step
-# s: the transient's largest step. Against 10 ps, over the first 16 ns at tt with the smooth
-# clocks: 610 against 1366 time points in the first 10 ns (docs/failures/ci-time.md).
+# s: the transient's largest step: the first 10 ns at tt took 610 time points (1366 at 10 ps with
+# the trapezoid clocks); against 10 ps with the smooth clocks over 16 ns, the input differential
+# within 5.0 mV and CKD's edges within 1.8 ps (docs/failures/ci-time.md).
 MAX_STEP = 20e-12
 IREF = 20e-6  # A
 
@@ -137,9 +139,6 @@ VECTORS = (["v(xslice.sip)", "v(xslice.sin)", "v(ck250)", "v(xslice.ckd)", "v(xs
             "v(iref)", "i(vdd)"]
            + [f"v({name.lower()})" for name in CLOCKS] + [f"i(bck_{name.lower()})" for name in CLOCKS]
            + [f"v({p}q{i})" for p in ("d0", "d1", "m") for i in range(4)])
-
-
-TANH_K = 4.41  # the clocks' tanh(k sin(2 pi f t)): 20-80 % in 50 ps at 1 GHz (benches/pi/run_pi.py)
 
 
 def clock_source(name: str, inverted: bool, delay: float) -> str:

@@ -32,11 +32,11 @@ Clock-to-QP and the aperture (the confirmation session's timing, 56 short transi
 half of a corner run) are made only with SAMPLER_TIMING=1 in the environment (`make
 sampler-timing`: the three corners, outside CI): no row judges them, the lane and model benches
 measure the aperture they use themselves, and CI's time is short (docs/failures/ci-time.md).
-In a mismatch sample (SIGNOFF_SEED set) the sampler bench leaves out the timing always, and searches the mid code alone in its first session, the walk's other codes
-predicted from the DAC's output (sampler_bench.predicted_table), so trim_span_mv is not made:
-the sampled rows judge the raw and trimmed offsets only (the trim span, clock-to-QP and the
-aperture are judged at the corners); the second session searches the codes that the walk
-ends at, as at a corner. The searches at codes 0 and 31 were 14 of a sample's 36 trials.
+In a mismatch sample (SIGNOFF_SEED set) the sampler bench never makes the timing, and it
+searches the mid code alone in its first session, the walk's other codes predicted from the
+DAC's output (sampler_bench.predicted_table), so trim_span_mv is not made: the sampled rows
+judge the raw and trimmed offsets only (the trim span is judged at the corners); the second
+session searches the codes that the walk ends at, as at a corner. The searches at codes 0 and 31 were 14 of a sample's 36 trials.
 It exits non-zero, naming the cause, when ngspice fails, a measure or a search fails, the
 netlist lacks a block, or the two sessions disagree.
 
@@ -90,10 +90,8 @@ def main() -> None:
         figures = sampler_bench.bench(corner, args.kind, corner.folder, timing=timing, full=full)
     except (BenchError, FileNotFoundError) as error:
         spice.fail(args.kind, str(error))
+    left_out = (() if timing else ("clk_q", "aperture")) + (("trim_span",) if corner.seed is not None else ())
     for name in ORDER[args.kind]:
-        left_out = ("clk_q", "aperture") if not timing else ()
-        if corner.seed is not None:
-            left_out += ("trim_span",)
         if name not in figures and not (left_out and name.startswith(left_out)):
             spice.fail(args.kind, f"the figure {name} was not made")
     names = [n for n in ORDER[args.kind] if n in figures] + sorted(set(figures) - set(ORDER[args.kind]))
