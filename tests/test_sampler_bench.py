@@ -303,3 +303,32 @@ def test_threshold_session_mid_only_predicts_the_others(tmp_path, monkeypatch):
     assert found.table == pytest.approx(found.anchors[16] + sb.GAIN_DAC["sampler"] * (found.dac - found.dac[16]))
     assert found.fit_residual == 0.0
 
+
+
+def test_curved_guess_in_ngspice_from_the_tt_corner_run(tmp_path):
+    """The monitor's first guesses at its anchors between 0, mid and top, evaluated by ngspice
+    from the codes 0, 64 and 127 of the tt corner run of 86fc930: each within 1 mV of the
+    threshold searched there, where the straight line missed by 3.3 to 5.9 mV; a factor of 2
+    in k or a sign slip in the bend misses by more than 1.5 mV."""
+    kind = sb.kind_of("monitor")
+    dac = {0: -215.2, 16: -161.4, 32: -107.6, 48: -53.8, 64: 0.0, 80: 53.8, 96: 107.6, 112: 161.4, 127: 211.84}
+    thr = {0: -200.399, 16: -154.87, 32: -105.819, 48: -53.876, 64: -0.686, 80: 53.713, 96: 105.06,
+           112: 153.859, 127: 195.869}
+    codes = [16, 32, 48, 80, 96, 112]
+    lines = [f"let dac{c} = {v * 1e-3:.6e}" for c, v in dac.items()] + \
+            [f"let thr{c} = {v * 1e-3:.6e}" for c, v in thr.items() if c in (0, 64, 127)]
+    lines += sb.curved_gain(kind)
+    lines += [f"let guess{c} = {sb.curved_guess(kind, c)}" for c in codes]
+    lines += [f"echo guess_{c} = $&guess{c}" for c in codes]
+    deck = tmp_path / "guess.sp"
+    deck.write_text("* curved guess\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\necho guess_done\n.endc\n.end\n")
+    values = sb.spice.measures(sb.spice.run(deck, "guess", "guess_done"), [f"guess_{c}" for c in codes], "guess")
+    for c in codes:
+        assert abs(values[f"guess_{c}"] * 1e3 - thr[c]) < 1.0, c
+    # the same with k doubled or of the other sign: the guess misses somewhere by more than 1.5 mV
+    for k in (2 * sb.CURVATURE["monitor"], -sb.CURVATURE["monitor"]):
+        x0, xt = (dac[0] - dac[64]) * 1e-3, (dac[127] - dac[64]) * 1e-3
+        g = ((thr[0] - thr[64]) * 1e-3 / (x0 * (1 - k * x0 * x0)) + (thr[127] - thr[64]) * 1e-3 / (xt * (1 - k * xt * xt))) / 2
+        worst = max(abs((thr[64] * 1e-3 + g * x * 1e-3 * (1 - k * (x * 1e-3) ** 2)) * 1e3 - thr[c])
+                    for c in codes for x in [dac[c] - dac[64]])
+        assert worst > 1.5

@@ -1,5 +1,7 @@
 """The block measurements that the model and lane benches make at their own corner, and the
-model's parameters built from them (benches share no results: each bench runs these itself).
+model's parameters built from them. Each bench makes these runs itself; under make signoff the
+second bench to ask for a deck with the same inputs at the same corner takes the first one's
+run from the run cache (benches/lib/runcache.py), whose key is all that ngspice reads.
 
     phase      the interpolator's 64-code phase table     benches/pi/run_pi.py phase_table()
     samplers   the threshold tables of a data sampler (32 codes) and of the monitor (128

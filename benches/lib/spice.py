@@ -14,6 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import runcache
+
 ROOT = Path(__file__).resolve().parents[2]
 
 # Lines of an ngspice log that void a run.
@@ -34,15 +36,33 @@ def fail(bench: str, message: str) -> None:
 def run(deck_path: Path, what: str, done_mark: str | None = None) -> str:
     """Run ngspice in batch on deck_path in its folder; returns the log (also written beside
     the deck as .log). Raises BenchError on a non-zero exit, an error line, or a missing
-    done_mark (an echo that the deck's control section prints last)."""
+    done_mark (an echo that the deck's control section prints last). Where VERNIER_SPICE_CACHE
+    names a folder, a run of the same deck and inputs kept there is used (runcache.py)."""
     deck_path = Path(deck_path)
-    log = deck_path.with_suffix(".log")
+    cache = os.environ.get(runcache.ENV)
+    if not cache:
+        return _checked(_ngspice(deck_path), deck_path, what, done_mark)
+    try:
+        text = runcache.run(Path(cache), deck_path, lambda path: _checked(_ngspice(path), path, what, done_mark))
+    except runcache.CacheError as error:
+        raise BenchError(f"the {what}: {error}") from None
+    return _checked(text, deck_path, what, done_mark)
+
+
+def _ngspice(deck_path: Path) -> tuple[str, int]:
     done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    log.write_text(text)
+    deck_path.with_suffix(".log").write_text(text)
+    return text, done.returncode
+
+
+def _checked(made: tuple[str, int] | str, deck_path: Path, what: str, done_mark: str | None) -> str:
+    """The log, once it shows a run that succeeded (a kept run: exit code 0); else BenchError."""
+    text, code = made if isinstance(made, tuple) else (made, 0)
+    log = deck_path.with_suffix(".log")
     found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        cause = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        cause = found.group(0).strip() if found else f"exit code {code}"
         line = next((l for l in text.splitlines() if found and found.group(0).strip() in l), cause)
         raise BenchError(f"ngspice failed in the {what} ({line.strip()[:200]}); see {log}")
     if done_mark and done_mark not in text:

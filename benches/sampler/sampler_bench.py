@@ -49,9 +49,9 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     decisions was -53.22, -50.04, -50.34 and -50.34 mV;
   - a search: a trial at the predicted threshold, steps of 0.4 mV (doubling; 2 mV at the mid
     code, 1 mV at codes 0 and top) away from it until the decision turns, then bisection until
-    the two trials that straddle the turn lie within RESOLUTION (0.2 mV) at the sampler input;
-    the threshold is their midpoint, within 0.1 mV (0.1 mV and 0.05 mV before, one trial more a
-    search: docs/failures/ci-time.md);
+    the two trials that straddle the turn lie within RESOLUTION (0.5 mV) at the sampler input;
+    the threshold is their midpoint, within 0.25 mV, a fortieth of the trimmed offsets' 10 mV
+    (0.2 mV, and 0.1 mV before that: one or two trials more a search, docs/failures/ci-time.md);
   - the anchor codes (ANCHORS: 0, 8, 16, 24, 31 for sa_dac5; 0, 16 ... 112, 127 for sa_dac7)
     are searched so in one ngspice session (mismatch kept across alter); the DAC's output
     differential V(TRP) - V(TRN) comes from operating points in the same session at code 0,
@@ -118,7 +118,7 @@ TRIAL_EDGE = 3  # a level trial's decisive edge: the fourth decision after the o
 SETTLE = 3  # edges before the contract's 8 decisions at idle (the DAC settles under the clock)
 STEP = 20e-12  # s, the transient's largest step
 SOURCE_EDGE = 100e-12  # s, 0 to 100 % of the input source's steps (60 ps 20-80 %, the far end's)
-RESOLUTION = 0.2e-3  # V, the threshold search's bracket at the sampler input (a fiftieth of the tightest row, 10 mV)
+RESOLUTION = 0.5e-3  # V, the threshold search's bracket at the sampler input (the threshold within a fortieth of 10 mV)
 # V: how far the sampler's threshold may move between a level trial (4 periods from the
 # operating point) and the contract's 3 + 8 decisions of one value at idle, beyond the trials'
 # own hysteresis: the trim pair's kick charges TRP/TRN a little more each period. Seen: 0.80 mV
@@ -134,7 +134,14 @@ C_LOAD_Q = "6f"  # load samplers' QP/QN: 4 fF of wire + about 2 fF of the demux 
 # 65.3 mV of threshold against 65.0 mV of DAC output, monitor 199.7 against 215.2 mV); a wrong
 # guess costs trials, never a wrong threshold (the search steps out until the decision turns).
 GAIN_DAC = {"sampler": 1.0, "monitor": 0.93}
-SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (a quarter of RESOLUTION)
+# First guess at the monitor's anchors between 0, mid and top (1/V^2): its threshold against the
+# DAC's output x (from the mid code's) bends as thr - thr(mid) = g x (1 - k x^2); g comes from the
+# searched codes 0 and top, k from a least-squares fit of the nine anchors of the tt corner run of
+# 86fc930 (1.548; 1.55 puts each of them within 0.93 mV), where the straight line through codes 0
+# and top that stood before missed them by 3.3 to 5.9 mV and each search stepped out through 4 or
+# 5 trials. A wrong k, again, costs trials only. The data sampler's line missed by 0.5 mV.
+CURVATURE = {"monitor": 1.55}
+SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (a tenth of RESOLUTION)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -580,6 +587,20 @@ def common_start(program: Program, vdd: float) -> None:
     program.add("let vidle = vin", "echo vidle = $&vidle")
 
 
+def curved_gain(kind: Kind) -> list[str]:
+    """Control lines that leave gk, the g of CURVATURE's bend, from the searched codes 0 and top
+    (the mean of the two ends' g)."""
+    k, mid, top = CURVATURE[kind.name], kind.mid, kind.top
+    return [f"let xa = dac0 - dac{mid}", f"let xb = dac{top} - dac{mid}",
+            f"let gk = ((thr0 - thr{mid})/(xa*(1 - {k}*xa*xa)) + (thr{top} - thr{mid})/(xb*(1 - {k}*xb*xb)))/2"]
+
+
+def curved_guess(kind: Kind, code: int) -> str:
+    """The first guess at code's threshold (V at the input) on CURVATURE's bend, after curved_gain."""
+    x = f"(dac{code} - dac{kind.mid})"
+    return f"thr{kind.mid} + gk*{x}*(1 - {CURVATURE[kind.name]}*{x}*{x})"
+
+
 def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool = False) -> str:
     """Session 1: the DAC's output at its bit codes (dac_codes; every code by dac_table), the
     anchors' thresholds (Kind.anchors)."""
@@ -605,6 +626,11 @@ def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool 
             p.search("0", f"thr{mid} + {g}*(dac0 - dac{mid})", first_step="1e-3")
         elif code == top:
             p.search(str(top), f"thr{mid} + (thr{mid} - thr0)/(dac{mid} - dac0)*(dac{top} - dac{mid})", first_step="1e-3")
+        elif kind.name in CURVATURE:
+            if "gk" not in p.scalars:
+                p.scalar("gk", "xa", "xb")
+                p.add(*curved_gain(kind))
+            p.search(str(code), curved_guess(kind, code))
         else:
             p.search(str(code), f"thr0 + (thr{top} - thr0)/(dac{top} - dac0)*(dac{code} - dac0)")
     p.add("echo trials = $&ntrial", "echo failures = $&fails")

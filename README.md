@@ -46,13 +46,16 @@ superposition (within 7.6 uV of a sweep of every code, docs/failures/dac-sweep-g
 Bench `model` leaves the monitor's session out (none of its figures reads the monitor) and takes
 the sampler's aperture for the drift at its own corner from its block runs and at the other
 extreme at the mid code. Both benches run their block measurements side by side (three ngspice
-runs of one thread), and bench `model` its drift's apertures beside them. The lane's transient
+runs of one thread), and bench `model` its drift's apertures beside them. Under `make signoff`
+the second of them to ask for a block run with the same inputs takes the first one's from the
+run cache (benches/lib/runcache.py: the key is a hash of all that ngspice reads), and so do the
+planted ctle fault's reruns of bench `model`, whose patch no block deck reads. The lane's transient
 runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
 same mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4). In a mismatch
 sample the sampler bench searches the mid code alone in its first session and predicts the
 walk's other codes from the DAC's output; the codes the walk ends at are searched in the
-second, as at a corner. Every threshold search ends within 0.2 mV (the threshold within
-0.1 mV). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
+second, as at a corner. Every threshold search ends within 0.5 mV (the threshold within
+0.25 mV, a fortieth of the trimmed offsets' 10 mV). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
 the sampler bench at tt, ss and ff with them (no row judges them; the lane and model benches
 measure the aperture they use themselves).
 
@@ -171,10 +174,9 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
-(logic_bench). A third, ctle stage 2 wired to the pads' side, is caught by model_timing_margin
-at ff (0.071 UI against the row's 0.15 in `signoff sim signoff/lane.toml model --corner ff` on
-a patched copy; 0.332 and 0.472 UI at tt and ss), but it is not in the configuration, for CI's
-time: signoff/pending says why.
+(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: at ff 0.071 UI
+against the row's 0.15 in `signoff sim signoff/lane.toml model --corner ff` on a patched copy;
+0.332 and 0.472 UI at tt and ss).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the

@@ -119,3 +119,41 @@ ctle's tail after the trial's 20 mV precondition over more); the interpolator be
 in the table's 6 ns slots (about a quarter of its 560 ns, with the CDR's 8 ns interval no
 longer what it sweeps at); and the monitor's corner runs with fewer searched codes (its largest
 step then rests on straight lines over 64 codes instead of 16).
+
+Attempt 5 (this change), on top of attempt 4, with the ctle fault back in the configuration:
+- A run cache (benches/lib/runcache.py): spice.run keeps each ngspice run that succeeded under a
+  SHA-256 of all that ngspice reads (the deck with its folder and the project's root written as
+  placeholders; each included file by its content, comment lines left out, its own includes
+  followed; the kit's files by path, size and time; each .spiceinit; the binary), when
+  VERNIER_SPICE_CACHE names a folder; `make signoff` empties build/spice_cache and sets it. The
+  lane and model benches make the same block runs at each corner (the phase table, the
+  sampler's session and aperture, the front end's AC and .noise), and every model run the
+  drift's apertures and front end at ss and ff: the second to ask waits for the first's run and
+  takes it. In `signoff sim` runs of lane and model at tt side by side, the lane took the phase
+  table, the sampler's session and the front end's two runs from the model's runs, the model
+  the aperture from the lane's. The planted faults run in copies of the project under /var/tmp
+  with signoff's environment: in a `signoff run signoff/lane.toml --only faults` with the cache
+  of those two runs, the ctle fault's rerun of bench `model` at tt took the phase table, the
+  sampler's session, its aperture and the drift's two apertures from it (the patch changes
+  spice/rx_afe.spice, which none of those decks reads), and made the front end's runs again.
+  The dac5 fault's patch changes the netlist that every sampler deck includes: all its runs are
+  made again.
+- The threshold search stops at a 0.5 mV bracket (0.2 mV before): the threshold within 0.25 mV,
+  a fortieth of the trimmed offsets' 10 mV. `signoff sim ... sampler --corner tt --samples 2`:
+  30 trials at the corner against 45, 13 and 23 in the samples against 19 and 30; raw offset
+  0.63 mV (0.56), trimmed 0.57 mV (0.66), trim span 61.94 mV (61.81), the samples' trimmed
+  offsets 0.55 and 2.65 mV (0.64 and 2.66). Bench `monitor`: 79 trials at the corner against
+  95, 26 and 35 in the samples against 35 and 49; trimmed offset 0.82 mV (0.73), scan range
+  196.63 mV (196.60), largest step 3.403 mV (3.401), the samples' trimmed offsets 3.33 and
+  3.82 mV (3.30 and 3.79). The model at tt: every figure equal but the drift, 36.39 ps against
+  36.74 (its aperture runs search their threshold to the new bracket).
+- The monitor's anchors between codes 0, mid and top start from a bent line (CURVATURE in
+  sampler_bench.py) instead of the straight one, which missed the tt thresholds by 3.3 to 5.9 mV
+  and cost 4 or 5 trials of stepping out at each of the six anchors.
+- Tried and not kept: a larger largest step in the lane's transient and Gear integration (the
+  lane's deck of that tt run, its first 24 ns, five decks side by side): 20 ps trapezoidal took
+  223 s, 30 ps 241 s and 40 ps 254 s (fewer accepted points, 1227 and 1212 against 1394, but
+  three times as many rejected), Gear 324 s at 20 ps and 332 s at 40 ps; no demux bit changed.
+  A larger largest step in the sampler fixture's trials: over the same searches at codes 16 and 0
+  to 0.05 mV, 20, 40 and 80 ps took 346, 352 and 347 s, and at 40 ps the threshold at code 0
+  moved by 2.9 mV (-68.17 against -65.27 mV), at 80 ps by 2.7 mV and that at code 16 by 0.12 mV.
