@@ -28,7 +28,7 @@ that the logic can scan the eye in the field while data flows.
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
 drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
-from the fresh-clone `.ci/run` of 7d04a65 (its `signoff run`), unless the row names another
+from the fresh-clone `.ci/run` of ef972af (its `signoff run`), unless the row names another
 run. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
@@ -62,23 +62,23 @@ measure the aperture they use themselves).
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 15 / 31 / 15, 16 | 8 / 24 / 8, 16 | 52 / 4 / 53, 16 | (read beside) |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 15 / 31 / 15, 16 | 9 / 25 / 8, 16 | 52 / 4 / 53, 16 | (read beside) |
 | monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 325.8 mV | 361.8 mV | 258.1 mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic | 312.8 mV | 330.8 mV | 247.3 mV | (read beside) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 325.8 mV | 359.2 mV | 258.1 mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic | 312.8 mV | 342.5 mV | 247.3 mV | (read beside) |
 | eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -40 ps | -69 ps | -41 ps | (read beside) |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -39 ps | -49 ps | -42 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.21 pJ/bit | 7.64 pJ/bit | 11.99 pJ/bit | at most 32 pJ/bit at tt |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.21 pJ/bit | 7.65 pJ/bit | 11.99 pJ/bit | at most 32 pJ/bit at tt |
 | the bench's quadrature clock drive into the slice, not counted above | schematic | 0.17 pJ/bit | 0.21 pJ/bit | 0.13 pJ/bit | (read beside) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 5.5 %, 0.5 % | 5.5 %, 1.1 % | 3.7 %, 0.4 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 5.3 % | 4.9 % | 5.5 % | at most 15 % |
-| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.56 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.69 mV | 1.31 mV | (stated) |
-| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.66 mV; 5.09 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
-| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.8 mV | 66.0 mV | 57.8 mV | at least 40 mV |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 5.5 %, 0.5 % | 6.3 %, 1.0 % | 3.7 %, 0.4 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 5.3 % | 5.7 % | 5.6 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 4.90 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.9 mV | 66.2 mV | 57.8 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.73 mV; 5.17 mV worst of 20 | 0.79 mV | 1.26 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.6 mV least of 20 | 205.7 mV | 175.8 mV | at least 150 mV |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 5.12 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.8 mV least of 20 | 205.4 mV | 176.5 mV | at least 150 mV |
 | largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.40 mV | 3.62 mV | 3.17 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
 | interpolator INL (pi_inl) | schematic | 2.49 deg | 2.03 deg | 4.18 deg | at most 15 deg |
@@ -89,12 +89,12 @@ measure the aperture they use themselves).
 | timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.749 UI | 0.703 UI | 0.747 UI | at least 0.15 UI |
 | noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
-| CDR through +300 and -300 ppm plus the slow-to-fast drift (36.7 ps; 36.4 ps in the ff run) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
-| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.4 ppm | 299.6 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
+| CDR through +300 and -300 ppm plus the slow-to-fast drift (36.4 ps; 36.7 ps in the ff run) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
+| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.4 ppm | 299.6 / -300.5 ppm | 299.5 / -300.5 ppm | (read beside) |
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 7d04a65's run. In an
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in ef972af's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
 on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
@@ -145,11 +145,12 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
-takes far longer than its aim of 30 minutes (docs/failures/ci-time.md): the fresh-clone run of
-7d04a65 on this machine (8 cores, empty HOME) took 85 minutes, of them 5 for the tests, 71 for
-the spec phase (the lane's three corners ended after 33 to 38 minutes, beside the 40 mismatch
-samples; then the monitor's, the interpolator's and the model's runs) and 8 for the two planted
-faults. With eight runs on the machine each run takes about twice as long as alone.
+takes far longer than its aim of 30 minutes (docs/failures/ci-time.md; signoff/pending,
+ci_time): the fresh-clone run of ef972af on this machine (8 cores, empty HOME) took 69 minutes
+(4135 s), of them 4.5 for the tests, 53 for the spec phase (the lane's three corners ended after
+30 to 36 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the
+interpolator's three runs, which signoff starts after the samples, in the order of the limits'
+rows, ended it at 10 minutes each) and 10 for the three planted faults.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 

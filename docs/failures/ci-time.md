@@ -157,3 +157,28 @@ Attempt 5 (this change), on top of attempt 4, with the ctle fault back in the co
   A larger largest step in the sampler fixture's trials: over the same searches at codes 16 and 0
   to 0.05 mV, 20, 40 and 80 ps took 346, 352 and 347 s, and at 40 ps the threshold at code 0
   moved by 2.9 mV (-68.17 against -65.27 mV), at 80 ps by 2.7 mV and that at code 16 by 0.12 mV.
+
+The fresh-clone `.ci/run` of ef972af (attempt 5) on this machine, with an empty HOME: 69 minutes
+(4135 s), SIGNOFF OPEN with only the three flow rows open, and all three planted faults caught.
+The tests took 4.5 minutes, the spec phase 53 (3199 s) and the faults 10 (613 s: the ctle fault
+358 s, its three reruns of bench `model` taking 17 runs from the cache; the dac5 fault 607 s,
+three sampler corner runs on its 2 cores; the logic fault 123 s). Each run's time in the spec
+phase, start to end, with eight runs on the machine: the lane 30 to 36 minutes a corner (its
+block runs and training about 11 of them); the sampler's corners 7 to 8 and its samples 2 to 6;
+the monitor's corners 6, 7 and 12 (at ff the bent first guess missed its anchors by more, 8 to
+10 trials each) and its samples 4 to 11; the interpolator 9 to 10; the model 4 to 7. The runs'
+times add up to about 380 minutes, against about 500 in attempt 4, so the spec phase still follows
+the total work. signoff starts the runs in the order of the limits' rows (lane, sampler,
+monitor, interpolator, model): a trial with the [[bench]] entries reordered (the interpolator
+and the model first, every command a stand-in that exits at once) started the lane's and the
+sampler's runs first all the same, so the interpolator's three 10-minute runs end the spec
+phase. The rows' figures are those of the README's table; against attempt 4's run they moved
+within the searches' brackets (the sampler's trimmed offset 0.57 / 0.85 / 1.45 mV against 0.66 /
+0.79 / 1.26), and the lane at ss took a data code one step later (9 against 8: eye 359.2 against
+361.8 mV, 0 of 256 errors).
+
+What would cut further, and what each costs, beyond the list after attempt 4: the interpolator
+bench's two 552 ns transients split into four, side by side (its runs end the spec phase on a
+machine with free cores; each split needs its own 40 ns of settling, about 15 % more work). The
+confirmation session's two runs of 11 periods at idle, about a fifth of a sample's transient
+time, are the contract's check of the walk and stay.
