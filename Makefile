@@ -32,13 +32,14 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Runs of one deck with the same inputs are made once and kept here (benches/lib/runcache.py): the
-# lane and model benches simulate the same blocks at each corner. make signoff starts it empty, so
-# a sign-off uses no run made before it.
+# Within one make signoff, runs of one deck with the same inputs are made once and kept here
+# (benches/lib/runcache.py): the lane and model benches simulate the same blocks at each corner.
+# make signoff starts it empty, so a sign-off uses no run made before it; the sim targets make
+# every run.
 SPICE_CACHE := $(CURDIR)/build/spice_cache
 
 lane model sampler monitor pi: netlists $(VENV)
-	VERNIER_SPICE_CACHE=$(SPICE_CACHE) signoff sim signoff/lane.toml $@ --corner tt
+	signoff sim signoff/lane.toml $@ --corner tt
 
 sampler-timing: netlists $(VENV)
 	@for corner in tt ss ff; do SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner $$corner --samples 0 || exit 1; done

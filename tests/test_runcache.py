@@ -2,6 +2,7 @@
 restored at the second deck's paths; any change of an input that ngspice reads a miss; a run
 that fails never kept; a kept entry with a part missing fails."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -93,15 +94,22 @@ def test_each_benchs_own_spiceinit_folder_with_the_same_content_is_a_hit(tmp_pat
     assert len(make.calls) == 2
 
 
-def test_a_nested_include_counts(tmp_path, cells):
-    inner = tmp_path / "inner.spice"
-    inner.write_text("r2 a b 5k\n")
-    cells.write_text(cells.read_text() + f".include {inner}\n")
+def hit_with(tmp_path, cells, included: Path):
+    """cells with an include of `included`, its deck run twice: one run made. Returns what a
+    third run needs."""
+    cells.write_text(cells.read_text() + f".include {included}\n")
     make, cache = Maker(), tmp_path / "cache"
     path = deck(tmp_path / "one" / "blocks", cells)
     runcache.run(cache, path, make)
     runcache.run(cache, path, make)
     assert len(make.calls) == 1
+    return make, cache, path
+
+
+def test_a_nested_include_counts(tmp_path, cells):
+    inner = tmp_path / "inner.spice"
+    inner.write_text("r2 a b 5k\n")
+    make, cache, path = hit_with(tmp_path, cells, inner)
     inner.write_text("r2 a b 6k\n")
     runcache.run(cache, path, make)
     assert len(make.calls) == 2
@@ -148,3 +156,83 @@ def test_spice_run_checks_a_kept_log_as_a_fresh_one(tmp_path, cells, monkeypatch
     assert spice.run(path, "test run", "done").startswith("log 1")
     with pytest.raises(spice.BenchError, match="stopped before its end"):
         spice.run(path, "test run", "another_mark")
+
+
+def test_a_star_hash_line_counts_and_a_star_inside_a_line_counts(tmp_path, cells):
+    """'*#' starts a command that ngspice runs, and a '*' inside a line is a product: changing
+    either is a miss; changing a comment line is not."""
+    make, cache = Maker(), tmp_path / "cache"
+    path = deck(tmp_path / "one" / "blocks", cells)
+    base = cells.read_text()
+    for text, runs in ((base + "* a comment\n", 1), (base + "* another comment\n", 1),
+                       (base + "*# alter r1 3k\n", 2), (base + "b1 x 0 v=v(y)*2\n", 3), (base + "b1 x 0 v=v(y)*3\n", 4)):
+        cells.write_text(text)
+        runcache.run(cache, path, make)
+        assert len(make.calls) == runs, text
+
+
+@pytest.mark.parametrize("case", ["relative include", "control in an include", "redirect", "bare write", "outside"])
+def test_decks_the_cache_does_not_cover_are_run_each_time(tmp_path, cells, case):
+    """A relative include (ngspice searches its folder, sourcepath and the includer's folder), a
+    .control section in an included file, output redirected with '>', a bare write, a wrdata
+    outside the folder: run each time, never kept."""
+    path = deck(tmp_path / "one" / "blocks", cells)
+    text = path.read_text()
+    if case == "relative include":
+        text = text.replace(f".include {cells}", "spice/cells.spice".join([".include ", ""]))
+    elif case == "control in an include":
+        cells.write_text(cells.read_text() + ".control\nalter r1 2k\n.endc\n")
+    elif case == "redirect":
+        text = text.replace("echo done", "print v(a) > extra.txt\necho done")
+    elif case == "bare write":
+        text = text.replace("echo done", "write\necho done")
+    else:
+        text = text.replace(str(path.parent / "out.txt"), str(tmp_path / "elsewhere.txt"))
+    path.write_text(text)
+    make = Maker()
+    runcache.run(tmp_path / "cache", path, make)
+    runcache.run(tmp_path / "cache", path, make)
+    assert len(make.calls) == 2
+    assert not [p for p in (tmp_path / "cache").glob("*") if p.is_dir()] if (tmp_path / "cache").exists() else True
+
+
+def test_a_kit_file_counts_by_its_size_and_time(tmp_path, cells, monkeypatch):
+    kit = tmp_path / "pdk" / "models.spice"
+    kit.parent.mkdir()
+    kit.write_text(".model n nmos level=1\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    make, cache, path = hit_with(tmp_path, cells, kit)
+    os.utime(kit, ns=(kit.stat().st_atime_ns, kit.stat().st_mtime_ns + 10**9))
+    runcache.run(cache, path, make)
+    assert len(make.calls) == 2
+
+
+def test_the_homes_spiceinit_counts(tmp_path, cells):
+    make, cache = Maker(), tmp_path / "cache"
+    path = deck(tmp_path / "one" / "blocks", cells)
+    runcache.run(cache, path, make)
+    home = Path(os.environ["HOME"])
+    home.mkdir(parents=True, exist_ok=True)
+    (home / ".spiceinit").write_text("set ngbehavior=ps\n")
+    runcache.run(cache, path, make)
+    assert len(make.calls) == 2
+
+
+def test_paths_are_replaced_only_where_they_end():
+    """The folder /x/tt is $DIR in /x/tt/out.txt and 'x /x/tt', never in /x/tt2/out.txt."""
+    folder = Path("/x/tt")
+    text = runcache._normal("/x/tt/out.txt /x/tt2/out.txt '/x/tt' /x/tt", folder)
+    assert text == "$DIR/out.txt /x/tt2/out.txt '$DIR' $DIR"
+
+
+def test_a_run_whose_inputs_change_while_it_runs_is_not_kept(tmp_path, cells):
+    path = deck(tmp_path / "one" / "blocks", cells)
+
+    class Changing(Maker):
+        def __call__(self, p):
+            text = super().__call__(p)
+            cells.write_text(cells.read_text() + "r9 x y 9k\n")
+            return text
+    make = Changing()
+    runcache.run(tmp_path / "cache", path, make)
+    assert not [p for p in (tmp_path / "cache").iterdir() if p.is_dir()]

@@ -305,30 +305,58 @@ def test_threshold_session_mid_only_predicts_the_others(tmp_path, monkeypatch):
 
 
 
-def test_curved_guess_in_ngspice_from_the_tt_corner_run(tmp_path):
+def test_curved_guess_in_ngspice_from_the_tt_corner_run(tmp_path, monkeypatch):
     """The monitor's first guesses at its anchors between 0, mid and top, evaluated by ngspice
     from the codes 0, 64 and 127 of the tt corner run of 86fc930: each within 1 mV of the
-    threshold searched there, where the straight line missed by 3.3 to 5.9 mV; a factor of 2
-    in k or a sign slip in the bend misses by more than 1.5 mV."""
+    threshold searched there, where the straight line missed by 3.3 to 5.9 mV; with k doubled
+    or of the other sign (the same control lines, CURVATURE changed) some guess misses by more
+    than 1.5 mV."""
     kind = sb.kind_of("monitor")
     dac = {0: -215.2, 16: -161.4, 32: -107.6, 48: -53.8, 64: 0.0, 80: 53.8, 96: 107.6, 112: 161.4, 127: 211.84}
     thr = {0: -200.399, 16: -154.87, 32: -105.819, 48: -53.876, 64: -0.686, 80: 53.713, 96: 105.06,
            112: 153.859, 127: 195.869}
     codes = [16, 32, 48, 80, 96, 112]
-    lines = [f"let dac{c} = {v * 1e-3:.6e}" for c, v in dac.items()] + \
-            [f"let thr{c} = {v * 1e-3:.6e}" for c, v in thr.items() if c in (0, 64, 127)]
-    lines += sb.curved_gain(kind)
-    lines += [f"let guess{c} = {sb.curved_guess(kind, c)}" for c in codes]
-    lines += [f"echo guess_{c} = $&guess{c}" for c in codes]
-    deck = tmp_path / "guess.sp"
-    deck.write_text("* curved guess\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\necho guess_done\n.endc\n.end\n")
-    values = sb.spice.measures(sb.spice.run(deck, "guess", "guess_done"), [f"guess_{c}" for c in codes], "guess")
-    for c in codes:
-        assert abs(values[f"guess_{c}"] * 1e3 - thr[c]) < 1.0, c
-    # the same with k doubled or of the other sign: the guess misses somewhere by more than 1.5 mV
-    for k in (2 * sb.CURVATURE["monitor"], -sb.CURVATURE["monitor"]):
-        x0, xt = (dac[0] - dac[64]) * 1e-3, (dac[127] - dac[64]) * 1e-3
-        g = ((thr[0] - thr[64]) * 1e-3 / (x0 * (1 - k * x0 * x0)) + (thr[127] - thr[64]) * 1e-3 / (xt * (1 - k * xt * xt))) / 2
-        worst = max(abs((thr[64] * 1e-3 + g * x * 1e-3 * (1 - k * (x * 1e-3) ** 2)) * 1e3 - thr[c])
-                    for c in codes for x in [dac[c] - dac[64]])
-        assert worst > 1.5
+
+    def misses(name):
+        lines = [f"let dac{c} = {v * 1e-3:.6e}" for c, v in dac.items()] + \
+                [f"let thr{c} = {v * 1e-3:.6e}" for c, v in thr.items() if c in (0, 64, 127)]
+        lines += sb.curved_gain(kind)
+        lines += [f"let guess{c} = {sb.curved_guess(kind, c)}" for c in codes]
+        lines += [f"echo guess_{c} = $&guess{c}" for c in codes]
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("* curved guess\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n" + "\n".join(lines)
+                        + "\necho guess_done\n.endc\n.end\n")
+        values = sb.spice.measures(sb.spice.run(deck, "guess", "guess_done"), [f"guess_{c}" for c in codes], "guess")
+        return [abs(values[f"guess_{c}"] * 1e3 - thr[c]) for c in codes]
+
+    assert max(misses("bent")) < 1.0
+    k = sb.CURVATURE["monitor"]
+    for name, wrong in (("double", 2 * k), ("sign", -k)):
+        monkeypatch.setitem(sb.CURVATURE, "monitor", wrong)
+        assert max(misses(name)) > 1.5, name
+
+
+def test_confirm_session_refuses_a_search_that_ended_wide(tmp_path, monkeypatch):
+    """A confirmation session's search whose bracket exceeds RESOLUTION fails, as the first
+    session's does; one within it passes."""
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    kind = sb.kind_of("sampler")
+
+    def log(width_d):
+        return "\n".join([
+            "vidle = -5.0e-04", "thr_f = 1.0e-04", "thr_d = -1.0e-04", "thr_b = 3.0e-03",
+            "width_f = 4.0e-04", f"width_d = {width_d:.3e}", "width_b = 2.5e-04", "ones_f = 8", "ones_b = 0",
+            "trials = 9", "failures = 0", "confirm_done"]) + "\n"
+
+    class Found:
+        pass
+    session = Found()
+    session.kind = kind
+    table = np.linspace(-60e-3, 60e-3, 32)
+    for width, fails in ((0.49e-3, False), (0.6e-3, True)):
+        monkeypatch.setattr(sb.spice, "run", lambda deck, what, done_mark=None, t=log(width): t)
+        if fails:
+            with pytest.raises(BenchError, match="search d"):
+                sb.confirm_session(corner, session, 16, 17, tmp_path, False, table)
+        else:
+            assert sb.confirm_session(corner, session, 16, 17, tmp_path, False, table).thr_final_down == pytest.approx(-1e-4)

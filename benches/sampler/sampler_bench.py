@@ -841,6 +841,10 @@ def confirm_session(corner: spice.Corner, found: Thresholds, final: int, before:
     names = ["vidle", "thr_f", "thr_d", "thr_b", "width_f", "width_d", "width_b", "ones_f", "ones_b", "trials"]
     timing_names = [f"clk_q_{o}_{d}_ps" for o in ("5mv", "10uv") for d in ("r", "f")] + ["aperture_r_ps", "aperture_f_ps"]
     values = spice.measures(text, names + (timing_names if timing else []), f"{kind.name} confirmation session")
+    for tag in ("f", "d", "b"):
+        if not 0 <= values[f"width_{tag}"] <= RESOLUTION * 1.0001:
+            raise BenchError(f"the confirmation session's search {tag} ended with a bracket of "
+                             f"{values[f'width_{tag}'] * 1e3:.3f} mV")
     return Confirmed(values["thr_f"], values["thr_d"], values["thr_b"], int(values["ones_f"]), int(values["ones_b"]), values["vidle"],
                      {n: values[n] for n in timing_names} if timing else {}, int(values["trials"]))
 

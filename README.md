@@ -49,7 +49,8 @@ extreme at the mid code. Both benches run their block measurements side by side 
 runs of one thread), and bench `model` its drift's apertures beside them. Under `make signoff`
 the second of them to ask for a block run with the same inputs takes the first one's from the
 run cache (benches/lib/runcache.py: the key is a hash of all that ngspice reads), and so do the
-planted ctle fault's reruns of bench `model`, whose patch no block deck reads. The lane's transient
+planted ctle fault's reruns of bench `model`, whose patch none of the interpolator's or the
+samplers' decks reads. The lane's transient
 runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
 same mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4). In a mismatch
 sample the sampler bench searches the mid code alone in its first session and predicts the
@@ -147,10 +148,10 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
 takes far longer than its aim of 30 minutes (docs/failures/ci-time.md; signoff/pending,
 ci_time): the fresh-clone run of ef972af on this machine (8 cores, empty HOME) took 69 minutes
-(4135 s), of them 4.5 for the tests, 53 for the spec phase (the lane's three corners ended after
-30 to 36 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the
-interpolator's three runs, which signoff starts after the samples, in the order of the limits'
-rows, ended it at 10 minutes each) and 10 for the three planted faults.
+(4135 s), of them 4.5 for the tests, 53 for the spec phase (the lane's three corners took 31
+to 37 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the interpolator's
+three runs, which signoff starts after the samples, in the order of the limits' rows, ended it
+after 10 to 11 minutes each) and 10 for the three planted faults.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
@@ -175,9 +176,8 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
-(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: at ff 0.071 UI
-against the row's 0.15 in `signoff sim signoff/lane.toml model --corner ff` on a patched copy;
-0.332 and 0.472 UI at tt and ss).
+(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: in the fault run of
+ef972af's CI, 0.071 UI at ff against the row's 0.15; 0.327 and 0.463 UI at tt and ss).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the

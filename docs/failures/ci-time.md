@@ -161,21 +161,44 @@ Attempt 5 (this change), on top of attempt 4, with the ctle fault back in the co
 The fresh-clone `.ci/run` of ef972af (attempt 5) on this machine, with an empty HOME: 69 minutes
 (4135 s), SIGNOFF OPEN with only the three flow rows open, and all three planted faults caught.
 The tests took 4.5 minutes, the spec phase 53 (3199 s) and the faults 10 (613 s: the ctle fault
-358 s, its three reruns of bench `model` taking 17 runs from the cache; the dac5 fault 607 s,
+358 s, its three reruns of bench `model` taking 17 runs from the cache, 12 made in the spec phase
+and 5 by its own rerun at another corner; the dac5 fault 607 s,
 three sampler corner runs on its 2 cores; the logic fault 123 s). Each run's time in the spec
-phase, start to end, with eight runs on the machine: the lane 30 to 36 minutes a corner (its
-block runs and training about 11 of them); the sampler's corners 7 to 8 and its samples 2 to 6;
-the monitor's corners 6, 7 and 12 (at ff the bent first guess missed its anchors by more, 8 to
-10 trials each) and its samples 4 to 11; the interpolator 9 to 10; the model 4 to 7. The runs'
-times add up to about 380 minutes, against about 500 in attempt 4, so the spec phase still follows
-the total work. signoff starts the runs in the order of the limits' rows (lane, sampler,
+phase, from the times of each run's folder (its command file written, its log ended), with eight
+runs on the machine: the lane 31 to 37 minutes a corner (its block runs and training about 11 of
+them); the sampler's corners 8 to 9 and its samples 2 to 7; the monitor's corners 7, 8 and 12 (at
+ff the bent first guess missed its six anchors by 1.0 to 8.6 mV, the straight line would have by
+4.8 to 10.8: 10, 8, 4, 8, 10 and 10 trials) and its samples 4 to 11; the interpolator 10 to 11;
+the model 4 to 8. The runs' times add up to about 410 minutes, against about 500 in attempt 4
+(there added from the ranges above), so the spec phase still follows the total work. signoff starts the runs in the order of the limits' rows (lane, sampler,
 monitor, interpolator, model): a trial with the [[bench]] entries reordered (the interpolator
 and the model first, every command a stand-in that exits at once) started the lane's and the
 sampler's runs first all the same, so the interpolator's three 10-minute runs end the spec
-phase. The rows' figures are those of the README's table; against attempt 4's run they moved
-within the searches' brackets (the sampler's trimmed offset 0.57 / 0.85 / 1.45 mV against 0.66 /
-0.79 / 1.26), and the lane at ss took a data code one step later (9 against 8: eye 359.2 against
-361.8 mV, 0 of 256 errors).
+phase. The rows' figures are those of the README's table. Against attempt 4's run the block
+figures moved within the searches' brackets (the sampler's trimmed offset 0.57 / 0.85 / 1.45 mV
+against 0.66 / 0.79 / 1.26), and at ss the logic found codes one step later (data 9 against 8,
+edge 25 against 24), with which the lane's figures at ss moved further: eye 359.2 against
+361.8 mV, the eye at the decision instants 342.5 against 330.8 mV, sample_offset -49 against
+-69 ps, model against lane 6.3 against 5.5 % in height, the scan against the lane 5.7 against
+4.9 %; 0 of 256 errors.
+
+A trial of three periods (the decisive decision the third, TRIAL_EDGE 2, against the fourth),
+tried after that run and not kept: over searches at codes 16, 0 and 31 to 0.05 mV at each corner
+(the sampler bench's fixture and headers of that run, six decks side by side) it took 152 / 176 /
+213 s against 187 / 241 / 257 s at tt / ss / ff, but moved the thresholds by up to 0.53 mV at
+codes 0 and 31 and by 1.82 mV at code 16 at ss (+1.08 against -0.73 mV): the decisive decision
+then follows one made while the input was still leaving its precondition, so the threshold
+depends on that history, where the fourth decision's does not.
+
+After a review of the change, the run cache runs without keeping (every run made) a deck that
+includes a file by a relative path (ngspice looks for it in its folder, along sourcepath and
+beside the includer: the key followed only the last), one whose included files hold a .control
+section, and one that writes files other than by wrdata or write FILE; '*#' lines, which ngspice
+runs as commands, count in the key; its paths are replaced only where they end; a run whose
+inputs changed while it ran is not kept; and only `make signoff` uses it (the sim targets make
+every run), so that ngspice's own scripts and the kit, which the key holds only by the top
+files' size and time, cannot change under a kept run. All 147 decks of the ef972af run are still
+kept, and the lane's and the model's block decks still share their keys at each corner.
 
 What would cut further, and what each costs, beyond the list after attempt 4: the interpolator
 bench's two 552 ns transients split into four, side by side (its runs end the spec phase on a
