@@ -28,7 +28,8 @@ that the logic can scan the eye in the field while data flows.
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
 drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
-from the fresh-clone `.ci/run` of ef972af (its `signoff run`), unless the row names another
+from the fresh-clone `.ci/run` of 64ceaac (its `signoff run`; every figure equal to that of
+ef972af's run), unless the row names another
 run. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
@@ -95,7 +96,7 @@ measure the aperture they use themselves).
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in ef972af's run. In an
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 64ceaac's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
 on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
@@ -147,11 +148,11 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
 takes far longer than its aim of 30 minutes (docs/failures/ci-time.md; signoff/pending,
-ci_time): the fresh-clone run of ef972af on this machine (8 cores, empty HOME) took 69 minutes
-(4135 s), of them 4.5 for the tests, 53 for the spec phase (the lane's three corners took 31
-to 37 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the interpolator's
+ci_time): the fresh-clone run of 64ceaac on this machine (8 cores, empty HOME) took 72 minutes
+(4304 s; 69 for ef972af), of them 4 for the tests, 55 for the spec phase (the lane's three
+corners took 31 to 39 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the interpolator's
 three runs, which signoff starts after the samples, in the order of the limits' rows, ended it
-after 10 to 11 minutes each) and 10 for the three planted faults.
+after 10 to 11 minutes each) and 11 for the three planted faults.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
@@ -177,7 +178,7 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
 (logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: in the fault run of
-ef972af's CI, 0.071 UI at ff against the row's 0.15; 0.327 and 0.463 UI at tt and ss).
+64ceaac's CI, 0.071 UI at ff against the row's 0.15; 0.327 and 0.463 UI at tt and ss).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the

@@ -205,3 +205,13 @@ bench's two 552 ns transients split into four, side by side (its runs end the sp
 machine with free cores; each split needs its own 40 ns of settling, about 15 % more work). The
 confirmation session's two runs of 11 periods at idle, about a fifth of a sample's transient
 time, are the contract's check of the walk and stay.
+
+The fresh-clone `.ci/run` of 64ceaac (the review's changes to the cache, the confirmation
+session's bracket check) on this machine, with an empty HOME: 72 minutes (4304 s), SIGNOFF OPEN
+with only the three flow rows open, all three faults caught; every figure of signoff's
+spec/values.csv equal to that of ef972af's run. The tests took 4 minutes (271 passed), the spec
+phase 55 (3322 s), the faults 11 (668 s: ctle 420 s with 17 runs from the cache again, dac5
+662 s, logic 118 s). Run times from the folders' times: the lane 31 to 39 minutes, the sampler's
+corners 7 to 8 and samples 3 to 7, the monitor's corners 7 to 13 and samples 5 to 11, the
+interpolator 10 to 11, the model 5 to 8; about 430 minutes in all (410 in ef972af's run: the same
+runs, the machine's pace differing by some 5 %).
