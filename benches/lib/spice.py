@@ -41,12 +41,12 @@ def run(deck_path: Path, what: str, done_mark: str | None = None) -> str:
     deck_path = Path(deck_path)
     cache = os.environ.get(runcache.ENV)
     if not cache:
-        return _checked(_ngspice(deck_path), deck_path, what, done_mark)
+        return _checked(*_ngspice(deck_path), deck_path, what, done_mark)
     try:
-        text = runcache.run(Path(cache), deck_path, lambda path: _checked(_ngspice(path), path, what, done_mark))
+        text = runcache.run(Path(cache), deck_path, lambda path: _checked(*_ngspice(path), path, what, done_mark))
     except runcache.CacheError as error:
         raise BenchError(f"the {what}: {error}") from None
-    return _checked(text, deck_path, what, done_mark)
+    return _checked(text, 0, deck_path, what, done_mark)  # a kept log: checked as a fresh one
 
 
 def _ngspice(deck_path: Path) -> tuple[str, int]:
@@ -56,9 +56,8 @@ def _ngspice(deck_path: Path) -> tuple[str, int]:
     return text, done.returncode
 
 
-def _checked(made: tuple[str, int] | str, deck_path: Path, what: str, done_mark: str | None) -> str:
-    """The log, once it shows a run that succeeded (a kept run: exit code 0); else BenchError."""
-    text, code = made if isinstance(made, tuple) else (made, 0)
+def _checked(text: str, code: int, deck_path: Path, what: str, done_mark: str | None) -> str:
+    """The log, once it shows a run that succeeded (exit code, error lines, done mark); else BenchError."""
     log = deck_path.with_suffix(".log")
     found = ERRORS.search(text)
     if code != 0 or found:
