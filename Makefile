@@ -32,12 +32,6 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Within one make signoff, runs of one deck with the same inputs are made once and kept here
-# (benches/lib/runcache.py): the lane and model benches simulate the same blocks at each corner.
-# make signoff starts it empty, so a sign-off uses no run made before it; the sim targets make
-# every run.
-SPICE_CACHE := $(CURDIR)/build/spice_cache
-
 lane model sampler monitor pi: netlists $(VENV)
 	signoff sim signoff/lane.toml $@ --corner tt
 
@@ -51,9 +45,8 @@ test: netlists $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists $(VENV)
-	rm -rf $(SPICE_CACHE)
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	  VERNIER_SPICE_CACHE=$(SPICE_CACHE) signoff run $$config || status=$$?; done; exit $$status
+	  signoff run $$config || status=$$?; done; exit $$status
 
 LANE_TT := build/signoff/lane.sim.lane/spec/lane/tt
 MODEL_TT := build/signoff/lane.sim.model/spec/model/tt

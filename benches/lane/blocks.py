@@ -1,7 +1,6 @@
 """The block measurements that the model and lane benches make at their own corner, and the
-model's parameters built from them. Each bench makes these runs itself; under make signoff the
-second bench to ask for a deck with the same inputs at the same corner takes the first one's
-run from the run cache (benches/lib/runcache.py), whose key is all that ngspice reads.
+model's parameters built from them. Each bench makes every one of these runs itself, at every
+corner and in every fault's rerun: no run is shared or kept between benches.
 
     phase      the interpolator's 64-code phase table     benches/pi/run_pi.py phase_table()
     samplers   the threshold tables of a data sampler (32 codes) and of the monitor (128

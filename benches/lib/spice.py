@@ -14,8 +14,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import runcache
-
 ROOT = Path(__file__).resolve().parents[2]
 
 # Lines of an ngspice log that void a run.
@@ -36,17 +34,10 @@ def fail(bench: str, message: str) -> None:
 def run(deck_path: Path, what: str, done_mark: str | None = None) -> str:
     """Run ngspice in batch on deck_path in its folder; returns the log (also written beside
     the deck as .log). Raises BenchError on a non-zero exit, an error line, or a missing
-    done_mark (an echo that the deck's control section prints last). Where VERNIER_SPICE_CACHE
-    names a folder, a run of the same deck and inputs kept there is used (runcache.py)."""
+    done_mark (an echo that the deck's control section prints last). Every call makes its run:
+    nothing is kept between runs or benches."""
     deck_path = Path(deck_path)
-    cache = os.environ.get(runcache.ENV)
-    if not cache:
-        return _checked(*_ngspice(deck_path), deck_path, what, done_mark)
-    try:
-        text = runcache.run(Path(cache), deck_path, lambda path: _checked(*_ngspice(path), path, what, done_mark))
-    except runcache.CacheError as error:
-        raise BenchError(f"the {what}: {error}") from None
-    return _checked(text, 0, deck_path, what, done_mark)  # a kept log: checked as a fresh one
+    return _checked(*_ngspice(deck_path), deck_path, what, done_mark)
 
 
 def _ngspice(deck_path: Path) -> tuple[str, int]:

@@ -47,11 +47,9 @@ superposition (within 7.6 uV of a sweep of every code, docs/failures/dac-sweep-g
 Bench `model` leaves the monitor's session out (none of its figures reads the monitor) and takes
 the sampler's aperture for the drift at its own corner from its block runs and at the other
 extreme at the mid code. Both benches run their block measurements side by side (three ngspice
-runs of one thread), and bench `model` its drift's apertures beside them. Under `make signoff`
-the second of them to ask for a block run with the same inputs takes the first one's from the
-run cache (benches/lib/runcache.py: the key is a hash of all that ngspice reads), and so do the
-planted ctle fault's reruns of bench `model`, whose patch none of the interpolator's or the
-samplers' decks reads. The lane's transient
+runs of one thread), and bench `model` its drift's apertures beside them. Each bench makes
+every run it reads, at every corner and in every planted fault's rerun: no run is shared or
+kept between benches. The lane's transient
 runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
 same mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4). In a mismatch
 sample the sampler bench searches the mid code alone in its first session and predicts the

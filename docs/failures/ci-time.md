@@ -215,3 +215,13 @@ phase 55 (3322 s), the faults 11 (668 s: ctle 420 s with 17 runs from the cache 
 corners 7 to 8 and samples 3 to 7, the monitor's corners 7 to 13 and samples 5 to 11, the
 interpolator 10 to 11, the model 5 to 8; about 430 minutes in all (410 in ef972af's run: the same
 runs, the machine's pace differing by some 5 %).
+
+## The run cache withdrawn
+
+The run cache of attempt 5 (benches/lib/runcache.py, set by `make signoff`) is removed, with its
+tests and its variable. It let the lane and model benches share block runs, bench `model` share
+the drift's runs between corners, and the planted faults' reruns take runs made by the unpatched
+spec phase (the ctle fault took 17 of its runs from it, 12 of them made before its patch was
+applied). A planted fault's rerun must make every simulation it reads, and benches share no
+results and keep no cache, so that a rerun proves what it claims. Without it every bench makes
+every run it reads; the time that costs is won back by the attempts below, not by sharing.
