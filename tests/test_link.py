@@ -1,4 +1,4 @@
-"""The bit-level link (model/link.py) against pulses whose bits and timing are known by hand.
+"""The bit-level link (model/link.py) against pulses whose bits and timing are known in closed form.
 
 Synthetic parameters, stated here: an ideal phase table (15.625 ps a code, code 0 at CKI's
 rise), no aperture, t_launch = 100 ps, ideal DACs (3.2 mV a code about the mid code), and

@@ -1,6 +1,6 @@
 """tb/train.py scan_eye: the eye scan on the model, and how its eye is read off the map.
 
-The reading (column, read_eye, edge_grids, map_grids, merge) is held to hand-made maps with
+The reading (column, read_eye, edge_grids, map_grids, merge) is held to maps made for the test with
 known edges; scan_eye itself runs rx_digital in Icarus (about 30 s a run) on model/nominal.py's
 parameters against the model's deterministic eye, and on a rectangular pulse with no ISI.
 Units: mV and ps in the comparisons (pytest.approx keeps abs=1e-12).

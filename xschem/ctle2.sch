@@ -92,7 +92,7 @@ The split between the stages (chosen against the channel's pulse)
   (tt / ss / ff), against 341 mV 0.84 UI (tt) with the first lane's cells.
 - Lane bench (benches/lane/run_lane.py, PRBS7 through the whole slice in transistors, schematic,
   256 bits compared, the other leaves and levels as committed before this change, its environment
-  set by hand because signoff's netlist does not hold ctle2 yet): tt 0 errors, eye 330.5 mV 0.93 UI,
+  set directly because signoff's netlist does not hold ctle2 yet): tt 0 errors, eye 330.5 mV 0.93 UI,
   8.45 pJ/bit (first lane 8.35); ff 0 errors, 261.8 mV 0.96 UI, 11.14 pJ/bit; ss 0 errors, 367.1 mV 0.89 UI, 6.95 pJ/bit
   (first lane: 348 mV 0.83 UI, 404 mV 0.76 UI, 294 mV 0.89 UI at tt, ss, ff). CKD sits 70 / 84 / 53 ps
   (tt / ss / ff) early of the eye's best phase at the stated data codes, set for the first lane.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sa: StrongARM sampler with an SR output latch, evaluates on CK rising (ports INP INN CK QP QN VDD VSS TRP TRN).
-TRP/TRN are added to the seven ports of blocks.md: they are the gates of a second input pair, which is where this
+TRP/TRN are added to the seven ports that 'Blocks and ports of the receiver slice' (section 'Analog leaves') gives: they are the gates of a second input pair, which is where this
 design injects the trim, so the OP/ON outputs of sa_dac5 (data and edge samplers) and of sa_dac7 (monitor) go to TRP/TRN.
 
 Topology

@@ -18,7 +18,9 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
   channel_loss_db       the channel's SDD21 loss at 1 GHz (ngspice AC of channel/channel.sp)
   eye_height_mv, eye_width_ui   the eye at the sampler input (ctle stage 2's output), at the
-                        best phase (blocks.md's shared measure), its latency the bit compare's
+                        best phase (the shared measure of 'Blocks and ports of the receiver
+                        slice', section 'Measures that model and transistors share'), its
+                        latency the bit compare's
   eye_decision_height_mv        the eye at D0's and D1's decision instants (CKD and CKDB
                         rising crossings plus the aperture), over the bits compared
   eye_width_zero_ui, eye_width_threshold_ui   widths at 0 V and at D0's trimmed threshold

@@ -171,7 +171,7 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | tb/ | the logic's cocotb benches on Icarus, training, CDR run and eye scan around the model |
 | signoff/ | sign-off configuration, the locked limits, and `pending` |
 | docs/ | plots, contracts.md, lane_closure.md, and failures/: one note a design failure, with its cause and fix |
-| tests/ | the project's own tests; tests/cases own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
+| tests/ | the project's own tests; tests/cases their own inputs, tests/faults the planted faults (no file is taken from elsewhere) |
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
 sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed

@@ -28,7 +28,7 @@ transistor pi use the table's code; both put CKD about 151 ps after CKI.
 
 ## The second lane: repaired leaves, on the codes the logic found
 
-After the design review of the first lane, the leaves were repaired one block at a time (each
+After the first lane stood, the leaves were repaired one block at a time (each
 repair has its note in docs/failures/): the ctle re-split into two cells (ctle, ctle2) with a
 common-mode loop; the sa's output latch made race-free, its trim pair and latch widened; the
 DACs' steps and reach resized; the pi made glitch-free (thermometer units, clock swaps at zero

@@ -190,7 +190,7 @@ codes 0 and 31 and by 1.82 mV at code 16 at ss (+1.08 against -0.73 mV): the dec
 then follows one made while the input was still leaving its precondition, so the threshold
 depends on that history, where the fourth decision's does not.
 
-After a review of the change, the run cache runs without keeping (every run made) a deck that
+After a second reading of the change, the run cache runs without keeping (every run made) a deck that
 includes a file by a relative path (ngspice looks for it in its folder, along sourcepath and
 beside the includer: the key followed only the last), one whose included files hold a .control
 section, and one that writes files other than by wrdata or write FILE; '*#' lines, which ngspice
@@ -206,7 +206,7 @@ machine with free cores; each split needs its own 40 ns of settling, about 15 % 
 confirmation session's two runs of 11 periods at idle, about a fifth of a sample's transient
 time, are the contract's check of the walk and stay.
 
-The fresh-clone `.ci/run` of 64ceaac (the review's changes to the cache, the confirmation
+The fresh-clone `.ci/run` of 64ceaac (the changes to the cache above, the confirmation
 session's bracket check) on this machine, with an empty HOME: 72 minutes (4304 s), SIGNOFF OPEN
 with only the three flow rows open, all three faults caught; every figure of signoff's
 spec/values.csv equal to that of ef972af's run. The tests took 4 minutes (271 passed), the spec

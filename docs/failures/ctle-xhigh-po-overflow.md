@@ -16,5 +16,5 @@ outside the rails made the power overflow. The high_po body is a plain linear re
 1.265 V (tt / ss / ff), within 1 mV of the xhigh_po version; the eye and cursors moved by under
 3 mV (benches/blocks/ctle_tb.sp and ctle_pulse.sp at tt, ss, ff, before and after).
 
-**Runs.** The lane bench at ff with its environment set by hand (signoff's netlist does not hold
+**Runs.** The lane bench at ff with its environment set directly (signoff's netlist does not hold
 ctle2 yet), before and after; the block benches at tt, ss and ff after.

@@ -1,8 +1,8 @@
 # The DAC sweep of the sampler and monitor benches: every point an operating point from scratch
 
 Seen: a monitor mismatch sample of CI's `signoff run` took 5 to 7 minutes, and the monitor's
-threshold session within the lane and model benches about as long. Timed by hand on the deck of
-sample 1 at tt (ngspice `rusage` after each analysis, six other runs on the machine): the DC
+threshold session within the lane and model benches about as long. Timed with ngspice's `rusage` on the deck of
+sample 1 at tt (after each analysis, six other runs on the machine): the DC
 sweep of the code over its 128 values took 140 s of the session's first 160 s, about 350
 Newton iterations a point with dynamic gmin stepping at most points; each level trial about
 5 s, of which 1.2 s is its operating point.

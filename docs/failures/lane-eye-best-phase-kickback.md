@@ -7,7 +7,7 @@ disturbs (the input's common mode jumped 62 mV at CKD, and the height against ph
 notch 30 ps after the samplers' own edges), its latency was searched anew rather than taken
 from the bit compare, and the data code of the stated table sat 0.1 UI early of the opening.
 
-Cause: the best-phase eye (blocks.md's shared measure) takes the phase of the largest height
+Cause: the best-phase eye (the shared measure of 'Blocks and ports of the receiver slice', section 'Measures that model and transistors share') takes the phase of the largest height
 over the whole UI, on the disturbed waveform, so a phase where the disturbance happens to widen
 the opening can win; nothing beside it showed what the samplers themselves saw.
 

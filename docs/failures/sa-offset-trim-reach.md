@@ -9,7 +9,7 @@ netlist for all the runs of this note): the sampler's own threshold 15.9 mV
 sigma, 45.4 mV worst; the ctle cascade's output offset 4.8 mV sigma; the offset that the trim
 search has to cover (threshold less the ctle's idle output) 13.5 mV sigma, 37.4 mV worst. The
 trim reached +47.8 mV at ss (sa_tb at ss, the narrower side), 3.5 sigma, and 3.3 sigma against the
-14 mV sigma of the first review.
+14 mV sigma of an earlier estimate of the same offset.
 
 **Cause.** sky130's nfet_01v8 mismatch at 1.2 um2 of gate a device is large, and the trim pair,
 of the input pair's size, adds its own mismatch with a gain of about one: a 10-seed comparison
