@@ -21,6 +21,7 @@ it is an argument here. A positive shift: the slow corner is later.
 from __future__ import annotations
 
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable
 
@@ -80,8 +81,15 @@ def drift(netlist: Path, folder: Path, aperture: dict[str, float],
           ac: Callable[..., FrontEnd] = frontend.ac_front_end) -> Drift:
     """Run the front end's AC at ss and ff (headers from model/corners.py, the leaves of
     `netlist`) in folder, and give the Drift with the sampler's aperture (s) at 'ss' and 'ff'."""
-    fronts = {}
-    for name in ("ss", "ff"):
+    return shift(front_ends(netlist, folder, ac), aperture)
+
+
+def front_ends(netlist: Path, folder: Path, ac: Callable[..., FrontEnd] = frontend.ac_front_end) -> dict[str, FrontEnd]:
+    """The front end's AC runs at ss and ff (headers from model/corners.py, the leaves of
+    `netlist`), side by side in folder/ss and folder/ff."""
+    def one(name: str) -> FrontEnd:
         corner = corners.corner(name, Path(folder) / name, Path(netlist))
-        fronts[name] = ac(corner, Path(folder) / name / "frontend_ac")
-    return shift(fronts, aperture)
+        return ac(corner, Path(folder) / name / "frontend_ac")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(("ss", "ff"), pool.map(one, ("ss", "ff"))))

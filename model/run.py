@@ -16,13 +16,14 @@ run_model(params, bits):
   bathtub                 BER against the sampling phase (s after the far end starts the bit)
 
 params_at(corner, folder, ...): LinkParams from this corner's ngspice runs of the front end
-(model/frontend.py AC and .noise) and the figures of the other block benches, given as
+(model/frontend.py AC and .noise, side by side: front_end_runs) and the figures of the other block benches, given as
 arguments (phase table, samplers, aperture, t_launch).
 """
 
 from __future__ import annotations
 
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -77,14 +78,24 @@ class AtCorner:
     front_noise: float  # V rms, the .noise run's output noise at the sampler input
 
 
+def front_end_runs(corner, folder: Path) -> tuple[FrontEnd, float]:
+    """The front end's AC run and its .noise run at a corner (a benches/lib/spice.py Corner), side
+    by side in folder: the FrontEnd and the output noise at the sampler input (V rms)."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ac = pool.submit(frontend.ac_front_end, corner, folder / "frontend_ac")
+        noise = pool.submit(frontend.noise_front_end, corner, folder / "frontend_noise")
+        return ac.result(), noise.result()
+
+
 def params_at(corner, folder: Path, phase: np.ndarray, samplers: dict[str, Sampler], aperture: float,
-              t_launch: float, sampler_noise: float = stated.SAMPLER_NOISE, rj: float = stated.RJ) -> AtCorner:
+              t_launch: float, sampler_noise: float = stated.SAMPLER_NOISE, rj: float = stated.RJ,
+              runs: tuple[FrontEnd, float] | None = None) -> AtCorner:
     """LinkParams at a corner (a benches/lib/spice.py Corner): the pulse through the front end's
     AC run, the noise from its .noise run (root-sum-square with sampler_noise, V rms); phase (s,
-    one a code), samplers, aperture (s) and t_launch (s) from the other benches; rj (s rms)."""
-    folder = Path(folder)
-    front = frontend.ac_front_end(corner, folder / "frontend_ac")
-    front_noise = frontend.noise_front_end(corner, folder / "frontend_noise")
+    one a code), samplers, aperture (s) and t_launch (s) from the other benches; rj (s rms).
+    runs: the front end's two runs already made at this corner (front_end_runs), else made here."""
+    front, front_noise = runs if runs is not None else front_end_runs(corner, folder)
     params = LinkParams(pulse=pulse_response(front), phase=np.asarray(phase, float), samplers=samplers,
                         t_launch=t_launch, aperture=aperture, noise=stated.total_noise(front_noise, sampler_noise), rj=rj)
     return AtCorner(params, front, front_noise)

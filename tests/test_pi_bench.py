@@ -226,3 +226,60 @@ def test_slot_times_follow_the_timing():
     starts = [run_pi.slot_start(k, run_pi.TABLE) for k in range(1, len(codes))]
     assert points[1] == pytest.approx(starts[0] - run_pi.EDGE_CODE / 2, abs=1e-16)
     assert points[-1] == pytest.approx(starts[-1] + run_pi.EDGE_CODE / 2, abs=1e-16)
+
+
+# ---- the turns cut into transients side by side ------------------------------------------------
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+@pytest.mark.parametrize("parts", [1, 2, 3])
+def test_chunks_reach_every_code_by_one_step_from_the_turns_code_before(direction, parts):
+    turn = run_pi.sweep(direction)
+    cut = run_pi.chunks(direction, parts)
+    assert len(cut) == parts
+    assert cut[0][0] == 0  # the first part settles at code 0, as the whole turn
+    # each part starts where the one before it ends, and the steps are the turn's, in order
+    assert [c for part in cut for c in part[1:]] == turn[1:]
+    for before, after in zip(cut, cut[1:]):
+        assert after[0] == before[-1]
+    assert sorted(c for part in cut for c in part[1:]) == list(range(64))
+
+
+def test_chunks_of_the_live_sweep_and_the_table():
+    assert run_pi.chunks("up", 2) == [[0] + list(range(1, 33)), [32] + list(range(33, 64)) + [0]]
+    assert run_pi.chunks("down", 2) == [[0] + list(range(63, 31, -1)), [32] + list(range(31, -1, -1))]
+    with pytest.raises(ValueError):
+        run_pi.chunks("up", 0)
+
+
+def test_phase_table_of_parts_equals_the_whole_turn_and_refuses_a_code_twice_or_missing():
+    delays = 0.45e-9 + np.arange(64) * 1e-9 / 64
+    per = lambda codes: [(0.0, 0.0)] + [((delays[c]) % 1e-9, 0.0) for c in codes[1:]]  # noqa: E731
+    whole = run_pi.sweep("up")
+    cut = run_pi.chunks("up", 3)
+    table = run_pi.phase_table_of([(per(part), part) for part in cut])
+    assert np.abs(table - run_pi.phase_table_from(per(whole), whole)).max() == 0.0
+    assert np.abs(table - delays).max() < 1e-15
+    with pytest.raises(MeasureError, match="twice"):
+        run_pi.phase_table_of([(per(part), part) for part in cut + [cut[0]]])
+    with pytest.raises(MeasureError, match="missed"):
+        run_pi.phase_table_of([(per(part), part) for part in cut[:2]])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merge_parts_takes_each_worst_and_sums_the_wrong_edges(order):
+    delays = 0.45e-9 + np.arange(64) * 1e-9 / 64
+    cut = run_pi.chunks("up", 2)
+    made = []
+    for k, codes in enumerate(cut):
+        made.append({"per_slot": [(0.0, 0.0)] + [(delays[c] % 1e-9, (1 + k) * 1e-12) for c in codes[1:]],
+                     "codes": codes, "drift": (0.1, 0.3)[k] * 1e-12, "spread": (2e-12, 1e-12)[k],
+                     "start": (f"start{k}", None), "out": pm.EdgeCount(k, 0, 1), "outb": pm.EdgeCount(0, 2 * k, 0),
+                     "tr": (40e-12, 55e-12)[k], "tf": (60e-12, 45e-12)[k], "duty": (47.0, 52.0)[k],
+                     "idd": (1.2e-3, 1.5e-3)[k]})
+    merged = run_pi.merge_parts([made[i] for i in order])
+    assert merged["drift"] == 0.3e-12 and merged["spread"] == 2e-12
+    assert merged["tr"] == 55e-12 and merged["tf"] == 60e-12 and merged["idd"] == 1.5e-3
+    assert merged["duty"] == 47.0
+    assert merged["out"].wrong == 3 and merged["outb"].wrong == 2
+    assert merged["start"][0] == f"start{order[0]}"
+    assert np.abs(merged["table"] - delays).max() < 1e-15

@@ -53,3 +53,20 @@ def test_run_refuses_a_missing_done_mark(tmp_path):
     good = tmp_path / "good.sp"
     good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho done_mark\n.endc\n.end\n")
     assert "done_mark" in spice.run(good, "good deck", "done_mark")
+
+
+@pytest.mark.parametrize("value", ["1.2.3e-3", "--1e-3", "-", "e", "eight", "1.0e-03x", "nan", "inf", ""])
+def test_measures_refuse_a_garbled_value(value):
+    with pytest.raises(spice.BenchError, match="not a number|not finite"):
+        spice.measures(f"x = {value}\n", ["x"], "test")
+
+
+def test_measures_do_not_take_the_next_lines_number_for_an_empty_value():
+    with pytest.raises(spice.BenchError):
+        spice.measures("x =\n5\n", ["x"], "test")
+
+
+def test_measures_read_ngspice_meas_lines_with_their_padding():
+    found = spice.measures("vin                 =  -1.234560e-03\nmq3                 =  1.799000e+00  \n",
+                           ["vin", "mq3"], "test")
+    assert found == {"vin": -1.23456e-3, "mq3": 1.799}

@@ -12,8 +12,9 @@ corner and in every fault's rerun: no run is shared or kept between benches.
     aperture   the sampler's decision instant after its clock's rising crossing   (the same)
     pulse, noise   the front end's AC and .noise runs, then the pulse at the sampler input
                                                                     model/run.py params_at()
-The phase table, the sampler's session with the aperture after it, and the monitor's session
-run side by side (three ngspice runs of one thread each); the front end's runs follow.
+The phase table (three runs), the sampler's session with the aperture after it, the monitor's
+session and the front end's AC and .noise runs all run side by side (ngspice runs of one thread
+each).
 The four data and edge samplers share one measured table, and so do their positions: at a
 corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
 sampler and monitor benches' business, not the lane's.
@@ -48,7 +49,7 @@ import sampler_bench  # noqa: E402
 import spice  # noqa: E402
 from model import nominal  # noqa: E402
 from model.params import Sampler  # noqa: E402
-from model.run import AtCorner, params_at  # noqa: E402
+from model.run import AtCorner, front_end_runs, params_at  # noqa: E402
 
 T_DATA = 2e-9  # s: the far end leaves its midpoint and starts the PRBS
 T_CLOCK = 1e-9  # s: CKI's first rising edge starts (Q 250 ps later, IB 500 ps, QB 750 ps)
@@ -78,21 +79,25 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
         found = session("sampler")
         return found, sampler_bench.aperture(corner, folder / "aperture", found)
 
-    # The three chains share nothing but the corner: each an ngspice run of one thread at a
-    # time, side by side, so that the bench's own wait is the longest chain, not their sum.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # The chains share nothing but the corner: each a sequence of ngspice runs of one thread,
+    # side by side, so that the bench's own wait is the longest chain, not their sum (the phase
+    # table is itself three runs side by side, run_pi.TABLE_PARTS; the front end's AC and .noise
+    # two).
+    with ThreadPoolExecutor(max_workers=4) as pool:
         phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
         sampler_job = pool.submit(sampler_and_aperture)
         monitor_job = pool.submit(session, "monitor") if monitor else None
+        front_job = pool.submit(front_end_runs, corner, folder / "front")
         phase = phase_job.result()
         found_sampler, aperture = sampler_job.result()
         found = {"sampler": found_sampler}
         if monitor_job is not None:
             found["monitor"] = monitor_job.result()
+        runs = front_job.result()
     data = Sampler(found["sampler"].table - found["sampler"].vidle)
     mon = Sampler(found["monitor"].table - found["monitor"].vidle) if monitor else nominal.dac(128)
     samplers = {"D0": data, "D1": data, "E0": data, "E1": data, "MON": mon}
-    at = params_at(corner, folder / "front", phase, samplers, aperture=aperture, t_launch=T_LAUNCH)
+    at = params_at(corner, folder / "front", phase, samplers, aperture=aperture, t_launch=T_LAUNCH, runs=runs)
     measured = found.get("monitor")  # None for bench model
     return Blocks(at, found["sampler"].vidle, measured.vidle if measured else None, found["sampler"].table,
                   measured.table if measured else None)

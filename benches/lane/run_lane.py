@@ -285,29 +285,26 @@ def percent_error(model: float, lane: float) -> float:
     return 100 * abs(model - lane) / abs(lane)
 
 
-def drift_apertures(corner: spice.Corner, folder: Path) -> dict[str, float]:
-    """The sampler's aperture (s) at those of ss and ff that are not this run's own corner, at
-    the mid code, where the trim search ends at a corner (no mismatch; the sampler bench's
-    trim_code is 16 at tt, ss and ff): a threshold session to find the code would double the
-    drift's cost. The own corner's comes from the blocks (at the code the trim search ends at)."""
-    mid = sampler_bench.kind_of("sampler").mid
-    apertures = {}
-    for name in ("ss", "ff"):
-        if name != corner.name:
-            other = corners.corner(name, folder / "drift" / f"aperture_{name}", corner.netlist)
-            apertures[name] = sampler_bench.aperture(other, other.folder, code=mid)
-    return apertures
+def drift_aperture(corner: spice.Corner, folder: Path, name: str) -> float:
+    """The sampler's aperture (s) at corner `name` (ss or ff, not this run's own), at the mid
+    code, where the trim search ends at a corner (no mismatch; the sampler bench's trim_code is
+    16 at tt, ss and ff): a threshold session to find the code would double the drift's cost.
+    The own corner's comes from the blocks (at the code the trim search ends at)."""
+    other = corners.corner(name, folder / "drift" / f"aperture_{name}", corner.netlist)
+    return sampler_bench.aperture(other, other.folder, code=sampler_bench.kind_of("sampler").mid)
 
 
-def model_bench(corner: spice.Corner, folder: Path, params, figures, others: Future) -> None:
+def model_bench(corner: spice.Corner, folder: Path, params, figures, others: dict[str, Future],
+                fronts: Future) -> None:
     """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
     this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp.
-    others: drift_apertures(), run beside the blocks."""
+    others: drift_aperture() at the corners not this one's, and fronts: drift.front_ends(),
+    each run beside the blocks."""
     try:
-        apertures = dict(others.result())
+        apertures = {name: job.result() for name, job in others.items()}
         if corner.name in ("ss", "ff"):
             apertures[corner.name] = params.aperture
-        shift = drift.drift(corner.netlist, folder / "drift", apertures)
+        shift = drift.shift(fronts.result(), apertures)
         runs = {ppm: train.cdr_run(params, float(ppm), shift.total, CDR_BITS, folder / f"cdr_{ppm:+d}ppm",
                                    trace_png=folder / f"training_trace_{ppm:+d}ppm.png")
                 for ppm in (+300, -300)}
@@ -361,15 +358,18 @@ def main() -> None:
 
     bits = prbs7(SENT)
     if args.model_only:
-        # The drift's apertures at the other corners need nothing of the blocks: they run beside them.
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            others = pool.submit(drift_apertures, corner, folder)
+        # The drift's apertures at the other corners and its front-end runs at ss and ff need
+        # nothing of the blocks: they run beside them, each aperture session a chain of its own.
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            others = {name: pool.submit(drift_aperture, corner, folder, name)
+                      for name in ("ss", "ff") if name != corner.name}
+            fronts = pool.submit(drift.front_ends, corner.netlist, folder / "drift")
             try:
                 found = blocks.measure_blocks(corner, folder / "blocks", monitor=False)
                 figures = run_model(found.at.params, bits)
             except (spice.BenchError, MeasureError, ValueError) as error:
                 fail(f"the block runs or the model failed: {error}")
-            model_bench(corner, folder, found.at.params, figures, others)
+            model_bench(corner, folder, found.at.params, figures, others, fronts)
         return
     try:
         found = blocks.measure_blocks(corner, folder / "blocks")

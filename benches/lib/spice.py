@@ -8,6 +8,7 @@ cause when ngspice fails, aborts or leaves a measure undone.
 from __future__ import annotations
 
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -61,14 +62,20 @@ def _checked(text: str, code: int, deck_path: Path, what: str, done_mark: str | 
 
 
 def measures(text: str, names: list[str], what: str) -> dict[str, float]:
-    """The values of ngspice `meas` or `print` lines `name = value` in a log; a missing or
-    failed one raises BenchError (ngspice keeps a failed meas's old value, so each is checked)."""
+    """The values of ngspice `meas` or `print` lines `name = value` in a log, the value alone on
+    the rest of its line; a missing or failed one, or one that is not a finite number, raises
+    BenchError (ngspice keeps a failed meas's old value, so each is checked)."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        found = re.findall(rf"(?im)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)[ \t]*$", text)
         if not found or re.search(rf"(?im)^\s*{re.escape(name)}\b.*\bfailed\b", text):
             raise BenchError(f"the measure {name} failed in the {what}")
-        values[name] = float(found[-1])
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise BenchError(f"the measure {name} in the {what} is not a number: {found[-1]!r}") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"the measure {name} in the {what} is not finite: {found[-1]!r}")
     return values
 
 

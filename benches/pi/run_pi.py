@@ -1,7 +1,7 @@
 """Sign-off bench `pi`: the phase interpolator with its buffer at its operating point in the slice,
 its code stepped live as the CDR moves it.
 
-The decks (two ngspice transients, written into the run folder):
+The decks (four ngspice transients, written into the run folder):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
     ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries 14 fF of wire (a third of
     the pi column's 42 fF in rx_slice). The clocks rest at vdd/2 until their first edge after
@@ -12,17 +12,21 @@ The decks (two ngspice transients, written into the run folder):
     gate is the cell's CK pin, copied from the netlist with their sizes (pi_ck_load, drains and
     sources on their bulk's rail), with the sampler row's 10 fF (C_WL_CK of spice/sampler.spice)
     and the slice's 10 fF (C_WL_CKD of spice/rx_slice.spice) of wire.
-  - P0..P5 (binary, LSB first) through 1 kohm from sources with 60 ps edges: code 0 for the
-    settling window (T_SETTLE), then one step every 8 ns (SLOT) through a full turn. Two such
-    transients run side by side: the upward turn 1..63, 0 and the downward turn 63..0, each
-    across the wrap once (128 steps in all). Each step comes CODE_PHASE after a CKI rising edge,
-    a time that falls at every position of the output's period as the code turns.
+  - P0..P5 (binary, LSB first) through 1 kohm from sources with 60 ps edges: a code for the
+    settling window (T_SETTLE), then one step every 8 ns (SLOT). The upward turn 1..63, 0 and
+    the downward turn 63..0, each across the wrap once (128 steps in all), are each cut into
+    two transients (LIVE_PARTS, chunks()): the second settles at the code where the first ends
+    (up: 0 -> 1..32, 32 -> 33..63, 0; down: 0 -> 63..32, 32 -> 31..0), so that every code is
+    reached by one step from the code before it in its turn; the four run side by side. Each
+    step comes CODE_PHASE after a CKI rising edge, a time that falls at every position of the
+    output's period as the code turns.
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
     step is 20 ps (tt: delays within 2 ps of a 5 ps step, code to code within 0.5 ps).
 Measured (benches/pi/pimeasure.py): each output rising crossing (vdd/2) against the CKI rising
 crossing that precedes it by less than one period, in the last SETTLED periods of each slot; the
-settling of the start (code 0) is printed every 4 periods and written period by period to
-settle_up.txt and settle_down.txt; the table of both turns to phase_table.txt.
+settling of the start (code 0) is printed every 4 periods; each part's settling is written
+period by period to settle_up1.txt, settle_up2.txt, settle_down1.txt and settle_down2.txt; the
+table of both turns to phase_table.txt.
 
 Figures (`name = value`, units of lane.limits.toml):
   nonmonotonic_steps   steps with no phase advance over the 64 codes of a full turn, wrap included
@@ -35,9 +39,10 @@ Figures (`name = value`, units of lane.limits.toml):
   tr_ps, tf_ps         largest OUT 20-80 % rise and fall over the codes
   duty_pct             OUT duty of the code farthest from 50 %
   idd_ma               largest mean current into the pi's VDD over the codes (IB excluded)
-and, stated beside them: wrong_edges_outb (the same count on OUTB), settle_drift_ps (code 0's
-delay over the last 4 periods of the start against 10 periods earlier), code_spread_max_ps (the
-largest spread of a code's settled delays) and updown_max_ps (the two turns' tables apart).
+and, stated beside them: wrong_edges_outb (the same count on OUTB), settle_drift_ps (the worst
+part's start: its delay over the last 4 periods of the settling against 10 periods earlier),
+code_spread_max_ps (the largest spread of a code's settled delays) and updown_max_ps (the two
+turns' tables apart).
 
 Run it through signoff (signoff sim signoff/lane.toml pi --corner tt), or outside it with
 `build/venv/bin/python benches/pi/run_pi.py --dev build/pi/dev` (tt, the netlists in
@@ -107,6 +112,19 @@ def sweep(direction: str) -> list[int]:
     if direction == "down":
         return [0] + list(range(63, -1, -1))
     raise ValueError(direction)
+
+
+def chunks(direction: str, parts: int) -> list[list[int]]:
+    """The turn of sweep(direction) cut into `parts` transients that run side by side: each
+    settles at the code the part before it ends at (the first at code 0) and then steps through
+    its share of the turn's codes, so that every code is still reached by one step from the code
+    before it in the turn, as in the whole turn. Each part pays its own settling."""
+    codes = sweep(direction)
+    steps = codes[1:]
+    if not 1 <= parts <= len(steps):
+        raise ValueError(f"a turn of {len(steps)} steps cannot be cut into {parts} parts")
+    bounds = [round(k * len(steps) / parts) for k in range(parts + 1)]
+    return [[codes[bounds[k]]] + steps[bounds[k]:bounds[k + 1]] for k in range(parts)]
 
 
 TANH_K = 4.41  # tanh(k sin(2 pi f t)): 20-80 % in 50 ps at 1 GHz, k = atanh(0.6) / (2 pi f 25 ps)
@@ -249,12 +267,27 @@ def code_delays(wave: dict[str, np.ndarray], vdd: float, codes: list[int], timin
 
 def phase_table_from(per_slot, codes: list[int]) -> np.ndarray:
     """The 64 delays (s) of a turn's slots 1..64 (one slot a code, each code once), unwrapped."""
+    return phase_table_of([(per_slot, codes)])
+
+
+def phase_table_of(parts) -> np.ndarray:
+    """The 64 delays (s) from the parts of a turn, each (per_slot, codes) with its slots 1..
+    (its slot 0 the settling), every code once over the parts, unwrapped."""
     raw = np.full(64, np.nan)
-    for k in range(1, len(codes)):
-        raw[codes[k]] = per_slot[k][0]
+    for per_slot, codes in parts:
+        for k in range(1, len(codes)):
+            if not np.isnan(raw[codes[k]]):
+                raise MeasureError(f"the sweep's parts reach code {codes[k]} twice")
+            raw[codes[k]] = per_slot[k][0]
     if np.isnan(raw).any():
         raise MeasureError("the sweep missed a code")
     return pimeasure.unwrap_delays(raw, PERIOD)
+
+
+# The lane's and model's phase table: the upward turn in three transients side by side (each of
+# about 150 ns: 24 ns of settling and 21 or 22 slots), so that it is not the longest of their
+# block runs; 14 % more transient than one turn of 408 ns (docs/failures/ci-time.md).
+TABLE_PARTS = 3
 
 
 def phase_table(corner: spice.Corner, folder) -> np.ndarray:
@@ -262,11 +295,15 @@ def phase_table(corner: spice.Corner, folder) -> np.ndarray:
     after the CKI rising crossing that precedes it, unwrapped so that it rises with the code:
     code 0 in [0, 1 ns), each code after it one step (about 15.6 ps) later, code 63 up to a step
     short of code 0 plus 1 ns. From the settled periods of a live upward turn at the times of
-    TABLE (one transient of about 410 ns in folder)."""
-    codes = sweep("up")
-    wave = simulate(corner, Path(folder), codes, "pi_up", TABLE)
-    per_slot, _, _ = code_delays(wave, corner.vdd, codes, TABLE)
-    return phase_table_from(per_slot, codes)
+    TABLE, cut into TABLE_PARTS transients run side by side in folder (chunks())."""
+    parts = chunks("up", TABLE_PARTS)
+
+    def one(index: int):
+        wave = simulate(corner, Path(folder), parts[index], f"pi_up{index + 1}", TABLE)
+        return code_delays(wave, corner.vdd, parts[index], TABLE)[0], parts[index]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        return phase_table_of(list(pool.map(one, range(len(parts)))))
 
 
 def edge_times(t, v, vdd, lo_frac, hi_frac, edge):
@@ -302,9 +339,28 @@ def settling(start_edges, start_delays, folder: Path, name: str) -> float:
 
 def turn_figures(wave: dict[str, np.ndarray], vdd: float, codes: list[int], folder: Path, name: str) -> dict:
     """What one live turn gives: its phase table, settling, edge counts, edges, duty and current."""
+    return merge_parts([part_figures(wave, vdd, codes, folder, name)])
+
+
+def merge_parts(parts: list[dict]) -> dict:
+    """A turn's figures from its parts (part_figures, in the turn's order): the phase table of
+    all their codes, the worst settling drift, spread, edges, duty and current, the edge counts
+    summed, and the first part's start (code 0's settling)."""
+    wrong = lambda node: pimeasure.EdgeCount(*(sum(getattr(p[node], f) for p in parts)  # noqa: E731
+                                               for f in ("missing", "extra", "runts")))
+    return {"table": phase_table_of([(p["per_slot"], p["codes"]) for p in parts]),
+            "drift": max(p["drift"] for p in parts), "spread": max(p["spread"] for p in parts),
+            "start": parts[0]["start"], "out": wrong("out"), "outb": wrong("outb"),
+            "tr": max(p["tr"] for p in parts), "tf": max(p["tf"] for p in parts),
+            "duty": pimeasure.farthest_from([p["duty"] for p in parts], 50.0), "idd": max(p["idd"] for p in parts)}
+
+
+def part_figures(wave: dict[str, np.ndarray], vdd: float, codes: list[int], folder: Path, name: str) -> dict:
+    """What one transient of a live turn gives (its slot 0 the settling at codes[0]): its
+    slots' settled delays, its settling (settle_NAME.txt), edge counts, edges, duty and current."""
     t = wave["time"]
     per_slot, start_edges, start_delays = code_delays(wave, vdd, codes)
-    result = {"table": phase_table_from(per_slot, codes), "drift": settling(start_edges, start_delays, folder, name),
+    result = {"per_slot": per_slot, "codes": codes, "drift": settling(start_edges, start_delays, folder, name),
               "spread": max(spread for _, spread in per_slot), "start": (start_edges, start_delays)}
     window = (slot_start(1) - 2 * PERIOD, slot_start(len(codes)))
     for node in ("out", "outb"):
@@ -382,15 +438,29 @@ def figures(turns: dict[str, dict], folder: Path) -> dict[str, float]:
     }
 
 
+# The live sweep: each turn in two transients of about 300 ns (40 ns of settling and 32 or 33
+# slots of 8 ns), the four side by side, where two turns of 560 ns ended the sign-off's runs;
+# 9 % more transient (docs/failures/ci-time.md). The upward turn's second part and the downward
+# turn's first still cross the wrap.
+LIVE_PARTS = 2
+
+
 def run_turns(corner: spice.Corner) -> dict[str, dict]:
-    """Both turns, as two ngspice runs side by side (one thread each), and their measurements."""
-    def one(direction):
-        codes = sweep(direction)
-        wave = simulate(corner, corner.folder, codes, f"pi_{direction}")
-        return turn_figures(wave, corner.vdd, codes, corner.folder, direction)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {direction: pool.submit(one, direction) for direction in ("up", "down")}
-        return {direction: future.result() for direction, future in futures.items()}
+    """Both turns, each in LIVE_PARTS ngspice runs, all side by side (one thread each), and
+    their measurements."""
+    jobs = [(direction, index, codes) for direction in ("up", "down")
+            for index, codes in enumerate(chunks(direction, LIVE_PARTS))]
+
+    def one(job):
+        direction, index, codes = job
+        name = f"{direction}{index + 1}"
+        wave = simulate(corner, corner.folder, codes, f"pi_{name}")
+        return part_figures(wave, corner.vdd, codes, corner.folder, name)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        done = list(pool.map(one, jobs))
+    return {direction: merge_parts([part for job, part in zip(jobs, done) if job[0] == direction])
+            for direction in ("up", "down")}
 
 
 def dev_corner(folder: Path, name: str = "tt") -> spice.Corner:
