@@ -8,7 +8,7 @@
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
 #   make test       the project's own tests
 #   make signoff    signoff run, whole, on every configuration in signoff/
-#   make docs       the plots in docs/ (generated files, committed; the eye needs make lane first)
+#   make docs RUN="..."  the plots in docs/ (generated files, committed; the eye needs make lane first)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -48,15 +48,20 @@ signoff: netlists $(VENV)
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	  signoff run $$config || status=$$?; done; exit $$status
 
-LANE_TT := build/signoff/lane.sim.lane/spec/lane/tt
-MODEL_TT := build/signoff/lane.sim.model/spec/model/tt
+# The tt runs whose eye and training trace go into docs/: make lane and make model's by default,
+# or a sign-off's (LANE_TT=.../spec/lane/tt MODEL_TT=.../spec/model/tt); RUN names the run that
+# made them (for example "the fresh-clone CI run of 1234abc"), which each plot then states.
+LANE_TT ?= build/signoff/lane.sim.lane/spec/lane/tt
+MODEL_TT ?= build/signoff/lane.sim.model/spec/model/tt
 docs: $(VENV)
 	$(PYTHON) channel/plot_loss.py
+	@test -n "$(RUN)" || { echo "make docs needs RUN, the run that made $(LANE_TT) and $(MODEL_TT)"; exit 1; }
 	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
 	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \
-	  "Schematic, tt 1.8 V 27 C, make lane (signoff sim signoff/lane.toml lane --corner tt), PRBS7, bits counted in the title"
+	  "Schematic, tt 1.8 V 27 C, bench lane of $(RUN), PRBS7, bits counted in the title"
 	@test -f $(MODEL_TT)/training_trace_+300ppm.png || { echo "no $(MODEL_TT)/training_trace_+300ppm.png: run make model first"; exit 1; }
-	cp $(MODEL_TT)/training_trace_+300ppm.png docs/training_trace.png  # made by tb/train.py cdr_run, as its title says
+	$(PYTHON) benches/lane/caption.py $(MODEL_TT)/training_trace_+300ppm.png docs/training_trace.png \
+	  "Made by tb/train.py cdr_run in bench model at tt, +300 ppm, of $(RUN) (model and logic)"
 
 clean:
 	rm -rf build

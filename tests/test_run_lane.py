@@ -1,6 +1,9 @@
 """The lane bench's own functions: code bits, code sources, the clock sources, read times, the
-eye's window, the error of the model against the lane, and the deck they make."""
+eye's window, the error of the model against the lane, and the deck they make; the caption
+under a bench's PNG."""
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -134,3 +137,25 @@ def test_deck_states_codes_reset_and_clocks(tmp_path):
     assert "set num_threads=1" in text and "wrdata" in text
     for vector in run_lane.VECTORS:
         assert vector in text
+
+
+# ---- the caption under a bench's PNG ------------------------------------------------------------
+
+def test_caption_keeps_the_picture_and_adds_a_band(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lane"))
+    import caption
+    import matplotlib.pyplot as plt
+    picture = np.zeros((40, 60, 3))
+    picture[:, :30, 0] = 1.0  # left half red, right half black: a known picture
+    source = tmp_path / "in.png"
+    plt.imsave(source, picture)
+    assert caption.main([str(source), str(tmp_path / "out.png"), "run of 0000000"]) == 0
+    out = plt.imread(tmp_path / "out.png")[..., :3]
+    assert out.shape == (40 + caption.BAND, 60, 3)
+    assert np.abs(out[:40] - picture).max() < 0.02  # the picture above, unchanged
+    band = out[40:]
+    assert band.min() < 0.5 and np.median(band) > 0.9  # white with dark text
+    assert caption.main([str(source), str(tmp_path / "x.png"), " "]) == 1
+    assert caption.main([str(tmp_path / "missing.png"), str(tmp_path / "x.png"), "run"]) == 1
+    (tmp_path / "garbled.png").write_bytes(b"not a png")
+    assert caption.main([str(tmp_path / "garbled.png"), str(tmp_path / "x.png"), "run"]) == 1

@@ -98,7 +98,11 @@ T_RSTB = 6.37e-9  # s: RSTB's mid-point, at no particular phase of the clocks
 T_READ = 14e-9  # s: the first CK250 falling edge read
 READS = 32  # CK250 periods compared: 8 bits each of D0 and D1, 256 bits
 SENT = 300  # bits sent: 150 ns, enough for the reads and the latency
-T_STOP = T_DATA + SENT * UI
+# s: the transient ends 1 ns after the latest the last read can fall (the first falls within one
+# CK250 period of T_READ, the last READS - 1 periods later): no bit sent after it reaches a
+# compared nibble or the eye's window (the far end's source runs on past it). 143 ns of the
+# 152 that the bits sent span.
+T_STOP = T_READ + READS * 4 * PERIOD + 1e-9
 STEP = 10e-12  # s: the waveform table's grid (linearize), the transient's print step
 # s: the transient's largest step: the first 10 ns at tt took 610 time points (1366 at 10 ps with
 # the trapezoid clocks); against 10 ps with the smooth clocks over 16 ns, the input differential
@@ -385,16 +389,20 @@ def main() -> None:
         fail(f"the logic did not train on the model: calibration done {trained.cal_done}, time-outs "
              f"{trained.timeouts:#04b}, locked {trained.locked}")
     codes = with_changes(codes_of(trained), args.set)
-    try:
-        scan = train.scan_eye(params, folder / "scan", trained)
-    except train.TrainError as error:
-        fail(f"the eye scan on the model failed: {error}")
-
-    loss = channel_loss(folder)
-    out = folder / "lane.txt"
-    path = folder / "lane.sp"
-    path.write_text(deck(corner.header, corner.netlist, out, bits, codes))
-    ngspice(path, "lane's transient")
+    # The logic's eye scan on the model and the channel's AC run need nothing of the transient:
+    # they run beside it.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        scan_job = pool.submit(train.scan_eye, params, folder / "scan", trained)
+        loss_job = pool.submit(channel_loss, folder)
+        out = folder / "lane.txt"
+        path = folder / "lane.sp"
+        path.write_text(deck(corner.header, corner.netlist, out, bits, codes))
+        ngspice(path, "lane's transient")
+        try:
+            scan = scan_job.result()
+        except train.TrainError as error:
+            fail(f"the eye scan on the model failed: {error}")
+        loss = loss_job.result()
     try:
         wave = measure.load_table(out, VECTORS)
         t = wave["time"]
