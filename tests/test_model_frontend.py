@@ -112,9 +112,13 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
         frontend.ac_front_end(fake_corner(tmp_path), tmp_path / "bad", SMALL)
 
 
-@pytest.mark.skipif(not (ROOT / "build" / "xschem" / "ctle.spice").is_file(), reason="make netlists first")
 def test_the_slice_at_tt(tmp_path):
-    """The real leaves at tt: physics only, no figure of today's design (it is being redesigned)."""
+    """The real leaves at tt: physics only, no figure of today's design (it is being redesigned).
+    Without the leaves' netlists it fails (it cannot run), naming the command that makes them."""
+    missing = [leaf.stem for leaf in sorted((ROOT / "xschem").glob("*.sch"))
+               if not (ROOT / "build" / "xschem" / f"{leaf.stem}.spice").is_file()]
+    if missing:
+        pytest.fail(f"no netlist in build/xschem for {', '.join(missing)}: run `make netlists` first")
     corner = corners.dev_corner("tt", tmp_path)
     front = frontend.ac_front_end(corner, tmp_path / "ac")
     i = int(np.argmin(np.abs(front.freqs - 100e6)))
