@@ -359,12 +359,12 @@ def refused(monkeypatch, tmp_path, c: Circuit, match: str | None = None, timing:
 
 @pytest.mark.parametrize("name", FIRST_NAMES)
 def test_a_missing_line_of_the_threshold_session_is_refused(tmp_path, monkeypatch, name):
-    refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, first={name: None}))
+    refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, first={name: None}), match=rf"measure {name} ")
 
 
 @pytest.mark.parametrize("name", SECOND_NAMES)
 def test_a_missing_line_of_the_confirmation_session_is_refused(tmp_path, monkeypatch, name):
-    refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, second={name: None}))
+    refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, second={name: None}), match=rf"measure {name} ")
 
 
 @pytest.mark.parametrize("name", TIMING)
