@@ -20,7 +20,9 @@ def test_pulse_matches_fft_of_sdd21():
     spice = sdd21.pulse(t)
     fft = sdd21.fft_pulse(t)
     peak = spice.max()
-    assert 0.05 < peak < 0.5  # a 1 V pulse, halved by the terminations, then the loss
+    # a 1 V pulse, halved by the terminations, then this channel's loss: 0.205 V in ngspice and
+    # 0.206 V by the FFT (this test's runs); 0.01 V of room, so a pulse of twice or half fails
+    assert peak == pytest.approx(0.205, abs=0.01)
     assert np.max(np.abs(spice - fft)) < 0.03 * peak
     # The peak arrives after the 2 ns flight time, in both.
     assert abs(t[np.argmax(spice)] - t[np.argmax(fft)]) <= 10e-12

@@ -59,6 +59,8 @@ def test_nominal_params():
     assert params.rj == stated.RJ
     peak = params.pulse.t0 + params.pulse.dt * np.argmax(params.pulse.v)
     assert 2e-9 < peak < 3e-9  # after the channel's 2 ns flight
-    assert 0.1 < params.pulse.v.max() < 0.8  # less than the 0.8 V open-circuit level
+    # the channel's pulse through the stand-in's poles: 0.198 V (this test's run), well below the
+    # 0.8 V open-circuit level; 0.01 V of room, so a pulse of twice or half fails
+    assert params.pulse.v.max() == pytest.approx(0.198, abs=0.01)
     assert params.pulse.dt <= 10e-12 and UI == 500e-12
     assert "stand-in" in nominal.__doc__

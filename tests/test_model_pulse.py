@@ -58,9 +58,13 @@ def test_board_caps_pass_the_pulse():
     plain = pulse.pulse_response(front(pulse.GRID), board_cap=None)
     caps = pulse.pulse_response(front(pulse.GRID))
     assert np.max(np.abs(caps.v - plain.v)) < 1e-3 * plain.v.max()
-    # the chain does use the caps: 10 nF a side takes 1/10 of the DC bin's rule's margin ...
+    # the chain does use the caps: 10 nF a side takes 1/10 of the DC bin's rule's margin, and
+    # the pulse moves ten times as far as with 100 nF (the caps' impedance goes as 1/C: 4.8e-4
+    # against 4.8e-5 of the peak in this test's run) ...
     smaller = pulse.pulse_response(front(pulse.GRID), board_cap=10e-9)
-    assert 1e-4 * plain.v.max() < np.max(np.abs(smaller.v - plain.v)) < 1e-2 * plain.v.max()
+    moved_10n = np.max(np.abs(smaller.v - plain.v))
+    assert moved_10n < 1e-2 * plain.v.max()
+    assert moved_10n == pytest.approx(10 * np.max(np.abs(caps.v - plain.v)), rel=0.1)
     # ... and 10 pF, whose corner lies above the first bin, is refused
     with pytest.raises(pulse.PulseError, match="shorts"):
         pulse.pulse_response(front(pulse.GRID), board_cap=10e-12)

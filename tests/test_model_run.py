@@ -53,6 +53,12 @@ def test_missing_data_samplers_fail():
 def test_standin_runs_and_orders_its_figures():
     figures = run.run_model(nominal.nominal_params(), BITS)
     assert 0 < figures.eye_height < figures.det_height
+    # the noise at 1e-12 (7.034 sigma) and the residual offset cost at least their own share of
+    # the height: 2 (7.034 x 1.41 + 3.2) = 26.3 mV (46.1 mV in this test's run, the jitter's too)
+    params = nominal.nominal_params()
+    floor = 2 * (7.034 * params.noise + figures.offset)
+    assert figures.det_height - figures.eye_height >= floor
+    assert floor * 1e3 == pytest.approx(26.3, abs=0.1)
     assert 0 < figures.timing_margin < figures.span < figures.det_width
     assert figures.bathtub_ber.min() < 1e-12 and figures.bathtub_ber.max() == pytest.approx(0.5, abs=0.01)
     assert len(figures.bathtub_phase) == len(figures.bathtub_ber)

@@ -100,7 +100,10 @@ def test_read_times_from_t_read():
     reads = run_lane.read_times(t, {"v(ck250)": ck250(t, 1.005e-9)}, 1.8)
     assert len(reads) == run_lane.READS
     assert reads[0] >= run_lane.T_READ and reads[0] - 4e-9 < run_lane.T_READ
-    assert np.allclose(np.diff(reads), 4e-9)
+    # CK250 falls at 1.005 + 4 n ns: the first at or after T_READ (14 ns) is 17.005 ns (in ps,
+    # since np.allclose's atol of 1e-8 would pass any spacing within 10 ns)
+    assert reads[0] * 1e12 == pytest.approx(17005.0, abs=1e-3)
+    assert np.diff(reads) * 1e12 == pytest.approx(np.full(len(reads) - 1, 4000.0), abs=1e-3)
 
 
 def test_read_times_refuses_a_short_run():
