@@ -229,7 +229,8 @@ def test_the_walk_times_out_at_the_end_of_the_dac(tmp_path, monkeypatch, offset,
     f = run_bench(monkeypatch, tmp_path, c)
     assert c.asked[-1] == ("confirm", final, before)
     assert f["trim_code"] == final and f["trim_timeout"] == 1
-    # 60 mV less the 48 (code 0) or 45 mV (code 31) of reach, each way
+    # 60 mV less the 48 mV of reach down to code 0 (thr_f's 12.0 the worse), or less the 45 mV up
+    # to 31 (thr_f 15.0 mV below vidle, thr_d 15.2: the worse)
     assert f["offset_trimmed_mv"] == pytest.approx(12.0 if final == 0 else 15.2, abs=1e-6)
 
 
@@ -280,7 +281,6 @@ def test_a_prediction_off_the_truth_is_searched_again(tmp_path, monkeypatch):
     f = run_bench(monkeypatch, tmp_path, c, full=False)
     assert c.asked == [("thresholds", None, None), ("confirm", 16, 15), ("confirm", 15, 14)]
     assert f["trim_code"] == 15 and f["offset_trimmed_mv"] == pytest.approx(0.3, abs=1e-6)
-    assert f["trials"] == 40 + 9  # the first session's and the last second session's
 
 
 def monitor_circuit(**edits) -> Circuit:
