@@ -396,9 +396,7 @@ def test_a_garbled_number_is_refused(tmp_path, monkeypatch, session, name, value
     refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, **{session: {name: value}}))
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="spice.measures passes a number garbled within [-+0-9.eE] to float() unchecked")
-@pytest.mark.parametrize("value", ["1.2.3e-3", "--1e-3", "-", "e", "eight"])
+@pytest.mark.parametrize("value", ["1.2.3e-3", "--1e-3", "-", "e", "eight", "1.0e-03x"])
 def test_a_number_garbled_within_its_characters_is_refused_as_a_bench_error(tmp_path, monkeypatch, value):
     refused(monkeypatch, tmp_path, circuit("sampler", 6.9 * MV, first={"thr_16": value}))
 
