@@ -15,20 +15,30 @@ Topology
   VDD. It is the only DC path of the inputs behind the board's coupling capacitors.
 
 Operating point (tt, 1.8 V, 27 C): CT = INP = INN = 1.246 V (1.184 V at ss 1.71 V, 1.308 V at
-ff 1.89 V: inside the 1.15 to 1.40 V that the ctle accepts); the divider draws 25 uA from VDD;
-no DC current in RP and RN once the coupling capacitors are charged.
+ff 1.89 V: inside the 1.15 to 1.40 V that the ctle accepts); the divider draws 25.4 uA from VDD
+(21.2 uA at ss, resistors high; 30.6 uA at ff, resistors low); no DC current in RP and RN once the
+coupling capacitors are charged. Figures of this sheet: benches/blocks/rx_term_tb.sp, schematic,
+at signoff's corners (tt; ss 1.71 V 100 C with res and cap high; ff 1.89 V 0 C with res and cap
+low).
 
 Sizes and reasons
 - RP, RN: 4 parallel units of 5.73 um x 2.25 um each. A unit is 345.8 ohm.um / 5.885 um = 58.8
   ohm of heads (the two contact heads of the kit model) plus 325 ohm/sq x (2.25 + 0.247) um /
   5.73 um = 141.3 ohm of body: 200.1 ohm; four in parallel give 50.0 ohm, 100.0 ohm differential
   at 27 C. The heads are 29 % of it and have no temperature coefficient; the body rises by
-  0.05 %/C: term_ohm is 100.1 ohm at tt 27 C, 103.0 ohm at ss 100 C and 99.4 ohm at ff 0 C
-  (benches/blocks/rx_term_tb.sp). 23 um of total width keeps the signal current density low
+  0.05 %/C. The cell's differential resistance (term_cell_ohm) is 100.1 ohm at tt, 116.9 ohm at
+  ss and 85.4 ohm at ff: the kit's resistor corners, not temperature, set the spread (with nominal
+  resistors, the ss and ff transistor sections alone, the cell gave 103.0 ohm at 100 C and
+  99.4 ohm at 0 C). At the pads, with the pads' metal in series (term_ohm, the differential
+  input resistance at DC): 102.0 / 119.5 / 86.8 ohm at tt / ss / ff. 23 um of total width keeps the signal current density low
   (4 mA peak, 0.2 mA/um) and the units lay out as four matched stripes a side. Their
   poly-to-substrate capacitance (about 10 fF at INP and at INN) adds to the 200 fF of the pad.
-- Behind two rx_pad and with a ctle input stand-in, the differential input impedance at 1 GHz
-  is 101.4 - j7.3 ohm, SDD11 -28.6 dB (tt); -26.5 dB at ss and -29.6 dB at ff; -22.9 dB at 2 GHz.
+- Behind two rx_pad (200 fF each) and with the front end behind it (spice/rx_afe.spice: ctle,
+  ctle2, the sampler bank's gates and wire), the differential input impedance at 1 GHz is
+  101.4 - j7.8 ohm at tt (ss 118.3 - j12.2, ff 86.5 - j5.0 ohm); SDD11 at 1 / 2 / 4 GHz:
+  -28.1 / -22.2 / -16.3 dB at tt, -19.9 / -17.8 / -13.8 dB at ss, -22.3 / -20.6 / -17.0 dB at ff.
+  At ss and ff the DC resistance sets most of it (119.5 ohm alone gives -21.0 dB, 86.8 ohm
+  -23.0 dB); towards 4 GHz the pads' and the front end's capacitance add to it.
 - C1: 4 x 22 um x 22 um, 3.9 pF: 41 ohm at 1 GHz, 160 ohm at 250 MHz for the common mode;
   with the divider's 15 kohm it filters VDD noise on CT above 2.7 MHz. A differential signal
   does not use it (CT is a virtual ground for it).
