@@ -61,12 +61,20 @@ benches/blocks/sa_tb.sp at tt unless named)
   decision did not reach QP within the cycle (960 ps). The version before the race fix had a margin of 134 / 87 / 26 / -3 ps
   at ss at 5 mV / 1 mV / 0.1 mV / 10 uV (the same bench), with 1.18 mV of memory: the race fix and the larger latch cost
   about 50 to 100 ps at small overdrive.
-  Runs for ss and ff, and the kick below, were made with the DAC's CP/CN at 0.4 pF. sa_tb at 5 mV (rise / fall):
-  289 / 317 ps tt, 371 / 415 ps ss, 227 / 251 ps ff.
-- Kickback, five samplers on one input pair behind both ctle stages (benches/blocks/sa_kick_tb.sp): the input CM drops
-  52.5 mV below its level before CKD rises (D0 and MON), minimum 1.238 V (ss 46.7 mV, 1.231 V; ff 56.3 mV, 1.222 V);
-  the decision-dependent differential part 0.060 mV. The version before: 62.9 mV, 1.228 V (same bench and ctle netlist);
-  no remedy at the input is in this version (docs/failures/sa-kickback-neutralisation.md).
+  Runs for ss and ff were made with the DAC's CP/CN at 0.4 pF (the kick below: at 0.8 pF, as now). sa_tb at 5 mV
+  (rise / fall): 289 / 317 ps tt, 371 / 415 ps ss, 227 / 251 ps ff.
+- Kickback, five samplers on one input pair at the lane's phases behind the slice's front end (pads, rx_term, ctle,
+  ctle2, wire loads; MON at CKD's phase; benches/blocks/sa_kick_tb.sp, schematic, signoff's corners): the input CM
+  drops 53.7 mV below its level before CKD rises (D0 and MON), minimum 1.238 V (ss 48.7 mV, 1.233 V; ff 54.9 mV,
+  1.218 V). Decision-dependent differential kick (half the difference of the two decision states, against each state's
+  DC input), at the lane level (+/-148 mV of input at tt, half the lane's eye): 8.9 mV peak, inside D0's and MON's own
+  integration window (ss 8.7, ff 7.9 mV); inside E0's / D1's / E1's window 4.4 / 3.5 / 3.8 mV with all five clocked
+  (ss 4.8 / 3.6 / 4.0, ff 3.8 / 3.1 / 3.5 mV), of which D0 and MON leave 1.1 / 1.7 / 0.6 mV (ss 2.3 / 2.3 / 0.4, ff
+  0.5 / 1.3 / 0.4 mV). At +/-17 mV of input (tt): 3.8 mV peak (ss 3.7, ff 4.0 mV); D0 and MON leave 1.5 / 1.8 / 2.4 mV
+  in E0's / D1's / E1's window (ss 1.7 / 2.3 / 2.7, ff 0.9 / 1.4 / 1.4 mV). The windows run from the clock's 0.5 V
+  crossing to the XP/XN mean at VDD - 0.5 V: 52 ps at tt (ss 61, ff 44 ps). The part that does not depend on the
+  decision (half the sum) is below 0.02 mV: the 0.060 mV stated here before was that part. No remedy is in this
+  version, none holds for the decision-dependent part (docs/failures/sa-kickback-neutralisation.md).
 - Input capacitance at 100 MHz: 3.9 fF in reset, 10.6 fF after a decision; CK 21.4 fF.
 - IDD 257 uA mean at 1 GHz, decisions alternating (ss 254, ff 264 uA); 198 uA before (larger trim pair, latch,
   reset pfets and set inverters).
@@ -81,7 +89,7 @@ Sizes and why (all L = 0.15 um except the two pairs)
 - M7-M10 reset pfets W=1.5: with 1 um the latch nodes kept 2 mV of LP - LN at the end of the reset at ss, a memory of
   1.2 mV of the last decision; 1.5 um leaves 0.35 mV and the memory falls to -0.60 mV (ss). CK load 21.4 fF.
 - M1/M2 input pair W=4 nf=2 L=0.3: not made larger: the kick on the shared input and the load on the ctle grow with its
-  area (3.9/10.6 fF at the ctle's output and the 58 mV of CM kick above).
+  area (3.9/10.6 fF at the ctle's output and the CM and decision-dependent kick above).
 - M1A/M2A trim pair W=8 nf=2 L=0.6: the W/L of the input pair, so one mV at TRP/TRN moves the threshold about one mV, with
   four times its gate area: the trim pair's mismatch was about half of the sampler's offset (a 10-seed comparison:
   the same seeds gave 16.0 mV rms with it against 20.6 with 4/0.3). Its gates sit on the DAC's 0.4 pF, so its area costs

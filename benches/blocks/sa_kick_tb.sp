@@ -8,8 +8,7 @@
 * feeding both ctle stages and the DACs from IREF; each sa's QP/QN loaded by a kit inverter
 * (n 2 / p 4 um, the demux D input) and a 3 x 3 um kit MIM (about 20 fF of wire). The sampler
 * bank's distribution wire, 37 fF a side (C_WL_SIP/SIN of rx_slice.spice), and the clock nets'
-* wire loads of rx_slice.spice stand on the nets. The samplers see ctle2's own output impedance
-* (about 0.5 kohm a side).
+* wire loads of rx_slice.spice stand on the nets. The samplers see ctle2's own output impedance.
 *
 * Corner: the deck includes the corner header named by the environment variable SIGNOFF_HEADER
 * (models, .temp, .param vdd), the header signoff gives a command bench; outside signoff,
@@ -25,13 +24,15 @@
 * centre tap's level 9/13 VDD (rx_term's divider), DC-coupled so that each data state is a DC
 * state; the clocks rail-to-rail 1 GHz squares with 50 ps 20-80 % edges through 50 ohm (the pi
 * output buffers); DAC codes static CMOS levels.
-* Stimulus: two transients of 7.5 ns, each from its own operating point: state 1 (+dv, every
-*   sampler decides 1) and state 0 (-dv, every sampler decides 0). dv = 0.53 V gives about
-*   +/-150 mV at SIP - SIN (printed: kick_vin_mv), half the lane's eye at D0's decision instants
-*   (313 mV at tt). Both transients use the same clocks and a 2 ps output grid (.options interp),
-*   so that the two states compare point by point. A second pair of transients clocks D0 and MON
-*   alone (CKE, CKDB, CKEB held low: E0, D1, E1 stay in reset, their input capacitance on the
-*   node): the kick of "this one" alone.
+* Stimulus: pairs of transients of 7.5 ns, each from its own operating point: state 1 (+dv, every
+*   sampler decides 1) and state 0 (-dv, every sampler decides 0). Two levels: dv = 0.53 V gives
+*   about +/-150 mV at SIP - SIN (kick_vin_mv), half the lane's eye at D0's decision instants
+*   (312.8 mV at tt, bench lane); dv = 0.06 V about +/-17 mV (kick_small_vin_mv), an input near
+*   the thresholds, where the latch regenerates later. At each level one pair with all five
+*   clocked and one with D0 and MON alone (CKE, CKDB, CKEB held low: E0, D1, E1 stay in reset,
+*   their input capacitance on the node): the kick of "this one" alone. Eight transients; all use
+*   the same clocks and a 2 ps output grid (.options interp), so that two states compare point by
+*   point.
 * Reference: the kick-free input of each state is its operating point (the gates draw no DC
 *   current): k1(t) = vd1(t) - vd1(0), k0(t) = vd0(t) - vd0(0), vd = V(SIP) - V(SIN). So the kick's
 *   mean over the cycle counts too (an excursion from the value just before a clock edge would
@@ -48,7 +49,8 @@
 *   window is the largest |dd| (or |dc|) over it: a bound on what that sampler's integration can
 *   see, not a weighted mean.
 * Figures (name = value; all at SIP/SIN, mV unless named):
-*   kick_vin_mv            the state-1 DC input, V(SIP) - V(SIN) at the operating point
+*   kick_vin_mv            the state-1 DC input, V(SIP) - V(SIN) at the operating point, at the
+*                          lane level (the figures below are at that level unless named small)
 *   kick_cm_jump_mv        largest drop of the input CM (both states' mean) below its value just
 *                          before CKD rises, over the cycle (D0 and MON evaluate together)
 *   kick_cm_min_v          lowest input CM over the cycle, the lower of the two states
@@ -61,12 +63,17 @@
 *   kick_alone_dd_peak_mv, kick_alone_dd_e0_mv, _d1_mv, _e1_mv   D0 and MON clocked alone: their
 *                          decision-dependent kick, its peak and inside the windows of E0, D1, E1
 *                          (the windows of the all-clocked run, at the lane's phases)
+*   kick_small_vin_mv, kick_small_dd_peak_mv, kick_small_dd_d0_mv (_e0, _d1, _e1),
+*   kick_small_dc_peak_mv, kick_small_alone_dd_peak_mv (_e0, _d1, _e1)   the same at the small level
+*   kick_alone_cm_jump_mv  the CM jump with D0 and MON clocked alone
 *   kick_win_d0_start_ps, kick_win_d0_len_ps (and _e0_, _d1_, _e1_)   each window's start after
 *                          CKD's 50 % crossing and its length
-*   kick_dd_settle_mv      largest |dd| change from the sixth cycle to the seventh (all clocked)
+*   kick_dd_settle_mv      largest |dd| change from the sixth cycle to the seventh, of the four
+*                          pairs
 *   kick_failures          count of failed checks: a measure that did not find its crossing, a
-*                          sampler that did not decide as driven, a failed self-test
-* Self-test: before the figures, the same measurement code runs on synthetic states with a known
+*                          sampler that did not decide as driven, a missing run, inputs not as
+*                          stated, a failed self-test
+* Self-test: before the figures are made, the same measurement code runs on synthetic states with a known
 *   kick (dd 3 mV in E0's window and -1.5 mV in D1's, dc -10 mV at D0's edge), in both orders of
 *   the states; a wrong half, a swapped sum and difference or a wrong window fails it. The deck
 *   quits with exit code 1 on any failure.
