@@ -47,7 +47,9 @@
 *   over from the input pair): the time over which the input pair integrates the input. Each
 *   window is measured in both states of the all-clocked run and the union taken. The figure in a
 *   window is the largest |dd| (or |dc|) over it: a bound on what that sampler's integration can
-*   see, not a weighted mean.
+*   see, not a weighted mean. The sampler bench's decision instant at tt (28.8 ps after CK's
+*   crossing, code 16) lies inside the window, near its end (docs/failures/
+*   sa-kickback-neutralisation.md: how the figures move with a longer window).
 * Figures (name = value; all at SIP/SIN, mV unless named):
 *   kick_vin_mv            the state-1 DC input, V(SIP) - V(SIN) at the operating point, at the
 *                          lane level (the figures below are at that level unless named small)

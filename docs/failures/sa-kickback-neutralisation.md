@@ -50,7 +50,12 @@ the slice's front end with pads, rx_term, ctle and ctle2 and their wire loads; f
 the lane's phases, MON at CKD's; each state a DC state from its own operating point; signoff's
 corners with their resistor and capacitor corners). "In a window" is the largest value inside a
 sampler's integration window (its clock's 0.5 V crossing to its XP/XN mean at VDD - 0.5 V: 52 ps
-at tt, 61 ps at ss, 44 ps at ff, from 16 to 18 ps before the clock's 50 % crossing).
+at tt, 61 ps at ss, 44 ps at ff, from 16 to 18 ps before the clock's 50 % crossing). The
+sampler's decision instant at tt (the sampler bench's aperture session at code 16: 28.8 ps after
+CK's crossing) lies inside it, 6.7 ps before its end, so the input may still count after the
+window ends: over a window running on to 74.5 ps (twice the aperture's distance from the start;
+from the printed tt waveform) the figures stay the same except D1's for D0 and MON alone, 1.6 to
+3.6 mV, the reset's kick rising through D1's evaluation.
 
 | at the sampler input | tt | ss | ff |
 |---|---|---|---|
