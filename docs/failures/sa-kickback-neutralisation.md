@@ -54,7 +54,7 @@ at tt, 61 ps at ss, 44 ps at ff, from 16 to 18 ps before the clock's 50 % crossi
 sampler's decision instant at tt (the sampler bench's aperture session at code 16: 28.8 ps after
 CK's crossing) lies inside it, 6.7 ps before its end, so the input may still count after the
 window ends: over a window running on to 74.5 ps (twice the aperture's distance from the start;
-from the printed tt waveform) the figures stay within 0.3 mV except D1's for D0 and MON alone, 1.7
+from the printed tt waveform) the figures stay within 0.4 mV except D1's for D0 and MON alone, 1.7
 to 3.6 mV, the reset's kick rising through D1's evaluation.
 
 | at the sampler input | tt | ss | ff |
