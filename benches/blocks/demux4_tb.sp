@@ -18,7 +18,8 @@
 * div4_idd_ua and demux4_idd_ua (mean supply currents, 8 CK4 periods).
 * Run at tt (ngspice, the schematic netlists of build/xschem): demux_errors 0 of 18 nibbles;
 * ck_cin_ff 18.7 (div4 15.5, its CK and CKR together; demux4 3.2); div4_idd_ua 71.6;
-* demux4_idd_ua 94.3; CK4 first rising 106 ps after edge 8 (a meas added to a copy of the
+* demux4_idd_ua 118.9 (94.3 before demux4's shift-register clock got its delay chain, which left
+* ck_cin_ff as it was); CK4 first rising 106 ps after edge 8 (a meas added to a copy of the
 * deck). Before div4's reset retiming (ports CK RSTB CK4, same bench): 13.6 (10.4; 3.2), 63.3
 * and 92.7, CK4 first on edge 7.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,5 +1,7 @@
 * sa_clkq_tb: clock-to-output of the sampler sa against overdrive, 5 mV down to 10 uV, and its
-* margin against the demux's capture edge (demux4 takes QP on CK falling).
+* margin against CK's falling crossing (where demux4 took QP before its shift-register clock got
+* a delay chain; it now takes QP on its ck_p falling, 236 / 306 / 191 ps after CK's falling
+* crossing at tt / ss / ff: benches/blocks/sampler_nibble.py measures that capture margin).
 * Run from the project root: ngspice -b benches/blocks/sa_clkq_tb.sp (after make netlists).
 * Corner: tt, 1.8 V, 27 C as written; for ss/ff use the lib section ss/ff, vdd 1.71/1.89 and
 * temperature 100/0 C; vcm is the input common mode (1.20 to 1.35 V).
@@ -18,7 +20,7 @@
 * so that a late decision counts as the decision it is)
 * to 0.15 uV (17 steps from +/-10 mV). The test input is then thr_up + od or thr_dn - od for
 * od = 5 mV, 1 mV, 0.1 mV and 10 uV, and the bench prints the delay from CK's rising crossing
-* to QP's mid-rail crossing, and the margin to CK's falling crossing (the demux's capture edge):
+* to QP's mid-rail crossing, and the margin to CK's falling crossing (see above):
 *   clkq_rise_ps_<od>, clkq_fall_ps_<od>, capture_margin_ps_<od> (the lesser of the two edges)
 *   thr_up_mv, thr_dn_mv, and their difference (the hysteresis, to 0.5 uV)
 
