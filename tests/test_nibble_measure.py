@@ -1,5 +1,11 @@
 """The sampler nibble bench's measurements (benches/blocks/nibble_measure.py) on signals with
-known answers, on both orders where a worst is picked, and on garbled input."""
+known answers, on both orders where a worst is picked, and on garbled input.
+
+Each mutation below, applied alone to nibble_measure.py, was run under this file and failed it:
+nibble bits in reverse order (Q0 the latest); a nibble one edge late; setup and hold swapped;
+the capture clock's rising edge taken for its falling one; the load margins' worst taken as
+the largest; the search's check that decisions rise with the input dropped.
+"""
 import numpy as np
 import pytest
 
