@@ -26,16 +26,21 @@
 * monitor on CKM. Each sampler's demux4 loads its nibble on its own CK4 rising, Q0 the
 * earliest of its four bits.
 * Reset: RSTB (active low) may rise at any moment, from the logic or a pin: no window against
-* any clock. Its fall clears every divider at once (asynchronous). Its rise is retimed: D0's
-* div4 takes it on CKDB rising (rt1) and passes it on as R1 (D0's RSTBO); each divider takes
-* R1 (D0 its own rt1) on its CKR and lets its counter go at its own CK falling edge (rt2), and
-* its CK4 first rises on the next CK rising edge. Calling N0 the CKD rising edge on which CK250
-* first rises, D0's rt1 took RSTB at N0 - 1.5 ns (on CKDB; an RSTB rise at any moment lands on
-* one CKDB edge or the next, and either is fine, as everything after it counts from that
-* edge); R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the route: 0.28 ns at tt,
+* any clock. Its fall clears every divider at once (asynchronous). Its rise is synchronised,
+* then retimed: D0's div4 (SYNC high) takes it into a two-flop synchroniser on CKDB rising (s1
+* at N0 - 3.5 ns, s2 at N0 - 2.5 ns), its rt1 takes s2's output on CKDB rising and passes it
+* on as R1 (D0's RSTBO); each other divider (SYNC low: R1 is already synchronous) takes R1 on
+* its CKR, D0 its own rt1's output, and each lets its counter go at its own CK falling edge
+* (rt2), and its CK4 first rises on the next CK rising edge. Calling N0 the CKD rising edge on
+* which CK250 first rises, D0's s1 took RSTB at N0 - 3.5 ns (on CKDB; an RSTB rise at any
+* moment lands on one CKDB edge or the next, and either is fine, as everything after it counts
+* from that edge: a rise close to the edge may leave s1 slow to resolve, and s2 gives it one
+* more period, so that rt1, the only flop whose output leaves D0, never sees it) and rt1 took
+* s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the route: 0.28 ns at tt,
 * 0.36 ns at ss, 0.23 ns at ff, with six or seven dividers on R1 in div4_align.py). The clocks, chosen so that no data or edge divider takes R1 or its own rt1 output
 * within about 100 ps of the moment it changes:
-*   D0  CK = CKD   CKR = CKDB  rt1 at N0 - 1.5 ns (RSTB), rt2 at N0 - 0.5 ns, CK4 at N0
+*   D0  CK = CKD   CKR = CKDB  s1, s2 at N0 - 3.5, N0 - 2.5 ns (RSTB), rt1 at N0 - 1.5 ns,
+*                              rt2 at N0 - 0.5 ns, CK4 at N0
 *   E0  CK = CKE   CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 - 0.25 ns, CK4 at N0 + 0.25 ns
 *   D1  CK = CKDB  CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0, CK4 at N0 + 0.5 ns
 *   E1  CK = CKEB  CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 + 0.25 ns, CK4 at N0 + 0.75 ns
@@ -85,10 +90,10 @@ xbias IREF IB_CTLE1 IB_CTLE2 IB_PID IB_PIE IB_PIM IB_TD0 IB_TD1 IB_TE0 IB_TE1 IB
 xpid CKI CKIB CKQ CKQB PID0 PID1 PID2 PID3 PID4 PID5 CKD CKDB IB_PID VDD VSS pi
 xpie CKI CKIB CKQ CKQB PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 CKE CKEB IB_PIE VDD VSS pi
 xpim CKI CKIB CKQ CKQB PIM0 PIM1 PIM2 PIM3 PIM4 PIM5 CKM CKMB IB_PIM VDD VSS pi
-xd0 SIP SIN CKD CKDB RSTB TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 IB_TD0 D0Q0 D0Q1 D0Q2 D0Q3 CK250 R1 VDD VSS sampler
-xd1 SIP SIN CKDB CKE R1 TD1_0 TD1_1 TD1_2 TD1_3 TD1_4 IB_TD1 D1Q0 D1Q1 D1Q2 D1Q3 CK4_D1 RSTBO_D1 VDD VSS sampler
-xe0 SIP SIN CKE CKE R1 TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 IB_TE0 E0Q0 E0Q1 E0Q2 E0Q3 CK4_E0 RSTBO_E0 VDD VSS sampler
-xe1 SIP SIN CKEB CKE R1 TE1_0 TE1_1 TE1_2 TE1_3 TE1_4 IB_TE1 E1Q0 E1Q1 E1Q2 E1Q3 CK4_E1 RSTBO_E1 VDD VSS sampler
+xd0 SIP SIN CKD CKDB RSTB VDD TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 IB_TD0 D0Q0 D0Q1 D0Q2 D0Q3 CK250 R1 VDD VSS sampler
+xd1 SIP SIN CKDB CKE R1 VSS TD1_0 TD1_1 TD1_2 TD1_3 TD1_4 IB_TD1 D1Q0 D1Q1 D1Q2 D1Q3 CK4_D1 RSTBO_D1 VDD VSS sampler
+xe0 SIP SIN CKE CKE R1 VSS TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 IB_TE0 E0Q0 E0Q1 E0Q2 E0Q3 CK4_E0 RSTBO_E0 VDD VSS sampler
+xe1 SIP SIN CKEB CKE R1 VSS TE1_0 TE1_1 TE1_2 TE1_3 TE1_4 IB_TE1 E1Q0 E1Q1 E1Q2 E1Q3 CK4_E1 RSTBO_E1 VDD VSS sampler
 xmon SIP SIN CKM CKM R1 TM0 TM1 TM2 TM3 TM4 TM5 TM6 IB_TM MQ0 MQ1 MQ2 MQ3 CK4_M RSTBO_M VDD VSS monitor
 * Sampler input: ctle 2 to the five samplers, a 125 um spine plus 10 um stubs.
 C_WL_SIP SIP VSS 37f

@@ -197,7 +197,7 @@ Vm6 m6 0 {vsup}
 * sampler D0
 Xdac_d0 t0 t1 t2 t3 t4 op_d0 on_d0 ib_td0 vdd 0 sa_dac5
 Xsa_d0 c2p c2n ckd qp_d0 qn_d0 vdd 0 op_d0 on_d0 sa
-Xdiv_d0 ckd ckdb rstb ck4_d0 r1 vdd 0 div4
+Xdiv_d0 ckd ckdb rstb vdd ck4_d0 r1 vdd 0 div4
 Xdmx_d0 qp_d0 ckd ck4_d0 q0_d0 q1_d0 q2_d0 q3_d0 vdd 0 demux4
 Cqp_d0 qp_d0 0 10f
 Cqn_d0 qn_d0 0 10f
@@ -210,7 +210,7 @@ Cq3_d0 q3_d0 0 20f
 * sampler D1
 Xdac_d1 t0 t1 t2 t3 t4 op_d1 on_d1 ib_td1 vdd 0 sa_dac5
 Xsa_d1 c2p c2n ckdb qp_d1 qn_d1 vdd 0 op_d1 on_d1 sa
-Xdiv_d1 ckdb cke r1 ck4_d1 rstbo_d1 vdd 0 div4
+Xdiv_d1 ckdb cke r1 0 ck4_d1 rstbo_d1 vdd 0 div4
 Xdmx_d1 qp_d1 ckdb ck4_d1 q0_d1 q1_d1 q2_d1 q3_d1 vdd 0 demux4
 Cqp_d1 qp_d1 0 10f
 Cqn_d1 qn_d1 0 10f
@@ -222,7 +222,7 @@ Cq3_d1 q3_d1 0 20f
 * sampler E0
 Xdac_e0 t0 t1 t2 t3 t4 op_e0 on_e0 ib_te0 vdd 0 sa_dac5
 Xsa_e0 c2p c2n cke qp_e0 qn_e0 vdd 0 op_e0 on_e0 sa
-Xdiv_e0 cke cke r1 ck4_e0 rstbo_e0 vdd 0 div4
+Xdiv_e0 cke cke r1 0 ck4_e0 rstbo_e0 vdd 0 div4
 Xdmx_e0 qp_e0 cke ck4_e0 q0_e0 q1_e0 q2_e0 q3_e0 vdd 0 demux4
 Cqp_e0 qp_e0 0 10f
 Cqn_e0 qn_e0 0 10f
@@ -234,7 +234,7 @@ Cq3_e0 q3_e0 0 20f
 * sampler E1
 Xdac_e1 t0 t1 t2 t3 t4 op_e1 on_e1 ib_te1 vdd 0 sa_dac5
 Xsa_e1 c2p c2n ckeb qp_e1 qn_e1 vdd 0 op_e1 on_e1 sa
-Xdiv_e1 ckeb cke r1 ck4_e1 rstbo_e1 vdd 0 div4
+Xdiv_e1 ckeb cke r1 0 ck4_e1 rstbo_e1 vdd 0 div4
 Xdmx_e1 qp_e1 ckeb ck4_e1 q0_e1 q1_e1 q2_e1 q3_e1 vdd 0 demux4
 Cqp_e1 qp_e1 0 10f
 Cqn_e1 qn_e1 0 10f
@@ -246,7 +246,7 @@ Cq3_e1 q3_e1 0 20f
 * monitor sampler
 Xdac_mn m0 m1 m2 m3 m4 m5 m6 op_mn on_mn ib_tm vdd 0 sa_dac7
 Xsa_mn c2p c2n ckm qp_mn qn_mn vdd 0 op_mn on_mn sa
-Xdiv_mn ckm ckm r1 ck4_mn rstbo_mn vdd 0 div4
+Xdiv_mn ckm ckm r1 0 ck4_mn rstbo_mn vdd 0 div4
 Xdmx_mn qp_mn ckm ck4_mn q0_mn q1_mn q2_mn q3_mn vdd 0 demux4
 Cqp_mn qp_mn 0 10f
 Cqn_mn qn_mn 0 10f

@@ -52,7 +52,7 @@ Vd ds 0 PWL(0 0 0.6583n 0 0.7417n {vdd} 2.6583n {vdd} 2.7416n 0 3.6583n 0 3.7416
 + 77.7416n {vdd} 78.6583n {vdd} 78.7416n 0)
 Rd ds d 50
 
-XDIV ckd ckd rstb ck4 ro vddd 0 div4
+XDIV ckd ckd rstb 0 ck4 ro vddd 0 div4
 C_WL_RO ro 0 2f
 XDMX d ckm ck4 q0 q1 q2 q3 vddm 0 demux4
 
