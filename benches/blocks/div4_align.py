@@ -1,42 +1,66 @@
-"""div4 alignment bench: the five dividers of the slice released by RSTB at 16 moments.
+"""div4 alignment bench: the five dividers of the slice released by RSTB, at moments found by
+bisection around the critical instant (where CK250's first rise moves by one period) and
+away from it.
 
-Block bench (schematic, build/xschem), used while designing div4's reset retiming; signoff
-does not run it. From /work/main:
+Block bench (schematic, build/xschem), used while designing div4's reset path; signoff does
+not run it. From the repository root, after `make netlists`:
 
-    build/venv/bin/python benches/blocks/div4_align.py align tt ss ff   # 16 release moments
+    build/venv/bin/python benches/blocks/div4_align.py align tt ss ff   # bisection and bank
+    build/venv/bin/python benches/blocks/div4_align.py tau ss           # s1's tau, D0 alone
     build/venv/bin/python benches/blocks/div4_align.py sweep tt ss ff   # monitor phase sweep
 
-The circuit, one deck a release moment (run folder build/div/align/CORNER/):
+The circuit (run folder build/div/align/CORNER/, one deck a release moment):
 - Clocks: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges, each through 50 ohm: CKD rises
   (50 % at the source) at 0.5 ns + k ns, CKE 250 ps later, CKDB 500 ps, CKEB 750 ps; the monitor
   clocks at the phases PHASES_PS after CKD (one monitor divider a phase). Each clock net carries
   a kit MIM capacitor of about 20 fF standing in for its sampler's clock input and the wire.
-- Dividers wired as in rx_slice.spice: D0 (CK = CKD, CKR = CKDB) takes RSTB; its RSTBO is the
-  retimed reset R1 of the others: E0 (CKE, CKR = CKE), D1 (CKDB, CKR = CKE), E1 (CKEB, CKR =
-  CKE), each monitor (CKM, CKR = CKM). R1 carries a kit MIM capacitor of about 22 fF (its route
-  along the bank, 100 um) and the clears of all the dividers on it: six in the align run, ten
-  in the sweep, against four in the slice, so R1 is slower here than there.
-- Load on each CK4: a demux4 (its CK and CK4 inputs on the divider's clock, D at 0 V) and a kit
-  MIM capacitor of about 23 fF (the logic's register clock pin and the wire) for the dividers in
-  REAL_LOAD; the other monitor dividers (and all of them in the sweep) carry kit MIM
-  capacitors in the demux4's place (about 26 fF on CK4, 3 fF on the clock), to keep runs short.
-- RSTB: low from the start, released through 1 kohm with a 50 ps 20-80 % edge at 1.0 ns +
-  k * 62.5 ps, k = 0..15 (16 moments across one CKD period).
+- RSTB: low from the start, released through 1 kohm with a 50 ps 20-80 % edge (83 ps 0-100 %),
+  its pin carrying a kit MIM capacitor of about 22 fF (its 100 um route in rx_slice).
+- The bank (deck()): the dividers wired as in rx_slice.spice: D0 (CK = CKD, CKR = CKDB,
+  SYNC = VDD) takes RSTB; its RSTBO is the retimed reset R1 of the others (SYNC = VSS): E0
+  (CKE, CKR = CKE), D1 (CKDB, CKR = CKE), E1 (CKEB, CKR = CKE), each monitor (CKM, CKR = CKM).
+  R1 carries a kit MIM capacitor of about 22 fF (its route along the bank, 100 um) and the
+  clears of the dividers on it: five in the align run, ten in the sweep, against four in the
+  slice, so R1 is slower here than there. Load on each CK4: a demux4 (its CK and CK4 inputs on
+  the divider's clock, D at 0 V) and a kit MIM capacitor of about 23 fF (the logic's register
+  clock pin and the wire) for the dividers in REAL_LOAD; the monitor dividers carry kit MIM
+  capacitors in the demux4's place (about 26 fF on CK4, 3 fF on the clock).
+- D0 alone (deck_alone()): D0's divider with its demux4, the bank's other loads on its nets as
+  kit MIM capacitors (CKDB about 16 fF more, R1 about 72 fF); a deck a fifth of the bank's.
 
-Figures (align): each divider's first CK4 rising crossing after the release, as a lag after
-D0's (CK250's); a moment is misaligned when any lag is off its stated value by more than 125 ps
-(E0 +250, D1 +500, E1 +750 ps; the monitor as MONITOR_LAG_PS states) or when a CK4 is not
-still high 0.5 ns after its first rise. Prints div4_align_misaligned_CORNER (count of moments),
-the lags' ranges over the moments, the latency from RSTB to CK250's first rise, and CK4's
-highest level while RSTB is low.
+Release moments (align), per corner: on D0 alone, COARSE + 1 moments a quarter period apart
+(the last a period after the first, so that CK250's one-period step lies between two of them),
+then BISECT[corner] halvings of the interval around the step (250 ps / 2**18 = 0.95 fs at ss),
+each moment judged on whether CK250 first rose with the earlier or the later coarse result;
+t_c is the middle of the last interval. Then the bank: at t_c + FULL_COARSE periods, at t_c
+-/+ FULL_BRACKET (which must straddle the bank's own critical instant) and FULL_BISECT[corner]
+halvings between them (0.5 ps at ss). Every bank moment is judged (judge()).
+
+Figures (align), per corner: div4_align_misaligned_CORNER (bank moments at which any divider
+was off), div4_align_moments_CORNER, the lags' ranges over the bank moments, the latency from
+RSTB to CK250's first rise, CK4's highest level while RSTB is low, the bank's last interval;
+on D0 alone: the moments, t_c, the last interval (fs), R1's rise and CK250's first rise after
+their source clock's mid-point (least and largest over all moments: a metastable synchroniser
+that reached R1 would spread them), and D0's s1 (the synchroniser's first flop): its delay
+after the CKDB edge at the moments it took on the earlier edge, and the largest.
+Figures (tau): D0 alone as above (coarse moments and bisection), then releases TAU_DT_PS before
+t_c; s1's delay there fitted as t_d = a - tau ln(dt) (dt = t_c - release) over the delays
+below FIT_DELAY (half a period after its edge s1's master opens to its constant 1 again, which
+cuts a longer metastable state short: those delays are not exponential): tau, a, and
+div4_align_s1_unresolved_chance_CORNER = 2 exp((a - RESOLVE) / tau) / 1 ns, the chance that a
+release, uniform over a period, leaves s1 unresolved RESOLVE after its edge (when s2 takes it),
+with the fitted law taken to hold that far; div4_align_s2_factor_CORNER = exp(-RESOLVE / tau),
+about the further chance that s2 then stays unresolved until rt1 takes it.
 Figures (sweep): one release moment (1.3 ns), D0 and ten monitor dividers at phases 687.5 to
 968.75 ps in 31.25 ps (two-code) steps: the lag at each, and the two phases between which the
 lag steps from phi to phi - 1 ns.
-Exits non-zero, naming the cause, when a simulation or a measure fails.
+Exits non-zero, naming the cause, when a simulation or a measure fails or a moment is
+misaligned.
 """
 
 from __future__ import annotations
 
+import math
 import sys
 from pathlib import Path
 
@@ -47,25 +71,129 @@ import spice  # noqa: E402
 LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 100), "ff": ("ff", 1.89, 0)}
 T_CKD = 0.5e-9  # s: CKD's first rising mid-point at the source
+PERIOD = 1e-9  # s
+CK4_PERIOD = 4e-9  # s
 EDGE = 83.3e-12  # s, 0 to 100 %: 50 ps from 20 to 80 %
 T_RELEASE = 1.0e-9  # s: first release moment
-MOMENTS = 16
-STOP = 6.2e-9  # s: the last release (1.94 ns) plus the latency (up to 2.7 ns), a lag (up to 0.75 ns) and 0.6 ns
+COARSE = 4  # D0-alone coarse moments a period (and one more, a period after the first)
+# D0-alone bisection steps: at ss, where the critical instant matters most, 250 ps / 2**18 =
+# 0.95 fs; at tt and ff 250 ps / 2**12 = 61 fs (to keep their runs short)
+BISECT = {"ss": 18, "tt": 12, "ff": 12}
+FULL_COARSE = [1 / 3, 2 / 3]  # periods after D0-alone's t_c: whole-bank moments away from it
+FULL_BRACKET = 2e-12  # s: the whole bank's bisection starts from D0-alone's t_c -/+ this
+FULL_BISECT = {"ss": 3, "tt": 2, "ff": 2}  # whole-bank bisection steps: 4 ps / 2**3 = 0.5 ps at ss
+FIT_DELAY = 0.45e-9  # s: s1 delays fitted for tau lie below this
+TAU_DT_PS = [3.0, 1.0, 0.3, 0.1]  # ps before t_c: the tau run's releases
+RESOLVE = 0.9e-9  # s after s1's edge: s1_q settled before s2's master closes (less its setup)
+T_CKDB = T_CKD + 500e-12  # s: CKDB's source mid-points, + k ns
+RISES = 1  # CK4 rising crossings read after the release, each divider
+# A deck runs to its release plus the latency (up to 4.8 ns), a lag (up to 0.75 ns), RISES - 1
+# more CK4 periods and 0.6 ns; D0 alone to its release plus 4.8 ns and 0.6 ns.
+STOP_AFTER = 4.8e-9 + 0.75e-9 + (RISES - 1) * CK4_PERIOD + 0.6e-9
+STOP_ALONE = 4.8e-9 + 0.6e-9
 LANE = {"e0": 250.0, "d1": 500.0, "e1": 750.0}  # ps: stated CK4 lag after CK250
-PHASES_PS = [0.0, 500.0, 968.75]  # monitor phases after CKD in the align run
+PHASES_PS = [0.0, 968.75]  # monitor phases after CKD in the align run
 # Stated monitor lag after CK250 (rx_slice.spice): its phase below the step, its phase less
 # 1 ns above it (the step lies between 600 and 800 ps: see the sweep).
 MONITOR_LAG_PS = {0.0: 0.0, 500.0: 500.0, 968.75: -31.25}
 SWEEP_PS = [687.5 + 31.25 * i for i in range(10)]
-TOLERANCE = 125.0  # ps
+TOLERANCE = 125.0  # ps: a lag's largest distance from its stated value; a CK4 period's from 4 ns
+HIGH_FRACTION = 0.8  # of vdd: CK4's least level 0.5 ns after its first rise
 # Dividers loaded with a real demux4; the other monitor dividers carry kit MIM capacitors for
 # it instead (about 26 fF on CK4: demux4's CK4 inverter and the logic; about 3 fF on the clock).
-REAL_LOAD = ("d0", "e0", "d1", "e1", "m0")  # in the sweep, D0 alone
+REAL_LOAD = ("d0", "e0", "d1", "e1")  # in the sweep, D0 alone
 
+
+class AlignError(ValueError):
+    """CK4 readings that cannot be judged: a divider missing, too few or unordered crossings."""
+
+
+# ---------------------------------------------------------------- the measurement
+
+def judge(rises: dict[str, list[float]], levels: dict[str, float], expected_ps: dict[str, float],
+          vdd: float) -> list[str]:
+    """The dividers that are off, each with its cause; [] when all are aligned.
+
+    rises: each divider's first CK4 rising crossings (s) after the release, at least one,
+    D0's under "d0"; levels: each divider's CK4 (V) 0.5 ns after its first rise; expected_ps:
+    each other divider's stated lag (ps) of its first rise after D0's (CK250's). A divider is
+    off when its lag is more than TOLERANCE from the stated one, when a CK4 period (between the
+    rises given) differs from 4 ns by more than TOLERANCE, or when its CK4 is below HIGH_FRACTION * vdd 0.5 ns after its
+    first rise. Raises AlignError on a missing divider or level, on no crossing,
+    on crossings that are not finite and increasing, or on a level outside 0..vdd*1.1."""
+    names = ["d0"] + list(expected_ps)
+    for name in names:
+        if name not in rises or name not in levels:
+            raise AlignError(f"no CK4 reading for divider {name}")
+        times = rises[name]
+        if not times:
+            raise AlignError(f"divider {name}: no CK4 rise")
+        if not all(math.isfinite(t) for t in times) or any(b <= a for a, b in zip(times, times[1:])):
+            raise AlignError(f"divider {name}: CK4 rises not finite and increasing: {times}")
+        if not math.isfinite(levels[name]) or not -0.1 * vdd <= levels[name] <= 1.1 * vdd:
+            raise AlignError(f"divider {name}: CK4 level {levels[name]} V outside the supply")
+    off = []
+    for name in names:
+        periods = [(b - a) * 1e12 for a, b in zip(rises[name], rises[name][1:])]
+        if any(abs(p - CK4_PERIOD * 1e12) > TOLERANCE for p in periods):
+            off.append(f"{name} CK4 period {', '.join(f'{p:.1f}' for p in periods)} ps")
+        if levels[name] < HIGH_FRACTION * vdd:
+            off.append(f"{name} CK4 low 0.5 ns after its first rise")
+    for name, want in expected_ps.items():
+        lag = (rises[name][0] - rises["d0"][0]) * 1e12
+        if abs(lag - want) > TOLERANCE:
+            off.append(f"{name} lag {lag:.1f} ps, stated {want:.1f}")
+    return off
+
+
+def lag_ranges(moments: list[dict[str, float]]) -> dict[str, tuple[float, float]]:
+    """Each divider's least and largest lag (ps) over the moments' lags (name -> ps)."""
+    if not moments:
+        raise AlignError("no moments")
+    names = set(moments[0])
+    if any(set(m) != names for m in moments):
+        raise AlignError("the moments do not hold the same dividers")
+    return {n: (min(m[n] for m in moments), max(m[n] for m in moments)) for n in sorted(names)}
+
+
+def jump(moments: list[tuple[float, float]]) -> int:
+    """The index k of the two coarse moments (release s, CK250's first rise s), in release
+    order, between which CK250's first rise moves by one period: k and k + 1. Raises
+    AlignError unless exactly one such step lies among them and every other step is below
+    half a period (the first rise moves by whole periods only)."""
+    steps = [b[1] - a[1] for a, b in zip(moments, moments[1:])]
+    if any(b[0] <= a[0] for a, b in zip(moments, moments[1:])):
+        raise AlignError("the coarse moments are not in release order")
+    big = [k for k, s in enumerate(steps) if abs(s - PERIOD) < PERIOD / 4]
+    odd = [k for k, s in enumerate(steps) if k not in big and abs(s) > PERIOD / 4]
+    if len(big) != 1 or odd:
+        raise AlignError(f"CK250's first rise steps by {', '.join(f'{s * 1e12:.1f}' for s in steps)} ps: "
+                         "not one step of a period")
+    return big[0]
+
+
+def tau_fit(points: list[tuple[float, float]]) -> tuple[float, float]:
+    """Least-squares fit of t_d = a - tau ln(dt) to points (dt s > 0, t_d s): (tau s, a s).
+    Raises AlignError on fewer than 3 points, a dt not positive, or dts all equal."""
+    if len(points) < 3:
+        raise AlignError(f"{len(points)} points for the tau fit, fewer than 3")
+    if any(not dt > 0 or not math.isfinite(td) for dt, td in points):
+        raise AlignError("a tau fit point with dt not positive or a delay not finite")
+    x = [math.log(dt) for dt, _ in points]
+    y = [td for _, td in points]
+    mx, my = sum(x) / len(x), sum(y) / len(y)
+    sxx = sum((v - mx) ** 2 for v in x)
+    if sxx == 0:
+        raise AlignError("the tau fit's points share one dt")
+    slope = sum((u - mx) * (v - my) for u, v in zip(x, y)) / sxx
+    return -slope, my - slope * mx
+
+
+# ---------------------------------------------------------------- the decks
 
 def clock(name: str, delay: float) -> list[str]:
     """A 1 GHz square from 0 to vdd whose rising mid-point is at delay (s), through 50 ohm."""
-    start = (delay - EDGE / 2) % 1e-9
+    start = (delay - EDGE / 2) % PERIOD
     return [f"v{name} s_{name} 0 PULSE(0 {{vdd}} {start:.5e} {EDGE:.4e} {EDGE:.4e} {0.5e-9 - EDGE:.4e} 1n)",
             f"r{name} s_{name} {name} 50",
             f"xc{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1"]
@@ -73,25 +201,26 @@ def clock(name: str, delay: float) -> list[str]:
 
 def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) -> tuple[str, list[str]]:
     lib, vdd, temp = CORNERS[corner]
-    lines = [f"* div4_align: {corner}, RSTB released at {t_release * 1e9:.4f} ns (generated by benches/blocks/div4_align.py)", ".option klu",
-             f".lib {LIB} {lib}", f".include {ROOT}/build/xschem/div4.spice",
+    lines = [f"* div4_align: {corner}, RSTB released at {t_release * 1e9:.9f} ns (generated by benches/blocks/div4_align.py)",
+             ".option klu", f".lib {LIB} {lib}", f".include {ROOT}/build/xschem/div4.spice",
              f".include {ROOT}/build/xschem/demux4.spice", f".param vdd={vdd}", f".temp {temp}",
              "vdd vdd 0 {vdd}"]
     lines += clock("ckd", T_CKD) + clock("cke", T_CKD + 250e-12) + clock("ckdb", T_CKD + 500e-12)
     lines += clock("ckeb", T_CKD + 750e-12)
-    # dividers: name, CK, CKR, RSTB
-    divs = [("d0", "ckd", "ckdb", "rstb")]
+    # dividers: name, CK, CKR, RSTB, SYNC
+    divs = [("d0", "ckd", "ckdb", "rstb", "vdd")]
     if lane:
-        divs += [("e0", "cke", "cke", "r1"), ("d1", "ckdb", "cke", "r1"), ("e1", "ckeb", "cke", "r1")]
+        divs += [("e0", "cke", "cke", "r1", "0"), ("d1", "ckdb", "cke", "r1", "0"), ("e1", "ckeb", "cke", "r1", "0")]
     for index, phase in enumerate(phases):
         lines += clock(f"ckm{index}", T_CKD + phase * 1e-12)
-        divs.append((f"m{index}", f"ckm{index}", f"ckm{index}", "r1"))
-    lines += [f"vrst s_rstb 0 PWL(0 0 {t_release - EDGE / 2:.5e} 0 {t_release + EDGE / 2:.5e} {{vdd}})",
+        divs.append((f"m{index}", f"ckm{index}", f"ckm{index}", "r1", "0"))
+    lines += [f"vrst s_rstb 0 PWL(0 0 {t_release - EDGE / 2:.9e} 0 {t_release + EDGE / 2:.9e} {{vdd}})",
               "rrst s_rstb rstb 1k",
+              "xcrst rstb 0 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 MF=1 m=1",
               "xcr1 r1 0 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 MF=1 m=1"]
-    for name, ck, ckr, rst in divs:
+    for name, ck, ckr, rst, sync in divs:
         out = "r1" if name == "d0" else f"ro_{name}"
-        lines.append(f"xdiv_{name} {ck} {ckr} {rst} ck4_{name} {out} vdd 0 div4")
+        lines.append(f"xdiv_{name} {ck} {ckr} {rst} {sync} ck4_{name} {out} vdd 0 div4")
         if name in REAL_LOAD and (lane or name == "d0"):
             lines += [f"xdmx_{name} 0 {ck} ck4_{name} q0_{name} q1_{name} q2_{name} q3_{name} vdd 0 demux4",
                       f"xc4_{name} ck4_{name} 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1"]
@@ -99,15 +228,24 @@ def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) 
             lines += [f"xc4_{name} ck4_{name} 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1",
                       f"xck_{name} {ck} 0 sky130_fd_pr__cap_mim_m3_1 W=1.3 L=1.3 MF=1 m=1"]
     names = [d[0] for d in divs]
-    control = [".control", "set num_threads=1", f"tran 10p {STOP:.3e}", "let half = 0.5 * v(vdd)[0]",
+    control = [".control", "set num_threads=1", f"tran 10p {t_release + STOP_AFTER:.4e}", "let half = 0.5 * v(vdd)[0]",
                "let trel = -1", "meas tran trel when v(rstb)=$&half rise=1",
-               "echo \"trel = $&trel\""]
+               "echo \"trel = $&trel\"",
+               # D0's first synchroniser flop and the CKDB edges around the release
+               "let s1 = -1", "meas tran s1 when v(xdiv_d0.s1_q)=$&half rise=1",
+               "echo \"s1 = $&s1\""]
+    for k in range(1, 5):
+        control += [f"let kb{k} = -1", f"meas tran kb{k} when v(ckdb)=$&half rise={k} from=$&trel",
+                    f"echo \"kb{k} = $&kb{k}\""]
     for name in names:
-        control += [f"let a_{name} = -1", f"let b_{name} = -1",
-                    f"meas tran a_{name} when v(ck4_{name})=$&half rise=1 from=$&trel",
-                    f"let tb_{name} = a_{name} + 0.5e-9", f"meas tran b_{name} find v(ck4_{name}) at=$&tb_{name}",
-                    f"echo \"a_{name} = $&a_{name}\"", f"echo \"b_{name} = $&b_{name}\""]
-    # CK4 must stay low while RSTB is low (after 2 ns of start-up)
+        for r in range(1, RISES + 1):
+            control += [f"let a{r}_{name} = -1",
+                        f"meas tran a{r}_{name} when v(ck4_{name})=$&half rise={r} from=$&trel",
+                        f"echo \"a{r}_{name} = $&a{r}_{name}\""]
+        control += [f"let b_{name} = -1", f"let tb_{name} = a1_{name} + 0.5e-9",
+                    f"meas tran b_{name} find v(ck4_{name}) at=$&tb_{name}",
+                    f"echo \"b_{name} = $&b_{name}\""]
+    # CK4 must stay low while RSTB is low (after the first 0.5 ns of start-up)
     for name in names:
         control += [f"let h_{name} = -1", f"meas tran h_{name} max v(ck4_{name}) from=0.5n to=0.95n",
                     f"echo \"h_{name} = $&h_{name}\""]
@@ -115,62 +253,247 @@ def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) 
     return "\n".join(lines + control) + "\n", names
 
 
-def simulate(corner: str, index: int, t_release: float, phases: list[float], tag: str,
-             lane: bool = True) -> dict[str, float]:
+def simulate(corner: str, tag: str, t_release: float, phases: list[float], lane: bool = True) -> dict[str, float]:
     folder = ROOT / "build" / "div" / "align" / corner
     folder.mkdir(parents=True, exist_ok=True)
     text, names = deck(corner, t_release, phases, lane)
-    path = folder / f"{tag}_{index:02d}.sp"
+    path = folder / f"{tag}.sp"
     path.write_text(text)
-    log = spice.run(path, f"div4 {tag} deck {path.name}", "div4_align_done")
-    wanted = ["trel"] + [f"{p}_{n}" for n in names for p in ("a", "b", "h")]
-    values = spice.measures(log, wanted, f"div4 {tag} deck {path.name}")
+    log = spice.run(path, f"div4 deck {path.name}", "div4_align_done")
+    wanted = ["trel", "s1"] + [f"kb{k}" for k in range(1, 5)]
+    wanted += [f"{p}_{n}" for n in names for p in [f"a{r}" for r in range(1, RISES + 1)] + ["b", "h"]]
+    values = spice.measures(log, wanted, f"div4 deck {path.name}")
     bad = [k for k, v in values.items() if v < 0 or (v == 0 and not k.startswith("h_"))]
     if bad:
-        raise spice.BenchError(f"{path.name}: no crossing for {', '.join(bad)} (CK4 never rose?)")
+        raise spice.BenchError(f"{path.name}: no crossing for {', '.join(bad)} (a CK4 never rose?)")
+    values["names"] = names
     return values
 
 
-def lags(values: dict[str, float], names: list[str]) -> dict[str, float]:
-    """Each divider's first CK4 rise after the release, less D0's, in ps."""
-    return {n: (values[f"a_{n}"] - values["a_d0"]) * 1e12 for n in names}
+# ---------------------------------------------------------------- the runs
+
+def expected_lags() -> dict[str, float]:
+    expected = dict(LANE)
+    expected.update({f"m{i}": MONITOR_LAG_PS[p] for i, p in enumerate(PHASES_PS)})
+    return expected
+
+
+class Moments:
+    """The moments of one corner's align run and what they showed."""
+
+    def __init__(self, corner: str):
+        self.corner = corner
+        self.vdd = CORNERS[corner][1]
+        self.expected = expected_lags()
+        self.lags: list[dict[str, float]] = []
+        self.latency: list[float] = []
+        self.misaligned = 0
+        self.hmax = 0.0
+        self.runs = 0
+
+    def run(self, tag: str, t_release: float) -> dict[str, float]:
+        values = simulate(self.corner, tag, t_release, PHASES_PS)
+        names = values["names"]
+        rises = {n: [values[f"a{r}_{n}"] for r in range(1, RISES + 1)] for n in names}
+        levels = {n: values[f"b_{n}"] for n in names}
+        off = judge(rises, levels, self.expected, self.vdd)
+        lag = {n: (rises[n][0] - rises["d0"][0]) * 1e12 for n in self.expected}
+        self.lags.append(lag)
+        self.latency.append((values["a1_d0"] - values["trel"]) * 1e9)
+        self.hmax = max([self.hmax] + [values[f"h_{n}"] for n in names])
+        self.misaligned += bool(off)
+        self.runs += 1
+        print(f"# {self.corner} {tag} release {values['trel'] * 1e9:.7f} ns: CK250 after {self.latency[-1]:.3f} ns; "
+              f"s1 {(values['s1'] - values['trel']) * 1e12:.1f} ps after; lags "
+              + " ".join(f"{n} {lag[n]:.1f}" for n in self.expected) + (f"  MISALIGNED {off}" if off else ""),
+              flush=True)
+        return values
+
+
+def s1_delay(values: dict[str, float]) -> float:
+    """D0's s1 output rise less the last CKDB rising crossing before it (s)."""
+    edges = [values[f"kb{k}"] for k in range(1, 5)]
+    before = [e for e in edges if e < values["s1"]]
+    # the CKDB edge before the first one after the release is one period before it
+    edge = before[-1] if before else edges[0] - PERIOD
+    return values["s1"] - edge
+
+
+def phase(t: float, reference: float) -> float:
+    """t (s) after the last rising mid-point of a 1 GHz source clock at reference + k ns (s)."""
+    return (t - reference) % PERIOD
+
+
+def deck_alone(corner: str, t_release: float) -> str:
+    """D0's divider alone, with the loads of the bank on its nets: CKD with its demux4, CKDB
+    with a kit MIM capacitor of about 16 fF for D1's divider and demux4 clock pins, R1 with
+    about 72 fF (the 22 fF route and five dividers' RSTB pins, five NAND2 inputs of about 2 fF
+    each)."""
+    lib, vdd, temp = CORNERS[corner]
+    lines = [f"* div4_align, D0 alone: {corner}, RSTB released at {t_release * 1e9:.9f} ns (generated by benches/blocks/div4_align.py)",
+             ".option klu", f".lib {LIB} {lib}", f".include {ROOT}/build/xschem/div4.spice",
+             f".include {ROOT}/build/xschem/demux4.spice", f".param vdd={vdd}", f".temp {temp}",
+             "vdd vdd 0 {vdd}"]
+    lines += clock("ckd", T_CKD) + clock("ckdb", T_CKD + 500e-12)
+    lines += ["xcl_ckdb ckdb 0 sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8 MF=1 m=1",
+              f"vrst s_rstb 0 PWL(0 0 {t_release - EDGE / 2:.9e} 0 {t_release + EDGE / 2:.9e} {{vdd}})",
+              "rrst s_rstb rstb 1k",
+              "xcrst rstb 0 sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 MF=1 m=1",
+              "xcr1 r1 0 sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9 MF=1 m=1",
+              "xdiv_d0 ckd ckdb rstb vdd ck4_d0 r1 vdd 0 div4",
+              "xdmx_d0 0 ckd ck4_d0 q0_d0 q1_d0 q2_d0 q3_d0 vdd 0 demux4",
+              "xc4_d0 ck4_d0 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1"]
+    control = [".control", "set num_threads=1", f"tran 10p {t_release + STOP_ALONE:.4e}", "let half = 0.5 * v(vdd)[0]"]
+    for name, expr, extra in [("trel", "v(rstb)", ""), ("s1", "v(xdiv_d0.s1_q)", ""),
+                              ("tr1", "v(r1)", " from=$&trel"), ("a1_d0", "v(ck4_d0)", " from=$&trel")]:
+        control += [f"let {name} = -1", f"meas tran {name} when {expr}=$&half rise=1{extra}", f"echo \"{name} = $&{name}\""]
+    for k in range(1, 5):
+        control += [f"let kb{k} = -1", f"meas tran kb{k} when v(ckdb)=$&half rise={k} from=$&trel",
+                    f"echo \"kb{k} = $&kb{k}\""]
+    control += ["let h_d0 = -1", "meas tran h_d0 max v(ck4_d0) from=0.5n to=0.95n", "echo \"h_d0 = $&h_d0\"",
+                "echo div4_align_done", "quit 0", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def simulate_alone(corner: str, tag: str, t_release: float) -> dict[str, float]:
+    folder = ROOT / "build" / "div" / "align" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{tag}.sp"
+    path.write_text(deck_alone(corner, t_release))
+    log = spice.run(path, f"div4 deck {path.name}", "div4_align_done")
+    values = spice.measures(log, ["trel", "s1", "tr1", "a1_d0", "h_d0"] + [f"kb{k}" for k in range(1, 5)],
+                            f"div4 deck {path.name}")
+    bad = [k for k, v in values.items() if v < 0 or (v == 0 and k != "h_d0")]
+    if bad:
+        raise spice.BenchError(f"{path.name}: no crossing for {', '.join(bad)}")
+    return values
+
+
+def bisect(run, lo: float, hi: float, early: float, late: float, steps: int, what: str):
+    """steps halvings of [lo, hi] (release s): run(t) gives CK250's first rise (s), early at lo
+    and late (one period later) at hi. Returns (lo, hi, [(t, early side?) ...])."""
+    seen = []
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        first = run(mid)
+        if abs(first - early) < PERIOD / 4:
+            lo = mid
+            seen.append((mid, True))
+        elif abs(first - late) < PERIOD / 4:
+            hi = mid
+            seen.append((mid, False))
+        else:
+            raise spice.BenchError(f"{what} bisection: CK250 first rose at {first * 1e9:.4f} ns, "
+                                   f"neither {early * 1e9:.4f} nor {late * 1e9:.4f}")
+    return lo, hi, seen
+
+
+class Alone:
+    """D0 alone at one corner: the coarse moments, the bisection to t_c, and what they showed."""
+
+    def __init__(self, corner: str):
+        self.corner = corner
+        self.values: dict[float, dict[str, float]] = {}
+        coarse = [(t, self.run(t)) for t in (T_RELEASE + k * PERIOD / COARSE for k in range(COARSE + 1))]
+        k = jump(coarse)
+        lo, hi, steps = bisect(self.run, coarse[k][0], coarse[k + 1][0], coarse[k][1], coarse[k + 1][1],
+                               BISECT[corner], f"{corner} D0 alone")
+        self.early = coarse[k][1]  # s: CK250's first rise of a release before t_c
+        self.t_c = 0.5 * (lo + hi)
+        self.bracket = hi - lo
+        # (release s, s1 delay s) of the bisection moments that s1 took on the earlier edge
+        self.taken = [(t, s1_delay(self.values[t])) for t, early in steps if early]
+
+    def run(self, t: float) -> float:
+        """Simulates a release at t (s); returns CK250's first rise (s)."""
+        index = len(self.values)
+        v = self.values[t] = simulate_alone(self.corner, f"alone_{index:02d}", t)
+        print(f"# {self.corner} D0 alone {index:2d} release {v['trel'] * 1e9:.9f} ns: s1 {s1_delay(v) * 1e12:.1f} ps "
+              f"after CKDB, R1 {phase(v['tr1'], T_CKDB) * 1e12:.2f} ps after CKDB (source), "
+              f"CK250 {phase(v['a1_d0'], T_CKD) * 1e12:.2f} ps after CKD (source)", flush=True)
+        return v["a1_d0"]
+
+    def report(self) -> None:
+        corner = self.corner
+        r1 = [phase(v["tr1"], T_CKDB) for v in self.values.values()]
+        ck250 = [phase(v["a1_d0"], T_CKD) for v in self.values.values()]
+        print(f"div4_align_alone_moments_{corner} = {len(self.values)}")
+        print(f"div4_align_critical_ns_{corner} = {self.t_c * 1e9:.9f}")
+        print(f"div4_align_bracket_fs_{corner} = {self.bracket * 1e15:.2f}")
+        print(f"div4_align_r1_ps_{corner}_min = {min(r1) * 1e12:.2f}")
+        print(f"div4_align_r1_ps_{corner}_max = {max(r1) * 1e12:.2f}")
+        print(f"div4_align_ck250_ps_{corner}_min = {min(ck250) * 1e12:.2f}")
+        print(f"div4_align_ck250_ps_{corner}_max = {max(ck250) * 1e12:.2f}")
+        for t, d in self.taken:
+            print(f"# {corner} s1 taken on the earlier edge: t_c - release {(self.t_c - t) * 1e12:.6f} ps, delay {d * 1e12:.1f} ps")
+        if self.taken:
+            print(f"div4_align_s1_delay_max_ps_{corner} = {max(d for _, d in self.taken) * 1e12:.1f}")
 
 
 def align(corner: str) -> int:
-    names = ["e0", "d1", "e1"] + [f"m{i}" for i in range(len(PHASES_PS))]
-    expected = dict(LANE)
-    expected.update({f"m{i}": MONITOR_LAG_PS[p] for i, p in enumerate(PHASES_PS)})
-    seen: dict[str, list[float]] = {n: [] for n in names}
-    latency, misaligned, hmax = [], 0, 0.0
-    for k in range(MOMENTS):
-        t_release = T_RELEASE + k * 1e-9 / MOMENTS
-        values = simulate(corner, k, t_release, PHASES_PS, "align")
-        lag = lags(values, names)
-        off = [n for n in names if abs(lag[n] - expected[n]) > TOLERANCE]
-        off += [f"{n} low 1 ns after its rise" for n in ["d0"] + names if values[f"b_{n}"] < 0.8 * CORNERS[corner][1]]
-        if off:
-            misaligned += 1
-        for n in names:
-            seen[n].append(lag[n])
-        latency.append((values["a_d0"] - values["trel"]) * 1e9)
-        hmax = max([hmax] + [values[f"h_{n}"] for n in ["d0"] + names])
-        print(f"# {corner} moment {k:2d} release {values['trel'] * 1e9:.4f} ns: CK250 after {latency[-1]:.3f} ns; lags "
-              + " ".join(f"{n} {lag[n]:.1f}" for n in names) + (f"  MISALIGNED {off}" if off else ""))
-    print(f"div4_align_misaligned_{corner} = {misaligned}")
-    print(f"div4_align_moments_{corner} = {MOMENTS}")
-    for n in names:
-        print(f"div4_align_lag_{n}_ps_{corner}_min = {min(seen[n]):.1f}")
-        print(f"div4_align_lag_{n}_ps_{corner}_max = {max(seen[n]):.1f}")
-    print(f"div4_align_latency_ns_{corner}_min = {min(latency):.3f}")
-    print(f"div4_align_latency_ns_{corner}_max = {max(latency):.3f}")
-    print(f"div4_align_reset_ck4_max_mv_{corner} = {hmax * 1e3:.1f}")
-    return misaligned
+    alone = Alone(corner)
+    t_c = alone.t_c
+    # the whole bank at moments away from t_c and by bisection around it
+    bank = Moments(corner)
+    for f in FULL_COARSE:
+        bank.run(f"bank_away_{f:.2f}", t_c + f * PERIOD)
+    b_lo, b_hi = t_c - FULL_BRACKET, t_c + FULL_BRACKET
+    early = bank.run("bank_lo", b_lo)["a1_d0"]
+    late = bank.run("bank_hi", b_hi)["a1_d0"]
+    if abs(late - early - PERIOD) > PERIOD / 4:
+        raise spice.BenchError(f"{corner}: the whole bank's critical instant lies outside D0 alone's "
+                               f"{t_c * 1e9:.6f} ns -/+ {FULL_BRACKET * 1e12:.1f} ps")
+    steps_bank = [0]
+
+    def run_bank(t: float) -> float:
+        steps_bank[0] += 1
+        return bank.run(f"bank_bisect_{steps_bank[0]:02d}", t)["a1_d0"]
+
+    b_lo, b_hi, _ = bisect(run_bank, b_lo, b_hi, early, late, FULL_BISECT[corner], f"{corner} whole bank")
+
+    print(f"div4_align_misaligned_{corner} = {bank.misaligned}")
+    print(f"div4_align_moments_{corner} = {bank.runs}")
+    for n, (least, most) in lag_ranges(bank.lags).items():
+        print(f"div4_align_lag_{n}_ps_{corner}_min = {least:.1f}")
+        print(f"div4_align_lag_{n}_ps_{corner}_max = {most:.1f}")
+    print(f"div4_align_latency_ns_{corner}_min = {min(bank.latency):.3f}")
+    print(f"div4_align_latency_ns_{corner}_max = {max(bank.latency):.3f}")
+    print(f"div4_align_reset_ck4_max_mv_{corner} = {max([bank.hmax] + [v['h_d0'] for v in alone.values.values()]) * 1e3:.1f}")
+    print(f"div4_align_bank_bracket_ps_{corner} = {(b_hi - b_lo) * 1e12:.3f}")
+    alone.report()
+    return bank.misaligned
+
+
+def tau(corner: str) -> None:
+    """D0 alone: t_c by bisection, then releases TAU_DT_PS before it; tau fitted to s1's delays
+    there (those below FIT_DELAY), and the chance that a release leaves s1 unresolved when s2
+    takes it (RESOLVE after s1's edge), t_d = a - tau ln(dt) taken to hold that far."""
+    alone = Alone(corner)
+    points = []
+    for dt in TAU_DT_PS:
+        t = alone.t_c - dt * 1e-12
+        first = alone.run(t)
+        v = alone.values[t]
+        if abs(first - alone.early) > PERIOD / 4:
+            raise spice.BenchError(f"{corner}: a release {dt} ps before t_c was not taken on the earlier edge")
+        d = s1_delay(v)
+        print(f"# {corner} tau point: t_c - release {dt:.3f} ps, s1 delay {d * 1e12:.1f} ps")
+        if d < FIT_DELAY:
+            points.append((dt * 1e-12, d))
+    alone.report()
+    fit_tau, a = tau_fit(points)
+    chance = 2 * math.exp((a - RESOLVE) / fit_tau) / PERIOD
+    print(f"div4_align_s1_tau_ps_{corner} = {fit_tau * 1e12:.2f}")
+    print(f"div4_align_s1_fit_a_ps_{corner} = {a * 1e12:.1f}")
+    print(f"div4_align_s1_fit_points_{corner} = {len(points)}")
+    print(f"div4_align_s1_unresolved_chance_{corner} = {chance:.3e}")
+    print(f"div4_align_s2_factor_{corner} = {math.exp(-RESOLVE / fit_tau):.3e}")
 
 
 def sweep(corner: str) -> None:
-    values = simulate(corner, 0, T_RELEASE + 0.3e-9, SWEEP_PS, "sweep", lane=False)
+    values = simulate(corner, "sweep", T_RELEASE + 0.3e-9, SWEEP_PS, lane=False)
     names = [f"m{i}" for i in range(len(SWEEP_PS))]
-    lag = lags(values, names)
+    lag = {n: (values[f"a1_{n}"] - values["a1_d0"]) * 1e12 for n in names}
     step = None
     for i, (n, phase) in enumerate(zip(names, SWEEP_PS)):
         print(f"div4_sweep_lag_ps_{corner}_phase_{phase:.2f} = {lag[n]:.1f}")
@@ -183,16 +506,18 @@ def sweep(corner: str) -> None:
 
 
 def main() -> None:
-    if len(sys.argv) < 3 or sys.argv[1] not in ("align", "sweep") or not set(sys.argv[2:]) <= set(CORNERS):
-        spice.fail("div4_align", "usage: div4_align.py align|sweep CORNER... (tt, ss, ff)")
+    if len(sys.argv) < 3 or sys.argv[1] not in ("align", "tau", "sweep") or not set(sys.argv[2:]) <= set(CORNERS):
+        spice.fail("div4_align", "usage: div4_align.py align|tau|sweep CORNER... (tt, ss, ff)")
     try:
         total = 0
         for corner in sys.argv[2:]:
             if sys.argv[1] == "align":
                 total += align(corner)
+            elif sys.argv[1] == "tau":
+                tau(corner)
             else:
                 sweep(corner)
-    except spice.BenchError as error:
+    except (spice.BenchError, AlignError) as error:
         spice.fail("div4_align", str(error))
     if total:
         spice.fail("div4_align", f"{total} misaligned release moments")
