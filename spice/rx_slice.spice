@@ -36,9 +36,11 @@
 * moment lands on one CKDB edge or the next, and either is fine, as everything after it counts
 * from that edge: a rise close to the edge may leave s1 slow to resolve, and s2 gives it one
 * more period, so that rt1, the only flop whose output leaves D0, never sees it) and rt1 took
-* s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the route: 0.28 ns at tt,
-* 0.36 ns at ss, 0.23 ns at ff, with six or seven dividers on R1 in div4_align.py). The clocks, chosen so that no data or edge divider takes R1 or its own rt1 output
-* within about 100 ps of the moment it changes:
+* s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the
+* route: 0.30 ns at tt, 0.38 ns at ss, 0.25 ns at ff after CKDB's source mid-point, D0 alone
+* in div4_align.py with 72 fF on R1), the same whatever moment RSTB rose. The clocks, chosen so
+* that no data or edge divider takes R1 or its own rt1 output within about 100 ps of the moment
+* it changes:
 *   D0  CK = CKD   CKR = CKDB  s1, s2 at N0 - 3.5, N0 - 2.5 ns (RSTB), rt1 at N0 - 1.5 ns,
 *                              rt2 at N0 - 0.5 ns, CK4 at N0
 *   E0  CK = CKE   CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 - 0.25 ns, CK4 at N0 + 0.25 ns
@@ -64,12 +66,21 @@
 * clock's phase, so the monitor's alignment then follows the unwrapped phase (one monitor
 * sample more of lag for each full turn of PIM upwards).
 * Figures: benches/blocks/div4_align.py align tt ss ff (schematic; the five dividers with
-* their demux4 on 1 GHz squares through 50 ohm, RSTB through 1 kohm at 16 moments across one
-* CKD period): misaligned moments 0 of 16 at tt, at ss and at ff; at every moment and corner
-* E0, D1 and E1 lag CK250 by 250.5, 500.2 and 750.0 ps, and monitor dividers at phi = 0, 500
-* and 968.75 ps by 0.2, 501.4 to 502.0 and -29.9 to -29.2 ps; RSTB's rise to CK250's first
-* rise 1.66 to 2.60 ns at tt (1.69 to 2.63 at ss, 1.64 to 2.58 at ff). The phi_S figures come
-* from its sweep at one moment. Not run: the whole lane with this reset (benches/lane).
+* their demux4 on 1 GHz squares through 50 ohm, RSTB through 1 kohm; the critical release
+* moment, at which CK250 moves by a period, found by bisection on D0 alone to 0.95 fs at ss and
+* 61 fs at tt and ff, the five then at moments a third and two thirds of a period from it and
+* by bisection to 0.5 ps at ss, 1 ps at tt and ff, around their own): misaligned moments 0 of 6
+* at tt, 0 of 7 at ss, 0 of 6 at ff; at every moment and corner E0, D1 and E1 lag CK250 by
+* 251.1 to 251.2, 500.4 and 750.0 ps, and monitor dividers at phi = 0 and 968.75 ps by 1.6 to
+* 2.2 and -29.7 to -29.0 ps; RSTB's rise to CK250's first rise 3.71 to 4.71 ns at tt (3.76 to
+* 4.76 at ss, 3.67 to 4.67 at ff: two CKDB periods more than before the synchroniser, 1.66 to
+* 2.60 ns at tt). On D0 alone, R1's rise and CK250's first rise after their source clocks'
+* mid-points stayed the same to 0.01 ps at every moment, down to 0.5 fs from the critical one
+* at ss. The phi_S figures come from its sweep at one moment, run before the synchroniser (R1
+* has since taken one NAND2 input more a divider; not rerun). Not run: the whole lane with
+* this reset (benches/lane): the lane releases RSTB at a fixed moment and reads from a fixed
+* time, T_READ = 14 ns, against CK250 first rising at about 10 to 11 ns: no figure depends on
+* the absolute release time.
 *
 * Floorplan (um), from which the wire loads below are estimated at 0.2 fF a um of route plus
 * 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in

@@ -2,9 +2,10 @@
 * Corner lines: tt 1.8 V 27 C (as written); ss: lib ss, vdd=1.71, temp 100; ff: lib ff, vdd=1.89, temp 0.
 * CK: 1 GHz rail-to-rail square, 50 ps 20-80 % edges, through 50 ohm (the interpolator's CMOS
 * buffer stands behind it in the slice); CK rising edge k (50 % at the source) at 0.5 ns + k ns.
-* RSTB (div4) released at 6.75 ns through 50 ohm; div4's CKR is CK here, so its rt1 takes the
-* release on edge 7 (7.5 ns), its rt2 on CK falling at 8 ns, and CK4 first rises on edge 8
-* (8.5 ns), then on every fourth edge after it (8, 12, 16 ...). RSTBO (ro) drives a 2 fF stub.
+* RSTB (div4) released at 6.75 ns through 50 ohm; div4's CKR is CK here and SYNC low (no
+* synchroniser, as in D1, E0, E1 and the monitor), so its rt1 takes the release on edge 7
+* (7.5 ns), its rt2 on CK falling at 8 ns, and CK4 first rises on edge 8 (8.5 ns), then on
+* every fourth edge after it (8, 12, 16 ...). RSTBO (ro) drives a 2 fF stub.
 * D: the sampler's QP stand-in, a PWL through 50 ohm with 50 ps 20-80 % edges, holding bit k
 * (vector pat below, PRBS7 x^7 + x^6 + 1 from seed 1011010) from 200 ps after CK rising edge k
 * to 200 ps after edge k+1.
@@ -17,10 +18,11 @@
 * rising edge / VDD, mean of four edges; ck_cin_div4_ff and ck_cin_demux4_ff split it),
 * div4_idd_ua and demux4_idd_ua (mean supply currents, 8 CK4 periods).
 * Run at tt (ngspice, the schematic netlists of build/xschem): demux_errors 0 of 18 nibbles;
-* ck_cin_ff 18.7 (div4 15.5, its CK and CKR together; demux4 3.2); div4_idd_ua 71.6;
-* demux4_idd_ua 94.3; CK4 first rising 106 ps after edge 8 (a meas added to a copy of the
-* deck). Before div4's reset retiming (ports CK RSTB CK4, same bench): 13.6 (10.4; 3.2), 63.3
-* and 92.7, CK4 first on edge 7.
+* ck_cin_ff 22.2 (div4 19.0, its CK and CKR together; demux4 3.2); div4_idd_ua 78.0;
+* demux4_idd_ua 94.3 (div4 with its synchroniser, SYNC low; before it 18.7 (15.5; 3.2) and
+* 71.6); CK4 first rising 106 ps after edge 8 (a meas added to a copy of the deck, before the
+* synchroniser, whose SYNC low leaves that path as it was). Before div4's reset retiming
+* (ports CK RSTB CK4, same bench): 13.6 (10.4; 3.2), 63.3 and 92.7, CK4 first on edge 7.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/div4.spice
 .include ../../build/xschem/demux4.spice
