@@ -1,5 +1,6 @@
 * sampler: one data or edge sampler of the slice with its trim DAC, divider and demux.
-*   INP/INN -> sa (evaluates on CK rising) -> QP -> demux4 (on CK falling, loads on CK4 rising)
+*   INP/INN -> sa (evaluates on CK rising) -> QP -> demux4 (takes QP on a delayed CK falling
+*   edge, 736 ps after CK rises at tt, 806 at ss; loads on CK4 rising)
 *   sa_dac5 (code T0..T4, offset binary, 16 = no trim) -> TRP/TRN -> sa's trim pair
 *   div4: CK -> CK4 (250 MHz); its reset RSTB (synchronised first on CKR where SYNC is high)
 *   retimed on CKR rising, then on CK falling

@@ -43,8 +43,8 @@ benches/blocks/sa_tb.sp at tt unless named)
   at worst (ss, fs), so a lingering latch leaves both set nfets off.
   In transient the losing inverter's output peaks at 0.011 V (tt) and 0.038 V (ss) at 5 mV of overdrive (0.19 V before).
 - Clock to QP (benches/blocks/sa_clkq_tb.sp: a QP transition after four edges of the other sign, overdrive from the
-  threshold of that state, found to 0.15 uV; 50 % crossings; margin = CK's falling crossing, where demux4 takes QP,
-  less QP's crossing, the lesser of rise and fall):
+  threshold of that state, found to 0.15 uV; 50 % crossings; margin = CK's falling crossing, where demux4 took QP
+  before its shift register's clock was delayed, less QP's crossing, the lesser of rise and fall):
   tt: 5 mV 287 / 320 ps, margin 180 ps; 1 mV 332 / 365 ps, margin 135 ps;
       0.1 mV 405 / 434 ps, margin 66 ps; 10 uV 477 / 484 ps, margin 16 ps
   ss: 5 mV 367 / 417 ps, margin 83 ps; 1 mV 426 / 476 ps, margin 24 ps;
@@ -56,8 +56,11 @@ benches/blocks/sa_tb.sp at tt unless named)
   on TRP/TRN (2.9 mV peak on OP - ON, 0.31 mV left after a cycle with the DAC's 0.4 pF). With CP/CN at 0.8 pF, as now
   (sa_tb at tt): 1.55 mV peak, 0.09 mV left; thresholds -68.8 / -0.2 / +64.0 mV at codes 0 / 16 / 31, hysteresis
   -0.33 mV (ramps).
-  The margin is positive down to about 0.5 mV of overdrive at ss and down to 10 uV at tt and ff; below that a decision reaches
-  QP after the demux has taken the bit (the lane's eye, 404 mV at ss, is far above these overdrives). At ss and 10 uV the
+  Against CK's falling edge the margin is positive down to about 0.5 mV of overdrive at ss and down to 10 uV at tt and ff:
+  demux4 now takes QP 736 / 806 / 691 ps after CK rises (tt / ss / ff), and benches/blocks/sampler_nibble.py shows decisions
+  at 5, 1 and 0.1 mV (and 10 uV, reported) reaching their nibble bit at all three corners, 276 ps of setup at 0.1 mV at ss
+  (docs/failures/demux-capture-before-slow-decision.md). Before that change, below those overdrives a decision reached
+  QP after the demux had taken the bit (the lane's eye, 404 mV at ss, is far above these overdrives). At ss and 10 uV the
   decision did not reach QP within the cycle (960 ps). The version before the race fix had a margin of 134 / 87 / 26 / -3 ps
   at ss at 5 mV / 1 mV / 0.1 mV / 10 uV (the same bench), with 1.18 mV of memory: the race fix and the larger latch cost
   about 50 to 100 ps at small overdrive.

@@ -121,9 +121,10 @@ The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pa
 while it carries no current, and retimes its code on its own output; its largest step is 1.5 /
 1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
 decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 521 ps at 10 uV (ss 631 ps;
-the runs that the table names);
-at ss the demux's capture edge comes first for overdrives below about 0.5 mV (benches/blocks/
-sa_clkq_tb.sp; docs/failures/sa-output-latch-race.md). The order in which the blocks went from
+the runs that the table names); demux4 takes QP 736 / 806 / 691 ps after CK rises (tt / ss /
+ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble bit at
+every corner, with 276 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic;
+docs/failures/demux-capture-before-slow-decision.md). The order in which the blocks went from
 behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
 figures at each step, are in docs/lane_closure.md; the contracts between blocks, benches,
 model and logic (the trim sign, the trim search, the time reference) in docs/contracts.md.

@@ -35,4 +35,6 @@ The losing inverter's output now peaks at 0.011 V (tt, 5 mV) and 0.038 V (ss, 5 
 
 **Left open.** The slower regeneration of the larger latch costs time at small overdrive (figures
 and the demux margin in sa.sch, from sa_clkq_tb at ss): the margin to CK falling is positive
-down to about 0.5 mV of overdrive at ss and negative below it.
+down to about 0.5 mV of overdrive at ss and negative below it. Answered since in demux4, whose
+shift register now takes QP 806 ps after CK rises at ss (docs/failures/
+demux-capture-before-slow-decision.md).
