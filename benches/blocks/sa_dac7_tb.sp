@@ -3,8 +3,11 @@
 * (the largest step near code 64), the DAC's output at every code (monotonicity, largest and
 * smallest step) and the DAC's common mode and supply current.
 * Run from the project root: ngspice -b benches/blocks/sa_dac7_tb.sp (after make netlists).
-* Corner: tt, 1.8 V, 27 C as written; for ss/ff use the lib section ss/ff, vdd 1.71/1.89 and
-* temperature 100/0 C.
+* Corner: tt, 1.8 V, 27 C as written. Another corner: the header that model/corners.py writes
+* for it (the kit's section; at ss and ff sign-off's resistor and capacitor corners, high and low;
+* .temp and vdd) in place of the three lines from .lib to .temp:
+*   build/venv/bin/python -c "from model import corners; corners.header('ss', 'build/corners')"
+*   sed '/^.lib /,/^.temp /c .include build/corners/header_ss.spice' benches/blocks/sa_dac7_tb.sp
 *
 * Bench models (not IP):
 *  - VDD and VDDD: ideal supplies at {vdd}, one for the sampler, one for its DAC, so that
@@ -17,7 +20,8 @@
 *    mirrors an ideal 20 uA IREF; rx_bias hangs on its own supply VDDB, so that VDD and VDDD
 *    carry the sampler's and the DAC's own current alone. Its other nine outputs sink into nfet
 *    diodes (W=2 L=1) like their blocks' inputs.
-*  - Code inputs M0..M6: static CMOS levels from ideal sources (0 or vdd).
+*  - Code inputs M0..M6: static CMOS levels (0 or vdd), the bits of one level VCODE (B sources).
+*  - TRP/TRN: monitor.spice's wire loads, 21 fF a side, besides the sampler's trim pair.
 *  - Load on QP and QN: a kit inverter (nfet 2 um / pfet 4 um, about 10 fF: the demux D input)
 *    plus a 20 fF kit MIM capacitor (the wire).
 *
@@ -27,14 +31,13 @@
 * first estimate, wide enough for a DAC output not yet settled when the first ramp starts);
 * the threshold is the ramp value at the clock edge of the first decision QP = 1, to 0.2 mV.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/sa.spice
 .include build/xschem/rx_bias.spice
 .include build/xschem/sa_dac7.spice
-
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.param vcm=1.25
 .temp 27
+.param vcm=1.25
 
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -66,16 +69,21 @@ XBD6 bo6 bo6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 XBD7 bo7 bo7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 XBD8 bo8 bo8 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
 XBD9 bo9 bo9 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=1
-VM0 m0 0 0
-VM1 m1 0 0
-VM2 m2 0 0
-VM3 m3 0 0
-VM4 m4 0 0
-VM5 m5 0 0
-VM6 m6 0 {vdd}
+VCODE vcode 0 64
+* bit k of round(vcode) as a level, 0 or vdd
+BM0 m0 0 v = {vdd}*(floor((v(vcode)+0.5)/1) - 2*floor((v(vcode)+0.5)/2))
+BM1 m1 0 v = {vdd}*(floor((v(vcode)+0.5)/2) - 2*floor((v(vcode)+0.5)/4))
+BM2 m2 0 v = {vdd}*(floor((v(vcode)+0.5)/4) - 2*floor((v(vcode)+0.5)/8))
+BM3 m3 0 v = {vdd}*(floor((v(vcode)+0.5)/8) - 2*floor((v(vcode)+0.5)/16))
+BM4 m4 0 v = {vdd}*(floor((v(vcode)+0.5)/16) - 2*floor((v(vcode)+0.5)/32))
+BM5 m5 0 v = {vdd}*(floor((v(vcode)+0.5)/32) - 2*floor((v(vcode)+0.5)/64))
+BM6 m6 0 v = {vdd}*(floor((v(vcode)+0.5)/64) - 2*floor((v(vcode)+0.5)/128))
 
 XDAC m0 m1 m2 m3 m4 m5 m6 trp trn ib vddd 0 sa_dac7
 XSA inp_pin inn_pin ck qp qn vdd 0 trp trn sa
+* the DAC's output wires (monitor.spice C_WL_TRP/TRN)
+CWP trp 0 21f
+CWN trn 0 21f
 
 * next stage stand-in: demux D input (kit inverter) plus 20 fF of wire (kit MIM)
 XLPN qpl qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
@@ -156,39 +164,24 @@ let codes[4] = 14
 let codes[5] = 114
 let codes[6] = 127
 
-* DAC output at every code (DC, with the sampler as its load)
+* DAC output at every code (DC, with the sampler as its load): one sweep of the code, each
+* code's operating point from the one before
+dc vcode 0 127 1
+let dall = v(trp) - v(trn)
+let cmall = (v(trp) + v(trn))/2
+let iall = -i(vddd)*1e6
+if length(dall) <> 128
+  echo the code sweep did not give 128 points
+  let fails = fails + 1
+end
 let code = 0
 while code < 128
-  let b = code
-  let v0 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v1 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v2 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v3 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v4 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v5 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v6 = vs*(b - 2*floor(b/2))
-  alter vm0 dc = $&v0
-  alter vm1 dc = $&v1
-  alter vm2 dc = $&v2
-  alter vm3 dc = $&v3
-  alter vm4 dc = $&v4
-  alter vm5 dc = $&v5
-  alter vm6 dc = $&v6
-  op
-  let dacv[code] = v(trp) - v(trn)
-  if code = 64
-    let dcm = (v(trp) + v(trn))/2
-    let idac_ua = -i(vddd)*1e6
-  end
-  destroy
+  let dacv[code] = dall[code]
   let code = code + 1
 end
+let dcm = cmall[64]
+let idac_ua = iall[64]
+destroy
 let smax = -1
 let smin = 1
 let code = 1
@@ -210,27 +203,7 @@ end
 let ic = 0
 while ic < ncode
   let code = codes[ic]
-  let b = code
-  let v0 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v1 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v2 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v3 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v4 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v5 = vs*(b - 2*floor(b/2))
-  let b = floor(b/2)
-  let v6 = vs*(b - 2*floor(b/2))
-  alter vm0 dc = $&v0
-  alter vm1 dc = $&v1
-  alter vm2 dc = $&v2
-  alter vm3 dc = $&v3
-  alter vm4 dc = $&v4
-  alter vm5 dc = $&v5
-  alter vm6 dc = $&v6
+  alter vcode dc = $&code
   let exp = 0.003*(code - 64)
   let lo = exp - 0.06
   let hi = exp + 0.06
