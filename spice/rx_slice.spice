@@ -68,11 +68,15 @@
 *
 * Floorplan (um), from which the wire loads below are estimated at 0.2 fF a um of route plus
 * 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in
-* a row right of them (the analog front end, 120 x 60); the five samplers stacked right of
-* ctle 2 on a 25 um pitch (a 60 x 125 bank), the order E1 D1 D0 E0 MON from the top; the three
-* pi in a column right of the bank (40 x 60 each), the data pi opposite D0/D1, the edge pi
-* opposite E0/E1, the monitor pi at the bottom; rx_bias below the front end; the clock pins
-* and RSTB along the bottom edge, the logic at the right edge.
+* a row right of them (the analog front end, 120 x 60); the five samplers' rows stacked right of
+* ctle 2 on a 25 um pitch (a 60 x 125 bank), the order E1 D1 D0 E0 MON from the top; under the
+* monitor's row its DAC sa_dac7, 80 x 115 (monitor.spice), its right edge on the bank's and 20 um
+* of it left of the bank, below the front end; the three pi in a column right of the bank
+* (40 x 60 each), the data pi opposite D0/D1, the edge pi opposite E0/E1, the monitor pi at the
+* bottom; rx_bias below the front end, left of sa_dac7; the clock pins and RSTB along the bottom
+* edge, the logic at the right edge. The routes below run along the rows and the pi column,
+* none across sa_dac7, so its size moves none of them: the input spine still ends at the
+* monitor's sa, CKM and R1 still reach the monitor's row, IB_TM still runs 100 um.
 .subckt rx_slice PADP PADN CKI CKIB CKQ CKQB IREF RSTB
 + PID0 PID1 PID2 PID3 PID4 PID5 PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIM0 PIM1 PIM2 PIM3 PIM4 PIM5
 + TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 TD1_0 TD1_1 TD1_2 TD1_3 TD1_4
