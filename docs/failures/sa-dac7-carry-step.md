@@ -1,0 +1,35 @@
+# sa_dac7: the step at the 63 -> 64 carry over 4 mV under mismatch
+
+**Version that failed.** sa_dac7 as a binary current-steering DAC: cell k a sink of 2^k units
+(nfet_01v8 W=1 L=8 at 0.5 uA), RP/RN res_high_po_0p35 L=2.40, RS L=0.42 (below the kit's drawable
+minimum length of 0.50 um for that resistor).
+
+**What was seen.** benches/blocks/sa_dac7_mm_tb.sp (made for this: the DAC's DC output
+V(OP) - V(ON) at every code, IB from rx_bias, tt_mm, seeds 1..20; schematic) on that version: the step
+from 63 to 64 spread with a sigma of 0.50 mV about 3.40 mV (2.47 to 4.80 mV), the largest step
+between codes 19 and 109 reached 4.80 mV and passed 4 mV in 2 of the 20 seeds (mean 3.73, sd 0.31 mV),
+the smallest step fell to 2.47 mV, and the LSB (range / 127) spread by 2.5 % (sd). Without mismatch
+(the same bench, tt) every step was 3.36 to 3.37 mV. The monitor bench's row on the largest step
+judges 20 such samples at the sampler input, where a step is the DAC's times a slope of about one.
+
+**Cause.** At the 63 -> 64 carry the 64 units of bit 6 go from OP to ON and the 63 units of bits 0..5
+the other way: the step is the difference of two banks of 64 and 63 units, so its mismatch is that
+of 127 units, sqrt(127) = 11 times a unit's, against a nominal step of one unit. The kit's mismatch is
+a threshold shift (delvto over sqrt(W L)), so a unit's current spread is gm/Id times it; at W=1 L=8
+the units ran at a low overdrive (V(IB) 0.734 V, against 0.941 V for the W=0.5 L=16 unit below, same
+bench, tt). The carries at 31 -> 32 and 95 -> 96 (63 units) and 15 -> 16 ... are
+smaller versions of the same. The LSB itself spread by a few per cent from sample to sample: the 0p35
+loads' heads (6.3 % / sqrt(W) in the kit's model) make each load about 2.7 % sigma by the kit's formula.
+
+**Fix.** A segmented DAC (xschem/sa_dac7.sch): bits 0 and 1 binary, bits 2..6 decoded inside the cell
+(static CMOS from kit transistors) into 31 thermometer segments of 4 units, so that no step switches
+more than 4 units against 3; units of W=0.5 L=16 (the same 8 um2 of gate, a higher overdrive);
+RP/RN res_high_po_1p41 L=13.35 (the same 3.36 kohm, a quarter of the spread); RS L=0.50. Figures:
+the same bench, 20 seeds: the step 63 -> 64 sd 0.086 mV; the largest step between codes 19
+and 109 3.35 to 3.64 mV (mean 3.46, sd 0.084, mean + 3 sd 3.71 mV), the smallest 3.11 mV, the LSB sd 1.3 %;
+3.34 mV every step without mismatch; monotonic everywhere. The monitor bench at tt
+(`signoff sim signoff/lane.toml monitor --corner tt --samples 3`): largest step 3.38 mV, reach about the
+trimmed zero 195.1 mV, trimmed offset 0.57 mV; its three samples 3.23 to 3.45 mV and 171.3 to 197.2 mV (their tables built from the one-bit
+codes, which a segmented DAC does not obey under mismatch, so the samples' steps are not yet a measure).
+The monitor bench's DAC model, which builds every code from code 0, the one-bit codes and the top
+code, must measure 0, 1, 2 and every fourth code 4 ... 124 instead (the sheet's text says why).
