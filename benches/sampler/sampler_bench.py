@@ -15,8 +15,9 @@ rx_afe, 41 fF a side) and five samplers:
     E0 E1, sa_dac7 at 64 for the monitor), fed from its rx_bias output: they load the input
     pair with their input capacitance and kick-back. Their divider and demux are left out (they
     load only their own QP, CK and CK4, not the shared input) and stand as 6 fF a side on their
-    QP/QN (4 fF of wire as in sampler.spice plus about 2 fF of the demux's pass-gate junctions):
-    with the whole four levels a run took 38 s to expand against 7 s, and a transient about
+    QP/QN (4 fF of wire as in sampler.spice plus about 2 fF of the demux's pass-gate junctions);
+    their TRP/TRN carry the wire loads of their level (sampler.spice's, monitor.spice's). With
+    the whole four levels a run took 38 s to expand against 7 s, and a transient about
     three times as long (2.2 ns at a 5 ps step, tt: 10.2 s against about 3.4 s), beyond a
     mismatch sample's two minutes.
   - clocks: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges (83 ps 0-100 %), each through
@@ -325,8 +326,10 @@ def dac_table(measured: dict[int, float], kind: Kind) -> tuple[np.ndarray, float
 
 def dut_line(kind: Kind) -> list[str]:
     """The DUT's instance and its code drivers: the ports of the level by name."""
+    # SYNC (sampler.spice's, div4's synchroniser): high as in D0, whose position the data
+    # sampler's DUT takes; its dividers are held in reset here either way.
     nets = {"INP": "SIP", "INN": "SIN", "CK": kind.clock, "CKR": kind.clock, "RSTB": "RSTB",
-            "IB": "IB_DUT", "VDD": "VDD", "VSS": "0"}
+            "SYNC": "VDD", "IB": "IB_DUT", "VDD": "VDD", "VSS": "0"}
     letter = "T" if kind.bits == 5 else "M"
     ports, lines = [], []
     for port in level_ports(kind.level):
@@ -350,6 +353,14 @@ def dut_line(kind: Kind) -> list[str]:
     return lines
 
 
+def wire_load(level: str, name: str) -> str:
+    """The value of the wire-load capacitor `name` in the level spice/LEVEL.spice."""
+    found = re.search(rf"(?im)^{re.escape(name)}\s+\S+\s+\S+\s+(\S+)\s*$", (ROOT / "spice" / f"{level}.spice").read_text())
+    if not found:
+        raise BenchError(f"spice/{level}.spice has no wire load {name}")
+    return found.group(1)
+
+
 def load_lines(kind: Kind) -> list[str]:
     """The four other samplers: sa and its DAC at the mid code, on their lane clocks."""
     loads = [("D0", "CKD", 5, "IB_TD0"), ("D1", "CKDB", 5, "IB_TD1"), ("E0", "CKE", 5, "IB_TE0"),
@@ -360,6 +371,7 @@ def load_lines(kind: Kind) -> list[str]:
             continue
         code = 1 << (bits - 1)
         dac = "sa_dac5" if bits == 5 else "sa_dac7"
+        trim_wire = wire_load("sampler" if bits == 5 else "monitor", "C_WL_TRP")
         code_nets = []
         for k in range(bits):
             net = f"{name}_C{k}"
@@ -369,7 +381,7 @@ def load_lines(kind: Kind) -> list[str]:
         lines += [f"xs{name} SIP SIN {clock} {name}_QP {name}_QN VDD 0 {name}_TRP {name}_TRN sa",
                   f"xd{name} {' '.join(code_nets)} {name}_TRP {name}_TRN {ib} VDD 0 {dac}",
                   f"C_WL_{name}_QP {name}_QP 0 {C_LOAD_Q}", f"C_WL_{name}_QN {name}_QN 0 {C_LOAD_Q}",
-                  f"C_WL_{name}_TRP {name}_TRP 0 4f", f"C_WL_{name}_TRN {name}_TRN 0 4f"]
+                  f"C_WL_{name}_TRP {name}_TRP 0 {trim_wire}", f"C_WL_{name}_TRN {name}_TRN 0 {trim_wire}"]
     return lines
 
 
