@@ -16,7 +16,7 @@
 *  - IB: the rx_bias cell (its IB_TM output, the monitor DAC's bias in the slice) mirroring an
 *    ideal 20 uA IREF, on a supply of its own (VDDB); its other nine outputs sink into nfet
 *    diodes (W=2 L=1) like their blocks' inputs.
-*  - Load: TRP/TRN carry monitor.spice's wire loads (21 fF a side). The sampler's trim pair,
+*  - Load: TRP/TRN carry monitor.spice's wire loads (17 fF a side). The sampler's trim pair,
 *    the DAC's next stage, is left out: at DC its gates draw no current, so the output is the
 *    same with it (sa_dac7_tb.sp takes the thresholds through it).
 *  - Code inputs M0..M6: the bits of one level VCODE (B sources, 0 or vdd) through 1 kohm (the
@@ -33,7 +33,7 @@
 *   dac7_step_63_64_mv        the step from 63 to 64
 *   dac7_nonmonotonic         steps of zero or less
 *   dac7_cm_v, dac7_idd_ua    common mode and VDDD current at code 64; dac7_vib_v the IB pin
-*   dac7_sink_vd_c64_v, _c127_v, dac7_sink_vdsat_v   segment 16's sink drain at codes 64, 127
+*   dac7_sink_vd_c64_v, _c127_v, dac7_sink_vdsat_v   bit 6's sink drain (MC6) at codes 64, 127
 *                             and its Vdsat; dac7_cmn_v, dac7_cmr_v; dac7_mpf_vsd_v and
 *                             dac7_mpf_vdsat_v (MPF's headroom), all at code 64
 *   dac7_failures             a sweep short of 128 points or code inputs that did not take
@@ -78,12 +78,12 @@ BM6 sm6 0 v = {vdd}*(floor((v(vcode)+0.5)/64) - 2*floor((v(vcode)+0.5)/128))
 RM6 sm6 m6 1k
 
 XDAC m0 m1 m2 m3 m4 m5 m6 trp trn ib vddd 0 sa_dac7
-CWP trp 0 21f
-CWN trn 0 21f
+CWP trp 0 17f
+CWN trn 0 17f
 
 .control
 set num_threads=1
-save all @m.xdac.xmct16.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xmpf.msky130_fd_pr__pfet_01v8[vdsat]
+save all @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xmpf.msky130_fd_pr__pfet_01v8[vdsat]
 * the code level swept 0..127, each code's operating point from the one before
 dc vcode 0 127 1
 let fails = 0
@@ -161,9 +161,9 @@ if b64 < 0.99 or b127 < 0.99 or bl[64] > 0.01
   echo the code inputs did not take the levels of codes 64 and 127
   let fails = fails + 1
 end
-* headroom: segment 16's sink (on, to ON, from code 64 up) and MPF
-let vdsk = v(xdac.cst16)
-let vdsatk = @m.xdac.xmct16.msky130_fd_pr__nfet_01v8[vdsat]
+* headroom: bit 6's sink MC6 (on, to ON, from code 64 up) and MPF
+let vdsk = v(xdac.cs6)
+let vdsatk = @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[vdsat]
 let vcmn = v(xdac.cmn)
 let vcmr = v(xdac.cmr)
 let vdsatp = @m.xdac.xmpf.msky130_fd_pr__pfet_01v8[vdsat]

@@ -21,7 +21,7 @@
 *    carry the sampler's and the DAC's own current alone. Its other nine outputs sink into nfet
 *    diodes (W=2 L=1) like their blocks' inputs.
 *  - Code inputs M0..M6: static CMOS levels (0 or vdd), the bits of one level VCODE (B sources).
-*  - TRP/TRN: monitor.spice's wire loads, 21 fF a side, besides the sampler's trim pair.
+*  - TRP/TRN: monitor.spice's wire loads, 17 fF a side, besides the sampler's trim pair.
 *  - Load on QP and QN: a kit inverter (nfet 2 um / pfet 4 um, about 10 fF: the demux D input)
 *    plus a 20 fF kit MIM capacitor (the wire).
 *
@@ -82,8 +82,8 @@ BM6 m6 0 v = {vdd}*(floor((v(vcode)+0.5)/64) - 2*floor((v(vcode)+0.5)/128))
 XDAC m0 m1 m2 m3 m4 m5 m6 trp trn ib vddd 0 sa_dac7
 XSA inp_pin inn_pin ck qp qn vdd 0 trp trn sa
 * the DAC's output wires (monitor.spice C_WL_TRP/TRN)
-CWP trp 0 21f
-CWN trn 0 21f
+CWP trp 0 17f
+CWN trn 0 17f
 
 * next stage stand-in: demux D input (kit inverter) plus 20 fF of wire (kit MIM)
 XLPN qpl qp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1

@@ -21,15 +21,27 @@ bench, tt). The carries at 31 -> 32 and 95 -> 96 (63 units) and 15 -> 16 ... are
 smaller versions of the same. The LSB itself spread by a few per cent from sample to sample: the 0p35
 loads' heads (6.3 % / sqrt(W) in the kit's model) make each load about 2.7 % sigma by the kit's formula.
 
-**Fix.** A segmented DAC (xschem/sa_dac7.sch): bits 0 and 1 binary, bits 2..6 decoded inside the cell
+**Attempt 1, not kept: a segmented DAC.** Bits 0 and 1 binary, bits 2..6 decoded inside the cell
 (static CMOS from kit transistors) into 31 thermometer segments of 4 units, so that no step switches
 more than 4 units against 3; units of W=0.5 L=16 (the same 8 um2 of gate, a higher overdrive);
-RP/RN res_high_po_1p41 L=13.35 (the same 3.36 kohm, a quarter of the spread); RS L=0.50. Figures:
-the same bench, 20 seeds: the step 63 -> 64 sd 0.086 mV; the largest step between codes 19
-and 109 3.35 to 3.64 mV (mean 3.46, sd 0.084, mean + 3 sd 3.71 mV), the smallest 3.11 mV, the LSB sd 1.3 %;
-3.34 mV every step without mismatch; monotonic everywhere. The monitor bench at tt
-(`signoff sim signoff/lane.toml monitor --corner tt --samples 3`): largest step 3.38 mV, reach about the
-trimmed zero 195.1 mV, trimmed offset 0.57 mV; its three samples 3.23 to 3.45 mV and 171.3 to 197.2 mV (their tables built from the one-bit
-codes, which a segmented DAC does not obey under mismatch, so the samples' steps are not yet a measure).
-The monitor bench's DAC model, which builds every code from code 0, the one-bit codes and the top
-code, must measure 0, 1, 2 and every fourth code 4 ... 124 instead (the sheet's text says why).
+RP/RN res_high_po_1p41 L=13.35 (the same 3.36 kohm, a quarter of the spread); RS L=0.50; 437 devices
+against 49. Figures: the same bench, 20 seeds: the step 63 -> 64 sd 0.086 mV; the largest step between
+codes 19 and 109 3.35 to 3.64 mV (mean 3.46, sd 0.084, mean + 3 sd 3.71 mV), the smallest 3.11 mV, the
+LSB sd 1.3 %; 3.34 mV every step without mismatch; monotonic everywhere; at ss (res high) 3.93 mV a step
+and at ff 2.86 mV without mismatch. The monitor bench at tt (`signoff sim signoff/lane.toml monitor
+--corner tt --samples 3`): largest step 3.38 mV, reach about the trimmed zero 195.1 mV, trimmed offset
+0.57 mV; its three samples 3.23 to 3.45 mV and 171.3 to 197.2 mV (their tables built from the one-bit
+codes, which a segmented DAC does not obey under mismatch: the bench's DAC model would have to measure
+0, 1, 2 and every fourth code 4 ... 124). Why it was not kept: the decoder's 388 devices sit in every
+trial of the sampler fixture (the DUT of bench `monitor`, the monitor load of bench `sampler`) and in
+the lane's monitor session. In that tt run a level trial took 35 s against 17 s for the binary DAC's
+in a run of the same day with a like load on the machine (761 s for 45 trials): the monitor bench and
+its 20 samples about twice as long, which by the run times of docs/failures/ci-time.md would have
+put CI near its 120-minute limit. The decoder belongs in the logic, which then drives the
+segments' switches from flops (as the interpolator's decoder moves there): the DAC keeps only its
+sinks, switches and loads.
+
+**Left open.** The binary DAC stands, with RS at res_high_po_0p69 L=1.82 (1383 ohm at tt, the
+resistance of the old 0p35 L=0.42 within 0.2 %, and at the drawable size); the row on the largest
+step under mismatch (scan_voltage_step_mismatch) stays in signoff/pending until a DAC whose
+segments the logic decodes is built and measured.
