@@ -225,3 +225,44 @@ spec phase (the ctle fault took 17 of its runs from it, 12 of them made before i
 applied). A planted fault's rerun must make every simulation it reads, and benches share no
 results and keep no cache, so that a rerun proves what it claims. Without it every bench makes
 every run it reads; the time that costs is won back by the attempts below, not by sharing.
+
+## Attempt 6: no run cache, block runs side by side, shorter chains
+
+With the run cache withdrawn, every bench makes every run it reads (bench `model` its own block
+runs at each corner, the ctle fault's reruns all of theirs). What this change does instead, none
+of it sharing a run:
+- The interpolator's turns in the pi bench each cut into two transients of about 300 ns (40 ns
+  of settling at the code where the part before ends, then 32 or 33 slots of 8 ns), the four side
+  by side, where two turns of 560 ns ended the spec phase (run_pi.LIVE_PARTS, chunks()): 9 %
+  more transient. `signoff sim signoff/lane.toml pi --corner tt` (schematic, with up to 13 runs
+  on the eight cores): every figure equal to the README's of 64ceaac's run to the printed digit
+  (INL 2.4922 deg, delay at code 0 443.73 ps, 1.3924 mA, 0 wrong edges), 11.9 minutes.
+- The lane's and model's phase table in three transients of about 150 ns side by side
+  (run_pi.TABLE_PARTS): 14 % more transient than one of 408 ns. Bench `model` at tt: dj_ps 20.93
+  against 20.91, every other figure equal.
+- The front end's AC and .noise runs beside the block runs (model/run.py front_end_runs), the
+  drift's two AC runs at ss and ff beside them (model/drift.py front_ends), and its two aperture
+  sessions each a chain of its own, where they ran one after the other after the blocks.
+- The lane's eye scan on the model and the channel's AC run beside the lane's transient, which
+  ends 1 ns after the latest its last read can fall: 143 ns against 152.
+- Bench `model` at tt with these (`signoff sim`, a machine load of 9 to 16): 19.3 minutes, its
+  longest chain the sampler's threshold session and aperture (12.2 and 4.9 minutes under that
+  load), the phase table's three parts 13 minutes; the run before these changes, at a load of
+  about 9, 17.4 minutes (its phase table 12 minutes, then the front end and the drift's runs one
+  after the other, 3.3 minutes).
+
+Tried in this change and not kept:
+- The sampler fixture's loads parked away from the DUT's threshold, with each threshold centred
+  between the loads' two parks (docs/failures/sampler-fixture-load-ring.md): a trial took 11 to
+  13 s against 16 to 17 s, but the centring cost one or two mirrored trials a search. With up to
+  15 runs on the eight cores, bench `sampler` at tt 446 s against 497 s (38 trials against 30),
+  bench `monitor` at tt 464 against 761 s (41 against 45), the sampler's mismatch samples 1 and 2
+  315 and 647 s against 204 and 540 s (24 and 32 trials against 13 and 23), the monitor's sample
+  1 39 trials against 26 in attempt 5's run. The interpolation of the threshold from the DUT's
+  latch differential between two bracketing trials served only to choose the refining trials'
+  levels: the differential jumps across the threshold (the DUT's earlier decisions differ on its
+  two sides), and in a mismatch sample the latch had an offset of its own. A trial of three
+  periods with the loads parked moved the thresholds at codes 0 and 31 by 0.26 to 0.53 mV (the
+  DAC's settling), beyond the search's 0.25 mV.
+- A segmented sa_dac7, its decoder inside the cell (docs/failures/sa-dac7-carry-step.md): a
+  level trial of the monitor fixture took 35 s against 17 s.
