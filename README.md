@@ -42,20 +42,28 @@ rx_digital on the model in Icarus (offset calibration with the far end idle, the
 PRBS7), and simulates the transistor lane at the codes and trims the logic found. The lane and
 model benches measure the phase table in 6 ns slots after 24 ns of settling (the pi bench's live
 sweep: 8 ns and 40 ns; within 1.13 ps of it at every corner, docs/failures/pi-table-short-slots.md),
-and each DAC's output at code 0, its one-bit codes and its top code, the other codes by
-superposition (within 7.6 uV of a sweep of every code, docs/failures/dac-sweep-gmin-stepping.md).
-Bench `model` leaves the monitor's session out (none of its figures reads the monitor) and takes
-the sampler's aperture for the drift at its own corner from its block runs and at the other
-extreme at the mid code. Both benches run their block measurements side by side (three ngspice
-runs of one thread), and bench `model` its drift's apertures beside them. Each bench makes
-every run it reads, at every corner and in every planted fault's rerun: no run is shared or
-kept between benches. The lane's transient
-runs at a 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the
-same mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4). In a mismatch
-sample the sampler bench searches the mid code alone in its first session and predicts the
-walk's other codes from the DAC's output; the codes the walk ends at are searched in the
-second, as at a corner. Every threshold search ends within 0.5 mV (the threshold within
-0.25 mV, a fortieth of the trimmed offsets' 10 mV). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
+an upward turn cut into three transients side by side, each settling at the code where the one
+before it ends, and each DAC's output at code 0, its one-bit codes and its top code, the other
+codes by superposition (within 7.6 uV of a sweep of every code,
+docs/failures/dac-sweep-gmin-stepping.md). Bench `model` leaves the monitor's session out (none of
+its figures reads the monitor) and takes the sampler's aperture for the drift at its own corner
+from its block runs and at the other extremes at the mid code. Both benches run their block
+measurements side by side (the phase table's three runs, the sampler's session and then its
+aperture, the monitor's session, the front end's AC and .noise runs), and bench `model` its
+drift's apertures and AC runs beside them; the lane's eye scan on the model and the channel's AC
+run go beside its transient. Each bench makes every run it reads, at every corner and in every
+planted fault's rerun: no run is shared or kept between benches. The lane's transient runs at a
+20 ps largest step, its four clock sources smooth squares (the pi bench's) with the same
+mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4), and ends 1 ns after the
+latest its last read can fall (143 ns). The pi bench cuts each of its two live turns into two
+transients, the four side by side (attempt 6). In a mismatch sample the sampler bench searches
+the mid code alone in its first session and predicts the walk's other codes from the DAC's
+output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
+search ends within 0.5 mV (the threshold within 0.25 mV, a fortieth of the trimmed offsets'
+10 mV). The fixture's four load samplers sit at their DACs' mid codes, and near the DUT's mid code
+they ring with it (docs/failures/sampler-fixture-load-ring.md): the band between the thresholds
+searched from decisions of 0 and of 1 is the ring's, and the trimmed offsets, the worse edge of
+it, stand 0.7 to 1.3 mV above the sampler's own (on the safe side of their rows). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
 the sampler bench at tt, ss and ff with them (no row judges them; the lane and model benches
 measure the aperture they use themselves).
 
@@ -71,6 +79,7 @@ measure the aperture they use themselves).
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
 | energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.21 pJ/bit | 7.65 pJ/bit | 11.99 pJ/bit | at most 32 pJ/bit at tt |
 | the bench's quadrature clock drive into the slice, not counted above | schematic | 0.17 pJ/bit | 0.21 pJ/bit | 0.13 pJ/bit | (read beside) |
+| differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
 | model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 5.5 %, 0.5 % | 6.3 %, 1.0 % | 3.7 %, 0.4 % | at most 20 % |
 | the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 5.3 % | 5.7 % | 5.6 % | at most 15 % |
 | sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 24.3 mV worst, 12.0 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
