@@ -39,6 +39,10 @@ def test_a_run_that_did_not_end_or_ended_before_it_began_fails(tmp_path):
     make_run(tmp_path / "a", "lane", "tt", 1000.0, None)
     with pytest.raises(run_times.RunTimesError, match="did not end"):
         run_times.runs(tmp_path / "a")
+    make_run(tmp_path / "c", "lane", "tt", 1000.0, 1100.0)
+    (tmp_path / "c" / "spec" / "lane" / "tt" / "command.log").write_text("")  # made at the start, not written yet
+    with pytest.raises(run_times.RunTimesError, match="did not end"):
+        run_times.runs(tmp_path / "c")
     make_run(tmp_path / "b", "lane", "tt", 1000.0, 900.0)
     with pytest.raises(run_times.RunTimesError, match="before"):
         run_times.runs(tmp_path / "b")

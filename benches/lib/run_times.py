@@ -7,7 +7,8 @@ command.log (the run's output, which it ends); the run took from the first's tim
 second's. signoff lays a configuration's runs out as spec/BENCH/WHERE (WHERE a corner, or a
 mismatch sample's folder). The table lists bench, where and minutes, run by run in the order
 they started, then the runs' sum and the span from the first start to the last end. A folder
-with no run in it, or a run whose log ended before it started, is an error (exit 1).
+with no run in it, a run whose command.log is missing or empty (signoff makes it as the run
+starts), or a run whose log ended before it started, is an error (exit 1).
 """
 
 from __future__ import annotations
@@ -38,8 +39,9 @@ def runs(top: Path) -> list[Run]:
     found = []
     for cmd in sorted(Path(top).rglob("command.log.cmd")):
         log = cmd.with_name("command.log")
-        if not log.is_file():
-            raise RunTimesError(f"{cmd.parent} has no command.log: the run did not end")
+        if not log.is_file() or log.stat().st_size == 0:
+            # signoff makes command.log as the run starts and writes the run's output into it
+            raise RunTimesError(f"{cmd.parent} has no command.log or an empty one: the run did not end")
         start, end = cmd.stat().st_mtime, log.stat().st_mtime
         if end < start:
             raise RunTimesError(f"{cmd.parent}: its log ended before its command was written")
