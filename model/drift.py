@@ -21,7 +21,6 @@ it is an argument here. A positive shift: the slow corner is later.
 from __future__ import annotations
 
 import dataclasses
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable
 
@@ -85,11 +84,10 @@ def drift(netlist: Path, folder: Path, aperture: dict[str, float],
 
 
 def front_ends(netlist: Path, folder: Path, ac: Callable[..., FrontEnd] = frontend.ac_front_end) -> dict[str, FrontEnd]:
-    """The front end's AC runs at ss and ff (headers from model/corners.py, the leaves of
-    `netlist`), side by side in folder/ss and folder/ff."""
-    def one(name: str) -> FrontEnd:
+    """The front end's AC runs at ss and then ff (headers from model/corners.py, the leaves of
+    `netlist`) in folder/ss and folder/ff, one after the other (each holds about 1.5 GB)."""
+    fronts = {}
+    for name in ("ss", "ff"):
         corner = corners.corner(name, Path(folder) / name, Path(netlist))
-        return ac(corner, Path(folder) / name / "frontend_ac")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(("ss", "ff"), pool.map(one, ("ss", "ff"))))
+        fronts[name] = ac(corner, Path(folder) / name / "frontend_ac")
+    return fronts

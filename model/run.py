@@ -16,14 +16,13 @@ run_model(params, bits):
   bathtub                 BER against the sampling phase (s after the far end starts the bit)
 
 params_at(corner, folder, ...): LinkParams from this corner's ngspice runs of the front end
-(model/frontend.py AC and .noise, side by side: front_end_runs) and the figures of the other block benches, given as
+(model/frontend.py AC and .noise: front_end_runs) and the figures of the other block benches, given as
 arguments (phase table, samplers, aperture, t_launch).
 """
 
 from __future__ import annotations
 
 import dataclasses
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -79,13 +78,14 @@ class AtCorner:
 
 
 def front_end_runs(corner, folder: Path) -> tuple[FrontEnd, float]:
-    """The front end's AC run and its .noise run at a corner (a benches/lib/spice.py Corner), side
-    by side in folder: the FrontEnd and the output noise at the sampler input (V rms)."""
+    """The front end's AC run and then its .noise run at a corner (a benches/lib/spice.py
+    Corner), in folder: the FrontEnd and the output noise at the sampler input (V rms). One after
+    the other: an AC run of the front end holds about 1.5 GB, and four of them at once in each of
+    three model runs at the end of a sign-off's spec phase ran the machine out of memory
+    (docs/failures/ci-time.md, attempt 6)."""
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ac = pool.submit(frontend.ac_front_end, corner, folder / "frontend_ac")
-        noise = pool.submit(frontend.noise_front_end, corner, folder / "frontend_noise")
-        return ac.result(), noise.result()
+    return (frontend.ac_front_end(corner, folder / "frontend_ac"),
+            frontend.noise_front_end(corner, folder / "frontend_noise"))
 
 
 def params_at(corner, folder: Path, phase: np.ndarray, samplers: dict[str, Sampler], aperture: float,

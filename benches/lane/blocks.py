@@ -13,8 +13,8 @@ corner and in every fault's rerun: no run is shared or kept between benches.
     pulse, noise   the front end's AC and .noise runs, then the pulse at the sampler input
                                                                     model/run.py params_at()
 The phase table (three runs), the sampler's session with the aperture after it, the monitor's
-session and the front end's AC and .noise runs all run side by side (ngspice runs of one thread
-each).
+session and the front end's AC and then .noise run all run side by side (ngspice runs of one
+thread each).
 The four data and edge samplers share one measured table, and so do their positions: at a
 corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
 sampler and monitor benches' business, not the lane's.
@@ -67,10 +67,22 @@ class Blocks:
     monitor_table: np.ndarray | None  # V a code
 
 
-def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> Blocks:
+def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True, then=None,
+                   then_result=None) -> Blocks:
     """Run the block measurements at corner in folder and build the model's parameters
-    (monitor=False: without the monitor's session, as the module says)."""
+    (monitor=False: without the monitor's session, as the module says). then: a callable run in
+    the front end's chain after its runs (bench `model`'s drift AC runs), its result or error set
+    on the Future then_result."""
     folder = Path(folder)
+
+    def front_chain():
+        runs = front_end_runs(corner, folder / "front")
+        if then is not None:
+            try:
+                then_result.set_result(then())
+            except BaseException as error:  # handed to the caller through the Future
+                then_result.set_exception(error)
+        return runs
 
     def session(kind: str):
         return sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
@@ -82,12 +94,12 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
     # The chains share nothing but the corner: each a sequence of ngspice runs of one thread,
     # side by side, so that the bench's own wait is the longest chain, not their sum (the phase
     # table is itself three runs side by side, run_pi.TABLE_PARTS; the front end's AC and .noise
-    # two).
+    # one after the other, each AC run holding about 1.5 GB).
     with ThreadPoolExecutor(max_workers=4) as pool:
         phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
         sampler_job = pool.submit(sampler_and_aperture)
         monitor_job = pool.submit(session, "monitor") if monitor else None
-        front_job = pool.submit(front_end_runs, corner, folder / "front")
+        front_job = pool.submit(front_chain)
         phase = phase_job.result()
         found_sampler, aperture = sampler_job.result()
         found = {"sampler": found_sampler}

@@ -362,14 +362,18 @@ def main() -> None:
 
     bits = prbs7(SENT)
     if args.model_only:
-        # The drift's apertures at the other corners and its front-end runs at ss and ff need
-        # nothing of the blocks: they run beside them, each aperture session a chain of its own.
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        # The drift's apertures at the other corners need nothing of the blocks: they run beside
+        # them, each aperture session a chain of its own; its front-end AC runs at ss and ff
+        # follow the blocks' own front-end runs in their chain, so that one AC run of about
+        # 1.5 GB runs at a time (docs/failures/ci-time.md, attempt 6).
+        with ThreadPoolExecutor(max_workers=2) as pool:
             others = {name: pool.submit(drift_aperture, corner, folder, name)
                       for name in ("ss", "ff") if name != corner.name}
-            fronts = pool.submit(drift.front_ends, corner.netlist, folder / "drift")
+            fronts: Future = Future()
             try:
-                found = blocks.measure_blocks(corner, folder / "blocks", monitor=False)
+                found = blocks.measure_blocks(corner, folder / "blocks", monitor=False,
+                                              then=lambda: drift.front_ends(corner.netlist, folder / "drift"),
+                                              then_result=fronts)
                 figures = run_model(found.at.params, bits)
             except (spice.BenchError, MeasureError, ValueError) as error:
                 fail(f"the block runs or the model failed: {error}")

@@ -266,3 +266,92 @@ Tried in this change and not kept:
   DAC's settling), beyond the search's 0.25 mV.
 - A segmented sa_dac7, its decoder inside the cell (docs/failures/sa-dac7-carry-step.md): a
   level trial of the monitor fixture took 35 s against 17 s.
+
+The fresh-clone `.ci/run` of 5bd9aeb on this machine (8 cores, empty HOME; another `signoff sim`
+lane run of the same code on the machine during its first 5 minutes): the tests 5 minutes (414
+passed), the spec phase 80 minutes (4799 s), and it failed there: bench `model` at tt stopped
+when the kernel killed one of its ngspice runs for memory (exit code -9: the drift's front-end AC
+run at ff). At the end of the spec phase the three model runs each ran four front-end AC runs
+at once (the blocks' AC and .noise, the drift's two AC runs), of about 1.5 GB each, beside the
+interpolator's twelve transients and the last monitor samples: the load reached 29 on the eight
+cores and the memory ran out. Every other row's runs ended; their figures are those of the table
+in the README but for these: the lane's eye at ss 358.6 mV (0.882 UI), energy 9.37 pJ/bit at tt
+(the demux's delay chain and the dividers' synchroniser: 9.21 before), the monitor's scan range
+196.4 / 205.4 / 176.9 mV and largest step 3.40 / 3.61 / 3.17 mV at tt / ss / ff, INL 2.41 / 2.02 /
+4.06 deg; over the 20 samples the sampler's trimmed offset 5.28 mV worst, the monitor's 3.32 mV,
+the scan range 170.7 mV least and the largest step 4.48 mV (sample 7: the row
+scan_voltage_step_mismatch, pending). The fault phase was stopped 2 minutes in. The lane took 36,
+54 and 45 minutes at tt, ss and ff; the monitor's last samples, under that load, up to 32.
+
+Mended after it, with no whole CI run since: each bench runs one front-end AC run at a time (the
+blocks' AC then .noise, in bench `model` the drift's two AC runs after them in the same chain);
+the ctle fault out of the configuration (signoff/pending), since without a run cache its three
+reruns of bench `model` take two rounds of about 15 minutes on its two cores after the spec phase.
+Measured after the mend: bench `model` at ff alone (its figures below, in the closing lines of
+this section where they were made).
+
+Every run of that CI run's spec phase (benches/lib/run_times.py build/signoff/lane/spec of the
+clone; minutes from each run folder's command file to its log):
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| sampler | ff | 12.0 |
+| sampler | ss | 12.5 |
+| sampler | tt | 11.0 |
+| sampler | tt_sample_2 | 11.2 |
+| lane | ff | 45.6 |
+| lane | ss | 54.4 |
+| sampler | tt_sample_1 | 9.8 |
+| lane | tt | 36.0 |
+| sampler | tt_sample_3 | 6.8 |
+| sampler | tt_sample_4 | 5.0 |
+| sampler | tt_sample_5 | 3.6 |
+| sampler | tt_sample_6 | 3.6 |
+| sampler | tt_sample_7 | 4.1 |
+| sampler | tt_sample_8 | 9.3 |
+| sampler | tt_sample_9 | 4.5 |
+| sampler | tt_sample_10 | 4.0 |
+| sampler | tt_sample_11 | 4.1 |
+| sampler | tt_sample_12 | 4.4 |
+| sampler | tt_sample_13 | 4.2 |
+| sampler | tt_sample_14 | 5.0 |
+| sampler | tt_sample_15 | 8.5 |
+| sampler | tt_sample_16 | 4.1 |
+| sampler | tt_sample_17 | 4.0 |
+| sampler | tt_sample_18 | 4.0 |
+| sampler | tt_sample_19 | 5.3 |
+| sampler | tt_sample_20 | 5.6 |
+| monitor | tt | 8.8 |
+| monitor | ss | 10.3 |
+| monitor | ff | 14.8 |
+| monitor | tt_sample_1 | 5.2 |
+| monitor | tt_sample_2 | 8.4 |
+| monitor | tt_sample_3 | 7.1 |
+| monitor | tt_sample_4 | 6.1 |
+| monitor | tt_sample_5 | 6.5 |
+| monitor | tt_sample_6 | 10.5 |
+| monitor | tt_sample_7 | 7.2 |
+| monitor | tt_sample_8 | 7.2 |
+| monitor | tt_sample_9 | 9.8 |
+| monitor | tt_sample_10 | 9.8 |
+| monitor | tt_sample_11 | 6.7 |
+| monitor | tt_sample_12 | 5.9 |
+| monitor | tt_sample_13 | 9.7 |
+| monitor | tt_sample_14 | 7.9 |
+| monitor | tt_sample_15 | 17.7 |
+| monitor | tt_sample_16 | 6.1 |
+| monitor | tt_sample_17 | 7.9 |
+| monitor | tt_sample_18 | 7.1 |
+| monitor | tt_sample_19 | 21.6 |
+| monitor | tt_sample_20 | 25.6 |
+| pi | tt | 15.6 |
+| pi | ss | 16.2 |
+| pi | ff | 17.1 |
+| model | tt | 17.0 |
+| model | ss | 18.5 |
+| model | ff | 12.8 |
+| logic | tt | 3.6 |
+| reset | tt | 0.8 |
+| all 57 runs | sum | 612.2 |
+| all 57 runs | first start to last end | 80.0 |
+
