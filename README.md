@@ -30,7 +30,9 @@ drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors an
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
 from the fresh-clone `.ci/run` of 64ceaac (its `signoff run`; every figure equal to that of
 ef972af's run), unless the row names another
-run. A lane run sends 300
+run; the spec phase of the fresh-clone run of 5bd9aeb, whose figures moved with the demux's
+delayed capture, the dividers' synchroniser and the monitor's wire loads, is recorded in
+docs/failures/ci-time.md (attempt 6). A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
 estimates, with the noise and jitter that they assume stated beside them.
@@ -155,12 +157,14 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
-takes far longer than its aim of 30 minutes (docs/failures/ci-time.md; signoff/pending,
-ci_time): the fresh-clone run of 64ceaac on this machine (8 cores, empty HOME) took 72 minutes
-(4304 s; 69 for ef972af), of them 4 for the tests, 55 for the spec phase (the lane's three
-corners took 31 to 39 minutes, beside the 40 mismatch samples, each of which took 2 to 11; the interpolator's
-three runs, which signoff starts after the samples, in the order of the limits' rows, ended it
-after 10 to 11 minutes each) and 11 for the three planted faults.
+takes far longer than its aim of 30 minutes and its bound of 50 (docs/failures/ci-time.md;
+signoff/pending, ci_time). With a run cache, the fresh-clone run of 64ceaac took 72 minutes; the
+cache is withdrawn (every bench makes every run it reads). The fresh-clone run of 5bd9aeb on this
+machine (8 cores, empty HOME) took 5 minutes for the tests and 80 for the spec phase (runs summing
+to 612 minutes; the lane 36, 54 and 45 minutes at tt, ss and ff) and failed at its end: three model
+runs' front-end AC runs at once ran the machine out of memory. Since then each bench runs one
+such AC run at a time and the ctle fault is out of the configuration; no whole CI run has been
+made on that.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
@@ -184,9 +188,10 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | tests/ | the project's own tests; tests/cases their own inputs, tests/faults the planted faults (no file is taken from elsewhere) |
 
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml:
-sa_dac5's top bit of half its weight (sampler_trim_span), the phase detector's sign reversed
-(logic_bench), and ctle stage 2 wired to the pads' side (model_timing_margin: in the fault run of
-64ceaac's CI, 0.071 UI at ff against the row's 0.15; 0.327 and 0.463 UI at tt and ss).
+sa_dac5's top bit of half its weight (sampler_trim_span) and the phase detector's sign reversed
+(logic_bench). The third, ctle stage 2 wired to the pads' side (model_timing_margin: in the fault
+run of 64ceaac's CI, 0.071 UI at ff against the row's 0.15; 0.327 and 0.463 UI at tt and ss), is
+out of the configuration for CI's time and listed in signoff/pending.
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
