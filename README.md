@@ -120,12 +120,14 @@ the slow-to-fast shift measured in the same run: 24.7 ps of the front end's puls
 from its block runs at the trimmed code).
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
-by benches/lane/plot_eye.py from the tt run), the CDR's training trace on the model at tt,
-+300 ppm (docs/training_trace.png, made by tb/train.py's cdr_run in bench `model`), and the
-channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel/channel.sp):
+by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of 5bd9aeb), the
+CDR's training trace on the model at ss, +300 ppm (docs/training_trace.png, made by tb/train.py's
+cdr_run in bench `model` at ss of the same run, captioned by benches/lane/caption.py; that run's
+bench `model` at tt stopped for memory), and the channel's loss (docs/channel_loss.png, made by
+channel/plot_loss.py from channel/channel.sp):
 
 ![eye at the sampler input, tt](docs/eye_tt.png)
-![training trace of the CDR on the model, tt, +300 ppm](docs/training_trace.png)
+![training trace of the CDR on the model, ss, +300 ppm](docs/training_trace.png)
 ![channel loss](docs/channel_loss.png)
 
 The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pair's clock only
