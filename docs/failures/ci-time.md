@@ -287,8 +287,10 @@ Mended after it, with no whole CI run since: each bench runs one front-end AC ru
 blocks' AC then .noise, in bench `model` the drift's two AC runs after them in the same chain);
 the ctle fault out of the configuration (signoff/pending), since without a run cache its three
 reruns of bench `model` take two rounds of about 15 minutes on its two cores after the spec phase.
-Measured after the mend: bench `model` at ff alone (its figures below, in the closing lines of
-this section where they were made).
+Measured after the mend: bench `model` at ff alone on the machine (`signoff sim
+signoff/lane.toml model --corner ff`, schematic), 7.7 minutes, every figure equal to its run
+before the mend (timing margin 0.746 UI, drift 36.42 ps, dj 22.04 ps, 0 slips of 200,000 bits
+at +/-300 ppm).
 
 Every run of that CI run's spec phase (benches/lib/run_times.py build/signoff/lane/spec of the
 clone; minutes from each run folder's command file to its log):
