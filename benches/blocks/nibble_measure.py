@@ -12,8 +12,13 @@ mV only where the bench prints them.
 from __future__ import annotations
 
 import dataclasses
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import measure  # noqa: E402
 
 
 class NibbleError(RuntimeError):
@@ -60,13 +65,12 @@ def narrow(lo: float, hi: float, values: np.ndarray, decisions: np.ndarray) -> t
 # ---- clock edges and decisions -------------------------------------------------------------
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float, edge: str) -> np.ndarray:
-    """Times (s) at which v crosses level, rising ('rise') or falling ('fall'), interpolated."""
-    if edge not in ("rise", "fall"):
-        raise NibbleError(f"an edge is 'rise' or 'fall', not {edge!r}")
-    above = v > level
-    index = np.nonzero(above[1:] & ~above[:-1] if edge == "rise" else ~above[1:] & above[:-1])[0]
-    share = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + share * (t[index + 1] - t[index])
+    """Times (s) at which v crosses level, rising ('rise') or falling ('fall'), interpolated:
+    benches/lib/measure.py's crossings, its error raised as a NibbleError."""
+    try:
+        return measure.crossings(t, v, level, edge)
+    except measure.MeasureError as error:
+        raise NibbleError(str(error)) from None
 
 
 def clock_edges(t: np.ndarray, ck: np.ndarray, vdd: float, first: float, period: float, count: int,
