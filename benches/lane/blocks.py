@@ -67,22 +67,10 @@ class Blocks:
     monitor_table: np.ndarray | None  # V a code
 
 
-def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True, then=None,
-                   then_result=None) -> Blocks:
+def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> Blocks:
     """Run the block measurements at corner in folder and build the model's parameters
-    (monitor=False: without the monitor's session, as the module says). then: a callable run in
-    the front end's chain after its runs (bench `model`'s drift AC runs), its result or error set
-    on the Future then_result."""
+    (monitor=False: without the monitor's session, as the module says)."""
     folder = Path(folder)
-
-    def front_chain():
-        runs = front_end_runs(corner, folder / "front")
-        if then is not None:
-            try:
-                then_result.set_result(then())
-            except BaseException as error:  # handed to the caller through the Future
-                then_result.set_exception(error)
-        return runs
 
     def session(kind: str):
         return sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
@@ -99,7 +87,7 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True, the
         phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
         sampler_job = pool.submit(sampler_and_aperture)
         monitor_job = pool.submit(session, "monitor") if monitor else None
-        front_job = pool.submit(front_chain)
+        front_job = pool.submit(front_end_runs, corner, folder / "front")
         phase = phase_job.result()
         found_sampler, aperture = sampler_job.result()
         found = {"sampler": found_sampler}
