@@ -33,6 +33,7 @@ from __future__ import annotations
 
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,12 @@ LEVELS = ("rx_afe", "sampler", "monitor")
 IREF = 20e-6  # A
 DONE = "frontend_deck_done"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# One front-end run at a time in a bench's process: a run of the front end with its five
+# samplers holds about 1.5 GB, and three model runs each running four at once at the end of a
+# sign-off's spec phase ran the machine out of memory (docs/failures/ci-time.md, attempt 6).
+# Any chain of a bench may start one (the blocks' AC and .noise, bench `model`'s drift AC runs at
+# ss and ff); they take turns here.
+ONE_RUN = threading.Lock()
 
 
 class FrontEndError(BenchError):
@@ -197,7 +204,8 @@ def _run(corner: Corner, folder: Path, grid: Grid, ac: bool, noise: bool, name: 
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(frontend_deck(corner, folder, grid, ac, noise))
-    return spice.run(deck, f"front end's {name} run at {corner.name}", DONE)
+    with ONE_RUN:
+        return spice.run(deck, f"front end's {name} run at {corner.name}", DONE)
 
 
 def ac_front_end(corner: Corner, folder: Path, grid: Grid = GRID) -> FrontEnd:

@@ -80,9 +80,7 @@ class AtCorner:
 def front_end_runs(corner, folder: Path) -> tuple[FrontEnd, float]:
     """The front end's AC run and then its .noise run at a corner (a benches/lib/spice.py
     Corner), in folder: the FrontEnd and the output noise at the sampler input (V rms). One after
-    the other: an AC run of the front end holds about 1.5 GB, and four of them at once in each of
-    three model runs at the end of a sign-off's spec phase ran the machine out of memory
-    (docs/failures/ci-time.md, attempt 6)."""
+    the other (and never beside another front-end run of the same bench: frontend.ONE_RUN)."""
     folder = Path(folder)
     return (frontend.ac_front_end(corner, folder / "frontend_ac"),
             frontend.noise_front_end(corner, folder / "frontend_noise"))

@@ -130,12 +130,12 @@ def cdr_run(params: LinkParams, ppm: float, ramp_s: float, bits: int, folder, tr
     bursts = measures.error_bursts(r["errors"], r["locked"])
     trace = Trace(t=t, code=code, freq=np.asarray(r["freq"]) * FREQ_UNIT, track=track)
     if trace_png:
-        _plot(trace, ppm, ramp_s, bits, Path(trace_png))
+        plot_trace(trace, ppm, ramp_s, bits, Path(trace_png))
     return CdrRun(slips=slips_code + bursts, bits=bits, trace=trace, code_slips=slips_code,
                   error_bursts=bursts, locked=r["lock_cycles"] > 0, lock_cycles=r["lock_cycles"])
 
 
-def _plot(trace: Trace, ppm: float, ramp_s: float, bits: int, path: Path) -> None:
+def plot_trace(trace: Trace, ppm: float, ramp_s: float, bits: int, path: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -299,19 +299,23 @@ def drift_aperture(corner: spice.Corner, folder: Path, name: str) -> float:
 
 
 def model_bench(corner: spice.Corner, folder: Path, params, figures, others: dict[str, Future],
-                fronts: dict) -> None:
+                fronts: Future) -> None:
     """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
     this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp.
-    others: drift_aperture() at the corners not this one's, run beside the blocks; fronts:
-    drift.front_ends(), run after them."""
+    others: drift_aperture() at the corners not this one's, and fronts: drift.front_ends(), each
+    run beside the blocks. The two CDR runs (each an Icarus simulation in its own folder) run side
+    by side; their traces are plotted after them, one at a time (pyplot is not thread-safe)."""
     try:
         apertures = {name: job.result() for name, job in others.items()}
         if corner.name in ("ss", "ff"):
             apertures[corner.name] = params.aperture
-        shift = drift.shift(fronts, apertures)
-        runs = {ppm: train.cdr_run(params, float(ppm), shift.total, CDR_BITS, folder / f"cdr_{ppm:+d}ppm",
-                                   trace_png=folder / f"training_trace_{ppm:+d}ppm.png")
-                for ppm in (+300, -300)}
+        shift = drift.shift(fronts.result(), apertures)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {ppm: pool.submit(train.cdr_run, params, float(ppm), shift.total, CDR_BITS,
+                                     folder / f"cdr_{ppm:+d}ppm") for ppm in (+300, -300)}
+            runs = {ppm: job.result() for ppm, job in jobs.items()}
+        for ppm, run in runs.items():
+            train.plot_trace(run.trace, float(ppm), shift.total, CDR_BITS, folder / f"training_trace_{ppm:+d}ppm.png")
     except (spice.BenchError, train.TrainError, ValueError) as error:
         fail(str(error))
     print(f"eye_height_mv = {figures.eye_height * 1e3:.2f}")
@@ -362,16 +366,17 @@ def main() -> None:
 
     bits = prbs7(SENT)
     if args.model_only:
-        # The drift's apertures at the other corners need nothing of the blocks: they run beside
-        # them, each aperture session a chain of its own; its front-end AC runs at ss and ff come
-        # after the blocks' own front-end runs, so that one AC run of about 1.5 GB runs at a time
-        # (docs/failures/ci-time.md, attempt 6).
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        # The drift's apertures at the other corners and its front-end AC runs at ss and ff need
+        # nothing of the blocks: they run beside them, each aperture session a chain of its own,
+        # the AC runs a chain that takes turns with the blocks' own front-end runs, so that one
+        # front-end run of about 1.5 GB runs at a time (model/frontend.py ONE_RUN;
+        # docs/failures/ci-time.md, attempt 6).
+        with ThreadPoolExecutor(max_workers=3) as pool:
             others = {name: pool.submit(drift_aperture, corner, folder, name)
                       for name in ("ss", "ff") if name != corner.name}
+            fronts = pool.submit(drift.front_ends, corner.netlist, folder / "drift")
             try:
                 found = blocks.measure_blocks(corner, folder / "blocks", monitor=False)
-                fronts = drift.front_ends(corner.netlist, folder / "drift")
                 figures = run_model(found.at.params, bits)
             except (spice.BenchError, MeasureError, ValueError) as error:
                 fail(f"the block runs or the model failed: {error}")
