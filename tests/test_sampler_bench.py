@@ -360,3 +360,54 @@ def test_confirm_session_refuses_a_search_that_ended_wide(tmp_path, monkeypatch)
                 sb.confirm_session(corner, session, 16, 17, tmp_path, False, table)
         else:
             assert sb.confirm_session(corner, session, 16, 17, tmp_path, False, table).thr_final_down == pytest.approx(-1e-4)
+
+
+def test_mid_aperture_session_searches_the_mid_code_as_the_threshold_session(tmp_path, monkeypatch):
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    decks = []
+
+    def run(deck, what, done_mark=None):
+        decks.append(Path(deck).read_text())
+        return ("vidle = 1.2e-3\nthr_16 = -0.8e-3\nwidth_16 = 0.45e-3\naperture_r_ps = 12.0\naperture_f_ps = 20.0\n"
+                "trials = 30\nfailures = 0\naperture_done\n")
+
+    monkeypatch.setattr(sb.spice, "run", run)
+    got = sb.mid_aperture_session(corner, tmp_path)
+    assert got.aperture == pytest.approx(16e-12, abs=1e-18)  # the mean of the two steps, in s
+    assert got.vidle == pytest.approx(1.2e-3) and got.thr_mid == pytest.approx(-0.8e-3)
+    mine = decks[0].split(".control")[1]
+    session = sb.threshold_program(sb.kind_of("sampler"), 1.8, full=False, mid_only=True)
+    # the mid code's search is the threshold session's, line for line
+    search = session[session.index("* search 16"):session.index("echo width_16")]
+    assert search in mine
+    assert "let sx = (thr16 - vidle)/gain" in mine  # then the code's threshold again, from it
+    assert mine.index("* search 16") < mine.index("* search f") < mine.index("aperture_r_ps")
+
+
+def test_mid_aperture_session_refuses_a_wide_bracket_or_a_missing_figure(tmp_path, monkeypatch):
+    corner = sb.spice.Corner("tt", "tt", 1.8, 27.0, None, tmp_path / "h.spice", CASES / "sampler_cells_stub.spice", tmp_path)
+    for log in ("vidle = 1e-3\nthr_16 = 0\nwidth_16 = 0.9e-3\naperture_r_ps = 1\naperture_f_ps = 1\nfailures = 0\n",
+                "vidle = 1e-3\nthr_16 = 0\nwidth_16 = 0.4e-3\naperture_r_ps = 1\nfailures = 0\n"):
+        monkeypatch.setattr(sb.spice, "run", lambda deck, what, done_mark=None, log=log: log)
+        with pytest.raises(BenchError):
+            sb.mid_aperture_session(corner, tmp_path)
+
+
+def test_use_mid_aperture_only_where_the_walk_ends_at_mid_with_the_same_search():
+    kind = sb.kind_of("sampler")
+    dac = (np.arange(32) - 16) * 2e-3
+
+    def found(thr_mid, vidle=0.0):
+        return sb.Thresholds(kind, vidle, {16: thr_mid}, dac, sb.predicted_table(dac, thr_mid, kind), 0.0, 0.75, 1)
+
+    same = sb.MidAperture(0.0, 0.5e-3, 20e-12)
+    assert sb.use_mid_aperture(found(0.5e-3), same)  # within a code of idle: the walk ends at 16
+    assert not sb.use_mid_aperture(found(0.5e-3), sb.MidAperture(0.0, 0.7e-3, 20e-12))  # another threshold
+    assert not sb.use_mid_aperture(found(0.5e-3), sb.MidAperture(0.1e-3, 0.5e-3, 20e-12))  # another idle input
+    far = found(5.1e-3)  # two and a half codes above idle: the walk goes down to code 14
+    assert sb.trim_search(far.table, 16, kind.timeout)[0] != 16
+    assert not sb.use_mid_aperture(far, sb.MidAperture(0.0, 5.1e-3, 20e-12))
+    assert not sb.use_mid_aperture(found(-5.1e-3), sb.MidAperture(0.0, -5.1e-3, 20e-12))  # and up, the other sign
+    monitor = sb.Thresholds(sb.kind_of("monitor"), 0.0, {64: 0.0}, np.zeros(128), np.zeros(128), 0.0, 0.75, 1)
+    with pytest.raises(BenchError):
+        sb.use_mid_aperture(monitor, same)

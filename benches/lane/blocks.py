@@ -12,9 +12,11 @@ corner and in every fault's rerun: no run is shared or kept between benches.
     aperture   the sampler's decision instant after its clock's rising crossing   (the same)
     pulse, noise   the front end's AC and .noise runs, then the pulse at the sampler input
                                                                     model/run.py params_at()
-The phase table (three runs), the sampler's session with the aperture after it, the monitor's
-session and the front end's AC and then .noise run all run side by side (ngspice runs of one
-thread each).
+The phase table (three runs), the sampler's session with the aperture beside it (a session at
+the mid code that searches the mid code's threshold again first, standing when the trim walk
+ends there: sampler_bench.mid_aperture_session; else the aperture at the walk's code after it),
+the monitor's session and the front end's AC and then .noise run all run side by side (ngspice
+runs of one thread each).
 The four data and edge samplers share one measured table, and so do their positions: at a
 corner run (no mismatch) they are the same cell at the same bias; a mismatch sample is the
 sampler and monitor benches' business, not the lane's.
@@ -76,11 +78,21 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
         return sampler_bench.thresholds_session(corner, sampler_bench.kind_of(kind), folder / kind, full=False)
 
     def sampler_and_aperture():
-        found = session("sampler")
-        return found, sampler_bench.aperture(corner, folder / "aperture", found)
+        # The aperture at the mid code runs beside the threshold session (it searches the mid
+        # code's threshold again first); it stands when the trim walk ends at the mid code with
+        # the same idle input and mid threshold, else the aperture at the walk's code follows.
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            mid_job = beside.submit(sampler_bench.mid_aperture_session, corner, folder / "aperture")
+            found = session("sampler")
+            at_mid = mid_job.result()
+        if sampler_bench.use_mid_aperture(found, at_mid):
+            return found, at_mid.aperture
+        print(f"note: the sampler's trim walk did not end at the mid code with the mid-code session's threshold "
+              f"at {corner.name}: the aperture at the walk's code runs after it", file=sys.stderr)
+        return found, sampler_bench.aperture(corner, folder / "aperture_walk", found)
 
-    # The chains share nothing but the corner: each a sequence of ngspice runs of one thread,
-    # side by side, so that the bench's own wait is the longest chain, not their sum (the phase
+    # The chains share nothing but the corner: each a sequence of ngspice runs of one thread
+    # (the sampler's two sessions side by side), so that the bench's own wait is the longest chain, not their sum (the phase
     # table is itself three runs side by side, run_pi.TABLE_PARTS; the front end's AC and .noise
     # one after the other, each AC run holding about 1.5 GB).
     with ThreadPoolExecutor(max_workers=4) as pool:

@@ -900,6 +900,60 @@ def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None
     return (values["aperture_r_ps"] + values["aperture_f_ps"]) / 2 * 1e-12
 
 
+
+@dataclasses.dataclass
+class MidAperture:
+    """The mid-code aperture session's results (mid_aperture_session)."""
+    vidle: float  # V
+    thr_mid: float  # V: the mid code's threshold, searched as the threshold session searches it
+    aperture: float  # s
+
+
+def mid_aperture_session(corner: spice.Corner, folder: Path) -> MidAperture:
+    """The data sampler's aperture at the mid code, in one session that does not wait for a
+    threshold session: it searches the mid code's threshold first exactly as a threshold session
+    does (the same common start, its idle trial reused, the same first step), then that code's
+    threshold again from it and the two steps, as aperture(found) does at the code the trim search
+    ends at (with found.table[mid] the mid code's searched threshold: the mid_only table). So when
+    the trim walk on a threshold session's table ends at the mid code (at every corner: the
+    sampler bench's trim code is 16 at tt, ss and ff), this session's aperture is that of
+    aperture(found), and it ran beside the threshold session instead of after it; the caller
+    checks that both sessions found the same idle input and mid threshold (use_mid_aperture)."""
+    kind = kind_of("sampler")
+    mid = kind.mid
+    p = Program(kind)
+    common_start(p, corner.vdd)
+    p.set_code(str(mid))
+    p.search(str(mid), "vidle", first_step="2e-3", reuse=True)
+    p.search("f", f"thr{mid}", first_step="0.4e-3")
+    aperture_block(p)
+    p.add("echo trials = $&ntrial", "echo failures = $&fails")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "sampler_aperture.sp"
+    deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n" + p.text("aperture_done"))
+    text = spice.run(deck, "sampler mid-code aperture session", "aperture_done")
+    check_log(text, "sampler mid-code aperture session")
+    values = spice.measures(text, ["vidle", f"thr_{mid}", f"width_{mid}", "aperture_r_ps", "aperture_f_ps"],
+                            "sampler mid-code aperture session")
+    if not 0 <= values[f"width_{mid}"] <= RESOLUTION * 1.0001:
+        raise BenchError(f"the mid-code aperture session's search ended with a bracket of {values[f'width_{mid}'] * 1e3:.3f} mV")
+    return MidAperture(values["vidle"], values[f"thr_{mid}"],
+                       (values["aperture_r_ps"] + values["aperture_f_ps"]) / 2 * 1e-12)
+
+
+def use_mid_aperture(found: Thresholds, beside: MidAperture, tolerance: float = 1e-9) -> bool:
+    """Whether the mid-code aperture session stands for aperture(found): the trim walk on found's
+    table ends at the mid code, and both sessions found the same idle input and mid threshold (V,
+    within tolerance: the same circuit, the same search)."""
+    kind = found.kind
+    if kind.name != "sampler":
+        raise BenchError("the mid-code aperture is the data sampler's: give a sampler threshold session")
+    code, _ = trim_search(found.table, kind.mid, kind.timeout, zero=found.vidle)
+    return (code == kind.mid and abs(beside.vidle - found.vidle) <= tolerance
+            and abs(beside.thr_mid - found.anchors[kind.mid]) <= tolerance)
+
+
 # ---- the bench -------------------------------------------------------------------------------
 
 def bench(corner: spice.Corner, kind_name: str, folder: Path, timing: bool, full: bool = True) -> dict[str, float]:
