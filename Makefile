@@ -41,8 +41,20 @@ sampler-timing: netlists $(VENV)
 logic reset: $(VENV)
 	signoff sim signoff/lane.toml $@
 
+# The project's own tests: one pytest process a test file, TEST_JOBS of them at a time (the
+# machine's cores), each with a temporary folder of its own under build/tests/, where each file's
+# log stays; a line a file, then the whole log of every file that failed (the scan on the model
+# and the front end in ngspice, about two minutes together, set the time).
+TEST_FILES := $(sort $(wildcard tests/test_*.py))
+TEST_JOBS ?= $(shell nproc)
 test: netlists $(VENV)
-	$(PYTHON) -m pytest -q tests
+	@rm -rf build/tests; mkdir -p build/tests
+	@printf '%s\n' $(TEST_FILES) | xargs -P $(TEST_JOBS) -I{} sh -c 'name=$$(basename {} .py); \
+	  $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/tests/$$name.tmp {} > build/tests/$$name.log 2>&1 \
+	  || touch build/tests/$$name.failed; echo "$$name: $$(tail -n 1 build/tests/$$name.log)"'
+	@failed=$$(ls build/tests/*.failed 2>/dev/null); [ -z "$$failed" ] || { for f in $$failed; do \
+	  echo "== $${f%.failed}.log"; cat "$${f%.failed}.log"; done; echo "tests failed: $$failed"; exit 1; }
+	@test $$(ls build/tests/*.log | wc -l) -eq $(words $(TEST_FILES)) || { echo "a test file left no log"; exit 1; }
 
 signoff: netlists $(VENV)
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \

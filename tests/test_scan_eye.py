@@ -2,7 +2,8 @@
 
 The reading (column, read_eye, edge_grids, map_grids, merge) is held to maps made for the test with
 known edges; scan_eye itself runs rx_digital in Icarus (about 30 s a run) on model/nominal.py's
-parameters against the model's deterministic eye, and on a rectangular pulse with no ISI.
+parameters against the model's deterministic eye (the scan of a rectangular pulse with no ISI is
+in test_scan_pulse.py, so that the two runs of the scan go side by side under make test).
 Units: mV and ps in the comparisons (pytest.approx keeps abs=1e-12).
 """
 
@@ -14,7 +15,7 @@ import numpy as np
 import pytest
 
 from model.nominal import nominal_params
-from model.params import CODES, Pulse, Sampler
+from model.params import CODES, Sampler
 from model.run import run_model
 from prbs import prbs7
 from tb import train
@@ -227,19 +228,6 @@ def test_scan_map_and_dwell(nominal):
     assert scan.counts[(0, 127 - trained.mon_zero)] > 0 and scan.counts[(0, -trained.mon_zero)] > 0
     assert set(scan.bits.values()) == {128, 256}
     assert [g["thr_step"] for g in scan.stages][:2] == [4, 1] and len(scan.stages) == 5
-
-
-def test_scan_of_a_rectangular_pulse(tmp_path):
-    """A rectangular pulse of 150 mV over one UI (no ISI): the eye is +/-150 mV at every phase,
-    a height of 300 mV within two DAC steps (6.4 mV) below and half a step above per edge; its
-    width the whole UI less the CDR's dither at the crossing (30 to 32 codes)."""
-    amplitude = 0.150
-    params = dataclasses.replace(nominal_params(), pulse=Pulse(dt=5e-12, t0=0.0, v=np.full(101, amplitude)),
-                                 noise=0.5e-3, rj=0.5e-12)
-    scan = train.scan_eye(params, tmp_path / "rect")
-    assert 2 * amplitude * 1e3 - 6.4 <= scan.height * 1e3 <= 2 * amplitude * 1e3 + 3.2
-    assert scan.top * 1e3 == pytest.approx(-scan.bottom * 1e3, abs=3.2)
-    assert 30 / 32 - 1e-9 <= scan.width <= 1 + 1e-9
 
 
 def test_scan_refuses_a_training_it_does_not_meet(tmp_path):

@@ -154,7 +154,7 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make model      # the block runs, the model and the CDR run at tt
     make sampler monitor pi   # the block sign-off benches at tt
     make logic reset          # the logic's self-checking bench around the model, and its reset test
-    make test       # the project's own tests
+    make test       # the project's own tests (one pytest process a test file, side by side)
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
