@@ -5,11 +5,11 @@
 * Ports: as sampler, with M0..M6 (LSB first) in place of T0..T4 and no SYNC (CKR is CKM
 * itself in the slice, RSTB is D0's RSTBO, already synchronous: div4's SYNC is tied low here;
 * RSTBO unused).
-* Floorplan (um; estimated, nothing is drawn): an 80 x 85 block at the bottom of the sampler
+* Floorplan (um; estimated, nothing is drawn): an 80 x 135 block at the bottom of the sampler
 * bank. Its top 25 um are a row as in sampler.spice (sa at the left edge beside the input spine,
-* div4 and demux4 behind it, 60 wide); below it sa_dac7, 80 x 60: its 208 unit sinks of W=1 L=8
-* (1664 um2 of gate; about 18 um2 a unit with its spacing, 3.7k um2) and dummies in an array
-* 80 x 50 with the current mirror and the common-mode branch at its ends, the seven bits'
+* div4 and demux4 behind it, 60 wide); below it sa_dac7, 80 x 110: its 208 unit sinks of W=0.5
+* L=20 (2080 um2 of gate; about 37 um2 a unit with its spacing, 7.7k um2) and dummies in an array
+* 80 x 100 with the current mirror and the common-mode branch at its ends, the seven bits'
 * switch pairs and inverters in a strip 80 x 10 along the row's lower edge, OP/ON along it and
 * their resistors at its left end under the sa's trim pair, the MIM capacitors CP/CN (20 x 20)
 * and CC (14 x 14) over the array. Wire loads (C_WL_*) from it, 0.2 fF a um of route plus 2 fF of

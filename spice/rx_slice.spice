@@ -86,7 +86,7 @@
 * 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in
 * a row right of them (the analog front end, 120 x 60); the five samplers' rows stacked right of
 * ctle 2 on a 25 um pitch (a 60 x 125 bank), the order E1 D1 D0 E0 MON from the top; under the
-* monitor's row its DAC sa_dac7, 80 x 60 (monitor.spice), its right edge on the bank's and 20 um
+* monitor's row its DAC sa_dac7, 80 x 110 (monitor.spice), its right edge on the bank's and 20 um
 * of it left of the bank, below the front end; the three pi in a column right of the bank
 * (40 x 60 each), the data pi opposite D0/D1, the edge pi opposite E0/E1, the monitor pi at the
 * bottom; rx_bias below the front end, left of sa_dac7; the clock pins and RSTB along the bottom

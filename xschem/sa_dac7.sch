@@ -23,32 +23,48 @@ Topology
 
 Operating point (tt 1.8 V 27 C, code 64, IB from rx_bias (its IB_TM output, fed with a 20 uA IREF), sa as load:
 benches/blocks/sa_dac7_tb.sp, schematic)
-- V(IB) = 0.734 V; Iu = IB / 40, about 0.5 uA; DAC total 128 Iu, about 64 uA.
-- V(OP) = V(ON) = 1.254 V (the CM); the sink drains near 0.96 V: the on switch works as a cascode above the sink.
-- Input-referred thresholds: -216.4 / -172.4 / -0.2 / 170.8 / 210.8 mV at codes 0 / 14 / 64 / 114 / 127;
-  LSB 3.36 mV, steps 3.8 mV from 63 to 64 and 3.6 mV from 64 to 65; trim gain 1.00; OP - ON steps
-  3.36 mV at every code, monotonic.
-- IDD 102.0 uA (MPD and MPF; in the bench rx_bias and its 20 uA are on a supply of their own).
-- Corners (copies of the bench at ss 1.71 V 100 C and ff 1.89 V 0 C, lib ss/ff, IB from rx_bias):
-  ss: -211.4 / 0.0 / 205.2 mV at codes 0 / 64 / 127, LSB 3.28 mV, steps 3.6 and 3.4 mV about 64, CM 1.214 V, IDD 101.8 uA.
-  ff: -218.6 / -0.2 / 214.0 mV at codes 0 / 64 / 127, LSB 3.41 mV, steps 3.6 and 3.6 mV about 64, CM 1.247 V, IDD 103.0 uA.
-  OP - ON monotonic at both corners. The narrower side of the range about code 64 is 205.2 mV at worst (ss):
-  the scan rows want 150 mV about the trimmed zero, which the monitor's offset moves: against the offset that calibration
-  sees (10.3 mV sigma with the ctle, sa.sch) 150 mV + 5 sigma is 201.8 mV; against the 13.3 mV of the sampler's and the
-  ctle's sigmas as independent sums it is 216.5 mV.
+- V(IB) = 0.991 V; Iu = IB / 40, about 0.5 uA; DAC total 128 Iu, about 64 uA.
+- V(OP) = V(ON) = 1.257 V (the CM); the sink drains near 0.96 V (bit 6's, MC6, 0.961 V at code 64 and 0.952 V at
+  code 127, against its Vdsat of 0.390 V: benches/blocks/sa_dac7_mm_tb.sp at tt): the on switch works as a cascode
+  above the sink.
+- Input-referred thresholds: -215.4 / -171.6 / -0.2 / 170.0 / 210.0 mV at codes 0 / 14 / 64 / 114 / 127;
+  LSB 3.35 mV, steps 3.6 mV from 63 to 64 and from 64 to 65 (the bench's search resolves 0.2 mV); trim gain 1.00;
+  OP - ON steps 3.35 mV at every code, monotonic.
+- IDD 101.8 uA (MPD and MPF; in the bench rx_bias and its 20 uA are on a supply of their own).
+- Corners (copies of the bench with the headers of model/corners.py: ss 1.71 V 100 C with the resistor and
+  capacitor corners high, ff 1.89 V 0 C with them low, IB from rx_bias):
+  ss: -238.4 / 0.0 / 231.6 mV at codes 0 / 64 / 127, LSB 3.70 mV, steps 4.0 and 4.0 mV about 64 (0.2 mV resolution;
+  the DAC's own step 3.93 mV times the trim gain 0.943), CM 1.183 V, IDD 101.6 uA, V(IB) 1.055 V, bit 6's sink drain
+  0.854 V against its Vdsat of 0.489 V.
+  ff: -186.4 / -0.2 / 182.4 mV at codes 0 / 64 / 127, LSB 2.90 mV, steps 3.2 and 3.0 mV about 64, CM 1.283 V, IDD 102.7 uA.
+  OP - ON monotonic at both corners. The narrower side of the range about code 64 is 182.4 mV at worst (ff): the scan
+  rows want 150 mV about the trimmed zero, which the monitor's offset moves (10.3 mV sigma with the ctle, sa.sch);
+  the monitor bench judges it about each trimmed zero, at the corners and over 20 mismatch samples.
+- Mismatch (benches/blocks/sa_dac7_mm_tb.sp, tt_mm, seeds 1..20, the DAC's own output OP - ON): the largest step
+  between codes 19 and 109 3.35 to 3.89 mV (mean 3.55, sd 0.13 mV), the smallest 2.77 to 3.32 mV, monotonic in every
+  seed; at the sampler input a step is this times the transfer slope of about 0.93 (the monitor bench's samples).
+  The binary DAC's largest step is its 63 -> 64 carry, the difference of 64 units against 63: see Sizes.
 
 Sizes and why
-- M0, MX, MF, MC0..MC6: one device, nfet_01v8 W=1 L=8, counted 40, 40, 1, 1, 2, 4 ... 64: the binary
-  weights and the fixed cell are device counts of one unit, mirrored from M0 at IB / 40. L=8 for matching
-  (8 um2 of gate a unit) and output resistance: a unit's gds is 13.6 nS (74 Mohm) against a 3.4 kohm load.
+- M0, MX, MF, MC0..MC6: one device, nfet_01v8 W=0.5 L=20, counted 40, 40, 1, 1, 2, 4 ... 64: the binary
+  weights and the fixed cell are device counts of one unit, mirrored from M0 at IB / 40. W=0.5 L=20 for matching:
+  10 um2 of gate a unit (2080 um2 for the 208), and a unit at about twice the overdrive of the W=1 L=8 units that
+  stood here (V(IB) 0.991 against 0.734 V), so that a unit's current spreads less for the same threshold spread
+  (the kit's mismatch is a threshold shift over sqrt(W L)). The 63 -> 64 carry switches 64 units against 63, so
+  its spread is that of 127 units; with W=1 L=8 units and 0p35 loads the largest step reached 4.80 mV over the
+  20 seeds (docs/failures/sa-dac7-carry-step.md), with these 3.89 mV. L=20 is the kit's longest nfet_01v8 bin.
+  A unit's gds is far below the load's 1/3.4 kohm, as before. Headroom: the sink's Vdsat (0.39 V tt, 0.49 V ss)
+  under its drain (0.96 V tt, 0.85 V ss).
 - MSPk, MSNk: nfet_01v8 W=0.42 L=0.15, counted as their sink (2^k), so each unit sees the same switch;
   MFS the same as a unit switch, gate at VDD, so the fixed unit sees the same drop as a steered one.
 - MIPk/MINk: pfet W=0.84 / nfet W=0.42, L=0.15: a minimum inverter per bit for the complement.
-- RP, RN: res_high_po_0p35 L=2.40, about 3.42 kohm: a step of 2 Iu R of about 3.4 mV, 3.36 mV at the input at tt
-  (3.41 ff, 3.28 ss), under 4 mV between adjacent codes, with room for the monitor's offset
-  (2.90 kohm gave +193 mV at ss: docs/failures/sa-dac7-reach.md).
+- RP, RN: res_high_po_1p41 L=13.35, about 3.36 kohm (the res_high_po_0p35 L=2.40 before them, about the same
+  value): a step of 2 Iu R of about 3.35 mV at the input at tt (2.90 ff, 3.70 ss), under 4 mV between adjacent
+  codes, with room for the monitor's offset (2.90 kohm gave +193 mV at ss: docs/failures/sa-dac7-reach.md). The
+  wider resistor spreads less: the kit's model gives the 0p35's head a mismatch of 6.3 % / sqrt(W), about 2.7 %
+  a resistor, the 1p41 L=13.35 about 0.6 %, and the two loads' mean sets the step of every code.
 - RS: res_high_po_0p69 L=1.82 (1383 ohm at tt, against 1381 ohm of the res_high_po_0p35 L=0.42 that stood here below
-  the kit's drawable 0.5 um: an ngspice operating point of both at tt): it sets the drop from CMN to CMR so that the CM (CMR less 32 uA x RP) stays at 1.254 V,
+  the kit's drawable 0.5 um: an ngspice operating point of both at tt): it sets the drop from CMN to CMR so that the CM (CMR less 32 uA x RP) stays at 1.257 V,
   inside the samplers' input CM window, where the trim pair has about the input pair's bias.
 - MK1, MK2: nfet_01v8 W=16 L=1 nf=2, as in sa_dac5: two Vgs (0.79 + 0.66 V) give CMN 1.45 V. MPD 8 x and
   MPF 34 x pfet W=4 L=1: 82.3 uA leaves 17.9 uA in the stack, the same as in sa_dac5, so CMN is the same;
@@ -56,7 +72,7 @@ Sizes and why
 - CC: cap_mim_m3_1 14 x 14 um, 0.40 pF: with the stack's 1/gm (about 6.6 kohm) a pole near 60 MHz on CMN.
 - CP, CN: cap_mim_m3_1 20 x 20 um, about 0.8 pF each: they take the sampler's kickback on the trim gates, which the
   trim pair of 8/0.6 um makes about four times that of the old 4/0.3 pair; R x C about 2.7 ns.} -900 -2000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M0 L=8 W=1 nf=1 mult=40
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M0 L=20 W=0.5 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -65,7 +81,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 330 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MX L=8 W=1 nf=1 mult=40
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MX L=20 W=0.5 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -117,11 +133,11 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 -500 0 0 {name=RS L=1.82 model=res_high_
 C {lab_pin.sym} 0 -530 0 1 {name=l27 lab=CMN}
 C {lab_pin.sym} 0 -470 0 1 {name=l28 lab=CMR}
 C {lab_pin.sym} -20 -500 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 -300 0 0 {name=RP L=2.40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -200 -300 0 0 {name=RP L=13.35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -330 0 1 {name=l30 lab=CMR}
 C {lab_pin.sym} -200 -270 0 1 {name=l31 lab=OP}
 C {lab_pin.sym} -220 -300 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=RN L=2.40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 -300 0 0 {name=RN L=13.35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=CMR}
 C {lab_pin.sym} 200 -270 0 1 {name=l34 lab=ON}
 C {lab_pin.sym} 180 -300 0 0 {name=l35 lab=VSS}
@@ -131,7 +147,7 @@ C {lab_pin.sym} -400 -270 0 0 {name=l37 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=CN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l38 lab=ON}
 C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MF L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MF L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -149,7 +165,7 @@ C {lab_pin.sym} 620 70 0 1 {name=l44 lab=OP}
 C {lab_pin.sym} 580 100 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 620 130 0 1 {name=l46 lab=CSF}
 C {lab_pin.sym} 620 100 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MC0 L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MC0 L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -194,7 +210,7 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l64 lab=M0B}
 C {lab_pin.sym} 1180 -150 0 0 {name=l65 lab=M0}
 C {lab_pin.sym} 1220 -120 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1220 -150 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MC1 L=8 W=1 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MC1 L=20 W=0.5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -239,7 +255,7 @@ C {lab_pin.sym} 1820 -180 0 1 {name=l84 lab=M1B}
 C {lab_pin.sym} 1780 -150 0 0 {name=l85 lab=M1}
 C {lab_pin.sym} 1820 -120 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 1820 -150 0 1 {name=l87 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MC2 L=8 W=1 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MC2 L=20 W=0.5 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -284,7 +300,7 @@ C {lab_pin.sym} 2420 -180 0 1 {name=l104 lab=M2B}
 C {lab_pin.sym} 2380 -150 0 0 {name=l105 lab=M2}
 C {lab_pin.sym} 2420 -120 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 2420 -150 0 1 {name=l107 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MC3 L=8 W=1 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MC3 L=20 W=0.5 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -329,7 +345,7 @@ C {lab_pin.sym} 3020 -180 0 1 {name=l124 lab=M3B}
 C {lab_pin.sym} 2980 -150 0 0 {name=l125 lab=M3}
 C {lab_pin.sym} 3020 -120 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 3020 -150 0 1 {name=l127 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MC4 L=8 W=1 nf=1 mult=16
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MC4 L=20 W=0.5 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -374,7 +390,7 @@ C {lab_pin.sym} 3620 -180 0 1 {name=l144 lab=M4B}
 C {lab_pin.sym} 3580 -150 0 0 {name=l145 lab=M4}
 C {lab_pin.sym} 3620 -120 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 3620 -150 0 1 {name=l147 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MC5 L=8 W=1 nf=1 mult=32
+C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MC5 L=20 W=0.5 nf=1 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -419,7 +435,7 @@ C {lab_pin.sym} 4220 -180 0 1 {name=l164 lab=M5B}
 C {lab_pin.sym} 4180 -150 0 0 {name=l165 lab=M5}
 C {lab_pin.sym} 4220 -120 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 4220 -150 0 1 {name=l167 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MC6 L=8 W=1 nf=1 mult=64
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MC6 L=20 W=0.5 nf=1 mult=64
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

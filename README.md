@@ -90,7 +90,7 @@ measure the aperture they use themselves).
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
 | monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 5.12 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
 | monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 196.6 mV; 173.8 mV least of 20 | 205.4 mV | 176.5 mV | at least 150 mV |
-| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step; the row has no mismatch samples: in them the step reached 4.51 mV) | schematic | 3.40 mV | 3.62 mV | 3.17 mV | at most 4 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; `signoff sim signoff/lane.toml monitor --samples 20` on the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2) | schematic | 3.38 mV; 3.77 mV worst of 20 | 3.71 mV | 3.04 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
 | interpolator INL (pi_inl) | schematic | 2.49 deg | 2.03 deg | 4.18 deg | at most 15 deg |
 | interpolator codes with a positive step a UI (scan_phase_resolution) | schematic | 32 | 32 | 32 | at least 32 |

@@ -41,7 +41,18 @@ put CI near its 120-minute limit. The decoder belongs in the logic, which then d
 segments' switches from flops (as the interpolator's decoder moves there): the DAC keeps only its
 sinks, switches and loads.
 
-**Left open.** The binary DAC stands, with RS at res_high_po_0p69 L=1.82 (1383 ohm at tt, the
-resistance of the old 0p35 L=0.42 within 0.2 %, and at the drawable size); the row on the largest
-step under mismatch (scan_voltage_step_mismatch) stays in signoff/pending until a DAC whose
-segments the logic decodes is built and measured.
+**Attempt 2, kept: the binary DAC with longer units and wider loads.** The same circuit and device
+count (49), its units nfet_01v8 W=0.5 L=20 (10 um2 of gate against 8; the kit's longest bin; about
+twice the W=1 L=8 unit's overdrive: V(IB) 0.991 against 0.734 V at tt), so that a unit's current
+spreads less for its threshold spread; RP/RN res_high_po_1p41 L=13.35 (3.36 kohm, the 0p35 L=2.40's
+value, a quarter of its spread). No decoder: the monitor fixture's trial costs what it did.
+Figures (schematic): benches/blocks/sa_dac7_mm_tb.sp, tt_mm, seeds 1..20: the largest step between
+codes 19 and 109 3.35 to 3.89 mV (mean 3.55, sd 0.13 mV; 4.80 mV worst before), the smallest 2.77 to
+3.32 mV, monotonic in every seed. Bench `monitor` (`signoff sim signoff/lane.toml monitor --samples
+20`, the corners and 20 samples at tt, on this change): the largest step at the sampler input 3.77 mV worst of 20 (3.09 to 3.77)
+(4.48 mV before, sample 7; now 3.77 mV there), at the corners 3.38 / 3.71 / 3.04 mV at tt / ss / ff (3.40 / 3.61 /
+3.17 before; at ss the LSB is 3.70 mV, the 1p41's head resistance at the high corner), the reach
+about the trimmed zero 195.6 / 209.6 / 172.3 mV and 168.8 mV least of 20 (at least 150), the trimmed
+offset 0.82 / 0.85 / 1.45 mV and 3.18 mV worst of 20 (at most 10). The monitor's floorplan grows to
+80 x 135 (the DAC's array 80 x 100, about 37 um2 a unit with its spacing); TRP/TRN route along the
+switch strip at the array's top edge as before, so their wire loads stay.
