@@ -56,3 +56,17 @@ about the trimmed zero 195.6 / 209.6 / 172.3 mV and 168.8 mV least of 20 (at lea
 offset 0.82 / 0.85 / 1.45 mV and 3.18 mV worst of 20 (at most 10). The monitor's floorplan grows to
 80 x 135 (the DAC's array 80 x 100, about 37 um2 a unit with its spacing); TRP/TRN route along the
 switch strip at the array's top edge as before, so their wire loads stay.
+
+**Attempt 3, not kept: a thermometer top with a small decoder in the cell.** Built beside attempt 2
+on a branch of its own: bits 0..3 binary, bits 4..6 decoded in the cell into seven segments of 16
+units (one static gate a segment and an inverter: 46 decoder devices and 8 more inverters, 101 in
+all), units W=0.5 L=16, RP/RN res_high_po_1p41 L=13.35, TRP/TRN 20 fF; the bench's DAC model then
+measures code 0, codes 1, 2, 4 and 8, every segment code and the top, and builds a code from its
+segment code and its low bits' steps. Figures (schematic): benches/blocks/sa_dac7_mm_tb.sp over
+seeds 1..20, the largest step 3.78 mV worst (mean 3.51, sd 0.14 mV; four thermometer bits gave 3.68
+mV with a decoder of 126 devices); bench `monitor` over its 20 samples 3.13 to 3.59 mV, at the
+corners 3.39 / 3.71 / 3.05 mV; the fixture's circuit 4137 equations against 3853, a level trial 0
+to 5 % longer in side-by-side runs. Both attempts meet the row; attempt 2 needs no decoder, keeps
+the bits' superposition that the bench's DAC model rests on and costs the fixture nothing, so it
+was kept.
+
