@@ -888,16 +888,22 @@ def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None
     common_start(p, corner.vdd)
     p.set_code(str(code))
     p.search("f", prediction, first_step=first_step)
+    values = aperture_run(corner, folder, p, "sampler aperture session", [])
+    return (values["aperture_r_ps"] + values["aperture_f_ps"]) / 2 * 1e-12
+
+
+def aperture_run(corner: spice.Corner, folder: Path, p: Program, what: str, names: list[str]) -> dict[str, float]:
+    """The aperture block after the program's searches, run as folder/sampler_aperture.sp in the
+    data sampler's fixture: the two steps' apertures (ps) and the other printed names."""
     aperture_block(p)
     p.add("echo trials = $&ntrial", "echo failures = $&fails")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sampler_aperture.sp"
-    deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n" + p.text("aperture_done"))
-    text = spice.run(deck, "sampler aperture session", "aperture_done")
-    check_log(text, "sampler aperture session")
-    values = spice.measures(text, ["aperture_r_ps", "aperture_f_ps"], "sampler aperture session")
-    return (values["aperture_r_ps"] + values["aperture_f_ps"]) / 2 * 1e-12
+    deck.write_text("\n".join(fixture(corner.header, corner.netlist, p.kind)) + "\n" + p.text("aperture_done"))
+    text = spice.run(deck, what, "aperture_done")
+    check_log(text, what)
+    return spice.measures(text, [*names, "aperture_r_ps", "aperture_f_ps"], what)
 
 
 
@@ -926,16 +932,7 @@ def mid_aperture_session(corner: spice.Corner, folder: Path) -> MidAperture:
     p.set_code(str(mid))
     p.search(str(mid), "vidle", first_step="2e-3", reuse=True)
     p.search("f", f"thr{mid}", first_step="0.4e-3")
-    aperture_block(p)
-    p.add("echo trials = $&ntrial", "echo failures = $&fails")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "sampler_aperture.sp"
-    deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n" + p.text("aperture_done"))
-    text = spice.run(deck, "sampler mid-code aperture session", "aperture_done")
-    check_log(text, "sampler mid-code aperture session")
-    values = spice.measures(text, ["vidle", f"thr_{mid}", f"width_{mid}", "aperture_r_ps", "aperture_f_ps"],
-                            "sampler mid-code aperture session")
+    values = aperture_run(corner, folder, p, "sampler mid-code aperture session", ["vidle", f"thr_{mid}", f"width_{mid}"])
     if not 0 <= values[f"width_{mid}"] <= RESOLUTION * 1.0001:
         raise BenchError(f"the mid-code aperture session's search ended with a bracket of {values[f'width_{mid}'] * 1e3:.3f} mV")
     return MidAperture(values["vidle"], values[f"thr_{mid}"],
