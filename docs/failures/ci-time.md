@@ -357,3 +357,49 @@ clone; minutes from each run folder's command file to its log):
 | all 57 runs | sum | 612.2 |
 | all 57 runs | first start to last end | 80.0 |
 
+
+## Attempt 7: the model bench's chains balanced, the tests side by side, the ctle fault back
+
+What this change does, none of it sharing a run between benches or runs:
+- The blocks' sampler chain (benches/lane/blocks.py), the longest of the lane's and model's block
+  runs: the aperture's session no longer waits for the threshold session. A session at the mid
+  code (sampler_bench.mid_aperture_session) searches the mid code's threshold exactly as the
+  threshold session does, then that code's threshold again from it and the two steps, beside the
+  threshold session; it stands when the trim walk on the threshold session's table ends at the mid
+  code with the same idle input and mid threshold (at every corner), else the aperture at the walk's
+  code runs after it as before. About 7 trials more a bench run, and one session less in its chain.
+- Bench `model`: the drift's front-end AC runs at ss and ff start beside the blocks, taking turns
+  with the blocks' own front-end runs through one lock (model/frontend.py ONE_RUN: still one run of
+  about 1.5 GB at a time in a bench), where they waited for the blocks; the two CDR runs (+300 and
+  -300 ppm, each an Icarus simulation in its own folder) side by side, their traces plotted after.
+- Bench `model` at ff alone on the machine (`signoff sim signoff/lane.toml model --corner ff`,
+  schematic, /usr/bin/time): 7.3 minutes before (982 CPU seconds), 4.8 minutes after (1124 CPU
+  seconds, with another bench's runs on the machine), every printed figure equal (timing margin
+  0.746 UI, dj 22.04 ps, drift 36.42 ps, 0 slips). Its chains now end within half a minute of one
+  another: the phase table's three parts, the four front-end runs, the drift's aperture and the
+  mid-code aperture session, then the CDR runs (0.6 minutes).
+- `make test`: one pytest process a test file, the machine's cores side by side (1.5 minutes
+  against 4 on this machine); the scan of a rectangular pulse in a file of its own, beside the scan
+  on the nominal parameters, the two longest tests.
+- The ctle fault back in the configuration: its three reruns of bench `model` make every run they
+  read and take two rounds on the fault's two cores, each round a bench run of about 5 minutes alone.
+  On a patched copy, bench `model` at ff gave a timing margin of 0.07 UI (at least 0.15).
+- sa_dac7's new units (docs/failures/sa-dac7-carry-step.md, attempt 2) keep its 49 devices: the
+  monitor fixture's trials cost what they did (the thermometer top of attempt 3 would have added
+  52 devices and 7 % of the fixture's equations).
+
+Tried in this change and not kept:
+- ngspice's device bypass (`.option bypass=1`): a level trial of the monitor fixture 31 % faster,
+  but the input differential moved by up to 0.19 mV and the decision's edge by 0.9 ps against the
+  run without it; in the interpolator's phase-table deck 10 % faster with its output edges moved by
+  up to 1.6 ps; in the lane's deck (its first 12 ns) 4 % faster. Not kept: the errors are those of
+  the thresholds and phases the benches measure.
+- Fewer gmin steps for the fixture's operating points (`.option gminsteps=5`): 593 iterations
+  against 1296 for the session's first operating points, but another solution (the DUT's latch in
+  another state, QP at 1.15 V against 1.80 V): the operating point that starts each trial is not
+  unique, so its method stays.
+- Larger first steps of the threshold searches at the monitor's codes 0 and 127: over the errors
+  of their first guesses in 5bd9aeb's run (its corners and 20 samples: up to 17.7 mV at ss and 13.9 mV
+  in a sample, most within 5 mV), the
+  expected trials a search were 5.5 to 6.3 for first steps of 0.5 to 6 mV against 5.6 to 5.8 for
+  the 1 mV used: nothing to gain.
