@@ -50,10 +50,14 @@ codes by superposition (within 7.6 uV of a sweep of every code,
 docs/failures/dac-sweep-gmin-stepping.md). Bench `model` leaves the monitor's session out (none of
 its figures reads the monitor) and takes the sampler's aperture for the drift at its own corner
 from its block runs and at the other extremes at the mid code. Both benches run their block
-measurements side by side (the phase table's three runs, the sampler's session and then its
-aperture, the monitor's session, the front end's AC and .noise runs), and bench `model` its
-drift's apertures and AC runs beside them; the lane's eye scan on the model and the channel's AC
-run go beside its transient. Each bench makes every run it reads, at every corner and in every
+measurements side by side (the phase table's three runs, the sampler's session with its aperture
+beside it, the monitor's session, the front end's AC and .noise runs), and bench `model` its
+drift's apertures and AC runs beside them (one front-end run of about 1.5 GB at a time in a
+bench) and its two CDR runs side by side; the lane's eye scan on the model and the channel's AC
+run go beside its transient. The aperture's session searches the mid code's threshold as the
+threshold session does, then the aperture there; it stands when the trim walk ends at the mid code
+with the same threshold (at every corner), else the aperture at the walk's code follows
+(docs/failures/ci-time.md, attempt 7). Each bench makes every run it reads, at every corner and in every
 planted fault's rerun: no run is shared or kept between benches. The lane's transient runs at a
 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the same
 mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4), and ends 1 ns after the
