@@ -403,3 +403,90 @@ Tried in this change and not kept:
   in a sample, most within 5 mV), the
   expected trials a search were 5.5 to 6.3 for first steps of 0.5 to 6 mV against 5.6 to 5.8 for
   the 1 mV used: nothing to gain.
+
+The fresh-clone `.ci/run` of 933e990 (this change) on this machine, 8 cores, empty HOME, nothing
+else on the machine: 80 minutes (4816 s), SIGNOFF OPEN with only the three flow rows open, all
+three planted faults caught. The venv and netlists took 1 minute, the tests 1.5 (417 passed), the
+spec phase 64 (3834 s, against 80 in 5bd9aeb's run, which then failed) and the faults 14 (832 s):
+the dac5 fault's three sampler corner runs on its two cores 13.8 minutes, the ctle fault's three
+reruns of bench `model` 11.6 (0.070 UI at ff against the row's 0.15; 0.330 and 0.463 UI at tt and
+ss), the logic fault 2. Every row's figure is in the README's table. The spec phase's last four
+minutes ran monitor sample 20 alone (20.4 minutes in all: it started beside the interpolator's
+and model's runs, at a load of 35). The memory in use reached about 21 of 23 GB at that time
+(three model runs and three pi runs side by side), 3 GB left. The official CI of the change
+before (the mend after 5bd9aeb, without the ctle fault) passed in 4570 s (76 minutes) in all,
+where this machine's run of 5bd9aeb took 80 minutes for its spec phase alone.
+
+Still above the aim of 30 and the bound of 50: ci_time stays in signoff/pending with this figure.
+What is left, by the table below: the lane's transient (its three corners 28 to 35 minutes, one
+thread each), the interpolator's and model's phase tables (nine and six transients of the
+interpolator, whose decoder is about a third of the time of a transient: moving it into the logic
+is the drawn interpolator's first part), and the 40 mismatch samples (about 40 % of the sum).
+
+Every run of that CI run's spec phase (benches/lib/run_times.py build/signoff/lane/spec of the
+clone; minutes from each run folder's command file to its log):
+
+runs under /tmp/ci.b36U/main/build/signoff/lane/spec:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| lane | ss | 28.0 |
+| sampler | ss | 11.5 |
+| sampler | tt | 10.5 |
+| sampler | tt_sample_1 | 8.9 |
+| lane | tt | 29.0 |
+| sampler | ff | 11.4 |
+| lane | ff | 35.3 |
+| sampler | tt_sample_2 | 10.7 |
+| sampler | tt_sample_3 | 5.9 |
+| sampler | tt_sample_4 | 5.7 |
+| sampler | tt_sample_5 | 2.8 |
+| sampler | tt_sample_6 | 2.6 |
+| sampler | tt_sample_7 | 3.5 |
+| sampler | tt_sample_8 | 6.9 |
+| sampler | tt_sample_9 | 3.7 |
+| sampler | tt_sample_10 | 2.9 |
+| sampler | tt_sample_11 | 3.1 |
+| sampler | tt_sample_12 | 2.7 |
+| sampler | tt_sample_13 | 4.0 |
+| sampler | tt_sample_14 | 4.0 |
+| sampler | tt_sample_15 | 6.7 |
+| sampler | tt_sample_16 | 3.5 |
+| sampler | tt_sample_17 | 3.4 |
+| sampler | tt_sample_18 | 3.5 |
+| sampler | tt_sample_19 | 4.5 |
+| sampler | tt_sample_20 | 4.7 |
+| monitor | tt | 6.6 |
+| monitor | ss | 8.0 |
+| monitor | ff | 10.7 |
+| monitor | tt_sample_1 | 3.9 |
+| monitor | tt_sample_2 | 9.1 |
+| monitor | tt_sample_3 | 9.4 |
+| monitor | tt_sample_4 | 5.6 |
+| monitor | tt_sample_5 | 4.3 |
+| monitor | tt_sample_6 | 4.8 |
+| monitor | tt_sample_7 | 4.9 |
+| monitor | tt_sample_8 | 6.1 |
+| monitor | tt_sample_9 | 8.7 |
+| monitor | tt_sample_10 | 8.2 |
+| monitor | tt_sample_11 | 5.8 |
+| monitor | tt_sample_12 | 5.5 |
+| monitor | tt_sample_13 | 8.4 |
+| monitor | tt_sample_14 | 9.7 |
+| monitor | tt_sample_15 | 6.8 |
+| monitor | tt_sample_16 | 5.6 |
+| monitor | tt_sample_17 | 7.1 |
+| monitor | tt_sample_18 | 5.8 |
+| monitor | tt_sample_19 | 15.7 |
+| monitor | tt_sample_20 | 20.4 |
+| pi | tt | 14.2 |
+| pi | ss | 14.1 |
+| pi | ff | 15.0 |
+| model | tt | 14.1 |
+| model | ss | 14.4 |
+| model | ff | 13.8 |
+| logic | tt | 3.0 |
+| reset | tt | 0.7 |
+| all 57 runs | sum | 490.0 |
+| all 57 runs | first start to last end | 63.9 |
+
