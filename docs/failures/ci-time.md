@@ -417,6 +417,20 @@ and model's runs, at a load of 35). The memory in use reached about 21 of 23 GB 
 before (the mend after 5bd9aeb, without the ctle fault) passed in 4570 s (76 minutes) in all,
 where this machine's run of 5bd9aeb took 80 minutes for its spec phase alone.
 
+Measured after that run, for the next attempt (not built): the monitor fixture's level trial
+without the DUT's div4 and demux4 (their outputs tied off by 1 Mohm, so nothing floats; ngspice
+alone on the machine with the kit's .spiceinit, the deck of 5bd9aeb's monitor sample 7): 8.5 s of
+analysis for the session's first operating points and two level trials against 15.1 s with them,
+the transient's device loading 3.8 against 5.9 s, the iterations 2768 against 2908. The DUT's divider
+(held in reset) and demux are 296 of the fixture's 681 transistors, and each is evaluated at every
+iteration: attempt 3's finding that the divider as its clock gates cost as much as the whole
+divider was measured under load and does not stand. The fixture's trials are about three
+quarters of the spec phase's work (the sampler and monitor benches and the lane's and model's
+threshold and aperture sessions), so their DUT's divider and demux as the gate load they put on
+CK, CKR and QP (the devices whose gates are those pins, as the pi bench's clock load is made)
+would take roughly a third off the spec phase. Not built in this change: every threshold figure
+moves with it, and its 46 fixture runs want a whole CI run to be judged.
+
 Still above the aim of 30 and the bound of 50: ci_time stays in signoff/pending with this figure.
 What is left, by the table below: the lane's transient (its three corners 28 to 35 minutes, one
 thread each), the interpolator's and model's phase tables (nine and six transients of the
