@@ -411,3 +411,33 @@ def test_use_mid_aperture_only_where_the_walk_ends_at_mid_with_the_same_search()
     monitor = sb.Thresholds(sb.kind_of("monitor"), 0.0, {64: 0.0}, np.zeros(128), np.zeros(128), 0.0, 0.75, 1)
     with pytest.raises(BenchError):
         sb.use_mid_aperture(monitor, same)
+
+
+def test_fixture_level_holds_the_divider_and_demux_as_their_gate_load():
+    for name, dac in (("sampler", "sa_dac5"), ("monitor", "sa_dac7")):
+        kind = sb.kind_of(name)
+        lines = sb.fixture_level(kind, CASES / "sampler_cells_stub.spice")
+        text = "\n".join(lines)
+        assert lines[1].startswith(f".subckt {name}_fixture ") and lines[-1] == f".ends {name}_fixture"
+        ports = lines[1].split()[2:]
+        assert not set(ports) & {"Q0", "Q1", "Q2", "Q3", "CK4", "RSTBO"} and "CK" in ports and "IB" in ports
+        assert f" {dac}" in text and "\nxsa INP INN CK QP QN" in text  # the sampler and its DAC as they are
+        assert "div4\n" not in text + "\n" and " demux4" not in text and "C_WL_CK4" not in text
+        # the stub's gates: div4 on CK (pfet, nfet) and CKR, demux4 on D (QP) and CK; not RSTB, not CK4
+        assert "Xdiv_M1 VDD CK VDD VDD sky130_fd_pr__pfet_01v8" in text
+        assert "Xdiv_M2 VSS CK VSS VSS sky130_fd_pr__nfet_01v8" in text
+        assert "Xdiv_M3 VSS CKR VSS VSS" in text and "Xdmx_M2 VSS QP VSS VSS" in text and "Xdmx_M1 VDD CK VDD VDD" in text
+        assert "Xdiv_M4" not in text and "Xdmx_M3" not in text
+        assert sb.dut_line(kind)[0].endswith(f" {name}_fixture")
+
+
+def test_fixture_level_refuses_a_netlist_without_the_loads_pins(tmp_path):
+    bare = tmp_path / "cells.spice"
+    bare.write_text(".subckt div4 CK CKR RSTB SYNC CK4 RSTBO VDD VSS\nXM4 r_n RSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n.ends\n"
+                    ".subckt demux4 D CK CK4 Q0 Q1 Q2 Q3 VDD VSS\nXM2 d_n D VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84\n.ends\n")
+    with pytest.raises(BenchError):
+        sb.fixture_level(sb.kind_of("sampler"), bare)  # no div4 device on CK or CKR
+    short = tmp_path / "short.spice"
+    short.write_text(".subckt div4 CK RSTB CK4 VDD VSS\nXM1 a CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
+    with pytest.raises(BenchError):
+        sb.fixture_level(sb.kind_of("sampler"), short)  # pins that the level's instance does not match

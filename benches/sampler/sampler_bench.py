@@ -325,32 +325,100 @@ def dac_table(measured: dict[int, float], kind: Kind) -> tuple[np.ndarray, float
 
 
 def dut_line(kind: Kind) -> list[str]:
-    """The DUT's instance and its code drivers: the ports of the level by name."""
+    """The DUT's instance (the level as the fixture holds it: fixture_level) and its code
+    drivers: the ports of the level by name."""
     # SYNC (sampler.spice's, div4's synchroniser): high as in D0, whose position the data
-    # sampler's DUT takes; its dividers are held in reset here either way.
+    # sampler's DUT takes; the level's divider is held in reset and stands as its load here.
     nets = {"INP": "SIP", "INN": "SIN", "CK": kind.clock, "CKR": kind.clock, "RSTB": "RSTB",
             "SYNC": "VDD", "IB": "IB_DUT", "VDD": "VDD", "VSS": "0"}
     letter = "T" if kind.bits == 5 else "M"
     ports, lines = [], []
-    for port in level_ports(kind.level):
+    for port in fixture_ports(kind):
         upper = port.upper()
         if upper in nets:
             ports.append(nets[upper])
         elif re.fullmatch(rf"{letter}[0-9]", upper) and int(upper[1:]) < kind.bits:
             ports.append(f"DUT_{upper}")
-        elif re.fullmatch(r"Q[0-3]|CK4|RSTBO", upper):
-            ports.append(f"DUT_{upper}")
         else:
             raise BenchError(f"spice/{kind.level}.spice has a port {port} that the bench does not know")
-    lines.append(f"xdut {' '.join(ports)} {kind.level}")
+    lines.append(f"xdut {' '.join(ports)} {kind.level}_fixture")
     for k in range(kind.bits):
         lines.append(f"bcode{k} cd{k} 0 v = {{vdd}}*({code_bit(k)})")
         lines.append(f"rcode{k} cd{k} DUT_{letter}{k} {R_CODE:g}")
-    lines += ["vcode vcode 0 dc 0", "rcode vcode 0 1meg",
-              "* nibble and divided clock: 100 um to the logic (rx_slice)",
-              *(f"C_WL_DUT_Q{i} DUT_Q{i} 0 22f" for i in range(4)), "C_WL_DUT_CK4 DUT_CK4 0 2f",
-              *(["C_WL_DUT_RSTBO DUT_RSTBO 0 2f"] if "RSTBO" in (p.upper() for p in level_ports(kind.level)) else [])]
+    lines += ["vcode vcode 0 dc 0", "rcode vcode 0 1meg"]
     return lines
+
+
+# The level's outputs that only its divider and demux drive: the fixture holds neither (they
+# stand as their gate load, fixture_level), so these are not its ports.
+NIBBLE_PORTS = {"Q0", "Q1", "Q2", "Q3", "CK4", "RSTBO"}
+# The pins of the level's divider and demux whose gates the fixture keeps as their load: the
+# clocks, and the demux's data input on QP. The divider's RSTB and SYNC, static here, are left out.
+LOAD_PINS = {"div4": ("CK", "CKR"), "demux4": ("D", "CK")}
+
+
+def fixture_ports(kind: Kind) -> list[str]:
+    """The ports of the fixture's level: the level's, less NIBBLE_PORTS."""
+    return [p for p in level_ports(kind.level) if p.upper() not in NIBBLE_PORTS]
+
+
+def fixture_level(kind: Kind, netlist: Path) -> list[str]:
+    """The DUT level as the fixture holds it, a subckt LEVEL_fixture: spice/LEVEL.spice's sa, DAC
+    and wire loads as they are, its div4 and demux4 (the divider held in reset, the demux idle:
+    the bench reads QP, not the nibble) replaced by their load, every device of theirs whose gate
+    is a pin of LOAD_PINS, copied from the netlist with its sizes and junctions, its gate on the
+    level's net at that pin, its drain, source and bulk on the rail of its bulk (an nfet's on VSS,
+    a pfet's on VDD): so that QP, CK and CKR see the gates and overlaps of the level's own next
+    stages (the way the pi bench makes its clock load). Without them a level trial took 8.5 s of
+    analysis against 15.1 s (docs/failures/ci-time.md). Raises BenchError where the level or a
+    cell is not as this expects."""
+    text = (ROOT / "spice" / f"{kind.level}.spice").read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{kind.level}\s+.*?\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"spice/{kind.level}.spice has no .subckt {kind.level} ... .ends")
+    cells = Path(netlist).read_text()
+    ports = fixture_ports(kind)
+    lines = [f"* {kind.level} as the fixture holds it (benches/sampler/sampler_bench.py fixture_level)",
+             f".subckt {kind.level}_fixture {' '.join(ports)}"]
+    held = {"div4": 0, "demux4": 0}
+    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        cell = words[-1] if words[0].upper().startswith("X") else ""
+        if cell in LOAD_PINS:
+            held[cell] += 1
+            lines += _gate_load(cell, words, cells)
+        elif set(w.upper() for w in words[1:3]) & NIBBLE_PORTS:
+            continue  # a wire load on a net that only the divider or demux drives
+        else:
+            lines.append(line)
+    if held != {"div4": 1, "demux4": 1}:
+        raise BenchError(f"spice/{kind.level}.spice holds {held} instances of div4 and demux4, not one each")
+    return lines + [f".ends {kind.level}_fixture"]
+
+
+def _gate_load(cell: str, instance: list[str], cells: str) -> list[str]:
+    """The gate load of one div4 or demux4 instance (its line's words): see fixture_level."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)\n(.*?)^\.ends", cells)
+    if not found:
+        raise BenchError(f"the netlist lacks the block {cell}")
+    pins = found.group(1).split()
+    nets = instance[1:-1]
+    if len(pins) != len(nets):
+        raise BenchError(f"{instance[0]} gives {cell} {len(nets)} nets for its {len(pins)} pins")
+    net_of = dict(zip(pins, nets))
+    rails = {"VDD": net_of.get("VDD", "VDD"), "VSS": net_of.get("VSS", "VSS")}
+    lines, count = [], 0
+    for line in re.sub(r"\n\+", " ", found.group(2)).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in LOAD_PINS[cell]:
+            rail = rails["VDD"] if "pfet" in words[5] else rails["VSS"]
+            lines.append(f"X{instance[0][1:]}_{words[0][1:]} {rail} {net_of[words[2]]} {rail} {rail} " + " ".join(words[5:]))
+            count += 1
+    if not count:
+        raise BenchError(f"no device of {cell} has its gate on {' or '.join(LOAD_PINS[cell])}")
+    return [f"* {instance[0]} ({cell}) as the gate load on {', '.join(net_of[p] for p in LOAD_PINS[cell])}", *lines]
 
 
 def wire_load(level: str, name: str) -> str:
@@ -441,6 +509,7 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         f".include {header}",
         f".include {netlist}",
         *spice.levels(kind.level),
+        *fixture_level(kind, netlist),
         "* source: 50 ohm a side into ctle stage 2; its levels are set by the control section",
         "vsp sp 0 pulse(1.25 1.25 10n 100p 100p 10n 40n)",
         "vsn sn 0 pulse(1.25 1.25 10n 100p 100p 10n 40n)",
@@ -454,7 +523,7 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         "* bias wire loads (rx_slice)",
         "C_WL_IB_CTLE2 IB_CTLE2 0 26f", "C_WL_IB_TD0 IB_TD0 0 32f", "C_WL_IB_TD1 IB_TD1 0 37f",
         "C_WL_IB_TE0 IB_TE0 0 27f", "C_WL_IB_TE1 IB_TE1 0 42f", "C_WL_IB_TM IB_TM 0 22f",
-        f"* the DUT: spice/{kind.level}.spice, dividers in reset",
+        f"* the DUT: spice/{kind.level}.spice, its divider and demux as their gate load (fixture_level)",
         f"v_dut_ib IB_DUT {ib_dut} 0",
         *dut_line(kind),
         "vrst srst 0 0", "rrst srst RSTB 1k", "C_WL_RSTB RSTB 0 32f",
