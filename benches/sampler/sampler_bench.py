@@ -7,10 +7,15 @@ from a source through 50 ohm a side at the common mode that a ctle stage gives a
 (found in the run by an operating point), so the ctle's own offset counts in a mismatch sample.
 SIP/SIN carry the slice's wire load (C_WL_SIP/SIN of rx_slice plus ctle 2's output stub of
 rx_afe, 41 fF a side) and five samplers:
-  - the one measured (DUT, instance xdut): the whole level, spice/sampler.spice (sa + sa_dac5 +
-    div4 + demux4) for bench `sampler`, spice/monitor.spice (sa + sa_dac7 + div4 + demux4) for
-    bench `monitor`; its dividers held in reset (RSTB low through 1 kohm), so that its demux
-    loads QP and its div4 and demux load CK as in the lane;
+  - the one measured (DUT, instance xdut): the level, spice/sampler.spice (sa + sa_dac5 + div4 +
+    demux4) for bench `sampler`, spice/monitor.spice (sa + sa_dac7 + div4 + demux4) for bench
+    `monitor`, as fixture_level() holds it: its sa, DAC and wire loads as they are, its divider
+    (which the lane would hold in reset here) and demux (idle: the bench reads QP, not the
+    nibble) as their gate load, every device of theirs whose gate is on CK, CKR or the demux's
+    data input QP, so that QP and CK see the gates of their next stages as in the lane. With the
+    whole divider and demux (296 of the fixture's 681 transistors, each evaluated at every
+    step) a level trial took 15.1 s of analysis against 8.5 s (docs/failures/ci-time.md,
+    attempt 8);
   - the other four, each an sa cell with its own DAC at its mid code (sa_dac5 at 16 for D0 D1
     E0 E1, sa_dac7 at 64 for the monitor), fed from its rx_bias output: they load the input
     pair with their input capacitance and kick-back. Their divider and demux are left out (they

@@ -417,20 +417,6 @@ and model's runs, at a load of 35). The memory in use reached about 21 of 23 GB 
 before (the mend after 5bd9aeb, without the ctle fault) passed in 4570 s (76 minutes) in all,
 where this machine's run of 5bd9aeb took 80 minutes for its spec phase alone.
 
-Measured after that run, for the next attempt (not built): the monitor fixture's level trial
-without the DUT's div4 and demux4 (their outputs tied off by 1 Mohm, so nothing floats; ngspice
-alone on the machine with the kit's .spiceinit, the deck of 5bd9aeb's monitor sample 7): 8.5 s of
-analysis for the session's first operating points and two level trials against 15.1 s with them,
-the transient's device loading 3.8 against 5.9 s, the iterations 2768 against 2908. The DUT's divider
-(held in reset) and demux are 296 of the fixture's 681 transistors, and each is evaluated at every
-iteration: attempt 3's finding that the divider as its clock gates cost as much as the whole
-divider was measured under load and does not stand. The fixture's trials are about three
-quarters of the spec phase's work (the sampler and monitor benches and the lane's and model's
-threshold and aperture sessions), so their DUT's divider and demux as the gate load they put on
-CK, CKR and QP (the devices whose gates are those pins, as the pi bench's clock load is made)
-would take roughly a third off the spec phase. Not built in this change: every threshold figure
-moves with it, and its 46 fixture runs want a whole CI run to be judged.
-
 Still above the aim of 30 and the bound of 50: ci_time stays in signoff/pending with this figure.
 What is left, by the table below: the lane's transient (its three corners 28 to 35 minutes, one
 thread each), the interpolator's and model's phase tables (nine and six transients of the
@@ -503,4 +489,34 @@ runs under /tmp/ci.b36U/main/build/signoff/lane/spec:
 | reset | tt | 0.7 |
 | all 57 runs | sum | 490.0 |
 | all 57 runs | first start to last end | 63.9 |
+
+## Attempt 8: the fixture's DUT without its divider and demux, as their gate load
+
+Measured after attempt 7's run: the monitor fixture's level trial without the DUT's div4 and
+demux4 (their outputs tied off by 1 Mohm, so nothing floats; ngspice alone on the machine with
+the kit's .spiceinit, the deck of 5bd9aeb's monitor sample 7) took 8.5 s of analysis for the
+session's first operating points and two level trials against 15.1 s with them (the transient's
+device loading 3.8 against 5.9 s, the iterations 2768 against 2908). The DUT's divider (held in
+reset) and demux (idle) are 296 of the fixture's 681 transistors, each evaluated at every
+iteration: attempt 3's finding that the divider as its clock gates cost as much as the whole
+divider was measured under load and does not stand. The fixture's trials are about three
+quarters of the spec phase's work (the sampler and monitor benches and the lane's and model's
+threshold and aperture sessions).
+
+This change (sampler_bench.fixture_level): the fixture holds the DUT level with its sa, DAC and
+wire loads as they are and its divider and demux as their gate load, the 30 or so devices of
+theirs whose gates are on CK, CKR or the demux's data input QP, copied from the netlist with
+their sizes and junctions, drain, source and bulk on their rail (the pi bench's way with its
+clock load); the level's nibble, CK4 and RSTBO, which only they drive, are not the fixture's
+ports. Measured (schematic, `signoff sim signoff/lane.toml BENCH --corner tt`, three such runs
+side by side): bench `sampler` at tt 2.8 minutes and 166 CPU seconds (4.7 minutes alone before),
+every figure within the searches' brackets (raw offset 0.626 mV and trimmed 0.566 mV as before,
+trim span 61.62 against 61.94 mV); bench `monitor` at tt 3.3 minutes and 198 CPU seconds (trimmed
+offset 0.82 mV as before, reach 195.2 against 195.6 mV, largest step 3.38 mV as before). In the
+mismatch samples the DUT's own draws are the same (its sa and DAC come before its divider in the
+deck, and the ctle before it: the idle input is the same to the printed digit), but the four load
+samplers after it draw other mismatch, and their kick-back on the DUT's input (the ring of
+docs/failures/sampler-fixture-load-ring.md) moves its thresholds: monitor samples 1 and 2 gave a
+raw offset of 1.25 and 25.25 mV (0.25 and 25.25 before), a trimmed offset of 1.04 and 2.13 mV
+(0.45 and 1.87), the largest step 3.24 and 3.50 mV as before.
 
