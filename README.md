@@ -63,7 +63,9 @@ transients, the four side by side (attempt 6). In a mismatch sample the sampler 
 the mid code alone in its first session and predicts the walk's other codes from the DAC's
 output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
 search ends within 0.5 mV (the threshold within 0.25 mV, a fortieth of the trimmed offsets'
-10 mV). The fixture's four load samplers sit at their DACs' mid codes, and near the DUT's mid code
+10 mV). The sampler and monitor benches' fixture holds the DUT's level with its divider (held in
+reset) and demux (idle) as their gate load on CK, CKR and QP (attempt 8: a level trial about 40 %
+cheaper). The fixture's four load samplers sit at their DACs' mid codes, and near the DUT's mid code
 they ring with it (docs/failures/sampler-fixture-load-ring.md): the band between the thresholds
 searched from decisions of 0 and of 1 is the ring's, and the trimmed offsets, the worse edge of
 it, stand 0.7 to 1.3 mV above the sampler's own (on the safe side of their rows). The sampler's clock-to-QP and aperture are not made in CI: `make sampler-timing` runs
