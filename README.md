@@ -28,7 +28,7 @@ that the logic can scan the eye in the field while data flows.
 All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
 drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
-from the fresh-clone `.ci/run` of 933e990 on this machine (8 cores, empty HOME; its `signoff
+from the fresh-clone `.ci/run` of 247f923 on this machine (8 cores, empty HOME; its `signoff
 run`), unless the row names another run; the input impedance from its block bench. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
@@ -75,24 +75,24 @@ measure the aperture they use themselves).
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 15 / 31 / 15, 16 | 9 / 25 / 9, 16 | 53 / 5 / 53, 16 | (read beside) |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 8 / 24 / 8, 16 | 53 / 5 / 53, 16 | (read beside) |
 | monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 326.0 mV | 358.6 mV | 257.2 mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic | 315.1 mV | 343.6 mV | 248.7 mV | (read beside) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 327.8 mV | 361.7 mV | 257.2 mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic | 307.0 mV | 331.0 mV | 248.7 mV | (read beside) |
 | eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -41 ps | -51 ps | -31 ps | (read beside) |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -70 ps | -30 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.37 pJ/bit | 7.80 pJ/bit | 12.19 pJ/bit | at most 32 pJ/bit at tt |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.38 pJ/bit | 7.79 pJ/bit | 12.19 pJ/bit | at most 32 pJ/bit at tt |
 | the bench's quadrature clock drive into the slice, not counted above | schematic | 0.17 pJ/bit | 0.21 pJ/bit | 0.13 pJ/bit | (read beside) |
 | differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 5.4 %, 0.5 % | 6.5 %, 1.0 % | 4.1 %, 0.1 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 5.6 % | 6.2 % | 5.4 % | at most 15 % |
-| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 25.3 mV worst, 12.4 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
-| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 5.28 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
-| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.9 mV | 65.9 mV | 57.5 mV | at least 40 mV |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 4.8 %, 0.7 % | 5.5 %, 1.1 % | 4.1 %, 0.1 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 4.9 % | 5.3 % | 4.4 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 25.6 mV worst, 12.1 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 6.48 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.6 mV | 65.9 mV | 57.5 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 3.18 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 195.6 mV; 168.8 mV least of 20 | 209.6 mV | 172.3 mV | at least 150 mV |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 3.68 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 195.2 mV; 168.7 mV least of 20 | 209.6 mV | 172.3 mV | at least 150 mV |
 | largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2) | schematic | 3.38 mV; 3.77 mV worst of 20 | 3.71 mV | 3.04 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
 | interpolator INL (pi_inl) | schematic | 2.41 deg | 2.02 deg | 4.06 deg | at most 15 deg |
@@ -103,12 +103,12 @@ measure the aperture they use themselves).
 | timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.753 UI | 0.703 UI | 0.746 UI | at least 0.15 UI |
 | noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
-| CDR through +300 and -300 ppm plus the slow-to-fast drift (36.4 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
-| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
+| CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
+| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.5 / -300.5 ppm | 299.5 / -300.4 ppm | (read beside) |
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 933e990's run. In an
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 247f923's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
 on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
@@ -119,10 +119,12 @@ noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square w
 from the interpolator's phase table (its largest step, as the bang-bang dither, and its INL), a
 residual offset of one trim step, and one phase step of CDR tracking error. The drift ramp is
 the slow-to-fast shift measured in the same run: 24.7 ps of the front end's pulse peak and
-11.8 ps of the sampler's aperture (933e990's run, at each corner).
+12.4 ps of the sampler's aperture in 247f923's tt run (12.1 ps in its ss and ff runs, whose own
+corner's aperture comes from their block runs: the two sessions' searches end within their
+brackets).
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
-by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of 933e990), the
+by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of 247f923), the
 CDR's training trace on the model at tt, +300 ppm (docs/training_trace.png, made by tb/train.py's
 cdr_run in bench `model` at tt of the same run, captioned by benches/lane/caption.py), and the
 channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel/channel.sp):
@@ -161,9 +163,9 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
 takes longer than its aim of 30 minutes and its bound of 50 (docs/failures/ci-time.md;
-signoff/pending, ci_time): the fresh-clone run of 933e990 on this machine (8 cores, empty HOME)
-took 80 minutes, 2.5 for the venv, netlists and tests, 64 for the spec phase (runs summing to 490
-minutes; the lane 29, 28 and 35 minutes at tt, ss and ff) and 14 for the three planted faults,
+signoff/pending, ci_time): the fresh-clone run of 247f923 on this machine (8 cores, empty HOME)
+took 56 minutes, 2.5 for the venv, netlists and tests, 45 for the spec phase (runs summing to 349
+minutes; the lane 28, 27 and 44 minutes at tt, ss and ff) and 9 for the three planted faults,
 SIGNOFF OPEN with only the flow's rows open. Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
@@ -191,8 +193,8 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml, each
 rerun making every simulation it reads: sa_dac5's top bit of half its weight (sampler_trim_span),
 the phase detector's sign reversed (logic_bench), and ctle stage 2 wired to the pads' side
-(model_timing_margin: in the fault phase of 933e990's CI run, 0.070 UI at ff against the row's
-0.15; 0.330 and 0.463 UI at tt and ss).
+(model_timing_margin: in the fault phase of 247f923's CI run, 0.070 UI at ff against the row's
+0.15; 0.331 and 0.463 UI at tt and ss).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the

@@ -520,3 +520,86 @@ docs/failures/sampler-fixture-load-ring.md) moves its thresholds: monitor sample
 raw offset of 1.25 and 25.25 mV (0.25 and 25.25 before), a trimmed offset of 1.04 and 2.13 mV
 (0.45 and 1.87), the largest step 3.24 and 3.50 mV as before.
 
+The fresh-clone `.ci/run` of 247f923 (this change) on this machine, 8 cores, empty HOME, nothing
+else on the machine: 56 minutes (3379 s), SIGNOFF OPEN with only the three flow rows open, all
+three planted faults caught. The venv, netlists and tests took 2.5 minutes (419 tests passed),
+the spec phase 45 (2718 s, against 64 in attempt 7's run) and the faults 9 (528 s: the ctle
+fault's three reruns of bench `model` 8.7 minutes, 0.070 UI at ff against the row's 0.15, 0.331
+and 0.463 UI at tt and ss; the dac5 fault's three sampler runs 7.8, 30.8 mV of trim span at ff;
+the logic fault 20 failed checks). The runs sum to 349 minutes (490 in attempt 7's run): the
+sampler's 23 runs 75 minutes (127), the monitor's 98 (181). The lane at ff, 44 minutes, is now
+the longest run and nearly the spec phase's length. With the fixture's new draws for the load
+samplers and the lane's block runs on it, the logic found the data and edge codes one step
+earlier at tt and ss (14 / 30 and 8 / 24 against 15 / 31 and 9 / 25); every row is met, the
+figures are in the README's table. Still above the bound of 50 minutes: ci_time stays in
+signoff/pending with this figure. What is left, by the table below: the lane's transients (one
+thread each, 28 to 44 minutes), the interpolator's decoder (about a third of each interpolator
+transient), the 40 mismatch samples (about half the runs' sum).
+
+Every run of that CI run's spec phase (benches/lib/run_times.py build/signoff/lane/spec of the
+clone; minutes from each run folder's command file to its log):
+
+runs under /tmp/ci2.sqNA/main/build/signoff/lane/spec:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| sampler | ff | 7.3 |
+| sampler | tt | 7.3 |
+| sampler | tt_sample_1 | 5.5 |
+| lane | ss | 27.0 |
+| lane | tt | 27.9 |
+| lane | ff | 43.8 |
+| sampler | ss | 7.9 |
+| sampler | tt_sample_2 | 8.4 |
+| sampler | tt_sample_3 | 2.1 |
+| sampler | tt_sample_4 | 2.5 |
+| sampler | tt_sample_5 | 1.8 |
+| sampler | tt_sample_6 | 1.6 |
+| sampler | tt_sample_7 | 1.6 |
+| sampler | tt_sample_8 | 1.9 |
+| sampler | tt_sample_9 | 2.1 |
+| sampler | tt_sample_10 | 1.6 |
+| sampler | tt_sample_11 | 2.9 |
+| sampler | tt_sample_12 | 2.2 |
+| sampler | tt_sample_13 | 1.9 |
+| sampler | tt_sample_14 | 2.1 |
+| sampler | tt_sample_15 | 3.3 |
+| sampler | tt_sample_16 | 2.8 |
+| sampler | tt_sample_17 | 1.5 |
+| sampler | tt_sample_18 | 1.3 |
+| sampler | tt_sample_19 | 1.7 |
+| sampler | tt_sample_20 | 3.2 |
+| monitor | tt | 3.2 |
+| monitor | ss | 4.0 |
+| monitor | ff | 5.5 |
+| monitor | tt_sample_1 | 2.2 |
+| monitor | tt_sample_2 | 4.6 |
+| monitor | tt_sample_3 | 3.0 |
+| monitor | tt_sample_4 | 2.8 |
+| monitor | tt_sample_5 | 2.0 |
+| monitor | tt_sample_6 | 2.5 |
+| monitor | tt_sample_7 | 2.3 |
+| monitor | tt_sample_8 | 5.6 |
+| monitor | tt_sample_9 | 4.1 |
+| monitor | tt_sample_10 | 3.2 |
+| monitor | tt_sample_11 | 2.9 |
+| monitor | tt_sample_12 | 4.7 |
+| monitor | tt_sample_13 | 3.1 |
+| monitor | tt_sample_14 | 2.9 |
+| monitor | tt_sample_15 | 7.3 |
+| monitor | tt_sample_16 | 3.5 |
+| monitor | tt_sample_17 | 4.5 |
+| monitor | tt_sample_18 | 9.3 |
+| monitor | tt_sample_19 | 4.5 |
+| monitor | tt_sample_20 | 10.3 |
+| pi | tt | 11.6 |
+| pi | ss | 12.9 |
+| pi | ff | 12.9 |
+| model | tt | 12.1 |
+| model | ss | 12.3 |
+| model | ff | 8.9 |
+| logic | tt | 5.5 |
+| reset | tt | 1.1 |
+| all 57 runs | sum | 348.6 |
+| all 57 runs | first start to last end | 45.3 |
+
