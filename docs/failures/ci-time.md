@@ -509,7 +509,8 @@ theirs whose gates are on CK, CKR or the demux's data input QP, copied from the 
 their sizes and junctions, drain, source and bulk on their rail (the pi bench's way with its
 clock load); the level's nibble, CK4 and RSTBO, which only they drive, are not the fixture's
 ports. Measured (schematic, `signoff sim signoff/lane.toml BENCH --corner tt`, three such runs
-side by side): bench `sampler` at tt 2.8 minutes and 166 CPU seconds (4.7 minutes alone before),
+side by side): bench `sampler` at tt 2.8 minutes and 166 CPU seconds (4.7 minutes in a run earlier that day at a
+load of 5 to 8),
 every figure within the searches' brackets (raw offset 0.626 mV and trimmed 0.566 mV as before,
 trim span 61.62 against 61.94 mV); bench `monitor` at tt 3.3 minutes and 198 CPU seconds (trimmed
 offset 0.82 mV as before, reach 195.2 against 195.6 mV, largest step 3.38 mV as before). In the
