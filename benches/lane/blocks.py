@@ -91,10 +91,10 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
               f"at {corner.name}: the aperture at the walk's code runs after it", file=sys.stderr)
         return found, sampler_bench.aperture(corner, folder / "aperture_walk", found)
 
-    # The chains share nothing but the corner: each a sequence of ngspice runs of one thread
-    # (the sampler's two sessions side by side), so that the bench's own wait is the longest chain, not their sum (the phase
-    # table is itself three runs side by side, run_pi.TABLE_PARTS; the front end's AC and .noise
-    # one after the other, each AC run holding about 1.5 GB).
+    # The chains share nothing but the corner: each a sequence of ngspice runs of one thread (the
+    # sampler's two sessions side by side), so that the bench's own wait is the longest chain, not
+    # their sum (the phase table is itself three runs side by side, run_pi.TABLE_PARTS; the front
+    # end's AC and .noise one after the other, each AC run holding about 1.5 GB).
     with ThreadPoolExecutor(max_workers=4) as pool:
         phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
         sampler_job = pool.submit(sampler_and_aperture)

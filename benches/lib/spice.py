@@ -118,3 +118,26 @@ def require_blocks(netlist: Path, blocks: list[str]) -> None:
 def levels(*names: str) -> list[str]:
     """`.include` lines of the hand-written levels above the leaves, from spice/."""
     return [f".include {ROOT / 'spice' / name}.spice" for name in names]
+
+
+def gate_load(netlist_text: str, cell: str, net_of: dict[str, str], vdd: str = "VDD", vss: str = "VSS",
+              prefix: str | None = None) -> list[str]:
+    """The gate load that a cell of the netlist puts on the nets it is given: every device of
+    the cell whose gate is a pin in net_of (pin -> net), copied with its sizes and junctions, its
+    gate on that net, its drain, source and bulk on the rail of its bulk (an nfet's on vss, a
+    pfet's on vdd); named prefix + the device's name less its X (prefix: X<cell>_). Raises
+    BenchError if the netlist lacks the cell or no device of it has its gate on those pins."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+.*?\n(.*?)^\.ends", netlist_text)
+    if not body:
+        raise BenchError(f"the netlist lacks the block {cell}")
+    prefix = f"X{cell}_" if prefix is None else prefix
+    lines = []
+    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in net_of:
+            rail = vdd if "pfet" in words[5] else vss
+            lines.append(f"{prefix}{words[0][1:]} {rail} {net_of[words[2]]} {rail} {rail} " + " ".join(words[5:]))
+    if not lines:
+        raise BenchError(f"no device of {cell} has its gate on {' or '.join(net_of)}")
+    return lines
+

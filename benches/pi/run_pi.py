@@ -168,19 +168,7 @@ def clock_load(netlist: Path) -> list[str]:
     text = Path(netlist).read_text()
     lines = [".subckt pi_ck_load CK VDD VSS"]
     for cell, pins in CLOCKED.items():
-        body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)^\.ends", text)
-        if not body:
-            raise spice.BenchError(f"the netlist {netlist} lacks the block {cell}")
-        joined = re.sub(r"\n\+", " ", body.group(1))
-        found = 0
-        for line in joined.splitlines():
-            words = line.split()
-            if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in pins:
-                rail = "VDD" if "pfet" in words[5] else "VSS"
-                lines.append(f"X{cell}_{words[0][1:]} {rail} CK {rail} {rail} " + " ".join(words[5:]))
-                found += 1
-        if not found:
-            raise spice.BenchError(f"no device of {cell} has its gate on {' or '.join(pins)}")
+        lines += spice.gate_load(text, cell, {pin: "CK" for pin in pins})
     return lines + [".ends pi_ck_load"]
 
 

@@ -405,7 +405,7 @@ def fixture_level(kind: Kind, netlist: Path) -> list[str]:
 
 def _gate_load(cell: str, instance: list[str], cells: str) -> list[str]:
     """The gate load of one div4 or demux4 instance (its line's words): see fixture_level."""
-    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)\n(.*?)^\.ends", cells)
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", cells)
     if not found:
         raise BenchError(f"the netlist lacks the block {cell}")
     pins = found.group(1).split()
@@ -413,16 +413,8 @@ def _gate_load(cell: str, instance: list[str], cells: str) -> list[str]:
     if len(pins) != len(nets):
         raise BenchError(f"{instance[0]} gives {cell} {len(nets)} nets for its {len(pins)} pins")
     net_of = dict(zip(pins, nets))
-    rails = {"VDD": net_of.get("VDD", "VDD"), "VSS": net_of.get("VSS", "VSS")}
-    lines, count = [], 0
-    for line in re.sub(r"\n\+", " ", found.group(2)).splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in LOAD_PINS[cell]:
-            rail = rails["VDD"] if "pfet" in words[5] else rails["VSS"]
-            lines.append(f"X{instance[0][1:]}_{words[0][1:]} {rail} {net_of[words[2]]} {rail} {rail} " + " ".join(words[5:]))
-            count += 1
-    if not count:
-        raise BenchError(f"no device of {cell} has its gate on {' or '.join(LOAD_PINS[cell])}")
+    lines = spice.gate_load(cells, cell, {pin: net_of[pin] for pin in LOAD_PINS[cell]},
+                            vdd=net_of.get("VDD", "VDD"), vss=net_of.get("VSS", "VSS"), prefix=f"X{instance[0][1:]}_")
     return [f"* {instance[0]} ({cell}) as the gate load on {', '.join(net_of[p] for p in LOAD_PINS[cell])}", *lines]
 
 
