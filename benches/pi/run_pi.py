@@ -65,6 +65,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import measure  # noqa: E402
+import pi_controls  # noqa: E402
 import pimeasure  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -140,8 +141,9 @@ def clock_source(name: str, phase: float, vdd: float, t_stop: float) -> str:
 
 
 def code_pwl(bit: int, codes: list[int], vdd: float, timing: Timing = LIVE) -> str:
-    """PWL of code bit `bit` over the slots: each change at its slot's start with EDGE_CODE."""
-    level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
+    """PWL of control bit `bit` (pi_controls.PORTS[bit]) over the slots: each change at its slot's
+    start with EDGE_CODE."""
+    level = lambda code: vdd * pi_controls.controls(code)[bit]  # noqa: E731
     points = [(0.0, level(codes[0]))]
     for k in range(1, len(codes)):
         if level(codes[k]) != level(codes[k - 1]):
@@ -185,8 +187,8 @@ def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = L
     ]
     for name, phase in PHASES.items():
         lines += [clock_source(name, phase, vdd, t_stop), f"R{name} s{name} {name} 50", f"C_WL_{name} {name} 0 14f"]
-    lines.append("* code bits through 1 kohm")
-    for bit in range(6):
+    lines.append("* the code's control bits (rx_digital's decoding, pi_controls) through 1 kohm")
+    for bit in range(len(pi_controls.PORTS)):
         lines += [f"VB{bit} b{bit} 0 PWL({code_pwl(bit, codes, vdd, timing)})", f"RB{bit} b{bit} p{bit} 1k"]
     lines += [
         "* bias: 20 uA into rx_bias, its IB_PID output to the pi; the other outputs into nfet diodes",
@@ -199,7 +201,8 @@ def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = L
         lines.append(f"XD{n} ibx{n} ibx{n} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
                      "nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1")
     lines += [
-        "XPI cki ckib ckq ckqb p0 p1 p2 p3 p4 p5 out outb ib_pid vddpi 0 pi",
+        "XPI cki ckib ckq ckqb " + " ".join(f"p{bit}" for bit in range(len(pi_controls.PORTS)))
+        + " out outb ib_pid vddpi 0 pi",
     ]
     lines += clock_load(corner.netlist)
     for ck in ("out", "outb"):
