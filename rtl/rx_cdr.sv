@@ -37,6 +37,8 @@ module rx_cdr (
   input  logic        valid_i,
   output logic [5:0]  code_o,      // data interpolator code c
   output logic [5:0]  edge_code_o, // edge interpolator code c + 16 (mod 64)
+  output logic [5:0]  code_next_o, // the code that code_o takes at the next clock edge, and
+  output logic [5:0]  edge_code_next_o, // edge_code_o's (rx_pi_ctl decodes them into flops)
   output logic signed [15:0] freq_o, // the integral path, 2^-16 code a update (|freq| < 2^15)
   output logic        locked_o
 );
@@ -177,6 +179,12 @@ module rx_cdr (
 
   assign code_o      = code_q;
   assign edge_code_o = code_q + 6'(EdgeOffsetCodes);
+  // the code register's next value, as the always_ff above takes it: the interpolators' control
+  // flops (rx_pi_ctl) take its decoding on the same edge as code_q, so they add no latency
+  logic [5:0] code_next;
+  assign code_next        = !en_i ? code_walk : valid_i ? code_d : code_q;
+  assign code_next_o      = code_next;
+  assign edge_code_next_o = code_next + 6'(EdgeOffsetCodes);
   assign freq_o      = 16'(freq_q);
   assign locked_o    = locked_q;
 

@@ -5,7 +5,10 @@
 //   clk250_i          [CK250] sampler D0's divided clock, 250 MHz
 //   rst_ni            the logic's reset, active low, asynchronous; released on CK250
 //   d0q_i .. mq_i     [D0Q0..3 D1Q0..3 E0Q0..3 E1Q0..3 MQ0..3] the nibbles, bit k = Qk
-//   pid_o pie_o pim_o [PID0..5 PIE0..5 PIM0..5] the interpolator codes, binary (pie = pid + 16)
+//   pid_ctl_o pie_ctl_o pim_ctl_o [PID0..17 PIE0..17 PIM0..17] the interpolators' control bits
+//                     (rx_pi_ctl: the data code, the edge code = data + 16, the monitor's code),
+//                     decoded here and sent from flops that take each code's next value, so
+//                     they change on the same clk125 edge as the code registers
 //   td0_o td1_o te0_o te1_o [TD0_0..4 ..] the samplers' trims (16 = no trim), 5 bits each
 //   tm_o              [TM0..6] the monitor's threshold and trim (64 = 0 mV)
 //   rstb_o            [RSTB] the dividers' reset
@@ -32,9 +35,9 @@ module rx_digital (
   input  logic [3:0]  e0q_i,
   input  logic [3:0]  e1q_i,
   input  logic [3:0]  mq_i,
-  output logic [5:0]  pid_o,
-  output logic [5:0]  pie_o,
-  output logic [5:0]  pim_o,
+  output logic [17:0] pid_ctl_o,
+  output logic [17:0] pie_ctl_o,
+  output logic [17:0] pim_ctl_o,
   output logic [4:0]  td0_o,
   output logic [4:0]  td1_o,
   output logic [4:0]  te0_o,
@@ -93,7 +96,7 @@ module rx_digital (
   logic [4:0]  cal_timeout;
   logic [15:0] prbs_errors, point_count;
   logic signed [15:0] cdr_freq;
-  logic [5:0]  pid, pie;
+  logic [5:0]  pid, pie, pid_next, pie_next;
   logic [4:0]  td0, td1, te0, te1;
   logic [6:0]  cal_tm, scan_tm;
   logic [5:0]  pim_q;
@@ -121,7 +124,8 @@ module rx_digital (
   rx_cdr u_cdr (
     .clk_i(clk125_q), .rst_ni(rst125_n), .en_i(cdr_en), .code_init_i(code_init),
     .kp_i(cdr_kp), .ki_i(cdr_ki), .data_i(data), .edge_i(edges), .valid_i(valid),
-    .code_o(pid), .edge_code_o(pie), .freq_o(cdr_freq), .locked_o(cdr_locked));
+    .code_o(pid), .edge_code_o(pie), .code_next_o(pid_next), .edge_code_next_o(pie_next),
+    .freq_o(cdr_freq), .locked_o(cdr_locked));
 
   rx_offset_cal u_cal (
     .clk_i(clk125_q), .rst_ni(rst125_n), .start_i(cal_start),
@@ -149,23 +153,27 @@ module rx_digital (
   // phase offset (mod 64) one step a cycle, the shortest way round, as the data code moves:
   // one interpolator step at a time (docs/failures/pi-code-glitch.md). At reset both codes are
   // 0, so the monitor's divider starts at the data phase (rx_slice: MQk = D0Qk).
-  logic [5:0] pim_target, pim_gap;
+  logic [5:0] pim_target, pim_gap, pim_next;
   assign pim_target = pid + mon_ph;
   assign pim_gap    = pim_target - pim_q;
+  assign pim_next   = (pim_gap == '0) ? pim_q : (pim_gap < 6'd32) ? pim_q + 6'd1 : pim_q - 6'd1;
 
   always_ff @(posedge clk125_q or negedge rst125_n) begin
     if (!rst125_n) begin
       pim_q <= '0;
       tm_q  <= 7'd64;  // 0 mV
     end else begin
-      if (pim_gap != '0) pim_q <= (pim_gap < 6'd32) ? pim_q + 6'd1 : pim_q - 6'd1;
+      pim_q <= pim_next;
       tm_q <= cal_busy ? cal_tm : scan_tm;
     end
   end
 
-  assign pid_o        = pid;
-  assign pie_o        = pie;
-  assign pim_o        = pim_q;
+  // ---- the three codes decoded into the interpolators' controls, from flops ----
+  // Each takes its code register's next value, on that register's edge: no latency is added.
+  rx_pi_ctl u_pid_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pid_next), .ctl_o(pid_ctl_o));
+  rx_pi_ctl u_pie_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pie_next), .ctl_o(pie_ctl_o));
+  rx_pi_ctl u_pim_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pim_next), .ctl_o(pim_ctl_o));
+
   assign td0_o        = td0;
   assign td1_o        = td1;
   assign te0_o        = te0;
@@ -194,7 +202,7 @@ module rx_digital (
   end
   always @(posedge clk125_q) begin
     if (chk_q) begin
-      Rule1_edge: assert (pie_o == pid_o + 6'd16) else $error("rx_digital rule 1");
+      Rule1_edge: assert (pie == pid + 6'd16) else $error("rx_digital rule 1");
       Rule2_monitor_walk: assert ((6'(pim_q - pim_last_q) <= 6'd1) || (6'(pim_last_q - pim_q) <= 6'd1))
         else $error("rx_digital rule 2: monitor code %0d -> %0d", pim_last_q, pim_q);
     end

@@ -14,7 +14,8 @@
 *   CKI CKIB CKQ CKQB       1 GHz quadrature clocks, CMOS, from outside the slice
 *   IREF                    20 uA reference current, pushed in
 *   RSTB                    divider reset, active low, asynchronous (its rise is retimed inside)
-*   PID0..5 PIE0..5 PIM0..5 the three interpolators' codes, binary, LSB first
+*   PID0..17 PIE0..17 PIM0..17  the three interpolators' control bits, each pi's T1..T16 SELXN
+*                           SELYN in that order (rx_digital decodes the codes: rtl/rx_pi_ctl.sv)
 *   TD0_0..4 TD1_0..4 TE0_0..4 TE1_0..4   the samplers' trim codes (16 = no trim)
 *   TM0..6                  the monitor's threshold and trim (64 = 0 mV)
 *   D0Q0..3 D1Q0..3 E0Q0..3 E1Q0..3 MQ0..3   the nibbles
@@ -94,7 +95,9 @@
 * none across sa_dac7, so its size moves none of them: the input spine still ends at the
 * monitor's sa, CKM and R1 still reach the monitor's row, IB_TM still runs 100 um.
 .subckt rx_slice PADP PADN CKI CKIB CKQ CKQB IREF RSTB
-+ PID0 PID1 PID2 PID3 PID4 PID5 PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIM0 PIM1 PIM2 PIM3 PIM4 PIM5
++ PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
++ PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
++ PIM0 PIM1 PIM2 PIM3 PIM4 PIM5 PIM6 PIM7 PIM8 PIM9 PIM10 PIM11 PIM12 PIM13 PIM14 PIM15 PIM16 PIM17
 + TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 TD1_0 TD1_1 TD1_2 TD1_3 TD1_4
 + TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 TE1_0 TE1_1 TE1_2 TE1_3 TE1_4
 + TM0 TM1 TM2 TM3 TM4 TM5 TM6
@@ -102,9 +105,12 @@
 + MQ0 MQ1 MQ2 MQ3 CK250 VDD VSS
 xafe PADP PADN SIP SIN IB_CTLE1 IB_CTLE2 VDD VSS rx_afe
 xbias IREF IB_CTLE1 IB_CTLE2 IB_PID IB_PIE IB_PIM IB_TD0 IB_TD1 IB_TE0 IB_TE1 IB_TM VDD VSS rx_bias
-xpid CKI CKIB CKQ CKQB PID0 PID1 PID2 PID3 PID4 PID5 CKD CKDB IB_PID VDD VSS pi
-xpie CKI CKIB CKQ CKQB PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 CKE CKEB IB_PIE VDD VSS pi
-xpim CKI CKIB CKQ CKQB PIM0 PIM1 PIM2 PIM3 PIM4 PIM5 CKM CKMB IB_PIM VDD VSS pi
+xpid CKI CKIB CKQ CKQB PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
++ CKD CKDB IB_PID VDD VSS pi
+xpie CKI CKIB CKQ CKQB PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
++ CKE CKEB IB_PIE VDD VSS pi
+xpim CKI CKIB CKQ CKQB PIM0 PIM1 PIM2 PIM3 PIM4 PIM5 PIM6 PIM7 PIM8 PIM9 PIM10 PIM11 PIM12 PIM13 PIM14 PIM15 PIM16 PIM17
++ CKM CKMB IB_PIM VDD VSS pi
 xd0 SIP SIN CKD CKDB RSTB VDD TD0_0 TD0_1 TD0_2 TD0_3 TD0_4 IB_TD0 D0Q0 D0Q1 D0Q2 D0Q3 CK250 R1 VDD VSS sampler
 xd1 SIP SIN CKDB CKE R1 VSS TD1_0 TD1_1 TD1_2 TD1_3 TD1_4 IB_TD1 D1Q0 D1Q1 D1Q2 D1Q3 CK4_D1 RSTBO_D1 VDD VSS sampler
 xe0 SIP SIN CKE CKE R1 VSS TE0_0 TE0_1 TE0_2 TE0_3 TE0_4 IB_TE0 E0Q0 E0Q1 E0Q2 E0Q3 CK4_E0 RSTBO_E0 VDD VSS sampler

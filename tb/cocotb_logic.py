@@ -88,12 +88,18 @@ async def lock(dut, bus: Bus, code: int, ctrl_extra: int = 0) -> int:
     return -1
 
 
-async def mean_code(dut, count: int) -> float:
-    """The circular mean of the data code (mod 32) over count cycles."""
+async def mean_code(dut, count: int, apart: list | None = None) -> float:
+    """The circular mean of the data code (mod 32) over count cycles, read from the data
+    interpolator's control word. Each cycle whose three control words are not the decoding of
+    the code registers (rx_cdr's code_q, + 16, rx_digital's pim_q) is appended to `apart`."""
     codes = []
-    for _ in range(count):
+    for cycle in range(count):
         await cycles(dut, 1)
-        codes.append(int(dut.pid_o.value))
+        sent = [harness.pi_code(dut, port) for port in harness.PI_PORTS]
+        code = int(dut.u_cdr.code_q.value)
+        if apart is not None and sent != [code, (code + 16) % 64, int(dut.pim_q.value)]:
+            apart.append((cycle, sent, code))
+        codes.append(sent[0])
     return circular_mean(codes)
 
 
@@ -191,7 +197,11 @@ async def cdr_lock(dut):
         taken = await lock(dut, bus, code)
         results.check(f"cdr_lock.{code}.locked", 0 < taken <= LIMITS["lock_cycles"],
                       f"locked after {taken} cycles (limit {LIMITS['lock_cycles']})")
-        mean = await mean_code(dut, LIMITS["centre_cycles"])
+        apart = []
+        mean = await mean_code(dut, LIMITS["centre_cycles"], apart)
+        results.check(f"cdr_lock.{code}.controls", not apart,
+                      f"{len(apart)} of {LIMITS['centre_cycles']} cycles with a control word that is not its "
+                      f"code register's decoding (first: {apart[:1]})")
         distance = code_distance(mean, centre)
         results.check(f"cdr_lock.{code}.centre", distance <= LIMITS["centre_codes"],
                       f"mean data code {mean:.1f} (mod 32), eye centre {centre}: {distance:.1f} codes "
@@ -301,7 +311,8 @@ async def dwell_codes(dut, seen: dict[tuple[int, int], set]) -> None:
         await cycles(dut, 1)
         if int(dut.u_scan.state_q.value) == dwell:
             key = (signed(int(dut.u_scan.ph_q.value), 6), signed(int(dut.u_scan.thr_q.value), 8))
-            seen.setdefault(key, set()).add((int(dut.pid_o.value), int(dut.pim_o.value)))
+            pair = (harness.pi_code(dut, "pid_ctl_o"), harness.pi_code(dut, "pim_ctl_o"))
+            seen.setdefault(key, set()).add(pair)
 
 
 def model_maps(zero: int, pairs: set[tuple[int, int]], grid: dict) -> dict[tuple[int, int], dict]:

@@ -88,7 +88,7 @@ async def cdr_run(dut):
     code, freq, errors, locked = [], [], [], []
     for _ in range(updates):
         await cycles(dut, 1)
-        code.append(int(dut.pid_o.value))
+        code.append(harness.pi_code(dut, "pid_ctl_o"))
         freq.append(int(dut.u_cdr.freq_q.value.to_signed()))
         errors.append(int(dut.u_prbs.errors_q.value))
         locked.append(int(dut.u_prbs.locked_q.value))

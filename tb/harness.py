@@ -22,10 +22,19 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+import pi_controls
 from model.link import Codes, Link
 
 HALF_PERIOD_NS = 2  # CK250 at 250 MHz
-CODE_PORTS = ("pid_o", "pie_o", "pim_o", "td0_o", "td1_o", "te0_o", "te1_o", "tm_o")
+# The interpolators take their codes as 18 control bits each (rtl/rx_pi_ctl.sv), read back here
+# into their codes by pi_controls' table: a word that is no code's stops the test.
+PI_PORTS = ("pid_ctl_o", "pie_ctl_o", "pim_ctl_o")
+CODE_PORTS = PI_PORTS + ("td0_o", "td1_o", "te0_o", "te1_o", "tm_o")
+
+
+def pi_code(dut, port: str) -> int:
+    """The code that an interpolator's control word on `port` (pid_ctl_o, ..) applies."""
+    return pi_controls.code_of(int(getattr(dut, port).value))
 
 # Register addresses (rtl/rx_regs.sv).
 CTRL, CDR_KP, CDR_KI, CODE_INIT, MON_PH, MON_THR = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
@@ -95,7 +104,8 @@ class Slice:
         self._task = None
 
     def codes(self) -> Codes:
-        values = [int(getattr(self.dut, name).value) for name in CODE_PORTS]
+        values = [pi_code(self.dut, name) if name in PI_PORTS else int(getattr(self.dut, name).value)
+                  for name in CODE_PORTS]
         return Codes(*values)
 
     def flip(self, flip: Flip) -> None:

@@ -34,11 +34,14 @@ def levels(lines):
 
 def test_code_sources_put_each_bit_on_its_port():
     found = levels(run_lane.code_sources(codes()))
-    assert [found[f"PID{i}"] for i in range(6)] == [1, 0, 1, 1, 0, 1]  # 45 = 0b101101, LSB first
+    # 45 = 32 + 13: quadrant 2, units 1..13 on Y, unit 16 on X, X on CKIB, Y on CKQB
+    assert [found[f"PID{i}"] for i in range(18)] == [1] * 13 + [0, 0, 0] + [0, 0]
+    # the edge code 61 = 48 + 13: quadrant 3, K = 13 ^ 15 = 2, units 1, 2 and 16 on Y, X on CKI
+    assert [found[f"PIE{i}"] for i in range(18)] == [1, 1] + [0] * 13 + [1] + [1, 0]
     assert [found[f"TD1_{i}"] for i in range(5)] == [1, 0, 0, 0, 1]  # 17
     assert [found[f"TE0_{i}"] for i in range(5)] == [1, 1, 1, 1, 0]  # 15
     assert [found[f"TM{i}"] for i in range(7)] == [0, 0, 0, 0, 0, 0, 1]  # 64
-    assert len(found) == 6 * 3 + 5 * 4 + 7
+    assert len(found) == 18 * 3 + 5 * 4 + 7
     lines = run_lane.code_sources(codes())
     assert "rc_PID0 c_PID0 PID0 1k" in lines  # each through 1 kohm
 
@@ -136,7 +139,7 @@ def test_deck_states_codes_reset_and_clocks(tmp_path):
     assert ".include HEADER" in text and ".include NETLIST" in text
     assert f"{run_lane.T_RSTB - 50e-12:.4e} 0 {run_lane.T_RSTB + 50e-12:.4e} {{vdd}}" in text
     assert text.count("rck_") == 4 and "rrst s_rstb RSTB 1k" in text
-    assert "vc_PID0 c_PID0 0 {vdd}" in text and "vc_PID1 c_PID1 0 0" in text
+    assert "vc_PID0 c_PID0 0 {vdd}" in text and "vc_PID15 c_PID15 0 0" in text
     assert "set num_threads=1" in text and "wrdata" in text
     for vector in run_lane.VECTORS:
         assert vector in text

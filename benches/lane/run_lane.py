@@ -57,6 +57,7 @@ from run_pi import TANH_K  # noqa: E402  (the pi bench's smooth clocks: 50 ps fr
 import farend  # noqa: E402
 import measure  # noqa: E402
 import sampler_bench  # noqa: E402
+import pi_controls  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import corners, drift  # noqa: E402
@@ -72,7 +73,9 @@ LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "s
 # ---- codes and trims: found by the logic on the model of this corner ---------------------
 # The lane runs at the codes that rx_digital's calibration and CDR settled on in Icarus around
 # the model (tb/train.py), never at typed-in codes; --dev runs outside signoff may --set them.
+# Code widths in bits; the interpolators' codes reach the slice as their 18 control bits.
 CODE_PORTS = {"PID": 6, "PIE": 6, "PIM": 6, "TD0": 5, "TD1": 5, "TE0": 5, "TE1": 5, "TM": 7}
+PI_PORTS = ("PID", "PIE", "PIM")
 
 
 def with_changes(codes: dict[str, int], changes: list[str]) -> dict[str, int]:
@@ -120,11 +123,19 @@ def bits_of(value: int, count: int) -> list[int]:
     return [(value >> index) & 1 for index in range(count)]
 
 
+def port_bits(name: str, code: int) -> list[int]:
+    """The slice's bits of a code port: an interpolator's 18 control bits as rx_digital decodes
+    its code (pi_controls, rtl/rx_pi_ctl.sv), a trim's binary bits, LSB first."""
+    if name in PI_PORTS:
+        return list(pi_controls.controls(code))
+    return bits_of(code, CODE_PORTS[name])
+
+
 def code_sources(codes: dict[str, int]) -> list[str]:
     """Each code bit from a DC level through 1 kohm: the logic's output stands behind it."""
     lines = []
-    for name, count in CODE_PORTS.items():
-        for index, bit in enumerate(bits_of(codes[name], count)):
+    for name in CODE_PORTS:
+        for index, bit in enumerate(port_bits(name, codes[name])):
             node = f"{name}{index}" if name.startswith(("PI", "TM")) else f"{name}_{index}"
             lines.append(f"vc_{node} c_{node} 0 {'{vdd}' if bit else '0'}")
             lines.append(f"rc_{node} c_{node} {node} 1k")
@@ -133,7 +144,7 @@ def code_sources(codes: dict[str, int]) -> list[str]:
 
 def slice_ports() -> str:
     names = ["PADP", "PADN", "CKI", "CKIB", "CKQ", "CKQB", "IREF", "RSTB"]
-    names += [f"{p}{i}" for p in ("PID", "PIE", "PIM") for i in range(6)]
+    names += [f"{p}{i}" for p in PI_PORTS for i in range(len(pi_controls.PORTS))]
     names += [f"{p}_{i}" for p in ("TD0", "TD1", "TE0", "TE1") for i in range(5)]
     names += [f"TM{i}" for i in range(7)]
     names += [f"{p}Q{i}" for p in ("D0", "D1", "E0", "E1", "M") for i in range(4)]

@@ -25,8 +25,10 @@ One rule, the same in the logic and in the benches that report the trimmed offse
    samplers are calibrated as usual. A step never goes past code 0 or the top code.
 
 ## Interpolator codes
-- Six binary bits a pi, LSB first (PID0..5, PIE0..5, PIM0..5), decoded and retimed inside the
-  pi cell. The edge code is the data code + 16 (mod 64); the monitor's is its own.
+- Eighteen control bits a pi (PID0..17, PIE0..17, PIM0..17: T1..T16 SELXN SELYN), decoded from
+  the code in rx_digital (rtl/rx_pi_ctl.sv, the same table in benches/lib/pi_controls.py) and
+  sent from flops; the pi retimes them on its own output. The edge code is the data code + 16
+  (mod 64); the monitor's is its own.
 - The phase table: CK's rising crossing (vdd/2) after CKI's rising crossing, one a code, in
   the range the pi bench states; a higher code is a later phase (64 codes a 1 ns period).
 

@@ -9,6 +9,7 @@
 | rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag |
 | rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI |
 | rx_regs.sv | the register block and its bus (the register map is in its header) |
+| rx_pi_ctl.sv | an interpolator's code decoded into its 18 control bits, from flops (used three times) |
 | rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), reset synchronisers |
 
 Each file's header states its rules; the numbered rules stand beside the logic as immediate
@@ -23,11 +24,11 @@ clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns.
 Lint, from the project's root (all three clean on this tree):
 
     iverilog -g2012 -Wall -o /tmp/rx_digital.vvp -s rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     verilator --lint-only -Wall --top-module rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     yosys -p "read_slang --top rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv rtl/rx_trim_search.sv \
-      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_digital.sv; \
+      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv; \
       hierarchy -check -top rx_digital; proc; check -assert"
 
 Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
