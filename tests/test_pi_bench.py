@@ -221,11 +221,16 @@ def test_slot_times_follow_the_timing():
     assert run_pi.slot_start(3, run_pi.TABLE) - run_pi.slot_start(2, run_pi.TABLE) == pytest.approx(6e-9, abs=1e-15)
     assert run_pi.slot_start(3) - run_pi.slot_start(2) == pytest.approx(8e-9, abs=1e-15)  # the live sweep's
     codes = run_pi.sweep("up")
-    # code bit 0 changes at every slot start: its PWL corners sit about those starts
-    points = [float(x) for x in run_pi.code_pwl(0, codes, 1.8, run_pi.TABLE).split()[::2]]
-    starts = [run_pi.slot_start(k, run_pi.TABLE) for k in range(1, len(codes))]
-    assert points[1] == pytest.approx(starts[0] - run_pi.EDGE_CODE / 2, abs=1e-16)
-    assert points[-1] == pytest.approx(starts[-1] + run_pi.EDGE_CODE / 2, abs=1e-16)
+    # T16 moves at the quadrant changes 15 -> 16, 31 -> 32, 47 -> 48 and 63 -> 0: its PWL corners sit
+    # about those slots' starts, and no other bit's corner there but the select's
+    plan = run_pi.Plan("sweep", 0, run_pi.TABLE.settle,
+                       tuple(run_pi.turn_changes(codes, run_pi.slot_start(1, run_pi.TABLE), 6e-9, 2)),
+                       run_pi.slot_start(len(codes), run_pi.TABLE))
+    points = [float(x) for x in run_pi.plan_pwl(15, plan, 1.8).split()[::2]]
+    starts = [run_pi.slot_start(k, run_pi.TABLE) for k in (16, 32, 48, 64)]
+    assert points[1:] == pytest.approx([s + d * run_pi.EDGE_CODE / 2 for s in starts for d in (-1, 1)], abs=1e-16)
+    selx = [float(x) for x in run_pi.plan_pwl(16, plan, 1.8).split()[::2]]
+    assert selx[1:] == pytest.approx([s + d * run_pi.EDGE_CODE / 2 for s in starts[::2] for d in (-1, 1)], abs=1e-16)
 
 
 # ---- the turns cut into transients side by side ------------------------------------------------
@@ -265,21 +270,147 @@ def test_phase_table_of_parts_equals_the_whole_turn_and_refuses_a_code_twice_or_
         run_pi.phase_table_of([(per(part), part) for part in cut[:2]])
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_merge_parts_takes_each_worst_and_sums_the_wrong_edges(order):
-    delays = 0.45e-9 + np.arange(64) * 1e-9 / 64
-    cut = run_pi.chunks("up", 2)
-    made = []
-    for k, codes in enumerate(cut):
-        made.append({"per_slot": [(0.0, 0.0)] + [(delays[c] % 1e-9, (1 + k) * 1e-12) for c in codes[1:]],
-                     "codes": codes, "drift": (0.1, 0.3)[k] * 1e-12, "spread": (2e-12, 1e-12)[k],
-                     "start": (f"start{k}", None), "out": pm.EdgeCount(k, 0, 1), "outb": pm.EdgeCount(0, 2 * k, 0),
-                     "tr": (40e-12, 55e-12)[k], "tf": (60e-12, 45e-12)[k], "duty": (47.0, 52.0)[k],
-                     "idd": (1.2e-3, 1.5e-3)[k]})
-    merged = run_pi.merge_parts([made[i] for i in order])
-    assert merged["drift"] == 0.3e-12 and merged["spread"] == 2e-12
-    assert merged["tr"] == 55e-12 and merged["tf"] == 60e-12 and merged["idd"] == 1.5e-3
-    assert merged["duty"] == 47.0
-    assert merged["out"].wrong == 3 and merged["outb"].wrong == 2
-    assert merged["start"][0] == f"start{order[0]}"
-    assert np.abs(merged["table"] - delays).max() < 1e-15
+# ---- edges of a code change against the envelope of the old and new codes' phases ------------
+
+def ideal_table(t0=0.45):
+    """An unwrapped table (ns) of an ideal interpolator whose code 0 lags CKI by t0."""
+    return t0 + STEP * np.arange(64)
+
+
+def edge_train(delays, t0=2.0):
+    """CKI rising at t0 + n T and one output edge a period at the given delays (ns) after it."""
+    delays = np.asarray(delays, float)
+    ref = t0 + T * np.arange(delays.size + 2)
+    return ref[:delays.size] + delays, ref
+
+
+def test_envelope_catches_a_known_jump_and_its_size():
+    table = ideal_table()
+    # code 15 -> 16 at 10 ns: 8 edges at code 15, one 171 ps beyond code 16, then code 16
+    delays = [table[15]] * 8 + [table[16] + 0.171] + [table[16]] * 8
+    edges, ref = edge_train(delays)
+    judged = pm.judge_envelope(edges, ref, T, table, [(0.0, 10.0, 15, 15), (10.0, 30.0, 15, 16)])
+    assert judged.outside(0.040) == 1
+    assert judged.largest() == (pytest.approx(0.171), 1)  # beyond the new code
+    assert judged.change[np.argmax(judged.excursion)] == 1
+    # twice the jump is counted once and measured twice as large
+    delays[8] = table[16] + 0.342
+    judged = pm.judge_envelope(*edge_train(delays), T, table, [(0.0, 10.0, 15, 15), (10.0, 30.0, 15, 16)])
+    assert judged.outside(0.040) == 1 and judged.largest()[0] == pytest.approx(0.342)
+
+
+def test_envelope_does_not_count_an_edge_inside_or_within_tolerance():
+    table = ideal_table()
+    # between the two codes, and a one-unit transient 25 ps beyond the old code
+    delays = [table[16]] * 4 + [0.5 * (table[16] + table[15]), table[16] + 0.025] + [table[15]] * 4
+    edges, ref = edge_train(delays)
+    judged = pm.judge_envelope(edges, ref, T, table, [(0.0, 30.0, 16, 15)])
+    assert judged.outside(0.040) == 0
+    assert judged.excursion[4] == 0.0 and judged.beyond[4] == 0
+    assert judged.largest() == (pytest.approx(0.025), -1)  # beyond the old code (16), not the new
+    assert judged.outside(0.020) == 1  # a tighter tolerance counts it
+
+
+@pytest.mark.parametrize("old, new", [(15, 16), (16, 15), (63, 0), (0, 63)])
+def test_envelope_old_and_new_in_both_orders_and_across_the_wrap(old, new):
+    table = ideal_table(0.45)  # code 63 lies at 1.434 ns: its phase wraps to 0.434
+    later = max(old, new, key=lambda c: table[c] if {old, new} != {0, 63} else (c == 0) * 1.0)
+    earlier = new if later == old else old
+    # 30 ps after the later code's phase and 30 ps before the earlier one's
+    for shift, code, side in [(0.030, later, 1 if later == new else -1), (-0.030, earlier, 1 if earlier == new else -1)]:
+        edges, ref = edge_train([table[old] % T] * 3 + [(table[code] + shift) % T] + [table[new] % T] * 3)
+        judged = pm.judge_envelope(edges, ref, T, table, [(0.0, 20.0, old, new)])
+        assert judged.largest() == (pytest.approx(0.030), side)
+        assert judged.outside(0.020) == 1
+
+
+def test_envelope_refuses_a_missing_or_garbled_table_or_change():
+    table = ideal_table()
+    edges, ref = edge_train([table[3]] * 5)
+    change = [(0.0, 20.0, 3, 4)]
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, [], change)  # no table
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table[:63], change)  # a code short
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, np.append(table[:63], np.nan), change)
+    garbled = table.copy()
+    garbled[10] += 0.6  # a step of more than half a period
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, garbled, change)
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table, [(0.0, 20.0, 3, 64)])  # no such code
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table, [(0.0, 20.0, 3)])
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table, [(0.0, 10.0, 3, 4), (5.0, 20.0, 4, 3)])  # overlapping
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table, [(50.0, 60.0, 3, 4)])  # no edge judged
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges[::-1], ref, T, table, change)
+    with pytest.raises(MeasureError):
+        pm.judge_envelope(edges, ref, T, table, change).outside(0.0)
+
+
+# ---- the bench's plans: two-bit steps skewed both ways at 16 positions ---------------------------
+
+@pytest.mark.parametrize("first, lead, late", [("T16", "T16", "SELXN"), ("SEL", "SELXN", "T16")])
+def test_a_two_bit_step_moves_its_bits_apart_in_the_order_given(first, lead, late):
+    moves = run_pi.bits_of_change(15, run_pi.Change(10e-9, 16, first))
+    ports = run_pi.pi_controls.PORTS
+    assert {ports[bit]: when for bit, when in moves.items()} == {lead: 10e-9, late: pytest.approx(10.4e-9)}
+    together = run_pi.bits_of_change(16, run_pi.Change(10e-9, 15, None))
+    assert sorted(ports[b] for b in together) == ["SELXN", "T16"] and set(together.values()) == {10e-9}
+    assert list(run_pi.bits_of_change(3, run_pi.Change(1e-9, 4))) == [ports.index("T4")]
+    with pytest.raises(ValueError):
+        run_pi.bits_of_change(3, run_pi.Change(1e-9, 5))  # two codes apart: not a step
+
+
+@pytest.mark.parametrize("quadrant", [0, 1, 2, 3])
+def test_nominal_plan_places_each_two_bit_step_at_16_positions_in_both_orders(quadrant):
+    plan = run_pi.nominal_plan(quadrant)
+    a = run_pi.TWO_BIT[quadrant]
+    before, places = plan.start, {}
+    for change in plan.changes:
+        if change.first is not None:
+            assert {before, change.code} == {a, (a + 1) % 64}
+            direction = "down" if change.code == a else "up"
+            places.setdefault((direction, change.first), set()).add(
+                int(np.floor((change.time % run_pi.PERIOD) / run_pi.PERIOD * 16 + 1e-6)))
+        before = change.code
+    assert places == {(d, f): set(range(16)) for d in ("down", "up") for f in ("T16", "SEL")}
+    # every code of the quarter once as a table slot, and a reached downward at the end
+    slots = [c.code for c in plan.changes if c.settled]
+    assert slots == [(16 * quadrant + k) % 64 for k in range(1, 17)] + [a]
+    bounds = run_pi.windows(plan)
+    assert all(w[1] == v[0] for w, v in zip(bounds, bounds[1:])) and bounds[-1][1] == plan.end
+
+
+def test_all_plans_measure_each_code_once_a_case_and_stay_within_four_runs_a_thread():
+    plans = run_pi.all_plans()
+    for case in ("nominal", "qlate", "duty"):
+        codes = [c.code for p in plans if p.case == case for c in p.changes if c.settled]
+        firsts = []
+        for p in (p for p in plans if p.case == case):
+            seen = set()
+            for c in p.changes:
+                if c.settled and c.code not in seen:
+                    firsts.append(c.code)
+                    seen.add(c.code)
+        assert sorted(firsts) == list(range(64)), case
+        assert len(codes) == 64 + (4 if case == "nominal" else 0)
+
+
+def test_duty_and_late_quadrature_clocks():
+    # a 48 % clock: its rising mid-point 10 ps late, its falling 10 ps early; its complement the inverse
+    t = np.arange(0, 4e-9, 0.1e-12)
+    wave = {}
+    for name, phase, high in (("a", 0.0, 0.48), ("b", 0.5e-9, 0.52)):
+        text = run_pi.clock_source(name, phase, 1.8, 4e-9, high)
+        expr = text.split("?", 1)[1].split(":", 1)[1].replace("tanh", "np.tanh").replace("sin", "np.sin")
+        wave[name] = eval(expr, {"np": np, "time": t})  # noqa: S307
+    rises = run_pi.measure.crossings(t, wave["a"], 0.9, "rise")
+    falls = run_pi.measure.crossings(t, wave["a"], 0.9, "fall")
+    assert rises[:3] == pytest.approx(np.array([0, 1, 2]) * 1e-9 + 10e-12, abs=0.05e-12)
+    assert falls[:3] == pytest.approx(np.array([0.5, 1.5, 2.5]) * 1e-9 - 10e-12, abs=0.05e-12)
+    assert wave["a"] + wave["b"] == pytest.approx(np.full(t.size, 1.8), abs=1e-6)

@@ -191,3 +191,104 @@ def farthest_from(values, centre: float) -> float:
     """The value farthest from centre (the first of equals): the worst duty cycle of the codes."""
     v = _finite_1d(values, "the values")
     return float(v[int(np.argmax(np.abs(v - centre)))])
+
+
+# ---- edges of a code change against the envelope of the two codes' phases ------------------
+
+@dataclasses.dataclass
+class Envelope:
+    """Each judged edge of a code change against the envelope of its two codes' settled phases.
+
+    excursion  s, how far the edge lies beyond the envelope (0 inside it), one an edge
+    beyond     -1 beyond the old code's phase, +1 beyond the new code's, 0 inside
+    change     index of the change (into the list given) whose window holds the edge
+    """
+    times: np.ndarray
+    excursion: np.ndarray
+    beyond: np.ndarray
+    change: np.ndarray
+
+    def outside(self, tolerance: float) -> int:
+        """Edges more than `tolerance` (s) beyond the envelope."""
+        if not tolerance > 0:
+            raise MeasureError("the envelope's tolerance must be positive")
+        return int(np.count_nonzero(self.excursion > tolerance))
+
+    def largest(self, mask=None) -> tuple[float, int]:
+        """The largest excursion (s) of the edges in mask (all when None) and its side (beyond);
+        (0.0, 0) when none lies outside."""
+        keep = np.ones(self.excursion.size, bool) if mask is None else np.asarray(mask, bool)
+        if keep.shape != self.excursion.shape:
+            raise MeasureError("the mask does not match the judged edges")
+        if not np.any(keep):
+            raise MeasureError("no judged edge is selected")
+        index = np.flatnonzero(keep)[int(np.argmax(self.excursion[keep]))]
+        return float(self.excursion[index]), int(self.beyond[index])
+
+
+def phase_table_checked(table, period: float) -> np.ndarray:
+    """An unwrapped table of 64 delays (s) that an envelope can be read from: finite, 64 values,
+    each step forward by less than half a period (a rising table); else MeasureError."""
+    u = _finite_1d(table, "the phase table", CODES)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    steps = np.append(np.diff(u), u[0] + period - u[-1])
+    if np.any(np.abs(steps) >= period / 2):
+        raise MeasureError("the phase table has a step of half a period or more: it is garbled")
+    return u
+
+
+def judge_envelope(edges, ref_rises, period: float, table, changes) -> Envelope:
+    """Judge every edge (its mid-level crossing, s) that falls in a change's window against the
+    envelope of that change's two codes in the settled phase table.
+
+    changes: (t_from, t_to, old, new) a change, old and new codes 0..63 (old == new for a window
+    that holds one code), the windows in time order and not overlapping; an edge in [t_from,
+    t_to) is that change's. Its phase is its delay after the reference (CKI) rising crossing
+    that precedes it (delays_after_reference); the envelope is the arc from table[old] to
+    table[new] (mod period, the shorter way round), and the excursion is the edge's distance
+    outside the arc, on the old code's side (beyond = -1) or the new code's (+1). An edge a
+    period or more after a reference edge, an unknown code or a garbled table is refused.
+    """
+    u = phase_table_checked(table, period)
+    edges = _sorted_times(edges, "the edges")
+    ref = _sorted_times(ref_rises, "the reference edges")
+    times, excursion, beyond, index = [], [], [], []
+    last_end = -np.inf
+    for k, change in enumerate(changes):
+        try:
+            t_from, t_to, old, new = change
+        except (TypeError, ValueError):
+            raise MeasureError(f"change {k} is not (t_from, t_to, old, new)") from None
+        if not (np.isfinite(t_from) and np.isfinite(t_to) and t_to > t_from):
+            raise MeasureError(f"change {k} has an empty or garbled window")
+        if t_from < last_end:
+            raise MeasureError(f"change {k} begins before the window of the change before it ends")
+        last_end = t_to
+        for code in (old, new):
+            if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+                raise MeasureError(f"change {k} names the code {code!r}, not one of 0..63")
+        inside = edges[(edges >= t_from) & (edges < t_to)]
+        if inside.size == 0:
+            continue
+        d = delays_after_reference(ref, inside, period)
+        p_old = u[old]
+        p_new = p_old + (np.mod(u[new] - p_old + period / 2, period) - period / 2)
+        lo, hi = min(p_old, p_new), max(p_old, p_new)
+        # each delay moved by whole periods to the nearest of the arc's middle
+        x = d - period * np.round((d - (lo + hi) / 2) / period)
+        below, above = lo - x, x - hi
+        ex = np.maximum(np.maximum(below, above), 0.0)
+        # which end each edge lies beyond: below lo is the end at lo, above hi the end at hi
+        end_is_old = np.where(below > 0, p_old <= p_new, p_old > p_new)
+        side = np.where(ex > 0, np.where(end_is_old, -1, 1), 0)
+        if old == new:
+            side = np.where(ex > 0, -1, 0)
+        times.append(inside)
+        excursion.append(ex)
+        beyond.append(side)
+        index.append(np.full(inside.size, k))
+    if not times:
+        raise MeasureError("no edge falls in any change's window")
+    return Envelope(np.concatenate(times), np.concatenate(excursion), np.concatenate(beyond).astype(int),
+                    np.concatenate(index).astype(int))

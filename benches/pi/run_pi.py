@@ -1,48 +1,65 @@
 """Sign-off bench `pi`: the phase interpolator with its buffer at its operating point in the slice,
-its code stepped live as the CDR moves it.
+its code changed as rx_digital's flops send it: one control bit a step within a quadrant, two bits
+(T16 and a select) 400 ps apart in either order across one.
 
-The decks (four ngspice transients, written into the run folder):
+The fixture (every deck):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
     ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries 14 fF of wire (a third of
-    the pi column's 42 fF in rx_slice). The clocks rest at vdd/2 until their first edge after
-    0.3 ns, so that every AC-coupled node starts at its running mean.
+    the pi column's 42 fF in rx_slice). The clocks rest at their mean until a rising edge
+    after 0.3 ns passes it, so that every AC-coupled node starts at its running mean.
   - IB from the rx_bias cell (its IB_PID output, 42 fF of wire) fed with 20 uA into IREF; the
     other nine outputs end in nfet diodes W 2 L 1, as in rx_bias's own bench.
   - OUT and OUTB each drive one sampler's clock load: the devices of sa, div4 and demux4 whose
     gate is the cell's CK pin, copied from the netlist with their sizes (pi_ck_load, drains and
     sources on their bulk's rail), with the sampler row's 10 fF (C_WL_CK of spice/sampler.spice)
     and the slice's 10 fF (C_WL_CKD of spice/rx_slice.spice) of wire.
-  - P0..P5 (binary, LSB first) through 1 kohm from sources with 60 ps edges: a code for the
-    settling window (T_SETTLE), then one step every 8 ns (SLOT). The upward turn 1..63, 0 and
-    the downward turn 63..0, each across the wrap once (128 steps in all), are each cut into
-    two transients (LIVE_PARTS, chunks()): the second settles at the code where the first ends
-    (up: 0 -> 1..32, 32 -> 33..63, 0; down: 0 -> 63..32, 32 -> 31..0), so that every code is
-    reached by one step from the code before it in its turn; the four run side by side. Each
-    step comes CODE_PHASE after a CKI rising edge, a time that falls at every position of the
-    output's period as the code turns.
+  - The 18 control bits T1..T16 SELXN SELYN (benches/lib/pi_controls.py, rx_digital's decoding)
+    through 1 kohm from sources with 60 ps edges.
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
     step is 20 ps (tt: delays within 2 ps of a 5 ps step, code to code within 0.5 ps).
-Measured (benches/pi/pimeasure.py): each output rising crossing (vdd/2) against the CKI rising
-crossing that precedes it by less than one period, in the last SETTLED periods of each slot; the
-settling of the start (code 0) is printed every 4 periods; each part's settling is written
-period by period to settle_up1.txt, settle_up2.txt, settle_down1.txt and settle_down2.txt; the
-table of both turns to phase_table.txt.
+
+The runs (all_plans(), eight transients, at most four at once, one ngspice thread each):
+  - q0 .. q3, nominal clocks (about 304 ns each): 24 ns at code 16 q, then one code every 6 ns
+    (TURN_SLOT) up to 16 q + 16 across the quadrant change (both bits at once), each a table slot
+    (its last two periods measured, as the lane's table); then the two-bit step a <-> a + 1 (a =
+    15, 31, 47, 63) in 32 pairs, down and back up (held 2 1/32 ns after the step down and 3 17/32
+    ns after the step up, TRAIL, LEAD): 16 pairs with T16 first and the select 400 ps later, 16
+    the other way round, the pairs' first bits 9/16 of a period apart, so that each of the 8
+    two-bit steps falls at 16 positions of the period in both orders; last a step down to a, held
+    6 ns and measured: a code reached downward (updown_max_ps).
+  - qlate1, qlate2 (about 184 ns each): CKQ and CKQB 10 ps late, the upward turn in two parts
+    (chunks), 24 ns of settling and a code every 5 ns (CASE_SLOT), its last two periods measured;
+    duty1, duty2: CKI and CKQ high 48 % of the period (their complements 52 %, the exact
+    inverses), the downward turn likewise.
+Measured (benches/pi/pimeasure.py): each output crossing (vdd/2; OUT and OUTB, rising and falling)
+against the CKI rising crossing that precedes it by less than one period. The nominal runs' slots
+give four 64-code tables (OUT rising, OUT falling, OUTB rising, OUTB falling; phase_table.txt);
+each input-error case's runs give its own. EVERY edge from 2 periods before a run's first change
+to its end is judged against the envelope of its change's old and new codes in the tables of its
+case (pimeasure.judge_envelope): an edge more than TOLERANCE (3 steps, 46.9 ps) beyond it is a
+wrong edge. Each run's start is written to settle_NAME.txt.
 
 Figures (`name = value`, units of lane.limits.toml):
   nonmonotonic_steps   steps with no phase advance over the 64 codes of a full turn, wrap included
   inl_deg              largest distance from the line of 360/64 deg a code whose offset fits best
   dnl_max_deg          largest |step - 5.625 deg|
   codes_per_ui         codes with a positive step over the 64, divided by 2 (UIs a period)
-  wrong_edges          missing or extra OUT rising edges and runts (high or low under 200 ps)
-                       against one edge a period, over the whole live sweep after settling
-  delay_code0_ps       OUT rising after CKI rising at code 0 (the upward turn's, after the wrap)
-  tr_ps, tf_ps         largest OUT 20-80 % rise and fall over the codes
-  duty_pct             OUT duty of the code farthest from 50 %
-  idd_ma               largest mean current into the pi's VDD over the codes (IB excluded)
-and, stated beside them: wrong_edges_outb (the same count on OUTB), settle_drift_ps (the worst
-part's start: its delay over the last 4 periods of the settling against 10 periods earlier),
-code_spread_max_ps (the largest spread of a code's settled delays) and updown_max_ps (the two
-turns' tables apart).
+  wrong_edges          OUT and OUTB edges beyond the envelope by more than TOLERANCE, plus their
+                       missing and extra rising edges and runts (high or low under 200 ps) against
+                       one edge a period, over every run after its settling
+  delay_code0_ps       OUT rising after CKI rising at code 0 (reached from 63, q3)
+  tr_ps, tf_ps         largest OUT 20-80 % rise and fall over the nominal slots
+  duty_pct             OUT duty of the nominal slot farthest from 50 %
+  idd_ma               largest mean current into the pi's VDD over the nominal slots (IB excluded)
+and, stated beside them: wrong_edges_outb (OUTB's share of wrong_edges), settle_drift_ps (the
+worst run's start: its delay over the last 4 periods of the settling against 10 periods earlier),
+code_spread_max_ps (the largest spread of a slot's settled delays), updown_max_ps (the four codes
+15, 31, 47, 63 reached downward at the nominal runs' ends against the table), inl_outb_deg (OUTB
+rising, nominal), inl_q_late_deg, inl_q_late_outb_deg, inl_duty_deg, inl_duty_outb_deg (OUT and
+OUTB rising in the input-error cases), quadrant_excursion_ps (the largest excursion beyond the
+envelope of any edge after a downward two-bit step, nominal clocks: the pi's one-unit transient,
+which the model counts in its dither), quadrant_excursion_up_ps (the same after an upward one),
+excursion_max_ps (over every change of every run) and envelope_tolerance_ps.
 
 Run it through signoff (signoff sim signoff/lane.toml pi --corner tt), or outside it with
 `build/venv/bin/python benches/pi/run_pi.py --dev build/pi/dev` (tt, the netlists in
@@ -131,25 +148,21 @@ def chunks(direction: str, parts: int) -> list[list[int]]:
 TANH_K = 4.41  # tanh(k sin(2 pi f t)): 20-80 % in 50 ps at 1 GHz, k = atanh(0.6) / (2 pi f 25 ps)
 
 
-def clock_source(name: str, phase: float, vdd: float, t_stop: float) -> str:
-    """The source of one clock: a rail-to-rail square, rising mid-points at phase + n T, 50 ps
-    20-80 % edges, at vdd/2 until its first mid-point after 0.3 ns: vdd/2 (1 + tanh(k sin(2 pi
-    (t - phase) / T))), smooth, so that its edges set no breakpoints (a bench source)."""
-    first = phase + PERIOD / 2 * np.ceil((0.3e-9 - phase) / (PERIOD / 2))
-    return (f"B{name} s{name} 0 V = time < {first:.5e} ? {vdd / 2:.5g} : "
-            f"{vdd / 2:.5g} * (1 + tanh({TANH_K} * sin({2 * np.pi / PERIOD:.8e} * (time - {phase:.5e})))))")
-
-
-def code_pwl(bit: int, codes: list[int], vdd: float, timing: Timing = LIVE) -> str:
-    """PWL of control bit `bit` (pi_controls.PORTS[bit]) over the slots: each change at its slot's
-    start with EDGE_CODE."""
-    level = lambda code: vdd * pi_controls.controls(code)[bit]  # noqa: E731
-    points = [(0.0, level(codes[0]))]
-    for k in range(1, len(codes)):
-        if level(codes[k]) != level(codes[k - 1]):
-            start = slot_start(k, timing)
-            points += [(start - EDGE_CODE / 2, level(codes[k - 1])), (start + EDGE_CODE / 2, level(codes[k]))]
-    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+def clock_source(name: str, phase: float, vdd: float, t_stop: float, high: float = 0.5) -> str:
+    """The source of one clock: a rail-to-rail square, high for `high` of the period about the
+    rising mid-point at phase + n T (0.5: rising at phase + n T), 50 ps 20-80 % edges:
+    vdd/2 (1 + tanh(k (sin(2 pi (t - phase) / T) + s))) with s = sin(pi (high - 1/2)), smooth, so
+    that its edges set no breakpoints (a bench source). It rests at its mean, vdd x high, until
+    the first moment after 0.3 ns of a rising edge where it passes that level, so that every
+    AC-coupled node starts at its running mean. A clock and its complement (high and 1 - high,
+    phases T/2 apart) are exact inverses; with high = 0.48 the rising mid-point lies 10 ps late
+    and the falling 10 ps early."""
+    shift = np.sin(np.pi * (high - 0.5))
+    at_mean = np.arcsin(np.arctanh(2 * high - 1) / TANH_K - shift) / (2 * np.pi) * PERIOD
+    first = phase + at_mean + PERIOD * np.ceil((0.3e-9 - phase - at_mean) / PERIOD)
+    return (f"B{name} s{name} 0 V = time < {first:.6e} ? {vdd * high:.6g} : "
+            f"{vdd / 2:.6g} * (1 + tanh({TANH_K} * (sin({2 * np.pi / PERIOD:.8e} * (time - {phase:.6e})) "
+            f"+ {shift:.6g})))")
 
 
 def slot_start(k: int, timing: Timing = LIVE) -> float:
@@ -175,8 +188,16 @@ def clock_load(netlist: Path) -> list[str]:
 
 
 def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = LIVE) -> str:
+    """The deck of a sweep through codes at `timing` (slot_start), both bits of a two-bit step at once."""
+    changes = turn_changes(codes, slot_start(1, timing), timing.slot, timing.settled)
+    return plan_deck(corner, Plan("sweep", codes[0], timing.settle, tuple(changes), slot_start(len(codes), timing)),
+                     table)
+
+
+def plan_deck(corner: spice.Corner, plan: "Plan", table: Path) -> str:
+    """The bench's deck of one plan: its clocks, its control bits' PWLs (plan_pwl)."""
     vdd = corner.vdd
-    t_stop = slot_start(len(codes), timing)
+    t_stop = plan.end
     lines = [
         "* pi sign-off bench deck, generated by benches/pi/run_pi.py; do not edit",
         f".include {corner.header}",
@@ -186,10 +207,13 @@ def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = L
         "* clocks through 50 ohm, 14 fF of wire each",
     ]
     for name, phase in PHASES.items():
-        lines += [clock_source(name, phase, vdd, t_stop), f"R{name} s{name} {name} 50", f"C_WL_{name} {name} 0 14f"]
+        late = plan.clocks.q_late if name in ("ckq", "ckqb") else 0.0
+        high = plan.clocks.duty if name in ("cki", "ckq") else 1 - plan.clocks.duty
+        lines += [clock_source(name, phase + late, vdd, t_stop, high), f"R{name} s{name} {name} 50",
+                  f"C_WL_{name} {name} 0 14f"]
     lines.append("* the code's control bits (rx_digital's decoding, pi_controls) through 1 kohm")
     for bit in range(len(pi_controls.PORTS)):
-        lines += [f"VB{bit} b{bit} 0 PWL({code_pwl(bit, codes, vdd, timing)})", f"RB{bit} b{bit} p{bit} 1k"]
+        lines += [f"VB{bit} b{bit} 0 PWL({plan_pwl(bit, plan, vdd)})", f"RB{bit} b{bit} p{bit} 1k"]
     lines += [
         "* bias: 20 uA into rx_bias, its IB_PID output to the pi; the other outputs into nfet diodes",
         "IIREF 0 iref 20u",
@@ -311,16 +335,16 @@ def edge_times(t, v, vdd, lo_frac, hi_frac, edge):
     return np.array(out).reshape(-1, 2)
 
 
-def settling(start_edges, start_delays, folder: Path, name: str) -> float:
+def settling(start_edges, start_delays, folder: Path, name: str, settle: float = T_SETTLE) -> float:
     """Writes the start's delays period by period (settle_NAME.txt) and returns the drift (s):
-    the mean delay of the last 4 periods before T_SETTLE against that of 10 periods earlier."""
+    the mean delay of the last 4 periods before `settle` against that of 10 periods earlier."""
     with open(folder / f"settle_{name}.txt", "w") as handle:
-        handle.write("# code 0 from the start: OUT rising edge (ns) and its delay after the preceding CKI "
+        handle.write("# the start code from the start: OUT rising edge (ns) and its delay after the preceding CKI "
                      "rising edge (ps), generated by benches/pi/run_pi.py\n")
         for when, delay in zip(start_edges, start_delays):
             handle.write(f"{when * 1e9:9.3f} {delay * 1e12:9.3f}\n")
-    late = start_edges >= T_SETTLE - 4 * PERIOD
-    earlier = (start_edges >= T_SETTLE - 14 * PERIOD) & (start_edges < T_SETTLE - 10 * PERIOD)
+    late = start_edges >= settle - 4 * PERIOD
+    earlier = (start_edges >= settle - 14 * PERIOD) & (start_edges < settle - 10 * PERIOD)
     if np.count_nonzero(late) < 3 or np.count_nonzero(earlier) < 3:
         raise MeasureError("too few OUT edges in the settling window")
     d_late = start_delays[late] - PERIOD * np.round((start_delays[late] - start_delays[late][0]) / PERIOD)
@@ -328,130 +352,417 @@ def settling(start_edges, start_delays, folder: Path, name: str) -> float:
     return float(abs(d_late.mean() - d_early.mean()))
 
 
-def turn_figures(wave: dict[str, np.ndarray], vdd: float, codes: list[int], folder: Path, name: str) -> dict:
-    """What one live turn gives: its phase table, settling, edge counts, edges, duty and current."""
-    return merge_parts([part_figures(wave, vdd, codes, folder, name)])
+# ---- the bench's runs: code changes as the logic sends them --------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Change:
+    """One code step of a run: at `time` (s, the 50 % point of the first control bit that moves)
+    the controls go to those of `code`, one step from the code before. A step across a quadrant
+    moves two bits, T16 and a select: `first` names the one that moves first ("T16" or "SEL"),
+    the other following SKEW later, or None for both at once. `settled`: periods at the end of the
+    change's window measured for the phase table (0: not a table slot)."""
+    time: float
+    code: int
+    first: str | None = None
+    settled: int = 0
 
 
-def merge_parts(parts: list[dict]) -> dict:
-    """A turn's figures from its parts (part_figures, in the turn's order): the phase table of
-    all their codes, the worst settling drift, spread, edges, duty and current, the edge counts
-    summed, and the first part's start (code 0's settling)."""
-    wrong = lambda node: pimeasure.EdgeCount(*(sum(getattr(p[node], f) for p in parts)  # noqa: E731
-                                               for f in ("missing", "extra", "runts")))
-    return {"table": phase_table_of([(p["per_slot"], p["codes"]) for p in parts]),
-            "drift": max(p["drift"] for p in parts), "spread": max(p["spread"] for p in parts),
-            "start": parts[0]["start"], "out": wrong("out"), "outb": wrong("outb"),
-            "tr": max(p["tr"] for p in parts), "tf": max(p["tf"] for p in parts),
-            "duty": pimeasure.farthest_from([p["duty"] for p in parts], 50.0), "idd": max(p["idd"] for p in parts)}
+@dataclasses.dataclass(frozen=True)
+class Clocks:
+    """The four input clocks: CKQ and CKQB q_late s after their nominal places, and CKI, CKQ
+    high for `duty` of the period (their complements CKIB, CKQB exactly the inverse)."""
+    q_late: float = 0.0
+    duty: float = 0.5
 
 
-def part_figures(wave: dict[str, np.ndarray], vdd: float, codes: list[int], folder: Path, name: str) -> dict:
-    """What one transient of a live turn gives (its slot 0 the settling at codes[0]): its
-    slots' settled delays, its settling (settle_NAME.txt), edge counts, edges, duty and current."""
+NOMINAL = Clocks()
+Q_LATE = Clocks(q_late=10e-12)  # the quadrature inputs 10 ps late
+DUTY = Clocks(duty=0.48)  # a 48/52 duty error on the clock inputs
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """One transient: the code `start` from t = 0 for `settle` s, then its changes, to `end`;
+    its clocks, and its case: "nominal", or the input error whose runs measure the table that
+    judges their edges ("qlate", "duty")."""
+    name: str
+    start: int
+    settle: float
+    changes: tuple[Change, ...]
+    end: float
+    clocks: Clocks = NOMINAL
+    case: str = "nominal"
+
+
+SKEW = 400e-12  # s: the control bits of a two-bit step this far apart, in both orders
+TWO_BIT = (15, 31, 47, 63)  # the codes below each quadrant change (a -> a + 1 mod 64 moves T16 and a select)
+POSITIONS = 16  # places of a two-bit step across the period
+TURN_SLOT = 6e-9  # s a code in the nominal turn (the table's slots: TABLE's 6 ns, last 2 periods)
+CASE_SLOT = 5e-9  # s a code in the turns of the input-error cases (last 2 periods: within about 1 ps)
+LEAD = 3.5e-9 + PERIOD / 32  # s held after an upward two-bit step before the downward one
+TRAIL = 2e-9 + PERIOD / 32  # s held after a downward two-bit step before the upward one
+# one pair of steps down and up takes LEAD + TRAIL = 5 9/16 ns: the pairs' first bits fall 9/16
+# of a period later each time, so 16 pairs place each direction's step at all 16 positions
+SETTLE_RUN = TABLE.settle  # s at the start code before the first change: 24 ns, as the table's
+
+
+def bits_of_change(before: int, change: Change) -> dict[int, float]:
+    """The control bits (PORTS index) that a change moves and the time each moves at."""
+    step = (change.code - before) % 64
+    if step not in (1, 63):
+        raise ValueError(f"a change from code {before} to {change.code} is not one step")
+    old, new = pi_controls.controls(before), pi_controls.controls(change.code)
+    moved = [bit for bit in range(len(old)) if old[bit] != new[bit]]
+    if len(moved) == 1:
+        return {moved[0]: change.time}
+    t16 = pi_controls.PORTS.index("T16")
+    sel = [bit for bit in moved if bit != t16]
+    if len(moved) != 2 or t16 not in moved:
+        raise ValueError(f"the step {before} -> {change.code} moves {len(moved)} bits")
+    if change.first is None:
+        return {t16: change.time, sel[0]: change.time}
+    if change.first not in ("T16", "SEL"):
+        raise ValueError(f"the first bit of a two-bit step is T16 or SEL, not {change.first!r}")
+    lead, late = (t16, sel[0]) if change.first == "T16" else (sel[0], t16)
+    return {lead: change.time, late: change.time + SKEW}
+
+
+def plan_pwl(bit: int, plan: Plan, vdd: float) -> str:
+    """PWL of control bit `bit` over a plan: each move with EDGE_CODE about its time."""
+    level = lambda code: vdd * pi_controls.controls(code)[bit]  # noqa: E731
+    points = [(0.0, level(plan.start))]
+    before = plan.start
+    for change in plan.changes:
+        moves = bits_of_change(before, change)
+        if bit in moves:
+            when = moves[bit]
+            if when - EDGE_CODE / 2 <= points[-1][0]:
+                raise ValueError(f"control bit {pi_controls.PORTS[bit]} moves twice within {EDGE_CODE * 1e12:.0f} ps")
+            points += [(when - EDGE_CODE / 2, level(before)), (when + EDGE_CODE / 2, level(change.code))]
+        before = change.code
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def windows(plan: Plan) -> list[tuple[float, float, int, int]]:
+    """Each change's window (t_from, t_to, old, new): from its time to the next change's (the
+    last to the plan's end); and before them the start code's last 2 periods."""
+    out = []
+    first = plan.changes[0].time
+    out.append((first - 2 * PERIOD, first, plan.start, plan.start))
+    before = plan.start
+    for k, change in enumerate(plan.changes):
+        until = plan.changes[k + 1].time if k + 1 < len(plan.changes) else plan.end
+        out.append((change.time, until, before, change.code))
+        before = change.code
+    return out
+
+
+def turn_changes(codes: list[int], t0: float, slot: float, settled: int) -> list[Change]:
+    """Changes to codes[1:], the first at t0, one every `slot` s, each a table slot, a two-bit
+    step's bits at once (as the live sweep had them)."""
+    return [Change(t0 + (k - 1) * slot, codes[k], None, settled) for k in range(1, len(codes))]
+
+
+def nominal_plan(quadrant: int) -> Plan:
+    """The nominal clocks, a quarter of the upward turn and the two-bit steps at its end: from
+    code 16 q (settled) one step a TURN_SLOT up to 16 q + 16 (mod 64) across the quadrant change;
+    then 32 pairs of steps down to a = 16 q + 15 and up again (LEAD, TRAIL): 16 with T16 first,
+    16 with the select first, each direction at 16 positions; last a step down to a held for
+    TURN_SLOT (both bits at once), a code reached downward and measured."""
+    a = TWO_BIT[quadrant]
+    b = (a + 1) % 64
+    codes = [16 * quadrant] + [(16 * quadrant + k) % 64 for k in range(1, 17)]
+    t0 = SETTLE_RUN + CODE_PHASE
+    changes = turn_changes(codes, t0, TURN_SLOT, TABLE.settled)
+    t = t0 + 16 * TURN_SLOT
+    for j in range(2 * POSITIONS):
+        first = "T16" if j < POSITIONS else "SEL"
+        changes += [Change(t, a, first), Change(t + TRAIL, b, first)]
+        t += LEAD + TRAIL
+    changes.append(Change(t, a, None, TABLE.settled))
+    return Plan(f"q{quadrant}", codes[0], SETTLE_RUN, tuple(changes), t + TURN_SLOT)
+
+
+def case_plans(name: str, clocks: Clocks, direction: str) -> list[Plan]:
+    """An input-error case: a whole turn in two transients (chunks), CASE_SLOT a code, judged
+    by its own table."""
+    plans = []
+    for index, codes in enumerate(chunks(direction, 2)):
+        t0 = SETTLE_RUN + CODE_PHASE
+        changes = turn_changes(codes, t0, CASE_SLOT, TABLE.settled)
+        plans.append(Plan(f"{name}{index + 1}", codes[0], SETTLE_RUN, tuple(changes),
+                          t0 + (len(codes) - 1) * CASE_SLOT, clocks, name))
+    return plans
+
+
+def all_plans() -> list[Plan]:
+    """The bench's transients: the four nominal quarters, Q late (upward turn) and the duty error
+    (downward turn)."""
+    return ([nominal_plan(q) for q in range(4)] + case_plans("qlate", Q_LATE, "up")
+            + case_plans("duty", DUTY, "down"))
+
+
+def run_plan(corner: spice.Corner, folder: Path, plan: Plan) -> dict[str, np.ndarray]:
+    """Write and run one plan's deck; its waveform table's columns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / f"pi_{plan.name}.txt"
+    path = folder / f"pi_{plan.name}.sp"
+    path.write_text(plan_deck(corner, plan, table))
+    spice.run(path, f"pi bench transient ({plan.name})", done_mark="pi_bench_done")
+    return measure.load_table(table, ["v(cki)", "v(out)", "v(outb)", "i(vpi)"])
+
+
+EDGES = (("out", "rise"), ("out", "fall"), ("outb", "rise"), ("outb", "fall"))
+
+
+def edge_set(wave, vdd: float) -> dict:
+    """CKI's rising crossings and each (node, edge)'s mid-level crossings after the first."""
     t = wave["time"]
-    per_slot, start_edges, start_delays = code_delays(wave, vdd, codes)
-    result = {"per_slot": per_slot, "codes": codes, "drift": settling(start_edges, start_delays, folder, name),
-              "spread": max(spread for _, spread in per_slot), "start": (start_edges, start_delays)}
-    window = (slot_start(1) - 2 * PERIOD, slot_start(len(codes)))
+    ref = measure.crossings(t, wave["v(cki)"], vdd / 2, "rise")
+    if ref.size < 10:
+        raise MeasureError("CKI hardly switches")
+    found = {"ref": ref}
+    for node, edge in EDGES:
+        times = measure.crossings(t, wave[f"v({node})"], vdd / 2, edge)
+        times = times[times > ref[0]]
+        if times.size < 10:
+            raise MeasureError(f"{node.upper()} hardly switches")
+        found[node, edge] = times
+    return found
+
+
+def plan_slots(plan: Plan, edges: dict) -> dict:
+    """The settled delay (s, in [0, T)) of each (node, edge) in each table slot of the plan:
+    {(node, edge): {code: (delay, spread)}}; a code measured twice keeps the first (upward) one
+    in 'slots' and the second in 'again'."""
+    slots = {kind: {} for kind in EDGES}
+    again = {kind: {} for kind in EDGES}
+    bounds = windows(plan)[1:]
+    for change, (t_from, t_to, _, code) in zip(plan.changes, bounds):
+        if not change.settled:
+            continue
+        for kind in EDGES:
+            # the slot's last `settled` edges of this kind, all within its last settled + 1 periods
+            times = edges[kind]
+            inside = times[(times >= t_to - (change.settled + 1) * PERIOD) & (times < t_to)][-change.settled:]
+            if inside.size < max(2, change.settled) or inside[0] < t_to - change.settled * PERIOD - PERIOD / 2:
+                raise MeasureError(f"the slot of code {code} in run {plan.name} holds {inside.size} "
+                                   f"{kind[0].upper()} {kind[1]} edges in its last {change.settled} periods")
+            d = pimeasure.delays_after_reference(edges["ref"], inside, PERIOD)
+            target = again if code in slots[kind] else slots
+            target[kind][code] = pimeasure.settled_delay(d, PERIOD, MOST_SPREAD)
+    return {"slots": slots, "again": again}
+
+
+def tables_of(slot_sets: list[dict]) -> dict:
+    """The 64-code tables (unwrapped, s) of each (node, edge) from the plans' first slots of
+    each code; a code missing or measured first twice is refused."""
+    tables = {}
+    for kind in EDGES:
+        raw = np.full(64, np.nan)
+        for found in slot_sets:
+            for code, (delay, _) in found["slots"][kind].items():
+                if not np.isnan(raw[code]):
+                    raise MeasureError(f"the runs measure code {code} twice")
+                raw[code] = delay
+        if np.isnan(raw).any():
+            raise MeasureError(f"the runs missed codes {np.flatnonzero(np.isnan(raw)).tolist()}")
+        tables[kind] = pimeasure.unwrap_delays(raw, PERIOD)
+    return tables
+
+
+# An edge more than this beyond the envelope of its change's two codes is a wrong edge. Within a
+# quadrant a step moves one unit of 16; across a quadrant the worst the registers can apply for
+# one period is one unit on a clock a quarter period from the others' (the select taken before
+# T16 going up, or T16 before the select going down): the phase of the code one step beyond
+# both, 15.6 ps, which the summing nodes' and the buffer's settling carry about as far again. At
+# tt (this bench, schematic) that one-unit transient reached 33.8 ps beyond the new code going up
+# (15 -> 16, select first) and 24.7 ps beyond the old code going down (0 -> 63, T16 first). Two
+# units off would be twice that (about 65 ps), and the old binary decoder's 171 ps with skewed
+# bits far more: 3 steps (46.9 ps) lies between.
+TOLERANCE = 3 * PERIOD / 64
+
+
+@dataclasses.dataclass
+class RunResult:
+    plan: Plan
+    edges: dict
+    slots: dict
+    start: tuple  # (OUT rising edges, delays) of the start code's settling
+    counts: dict  # node -> EdgeCount
+    tr: float
+    tf: float
+    duties: list
+    idd: float
+
+
+def run_measure(plan: Plan, wave, vdd: float, folder: Path) -> RunResult:
+    """What one run gives apart from its envelope: slots, settling, edge counts, edges, duty, current."""
+    edges = edge_set(wave, vdd)
+    slots = plan_slots(plan, edges)
+    out = edges["out", "rise"]
+    delays = pimeasure.delays_after_reference(edges["ref"], out, PERIOD)
+    early = out < plan.changes[0].time
+    start = (out[early], delays[early])
+    counts = {}
+    t_from, t_to = plan.changes[0].time - 2 * PERIOD, plan.end
     for node in ("out", "outb"):
-        rises = measure.crossings(t, wave[f"v({node})"], vdd / 2, "rise")
-        falls = measure.crossings(t, wave[f"v({node})"], vdd / 2, "fall")
-        result[node] = pimeasure.count_wrong_edges(rises, falls, PERIOD, *window, SHORTEST)
-    # Rise, fall, duty and supply current over each slot's settled periods.
+        counts[node] = pimeasure.count_wrong_edges(edges[node, "rise"], edges[node, "fall"], PERIOD, t_from, t_to,
+                                                   SHORTEST)
+    t = wave["time"]
     rises = edge_times(t, wave["v(out)"], vdd, 0.2, 0.8, "rise")
     falls = edge_times(t, wave["v(out)"], vdd, 0.2, 0.8, "fall")
-    mid_r = measure.crossings(t, wave["v(out)"], vdd / 2, "rise")
-    mid_f = measure.crossings(t, wave["v(out)"], vdd / 2, "fall")
-    ref = measure.crossings(t, wave["v(cki)"], vdd / 2, "rise")
-    tr = tf = idd_max = 0.0
-    duties_codes = []
-    for k in range(1, len(codes)):
-        end = slot_start(k + 1)
-        lo = end - SETTLED * PERIOD
+    mid_r, mid_f = edges["out", "rise"], edges["out", "fall"]
+    tr = tf = idd = 0.0
+    duties = []
+    for change, (_, end, _, code) in zip(plan.changes, windows(plan)[1:]):
+        if not change.settled:
+            continue
+        lo = end - change.settled * PERIOD
         in_r = (rises[:, 0] >= lo) & (rises[:, 0] < end)
         in_f = (falls[:, 0] >= lo) & (falls[:, 0] < end)
         if not in_r.any() or not in_f.any():
-            raise MeasureError(f"no complete OUT edge in slot {k} of the {name} turn")
+            raise MeasureError(f"no complete OUT edge in the slot of code {code} ({plan.name})")
         tr, tf = max(tr, rises[in_r, 1].max()), max(tf, falls[in_f, 1].max())
-        r = mid_r[(mid_r >= lo) & (mid_r < end)]
-        duties = []
+        r = mid_r[(mid_r >= lo - PERIOD) & (mid_r < end)]
+        per = []
         for a, b in zip(r, r[1:]):
             f = mid_f[(mid_f > a) & (mid_f < b)]
             if f.size != 1:
-                raise MeasureError(f"OUT has {f.size} falling crossings in one period of slot {k} ({name})")
-            duties.append(100 * (f[0] - a) / (b - a))
-        if not duties:
-            raise MeasureError(f"no whole OUT period in slot {k} ({name})")
-        duties_codes.append(float(np.mean(duties)))
-        c = ref[(ref >= lo) & (ref < end)]
+                raise MeasureError(f"OUT has {f.size} falling crossings in one period of code {code} ({plan.name})")
+            per.append(100 * (f[0] - a) / (b - a))
+        if not per:
+            raise MeasureError(f"no whole OUT period in the slot of code {code} ({plan.name})")
+        duties.append(float(np.mean(per)))
+        c = edges["ref"][(edges["ref"] >= lo - PERIOD) & (edges["ref"] < end)]
         if c.size < 2:
-            raise MeasureError(f"no whole CKI period in slot {k} ({name})")
+            raise MeasureError(f"no whole CKI period in the slot of code {code} ({plan.name})")
         inside = (t >= c[0]) & (t <= c[-1])
-        idd_max = max(idd_max, float(np.trapezoid(wave["i(vpi)"][inside], t[inside]) / (c[-1] - c[0])))
-    if idd_max <= 0:
+        idd = max(idd, float(np.trapezoid(wave["i(vpi)"][inside], t[inside]) / (c[-1] - c[0])))
+    if idd <= 0:
         raise MeasureError("the pi draws no current from VDD: the supply branch has the wrong sign")
-    result.update(tr=tr, tf=tf, duty=pimeasure.farthest_from(duties_codes, 50.0), idd=idd_max)
-    return result
+    return RunResult(plan, edges, slots, start, counts, tr, tf, duties, idd)
 
 
-def figures(turns: dict[str, dict], folder: Path) -> dict[str, float]:
-    """The bench's figures from its two turns, 'up' (whose table is the phase table) and 'down'."""
-    up, down = turns["up"]["table"], turns["down"]["table"]
-    diff = np.mod(down - up + PERIOD / 2, PERIOD) - PERIOD / 2
+def judge_run(result: RunResult, tables: dict) -> dict:
+    """Every edge of a run ((node, edge) each) against its changes' envelopes in the tables."""
+    bounds = windows(result.plan)
+    return {kind: pimeasure.judge_envelope(result.edges[kind], result.edges["ref"], PERIOD, tables[kind], bounds)
+            for kind in EDGES}
+
+
+def describe_change(plan: Plan, index: int) -> str:
+    """Window `index` of windows(plan) in words: the step, its bits' order and its position."""
+    if index == 0:
+        return f"{plan.name} start at code {plan.start}"
+    change = plan.changes[index - 1]
+    before = plan.start if index == 1 else plan.changes[index - 2].code
+    where = (change.time % PERIOD) / PERIOD * POSITIONS
+    order = {None: "bits at once", "T16": "T16 first", "SEL": "select first"}[change.first]
+    return f"{plan.name} {before} -> {change.code} ({order}, at {where:.1f}/16 of the period)"
+
+
+def is_two_bit(before: int, code: int) -> bool:
+    return {before, code} in ({a, (a + 1) % 64} for a in TWO_BIT)
+
+
+def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
+    """The bench's figures from its runs (all_plans(), measured by run_measure)."""
+    nominal = [r for r in results if r.plan.case == "nominal"]
+    tables = tables_of([r.slots for r in nominal])
+    cases = {}
+    for name in ("qlate", "duty"):
+        runs = [r for r in results if r.plan.case == name]
+        cases[name] = (runs, tables_of([r.slots for r in runs]))
+    up = tables["out", "rise"]
     steps = pimeasure.phase_steps_deg(up, PERIOD)
-    np.savetxt(folder / "phase_table.txt", np.column_stack([np.arange(64), up * 1e12, (up + diff) * 1e12]),
-               fmt=["%d", "%.3f", "%.3f"],
-               header="code, delay of OUT after CKI (ps), upward turn and downward turn, "
-                      "generated by benches/pi/run_pi.py")
-    edges, delays = turns["up"]["start"]
-    print("settling at code 0, upward turn (OUT rising edge: delay after the preceding CKI rising edge):")
+    np.savetxt(folder / "phase_table.txt",
+               np.column_stack([np.arange(64)] + [tables[kind] * 1e12 for kind in EDGES]),
+               fmt=["%d"] + ["%.3f"] * 4,
+               header="code, delays after CKI rising (ps) of OUT rising, OUT falling, OUTB rising, OUTB falling, "
+                      "nominal clocks, upward steps; generated by benches/pi/run_pi.py")
+    # the codes reached again by a downward step at the end of each nominal run, against the table
+    updown = []
+    for r in nominal:
+        for code, (delay, _) in r.slots["again"]["out", "rise"].items():
+            updown.append(abs(np.mod(delay - up[code] + PERIOD / 2, PERIOD) - PERIOD / 2))
+    if len(updown) != len(nominal):
+        raise MeasureError("a nominal run lacks its code reached downward")
+    edges, delays = nominal[0].start
+    print(f"settling at code {nominal[0].plan.start} ({nominal[0].plan.name}: OUT rising edge, delay after the "
+          "preceding CKI rising edge):")
     for when, delay in list(zip(edges, delays))[::4]:
         print(f"  {when * 1e9:7.2f} ns: {delay * 1e12:8.2f} ps")
-    for name, turn in turns.items():
-        print(f"{name} turn: OUT {turn['out']}, OUTB {turn['outb']}")
-    both = list(turns.values())
-    return {
+    wrong = {"out": 0, "outb": 0}
+    worst = []  # (excursion, side, description, kind)
+    down_quadrant = []
+    up_quadrant = []
+    for r in results:
+        judged = judge_run(r, tables if r.plan.case == "nominal" else cases[r.plan.case][1])
+        bounds = windows(r.plan)
+        for kind, env in judged.items():
+            outside = env.outside(TOLERANCE)
+            wrong[kind[0]] += outside
+            for index in np.unique(env.change):
+                mask = env.change == index
+                size, side = env.largest(mask)
+                _, _, old, new = bounds[index]
+                worst.append((size, side, describe_change(r.plan, index), kind))
+                if r.plan.case == "nominal" and old != new and is_two_bit(old, new):
+                    (down_quadrant if (new - old) % 64 == 63 else up_quadrant).append((size, side))
+        for node in ("out", "outb"):
+            wrong[node] += r.counts[node].wrong
+        print(f"{r.plan.name}: OUT {r.counts['out']}, OUTB {r.counts['outb']}, edges beyond the envelope by more "
+              f"than {TOLERANCE * 1e12:.1f} ps: OUT "
+              f"{sum(judged[k].outside(TOLERANCE) for k in EDGES if k[0] == 'out')}, OUTB "
+              f"{sum(judged[k].outside(TOLERANCE) for k in EDGES if k[0] == 'outb')}")
+    worst.sort(key=lambda w: -w[0])
+    print("largest excursions beyond the envelope of the old and new codes (ps, side, change, edge):")
+    for size, side, what, kind in worst[:12]:
+        print(f"  {size * 1e12:6.2f}  beyond the {'old' if side < 0 else 'new'} code  {what}  "
+              f"{kind[0].upper()} {kind[1]}")
+    if len(down_quadrant) != 4 * (POSITIONS * 2 + 1) * len(EDGES) or not up_quadrant:
+        raise MeasureError("the nominal runs lack some of the two-bit steps")
+    duty_runs, duty_tables = cases["duty"]
+    both = nominal + cases["qlate"][0] + duty_runs
+    values = {
         "nonmonotonic_steps": pimeasure.nonmonotonic_steps(steps),
         "inl_deg": pimeasure.inl_deg(up, PERIOD),
         "dnl_max_deg": pimeasure.dnl_max_deg(steps),
         "codes_per_ui": pimeasure.codes_per_ui(steps),
-        "wrong_edges": sum(turn["out"].wrong for turn in both),
+        "wrong_edges": wrong["out"] + wrong["outb"],
         "delay_code0_ps": up[0] * 1e12,
-        "tr_ps": max(turn["tr"] for turn in both) * 1e12,
-        "tf_ps": max(turn["tf"] for turn in both) * 1e12,
-        "duty_pct": pimeasure.farthest_from([turn["duty"] for turn in both], 50.0),
-        "idd_ma": max(turn["idd"] for turn in both) * 1e3,
-        "wrong_edges_outb": sum(turn["outb"].wrong for turn in both),
-        "settle_drift_ps": max(turn["drift"] for turn in both) * 1e12,
-        "code_spread_max_ps": max(turn["spread"] for turn in both) * 1e12,
-        "updown_max_ps": float(np.max(np.abs(diff))) * 1e12,
+        "tr_ps": max(r.tr for r in nominal) * 1e12,
+        "tf_ps": max(r.tf for r in nominal) * 1e12,
+        "duty_pct": pimeasure.farthest_from([d for r in nominal for d in r.duties], 50.0),
+        "idd_ma": max(r.idd for r in nominal) * 1e3,
+        "wrong_edges_outb": wrong["outb"],
+        "settle_drift_ps": max(settling(*r.start, folder, r.plan.name, r.plan.settle) for r in both) * 1e12,
+        "code_spread_max_ps": max(s for r in both for kind in EDGES for _, s in r.slots["slots"][kind].values()) * 1e12,
+        "updown_max_ps": max(updown) * 1e12,
+        "inl_outb_deg": pimeasure.inl_deg(tables["outb", "rise"], PERIOD),
+        "inl_q_late_deg": pimeasure.inl_deg(cases["qlate"][1]["out", "rise"], PERIOD),
+        "inl_q_late_outb_deg": pimeasure.inl_deg(cases["qlate"][1]["outb", "rise"], PERIOD),
+        "inl_duty_deg": pimeasure.inl_deg(duty_tables["out", "rise"], PERIOD),
+        "inl_duty_outb_deg": pimeasure.inl_deg(duty_tables["outb", "rise"], PERIOD),
+        "quadrant_excursion_ps": max(size for size, _ in down_quadrant) * 1e12,
+        "quadrant_excursion_up_ps": max(size for size, _ in up_quadrant) * 1e12,
+        "excursion_max_ps": worst[0][0] * 1e12,
+        "envelope_tolerance_ps": TOLERANCE * 1e12,
     }
+    return values
 
 
-# The live sweep: each turn in two transients of about 300 ns (40 ns of settling and 32 or 33
-# slots of 8 ns), the four side by side, where two turns of 560 ns ended the sign-off's runs;
-# 9 % more transient (docs/failures/ci-time.md). The upward turn's second part and the downward
-# turn's first still cross the wrap.
-LIVE_PARTS = 2
+def run_all(corner: spice.Corner) -> list[RunResult]:
+    """All plans, at most 4 ngspice runs at once (one thread each), the longest first."""
+    plans = sorted(all_plans(), key=lambda p: -p.end)
 
+    def one(plan: Plan) -> RunResult:
+        wave = run_plan(corner, corner.folder, plan)
+        return run_measure(plan, wave, corner.vdd, corner.folder)
 
-def run_turns(corner: spice.Corner) -> dict[str, dict]:
-    """Both turns, each in LIVE_PARTS ngspice runs, all side by side (one thread each), and
-    their measurements."""
-    jobs = [(direction, index, codes) for direction in ("up", "down")
-            for index, codes in enumerate(chunks(direction, LIVE_PARTS))]
-
-    def one(job):
-        direction, index, codes = job
-        name = f"{direction}{index + 1}"
-        wave = simulate(corner, corner.folder, codes, f"pi_{name}")
-        return part_figures(wave, corner.vdd, codes, corner.folder, name)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        done = list(pool.map(one, jobs))
-    return {direction: merge_parts([part for job, part in zip(jobs, done) if job[0] == direction])
-            for direction in ("up", "down")}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        return list(pool.map(one, plans))
 
 
 def dev_corner(folder: Path, name: str = "tt") -> spice.Corner:
@@ -468,7 +779,7 @@ def main() -> int:
     try:
         corner = dev_corner(Path(args.dev).resolve(), args.corner) if args.dev else spice.signoff_corner()
         spice.require_blocks(corner.netlist, BLOCKS)
-        values = figures(run_turns(corner), corner.folder)
+        values = figures(run_all(corner), corner.folder)
     except (spice.BenchError, MeasureError, FileNotFoundError) as error:
         spice.fail("pi", str(error))
     for name, value in values.items():
