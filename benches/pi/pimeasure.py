@@ -1,5 +1,7 @@
 """Measurements of the interpolator bench: reference edges, the phase table and its unwrapping,
-INL, DNL, monotonicity, codes per UI, and the count of wrong output edges of a live code sweep.
+INL, DNL, monotonicity, codes per UI, the count of missing, extra and runt output edges of a live
+code sweep, and each output edge of a code change against the envelope of its old and new codes'
+settled phases (judge_envelope).
 
 Units: seconds for times, degrees of the 1 GHz period for phases (360 deg = one period), as
 each function's docstring states; figures are converted to ps or deg only where printed.

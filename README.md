@@ -39,8 +39,9 @@ interpolator's phase table, the sampler's and the monitor's threshold tables and
 sampler's aperture, the front end's AC and .noise), builds the model from them, trains
 rx_digital on the model in Icarus (offset calibration with the far end idle, then the CDR on
 PRBS7), and simulates the transistor lane at the codes and trims the logic found. The lane and
-model benches measure the phase table in 6 ns slots after 24 ns of settling (the pi bench's live
-sweep: 8 ns and 40 ns; within 1.13 ps of it at every corner, docs/failures/pi-table-short-slots.md),
+model benches measure the phase table in 6 ns slots after 24 ns of settling, as the pi bench's
+nominal turn does (within 1.13 ps of its earlier live sweep of 8 ns slots after 40 ns at every
+corner, docs/failures/pi-table-short-slots.md),
 an upward turn cut into three transients side by side, each settling at the code where the one
 before it ends, and each DAC's output at code 0, its one-bit codes and its top code, the other
 codes by superposition (within 7.6 uV of a sweep of every code,
@@ -58,8 +59,11 @@ with the same threshold (at every corner), else the aperture at the walk's code 
 planted fault's rerun: no run is shared or kept between benches. The lane's transient runs at a
 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the same
 mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4), and ends 1 ns after the
-latest its last read can fall (143 ns). The pi bench cuts each of its two live turns into two
-transients, the four side by side (attempt 6). In a mismatch sample the sampler bench searches
+latest its last read can fall (143 ns). The pi bench runs eight transients, four at a time: the
+upward turn in four quarters, each ending in its quadrant's two-bit steps with the two bits 400 ps
+apart in both orders at 16 positions of the period, and two turns with input errors (Q 10 ps
+late, a 48/52 duty), each in two parts; every output edge is judged against the envelope of its
+step's two codes. In a mismatch sample the sampler bench searches
 the mid code alone in its first session and predicts the walk's other codes from the DAC's
 output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
 search ends within 0.5 mV (the threshold within 0.25 mV, a fortieth of the trimmed offsets'
