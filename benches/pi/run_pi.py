@@ -232,7 +232,7 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path) -> str:
     for ck in ("out", "outb"):
         lines += [f"xload_{ck} {ck} vdd 0 pi_ck_load", f"C_WL_CKROW_{ck} {ck} 0 10f", f"C_WL_CKD_{ck} {ck} 0 10f"]
     lines += [
-        ".option klu",
+        ".option noopiter klu",  # straight to gmin stepping: the direct first iterations overflowed xhigh_po (ss)
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
