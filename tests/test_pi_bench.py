@@ -311,17 +311,16 @@ def test_envelope_does_not_count_an_edge_inside_or_within_tolerance():
     assert judged.outside(0.020) == 1  # a tighter tolerance counts it
 
 
-@pytest.mark.parametrize("old, new", [(15, 16), (16, 15), (63, 0), (0, 63)])
-def test_envelope_old_and_new_in_both_orders_and_across_the_wrap(old, new):
-    table = ideal_table(0.45)  # code 63 lies at 1.434 ns: its phase wraps to 0.434
-    later = max(old, new, key=lambda c: table[c] if {old, new} != {0, 63} else (c == 0) * 1.0)
-    earlier = new if later == old else old
-    # 30 ps after the later code's phase and 30 ps before the earlier one's
-    for shift, code, side in [(0.030, later, 1 if later == new else -1), (-0.030, earlier, 1 if earlier == new else -1)]:
+@pytest.mark.parametrize("old, new, later", [(15, 16, 16), (16, 15, 16), (63, 0, 0), (0, 63, 0)])
+def test_envelope_old_and_new_in_both_orders_and_across_the_wrap(old, new, later):
+    table = ideal_table(0.45)  # code 63 lies at 1.434 ns: its phase wraps to 0.434, a step before code 0
+    earlier = old if later == new else new
+    # 30 ps after the later code's phase, then 30 ps before the earlier one's: each beyond its own code
+    for shift, code in ((0.030, later), (-0.030, earlier)):
         edges, ref = edge_train([table[old] % T] * 3 + [(table[code] + shift) % T] + [table[new] % T] * 3)
         judged = pm.judge_envelope(edges, ref, T, table, [(0.0, 20.0, old, new)])
-        assert judged.largest() == (pytest.approx(0.030), side)
-        assert judged.outside(0.020) == 1
+        assert judged.largest() == (pytest.approx(0.030), 1 if code == new else -1)
+        assert judged.outside(0.020) == 1 and judged.outside(0.040) == 0
 
 
 def test_envelope_refuses_a_missing_or_garbled_table_or_change():
@@ -414,3 +413,49 @@ def test_duty_and_late_quadrature_clocks():
     assert rises[:3] == pytest.approx(np.array([0, 1, 2]) * 1e-9 + 10e-12, abs=0.05e-12)
     assert falls[:3] == pytest.approx(np.array([0.5, 1.5, 2.5]) * 1e-9 - 10e-12, abs=0.05e-12)
     assert wave["a"] + wave["b"] == pytest.approx(np.full(t.size, 1.8), abs=1e-6)
+
+
+def synthetic_edges(plan, jump_at=None, jump=0.0):
+    """Edges of an ideal interpolator under a plan: CKI rising at n ns, each kind's edge a period at
+    its ideal delay (OUT rising 0.45 ns + code/64 ns, falling half a period later, OUTB the other
+    way round) of the code applied 0.5 ns after each change; the edge at `jump_at` (s) moved by jump."""
+    period = run_pi.PERIOD
+    ref = np.arange(1, int(plan.end / period) + 2) * period
+    times, codes = [0.0], [plan.start]
+    for change in plan.changes:
+        times.append(change.time + 0.5e-9)
+        codes.append(change.code)
+    offsets = {("out", "rise"): 0.0, ("out", "fall"): 0.5e-9, ("outb", "rise"): 0.5e-9, ("outb", "fall"): 0.0}
+    edges = {"ref": ref}
+    for kind, offset in offsets.items():
+        found = []
+        for r in ref[:-1]:
+            code = codes[int(np.searchsorted(times, r, side="right")) - 1]
+            found.append(r + (0.45e-9 + offset + code * period / 64) % period)
+        found = np.array(found)
+        if jump_at is not None and kind == ("out", "rise"):
+            found[np.argmin(np.abs(found - jump_at))] += jump
+        edges[kind] = found[found < plan.end]
+    return edges
+
+
+def test_runs_glue_tables_and_envelope_catch_a_jump_in_a_two_bit_step():
+    plans = [run_pi.nominal_plan(q) for q in range(4)]
+    results = [run_pi.RunResult(p, synthetic_edges(p), run_pi.plan_slots(p, synthetic_edges(p)), None, {}, 0, 0, [], 0)
+               for p in plans]
+    tables = run_pi.tables_of([r.slots for r in results])
+    ideal = 0.45e-9 + np.arange(64) * 1e-9 / 64
+    assert np.abs(tables["out", "rise"] - ideal).max() < 1e-15
+    assert all(env.outside(run_pi.TOLERANCE) == 0 for r in results for env in run_pi.judge_run(r, tables).values())
+    # one OUT edge 171 ps late after q1's downward two-bit step 32 -> 31 (select first): one wrong edge,
+    # 171 ps less a step beyond the old code (32, the later of the two)
+    p = plans[1]
+    step = next(c for c in p.changes if c.first == "SEL" and c.code == 31)
+    bad = synthetic_edges(p, jump_at=step.time + 1.5e-9, jump=171e-12)
+    judged = run_pi.judge_run(run_pi.RunResult(p, bad, None, None, {}, 0, 0, [], 0), tables)
+    assert judged["out", "rise"].outside(run_pi.TOLERANCE) == 1
+    assert judged["out", "rise"].largest() == (pytest.approx(171e-12 - 1e-9 / 64, abs=1e-15), -1)
+    assert sum(env.outside(run_pi.TOLERANCE) for env in judged.values()) == 1
+    # a plan missing from the nominal set leaves codes unmeasured: refused
+    with pytest.raises(MeasureError, match="missed"):
+        run_pi.tables_of([r.slots for r in results[:3]])
