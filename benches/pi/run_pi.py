@@ -697,6 +697,7 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
     worst = []  # (excursion, side, description, kind)
     down_quadrant = []
     up_quadrant = []
+    by_step = {}  # (old, new, first bit) -> largest excursion (s) of its edges, nominal clocks
     for r in results:
         judged = judge_run(r, tables if r.plan.case == "nominal" else cases[r.plan.case][1])
         bounds = windows(r.plan)
@@ -710,6 +711,8 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
                 worst.append((size, side, describe_change(r.plan, index), kind))
                 if r.plan.case == "nominal" and old != new and is_two_bit(old, new):
                     (down_quadrant if (new - old) % 64 == 63 else up_quadrant).append((size, side))
+                    order = r.plan.changes[index - 1].first
+                    by_step[old, new, order] = max(by_step.get((old, new, order), 0.0), size)
         for node in ("out", "outb"):
             wrong[node] += r.counts[node].wrong
         print(f"{r.plan.name}: OUT {r.counts['out']}, OUTB {r.counts['outb']}, edges beyond the envelope by more "
@@ -721,6 +724,12 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
     for size, side, what, kind in worst[:12]:
         print(f"  {size * 1e12:6.2f}  beyond the {'old' if side < 0 else 'new'} code  {what}  "
               f"{kind[0].upper()} {kind[1]}")
+    print("two-bit steps, nominal clocks: largest excursion beyond the envelope (ps) over the 16 positions, "
+          "T16 first / select first / both at once:")
+    for a in TWO_BIT:
+        for old, new in ((a, (a + 1) % 64), ((a + 1) % 64, a)):
+            cells = [by_step.get((old, new, first)) for first in ("T16", "SEL", None)]
+            print(f"  {old:2d} -> {new:2d}: " + " / ".join("-" if c is None else f"{c * 1e12:5.1f}" for c in cells))
     if len(down_quadrant) != 4 * (POSITIONS * 2 + 1) * len(EDGES) or not up_quadrant:
         raise MeasureError("the nominal runs lack some of the two-bit steps")
     duty_runs, duty_tables = cases["duty"]
