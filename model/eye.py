@@ -125,9 +125,13 @@ class Jitter:
         return grid, out / out.sum()
 
 
-def deterministic_jitter(phase: np.ndarray, period: float = PERIOD, edge_codes: int = 16) -> tuple[np.ndarray, np.ndarray]:
+def deterministic_jitter(phase: np.ndarray, period: float = PERIOD, edge_codes: int = 16,
+                         excursion: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
     """DJ (offsets s, weights) from the phase table (s, one a code over `period`):
-      dither: +/- the table's largest step, 1/2 each (the bang-bang loop, one step each way);
+      dither: +/- d, 1/2 each, d = max(the table's largest step, excursion): the bang-bang loop
+              moves the code one step each way, and a step across a quadrant puts the edge,
+              for one period, up to `excursion` (s, >= 0) beyond a code it holds (the pi
+              bench's quadrant excursions, model/stated.py PI_EXCURSION);
       INL:    the data sample's place against the edge sample that the CDR locks,
               d_c = ((phase[c + 16] - phase[c]) mod period) - period/4, less its mean,
               each of the codes with the same weight (the codes the CDR walks through);
@@ -135,9 +139,11 @@ def deterministic_jitter(phase: np.ndarray, period: float = PERIOD, edge_codes: 
     phase = np.asarray(phase, float)
     if phase.ndim != 1 or len(phase) < 2 or not np.all(np.isfinite(phase)):
         raise EyeError("the phase table must be a finite list of phases, one a code")
+    if not (math.isfinite(excursion) and excursion >= 0):
+        raise EyeError(f"the interpolator's excursion must be a finite time >= 0, not {excursion!r}")
     codes = len(phase)
     steps = np.diff(np.concatenate([phase, [phase[0] + period]])) % period
-    dither = float(np.max(steps))
+    dither = max(float(np.max(steps)), excursion)
     spacing = (np.roll(phase, -edge_codes) - phase) % period - period * edge_codes / codes
     inl = spacing - spacing.mean()
     offsets = (inl[:, None] + np.array([-dither, dither])[None, :]).ravel()

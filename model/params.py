@@ -61,3 +61,6 @@ class LinkParams:
     aperture: float  # s: a sampler's decision instant after its clock's rising crossing (vdd/2)
     noise: float  # V rms, input-referred, with its source stated where it is made
     rj: float  # s rms, random jitter of the sampling clocks, with its source stated where it is made
+    # s: how far beyond a code the loop holds a step across a quadrant moves the sampling edge for
+    # one period (model/stated.py PI_EXCURSION, from the pi bench); counted in the eye's dither
+    excursion: float = 0.0

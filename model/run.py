@@ -9,7 +9,9 @@ run_model(params, bits):
                             noise    params.noise (V rms at the sampler input)
                             rj       params.rj (s rms)
                             dj       the phase table's: the bang-bang dither, +/- its largest
-                                     step, and the INL of the data phase against the edge's
+                                     step or the interpolator's excursion after a downward
+                                     quadrant step (params.excursion) if larger, and the INL of
+                                     the data phase against the edge's
                             offset   one trim step: the largest step of D0's and D1's tables
   timing_margin           UI: the span of phases with BER below 1e-12, less the tracking error
                           (model/stated.py: one mean step of the phase table)
@@ -56,7 +58,7 @@ def run_model(params: LinkParams, bits: list[int] | np.ndarray, ber: float = sta
               tracking: float | None = None) -> Figures:
     """The figures of the module's docstring; tracking (s) defaults to one mean phase step."""
     det = eye.det_eye(params.pulse, bits)
-    dj, weights = eye.deterministic_jitter(params.phase)
+    dj, weights = eye.deterministic_jitter(params.phase, excursion=params.excursion)
     data = [params.samplers[name].threshold for name in ("D0", "D1") if name in params.samplers]
     if len(data) != 2:
         raise eye.EyeError("the parameters lack the data samplers D0 and D1")
@@ -95,5 +97,6 @@ def params_at(corner, folder: Path, phase: np.ndarray, samplers: dict[str, Sampl
     runs: the front end's two runs already made at this corner (front_end_runs), else made here."""
     front, front_noise = runs if runs is not None else front_end_runs(corner, folder)
     params = LinkParams(pulse=pulse_response(front), phase=np.asarray(phase, float), samplers=samplers,
-                        t_launch=t_launch, aperture=aperture, noise=stated.total_noise(front_noise, sampler_noise), rj=rj)
+                        t_launch=t_launch, aperture=aperture, noise=stated.total_noise(front_noise, sampler_noise), rj=rj,
+                        excursion=stated.pi_excursion(corner.name))
     return AtCorner(params, front, front_noise)

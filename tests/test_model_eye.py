@@ -206,3 +206,24 @@ def test_many_small_cursors_off_the_grid_match_the_binomial():
     # and not the worst case of all cursors against the bit, nor ISI ignored
     assert abs(found.height - 2 * (a - count * c - 7.034 * sigma)) > 0.5e-3 * 2
     assert abs(found.height - 2 * (a - 7.034 * sigma)) > 0.5e-3 * 2
+
+
+def test_the_interpolators_excursion_widens_the_dither_only_beyond_a_step():
+    phase = np.arange(64) * 15.625e-12
+    offsets, _ = eye.deterministic_jitter(phase, excursion=27e-12)
+    assert sorted(set(np.round(offsets * 1e12, 6))) == [-27.0, 27.0]
+    offsets, _ = eye.deterministic_jitter(phase, excursion=54e-12)  # twice as far: twice the dither
+    assert sorted(set(np.round(offsets * 1e12, 6))) == [-54.0, 54.0]
+    offsets, _ = eye.deterministic_jitter(phase, excursion=10e-12)  # under one step: the step stands
+    assert sorted(set(np.round(offsets * 1e12, 6))) == [-15.625, 15.625]
+    for bad in (-1e-12, float("nan")):
+        with pytest.raises(eye.EyeError):
+            eye.deterministic_jitter(phase, excursion=bad)
+
+
+def test_the_stated_excursion_is_the_pi_benchs_at_each_corner():
+    from model import stated
+    for name in ("tt", "ss", "ff"):
+        assert 15.625e-12 < stated.pi_excursion(name) < 60e-12  # beyond one step, far under a UI
+    with pytest.raises(ValueError):
+        stated.pi_excursion("sf")

@@ -120,7 +120,8 @@ The model's figures (bench `model`, `signoff sim signoff/lane.toml model`) assum
 noise (the front end's .noise integrated from 1 MHz to 20 GHz, root-sum-square with a stated
 1.0 mV of sampler input noise, which is not simulated), 1.12 ps rms of random jitter (stated:
 1.0 ps of the clock source and 0.5 ps of the interpolator, not simulated), deterministic jitter
-from the interpolator's phase table (its largest step, as the bang-bang dither, and its INL), a
+from the interpolator's phase table (its largest step, as the bang-bang dither, or the pi bench's
+stated excursion of a step across a quadrant where larger, and its INL), a
 residual offset of one trim step, and one phase step of CDR tracking error. The drift ramp is
 the slow-to-fast shift measured in the same run: 24.7 ps of the front end's pulse peak and
 12.4 ps of the sampler's aperture in 247f923's tt run (12.1 ps in its ss and ff runs, whose own
