@@ -12,5 +12,7 @@ overflowed in the first direct Newton iterations of the operating point, before 
 gmin. Copies of the deck: the operating point alone reproduced it under signoff's .spiceinit
 (ngbehavior hsa), and not with `.option noopiter`, which goes straight to gmin stepping.
 
-**Fix.** The bench's decks take `.option noopiter klu`, as the sampler bench's do; the operating
-point it reaches is the one gmin stepping reached before.
+**Fix.** The bench's decks take `.option noopiter klu`, as the sampler bench's do. The bench's
+figures at tt came out the same to every printed digit as before the option (inl_deg 2.33256,
+quadrant_excursion_ps 24.6793, ...), and at ss the nominal runs gave the same INL (2.20691 deg) as
+the refused run's waveforms had; ss then ran to its end without the line.
