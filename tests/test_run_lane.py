@@ -165,3 +165,12 @@ def test_caption_keeps_the_picture_and_adds_a_band(tmp_path):
     assert caption.main([str(tmp_path / "missing.png"), str(tmp_path / "x.png"), "run"]) == 1
     (tmp_path / "garbled.png").write_bytes(b"not a png")
     assert caption.main([str(tmp_path / "garbled.png"), str(tmp_path / "x.png"), "run"]) == 1
+
+
+def test_the_slice_call_names_no_node_as_a_parameter():
+    # ngspice takes a node named as a .param for the parameter in a call of more than 100 nodes
+    ports = run_lane.slice_ports().split()
+    assert len(ports) == 112
+    assert not {p.lower() for p in ports} & {"vdd", "temp", "corner_factor", "mc_mm_switch"}
+    text = run_lane.deck("HEADER", "NETLIST", Path("lane.txt"), [1, 0], codes())
+    assert f"vdd {run_lane.SUPPLY} 0 {{vdd}}" in text

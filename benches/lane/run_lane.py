@@ -76,6 +76,10 @@ LEVELS = ["spice/rx_afe.spice", "spice/sampler.spice", "spice/monitor.spice", "s
 # Code widths in bits; the interpolators' codes reach the slice as their 18 control bits.
 CODE_PORTS = {"PID": 6, "PIE": 6, "PIM": 6, "TD0": 5, "TD1": 5, "TE0": 5, "TE1": 5, "TM": 7}
 PI_PORTS = ("PID", "PIE", "PIM")
+# The supply's node. Not VDD: in a subckt call of more than 100 nodes (rx_slice has 112) ngspice
+# takes a node named as a .param (signoff's header sets vdd) for that parameter, and rx_slice's
+# VDD port became a node "{vdd}" left floating (docs/failures/lane-ngspice-node-named-vdd.md).
+SUPPLY = "VSUP"
 
 
 def with_changes(codes: dict[str, int], changes: list[str]) -> dict[str, int]:
@@ -148,7 +152,7 @@ def slice_ports() -> str:
     names += [f"{p}_{i}" for p in ("TD0", "TD1", "TE0", "TE1") for i in range(5)]
     names += [f"TM{i}" for i in range(7)]
     names += [f"{p}Q{i}" for p in ("D0", "D1", "E0", "E1", "M") for i in range(4)]
-    return " ".join(names + ["CK250", "VDD", "0"])
+    return " ".join(names + ["CK250", SUPPLY, "0"])
 
 
 CLOCKS = ("CKI", "CKIB", "CKQ", "CKQB")
@@ -203,7 +207,7 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str,
         "* Reference current and supply",
         f"iiref 0 IREF {IREF}",
         "riref IREF 0 100meg",
-        "vdd VDD 0 {vdd}",
+        f"vdd {SUPPLY} 0 {{vdd}}",
         f"xslice {slice_ports()} rx_slice",
         "* KLU: the first 20 ns of this deck took 263 s with it and had not ended after 360 s without it",
         ".option klu",
