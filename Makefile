@@ -7,6 +7,7 @@
 #                                   and ff (not in CI: no row judges them; about 15 minutes a corner)
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
 #   make test       the project's own tests
+#   make layout     the drawn pi (layout/pi.tcl in Magic) -> build/layout/pi.mag, its device cells, pi.gds
 #   make signoff    signoff run, whole, on every configuration in signoff/
 #   make docs RUN="..."  the plots in docs/ (generated files, committed; the eye needs make lane first)
 SHELL := /bin/bash
@@ -17,7 +18,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
+.PHONY: netlists venv layout lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -25,6 +26,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@ (see build/xschem/$*.log)"; exit 1; }
+
+# The drawn pi: Magic runs layout/pi.tcl, which draws into build/layout/ afresh and fails on a
+# DRC error of Magic's full rules (its log: build/layout/pi.log).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pi.mag
+build/layout/pi.mag: layout/pi.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pi.tcl > build/layout/pi.log 2>&1 < /dev/null \
+	  || { grep -v Diagnostic build/layout/pi.log | tail -n 20; exit 1; }
+	@grep '^pi:' build/layout/pi.log
 
 venv: $(VENV)
 $(VENV): requirements.txt
