@@ -15,9 +15,9 @@
 #          | res   RGXP RGXN   RFP   RBT RBB RLP RLN   RFN   RGYP RGYN    (27..35 um tall)   |
 #          | pfet  TG(X) x4     buffer P chain + MCKP   MBXP MBYP   buffer N chain    TG(Y) x4 |
 #          | nfet  TG(X) x4     buffer P chain + MCKN   MBXN MBYN   buffer N chain    TG(Y) x4 |
-#          | ===== p-tap guard strip (VSS), full width, between the buffer and the array =====|
+#          | ===== p-tap guard strip (VSS), full width, between the buffers and the pairs =====|
 #          | nfet lvt      MX1X MX1 MX2 MX2X        MREF x2        MY1X MY1 MY2 MY2X         |
-#          | ===== p-tap guard strip (VSS) =====================================================|
+#          | ===== p-tap guard strip (VSS), full width, between the pairs and the unit row =====|
 #    y ~30 | unit  dummy | 18 columns: MU x3 (W 2 L 0.25), MSX, MSY of unit 16 14 .. 2 1 3 .. 15 | dummy |
 #          | pfet  MRX   | register of the same column (5 pfets)                            | MRY   |
 #     y  0 | nfet  MRX   | register of the same column (5 nfets)                            | MRY   |
@@ -86,11 +86,11 @@ array set MODEL {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky1
                  rx sky130_fd_pr__res_xhigh_po_0p35 rh sky130_fd_pr__res_high_po_1p41 mim sky130_fd_pr__cap_mim_m3_1}
 # half sizes of a generated cell's fixed box
 proc half_w {type w l} {
-    switch $type { rx { return 0.74 } rh { return 1.27 } mim { return [expr {($w + 1.86) / 2}] }
+    switch $type { tap { return [expr {$w / 2}] } rx { return 0.74 } rh { return 1.27 } mim { return [expr {($w + 1.86) / 2}] }
                    default { return [expr {$l / 2 + 0.715}] } }
 }
 proc half_h {type w l} {
-    switch $type { n - nl { return [expr {$w / 2 + 0.63}] } p { return [expr {$w / 2 + 0.655}] }
+    switch $type { tap { return 0.4 } n - nl { return [expr {$w / 2 + 0.63}] } p { return [expr {$w / 2 + 0.655}] }
                    mim { return [expr {$l / 2 + 0.2}] } default { return [expr {$l / 2 + 2.645}] } }
 }
 
@@ -138,6 +138,8 @@ row n $gN
 row p $gP
 row n $gU
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
+set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
+row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the pairs
 proc gwidth {devs} {    ;# a group's width: its devices' boxes and the gaps after them
     set x 0
     foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + $::DEV_GAP}] }
@@ -150,6 +152,7 @@ set pX {{MX1X nl 4 0.15 OP GXP OP} {MX1 nl 8 0.15 ON GXP TX} {MX2 nl 8 0.15 TX G
 set pY {{MY2X nl 4 0.15 ON GYN ON} {MY2 nl 8 0.15 TY GYN OP} {MY1 nl 8 0.15 ON GYP TY} {MY1X nl 4 0.15 OP GYP OP}}
 set ref {{MREFa n 2 0.25 VSS IB IB} {MREFb n 2 0.25 IB IB VSS}}
 row nl [list [list [expr {$XMID - 30}] $pX] [mirror [expr {[gwidth $ref] / 2}] $ref] [mirror 30 $pY]]
+row tap $GUARD     ;# and between the pairs and the buffers' rows
 
 # ---- the quadrant muxes, select buffers, output buffer chains and clock buffers
 proc tg {t k} {    ;# t n|p; k X|Y
@@ -208,6 +211,10 @@ foreach rw $ROWS {
                 mim {
                     lappend PINS [list $p1 [expr {2*$r}] [expr {$x + 0.2 + $w/2}] -1.35 m3] \
                                  [list $p3 [expr {2*$r}] [expr {$x + $w + 1.86 - 0.3}] 0.2 m3]
+                }
+                tap {    ;# stubs every 10 um from its metal1 strip to the VSS track over it
+                    for {set t 1.0} {$t < $w} {set t [expr {$t + 10}]} {
+                        lappend PINS [list VSS [expr {2*$r+1}] [expr {$x + $t}] 0.5 m1] }
                 }
                 rx - rh {
                     lappend PINS [list $p1 [expr {2*$r+1}] $cx [expr {$hh + $l/2 + 1.5}] m1] \
@@ -328,6 +335,15 @@ foreach d $DEVS {
     lassign $d name type w l x r b
     at $x $RY($r) $x $RY($r)
     switch $type {
+        tap {    ;# p+ tap (psd), its licon row (psc), li, mcon row and a metal1 strip
+            set x1 [expr {$x + $w}]; set y $RY($r)
+            rect psd $x [expr {$y + 0.1}] $x1 [expr {$y + 0.7}]
+            rect psc [expr {$x + 0.2}] [expr {$y + 0.315}] [expr {$x1 - 0.2}] [expr {$y + 0.485}]
+            rect li [expr {$x + 0.1}] [expr {$y + 0.25}] [expr {$x1 - 0.1}] [expr {$y + 0.55}]
+            rect viali [expr {$x + 0.3}] [expr {$y + 0.315}] [expr {$x1 - 0.3}] [expr {$y + 0.485}]
+            rect metal1 [expr {$x + 0.1}] [expr {$y + 0.2}] [expr {$x1 - 0.1}] [expr {$y + 0.6}]
+            continue
+        }
         mim { magic::gencell sky130::$MODEL($type) $name w $w l $l nx 1 ny 1 }
         rx  { magic::gencell sky130::$MODEL($type) $name w 0.35 l $l nx 1 guard 1 full_metal 1 viagl 100 }
         rh  { magic::gencell sky130::$MODEL($type) $name w 1.41 l $l nx 1 guard 1 full_metal 1 viagl 100 }
