@@ -7,9 +7,9 @@ layout/pi.tcl writes with `gds write`.
 the schematic; res_high_po: 0 in the layout, 2 in the schematic; res_xhigh_po: 0 in the layout, 8
 in the schematic", and every net on a resistor head unmatched. The transistors and MIMs matched.
 
-**Cause.** Read back from that GDS, the generated poly resistors come out as generic poly
-resistors: the layers that tell Magic's extraction a high or extra-high poly resistor are not
-recovered from the GDS as written here.
+**Cause.** Read back from the GDS that Magic wrote, the ten generated poly resistors were
+extracted as generic poly resistors; why the GDS loses their kind was not traced further. From the
+.mag, whose device cells are the generators' own, they extract as the kit's resistors.
 
 **Fix.** The configuration gives the layout as build/layout/pi.mag with mag_path build/layout,
 which signoff writes to GDS itself; LVS then matches (signoff extract, signoff run --only lvs).
