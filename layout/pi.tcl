@@ -8,21 +8,19 @@
 # that channel (nets that do not overlap in x share a track, packed from the left); a net in more
 # than one channel has one metal3 riser through them, at the free column nearest its pins.
 #
-# Floorplan (um, x right, y up; the bottom-left device ring at 0 0):
+# Floorplan (um, x right, y up; the bottom-left device ring at 0 0), rows bottom up:
 #
-#   y ~140 +-------------------------------------------------------------------------------+
-#          | MIMs  CDXP CGXP CGXN CDXN  CCP   CLP   CBG   CLN   CCN  CDYN CGYN CGYP CDYP     |
-#          | res   RGXP RGXN   RFP   RBT RBB RLP RLN   RFN   RGYP RGYN    (27..35 um tall)   |
-#          | pfet  TG(X) x4     buffer P chain + MCKP   MBXP MBYP   buffer N chain    TG(Y) x4 |
-#          | nfet  TG(X) x4     buffer P chain + MCKN   MBXN MBYN   buffer N chain    TG(Y) x4 |
-#          | ===== p-tap guard strip (VSS), full width, between the buffers and the pairs =====|
-#          | nfet lvt      MX1X MX1 MX2 MX2X        MREF x2        MY1X MY1 MY2 MY2X         |
-#          | ===== p-tap guard strip (VSS), full width, between the pairs and the unit row =====|
-#    y ~30 | unit  dummy | 18 columns: MU x3 (W 2 L 0.25), MSX, MSY of unit 16 14 .. 2 1 3 .. 15 | dummy |
-#          | pfet  MRX   | register of the same column (5 pfets)                            | MRY   |
-#     y  0 | nfet  MRX   | register of the same column (5 nfets)                            | MRY   |
-#          +-------------------------------------------------------------------------------+
-#          x 0                                                                     x ~176
+#   +--------------------------------------------------------------------------------------+
+#   | MIMs   CDXP CGXP CGXN CDXN CCP CLP  CBG  CLN CCN CDYP CGYP CGYN CDYN  (mirrored X / Y) |
+#   | res    RFP    RGXP RGXN  RBT RLP | RLN RBB  RGYP RGYN    RFN   (segments of <= 10 um)  |
+#   | pfet   MBX TG(X) buffer P chain + MCKP   |   buffer N chain + MCKN TG(Y) MBY           |
+#   | nfet   MBX TG(X) buffer P chain + MCKP  MX1X MX1 MX2 MX2X MREF MY1X MY1 MY2 MY2X ... MBY |
+#   | ===== p-tap guard strip on VSS, full width, between the buffers and the unit row ===== |
+#   | unit   dummy | MU x3 (W 2 L 0.25), MSX, MSY of unit 16 14 .. 2 1 3 .. 15 | dummy        |
+#   | pfet   MRX   | the register of the same column (5 pfets)                  | MRY          |
+#   | nfet   MRX   | the register of the same column (5 nfets)                  | MRY          |
+#   +--------------------------------------------------------------------------------------+
+#   x 0 .. about 202 (18 columns of SLICE_PITCH); the size is printed at the end of a run.
 #
 # The 16 unit slices (register, three unit current devices, the X and Y switches) are drawn by one
 # procedure at a pitch of SLICE_PITCH; the thermometer order puts unit 1 at the centre and each
@@ -139,56 +137,94 @@ row p $gP
 row n $gU
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
-row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the pairs
+row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the rest
 proc gwidth {devs} {    ;# a group's width: its devices' boxes and the gaps after them
     set x 0
     foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + $::DEV_GAP}] }
     return [expr {$x - $::DEV_GAP}]
 }
-proc mirror {d devs} { return [list [expr {$::XMID + $d - [gwidth $devs]}] $devs] }
-
-# ---- the pairs and the reference; X on the left, Y mirrored on the right
-set pX {{MX1X nl 4 0.15 OP GXP OP} {MX1 nl 8 0.15 ON GXP TX} {MX2 nl 8 0.15 TX GXN OP} {MX2X nl 4 0.15 ON GXN ON}}
-set pY {{MY2X nl 4 0.15 ON GYN ON} {MY2 nl 8 0.15 TY GYN OP} {MY1 nl 8 0.15 ON GYP TY} {MY1X nl 4 0.15 OP GYP OP}}
-set ref {{MREFa n 2 0.25 VSS IB IB} {MREFb n 2 0.25 IB IB VSS}}
-row nl [list [list [expr {$XMID - 30}] $pX] [mirror [expr {[gwidth $ref] / 2}] $ref] [mirror 30 $pY]]
-row tap $GUARD     ;# and between the pairs and the buffers' rows
-
-# ---- the quadrant muxes, select buffers, output buffer chains and clock buffers
-proc tg {t k} {    ;# t n|p; k X|Y
-    set c [expr {$k eq "X" ? "CKI" : "CKQ"}]; set s S$k; set sn S${k}N
-    if {$t eq "n"} { set g0 $sn; set g1 $s } else { set g0 $s; set g1 $sn }
-    set w [expr {$t eq "n" ? 1.5 : 3.0}]
-    return [list [list MT${k}P0$t $t $w 0.15 $c $g0 M${k}P] [list MT${k}P1$t $t $w 0.15 ${c}B $g1 M${k}P] \
-                 [list MT${k}N0$t $t $w 0.15 ${c}B $g0 M${k}N] [list MT${k}N1$t $t $w 0.15 $c $g1 M${k}N]]
+proc place_at {d devs} { return [list [expr {$::XMID + $d - [gwidth $devs]}] $devs] }
+# The Y side is the X side's mirror image: X <-> Y with P <-> N (MX1, on ON from GXP and TX, mirrors
+# MY2, on OP from GYN and TY), the device order reversed and each MOS's source and drain strips
+# exchanged, so that every pin of the Y side lies where the X side's twin pin lies, mirrored.
+array set TWIN {TX TY OP ON GXP GYN GXN GYP MXP MYN MXN MYP XP XN YP YN ZP ZN WP WN OUT OUTB
+                CKR CKRB SX SY SXN SYN CKI CKQB CKIB CKQ VBG VBG VDD VDD VSS VSS IB IB}
+foreach {a b} [array get TWIN] { set TWIN($b) $a }
+proc twin {devs nmap} {
+    set out {}
+    foreach d $devs {
+        lassign $d name type w l p1 p2 p3
+        foreach v {p1 p2 p3} {
+            set n [set $v]
+            set $v [expr {[info exists ::TWIN($n)] ? $::TWIN($n) : [string map $nmap $n]}]
+        }
+        if {$type in {n nl p}} { set t $p1; set p1 $p3; set p3 $t }
+        set out [linsert $out 0 [list [string map $nmap $name] $type $w $l $p1 $p2 $p3]]
+    }
+    return $out
 }
-proc chain {t s} {  ;# t n|p; s P|N: XS -> YS -> ZS -> WS -> OUT(B), WS -> CKR(B)
+proc mirrored {d devs nmap} {    ;# {group at XMID - d} and its twin at XMID + d
+    set tw [twin $devs $nmap]
+    return [list [list [expr {$::XMID - $d}] $devs] [place_at $d $tw]]
+}
+
+# ---- the pairs, the reference, the quadrant muxes, select buffers, output buffer chains and clock
+# buffers: one row of nfets (the pairs in the middle) and one of pfets over it. A device wider than
+# 8 um is drawn as parallel parts of at most 5 um (LVS merges them), so that no row is taller than
+# the pairs.
+proc parts {d} {
+    lassign $d name type w l p1 p2 p3
+    if {$w <= 8} { return [list $d] }
+    set n [expr {int(ceil($w / 5.0))}]
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} { lappend out [list $name$k $type [expr {double($w) / $n}] $l $p1 $p2 $p3] }
+    return $out
+}
+proc tg {t} {    ;# the X mux, t n|p
+    if {$t eq "n"} { set g0 SXN; set g1 SX } else { set g0 SX; set g1 SXN }
+    set w [expr {$t eq "n" ? 1.5 : 3.0}]
+    return [list [list MTXP0$t $t $w 0.15 CKI $g0 MXP] [list MTXP1$t $t $w 0.15 CKIB $g1 MXP] \
+                 [list MTXN0$t $t $w 0.15 CKIB $g0 MXN] [list MTXN1$t $t $w 0.15 CKI $g1 MXN]]
+}
+proc chain {t} {  ;# the P chain, t n|p: XP -> YP -> ZP -> WP -> OUT, WP -> CKR
     set r [expr {$t eq "n" ? "VSS" : "VDD"}]
     set f [expr {$t eq "n" ? 1 : 2}]
-    set o [expr {$s eq "P" ? "OUT" : "OUTB"}]; set c [expr {$s eq "P" ? "CKR" : "CKRB"}]
     set z [string toupper $t]
-    return [list [list MO1$s$z $t [expr {4*$f}] 0.15 $r X$s Y$s] [list MO2$s$z $t [expr {3*$f}] 0.15 $r Y$s Z$s] \
-                 [list MO3$s$z $t [expr {4*$f}] 0.15 $r Z$s W$s] [list MO4$s$z $t [expr {10*$f}] 0.15 $r W$s $o] \
-                 [list MCK$s$z $t [expr {1.5*$f}] 0.15 $r W$s $c]]
+    set out {}
+    foreach d [list [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
+                    [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
+                    [list MCKP$z $t [expr {1.5*$f}] 0.15 $r WP CKR]] { lappend out {*}[parts $d] }
+    return $out
 }
-foreach t {n p} {
+proc mb {t} {
     set r [expr {$t eq "n" ? "VSS" : "VDD"}]
-    set w [expr {$t eq "n" ? 1.0 : 2.0}]
-    set mb [list [list MBX$t $t $w 0.15 $r SX SXN] [list MBY$t $t $w 0.15 $r SY SYN]]
-    row $t [list [list [expr {$XMID - 64}] [tg $t X]] [list [expr {$XMID - 42}] [chain $t P]] \
-                 [mirror [expr {[gwidth $mb] / 2}] $mb] [mirror 42 [chain $t N]] [mirror 64 [tg $t Y]]]
+    return [list [list MBX$t $t [expr {$t eq "n" ? 1.0 : 2.0}] 0.15 $r SX SXN]]
 }
+set pX {{MX1X nl 4 0.15 OP GXP OP} {MX1 nl 8 0.15 ON GXP TX} {MX2 nl 8 0.15 TX GXN OP} {MX2X nl 4 0.15 ON GXN ON}}
+set ref {{MREFa n 2 0.25 VSS IB IB} {MREFb n 2 0.25 IB IB VSS}}
+row n [concat [mirrored 62 [mb n] {X Y}] [mirrored 52 [tg n] {TXP TYN TXN TYP}] [mirrored 36 [chain n] {PN NN PP NP KP KN}] \
+              [mirrored 16 $pX {X1 Y2 X2 Y1}] [list [place_at [expr {[gwidth $ref] / 2}] $ref]]]
+row p [concat [mirrored 62 [mb p] {X Y}] [mirrored 52 [tg p] {TXP TYN TXN TYP}] [mirrored 36 [chain p] {PN NN PP NP KP KN}]]
 
-# ---- resistors: gate bias (RG), VBG divider (RBT, RBB), loads (RL), buffer feedback (RF)
-proc res {name type l top bot} { return [list [list $name $type 0 $l $top - $bot]] }
-proc pair {d a b} { return [list [list [expr {$::XMID - $d}] $a] [mirror $d $b]] }
-row r [concat [pair 48 [res RGXP rx 27 VBG GXP] [res RGYP rx 27 VBG GYP]] [pair 44 [res RGXN rx 27 VBG GXN] [res RGYN rx 27 VBG GYN]] \
-              [pair 30 [res RFP rx 35 YP XP] [res RFN rx 35 YN XN]] [pair 5 [res RLP rh 10 VDD OP] [res RLN rh 10 VDD ON]] \
-              [list [list [expr {$XMID - 14}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID - 10}] [res RBB rx 12 VBG VSS]]]]
+# ---- resistors: gate bias (RG), VBG divider (RBT, RBB), loads (RL), buffer feedback (RF); one longer
+# than 10 um is drawn as equal segments in series (LVS merges them), so that the row stays low
+proc res {name type l top bot} {
+    set n [expr {int(ceil($l / 10.0))}]
+    set out {}; set a $top
+    for {set k 1} {$k <= $n} {incr k} {
+        set b [expr {$k == $n ? $bot : "${name}_$k"}]
+        lappend out [expr {$k % 2 ? [list $name$k $type 0 [expr {double($l) / $n}] $a - $b] : [list $name$k $type 0 [expr {double($l) / $n}] $b - $a]}]
+        set a $b
+    }
+    return $out
+}
+row r [concat [mirrored 26 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 19 [res RGXN rx 27 VBG GXN] {XN YP}] \
+              [mirrored 40 [res RFP rx 35 YP XP] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
+              [list [list [expr {$XMID - 10}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID + 7}] [res RBB rx 12 VBG VSS]]]]
 
 # ---- MIMs (top plate first): coupling CG, divider CD, bias CBG, loads CL, buffer coupling CC
 set mims {{CDXP 3.5 GXP VSS} {CGXP 3 GXP MXP} {CGXN 3 GXN MXN} {CDXN 3.5 GXN VSS} {CCP 6 XP OP} {CLP 10 OP VSS}
-          {CBG 8 VBG VSS} {CLN 10 ON VSS} {CCN 6 XN ON} {CDYN 3.5 GYN VSS} {CGYN 3 GYN MYN} {CGYP 3 GYP MYP} {CDYP 3.5 GYP VSS}}
+          {CBG 8 VBG VSS} {CLN 10 ON VSS} {CCN 6 XN ON} {CDYP 3.5 GYP VSS} {CGYP 3 GYP MYP} {CGYN 3 GYN MYN} {CDYN 3.5 GYN VSS}}
 set total 0
 foreach m $mims { set total [expr {$total + [lindex $m 1] + 1.86 + $MIM_GAP}] }
 set g {}
@@ -264,17 +300,25 @@ proc free {x lo hi} {
         if {abs($mx - $x) < $RISER_PITCH - 1e-6 && $lo <= $mhi && $mlo <= $hi} { return 0 } }
     return 1
 }
-foreach o $order {
+proc span {net} { return [list [tcl::mathfunc::min {*}$::CH($net)] [tcl::mathfunc::max {*}$::CH($net)]] }
+foreach o $order {    ;# a net and its twin of the other side take mirrored columns
     set net [lindex $o 0]
-    set lo [tcl::mathfunc::min {*}$CH($net)]; set hi [tcl::mathfunc::max {*}$CH($net)]
+    if {[info exists RX($net)]} continue
+    lassign [span $net] lo hi
+    set tw [expr {[info exists TWIN($net)] && $TWIN($net) ne $net && [info exists CH($TWIN($net))] ? $TWIN($net) : ""}]
     set xs $NX($net); set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
     set c0 [expr {round($mean / $RISER_PITCH)}]
     for {set k 0} {$k < 400} {incr k} {
-        set c [expr {$c0 + (($k % 2) ? -($k+1)/2 : $k/2)}]
-        if {[free [expr {$c * $RISER_PITCH}] $lo $hi]} break
+        set x [expr {($c0 + (($k % 2) ? -($k+1)/2 : $k/2)) * $RISER_PITCH}]
+        if {![free $x $lo $hi]} continue
+        if {$tw eq ""} break
+        lassign [span $tw] tlo thi
+        set xt [expr {2 * $XMID - $x}]
+        if {abs($xt - $x) >= $RISER_PITCH && [free $xt $tlo $thi]} break
     }
-    set RX($net) [expr {$c * $RISER_PITCH}]
-    lappend M3 [list $RX($net) $lo $hi]
+    set RX($net) $x
+    lappend M3 [list $x $lo $hi]
+    if {$tw ne ""} { set RX($tw) $xt; lappend M3 [list $xt $tlo $thi] }
 }
 
 # ---- tracks: in each channel, each net's span of pins (and riser), packed from the left
@@ -356,14 +400,29 @@ foreach d $DEVS {
         sq metal3 $xc [expr {$yb - 1.35}] $RISER_W
     }
 }
-# ---- one n-well over each pfet row, so that the devices' wells merge
+# ---- n-wells over the pfet groups of each row; groups closer than NWELL_JOIN share one
+set NWELL_JOIN 2.1     ;# nwell.2a 1.27 between wells, plus the 0.265 of each beyond its rings
 set r 0
 foreach rw $ROWS {
-    if {[lindex $rw 0] eq "p"} {
-        set x0 1e9; set x1 -1e9
-        foreach d $DEVS { lassign $d name type w l x dr; if {$dr == $r} {
-            set x0 [expr {min($x0, $x)}]; set x1 [expr {max($x1, $x + 2*[half_w $type $w $l])}] } }
-        rect nwell [expr {$x0 - 0.265}] [expr {$RY($r) - 0.265}] [expr {$x1 + 0.265}] [expr {$RY($r) + $RH($r) + 0.265}]
+    set spans {}
+    foreach grp [lindex $rw 1] {
+        lassign $grp x devs
+        if {[lindex $devs 0 1] ne "p"} continue
+        set y1 $RY($r)
+        foreach d $devs { lassign $d name type w l; set y1 [expr {max($y1, $RY($r) + 2*[half_h $type $w $l])}] }
+        lappend spans [list $x [expr {$x + [gwidth $devs]}] $y1]
+    }
+    set merged {}
+    foreach sp [lsort -real -index 0 $spans] {
+        lassign $sp a b y1
+        if {[llength $merged] && $a - [lindex $merged end 1] < $NWELL_JOIN} {
+            lassign [lindex $merged end] ma mb my
+            lset merged end [list $ma [expr {max($mb, $b)}] [expr {max($my, $y1)}]]
+        } else { lappend merged $sp }
+    }
+    foreach sp $merged {
+        lassign $sp a b y1
+        rect nwell [expr {$a - 0.265}] [expr {$RY($r) - 0.265}] [expr {$b + 0.265}] [expr {$y1 + 0.265}]
     }
     incr r
 }
