@@ -193,7 +193,7 @@ proc chain {t} {  ;# the P chain, t n|p: XP -> YP -> ZP -> WP -> OUT, WP -> CKR
     set out {}
     foreach d [list [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
                     [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
-                    [list MCKP$z $t [expr {1.5*$f}] 0.15 $r WP CKR]] { lappend out {*}[parts $d] }
+                    [list MCKP$z $t [expr {4.5*$f}] 0.15 $r WP CKR]] { lappend out {*}[parts $d] }
     return $out
 }
 proc mb {t} {
@@ -223,8 +223,8 @@ row r [concat [mirrored 26 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 19 [res R
               [list [list [expr {$XMID - 10}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID + 7}] [res RBB rx 12 VBG VSS]]]]
 
 # ---- MIMs (top plate first): coupling CG, divider CD, bias CBG, loads CL, buffer coupling CC
-set mims {{CDXP 3.5 GXP VSS} {CGXP 3 GXP MXP} {CGXN 3 GXN MXN} {CDXN 3.5 GXN VSS} {CCP 6 XP OP} {CLP 10 OP VSS}
-          {CBG 8 VBG VSS} {CLN 10 ON VSS} {CCN 6 XN ON} {CDYP 3.5 GYP VSS} {CGYP 3 GYP MYP} {CGYN 3 GYN MYN} {CDYN 3.5 GYN VSS}}
+set mims {{CDXP 3 GXP VSS} {CGXP 3.5 GXP MXP} {CGXN 3.5 GXN MXN} {CDXN 3 GXN VSS} {CCP 8.5 XP OP} {CLP 10 OP VSS}
+          {CBG 8 VBG VSS} {CLN 10 ON VSS} {CCN 8.5 XN ON} {CDYP 3 GYP VSS} {CGYP 3.5 GYP MYP} {CGYN 3.5 GYN MYN} {CDYN 3 GYN VSS}}
 set total 0
 foreach m $mims { set total [expr {$total + [lindex $m 1] + 1.86 + $MIM_GAP}] }
 set g {}
