@@ -135,6 +135,9 @@ foreach j [concat X $ORDER Y] {
 row n $gN
 row p $gP
 row n $gU
+# the unit row's upper channel in a fixed order, so that TX and TY each have one close neighbour
+# (the C track between them) and a free slot or the margin on their other side
+set SLOT_ORDER(5) {VSS - TX C* TY}
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
 row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the rest
@@ -333,7 +336,26 @@ for {set ch 0} {$ch < $NCH} {incr ch} {
     }
     set spans [lsort -real -index 1 $spans]
     set ends {}     ;# per slot, the right end of its last segment
-    set slots 0
+    if {[info exists SLOT_ORDER($ch)]} {    ;# fixed slots first ("-" a free one)
+        set rest {}
+        foreach s $spans {
+            set hit 0
+            foreach g $SLOT_ORDER($ch) { if {[string match $g [lindex $s 0]]} { set hit 1 } }
+            if {!$hit} { lappend rest $s }
+        }
+        foreach g $SLOT_ORDER($ch) {
+            set t [llength $ends]
+            if {$g eq "-"} { lappend ends 1e9; continue }
+            set n [expr {[lsearch $POWER $g] >= 0 ? $PWR_SLOTS : 1}]
+            foreach s $spans {
+                lassign $s net x0 x1
+                if {[string match $g $net]} { set TRK($ch,$net) [list [expr {$t + ($n - 1) / 2.0}] $x0 $x1 $n] }
+            }
+            for {set u 0} {$u < $n} {incr u} { lappend ends 1e9 }
+        }
+        set spans $rest
+    }
+    set slots [llength $ends]
     foreach s [concat [lsearch -all -inline -regexp $spans {^(VDD|VSS) }] [lsearch -all -inline -regexp -not $spans {^(VDD|VSS) }]] {
         lassign $s net x0 x1
         set n [expr {[lsearch $POWER $net] >= 0 ? $PWR_SLOTS : 1}]
