@@ -8,6 +8,7 @@
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
 #   make test       the project's own tests
 #   make layout     the drawn pi (layout/pi.tcl in Magic) -> build/layout/pi.mag, its device cells, pi.gds
+#   make layout-png docs/pi_layout.png from the built layout (layout/render.py, KLayout's Python)
 #   make signoff    signoff run, whole, on every configuration in signoff/
 #   make docs RUN="..."  the plots in docs/ (generated files, committed; the eye needs make lane first)
 SHELL := /bin/bash
@@ -18,7 +19,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv layout lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
+.PHONY: netlists venv layout layout-png lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -36,6 +37,9 @@ build/layout/pi.mag: layout/pi.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pi.tcl > build/layout/pi.log 2>&1 < /dev/null \
 	  || { grep -v Diagnostic build/layout/pi.log | tail -n 20; exit 1; }
 	@grep '^pi:' build/layout/pi.log
+PYTHON_EXE ?= python3
+layout-png: build/layout/pi.mag
+	$(PYTHON_EXE) layout/render.py build/layout/pi.gds docs/pi_layout.png
 
 venv: $(VENV)
 $(VENV): requirements.txt
