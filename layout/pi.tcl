@@ -1,7 +1,8 @@
 # pi.tcl -- layout of the phase interpolator `pi` of xschem/pi.sch with its CMOS output buffer (SKY130).
 #
-# Every device comes from the kit's generators (magic::gencell, explicit parameters, nf 1, each MOS
-# and resistor in its own tap ring, rings of a row's neighbours merged by abutment). The wiring is
+# Every device comes from the kit's generators (magic::gencell, explicit parameters, nf 1), each MOS
+# and resistor in its own tap ring, DEV_GAP from its neighbour's, with a stub from the ring to VSS
+# (VDD for a pfet); one n-well covers neighbouring pfets. The wiring is
 # drawn by the procedures below, one rule for the whole block: each row of devices has a channel
 # under it (gates, a resistor's lower head, the MIM plates) and one over it (sources, drains, taps,
 # a resistor's upper head); a pin is a metal1 stub from its device to its net's metal2 track in
@@ -52,7 +53,6 @@ set SEG_GAP 0.60       ;# two nets on one track: their ends this far apart (met2
 set RISER_W 0.40       ;# metal3 riser: met3.1 0.3, holds a 0.28 via2 with 0.025 (met3.4)
 set RISER_PITCH 0.80   ;# riser columns: 0.4 + 0.4 space (met3.2 0.3)
 set MARGIN 0.70        ;# a device's ring or well to the nearest track of its channel
-set GAP_GROUP 1.90     ;# between two tap rings of one row: nwell.2a 1.27 plus both wells' 0.265
 set MIM_GAP 1.50       ;# MIM plates apart: capm to the next plate's metal3 1.34 (capm.11) less the 0.2 of m3 beyond
 set MIM_MARGIN 2.20    ;# under a MIM row: capm 1.34 (capm.11) from the nearest riser end or via3 pad
 set DEV_GAP 0.50       ;# between two devices' tap rings: 0.33 of tap to tap (diff 0.27) + ring widths; wells merge
