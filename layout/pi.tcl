@@ -308,7 +308,8 @@ foreach o $order {    ;# a net and its twin of the other side take mirrored colu
     set net [lindex $o 0]
     if {[info exists RX($net)]} continue
     lassign [span $net] lo hi
-    set tw [expr {[info exists TWIN($net)] && $TWIN($net) ne $net && [info exists CH($TWIN($net))] ? $TWIN($net) : ""}]
+    set tw [expr {[info exists TWIN($net)] && $TWIN($net) ne $net && [info exists CH($TWIN($net))]
+                  && [llength $CH($TWIN($net))] > 1 ? $TWIN($net) : ""}]
     set xs $NX($net); set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
     set c0 [expr {round($mean / $RISER_PITCH)}]
     for {set k 0} {$k < 400} {incr k} {
