@@ -1,0 +1,23 @@
+# pi drawn: at ss a code's delay has not settled within its slot
+
+**Version that failed.** layout/pi.tcl at 202 x 105 um with the drawn sizes of xschem/pi.sch (CG 3.5 x
+3.5, CD 3 x 3, CC 8.5 x 8.5, RF 32.9 k, MCK n 4.5 / p 9). Not fixed.
+
+**What was seen.** `signoff run signoff/pi.toml` (bench pi on the extracted pi): tt and ff gave
+their figures (INL 2.55 and 3.57 deg, a code's settled periods within 2.4 and 2.5 ps), ss 1.71 V
+100 C was refused: "a code's delays spread 5.87 ps over its settled periods, more than 5.00 ps".
+The ss waveforms: in the downward turn after the step to 47 (X's clock swapped at 48 and its
+first unit back) the rising delays per period were 466, 466, 468, 454, 467, 462, 457, 455 ps;
+the steps 46 to 41 dip 15 to 20 ps in their 4th or 5th period and recover over three more. At tt
+and ff the same dip comes in the 2nd period and is over by the 4th, before the 4 periods that
+the bench measures.
+
+**Cause (as far as traced).** On the drawn pi OUT comes 581 ps after CKI at code 0 (tt; 442 ps
+on the schematic) and 713 ps at ss, so CKR and with it the registers' update come later against
+the code change and the summing crossings; at ss a step's disturbance falls one to two periods
+later and its recovery reaches the measured periods. The tail node of a pair that has just got
+its first unit back (TX with 60 fF of drawn wire) is the slowest to recover.
+
+**Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
+brought back towards the schematic's so that the registers update where the schematic's timing
+analysis puts them.
