@@ -222,7 +222,7 @@ proc res {name type l top bot} {
     return $out
 }
 row r [concat [mirrored 26 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 19 [res RGXN rx 27 VBG GXN] {XN YP}] \
-              [mirrored 40 [res RFP rx 4.5 YP XP] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
+              [mirrored 40 [res RFP rx 9 YP XP] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
               [list [list [expr {$XMID - 10}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID + 7}] [res RBB rx 12 VBG VSS]]]]
 
 # ---- MIMs (top plate first): coupling CG, divider CD, bias CBG, loads CL, buffer coupling CC
