@@ -15,5 +15,5 @@ traced.
 
 **Fix.** At 6 the same error came back (bench pi at tt, schematic, all four decks). An operating
 point alone (each of the bench's four decks with its `tran` replaced by `op`, the schematic, the
-headers of tt, ss and ff) gave the error at 6 and none at 9, 12 or 18; RFP RFN are now xhigh_po
+model headers of tt, ss and ff with the tt decks' sources) gave the error at 6 and none at 9, 12 or 18; RFP RFN are now xhigh_po
 0.35 x 9 (about 62 k, about 12 ns with CC and XP's wire).
