@@ -1,7 +1,7 @@
 # pi drawn: at ss a code's delay has not settled within its slot
 
 **Version that failed.** layout/pi.tcl at 202 x 105 um with the drawn sizes of xschem/pi.sch (CG 3.5 x
-3.5, CD 3 x 3, CC 8.5 x 8.5, RF 32.9 k, MCK n 4.5 / p 9). Not fixed.
+3.5, CD 3 x 3, CC 8.5 x 8.5, MCK n 4.5 / p 9), RF 32.9 k and then 62 k. Not fixed.
 
 **What was seen.** `signoff run signoff/pi.toml` (bench pi on the extracted pi): tt and ff gave
 their figures (INL 2.55 and 3.57 deg, a code's settled periods within 2.4 and 2.5 ps), ss 1.71 V
@@ -11,6 +11,12 @@ first unit back) the rising delays per period were 466, 466, 468, 454, 467, 462,
 the steps 46 to 41 dip 15 to 20 ps in their 4th or 5th period and recover over three more. At tt
 and ff the same dip comes in the 2nd period and is over by the 4th, before the 4 periods that
 the bench measures.
+
+With RF 62 k (the next `signoff run signoff/pi.toml`): tt INL 3.25 deg with a code's settled
+periods within 4.3 ps, ff 3.00 deg within 2.8 ps, ss refused again ("5.22 ps", the first slot the
+bench met; over all its slots the last four periods of a code spread up to 10.7 ps, for example
+code 54 upward: 556, 555, 555, 589, 583, 579, 575, 573 ps, a step's overshoot that decays over
+about four periods).
 
 **Cause (as far as traced).** On the drawn pi OUT comes 581 ps after CKI at code 0 (tt; 442 ps
 on the schematic) and 713 ps at ss, so CKR and with it the registers' update come later against
