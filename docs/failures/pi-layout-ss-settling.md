@@ -18,11 +18,15 @@ bench met; over all its slots the last four periods of a code spread up to 10.7 
 code 54 upward: 556, 555, 555, 589, 583, 579, 575, 573 ps, a step's overshoot that decays over
 about four periods).
 
-**Cause (as far as traced).** On the drawn pi OUT comes 581 ps after CKI at code 0 (tt; 442 ps
-on the schematic) and 713 ps at ss, so CKR and with it the registers' update come later against
-the code change and the summing crossings; at ss a step's disturbance falls one to two periods
-later and its recovery reaches the measured periods. The tail node of a pair that has just got
-its first unit back (TX with 60 fF of drawn wire) is the slowest to recover.
+**Cause (as far as traced).** On the drawn pi OUT comes 604 ps after CKI at code 0 (tt; 431 ps
+on the schematic with the same sizes) and 713 ps at ss, so the registers' update falls later
+against the summing crossings. A diagnostic copy of the ss deck of the upward turn's second part
+(to code 54, inner nodes saved, means over each 1 ns of a slot): after each step the delay jumps
+by 28 to 34 ps against 15.6 nominal and then relaxes over about four periods, while the tails'
+mean levels creep with it (TX 0.6858, 0.6868, 0.6871, 0.6875, 0.6878 V over periods 3 to 7 of
+code 52; TY alike) and VBG and the pair gates' means stay within 1 mV. The tails carry 55 to
+60 fF of drawn wire (the TX and TY tracks along the 180 um of the unit row) beside some 15 fF of
+devices, so after a unit moves they settle several times slower than on the schematic.
 
 **Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
 brought back towards the schematic's so that the registers update where the schematic's timing
