@@ -135,9 +135,9 @@ foreach j [concat X $ORDER Y] {
 row n $gN
 row p $gP
 row n $gU
-# the unit row's upper channel in a fixed order, so that TX and TY each have one close neighbour
-# (the C track between them) and a free slot or the margin on their other side
-set SLOT_ORDER(5) {VSS - TX C* TY}
+# the unit row's upper channel in a fixed order: a free slot on each side of TX and TY, so that
+# neither has a track beside it (54 and 50 fF of wire against 60 and 55 with C between them)
+set SLOT_ORDER(5) {VSS - TX - C* - TY}
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
 row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the rest
