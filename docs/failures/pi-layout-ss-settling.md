@@ -24,10 +24,11 @@ against the summing crossings. A diagnostic copy of the ss deck of the upward tu
 (to code 54, inner nodes saved, means over each 1 ns of a slot): after each step the delay jumps
 by 28 to 34 ps against 15.6 nominal and then relaxes over about four periods, while the tails'
 mean levels creep with it (TX 0.6858, 0.6868, 0.6871, 0.6875, 0.6878 V over periods 3 to 7 of
-code 52; TY alike) and VBG and the pair gates' means stay within 1 mV. The tails carry 55 to
+code 52; TY alike) and VBG and the pair gates' means stay within 1 mV. The tails carried 55 to
 60 fF of drawn wire (the TX and TY tracks along the 180 um of the unit row) beside some 15 fF of
 devices, so after a unit moves they settle several times slower than on the schematic.
 
-**Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
+With free slots beside TX and TY (50 to 54 fF) the run was repeated: see signoff/pending for its
+figures. **Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
 brought back towards the schematic's so that the registers update where the schematic's timing
 analysis puts them.
