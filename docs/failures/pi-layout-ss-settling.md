@@ -28,7 +28,10 @@ code 52; TY alike) and VBG and the pair gates' means stay within 1 mV. The tails
 60 fF of drawn wire (the TX and TY tracks along the 180 um of the unit row) beside some 15 fF of
 devices, so after a unit moves they settle several times slower than on the schematic.
 
-With free slots beside TX and TY (50 to 54 fF) the run was repeated: see signoff/pending for its
-figures. **Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
+With free slots beside TX and TY (50 to 54 fF) the run was repeated: tt INL 3.49 deg (settled
+periods within 4.1 ps), ff 3.00 deg, ss refused again ("5.06 ps" at the first slot; up to 10.5 ps
+over all slots).
+
+**Next.** Not done: a shorter TX/TY (the unit row in two rows of eight), or the buffer's delay
 brought back towards the schematic's so that the registers update where the schematic's timing
 analysis puts them.
