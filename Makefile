@@ -71,9 +71,17 @@ test: netlists $(VENV)
 	  echo "== $${f%.failed}.log"; cat "$${f%.failed}.log"; done; echo "tests failed: $$failed"; exit 1; }
 	@test $$(ls build/tests/*.log | wc -l) -eq $(words $(TEST_FILES)) || { echo "a test file left no log"; exit 1; }
 
-signoff: netlists $(VENV)
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	  signoff run $$config || status=$$?; done; exit $$status
+# The configurations run side by side (the drawn pi's sign-off fits beside the lane's long
+# transients), each into its log under build/signoff-logs/, printed whole in turn when all have
+# ended; the exit status is the worst of theirs.
+signoff: netlists $(VENV) layout
+	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  rc=$$(cat build/signoff-logs/$$name.rc 2>/dev/null || echo 99); [ "$$rc" -le "$$status" ] || status=$$rc; \
+	done; exit $$status
 
 # The tt runs whose eye and training trace go into docs/: make lane and make model's by default,
 # or a sign-off's (LANE_TT=.../spec/lane/tt MODEL_TT=.../spec/model/tt); RUN names the run that

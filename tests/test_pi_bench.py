@@ -176,6 +176,7 @@ def test_worst_duty_in_both_orders(values, worst):
 # ---- run_pi's sweep timing: the short table of the lane and model benches ----------------------
 
 import run_pi  # noqa: E402
+import spice  # noqa: E402
 
 
 def synthetic_sweep(timing, unsettled_ps=(20.0, 21.0, 7.0)):
@@ -459,3 +460,41 @@ def test_runs_glue_tables_and_envelope_catch_a_jump_in_a_two_bit_step():
     # a plan missing from the nominal set leaves codes unmeasured: refused
     with pytest.raises(MeasureError, match="missed"):
         run_pi.tables_of([r.slots for r in results[:3]])
+
+
+# ---- the fixture's cells: signoff's netlist, or the schematics beside a drawn pi ----------------
+
+def test_fixture_cells_come_from_the_netlist_or_the_schematics(tmp_path, monkeypatch):
+    cells = {name: f".subckt {name} A B\nR1 A B 1k\n.ends {name}\n" for name in ["pi"] + run_pi.LOADS}
+    whole = tmp_path / "whole.spice"
+    whole.write_text("".join(cells.values()))
+    assert run_pi.netlists(whole) == [whole]
+    schematics = tmp_path / "xschem"
+    schematics.mkdir()
+    for name in run_pi.LOADS:
+        (schematics / f"{name}.spice").write_text(cells[name])
+    monkeypatch.setattr(run_pi, "SCHEMATICS", schematics)
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(cells["pi"] + cells["sa"])  # the drawn pi, and a netlist that holds sa too
+    assert run_pi.netlists(drawn) == [drawn] + [schematics / f"{n}.spice" for n in ("rx_bias", "div4", "demux4")]
+    text = "\n".join(path.read_text() for path in run_pi.netlists(drawn))
+    assert all(f".subckt {name} " in text for name in cells)
+
+
+def test_fixture_cells_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_pi, "SCHEMATICS", tmp_path / "nowhere")
+    no_pi = tmp_path / "no_pi.spice"
+    no_pi.write_text(".subckt sa A B\nR1 A B 1k\n.ends sa\n")
+    with pytest.raises(spice.BenchError):
+        run_pi.netlists(no_pi)
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt pi A B\nR1 A B 1k\n.ends pi\n")
+    with pytest.raises(spice.BenchError):  # its fixture's schematics are not built
+        run_pi.netlists(drawn)
+    schematics = tmp_path / "xschem"
+    schematics.mkdir()
+    for name in run_pi.LOADS:
+        (schematics / f"{name}.spice").write_text("* garbled: no subckt\n")
+    monkeypatch.setattr(run_pi, "SCHEMATICS", schematics)
+    with pytest.raises(spice.BenchError):
+        run_pi.netlists(drawn)

@@ -138,9 +138,13 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 ![training trace of the CDR on the model, tt, +300 ppm](docs/training_trace.png)
 ![channel loss](docs/channel_loss.png)
 
-The interpolator (bench `pi`) moves one thermometer unit a code step, swaps a pair's clock only
-while it carries no current, and retimes its code on its own output; its largest step is 1.5 /
-1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
+The interpolator (bench `pi`) takes no binary code: rx_digital decodes each of its three codes
+into the cell's 18 control bits (16 thermometer units, two pair selects; rtl/rx_pi_ctl.sv, the
+same table in benches/lib/pi_controls.py, held to the RTL over all 64 codes by
+tests/test_pi_controls.py) and sends them from flops on the code registers' edge, so rx_slice
+takes PID0..17, PIE0..17 and PIM0..17. The cell moves one unit a code step, swaps a pair's clock
+only while it carries no current, and retimes its controls on its own output; its largest step is
+1.5 / 1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
 decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 521 ps at 10 uV (ss 631 ps;
 the runs that the table names); demux4 takes QP 736 / 806 / 691 ps after CK rises (tt / ss /
 ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble bit at
