@@ -138,6 +138,11 @@ row n $gU
 # the unit row's upper channel in a fixed order: a free slot on each side of TX and TY, so that
 # neither has a track beside it (54 and 50 fF of wire against 60 and 55 with C between them)
 set SLOT_ORDER(5) {VSS - TX - C* - TY}
+# the registers' gate channels (0 under the nfet row, 2 under the pfet row): CKR and CKRB two
+# free slots apart, so that the two clocks, which switch against each other, do not load each
+# other's driver through a track beside them (40 fF from CKR to CKRB with the tracks adjacent)
+set SLOT_ORDER(0) {CKR - - CKRB}
+set SLOT_ORDER(2) {CKR - - CKRB}
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
 row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the rest
@@ -210,7 +215,8 @@ row n [concat [mirrored 62 [mb n] {X Y}] [mirrored 52 [tg n] {TXP TYN TXN TYP}] 
 row p [concat [mirrored 62 [mb p] {X Y}] [mirrored 52 [tg p] {TXP TYN TXN TYP}] [mirrored 36 [chain p] {PN NN PP NP KP KN}]]
 
 # ---- resistors: gate bias (RG), VBG divider (RBT, RBB), loads (RL), buffer feedback (RF); one longer
-# than 10 um is drawn as equal segments in series (LVS merges them), so that the row stays low
+# than 10 um is drawn as equal segments in series (LVS merges them), so that the row stays low; RF is
+# five equal 9 um resistors in parallel (m = 5 in the schematic)
 proc res {name type l top bot} {
     set n [expr {int(ceil($l / 10.0))}]
     set out {}; set a $top
@@ -222,7 +228,7 @@ proc res {name type l top bot} {
     return $out
 }
 row r [concat [mirrored 26 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 19 [res RGXN rx 27 VBG GXN] {XN YP}] \
-              [mirrored 40 [res RFP rx 9 YP XP] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
+              [mirrored 46 [concat [res RFPa rx 9 YP XP] [res RFPb rx 9 YP XP] [res RFPc rx 9 YP XP] [res RFPd rx 9 YP XP] [res RFPe rx 9 YP XP]] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
               [list [list [expr {$XMID - 10}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID + 7}] [res RBB rx 12 VBG VSS]]]]
 
 # ---- MIMs (top plate first): coupling CG, divider CD, bias CBG, loads CL, buffer coupling CC
