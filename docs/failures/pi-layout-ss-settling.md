@@ -69,5 +69,5 @@ the first code, then 8 ns slots, inner nodes saved; the extracted pi with RF 62 
 before, so the voltage coefficient's field is that of the 9 um that passed, docs/failures/
 pi-rf-short-overflow.md), and the registers' gate channels put two free tracks between CKR and
 CKRB (layout/pi.tcl; 15 fF between them against 40, CKR 85 fF of wire against 107); the block is
-201.8 x 108.1 um. The registers' window is still there (a dynamic master-slave register): with the
+202.1 x 108.1 um. The registers' window is still there (a dynamic master-slave register): with the
 faster bias loop a window hit settles within the slot.
