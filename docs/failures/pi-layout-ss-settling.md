@@ -71,3 +71,8 @@ pi-rf-short-overflow.md), and the registers' gate channels put two free tracks b
 CKRB (layout/pi.tcl; 15 fF between them against 40, CKR 85 fF of wire against 107); the block is
 202.1 x 108.1 um. The registers' window is still there (a dynamic master-slave register): with the
 faster bias loop a window hit settles within the slot.
+
+**Result.** `signoff run signoff/pi.toml` on this version: DRC and LVS pass; bench pi on the extracted
+pi: tt INL 3.72 deg, a code's settled periods within 1.7 ps; ss INL 4.88 deg, within 2.6 ps; ff INL
+4.98 deg, within 1.1 ps; 0 wrong edges at all three. The price: DNL max 3.0 to 3.5 deg against 2.2
+to 2.3 with 62 k (tt, ff), and code 0 at 543.6 ps at tt against 604.1.
