@@ -65,7 +65,10 @@ the first code, then 8 ns slots, inner nodes saved; the extracted pi with RF 62 
   423.5 ps (2.8 ps); with the fifth, codes 55 to 58 upward within 1 ps and codes 1 to 3 at tt within
   1 ps.
 
-**Fix.** RFP RFN are five xhigh_po 0.35 x 9 in parallel (m = 5, about 12 k; each body as long as
+**Fix.** RFP RFN are five xhigh_po 0.35 x 9 in parallel (in the schematic the scalable res_xhigh_po W
+0.35 L 9 m = 5: the fixed-width res_xhigh_po_0p35 with m = 5 simulated as one 62 k, as in
+docs/failures/rx_term-res-wrapper-mult.md; an operating point with 1 V across gave 15.2 k against
+76.1 k for one at the ss models, 27 C; LVS matches the drawn five either way), about 12 k; each body as long as
 before, so the voltage coefficient's field is that of the 9 um that passed, docs/failures/
 pi-rf-short-overflow.md), and the registers' gate channels put two free tracks between CKR and
 CKRB (layout/pi.tcl; 15 fF between them against 40, CKR 85 fF of wire against 107); the block is
