@@ -79,3 +79,6 @@ faster bias loop a window hit settles within the slot.
 pi: tt INL 3.72 deg, a code's settled periods within 1.7 ps; ss INL 4.88 deg, within 2.6 ps; ff INL
 4.98 deg, within 1.1 ps; 0 wrong edges at all three. The price: DNL max 3.0 to 3.5 deg against 2.2
 to 2.3 with 62 k (tt, ff), and code 0 at 543.6 ps at tt against 604.1.
+On the schematic (signoff sim signoff/lane.toml pi --corner tt) RF 12 k gave INL 5.17 deg against
+2.61 with 62 k (DNL max 2.37 against 1.12, code 0 at 343.3 ps against 431.4): within the row's
+15 deg, but the lane's benches, which use the schematic, were not run again.
