@@ -83,6 +83,9 @@
 * time, T_READ = 14 ns, against CK250 first rising at about 10 to 11 ns: no figure depends on
 * the absolute release time.
 *
+* The wire loads below are those between blocks, and stay: the one drawn block, the pi, brings
+* its own wiring in its extracted netlist (signoff/lane.toml gives it its layout), and had no
+* estimated load of its own here to remove.
 * Floorplan (um), from which the wire loads below are estimated at 0.2 fF a um of route plus
 * 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in
 * a row right of them (the analog front end, 120 x 60); the five samplers' rows stacked right of

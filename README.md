@@ -162,6 +162,7 @@ python3, the SKY130 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign
 (`signoff help`). Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
+    make layout     # the drawn pi (layout/pi.tcl in Magic) into build/layout/
     make lane       # the model, the logic's training and the transistor lane at tt (signoff sim ... lane --corner tt)
     make model      # the block runs, the model and the CDR run at tt
     make sampler monitor pi   # the block sign-off benches at tt
@@ -195,7 +196,8 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | model/ | the statistical-eye model: channel (scikit-rf), front end, pulse, eyes, drift, the bit-level link |
 | rtl/ | the logic in SystemVerilog (its README lists the blocks, clocks and lint commands) |
 | tb/ | the logic's cocotb benches on Icarus, training, CDR run and eye scan around the model |
-| signoff/ | sign-off configuration, the locked limits, and `pending` |
+| layout/ | the pi's Magic Tcl layout script (make layout) and its renderer (make layout-png) |
+| signoff/ | sign-off configurations (lane.toml, pi.toml for the drawn pi alone), the locked limits, and `pending` |
 | docs/ | plots, contracts.md, lane_closure.md, and failures/: one note a design failure, with its cause and fix |
 | tests/ | the project's own tests; tests/cases their own inputs, tests/faults the planted faults (no file is taken from elsewhere) |
 
