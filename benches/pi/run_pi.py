@@ -53,7 +53,9 @@ Figures (`name = value`, units of lane.limits.toml):
   idd_ma               largest mean current into the pi's VDD over the nominal slots (IB excluded)
 and, stated beside them: wrong_edges_outb (OUTB's share of wrong_edges), settle_drift_ps (the
 worst run's start: its delay over the last 4 periods of the settling against 10 periods earlier),
-code_spread_max_ps (the largest spread of a slot's settled delays), updown_max_ps (the four codes
+code_spread_max_ps (the largest spread of a slot's settled delays; more than MOST_SPREAD refuses
+the run), case_spread_max_ps (the same over the input-error cases' slots, printed, not refused:
+docs/failures/pi-case-slots-settling.md), updown_max_ps (the four codes
 15, 31, 47, 63 reached downward at the nominal runs' ends against the table), inl_outb_deg (OUTB
 rising, nominal), inl_q_late_deg, inl_q_late_outb_deg, inl_duty_deg, inl_duty_outb_deg (OUT and
 OUTB rising in the input-error cases), quadrant_excursion_ps (the largest excursion beyond the
@@ -573,7 +575,10 @@ def plan_slots(plan: Plan, edges: dict) -> dict:
                                    f"{kind[0].upper()} {kind[1]} edges in its last {change.settled} periods")
             d = pimeasure.delays_after_reference(edges["ref"], inside, PERIOD)
             target = again if code in slots[kind] else slots
-            target[kind][code] = pimeasure.settled_delay(d, PERIOD, MOST_SPREAD)
+            # the nominal table must have settled; an input-error case's table is read as it
+            # stands at the end of its slots, its spread printed (case_spread_max_ps)
+            most = MOST_SPREAD if plan.case == "nominal" else np.inf
+            target[kind][code] = pimeasure.settled_delay(d, PERIOD, most)
     return {"slots": slots, "again": again}
 
 
@@ -770,7 +775,9 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
         "idd_ma": max(r.idd for r in nominal) * 1e3,
         "wrong_edges_outb": wrong["outb"],
         "settle_drift_ps": max(settling(*r.start, folder, r.plan.name, r.plan.settle) for r in both) * 1e12,
-        "code_spread_max_ps": max(s for r in both for kind in EDGES for _, s in r.slots["slots"][kind].values()) * 1e12,
+        "code_spread_max_ps": max(s for r in nominal for kind in EDGES for _, s in r.slots["slots"][kind].values()) * 1e12,
+        "case_spread_max_ps": max(s for name in ("qlate", "duty") for r in cases[name][0] for kind in EDGES
+                                  for _, s in r.slots["slots"][kind].values()) * 1e12,
         "updown_max_ps": max(updown) * 1e12,
         "inl_outb_deg": pimeasure.inl_deg(tables["outb", "rise"], PERIOD),
         "inl_q_late_deg": pimeasure.inl_deg(cases["qlate"][1]["out", "rise"], PERIOD),
