@@ -498,3 +498,12 @@ def test_fixture_cells_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(run_pi, "SCHEMATICS", schematics)
     with pytest.raises(spice.BenchError):
         run_pi.netlists(drawn)
+
+
+def test_delays_take_an_edge_just_past_a_late_reference_modulo_the_period():
+    ref = np.arange(0, 20) * T
+    ref[9:] += 0.017  # the reference's crossing 17 ps late from 9 ns on
+    out = np.array([8.0 + 1.0005, 8.0 + 0.4, 10.0 + 0.4])  # 1.0005 ns after the 8 ns edge, before 9.017
+    assert pm.delays_after_reference(ref, np.sort(out), T) == pytest.approx([0.4, 0.0005, 0.383], abs=1e-9)
+    with pytest.raises(MeasureError):  # the last reference edge, then nothing for 1.2 periods
+        pm.delays_after_reference(np.arange(0, 5) * T, [4 * T + 1.2], T)

@@ -44,8 +44,13 @@ def delays_after_reference(ref_rises, out_rises, period: float) -> np.ndarray:
     """Delay of each output rising crossing after the reference (CKI) rising crossing that
     precedes it by less than one period: d_i = t_out_i - max{t_ref <= t_out_i}, 0 <= d_i < T.
 
-    An output edge with no reference edge before it, or one whose preceding reference edge is
-    a period or more earlier (a missing reference edge), is refused.
+    The reference's crossings stand a few ps off its period (the clock source is loaded by the
+    pi's muxes, and crossings are interpolated on the time step), so an output edge close to a
+    period after its reference edge can precede the next one by a little: such a delay, less than
+    REF_SLACK periods past the period, is taken modulo the period. An output edge with no reference edge
+    before it, a gap of more than 1.5 periods between reference edges (a missing reference
+    edge), or an output edge more than REF_SLACK periods beyond a period after its reference is
+    refused.
     """
     ref = _sorted_times(ref_rises, "the reference edges")
     out = _sorted_times(out_rises, "the output edges")
@@ -54,10 +59,15 @@ def delays_after_reference(ref_rises, out_rises, period: float) -> np.ndarray:
     index = np.searchsorted(ref, out, side="right") - 1
     if np.any(index < 0):
         raise MeasureError("an output edge comes before the first reference edge")
+    if ref.size > 1 and np.diff(ref).max() > 1.5 * period:
+        raise MeasureError("the reference edges have a gap of more than 1.5 periods (a missing edge)")
     delay = out - ref[index]
-    if np.any(delay >= period * (1 + 1e-6)):
+    if np.any(delay >= period * (1 + REF_SLACK)):
         raise MeasureError("an output edge lies a period or more after its preceding reference edge")
-    return delay
+    return np.where(delay >= period, delay - period, delay)
+
+
+REF_SLACK = 0.03  # of the period (30 ps at 1 GHz): how far past a period a delay is taken modulo it
 
 
 def unwrap_delays(delays, period: float) -> np.ndarray:
