@@ -93,7 +93,7 @@ docs: $(VENV)
 	@test -n "$(RUN)" || { echo "make docs needs RUN, the run that made $(LANE_TT) and $(MODEL_TT)"; exit 1; }
 	@test -f $(LANE_TT)/lane.txt || { echo "no $(LANE_TT)/lane.txt: run make lane first"; exit 1; }
 	$(PYTHON) benches/lane/plot_eye.py $(LANE_TT) docs/eye_tt.png \
-	  "Schematic, tt 1.8 V 27 C, bench lane of $(RUN), PRBS7, bits counted in the title"
+	  "Schematic with the pi extracted, tt 1.8 V 27 C, bench lane of $(RUN), PRBS7, bits counted in the title"
 	@test -f $(MODEL_TT)/training_trace_+300ppm.png || { echo "no $(MODEL_TT)/training_trace_+300ppm.png: run make model first"; exit 1; }
 	$(PYTHON) benches/lane/caption.py $(MODEL_TT)/training_trace_+300ppm.png docs/training_trace.png \
 	  "Made by tb/train.py cdr_run in bench model at tt, +300 ppm, of $(RUN) (model and logic)"

@@ -25,10 +25,12 @@ that the logic can scan the eye in the field while data flows.
 
 ## Results
 
-All figures below are from the schematic netlists (build/xschem, no extraction: nothing is
-drawn yet). Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
+The figures below are from the schematic netlists (build/xschem) except the interpolator's: the
+one drawn block (layout/pi.tcl) is simulated from its extracted netlist (capacitance) in every
+bench that holds it, the lane's three positions included, and its rows say "extracted"; the
+schematic's figure stands beside some of them in brackets, from the run the row names. Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
-from the fresh-clone `.ci/run` of 247f923 on this machine (8 cores, empty HOME; its `signoff
+from the fresh-clone `.ci/run` of b977c5e on this machine (8 cores, empty HOME; its `signoff
 run`), unless the row names another run; the input impedance from its block bench. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
@@ -78,19 +80,19 @@ measure the aperture they use themselves).
 
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 14 / 30 / 14, 16 | 8 / 24 / 8, 16 | 53 / 5 / 53, 16 | (read beside) |
-| monitor at its code and trimmed zero against D0, mismatches / bits | schematic | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70) | schematic | 327.8 mV | 361.7 mV | 257.2 mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic | 307.0 mV | 331.0 mV | 248.7 mV | (read beside) |
-| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold | schematic | 0.93, 0.92 / 0.92 UI | 0.88, 0.88 / 0.88 UI | 0.96, 0.96 / 0.96 UI | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic | -51 ps | -70 ps | -30 ps | (read beside) |
+| errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic, pi extracted | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 9 / 25 / 8, 16 | 1 / 17 / 0, 16 | 51 / 3 / 51, 16 | (read beside) |
+| monitor at its code and trimmed zero against D0, mismatches / bits | schematic, pi extracted | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70); the schematic pi beside it (bd1ff74, the pi's sizes before its drawing) | schematic, pi extracted (schematic) | 322.6 (325.9) mV | 352.5 (361.6) mV | 257.2 (256.9) mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic, pi extracted | 319.7 mV | 351.1 mV | 249.2 mV | (read beside) |
+| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold; the schematic pi's width beside it (bd1ff74) | schematic, pi extracted (schematic) | 0.93, 0.92 / 0.92 UI (0.93) | 0.89, 0.88 / 0.88 UI (0.88) | 0.96, 0.96 / 0.96 UI (0.96) | at least 0.30 UI at ss |
+| D0's decision against the eye's best phase (sample_offset_ps) | schematic, pi extracted | 44 ps | -7 ps | 26 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit) | schematic | 9.38 pJ/bit | 7.79 pJ/bit | 12.19 pJ/bit | at most 32 pJ/bit at tt |
-| the bench's quadrature clock drive into the slice, not counted above | schematic | 0.17 pJ/bit | 0.21 pJ/bit | 0.13 pJ/bit | (read beside) |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit); the schematic pi beside it (bd1ff74) | schematic, pi extracted (schematic) | 11.24 (9.37) pJ/bit | 9.40 (7.79) pJ/bit | 14.26 (12.19) pJ/bit | at most 32 pJ/bit at tt |
+| the bench's quadrature clock drive into the slice, not counted above | schematic, pi extracted | 0.47 pJ/bit | 0.51 pJ/bit | 0.43 pJ/bit | (read beside) |
 | differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic | 4.8 %, 0.7 % | 5.5 %, 1.1 % | 4.1 %, 0.1 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic | 4.9 % | 5.3 % | 4.4 % | at most 15 % |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic, pi extracted | 6.5 %, 0.5 % | 8.3 %, 0.7 % | 4.1 %, 0.0 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic, pi extracted | 6.6 % | 7.1 % | 5.5 % | at most 15 % |
 | sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 25.6 mV worst, 12.1 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
 | sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 6.48 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
 | trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.6 mV | 65.9 mV | 57.5 mV | at least 40 mV |
@@ -98,21 +100,22 @@ measure the aperture they use themselves).
 | monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 3.68 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
 | monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 195.2 mV; 168.7 mV least of 20 | 209.6 mV | 172.3 mV | at least 150 mV |
 | largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2) | schematic | 3.38 mV; 3.77 mV worst of 20 | 3.71 mV | 3.04 mV | at most 4 mV |
-| interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | schematic | 0 | 0 | 0 | 0 |
-| interpolator INL (pi_inl) | schematic | 2.41 deg | 2.02 deg | 4.06 deg | at most 15 deg |
-| interpolator codes with a positive step a UI (scan_phase_resolution) | schematic | 32 | 32 | 32 | at least 32 |
-| interpolator live sweep, one code every 8 ns up and down across the wrap: wrong output edges | schematic | 0 | 0 | 0 | (must be 0) |
-| interpolator delay at code 0 after CKI, and its supply current | schematic | 445 ps, 1.41 mA | 543 ps, 1.32 mA | 347 ps, 1.67 mA | (read beside) |
-| statistical eye height at 1e-12 (model_eye_height, stated) | model | 293 mV | 329 mV | 218 mV | (stated) |
-| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.753 UI | 0.703 UI | 0.746 UI | at least 0.15 UI |
+| interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | extracted | 0 | 0 | 0 | 0 |
+| interpolator INL of OUT, OUTB (pi_inl; pi_inl_drawn in signoff/pi.toml's own run); the schematic's OUT beside it (88d4d04, `signoff sim ... pi --schematic`; ff measured again from its waveforms with b977c5e's measurement) | extracted (schematic) | 3.63, 4.67 deg; 3.63 deg (5.33) | 5.03, 3.84 deg; 5.03 deg (2.41) | 4.95, 5.26 deg; 4.95 deg (10.39) | at most 15 deg |
+| interpolator codes with a positive step a UI (scan_phase_resolution) | extracted | 32 | 32 | 32 | at least 32 |
+| interpolator code changes as the logic sends them (the two-bit steps' bits 400 ps apart in both orders at 16 positions of the period, every OUT and OUTB edge against its codes' envelope with 46.9 ps of tolerance): wrong edges, and the largest excursion after a downward / upward quadrant step | extracted | 0; 22.8 / 31.5 ps | 0; 27.0 / 41.8 ps | 0; 22.1 / 20.3 ps | (wrong edges: 0) |
+| interpolator INL with the quadrature inputs 10 ps late / with a 48/52 duty, OUT (the cases' largest slot spread) | extracted | 4.44 / 3.41 deg (3.5 ps) | 7.29 / 3.67 deg (26.2 ps) | 6.15 / 5.15 deg (2.1 ps) | (read beside) |
+| interpolator delay at code 0 after CKI, and its supply current; the schematic's beside it (88d4d04) | extracted (schematic) | 544 ps, 2.07 mA (343 ps, 1.49 mA) | 690 ps, 1.94 mA (457 ps, 1.39 mA) | 384 ps, 2.40 mA (240 ps, 1.80 mA) | (read beside) |
+| statistical eye height at 1e-12 (model_eye_height, stated) | model | 287 mV | 311 mV | 217 mV | (stated) |
+| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.676 UI | 0.615 UI | 0.724 UI | at least 0.15 UI |
 | noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
-| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.5 / -300.5 ppm | 299.5 / -300.4 ppm | (read beside) |
+| the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.6 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
 | logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
 | outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in 247f923's run. In an
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in b977c5e's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
 on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
@@ -129,7 +132,8 @@ corner's aperture comes from their block runs: the two sessions' searches end wi
 brackets).
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
-by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of 247f923), the
+by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of b977c5e, the pi
+extracted), the
 CDR's training trace on the model at tt, +300 ppm (docs/training_trace.png, made by tb/train.py's
 cdr_run in bench `model` at tt of the same run, captioned by benches/lane/caption.py), and the
 channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel/channel.sp):
@@ -137,6 +141,23 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 ![eye at the sampler input, tt](docs/eye_tt.png)
 ![training trace of the CDR on the model, tt, +300 ppm](docs/training_trace.png)
 ![channel loss](docs/channel_loss.png)
+![layout of the drawn interpolator](docs/pi_layout.png)
+
+The drawn interpolator with its output buffer (docs/pi_layout.png, made by `make layout-png`
+with layout/render.py from the layout that `make layout` builds with layout/pi.tcl): 201.8 x
+108.1 um, 21,850 um2 (signoff's pi.area_um2), 371 devices, all from the kit's generators. Along
+the bottom, the 16 unit slices (register, current cell and its two switches) in centre-out order
+with a dummy slice at each end and the select registers at the rows' ends; a p-tap guard strip
+on VSS above them; then the pairs with the quadrant muxes, the buffers and clock buffers beside
+them; the bias and feedback resistors and the MIMs on top; X on the left, Y its mirror on the
+right. `signoff run signoff/pi.toml` in the CI run of b977c5e: DRC (Magic's full rules and the
+kit's KLayout deck), LVS and the extraction pass; pi_inl_drawn on the extracted pi 3.63 / 5.03
+/ 4.95 deg at tt / ss / ff with 0 edges outside their codes' envelope; the planted layout fault
+(tests/faults/pi_layout_tx_strap.patch: every unit's X switch drain on a net of its own slice
+instead of the TX bus) is caught by LVS; SIGNOFF PASS. The drawing moved its sizes (the pi's
+header: CG and CD, CC, the clock buffers, and RF, now five 9 um xhigh_po in parallel, about 12 k,
+so that the buffer's self-bias settles within a code's slot at ss: docs/failures/
+pi-layout-ss-settling.md).
 
 The interpolator (bench `pi`) takes no binary code: rx_digital decodes each of its three codes
 into the cell's 18 control bits (16 thermometer units, two pair selects; rtl/rx_pi_ctl.sv, the
@@ -208,5 +229,4 @@ the phase detector's sign reversed (logic_bench), and ctle stage 2 wired to the 
 0.15; 0.331 and 0.463 UI at tt and ss).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
-drawn interpolator (so the eye rows at ss stand on the schematic), the layout fault, the
 datasheet and the long sweeps.

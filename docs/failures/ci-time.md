@@ -604,3 +604,104 @@ runs under /tmp/ci2.sqNA/main/build/signoff/lane/spec:
 | all 57 runs | sum | 348.6 |
 | all 57 runs | first start to last end | 45.3 |
 
+
+## Attempt 9: the decoder out of the pi, the drawn pi beside the lane
+
+This change: the pi lost its 140-transistor decoder (its controls come from rx_digital's flops),
+the lane, model and pi benches simulate the drawn pi's extracted netlist, the pi bench judges
+code changes as the logic sends them (eight transients a corner, 1955 ns against 1184 before),
+and `make signoff` runs signoff/lane.toml and signoff/pi.toml side by side (pi.toml: DRC, LVS,
+extraction, the pi bench at three corners and its layout fault).
+
+Measured before the CI run: the lane's transient alone on the schematic of bd1ff74 took 24.7,
+23.7 and 29.1 minutes at tt, ss and ff with the two others beside it (44 minutes at ff in
+attempt 8's run), and 23.6 (tt) and 32.4 (ff) minutes on the drawn pi under about the same load.
+
+The fresh-clone `.ci/run` of b977c5e on this machine, 8 cores, empty HOME, started 23:05 UTC;
+for its first 10 minutes a lane run at ff and a pi bench run of this session's checks still ran
+beside it. lane.toml's spec phase took 60.3 minutes, its runs summing to 454 minutes (349 in
+attempt 8's run), and pi.toml's ran beside it: 24.5 minutes, its three pi runs 72.7 minutes.
+For the first half hour 26 ngspice processes ran on the 8 cores. Those were the block phases
+of the three lanes and three model runs, 12 pi bench runs of the two configurations, and the
+sampler and monitor samples. The lane at ff took 48.1 minutes, tt 39.4 and ss 38.6; the pi bench
+took 17.6 to 18.9 minutes a corner (11.6 to 12.9 in attempt 8's run, with fewer, shorter
+transients). The whole run's time and its faults' are in signoff/pending (ci_time). The run's
+table for lane.toml (benches/lib/run_times.py on its spec folder):
+
+runs of lane.toml in the CI run of b977c5e:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| sampler | tt | 12.3 |
+| sampler | tt_sample_1 | 7.5 |
+| sampler | tt_sample_2 | 14.4 |
+| sampler | ss | 13.3 |
+| sampler | ff | 12.5 |
+| lane | ss | 38.6 |
+| lane | tt | 39.4 |
+| lane | ff | 48.1 |
+| sampler | tt_sample_3 | 5.9 |
+| sampler | tt_sample_4 | 6.4 |
+| sampler | tt_sample_5 | 4.1 |
+| sampler | tt_sample_6 | 4.1 |
+| sampler | tt_sample_7 | 4.2 |
+| sampler | tt_sample_8 | 5.3 |
+| sampler | tt_sample_9 | 5.9 |
+| sampler | tt_sample_10 | 4.5 |
+| sampler | tt_sample_11 | 7.6 |
+| sampler | tt_sample_12 | 5.9 |
+| sampler | tt_sample_13 | 5.1 |
+| sampler | tt_sample_14 | 4.1 |
+| sampler | tt_sample_15 | 5.0 |
+| sampler | tt_sample_16 | 3.1 |
+| sampler | tt_sample_17 | 1.7 |
+| sampler | tt_sample_18 | 1.1 |
+| sampler | tt_sample_19 | 1.7 |
+| sampler | tt_sample_20 | 3.2 |
+| monitor | tt | 3.3 |
+| monitor | ss | 4.1 |
+| monitor | ff | 5.2 |
+| monitor | tt_sample_1 | 2.1 |
+| monitor | tt_sample_2 | 4.3 |
+| monitor | tt_sample_3 | 2.6 |
+| monitor | tt_sample_4 | 2.5 |
+| monitor | tt_sample_5 | 1.9 |
+| monitor | tt_sample_6 | 2.3 |
+| monitor | tt_sample_7 | 2.3 |
+| monitor | tt_sample_8 | 5.0 |
+| monitor | tt_sample_9 | 3.7 |
+| monitor | tt_sample_10 | 2.8 |
+| monitor | tt_sample_11 | 2.5 |
+| monitor | tt_sample_12 | 3.9 |
+| monitor | tt_sample_13 | 2.4 |
+| monitor | tt_sample_14 | 2.4 |
+| monitor | tt_sample_15 | 6.5 |
+| monitor | tt_sample_16 | 3.3 |
+| monitor | tt_sample_17 | 4.0 |
+| monitor | tt_sample_18 | 8.6 |
+| monitor | tt_sample_19 | 4.3 |
+| monitor | tt_sample_20 | 9.9 |
+| pi | tt | 18.9 |
+| pi | ss | 18.3 |
+| pi | ff | 17.6 |
+| model | tt | 12.8 |
+| model | ss | 13.4 |
+| model | ff | 10.7 |
+| logic | tt | 6.4 |
+| reset | tt | 1.3 |
+| all 57 runs | sum | 454.2 |
+| all 57 runs | first start to last end | 60.3 |
+
+
+and for pi.toml:
+
+runs of pi.toml in the CI run of b977c5e:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| pi | ss | 24.0 |
+| pi | tt | 24.2 |
+| pi | ff | 24.5 |
+| all 3 runs | sum | 72.7 |
+| all 3 runs | first start to last end | 24.5 |
+
