@@ -194,10 +194,11 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
 signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
 takes longer than its aim of 30 minutes and its bound of 50 (docs/failures/ci-time.md;
-signoff/pending, ci_time): the fresh-clone run of 247f923 on this machine (8 cores, empty HOME)
-took 56 minutes, 2.5 for the venv, netlists and tests, 45 for the spec phase (runs summing to 349
-minutes; the lane 28, 27 and 44 minutes at tt, ss and ff) and 9 for the three planted faults,
-SIGNOFF OPEN with only the flow's rows open. Every bench makes every run it reads: no run is
+signoff/pending, ci_time): the fresh-clone run of b977c5e on this machine (8 cores, empty HOME)
+took 73 minutes, 3 for the venv, netlists and 444 tests, 60 for lane.toml's spec phase (runs
+summing to 454 minutes; the lane 39, 39 and 48 minutes at tt, ss and ff) with pi.toml's sign-off
+of the drawn pi beside it (24.5 minutes), and 10 for the four planted faults: lane.toml SIGNOFF
+OPEN with only the flow's rows open, pi.toml SIGNOFF PASS. Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
@@ -222,11 +223,12 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | docs/ | plots, contracts.md, lane_closure.md, and failures/: one note a design failure, with its cause and fix |
 | tests/ | the project's own tests; tests/cases their own inputs, tests/faults the planted faults (no file is taken from elsewhere) |
 
-Planted faults (tests/faults), each caught in CI by the row it names in signoff/lane.toml, each
-rerun making every simulation it reads: sa_dac5's top bit of half its weight (sampler_trim_span),
-the phase detector's sign reversed (logic_bench), and ctle stage 2 wired to the pads' side
-(model_timing_margin: in the fault phase of 247f923's CI run, 0.070 UI at ff against the row's
-0.15; 0.331 and 0.463 UI at tt and ss).
+Planted faults (tests/faults), each caught in CI by the row or check it names in signoff/lane.toml
+or signoff/pi.toml, each rerun making every simulation it reads (the fault phase of b977c5e's CI
+run): sa_dac5's top bit of half its weight (sampler_trim_span, 30.8 mV at ff against 40), the
+phase detector's sign reversed (logic_bench, 20 failed checks), ctle stage 2 wired to the pads'
+side (model_timing_margin, 0.055 UI at ff against the row's 0.15), and in the drawn pi's script
+every unit's X switch drain on its own slice's net instead of the TX bus (lvs).
 
 Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
 datasheet and the long sweeps.

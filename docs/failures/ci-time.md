@@ -705,3 +705,11 @@ runs of pi.toml in the CI run of b977c5e:
 | all 3 runs | sum | 72.7 |
 | all 3 runs | first start to last end | 24.5 |
 
+
+The whole run took 73 minutes (4395 s): 3 for the venv, netlists and 444 tests, then the layout,
+60.3 for lane.toml's spec phase with pi.toml's beside it, and 9.8 for lane.toml's three faults
+(the ctle fault's reruns of bench `model` the longest; pi.toml's layout fault 33 s). lane.toml
+ended SIGNOFF OPEN with only the three flow rows open, pi.toml SIGNOFF PASS, all four faults
+caught. Above the bound of 50: the spec phase's first half hour ran about three times as many
+ngspice processes as cores. Next levers: the pi bench's eight transients (18 minutes a corner
+under that load, run twice a corner, once in each configuration), and the lane's transient at ff.
