@@ -114,6 +114,11 @@ module rx_cdr (
   assign code_gap  = code_init_i - code_q;
   assign code_walk = (code_gap == '0) ? code_q : (code_gap < 6'd32) ? code_q + 6'd1 : code_q - 6'd1;
 
+  // The code register's next value, which it takes below; the interpolators' control flops
+  // (rx_pi_ctl) take its decoding on the same edge, so they add no latency.
+  logic [5:0] code_next;
+  assign code_next = !en_i ? code_walk : valid_i ? code_d : code_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       d_prev_q <= 1'b0;
@@ -129,12 +134,11 @@ module rx_cdr (
       if (!en_i) begin
         freq_q <= '0;
         acc_q  <= '0;
-        code_q <= code_walk;
       end else if (valid_i) begin
         freq_q <= freq_d;
         acc_q  <= acc_d;
-        code_q <= code_d;
       end
+      code_q <= code_next;
     end
   end
 
@@ -179,10 +183,6 @@ module rx_cdr (
 
   assign code_o      = code_q;
   assign edge_code_o = code_q + 6'(EdgeOffsetCodes);
-  // the code register's next value, as the always_ff above takes it: the interpolators' control
-  // flops (rx_pi_ctl) take its decoding on the same edge as code_q, so they add no latency
-  logic [5:0] code_next;
-  assign code_next        = !en_i ? code_walk : valid_i ? code_d : code_q;
   assign code_next_o      = code_next;
   assign edge_code_next_o = code_next + 6'(EdgeOffsetCodes);
   assign freq_o      = 16'(freq_q);
