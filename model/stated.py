@@ -22,8 +22,10 @@ PI_EXCURSION: how far beyond the code it holds, for one period, a step across a 
   of the pi bench's quadrant_excursion_ps (downward steps, beyond the code left) and
   quadrant_excursion_up_ps (upward steps, beyond the code reached), benches/pi/run_pi.py through
   signoff (signoff sim signoff/lane.toml pi --corner C, schematic, runs of 2026-12-20 20:48 to 21:10
-  UTC): every OUT and OUTB edge after the step, its two control bits 400 ps apart in both orders at
-  16 positions of the period, against the envelope of the two codes' settled phases. For one period
+  UTC, when lane.toml's bench pi still ran the full bench; it now runs the phase table alone,
+  run_pi.py --table, and only signoff/pi.toml's bench pi measures these figures again): every OUT
+  and OUTB edge after the step, its two control bits 400 ps apart in both orders at 16 positions
+  of the period, against the envelope of the two codes' settled phases. For one period
   the registers can leave one unit of 16 on a clock a quarter period off (the select taken before
   T16 going up, T16 before the select going down): the phase of the code one step beyond both, which
   the summing nodes' settling carries further. The eye's deterministic jitter takes it as its dither

@@ -507,3 +507,108 @@ def test_delays_take_an_edge_just_past_a_late_reference_modulo_the_period():
     assert pm.delays_after_reference(ref, np.sort(out), T) == pytest.approx([0.4, 0.0005, 0.383], abs=1e-9)
     with pytest.raises(MeasureError):  # the last reference edge, then nothing for 1.2 periods
         pm.delays_after_reference(np.arange(0, 5) * T, [4 * T + 1.2], T)
+
+
+# ---- --table: the phase table of one upward turn alone (signoff/lane.toml's bench pi) ----------
+
+def ideal_up(t0=0.45e-9):
+    """phase_table()'s answer (s) for an ideal interpolator whose code 0 lags CKI by t0."""
+    return t0 + np.arange(64) * 1e-9 / 64
+
+
+def test_table_figures_of_an_ideal_table():
+    values = run_pi.table_figures(ideal_up(0.123e-9))
+    assert list(values) == ["nonmonotonic_steps", "inl_deg", "dnl_max_deg", "codes_per_ui", "delay_code0_ps"]
+    assert values["nonmonotonic_steps"] == 0
+    assert values["inl_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert values["dnl_max_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert values["codes_per_ui"] == 32
+    assert values["delay_code0_ps"] == pytest.approx(123.0, abs=1e-6)  # ps, not s, nor its negative
+
+
+def test_table_figures_of_a_known_bump_and_a_reversed_step():
+    up = ideal_up()
+    up[20] += 4 / 360 * 1e-9  # code 20 4 deg late: its step in 4 deg long, its step out 4 deg short
+    values = run_pi.table_figures(up)
+    assert values["inl_deg"] == pytest.approx(4 - 4 / 64, abs=1e-9)
+    assert values["dnl_max_deg"] == pytest.approx(4.0, abs=1e-9)
+    assert (values["nonmonotonic_steps"], values["codes_per_ui"]) == (0, 32)
+    up[20] += 4 / 360 * 1e-9  # 8 deg late: twice the INL, and its step out (-2.375 deg) goes back
+    values = run_pi.table_figures(up)
+    assert values["inl_deg"] == pytest.approx(8 - 8 / 64, abs=1e-9)
+    assert (values["nonmonotonic_steps"], values["codes_per_ui"]) == (1, 31.5)
+    up = ideal_up()
+    up[[10, 11]] = up[[11, 10]]  # codes 10 and 11 swapped: one step goes back
+    values = run_pi.table_figures(up)
+    assert (values["nonmonotonic_steps"], values["codes_per_ui"]) == (1, 31.5)
+    assert values["dnl_max_deg"] == pytest.approx(11.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("table", [ideal_up()[:63], np.append(ideal_up()[:63], np.nan),
+                                   np.append(ideal_up()[:63], np.inf), np.append(ideal_up(), 1.45e-9), [], None])
+def test_table_figures_refuse_a_garbled_or_missing_table(table):
+    with pytest.raises(MeasureError):
+        run_pi.table_figures(table)
+
+
+def signoff_env(tmp_path, monkeypatch):
+    """signoff's environment for a corner at tt, its netlist holding the pi and the fixture's cells."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} A B\nR1 A B 1k\n.ends {name}\n" for name in ["pi"] + run_pi.LOADS))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": netlist,
+                        "SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(sys, "argv", ["run_pi.py", "--table"])
+    return folder
+
+
+def test_table_mode_makes_the_lanes_table_in_three_parts_and_nothing_else(tmp_path, monkeypatch, capsys):
+    folder = signoff_env(tmp_path, monkeypatch)
+    delays = ideal_up(0.3e-9)
+    calls = []
+
+    def simulate(corner, where, codes, name, timing):
+        calls.append((where, list(codes), name, timing))
+        return {"codes": list(codes)}
+
+    def code_delays(wave, vdd, codes, timing):
+        assert wave["codes"] == codes and timing == run_pi.TABLE
+        return [(0.0, 0.0)] + [(delays[c] % 1e-9, 0.0) for c in codes[1:]], None, None
+
+    def full_bench(corner):
+        raise AssertionError("the full bench's runs in --table")
+
+    monkeypatch.setattr(run_pi, "simulate", simulate)
+    monkeypatch.setattr(run_pi, "code_delays", code_delays)
+    monkeypatch.setattr(run_pi, "run_all", full_bench)
+    assert run_pi.main() == 0
+    assert sorted(c[2] for c in calls) == ["pi_up1", "pi_up2", "pi_up3"]
+    assert sorted(c[1] for c in calls) == sorted(run_pi.chunks("up", 3))
+    assert all(c[0] == folder and c[3] == run_pi.TABLE for c in calls)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(printed) == {"nonmonotonic_steps", "inl_deg", "dnl_max_deg", "codes_per_ui", "delay_code0_ps"}
+    assert (float(printed["nonmonotonic_steps"]), float(printed["codes_per_ui"])) == (0, 32)
+    assert float(printed["delay_code0_ps"]) == pytest.approx(300.0)
+    written = np.loadtxt(folder / "phase_table.txt")
+    assert written.shape == (64, 2) and np.abs(written[:, 1] - delays * 1e12).max() < 1e-3
+
+
+def test_table_mode_fails_when_a_simulation_fails_or_the_netlist_lacks_the_pi(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch)
+
+    def simulate(corner, where, codes, name, timing):
+        if name == "pi_up2":
+            raise spice.BenchError("ngspice stopped (pi_up2)")
+        return {}
+
+    monkeypatch.setattr(run_pi, "simulate", simulate)
+    monkeypatch.setattr(run_pi, "code_delays", lambda *a: ([(0.0, 0.0)] * 22, None, None))
+    with pytest.raises(SystemExit) as stop:
+        run_pi.main()
+    assert stop.value.code == 1 and "pi_up2" in capsys.readouterr().err
+    Path(tmp_path / "cells.spice").write_text(".subckt sa A B\nR1 A B 1k\n.ends sa\n")
+    with pytest.raises(SystemExit) as stop:
+        run_pi.main()
+    assert stop.value.code == 1 and "lacks the block pi" in capsys.readouterr().err

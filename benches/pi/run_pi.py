@@ -2,6 +2,20 @@
 its code changed as rx_digital's flops send it: one control bit a step within a quadrant, two bits
 (T16 and a select) 400 ps apart in either order across one.
 
+Two modes, one fixture:
+  - the full bench (no flag; signoff/pi.toml's bench `pi`): the eight transients of all_plans()
+    below, with every figure of the list at the end.
+  - --table (signoff/lane.toml's bench `pi`): the phase table of one upward turn alone, made by
+    phase_table(corner, folder) exactly as the lane and model benches make it (TABLE's 24 ns of
+    settling and 6 ns slots, the last two periods measured, the turn cut into TABLE_PARTS = 3
+    transients side by side: pi_up1..3), and the figures that this table alone gives
+    (table_figures): nonmonotonic_steps, inl_deg, dnl_max_deg, codes_per_ui and delay_code0_ps.
+    Its slots are measured by code_delays (each OUT rising crossing against the CKI rising
+    crossing before it, a slot's settled periods within MOST_SPREAD); no two-bit step with its
+    bits apart, no input-error case and no envelope is run or judged, and its phase_table.txt
+    holds OUT rising alone. The same fixture and netlists ($SIGNOFF_NETLIST, the drawn pi's
+    extraction where the configuration gives it) as the full bench.
+
 The fixture (every deck):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
     ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries 14 fF of wire (a third of
@@ -18,7 +32,7 @@ The fixture (every deck):
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
     step is 20 ps (tt: delays within 2 ps of a 5 ps step, code to code within 0.5 ps).
 
-The runs (all_plans(), eight transients, at most four at once, one ngspice thread each):
+The full bench's runs (all_plans(), eight transients, at most four at once, one ngspice thread each):
   - q0 .. q3, nominal clocks (about 304 ns each): 24 ns at code 16 q, then one code every 6 ns
     (TURN_SLOT) up to 16 q + 16 across the quadrant change (both bits at once), each a table slot
     (its last two periods measured, as the lane's table); then the two-bit step a <-> a + 1 (a =
@@ -31,7 +45,7 @@ The runs (all_plans(), eight transients, at most four at once, one ngspice threa
     (chunks), 24 ns of settling and a code every 5 ns (CASE_SLOT), its last two periods measured;
     duty1, duty2: CKI and CKQ high 48 % of the period (their complements 52 %, the exact
     inverses), the downward turn likewise.
-Measured (benches/pi/pimeasure.py): each output crossing (vdd/2; OUT and OUTB, rising and falling)
+Measured in the full bench (benches/pi/pimeasure.py): each output crossing (vdd/2; OUT and OUTB, rising and falling)
 against the CKI rising crossing that precedes it by less than one period. The nominal runs' slots
 give four 64-code tables (OUT rising, OUT falling, OUTB rising, OUTB falling; phase_table.txt);
 each input-error case's runs give its own. EVERY edge from 2 periods before a run's first change
@@ -39,15 +53,18 @@ to its end is judged against the envelope of its change's old and new codes in t
 case (pimeasure.judge_envelope): an edge more than TOLERANCE (3 steps, 46.9 ps) beyond it is a
 wrong edge. Each run's start is written to settle_NAME.txt.
 
-Figures (`name = value`, units of lane.limits.toml):
+Figures (`name = value`, units of lane.limits.toml); the first five from the OUT rising table
+alone (table_figures), the only ones of --table, where the table is phase_table()'s:
   nonmonotonic_steps   steps with no phase advance over the 64 codes of a full turn, wrap included
   inl_deg              largest distance from the line of 360/64 deg a code whose offset fits best
   dnl_max_deg          largest |step - 5.625 deg|
   codes_per_ui         codes with a positive step over the 64, divided by 2 (UIs a period)
+  delay_code0_ps       OUT rising after CKI rising at code 0 (reached from 63: q3, or --table's
+                       third transient)
+and of the full bench alone:
   wrong_edges          OUT and OUTB edges beyond the envelope by more than TOLERANCE, plus their
                        missing and extra rising edges and runts (high or low under 200 ps) against
                        one edge a period, over every run after its settling
-  delay_code0_ps       OUT rising after CKI rising at code 0 (reached from 63, q3)
   tr_ps, tf_ps         largest OUT 20-80 % rise and fall over the nominal slots
   duty_pct             OUT duty of the nominal slot farthest from 50 %
   idd_ma               largest mean current into the pi's VDD over the nominal slots (IB excluded)
@@ -63,9 +80,11 @@ envelope of any edge after a downward two-bit step, nominal clocks: the pi's one
 which the model counts in its dither), quadrant_excursion_up_ps (the same after an upward one),
 excursion_max_ps (over every change of every run) and envelope_tolerance_ps.
 
-Run it through signoff (signoff sim signoff/lane.toml pi --corner tt), or outside it with
+Run it through signoff (the table: signoff sim signoff/lane.toml pi --corner tt; the full bench
+on the drawn pi: signoff sim signoff/pi.toml pi --corner tt), or outside it with
 `build/venv/bin/python benches/pi/run_pi.py --dev build/pi/dev` (tt, the netlists in
-build/xschem). phase_table(corner, folder) is the shared entry for the lane bench and the model.
+build/xschem; add --table for the table alone). phase_table(corner, folder) is the shared entry
+for the lane bench, the model and --table.
 """
 
 from __future__ import annotations
@@ -344,6 +363,34 @@ def phase_table(corner: spice.Corner, folder) -> np.ndarray:
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         return phase_table_of(list(pool.map(one, range(len(parts)))))
+
+
+def table_figures(up) -> dict[str, float]:
+    """The figures that a phase table of one upward turn gives alone (up: 64 delays (s) of OUT
+    rising after CKI rising, unwrapped, code 0 first, as phase_table() returns it):
+    nonmonotonic_steps, inl_deg, dnl_max_deg, codes_per_ui, delay_code0_ps. A table of another
+    size, or one holding NaN, is refused (MeasureError)."""
+    steps = pimeasure.phase_steps_deg(up, PERIOD)
+    up = np.asarray(up, dtype=float)
+    return {
+        "nonmonotonic_steps": pimeasure.nonmonotonic_steps(steps),
+        "inl_deg": pimeasure.inl_deg(up, PERIOD),
+        "dnl_max_deg": pimeasure.dnl_max_deg(steps),
+        "codes_per_ui": pimeasure.codes_per_ui(steps),
+        "delay_code0_ps": float(up[0]) * 1e12,
+    }
+
+
+def table_run(corner: spice.Corner) -> dict[str, float]:
+    """--table: the phase table of one upward turn (phase_table(), its three transients in the
+    corner's folder), written to phase_table.txt, and its figures (table_figures)."""
+    folder = Path(corner.folder)
+    up = phase_table(corner, folder)
+    values = table_figures(up)
+    np.savetxt(folder / "phase_table.txt", np.column_stack([np.arange(64), up * 1e12]), fmt=["%d", "%.3f"],
+               header="code, delay after CKI rising (ps) of OUT rising, nominal clocks, one upward turn in "
+                      f"{TABLE_PARTS} transients (phase_table); generated by benches/pi/run_pi.py --table")
+    return values
 
 
 def edge_times(t, v, vdd, lo_frac, hi_frac, edge):
@@ -703,7 +750,6 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
         runs = [r for r in results if r.plan.case == name]
         cases[name] = (runs, tables_of([r.slots for r in runs]))
     up = tables["out", "rise"]
-    steps = pimeasure.phase_steps_deg(up, PERIOD)
     np.savetxt(folder / "phase_table.txt",
                np.column_stack([np.arange(64)] + [tables[kind] * 1e12 for kind in EDGES]),
                fmt=["%d"] + ["%.3f"] * 4,
@@ -763,12 +809,8 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
     duty_runs, duty_tables = cases["duty"]
     both = nominal + cases["qlate"][0] + duty_runs
     values = {
-        "nonmonotonic_steps": pimeasure.nonmonotonic_steps(steps),
-        "inl_deg": pimeasure.inl_deg(up, PERIOD),
-        "dnl_max_deg": pimeasure.dnl_max_deg(steps),
-        "codes_per_ui": pimeasure.codes_per_ui(steps),
+        **table_figures(up),
         "wrong_edges": wrong["out"] + wrong["outb"],
-        "delay_code0_ps": up[0] * 1e12,
         "tr_ps": max(r.tr for r in nominal) * 1e12,
         "tf_ps": max(r.tf for r in nominal) * 1e12,
         "duty_pct": pimeasure.farthest_from([d for r in nominal for d in r.duties], 50.0),
@@ -814,11 +856,13 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dev", metavar="FOLDER", help="run outside signoff, in FOLDER")
     parser.add_argument("--corner", default="tt", help="with --dev: tt, ss or ff")
+    parser.add_argument("--table", action="store_true",
+                        help="the phase table of one upward turn alone (phase_table) and its figures")
     args = parser.parse_args()
     try:
         corner = dev_corner(Path(args.dev).resolve(), args.corner) if args.dev else spice.signoff_corner()
         netlists(corner.netlist)
-        values = figures(run_all(corner), corner.folder)
+        values = table_run(corner) if args.table else figures(run_all(corner), corner.folder)
     except (spice.BenchError, MeasureError, FileNotFoundError) as error:
         spice.fail("pi", str(error))
     for name, value in values.items():
