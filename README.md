@@ -61,11 +61,20 @@ with the same threshold (at every corner), else the aperture at the walk's code 
 planted fault's rerun: no run is shared or kept between benches. The lane's transient runs at a
 20 ps largest step, its four clock sources smooth squares (the pi bench's) with the same
 mid-points and 50 ps edges (docs/failures/ci-time.md, attempts 3 and 4), and ends 1 ns after the
-latest its last read can fall (143 ns). The pi bench runs eight transients, four at a time: the
+latest its last read can fall (143 ns). The pi bench (benches/pi/run_pi.py) runs in each
+configuration what its rows read. In signoff/lane.toml its rows pi_monotonic, pi_inl and
+scan_phase_resolution read the phase table of one upward turn alone, and the bench
+(`run_pi.py --table`) makes only that table, as the lane and model benches make it: three
+transients side by side (at tt, pi extracted, `signoff sim signoff/lane.toml pi --corner tt` on
+a55e0e1: 0 non-monotonic steps, INL 3.63 deg, 32 codes a UI, 2.5 minutes of bench with other
+work on the machine; its table within 0.18 ps of the full bench's nominal one). In
+signoff/pi.toml (pi_inl_drawn) it runs the full bench, eight transients, four at a time: the
 upward turn in four quarters, each ending in its quadrant's two-bit steps with the two bits 400 ps
 apart in both orders at 16 positions of the period, and two turns with input errors (Q 10 ps
 late, a 48/52 duty), each in two parts; every output edge is judged against the envelope of its
-step's two codes. In a mismatch sample the sampler bench searches
+step's two codes (at tt on a55e0e1, `signoff sim signoff/pi.toml pi --corner tt`: INL 3.63 deg,
+0 wrong edges, 9.3 minutes, the machine as busy). The results' interpolator rows are from
+b977c5e's run, in which lane.toml's bench pi still ran the full bench. In a mismatch sample the sampler bench searches
 the mid code alone in its first session and predicts the walk's other codes from the DAC's
 output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
 search ends within 0.5 mV (the threshold within 0.25 mV, a fortieth of the trimmed offsets'
