@@ -1,8 +1,27 @@
-// rx_regs: the register block of the slice's logic, on a simple synchronous bus at 125 MHz.
+// rx_regs: the register block of the slice's logic, on a simple synchronous bus at 125 MHz on
+// the bus's own clock (rx_digital's bus_clk_i, the SoC's, asynchronous to the lane's recovered
+// clock) and reset by the bus's reset (bus_rst_ni, synchronised): the register file and the
+// read data are in the bus's domain, so reads and writes work while the lane's clocks are
+// stopped or its logic is in reset. rx_bus_cdc carries the controls to the lane and the status
+// back (its header states the latency).
 //
 // Bus: bus_addr_i (6 bits, one 16-bit register an address), bus_wdata_i, bus_we_i (write at
 // the clock edge), bus_re_i (read: bus_rdata_o holds the register from the next cycle until
 // the next read). Writes to read-only or unused addresses are ignored; unused addresses read 0.
+//
+// Status (0x10 .. 0x19) as the bus reads it: the single bits of STATUS through 2-flop
+// synchronisers, up to 1 lane + 3 bus cycles behind the lane; the words (0x11 .. 0x19) and
+// STATUS[11] from one snapshot of the lane, repeated, up to 4 lane + 8 bus cycles behind it,
+// each read one coherent sample. While the lane's clock is stopped or its logic is in reset,
+// every status field reads its last value taken while the lane ran (the words and the point
+// the last snapshot, the bits the last values launched), not its reset value, and LANE says
+// why; after a reset of the bus, the words and bits read 0 until the running lane sends them
+// (its first snapshot, its bits launched again). Controls written reach the lane after the
+// latency stated in rx_bus_cdc (a setting within 8 lane + 5 bus cycles, a pulse within 12 + 9,
+// after every setting written before it); written while the lane is stopped or in reset,
+// they wait and arrive when it runs, and the lane keeps the settings through its own reset.
+// A read of SCAN_COUNT releases the scan only while STATUS[11] reads 1 (the point it reads is
+// the ready one): a point is never released unread or twice.
 //
 //  addr  name           bits                                                    reset
 //  0x00  CTRL           [0] cal_start (write 1: a pulse, reads 0)                 0
@@ -30,9 +49,14 @@
 //  0x17  CDR_FREQ (ro)  the CDR's integral path (signed, 2^-16 code a update)
 //  0x18  SCAN_POINT (ro) [5:0] the ready point's phase offset, [15:8] its threshold offset
 //  0x19  SCAN_COUNT (ro) its mismatch count; reading it releases the scan to the next point
+//  0x1a  LANE (ro)      [0] lane clock alive: a snapshot of the lane arrived within the last 32
+//                       bus cycles (one comes at least every 4 lane + 4 bus cycles while the
+//                       lane runs); [1] the lane's logic in reset (rx_digital's rst125_n,
+//                       through a 2-flop synchroniser). A lane whose clock is stopped reads
+//                       LANE = 0, one held in reset LANE = 2, a running one LANE = 1
 module rx_regs (
-  input  logic        clk_i,  // 125 MHz
-  input  logic        rst_ni,
+  input  logic        clk_i,  // the bus's clock, 125 MHz (bus_clk_i)
+  input  logic        rst_ni, // the bus's reset, released on clk_i
   input  logic [5:0]  bus_addr_i,
   input  logic [15:0] bus_wdata_i,
   input  logic        bus_we_i,
@@ -56,7 +80,8 @@ module rx_regs (
   output logic [3:0]  scan_ph_step_o,
   output logic [3:0]  scan_thr_step_o,
   output logic [15:0] scan_dwell_o,
-  output logic        scan_ack_o,     // a pulse: SCAN_COUNT was read
+  output logic        scan_ack_o,     // SCAN_COUNT read at this clock edge (rx_bus_cdc releases
+                                      // the point if it is ready)
   // status
   input  logic        cal_done_i,
   input  logic        cal_busy_i,
@@ -80,7 +105,9 @@ module rx_regs (
   input  logic        point_valid_i,
   input  logic signed [5:0] point_ph_i,
   input  logic signed [7:0] point_thr_i,
-  input  logic [15:0] point_count_i
+  input  logic [15:0] point_count_i,
+  input  logic        lane_alive_i,   // LANE [0]
+  input  logic        lane_in_reset_i // LANE [1]
 );
 
   localparam logic [5:0] AddrCtrl = 6'h00, AddrKp = 6'h01, AddrKi = 6'h02, AddrCodeInit = 6'h03,
@@ -89,7 +116,7 @@ module rx_regs (
                          AddrScanDwell = 6'h0a, AddrStatus = 6'h10, AddrPrbsErrors = 6'h11,
                          AddrCodesD = 6'h12, AddrCodesM = 6'h13, AddrTrimD = 6'h14,
                          AddrTrimE = 6'h15, AddrMonZero = 6'h16, AddrCdrFreq = 6'h17,
-                         AddrScanPoint = 6'h18, AddrScanCount = 6'h19;
+                         AddrScanPoint = 6'h18, AddrScanCount = 6'h19, AddrLane = 6'h1a;
   localparam logic [15:0] KpReset = 16'd16384;
   localparam logic [15:0] KiReset = 16'd64;
   localparam logic [5:0]  PhMinReset = 6'h30;  // -16
@@ -99,7 +126,7 @@ module rx_regs (
   localparam logic [15:0] DwellReset = 16'd16;
 
   logic        cdr_en_q, prbs_sel_q;
-  logic        cal_start_q, scan_start_q, prbs_clear_q, scan_ack_q;
+  logic        cal_start_q, scan_start_q, prbs_clear_q;
   logic [15:0] kp_q, ki_q, dwell_q;
   logic [5:0]  code_init_q, mon_ph_q, ph_min_q, ph_max_q;
   logic [7:0]  mon_thr_q, thr_min_q, thr_max_q;
@@ -184,18 +211,14 @@ module rx_regs (
       AddrCdrFreq:    rdata_d = cdr_freq_i;
       AddrScanPoint:  rdata_d = {point_thr_i, 2'd0, point_ph_i};
       AddrScanCount:  rdata_d = point_count_i;
+      AddrLane:       rdata_d = {14'd0, lane_in_reset_i, lane_alive_i};
       default:        rdata_d = '0;
     endcase
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      rdata_q    <= '0;
-      scan_ack_q <= 1'b0;
-    end else begin
-      scan_ack_q <= bus_re_i && (bus_addr_i == AddrScanCount);
-      if (bus_re_i) rdata_q <= rdata_d;
-    end
+    if (!rst_ni) rdata_q <= '0;
+    else if (bus_re_i) rdata_q <= rdata_d;
   end
 
   assign bus_rdata_o     = rdata_q;
@@ -216,7 +239,10 @@ module rx_regs (
   assign scan_ph_step_o  = ph_step_q;
   assign scan_thr_step_o = thr_step_q;
   assign scan_dwell_o    = dwell_q;
-  assign scan_ack_o      = scan_ack_q;
+  // Exception: an output taken from the bus's inputs, not a flop: rx_bus_cdc judges on the
+  // read's own edge, with the STATUS[11] that this read of SCAN_COUNT goes with, whether it
+  // releases the point.
+  assign scan_ack_o      = bus_re_i && (bus_addr_i == AddrScanCount);
 
 `ifndef SYNTHESIS
   // Rules of the register block, checked in simulation:

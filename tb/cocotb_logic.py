@@ -2,6 +2,12 @@
 (model/link.py). Run by tb/run_logic.py, which states the inputs (LinkParams, offsets, limits)
 and counts the failed checks. Each test resets the logic and starts its own link.
 
+The bus runs on its own clock (tb/harness.py's Bus), so a status register reports the lane
+through rtl/rx_bus_cdc.sv: a check that reads a status register for the effect of a control it
+wrote, or for a state the lane has just reached, first waits harness.CROSSING_BUS_CYCLES bus
+cycles (40: the crossing's stated 18 lane + 17 bus cycles for a pulse, the lane's reaction and
+the word's way back), by count; the lane's own signals, read directly, need no allowance.
+
 Checks (each named in the results; the limits come from the inputs, stated in tb/inputs.py):
   registers   every control register written with two patterns and read back; status
               registers against the signals they report
@@ -19,12 +25,21 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               threshold row, within one grid step of the band that the model's eye from the
               same pulse gives at the codes seen while each point was counted, with the stated
               noise and jitter at 3 sigma (tb/measures.py scan_edges)
+  lane_stopped CK250 halted with the bus's clock running: STATUS, the status words and LANE
+              known, LANE 0, the values those of the last snapshot (the lane held still
+              before the halt); a write while halted reads back and reaches the lane after
+  lane_reset  the same with rst_ni low and bus_rst_ni high: LANE 2, the last snapshot; the
+              settings written before and during the reset in force after it
+  crossing    the latency of a setting and of a pulse from the write to the status read that
+              reports it, 16 writes at walking phases, within CROSSING_BUS_CYCLES; a pulse after
+              the settings written before it, and one read of each point, over 16 scans
 """
 
 from __future__ import annotations
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
 
 import harness
 from harness import Bus, Flip, Results, Slice, cycles, reset, signed
@@ -65,6 +80,7 @@ async def calibrate(dut, bus: Bus, link: Link) -> int:
             taken = cycle + 1
             break
     link.idle = False
+    await harness.crossed(dut)  # the status registers then report the calibration's end
     return taken
 
 
@@ -127,6 +143,7 @@ async def registers(dut):
     # Read-only registers ignore writes and report their signals.
     await bus.write(harness.CODE_INIT, 21)
     await cycles(dut, WALK_CYCLES)
+    await harness.crossed(dut)  # the setting's way in and CODES_D's way back
     codes = await bus.read(harness.CODES_D)
     results.check("registers.codes_d", codes == (21 | ((21 + 16) % 64) << 8),
                   f"CODES_D {codes:#06x} with the CDR off at CODE_INIT 21")
@@ -224,6 +241,7 @@ async def prbs_case(dut, results: Results, label: str, bits, ctrl: int, seed: in
     taken = await lock(dut, bus, INPUTS["eye_centre"], ctrl)
     await cycles(dut, 64)
     await bus.write(harness.CTRL, harness.CDR_EN | ctrl | harness.PRBS_CLEAR)
+    await harness.crossed(dut)  # the clear's way in and the count's way back
     status = await bus.read(harness.STATUS)
     before = await bus.read(harness.PRBS_ERRORS)
     results.check(f"prbs.{label}.locked", taken > 0 and (status >> 8) & 1 == 1 and before == 0,
@@ -237,6 +255,7 @@ async def prbs_case(dut, results: Results, label: str, bits, ctrl: int, seed: in
     errors = await bus.read(harness.PRBS_ERRORS)
     results.check(f"prbs.{label}.count", errors == injected, f"{errors} errors counted, {injected} injected")
     await bus.write(harness.CTRL, harness.CDR_EN | ctrl | harness.PRBS_CLEAR)
+    await harness.crossed(dut)
     cleared = await bus.read(harness.PRBS_ERRORS)
     results.check(f"prbs.{label}.clear", cleared == 0, f"{cleared} errors after the clear")
 
@@ -347,3 +366,244 @@ def model_maps(zero: int, pairs: set[tuple[int, int]], grid: dict) -> dict[tuple
                           "all": max(lows) + sigma_v <= th or min(highs) - sigma_v > th}
         maps[(data_code, mon_code)] = marks
     return maps
+
+
+# ---- the bus on its own clock: the lane stopped, in reset, and the crossing's latency ----
+
+STILL_REGISTERS = (harness.STATUS, harness.CODES_D, harness.CODES_M, harness.TRIM_D, harness.TRIM_E,
+                   harness.MON_ZERO, harness.PRBS_ERRORS)
+
+
+async def read_or_none(bus: Bus, addr: int) -> int | None:
+    """A register read, None where bus_rdata_o held an unknown bit."""
+    try:
+        return await bus.read(addr)
+    except ValueError:
+        return None
+
+
+async def still_lane(dut, bus: Bus, link: Link) -> int:
+    """Calibrate, lock the CDR at the eye centre, then open it there: the lane's status holds
+    still (the code at CODE_INIT, the loop's flags and words cleared). Returns the lock's cycles."""
+    await calibrate(dut, bus, link)
+    centre = INPUTS["eye_centre"]
+    taken = await lock(dut, bus, centre)
+    await bus.write(harness.CODE_INIT, centre)
+    await bus.write(harness.CTRL, 0)
+    await cycles(dut, WALK_CYCLES)
+    await harness.crossed(dut)
+    return taken
+
+
+def hexes(registers: dict) -> dict:
+    """{address: value} in hex, for a check's detail."""
+    return {f"{a:#04x}": (None if v is None else f"{v:#06x}") for a, v in registers.items()}
+
+
+def lane_status(dut) -> int:
+    """STATUS as the lane's logic holds it now (bit 11, the point ready, is 0 with no scan)."""
+    return (int(dut.u_cal.done_o.value) | int(dut.u_cal.busy_o.value) << 1 | int(dut.u_cal.timeout_o.value) << 2
+            | int(dut.u_cdr.locked_o.value) << 7 | int(dut.u_prbs.locked_o.value) << 8
+            | int(dut.u_scan.busy_o.value) << 9 | int(dut.u_scan.done_o.value) << 10
+            | int(dut.u_scan.point_valid_o.value) << 11 | int(dut.word_valid_o.value) << 12)
+
+
+def snapshot_held(dut) -> bool:
+    """The bus's copy of the snapshot is the lane's last snapshot (rx_bus_cdc's snap_shadow_q and
+    snap_q)."""
+    return int(dut.u_cdc.snap_shadow_q.value) == int(dut.u_cdc.snap_q.value)
+
+
+@cocotb.test()
+async def lane_stopped(dut):
+    """Status read with CK250 halted (the bus's clock runs): STATUS, CODES_D, the other status
+    words and LANE read back known, LANE 0 (no snapshot within ALIVE_BUS_CYCLES, not in reset),
+    the values those of the lane's last snapshot, which the lane held still before the halt; a
+    register written while halted reads back, and reaches the lane when CK250 runs again."""
+    results = Results()
+    link = Link(PARAMS, INPUTS["prbs7"], seed=18)
+    slice_, bus = await start(dut, link)
+    taken = await still_lane(dut, bus, link)
+    before = {addr: await bus.read(addr) for addr in STILL_REGISTERS}
+    running = await bus.read(harness.LANE)
+    results.check("lane_stopped.running", taken > 0 and running == harness.LANE_ALIVE,
+                  f"LANE {running:#x} with CK250 running (CDR locked after {taken} cycles)")
+    slice_.stop()
+    await harness.bus_cycles(dut, 2 * harness.ALIVE_BUS_CYCLES)
+    during = {addr: await read_or_none(bus, addr) for addr in STILL_REGISTERS}
+    lane = await read_or_none(bus, harness.LANE)
+    code = int(dut.u_cdr.code_q.value)
+    results.check("lane_stopped.lane", lane == 0,
+                  f"LANE {lane} with CK250 halted {2 * harness.ALIVE_BUS_CYCLES} bus cycles (0: no snapshot, not in reset)")
+    results.check("lane_stopped.known", None not in during.values(),
+                  f"registers read unknown: {[hex(a) for a, v in during.items() if v is None] or 'none'}")
+    results.check("lane_stopped.status", during[harness.STATUS] == lane_status(dut) == before[harness.STATUS],
+                  f"STATUS {during[harness.STATUS]} halted, {before[harness.STATUS]} before, "
+                  f"the lane's halted flags {lane_status(dut)}")
+    expected = code | ((code + 16) % 64) << 8
+    results.check("lane_stopped.codes_d", during[harness.CODES_D] == expected == before[harness.CODES_D]
+                  and code == INPUTS["eye_centre"],
+                  f"CODES_D {during[harness.CODES_D]} halted, {before[harness.CODES_D]} before, the halted code {code}")
+    results.check("lane_stopped.words", during == before and snapshot_held(dut),
+                  f"status words halted {hexes(during)}, before {hexes(before)}; the bus holds the lane's last "
+                  f"snapshot {snapshot_held(dut)}")
+    await bus.write(harness.MON_THR, 5)
+    got = await bus.read(harness.MON_THR)
+    results.check("lane_stopped.write", got == 5, f"MON_THR {got} read back after a write of 5 with CK250 halted")
+    slice_.start()
+    await cycles(dut, 4)
+    await harness.crossed(dut)
+    lane = await bus.read(harness.LANE)
+    zero = await bus.read(harness.MON_ZERO)
+    tm = (await bus.read(harness.CODES_M)) >> 8 & 127
+    results.check("lane_stopped.resumed", lane == harness.LANE_ALIVE and tm == zero + 5,
+                  f"CK250 running again: LANE {lane}, the monitor's DAC code {tm} (zero {zero} + the offset 5 "
+                  "written while halted)")
+    results.done("lane_stopped")
+
+
+@cocotb.test()
+async def lane_reset(dut):
+    """Reads during the lane's reset (rst_ni low, bus_rst_ni high, CK250 running): LANE 2 (in
+    reset, no snapshot), STATUS and the status words known and those of the last snapshot (the
+    lane held still before the reset); a write during it reads back; after it, the lane's logic
+    starts from its reset (calibration not done) with the settings written before and during
+    the reset (the CDR open, the code walked to CODE_INIT, the monitor's threshold offset)."""
+    results = Results()
+    link = Link(PARAMS, INPUTS["prbs7"], seed=19)
+    _, bus = await start(dut, link)
+    taken = await still_lane(dut, bus, link)
+    before = {addr: await bus.read(addr) for addr in STILL_REGISTERS}
+    dut.rst_ni.value = 0
+    await harness.bus_cycles(dut, 2 * harness.ALIVE_BUS_CYCLES)
+    during = {addr: await read_or_none(bus, addr) for addr in STILL_REGISTERS}
+    lane = await read_or_none(bus, harness.LANE)
+    results.check("lane_reset.lane", lane == harness.LANE_IN_RESET,
+                  f"LANE {lane} in the lane's reset (2: in reset, no snapshot; CDR locked after {taken} cycles before)")
+    results.check("lane_reset.known", None not in during.values(),
+                  f"registers read unknown: {[hex(a) for a, v in during.items() if v is None] or 'none'}")
+    results.check("lane_reset.last_snapshot", during == before and snapshot_held(dut),
+                  f"status in the lane's reset {hexes(during)}, before it {hexes(before)}; the bus holds the "
+                  f"lane's last snapshot {snapshot_held(dut)}")
+    code = (INPUTS["eye_centre"] + 8) % CODES
+    await bus.write(harness.MON_THR, 7)
+    await bus.write(harness.CODE_INIT, code)
+    got = await bus.read(harness.MON_THR)
+    results.check("lane_reset.write", got == 7, f"MON_THR {got} read back after a write of 7 in the lane's reset")
+    dut.rst_ni.value = 1
+    await cycles(dut, WALK_CYCLES + 8)
+    await harness.crossed(dut)
+    lane = await bus.read(harness.LANE)
+    status = await bus.read(harness.STATUS)
+    codes = await bus.read(harness.CODES_D)
+    zero = await bus.read(harness.MON_ZERO)
+    tm = (await bus.read(harness.CODES_M)) >> 8 & 127
+    results.check("lane_reset.after", lane == harness.LANE_ALIVE and status & 1 == 0,
+                  f"after the lane's reset: LANE {lane}, STATUS {status:#06x} (calibration done {status & 1})")
+    results.check("lane_reset.settings_kept", codes == code | ((code + 16) % 64) << 8 and tm == zero + 7,
+                  f"CODES_D {codes:#06x} (CODE_INIT {code} with the CDR open), the monitor's DAC code {tm} "
+                  f"(zero {zero} + the offset 7)")
+    results.done("lane_reset")
+
+
+@cocotb.test()
+async def crossing(dut):
+    """The crossing's latency by count, in bus cycles from a write's edge to the edge of the
+    first read that reports its effect, at 16 writes whose phase against the lane's walks (a
+    spacing of 13 + i bus cycles): a setting (MON_THR, reported by CODES_M's DAC code) and a
+    pulse (PRBS_CLEAR after an injected error, reported by PRBS_ERRORS at 0); the largest of
+    each within CROSSING_BUS_CYCLES (tb/harness.py). Then 16 scans of one point, each started
+    in the bus cycle after a write of SCAN_DWELL: rx_scan starts with the dwell just written
+    (a pulse reaches the lane after the settings written before it), and each scan's point is
+    read ready once (none read twice or skipped)."""
+    results = Results()
+    link = Link(PARAMS, INPUTS["prbs7"], seed=20)
+    slice_, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    await cycles(dut, 64)
+    zero = (await bus.read(harness.MON_ZERO)) & 127
+    edges = {"n": 0}
+
+    async def count():
+        while True:
+            await RisingEdge(dut.bus_clk_i)
+            edges["n"] += 1
+
+    counter = cocotb.start_soon(count())
+    limit = harness.CROSSING_BUS_CYCLES
+
+    async def latency(write, done) -> int | None:
+        """Bus cycles from the write's edge to the first read reporting it, None past 2 * limit."""
+        await write()
+        start_edge = edges["n"]
+        while edges["n"] - start_edge <= 2 * limit:
+            if await done():
+                return edges["n"] - start_edge
+        return None
+
+    settings, pulses = [], []
+    for i in range(16):
+        offset = 3 if i % 2 == 0 else -3
+        got = await latency(lambda: bus.write(harness.MON_THR, offset & 255),
+                            lambda: _tm_is(bus, zero + offset))
+        settings.append(got)
+        await harness.bus_cycles(dut, 13 + i)
+        slice_.flip(Flip(slice_.period + 4, "d0", 1))
+        await cycles(dut, 16)
+        await harness.crossed(dut)
+        counted = await bus.read(harness.PRBS_ERRORS)
+        got = await latency(lambda: bus.write(harness.CTRL, harness.CDR_EN | harness.PRBS_CLEAR),
+                            lambda: _errors_are(bus, 0))
+        pulses.append(got if counted == 1 else None)
+        await harness.bus_cycles(dut, 13 + i)
+    counter.cancel()
+    results.value("crossing_setting_bus_cycles", settings)
+    results.value("crossing_pulse_bus_cycles", pulses)
+    for name, found in (("setting", settings), ("pulse", pulses)):
+        results.check(f"crossing.{name}", taken > 0 and None not in found and max(found) <= limit,
+                      f"bus cycles from the write to its report over 16 writes: {found} (limit {limit})")
+    # A pulse after the settings written before it, and each point read once: 16 scans of one
+    # point, each started by CTRL's scan_start written in the bus cycle after its SCAN_DWELL.
+    starts: list[int] = []
+
+    async def watch_starts():
+        """rx_scan's dwell_i in each cycle that its start_i is high (read mid-cycle)."""
+        while True:
+            await FallingEdge(dut.clk125_o)
+            if int(dut.u_scan.start_i.value):
+                starts.append(int(dut.u_scan.dwell_i.value))
+
+    watcher = cocotb.start_soon(watch_starts())
+    await bus.write(harness.SCAN_PH, 0)
+    await bus.write(harness.SCAN_THR_MIN, 0)
+    await bus.write(harness.SCAN_THR_MAX, 0)
+    read_counts = []
+    for i in range(16):
+        await bus.write(harness.SCAN_DWELL, 1 + i)
+        await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+        read = 0
+        for _ in range(i + 60):  # polls, by count
+            status = await bus.read(harness.STATUS)
+            if (status >> 11) & 1:
+                await bus.read(harness.SCAN_POINT)
+                await bus.read(harness.SCAN_COUNT)
+                read += 1
+            elif (status >> 10) & 1 and read:
+                break
+        read_counts.append(read)
+        await harness.bus_cycles(dut, 5 + i)
+    watcher.cancel()
+    results.check("crossing.pulse_after_settings", starts == list(range(1, 17)),
+                  f"rx_scan's dwell at each scan_start: {starts} (written 1 .. 16 just before each)")
+    results.check("crossing.points_once", read_counts == [1] * 16,
+                  f"points read ready in each scan of one point: {read_counts}")
+    results.done("crossing")
+
+
+async def _tm_is(bus: Bus, tm: int) -> bool:
+    return (await bus.read(harness.CODES_M)) >> 8 & 127 == tm
+
+
+async def _errors_are(bus: Bus, count: int) -> bool:
+    return await bus.read(harness.PRBS_ERRORS) == count

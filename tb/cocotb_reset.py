@@ -1,8 +1,11 @@
-"""The reset test's cocotb test: every output of rx_digital is known (no x or z) at every CK250
+"""The reset test's cocotb tests: every output of rx_digital is known (no x or z) at every CK250
 period from the moment the reset is asserted, through the reset, and for the stated cycles after
 its release, while the registers start the calibration, the CDR and a scan; then once more
-after a second reset in the middle of that activity. Run by tb/run_reset.py, which states the
-outputs (from rtl/rx_digital.sv's port list) and the counts.
+after a second reset in the middle of that activity (reset_known: both domains' resets at the
+start, the lane's alone the second time). domain_resets resets each clock domain alone and both
+together, with reads during each reset, and watches bus_rdata_o on the bus clock's edges too.
+It runs first, from the simulator's power-up. Run by tb/run_reset.py, which states the outputs
+(from rtl/rx_digital.sv's port list) and the counts.
 """
 
 from __future__ import annotations
@@ -48,6 +51,96 @@ async def exercise(dut, bus: Bus) -> None:
     for addr in (harness.STATUS, harness.PRBS_ERRORS, harness.CODES_D, harness.CODES_M,
                  harness.SCAN_POINT, harness.SCAN_COUNT):
         await bus.read(addr)
+
+
+async def raw_reads(dut, addrs: list[int], rounds: int) -> None:
+    """Reads driven on the bus's pins whatever its reset (bus_rdata_o is watched, not read)."""
+    for _ in range(rounds):
+        for addr in addrs:
+            await FallingEdge(dut.bus_clk_i)
+            dut.bus_addr_i.value = addr
+            dut.bus_re_i.value = 1
+            await FallingEdge(dut.bus_clk_i)
+            dut.bus_re_i.value = 0
+
+
+async def watch_bus(dut, periods: int, tally: dict[str, int]) -> None:
+    """bus_rdata_o at each of the bus clock's falling edges, for about `periods` CK250 periods
+    (two bus cycles a period), adding unknown bits to tally under bus_rdata_o@bus."""
+    for _ in range(periods // 2):
+        await FallingEdge(dut.bus_clk_i)
+        await Timer(1, unit="ps")
+        for name, count in unknown_bits(dut, ["bus_rdata_o"]).items():
+            tally[f"{name}@bus"] = tally.get(f"{name}@bus", 0) + count
+
+
+READS = [harness.STATUS, harness.CODES_D, harness.SCAN_COUNT, harness.LANE, harness.CDR_KP]
+
+
+@cocotb.test()
+async def domain_resets(dut):
+    """Each domain's reset alone and both together, with reads during each: every output known
+    (bus_rdata_o among them, watched also on the bus clock's falling edges) at every CK250
+    period through each reset and the stated periods after its release, the registers setting
+    the logic going after each. In turn: both resets from the start; the lane's alone (rst_ni
+    low, bus_rst_ni high); the bus's alone (bus_rst_ni low, the lane running); both at once.
+    Where both are held, the bus's is released first and the bus read while the lane's is still
+    held (the words then read the crossing's reset, no snapshot having come)."""
+    results = Results()
+    names = INPUTS["outputs"]
+    counts = INPUTS["counts"]
+    link = Link(INPUTS["params"], INPUTS["prbs7"], seed=22)
+    dut.rst_ni.value = 0
+    bus = Bus(dut, held=None)  # bus_rst_ni low until the first held() releases it
+    slice_ = Slice(dut, link)
+    slice_.start()
+    await Timer(1, unit="ns")
+    tally: dict[str, int] = {}
+    samples = 0
+
+    async def checked(periods: int) -> None:
+        """Outputs watched over `periods` CK250 periods, with reads driven on the bus's pins."""
+        nonlocal samples
+        reads = cocotb.start_soon(raw_reads(dut, READS, periods))
+        bus_watch = cocotb.start_soon(watch_bus(dut, periods, tally))
+        samples += await watch(dut, names, periods, tally)
+        reads.cancel()
+        bus_watch.cancel()
+        dut.bus_re_i.value = 0
+
+    async def held(lane: bool, bus_domain: bool) -> None:
+        """The resets asked for held low over reset_periods, with reads during them; with both,
+        the bus's released first and read over reset_periods more while the lane's is held."""
+        if lane:
+            dut.rst_ni.value = 0
+        if bus_domain:
+            dut.bus_rst_ni.value = 0
+        await checked(counts["reset_periods"])
+        if bus_domain:
+            await bus.reset(0)  # release, and the bus's synchroniser
+        if lane and bus_domain:
+            await checked(counts["reset_periods"])
+        dut.rst_ni.value = 1
+
+    async def after() -> None:
+        nonlocal samples
+        exercising = cocotb.start_soon(exercise(dut, bus))
+        bus_watch = cocotb.start_soon(watch_bus(dut, counts["after_periods"], tally))
+        samples += await watch(dut, names, counts["after_periods"], tally)
+        exercising.cancel()
+        bus_watch.cancel()
+        dut.bus_we_i.value = 0
+        dut.bus_re_i.value = 0
+
+    for lane, bus_domain in ((True, True), (True, False), (False, True), (True, True)):
+        await held(lane, bus_domain)
+        await after()
+    results.value("unknown_domains", tally)
+    results.value("samples_domains", samples)
+    results.check("domain_resets.known", not tally,
+                  f"{samples} samples of {len(names)} outputs over both, lane, bus and both resets; unknown bits: "
+                  f"{tally or 'none'}")
+    results.done("domain_resets")
 
 
 @cocotb.test()

@@ -82,6 +82,7 @@ async def cdr_run(dut):
                 run=run_s, seed=INPUTS.get("seed", 1), start=1.0)  # the ramp waits for the run
     slice_, bus, found = await bring_up(dut, link)
     await bus.write(harness.CTRL, harness.CDR_EN | harness.PRBS_CLEAR)
+    await harness.crossed(dut)  # the clear reaches the checker before the run's first record
     await cycles(dut, 1)
     link.start = link.time
     updates = int(round(run_s / 8e-9))

@@ -5,8 +5,10 @@ The slice, one CK250 period (4 ns) at a time: CK250 rises, and the nibbles that 
 for this period are driven (the demuxes load on CK4 rising); 2 ns later CK250 falls (the
 gearbox reads the nibbles) and the codes that the logic drives now are read and handed to the
 link, which makes the next period's nibbles. So a code reaches the samplers one period after
-it is read, as the interpolators' retiming does. The register bus is driven half a 125 MHz
-cycle before the edge that takes it.
+it is read, as the interpolators' retiming does. The register bus runs on its own clock,
+bus_clk_i, which Bus drives free-running at BUS_PERIOD_PS (7.97 ns: near the SoC's 8 ns and no
+multiple of CK250's 4 ns, so the bus's phase against the lane's walks 30 ps a cycle, a whole
+8 ns turn in 267 cycles); the bus is driven half a bus cycle before the edge that takes it.
 
 Units: SI (s) in the link, ns in the simulator's timers.
 """
@@ -20,7 +22,8 @@ import pickle
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 import pi_controls
 from model.link import Codes, Link
@@ -40,7 +43,21 @@ def pi_code(dut, port: str) -> int:
 CTRL, CDR_KP, CDR_KI, CODE_INIT, MON_PH, MON_THR = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 SCAN_PH, SCAN_THR_MIN, SCAN_THR_MAX, SCAN_STEP, SCAN_DWELL = 0x06, 0x07, 0x08, 0x09, 0x0A
 STATUS, PRBS_ERRORS, CODES_D, CODES_M, TRIM_D, TRIM_E = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15
-MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT = 0x16, 0x17, 0x18, 0x19
+MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT, LANE = 0x16, 0x17, 0x18, 0x19, 0x1A
+LANE_ALIVE, LANE_IN_RESET = 1, 2  # LANE's bits
+
+BUS_PERIOD_PS = 7970  # the bus clock's period (see the module's docstring)
+BUS_RESET_CYCLES = 4  # bus cycles that Bus holds bus_rst_ni low when it starts
+BUS_SYNC_CYCLES = 3   # bus cycles after bus_rst_ni rises before Bus drives the bus (rx_digital's
+                      # bus reset synchroniser releases on the second)
+# The crossing's latency (rtl/rx_bus_cdc.sv, L a lane and B a bus cycle): a pulse written reaches
+# the lane's logic within 12 L + 9 B, a setting within 8 L + 5 B; a word reaches the bus within
+# 4 L + 8 B of its change, a flag within 1 L + 3 B. A check that reads a status register for
+# the effect of a control it wrote waits CROSSING_BUS_CYCLES bus cycles after the write (and
+# after whatever the lane must do): 12 L + 9 B, 2 L of the lane's own reaction, 4 L + 8 B back,
+# 18 L + 17 B = 35.1 bus cycles at these clocks.
+CROSSING_BUS_CYCLES = 40
+ALIVE_BUS_CYCLES = 32  # LANE[0] falls this many bus cycles after the last snapshot (rx_bus_cdc)
 CAL_START, CDR_EN, SCAN_START, PRBS31, PRBS_CLEAR = 1, 2, 4, 8, 16
 
 
@@ -94,7 +111,11 @@ class Flip:
 
 
 class Slice:
-    """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives."""
+    """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives. One Slice
+    drives CK250 at a time: starting one stops the one before it; stop() halts CK250 (low) and
+    start() resumes it where it stopped."""
+
+    _running = None  # the task of the Slice that drives CK250
 
     def __init__(self, dut, link: Link):
         self.dut = dut
@@ -102,6 +123,7 @@ class Slice:
         self.period = 0
         self.flips: dict[int, list[Flip]] = {}
         self._task = None
+        self._nibbles = None  # the next period's nibbles, kept over a stop
 
     def codes(self) -> Codes:
         values = [pi_code(self.dut, name) if name in PI_PORTS else int(getattr(self.dut, name).value)
@@ -113,7 +135,7 @@ class Slice:
 
     async def _clock(self) -> None:
         dut = self.dut
-        nibbles = self.link.step(Codes(0, 16, 0))
+        nibbles = self._nibbles if self._nibbles is not None else self.link.step(Codes(0, 16, 0))
         while True:
             for flip in self.flips.pop(self.period, []):
                 setattr(nibbles, flip.field, getattr(nibbles, flip.field) ^ flip.mask)
@@ -125,7 +147,7 @@ class Slice:
             dut.mq_i.value = nibbles.mon
             await Timer(HALF_PERIOD_NS, unit="ns")
             dut.clk250_i.value = 0
-            nibbles = self.link.step(self.codes_or_rest())
+            nibbles = self._nibbles = self.link.step(self.codes_or_rest())
             self.period += 1
             await Timer(HALF_PERIOD_NS, unit="ns")
 
@@ -140,36 +162,83 @@ class Slice:
         return self.codes()
 
     def start(self) -> None:
-        self._task = cocotb.start_soon(self._clock())
+        if Slice._running is not None and not Slice._running.done():
+            Slice._running.cancel()
+        self._task = Slice._running = cocotb.start_soon(self._clock())
+
+    def stop(self) -> None:
+        """Halt CK250 now, driven low (a high phase under way ends early); start() resumes
+        with the nibbles of the next period."""
+        if self._task is not None and not self._task.done():
+            self._task.cancel()
+        self.dut.clk250_i.value = 0
 
 
 class Bus:
-    """The register bus of rx_regs, driven on clk125's falling edge, taken on its rising edge."""
+    """The register bus of rx_regs on its own clock: Bus drives bus_clk_i free-running (one
+    clock a simulation, started by the first Bus of a test) and bus_rst_ni, which it holds low
+    for BUS_RESET_CYCLES when it starts (the registers take their reset values); the bus is
+    driven on bus_clk_i's falling edge and taken on its rising edge. write and read wait for the
+    bus's reset to end. held=None keeps bus_rst_ni low until reset() releases it."""
 
-    def __init__(self, dut):
+    _clock_task = None
+
+    def __init__(self, dut, held: int | None = BUS_RESET_CYCLES):
         self.dut = dut
         dut.bus_addr_i.value = 0
         dut.bus_wdata_i.value = 0
         dut.bus_we_i.value = 0
         dut.bus_re_i.value = 0
+        dut.bus_rst_ni.value = 0
+        if Bus._clock_task is None or Bus._clock_task.done():
+            Bus._clock_task = Clock(dut.bus_clk_i, BUS_PERIOD_PS, "ps").start()
+        self._up = Event()
+        if held is not None:
+            cocotb.start_soon(self._release(held))
+
+    async def _release(self, held: int) -> None:
+        await bus_cycles(self.dut, held)
+        self.dut.bus_rst_ni.value = 1
+        await bus_cycles(self.dut, BUS_SYNC_CYCLES)
+        self._up.set()
+
+    async def reset(self, held: int = BUS_RESET_CYCLES) -> None:
+        """Reset the bus's domain alone: bus_rst_ni low for `held` bus cycles, then released."""
+        self._up.clear()
+        self.dut.bus_rst_ni.value = 0
+        await self._release(held)
 
     async def write(self, addr: int, data: int) -> None:
         dut = self.dut
-        await FallingEdge(dut.clk125_o)
+        await self._up.wait()
+        await FallingEdge(dut.bus_clk_i)
         dut.bus_addr_i.value = addr
         dut.bus_wdata_i.value = data & 0xFFFF
         dut.bus_we_i.value = 1
-        await FallingEdge(dut.clk125_o)
+        await FallingEdge(dut.bus_clk_i)
         dut.bus_we_i.value = 0
 
     async def read(self, addr: int) -> int:
         dut = self.dut
-        await FallingEdge(dut.clk125_o)
+        await self._up.wait()
+        await FallingEdge(dut.bus_clk_i)
         dut.bus_addr_i.value = addr
         dut.bus_re_i.value = 1
-        await FallingEdge(dut.clk125_o)
+        await FallingEdge(dut.bus_clk_i)
         dut.bus_re_i.value = 0
         return int(dut.bus_rdata_o.value)
+
+
+async def bus_cycles(dut, count: int) -> None:
+    """Wait count rising edges of bus_clk_i."""
+    for _ in range(count):
+        await RisingEdge(dut.bus_clk_i)
+
+
+async def crossed(dut) -> None:
+    """Wait the crossing's stated latency, CROSSING_BUS_CYCLES bus cycles: a status read after
+    it shows the effect of the controls written before it."""
+    await bus_cycles(dut, CROSSING_BUS_CYCLES)
 
 
 async def cycles(dut, count: int) -> None:

@@ -22,7 +22,8 @@ from model.link import eye_centre  # noqa: E402
 from patterns import prbs31  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "scan"]
+TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "scan", "lane_stopped", "lane_reset",
+         "crossing"]
 
 
 def main() -> int:

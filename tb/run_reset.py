@@ -1,8 +1,11 @@
 """The reset test (signoff bench `reset`): rx_digital in Icarus, every output checked for x or z
 at every CK250 period through a reset, the stated periods after it (with the calibration, the
 CDR and a scan started from the registers), a second reset in the middle of that and the same
-periods after it. Prints `unknown_outputs = N`: output bits found unknown, summed over the
-samples. The outputs are rtl/rx_digital.sv's output ports, read from its port list.
+periods after it (cocotb_reset.reset_known); then each clock domain's reset alone and both
+together, with bus reads during each, bus_rdata_o also checked at each bus clock's fall
+(cocotb_reset.domain_resets). Prints `unknown_outputs = N`: output bits found unknown, summed
+over the samples of both tests. The outputs are rtl/rx_digital.sv's output ports, read from its
+port list.
 
 Works in $SIGNOFF_DIR (else build/rtl/reset); exits non-zero, naming the cause, when the RTL does
 not build, the simulation cannot run or the test stops before its end.
@@ -25,12 +28,14 @@ from prbs import prbs7  # noqa: E402
 
 COUNTS = {"reset_periods": 16,     # CK250 periods in reset (64 ns), each checked
           "after_periods": 4000}   # CK250 periods after each release (16 us, 2000 cycles at 125 MHz)
+TESTS = ["reset_known", "domain_resets"]
 
 
 def output_ports(path: Path = ROOT / "rtl" / "rx_digital.sv") -> list[str]:
     """The output ports of rx_digital, from its port list; none found is an error."""
     text = path.read_text()
-    header = text[text.index("module rx_digital"):text.index(");")]
+    start = text.index("module rx_digital")
+    header = text[start:text.index(");", start)]
     names = re.findall(r"^\s*output\s+logic\s*(?:\[[^\]]*\]\s*)?(\w+)", header, re.M)
     if not names:
         raise sim.SimError(f"no output ports found in {path}")
@@ -45,19 +50,25 @@ def main() -> int:
         params, _ = inputs.bench_params()
         recorded = sim.simulate(folder, "cocotb_reset", {"params": params, "prbs7": prbs7(127),
                                                          "outputs": names, "counts": COUNTS},
-                                expect=["reset_known"])
+                                expect=TESTS)
     except sim.SimError as error:
         print(f"reset test failed: {error}", file=sys.stderr)
         return 1
-    if "reset_known" not in recorded.done or "unknown" not in recorded.values:
-        print("reset test failed: the test stopped before its end", file=sys.stderr)
+    if any(name not in recorded.done for name in TESTS) or \
+            not all(key in recorded.values for key in ("unknown", "unknown_domains")):
+        print("reset test failed: a test stopped before its end", file=sys.stderr)
         return 1
     for check in recorded.checks:
         print(f"{'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
     print(f"outputs = {len(names)}")
-    print(f"samples = {recorded.values['samples']}")
+    print(f"samples = {recorded.values['samples'] + recorded.values['samples_domains']}")
     print(f"seconds = {time.time() - started:.1f}")
-    print(f"unknown_outputs = {sum(recorded.values['unknown'].values())}")
+    unknown = sum(recorded.values["unknown"].values()) + sum(recorded.values["unknown_domains"].values())
+    print(f"unknown_outputs = {unknown}")
+    broken = [check for check in recorded.checks if check["name"] == "rtl_rules" and not check["passed"]]
+    if broken:
+        print(f"reset test failed: {broken[0]['detail']}", file=sys.stderr)
+        return 1
     return 0
 
 

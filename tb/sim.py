@@ -3,7 +3,9 @@
 build(folder) compiles rtl/*.sv (iverilog -g2012, timescale 1 ns / 1 ps) into folder/sim_build;
 simulate(folder, module, inputs) pickles the bench's inputs for the test module, runs it with
 a fixed seed, and returns what it recorded (tb/harness.py Results): checks, values and the
-tests that finished. A simulator that fails, or a test that records no end, raises SimError.
+tests that finished, and a failed check `rtl_rules` when the simulator's log holds a broken rule
+of the RTL (its immediate assertions print and go on). A simulator that fails, or a test that
+records no end, raises SimError.
 """
 
 from __future__ import annotations
@@ -12,11 +14,12 @@ import dataclasses
 import json
 import os
 import pickle
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan",
-       "rx_regs", "rx_pi_ctl", "rx_digital"]
+       "rx_regs", "rx_bus_cdc", "rx_pi_ctl", "rx_digital"]
 TOP = "rx_digital"
 SEED = 1  # the simulator's seed (the link has its own)
 
@@ -33,6 +36,17 @@ class Recorded:
 
     def failures(self) -> list[dict]:
         return [check for check in self.checks if not check["passed"]]
+
+
+def broken_rules(log: Path) -> list[str]:
+    """The lines of a simulator's log that report a broken rule of the RTL: Icarus prints a
+    failed immediate assertion's $error as `ERROR: FILE:LINE: MODULE rule N: ..`. A missing log
+    raises SimError."""
+    log = Path(log)
+    if not log.is_file():
+        raise SimError(f"the simulation left no log ({log})")
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()
+            if re.match(r"ERROR: \S+:\d+: rx_\w+ rule \d+", line)]
 
 
 def sources() -> list[Path]:
@@ -89,6 +103,12 @@ def simulate(folder: Path, module: str, inputs: dict, testcase: str | None = Non
             recorded.values[record["name"]] = record["value"]
         elif record["kind"] == "done":
             recorded.done.append(record["name"])
+    # The RTL's numbered rules are immediate assertions that print an ERROR line and go on: any
+    # one broken fails the run as a check of its own.
+    broken = broken_rules(folder / f"{module}.log")
+    if broken:
+        recorded.checks.append({"kind": "check", "name": "rtl_rules", "passed": False,
+                                "detail": f"{len(broken)} rule assertions of the RTL failed; first: {broken[0]}"})
     missing = [name for name in (expect or []) if name not in recorded.done]
     if missing:
         recorded.checks.append({"kind": "check", "name": "finished", "passed": False,

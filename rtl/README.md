@@ -8,9 +8,10 @@
 | rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
 | rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag |
 | rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI |
-| rx_regs.sv | the register block and its bus (the register map is in its header) |
+| rx_regs.sv | the register block and its bus, on the bus's own clock (the register map is in its header) |
+| rx_bus_cdc.sv | the crossing between the bus's clock and the lane's: settings, pulses, status flags and the status snapshot (its header names every crossing flop and states the latency) |
 | rx_pi_ctl.sv | an interpolator's code decoded into its 18 control bits, from flops (used three times) |
-| rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), reset synchronisers |
+| rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), both domains' reset synchronisers, the crossing's structs |
 
 Each file's header states its rules; the numbered rules stand beside the logic as immediate
 assertions inside `ifndef SYNTHESIS`, checked in every simulation.
@@ -18,23 +19,35 @@ assertions inside `ifndef SYNTHESIS`, checked in every simulation.
 Clocks, as the flow must time them: CK250 (clk250_i, 4 ns) clocks the gearbox's input register
 on its falling edge, the divider and the first reset synchroniser on its rising edge; clk125 is
 a generated clock, CK250 divided by two by the flop clk125_q (on CK250 rising), and clocks
-everything else. The gearbox's slot B is written on a CK250 falling edge 2 ns before the
-clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns.
+the rest of the lane. The gearbox's slot B is written on a CK250 falling edge 2 ns before the
+clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns. bus_clk_i (the SoC's
+125 MHz, asynchronous to CK250) clocks rx_regs, the bus side of rx_bus_cdc and the bus's reset
+synchroniser; the two domains meet only in rx_bus_cdc, whose crossings (2-flop synchronisers
+`*_sync_q`, the settings' `set_hold_q` to `set_lane_q` and the snapshot's `snap_q` to
+`snap_shadow_q`) are timed as bounded paths of one destination period, not as false paths.
 
 Lint, from the project's root (all three clean on this tree):
 
     iverilog -g2012 -Wall -o /tmp/rx_digital.vvp -s rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_bus_cdc.sv \
+      rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     verilator --lint-only -Wall --top-module rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_bus_cdc.sv \
+      rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     yosys -p "read_slang --top rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv rtl/rx_trim_search.sv \
-      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv; \
+      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_bus_cdc.sv rtl/rx_pi_ctl.sv \
+      rtl/rx_digital.sv; \
       hierarchy -check -top rx_digital; proc; check -assert"
 
 Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
 - `signoff sim signoff/lane.toml logic`: tb/run_logic.py, the self-checking bench (checks and
-  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`.
-- `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N`.
+  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`; a broken numbered rule
+  of the RTL in the simulator's log is a failed check of its own (tb/sim.py).
+- `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N` (both
+  domains' resets, each alone and together, with reads during them).
+- The benches drive bus_clk_i free-running at 7.97 ns, asynchronous to CK250 (tb/harness.py's
+  Bus), and wait the crossing's stated latency, by count, before a status read that reports a
+  control they wrote (harness.CROSSING_BUS_CYCLES).
 - tb/train.py: `train(params, folder)` and `cdr_run(params, ppm, ramp_s, bits, folder)` for the
   lane and model benches.
 - tests/faults/logic_pd_sign.patch: the phase detector's sign reversed; the logic bench fails on it.
