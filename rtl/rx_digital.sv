@@ -1,5 +1,6 @@
 // rx_digital: the logic of the receiver slice (top). Gearbox, CDR, offset calibration, PRBS
-// checker, eye scan and the register block, between rx_slice's nibbles and the user's bus.
+// checker, eye scan, the monitor's alignment check and the register block, between rx_slice's
+// nibbles and the user's bus.
 //
 // Ports (rx_slice's names in brackets):
 //   clk250_i          [CK250] sampler D0's divided clock, 250 MHz
@@ -87,6 +88,7 @@ module rx_digital (
 
   // ---- registers ----
   logic        cal_start, cdr_en, scan_start, prbs_sel, prbs_clear, scan_ack;
+  logic        prbs_invert, mon_aligned, mon_misaligned, scan_refused;
   logic [15:0] cdr_kp, cdr_ki, scan_dwell;
   logic [5:0]  code_init;
   logic signed [5:0] mon_ph_idle, scan_ph_min, scan_ph_max, mon_ph, point_ph;
@@ -106,7 +108,8 @@ module rx_digital (
     .clk_i(clk125_q), .rst_ni(rst125_n),
     .bus_addr_i, .bus_wdata_i, .bus_we_i, .bus_re_i, .bus_rdata_o,
     .cal_start_o(cal_start), .cdr_en_o(cdr_en), .scan_start_o(scan_start),
-    .prbs_sel_o(prbs_sel), .prbs_clear_o(prbs_clear), .cdr_kp_o(cdr_kp), .cdr_ki_o(cdr_ki),
+    .prbs_sel_o(prbs_sel), .prbs_clear_o(prbs_clear), .prbs_invert_o(prbs_invert),
+    .cdr_kp_o(cdr_kp), .cdr_ki_o(cdr_ki),
     .code_init_o(code_init), .mon_ph_o(mon_ph_idle), .mon_thr_o(mon_thr_idle),
     .scan_ph_min_o(scan_ph_min), .scan_ph_max_o(scan_ph_max),
     .scan_thr_min_o(scan_thr_min), .scan_thr_max_o(scan_thr_max),
@@ -118,7 +121,8 @@ module rx_digital (
     .pid_i(pid), .pie_i(pie), .pim_i(pim_q), .tm_i(tm_q),
     .td0_i(td0), .td1_i(td1), .te0_i(te0), .te1_i(te1), .mon_zero_i(cal_tm),
     .cdr_freq_i(cdr_freq), .point_valid_i(point_valid), .point_ph_i(point_ph),
-    .point_thr_i(point_thr), .point_count_i(point_count));
+    .point_thr_i(point_thr), .point_count_i(point_count),
+    .mon_aligned_i(mon_aligned), .mon_misaligned_i(mon_misaligned), .scan_refused_i(scan_refused));
 
   // ---- the loops ----
   rx_cdr u_cdr (
@@ -134,7 +138,7 @@ module rx_digital (
     .busy_o(cal_busy), .done_o(cal_done), .timeout_o(cal_timeout));
 
   rx_prbs_check u_prbs (
-    .clk_i(clk125_q), .rst_ni(rst125_n), .sel_i(prbs_sel), .clear_i(prbs_clear),
+    .clk_i(clk125_q), .rst_ni(rst125_n), .sel_i(prbs_sel), .invert_i(prbs_invert), .clear_i(prbs_clear),
     .data_i(data), .valid_i(valid), .errors_o(prbs_errors), .locked_o(prbs_locked));
 
   rx_scan u_scan (
@@ -143,9 +147,17 @@ module rx_digital (
     .thr_min_i(scan_thr_min), .thr_max_i(scan_thr_max), .thr_step_i(scan_thr_step),
     .dwell_i(scan_dwell), .mon_ph_idle_i(mon_ph_idle), .mon_thr_idle_i(mon_thr_idle),
     .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid), .ack_i(scan_ack),
-    .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done),
+    .mon_misaligned_i(mon_misaligned),
+    .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done), .refused_o(scan_refused),
     .point_valid_o(point_valid), .point_ph_o(point_ph), .point_thr_o(point_thr),
     .point_count_o(point_count));
+
+  // The monitor's nibble against D0's (rx_mon_align), at phase offset 0 and the trimmed zero.
+  rx_mon_align u_align (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .rearm_i(cal_start), .cal_done_i(cal_done),
+    .cdr_locked_i(cdr_locked), .scan_busy_i(scan_busy), .mon_ph_i(mon_ph), .tm_i(tm_q),
+    .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid),
+    .aligned_o(mon_aligned), .misaligned_o(mon_misaligned));
 
   // ---- the monitor's codes, registered toward the slice ----
   // While the calibration runs its search drives the monitor's DAC; after it, the scan (the

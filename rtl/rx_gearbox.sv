@@ -9,6 +9,20 @@
 //   CK250 falling T+2   clk125_i high: slot A takes period A's nibbles
 //   CK250 falling T+6   clk125_i low:  slot B takes period B's nibbles
 //   clk125_i rising T+8 the word {B, A} is registered (slot B has half a CK250 period, 2 ns)
+// The slot select is not clk125_i itself but the gearbox's own toggle flop slot_sel_q on CK250
+// falling (clk125_i used as data would reach the select through clk125's own clock tree, a
+// path the flow times from clk125's generated source, half a CK250 period after its tree).
+// slot_sel_q is reset with clk125_q (rx_digital: both by rst250_ni, released on a CK250 rising
+// edge R0, after which clk125_q first rises at R0 + 4 ns) to clk125_q's reset value 0, and
+// toggles at every CK250 falling edge: at R0 + 2 ns both are 0, at R0 + 6 ns both 1, and so
+// on, so slot_sel_q equals clk125_i at every capture (rule 3). It is SelCopies flops, each
+// selecting five of slot A's bits, so that no select drives more than a few. Slot A takes the
+// nibbles only where slot_sel_q is high; slot B takes them at every capture, so that at a
+// clk125 rising edge it holds those of the capture just before it (clk125_i low), and the
+// select drives slot A alone. No latency is added: the word reads the same captures as before.
+// filled_q[0] is set at a slot A capture that follows a slot B capture. The slots' flops into
+// the word are wires, half a CK250 period (2 ns) for slot B; slot A's are written 6 ns ahead,
+// but a timer that is not told so sees 2 ns there too (they are clocked at every falling edge).
 //
 // The word, bit 0 the earliest UI (rx_slice's nibble order, one CK250 period):
 //   data_o[8p + 2k]     = D0Qk of period p (p = 0 for A, 1 for B), data_o[8p + 2k + 1] = D1Qk
@@ -34,24 +48,32 @@ module rx_gearbox (
 
   localparam int unsigned NibbleBits = 4;
   localparam int unsigned SlotBits = 5 * NibbleBits;
+  localparam int unsigned SelCopies = 4;  // copies of the slot select
+  localparam int unsigned SelBits = SlotBits / SelCopies;  // slot A's bits each selects
 
   // One CK250 period's 20 bits: {MQ, E1Q, E0Q, D1Q, D0Q}.
-  logic [SlotBits-1:0] slot_a_q, slot_b_q;
-  logic [1:0]          filled_q;  // the slots written since reset: bit 0 slot A, bit 1 slot B
+  logic [SlotBits-1:0] slot_a_q, slot_b_q, slot_in;
+  assign slot_in = {mq_i, e1q_i, e0q_i, d1q_i, d0q_i};
+  logic [1:0]          filled_q;    // written since reset: bit 1 slot B, bit 0 slot A after B
+  logic [SelCopies-1:0] slot_sel_q; // 1: this CK250 falling edge writes slot A (clk125_i high)
 
-  // The 250 MHz input register, on CK250 falling (exception: the only falling-edge and the only
-  // 250 MHz flops of the logic; the nibbles are stable then, 2 ns after CK250 rises).
+  // The 250 MHz input register, on CK250 falling (exception: the only falling-edge flops of the
+  // logic, and with rx_digital's divider and first reset synchroniser its only 250 MHz flops;
+  // the nibbles are stable then, 2 ns after CK250 rises).
   always_ff @(negedge clk250_i or negedge rst250_ni) begin
     if (!rst250_ni) begin
-      slot_a_q <= '0;
-      slot_b_q <= '0;
-      filled_q <= '0;
-    end else if (clk125_i) begin
-      slot_a_q    <= {mq_i, e1q_i, e0q_i, d1q_i, d0q_i};
-      filled_q[0] <= 1'b1;
+      slot_sel_q <= '0;  // clk125_q's reset value, and its value at the first capture
+      slot_a_q   <= '0;
+      slot_b_q   <= '0;
+      filled_q   <= '0;
     end else begin
-      slot_b_q    <= {mq_i, e1q_i, e0q_i, d1q_i, d0q_i};
-      filled_q[1] <= 1'b1;
+      slot_sel_q <= ~slot_sel_q;
+      slot_b_q   <= slot_in;
+      for (int c = 0; c < SelCopies; c++) begin
+        if (slot_sel_q[c]) slot_a_q[c*SelBits +: SelBits] <= slot_in[c*SelBits +: SelBits];
+      end
+      if (slot_sel_q[0]) filled_q[0] <= filled_q[1];
+      else               filled_q[1] <= 1'b1;
     end
   end
 
@@ -88,7 +110,7 @@ module rx_gearbox (
       data_q  <= {data8(slot_b_q), data8(slot_a_q)};
       edge_q  <= {edge8(slot_b_q), edge8(slot_a_q)};
       mon_q   <= {slot_b_q[SlotBits-1 -: NibbleBits], slot_a_q[SlotBits-1 -: NibbleBits]};
-      valid_q <= &filled_q;
+      valid_q <= filled_q[0];
     end
   end
 
@@ -99,10 +121,12 @@ module rx_gearbox (
 
 `ifndef SYNTHESIS
   // Rules of the gearbox, checked in simulation:
-  // Rule #1: slot A is written only while clk125_i is high, slot B only while it is low, so the
-  //          word {B, A} is in time order (checked by construction above; here: clk125_i is
-  //          never unknown at a capture).
+  // Rule #1: slot A is written only while clk125_i is high, and slot B last before a clk125
+  //          rising edge while it is low, so the word {B, A} is in time order (by rule 3; here:
+  //          clk125_i is never unknown at a capture).
   // Rule #2: once valid, it stays valid until reset.
+  // Rule #3: the slot select slot_sel_q equals clk125_i at every capture (CK250 falling), the
+  //          first one after reset included.
   logic chk250_q, chk125_q, valid_seen_q;
   always_ff @(negedge clk250_i or negedge rst250_ni) begin
     if (!rst250_ni) chk250_q <= 1'b0;
@@ -120,6 +144,11 @@ module rx_gearbox (
   always @(negedge clk250_i) begin
     if (chk250_q) begin
       Rule1_clk125_known: assert (!$isunknown(clk125_i)) else $error("rx_gearbox rule 1: clk125 unknown at a capture");
+    end
+    // In reset both are held at 0, so the rule holds there too, and at the first capture.
+    if (chk250_q || !$isunknown(clk125_i)) begin
+      Rule3_select: assert (slot_sel_q === {SelCopies{clk125_i}})
+        else $error("rx_gearbox rule 3: slot select %b, clk125 %b at a capture", slot_sel_q, clk125_i);
     end
   end
   always @(posedge clk125_i) begin

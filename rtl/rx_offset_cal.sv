@@ -5,7 +5,9 @@
 //   E0: edge_i[0, 2, .., 14]   E1: edge_i[1, 3, .., 15]     MON: mon_i[7:0]
 // Time-out after 40 steps (160 for the monitor); a sampler that times out is flagged in
 // timeout_o and the other four end as usual. done_o: all five searches have ended.
-// The longest search is 160 steps of 9 cycles: 1440 cycles, 11.5 us.
+// The longest search is 160 steps of 9 cycles: 1440 cycles, 11.5 us. No latency is added for
+// timing at 125 MHz: rx_trim_search registers what a step needs during its settling, and keeps
+// its 9 cycles a step.
 module rx_offset_cal (
   input  logic        clk_i,     // 125 MHz
   input  logic        rst_ni,

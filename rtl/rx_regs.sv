@@ -7,7 +7,8 @@
 //  addr  name           bits                                                    reset
 //  0x00  CTRL           [0] cal_start (write 1: a pulse, reads 0)                 0
 //                       [1] cdr_en   [2] scan_start (pulse)   [3] prbs_sel (1: PRBS31)
-//                       [4] prbs_clear (pulse)
+//                       [4] prbs_clear (pulse)   [5] prbs_invert (a level: the checker
+//                       inverts the received bits, for a swapped pair)
 //  0x01  CDR_KP         proportional gain, 2^-16 code a vote                       16384
 //  0x02  CDR_KI         integral gain, 2^-16 code a update a vote                  64
 //  0x03  CODE_INIT      [5:0] the data code while the CDR is off, its start        0
@@ -20,7 +21,10 @@
 //  0x0a  SCAN_DWELL     words a point                                              16
 //  0x10  STATUS (ro)    [0] cal_done [1] cal_busy [6:2] cal time-outs D0 D1 E0 E1 MON
 //                       [7] cdr_locked [8] prbs_locked [9] scan_busy [10] scan_done
-//                       [11] scan point ready [12] word valid
+//                       [11] scan point ready [12] word valid [13] mon_aligned (the
+//                       alignment check found the monitor's nibble in line with D0's)
+//                       [14] mon_misaligned (found it off) [15] scan_refused (the last
+//                       scan start was refused: the monitor misaligned)
 //  0x11  PRBS_ERRORS    the checker's error count (saturating)
 //  0x12  CODES_D (ro)   [5:0] data code, [13:8] edge code
 //  0x13  CODES_M (ro)   [5:0] monitor code, [14:8] monitor DAC code
@@ -44,6 +48,7 @@ module rx_regs (
   output logic        scan_start_o,
   output logic        prbs_sel_o,
   output logic        prbs_clear_o,
+  output logic        prbs_invert_o,
   output logic [15:0] cdr_kp_o,
   output logic [15:0] cdr_ki_o,
   output logic [5:0]  code_init_o,
@@ -80,7 +85,10 @@ module rx_regs (
   input  logic        point_valid_i,
   input  logic signed [5:0] point_ph_i,
   input  logic signed [7:0] point_thr_i,
-  input  logic [15:0] point_count_i
+  input  logic [15:0] point_count_i,
+  input  logic        mon_aligned_i,
+  input  logic        mon_misaligned_i,
+  input  logic        scan_refused_i
 );
 
   localparam logic [5:0] AddrCtrl = 6'h00, AddrKp = 6'h01, AddrKi = 6'h02, AddrCodeInit = 6'h03,
@@ -98,7 +106,7 @@ module rx_regs (
   localparam logic [7:0]  ThrMaxReset = 8'd50;
   localparam logic [15:0] DwellReset = 16'd16;
 
-  logic        cdr_en_q, prbs_sel_q;
+  logic        cdr_en_q, prbs_sel_q, prbs_invert_q;
   logic        cal_start_q, scan_start_q, prbs_clear_q, scan_ack_q;
   logic [15:0] kp_q, ki_q, dwell_q;
   logic [5:0]  code_init_q, mon_ph_q, ph_min_q, ph_max_q;
@@ -110,6 +118,7 @@ module rx_regs (
     if (!rst_ni) begin
       cdr_en_q     <= 1'b0;
       prbs_sel_q   <= 1'b0;
+      prbs_invert_q <= 1'b0;
       cal_start_q  <= 1'b0;
       scan_start_q <= 1'b0;
       prbs_clear_q <= 1'b0;
@@ -137,6 +146,7 @@ module rx_regs (
             scan_start_q <= bus_wdata_i[2];
             prbs_sel_q   <= bus_wdata_i[3];
             prbs_clear_q <= bus_wdata_i[4];
+            prbs_invert_q <= bus_wdata_i[5];
           end
           AddrKp:         kp_q        <= bus_wdata_i;
           AddrKi:         ki_q        <= bus_wdata_i;
@@ -162,7 +172,7 @@ module rx_regs (
 
   always_comb begin
     case (bus_addr_i)
-      AddrCtrl:       rdata_d = {12'd0, prbs_sel_q, 1'b0, cdr_en_q, 1'b0};
+      AddrCtrl:       rdata_d = {10'd0, prbs_invert_q, 1'b0, prbs_sel_q, 1'b0, cdr_en_q, 1'b0};
       AddrKp:         rdata_d = kp_q;
       AddrKi:         rdata_d = ki_q;
       AddrCodeInit:   rdata_d = {10'd0, code_init_q};
@@ -173,7 +183,8 @@ module rx_regs (
       AddrScanThrMax: rdata_d = {8'd0, thr_max_q};
       AddrScanStep:   rdata_d = {4'd0, thr_step_q, 4'd0, ph_step_q};
       AddrScanDwell:  rdata_d = dwell_q;
-      AddrStatus:     rdata_d = {3'd0, word_valid_i, point_valid_i, scan_done_i, scan_busy_i,
+      AddrStatus:     rdata_d = {scan_refused_i, mon_misaligned_i, mon_aligned_i,
+                                 word_valid_i, point_valid_i, scan_done_i, scan_busy_i,
                                  prbs_locked_i, cdr_locked_i, cal_timeout_i, cal_busy_i, cal_done_i};
       AddrPrbsErrors: rdata_d = prbs_errors_i;
       AddrCodesD:     rdata_d = {2'd0, pie_i, 2'd0, pid_i};
@@ -204,6 +215,7 @@ module rx_regs (
   assign scan_start_o    = scan_start_q;
   assign prbs_sel_o      = prbs_sel_q;
   assign prbs_clear_o    = prbs_clear_q;
+  assign prbs_invert_o   = prbs_invert_q;
   assign cdr_kp_o        = kp_q;
   assign cdr_ki_o        = ki_q;
   assign code_init_o     = code_init_q;

@@ -9,7 +9,45 @@
 // taken as 1. The first point of each loop is its min, even if the max lies below it.
 // Dwell: dwell_i words a point (8 monitor bits a word; 0 is taken as 1), after SettleCycles of
 // settling at each new point. A point's result waits in point_*_o, point_valid_o high, until
-// ack_i (rx_regs reads the count): the scan then goes on, so no point is lost.
+// ack_i (rx_regs reads the count): the scan then goes on, so no point is lost. point_thr_o is
+// the threshold offset that the point really used: the DAC code it was counted at (clamped to
+// 0..127) minus the trimmed zero, which differs from the grid's where the DAC clamps.
+// A start while mon_misaligned_i is high (rx_mon_align: the monitor's nibble found out of line
+// with D0's, so every point would be compared with the wrong UI) is refused: the scan stays
+// idle and refused_o is set, until the next start that is taken.
+//
+// Pipeline (for timing at 125 MHz; each stage a register):
+//   the count: a word's mismatches against its reference bits (mism_q), their popcount
+//     (misses_q), the sum; after a point's last word two cycles (state Tally) let the pipeline
+//     empty before the point is reported: point_valid_o rises 3 cycles after the last word's
+//     own, 2 cycles (16 ns) a point more than a one-cycle sum. The count is a 6-bit low part and
+//     a 10-bit high part: a carry out of the low part's adder moves the high part to its value
+//     + 1, registered the cycle before (high_inc_q), and a carry of a high part at its top
+//     saturates the count at 65535. A word adds at most 8, so after a carry the low part holds
+//     at most 7 and the next carry is at least 7 words away (rule 6).
+//   the DAC code: the threshold offset in use (the point's, or mon_thr_idle_i while idle)
+//     registered (thr_a_q); the trimmed zero's low 4 bits plus the offset's, with its carry
+//     (sum_lo_q); the high bits with the carry, clamped to 0..127, the DAC code (tm_q), beside
+//     it the offset that code stands for (off_q: the offset, or -zero or 127 - zero where it
+//     clamps; registered a stage after tm_q, long before a report). So a threshold reaches
+//     tm_o 3 cycles after its point starts, the DAC's pins 4 (rx_digital's register), and
+//     SettleCycles stays 8: the point's first counted word holds samples from 24 ns after
+//     the DAC's pins moved on (the slice's and the gearbox's path as the logic bench's slice
+//     gives it: the word of cycle k holds the CK250 periods after the codes of cycles k - 2
+//     and k - 1), where the transistor benches give the same DAC 8 clock periods (8 ns)
+//     before they decide (docs/contracts.md, the trim search). It was 48 ns before.
+//   the walk: the phase target (the point's, or mon_ph_idle_i while idle) registered
+//     (target_q), and its direction from the walking phase (walk_up_q) registered from the
+//     target and phase of the cycle before; the walk holds for a cycle after the target moves
+//     (until its direction is the new target's), so it starts two cycles after the point's
+//     phase is set and never steps away from its target; its arrival is registered
+//     (arrived_q, returned_q), so Walk and Return end a cycle after the phase arrives.
+//   the dwell: a down count of words in a 4-bit low part and a 12-bit high part, whose
+//     value - 1 and whether it is 0 are registered ahead (it moves once in 16 words).
+//   the grid: the next threshold and phase (thr_next_q, ph_next_q) and whether each is within
+//     its max (thr_more_q, ph_more_q) are registered while a point is counted, from its own
+//     threshold and phase (which hold at least SettleCycles + 3 cycles before its report).
+// A point takes SettleCycles + dwell + 2 cycles, then waits for its read.
 //
 // The monitor's phase is never jumped: mon_ph_o walks one code a cycle toward its target (the
 // point's phase while scanning, mon_ph_idle_i otherwise), so the monitor's divider keeps
@@ -42,32 +80,45 @@ module rx_scan (
   input  logic [7:0]        mon_i,
   input  logic              valid_i,
   input  logic              ack_i,          // a pulse: the point's count was read
+  input  logic              mon_misaligned_i, // rx_mon_align: the monitor's nibble is off D0's
   output logic signed [5:0] mon_ph_o,       // the monitor code = data code + mon_ph_o (mod 64)
   output logic [6:0]        tm_o,           // the monitor's DAC code
   output logic              busy_o,
   output logic              done_o,         // the last scan has ended
+  output logic              refused_o,      // the last start was refused (monitor misaligned)
   output logic              point_valid_o,
   output logic signed [5:0] point_ph_o,
-  output logic signed [7:0] point_thr_o,
+  output logic signed [7:0] point_thr_o,    // the DAC code the point used minus the zero
   output logic [15:0]       point_count_o   // saturates at 65535
 );
 
   localparam int unsigned SettleCycles = 8;
-  localparam int signed   DacTop = 127;
   localparam int signed   UiHalfCodes = 16;
-  localparam logic [15:0] CountMax = '1;
+  localparam int unsigned LowBits = 6;  // the count's low part
 
-  typedef enum logic [2:0] {Idle, Walk, Settle, Dwell, Report, Return} state_e;
+  typedef enum logic [2:0] {Idle, Walk, Settle, Dwell, Tally, Report, Return} state_e;
 
   state_e            state_q, state_d;
   logic signed [5:0] mon_ph_q, mon_ph_d;   // the walking phase offset
+  logic signed [5:0] target_q;             // where it walks to
+  logic signed [5:0] target_last_q;        // the target a cycle before
+  logic              walk_up_q;            // the target lay above the phase a cycle before
+  logic              arrived_q, returned_q; // a cycle before, walking: the phase and its target
+                                           // were the point's, were the idle phase
   logic signed [5:0] ph_q, ph_d;           // the point's phase
   logic signed [7:0] thr_q, thr_d;         // the point's threshold
   logic [3:0]        settle_q, settle_d;
-  logic [15:0]       dwell_q, dwell_d;     // words counted at this point
-  logic [15:0]       count_q, count_d;
-  logic              valid_q, valid_d, done_q, done_d;
+  logic              tally_q, tally_d;
+  logic [3:0]        dwell_lo_q, dwell_lo_d;  // words still to count at this point: low bits,
+  logic [11:0]       dwell_hi_q, dwell_hi_d;  // high bits
+  logic [11:0]       dwell_hi_dec_q;          // the high bits - 1, registered ahead
+  logic              dwell_hi_zero_q;         // the high bits are 0 (a cycle ago)
+  logic [15:0]       dwell_load;
+  logic              valid_q, valid_d, done_q, done_d, refused_q, refused_d;
   logic              d_prev_q;             // the previous word's last data bit
+  logic              idle;                 // the monitor at its idle phase and threshold
+
+  assign idle = (state_q == Idle) || (state_q == Return);
 
   // ---- the comparison: each monitor bit against the data bit of its UI ----
   function automatic logic [7:0] ref_bits(input logic [16:0] ext, input logic signed [5:0] o);
@@ -88,75 +139,93 @@ module rx_scan (
   endfunction
 
   logic [7:0] refs;
-  logic [3:0] misses;
-  assign refs   = ref_bits({data_i, d_prev_q}, mon_ph_q);
-  assign misses = count8(mon_i ^ refs);
+  assign refs = ref_bits({data_i, d_prev_q}, mon_ph_q);
 
-  // ---- the grid's next point ----
+  // ---- the count's pipeline ----
+  logic [7:0]            mism_q;    // a word's mismatches (stage 1)
+  logic                  add1_q;    // it was taken at the point
+  logic [3:0]            misses_q;  // their popcount (stage 2)
+  logic                  add_q;
+  logic [LowBits-1:0]    low_q, low_sum;
+  logic [15-LowBits:0]   high_q, high_inc_q;
+  logic                  high_top_q, low_carry, count_clear;
+  assign {low_carry, low_sum} = {1'b0, low_q} + (LowBits + 1)'(misses_q);
+
+  // ---- the grid's next point, registered ahead ----
   logic [3:0]        ph_step, thr_step;
-  logic signed [6:0] ph_next;
-  logic signed [8:0] thr_next;
-  logic signed [5:0] target;
+  logic signed [6:0] ph_next_q;
+  logic signed [8:0] thr_next_q;
+  logic              ph_more_q, thr_more_q;
   assign ph_step  = (ph_step_i == '0) ? 4'd1 : ph_step_i;
   assign thr_step = (thr_step_i == '0) ? 4'd1 : thr_step_i;
-  assign ph_next  = 7'(ph_q) + 7'(ph_step);
-  assign thr_next = 9'(thr_q) + 9'(thr_step);
-  assign target   = (state_q == Idle || state_q == Return) ? mon_ph_idle_i : ph_q;
 
   always_comb begin
-    state_d  = state_q;
-    ph_d     = ph_q;
-    thr_d    = thr_q;
-    settle_d = settle_q;
-    dwell_d  = dwell_q;
-    count_d  = count_q;
-    valid_d  = valid_q;
-    done_d   = done_q;
+    state_d   = state_q;
+    ph_d      = ph_q;
+    thr_d     = thr_q;
+    settle_d  = settle_q;
+    tally_d   = tally_q;
+    dwell_lo_d = dwell_lo_q;
+    dwell_hi_d = dwell_hi_q;
+    valid_d   = valid_q;
+    done_d    = done_q;
+    refused_d = refused_q;
     // The monitor's phase walks one code a cycle toward its target.
-    if (mon_ph_q < target)      mon_ph_d = mon_ph_q + 6'sd1;
-    else if (mon_ph_q > target) mon_ph_d = mon_ph_q - 6'sd1;
-    else                        mon_ph_d = mon_ph_q;
+    if (mon_ph_q == target_q || target_q != target_last_q) mon_ph_d = mon_ph_q;
+    else if (walk_up_q)                                    mon_ph_d = mon_ph_q + 6'sd1;
+    else                                                   mon_ph_d = mon_ph_q - 6'sd1;
     if (ack_i) valid_d = 1'b0;
     case (state_q)
       Idle: begin
-        if (start_i) begin
-          state_d  = Walk;
-          ph_d     = ph_min_i;
-          thr_d    = thr_min_i;
-          done_d   = 1'b0;
-          valid_d  = 1'b0;
+        if (start_i && mon_misaligned_i) begin
+          refused_d = 1'b1;  // the monitor would compare its bits with the wrong UI
+        end else if (start_i) begin
+          state_d   = Walk;
+          ph_d      = ph_min_i;
+          thr_d     = thr_min_i;
+          done_d    = 1'b0;
+          valid_d   = 1'b0;
+          refused_d = 1'b0;
         end
       end
       Walk: begin
         settle_d = '0;
-        if (mon_ph_q == ph_q) state_d = Settle;
+        if (arrived_q) state_d = Settle;
       end
       Settle: begin
-        dwell_d = '0;
-        count_d = '0;
+        {dwell_hi_d, dwell_lo_d} = dwell_load;
+        tally_d = 1'b0;
         if (settle_q == 4'(SettleCycles - 1)) state_d = Dwell;
         else                                  settle_d = settle_q + 4'd1;
       end
       Dwell: begin
-        if (valid_i) begin
-          if ({12'd0, misses} > CountMax - count_q) count_d = CountMax;
-          else                                      count_d = count_q + {12'd0, misses};
-          dwell_d = dwell_q + 16'd1;
-          if (dwell_d >= dwell_i) begin
-            state_d = Report;
-            valid_d = 1'b1;
+        if (valid_i) begin  // this word goes down the count's pipeline
+          if (dwell_hi_zero_q && dwell_lo_q == 4'd1) begin
+            state_d = Tally;
+          end else if (dwell_lo_q == '0) begin
+            dwell_lo_d = 4'd15;
+            dwell_hi_d = dwell_hi_dec_q;
+          end else begin
+            dwell_lo_d = dwell_lo_q - 4'd1;
           end
+        end
+      end
+      Tally: begin  // the pipeline empties: the last word is summed in the second cycle
+        tally_d = 1'b1;
+        if (tally_q) begin
+          state_d = Report;
+          valid_d = 1'b1;
         end
       end
       Report: begin
         if (!valid_q) begin  // read: on to the next point
           settle_d = '0;
-          if (thr_next <= 9'(thr_max_i)) begin
-            thr_d   = 8'(thr_next);
+          if (thr_more_q) begin
+            thr_d   = 8'(thr_next_q);
             state_d = Settle;
-          end else if (ph_next <= 7'(ph_max_i)) begin
+          end else if (ph_more_q) begin
             thr_d   = thr_min_i;
-            ph_d    = 6'(ph_next);
+            ph_d    = 6'(ph_next_q);
             state_d = Walk;
           end else begin
             state_d = Return;
@@ -164,7 +233,7 @@ module rx_scan (
         end
       end
       Return: begin
-        if (mon_ph_q == mon_ph_idle_i) begin
+        if (returned_q) begin
           state_d = Idle;
           done_d  = 1'b1;
         end
@@ -173,61 +242,201 @@ module rx_scan (
     endcase
   end
 
+  assign count_clear = (state_q == Settle);
+  assign dwell_load  = (dwell_i == '0) ? 16'd1 : dwell_i;
+
+  // ---- the DAC code's pipeline ----
+  logic signed [7:0] thr_a_q;    // the offset in use
+  logic signed [7:0] thr_b_q;    // the same, a stage on
+  logic [4:0]        sum_lo_q;   // zero[3:0] + offset[3:0], with its carry
+  logic [6:0]        zero_q;     // the trimmed zero, beside sum_lo_q
+  logic signed [7:0] neg_zero_q; // -zero, the offset at code 0 (-127 .. 0)
+  logic [6:0]        tm_q;       // the DAC code
+  logic              under_q, over_q;  // it is clamped at 0, at 127
+  logic signed [7:0] thr_c_q;    // the offset, beside tm_q
+  logic signed [7:0] off_q;      // the offset that tm_q stands for (a stage on): tm_q - zero
+  logic signed [5:0] sum_hi;     // zero[6:4] + offset[7:4] + carry: the code's bits 9:4, signed
+  logic              under, over;
+  logic signed [7:0] point_thr_q;
+  assign sum_hi = 6'($signed({1'b0, zero_q[6:4]})) + 6'($signed(thr_b_q[7:4])) + 6'($signed({1'b0, sum_lo_q[4]}));
+  assign under  = sum_hi[5];                      // the sum is below 0
+  assign over   = !sum_hi[5] && (sum_hi[4:3] != '0);  // above 127
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q  <= Idle;
-      mon_ph_q <= '0;
-      ph_q     <= '0;
-      thr_q    <= '0;
-      settle_q <= '0;
-      dwell_q  <= '0;
-      count_q  <= '0;
-      valid_q  <= 1'b0;
-      done_q   <= 1'b0;
-      d_prev_q <= 1'b0;
+      state_q     <= Idle;
+      mon_ph_q    <= '0;
+      target_q    <= '0;
+      target_last_q <= '0;
+      walk_up_q   <= 1'b0;
+      arrived_q   <= 1'b0;
+      returned_q  <= 1'b0;
+      ph_q        <= '0;
+      thr_q       <= '0;
+      settle_q    <= '0;
+      tally_q     <= 1'b0;
+      dwell_lo_q  <= '0;
+      dwell_hi_q  <= '0;
+      dwell_hi_dec_q <= '1;
+      dwell_hi_zero_q <= 1'b1;
+      valid_q     <= 1'b0;
+      done_q      <= 1'b0;
+      refused_q   <= 1'b0;
+      d_prev_q    <= 1'b0;
+      mism_q      <= '0;
+      add1_q      <= 1'b0;
+      misses_q    <= '0;
+      add_q       <= 1'b0;
+      low_q       <= '0;
+      high_q      <= '0;
+      high_inc_q  <= 10'd1;
+      high_top_q  <= 1'b0;
+      ph_next_q   <= '0;
+      thr_next_q  <= '0;
+      ph_more_q   <= 1'b0;
+      thr_more_q  <= 1'b0;
+      thr_a_q     <= '0;
+      thr_b_q     <= '0;
+      sum_lo_q    <= '0;
+      zero_q      <= '0;
+      neg_zero_q  <= '0;
+      tm_q        <= 7'd64;  // 0 mV, as rx_digital's reset
+      under_q     <= 1'b0;
+      over_q      <= 1'b0;
+      thr_c_q     <= '0;
+      off_q       <= '0;
+      point_thr_q <= '0;
     end else begin
-      state_q  <= state_d;
-      mon_ph_q <= mon_ph_d;
-      ph_q     <= ph_d;
-      thr_q    <= thr_d;
-      settle_q <= settle_d;
-      dwell_q  <= dwell_d;
-      count_q  <= count_d;
-      valid_q  <= valid_d;
-      done_q   <= done_d;
+      state_q   <= state_d;
+      mon_ph_q  <= mon_ph_d;
+      target_q  <= idle ? mon_ph_idle_i : ph_q;
+      target_last_q <= target_q;
+      walk_up_q <= (target_q > mon_ph_q);
+      arrived_q  <= (state_q == Walk) && (mon_ph_q == ph_q) && (target_q == ph_q);
+      returned_q <= (state_q == Return) && (mon_ph_q == mon_ph_idle_i) && (target_q == mon_ph_idle_i);
+      ph_q      <= ph_d;
+      thr_q     <= thr_d;
+      settle_q  <= settle_d;
+      tally_q   <= tally_d;
+      dwell_lo_q <= dwell_lo_d;
+      dwell_hi_q <= dwell_hi_d;
+      dwell_hi_dec_q  <= dwell_hi_q - 12'd1;
+      dwell_hi_zero_q <= (dwell_hi_q == '0);
+      valid_q   <= valid_d;
+      done_q    <= done_d;
+      refused_q <= refused_d;
       if (valid_i) d_prev_q <= data_i[15];
+      // the count
+      mism_q   <= mon_i ^ refs;
+      add1_q   <= (state_q == Dwell) && valid_i;
+      misses_q <= count8(mism_q);
+      add_q    <= add1_q;
+      high_inc_q <= high_q + 10'd1;
+      high_top_q <= (high_q == '1);
+      if (count_clear) begin
+        low_q  <= '0;
+        high_q <= '0;
+      end else if (add_q && low_carry) begin
+        if (high_top_q) begin  // saturate
+          low_q  <= '1;
+          high_q <= '1;
+        end else begin
+          low_q  <= low_sum;
+          high_q <= high_inc_q;
+        end
+      end else if (add_q) begin
+        low_q <= low_sum;
+      end
+      // the grid's next point
+      ph_next_q  <= 7'(ph_q) + 7'(ph_step);
+      thr_next_q <= 9'(thr_q) + 9'(thr_step);
+      ph_more_q  <= (ph_next_q <= 7'(ph_max_i));
+      thr_more_q <= (thr_next_q <= 9'(thr_max_i));
+      // the DAC code
+      thr_a_q    <= idle ? mon_thr_idle_i : thr_q;
+      thr_b_q    <= thr_a_q;
+      sum_lo_q   <= 5'(mon_zero_i[3:0]) + 5'(thr_a_q[3:0]);
+      zero_q     <= mon_zero_i;
+      neg_zero_q <= -8'($signed({1'b0, mon_zero_i}));
+      tm_q       <= under ? 7'd0 : over ? 7'd127 : {sum_hi[2:0], sum_lo_q[3:0]};
+      under_q    <= under;
+      over_q     <= over;
+      thr_c_q    <= thr_b_q;
+      // 127 - zero is ~zero in 7 bits
+      off_q      <= under_q ? neg_zero_q : over_q ? 8'($signed({1'b0, ~zero_q})) : thr_c_q;
+      if (state_q == Tally) point_thr_q <= off_q;
     end
   end
 
-  // The DAC code: the trimmed zero plus the threshold offset, clamped to 0..127.
-  logic signed [8:0] thr_now;
-  logic signed [9:0] tm_sum;
-  assign thr_now = (state_q == Idle || state_q == Return) ? 9'(mon_thr_idle_i) : 9'(thr_q);
-  assign tm_sum  = 10'($signed({1'b0, mon_zero_i})) + 10'(thr_now);
-  assign tm_o    = (tm_sum < 10'sd0) ? 7'd0 : (tm_sum > 10'(DacTop)) ? 7'(DacTop) : 7'(tm_sum);
-
+  assign tm_o          = tm_q;
   assign mon_ph_o      = mon_ph_q;
   assign busy_o        = (state_q != Idle);
   assign done_o        = done_q;
+  assign refused_o     = refused_q;
   assign point_valid_o = valid_q;
   assign point_ph_o    = ph_q;
-  assign point_thr_o   = thr_q;
-  assign point_count_o = count_q;
+  assign point_thr_o   = point_thr_q;
+  assign point_count_o = {high_q, low_q};
 
 `ifndef SYNTHESIS
   // Rules of the scan, checked in simulation:
   // Rule #1: the monitor's phase offset moves by at most one code a cycle.
   // Rule #2: mismatches are counted only at the point's own phase (after the walk and settle).
   // Rule #3: a point's result is not overwritten before it is read.
-  logic              chk_q;
+  // Rule #4: a reported point's count is the sum of its words' mismatches (summed here in each
+  //          word's own cycle, saturated at 65535), and its threshold offset is the DAC code
+  //          that its words were counted at minus the trimmed zero.
+  // Rule #5: a start while the monitor is misaligned is refused: the scan stays idle and says so.
+  // Rule #6: at a carry of the count's low part, high_inc_q is the high part + 1.
+  // Rule #7: the next point registered ahead is the one the grid gives at a report.
+  // Rule #8: the DAC code is the trimmed zero plus the offset in use, clamped to 0..127, three
+  //          cycles on (computed here in one step).
+  // Rule #9: a point counts as many words as its dwell (0 taken as 1), counted here.
+  logic              chk_q, start_last_q, misaligned_last_q;
+  state_e            state_last_q;
   logic signed [5:0] mon_ph_last_q;
+  int unsigned       sum_q, words_q;
+  logic [6:0]        tm_dwell_q;
+  int                tm_want, tm_want1_q, tm_want2_q, tm_want3_q, thr_want, ph_want;
+  assign thr_want = int'(thr_q) + int'(thr_step);
+  assign ph_want  = int'(ph_q) + int'(ph_step);
+  logic signed [7:0] offset_now;
+  assign offset_now = idle ? mon_thr_idle_i : thr_q;
+  always_comb begin
+    tm_want = int'(mon_zero_i) + int'(offset_now);
+    if (tm_want < 0)   tm_want = 0;
+    if (tm_want > 127) tm_want = 127;
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      chk_q         <= 1'b0;
-      mon_ph_last_q <= '0;
+      chk_q             <= 1'b0;
+      mon_ph_last_q     <= '0;
+      start_last_q      <= 1'b0;
+      misaligned_last_q <= 1'b0;
+      state_last_q      <= Idle;
+      sum_q             <= 0;
+      words_q           <= 0;
+      tm_dwell_q        <= '0;
+      tm_want1_q        <= 64;
+      tm_want2_q        <= 64;
+      tm_want3_q        <= 64;
     end else begin
-      chk_q         <= 1'b1;
-      mon_ph_last_q <= mon_ph_q;
+      chk_q             <= 1'b1;
+      mon_ph_last_q     <= mon_ph_q;
+      start_last_q      <= start_i;
+      misaligned_last_q <= mon_misaligned_i;
+      state_last_q      <= state_q;
+      tm_want1_q        <= tm_want;
+      tm_want2_q        <= tm_want1_q;
+      tm_want3_q        <= tm_want2_q;
+      if (state_q == Settle) begin
+        sum_q   <= 0;
+        words_q <= 0;
+      end else if (state_q == Dwell && valid_i) begin
+        sum_q      <= sum_q + 32'(count8(mon_i ^ refs));
+        words_q    <= words_q + 1;
+        tm_dwell_q <= tm_q;
+      end
     end
   end
   always @(posedge clk_i) begin
@@ -236,7 +445,32 @@ module rx_scan (
                           mon_ph_q == mon_ph_last_q - 6'sd1)
         else $error("rx_scan rule 1: %0d -> %0d", mon_ph_last_q, mon_ph_q);
       Rule2_phase: assert (state_q != Dwell || mon_ph_q == ph_q) else $error("rx_scan rule 2");
-      Rule3_no_overwrite: assert (!(valid_q && state_q == Dwell)) else $error("rx_scan rule 3");
+      Rule3_no_overwrite: assert (!(valid_q && (state_q == Dwell || state_q == Tally)))
+        else $error("rx_scan rule 3");
+      if (state_q == Report && valid_q) begin
+        Rule4_count: assert (32'(point_count_o) == ((sum_q > 32'hffff) ? 32'hffff : sum_q))
+          else $error("rx_scan rule 4: count %0d, the words' sum %0d", point_count_o, sum_q);
+        Rule9_words: assert (words_q == ((dwell_i == '0) ? 1 : 32'(dwell_i)))
+          else $error("rx_scan rule 9: %0d words counted, dwell %0d", words_q, dwell_i);
+        Rule4_threshold: assert (point_thr_q == 8'(tm_dwell_q) - 8'(mon_zero_i))
+          else $error("rx_scan rule 4: threshold offset %0d at DAC code %0d, zero %0d", point_thr_q,
+                      tm_dwell_q, mon_zero_i);
+      end
+      if (start_last_q && misaligned_last_q && state_last_q == Idle) begin
+        Rule5_refused: assert (state_q == Idle && refused_q) else $error("rx_scan rule 5");
+      end
+      Rule6_high_inc: assert (!(add_q && low_carry) || high_inc_q == high_q + 10'd1)
+        else $error("rx_scan rule 6");
+      if (state_q == Report) begin
+        Rule7_next: assert (thr_more_q == (thr_want <= int'(thr_max_i)) && ph_more_q == (ph_want <= int'(ph_max_i)) &&
+                            int'(thr_next_q) == thr_want && int'(ph_next_q) == ph_want)
+          else $error("rx_scan rule 7: next threshold %0d (%0d), phase %0d (%0d)", thr_next_q, thr_want,
+                      ph_next_q, ph_want);
+      end
+      if (state_q == Dwell || state_q == Tally || state_q == Report) begin
+        Rule8_dac: assert (int'(tm_q) == tm_want3_q)
+          else $error("rx_scan rule 8: DAC code %0d, zero + offset clamped %0d", tm_q, tm_want3_q);
+      end
     end
   end
 `endif

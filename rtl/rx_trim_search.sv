@@ -9,6 +9,14 @@
 //      the code reached then is the result.
 //   5. time-out: after MaxSteps steps with no reversal it stops, timeout_o is set, and the code
 //      stays where it stood.
+// Timing at 125 MHz: during the settling, the step's two possible codes (one up, one down,
+// each held at the ends of the range), whether this step is the first or the MaxSteps-th, and
+// whether a step up or a step down would reverse the first, end the search, or end it by the
+// time-out are registered (code_up_q, code_dn_q, first_q, last_q, rev_up_q, rev_dn_q,
+// end_up_q, end_dn_q, to_up_q, to_dn_q), so the cycle that takes the word holds only the
+// majority of its 8 decisions (written as two nibbles' thermometer codes) and selects. No
+// latency is added: a step is still SettleCycles cycles and one word (9 cycles).
+// The step counter is as wide as MaxSteps needs (StepBits: 6 bits for 40, 8 for 160).
 module rx_trim_search #(
   parameter int unsigned Width = 5,          // DAC bits
   parameter int unsigned MaxSteps = 40,      // steps before the time-out
@@ -28,27 +36,38 @@ module rx_trim_search #(
   localparam logic [Width-1:0] MidCode = 1 << (Width - 1);
   localparam logic [Width-1:0] TopCode = '1;
   localparam int unsigned MajorityOnes = 5;
+  localparam int unsigned StepBits = $clog2(MaxSteps + 1);
 
   typedef enum logic [1:0] {Idle, Settle, Decide} state_e;
 
   state_e           state_q, state_d;
   logic [Width-1:0] code_q, code_d;
-  logic [7:0]       steps_q, steps_d;     // steps made (up to 160)
+  logic [StepBits-1:0] steps_q, steps_d;  // steps made (up to MaxSteps)
   logic [3:0]       settle_q, settle_d;
   logic             first_up_q, first_up_d;
   logic             done_q, done_d, timeout_q, timeout_d;
-  logic [3:0]       ones;
+  logic [Width-1:0] code_up_q, code_dn_q;  // this step's code if up, if down
+  logic             first_q, last_q;        // this step is the first, the MaxSteps-th
+  logic             rev_up_q, rev_dn_q;      // a step up, a step down would be a reversal
+  logic             end_up_q, end_dn_q;      // a step up, a step down would end the search
+  logic             to_up_q, to_dn_q;        // it would end it by the time-out
   logic             up;
 
-  function automatic logic [3:0] count8(input logic [7:0] bits);
-    logic [3:0] n;
-    n = '0;
-    for (int i = 0; i < 8; i++) n = n + 4'(bits[i]);
-    return n;
+  // At least MajorityOnes (5) ones of 8: from each nibble's thermometer code t[k] = (ones >=
+  // k + 1), the pairs whose counts add up to 5 (1 + 4, 2 + 3, 3 + 2, 4 + 1).
+  function automatic logic [3:0] therm4(input logic [3:0] b);
+    logic [3:0] t;
+    t[0] = |b;
+    t[1] = (b[0] & (b[1] | b[2] | b[3])) | (b[1] & (b[2] | b[3])) | (b[2] & b[3]);
+    t[2] = (b[0] & b[1] & (b[2] | b[3])) | (b[2] & b[3] & (b[0] | b[1]));
+    t[3] = &b;
+    return t;
   endfunction
 
-  assign ones = count8(bits_i);
-  assign up   = (ones >= 4'(MajorityOnes));
+  logic [3:0] t_lo, t_hi;
+  assign t_lo = therm4(bits_i[3:0]);
+  assign t_hi = therm4(bits_i[7:4]);
+  assign up   = (t_lo[0] & t_hi[3]) | (t_lo[1] & t_hi[2]) | (t_lo[2] & t_hi[1]) | (t_lo[3] & t_hi[0]);
 
   always_comb begin
     state_d    = state_q;
@@ -75,21 +94,16 @@ module rx_trim_search #(
         Decide: begin
           if (valid_i) begin
             // The step: up or down by one, never past 0 or the top code.
-            if (up && code_q != TopCode)      code_d = code_q + 1'b1;
-            else if (!up && code_q != '0)     code_d = code_q - 1'b1;
-            steps_d  = steps_q + 8'd1;
+            code_d   = up ? code_up_q : code_dn_q;
+            steps_d  = steps_q + 1'b1;
             settle_d = '0;
-            if (steps_q == '0) first_up_d = up;
-            if (steps_q != '0 && up != first_up_q) begin
-              state_d = Idle;  // the first reversal: its code is the result
-              done_d  = 1'b1;
-            end else if (steps_q == 8'(MaxSteps - 1)) begin
-              state_d   = Idle;  // MaxSteps steps with no reversal
-              done_d    = 1'b1;
-              timeout_d = 1'b1;
-            end else begin
-              state_d = Settle;
-            end
+            if (first_q) first_up_d = up;
+            // The search ends at the first reversal (its code is the result) or after MaxSteps
+            // steps with none (a time-out). A search starts with done and timeout clear.
+            done_d    = up ? end_up_q : end_dn_q;
+            timeout_d = up ? to_up_q : to_dn_q;
+            if (up ? end_up_q : end_dn_q) state_d = Idle;
+            else                          state_d = Settle;
           end
         end
         default: state_d = Idle;
@@ -106,6 +120,16 @@ module rx_trim_search #(
       first_up_q <= 1'b0;
       done_q     <= 1'b0;
       timeout_q  <= 1'b0;
+      code_up_q  <= MidCode;
+      code_dn_q  <= MidCode;
+      first_q    <= 1'b1;
+      last_q     <= 1'b0;
+      rev_up_q   <= 1'b0;
+      rev_dn_q   <= 1'b0;
+      end_up_q   <= 1'b0;
+      end_dn_q   <= 1'b0;
+      to_up_q    <= 1'b0;
+      to_dn_q    <= 1'b0;
     end else begin
       state_q    <= state_d;
       code_q     <= code_d;
@@ -114,6 +138,18 @@ module rx_trim_search #(
       first_up_q <= first_up_d;
       done_q     <= done_d;
       timeout_q  <= timeout_d;
+      // Ahead of the word: a step follows at least SettleCycles cycles after the code and the
+      // count last moved, so these are current in Decide (rule 4).
+      code_up_q  <= (code_q != TopCode) ? code_q + 1'b1 : code_q;
+      code_dn_q  <= (code_q != '0) ? code_q - 1'b1 : code_q;
+      first_q    <= (steps_q == '0);
+      last_q     <= (steps_q == StepBits'(MaxSteps - 1));
+      rev_up_q   <= (steps_q != '0) && !first_up_q;
+      rev_dn_q   <= (steps_q != '0) && first_up_q;
+      end_up_q   <= ((steps_q != '0) && !first_up_q) || (steps_q == StepBits'(MaxSteps - 1));
+      end_dn_q   <= ((steps_q != '0) && first_up_q) || (steps_q == StepBits'(MaxSteps - 1));
+      to_up_q    <= !((steps_q != '0) && !first_up_q) && (steps_q == StepBits'(MaxSteps - 1));
+      to_dn_q    <= !((steps_q != '0) && first_up_q) && (steps_q == StepBits'(MaxSteps - 1));
     end
   end
 
@@ -128,10 +164,17 @@ module rx_trim_search #(
   //          at a start).
   // Rule #2: no search makes more than MaxSteps steps.
   // Rule #3: a time-out is also an end (timeout implies done).
+  // Rule #4: in Decide the registered step codes and flags are those of the code and count
+  //          now, and the vote is the majority of the word (a plain count here).
   logic             chk_q;
   logic [Width-1:0] code_last_q;
   state_e           state_last_q;
   logic             start_last_q;
+  int unsigned      ones;
+  always_comb begin
+    ones = 0;
+    for (int i = 0; i < 8; i++) ones += 32'(bits_i[i]);
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       chk_q        <= 1'b0;
@@ -151,8 +194,21 @@ module rx_trim_search #(
                               (state_last_q == Decide &&
                                (code_q == code_last_q + 1'b1 || code_q == code_last_q - 1'b1)))
         else $error("rx_trim_search rule 1: code %0d -> %0d", code_last_q, code_q);
-      Rule2_max_steps: assert (steps_q <= 8'(MaxSteps)) else $error("rx_trim_search rule 2");
+      Rule2_max_steps: assert (32'(steps_q) <= MaxSteps) else $error("rx_trim_search rule 2");
       Rule3_timeout_is_done: assert (!timeout_q || done_q) else $error("rx_trim_search rule 3");
+      if (state_q == Decide) begin
+        Rule4_ahead: assert (code_up_q == ((code_q != TopCode) ? code_q + 1'b1 : code_q) &&
+                             code_dn_q == ((code_q != '0) ? code_q - 1'b1 : code_q) &&
+                             first_q == (steps_q == '0) &&
+                             last_q == (32'(steps_q) == MaxSteps - 1) &&
+                             rev_up_q == (steps_q != '0 && !first_up_q) &&
+                             rev_dn_q == (steps_q != '0 && first_up_q) &&
+                             end_up_q == (rev_up_q || last_q) && end_dn_q == (rev_dn_q || last_q) &&
+                             to_up_q == (!rev_up_q && last_q) && to_dn_q == (!rev_dn_q && last_q) &&
+                             !done_q && !timeout_q &&
+                             up == (ones >= MajorityOnes))
+          else $error("rx_trim_search rule 4");
+      end
     end
   end
 `endif

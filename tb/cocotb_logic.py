@@ -19,6 +19,20 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               threshold row, within one grid step of the band that the model's eye from the
               same pulse gives at the codes seen while each point was counted, with the stated
               noise and jitter at 3 sigma (tb/measures.py scan_edges)
+  dead_link   the far end all zeros: the CDR's lock flag never up, the PRBS checker never
+              locked in either mode over the stated cycles, the alignment check undecided
+  swapped_pair the far end's bits inverted (P and N swapped), PRBS7 and PRBS31: the checker
+              never locked over the stated cycles; with the polarity bit (CTRL[5]) locked
+              within the stated words and no error over the stated count
+  mon_reach   the monitor at +120 mV of offset calibrated and at +230 mV timed out, its time-out
+              flag within the stated cycles of its search's start (both ends bound), the other
+              four calibrated in both
+  mon_align   the monitor's nibble as the link gives it: flagged aligned within the stated
+              cycles of the CDR's lock, and a scan taken; one bit late (the slice's monitor
+              divider a period off): flagged misaligned, and a scan start refused; the far end
+              at electrical idle from the CDR's lock on: neither flag
+  scan_clamp  points beyond the monitor DAC's top and bottom codes: SCAN_POINT's threshold
+              offset the clamped one (the DAC's end code minus the trimmed zero)
 """
 
 from __future__ import annotations
@@ -45,10 +59,10 @@ def best_code(params, name: str) -> int:
     return int(np.argmin(np.abs(params.samplers[name].threshold)))
 
 
-async def start(dut, link: Link) -> tuple[Slice, Bus]:
+async def start(dut, link: Link, mon_late: bool = False) -> tuple[Slice, Bus]:
     dut.rst_ni.value = 0
     bus = Bus(dut)
-    slice_ = Slice(dut, link)
+    slice_ = Slice(dut, link, mon_late=mon_late)
     slice_.start()
     await reset(dut)
     return slice_, bus
@@ -347,3 +361,237 @@ def model_maps(zero: int, pairs: set[tuple[int, int]], grid: dict) -> dict[tuple
                           "all": max(lows) + sigma_v <= th or min(highs) - sigma_v > th}
         maps[(data_code, mon_code)] = marks
     return maps
+
+
+def bit(word: int, n: int) -> int:
+    return (word >> n) & 1
+
+
+async def watch_locks(dut, count: int) -> tuple[int, int]:
+    """Cycles, of `count`, in which the PRBS checker's and the CDR's lock flags were up."""
+    prbs = cdr = 0
+    for _ in range(count):
+        await cycles(dut, 1)
+        prbs += int(dut.u_prbs.locked_o.value)
+        cdr += int(dut.u_cdr.locked_o.value)
+    return prbs, cdr
+
+
+@cocotb.test()
+async def dead_link(dut):
+    results = Results()
+    link = Link(PARAMS, np.zeros(len(INPUTS["prbs7"]), dtype=int), seed=21)
+    _, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    watched = LIMITS["dead_cycles"]
+    for label, ctrl in (("prbs7", 0), ("prbs31", harness.PRBS31)):
+        await bus.write(harness.CTRL, harness.CDR_EN | ctrl | harness.PRBS_CLEAR)
+        prbs_up, cdr_up = await watch_locks(dut, watched)
+        status = await bus.read(harness.STATUS)
+        errors = await bus.read(harness.PRBS_ERRORS)
+        results.check(f"dead_link.{label}", prbs_up == 0 and bit(status, harness.ST_PRBS_LOCKED) == 0,
+                      f"checker locked in {prbs_up} of {watched} cycles, STATUS prbs_locked "
+                      f"{bit(status, harness.ST_PRBS_LOCKED)}, {errors} errors")
+        results.check(f"dead_link.{label}.cdr", taken < 0 and cdr_up == 0 and bit(status, harness.ST_CDR_LOCKED) == 0,
+                      f"CDR lock flag after {taken} cycles (-1: none in {LIMITS['lock_cycles']}), up in {cdr_up} "
+                      f"of {watched} cycles, STATUS cdr_locked {bit(status, harness.ST_CDR_LOCKED)}")
+    status = await bus.read(harness.STATUS)
+    results.check("dead_link.align", bit(status, harness.ST_MON_ALIGNED) == 0 and bit(status, harness.ST_MON_MISALIGNED) == 0,
+                  f"STATUS mon_aligned {bit(status, harness.ST_MON_ALIGNED)}, mon_misaligned "
+                  f"{bit(status, harness.ST_MON_MISALIGNED)} (a dead link decides nothing)")
+    results.done("dead_link")
+
+
+async def swapped_case(dut, results: Results, label: str, bits, ctrl: int, seed: int) -> None:
+    link = Link(PARAMS, 1 - np.asarray(bits), seed=seed)
+    _, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"], ctrl)
+    watched = LIMITS["dead_cycles"]
+    await bus.write(harness.CTRL, harness.CDR_EN | ctrl | harness.PRBS_CLEAR)
+    prbs_up, _ = await watch_locks(dut, watched)
+    status = await bus.read(harness.STATUS)
+    results.check(f"swapped_pair.{label}.unlocked", taken > 0 and prbs_up == 0 and bit(status, harness.ST_PRBS_LOCKED) == 0,
+                  f"CDR locked after {taken} cycles; checker locked in {prbs_up} of {watched} cycles, "
+                  f"STATUS prbs_locked {bit(status, harness.ST_PRBS_LOCKED)}")
+    invert = harness.CDR_EN | ctrl | harness.PRBS_INVERT
+    await bus.write(harness.CTRL, invert)
+    lock_words = LIMITS["prbs_lock_words"]
+    locked_at = -1
+    for cycle in range(lock_words):
+        await cycles(dut, 1)
+        if int(dut.u_prbs.locked_o.value):
+            locked_at = cycle + 1
+            break
+    ctrl_read = await bus.read(harness.CTRL)
+    await bus.write(harness.CTRL, invert | harness.PRBS_CLEAR)
+    words = LIMITS["swapped_words"]
+    prbs_up, _ = await watch_locks(dut, words)
+    errors = await bus.read(harness.PRBS_ERRORS)
+    status = await bus.read(harness.STATUS)
+    results.check(f"swapped_pair.{label}.inverted", 0 < locked_at and prbs_up == words and errors == 0
+                  and bit(status, harness.ST_PRBS_LOCKED) == 1 and ctrl_read & harness.PRBS_INVERT,
+                  f"with CTRL {ctrl_read:#06x}: locked after {locked_at} cycles (limit {lock_words}), locked in "
+                  f"{prbs_up} of {words} cycles, {errors} errors in {16 * words} bits")
+
+
+@cocotb.test()
+async def swapped_pair(dut):
+    results = Results()
+    await swapped_case(dut, results, "prbs7", INPUTS["prbs7"], 0, 22)
+    await swapped_case(dut, results, "prbs31", INPUTS["prbs31"], harness.PRBS31, 23)
+    results.done("swapped_pair")
+
+
+@cocotb.test()
+async def mon_reach(dut):
+    results = Results()
+    bound = LIMITS["mon_timeout_cycles"]
+    for n, (name, params) in enumerate(INPUTS["params_mon"].items()):
+        offset = INPUTS["mon_reach"][name]
+        link = Link(params, INPUTS["prbs7"], seed=24 + n)
+        _, bus = await start(dut, link)
+        link.idle = True
+        await bus.write(harness.CTRL, harness.CAL_START)
+        busy_at = flag_at = done_at = -1
+        for cycle in range(LIMITS["cal_cycles"] + bound[1]):
+            await cycles(dut, 1)
+            if busy_at < 0 and int(dut.u_cal.busy_o.value):
+                busy_at = cycle
+            if flag_at < 0 and (int(dut.u_cal.timeout_o.value) >> 4) & 1:
+                flag_at = cycle
+            if int(dut.u_cal.done_o.value):
+                done_at = cycle
+                break
+        link.idle = False
+        await cycles(dut, LIMITS["status_cycles"])
+        status = await bus.read(harness.STATUS)
+        flags = (status >> 2) & 31
+        found = await trims(bus)
+        label = f"mon_reach.{name}"
+        if name == "calibrates":
+            best = best_code(params, "MON")
+            results.check(f"{label}.MON", done_at >= 0 and flags == 0 and abs(found["tm"] - best) <= 1,
+                          f"MON at {offset * 1e3:+.0f} mV: done after {done_at - busy_at} cycles, time-out flags "
+                          f"{flags:05b}, code {found['tm']}, the model's best {best}")
+        else:
+            best = best_code(params, "MON")
+            taken = flag_at - busy_at if flag_at >= 0 and busy_at >= 0 else -1
+            results.check(f"{label}.MON", flags == 1 << 4 and bound[0] <= taken <= bound[1]
+                          and found["tm"] == best and best in (0, 127),
+                          f"MON at {offset * 1e3:+.0f} mV: time-out flag {taken} cycles after the search began "
+                          f"(limits {bound[0]} to {bound[1]}), flags {flags:05b}, code {found['tm']} at the end "
+                          f"of the range nearest its zero ({best})")
+        for trim, sampler in zip(TRIMS[:4], SAMPLERS[:4]):
+            best = best_code(params, sampler)
+            results.check(f"{label}.{sampler}", abs(found[trim] - best) <= 1, f"code {found[trim]}, the model's best {best}")
+    results.done("mon_reach")
+
+
+async def verdict(dut) -> int:
+    """Cycles until rx_mon_align gives a verdict (-1: none within the stated cycles)."""
+    for cycle in range(LIMITS["align_cycles"]):
+        await cycles(dut, 1)
+        if int(dut.u_align.aligned_o.value) or int(dut.u_align.misaligned_o.value):
+            return cycle + 1
+    return -1
+
+
+async def one_point(bus: Bus, phase: int, threshold: int) -> None:
+    """Set a grid of the one point (phase, threshold), a word's dwell."""
+    await bus.write(harness.SCAN_PH, (phase & 63) | (phase & 63) << 8)
+    await bus.write(harness.SCAN_THR_MIN, threshold & 255)
+    await bus.write(harness.SCAN_THR_MAX, threshold & 255)
+    await bus.write(harness.SCAN_STEP, 0x0101)
+    await bus.write(harness.SCAN_DWELL, 1)
+
+
+async def read_point(bus: Bus, polls: int) -> tuple[int, int, int] | None:
+    """Poll STATUS for a ready point (at most `polls` reads); returns (phase, threshold, count)."""
+    for _ in range(polls):
+        status = await bus.read(harness.STATUS)
+        if bit(status, harness.ST_POINT):
+            point = await bus.read(harness.SCAN_POINT)
+            count = await bus.read(harness.SCAN_COUNT)
+            return signed(point, 6), signed(point >> 8, 8), count
+    return None
+
+
+@cocotb.test()
+async def mon_align(dut):
+    results = Results()
+    for n, late in enumerate((False, True)):
+        label = "mon_align.late" if late else "mon_align.aligned"
+        link = Link(PARAMS, INPUTS["prbs7"], seed=26 + n)
+        _, bus = await start(dut, link, mon_late=late)
+        await calibrate(dut, bus, link)
+        taken = await lock(dut, bus, INPUTS["eye_centre"])
+        after = await verdict(dut)
+        await cycles(dut, LIMITS["status_cycles"])
+        status = await bus.read(harness.STATUS)
+        aligned, misaligned = bit(status, harness.ST_MON_ALIGNED), bit(status, harness.ST_MON_MISALIGNED)
+        want = (0, 1) if late else (1, 0)
+        results.check(f"{label}.flag", taken > 0 and after > 0 and (aligned, misaligned) == want,
+                      f"CDR locked after {taken} cycles; verdict {after} cycles later (limit {LIMITS['align_cycles']}): "
+                      f"STATUS mon_aligned {aligned}, mon_misaligned {misaligned}, expected {want[0]}, {want[1]}")
+        await one_point(bus, 0, 0)
+        await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+        busy = 0
+        for _ in range(LIMITS["refuse_cycles"]):
+            await cycles(dut, 1)
+            busy += int(dut.u_scan.busy_o.value)
+        status = await bus.read(harness.STATUS)
+        refused = bit(status, harness.ST_SCAN_REFUSED)
+        if late:
+            results.check(f"{label}.scan_refused", busy == 0 and refused == 1 and bit(status, harness.ST_POINT) == 0,
+                          f"scan busy in {busy} of {LIMITS['refuse_cycles']} cycles after its start, STATUS "
+                          f"scan_refused {refused}, point ready {bit(status, harness.ST_POINT)}")
+        else:
+            point = await read_point(bus, 64)
+            results.check(f"{label}.scan_taken", busy > 0 and refused == 0 and point is not None and point[:2] == (0, 0),
+                          f"scan busy in {busy} of {LIMITS['refuse_cycles']} cycles after its start, STATUS "
+                          f"scan_refused {refused}, point read {point}")
+    # The far end at electrical idle from the CDR's lock on: the samplers decide on noise, the
+    # monitor agrees with D0 no better a period away than at its own bit, and nothing is decided.
+    link = Link(PARAMS, INPUTS["prbs7"], seed=28)
+    _, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    link.idle = True
+    watched = 2 * LIMITS["align_cycles"]
+    flagged = cdr_up = 0
+    for _ in range(watched):
+        await cycles(dut, 1)
+        flagged += int(dut.u_align.aligned_o.value) | int(dut.u_align.misaligned_o.value)
+        cdr_up += int(dut.u_cdr.locked_o.value)
+    status = await bus.read(harness.STATUS)
+    results.check("mon_align.idle", taken > 0 and flagged == 0 and bit(status, harness.ST_MON_ALIGNED) == 0
+                  and bit(status, harness.ST_MON_MISALIGNED) == 0,
+                  f"CDR locked after {taken} cycles, then the far end idle: a flag up in {flagged} of {watched} "
+                  f"cycles (the CDR's lock flag up in {cdr_up}), STATUS mon_aligned {bit(status, harness.ST_MON_ALIGNED)}, "
+                  f"mon_misaligned {bit(status, harness.ST_MON_MISALIGNED)}")
+    results.done("mon_align")
+
+
+@cocotb.test()
+async def scan_clamp(dut):
+    results = Results()
+    link = Link(PARAMS, INPUTS["prbs7"], seed=29)
+    _, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    zero = (await bus.read(harness.MON_ZERO)) & 127
+    beyond = LIMITS["clamp_codes"]
+    for end, asked, clamped in (("top", 127 - zero + beyond, 127 - zero), ("bottom", -zero - beyond, -zero)):
+        await one_point(bus, 0, asked)
+        await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+        point = await read_point(bus, 64)
+        results.check(f"scan_clamp.{end}", taken > 0 and point is not None and point[:2] == (0, clamped),
+                      f"a point asked at threshold offset {asked} (trimmed zero {zero}): SCAN_POINT {point}, "
+                      f"expected phase 0 and the clamped offset {clamped}")
+        for _ in range(64):  # the scan returns to its idle phase
+            if not int(dut.u_scan.busy_o.value):
+                break
+            await cycles(dut, 1)
+    results.done("scan_clamp")

@@ -90,8 +90,8 @@ async def cdr_run(dut):
         await cycles(dut, 1)
         code.append(harness.pi_code(dut, "pid_ctl_o"))
         freq.append(int(dut.u_cdr.freq_q.value.to_signed()))
-        errors.append(int(dut.u_prbs.errors_q.value))
-        locked.append(int(dut.u_prbs.locked_q.value))
+        errors.append(int(dut.u_prbs.errors_o.value))
+        locked.append(int(dut.u_prbs.locked_o.value))
     results.value("run", {**found, "start_s": link.start, "code": code, "freq": freq, "errors": errors,
                           "locked": locked})
     results.done("cdr_run")

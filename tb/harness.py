@@ -42,6 +42,10 @@ SCAN_PH, SCAN_THR_MIN, SCAN_THR_MAX, SCAN_STEP, SCAN_DWELL = 0x06, 0x07, 0x08, 0
 STATUS, PRBS_ERRORS, CODES_D, CODES_M, TRIM_D, TRIM_E = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15
 MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT = 0x16, 0x17, 0x18, 0x19
 CAL_START, CDR_EN, SCAN_START, PRBS31, PRBS_CLEAR = 1, 2, 4, 8, 16
+PRBS_INVERT = 32  # CTRL[5]
+# STATUS bits (rtl/rx_regs.sv)
+ST_CDR_LOCKED, ST_PRBS_LOCKED, ST_SCAN_BUSY, ST_SCAN_DONE, ST_POINT = 7, 8, 9, 10, 11
+ST_MON_ALIGNED, ST_MON_MISALIGNED, ST_SCAN_REFUSED = 13, 14, 15
 
 
 def signed(value: int, bits: int) -> int:
@@ -94,13 +98,19 @@ class Flip:
 
 
 class Slice:
-    """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives."""
+    """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives.
 
-    def __init__(self, dut, link: Link):
+    mon_late: the monitor's nibble one bit late, as a monitor divider that counts one CKM
+    period off would give it: MQk is the link's MQ(k - 1), MQ0 the previous period's MQ3 (the
+    monitor's sample 2 UI before D0Qk's)."""
+
+    def __init__(self, dut, link: Link, mon_late: bool = False):
         self.dut = dut
         self.link = link
         self.period = 0
         self.flips: dict[int, list[Flip]] = {}
+        self.mon_late = mon_late
+        self._mon_last = 0  # the link's MQ3 of the period before
         self._task = None
 
     def codes(self) -> Codes:
@@ -117,6 +127,8 @@ class Slice:
         while True:
             for flip in self.flips.pop(self.period, []):
                 setattr(nibbles, flip.field, getattr(nibbles, flip.field) ^ flip.mask)
+            if self.mon_late:
+                nibbles.mon, self._mon_last = ((nibbles.mon << 1) | self._mon_last) & 15, nibbles.mon >> 3
             dut.clk250_i.value = 1
             dut.d0q_i.value = nibbles.d0
             dut.d1q_i.value = nibbles.d1

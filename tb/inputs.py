@@ -7,6 +7,9 @@ code to find away from the mid code, in both directions:
   D0 +10 mV, D1 -7 mV, E0 +20 mV, E1 -15 mV, MON +40 mV  (within the trims' reach: sa_dac5
   reaches about +/-51 mV at 3.2 mV a code, sa_dac7 +/-205 mV)
 and, for the case where the calibration cannot succeed, E1 at +80 mV, beyond sa_dac5's reach.
+The monitor's own reach is held at both ends (MON_REACH): at +120 mV it calibrates (38 steps
+down from the mid code, at 3.2 mV a code), at +230 mV, beyond sa_dac7's 204.8 mV below its mid
+code, it times out.
 """
 
 from __future__ import annotations
@@ -20,6 +23,10 @@ from model.params import LinkParams, Sampler
 
 OFFSETS = {"D0": 10e-3, "D1": -7e-3, "E0": 20e-3, "E1": -15e-3, "MON": 40e-3}  # V
 OUT_OF_REACH = ("E1", 80e-3)  # V: beyond the 5-bit trim's +/-51 mV
+# V, the monitor's offset: within sa_dac7's reach (37.5 codes below the mid code: more steps
+# than the 32 at which a time-out counter one bit narrower, its compare cut to 7 bits, 159 to
+# 31, would stop), and beyond it (71.9 codes below, past code 0).
+MON_REACH = {"calibrates": 120e-3, "times_out": 230e-3}
 
 LIMITS = {
     "cal_cycles": 1500,      # calibration done within (160 steps of 9 cycles: 1440)
@@ -31,6 +38,20 @@ LIMITS = {
     "flip_fields": ["d0", "d1", "d0", "d1", "d0", "d1", "d0", "d1", "d0", "d1"],  # 10 errors injected
     "flip_spacing": 50,      # CK250 periods between injected errors
     "scan_grid_steps": 1,    # scan edges within one grid step of the model's
+    # The monitor's time-out (rx_offset_cal: 160 steps of 9 cycles, 8 settling and one word),
+    # cycles from its search's first busy cycle to its time-out flag: 1440, one step either way.
+    # A counter one bit narrower stops at step 32 (288 cycles) or never: outside both ends.
+    "mon_timeout_cycles": [1431, 1449],
+    "dead_cycles": 2000,     # cycles a dead link is watched for a lock (CDR: lock_cycles; checker: 4 words)
+    "swapped_words": 1000,   # 16,000 bits without an error once the polarity bit is set
+    "prbs_lock_words": 16,   # the checker locked within, after a restart (the history re-seeded, 5 clean words, its pipeline)
+    "status_cycles": 16,     # cycles a flag has stood when STATUS is read after it (a read's own latency)
+    # rx_mon_align's verdict after the CDR's lock flag: 110 cycles from its conditions' first
+    # (its header: the conditions' register 1, settling 40, 4 windows of 16 words, the pipeline
+    # 5), with room for the bus's reads of STATUS.
+    "align_cycles": 160,
+    "refuse_cycles": 64,     # cycles a refused scan is watched for not starting
+    "clamp_codes": 5,        # the scan's points this far beyond the DAC's top and bottom codes
 }
 # The scan's grid: phase offsets -16 .. 14 codes in steps of 2 (the UI about the data code),
 # threshold offsets -52 .. 72 DAC codes in steps of 4 (about -166 to +230 mV about the trimmed
@@ -46,6 +67,12 @@ def with_offsets(params: LinkParams, offsets: dict[str, float]) -> LinkParams:
     for name, offset in offsets.items():
         params.samplers[name] = Sampler(threshold=np.asarray(params.samplers[name].threshold) + offset)
     return params
+
+
+def mon_params(base: LinkParams) -> dict[str, LinkParams]:
+    """The bench's parameters with the monitor at each of MON_REACH's offsets instead of its
+    stated one."""
+    return {name: with_offsets(base, {"MON": offset - OFFSETS["MON"]}) for name, offset in MON_REACH.items()}
 
 
 def bench_params() -> tuple[LinkParams, LinkParams]:

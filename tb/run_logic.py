@@ -22,7 +22,8 @@ from model.link import eye_centre  # noqa: E402
 from patterns import prbs31  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "scan"]
+TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "scan",
+         "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp"]
 
 
 def main() -> int:
@@ -35,6 +36,7 @@ def main() -> int:
         "params": params, "params_out_of_reach": out_of_reach, "out_of_reach": inputs.OUT_OF_REACH[0],
         "prbs7": bits7, "prbs31": prbs31(302000)[2000:], "eye_centre": centre,
         "limits": inputs.LIMITS, "scan_grid": inputs.SCAN_GRID,
+        "params_mon": inputs.mon_params(params), "mon_reach": inputs.MON_REACH,
     }
     try:
         recorded = sim.simulate(folder, "cocotb_logic", bench_inputs, expect=TESTS)

@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan",
-       "rx_regs", "rx_pi_ctl", "rx_digital"]
+       "rx_mon_align", "rx_regs", "rx_pi_ctl", "rx_digital"]
 TOP = "rx_digital"
 SEED = 1  # the simulator's seed (the link has its own)
 

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [str(ROOT / "rtl" / f"{name}.sv") for name in
-           ("rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan", "rx_regs",
+           ("rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan", "rx_mon_align", "rx_regs",
             "rx_pi_ctl", "rx_digital")]
 
 

@@ -2,12 +2,13 @@
 
 | file | block |
 |---|---|
-| rx_gearbox.sv | CK250 nibbles to the 16-UI word at 125 MHz (the only 250 MHz register, on CK250 falling) |
+| rx_gearbox.sv | CK250 nibbles to the 16-UI word at 125 MHz (the only 250 MHz register, on CK250 falling, its slot select its own toggle flop) |
 | rx_cdr.sv | Alexander bang-bang detector, proportional plus integral loop, data code c and edge code c + 16 |
 | rx_trim_search.sv | the trim search of one sampler (docs/contracts.md), used five times by rx_offset_cal |
 | rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
-| rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag |
-| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI |
+| rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag (never on an all-zero stream), polarity bit |
+| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; refuses a start while the monitor is misaligned |
+| rx_mon_align.sv | the check that the monitor's nibble lines up with D0's (aligned / misaligned flags) |
 | rx_regs.sv | the register block and its bus (the register map is in its header) |
 | rx_pi_ctl.sv | an interpolator's code decoded into its 18 control bits, from flops (used three times) |
 | rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), reset synchronisers |
@@ -19,17 +20,21 @@ Clocks, as the flow must time them: CK250 (clk250_i, 4 ns) clocks the gearbox's 
 on its falling edge, the divider and the first reset synchroniser on its rising edge; clk125 is
 a generated clock, CK250 divided by two by the flop clk125_q (on CK250 rising), and clocks
 everything else. The gearbox's slot B is written on a CK250 falling edge 2 ns before the
-clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns.
+clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns (its flops are clocked at
+every CK250 falling edge and hold between their captures, so a timer that is not told so sees
+2 ns there too). The slot select is the gearbox's own toggle flop on CK250 falling, not clk125.
 
 Lint, from the project's root (all three clean on this tree):
 
     iverilog -g2012 -Wall -o /tmp/rx_digital.vvp -s rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_mon_align.sv \
+      rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     verilator --lint-only -Wall --top-module rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
-      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
+      rtl/rx_trim_search.sv rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_mon_align.sv \
+      rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv
     yosys -p "read_slang --top rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv rtl/rx_trim_search.sv \
-      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_regs.sv rtl/rx_pi_ctl.sv rtl/rx_digital.sv; \
-      hierarchy -check -top rx_digital; proc; check -assert"
+      rtl/rx_offset_cal.sv rtl/rx_prbs_check.sv rtl/rx_scan.sv rtl/rx_mon_align.sv rtl/rx_regs.sv \
+      rtl/rx_pi_ctl.sv rtl/rx_digital.sv; hierarchy -check -top rx_digital; proc; check -assert"
 
 Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
 - `signoff sim signoff/lane.toml logic`: tb/run_logic.py, the self-checking bench (checks and
