@@ -1,5 +1,6 @@
 // rx_digital: the logic of the receiver slice (top). Gearbox, CDR, offset calibration, PRBS
-// checker, eye scan and the register block, between rx_slice's nibbles and the user's bus.
+// checker, eye scan, the monitor's alignment check and the register block, between rx_slice's
+// nibbles and the user's bus.
 //
 // Ports (rx_slice's names in brackets):
 //   clk250_i          [CK250] sampler D0's divided clock, 250 MHz
@@ -130,6 +131,7 @@ module rx_digital (
   typedef struct packed {
     logic        cdr_en;
     logic        prbs_sel;
+    logic        prbs_invert;
     logic [15:0] cdr_kp;
     logic [15:0] cdr_ki;
     logic [5:0]  code_init;
@@ -144,7 +146,7 @@ module rx_digital (
     logic [15:0] scan_dwell;
   } settings_t;
   // rx_regs' reset values in settings_t's order (rule 4 holds the two equal).
-  localparam settings_t SettingsReset = {1'b0, 1'b0, 16'd16384, 16'd64, 6'd0, 6'd0, 8'd0, 6'h30,
+  localparam settings_t SettingsReset = {1'b0, 1'b0, 1'b0, 16'd16384, 16'd64, 6'd0, 6'd0, 8'd0, 6'h30,
                                          6'd15, 8'hce, 8'd50, 4'd1, 4'd1, 16'd16};
   typedef struct packed {
     logic cal_start;
@@ -152,6 +154,9 @@ module rx_digital (
     logic prbs_clear;
   } pulses_t;
   typedef struct packed {
+    logic       scan_refused;
+    logic       mon_misaligned;
+    logic       mon_aligned;
     logic       word_valid;
     logic       scan_done;
     logic       scan_busy;
@@ -186,6 +191,7 @@ module rx_digital (
 
   // The lane's signals, named as before the crossing.
   logic        cal_start, cdr_en, scan_start, prbs_sel, prbs_clear;
+  logic        prbs_invert, mon_aligned, mon_misaligned, scan_refused;
   logic [15:0] cdr_kp, cdr_ki, scan_dwell;
   logic [5:0]  code_init;
   logic signed [5:0] mon_ph_idle, scan_ph_min, scan_ph_max, mon_ph, point_ph;
@@ -206,6 +212,7 @@ module rx_digital (
     .bus_addr_i, .bus_wdata_i, .bus_we_i, .bus_re_i, .bus_rdata_o,
     .cal_start_o(pulse_bus.cal_start), .cdr_en_o(set_bus.cdr_en),
     .scan_start_o(pulse_bus.scan_start), .prbs_sel_o(set_bus.prbs_sel),
+    .prbs_invert_o(set_bus.prbs_invert),
     .prbs_clear_o(pulse_bus.prbs_clear), .cdr_kp_o(set_bus.cdr_kp), .cdr_ki_o(set_bus.cdr_ki),
     .code_init_o(set_bus.code_init), .mon_ph_o(set_bus.mon_ph), .mon_thr_o(set_bus.mon_thr),
     .scan_ph_min_o(set_bus.scan_ph_min), .scan_ph_max_o(set_bus.scan_ph_max),
@@ -221,7 +228,9 @@ module rx_digital (
     .te0_i(word_bus.te0), .te1_i(word_bus.te1), .mon_zero_i(word_bus.mon_zero),
     .cdr_freq_i(word_bus.cdr_freq), .point_valid_i(point_valid_bus),
     .point_ph_i(word_bus.point_ph), .point_thr_i(word_bus.point_thr),
-    .point_count_i(word_bus.point_count), .lane_alive_i(lane_alive),
+    .point_count_i(word_bus.point_count), .mon_aligned_i(flag_bus.mon_aligned),
+    .mon_misaligned_i(flag_bus.mon_misaligned), .scan_refused_i(flag_bus.scan_refused),
+    .lane_alive_i(lane_alive),
     .lane_in_reset_i(lane_in_reset));
 
   rx_bus_cdc #(
@@ -238,6 +247,7 @@ module rx_digital (
 
   assign cdr_en        = set_lane.cdr_en;
   assign prbs_sel      = set_lane.prbs_sel;
+  assign prbs_invert   = set_lane.prbs_invert;
   assign cdr_kp        = set_lane.cdr_kp;
   assign cdr_ki        = set_lane.cdr_ki;
   assign code_init     = set_lane.code_init;
@@ -254,6 +264,9 @@ module rx_digital (
   assign scan_start    = pulse_lane.scan_start;
   assign prbs_clear    = pulse_lane.prbs_clear;
 
+  assign flag_lane.scan_refused   = scan_refused;
+  assign flag_lane.mon_misaligned = mon_misaligned;
+  assign flag_lane.mon_aligned    = mon_aligned;
   assign flag_lane.word_valid  = valid;
   assign flag_lane.scan_done   = scan_done;
   assign flag_lane.scan_busy   = scan_busy;
@@ -292,7 +305,7 @@ module rx_digital (
     .busy_o(cal_busy), .done_o(cal_done), .timeout_o(cal_timeout));
 
   rx_prbs_check u_prbs (
-    .clk_i(clk125_q), .rst_ni(rst125_n), .sel_i(prbs_sel), .clear_i(prbs_clear),
+    .clk_i(clk125_q), .rst_ni(rst125_n), .sel_i(prbs_sel), .invert_i(prbs_invert), .clear_i(prbs_clear),
     .data_i(data), .valid_i(valid), .errors_o(prbs_errors), .locked_o(prbs_locked));
 
   rx_scan u_scan (
@@ -301,9 +314,17 @@ module rx_digital (
     .thr_min_i(scan_thr_min), .thr_max_i(scan_thr_max), .thr_step_i(scan_thr_step),
     .dwell_i(scan_dwell), .mon_ph_idle_i(mon_ph_idle), .mon_thr_idle_i(mon_thr_idle),
     .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid), .ack_i(scan_ack),
-    .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done),
+    .mon_misaligned_i(mon_misaligned),
+    .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done), .refused_o(scan_refused),
     .point_valid_o(point_valid), .point_ph_o(point_ph), .point_thr_o(point_thr),
     .point_count_o(point_count));
+
+  // The monitor's nibble against D0's (rx_mon_align), at phase offset 0 and the trimmed zero.
+  rx_mon_align u_align (
+    .clk_i(clk125_q), .rst_ni(rst125_n), .rearm_i(cal_start), .cal_done_i(cal_done),
+    .cdr_locked_i(cdr_locked), .scan_busy_i(scan_busy), .mon_ph_i(mon_ph), .tm_i(tm_q),
+    .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid),
+    .aligned_o(mon_aligned), .misaligned_o(mon_misaligned));
 
   // ---- the monitor's codes, registered toward the slice ----
   // While the calibration runs its search drives the monitor's DAC; after it, the scan (the

@@ -59,6 +59,10 @@ BUS_SYNC_CYCLES = 3   # bus cycles after bus_rst_ni rises before Bus drives the 
 CROSSING_BUS_CYCLES = 40
 ALIVE_BUS_CYCLES = 32  # LANE[0] falls this many bus cycles after the last snapshot (rx_bus_cdc)
 CAL_START, CDR_EN, SCAN_START, PRBS31, PRBS_CLEAR = 1, 2, 4, 8, 16
+PRBS_INVERT = 32  # CTRL[5]
+# STATUS bits (rtl/rx_regs.sv)
+ST_CDR_LOCKED, ST_PRBS_LOCKED, ST_SCAN_BUSY, ST_SCAN_DONE, ST_POINT = 7, 8, 9, 10, 11
+ST_MON_ALIGNED, ST_MON_MISALIGNED, ST_SCAN_REFUSED = 13, 14, 15
 
 
 def signed(value: int, bits: int) -> int:
@@ -113,15 +117,21 @@ class Flip:
 class Slice:
     """Drives rx_digital's CK250 and nibbles from a Link; reads the codes it drives. One Slice
     drives CK250 at a time: starting one stops the one before it; stop() halts CK250 (low) and
-    start() resumes it where it stopped."""
+    start() resumes it where it stopped.
+
+    mon_late: the monitor's nibble one bit late, as a monitor divider that counts one CKM
+    period off would give it: MQk is the link's MQ(k - 1), MQ0 the previous period's MQ3 (the
+    monitor's sample 2 UI before D0Qk's)."""
 
     _running = None  # the task of the Slice that drives CK250
 
-    def __init__(self, dut, link: Link):
+    def __init__(self, dut, link: Link, mon_late: bool = False):
         self.dut = dut
         self.link = link
         self.period = 0
         self.flips: dict[int, list[Flip]] = {}
+        self.mon_late = mon_late
+        self._mon_last = 0  # the link's MQ3 of the period before
         self._task = None
         self._nibbles = None  # the next period's nibbles, kept over a stop
 
@@ -139,6 +149,8 @@ class Slice:
         while True:
             for flip in self.flips.pop(self.period, []):
                 setattr(nibbles, flip.field, getattr(nibbles, flip.field) ^ flip.mask)
+            if self.mon_late:
+                nibbles.mon, self._mon_last = ((nibbles.mon << 1) | self._mon_last) & 15, nibbles.mon >> 3
             dut.clk250_i.value = 1
             dut.d0q_i.value = nibbles.d0
             dut.d1q_i.value = nibbles.d1
