@@ -385,25 +385,37 @@ module rx_scan (
   // Rule #3: a point's result is not overwritten before it is read.
   // Rule #4: a reported point's count is the sum of its words' mismatches (summed here in each
   //          word's own cycle, saturated at 65535), and its threshold offset is the DAC code
-  //          that its words were counted at minus the trimmed zero.
+  //          that its words were counted at minus the trimmed zero, where the zero and the
+  //          scan's settings stood still over the point (a calibration started during a scan
+  //          moves the zero and drives the monitor's DAC itself meanwhile, and a reset of the
+  //          bus's domain returns the settings to their reset values: such a point's count
+  //          stands for no threshold; rule 9 likewise).
   // Rule #5: a start while the monitor is misaligned is refused: the scan stays idle and says so.
   // Rule #6: at a carry of the count's low part, high_inc_q is the high part + 1.
   // Rule #7: the next point registered ahead is the one the grid gives at a report.
-  // Rule #8: the DAC code is the trimmed zero plus the offset in use, clamped to 0..127, three
-  //          cycles on (computed here in one step).
+  // Rule #8: the DAC code is the trimmed zero of two cycles before plus the offset in use three
+  //          cycles before, clamped to 0..127 (computed here in one step): the offset is
+  //          registered a stage ahead of the zero (thr_a_q), so a change of the zero reaches
+  //          the code a cycle sooner than a change of the offset.
   // Rule #9: a point counts as many words as its dwell (0 taken as 1), counted here.
   logic              chk_q, start_last_q, misaligned_last_q;
   state_e            state_last_q;
   logic signed [5:0] mon_ph_last_q;
   int unsigned       sum_q, words_q;
   logic [6:0]        tm_dwell_q;
-  int                tm_want, tm_want1_q, tm_want2_q, tm_want3_q, thr_want, ph_want;
+  int                tm_want, tm_want1_q, tm_want2_q, thr_want, ph_want;
+  logic signed [7:0] offset_d1_q;  // the offset in use a cycle before
+  logic [72:0]       inputs_last_q;
+  logic              inputs_moved_q; // the zero or a setting moved since the point's settling began
+  logic [72:0]       inputs_now;
+  assign inputs_now = {mon_zero_i, dwell_i, thr_min_i, thr_max_i, thr_step_i, ph_min_i, ph_max_i, ph_step_i,
+                       mon_thr_idle_i, mon_ph_idle_i};
   assign thr_want = int'(thr_q) + int'(thr_step);
   assign ph_want  = int'(ph_q) + int'(ph_step);
   logic signed [7:0] offset_now;
   assign offset_now = idle ? mon_thr_idle_i : thr_q;
   always_comb begin
-    tm_want = int'(mon_zero_i) + int'(offset_now);
+    tm_want = int'(mon_zero_i) + int'(offset_d1_q);
     if (tm_want < 0)   tm_want = 0;
     if (tm_want > 127) tm_want = 127;
   end
@@ -419,16 +431,21 @@ module rx_scan (
       tm_dwell_q        <= '0;
       tm_want1_q        <= 64;
       tm_want2_q        <= 64;
-      tm_want3_q        <= 64;
+      offset_d1_q       <= '0;
+      inputs_last_q     <= '0;
+      inputs_moved_q    <= 1'b0;
     end else begin
       chk_q             <= 1'b1;
       mon_ph_last_q     <= mon_ph_q;
       start_last_q      <= start_i;
       misaligned_last_q <= mon_misaligned_i;
       state_last_q      <= state_q;
+      offset_d1_q       <= offset_now;
+      inputs_last_q     <= inputs_now;
+      if (state_q == Settle && state_last_q != Settle) inputs_moved_q <= 1'b0;
+      else if (inputs_now != inputs_last_q)            inputs_moved_q <= 1'b1;
       tm_want1_q        <= tm_want;
       tm_want2_q        <= tm_want1_q;
-      tm_want3_q        <= tm_want2_q;
       if (state_q == Settle) begin
         sum_q   <= 0;
         words_q <= 0;
@@ -450,9 +467,9 @@ module rx_scan (
       if (state_q == Report && valid_q) begin
         Rule4_count: assert (32'(point_count_o) == ((sum_q > 32'hffff) ? 32'hffff : sum_q))
           else $error("rx_scan rule 4: count %0d, the words' sum %0d", point_count_o, sum_q);
-        Rule9_words: assert (words_q == ((dwell_i == '0) ? 1 : 32'(dwell_i)))
+        Rule9_words: assert (inputs_moved_q || words_q == ((dwell_i == '0) ? 1 : 32'(dwell_i)))
           else $error("rx_scan rule 9: %0d words counted, dwell %0d", words_q, dwell_i);
-        Rule4_threshold: assert (point_thr_q == 8'(tm_dwell_q) - 8'(mon_zero_i))
+        Rule4_threshold: assert (inputs_moved_q || point_thr_q == 8'(tm_dwell_q) - 8'(mon_zero_i))
           else $error("rx_scan rule 4: threshold offset %0d at DAC code %0d, zero %0d", point_thr_q,
                       tm_dwell_q, mon_zero_i);
       end
@@ -468,8 +485,8 @@ module rx_scan (
                       ph_next_q, ph_want);
       end
       if (state_q == Dwell || state_q == Tally || state_q == Report) begin
-        Rule8_dac: assert (int'(tm_q) == tm_want3_q)
-          else $error("rx_scan rule 8: DAC code %0d, zero + offset clamped %0d", tm_q, tm_want3_q);
+        Rule8_dac: assert (int'(tm_q) == tm_want2_q)
+          else $error("rx_scan rule 8: DAC code %0d, zero + offset clamped %0d", tm_q, tm_want2_q);
       end
     end
   end
