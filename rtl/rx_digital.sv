@@ -7,8 +7,8 @@
 //   d0q_i .. mq_i     [D0Q0..3 D1Q0..3 E0Q0..3 E1Q0..3 MQ0..3] the nibbles, bit k = Qk
 //   pid_ctl_o pie_ctl_o pim_ctl_o [PID0..17 PIE0..17 PIM0..17] the interpolators' control bits
 //                     (rx_pi_ctl: the data code, the edge code = data + 16, the monitor's code),
-//                     decoded here and sent from flops that take each code's next value, so
-//                     they change on the same clk125 edge as the code registers
+//                     decoded here and sent from flops that take each code register's step
+//                     with it, so they change on the same clk125 edge as the code registers
 //   td0_o td1_o te0_o te1_o [TD0_0..4 ..] the samplers' trims (16 = no trim), 5 bits each
 //   tm_o              [TM0..6] the monitor's threshold and trim (64 = 0 mV)
 //   rstb_o            [RSTB] the dividers' reset
@@ -96,7 +96,9 @@ module rx_digital (
   logic [4:0]  cal_timeout;
   logic [15:0] prbs_errors, point_count;
   logic signed [15:0] cdr_freq;
-  logic [5:0]  pid, pie, pid_next, pie_next;
+  logic [5:0]  pid, pie;
+  logic signed [1:0] pid_step_a, pid_step_b;
+  logic        pid_sel;
   logic [4:0]  td0, td1, te0, te1;
   logic [6:0]  cal_tm, scan_tm;
   logic [5:0]  pim_q;
@@ -124,7 +126,7 @@ module rx_digital (
   rx_cdr u_cdr (
     .clk_i(clk125_q), .rst_ni(rst125_n), .en_i(cdr_en), .code_init_i(code_init),
     .kp_i(cdr_kp), .ki_i(cdr_ki), .data_i(data), .edge_i(edges), .valid_i(valid),
-    .code_o(pid), .edge_code_o(pie), .code_next_o(pid_next), .edge_code_next_o(pie_next),
+    .code_o(pid), .edge_code_o(pie), .step_a_o(pid_step_a), .step_b_o(pid_step_b), .sel_o(pid_sel),
     .freq_o(cdr_freq), .locked_o(cdr_locked));
 
   rx_offset_cal u_cal (
@@ -153,10 +155,36 @@ module rx_digital (
   // phase offset (mod 64) one step a cycle, the shortest way round, as the data code moves:
   // one interpolator step at a time (docs/failures/pi-code-glitch.md). At reset both codes are
   // 0, so the monitor's divider starts at the data phase (rx_slice: MQk = D0Qk).
-  logic [5:0] pim_target, pim_gap, pim_next;
-  assign pim_target = pid + mon_ph;
-  assign pim_gap    = pim_target - pim_q;
-  assign pim_next   = (pim_gap == '0) ? pim_q : (pim_gap < 6'd32) ? pim_q + 6'd1 : pim_q - 6'd1;
+  // The gap g = pid + mon_ph - pim_q (mod 64), from registers alone: one carry-save level gives
+  // g - 1 = pim_s + pim_c (-pim_q = ~pim_q + 1), whose carry into bit 5 with no carry in and with
+  // one give the top bits of g - 1 and g: down where g[5] (32 .. 63), hold where (g - 1)[5]
+  // alone (g = 0), up where neither (1 .. 31). (pid + mon_ph is taken as pie + mon_ph + 48, from
+  // the edge code's register, which has fewer loads than the data code's.)
+  logic [5:0] pim_ofs, pim_s, pim_c, pim_x, pim_next;
+  logic       pim_carry0, pim_carry1, pim_down, pim_below;
+  logic signed [1:0] pim_step_b;
+  assign pim_ofs = {!(mon_ph[5] ^ mon_ph[4]), !mon_ph[4], mon_ph[3:0]};  // mon_ph + 48
+  assign pim_s   = pie ^ pim_ofs ^ ~pim_q;
+  assign pim_c   = {(pie[4:0] & pim_ofs[4:0]) | ((pie[4:0] | pim_ofs[4:0]) & ~pim_q[4:0]), 1'b0};
+  assign pim_x   = pim_s ^ pim_c;
+  // The carries in two levels of lookahead (kept as nets, exception: a synthesis attribute, so
+  // that synthesis keeps them short).
+  (* keep *) logic [4:0] pim_g;
+  (* keep *) logic       pim_g10, pim_g32, pim_p10, pim_p32;
+  assign pim_g      = pim_s[4:0] & pim_c[4:0];
+  assign pim_g10    = pim_g[1] | (pim_x[1] & pim_g[0]);
+  assign pim_g32    = pim_g[3] | (pim_x[3] & pim_g[2]);
+  assign pim_p10    = pim_x[1] & pim_x[0];
+  assign pim_p32    = pim_x[3] & pim_x[2];
+  assign pim_carry0 = pim_g[4] | (pim_x[4] & (pim_g32 | (pim_p32 & pim_g10)));
+  assign pim_carry1 = pim_carry0 | (pim_x[4] & pim_p32 & pim_p10);
+  assign pim_down   = pim_x[5] ^ pim_carry1;
+  assign pim_below  = pim_x[5] ^ pim_carry0;
+  assign pim_step_b = pim_below ? 2'sd0 : 2'sd1;
+  (* keep *) logic [5:0] pim_up1, pim_down1;  // the code's neighbours, made before the step
+  assign pim_up1    = pim_q + 6'd1;
+  assign pim_down1  = pim_q - 6'd1;
+  assign pim_next   = pim_down ? pim_down1 : pim_below ? pim_q : pim_up1;
 
   always_ff @(posedge clk125_q or negedge rst125_n) begin
     if (!rst125_n) begin
@@ -169,10 +197,14 @@ module rx_digital (
   end
 
   // ---- the three codes decoded into the interpolators' controls, from flops ----
-  // Each takes its code register's next value, on that register's edge: no latency is added.
-  rx_pi_ctl u_pid_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pid_next), .ctl_o(pid_ctl_o));
-  rx_pi_ctl u_pie_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pie_next), .ctl_o(pie_ctl_o));
-  rx_pi_ctl u_pim_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pim_next), .ctl_o(pim_ctl_o));
+  // Each takes its code register's value and the step that the register takes, on that
+  // register's edge: no latency is added. The edge code steps with the data code.
+  rx_pi_ctl u_pid_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pid), .step_a_i(pid_step_a),
+                       .step_b_i(pid_step_b), .sel_i(pid_sel), .ctl_o(pid_ctl_o));
+  rx_pi_ctl u_pie_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pie), .step_a_i(pid_step_a),
+                       .step_b_i(pid_step_b), .sel_i(pid_sel), .ctl_o(pie_ctl_o));
+  rx_pi_ctl u_pim_ctl (.clk_i(clk125_q), .rst_ni(rst125_n), .code_i(pim_q), .step_a_i(-2'sd1),
+                       .step_b_i(pim_step_b), .sel_i(pim_down), .ctl_o(pim_ctl_o));
 
   assign td0_o        = td0;
   assign td1_o        = td1;

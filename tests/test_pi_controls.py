@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def rtl_words(tmp_path, rtl=ROOT / "rtl" / "rx_pi_ctl.sv"):
-    """{code: word} that the RTL's flops hold one clock after each code, and its reset word."""
+    """{code: word} that the RTL's flops hold one clock after each step to a code (the bench steps
+    the code register up through all 64 codes and down through them again), and its reset word."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed"
     vvp = tmp_path / "pi_ctl.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "pi_ctl_tb", str(rtl),
@@ -43,8 +44,8 @@ def test_a_decoder_with_a_select_inverted_is_told_apart(tmp_path):
     # SELYN sent with the wrong sense: the comparison above must see it
     bad = tmp_path / "rx_pi_ctl.sv"
     text = (ROOT / "rtl" / "rx_pi_ctl.sv").read_text()
-    assert "assign ctl_d[17] = ~code_i[5];" in text
-    bad.write_text(text.replace("assign ctl_d[17] = ~code_i[5];", "assign ctl_d[17] = code_i[5];"))
+    assert "ctl[17] = ~code[5];" in text
+    bad.write_text(text.replace("ctl[17] = ~code[5];", "ctl[17] = code[5];"))
     words, _ = rtl_words(tmp_path, bad)
     assert sum(words[code] != pi_controls.word(code) for code in range(64)) == 64
 
