@@ -12,6 +12,10 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               the stated distance of the model's eye centre, no PRBS7 error over the stated bits
   prbs        PRBS7 and PRBS31, locked on the CDR, errors injected at stated periods counted
               exactly, and the counter's clear
+  cdr_ppm     the far end +700 and -700 ppm fast from a standing start: CDR_FREQ read over the
+              bus reaches its target within the stated window of updates and its mean settles
+              within the stated ppm of it; then the lock flag high and no PRBS7 error
+              (tb/inputs.py PPM_CASE)
   scan        a scan map on the model (tb/inputs.py's grid): every point read; the monitor's
               code the data code plus the point's offset (one step behind at most); where the
               mismatch count turns non-zero, in threshold above and below the zero threshold in
@@ -26,6 +30,7 @@ from __future__ import annotations
 import cocotb
 import numpy as np
 
+import cdr_model
 import harness
 from harness import Bus, Flip, Results, Slice, cycles, reset, signed
 from measures import circular_mean, code_distance, scan_edges
@@ -247,6 +252,47 @@ async def prbs(dut):
     await prbs_case(dut, results, "prbs7", INPUTS["prbs7"], 0, 15)
     await prbs_case(dut, results, "prbs31", INPUTS["prbs31"], harness.PRBS31, 16)
     results.done("prbs")
+
+
+@cocotb.test()
+async def cdr_ppm(dut):
+    results = Results()
+    case = INPUTS["ppm_case"]
+    low, high = INPUTS["ppm_reach"]
+    for n, ppm in enumerate(case["ppms"]):
+        label = f"cdr_ppm.{ppm:+.0f}"
+        link = Link(PARAMS, INPUTS["prbs7"], ppm=ppm, seed=18 + n)
+        _, bus = await start(dut, link)
+        await calibrate(dut, bus, link)
+        await bus.write(harness.CODE_INIT, INPUTS["eye_centre"])
+        await cycles(dut, WALK_CYCLES)
+        await bus.write(harness.CTRL, harness.CDR_EN)  # a standing start: freq and acc at 0
+        reads = case["run_updates"] // case["read_updates"]
+        freq = [signed(await bus.read(harness.CDR_FREQ), 16) for _ in range(reads)]
+        target = cdr_model.ppm_units(ppm)
+        unit = abs(cdr_model.ppm_units(1.0))
+        tolerance = case["tolerance_ppm"] * unit
+        reach = cdr_model.reach(freq, target, tolerance, case["mean_reads"], case["read_updates"])
+        results.check(f"{label}.reach", low <= reach <= high,
+                      f"CDR_FREQ's mean of {case['mean_reads']} reads within {case['tolerance_ppm']:g} ppm of "
+                      f"{target:.0f} after {reach} updates (window {low} .. {high}, from the loop's equations)")
+        settled = float(np.mean(freq[-case["settled_reads"]:]))
+        results.check(f"{label}.freq", abs(settled - target) <= tolerance,
+                      f"CDR_FREQ's mean over the last {case['settled_reads'] * case['read_updates']} updates "
+                      f"{settled:.0f} ({cdr_model.units_ppm(settled):+.1f} ppm), target {target:.0f} "
+                      f"({ppm:+g} ppm): {abs(settled - target) / unit:.1f} ppm off (limit {case['tolerance_ppm']:g})")
+        await bus.write(harness.CTRL, harness.CDR_EN | harness.PRBS_CLEAR)
+        flags = []
+        for _ in range(case["hold_updates"] // case["status_every"]):
+            flags.append((await bus.read(harness.STATUS) >> 7) & 1)
+            await cycles(dut, case["status_every"] - 2)
+        errors = await bus.read(harness.PRBS_ERRORS)
+        status = await bus.read(harness.STATUS)
+        results.check(f"{label}.hold", all(flags) and (status >> 8) & 1 == 1 and errors == 0,
+                      f"lock flag high at {sum(flags)} of {len(flags)} reads over {case['hold_updates']} updates, "
+                      f"PRBS7 checker locked {(status >> 8) & 1}, {errors} errors")
+        results.value(f"cdr_ppm_{ppm:+.0f}", {"reach": reach, "settled": settled, "freq": freq})
+    results.done("cdr_ppm")
 
 
 @cocotb.test()

@@ -12,6 +12,8 @@ and, for the case where the calibration cannot succeed, E1 at +80 mV, beyond sa_
 from __future__ import annotations
 
 import copy
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -53,3 +55,66 @@ def bench_params() -> tuple[LinkParams, LinkParams]:
     base = with_offsets(nominal_params(), OFFSETS)
     name, offset = OUT_OF_REACH
     return base, with_offsets(base, {name: offset - OFFSETS[name]})
+
+
+# ---- the CDR through a frequency offset (tb/cocotb_logic.py cdr_ppm) ----
+# From a standing start (the loop closed with its integral word at 0, at the phase the link has
+# drifted to during the calibration) the far end runs +700 and -700 ppm fast. CDR_FREQ is read
+# over the bus each 2 updates (a read takes two clk125 cycles); its target is the word that
+# tracks the offset, -ppm * 1e-6 * 16 UI * 32 codes * 2^16 (tb/cdr_model.py ppm_units: -23,488
+# at +700 ppm; 33.55 units a ppm), and it is judged by the mean of consecutive reads, so that
+# its dither (the integral path steps ki = 1.9 ppm a vote; about 5 ppm rms at 700 ppm in the
+# model) is averaged out:
+#   reach   the first update at which the mean of the last 32 reads (64 updates) lies within
+#           10 ppm of the target, within the window `reach` below
+#   freq    the mean of the last 512 reads (1024 updates) of the run within 10 ppm
+#   hold    then 1024 updates more with PRBS7 counted: the lock flag read high every 16 updates,
+#           the checker locked and no error
+# The window comes from the loop's equations (tb/cdr_model.py: the RTL's arithmetic, pipeline
+# and gains; the detector a sign over the UI, no noise) at the register block's gains (kp 16384,
+# ki 64), over 16 start phases 2 codes apart and both offsets: the reach at ki is 1010 .. 1196
+# updates, at 2 ki 264 .. 582, at ki / 2 2140 .. 2336. Each end of the window is the geometric
+# mean of the neighbouring extremes (sqrt(582 * 1010) = 767, sqrt(1196 * 2140) = 1600), so a
+# loop whose integral gain is doubled reaches the target too early and one whose gain is halved
+# too late, and the RTL's detector (noise, inter-symbol interference, words of few transitions)
+# may move the reach by a factor of about 1.3 either way before the case fails.
+PPM_CASE = {
+    "ppms": (700.0, -700.0),
+    "tolerance_ppm": 10.0,
+    "read_updates": 2,
+    "mean_reads": 32,
+    "run_updates": 4096,
+    "settled_reads": 512,
+    "hold_updates": 1024,
+    "status_every": 16,
+}
+
+
+def ppm_reach_window(kp: int = 16384, ki: int = 64, case: dict = PPM_CASE, phases: int = 16) -> tuple[int, int]:
+    """The window of updates within which the loop's equations (tb/cdr_model.py) reach the
+    target at ki, between those at 2 ki and ki / 2 (see above), over `phases` start phases."""
+    tb = str(Path(__file__).resolve().parent)
+    if tb not in sys.path:
+        sys.path.insert(0, tb)
+    import cdr_model  # noqa: E402  tb/cdr_model.py
+
+    def reaches(gain: int) -> list[int]:
+        found = []
+        for ppm in case["ppms"]:
+            target = cdr_model.ppm_units(ppm)
+            tolerance = case["tolerance_ppm"] * abs(cdr_model.ppm_units(1.0))
+            for n in range(phases):
+                start = -cdr_model.UI_CODES / 2 + n * cdr_model.UI_CODES / phases
+                run = cdr_model.run(ppm, case["run_updates"], kp=kp, ki=gain, start_error=start)
+                reads = cdr_model.readings(run.freq, case["read_updates"])
+                found.append(cdr_model.reach(reads, target, tolerance, case["mean_reads"], case["read_updates"]))
+        if min(found) < 0:
+            raise ValueError(f"the loop's equations do not reach the target within {case['run_updates']} updates at ki {gain}")
+        return found
+
+    nominal, double, half = reaches(ki), reaches(2 * ki), reaches(ki // 2)
+    low = int(round((max(double) * min(nominal)) ** 0.5))
+    high = int(round((max(nominal) * min(half)) ** 0.5))
+    if not max(double) < low <= min(nominal) <= max(nominal) <= high < min(half):
+        raise ValueError(f"the reaches at 2 ki, ki and ki / 2 overlap: {double}, {nominal}, {half}")
+    return low, high

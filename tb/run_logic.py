@@ -1,5 +1,7 @@
 """The logic bench (signoff bench `logic`): rx_digital in Icarus with its loops closed around the
-bit-level link (model/link.py), self-checking; prints `failures = N`, the failed checks.
+bit-level link (model/link.py), self-checking; prints `failures = N`, the failed checks: those of
+the cocotb tests, and each error line that the RTL's own rule checks (immediate assertions,
+$error) printed in the simulator's log (tb/rtl_log.py), which a missing log fails.
 
 The checks are tb/cocotb_logic.py's, the inputs and limits tb/inputs.py's. It works in
 $SIGNOFF_DIR (else build/rtl/logic), and exits non-zero, naming the cause, when the RTL does not
@@ -17,12 +19,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tb"), str(ROOT / "benches" / "lib")]
 
 import inputs  # noqa: E402
+import rtl_log  # noqa: E402
 import sim  # noqa: E402
 from model.link import eye_centre  # noqa: E402
 from patterns import prbs31  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "scan"]
+TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm", "scan"]
 
 
 def main() -> int:
@@ -35,7 +38,10 @@ def main() -> int:
         "params": params, "params_out_of_reach": out_of_reach, "out_of_reach": inputs.OUT_OF_REACH[0],
         "prbs7": bits7, "prbs31": prbs31(302000)[2000:], "eye_centre": centre,
         "limits": inputs.LIMITS, "scan_grid": inputs.SCAN_GRID,
+        "ppm_case": inputs.PPM_CASE, "ppm_reach": inputs.ppm_reach_window(),
     }
+    log = folder / "cocotb_logic.log"
+    log.unlink(missing_ok=True)  # the RTL's rule checks are read from this run's log alone
     try:
         recorded = sim.simulate(folder, "cocotb_logic", bench_inputs, expect=TESTS)
     except sim.SimError as error:
@@ -43,11 +49,34 @@ def main() -> int:
         return 1
     for check in recorded.checks:
         print(f"{'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
+    rule_checks, rule_failures = rtl_rules(log)
     print(f"eye_centre_code = {centre}")
-    print(f"checks = {len(recorded.checks)}")
+    print(f"reach_window = {bench_inputs['ppm_reach'][0]} .. {bench_inputs['ppm_reach'][1]}")
+    for name in (f"cdr_ppm_{ppm:+.0f}" for ppm in inputs.PPM_CASE["ppms"]):
+        if name in recorded.values:
+            print(f"{name}_reach_updates = {recorded.values[name]['reach']}")
+    print(f"rtl_rule_errors = {rule_failures}")
+    print(f"checks = {len(recorded.checks) + rule_checks}")
     print(f"seconds = {time.time() - started:.1f}")
-    print(f"failures = {len(recorded.failures())}")
+    print(f"failures = {len(recorded.failures()) + rule_failures}")
     return 0
+
+
+def rtl_rules(log: Path) -> tuple[int, int]:
+    """The RTL's own rule checks in the simulator's log (tb/rtl_log.py): each error line a failed
+    check, printed by rule; a missing log one failed check. Returns (checks, failures)."""
+    try:
+        errors = rtl_log.rule_errors(log)
+    except rtl_log.LogError as error:
+        print(f"FAIL rtl_rules: {error}")
+        return 1, 1
+    if not errors:
+        print(f"pass rtl_rules: no error line from the RTL's rule checks in {log}")
+        return 1, 0
+    for rule, count, first in rtl_log.by_rule(errors):
+        print(f"FAIL rtl_rules.{rule}: {count} error lines in the simulator's log (first: {first.level} "
+              f"{Path(first.file).name}:{first.line}: {first.message})")
+    return len(errors), len(errors)
 
 
 if __name__ == "__main__":
