@@ -7,17 +7,20 @@ The loop, one update a 16-UI word, all in units of 2^-16 interpolator codes:
     inc   = clamp(kp * pd + freq, +/-(2^16 - 1))
     acc'  = acc + inc; a whole code of acc steps the code (|acc| < 2^16 after the step)
 
-with rx_cdr's pipeline: the vote of the word registered at clock edge n is taken by the
-integral path and the increment at edge n + 2 and reaches the code at edge n + 3
-(RTL_PIPELINE); a code reaches the samplers one CK250 period after it is read, so the word
-registered at edge n was sampled with the code of edge n - 1 (CODE_TO_WORD).
+with rx_cdr's pipeline: the vote of the word registered at clock edge n reaches the code at
+edge n + 3 rather than n + 1, two updates later (RTL_PIPELINE), the increment taking the integral
+word as the equations have it (INC_DELAY 0: rx_cdr's integral register runs an update ahead of
+the increment, which reads the word before it). A code reaches the samplers one CK250 period
+after it is read: the word registered at edge n holds 8 UI sampled with the code of edge n - 2
+and 8 with that of edge n - 1 (its two CK250 periods, the gearbox's slots A and B).
 
 The phase detector is the Alexander detector's sign over a UI and nothing more: the data's
 eye centre drifts by ppm * 1e-6 * 16 UI * 32 codes an update (earlier for a far end that is
 faster), and each word votes up where the code stands early of the eye centre (wrapped to
 -16 .. 16 codes, one UI, the detector's period), down where late: no noise, no inter-symbol
-interference, no word without a transition. So the model is the loop's arithmetic exactly and
-its detector in outline; what the bench states from it carries a margin for the rest
+interference, no word without a transition: each half word votes by the sign at its code, and
+the word by the sign of the two halves' votes. So the model is the loop's arithmetic exactly
+and its detector in outline; what the bench states from it carries a margin for the rest
 (tb/inputs.py).
 """
 
@@ -31,8 +34,8 @@ ONE_CODE = 1 << 16  # 2^-16 code units a code
 FREQ_MAX = (1 << 15) - 1  # rx_cdr's FreqMax
 UI_CODES = 32  # codes a UI (the detector's period)
 UPDATE_UI = 16  # UI a word
-RTL_PIPELINE = 3  # edges from a word's register to its vote's code step (rx_cdr stages 1 to 3)
-CODE_TO_WORD = 1  # edges from a code to the word that was sampled with it
+RTL_PIPELINE = 2  # updates between a word's own update and the one that takes its vote to the code
+INC_DELAY = 0  # updates by which the increment's integral word lags the loop's equations
 
 
 def ppm_units(ppm: float) -> float:
@@ -54,28 +57,32 @@ class Run:
 
 
 def run(ppm: float, updates: int, kp: int = 16384, ki: int = 64, start_error: float = 0.0,
-        pipeline: int = RTL_PIPELINE, code_to_word: int = CODE_TO_WORD) -> Run:
+        pipeline: int = RTL_PIPELINE, inc_delay: int = INC_DELAY) -> Run:
     """The loop closed at update 0 with freq = acc = 0 and the code start_error codes from the
-    eye centre, run for `updates` updates against a far end ppm fast."""
-    if updates < 1 or pipeline < 1 or code_to_word < 0:
-        raise ValueError("updates and pipeline must be positive, code_to_word not negative")
+    eye centre, run for `updates` updates against a far end ppm fast. pipeline 0 and inc_delay 0
+    are the loop without rx_cdr's pipeline (a detector that steps the code on its word's edge)."""
+    if updates < 1 or pipeline < 0 or inc_delay < 0:
+        raise ValueError("updates must be positive, pipeline and inc_delay not negative")
     if not (0 <= kp < 1 << 16 and 0 <= ki < 1 << 16):
         raise ValueError("kp and ki are 16-bit register values")
     drift = -ppm * 1e-6 * UPDATE_UI * UI_CODES  # codes an update
-    delay = pipeline + code_to_word  # edges from a code to the code step its word's vote makes
-    codes = [0] * (delay + 1)  # the code at the last edges, newest last
-    freq = acc = 0
+    codes = [0, 0]  # the code after the last two edges, newest last
+    freqs = [0] * (inc_delay + 1)  # the integral word before the last updates, newest last
     votes = [0] * pipeline  # the votes in flight, oldest first
+    acc = code = 0
     out_freq, out_code, out_centre = [], [], []
-    code = 0
+
+    def half_vote(seen: int, centre: float) -> int:
+        error = (seen - centre + UI_CODES / 2) % UI_CODES - UI_CODES / 2
+        return 1 if error < 0 else -1 if error > 0 else 0
+
     for n in range(updates):
         centre = -start_error + drift * n
-        seen = codes[-1 - code_to_word]  # the code the word of this edge was sampled with
-        error = (seen - centre + UI_CODES / 2) % UI_CODES - UI_CODES / 2
-        votes.append(1 if error < 0 else -1 if error > 0 else 0)
-        pd = votes.pop(0)  # the vote of the word `pipeline` edges ago
-        inc = max(-(ONE_CODE - 1), min(ONE_CODE - 1, freq + kp * pd))
-        freq = max(-FREQ_MAX, min(FREQ_MAX, freq + ki * pd))
+        votes.append(int(np.sign(half_vote(codes[0], centre - drift / 2) + half_vote(codes[1], centre))))
+        pd = votes.pop(0)  # the vote of the word `pipeline` updates ago
+        freq = freqs[-1]
+        inc = max(-(ONE_CODE - 1), min(ONE_CODE - 1, freqs[0] + kp * pd))
+        freqs = freqs[1:] + [max(-FREQ_MAX, min(FREQ_MAX, freq + ki * pd))]
         acc += inc
         if acc >= ONE_CODE:
             acc -= ONE_CODE
@@ -83,8 +90,8 @@ def run(ppm: float, updates: int, kp: int = 16384, ki: int = 64, start_error: fl
         elif acc <= -ONE_CODE:
             acc += ONE_CODE
             code -= 1
-        codes = codes[1:] + [code]
-        out_freq.append(freq)
+        codes = [codes[1], code]
+        out_freq.append(freqs[-1])
         out_code.append(code)
         out_centre.append(centre)
     return Run(np.asarray(out_freq), np.asarray(out_code), np.asarray(out_centre))

@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tb"), str(ROOT / "benches" / "lib")]
 
+import cdr_model  # noqa: E402
 import inputs  # noqa: E402
 import rtl_log  # noqa: E402
 import sim  # noqa: E402
@@ -51,10 +52,14 @@ def main() -> int:
         print(f"{'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
     rule_checks, rule_failures = rtl_rules(log)
     print(f"eye_centre_code = {centre}")
-    print(f"reach_window = {bench_inputs['ppm_reach'][0]} .. {bench_inputs['ppm_reach'][1]}")
-    for name in (f"cdr_ppm_{ppm:+.0f}" for ppm in inputs.PPM_CASE["ppms"]):
-        if name in recorded.values:
-            print(f"{name}_reach_updates = {recorded.values[name]['reach']}")
+    print(f"reach_window_low = {bench_inputs['ppm_reach'][0]}")
+    print(f"reach_window_high = {bench_inputs['ppm_reach'][1]}")
+    for ppm in inputs.PPM_CASE["ppms"]:
+        found = recorded.values.get(f"cdr_ppm_{ppm:+.0f}")
+        if found:
+            side = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}ppm"
+            print(f"cdr_ppm_reach_updates_{side} = {found['reach']}")
+            print(f"cdr_ppm_freq_ppm_{side} = {cdr_model.units_ppm(found['settled']):.1f}")
     print(f"rtl_rule_errors = {rule_failures}")
     print(f"checks = {len(recorded.checks) + rule_checks}")
     print(f"seconds = {time.time() - started:.1f}")

@@ -28,15 +28,15 @@ def test_tracks_the_offset_with_its_sign(ppm):
 
 def test_known_reaches():
     """The model's own answers at +700 ppm from the eye centre: the mean of 32 reads (one each
-    2 updates) first within 10 ppm after 1064 updates with the RTL's pipeline, 1078 with a
-    pipeline of one edge, 528 at twice ki and 2140 at half."""
+    2 updates) first within 10 ppm after 1092 updates with the RTL's pipeline, 1098 without it,
+    548 at twice ki and 2148 at half."""
     def reach(**kw):
         run = cdr_model.run(700.0, 4096, **kw)
         return cdr_model.reach(cdr_model.readings(run.freq, 2), cdr_model.ppm_units(700.0), TOL_10PPM, 32, 2)
-    assert reach() == 1064
-    assert reach(pipeline=1) == 1078
-    assert reach(ki=128) == 528
-    assert reach(ki=32) == 2140
+    assert reach() == 1092
+    assert reach(pipeline=0) == 1098
+    assert reach(ki=128) == 548
+    assert reach(ki=32) == 2148
 
 
 def test_saturation_and_clamp():
@@ -65,7 +65,8 @@ def test_readings_each_step():
         cdr_model.readings([1, 2], 0)
 
 
-@pytest.mark.parametrize("bad", [dict(updates=0), dict(kp=1 << 16), dict(ki=-1), dict(pipeline=0)])
+@pytest.mark.parametrize("bad", [dict(updates=0), dict(kp=1 << 16), dict(ki=-1), dict(pipeline=-1),
+                                 dict(inc_delay=-1)])
 def test_garbled_arguments_fail(bad):
     args = dict(ppm=700.0, updates=100) | bad
     with pytest.raises(ValueError):
@@ -81,7 +82,7 @@ def test_garbled_reach_arguments_fail():
 
 def test_the_benchs_window_separates_ki_off_by_two():
     low, high = inputs.ppm_reach_window()
-    assert (low, high) == (767, 1600)
+    assert (low, high) == (790, 1570)
     case = inputs.PPM_CASE
     for ppm in case["ppms"]:
         target = cdr_model.ppm_units(ppm)

@@ -33,7 +33,8 @@ Lint, from the project's root (all three clean on this tree):
 
 Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
 - `signoff sim signoff/lane.toml logic`: tb/run_logic.py, the self-checking bench (checks and
-  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`.
+  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`; each error line that the
+  RTL's own rules print in the simulator's log is a failed check too (tb/rtl_log.py).
 - `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N`.
 - tb/train.py: `train(params, folder)` and `cdr_run(params, ppm, ramp_s, bits, folder)` for the
   lane and model benches.

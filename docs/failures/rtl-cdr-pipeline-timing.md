@@ -32,4 +32,26 @@ The added latency is two updates. A third (pd registered whole) was tried in a c
 model/nominal.py's parameters (tests/test_scan_eye.py's run) then read an eye 2.19 codes
 narrower than the model's (limit 2); with the two kept it reads 1.19 codes narrower, with none
 (0d661c3) 0.19. The logic bench's new case at +/-700 ppm reaches its frequency in 1080 and 1084
-updates, against 1010 .. 1196 from the loop's equations (tb/cdr_model.py).
+updates, against 1012 .. 1148 from the loop's equations (tb/cdr_model.py).
+
+Not fixed: the scan of a rectangular pulse (tests/test_scan_pulse.py, the width the whole UI
+less the CDR's dither, at least 30 codes) reads 29 codes with the two updates, 30 before
+(0d661c3, at its limit). With the link's seed moved (2 and 3, copies, not the test's) the two
+updates give 28 and 29, 0d661c3 30 and 30. Copies with one update (the vote's partial sums and
+the loop's update in the cycle after, the three phase words chosen by the vote): with the
+increment taking the integral word of the update before, 29, 30, 30 at seeds 1, 2, 3; with the
+increment from this cycle's integral word as the equations have it (two additions in series
+in the cycle, not met in the estimate), 30, 31, 30. One update with the equations exact needs
+the increments of the next update made for each of this update's votes (F + ki * u + kp * v
+and the saturated words for u, v = -1, 0, +1), not built; the one-update copy with the older
+integral word gave the CDR paths -1.35 ns in the estimate.
+
+The same estimate on the fixed tree (7bba7c5): the CDR's and the interpolator controls' endpoints
+at -0.26 ns (u_cdr.inc_q: the vote's last sum and sign, then the 17-bit select of the clamped
+increment with the clamp's fan-out), +0.01 (u_pim_ctl), +0.12 (u_pie_ctl), +0.25 (pim_q), +0.55
+(the integral word), +0.63 (u_pid_ctl), +0.72 (the lock window's sum), +0.80 (the edge code),
++0.91 (stage 1's sums), +1.08 (pd_q), +1.11 (the code); the clk125 group's worst, -8.87 ns, is
+rx_prbs_check's error counter. The +1.5 ns that the estimate should leave for the clock tree and
+the routing is not reached on these paths: what remains is mostly the fan-out of late selects
+and of weak flops (clock to Q 1.2 to 1.8 ns at a fan-out of 8 to 25), which the estimate does not
+repair and the stock flow's timing repair sizes.
