@@ -44,10 +44,11 @@ Lint, from the project's root (all three clean on this tree):
 
 Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
 - `signoff sim signoff/lane.toml logic`: tb/run_logic.py, the self-checking bench (checks and
-  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`; a broken numbered rule
-  of the RTL in the simulator's log is a failed check of its own (tb/sim.py).
+  limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`; each error line that the
+  RTL's own rules print in the simulator's log is a failed check too (tb/rtl_log.py).
 - `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N` (both
-  domains' resets, each alone and together, with reads during them).
+  domains' resets, each alone and together, with reads during them); a broken numbered rule of
+  the RTL in its log fails it (tb/sim.py).
 - The benches drive bus_clk_i free-running at 7.97 ns, asynchronous to CK250 (tb/harness.py's
   Bus), and wait the crossing's stated latency, by count, before a status read that reports a
   control they wrote (harness.CROSSING_BUS_CYCLES).
