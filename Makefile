@@ -6,6 +6,8 @@
 #   make sampler-timing             the sampler bench with its clock-to-QP and aperture, at tt, ss
 #                                   and ff (not in CI: no row judges them; about 15 minutes a corner)
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
+#   make flow       the logic through the kit's stock OpenROAD flow (flow/run_flow.py), through
+#                   signoff; NUM_CORES sets the flow's cores (the machine's by default)
 #   make test       the project's own tests
 #   make layout     the drawn pi (layout/pi.tcl in Magic) -> build/layout/pi.mag, its device cells, pi.gds
 #   make layout-png docs/pi_layout.png from the built layout (layout/render.py, KLayout's Python)
@@ -19,7 +21,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv layout layout-png lane model sampler monitor pi sampler-timing logic reset test signoff docs clean
+.PHONY: netlists venv layout layout-png lane model sampler monitor pi sampler-timing logic reset flow test signoff docs clean
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -55,6 +57,9 @@ sampler-timing: netlists $(VENV)
 
 logic reset: $(VENV)
 	signoff sim signoff/lane.toml $@
+
+flow: $(VENV)
+	signoff sim signoff/lane.toml flow
 
 # The project's own tests: one pytest process a test file, TEST_JOBS of them at a time (the
 # machine's cores), each with a temporary folder of its own under build/tests/, where each file's

@@ -1,0 +1,138 @@
+"""rx_digital through the kit's stock OpenROAD flow (signoff bench `flow`, make flow).
+
+Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in a run folder outside the
+sources ($SIGNOFF_DIR when signoff runs it, else build/flow), on a copy of the logic's RTL (every
+.sv file of rtl/, which holds the logic alone; each file of tb/sim.py's RTL list must be there)
+and of the SDC taken into that folder, then prints the figures of the flow's own reports
+(flow/flow_report.py): the router's violations, the worst setup and hold slack of the slow and
+fast corners, the cells and area after synthesis and at the end, and each stage's minutes. Read
+beside them: the final layout timed at each corner alone (flow/corner_sta.tcl), where a
+generated clock's latency is that corner's own (the flow's session loads both corners).
+A flow that stops, or a report that is missing or unread, exits non-zero with no figure.
+
+    flow/run_flow.py [--rtl DIR] [--sdc FILE] [--out DIR]
+
+--rtl and --sdc take another copy of the RTL or another SDC (a trial); NUM_CORES comes from the
+environment (the machine's cores by default).
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+sys.path.insert(0, str(ROOT / "tb"))
+
+import flow_report  # noqa: E402
+from sim import RTL  # noqa: E402  (the logic's files, as the benches build them)
+
+
+def netlist_note() -> None:
+    """signoff hands every command bench its netlist; this bench's design is the RTL, so it
+    records which netlist it was handed and that the flow does not read it."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        print(f"signoff netlist {netlist} ({'present' if Path(netlist).is_file() else 'missing'}); "
+              "the flow reads the RTL of the run folder")
+
+
+def corner_alone(out: Path, work: Path, corner: str, make_vars: list[str], env: dict) -> tuple[float, float]:
+    """(setup, hold) worst slack of the final layout at one corner alone (flow/corner_sta.tcl),
+    with the corner's Liberty as flow/config.mk names it (SLOW_LIB_FILES, FAST_LIB_FILES)."""
+    key = f"{corner.upper()}_LIB_FILES"
+    done = subprocess.run(["make", "-s", *make_vars, f"print-{key}"], cwd=out, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    libs = [line.split(":", 1)[1].split() for line in done.stdout.splitlines() if line.startswith(f"{key}:")]
+    if done.returncode != 0 or len(libs) != 1 or len(libs[0]) != 1 or not Path(libs[0][0]).is_file():
+        raise flow_report.ReportError(f"flow/config.mk gives no single Liberty file in {key}")
+    results = work / "results" / flow_report.BASE
+    final = {"RX_ODB": "6_final.odb", "RX_FINAL_SDC": "6_final.sdc", "RX_SPEF": "6_final.spef"}
+    for name in final.values():
+        if not (results / name).is_file():
+            raise flow_report.ReportError(f"the flow left no {results / name}")
+    run_env = dict(env, RX_LIB=libs[0][0], RX_REPORT=str(out / f"alone_{corner}.rpt"),
+                   **{key_: str(results / name) for key_, name in final.items()})
+    log = out / f"alone_{corner}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(ROOT / "flow" / "corner_sta.tcl")],
+                              cwd=out, env=run_env, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise flow_report.ReportError(f"the one-corner timing at {corner} stopped (exit {done.returncode}); see {log}")
+    return flow_report.alone_slacks(log.read_text(errors="replace"), f"{log}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
+    parser.add_argument("--sdc", type=Path, default=ROOT / "flow" / "rx_digital.sdc")
+    parser.add_argument("--out", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"))
+    args = parser.parse_args(argv)
+
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        print(f"flow: no ORFS Makefile under FLOW_HOME ({flow_home or 'unset'})", file=sys.stderr)
+        return 1
+    out = args.out.resolve()
+    work = out / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    source = out / "src"
+    if source.exists():
+        shutil.rmtree(source)
+    source.mkdir(parents=True)
+    missing = [name for name in RTL if not (args.rtl / f"{name}.sv").is_file()]
+    if missing:
+        print(f"flow: missing RTL {', '.join(missing)} in {args.rtl}", file=sys.stderr)
+        return 1
+    for file in sorted(args.rtl.glob("*.sv")):
+        shutil.copy2(file, source / file.name)
+    if not args.sdc.is_file():
+        print(f"flow: missing SDC {args.sdc}", file=sys.stderr)
+        return 1
+    sdc = source / "rx_digital.sdc"
+    shutil.copy2(args.sdc, sdc)
+    netlist_note()
+
+    cores = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=cores)
+    make_vars = ["-f", str(Path(flow_home) / "Makefile"),
+                 f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
+                 f"RX_RTL_DIR={source}", f"RX_SDC={sdc}"]
+    command = ["make", *make_vars, "finish"]
+    print("flow: " + " ".join(command), flush=True)
+    log = out / "flow.log"
+    started = time.time()
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=out, env=env, stdout=handle, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    minutes = (time.time() - started) / 60
+    if done.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-30:]
+        print("\n".join(tail), file=sys.stderr)
+        print(f"flow: make stopped (exit {done.returncode}) after {minutes:.1f} minutes; see {log}",
+              file=sys.stderr)
+        return 1
+    try:
+        figures = flow_report.read_run(work)
+        figures["alone"] = {corner: corner_alone(out, work, corner, make_vars, env) for corner in flow_report.CORNERS}
+    except flow_report.ReportError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"cores = {cores}")
+    print(f"flow_minutes = {minutes:.1f}")
+    for line in flow_report.lines(figures):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
