@@ -188,6 +188,7 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make model      # the block runs, the model and the CDR run at tt
     make sampler monitor pi   # the block sign-off benches at tt
     make logic reset          # the logic's self-checking bench around the model, and its reset test
+    make flow       # the logic through the kit's stock OpenROAD flow (bench flow, about 40 minutes)
     make test       # the project's own tests (one pytest process a test file, side by side)
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
@@ -203,6 +204,27 @@ shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
 
+The logic through the kit's stock flow (bench `flow`, `make flow`): flow/run_flow.py copies
+rtl/'s files and flow/rx_digital.sdc into a run folder ($SIGNOFF_DIR, else build/flow) and runs
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` there, ORFS on sky130hd from Yosys
+(read_slang, -noabc) to a detail-routed layout; after the clock tree the SDC is read again with
+the tree built, then the flow's timing repair runs (flow/post_cts.tcl). The flow times and
+repairs two corners, the kit's hd Liberty at ss 100 C 1.60 V and ff -40 C 1.95 V, both beyond
+the specification's (slow 1.71 V 100 C, fast 1.89 V 0 C), so its slack is pessimistic; the SDC
+derates every delay by 5 %, early and late. The bench prints the router's violations and the
+worst setup and hold slack of the two corners from the flow's final report on its extracted
+parasitics (flow/flow_report.py), and, beside them, the final layout timed at each corner alone
+(in the flow's session a generated clock's latency up to its divider mixes the corners). The
+committed SDC is for the top's final ports (bus_clk_i and bus_rst_ni, the bus on its own clock);
+the RTL of this commit has neither, so the bench stops at the SDC and its three rows are in
+signoff/pending. On this RTL with a variant of the SDC whose bus runs on clk125 (signoff sim of
+bench flow, NUM_CORES=3, beside other work on the machine) the flow took 37.0 minutes (synthesis
+0.5, floorplan 1.7, placement 1.6, clock tree and its repair 4.4, global route and its repair
+11.9, detailed route 15.7, the rest 0.6): 3,889 cells and 37,518 um2 after synthesis, 6,367
+cells and 52,435 um2 at the end (tap cells and the flow's buffers included, fill excluded), 0
+router violations, setup slack -18.945 ns at ss and -0.529 ns at ff (the CDR's loop into the
+interpolators' control flops), hold slack +0.232 ns at ss and +0.077 ns at ff.
+
 ## Where things are
 
 | folder | what |
@@ -217,6 +239,7 @@ pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv
 | benches/behavioural/ | behavioural twins of the leaves, bench models used to close the lane before the transistors |
 | model/ | the statistical-eye model: channel (scikit-rf), front end, pulse, eyes, drift, the bit-level link |
 | rtl/ | the logic in SystemVerilog (its README lists the blocks, clocks and lint commands) |
+| flow/ | the logic through the kit's stock OpenROAD flow: the script, the flow's configuration, the SDC and the report parser |
 | tb/ | the logic's cocotb benches on Icarus, training, CDR run and eye scan around the model |
 | layout/ | the pi's Magic Tcl layout script (make layout) and its renderer (make layout-png) |
 | signoff/ | sign-off configurations (lane.toml, pi.toml for the drawn pi alone), the locked limits, and `pending` |
@@ -230,5 +253,6 @@ phase detector's sign reversed (logic_bench, 20 failed checks), ctle stage 2 wir
 side (model_timing_margin, 0.055 UI at ff against the row's 0.15), and in the drawn pi's script
 every unit's X switch drain on its own slice's net instead of the TX bus (lvs).
 
-Not built yet, and listed in `signoff/pending`: the logic's stock-flow script and its rows, the
-datasheet and the long sweeps.
+Not built yet, and listed in `signoff/pending`: the datasheet and the long sweeps. Not met yet: the
+logic's three flow rows (routed without violations, setup and hold slack at both corners), which
+wait for the RTL that closes at 125 MHz and has the bus on its own clock.

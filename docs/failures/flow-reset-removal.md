@@ -18,4 +18,7 @@ Fix: flow/rx_digital.sdc declares a hold false path from the two rst250_sync_q f
 rst125_sync_q clear pins alone, with the reason beside it; recovery stays timed, and every other
 removal check (the CK250 and clk125 flops cleared by rst250_n and rst125_n) stays. The SDC stops
 with an error if those flops are not in the netlist, so a renamed synchroniser cannot drop the
-exception silently. The next trial run's figures are in the README's flow paragraph.
+exception silently. The next trial run (signoff sim of bench flow, the same RTL and trial SDC
+with the exception, NUM_CORES=3) repaired every hold check within its 50 ps margin after CTS (72
+hold buffers) and ended with hold slack +0.232 ns at ss and +0.077 ns at ff (the flow's final
+report).
