@@ -33,7 +33,8 @@ export SYNTH_ARGS = -noabc
 
 # Two corners, both timed and repaired by the flow: the kit's hd Liberty at ss 100 C 1.60 V and
 # ff -40 C 1.95 V. Both lie beyond the specification's corners (slow 1.71 V 100 C, fast 1.89 V
-# 0 C): the kit has no hd Liberty at those points, so the slack at both is pessimistic.
+# 0 C): the kit has no hd Liberty at those points, so setup at the slow corner and hold at the
+# fast one are judged pessimistically.
 RX_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(RX_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -50,8 +51,7 @@ export POST_CTS_TCL = $(RX_ROOT)/flow/post_cts.tcl
 # (flow/final_corners.tcl): the flow's own metrics give the worst of the two corners only.
 export POST_FINAL_REPORT_TCL = $(RX_ROOT)/flow/final_corners.tcl
 
-# Hold is repaired to 50 ps over zero, against the fast corner's clock latencies (the flow
-# times both corners in one session).
+# Hold is repaired to 50 ps over zero, at both corners.
 export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan: a core at 40 % utilisation, cells spread to 0.55 density, for short routes and a

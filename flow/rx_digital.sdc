@@ -4,9 +4,16 @@
 #
 # Read twice by the flow: at synthesis (ideal clocks) and again once the clock tree is built
 # (flow/post_cts.tcl sets ::clock_tree_built first), where the clocks become propagated. The
-# port budgets count from the clock at its port (clk250_i, bus_clk_i): the tree inside
-# rx_digital adds its latency to the capturing registers, as it does in the slice.
+# slice's ports count from CK250 at clk250_i: the slice launches the nibbles from the same
+# divider that drives CK250 here, over a wire, so the tree inside rx_digital delays only the
+# capture. The SoC's ports (the bus, the word) count from the mean clock arrival at the
+# registers (signoff's /opt/signoff/sdc.tcl, at_mean_arrival: a -reference_pin once the tree is
+# built, the clock alone before it), as the SoC's own tree balances against this block's.
 current_design rx_digital
+if {![file readable /opt/signoff/sdc.tcl]} {
+  error "rx_digital.sdc: no /opt/signoff/sdc.tcl (at_mean_arrival)"
+}
+source /opt/signoff/sdc.tcl
 
 set rx_tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 
@@ -91,23 +98,27 @@ set_output_delay -clock clk125 -min 0.0 $rx_trims
 
 # ---- the word, against clk125 (clk125_o goes with it) ----
 # clk125_o itself is the clock sent with the word, a branch of the clk125 tree: no data check.
-# The SoC's capture: 30 % of the period outside (2.4 ns), no hold budget.
+# The SoC's capture: 30 % of the period outside (2.4 ns), no hold budget, from clk125's mean
+# arrival at the registers.
 set rx_word [rx_ports {word_o[*] word_valid_o}]
 set_load 0.020 $rx_word
-set_output_delay -clock clk125 -max 2.4 $rx_word
-set_output_delay -clock clk125 -min 0.0 $rx_word
+set rx_at_clk125 [at_mean_arrival clk125]
+set_output_delay {*}$rx_at_clk125 -max 2.4 $rx_word
+set_output_delay {*}$rx_at_clk125 -min 0.0 $rx_word
 
 # ---- the register bus, against bus_clk_i ----
-# The SoC's bus logic: 30 % of the period outside (2.4 ns) each way, no hold budget.
+# The SoC's bus logic: 30 % of the period outside (2.4 ns) each way, no hold budget, from
+# bus_clk's mean arrival at the registers.
 set rx_bus_in [rx_ports {bus_addr_i[*] bus_wdata_i[*] bus_we_i bus_re_i}]
 set rx_bus_out [rx_ports {bus_rdata_o[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [rx_ports {bus_clk_i bus_rst_ni}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $rx_bus_in
 set_load 0.020 $rx_bus_out
-set_input_delay -clock bus_clk -max 2.4 $rx_bus_in
-set_input_delay -clock bus_clk -min 0.0 $rx_bus_in
-set_output_delay -clock bus_clk -max 2.4 $rx_bus_out
-set_output_delay -clock bus_clk -min 0.0 $rx_bus_out
+set rx_at_bus [at_mean_arrival bus_clk]
+set_input_delay {*}$rx_at_bus -max 2.4 $rx_bus_in
+set_input_delay {*}$rx_at_bus -min 0.0 $rx_bus_in
+set_output_delay {*}$rx_at_bus -max 2.4 $rx_bus_out
+set_output_delay {*}$rx_at_bus -min 0.0 $rx_bus_out
 
 # ---- the crossings between bus_clk and CK250 / clk125 ----
 # Exception: bounded crossings. The two sides are asynchronous and meet only in the crossing's

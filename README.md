@@ -210,8 +210,9 @@ rtl/'s files and flow/rx_digital.sdc into a run folder ($SIGNOFF_DIR, else build
 (read_slang, -noabc) to a detail-routed layout; after the clock tree the SDC is read again with
 the tree built, then the flow's timing repair runs (flow/post_cts.tcl). The flow times and
 repairs two corners, the kit's hd Liberty at ss 100 C 1.60 V and ff -40 C 1.95 V, both beyond
-the specification's (slow 1.71 V 100 C, fast 1.89 V 0 C), so its slack is pessimistic; the SDC
-derates every delay by 5 %, early and late. The bench prints the router's violations and the
+the specification's (slow 1.71 V 100 C, fast 1.89 V 0 C), so its setup slack at the slow corner
+and hold slack at the fast one are pessimistic; the SDC derates every delay by 5 %, early and
+late. The bench prints the router's violations and the
 worst setup and hold slack of the two corners from the flow's final report on its extracted
 parasitics (flow/flow_report.py), and, beside them, the final layout timed at each corner alone
 (in the flow's session a generated clock's latency up to its divider mixes the corners). The
