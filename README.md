@@ -197,7 +197,7 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make model      # the block runs, the model and the CDR run at tt
     make sampler monitor pi   # the block sign-off benches at tt
     make logic reset          # the logic's self-checking bench around the model, and its reset test
-    make flow       # the logic through the kit's stock OpenROAD flow (bench flow, about 40 minutes)
+    make flow       # the logic through the kit's stock OpenROAD flow (bench flow, about 30 minutes)
     make test       # the project's own tests (one pytest process a test file, side by side)
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
@@ -224,16 +224,16 @@ and hold slack at the fast one are pessimistic; the SDC derates every delay by 5
 late. The bench prints the router's violations and the
 worst setup and hold slack of the two corners from the flow's final report on its extracted
 parasitics (flow/flow_report.py), and, beside them, the final layout timed at each corner alone
-(in the flow's session a generated clock's latency up to its divider mixes the corners). The
-committed SDC is for the top's final ports (bus_clk_i and bus_rst_ni, the bus on its own clock);
-the RTL of this commit has neither, so the bench stops at the SDC and its three rows are in
-signoff/pending. On this RTL with a variant of the SDC whose bus runs on clk125 (signoff sim of
-bench flow, NUM_CORES=3, beside other work on the machine) the flow took 37.0 minutes (synthesis
-0.5, floorplan 1.7, placement 1.6, clock tree and its repair 4.4, global route and its repair
-11.9, detailed route 15.7, the rest 0.6): 3,889 cells and 37,518 um2 after synthesis, 6,367
-cells and 52,435 um2 at the end (tap cells and the flow's buffers included, fill excluded), 0
-router violations, setup slack -18.945 ns at ss and -0.529 ns at ff (the CDR's loop into the
-interpolators' control flops), hold slack +0.232 ns at ss and +0.077 ns at ff.
+(in the flow's session a generated clock's latency up to its divider mixes the corners). On the
+RTL of ce88fe2 with the committed SDC (flow/run_flow.py, NUM_CORES=4, beside other work on the
+machine) the flow took 29.5 minutes (synthesis 0.7, floorplan 0.4, placement 1.9, clock tree
+and its repair 0.7, global route and its repair 4.0, detailed route 21.0, the rest 0.9): 8,336
+cells and 83,888 um2 after synthesis, 10,957 cells and 93,961 um2 at the end (tap cells and the
+flow's buffers included, fill excluded), 0 router violations, setup slack -0.223 ns at ss and
++0.387 ns at ff, hold slack +0.243 ns at ss and +0.087 ns at ff: flow_setup is not met
+(signoff/pending; docs/failures/flow-setup-closure.md). The logic's area grew from 37,518 um2
+after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
+its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
 
 ## Where things are
 

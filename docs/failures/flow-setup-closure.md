@@ -1,0 +1,34 @@
+# The logic's setup slack at the slow corner, through the stock flow
+
+Row flow_setup (signoff/lane.limits.toml): no negative setup slack at the slow and fast corners
+with a 5 % derate, the kit's hd Liberty ss_100C_1v60 and ff_n40C_1v95 (both beyond the
+specification's corners). Each attempt below is one run of flow/run_flow.py (the whole stock
+flow to a detail-routed layout); the figures are the flow's final report.
+
+1. The RTL of 0d661c3 with a trial variant of the SDC (its bus on clk125), NUM_CORES=3: 37.0
+   minutes, 6,367 cells, 0 router violations, setup -18.945 ns at ss and -0.529 ns at ff, hold
+   +0.232 / +0.077 ns. Cause: the CDR's loop (the word's votes, two popcounts, +/-kp + freq, clamp,
+   + acc, carry, code +/-1, the decode) in one clk125 cycle, and the PRBS checker's, the scan's
+   and the calibration's counters. Fix: the logic pipelined (rtl/rx_cdr.sv's header:
+   docs/failures/rtl-cdr-pipeline-timing.md; docs/failures/rtl-checkers-timing.md) and the bus on
+   its own clock (rtl/rx_bus_cdc.sv).
+2. The merged RTL of ce88fe2 with the committed SDC, NUM_CORES=4, beside other work: 29.5 minutes
+   (route 21.0), 8,336 cells and 83,888 um2 after synthesis, 10,957 cells and 93,961 um2 at the
+   end, 0 router violations, setup -0.223 ns at ss and +0.387 ns at ff, hold +0.243 / +0.087 ns
+   (ss timed alone: -0.051 ns). Worst path u_gearbox.data_o -> u_cdr.vote_s1_q: the word's votes
+   summed in pairs and fours by the kit's half and full adders, about 6 ns at ss (a full adder
+   1.0 to 1.2 ns), with 0.7 ns of clock skew between the two flops; clk125's divider flop, the
+   weakest of its kind, took 1.66 ns from clock to Q into the tree's root and the port's route.
+   Fix tried in attempt 3: each group of four votes as a table of its eight vote bits
+   (rx_cdr's Vote4Table: logic gates, no adder cells), and the divider made the kit's strongest
+   flop of its kind before the clock tree (flow/pre_cts.tcl).
+3. Attempt 2's RTL with Vote4Table and flow/pre_cts.tcl (the divider flop resized to dfrtp_4
+   before the tree, and the tree built with `-apply_ndr none`: with the rules, the repair after
+   the tree stopped on ODB-0445), NUM_CORES=6, stopped after the clock tree's repair: the vote
+   stage left the worst setup paths (the worst after the tree's repair -0.058 ns, the
+   CDR's fofs_q), but the hold repair could not meet slot B of the gearbox into its word
+   register (-0.502 ns at ff, RSZ-0064): with the stronger divider, clk125 reaches the word
+   register sooner after the CK250 falling edge that writes slot B, and that half-period path
+   has no room for hold buffers. The divider's size is therefore left to synthesis; the vote
+   table alone (logic bench 144 checks, 0 failures on it) has not been through the whole flow
+   yet, and is not in the RTL: the next attempt.
