@@ -121,8 +121,8 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.6 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
-| logic bench around the model, failed checks of 85 (logic_bench) | logic | 0 | | | 0 |
-| outputs unknown after reset, Icarus (logic_reset) | logic | 0 of 13 | | | 0 |
+| logic bench around the model, failed checks of 144, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on ce88fe2, not b977c5e's run) | logic | 0 | | | 0 |
+| outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in b977c5e's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
@@ -208,7 +208,10 @@ signoff/pending, ci_time): the fresh-clone run of b977c5e on this machine (8 cor
 took 73 minutes, 3 for the venv, netlists and 444 tests, 60 for lane.toml's spec phase (runs
 summing to 454 minutes; the lane 39, 39 and 48 minutes at tt, ss and ff) with pi.toml's sign-off
 of the drawn pi beside it (24.5 minutes), and 10 for the four planted faults: lane.toml SIGNOFF
-OPEN with only the flow's rows open, pi.toml SIGNOFF PASS. Every bench makes every run it reads: no run is
+OPEN with only the flow's rows open, pi.toml SIGNOFF PASS. The fresh-clone run of 8bf47d9 (with
+the bus's own clock, the pipelined logic and bench flow) had not ended 62 minutes in: its lanes
+took 52 to 55 minutes and more, and bench flow, then listed last, had not started
+(docs/failures/ci-time.md, attempt 10). Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.

@@ -32,3 +32,10 @@ flow to a detail-routed layout); the figures are the flow's final report.
    has no room for hold buffers. The divider's size is therefore left to synthesis; the vote
    table alone (logic bench 144 checks, 0 failures on it) has not been through the whole flow
    yet, and is not in the RTL: the next attempt.
+
+Seen after attempt 3, from a run not finished when this was written: the vote table alone on
+attempt 2's RTL (no resize of the divider, NUM_CORES=2 at low priority beside the CI run of
+8bf47d9) ended the clock tree's repair at -0.008 ns, the monitor's nibble into slot A
+(u_gearbox.slot_a_q[16], its 1.44 ns input budget and the slot's enable mux), with no vote path
+among the worst. It is not in the RTL: its whole run, and the logic bench on it (144 checks, 0
+failures), come with the next attempt.
