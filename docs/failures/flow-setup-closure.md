@@ -39,3 +39,20 @@ attempt 2's RTL (no resize of the divider, NUM_CORES=2 at low priority beside th
 (u_gearbox.slot_a_q[16], its 1.44 ns input budget and the slot's enable mux), with no vote path
 among the worst. It is not in the RTL: its whole run, and the logic bench on it (144 checks, 0
 failures), come with the next attempt.
+
+The vote table as it was run (in rx_cdr.sv, in place of vote2 and its sums; vote4 and the
+carry-save level after it unchanged):
+
+    function automatic logic [3:0] vote4_of(input logic [7:0] ud);  // {down[3:0], up[3:0]}
+      int sum;
+      sum = 0;
+      for (int j = 0; j < 4; j++) sum += int'(ud[j]) - int'(ud[4 + j]);
+      return 4'(sum);
+    endfunction
+    function automatic logic [1023:0] vote4_table();  // entry i in bits 4i + 3 .. 4i
+      logic [1023:0] t;
+      for (int i = 0; i < 256; i++) t[4*i +: 4] = vote4_of(8'(i));
+      return t;
+    endfunction
+    localparam logic [1023:0] Vote4Table = vote4_table();
+    assign vote4[m] = Vote4Table[4*{down_votes[4*m +: 4], up_votes[4*m +: 4]} +: 4];  // each m
