@@ -209,8 +209,8 @@ took 73 minutes, 3 for the venv, netlists and 444 tests, 60 for lane.toml's spec
 summing to 454 minutes; the lane 39, 39 and 48 minutes at tt, ss and ff) with pi.toml's sign-off
 of the drawn pi beside it (24.5 minutes), and 10 for the four planted faults: lane.toml SIGNOFF
 OPEN with only the flow's rows open, pi.toml SIGNOFF PASS. The fresh-clone run of 8bf47d9 (with
-the bus's own clock, the pipelined logic and bench flow) had not ended 62 minutes in: its lanes
-took 52 to 55 minutes and more, and bench flow, then listed last, had not started
+the bus's own clock, the pipelined logic and bench flow) had not ended 76 minutes in: its lanes
+took 52 to 60 minutes, and bench flow, then listed last, started 71 minutes in
 (docs/failures/ci-time.md, attempt 10). Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,

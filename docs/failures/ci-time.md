@@ -726,16 +726,16 @@ stock OpenROAD flow (29.5 minutes alone on 4 cores on ce88fe2's RTL).
 The fresh-clone `.ci/run` of 8bf47d9 on this machine, 8 cores, empty HOME, started 08:33:51 UTC
 (for its first minutes this session's `make test` and, at times until 09:15, trial flow runs and
 logic benches of other worktrees ran beside it, stopped when seen). It had not ended when this
-was written (09:40 UTC, 66 minutes in): the venv, netlists and 505 tests took about 10 minutes
+was written (09:50 UTC, 76 minutes in): the venv, netlists and 505 tests took about 10 minutes
 (the tests side by side with the trial work), then lane.toml's and pi.toml's spec phases ran
 side by side. pi.toml's pi bench took 36.1 minutes at tt and ff and 35.3 at ss (24.5 in attempt
 9's run), its twelve transients beside lane.toml's first eight runs. lane.toml kept eight runs in
 flight and started them in its file's order: the lane at its three corners, the sampler's
 corners and samples (longest 24 minutes, tt sample 2), the monitor's (longest 6), then pi; the
-lane took 52 minutes at ss and 54 at tt (39 and 39 in attempt 9's), ff was still running after
-55 minutes, and benches model, logic, reset and flow had not started 61 minutes in. So the
-flow's half hour would come after everything else, and the run would exceed the 90 minutes that
-bound it. Next commit: the logic's three benches (logic, reset, flow; one run each) listed first
+lane took 52 minutes at ss, 54 at tt and 60 at ff (39, 39 and 48 in attempt 9's); pi's table 6,
+8 and 9 minutes; model, logic and reset started 66 to 71 minutes in, and bench flow 71 minutes
+in (09:45 UTC). So the flow's half hour came after everything else, and the run would exceed
+the 90 minutes that bound it; it was still running when this was written (09:50 UTC). Next commit: the logic's three benches (logic, reset, flow; one run each) listed first
 in lane.toml, so that the flow runs beside the lane's transients; every bench's `minutes` at least
 twice its longest run in this run where it had one (lane 150, sampler 50, pi.toml's pi 75). That
 commit's CI run is not recorded here.
