@@ -14,8 +14,9 @@ import dataclasses
 import json
 import os
 import pickle
-import re
 from pathlib import Path
+
+import rtl_log
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan",
@@ -39,14 +40,15 @@ class Recorded:
 
 
 def broken_rules(log: Path) -> list[str]:
-    """The lines of a simulator's log that report a broken rule of the RTL: Icarus prints a
-    failed immediate assertion's $error as `ERROR: FILE:LINE: MODULE rule N: ..`. A missing log
-    raises SimError."""
-    log = Path(log)
-    if not log.is_file():
-        raise SimError(f"the simulation left no log ({log})")
-    return [line.strip() for line in log.read_text(errors="replace").splitlines()
-            if re.match(r"ERROR: \S+:\d+: rx_\w+ rule \d+", line)]
+    """The lines of a simulator's log that report a broken rule of the RTL, as tb/rtl_log.py
+    reads them (every `ERROR:` or `FATAL:` line that an immediate assertion of rtl/ prints through
+    Icarus). A missing log raises SimError."""
+    try:
+        errors = rtl_log.rule_errors(log)
+    except rtl_log.LogError as error:
+        raise SimError(str(error)) from None
+    return [f"{error.level}: {error.file}:{error.line}: {error.message}" if error.file
+            else f"{error.level}: {error.message}" for error in errors]
 
 
 def sources() -> list[Path]:

@@ -42,6 +42,7 @@ def test_broken_rules_are_read_from_the_log(tmp_path):
                    "  pass rule 1 of a check: not an error\n")
     found = sim.broken_rules(log)
     assert found == ["ERROR: rtl/rx_bus_cdc.sv:325: rx_bus_cdc rule 2: pulse toggles 100 flipped",
+                     "ERROR: some other tool's error without a rule",
                      "ERROR: rtl/rx_scan.sv:230: rx_scan rule 3"]
     log.write_text("     0.00ns INFO  cocotb  running\n")
     assert sim.broken_rules(log) == []
