@@ -101,18 +101,26 @@ module rx_cdr (
   assign up_votes   = trans & ~(e_ext ^ d_ext[15:0]);  // edge sample still the old bit: early
   assign down_votes = trans & (e_ext ^ d_ext[15:0]);   // edge sample already the new bit: late
 
-  // The votes summed, ups less downs: stage 1 sums each group of four edges (-4 .. 4) in a tree
-  // of pairs and carry-saves three of the groups, stage 2 sums the rest. Each level is kept as
-  // nets, so that synthesis keeps the tree's depth and does not fold it into one ripple chain
-  // (exception: a synthesis attribute).
-  (* keep *) logic [2:0] vote2 [8];  // -2 .. 2: the edges 2m and 2m + 1
+  // The votes summed, ups less downs: stage 1 sums each group of four edges (-4 .. 4) and
+  // carry-saves three of the groups, stage 2 sums the rest. A group's sum is a table of its
+  // eight vote bits (Vote4Table, made at elaboration), which synthesis maps to two or three
+  // levels of gates, where an adder tree of pairs mapped to the kit's half and full adders took
+  // about 6 ns at ss (docs/failures/rtl-cdr-pipeline-timing.md).
+  function automatic logic [3:0] vote4_of(input logic [7:0] ud);  // {down[3:0], up[3:0]}
+    int sum;
+    sum = 0;
+    for (int j = 0; j < 4; j++) sum += int'(ud[j]) - int'(ud[4 + j]);
+    return 4'(sum);
+  endfunction
+  function automatic logic [1023:0] vote4_table();  // entry i in bits 4i + 3 .. 4i
+    logic [1023:0] t;
+    for (int i = 0; i < 256; i++) t[4*i +: 4] = vote4_of(8'(i));
+    return t;
+  endfunction
+  localparam logic [1023:0] Vote4Table = vote4_table();
   (* keep *) logic [3:0] vote4 [4];  // -4 .. 4: the edges 4m .. 4m + 3
-  for (genvar m = 0; m < 8; m++) begin : g_vote2
-    assign vote2[m] = 3'({1'b0, up_votes[2*m]}) + 3'({1'b0, up_votes[2*m+1]})
-                    - 3'({1'b0, down_votes[2*m]}) - 3'({1'b0, down_votes[2*m+1]});
-  end
   for (genvar m = 0; m < 4; m++) begin : g_vote4
-    assign vote4[m] = 4'($signed(vote2[2*m])) + 4'($signed(vote2[2*m+1]));
+    assign vote4[m] = Vote4Table[4*{down_votes[4*m +: 4], up_votes[4*m +: 4]} +: 4];
   end
 
   // Three groups summed in one carry-save level to two words (the fourth group beside them),
