@@ -6,8 +6,8 @@
 // register of the logic and runs on the falling edge. clk125_i is CK250 divided by two inside
 // rx_digital (rises on a CK250 rising edge), so each 125 MHz period holds two CK250 periods:
 //   CK250 rising T      clk125_i rises; the demuxes load period A's nibbles
-//   CK250 falling T+2   clk125_i high: slot A takes period A's nibbles
-//   CK250 falling T+6   clk125_i low:  slot B takes period B's nibbles
+//   CK250 falling T+2   clk125_i high: slot B takes period A's nibbles
+//   CK250 falling T+6   clk125_i low:  slot A copies them from slot B, slot B takes period B's
 //   clk125_i rising T+8 the word {B, A} is registered (slot B has half a CK250 period, 2 ns)
 // The slot select is not clk125_i itself but the gearbox's own toggle flop slot_sel_q on CK250
 // falling (clk125_i used as data would reach the select through clk125's own clock tree, a
@@ -16,13 +16,17 @@
 // edge R0, after which clk125_q first rises at R0 + 4 ns) to clk125_q's reset value 0, and
 // toggles at every CK250 falling edge: at R0 + 2 ns both are 0, at R0 + 6 ns both 1, and so
 // on, so slot_sel_q equals clk125_i at every capture (rule 3). It is SelCopies flops, each
-// selecting five of slot A's bits, so that no select drives more than a few. Slot A takes the
-// nibbles only where slot_sel_q is high; slot B takes them at every capture, so that at a
-// clk125 rising edge it holds those of the capture just before it (clk125_i low), and the
-// select drives slot A alone. No latency is added: the word reads the same captures as before.
-// filled_q[0] is set at a slot A capture that follows a slot B capture. The slots' flops into
-// the word are wires, half a CK250 period (2 ns) for slot B; slot A's are written 6 ns ahead,
-// but a timer that is not told so sees 2 ns there too (they are clocked at every falling edge).
+// selecting five of slot A's bits, so that no select drives more than a few.
+// The nibbles enter slot B's flops alone, at every capture, with no gate between port and flop:
+// the monitor's nibble arrives up to 1.44 ns after CK250 rises, 0.56 ns before the capture, and
+// an enable mux there took the rest. So at a clk125 rising edge slot B holds the capture just
+// before it (clk125_i low). Slot A copies slot B at a capture where slot_sel_q is low: slot B
+// then still holds the capture before (clk125_i high), that is period A's nibbles. The copy is a
+// path between the input register's own flops, a whole CK250 period. No latency is added: the
+// word reads the same captures as with slot A loaded from the ports.
+// filled_q[0] is set at a slot A capture that follows a slot B capture, as the word's first
+// complete slot A is copied at the slot B capture after it. The slots' flops into the word are
+// wires, half a CK250 period (2 ns).
 //
 // The word, bit 0 the earliest UI (rx_slice's nibble order, one CK250 period):
 //   data_o[8p + 2k]     = D0Qk of period p (p = 0 for A, 1 for B), data_o[8p + 2k + 1] = D1Qk
@@ -55,7 +59,7 @@ module rx_gearbox (
   logic [SlotBits-1:0] slot_a_q, slot_b_q, slot_in;
   assign slot_in = {mq_i, e1q_i, e0q_i, d1q_i, d0q_i};
   logic [1:0]          filled_q;    // written since reset: bit 1 slot B, bit 0 slot A after B
-  logic [SelCopies-1:0] slot_sel_q; // 1: this CK250 falling edge writes slot A (clk125_i high)
+  logic [SelCopies-1:0] slot_sel_q; // 1: this CK250 falling edge captures period A (clk125_i high)
 
   // The 250 MHz input register, on CK250 falling (exception: the only falling-edge flops of the
   // logic, and with rx_digital's divider and first reset synchroniser its only 250 MHz flops;
@@ -70,7 +74,7 @@ module rx_gearbox (
       slot_sel_q <= ~slot_sel_q;
       slot_b_q   <= slot_in;
       for (int c = 0; c < SelCopies; c++) begin
-        if (slot_sel_q[c]) slot_a_q[c*SelBits +: SelBits] <= slot_in[c*SelBits +: SelBits];
+        if (!slot_sel_q[c]) slot_a_q[c*SelBits +: SelBits] <= slot_b_q[c*SelBits +: SelBits];
       end
       if (slot_sel_q[0]) filled_q[0] <= filled_q[1];
       else               filled_q[1] <= 1'b1;
@@ -121,7 +125,7 @@ module rx_gearbox (
 
 `ifndef SYNTHESIS
   // Rules of the gearbox, checked in simulation:
-  // Rule #1: slot A is written only while clk125_i is high, and slot B last before a clk125
+  // Rule #1: period A is captured only while clk125_i is high, and slot B last before a clk125
   //          rising edge while it is low, so the word {B, A} is in time order (by rule 3; here:
   //          clk125_i is never unknown at a capture).
   // Rule #2: once valid, it stays valid until reset.

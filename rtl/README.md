@@ -21,9 +21,10 @@ Clocks, as the flow must time them: CK250 (clk250_i, 4 ns) clocks the gearbox's 
 on its falling edge, the divider and the first reset synchroniser on its rising edge; clk125 is
 a generated clock, CK250 divided by two by the flop clk125_q (on CK250 rising), and clocks
 the rest of the lane. The gearbox's slot B is written on a CK250 falling edge 2 ns before the
-clk125 rising edge that reads it (half a CK250 period); slot A has 6 ns (its flops are clocked at
-every CK250 falling edge and hold between their captures, so a timer that is not told so sees
-2 ns there too). The slot select is the gearbox's own toggle flop on CK250 falling, not clk125.
+clk125 rising edge that reads it (half a CK250 period); slot A copies slot B at that same
+falling edge (a whole CK250 period between the input register's flops), so the nibbles reach
+slot B's flops alone, with no gate between port and flop. The slot select is the gearbox's own
+toggle flop on CK250 falling, not clk125.
 bus_clk_i (the SoC's 125 MHz, asynchronous to CK250) clocks rx_regs, the bus side of rx_bus_cdc
 and the bus's reset synchroniser; the two domains meet only in rx_bus_cdc, whose crossings
 (2-flop synchronisers `*_sync_q`, the settings' `set_hold_q` to `set_lane_q` and the snapshot's
