@@ -1,7 +1,8 @@
 """The logic bench (signoff bench `logic`): rx_digital in Icarus with its loops closed around the
 bit-level link (model/link.py), self-checking; prints `failures = N`, the failed checks: those of
 the cocotb tests, and each error line that the RTL's own rule checks (immediate assertions,
-$error) printed in the simulator's log (tb/rtl_log.py), which a missing log fails.
+$error) printed in the simulators' logs (tb/rtl_log.py), which a missing log fails. The tests
+run in four simulations side by side (GROUPS), each in a folder of its own.
 
 The checks are tb/cocotb_logic.py's, the inputs and limits tb/inputs.py's. It works in
 $SIGNOFF_DIR (else build/rtl/logic), and exits non-zero, naming the cause, when the RTL does not
@@ -10,6 +11,7 @@ build or the simulation cannot run; a test that stops before its end counts as a
 
 from __future__ import annotations
 
+import concurrent.futures
 import os
 import sys
 import time
@@ -28,6 +30,16 @@ from prbs import prbs7  # noqa: E402
 
 TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm", "scan", "lane_stopped",
          "lane_reset", "crossing", "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp"]
+# The tests in four simulations side by side, each its own build and log in a folder of its own
+# (each test resets the logic and reads nothing that another left). Grouped by their times in
+# one simulation of them all, in order (ce88fe2's RTL, 497 s in all): scan 129 s, cdr_lock 108,
+# cdr_ppm 88, swapped_pair 56, crossing 32, dead_link 23, mon_align 18, prbs 16, the rest 10 or
+# less; about 140 s a group.
+GROUPS = [["scan", "registers", "calibration", "cal_timeout"],
+          ["cdr_lock", "mon_reach", "lane_stopped", "lane_reset", "scan_clamp"],
+          ["cdr_ppm", "crossing", "mon_align"],
+          ["swapped_pair", "dead_link", "prbs"]]
+assert sorted(sum(GROUPS, [])) == sorted(TESTS)
 
 
 def main() -> int:
@@ -43,24 +55,33 @@ def main() -> int:
         "params_mon": inputs.mon_params(params), "mon_reach": inputs.MON_REACH,
         "ppm_case": inputs.PPM_CASE, "ppm_reach": inputs.ppm_reach_window(),
     }
-    log = folder / "cocotb_logic.log"
-    log.unlink(missing_ok=True)  # the RTL's rule checks are read from this run's log alone
-    try:
-        recorded = sim.simulate(folder, "cocotb_logic", bench_inputs, expect=TESTS)
-    except sim.SimError as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        return 1
+    folders = [folder / f"group{index + 1}" for index in range(len(GROUPS))]
+    for group_folder in folders:  # the RTL's rule checks are read from this run's logs alone
+        (group_folder / "cocotb_logic.log").unlink(missing_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(GROUPS)) as pool:
+        jobs = [pool.submit(sim.simulate, group_folder, "cocotb_logic", bench_inputs, testcase=group, expect=group)
+                for group_folder, group in zip(folders, GROUPS)]
+        try:
+            recorded = [job.result() for job in jobs]
+        except sim.SimError as error:
+            print(f"logic bench failed: {error}", file=sys.stderr)
+            return 1
     # tb/sim.py adds one failed check `rtl_rules` for a log with broken rules; here each error
-    # line of the log is a failed check of its own (rtl_rules below), so that one is left out.
-    checks = [check for check in recorded.checks if check["name"] != "rtl_rules"]
+    # line of the logs is a failed check of its own (rtl_rules below), so that one is left out.
+    checks = [check for run in recorded for check in run.checks if check["name"] != "rtl_rules"]
+    values = {name: value for run in recorded for name, value in run.values.items()}
     for check in checks:
         print(f"{'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
-    rule_checks, rule_failures = rtl_rules(log)
+    rule_checks, rule_failures = 0, 0
+    for group_folder in folders:
+        group_checks, group_failures = rtl_rules(group_folder / "cocotb_logic.log")
+        rule_checks += group_checks
+        rule_failures += group_failures
     print(f"eye_centre_code = {centre}")
     print(f"reach_window_low = {bench_inputs['ppm_reach'][0]}")
     print(f"reach_window_high = {bench_inputs['ppm_reach'][1]}")
     for ppm in inputs.PPM_CASE["ppms"]:
-        found = recorded.values.get(f"cdr_ppm_{ppm:+.0f}")
+        found = values.get(f"cdr_ppm_{ppm:+.0f}")
         if found:
             side = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}ppm"
             print(f"cdr_ppm_reach_updates_{side} = {found['reach']}")
