@@ -121,7 +121,7 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.5 / -300.5 ppm | 299.6 / -300.4 ppm | 299.5 / -300.4 ppm | (read beside) |
-| logic bench around the model, failed checks of 144, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on ce88fe2, not b977c5e's run) | logic | 0 | | | 0 |
+| logic bench around the model, failed checks of 147, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 37fe0e4, its tests in four simulations side by side) | logic | 0 | | | 0 |
 | outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in b977c5e's run. In an
@@ -228,13 +228,15 @@ late. The bench prints the router's violations and the
 worst setup and hold slack of the two corners from the flow's final report on its extracted
 parasitics (flow/flow_report.py), and, beside them, the final layout timed at each corner alone
 (in the flow's session a generated clock's latency up to its divider mixes the corners). On the
-RTL of ce88fe2 with the committed SDC (flow/run_flow.py, NUM_CORES=4, beside other work on the
-machine) the flow took 29.5 minutes (synthesis 0.7, floorplan 0.4, placement 1.9, clock tree
-and its repair 0.7, global route and its repair 4.0, detailed route 21.0, the rest 0.9): 8,336
-cells and 83,888 um2 after synthesis, 10,957 cells and 93,961 um2 at the end (tap cells and the
-flow's buffers included, fill excluded), 0 router violations, setup slack -0.223 ns at ss and
-+0.387 ns at ff, hold slack +0.243 ns at ss and +0.087 ns at ff: flow_setup is not met
-(signoff/pending; docs/failures/flow-setup-closure.md). The logic's area grew from 37,518 um2
+RTL of 189d1c0 with the committed SDC (`signoff sim signoff/lane.toml flow`, NUM_CORES=5, beside
+other work on the machine) the flow took 29.8 minutes (synthesis 0.7, floorplan 0.4, placement
+2.4, clock tree and its repair 1.0, global route and its repair 4.6, detailed route 19.3, the
+rest 0.8): 8,567 cells and 85,882 um2 after synthesis, 11,076 cells and 94,558 um2 at the end
+(tap cells and the flow's buffers included, fill excluded), 0 router violations, setup slack
++0.155 ns at ss and +0.507 ns at ff, hold slack +0.287 ns at ss and +0.067 ns at ff (each
+corner timed alone: +0.155 / +0.507 ns setup, +0.287 / +0.067 ns hold): flow_route, flow_setup
+and flow_hold are met (docs/failures/flow-setup-closure.md, attempt 4: the CDR's vote groups
+as tables, the gearbox's inputs into flops with no gate before them). The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
 
@@ -266,6 +268,5 @@ phase detector's sign reversed (logic_bench, 20 failed checks), ctle stage 2 wir
 side (model_timing_margin, 0.055 UI at ff against the row's 0.15), and in the drawn pi's script
 every unit's X switch drain on its own slice's net instead of the TX bus (lvs).
 
-Not built yet, and listed in `signoff/pending`: the datasheet and the long sweeps. Not met yet: the
-logic's three flow rows (routed without violations, setup and hold slack at both corners), which
-wait for the RTL that closes at 125 MHz and has the bus on its own clock.
+Not built yet, and listed in `signoff/pending`: the datasheet and the long sweeps. Not met yet:
+CI's time (ci_time).

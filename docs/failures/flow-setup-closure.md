@@ -31,17 +31,29 @@ flow to a detail-routed layout); the figures are the flow's final report.
    register sooner after the CK250 falling edge that writes slot B, and that half-period path
    has no room for hold buffers. The divider's size is therefore left to synthesis; the vote
    table alone (logic bench 144 checks, 0 failures on it) has not been through the whole flow
-   yet, and is not in the RTL: the next attempt.
+   yet: attempt 4.
 
-Seen after attempt 3, from a run not finished when this was written: the vote table alone on
-attempt 2's RTL (no resize of the divider, NUM_CORES=2 at low priority beside the CI run of
-8bf47d9) ended the clock tree's repair at -0.008 ns, the monitor's nibble into slot A
-(u_gearbox.slot_a_q[16], its 1.44 ns input budget and the slot's enable mux), with no vote path
-among the worst. It is not in the RTL: its whole run, and the logic bench on it (144 checks, 0
-failures), come with the next attempt.
+4. Attempt 2's RTL with the vote table (in place of vote2 and its sums: each group of four votes
+   a table of its eight vote bits, rx_cdr's Vote4Table; vote4 and the carry-save level after it
+   unchanged), the divider's size left to synthesis, and the gearbox's input register changed:
+   a first run of the vote table alone (NUM_CORES=2, beside other work, stopped after the clock
+   tree's repair) had left -0.008 ns on the monitor's nibble into slot A
+   (u_gearbox.slot_a_q[16]): the nibble's 1.44 ns input budget leaves 0.56 ns before the CK250
+   falling edge, and slot A's enable mux took it. Fix: the nibbles enter slot B's flops alone,
+   with no gate between port and flop, and slot A copies slot B at the slot B capture (rtl/
+   rx_gearbox.sv's header: the same captures reach the word, no latency added; the copy is a path
+   of a whole CK250 period between the input register's own flops). On 189d1c0's RTL
+   (`signoff sim signoff/lane.toml flow`, NUM_CORES=5, beside a logic bench and other benches):
+   29.8 minutes (detailed route 19.3), 8,567 cells and 85,882 um2 after synthesis, 11,076 cells
+   and 94,558 um2 at the end, 0 router violations, setup slack +0.155 ns at ss and +0.507 ns at
+   ff, hold slack +0.287 / +0.067 ns, each corner timed alone the same to 1 ps: flow_setup met.
+   The logic bench on it (`signoff sim signoff/lane.toml logic`): 144 checks, 0 failures, as one
+   simulation; 147 checks, 0 failures, as the four simulations side by side of tb/run_logic.py
+   (37fe0e4). The clock tree's own repair still ends with hold misses on the gearbox's word
+   register (-0.288 ns, RSZ-0064, as in attempt 2's run): the session loads both corners, and
+   the global route's repair and the final report meet them.
 
-The vote table as it was run (in rx_cdr.sv, in place of vote2 and its sums; vote4 and the
-carry-save level after it unchanged):
+The vote table (rx_cdr.sv):
 
     function automatic logic [3:0] vote4_of(input logic [7:0] ud);  // {down[3:0], up[3:0]}
       int sum;
