@@ -739,3 +739,34 @@ the 90 minutes that bound it; it was still running when this was written (09:50 
 in lane.toml, so that the flow runs beside the lane's transients; every bench's `minutes` at least
 twice its longest run in this run where it had one (lane 150, sampler 50, pi.toml's pi 75). That
 commit's CI run is not recorded here.
+
+## Attempt 11: twelve runs in flight, the logic bench's tests side by side, the tests beside the sign-off
+
+The landing's CI run of 0af26fb (after attempt 10's commits) passed in 98.5 minutes (5913 s).
+Attempt 10's reordering of lane.toml's benches had no effect: signoff starts a configuration's
+runs in the order of the specification's rows (signoff/lane.limits.toml, locked), not in the
+order of the [[bench]] entries (seen in a fresh-clone run of 0886cfd, stopped 11 minutes in: the
+lanes, then the sampler's corners and samples, with logic, reset and flow not started). The
+logic's rows come last, so with eight runs in flight bench flow (about half an hour) started
+only when 50 of the 58 runs had ended, and ran at the end of the spec phase, as in 8bf47d9's run.
+
+Measured alone on this machine for this attempt (`/usr/bin/time` of `signoff sim ... --corner
+tt`, beside one or two other benches): bench lane at tt 24.7 minutes and 38.4 CPU minutes (the
+transient 21.7 CPU minutes and 8007 time points, the logic's training in Icarus 4.4 beside it,
+the phase table's three transients 7.0, the sampler's, aperture's and monitor's sessions 3.6);
+bench model at tt 5.9 minutes, 21.0 CPU minutes; signoff/pi.toml's pi bench at tt 10.7 minutes,
+32.0 CPU minutes; bench flow on 5 cores 29.8 minutes, its detailed route about 50 CPU minutes
+(pin access 12.6, the routing 35.6, and after the antenna repair's 6 diodes another 16).
+With the sampler's and monitor's 46 runs (about 3 CPU minutes each) the spec phase's work is
+about 540 CPU minutes: 68 minutes on 8 cores with none idle.
+
+This change, no run shared or kept:
+- make signoff runs each configuration with `signoff run -j 12` (SIGNOFF_JOBS, half as many
+  again as the cores): bench flow starts once 46 of lane.toml's 58 runs have ended, and each of
+  the three faults reruns its benches on 4 cores (12 // 3), the ctle fault's three model runs in
+  one round.
+- The logic bench's fifteen tests in four simulations side by side (tb/run_logic.py GROUPS):
+  311.8 s against 608.1 s as one simulation, both beside a flow run; the logic fault's rerun
+  with it.
+- .ci/run runs make test beside make signoff (its two Icarus scans about five minutes, the other
+  27 files under two), its log printed whole at the end; either failing fails CI.
