@@ -79,14 +79,11 @@ test: netlists $(VENV)
 # The configurations run side by side (the drawn pi's sign-off fits beside the lane's long
 # transients), each into its log under build/signoff-logs/, printed whole in turn when all have
 # ended; the exit status is the worst of theirs. SIGNOFF_JOBS: the runs each keeps in flight
-# (signoff run -j), half as many again as the machine's cores. signoff starts lane.toml's runs
-# in the order of the specification's rows, whose last are the logic's (logic, reset, flow):
-# with eight in flight the flow's half hour started after every other run
-# (docs/failures/ci-time.md, attempt 11); with twelve it starts once 46 of the 58 have ended,
-# and each of the three faults reruns its benches on 4 (12 // 3), the ctle fault's three model
-# runs in one round. Each run is one ngspice thread or a few; twelve of them and pi.toml's
-# bench fit in this machine's 24 GB (about 11 GB in use with eight).
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# (signoff run -j), one more than the machine's cores, so that each of lane.toml's three faults
+# reruns its benches on 3 (9 // 3 on 8 cores): the ctle fault's three model runs in one round
+# rather than two. With twelve in flight the lanes took 67 to 69 minutes and the peak memory left
+# 1 GB of this machine's 24 GB free (docs/failures/ci-time.md, attempt 11).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 signoff: netlists $(VENV) layout
 	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \

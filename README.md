@@ -202,16 +202,14 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
     make docs       # the plots in docs/, from the tt runs of make lane and make model
 
 `make netlists` writes the leaves' netlists from xschem into build/xschem; `make signoff` runs
-signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone. It
-takes longer than its aim of 30 minutes and its bound of 50 (docs/failures/ci-time.md;
-signoff/pending, ci_time): the fresh-clone run of b977c5e on this machine (8 cores, empty HOME)
-took 73 minutes, 3 for the venv, netlists and 444 tests, 60 for lane.toml's spec phase (runs
-summing to 454 minutes; the lane 39, 39 and 48 minutes at tt, ss and ff) with pi.toml's sign-off
-of the drawn pi beside it (24.5 minutes), and 10 for the four planted faults: lane.toml SIGNOFF
-OPEN with only the flow's rows open, pi.toml SIGNOFF PASS. The fresh-clone run of 8bf47d9 (with
-the bus's own clock, the pipelined logic and bench flow) had not ended 76 minutes in: its lanes
-took 52 to 60 minutes, and bench flow, then listed last, started 71 minutes in
-(docs/failures/ci-time.md, attempt 10). Every bench makes every run it reads: no run is
+signoff on every configuration in signoff/; `.ci/run` does all of it from a fresh clone (make test beside make signoff). It
+takes longer than its aim of 30 minutes and its bound of 70 (docs/failures/ci-time.md;
+signoff/pending, ci_time): the fresh-clone run of daa6809 on this machine (8 cores, empty HOME)
+passed in 100.0 minutes, lane.toml and pi.toml SIGNOFF PASS, all four planted faults caught:
+87.1 minutes for lane.toml's spec phase (the lanes 67 to 73 minutes, the flow 28.7, started
+last), 11.4 for its faults, with pi.toml's sign-off of the drawn pi beside it (36 minutes) and
+the 505 tests. The run is bound by its work, 704 CPU minutes (88 minutes on 8 cores with none
+idle), not by the order of its runs. Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
@@ -234,8 +232,9 @@ other work on the machine) the flow took 29.8 minutes (synthesis 0.7, floorplan 
 rest 0.8): 8,567 cells and 85,882 um2 after synthesis, 11,076 cells and 94,558 um2 at the end
 (tap cells and the flow's buffers included, fill excluded), 0 router violations, setup slack
 +0.155 ns at ss and +0.507 ns at ff, hold slack +0.287 ns at ss and +0.067 ns at ff (each
-corner timed alone: +0.155 / +0.507 ns setup, +0.287 / +0.067 ns hold): flow_route, flow_setup
-and flow_hold are met (docs/failures/flow-setup-closure.md, attempt 4: the CDR's vote groups
+corner timed alone: +0.155 / +0.507 ns setup, +0.287 / +0.067 ns hold; the same figures in the
+fresh-clone CI run of daa6809, 28.7 minutes on 8 cores): flow_route, flow_setup and flow_hold
+are met (docs/failures/flow-setup-closure.md, attempt 4: the CDR's vote groups
 as tables, the gearbox's inputs into flops with no gate before them). The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.

@@ -760,13 +760,145 @@ bench model at tt 5.9 minutes, 21.0 CPU minutes; signoff/pi.toml's pi bench at t
 With the sampler's and monitor's 46 runs (about 3 CPU minutes each) the spec phase's work is
 about 540 CPU minutes: 68 minutes on 8 cores with none idle.
 
-This change, no run shared or kept:
-- make signoff runs each configuration with `signoff run -j 12` (SIGNOFF_JOBS, half as many
-  again as the cores): bench flow starts once 46 of lane.toml's 58 runs have ended, and each of
-  the three faults reruns its benches on 4 cores (12 // 3), the ctle fault's three model runs in
-  one round.
+The change of daa6809, no run shared or kept:
+- make signoff ran each configuration with `signoff run -j 12` (half as many again as the
+  cores), so that bench flow would start once 46 of lane.toml's 58 runs had ended, and each of
+  the three faults reran its benches on 4 cores (12 // 3).
 - The logic bench's fifteen tests in four simulations side by side (tb/run_logic.py GROUPS):
   311.8 s against 608.1 s as one simulation, both beside a flow run; the logic fault's rerun
   with it.
-- .ci/run runs make test beside make signoff (its two Icarus scans about five minutes, the other
-  27 files under two), its log printed whole at the end; either failing fails CI.
+- .ci/run runs make test beside make signoff (its two Icarus scans about five minutes alone, the
+  other 27 files under two), its log printed whole at the end; either failing fails CI.
+
+The fresh-clone `.ci/run` of daa6809 on this machine (8 cores, empty HOME, nothing else running
+but a sampler of /proc that summed each process's CPU time by its run folder, and a log of free
+memory) started 12:56:51 UTC and passed in 100.0 minutes: `time` gave 698.8 minutes of user and
+5.8 of system CPU, so the run is bound by its work: 704 CPU minutes are 88 minutes on 8 cores
+with none idle. lane.toml SIGNOFF PASS (spec 29 of 29 items, 5226 s; faults 3 of 3, 686 s),
+pi.toml SIGNOFF PASS (spec 2187 s), make test green (505 tests; its two scans took 19 and 21
+minutes beside the sign-off). The CPU by run folder (the /proc sampler; minutes):
+
+| runs | CPU minutes |
+|---|---|
+| bench lane, 3 corners | 130.0 |
+| pi.toml's pi bench, 3 corners | 105.1 |
+| bench flow (NUM_CORES = 8, the machine's) | 99.7 |
+| bench monitor, 3 corners and 20 samples | 95.1 |
+| bench sampler, 3 corners and 20 samples | 68.6 |
+| bench model, 3 corners | 65.2 |
+| fault ctle_stage2_from_pads (bench model, 3 corners) | 64.1 |
+| bench pi --table, 3 corners | 22.9 |
+| fault dac5_msb_weight (bench sampler, tt, ss, ff) | 11.9 |
+| bench logic, and fault logic_pd_sign's rerun | 9.5 + 9.5 |
+| make test's simulators (Icarus, ngspice), outside the run folders | about 10 |
+| bench reset | 1.8 |
+
+What it showed:
+- Twelve in flight made the lanes slower, not the run shorter: the lanes took 67.3, 68.8 and
+  72.7 minutes at ss, tt and ff (52 to 60 with eight in 8bf47d9's run), the flow started 58.4
+  minutes into the spec phase (about 66 with eight) and ended it at 87.1. With every core busy
+  for the whole run, the order of the runs moves the end little; only less work does.
+- Memory: the lanes' transients hold 2.3 GB each and each front-end AC run of the lane and model
+  benches 1.5 to 1.7 GB; with the three models started beside the three lanes' transients (with
+  eight in flight they had started after them) the machine's 24 GB had 0.97 GB free at the
+  worst. Twelve in flight is therefore not kept.
+- Bench flow's threads cost CPU: 99.7 CPU minutes on 8 threads beside the other runs; in the
+  5-core run of flow-setup-closure.md's attempt 4 its detailed route took 64 CPU minutes by the
+  router's own figures (pin access 12.6, the routing 35.6, the antenna repair's second pass 16).
+
+The runs of lane.toml's spec phase in that run (benches/lib/run_times.py):
+
+runs under build/signoff/lane/spec:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| sampler | ff | 18.5 |
+| sampler | ss | 20.0 |
+| sampler | tt_sample_1 | 11.4 |
+| sampler | tt | 17.9 |
+| sampler | tt_sample_2 | 21.8 |
+| sampler | tt_sample_5 | 10.8 |
+| sampler | tt_sample_3 | 12.1 |
+| sampler | tt_sample_6 | 11.5 |
+| sampler | tt_sample_4 | 14.6 |
+| lane | ss | 67.3 |
+| lane | tt | 68.8 |
+| lane | ff | 72.7 |
+| sampler | tt_sample_7 | 7.9 |
+| sampler | tt_sample_8 | 9.2 |
+| sampler | tt_sample_9 | 10.3 |
+| sampler | tt_sample_10 | 7.8 |
+| sampler | tt_sample_11 | 14.5 |
+| sampler | tt_sample_12 | 10.1 |
+| sampler | tt_sample_13 | 9.7 |
+| sampler | tt_sample_14 | 11.3 |
+| sampler | tt_sample_15 | 16.5 |
+| sampler | tt_sample_16 | 14.2 |
+| sampler | tt_sample_17 | 7.9 |
+| sampler | tt_sample_18 | 6.0 |
+| sampler | tt_sample_19 | 8.2 |
+| sampler | tt_sample_20 | 11.0 |
+| monitor | tt | 11.0 |
+| monitor | ss | 12.2 |
+| monitor | ff | 15.2 |
+| monitor | tt_sample_1 | 8.5 |
+| monitor | tt_sample_2 | 13.0 |
+| monitor | tt_sample_3 | 8.9 |
+| monitor | tt_sample_4 | 5.6 |
+| monitor | tt_sample_5 | 4.3 |
+| monitor | tt_sample_6 | 4.6 |
+| monitor | tt_sample_7 | 4.8 |
+| monitor | tt_sample_8 | 10.0 |
+| monitor | tt_sample_9 | 6.6 |
+| monitor | tt_sample_10 | 4.7 |
+| monitor | tt_sample_11 | 4.5 |
+| monitor | tt_sample_12 | 7.4 |
+| monitor | tt_sample_13 | 5.5 |
+| monitor | tt_sample_14 | 4.8 |
+| monitor | tt_sample_15 | 14.8 |
+| monitor | tt_sample_16 | 5.5 |
+| monitor | tt_sample_17 | 5.8 |
+| monitor | tt_sample_18 | 13.8 |
+| monitor | tt_sample_19 | 7.6 |
+| monitor | tt_sample_20 | 14.6 |
+| pi | tt | 8.9 |
+| pi | ss | 9.3 |
+| pi | ff | 10.8 |
+| model | tt | 15.9 |
+| model | ss | 16.4 |
+| model | ff | 13.8 |
+| logic | tt | 8.1 |
+| reset | tt | 5.1 |
+| flow | tt | 28.7 |
+| all 58 runs | sum | 802.8 |
+| all 58 runs | first start to last end | 87.1 |
+
+and pi.toml's:
+
+runs under build/signoff/pi/spec:
+
+| bench | corner or sample | minutes |
+|---|---|---|
+| pi | ss | 35.2 |
+| pi | tt | 35.7 |
+| pi | ff | 36.1 |
+| all 3 runs | sum | 107.1 |
+| all 3 runs | first start to last end | 36.1 |
+
+## Attempt 12: nine in flight
+
+This change: SIGNOFF_JOBS one more than the cores (9 on this machine): each of lane.toml's three
+faults reruns its benches on 3 cores (9 // 3), the ctle fault's three model runs in one round
+rather than two, with one run more in flight than the eight of 0af26fb's 98.5-minute run, and
+the models no longer started beside the lanes' transients as with twelve. Every bench's
+`minutes` is at least twice its longest run in daa6809's run. Not run as a whole before this
+was written: the landing's CI run is this change's first.
+
+Where the remaining work lies, for the next attempts: the CI is bound by its 704 CPU minutes,
+not by the order of its runs. The largest are the three lanes (130; each transient about 22 CPU
+minutes at tt, 8007 time points at the 20 ps largest step), pi.toml's eight pi transients a
+corner (105), the flow's threads (100), the 40 mismatch samples (about 130 with their corners)
+and the model bench with its ctle fault's rerun (129). Under 70 minutes needs about a third of
+that work gone without a check less: the flow on fewer threads, the front end's AC run (1.5 to
+1.7 GB) saving only the vectors it reads, and fewer operating points a mismatch trial are the
+next to measure.
