@@ -115,6 +115,31 @@ def require_blocks(netlist: Path, blocks: list[str]) -> None:
         raise BenchError(f"the netlist {netlist} lacks the blocks {', '.join(absent)}")
 
 
+def subckt_ports(path: Path, name: str) -> list[str]:
+    """The ports of `.subckt name` in the file at path, in order (continuation lines joined,
+    parameters left out); BenchError if the file holds no such subckt."""
+    text = Path(path).read_text()
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise BenchError(f"{path} holds no .subckt {name}")
+    return [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def instance(label: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
+    """The instance line `label nets... cell`, each of the subckt's ports (in order) on the net
+    that `nets` gives for its name (any case); BenchError for a port with no net, or a net given
+    for a name that is no port of the cell, so that a port added to or taken from the subckt
+    stops the bench rather than shifting every net after it."""
+    given = {name.upper(): net for name, net in nets.items()}
+    missing = [port for port in ports if port.upper() not in given]
+    extra = sorted(set(given) - {port.upper() for port in ports})
+    if missing or extra:
+        raise BenchError(f"the instance {label} of {cell}: "
+                         + "; ".join(part for part in (f"no net for the ports {', '.join(missing)}" if missing else "",
+                                                       f"nets for no port: {', '.join(extra)}" if extra else "") if part))
+    return f"{label} {' '.join(given[port.upper()] for port in ports)} {cell}"
+
+
 def levels(*names: str) -> list[str]:
     """`.include` lines of the hand-written levels above the leaves, from spice/."""
     return [f".include {ROOT / 'spice' / name}.spice" for name in names]

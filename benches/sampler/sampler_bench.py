@@ -289,13 +289,11 @@ def fit_table(dac: np.ndarray, anchors: dict[int, float], degree: int | None) ->
 
 def level_ports(name: str) -> list[str]:
     """The ports of a level in spice/ (its .subckt line, continuation lines joined)."""
-    text = (ROOT / "spice" / f"{name}.spice").read_text()
-    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
-    if not found:
-        raise BenchError(f"spice/{name}.spice has no .subckt {name}")
-    if not re.search(r"(?im)^x\S*\s.*\bQP\b.*\bsa\s*$", text):
+    path = ROOT / "spice" / f"{name}.spice"
+    ports = spice.subckt_ports(path, name)
+    if not re.search(r"(?im)^x\S*\s.*\bQP\b.*\bsa\s*$", path.read_text()):
         raise BenchError(f"spice/{name}.spice names no net QP at its sa, which the bench reads")
-    return found.group(1).replace("\n+", " ").split()
+    return ports
 
 
 def code_bit(k: int) -> str:
