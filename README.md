@@ -178,7 +178,9 @@ only while it carries no current, and retimes its controls on its own output; it
 decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 521 ps at 10 uV (ss 631 ps;
 the runs that the table names); demux4 takes QP 736 / 806 / 691 ps after CK rises (tt / ss /
 ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble bit at
-every corner, with 276 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic;
+every corner, with 276 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic,
+the sampler's instance built from its subcircuit's ports with SYNC low: 134 of 134 checks at tt,
+ss and ff on 75cba62, capture setup 327.9 / 275.7 / 377.3 ps and hold 444.0 / 426.5 / 452.0 ps;
 docs/failures/demux-capture-before-slow-decision.md). The order in which the blocks went from
 behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
 figures at each step, are in docs/lane_closure.md; the contracts between blocks, benches,
