@@ -162,3 +162,191 @@ def test_s1_delay_from_the_edge_before_it():
 def test_phase_against_a_source_clock():
     assert da.phase(3.3794e-9, 1.0e-9) * 1e12 == pytest.approx(379.4)
     assert da.phase(0.9e-9, 1.0e-9) * 1e12 == pytest.approx(900.0)
+
+
+# ---------------------------------------------------------------- the corners and the phase run
+
+def deck_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "vx"}
+
+
+def test_decks_take_the_sign_off_corners_passive_corners():
+    for corner, (res, cap, vdd, temp) in {"ss": ("high", "high", "1.71", "100"), "ff": ("low", "low", "1.89", "0"),
+                                          "tt": ("nom", "nom", "1.8", "27")}.items():
+        texts = [da.deck(corner, 1.3e-9, [0.0])[0], da.deck_alone(corner, 1.3e-9),
+                 da.deck(corner, 1.3e-9, [0.0], shifts={"e0": 0.0, "d1": 0.0, "e1": 0.0}, stop_after=da.STOP_PHASE)[0]]
+        for text in texts:
+            assert f"parameters_res_{res}.spice" in text and f"parameters_cap_{cap}.spice" in text
+            assert f"parameters_fet_{corner}.spice" in text
+            assert f".param vdd={vdd}\n" in text and f".temp {temp}\n" in text and "\n.lib " not in text
+    assert "res_high__cap_high.spice" in da.deck_alone("ss", 1.3e-9)
+    assert da.describe("ss") == "ss (ss, 1.71 V, 100 C, res high, cap high)"
+
+
+def start_ps(line):
+    """A clock source's rising mid-point within the period (ps) from its PULSE card."""
+    return (float(line[5]) + da.EDGE / 2) * 1e12 % 1000.0
+
+
+def test_a_phase_deck_moves_each_dividers_edge_pi_clocks_alone():
+    text, names = da.deck("tt", 1.3e-9, [-62.5], shifts={"e0": -100.0, "d1": 30.0, "e1": 200.0},
+                          stop_after=da.STOP_PHASE)
+    cards = deck_lines(text)
+    assert names == ["d0", "e0", "d1", "e1", "m0"]
+    assert cards["xdiv_d0"][1:3] == ["ckd", "ckdb"]
+    assert cards["xdiv_e0"][1:3] == ["cke_e0", "cke_e0"]
+    assert cards["xdiv_d1"][1:3] == ["ckdb", "cke_d1"]
+    assert cards["xdiv_e1"][1:3] == ["ckeb_e1", "cke_e1"]
+    assert cards["xdiv_m0"][1:3] == ["ckm0", "ckm0"]
+    want = {"vckd": 500.0, "vckdb": 0.0, "vcke_e0": 650.0, "vcke_d1": 780.0, "vckeb_e1": 450.0, "vcke_e1": 950.0,
+            "vckm0": 437.5}
+    for source, mid in want.items():
+        assert abs((start_ps(cards[source]) - mid + 500.0) % 1000.0 - 500.0) < 0.01, source
+    assert "vcke" not in cards and "vckeb" not in cards
+    assert f"tran 10p {1.3e-9 + da.STOP_PHASE:.4e}" in text
+
+
+def test_stated_lags_follow_the_moved_clocks():
+    assert da.stated_lag("e0", -100.0) == pytest.approx(150.0)
+    assert da.stated_lag("e1", 200.0) == pytest.approx(950.0)
+    assert da.stated_lag("d1", 200.0) == pytest.approx(500.0)  # its CK (CKDB) stays
+    assert da.stated_lag("m0", -62.5) == pytest.approx(-62.5)
+    with pytest.raises(da.AlignError):
+        da.stated_lag("d0", 0.0)
+
+
+def test_period_step_both_ways():
+    assert da.period_step(-120.0, 880.0) == -1
+    assert da.period_step(1251.1, 250.0) == 1
+    assert da.period_step(251.1, 250.0) == 0
+    assert da.period_step(-1870.0, 130.0) == -2
+    for lag, stated in ((750.0, 250.0), (math.nan, 0.0), (0.0, math.inf)):
+        with pytest.raises(da.AlignError):
+            da.period_step(lag, stated)
+
+
+def search_to(sign, aligned):
+    search = da.PhaseSearch(sign)
+    runs = 0
+    while not search.done:
+        offset = search.next()
+        search.record(offset, aligned(offset))
+        runs += 1
+    return search, runs
+
+
+@pytest.mark.parametrize("sign,boundary", [(-1, -371.3), (1, 880.2), (1, 40.0), (-1, -1000.0)])
+def test_phase_search_brackets_a_known_step_either_way(sign, boundary):
+    search, runs = search_to(sign, lambda offset: abs(offset) < abs(boundary))
+    assert abs(search.lo) < abs(boundary) <= abs(search.hi)
+    assert abs(search.hi - search.lo) <= da.PHASE_RESOLUTION_PS
+    assert abs(search.hi) - abs(boundary) < da.PHASE_RESOLUTION_PS
+    assert math.copysign(1, search.hi) == sign
+    coarse = math.ceil(abs(boundary) / da.PHASE_STEP_PS)
+    assert runs == 1 + coarse + 5  # nominal, coarse steps, 62.5 ps halved five times to 1.95 ps
+    assert search.first_off()[0] == sign * coarse * da.PHASE_STEP_PS
+
+
+def test_phase_search_refuses_garbled_runs():
+    search = da.PhaseSearch(1)
+    with pytest.raises(da.AlignError):  # off at its nominal phase
+        search.record(search.next(), False)
+    with pytest.raises(da.AlignError):  # aligned over the whole period
+        search_to(-1, lambda offset: True)
+    search = da.PhaseSearch(-1)
+    search.record(search.next(), True)
+    search.next()
+    with pytest.raises(da.AlignError):  # an offset other than the one asked
+        search.record(62.5, True)
+    with pytest.raises(da.AlignError):  # recorded twice
+        search = da.PhaseSearch(1)
+        offset = search.next()
+        search.record(offset, True)
+        search.record(offset, True)
+    for settings in ({"sign": 0}, {"sign": 1, "resolution": 0.0}, {"sign": 1, "step": 1.0, "resolution": 2.0},
+                     {"sign": 1, "step": math.nan}, {"sign": 1, "reach": 10.0}):
+        with pytest.raises(da.AlignError):
+            da.PhaseSearch(**settings)
+    search, _ = search_to(1, lambda offset: offset < 300.0)
+    with pytest.raises(da.AlignError):
+        search.next()
+    with pytest.raises(da.AlignError):
+        da.PhaseSearch(1).first_off()
+
+
+def test_smallest_margin_in_both_orders():
+    a, b = (("m0", "early"), 118.4), (("e0", "early"), 371.0)
+    for items in ([a, b], [b, a]):
+        assert da.smallest_margin(dict(items)) == ("m0", "early", 118.4)
+    for garbled in ({}, {("e0", "late"): math.nan}, {("e0", "late"): -3.0}):
+        with pytest.raises(da.AlignError):
+            da.smallest_margin(garbled)
+
+
+# A bank whose dividers leave their stated lag outside known windows (ps of their offset):
+# off a period late below the lower end, a period early above the upper (D1 a period late
+# above it), the monitor stepping to phi - 1 ns at PHI_S.
+WINDOWS = {"e0": (-370.0, 630.0), "d1": (-365.0, 551.0), "e1": (-360.0, 640.0)}
+PHI_S = 880.7
+
+
+def fake_simulate(corner, tag, t_release, phases, lane=True, shifts=None, mode="align"):
+    assert mode == "phase" and lane and len(phases) == 1
+    values = {"names": ["d0", "e0", "d1", "e1", "m0"], "a1_d0": T0}
+    for name, (lo, hi) in WINDOWS.items():
+        offset = shifts[name]
+        lag = da.stated_lag(name, offset)
+        if offset <= lo:
+            lag += 1000.0
+        elif offset >= hi:
+            lag += 1000.0 if name == "d1" else -1000.0
+        values[f"a1_{name}"] = T0 + lag * 1e-12
+    phi = phases[0]
+    lag = phi if PHI_S - 1000.0 < phi < PHI_S else (phi - 1000.0 if phi >= PHI_S else phi + 1000.0)
+    values["a1_m0"] = T0 + lag * 1e-12
+    values.update({f"b_{n}": 0.95 * 1.8 for n in values["names"]})
+    return values
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line
+            and not line.startswith("#")}
+
+
+def test_phase_run_finds_known_margins_and_the_step(monkeypatch, capsys):
+    monkeypatch.setattr(da, "simulate", fake_simulate)
+    da.phase_run("tt")
+    got = figures(capsys.readouterr().out)
+    for name, (lo, hi) in WINDOWS.items():
+        assert abs(lo) - da.PHASE_RESOLUTION_PS <= got[f"div4_phase_margin_{name}_early_ps_tt"] < abs(lo)
+        assert hi - da.PHASE_RESOLUTION_PS <= got[f"div4_phase_margin_{name}_late_ps_tt"] < hi
+        assert got[f"div4_phase_off_{name}_late_ps_tt"] >= hi
+    assert got["div4_phase_step_ps_tt_min"] < PHI_S <= got["div4_phase_step_ps_tt_max"]
+    assert got["div4_phase_step_ps_tt_max"] - got["div4_phase_step_ps_tt_min"] <= da.PHASE_RESOLUTION_PS
+    assert 1000.0 - PHI_S - 2.0 <= got["div4_phase_margin_mon_early_ps_tt"] < 1000.0 - PHI_S
+    assert got["div4_phase_margin_min_ps_tt"] == got["div4_phase_margin_mon_early_ps_tt"]
+    assert got["div4_phase_lag_e1_ps_tt"] == pytest.approx(750.0)
+    # nominal deck, then the early searches (E0's 370 ps: 6 coarse steps and 5 halvings),
+    # then the late ones (the monitor's 880.7 ps: 15 and 5)
+    assert got["div4_phase_decks_tt"] == 1 + 11 + 20
+
+
+def test_phase_run_refuses_a_monitor_that_steps_the_wrong_way(monkeypatch):
+    def later(*args, **kwargs):
+        values = fake_simulate(*args, **kwargs)
+        if args[3][0] >= PHI_S:
+            values["a1_m0"] += 2000e-12  # phi + 1 ns, not phi - 1 ns
+        return values
+    monkeypatch.setattr(da, "simulate", later)
+    with pytest.raises(da.spice.BenchError):
+        da.phase_run("tt")
+
+
+def test_phase_run_refuses_a_divider_off_at_its_nominal_phase(monkeypatch):
+    def off(*args, **kwargs):
+        values = fake_simulate(*args, **kwargs)
+        values["a1_e0"] += 1000e-12
+        return values
+    monkeypatch.setattr(da, "simulate", off)
+    with pytest.raises(da.spice.BenchError):
+        da.phase_run("tt")

@@ -1,6 +1,6 @@
 """div4 alignment bench: the five dividers of the slice released by RSTB, at moments found by
 bisection around the critical instant (where CK250's first rise moves by one period) and
-away from it.
+away from it, and each divider's clock phase moved until its alignment breaks.
 
 Block bench (schematic, build/xschem), used while designing div4's reset path; signoff does
 not run it. From the repository root, after `make netlists`:
@@ -8,8 +8,17 @@ not run it. From the repository root, after `make netlists`:
     build/venv/bin/python benches/blocks/div4_align.py align tt ss ff   # bisection and bank
     build/venv/bin/python benches/blocks/div4_align.py tau ss           # s1's tau, D0 alone
     build/venv/bin/python benches/blocks/div4_align.py sweep tt ss ff   # monitor phase sweep
+    build/venv/bin/python benches/blocks/div4_align.py phase tt ss ff   # phase margins, phi_S
 
-The circuit (run folder build/div/align/CORNER/, one deck a release moment):
+Corners, in every mode: signoff/lane.limits.toml's (the specification's), each deck's models
+the kit's section of the corner's process with the corner's resistor and capacitor corners
+swapped in (model/corners.py section_lines): tt (tt, 1.8 V, 27 C) nominal, ss (ss, 1.71 V,
+100 C) with res high and cap high, ff (ff, 1.89 V, 0 C) with res low and cap low. The kit MIM
+capacitors that stand for the loads below follow the capacitor corner with the rest. (Runs
+before the phase mode took the plain sections, nominal resistors and capacitors at ss and ff.)
+
+The circuit (run folder build/div/align/CORNER/, one deck a release moment; the phase mode's
+in build/div/phase/CORNER/):
 - Clocks: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges, each through 50 ohm: CKD rises
   (50 % at the source) at 0.5 ns + k ns, CKE 250 ps later, CKDB 500 ps, CKEB 750 ps; the monitor
   clocks at the phases PHASES_PS after CKD (one monitor divider a phase). Each clock net carries
@@ -27,6 +36,17 @@ The circuit (run folder build/div/align/CORNER/, one deck a release moment):
   capacitors in the demux4's place (about 26 fF on CK4, 3 fF on the clock).
 - D0 alone (deck_alone()): D0's divider with its demux4, the bank's other loads on its nets as
   kit MIM capacitors (CKDB about 16 fF more, R1 about 72 fF); a deck a fifth of the bank's.
+- The phase bank (deck() with shifts, phase mode): D0, E0, D1, E1 with their demux4 and one
+  monitor divider (m0, loaded as above) on R1, four as in the slice. Each of the four has
+  clock sources of its own for the clocks that come from another pi than D0's, each through
+  50 ohm with its 20 fF (MOVED): E0 its CKE (CK and CKR, one clock), E1 its CKEB (CK) and CKE
+  (CKR) together, both of the edge pi, D1 its CKR (CKE) alone, the monitor its CKM (CK and
+  CKR); D1's CK stays on the bank's CKDB, the data pi's like D0's clocks and R1, whose phase
+  against them does not move with a pi code. So in the slice the edge pi's phase against the
+  data pi's (PIE - PID and the pi's own errors) moves E0's, D1's and E1's reset edges, and the
+  monitor pi's (PIM - PID) the monitor's. The bank's CKE and CKEB are left out; CKE's load
+  is split among the three copies (a divider's clock pins each, against the three on one net
+  in the align bank).
 
 Release moments (align), per corner: on D0 alone, COARSE + 1 moments a quarter period apart
 (the last a period after the first, so that CK250's one-period step lies between two of them),
@@ -54,8 +74,24 @@ about the further chance that s2 then stays unresolved until rt1 takes it.
 Figures (sweep): one release moment (1.3 ns), D0 and ten monitor dividers at phases 687.5 to
 968.75 ps in 31.25 ps (two-code) steps: the lag at each, and the two phases between which the
 lag steps from phi to phi - 1 ns.
+Figures (phase): one release moment, T_PHASE = 1.3 ns (the sweep's), each of E0, D1, E1 and
+the monitor (nominal phase 0: PIM = PID) moved from its nominal phase earlier and, apart,
+later (PhaseSearch): the nominal deck, then coarse offsets of PHASE_STEP_PS = 62.5 ps (four pi
+codes) until the first at which judge() finds it off against its stated lag (stated_lag(): its
+lag in the slice plus the offset where its CK moves, E0, E1 and the monitor; D1's stays 500 ps),
+then bisection between the last aligned offset and that one until they lie within
+PHASE_RESOLUTION_PS = 2 ps (62.5 ps halved five times, 1.95 ps). The four are searched side
+by side, one deck a step with each at its own offset; one whose search has ended sits at its
+nominal phase, where it must stay aligned. div4_phase_margin_NAME_WAY_ps_CORNER (NAME e0, d1,
+e1, mon; WAY early, late) is the last aligned offset, div4_phase_off_NAME_WAY_ps_CORNER the
+first off one of the bisection; div4_phase_lag_NAME_ps_CORNER the lags at the nominal phases;
+div4_phase_step_ps_CORNER_min/_max the monitor's late bracket: phi_S, the phase at which its lag
+steps from phi to phi - 1 ns (the run fails unless the first off deck of that search shows
+phi - 1 ns); div4_phase_margin_min_ps_CORNER the least of the eight margins, named in a comment
+with "(under 100 ps)" where it is; div4_phase_decks_CORNER. A coarse step passes over an off
+window narrower than 62.5 ps that lies between two aligned offsets.
 Exits non-zero, naming the cause, when a simulation or a measure fails or a moment is
-misaligned.
+misaligned (align), or a divider is off at its nominal phase (phase).
 """
 
 from __future__ import annotations
@@ -66,10 +102,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT))
 import spice  # noqa: E402
+from model import corners as kit  # noqa: E402
 
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 100), "ff": ("ff", 1.89, 0)}
+# The sign-off corners (signoff/lane.limits.toml, the specification's): process, vdd (V), temp
+# (C) and the passive corner res/cap where one is stated
+CORNERS = kit.corners()
 T_CKD = 0.5e-9  # s: CKD's first rising mid-point at the source
 PERIOD = 1e-9  # s
 CK4_PERIOD = 4e-9  # s
@@ -102,6 +141,22 @@ HIGH_FRACTION = 0.8  # of vdd: CK4's least level 0.5 ns after its first rise
 # Dividers loaded with a real demux4; the other monitor dividers carry kit MIM capacitors for
 # it instead (about 26 fF on CK4: demux4's CK4 inverter and the logic; about 3 fF on the clock).
 REAL_LOAD = ("d0", "e0", "d1", "e1")  # in the sweep, D0 alone
+# The bank's clocks: their source mid-points after CKD's (ps); each lane divider's CK and CKR
+CLOCK_PS = {"ckd": 0.0, "cke": 250.0, "ckdb": 500.0, "ckeb": 750.0}
+LANE_CLOCKS = {"e0": ("cke", "cke"), "d1": ("ckdb", "cke"), "e1": ("ckeb", "cke")}
+# The phase run: each divider's clocks that come from the edge pi (CKE, CKEB) move with its
+# phase, those of the data pi (CKDB, D1's CK) stay: for D1 its CKR alone, for E1 CK and CKR
+# together, for E0 its one clock. The monitor (m0) moves CKM, its CK and CKR.
+MOVED = {"e0": ("cke",), "d1": ("cke",), "e1": ("ckeb", "cke")}
+SWEPT = ("e0", "d1", "e1", "m0")
+LABEL = {"e0": "e0", "d1": "d1", "e1": "e1", "m0": "mon"}
+T_PHASE = T_RELEASE + 0.3e-9  # s: the phase run's one release moment (the sweep's)
+PHASE_STEP_PS = 62.5  # ps: the coarse steps away from the nominal phase (four pi codes)
+PHASE_RESOLUTION_PS = 2.0  # ps: bisection until the last aligned and the first off offset lie this close
+PHASE_REACH_PS = 1000.0  # ps: a divider whose CK moves a period is a period off (its CK4 does not move)
+# A phase deck runs to its release plus the latency, the largest stated lag (E1 750 ps moved a
+# period later), a period more for a divider that is off, and 0.6 ns.
+STOP_PHASE = 4.8e-9 + (750.0 + 2 * PHASE_REACH_PS) * 1e-12 + 0.6e-9
 
 
 class AlignError(ValueError):
@@ -189,6 +244,98 @@ def tau_fit(points: list[tuple[float, float]]) -> tuple[float, float]:
     return -slope, my - slope * mx
 
 
+def stated_lag(name: str, offset_ps: float) -> float:
+    """A swept divider's stated CK4 lag after CK250 (ps) with its moved clocks (MOVED) offset_ps
+    from their nominal phase: its lag in the slice plus the offset where its CK moves (E0, E1,
+    the monitor at phase offset_ps, below its step phase), the slice's where it does not (D1)."""
+    if name == "m0":
+        return float(offset_ps)
+    if name not in LANE_CLOCKS:
+        raise AlignError(f"no swept divider {name}")
+    return LANE[name] + (offset_ps if LANE_CLOCKS[name][0] in MOVED[name] else 0.0)
+
+
+def period_step(lag_ps: float, stated_ps: float) -> int:
+    """The whole 1 ns periods by which a lag (ps) left the stated one: +1 a period late, -1 a
+    period early. Raises AlignError when either is not finite or the lag lies more than
+    TOLERANCE from the stated one plus a whole number of periods."""
+    if not (math.isfinite(lag_ps) and math.isfinite(stated_ps)):
+        raise AlignError(f"a lag of {lag_ps} ps against {stated_ps} ps")
+    k = round((lag_ps - stated_ps) / (PERIOD * 1e12))
+    if abs(lag_ps - stated_ps - k * PERIOD * 1e12) > TOLERANCE:
+        raise AlignError(f"a lag of {lag_ps:.1f} ps lies between periods from the stated {stated_ps:.1f} ps")
+    return k
+
+
+class PhaseSearch:
+    """One divider's clock phase moved one way (sign -1 earlier, +1 later) from its nominal
+    phase: first the nominal offset 0, then coarse offsets `step` ps apart until the first one
+    at which the divider is off, then bisection between the last aligned offset (lo) and that
+    one (hi) until they lie `resolution` ps apart. next() gives the offset (ps) to run,
+    record() what it showed; done once the bracket is that narrow. Raises AlignError on an
+    offset recorded that next() did not give, on a divider off at its nominal phase, on no
+    offset off within `reach` ps, or on settings that cannot bracket."""
+
+    def __init__(self, sign: int, step: float = PHASE_STEP_PS, resolution: float = PHASE_RESOLUTION_PS,
+                 reach: float = PHASE_REACH_PS):
+        if sign not in (-1, 1) or not all(math.isfinite(v) for v in (step, resolution, reach)) \
+                or not 0 < resolution < step <= reach:
+            raise AlignError(f"a phase search of sign {sign}, step {step}, resolution {resolution}, reach {reach}")
+        self.sign, self.step, self.resolution, self.reach = sign, step, resolution, reach
+        self.lo: float | None = None
+        self.hi: float | None = None
+        self.asked: float | None = None
+        self.seen: list[tuple[float, bool, float]] = []  # (offset ps, aligned, lag ps) in run order
+
+    @property
+    def done(self) -> bool:
+        return self.hi is not None and abs(self.hi - self.lo) <= self.resolution
+
+    def next(self) -> float:
+        if self.done:
+            raise AlignError("the phase search has ended")
+        if self.lo is None:
+            offset = 0.0
+        elif self.hi is None:
+            offset = self.lo + self.sign * self.step
+            if abs(offset) > self.reach + 1e-9:
+                raise AlignError(f"aligned at every offset to {self.lo:+.2f} ps: no step within {self.reach:.0f} ps")
+        else:
+            offset = 0.5 * (self.lo + self.hi)
+        self.asked = offset
+        return offset
+
+    def record(self, offset: float, aligned: bool, lag: float = math.nan) -> None:
+        if self.asked is None or offset != self.asked:
+            raise AlignError(f"offset {offset} ps recorded, {self.asked} asked")
+        self.asked = None
+        if self.lo is None and not aligned:
+            raise AlignError("off at its nominal phase")
+        self.seen.append((offset, bool(aligned), lag))
+        if aligned:
+            self.lo = offset
+        else:
+            self.hi = offset
+
+    def first_off(self) -> tuple[float, float]:
+        """The first offset (ps) at which the divider was off, with its lag there (ps)."""
+        for offset, aligned, lag in self.seen:
+            if not aligned:
+                return offset, lag
+        raise AlignError("no offset off")
+
+
+def smallest_margin(margins: dict[tuple[str, str], float]) -> tuple[str, str, float]:
+    """The least of margins ((divider, way) -> ps) as (divider, way, ps). Raises AlignError on
+    none or on one that is not finite or negative."""
+    if not margins:
+        raise AlignError("no margins")
+    if any(not math.isfinite(v) or v < 0 for v in margins.values()):
+        raise AlignError(f"a margin not finite or negative: {margins}")
+    (name, way), value = min(margins.items(), key=lambda item: item[1])
+    return name, way, value
+
+
 # ---------------------------------------------------------------- the decks
 
 def clock(name: str, delay: float) -> list[str]:
@@ -199,18 +346,67 @@ def clock(name: str, delay: float) -> list[str]:
             f"xc{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1"]
 
 
-def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) -> tuple[str, list[str]]:
-    lib, vdd, temp = CORNERS[corner]
-    lines = [f"* div4_align: {corner}, RSTB released at {t_release * 1e9:.9f} ns (generated by benches/blocks/div4_align.py)",
-             ".option klu", f".lib {LIB} {lib}", f".include {ROOT}/build/xschem/div4.spice",
-             f".include {ROOT}/build/xschem/demux4.spice", f".param vdd={vdd}", f".temp {temp}",
-             "vdd vdd 0 {vdd}"]
-    lines += clock("ckd", T_CKD) + clock("cke", T_CKD + 250e-12) + clock("ckdb", T_CKD + 500e-12)
-    lines += clock("ckeb", T_CKD + 750e-12)
+def describe(corner: str) -> str:
+    """The corner as the limits file states it: 'ss (ss, 1.71 V, 100 C, res high, cap high)'."""
+    entry = CORNERS[corner]
+    passive = "".join(f", {kind} {entry[kind]}" for kind in ("res", "cap") if kind in entry)
+    return f"{corner} ({entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C{passive})"
+
+
+def models(corner: str) -> list[str]:
+    """A deck's model cards for a sign-off corner: the kit's section of its process with the
+    corner's resistor and capacitor corners swapped in (model/corners.py section_lines), then
+    vdd and the temperature."""
+    entry = CORNERS[corner]
+    try:
+        cards = kit.section_lines(entry["process"], entry.get("res", "typ"), entry.get("cap", "typ"))
+    except KeyError as error:
+        raise spice.BenchError(f"no {error} in the environment: the kit's library is not found") from error
+    except ValueError as error:
+        raise spice.BenchError(str(error)) from error
+    return cards + [f".param vdd={entry['vdd']}", f".temp {entry['temp']}"]
+
+
+def preamble(title: str, corner: str) -> list[str]:
+    return [f"* {title} (generated by benches/blocks/div4_align.py)", ".option klu", *models(corner),
+            f".include {ROOT}/build/xschem/div4.spice", f".include {ROOT}/build/xschem/demux4.spice",
+            "vdd vdd 0 {vdd}"]
+
+
+def lane_dividers(shifts: dict[str, float] | None) -> tuple[list[str], list[tuple[str, str, str]]]:
+    """E0, D1 and E1 as (name, CK, CKR) and the clock sources of their own. shifts None: on the
+    bank's clocks, as rx_slice.spice wires them (their CKR all on CKE). Otherwise each divider's
+    clocks of the edge pi (MOVED) come from sources of its own, shifted by shifts[name] (ps)
+    from their nominal phase; D1's CK stays on the bank's CKDB."""
+    if shifts is None:
+        return [], [(name, ck, ckr) for name, (ck, ckr) in LANE_CLOCKS.items()]
+    lines, divs = [], []
+    for name, pins in LANE_CLOCKS.items():
+        nets = []
+        for net in pins:
+            if net in MOVED[name]:
+                own = f"{net}_{name}"
+                if own not in nets:
+                    lines += clock(own, T_CKD + (CLOCK_PS[net] + shifts[name]) * 1e-12)
+                net = own
+            nets.append(net)
+        divs.append((name, *nets))
+    return lines, divs
+
+
+def deck(corner: str, t_release: float, phases: list[float], lane: bool = True,
+         shifts: dict[str, float] | None = None, stop_after: float = STOP_AFTER) -> tuple[str, list[str]]:
+    lines = preamble(f"div4_align: {describe(corner)}, RSTB released at {t_release * 1e9:.9f} ns", corner)
+    # the bank's clocks; CKE and CKEB only where E0, D1 and E1 share them (not in a phase deck)
+    shared = ("ckd", "cke", "ckdb", "ckeb") if shifts is None else ("ckd", "ckdb")
+    for net in shared:
+        lines += clock(net, T_CKD + CLOCK_PS[net] * 1e-12)
     # dividers: name, CK, CKR, RSTB, SYNC
     divs = [("d0", "ckd", "ckdb", "rstb", "vdd")]
     if lane:
-        divs += [("e0", "cke", "cke", "r1", "0"), ("d1", "ckdb", "cke", "r1", "0"), ("e1", "ckeb", "cke", "r1", "0")]
+        own, lane_divs = lane_dividers(shifts)
+        lines += own
+        divs += [(name, ck, ckr, "r1", "0") for name, ck, ckr in lane_divs]
     for index, phase in enumerate(phases):
         lines += clock(f"ckm{index}", T_CKD + phase * 1e-12)
         divs.append((f"m{index}", f"ckm{index}", f"ckm{index}", "r1", "0"))
@@ -228,7 +424,7 @@ def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) 
             lines += [f"xc4_{name} ck4_{name} 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1",
                       f"xck_{name} {ck} 0 sky130_fd_pr__cap_mim_m3_1 W=1.3 L=1.3 MF=1 m=1"]
     names = [d[0] for d in divs]
-    control = [".control", "set num_threads=1", f"tran 10p {t_release + STOP_AFTER:.4e}", "let half = 0.5 * v(vdd)[0]",
+    control = [".control", "set num_threads=1", f"tran 10p {t_release + stop_after:.4e}", "let half = 0.5 * v(vdd)[0]",
                "let trel = -1", "meas tran trel when v(rstb)=$&half rise=1",
                "echo \"trel = $&trel\"",
                # D0's first synchroniser flop and the CKDB edges around the release
@@ -253,10 +449,11 @@ def deck(corner: str, t_release: float, phases: list[float], lane: bool = True) 
     return "\n".join(lines + control) + "\n", names
 
 
-def simulate(corner: str, tag: str, t_release: float, phases: list[float], lane: bool = True) -> dict[str, float]:
-    folder = ROOT / "build" / "div" / "align" / corner
+def simulate(corner: str, tag: str, t_release: float, phases: list[float], lane: bool = True,
+             shifts: dict[str, float] | None = None, mode: str = "align") -> dict[str, float]:
+    folder = ROOT / "build" / "div" / mode / corner
     folder.mkdir(parents=True, exist_ok=True)
-    text, names = deck(corner, t_release, phases, lane)
+    text, names = deck(corner, t_release, phases, lane, shifts, STOP_PHASE if shifts is not None else STOP_AFTER)
     path = folder / f"{tag}.sp"
     path.write_text(text)
     log = spice.run(path, f"div4 deck {path.name}", "div4_align_done")
@@ -283,7 +480,7 @@ class Moments:
 
     def __init__(self, corner: str):
         self.corner = corner
-        self.vdd = CORNERS[corner][1]
+        self.vdd = float(CORNERS[corner]["vdd"])
         self.expected = expected_lags()
         self.lags: list[dict[str, float]] = []
         self.latency: list[float] = []
@@ -329,11 +526,7 @@ def deck_alone(corner: str, t_release: float) -> str:
     with a kit MIM capacitor of about 16 fF for D1's divider and demux4 clock pins, R1 with
     about 72 fF (the 22 fF route and five dividers' RSTB pins, five NAND2 inputs of about 2 fF
     each)."""
-    lib, vdd, temp = CORNERS[corner]
-    lines = [f"* div4_align, D0 alone: {corner}, RSTB released at {t_release * 1e9:.9f} ns (generated by benches/blocks/div4_align.py)",
-             ".option klu", f".lib {LIB} {lib}", f".include {ROOT}/build/xschem/div4.spice",
-             f".include {ROOT}/build/xschem/demux4.spice", f".param vdd={vdd}", f".temp {temp}",
-             "vdd vdd 0 {vdd}"]
+    lines = preamble(f"div4_align, D0 alone: {describe(corner)}, RSTB released at {t_release * 1e9:.9f} ns", corner)
     lines += clock("ckd", T_CKD) + clock("ckdb", T_CKD + 500e-12)
     lines += ["xcl_ckdb ckdb 0 sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8 MF=1 m=1",
               f"vrst s_rstb 0 PWL(0 0 {t_release - EDGE / 2:.9e} 0 {t_release + EDGE / 2:.9e} {{vdd}})",
@@ -505,9 +698,91 @@ def sweep(corner: str) -> None:
     print(f"div4_sweep_step_before_ps_{corner} = {step[1]:.2f}")
 
 
+class PhaseBank:
+    """The phase run's decks at one corner: D0 and the four swept dividers at one release
+    moment, each swept divider on clock sources of its own at its offset."""
+
+    def __init__(self, corner: str):
+        self.corner = corner
+        self.vdd = float(CORNERS[corner]["vdd"])
+        self.decks = 0
+
+    def run(self, offsets: dict[str, float]) -> dict[str, tuple[bool, float]]:
+        """Each swept divider's (aligned?, lag ps) with its clocks at offsets (ps)."""
+        self.decks += 1
+        tag = f"phase_{self.decks:02d}"
+        values = simulate(self.corner, tag, T_PHASE, [offsets["m0"]],
+                          shifts={n: offsets[n] for n in LANE_CLOCKS}, mode="phase")
+        names = values["names"]
+        rises = {n: [values[f"a{r}_{n}"] for r in range(1, RISES + 1)] for n in names}
+        levels = {n: values[f"b_{n}"] for n in names}
+        off = judge(rises, levels, {}, self.vdd)
+        if off:
+            raise spice.BenchError(f"{self.corner} {tag}: D0 off ({off})")
+        seen = {}
+        for n in SWEPT:
+            lag = (rises[n][0] - rises["d0"][0]) * 1e12
+            seen[n] = (not judge(rises, levels, {n: stated_lag(n, offsets[n])}, self.vdd), lag)
+        print(f"# {self.corner} {tag}: " + "; ".join(
+            f"{LABEL[n]} {offsets[n]:+.2f} ps lag {seen[n][1]:.1f}" + ("" if seen[n][0] else " OFF") for n in SWEPT),
+            flush=True)
+        return seen
+
+
+def phase_run(corner: str) -> None:
+    """The phase run at one corner: the margins each way of E0, D1, E1 and the monitor, and the
+    monitor's step phase phi_S (its late bracket), each by PhaseSearch; the four dividers
+    searched side by side, one deck a step (a divider whose search has ended at its nominal
+    phase, which must stay aligned)."""
+    bank = PhaseBank(corner)
+    nominal = bank.run({n: 0.0 for n in SWEPT})
+    off = [LABEL[n] for n in SWEPT if not nominal[n][0]]
+    if off:
+        raise spice.BenchError(f"{corner}: {', '.join(off)} off at the nominal phase")
+    searches = {}
+    for sign, way in ((-1, "early"), (1, "late")):
+        ways = {n: PhaseSearch(sign) for n in SWEPT}
+        for n, search in ways.items():
+            search.record(search.next(), *nominal[n])
+        while not all(search.done for search in ways.values()):
+            offsets = {n: 0.0 if search.done else search.next() for n, search in ways.items()}
+            seen = bank.run(offsets)
+            for n, search in ways.items():
+                if search.done:
+                    if not seen[n][0]:
+                        raise spice.BenchError(f"{corner}: {LABEL[n]} off at its nominal phase in deck {bank.decks}")
+                else:
+                    search.record(offsets[n], *seen[n])
+        searches.update({(n, way): search for n, search in ways.items()})
+    margins = {}
+    for (n, way), search in searches.items():
+        margins[(n, way)] = abs(search.lo)
+        offset, lag = search.first_off()
+        print(f"# {corner} {LABEL[n]} {way}: aligned to {search.lo:+.2f} ps, off at {search.hi:+.2f} ps; "
+              f"first off at {offset:+.2f} ps, lag {lag:.1f} ps against {stated_lag(n, offset):.1f}")
+        print(f"div4_phase_margin_{LABEL[n]}_{way}_ps_{corner} = {abs(search.lo):.2f}")
+        print(f"div4_phase_off_{LABEL[n]}_{way}_ps_{corner} = {abs(search.hi):.2f}")
+    for n in SWEPT:
+        print(f"div4_phase_lag_{LABEL[n]}_ps_{corner} = {nominal[n][1]:.1f}")
+    step = searches[("m0", "late")]
+    offset, lag = step.first_off()
+    if period_step(lag, stated_lag("m0", offset)) != -1:
+        raise spice.BenchError(f"{corner}: the monitor's lag at {offset:.2f} ps is {lag:.1f} ps, not its phase less 1 ns")
+    print(f"div4_phase_step_ps_{corner}_min = {step.lo:.2f}")
+    print(f"div4_phase_step_ps_{corner}_max = {step.hi:.2f}")
+    print(f"# {corner} phi_S between codes {step.lo / 15.625:.2f} and {step.hi / 15.625:.2f}; the monitor's "
+          f"early margin plus phi_S {margins[('m0', 'early')] + step.lo:.2f} ps (one step a period: 1000)")
+    name, way, least = smallest_margin(margins)
+    print(f"div4_phase_margin_min_ps_{corner} = {least:.2f}")
+    print(f"# {corner} smallest margin: {LABEL[name]} {way}, {least:.2f} ps"
+          + (" (under 100 ps)" if least < 100.0 else ""))
+    print(f"div4_phase_decks_{corner} = {bank.decks}")
+
+
 def main() -> None:
-    if len(sys.argv) < 3 or sys.argv[1] not in ("align", "tau", "sweep") or not set(sys.argv[2:]) <= set(CORNERS):
-        spice.fail("div4_align", "usage: div4_align.py align|tau|sweep CORNER... (tt, ss, ff)")
+    modes = ("align", "tau", "sweep", "phase")
+    if len(sys.argv) < 3 or sys.argv[1] not in modes or not set(sys.argv[2:]) <= set(CORNERS):
+        spice.fail("div4_align", "usage: div4_align.py align|tau|sweep|phase CORNER... (tt, ss, ff)")
     try:
         total = 0
         for corner in sys.argv[2:]:
@@ -515,8 +790,10 @@ def main() -> None:
                 total += align(corner)
             elif sys.argv[1] == "tau":
                 tau(corner)
-            else:
+            elif sys.argv[1] == "sweep":
                 sweep(corner)
+            else:
+                phase_run(corner)
     except (spice.BenchError, AlignError) as error:
         spice.fail("div4_align", str(error))
     if total:
