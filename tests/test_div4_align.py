@@ -188,18 +188,18 @@ def start_ps(line):
     return (float(line[5]) + da.EDGE / 2) * 1e12 % 1000.0
 
 
-def test_a_phase_deck_moves_each_dividers_edge_pi_clocks_alone():
+def test_a_phase_deck_moves_each_dividers_clocks_alone():
     text, names = da.deck("tt", 1.3e-9, [-62.5], shifts={"e0": -100.0, "d1": 30.0, "e1": 200.0},
                           stop_after=da.STOP_PHASE)
     cards = deck_lines(text)
     assert names == ["d0", "e0", "d1", "e1", "m0"]
     assert cards["xdiv_d0"][1:3] == ["ckd", "ckdb"]
     assert cards["xdiv_e0"][1:3] == ["cke_e0", "cke_e0"]
-    assert cards["xdiv_d1"][1:3] == ["ckdb", "cke_d1"]
+    assert cards["xdiv_d1"][1:3] == ["ckdb_d1", "cke_d1"]
     assert cards["xdiv_e1"][1:3] == ["ckeb_e1", "cke_e1"]
     assert cards["xdiv_m0"][1:3] == ["ckm0", "ckm0"]
-    want = {"vckd": 500.0, "vckdb": 0.0, "vcke_e0": 650.0, "vcke_d1": 780.0, "vckeb_e1": 450.0, "vcke_e1": 950.0,
-            "vckm0": 437.5}
+    want = {"vckd": 500.0, "vckdb": 0.0, "vcke_e0": 650.0, "vckdb_d1": 30.0, "vcke_d1": 780.0, "vckeb_e1": 450.0,
+            "vcke_e1": 950.0, "vckm0": 437.5}
     for source, mid in want.items():
         assert abs((start_ps(cards[source]) - mid + 500.0) % 1000.0 - 500.0) < 0.01, source
     assert "vcke" not in cards and "vckeb" not in cards
@@ -209,7 +209,7 @@ def test_a_phase_deck_moves_each_dividers_edge_pi_clocks_alone():
 def test_stated_lags_follow_the_moved_clocks():
     assert da.stated_lag("e0", -100.0) == pytest.approx(150.0)
     assert da.stated_lag("e1", 200.0) == pytest.approx(950.0)
-    assert da.stated_lag("d1", 200.0) == pytest.approx(500.0)  # its CK (CKDB) stays
+    assert da.stated_lag("d1", -200.0) == pytest.approx(300.0)
     assert da.stated_lag("m0", -62.5) == pytest.approx(-62.5)
     with pytest.raises(da.AlignError):
         da.stated_lag("d0", 0.0)

@@ -38,15 +38,16 @@ in build/div/phase/CORNER/):
   kit MIM capacitors (CKDB about 16 fF more, R1 about 72 fF); a deck a fifth of the bank's.
 - The phase bank (deck() with shifts, phase mode): D0, E0, D1, E1 with their demux4 and one
   monitor divider (m0, loaded as above) on R1, four as in the slice. Each of the four has
-  clock sources of its own for the clocks that come from another pi than D0's, each through
-  50 ohm with its 20 fF (MOVED): E0 its CKE (CK and CKR, one clock), E1 its CKEB (CK) and CKE
-  (CKR) together, both of the edge pi, D1 its CKR (CKE) alone, the monitor its CKM (CK and
-  CKR); D1's CK stays on the bank's CKDB, the data pi's like D0's clocks and R1, whose phase
-  against them does not move with a pi code. So in the slice the edge pi's phase against the
-  data pi's (PIE - PID and the pi's own errors) moves E0's, D1's and E1's reset edges, and the
-  monitor pi's (PIM - PID) the monitor's. The bank's CKE and CKEB are left out; CKE's load
-  is split among the three copies (a divider's clock pins each, against the three on one net
-  in the align bank).
+  clock sources of its own, each through 50 ohm with its 20 fF, and its CK and CKR move
+  together by one offset (MOVED): E0 its CKE (CK and CKR, one clock), D1 its CKDB (CK) and
+  CKE (CKR), E1 its CKEB (CK) and CKE (CKR), the monitor its CKM (CK and CKR). So a divider's
+  own reset edges (rt1 on CKR, rt2 on CK falling) keep their spacing and move together against
+  R1 (D0's CKD and CKDB, which stay). The bank's CKE and CKEB are left out; the clock loads
+  are split among the copies (a divider's clock pins each, against the three dividers on CKE
+  in the align bank). Not in this bench: D1's CKR (CKE) moved alone against its CK (CKDB),
+  the edge pi against the data pi; there the lag leaves the stated one only in a window about
+  as wide as rt2's aperture where rt1's output meets CK's falling edge, narrower than the
+  coarse step at tt.
 
 Release moments (align), per corner: on D0 alone, COARSE + 1 moments a quarter period apart
 (the last a period after the first, so that CK250's one-period step lies between two of them),
@@ -78,7 +79,7 @@ Figures (phase): one release moment, T_PHASE = 1.3 ns (the sweep's), each of E0,
 the monitor (nominal phase 0: PIM = PID) moved from its nominal phase earlier and, apart,
 later (PhaseSearch): the nominal deck, then coarse offsets of PHASE_STEP_PS = 62.5 ps (four pi
 codes) until the first at which judge() finds it off against its stated lag (stated_lag(): its
-lag in the slice plus the offset where its CK moves, E0, E1 and the monitor; D1's stays 500 ps),
+lag in the slice plus the offset),
 then bisection between the last aligned offset and that one until they lie within
 PHASE_RESOLUTION_PS = 2 ps (62.5 ps halved five times, 1.95 ps). The four are searched side
 by side, one deck a step with each at its own offset; one whose search has ended sits at its
@@ -144,10 +145,9 @@ REAL_LOAD = ("d0", "e0", "d1", "e1")  # in the sweep, D0 alone
 # The bank's clocks: their source mid-points after CKD's (ps); each lane divider's CK and CKR
 CLOCK_PS = {"ckd": 0.0, "cke": 250.0, "ckdb": 500.0, "ckeb": 750.0}
 LANE_CLOCKS = {"e0": ("cke", "cke"), "d1": ("ckdb", "cke"), "e1": ("ckeb", "cke")}
-# The phase run: each divider's clocks that come from the edge pi (CKE, CKEB) move with its
-# phase, those of the data pi (CKDB, D1's CK) stay: for D1 its CKR alone, for E1 CK and CKR
-# together, for E0 its one clock. The monitor (m0) moves CKM, its CK and CKR.
-MOVED = {"e0": ("cke",), "d1": ("cke",), "e1": ("ckeb", "cke")}
+# The phase run: each divider's CK and CKR move together, by the same offset: E0 its one clock
+# CKE, D1 its CKDB (CK) and CKE (CKR), E1 its CKEB (CK) and CKE (CKR); the monitor (m0) CKM.
+MOVED = {"e0": ("cke",), "d1": ("ckdb", "cke"), "e1": ("ckeb", "cke")}
 SWEPT = ("e0", "d1", "e1", "m0")
 LABEL = {"e0": "e0", "d1": "d1", "e1": "e1", "m0": "mon"}
 T_PHASE = T_RELEASE + 0.3e-9  # s: the phase run's one release moment (the sweep's)
@@ -246,8 +246,9 @@ def tau_fit(points: list[tuple[float, float]]) -> tuple[float, float]:
 
 def stated_lag(name: str, offset_ps: float) -> float:
     """A swept divider's stated CK4 lag after CK250 (ps) with its moved clocks (MOVED) offset_ps
-    from their nominal phase: its lag in the slice plus the offset where its CK moves (E0, E1,
-    the monitor at phase offset_ps, below its step phase), the slice's where it does not (D1)."""
+    from their nominal phase: its lag in the slice plus the offset where its CK moves (all four
+    in this bench; the monitor at phase offset_ps, below its step phase), the slice's where it
+    would not."""
     if name == "m0":
         return float(offset_ps)
     if name not in LANE_CLOCKS:
@@ -376,8 +377,8 @@ def preamble(title: str, corner: str) -> list[str]:
 def lane_dividers(shifts: dict[str, float] | None) -> tuple[list[str], list[tuple[str, str, str]]]:
     """E0, D1 and E1 as (name, CK, CKR) and the clock sources of their own. shifts None: on the
     bank's clocks, as rx_slice.spice wires them (their CKR all on CKE). Otherwise each divider's
-    clocks of the edge pi (MOVED) come from sources of its own, shifted by shifts[name] (ps)
-    from their nominal phase; D1's CK stays on the bank's CKDB."""
+    clocks (MOVED) come from sources of its own, shifted by shifts[name] (ps) from their
+    nominal phase."""
     if shifts is None:
         return [], [(name, ck, ckr) for name, (ck, ckr) in LANE_CLOCKS.items()]
     lines, divs = [], []
@@ -397,7 +398,8 @@ def lane_dividers(shifts: dict[str, float] | None) -> tuple[list[str], list[tupl
 def deck(corner: str, t_release: float, phases: list[float], lane: bool = True,
          shifts: dict[str, float] | None = None, stop_after: float = STOP_AFTER) -> tuple[str, list[str]]:
     lines = preamble(f"div4_align: {describe(corner)}, RSTB released at {t_release * 1e9:.9f} ns", corner)
-    # the bank's clocks; CKE and CKEB only where E0, D1 and E1 share them (not in a phase deck)
+    # the bank's clocks; CKE and CKEB only where E0, D1 and E1 share them (not in a phase deck,
+    # where CKD and CKDB are D0's alone)
     shared = ("ckd", "cke", "ckdb", "ckeb") if shifts is None else ("ckd", "ckdb")
     for net in shared:
         lines += clock(net, T_CKD + CLOCK_PS[net] * 1e-12)
