@@ -38,7 +38,7 @@
 * from that edge: a rise close to the edge may leave s1 slow to resolve, and s2 gives it one
 * more period, so that rt1, the only flop whose output leaves D0, never sees it) and rt1 took
 * s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the
-* route: 0.30 ns at tt, 0.38 ns at ss, 0.25 ns at ff after CKDB's source mid-point, D0 alone
+* route: 0.30 ns at tt, 0.40 ns at ss, 0.24 ns at ff after CKDB's source mid-point, D0 alone
 * in div4_align.py with 72 fF on R1), the same whatever moment RSTB rose. The clocks, chosen so
 * that no data or edge divider takes R1 or its own rt1 output within about 100 ps of the moment
 * it changes:
@@ -55,33 +55,64 @@
 * Monitor: with phi = ((PIM - PID) mod 64) x 15.625 ps, CKM's nominal delay after CKD, the
 * monitor's CK4 lags CK250 by phi when phi lies below the step phase phi_S, and by phi - 1 ns
 * (it leads CK250) above it. Below phi_S, MQk is the monitor's sample taken phi after D0Qk's;
-* above it, the sample taken 1 ns - phi before D0Qk's. The monitor at the data phase
-* (PIM = PID, phi = 0) gives MQk = D0Qk. phi_S sits where CKM's rising edge meets R1's change
-* (about 0.5 ns + t_R1 after CKD): measured with ten dividers on R1 (div4_align.py sweep; the
-* slice has four, so its phi_S is a little earlier) between 844 and 875 ps at tt (codes 54
-* and 56), 938 and 969 ps at ss (60 and 62), 781 and 813 ps at ff (50 and 52). So, over
-* the three corners, a code difference of 0 to 46 gives a lag of phi, 62 and 63 a lag of
-* phi - 1 ns, and 47 to 61 one or the other by corner and temperature. At every code the
-* alignment is set by the clocks and the R1 path alone, never by the moment RSTB rose; the
-* logic releases RSTB with PIM = PID and moves PIM afterwards: a running divider follows its
-* clock's phase, so the monitor's alignment then follows the unwrapped phase (one monitor
-* sample more of lag for each full turn of PIM upwards).
-* Figures: benches/blocks/div4_align.py align tt ss ff (schematic; the five dividers with
-* their demux4 on 1 GHz squares through 50 ohm, RSTB through 1 kohm; the critical release
-* moment, at which CK250 moves by a period, found by bisection on D0 alone to 0.95 fs at ss and
-* 61 fs at tt and ff, the five then at moments a third and two thirds of a period from it and
-* by bisection to 0.5 ps at ss, 1 ps at tt and ff, around their own): misaligned moments 0 of 6
-* at tt, 0 of 7 at ss, 0 of 6 at ff; at every moment and corner E0, D1 and E1 lag CK250 by
-* 251.1 to 251.2, 500.4 and 750.0 ps, and monitor dividers at phi = 0 and 968.75 ps by 1.6 to
-* 2.2 and -29.7 to -29.0 ps; RSTB's rise to CK250's first rise 3.71 to 4.71 ns at tt (3.76 to
-* 4.76 at ss, 3.67 to 4.67 at ff: two CKDB periods more than before the synchroniser, 1.66 to
-* 2.60 ns at tt). On D0 alone, R1's rise and CK250's first rise after their source clocks'
-* mid-points stayed the same to 0.01 ps at every moment, down to 0.5 fs from the critical one
-* at ss. The phi_S figures come from its sweep at one moment, run before the synchroniser (R1
-* has since taken one NAND2 input more a divider; not rerun). Not run: the whole lane with
-* this reset (benches/lane): the lane releases RSTB at a fixed moment and reads from a fixed
-* time, T_READ = 14 ns, against CK250 first rising at about 10 to 11 ns: no figure depends on
-* the absolute release time.
+* above it, the sample taken 1 ns - phi before D0Qk's. The monitor at the data phase (PIM = PID,
+* phi = 0) gives MQk = D0Qk. phi_S sits where CKM's rising edge meets R1's change (about 0.5 ns
+* + t_R1 after CKD): found by bisection with the slice's four dividers on R1 (div4_align.py
+* phase, the monitor's later margin) between 792.97 and 794.92 ps at tt (code 50.8), 886.72 and
+* 888.67 ps at ss (56.8), 732.42 and 734.38 ps at ff (46.9). So, over the three corners, a code
+* difference of 0 to 46 gives a lag of phi (46, 718.75 ps, lies 13.7 ps or more below ff's
+* step), 57 to 63 a lag of phi - 1 ns (57, 890.625 ps, lies 2 to 4 ps above ss's step), and 47
+* to 56 one or the other by corner and temperature (47, 734.375 ps, gave phi - 1 ns at ff). At
+* every code the alignment is set by the clocks and the R1 path alone, never by the moment RSTB
+* rose; the logic releases RSTB with PIM = PID and moves PIM afterwards: a running divider
+* follows its clock's phase, so the monitor's alignment then follows the unwrapped phase (one
+* monitor sample more of lag for each full turn of PIM upwards).
+* Phase margins: how far each divider's clocks may move from their nominal phase, earlier and
+* later, before its CK4 lag leaves the stated one (div4_align.py phase: its CK and CKR moved
+* together, against D0's CKD and CKDB and R1, which stay: E0 its CKE, D1 its CKDB with its CKE,
+* E1 its CKEB with its CKE, the monitor its CKM from phi = 0; the last aligned offset of a
+* bisection to 2 ps; ps earlier / later):
+*          tt              ss              ff
+*   E0     455.1 / 543.0   361.3 / 636.7   515.6 / 484.4
+*   D1     453.1 / 544.9   363.3 / 634.8   513.7 / 484.4
+*   E1     453.1 / 544.9   363.3 / 634.8   513.7 / 484.4
+*   MON    205.1 / 793.0   111.3 / 886.7   265.6 / 732.4
+* Each divider steps by a period once a period, where its CKR's rising edge meets R1's change,
+* so its two margins add up to the period within 2 ps (998.0 to 1000.0 ps). The smallest at
+* every corner is the monitor's earlier one at PIM = PID, 1 ns - phi_S: 111.3 ps at ss (seven pi
+* codes), 205.1 at tt, 265.6 at ff; none is under 100 ps. E0, D1 and E1 keep 361 ps or more
+* either way. With D1's CKE moved alone and its CKDB staying (the edge pi against the data pi:
+* div4_align.py phase ss and phase ff at f0ad159), D1 was off from 365.2 ps earlier and 439.5 ps
+* later at ss (its lag 583.0 ps, 83 ps late, at 437.5 ps later), from 429.7 and 488.3 ps at ff:
+* its lag leaves the stated one between the offset at which its CKE edge meets R1's change and
+* the one at which its rt1 output meets its CK's falling edge (rt2). At tt D1 stayed aligned at
+* every coarse offset from 62.5 to 812.5 ps earlier (phase tt at f0ad159, stopped there, its
+* search unable to end): that window is narrower there than the 62.5 ps coarse step, and was not
+* found.
+* Figures: benches/blocks/div4_align.py align tt, align ss and align ff at 5a2fc50, three runs
+* (11.4, 14.4 and 11.8 minutes; schematic after make netlists; every deck at the sign-off corner
+* with its resistor and capacitor corners, ss res high and cap high, ff res low and cap low; the
+* five dividers with their demux4 on 1 GHz squares through 50 ohm, RSTB through 1 kohm; the
+* critical release moment, at which CK250 moves by a period, found by bisection on D0 alone to
+* 0.95 fs at ss and 61 fs at tt and ff, the five then at moments a third and two thirds of a
+* period from it and by bisection to 0.5 ps at ss, 1 ps at tt and ff, around their own):
+* misaligned moments 0 of 6 at tt, 0 of 7 at ss, 0 of 6 at ff; at every moment and corner E0, D1
+* and E1 lag CK250 by 251.1, 500.3 to 500.4 and 750.0 ps, and monitor dividers at phi = 0 and
+* 968.75 ps by 1.8 / 2.8 / 1.1 and -29.4 / -28.5 / -30.1 ps (tt / ss / ff); RSTB's rise to
+* CK250's first rise 3.71 to 4.71 ns at tt (3.77 to 4.77 at ss, 3.66 to 4.66 at ff: two CKDB
+* periods more than before the synchroniser, 1.66 to 2.60 ns at tt). On D0 alone, R1's rise and
+* CK250's first rise after their source clocks' mid-points stayed the same to 0.01 ps at every
+* moment, down to 0.5 fs from the critical one at ss: R1 303.07 / 398.05 / 238.76 ps after
+* CKDB's, CK250 107.34 / 142.70 / 82.85 ps after CKD's. Phase margins and phi_S: div4_align.py
+* phase tt, phase ss and phase ff at 5a2fc50, three runs side by side (32 decks each, 51.3, 48.6
+* and 48.9 minutes; the same corners; one release moment, 1.3 ns; from the nominal phases in
+* 62.5 ps steps until the divider is off, then bisection to 2 ps; the four dividers searched
+* side by side, one deck a step, each on clock sources of its own). These replace phi_S figures
+* from a sweep with ten dividers on R1 run before the synchroniser (938 to 969 ps at ss). Not
+* run at the passive corners: div4_align.py tau and sweep (xschem/div4.sch's metastability
+* figures come from the plain sections). Not run: the whole lane with this reset (benches/lane):
+* the lane releases RSTB at a fixed moment and reads from a fixed time, T_READ = 14 ns, against
+* CK250 first rising at about 10 to 11 ns: no figure depends on the absolute release time.
 *
 * The wire loads below are those between blocks, and stay: the one drawn block, the pi, brings
 * its own wiring in its extracted netlist (signoff/lane.toml gives it its layout), and had no

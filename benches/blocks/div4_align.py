@@ -45,9 +45,12 @@ in build/div/phase/CORNER/):
   R1 (D0's CKD and CKDB, which stay). The bank's CKE and CKEB are left out; the clock loads
   are split among the copies (a divider's clock pins each, against the three dividers on CKE
   in the align bank). Not in this bench: D1's CKR (CKE) moved alone against its CK (CKDB),
-  the edge pi against the data pi; there the lag leaves the stated one only in a window about
-  as wide as rt2's aperture where rt1's output meets CK's falling edge, narrower than the
-  coarse step at tt.
+  the edge pi against the data pi. The bench at f0ad159 moved it so (phase ss, phase ff): D1's
+  lag left the stated one between the offset at which its CKE edge meets R1's change and the
+  one at which its rt1 output meets its CK's falling edge (rt2), off from 365.2 ps earlier and
+  439.5 ps later at ss, 429.7 and 488.3 ps at ff; at tt (phase tt, stopped there) it was
+  aligned at every coarse offset from 62.5 to 812.5 ps earlier: that window is narrower there
+  than the coarse step, and was not found.
 
 Release moments (align), per corner: on D0 alone, COARSE + 1 moments a quarter period apart
 (the last a period after the first, so that CK250's one-period step lies between two of them),
@@ -134,7 +137,7 @@ STOP_ALONE = 4.8e-9 + 0.6e-9
 LANE = {"e0": 250.0, "d1": 500.0, "e1": 750.0}  # ps: stated CK4 lag after CK250
 PHASES_PS = [0.0, 968.75]  # monitor phases after CKD in the align run
 # Stated monitor lag after CK250 (rx_slice.spice): its phase below the step, its phase less
-# 1 ns above it (the step lies between 600 and 800 ps: see the sweep).
+# 1 ns above it (the step phi_S lies between 732 and 889 ps over the corners: the phase run).
 MONITOR_LAG_PS = {0.0: 0.0, 500.0: 500.0, 968.75: -31.25}
 SWEEP_PS = [687.5 + 31.25 * i for i in range(10)]
 TOLERANCE = 125.0  # ps: a lag's largest distance from its stated value; a CK4 period's from 4 ns
