@@ -304,3 +304,80 @@ def judge_envelope(edges, ref_rises, period: float, table, changes) -> Envelope:
         raise MeasureError("no edge falls in any change's window")
     return Envelope(np.concatenate(times), np.concatenate(excursion), np.concatenate(beyond).astype(int),
                     np.concatenate(index).astype(int))
+
+
+# ---- OUTB against OUT, the delay against VDD, the switch gates, the registers' window ------
+
+def outb_skew(out_table, outb_table, period: float) -> np.ndarray:
+    """Each code's OUTB rising crossing against OUT's rising crossing plus half a period (s):
+    outb[c] - out[c] - T/2, wrapped into [-T/2, T/2); positive where OUTB comes late. Both
+    tables hold 64 delays (s) after the same reference, in [0, T) or unwrapped."""
+    out = _finite_1d(out_table, "OUT's table", CODES)
+    outb = _finite_1d(outb_table, "OUTB's table", CODES)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    return np.mod(outb - out, period) - period / 2  # (outb - out - T/2) wrapped into [-T/2, T/2)
+
+
+def vdd_slopes(low, high, step: float, period: float) -> np.ndarray:
+    """Each code's slope (s/V) of its settled delay against VDD, from its delays (s, in [0, T) or
+    unwrapped) at VDD - step (low) and VDD + step (high): (high - low) / (2 step), the difference
+    taken the short way round the period. Refused: lists of unequal length, a step that is not
+    positive, or a difference of a quarter period or more (no supply step moves a delay so far)."""
+    lo = _finite_1d(low, "the delays at the low VDD")
+    hi = _finite_1d(high, "the delays at the high VDD", lo.size)
+    if not step > 0 or period <= 0:
+        raise MeasureError("the VDD step and the period must be positive")
+    diff = np.mod(hi - lo + period / 2, period) - period / 2
+    if np.any(np.abs(diff) >= period / 4):
+        raise MeasureError("a delay moves a quarter period or more between the two VDDs: garbled")
+    return diff / (2 * step)
+
+
+def rail_levels(t, columns: dict, times, vdd: float) -> tuple[float, str, float]:
+    """How far from a rail the nodes sit at the given times: each node's value v (linearly
+    interpolated in the waveform t, columns[name]) at each time gives min(|v|, |vdd - v|); returns
+    the largest (V), its node and its time. Refused: no node, no time, a time outside the waveform,
+    a column of another length or holding NaN, or vdd not positive."""
+    t = _sorted_times(t, "the waveform's times")
+    times = _finite_1d(times, "the sampling times")
+    if not columns:
+        raise MeasureError("no node to sample")
+    if not vdd > 0:
+        raise MeasureError("the supply must be positive")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("a sampling time lies outside the waveform")
+    worst = (-1.0, "", 0.0)
+    for name, values in columns.items():
+        v = _finite_1d(values, f"the node {name}", t.size)
+        at = np.interp(times, t, v)
+        level = np.minimum(np.abs(at), np.abs(vdd - at))
+        k = int(np.argmax(level))
+        if level[k] > worst[0]:
+            worst = (float(level[k]), name, float(times[k]))
+    return worst
+
+
+def time_to_next(times, events) -> np.ndarray:
+    """For each time, how long until the first event after it (s); an event at the time itself
+    counts as the next one a period on, so the result is positive. Refused: a time with no event
+    after it."""
+    times = _finite_1d(times, "the times")
+    events = _sorted_times(events, "the events")
+    index = np.searchsorted(events, times, side="right")
+    if np.any(index >= events.size):
+        raise MeasureError("a time has no event after it")
+    return events[index] - times
+
+
+def largest_gap(positions, lo: float, hi: float) -> float:
+    """The largest step through the window [lo, hi] of the positions: the positions inside it,
+    sorted, with the window's two ends, and the largest difference of neighbours (hi - lo if none
+    lies inside). Refused: an empty window or a position that is not a number."""
+    if not (np.isfinite(lo) and np.isfinite(hi) and hi > lo):
+        raise MeasureError("the window must be finite and not empty")
+    p = np.asarray(positions, dtype=float).reshape(-1)
+    if not np.all(np.isfinite(p)):
+        raise MeasureError("a position is not a number")
+    inside = np.sort(p[(p >= lo) & (p <= hi)])
+    return float(np.max(np.diff(np.concatenate([[lo], inside, [hi]]))))

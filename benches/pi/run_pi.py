@@ -231,6 +231,41 @@ def clock_load(netlist: Path) -> list[str]:
     return lines + [".ends pi_ck_load"]
 
 
+def switch_gates(netlist: Path) -> list[str]:
+    """The nets of the pi's unit switch gates, DXj and DYj (xschem/pi.sch: unit j's X and Y switch
+    gates, j = 1 .. the number of its T ports), as the netlist's .subckt pi spells them: the net
+    whose name is DXj or DYj in any case (the schematic's DX1, the extraction's dx1; signoff's
+    extraction keeps the schematic's net names). Devices and other nets are not looked at, so a
+    redrawn pi needs only to keep these names. Raises BenchError, naming them, where any is
+    missing or the pi has no T ports."""
+    ports = spice.subckt_ports(Path(netlist), "pi")
+    units = sorted(int(m.group(1)) for m in (re.fullmatch(r"(?i)t(\d+)", port) for port in ports) if m)
+    if not units:
+        raise spice.BenchError(f"the pi of {netlist} has no T ports: no unit to look up")
+    body = re.search(r"(?ims)^\.subckt\s+pi\s.*?\n(.*?)^\.ends", Path(netlist).read_text())
+    if not body:
+        raise spice.BenchError(f"the netlist {netlist} lacks the block pi")
+    nets = {}
+    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        for word in words[1:]:
+            if "=" not in word:
+                nets.setdefault(word.lower(), word)
+    wanted = [f"d{side}{unit}" for unit in units for side in "xy"]
+    missing = [name.upper() for name in wanted if name not in nets]
+    if missing:
+        raise spice.BenchError(f"the pi of {netlist} has no nets {', '.join(missing)} (its unit switch gates, "
+                               "DXj and DYj as in xschem/pi.sch): the switch gates cannot be saved")
+    return [nets[name] for name in wanted]
+
+
+def gate_probes(netlist: Path) -> tuple[str, ...]:
+    """The ngspice vectors of the switch gates of the deck's pi instance XPI (switch_gates)."""
+    return tuple(f"v(xpi.{name.lower()})" for name in switch_gates(netlist))
+
+
 def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = LIVE) -> str:
     """The deck of a sweep through codes at `timing` (slot_start), both bits of a two-bit step at once."""
     changes = turn_changes(codes, slot_start(1, timing), timing.slot, timing.settled)
@@ -238,8 +273,10 @@ def deck(corner: spice.Corner, codes: list[int], table: Path, timing: Timing = L
                      table)
 
 
-def plan_deck(corner: spice.Corner, plan: "Plan", table: Path) -> str:
-    """The bench's deck of one plan: its clocks, its control bits' PWLs (plan_pwl)."""
+def plan_deck(corner: spice.Corner, plan: "Plan", table: Path, probes: tuple[str, ...] = ()) -> str:
+    """The bench's deck of one plan: its clocks, its control bits' PWLs (plan_pwl); the pi's VDD
+    plan.pi_vdd_step above the corner's (every other cell and source at the corner's); the
+    vectors of WAVES and the probes (ngspice vectors, e.g. v(xpi.dx1)) saved and written."""
     vdd = corner.vdd
     t_stop = plan.end
     lines = [
@@ -247,9 +284,13 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path) -> str:
         f".include {corner.header}",
         *[f".include {path}" for path in netlists(corner.netlist)],
         f"VDD vdd 0 {vdd}",
-        "VPI vdd vddpi 0",
-        "* clocks through 50 ohm, 14 fF of wire each",
     ]
+    if plan.pi_vdd_step:
+        # VPI measures the pi's supply current; VSTEP in series moves the pi's VDD alone
+        lines += ["VPI vdd vddpi_m 0", f"VSTEP vddpi vddpi_m {plan.pi_vdd_step:.6g}"]
+    else:
+        lines.append("VPI vdd vddpi 0")
+    lines.append("* clocks through 50 ohm, 14 fF of wire each")
     for name, phase in PHASES.items():
         late = plan.clocks.q_late if name in ("ckq", "ckqb") else 0.0
         high = plan.clocks.duty if name in ("cki", "ckq") else 1 - plan.clocks.duty
@@ -282,14 +323,17 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        "save v(cki) v(out) v(outb) i(vpi)",
+        f"save {' '.join(WAVES + tuple(probes))}",
         f"tran {STEP:.3e} {t_stop:.6e}",
-        f"wrdata {table} v(cki) v(out) v(outb) i(vpi)",
+        f"wrdata {table} {' '.join(WAVES + tuple(probes))}",
         "echo pi_bench_done",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+WAVES = ("v(cki)", "v(out)", "v(outb)", "i(vpi)")  # the vectors that every deck writes
 
 
 def simulate(corner: spice.Corner, folder: Path, codes: list[int], name: str,
@@ -300,7 +344,7 @@ def simulate(corner: spice.Corner, folder: Path, codes: list[int], name: str,
     path = folder / f"{name}.sp"
     path.write_text(deck(corner, codes, table, timing))
     spice.run(path, f"pi bench transient ({name})", done_mark="pi_bench_done")
-    return measure.load_table(table, ["v(cki)", "v(out)", "v(outb)", "i(vpi)"])
+    return measure.load_table(table, list(WAVES))
 
 
 def code_delays(wave: dict[str, np.ndarray], vdd: float, codes: list[int], timing: Timing = LIVE):
@@ -432,11 +476,14 @@ class Change:
     the controls go to those of `code`, one step from the code before. A step across a quadrant
     moves two bits, T16 and a select: `first` names the one that moves first ("T16" or "SEL"),
     the other following SKEW later, or None for both at once. `settled`: periods at the end of the
-    change's window measured for the phase table (0: not a table slot)."""
+    change's window measured for the phase table (0: not a table slot). `jump`: the change may
+    move any number of bits, all at once (the supply runs' steps between codes apart); else it
+    must be one code step."""
     time: float
     code: int
     first: str | None = None
     settled: int = 0
+    jump: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -456,7 +503,8 @@ DUTY = Clocks(duty=0.48)  # a 48/52 duty error on the clock inputs
 class Plan:
     """One transient: the code `start` from t = 0 for `settle` s, then its changes, to `end`;
     its clocks, and its case: "nominal", or the input error whose runs measure the table that
-    judges their edges ("qlate", "duty")."""
+    judges their edges ("qlate", "duty"), or "vdd": the pi's VDD pi_vdd_step (V) off the
+    corner's, its slots measured for the delay's slope against VDD alone (vdd_plans)."""
     name: str
     start: int
     settle: float
@@ -464,6 +512,7 @@ class Plan:
     end: float
     clocks: Clocks = NOMINAL
     case: str = "nominal"
+    pi_vdd_step: float = 0.0
 
 
 SKEW = 400e-12  # s: the control bits of a two-bit step this far apart, in both orders
@@ -477,9 +526,46 @@ TRAIL = 2e-9 + PERIOD / 32  # s held after a downward two-bit step before the up
 # of a period later each time, so 16 pairs place each direction's step at all 16 positions
 SETTLE_RUN = TABLE.settle  # s at the start code before the first change: 24 ns, as the table's
 
+# The registers' window: the pi's registers take a code on CKR's rising edge (CKR, the clock that
+# the pi derives from its output beside OUT), and a bit that moves 150 to 350 ps before CKR's
+# mid-rise meets the dynamic master half-resolved at ss (docs/failures/pi-layout-ss-settling.md).
+# CKR (v(xpi.ckr), saved in a copy of the bench's decks at ss on the drawn pi's extraction of
+# 582f2eb, codes 0, 8, .. 56 reached by jumps, 8 ns each) crossed VDD/2 rising 66 ps after OUT
+# (49 to 76 ps over the codes) and 755.7 ps after CKI at code 0; with 15.625 ps a code, CKR rose
+# 2.8, 255.7, 506.4 and 755.7 ps after CKI at codes 16, 32, 48 and 0 (the line gives 5.7, 255.7,
+# 505.7, 755.7). The bench reads the window off OUT (a port): CKR's rise is OUT's + CKR_AFTER_OUT.
+WINDOW = (150e-12, 350e-12)  # s before CKR's mid-rise
+CKR_AFTER_OUT = 66e-12  # s, CKR's mid-rise after OUT's (ss, extraction)
+CKR_CODE0_SS = 755.7e-12  # s, CKR's mid-rise after CKI's at code 0 (ss, extraction); a code 1/64 T later each
+
+
+def window_positions(quadrant: int) -> list[float]:
+    """The phases (s after a CKI rising edge, in [0, T)) of the added pairs' first bits in the
+    nominal run of a quadrant: the 16 places of the period between the 16 positions (T/32 after
+    each), those whose downward step's first bit, or whose upward step's (TRAIL later), falls
+    WINDOW before CKR's mid-rise at the step's old code as the line CKR_CODE0_SS + code T/64
+    gives it at ss. With the 16 positions that halves the steps through the window to T/32 (31.25
+    ps) at ss: four phases a quadrant."""
+    a = TWO_BIT[quadrant]
+    b = (a + 1) % 64
+    first = (SETTLE_RUN + CODE_PHASE + 16 * TURN_SLOT) % PERIOD  # the first pair's place
+    found = []
+    for k in range(POSITIONS):
+        place = (first + (k + 0.5) * PERIOD / POSITIONS) % PERIOD
+        lead_down = (CKR_CODE0_SS + b * PERIOD / 64 - place) % PERIOD
+        lead_up = (CKR_CODE0_SS + a * PERIOD / 64 - place - TRAIL) % PERIOD
+        if WINDOW[0] <= lead_down <= WINDOW[1] or WINDOW[0] <= lead_up <= WINDOW[1]:
+            found.append(place)
+    return sorted(found)
+
 
 def bits_of_change(before: int, change: Change) -> dict[int, float]:
     """The control bits (PORTS index) that a change moves and the time each moves at."""
+    if change.jump:
+        if change.first is not None:
+            raise ValueError("a jump moves its bits at once")
+        old, new = pi_controls.controls(before), pi_controls.controls(change.code)
+        return {bit: change.time for bit in range(len(old)) if old[bit] != new[bit]}
     step = (change.code - before) % 64
     if step not in (1, 63):
         raise ValueError(f"a change from code {before} to {change.code} is not one step")
@@ -539,8 +625,11 @@ def nominal_plan(quadrant: int) -> Plan:
     """The nominal clocks, a quarter of the upward turn and the two-bit steps at its end: from
     code 16 q (settled) one step a TURN_SLOT up to 16 q + 16 (mod 64) across the quadrant change;
     then 32 pairs of steps down to a = 16 q + 15 and up again (LEAD, TRAIL): 16 with T16 first,
-    16 with the select first, each direction at 16 positions; last a step down to a held for
-    TURN_SLOT (both bits at once), a code reached downward and measured."""
+    16 with the select first, each direction at 16 positions; then the pairs of the registers'
+    window (window_positions, each order at each of its phases; each pair moved from LEAD + TRAIL
+    after the one before by less than half a period either way to reach its phase, so that the
+    hold after its upward step is 3 1/32 to 4 1/32 ns); last a step down to a held for TURN_SLOT
+    (both bits at once), a code reached downward and measured."""
     a = TWO_BIT[quadrant]
     b = (a + 1) % 64
     codes = [16 * quadrant] + [(16 * quadrant + k) % 64 for k in range(1, 17)]
@@ -551,6 +640,12 @@ def nominal_plan(quadrant: int) -> Plan:
         first = "T16" if j < POSITIONS else "SEL"
         changes += [Change(t, a, first), Change(t + TRAIL, b, first)]
         t += LEAD + TRAIL
+    for first in ("T16", "SEL"):
+        for place in window_positions(quadrant):
+            shift = np.mod(place - t, PERIOD)  # in [0, T): taken back a period from T/2 on (ties too)
+            t += shift - PERIOD if shift > PERIOD / 2 - 1e-15 else shift
+            changes += [Change(t, a, first), Change(t + TRAIL, b, first)]
+            t += LEAD + TRAIL
     changes.append(Change(t, a, None, TABLE.settled))
     return Plan(f"q{quadrant}", codes[0], SETTLE_RUN, tuple(changes), t + TURN_SLOT)
 
@@ -567,21 +662,43 @@ def case_plans(name: str, clocks: Clocks, direction: str) -> list[Plan]:
     return plans
 
 
+# The delay against the pi's VDD: two short runs, the pi's VDD VDD_STEP below and above the
+# corner's (the bench's sources, bias and loads at the corner's), each settled at VDD_CODES[0]
+# for SETTLE_RUN and then jumping to each other code (every bit at once), VDD_SLOT a code, the
+# last two periods measured. At ss on the extraction (copies of these decks) jumps of 20 codes
+# had settled within 0.2 ps after 10 ns (within 0.1 ps after 12 ns), and after 6 ns spread up to
+# 9 ps over their last two periods; the slopes of 10 ns and 12 ns slots agreed within 0.01 ps/mV.
+VDD_STEP = 0.03  # V, either way
+VDD_CODES = (0, 20, 40, 60)  # one in each quadrant, 0 to 11 units on Y
+VDD_SLOT = 10e-9
+
+
+def vdd_plans() -> list[Plan]:
+    """The two supply runs (case "vdd"): VDD_CODES at the pi's VDD - VDD_STEP and + VDD_STEP."""
+    t0 = SETTLE_RUN + CODE_PHASE
+    changes = tuple(Change(t0 + k * VDD_SLOT, code, None, TABLE.settled, jump=True)
+                    for k, code in enumerate(VDD_CODES[1:]))
+    end = t0 + (len(VDD_CODES) - 1) * VDD_SLOT
+    return [Plan(name, VDD_CODES[0], SETTLE_RUN, changes, end, case="vdd", pi_vdd_step=step)
+            for name, step in (("vddlow", -VDD_STEP), ("vddhigh", VDD_STEP))]
+
+
 def all_plans() -> list[Plan]:
-    """The bench's transients: the four nominal quarters, Q late (upward turn) and the duty error
-    (downward turn)."""
+    """The bench's transients: the four nominal quarters, Q late (upward turn), the duty error
+    (downward turn) and the two supply runs."""
     return ([nominal_plan(q) for q in range(4)] + case_plans("qlate", Q_LATE, "up")
-            + case_plans("duty", DUTY, "down"))
+            + case_plans("duty", DUTY, "down") + vdd_plans())
 
 
-def run_plan(corner: spice.Corner, folder: Path, plan: Plan) -> dict[str, np.ndarray]:
-    """Write and run one plan's deck; its waveform table's columns."""
+def run_plan(corner: spice.Corner, folder: Path, plan: Plan,
+             probes: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
+    """Write and run one plan's deck (probes: more vectors saved); its waveform table's columns."""
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / f"pi_{plan.name}.txt"
     path = folder / f"pi_{plan.name}.sp"
-    path.write_text(plan_deck(corner, plan, table))
+    path.write_text(plan_deck(corner, plan, table, probes))
     spice.run(path, f"pi bench transient ({plan.name})", done_mark="pi_bench_done")
-    return measure.load_table(table, ["v(cki)", "v(out)", "v(outb)", "i(vpi)"])
+    return measure.load_table(table, list(WAVES + tuple(probes)))
 
 
 EDGES = (("out", "rise"), ("out", "fall"), ("outb", "rise"), ("outb", "fall"))
@@ -622,9 +739,10 @@ def plan_slots(plan: Plan, edges: dict) -> dict:
                                    f"{kind[0].upper()} {kind[1]} edges in its last {change.settled} periods")
             d = pimeasure.delays_after_reference(edges["ref"], inside, PERIOD)
             target = again if code in slots[kind] else slots
-            # the nominal table must have settled; an input-error case's table is read as it
-            # stands at the end of its slots, its spread printed (case_spread_max_ps)
-            most = MOST_SPREAD if plan.case == "nominal" else np.inf
+            # the nominal table and the supply runs' codes must have settled; an input-error
+            # case's table is read as it stands at the end of its slots, its spread printed
+            # (case_spread_max_ps)
+            most = MOST_SPREAD if plan.case in ("nominal", "vdd") else np.inf
             target[kind][code] = pimeasure.settled_delay(d, PERIOD, most)
     return {"slots": slots, "again": again}
 
@@ -669,10 +787,28 @@ class RunResult:
     tf: float
     duties: list
     idd: float
+    gate_levels: list = dataclasses.field(default_factory=list)  # gate_levels(): one (V, node, s) a change
 
 
-def run_measure(plan: Plan, wave, vdd: float, folder: Path) -> RunResult:
-    """What one run gives apart from its envelope: slots, settling, edge counts, edges, duty, current."""
+def gate_levels(plan: Plan, wave, out_rises, vdd_pi: float, gates: tuple[str, ...]) -> list[tuple[float, str, float]]:
+    """For each change of the plan (windows(plan)[1:]), how far from a rail the switch gates sit
+    (the vectors `gates` of the wave, rails 0 and vdd_pi): pimeasure.rail_levels at OUT's rising
+    crossings from the change to the next, the largest (V), its node and its time. A change with no
+    OUT rising edge in its window is refused."""
+    columns = {name: wave[name] for name in gates}
+    found = []
+    for t_from, t_to, old, new in windows(plan)[1:]:
+        at = out_rises[(out_rises >= t_from) & (out_rises < t_to)]
+        if at.size == 0:
+            raise MeasureError(f"no OUT rising edge after the change {old} -> {new} at {t_from * 1e9:.3f} ns "
+                               f"({plan.name})")
+        found.append(pimeasure.rail_levels(wave["time"], columns, at, vdd_pi))
+    return found
+
+
+def run_measure(plan: Plan, wave, vdd: float, folder: Path, gates: tuple[str, ...] = ()) -> RunResult:
+    """What one run gives apart from its envelope: slots, settling, edge counts, edges, duty,
+    current, and where the vectors `gates` are given, the switch gates' levels after each change."""
     edges = edge_set(wave, vdd)
     slots = plan_slots(plan, edges)
     out = edges["out", "rise"]
@@ -716,7 +852,8 @@ def run_measure(plan: Plan, wave, vdd: float, folder: Path) -> RunResult:
         idd = max(idd, float(np.trapezoid(wave["i(vpi)"][inside], t[inside]) / (c[-1] - c[0])))
     if idd <= 0:
         raise MeasureError("the pi draws no current from VDD: the supply branch has the wrong sign")
-    return RunResult(plan, edges, slots, start, counts, tr, tf, duties, idd)
+    levels = gate_levels(plan, wave, edges["out", "rise"], vdd + plan.pi_vdd_step, gates) if gates else []
+    return RunResult(plan, edges, slots, start, counts, tr, tf, duties, idd, levels)
 
 
 def judge_run(result: RunResult, tables: dict) -> dict:
@@ -772,7 +909,8 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
     down_quadrant = []
     up_quadrant = []
     by_step = {}  # (old, new, first bit) -> largest excursion (s) of its edges, nominal clocks
-    for r in results:
+    judged_runs = [r for r in results if r.plan.case in ("nominal", "qlate", "duty")]
+    for r in judged_runs:
         judged = judge_run(r, tables if r.plan.case == "nominal" else cases[r.plan.case][1])
         bounds = windows(r.plan)
         for kind, env in judged.items():
@@ -804,10 +942,19 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
         for old, new in ((a, (a + 1) % 64), ((a + 1) % 64, a)):
             cells = [by_step.get((old, new, first)) for first in ("T16", "SEL", None)]
             print(f"  {old:2d} -> {new:2d}: " + " / ".join("-" if c is None else f"{c * 1e12:5.1f}" for c in cells))
-    if len(down_quadrant) != 4 * (POSITIONS * 2 + 1) * len(EDGES) or not up_quadrant:
+    downward = sum(1 for r in nominal for k, c in enumerate(r.plan.changes)
+                   if is_two_bit(r.plan.changes[k - 1].code if k else r.plan.start, c.code)
+                   and (c.code - (r.plan.changes[k - 1].code if k else r.plan.start)) % 64 == 63)
+    if downward < 4 * (POSITIONS * 2 + 1) or len(down_quadrant) != downward * len(EDGES) or not up_quadrant:
         raise MeasureError("the nominal runs lack some of the two-bit steps")
     duty_runs, duty_tables = cases["duty"]
-    both = nominal + cases["qlate"][0] + duty_runs
+    both = nominal + cases["qlate"][0] + duty_runs + [r for r in results if r.plan.case == "vdd"]
+    skew = pimeasure.outb_skew(tables["out", "rise"], tables["outb", "rise"], PERIOD)
+    print(f"OUTB rising against OUT rising + T/2 over the nominal table: {skew.min() * 1e12:+.1f} ps at code "
+          f"{int(np.argmin(skew))} to {skew.max() * 1e12:+.1f} ps at code {int(np.argmax(skew))}")
+    slopes = vdd_figures(results)
+    gates = gate_figures(judged_runs)
+    window = window_figures(nominal)
     values = {
         **table_figures(up),
         "wrong_edges": wrong["out"] + wrong["outb"],
@@ -830,19 +977,114 @@ def figures(results: list[RunResult], folder: Path) -> dict[str, float]:
         "quadrant_excursion_up_ps": max(size for size, _ in up_quadrant) * 1e12,
         "excursion_max_ps": worst[0][0] * 1e12,
         "envelope_tolerance_ps": TOLERANCE * 1e12,
+        "outb_skew_min_ps": float(skew.min()) * 1e12,
+        "outb_skew_max_ps": float(skew.max()) * 1e12,
+        "delay_vdd_ps_per_mv": pimeasure.farthest_from(slopes, 0.0) * 1e9,
+        "delay_vdd_spread_ps_per_mv": float(np.ptp(slopes)) * 1e9,
+        "switch_half_level_max_v": gates,
+        "window_step_max_ps": window * 1e12,
     }
     return values
 
 
-def run_all(corner: spice.Corner) -> list[RunResult]:
-    """All plans, at most 4 ngspice runs at once (one thread each), the longest first."""
+def vdd_figures(results: list[RunResult]) -> np.ndarray:
+    """The slope (s/V) of each of VDD_CODES' settled OUT rising delay against the pi's VDD, from
+    the two supply runs (vdd_plans): the start code's last TABLE.settled periods of its settling,
+    each other code's slot (pimeasure.vdd_slopes). Prints each code's delays and slope. Refused:
+    a supply run missing or twice, or a code that it did not measure."""
+    delays = {}
+    for step in (-VDD_STEP, VDD_STEP):
+        runs = [r for r in results if r.plan.case == "vdd" and r.plan.pi_vdd_step == step]
+        if len(runs) != 1:
+            raise MeasureError(f"{len(runs)} supply runs at the pi's VDD {step * 1e3:+.0f} mV, not one")
+        r = runs[0]
+        edges, start = r.start
+        if start.size < TABLE.settled:
+            raise MeasureError(f"the supply run {r.plan.name} has no settled start")
+        found = {r.plan.start: pimeasure.settled_delay(start[-TABLE.settled:], PERIOD, MOST_SPREAD)[0]}
+        found.update({code: delay for code, (delay, _) in r.slots["slots"]["out", "rise"].items()})
+        missing = [code for code in VDD_CODES if code not in found]
+        if missing:
+            raise MeasureError(f"the supply run {r.plan.name} lacks the codes {missing}")
+        delays[step] = [found[code] for code in VDD_CODES]
+    slopes = pimeasure.vdd_slopes(delays[-VDD_STEP], delays[VDD_STEP], VDD_STEP, PERIOD)
+    print(f"OUT rising delay with the pi's VDD {-VDD_STEP * 1e3:.0f} / {VDD_STEP * 1e3:+.0f} mV off the corner's "
+          "(ps) and its slope (ps/mV):")
+    for code, low, high, slope in zip(VDD_CODES, delays[-VDD_STEP], delays[VDD_STEP], slopes):
+        print(f"  code {code:2d}: {low * 1e12:7.1f} / {high * 1e12:7.1f}  {slope * 1e9:+.4f}")
+    return slopes
+
+
+def gate_figures(runs: list[RunResult]) -> float:
+    """The largest distance of a switch gate from its rails (V) at OUT's rising edges after any
+    change of the runs (gate_levels), printed with the worst changes. Refused: a run that lacks
+    its levels (one a change)."""
+    worst = []
+    for r in runs:
+        if len(r.gate_levels) != len(r.plan.changes):
+            raise MeasureError(f"the run {r.plan.name} lacks its switch gates' levels")
+        for index, (level, node, when) in enumerate(r.gate_levels, start=1):
+            worst.append((level, node, when, describe_change(r.plan, index)))
+    if not worst:
+        raise MeasureError("no run holds the switch gates' levels")
+    worst.sort(key=lambda w: -w[0])
+    print("switch gates farthest from a rail at OUT's rising edges after a change (V, node, time, change):")
+    for level, node, when, what in worst[:10]:
+        print(f"  {level:.3f}  {node}  {when * 1e9:8.3f} ns  {what}")
+    return worst[0][0]
+
+
+def window_figures(nominal: list[RunResult]) -> float:
+    """How finely the two-bit steps sweep the registers' window: for each step (old, new) and
+    order, the lead of its first bit (and, printed, of its second, SKEW later) before CKR's next
+    mid-rise, taken as OUT's rising crossing + CKR_AFTER_OUT (pimeasure.time_to_next), and the
+    largest step of those leads through WINDOW (pimeasure.largest_gap). Returns the largest
+    step (s) of the first bits over the 8 steps and both orders; refused when a step or order has
+    no change."""
+    leads = {}
+    for r in nominal:
+        ckr = r.edges["out", "rise"] + CKR_AFTER_OUT
+        before = r.plan.start
+        for change in r.plan.changes:
+            if change.first is not None:
+                times = np.array([change.time, change.time + SKEW])
+                leads.setdefault((before, change.code, change.first), []).append(pimeasure.time_to_next(times, ckr))
+            before = change.code
+    print(f"two-bit steps: the largest step (ps) of their bits' leads through {WINDOW[0] * 1e12:.0f} .. "
+          f"{WINDOW[1] * 1e12:.0f} ps before CKR's mid-rise (OUT's + {CKR_AFTER_OUT * 1e12:.0f} ps), "
+          "first bit / second bit, T16 first and select first:")
+    largest = 0.0
+    for a in TWO_BIT:
+        for old, new in ((a, (a + 1) % 64), ((a + 1) % 64, a)):
+            cells = []
+            for first in ("T16", "SEL"):
+                if (old, new, first) not in leads:
+                    raise MeasureError(f"no two-bit step {old} -> {new} with {first} first")
+                found = np.array(leads[old, new, first])
+                gaps = [pimeasure.largest_gap(found[:, k], *WINDOW) for k in (0, 1)]
+                largest = max(largest, gaps[0])
+                cells.append(f"{gaps[0] * 1e12:5.1f} / {gaps[1] * 1e12:5.1f}")
+            print(f"  {old:2d} -> {new:2d}: " + "   ".join(cells))
+    return largest
+
+
+JOBS = 4  # ngspice runs at once (one thread each)
+
+
+def run_all(corner: spice.Corner, jobs: int = JOBS) -> list[RunResult]:
+    """All plans, at most `jobs` ngspice runs at once (one thread each), the longest first; every
+    run but the supply runs saves the pi's switch gates (gate_probes)."""
+    if not 1 <= jobs <= JOBS:
+        raise spice.BenchError(f"the bench runs 1 to {JOBS} simulations at once, not {jobs}")
     plans = sorted(all_plans(), key=lambda p: -p.end)
+    probes = gate_probes(corner.netlist)
 
     def one(plan: Plan) -> RunResult:
-        wave = run_plan(corner, corner.folder, plan)
-        return run_measure(plan, wave, corner.vdd, corner.folder)
+        gates = () if plan.case == "vdd" else probes
+        wave = run_plan(corner, corner.folder, plan, gates)
+        return run_measure(plan, wave, corner.vdd, corner.folder, gates)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, plans))
 
 
@@ -858,11 +1100,13 @@ def main() -> int:
     parser.add_argument("--corner", default="tt", help="with --dev: tt, ss or ff")
     parser.add_argument("--table", action="store_true",
                         help="the phase table of one upward turn alone (phase_table) and its figures")
+    parser.add_argument("--jobs", type=int, default=JOBS,
+                        help=f"the full bench's ngspice runs at once, 1 to {JOBS} (default {JOBS})")
     args = parser.parse_args()
     try:
         corner = dev_corner(Path(args.dev).resolve(), args.corner) if args.dev else spice.signoff_corner()
         netlists(corner.netlist)
-        values = table_run(corner) if args.table else figures(run_all(corner), corner.folder)
+        values = table_run(corner) if args.table else figures(run_all(corner, args.jobs), corner.folder)
     except (spice.BenchError, MeasureError, FileNotFoundError) as error:
         spice.fail("pi", str(error))
     for name, value in values.items():
