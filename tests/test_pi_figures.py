@@ -146,8 +146,8 @@ def test_window_pairs_halve_the_steps_through_the_window_at_ss():
                 leads.setdefault((before, change.first), []).append((ckr - change.time) % T)
             before = change.code
         assert set(leads) == {(c, f) for c in (a, (a + 1) % 64) for f in ("T16", "SEL")}
-        for found in leads.values():
-            assert len(found) == 16 + 4
+        for (_, first), found in leads.items():
+            assert len(found) == 16 + (7 if first == "T16" else 4)
             assert pm.largest_gap(found, *run_pi.WINDOW) <= T / 32 + 1e-15
             assert pm.largest_gap(found[:16], *run_pi.WINDOW) > T / 16 - 1e-15 - 20 * PS
         holds = np.diff([c.time for c in plan.changes])

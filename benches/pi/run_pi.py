@@ -3,8 +3,8 @@ its code changed as rx_digital's flops send it: one control bit a step within a 
 (T16 and a select) 400 ps apart in either order across one.
 
 Two modes, one fixture:
-  - the full bench (no flag; signoff/pi.toml's bench `pi`): the eight transients of all_plans()
-    below, with every figure of the list at the end.
+  - the full bench (no flag; signoff/pi.toml's bench `pi`): the ten transients of all_plans()
+    below, with every figure of the list at the end (--jobs N: N of them at once, 1 to 4).
   - --table (signoff/lane.toml's bench `pi`): the phase table of one upward turn alone, made by
     phase_table(corner, folder) exactly as the lane and model benches make it (TABLE's 24 ns of
     settling and 6 ns slots, the last two periods measured, the turn cut into TABLE_PARTS = 3
@@ -32,19 +32,30 @@ The fixture (every deck):
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
     step is 20 ps (tt: delays within 2 ps of a 5 ps step, code to code within 0.5 ps).
 
-The full bench's runs (all_plans(), eight transients, at most four at once, one ngspice thread each):
-  - q0 .. q3, nominal clocks (about 304 ns each): 24 ns at code 16 q, then one code every 6 ns
+The full bench's runs (all_plans(), ten transients, at most four at once, one ngspice thread each):
+  - q0 .. q3, nominal clocks (about 346 ns each): 24 ns at code 16 q, then one code every 6 ns
     (TURN_SLOT) up to 16 q + 16 across the quadrant change (both bits at once), each a table slot
     (its last two periods measured, as the lane's table); then the two-bit step a <-> a + 1 (a =
     15, 31, 47, 63) in 32 pairs, down and back up (held 2 1/32 ns after the step down and 3 17/32
     ns after the step up, TRAIL, LEAD): 16 pairs with T16 first and the select 400 ps later, 16
     the other way round, the pairs' first bits 9/16 of a period apart, so that each of the 8
-    two-bit steps falls at 16 positions of the period in both orders; last a step down to a, held
-    6 ns and measured: a code reached downward (updown_max_ps).
+    two-bit steps falls at 16 positions of the period in both orders; then 8 pairs more, 4 in
+    each order, their first bits at the places between the 16 positions (T/32 after them) that
+    fall in the registers' window at ss (window_positions: 150 to 350 ps before CKR's mid-rise,
+    CKR the clock that the pi derives from its output for its registers), so that at ss each
+    step's first bit, in each order, steps through that window by 31.25 ps against 62.5 ps
+    (window_step_max_ps; the second bit, 400 ps later, is printed beside it, at 62.5 ps steps);
+    last a step down to a, held 6 ns and measured: a code reached downward (updown_max_ps).
   - qlate1, qlate2 (about 184 ns each): CKQ and CKQB 10 ps late, the upward turn in two parts
     (chunks), 24 ns of settling and a code every 5 ns (CASE_SLOT), its last two periods measured;
     duty1, duty2: CKI and CKQ high 48 % of the period (their complements 52 %, the exact
     inverses), the downward turn likewise.
+  - vddlow, vddhigh (about 54 ns each): the pi's VDD VDD_STEP (30 mV) below and above the
+    corner's, every other cell, source and load at the corner's VDD; 24 ns at code 0, then jumps
+    (every bit at once) to 20, 40 and 60, 10 ns each (VDD_SLOT), the last two periods measured.
+  The q runs and the input-error runs save the pi's 32 switch gates DXj and DYj (xschem/pi.sch:
+  unit j's X and Y switch gates) as v(xpi.NAME), their names looked up in the netlist's pi by
+  name (switch_gates; a netlist that lacks one stops the bench).
 Measured in the full bench (benches/pi/pimeasure.py): each output crossing (vdd/2; OUT and OUTB, rising and falling)
 against the CKI rising crossing that precedes it by less than one period. The nominal runs' slots
 give four 64-code tables (OUT rising, OUT falling, OUTB rising, OUTB falling; phase_table.txt);
@@ -64,12 +75,34 @@ alone (table_figures), the only ones of --table, where the table is phase_table(
 and of the full bench alone:
   wrong_edges          OUT and OUTB edges beyond the envelope by more than TOLERANCE, plus their
                        missing and extra rising edges and runts (high or low under 200 ps) against
-                       one edge a period, over every run after its settling
+                       one edge a period, over every run after its settling but the supply
+                       runs (their jumps are no step that the logic sends; their counts are not
+                       judged)
   tr_ps, tf_ps         largest OUT 20-80 % rise and fall over the nominal slots
   duty_pct             OUT duty of the nominal slot farthest from 50 %
-  idd_ma               largest mean current into the pi's VDD over the nominal slots (IB excluded)
+  idd_ma               largest mean current into the pi's VDD over the nominal slots: the current
+                       of VPI, the pi's own VDD pin alone (rx_bias, which sinks IB through the
+                       pi's IB pin, and the clock loads draw from the bench's VDD); the mean over
+                       the whole CKI periods of each slot's measured periods
+  outb_skew_min_ps,    the least and the largest, over the 64 codes of the nominal table, of OUTB's
+  outb_skew_max_ps     rising crossing against OUT's + 500 ps (pimeasure.outb_skew; + is OUTB late)
+  delay_vdd_ps_per_mv  the slope of OUT's settled rising delay against the pi's VDD, (d(+30 mV) -
+                       d(-30 mV)) / 60 mV at each of VDD_CODES (vdd_figures), the one farthest
+                       from 0 (signed: negative when a higher VDD makes the pi faster)
+  delay_vdd_spread_ps_per_mv  the largest less the least of those slopes
+  switch_half_level_max_v  how far from a rail a switch gate sits after a change: the largest
+                       min(|v|, |VDD - v|) over the 32 switch gates at every OUT rising crossing
+                       from each change to the next, over every change of the q and input-error
+                       runs (gate_levels); printed, judged by no limit (today's registers are
+                       dynamic: at ss the slaves hold a gate mid-way for a period after a window
+                       hit, and DY1 sits about 0.14 V off its rail in every hold)
+  window_step_max_ps   the largest step, through WINDOW, of the leads of the two-bit steps' first
+                       bits before CKR's next mid-rise (OUT's + CKR_AFTER_OUT), over the 8 steps
+                       and both orders (window_figures); 31.25 ps where the window lies where it
+                       did at ss on the extraction, up to 62.5 ps elsewhere (tt, ff)
 and, stated beside them: wrong_edges_outb (OUTB's share of wrong_edges), settle_drift_ps (the
-worst run's start: its delay over the last 4 periods of the settling against 10 periods earlier),
+worst run's start, the supply runs' too: its delay over the last 4 periods of the settling against
+10 periods earlier),
 code_spread_max_ps (the largest spread of a slot's settled delays; more than MOST_SPREAD refuses
 the run), case_spread_max_ps (the same over the input-error cases' slots, printed, not refused:
 docs/failures/pi-case-slots-settling.md), updown_max_ps (the four codes
@@ -92,6 +125,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -539,23 +573,42 @@ CKR_AFTER_OUT = 66e-12  # s, CKR's mid-rise after OUT's (ss, extraction)
 CKR_CODE0_SS = 755.7e-12  # s, CKR's mid-rise after CKI's at code 0 (ss, extraction); a code 1/64 T later each
 
 
-def window_positions(quadrant: int) -> list[float]:
+# With T16 first, an upward step comes TRAIL after the downward one while that step's one-unit
+# transient still holds OUT (and CKR with it) late: at ss on the extraction (the full bench at
+# 963c5cd) 13 ps at the line's leads of 183 ps and 25 to 47 ps from 245 ps on, so that its leads
+# stepped by up to 51 ps through the window with the places of the line alone. Three more places
+# each quadrant, half-way between those of the upward steps whose lead by the line lies in
+# T16_UP_LEADS, halve those steps again.
+T16_UP_LEADS = (190e-12, 270e-12)
+
+
+def window_positions(quadrant: int, first: str = "SEL") -> list[float]:
     """The phases (s after a CKI rising edge, in [0, T)) of the added pairs' first bits in the
-    nominal run of a quadrant: the 16 places of the period between the 16 positions (T/32 after
-    each), those whose downward step's first bit, or whose upward step's (TRAIL later), falls
-    WINDOW before CKR's mid-rise at the step's old code as the line CKR_CODE0_SS + code T/64
-    gives it at ss. With the 16 positions that halves the steps through the window to T/32 (31.25
-    ps) at ss: four phases a quadrant."""
+    nominal run of a quadrant, for the order that moves `first` first ("T16" or "SEL"): the 16
+    places of the period between the 16 positions (T/32 after each), those whose downward step's
+    first bit, or whose upward step's (TRAIL later), falls WINDOW before CKR's mid-rise at the
+    step's old code as the line CKR_CODE0_SS + code T/64 gives it at ss. With the 16 positions
+    that halves the steps through the window to T/32 (31.25 ps) at ss: four phases a quadrant.
+    With T16 first, also the places T/64 after the 32 (16 and 16 more) whose upward step's lead by
+    the line lies in T16_UP_LEADS: three more."""
+    if first not in ("T16", "SEL"):
+        raise ValueError(f"the first bit of a two-bit step is T16 or SEL, not {first!r}")
     a = TWO_BIT[quadrant]
     b = (a + 1) % 64
-    first = (SETTLE_RUN + CODE_PHASE + 16 * TURN_SLOT) % PERIOD  # the first pair's place
+    start = (SETTLE_RUN + CODE_PHASE + 16 * TURN_SLOT) % PERIOD  # the first pair's place
     found = []
     for k in range(POSITIONS):
-        place = (first + (k + 0.5) * PERIOD / POSITIONS) % PERIOD
+        place = (start + (k + 0.5) * PERIOD / POSITIONS) % PERIOD
         lead_down = (CKR_CODE0_SS + b * PERIOD / 64 - place) % PERIOD
         lead_up = (CKR_CODE0_SS + a * PERIOD / 64 - place - TRAIL) % PERIOD
         if WINDOW[0] <= lead_down <= WINDOW[1] or WINDOW[0] <= lead_up <= WINDOW[1]:
             found.append(place)
+    if first == "T16":
+        for k in range(2 * POSITIONS):
+            place = (start + (k + 0.5) * PERIOD / (2 * POSITIONS)) % PERIOD
+            lead_up = (CKR_CODE0_SS + a * PERIOD / 64 - place - TRAIL) % PERIOD
+            if T16_UP_LEADS[0] <= lead_up <= T16_UP_LEADS[1]:
+                found.append(place)
     return sorted(found)
 
 
@@ -621,6 +674,26 @@ def turn_changes(codes: list[int], t0: float, slot: float, settled: int) -> list
     return [Change(t0 + (k - 1) * slot, codes[k], None, settled) for k in range(1, len(codes))]
 
 
+def window_shift(place: float, t: float) -> float:
+    """The move (s, in [-T/2, T/2)) of a pair from t that puts its first bit at the phase place."""
+    shift = np.mod(place - t, PERIOD)  # in [0, T): taken back a period from T/2 on (ties too)
+    return shift - PERIOD if shift > PERIOD / 2 - 1e-15 else shift
+
+
+def window_order(places: list[float], t: float) -> list[float]:
+    """The order of the window's pairs, each LEAD + TRAIL after the one before moved by
+    window_shift to its place, the first from t, that ends them soonest (every order tried; the
+    first found of equals)."""
+    best, best_end = list(places), np.inf
+    for order in itertools.permutations(places):
+        end = t
+        for place in order:
+            end += window_shift(place, end) + LEAD + TRAIL
+        if end < best_end - 1e-15:
+            best, best_end = list(order), end
+    return best
+
+
 def nominal_plan(quadrant: int) -> Plan:
     """The nominal clocks, a quarter of the upward turn and the two-bit steps at its end: from
     code 16 q (settled) one step a TURN_SLOT up to 16 q + 16 (mod 64) across the quadrant change;
@@ -641,9 +714,8 @@ def nominal_plan(quadrant: int) -> Plan:
         changes += [Change(t, a, first), Change(t + TRAIL, b, first)]
         t += LEAD + TRAIL
     for first in ("T16", "SEL"):
-        for place in window_positions(quadrant):
-            shift = np.mod(place - t, PERIOD)  # in [0, T): taken back a period from T/2 on (ties too)
-            t += shift - PERIOD if shift > PERIOD / 2 - 1e-15 else shift
+        for place in window_order(window_positions(quadrant, first), t):
+            t += window_shift(place, t)
             changes += [Change(t, a, first), Change(t + TRAIL, b, first)]
             t += LEAD + TRAIL
     changes.append(Change(t, a, None, TABLE.settled))
@@ -665,12 +737,13 @@ def case_plans(name: str, clocks: Clocks, direction: str) -> list[Plan]:
 # The delay against the pi's VDD: two short runs, the pi's VDD VDD_STEP below and above the
 # corner's (the bench's sources, bias and loads at the corner's), each settled at VDD_CODES[0]
 # for SETTLE_RUN and then jumping to each other code (every bit at once), VDD_SLOT a code, the
-# last two periods measured. At ss on the extraction (copies of these decks) jumps of 20 codes
-# had settled within 0.2 ps after 10 ns (within 0.1 ps after 12 ns), and after 6 ns spread up to
-# 9 ps over their last two periods; the slopes of 10 ns and 12 ns slots agreed within 0.01 ps/mV.
+# last two periods measured. At ss on the extraction (copies of these decks, 12 ns slots) jumps
+# of 20 codes were 1.5 ps from their settled delay after 8 ns (within 0.2 ps after 10 ns, 0.1 ps
+# after 12), the same way at both VDDs, and after 6 ns spread up to 9 ps over their last two
+# periods; the slopes of 8 ns and 12 ns slots agreed within 0.007 ps/mV.
 VDD_STEP = 0.03  # V, either way
 VDD_CODES = (0, 20, 40, 60)  # one in each quadrant, 0 to 11 units on Y
-VDD_SLOT = 10e-9
+VDD_SLOT = 8e-9
 
 
 def vdd_plans() -> list[Plan]:
