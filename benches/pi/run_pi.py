@@ -33,26 +33,29 @@ The fixture (every deck):
     step is 20 ps (tt: delays within 2 ps of a 5 ps step, code to code within 0.5 ps).
 
 The full bench's runs (all_plans(), ten transients, at most four at once, one ngspice thread each):
-  - q0 .. q3, nominal clocks (about 346 ns each): 24 ns at code 16 q, then one code every 6 ns
+  - q0 .. q3, nominal clocks (about 363 ns each): 24 ns at code 16 q, then one code every 6 ns
     (TURN_SLOT) up to 16 q + 16 across the quadrant change (both bits at once), each a table slot
     (its last two periods measured, as the lane's table); then the two-bit step a <-> a + 1 (a =
     15, 31, 47, 63) in 32 pairs, down and back up (held 2 1/32 ns after the step down and 3 17/32
     ns after the step up, TRAIL, LEAD): 16 pairs with T16 first and the select 400 ps later, 16
     the other way round, the pairs' first bits 9/16 of a period apart, so that each of the 8
-    two-bit steps falls at 16 positions of the period in both orders; then 8 pairs more, 4 in
-    each order, their first bits at the places between the 16 positions (T/32 after them) that
-    fall in the registers' window at ss (window_positions: 150 to 350 ps before CKR's mid-rise,
-    CKR the clock that the pi derives from its output for its registers), so that at ss each
-    step's first bit, in each order, steps through that window by 31.25 ps against 62.5 ps
-    (window_step_max_ps; the second bit, 400 ps later, is printed beside it, at 62.5 ps steps);
+    two-bit steps falls at 16 positions of the period in both orders; then 11 pairs more, 4 in
+    each order with their first bits at the places between the 16 positions (T/32 after them)
+    that fall in the registers' window at ss (window_positions: 150 to 350 ps before CKR's
+    mid-rise, CKR the clock that the pi derives from its output for its registers), and 3 with
+    T16 first between those of the upward steps that the downward step's transient moves
+    (T16_UP_LEADS), in the order that ends them soonest (window_order; the hold after such a
+    pair's upward step 3 1/32 to 4 1/32 ns), so that at ss each step's first bit, in each order,
+    steps through that window by about 31 ps against 62.5 (window_step_max_ps; the second bit,
+    400 ps later, is printed beside it, at about 62.5 ps steps);
     last a step down to a, held 6 ns and measured: a code reached downward (updown_max_ps).
   - qlate1, qlate2 (about 184 ns each): CKQ and CKQB 10 ps late, the upward turn in two parts
     (chunks), 24 ns of settling and a code every 5 ns (CASE_SLOT), its last two periods measured;
     duty1, duty2: CKI and CKQ high 48 % of the period (their complements 52 %, the exact
     inverses), the downward turn likewise.
-  - vddlow, vddhigh (about 54 ns each): the pi's VDD VDD_STEP (30 mV) below and above the
+  - vddlow, vddhigh (about 48 ns each): the pi's VDD VDD_STEP (30 mV) below and above the
     corner's, every other cell, source and load at the corner's VDD; 24 ns at code 0, then jumps
-    (every bit at once) to 20, 40 and 60, 10 ns each (VDD_SLOT), the last two periods measured.
+    (every bit at once) to 20, 40 and 60, 8 ns each (VDD_SLOT), the last two periods measured.
   The q runs and the input-error runs save the pi's 32 switch gates DXj and DYj (xschem/pi.sch:
   unit j's X and Y switch gates) as v(xpi.NAME), their names looked up in the netlist's pi by
   name (switch_gates; a netlist that lacks one stops the bench).
@@ -98,8 +101,11 @@ and of the full bench alone:
                        hit, and DY1 sits about 0.14 V off its rail in every hold)
   window_step_max_ps   the largest step, through WINDOW, of the leads of the two-bit steps' first
                        bits before CKR's next mid-rise (OUT's + CKR_AFTER_OUT), over the 8 steps
-                       and both orders (window_figures); 31.25 ps where the window lies where it
-                       did at ss on the extraction, up to 62.5 ps elsewhere (tt, ff)
+                       and both orders (window_figures): at ss on the extraction (`signoff sim
+                       signoff/pi.toml pi --corner ss` at 260f897) 40.8 ps (T16 first, 15 -> 16;
+                       the select first at most 39.3; the second bits 61 to 73 ps), where the 16
+                       positions alone gave 62.5 and, with the 8 pairs of the line alone
+                       (963c5cd), 51.6; up to 62.5 ps where the window lies elsewhere (tt, ff)
 and, stated beside them: wrong_edges_outb (OUTB's share of wrong_edges), settle_drift_ps (the
 worst run's start, the supply runs' too: its delay over the last 4 periods of the settling against
 10 periods earlier),

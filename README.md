@@ -68,12 +68,18 @@ scan_phase_resolution read the phase table of one upward turn alone, and the ben
 transients side by side (at tt, pi extracted, `signoff sim signoff/lane.toml pi --corner tt` on
 a55e0e1: 0 non-monotonic steps, INL 3.63 deg, 32 codes a UI, 2.5 minutes of bench with other
 work on the machine; its table within 0.18 ps of the full bench's nominal one). In
-signoff/pi.toml (pi_inl_drawn) it runs the full bench, eight transients, four at a time: the
+signoff/pi.toml (pi_inl_drawn) it runs the full bench, ten transients, four at a time: the
 upward turn in four quarters, each ending in its quadrant's two-bit steps with the two bits 400 ps
-apart in both orders at 16 positions of the period, and two turns with input errors (Q 10 ps
-late, a 48/52 duty), each in two parts; every output edge is judged against the envelope of its
+apart in both orders at 16 positions of the period and 11 more in the registers' window at ss,
+two turns with input errors (Q 10 ps late, a 48/52 duty), each in two parts, and two short runs
+with the pi's VDD 30 mV low and high; every output edge is judged against the envelope of its
 step's two codes (at tt on a55e0e1, `signoff sim signoff/pi.toml pi --corner tt`: INL 3.63 deg,
-0 wrong edges, 9.3 minutes, the machine as busy). The results' interpolator rows are from
+0 wrong edges, 9.3 minutes, the machine as busy). At ss on 260f897 (`signoff sim signoff/pi.toml
+pi --corner ss`, 10.2 minutes, 34.6 CPU minutes): INL 5.03 deg, 0 wrong edges, OUTB's rise +0.9 to
++13.4 ps after OUT's + 500 ps, IDD 1.94 mA, code 0 at 690.1 ps, -0.738 ps/mV against the pi's
+VDD (0.056 across codes 0, 20, 40, 60), the switch gates up to 0.850 V from a rail after a change
+(DY16, the dynamic registers), the two-bit steps' first bits through the registers' window by at
+most 40.8 ps. The results' interpolator rows are from
 b977c5e's run, in which lane.toml's bench pi still ran the full bench. In a mismatch sample the sampler bench searches
 the mid code alone in its first session and predicts the walk's other codes from the DAC's
 output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
