@@ -113,21 +113,33 @@
 * figures come from the plain sections). Not run: the whole lane with this reset (benches/lane):
 * the lane releases RSTB at a fixed moment and reads from a fixed time, T_READ = 14 ns, against
 * CK250 first rising at about 10 to 11 ns: no figure depends on the absolute release time.
+* The align and phase runs above carry their own stand-in loads (div4_align.py: about 20 fF on
+* each clock, 22 fF on RSTB and R1), those of the floorplan before the one below; with its
+* loads (each divider's clock 43 fF with its row's 27, RSTB 50 fF) they have not been rerun.
 *
-* The wire loads below are those between blocks, and stay: the one drawn block, the pi, brings
-* its own wiring in its extracted netlist (signoff/lane.toml gives it its layout), and had no
-* estimated load of its own here to remove.
-* Floorplan (um), from which the wire loads below are estimated at 0.2 fF a um of route plus
-* 2 fF of pins a net: the pads at the left edge on a 100 um pitch; rx_term and ctle 1 and 2 in
-* a row right of them (the analog front end, 120 x 60); the five samplers' rows stacked right of
-* ctle 2 on a 25 um pitch (a 60 x 125 bank), the order E1 D1 D0 E0 MON from the top; under the
-* monitor's row its DAC sa_dac7, 80 x 110 (monitor.spice), its right edge on the bank's and 20 um
-* of it left of the bank, below the front end; the three pi in a column right of the bank
-* (40 x 60 each), the data pi opposite D0/D1, the edge pi opposite E0/E1, the monitor pi at the
-* bottom; rx_bias below the front end, left of sa_dac7; the clock pins and RSTB along the bottom
-* edge, the logic at the right edge. The routes below run along the rows and the pi column,
-* none across sa_dac7, so its size moves none of them: the input spine still ends at the
-* monitor's sa, CKM and R1 still reach the monitor's row, IB_TM still runs 100 um.
+* The wire loads below are those between blocks: the one drawn block, the pi, brings its own
+* wiring in its extracted netlist (signoff/lane.toml gives it its layout).
+* Floorplan (um; x right, y up, the bank's lower left corner at 0 0), from which the wire loads
+* below are estimated at 0.2 fF a um of route plus 2 fF of pins a net; the blocks' sizes from
+* their devices' area (benches/lib/footprint.py, three times the kit generators' device boxes;
+* spice/sampler.spice and spice/monitor.spice give theirs) and the drawn pi's own size:
+*   - the pads at the left edge on a 100 um pitch; rx_term, ctle 1 and ctle 2 in a row right of
+*     them, the analog front end, 120 x 60 (x -120..0, y 0..60), ctle 2's outputs at its right
+*     edge, at the input spine's foot;
+*   - the sampler bank: the five rows of sampler.spice, 140 x 25 each, stacked on a 25 um pitch
+*     (140 x 125, y 0..125), from the bottom MON, E0, D0, D1, E1; each row's sa at its left
+*     end, on the input spine that runs up the bank's left edge; its div4 at its right end;
+*   - under the monitor's row its DAC sa_dac7 (monitor.spice), x -20..140, y -176..0;
+*   - the four samplers' trim DACs sa_dac5 in a column of their own, 120 x 304, left of the spine
+*     above the front end (x -120..0, y 60..364; from the bottom E0's, D0's, D1's, E1's);
+*   - rx_bias below the front end, left of sa_dac7 (x -140..-20, y -60..0);
+*   - the three pi, each 202 x 108 as drawn (layout/pi.tcl), in a column right of the bank,
+*     10 um from it (x 150..352): the monitor pi at y -100..8, the edge pi at y 8..116 (its
+*     outputs opposite E0..E1), the data pi at y 116..224;
+*   - the clock pins and RSTB along the bottom edge (y -176), the logic at the right edge (x 360).
+* The routes: SIP/SIN up the spine 125 um with 10 um stubs; the clocks from each pi's left edge
+* to its rows' right ends along the bank's right edge; the quadrature clocks and the pis' bias up
+* the pi column; the nibbles and CK250 from the rows' right ends across the pi column.
 .subckt rx_slice PADP PADN CKI CKIB CKQ CKQB IREF RSTB
 + PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
 + PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
@@ -153,65 +165,72 @@ xmon SIP SIN CKM CKM R1 TM0 TM1 TM2 TM3 TM4 TM5 TM6 IB_TM MQ0 MQ1 MQ2 MQ3 CK4_M 
 * Sampler input: ctle 2 to the five samplers, a 125 um spine plus 10 um stubs.
 C_WL_SIP SIP VSS 37f
 C_WL_SIN SIN VSS 37f
-* Sampler clocks: pi to its samplers, 40 um (data, edge) and 60 um (monitor); CKDB on to D0's
-* row (25 um more, 5 fF) for its divider's CKR; CKE on from E0's row up to D1's and E1's
-* (75 um more, 15 fF) for their dividers' CKR.
-C_WL_CKD CKD VSS 10f
-C_WL_CKDB CKDB VSS 15f
-C_WL_CKE CKE VSS 25f
-C_WL_CKEB CKEB VSS 10f
-C_WL_CKM CKM VSS 14f
+* Sampler clocks, from a pi's left edge to its rows' right ends (the rows' own wiring is
+* sampler.spice's): CKD from the data pi's lower end down to D0's row, 68 um; CKDB to D1's row,
+* 43 um, and on to D0's for its divider's CKR, 25 um more; CKE to E0's row and along the bank's
+* edge up to D1's and E1's for their dividers' CKR, 85 um; CKEB to E1's row, 62 um; CKM to the
+* monitor's row, 20 um.
+C_WL_CKD CKD VSS 16f
+C_WL_CKDB CKDB VSS 16f
+C_WL_CKE CKE VSS 19f
+C_WL_CKEB CKEB VSS 14f
+C_WL_CKM CKM VSS 6f
 * The monitor pi's unused output: its 10 um stub, so that its buffer sees a small load.
 C_WL_CKMB CKMB VSS 4f
-* Quadrature clocks: from the bottom pins up the pi column, 200 um, three pi inputs a net.
-C_WL_CKI CKI VSS 42f
-C_WL_CKIB CKIB VSS 42f
-C_WL_CKQ CKQ VSS 42f
-C_WL_CKQB CKQB VSS 42f
-* Bias: rx_bias to each block, 100 to 250 um.
+* Quadrature clocks: from the bottom pins up the pi column to the data pi, 300 um, three pi
+* inputs a net.
+C_WL_CKI CKI VSS 62f
+C_WL_CKIB CKIB VSS 62f
+C_WL_CKQ CKQ VSS 62f
+C_WL_CKQB CKQB VSS 62f
+* Bias, from rx_bias: the ctles above it, 100 and 120 um; the pis along sa_dac7's lower edge
+* and up the pi column, 186 um (monitor pi), 260 (edge), 370 (data); the trim DACs up the DAC
+* column's left edge, 120 um (E0's), 194 (D0's), 270 (D1's), 346 (E1's); sa_dac7 beside it,
+* 60 um.
 C_WL_IB_CTLE1 IB_CTLE1 VSS 22f
 C_WL_IB_CTLE2 IB_CTLE2 VSS 26f
-C_WL_IB_PID IB_PID VSS 42f
-C_WL_IB_PIE IB_PIE VSS 42f
-C_WL_IB_PIM IB_PIM VSS 52f
-C_WL_IB_TD0 IB_TD0 VSS 32f
-C_WL_IB_TD1 IB_TD1 VSS 37f
-C_WL_IB_TE0 IB_TE0 VSS 27f
-C_WL_IB_TE1 IB_TE1 VSS 42f
-C_WL_IB_TM IB_TM VSS 22f
-* Divider reset: RSTB from the bottom pins to D0's row, 100 um; R1 (D0's RSTBO) along the bank
-* to E1's row (50 um up) and the monitor's (50 um down), 100 um and five pins; the other
-* dividers' RSTBO unused, a pin each.
-C_WL_RSTB RSTB VSS 22f
+C_WL_IB_PID IB_PID VSS 76f
+C_WL_IB_PIE IB_PIE VSS 54f
+C_WL_IB_PIM IB_PIM VSS 39f
+C_WL_IB_TD0 IB_TD0 VSS 41f
+C_WL_IB_TD1 IB_TD1 VSS 56f
+C_WL_IB_TE0 IB_TE0 VSS 26f
+C_WL_IB_TE1 IB_TE1 VSS 71f
+C_WL_IB_TM IB_TM VSS 14f
+* Divider reset: RSTB from the bottom pins to D0's divider, 238 um; R1 (D0's RSTBO) along the
+* dividers at the rows' right ends to E1's row (50 um up) and the monitor's (50 um down), 100 um
+* and five pins; the other dividers' RSTBO unused, a pin each.
+C_WL_RSTB RSTB VSS 50f
 C_WL_R1 R1 VSS 22f
 C_WL_RSTBO_D1 RSTBO_D1 VSS 2f
 C_WL_RSTBO_E0 RSTBO_E0 VSS 2f
 C_WL_RSTBO_E1 RSTBO_E1 VSS 2f
 C_WL_RSTBO_M RSTBO_M VSS 2f
-* To the logic at the right edge: CK250 and the twenty nibble bits, 100 um each.
-C_WL_CK250 CK250 VSS 22f
+* To the logic at the right edge: CK250 and the twenty nibble bits, from the rows' right ends
+* across the pi column, 220 um each.
+C_WL_CK250 CK250 VSS 46f
 C_WL_CK4_D1 CK4_D1 VSS 2f
 C_WL_CK4_E0 CK4_E0 VSS 2f
 C_WL_CK4_E1 CK4_E1 VSS 2f
 C_WL_CK4_M CK4_M VSS 2f
-C_WL_D0Q0 D0Q0 VSS 22f
-C_WL_D0Q1 D0Q1 VSS 22f
-C_WL_D0Q2 D0Q2 VSS 22f
-C_WL_D0Q3 D0Q3 VSS 22f
-C_WL_D1Q0 D1Q0 VSS 22f
-C_WL_D1Q1 D1Q1 VSS 22f
-C_WL_D1Q2 D1Q2 VSS 22f
-C_WL_D1Q3 D1Q3 VSS 22f
-C_WL_E0Q0 E0Q0 VSS 22f
-C_WL_E0Q1 E0Q1 VSS 22f
-C_WL_E0Q2 E0Q2 VSS 22f
-C_WL_E0Q3 E0Q3 VSS 22f
-C_WL_E1Q0 E1Q0 VSS 22f
-C_WL_E1Q1 E1Q1 VSS 22f
-C_WL_E1Q2 E1Q2 VSS 22f
-C_WL_E1Q3 E1Q3 VSS 22f
-C_WL_MQ0 MQ0 VSS 22f
-C_WL_MQ1 MQ1 VSS 22f
-C_WL_MQ2 MQ2 VSS 22f
-C_WL_MQ3 MQ3 VSS 22f
+C_WL_D0Q0 D0Q0 VSS 46f
+C_WL_D0Q1 D0Q1 VSS 46f
+C_WL_D0Q2 D0Q2 VSS 46f
+C_WL_D0Q3 D0Q3 VSS 46f
+C_WL_D1Q0 D1Q0 VSS 46f
+C_WL_D1Q1 D1Q1 VSS 46f
+C_WL_D1Q2 D1Q2 VSS 46f
+C_WL_D1Q3 D1Q3 VSS 46f
+C_WL_E0Q0 E0Q0 VSS 46f
+C_WL_E0Q1 E0Q1 VSS 46f
+C_WL_E0Q2 E0Q2 VSS 46f
+C_WL_E0Q3 E0Q3 VSS 46f
+C_WL_E1Q0 E1Q0 VSS 46f
+C_WL_E1Q1 E1Q1 VSS 46f
+C_WL_E1Q2 E1Q2 VSS 46f
+C_WL_E1Q3 E1Q3 VSS 46f
+C_WL_MQ0 MQ0 VSS 46f
+C_WL_MQ1 MQ1 VSS 46f
+C_WL_MQ2 MQ2 VSS 46f
+C_WL_MQ3 MQ3 VSS 46f
 .ends rx_slice

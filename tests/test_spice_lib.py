@@ -70,3 +70,21 @@ def test_measures_read_ngspice_meas_lines_with_their_padding():
     found = spice.measures("vin                 =  -1.234560e-03\nmq3                 =  1.799000e+00  \n",
                            ["vin", "mq3"], "test")
     assert found == {"vin": -1.23456e-3, "mq3": 1.799}
+
+
+def test_wire_load_reads_the_level(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "lvl.spice").write_text(
+        ".subckt lvl A B\nC_WL_CK CK VSS 27f\nC_WL_CKR CKR VSS 8f\nC_WL_BAD BAD VSS x\n"
+        "C_WL_TWO TWO VSS 1f\nC_WL_TWO TWO VSS 2f\n.ends\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert spice.wire_load("lvl", "CK") == "27f"
+    assert spice.wire_load("lvl", "CKR") == "8f"
+    for net in ("BAD", "TWO", "NONE"):
+        with pytest.raises(spice.BenchError):
+            spice.wire_load("lvl", net)
+
+
+def test_wire_load_of_the_levels():
+    assert spice.wire_load("sampler", "CK").endswith("f")
+    assert spice.wire_load("rx_slice", "CKD").endswith("f")

@@ -140,6 +140,20 @@ def instance(label: str, cell: str, ports: list[str], nets: dict[str, str]) -> s
     return f"{label} {' '.join(given[port.upper()] for port in ports)} {cell}"
 
 
+def wire_load(name: str, net: str) -> str:
+    """The estimated wire load C_WL_<net> of the hand-written level spice/<name>.spice, as it is
+    written there (for example '27f'), so that a bench's fixture carries the level's own figure
+    rather than a copy; BenchError if the level has no such capacitor or its value is no
+    number with a unit of farads."""
+    path = ROOT / "spice" / f"{name}.spice"
+    found = re.findall(rf"(?im)^C_WL_{re.escape(net)}\s+\S+\s+\S+\s+(\S+)\s*$", path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path} has {len(found)} lines C_WL_{net}, not one")
+    if not re.fullmatch(r"\d+(\.\d+)?[fp]", found[0], flags=re.I):
+        raise BenchError(f"{path}: C_WL_{net} is {found[0]}, not a capacitance in fF or pF")
+    return found[0]
+
+
 def levels(*names: str) -> list[str]:
     """`.include` lines of the hand-written levels above the leaves, from spice/."""
     return [f".include {ROOT / 'spice' / name}.spice" for name in names]
