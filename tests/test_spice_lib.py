@@ -88,3 +88,11 @@ def test_wire_load_reads_the_level(tmp_path, monkeypatch):
 def test_wire_load_of_the_levels():
     assert spice.wire_load("sampler", "CK").endswith("f")
     assert spice.wire_load("rx_slice", "CKD").endswith("f")
+
+
+def test_farads():
+    assert spice.farads("27f") == pytest.approx(27e-15)
+    assert spice.farads("1.5p") == pytest.approx(1.5e-12)
+    for text in ("27", "x", "2n", ""):
+        with pytest.raises(spice.BenchError):
+            spice.farads(text)

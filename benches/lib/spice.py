@@ -154,6 +154,14 @@ def wire_load(name: str, net: str) -> str:
     return found[0]
 
 
+def farads(text: str) -> float:
+    """A capacitance as written in a level ('27f', '1.5p') in farads; BenchError otherwise."""
+    found = re.fullmatch(r"(\d+(?:\.\d+)?)([fp])", text.strip(), flags=re.I)
+    if not found:
+        raise BenchError(f"{text!r} is not a capacitance in fF or pF")
+    return float(found.group(1)) * (1e-15 if found.group(2).lower() == "f" else 1e-12)
+
+
 def levels(*names: str) -> list[str]:
     """`.include` lines of the hand-written levels above the leaves, from spice/."""
     return [f".include {ROOT / 'spice' / name}.spice" for name in names]

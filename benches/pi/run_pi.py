@@ -18,15 +18,15 @@ Two modes, one fixture:
 
 The fixture (every deck):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
-    ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries 14 fF of wire (a third of
-    the pi column's 42 fF in rx_slice). The clocks rest at their mean until a rising edge
+    ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries a third of the pi
+    column's wire (C_WL_CKI of spice/rx_slice.spice, read from it: 62 fF, so 20.7 fF). The clocks rest at their mean until a rising edge
     after 0.3 ns passes it, so that every AC-coupled node starts at its running mean.
-  - IB from the rx_bias cell (its IB_PID output, 42 fF of wire) fed with 20 uA into IREF; the
+  - IB from the rx_bias cell (its IB_PID output, with C_WL_IB_PID of rx_slice, 76 fF) fed with 20 uA into IREF; the
     other nine outputs end in nfet diodes W 2 L 1, as in rx_bias's own bench.
   - OUT and OUTB each drive one sampler's clock load: the devices of sa, div4 and demux4 whose
     gate is the cell's CK pin, copied from the netlist with their sizes (pi_ck_load, drains and
-    sources on their bulk's rail), with the sampler row's 10 fF (C_WL_CK of spice/sampler.spice)
-    and the slice's 10 fF (C_WL_CKD of spice/rx_slice.spice) of wire.
+    sources on their bulk's rail), with the sampler row's wire (C_WL_CK of spice/sampler.spice,
+    27 fF) and the slice's (C_WL_CKD of spice/rx_slice.spice, 16 fF), each read from its level.
   - The 18 control bits T1..T16 SELXN SELYN (benches/lib/pi_controls.py, rx_digital's decoding)
     through 1 kohm from sources with 60 ps edges.
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
@@ -330,12 +330,13 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path, probes: tuple[str
         lines += ["VPI vdd vddpi_m 0", f"VSTEP vddpi vddpi_m {plan.pi_vdd_step:.6g}"]
     else:
         lines.append("VPI vdd vddpi 0")
-    lines.append("* clocks through 50 ohm, 14 fF of wire each")
+    clock_wire = f"{spice.farads(spice.wire_load('rx_slice', 'CKI')) / 3:.4g}"
+    lines.append(f"* clocks through 50 ohm, a third of rx_slice's C_WL_CKI each ({clock_wire} F)")
     for name, phase in PHASES.items():
         late = plan.clocks.q_late if name in ("ckq", "ckqb") else 0.0
         high = plan.clocks.duty if name in ("cki", "ckq") else 1 - plan.clocks.duty
         lines += [clock_source(name, phase + late, vdd, t_stop, high), f"R{name} s{name} {name} 50",
-                  f"C_WL_{name} {name} 0 14f"]
+                  f"C_WL_{name} {name} 0 {clock_wire}"]
     lines.append("* the code's control bits (rx_digital's decoding, pi_controls) through 1 kohm")
     for bit in range(len(pi_controls.PORTS)):
         lines += [f"VB{bit} b{bit} 0 PWL({plan_pwl(bit, plan, vdd)})", f"RB{bit} b{bit} p{bit} 1k"]
@@ -344,7 +345,7 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path, probes: tuple[str
         "IIREF 0 iref 20u",
         "RIREF iref 0 100meg",
         "xbias iref ibx1 ibx2 ib_pid ibx3 ibx4 ibx5 ibx6 ibx7 ibx8 ibx9 vdd 0 rx_bias",
-        "C_WL_IB ib_pid 0 42f",
+        f"C_WL_IB ib_pid 0 {spice.wire_load('rx_slice', 'IB_PID')}",
     ]
     for n in range(1, 10):
         lines.append(f"XD{n} ibx{n} ibx{n} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
@@ -355,7 +356,8 @@ def plan_deck(corner: spice.Corner, plan: "Plan", table: Path, probes: tuple[str
     ]
     lines += clock_load(corner.netlist)
     for ck in ("out", "outb"):
-        lines += [f"xload_{ck} {ck} vdd 0 pi_ck_load", f"C_WL_CKROW_{ck} {ck} 0 10f", f"C_WL_CKD_{ck} {ck} 0 10f"]
+        lines += [f"xload_{ck} {ck} vdd 0 pi_ck_load", f"C_WL_CKROW_{ck} {ck} 0 {spice.wire_load('sampler', 'CK')}",
+                  f"C_WL_CKD_{ck} {ck} 0 {spice.wire_load('rx_slice', 'CKD')}"]
     lines += [
         ".option noopiter klu",  # straight to gmin stepping: the direct first iterations overflowed xhigh_po (ss)
         ".control",
