@@ -10,6 +10,29 @@
 * vdd) in place of the four lines from .lib to .temp:
 *   build/venv/bin/python -c "from model import corners; corners.header('ss', 'build/corners')"
 *   sed '/^.lib /,/^.temp /c .include build/corners/header_ss.spice' benches/blocks/sa_dac7_mm_tb.sp
+* Mismatch at a corner: the kit's combined library has a section NAME_mm beside each corner
+* section (tt_mm, ss_mm, ff_mm ...) that differs from it in one line, .param MC_MM_SWITCH=1; that
+* switch turns on every device's and resistor's mismatch term (models_fet, models_resistors:
+* sw_mm_... x MC_MM_SWITCH x AGAUSS over sqrt(W L mult)) on top of the corner's own shifts. The
+* _mm sections keep the nominal resistors and capacitors, and sign-off's ss and ff take theirs
+* high and low, so a corner's sample is the header above with its MC_MM_SWITCH=0 line set to 1
+* (at tt this is the tt_mm section: the same figures seed for seed) and the seed after it. The 20
+* seeds of each corner C (tt, ss, ff), two at a time:
+*   build/venv/bin/python -c "from model import corners; [corners.header(c, 'build/corners') for c in ('tt', 'ss', 'ff')]"
+*   mkdir -p build/dac7mm; for c in tt ss ff; do
+*     sed 's/^.param MC_MM_SWITCH=0$/.param MC_MM_SWITCH=1/' build/corners/header_$c.spice > build/dac7mm/header_${c}_mm.spice
+*     for s in $(seq 1 20); do
+*       sed "/^.lib /,/^.temp /c .include build/dac7mm/header_${c}_mm.spice" benches/blocks/sa_dac7_mm_tb.sp |
+*         sed "/header_${c}_mm.spice$/a .options seed=$s" > build/dac7mm/${c}_s$s.sp
+*     done
+*   done; ls build/dac7mm/*_s*.sp | xargs -P 2 -I{} sh -c 'ngspice -b {} > {}.log 2>&1'
+*   grep -c '^.param MC_MM_SWITCH=1$' build/dac7mm/header_*_mm.spice     (1 in each)
+*   for c in tt ss ff; do grep -H dac7_step_max_win_mv build/dac7mm/${c}_s*.sp.log | sort -g -k3 | tail -1; done
+* (a log without its figures or with dac7_failures above 0 is a failed sample). The 4.27 mV at ss
+* of docs/failures/sa-dac7-step-corner.md came so: the ss header with the switch set, seeds 1..20,
+* the DAC's largest step 4.525 mV (seed 5) times the trim gain 0.943 of sa_dac7_tb.sp at ss.
+* The largest step at the sampler input is a figure here times the sampler's transfer slope at
+* that corner (sa_dac7_tb.sp: its thresholds at codes 14 and 114 over the DAC's output there).
 *
 * Bench models (not IP):
 *  - VDDD: ideal supply at {vdd} for the DAC.
@@ -23,7 +46,7 @@
 *    logic's output); a DC sweep of VCODE steps the code from 0 to 127.
 *
 * Figures (mV of V(TRP) - V(TRN), the DAC's own output; the threshold's step at the sampler's
-* input is this times the sampler's transfer slope, about 0.93 to 1.0):
+* input is this times the sampler's transfer slope, about 0.95 to 1.05, see above):
 *   dac7_code_<c>_mv          output at every code c
 *   dac7_out_c0/c64/c127_mv   output at codes 0, 64, 127
 *   dac7_step_max_mv          largest step of the 127
@@ -36,8 +59,11 @@
 *   dac7_sink_vd_c64_v, _c127_v, dac7_sink_vdsat_v   bit 6's sink drain (MC6) at codes 64, 127
 *                             and its Vdsat; dac7_cmn_v, dac7_cmr_v; dac7_mpf_vsd_v and
 *                             dac7_mpf_vdsat_v (MPF's headroom), all at code 64
-*   dac7_failures             a sweep short of 128 points or code inputs that did not take
-*                             their levels (must be 0)
+*   dac7_iu_ua                the unit current at code 64 (bit 6's sink over its 64 units)
+*   dac7_ref_rx_v, dac7_ref_err_mv   the replica resistor's top RX at code 64 and its distance from
+*                             V(IB), the reference loop's error
+*   dac7_failures             a sweep short of 128 points, code inputs that did not take their
+*                             levels, or the reference loop more than 5 mV off (must be 0)
 
 .include build/xschem/rx_bias.spice
 .include build/xschem/sa_dac7.spice
@@ -84,6 +110,7 @@ CWN trn 0 17f
 .control
 set num_threads=1
 save all @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xmpf.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[id]
 * the code level swept 0..127, each code's operating point from the one before
 dc vcode 0 127 1
 let fails = 0
@@ -174,6 +201,20 @@ let cmn64 = vcmn[64]
 let cmr64 = vcmr[64]
 let mpfvds = v(vddd)[64] - vcmn[64]
 let mpfdsat = abs(vdsatp[64])
+* the unit current (bit 6's sink over its 64 units) and the reference loop: V(RX) across the
+* replica resistor against V(IB), both at code 64
+let idk = @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[id]
+let iu64 = idk[64]/64*1e6
+let vrx = v(xdac.rx)
+let rx64 = vrx[64]
+let rxerr = (vrx[64] - ibv[64])*1000
+if abs(rxerr) > 5
+  echo the reference loop left V(RX) $&rxerr mV off V(IB)
+  let fails = fails + 1
+end
+echo dac7_iu_ua = $&iu64
+echo dac7_ref_rx_v = $&rx64
+echo dac7_ref_err_mv = $&rxerr
 echo dac7_sink_vd_c64_v = $&sk64
 echo dac7_sink_vd_c127_v = $&sk127
 echo dac7_sink_vdsat_v = $&skdsat

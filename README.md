@@ -106,9 +106,9 @@ measure the aperture they use themselves).
 | sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 6.48 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
 | trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.6 mV | 65.9 mV | 57.5 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch) | schematic | 0.82 mV; 3.68 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch) | schematic | 195.2 mV; 168.7 mV least of 20 | 209.6 mV | 172.3 mV | at least 150 mV |
-| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2) | schematic | 3.38 mV; 3.77 mV worst of 20 | 3.71 mV | 3.04 mV | at most 4 mV |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch; corners on the replica-referenced sa_dac7, docs/failures/sa-dac7-step-corner.md, `signoff sim -j 1 signoff/lane.toml monitor --corner C --samples 0`; the 20 samples from before it, not rerun) | schematic | 0.82 mV; 3.68 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch; corners and samples as the row above) | schematic | 188.2 mV; 168.7 mV least of 20 before the change | 186.2 mV | 181.2 mV | at least 150 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2, its unit current from a replica resistor, docs/failures/sa-dac7-step-corner.md; corners and samples as the rows above; benches/blocks/sa_dac7_mm_tb.sp's 20 seeds at each corner times the transfer slope: 3.89 / 3.87 / 3.88 mV worst) | schematic | 3.24 mV; 3.77 mV worst of 20 before the change | 3.24 mV | 3.24 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | extracted | 0 | 0 | 0 | 0 |
 | interpolator INL of OUT, OUTB (pi_inl; pi_inl_drawn in signoff/pi.toml's own run); the schematic's OUT beside it (88d4d04, `signoff sim ... pi --schematic`; ff measured again from its waveforms with b977c5e's measurement) | extracted (schematic) | 3.63, 4.67 deg; 3.63 deg (5.33) | 5.03, 3.84 deg; 5.03 deg (2.41) | 4.95, 5.26 deg; 4.95 deg (10.39) | at most 15 deg |
 | interpolator codes with a positive step a UI (scan_phase_resolution) | extracted | 32 | 32 | 32 | at least 32 |
