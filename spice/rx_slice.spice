@@ -115,7 +115,7 @@
 * CK250 first rising at about 10 to 11 ns: no figure depends on the absolute release time.
 * The align and phase runs above carry their own stand-in loads (div4_align.py: about 20 fF on
 * each clock, 22 fF on RSTB and R1), those of the floorplan before the one below; with its
-* loads (each divider's clock 43 fF with its row's 27, RSTB 50 fF) they have not been rerun.
+* loads (each divider's clock 43 fF with its row's 27, RSTB 53 fF) they have not been rerun.
 *
 * The wire loads below are those between blocks: the one drawn block, the pi, brings its own
 * wiring in its extracted netlist (signoff/lane.toml gives it its layout).
@@ -129,17 +129,18 @@
 *   - the sampler bank: the five rows of sampler.spice, 140 x 25 each, stacked on a 25 um pitch
 *     (140 x 125, y 0..125), from the bottom MON, E0, D0, D1, E1; each row's sa at its left
 *     end, on the input spine that runs up the bank's left edge; its div4 at its right end;
-*   - under the monitor's row its DAC sa_dac7 (monitor.spice), x -20..140, y -176..0;
+*   - under the monitor's row its DAC sa_dac7 (monitor.spice), 200 x 192: x -60..140, y -192..0;
 *   - the four samplers' trim DACs sa_dac5 in a column of their own, 120 x 304, left of the spine
 *     above the front end (x -120..0, y 60..364; from the bottom E0's, D0's, D1's, E1's);
-*   - rx_bias below the front end, left of sa_dac7 (x -140..-20, y -60..0);
+*   - rx_bias below the front end, left of sa_dac7 (x -180..-60, y -60..0);
 *   - the three pi, each 202 x 108 as drawn (layout/pi.tcl), in a column right of the bank,
 *     10 um from it (x 150..352): the monitor pi at y -100..8, the edge pi at y 8..116 (its
 *     outputs opposite E0..E1), the data pi at y 116..224;
-*   - the clock pins and RSTB along the bottom edge (y -176), the logic at the right edge (x 360).
+*   - the clock pins and RSTB along the bottom edge (y -192), the logic at the right edge (x 360).
 * The routes: SIP/SIN up the spine 125 um with 10 um stubs; the clocks from each pi's left edge
-* to its rows' right ends along the bank's right edge; the quadrature clocks and the pis' bias up
-* the pi column; the nibbles and CK250 from the rows' right ends across the pi column.
+* to its rows' right ends along the bank's right edge; the quadrature clocks up the pi column;
+* the pis' bias over sa_dac7 on the top metal and up the pi column; the nibbles and CK250 from
+* the rows' right ends across the pi column.
 .subckt rx_slice PADP PADN CKI CKIB CKQ CKQB IREF RSTB
 + PID0 PID1 PID2 PID3 PID4 PID5 PID6 PID7 PID8 PID9 PID10 PID11 PID12 PID13 PID14 PID15 PID16 PID17
 + PIE0 PIE1 PIE2 PIE3 PIE4 PIE5 PIE6 PIE7 PIE8 PIE9 PIE10 PIE11 PIE12 PIE13 PIE14 PIE15 PIE16 PIE17
@@ -177,30 +178,29 @@ C_WL_CKEB CKEB VSS 14f
 C_WL_CKM CKM VSS 6f
 * The monitor pi's unused output: its 10 um stub, so that its buffer sees a small load.
 C_WL_CKMB CKMB VSS 4f
-* Quadrature clocks: from the bottom pins up the pi column to the data pi, 300 um, three pi
+* Quadrature clocks: from the bottom pins up the pi column to the data pi, 308 um, three pi
 * inputs a net.
-C_WL_CKI CKI VSS 62f
-C_WL_CKIB CKIB VSS 62f
-C_WL_CKQ CKQ VSS 62f
-C_WL_CKQB CKQB VSS 62f
-* Bias, from rx_bias: the ctles above it, 100 and 120 um; the pis along sa_dac7's lower edge
-* and up the pi column, 186 um (monitor pi), 260 (edge), 370 (data); the trim DACs up the DAC
-* column's left edge, 120 um (E0's), 194 (D0's), 270 (D1's), 346 (E1's); sa_dac7 beside it,
-* 60 um.
+C_WL_CKI CKI VSS 64f
+C_WL_CKIB CKIB VSS 64f
+C_WL_CKQ CKQ VSS 64f
+C_WL_CKQB CKQB VSS 64f
+* Bias, from rx_bias: the ctles above it, 100 and 120 um; the pis over sa_dac7 to the pi column
+* and up it, 226 um (monitor pi), 302 (edge), 410 (data); the trim DACs up the DAC column's left
+* edge, 120 um (E0's), 194 (D0's), 270 (D1's), 346 (E1's); sa_dac7 beside it, 60 um.
 C_WL_IB_CTLE1 IB_CTLE1 VSS 22f
 C_WL_IB_CTLE2 IB_CTLE2 VSS 26f
-C_WL_IB_PID IB_PID VSS 76f
-C_WL_IB_PIE IB_PIE VSS 54f
-C_WL_IB_PIM IB_PIM VSS 39f
+C_WL_IB_PID IB_PID VSS 84f
+C_WL_IB_PIE IB_PIE VSS 62f
+C_WL_IB_PIM IB_PIM VSS 47f
 C_WL_IB_TD0 IB_TD0 VSS 41f
 C_WL_IB_TD1 IB_TD1 VSS 56f
 C_WL_IB_TE0 IB_TE0 VSS 26f
 C_WL_IB_TE1 IB_TE1 VSS 71f
 C_WL_IB_TM IB_TM VSS 14f
-* Divider reset: RSTB from the bottom pins to D0's divider, 238 um; R1 (D0's RSTBO) along the
+* Divider reset: RSTB from the bottom pins to D0's divider, 254 um; R1 (D0's RSTBO) along the
 * dividers at the rows' right ends to E1's row (50 um up) and the monitor's (50 um down), 100 um
 * and five pins; the other dividers' RSTBO unused, a pin each.
-C_WL_RSTB RSTB VSS 50f
+C_WL_RSTB RSTB VSS 53f
 C_WL_R1 R1 VSS 22f
 C_WL_RSTBO_D1 RSTBO_D1 VSS 2f
 C_WL_RSTBO_E0 RSTBO_E0 VSS 2f

@@ -19,10 +19,12 @@ Two modes, one fixture:
 The fixture (every deck):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
     ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries a third of the pi
-    column's wire (C_WL_CKI of spice/rx_slice.spice, read from it: 62 fF, so 20.7 fF). The clocks rest at their mean until a rising edge
-    after 0.3 ns passes it, so that every AC-coupled node starts at its running mean.
-  - IB from the rx_bias cell (its IB_PID output, with C_WL_IB_PID of rx_slice, 76 fF) fed with 20 uA into IREF; the
-    other nine outputs end in nfet diodes W 2 L 1, as in rx_bias's own bench.
+    column's wire (C_WL_CKI of spice/rx_slice.spice, read from it: 64 fF, so 21.3 fF). The
+    clocks rest at their mean until a rising edge after 0.3 ns passes it, so that every
+    AC-coupled node starts at its running mean.
+  - IB from the rx_bias cell (its IB_PID output, with C_WL_IB_PID of rx_slice, 84 fF) fed
+    with 20 uA into IREF; the other nine outputs end in nfet diodes W 2 L 1, as in rx_bias's
+    own bench.
   - OUT and OUTB each drive one sampler's clock load: the devices of sa, div4 and demux4 whose
     gate is the cell's CK pin, copied from the netlist with their sizes (pi_ck_load, drains and
     sources on their bulk's rail), with the sampler row's wire (C_WL_CK of spice/sampler.spice,
