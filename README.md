@@ -187,6 +187,8 @@ ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their
 every corner, with 276 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic,
 the sampler's instance built from its subcircuit's ports with SYNC low: 134 of 134 checks at tt,
 ss and ff on 75cba62, capture setup 327.9 / 275.7 / 377.3 ps and hold 444.0 / 426.5 / 452.0 ps;
+at ss again with the row's wire loads of the area-based floorplan (CK 27 fF, QP 6 fF), on
+6a279de: 134 of 134, capture setup 271.4 ps, hold 430.5 ps; tt and ff not rerun;
 docs/failures/demux-capture-before-slow-decision.md). The order in which the blocks went from
 behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
 figures at each step, are in docs/lane_closure.md; the contracts between blocks, benches,
