@@ -24,7 +24,8 @@ AC (ac_front_end): at f_dc and at the grid's bins up to f_max (model/pulse.py Gr
 Noise (noise_front_end): .noise of V(SIP, SIN) over NOISE_BAND (model/stated.py, 1 MHz to
     20 GHz), its integral onoise_total (V rms) the front end's output noise at the sampler
     input, every device's and resistor's, the 50 ohm terminations' included. No KLU: it breaks
-    .noise in ngspice.
+    .noise in ngspice; the AC run alone solves with KLU and saves only the vectors it reads
+    (AC_ONLY_OPTIONS, AC_SAVE).
 Every run's log is checked (benches/lib/spice.py run(): exit code, error lines, done mark), and
 a table that is missing, short, garbled or not finite fails with FrontEndError.
 """
@@ -57,6 +58,15 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Any chain of a bench may start one (the blocks' AC and .noise, bench `model`'s drift AC runs at
 # ss and ff); they take turns here.
 ONE_RUN = threading.Lock()
+# An AC run alone (no .noise in its deck, as ac_front_end makes it) solves with KLU and keeps
+# only the vectors that its measures read. The AC run at tt (the leaves of build/xschem, alone
+# on the machine, /usr/bin/time): 38.3 CPU s and 1.73 GB of maximum RSS with Sparse and every
+# vector kept, 37.2 s and 1.52 GB with the save alone, 18.6 s and 1.53 GB with both; H within
+# 1e-8 of Sparse's (relative), Z_in and the DC point equal to the printed digit. The 1.5 GB is
+# the expanded circuit (321,443 deck lines; 1.48 GB before the first operating point), not the
+# vectors. The .noise run keeps Sparse (KLU breaks .noise in ngspice).
+AC_ONLY_OPTIONS = ["* KLU for the AC run alone (model/frontend.py AC_ONLY_OPTIONS)", ".option klu"]
+AC_SAVE = "save v(PADP) v(PADN) v(SIP) v(SIN) i(vip) i(vin)"
 
 
 class FrontEndError(BenchError):
@@ -166,7 +176,12 @@ def frontend_deck(corner: Corner, folder: Path, grid: Grid = GRID, ac: bool = Tr
     bins = freqs[1:]
     if not np.allclose(np.diff(bins), bins[0], rtol=1e-9):
         raise ValueError("the grid's bins must be uniform")
-    lines = circuit(corner) + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = circuit(corner)
+    if ac and not noise:
+        lines += AC_ONLY_OPTIONS
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if ac and not noise:
+        lines.append(AC_SAVE)
     vectors = "real(h) imag(h) real(z) imag(z)"
     measures = ["let vd = v(PADP) - v(PADN)", "let id = (i(vip) - i(vin)) / 2",
                 "let h = (v(SIP) - v(SIN)) / vd", "let z = vd / id"]

@@ -2,6 +2,7 @@
 slice's own leaves, and on missing or garbled ngspice output."""
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -61,12 +62,33 @@ def test_noise_known_answer(tmp_path, monkeypatch):
     assert got * 1e6 == pytest.approx(math.sqrt(2 * K * T / C) * 1e6, rel=0.1)  # nearly kT/C a side
 
 
+def klu_lines(text):
+    return [line for line in text.splitlines() if line.lower().startswith(".option") and "klu" in line.lower()]
+
+
 def test_deck_has_no_klu_and_states_its_band(tmp_path, monkeypatch):
     monkeypatch.setattr(frontend, "circuit", known_circuit)
-    text = frontend.frontend_deck(fake_corner(tmp_path), tmp_path, SMALL)
-    assert not any(line.lower().startswith(".option") and "klu" in line.lower() for line in text.splitlines())
-    assert "noise v(SIP,SIN) vsp dec 20 1.0000e+06 2.0000e+10" in text
-    assert "set num_threads=1" in text
+    for text in (frontend.frontend_deck(fake_corner(tmp_path), tmp_path, SMALL),
+                 frontend.frontend_deck(fake_corner(tmp_path), tmp_path, SMALL, ac=False)):
+        assert not klu_lines(text)  # a deck with .noise keeps Sparse
+        assert "noise v(SIP,SIN) vsp dec 20 1.0000e+06 2.0000e+10" in text
+        assert "set num_threads=1" in text
+        assert frontend.AC_SAVE not in text
+
+
+def test_ac_deck_alone_has_klu_and_saves_what_it_reads(tmp_path, monkeypatch):
+    monkeypatch.setattr(frontend, "circuit", known_circuit)
+    text = frontend.frontend_deck(fake_corner(tmp_path), tmp_path, SMALL, noise=False)
+    assert len(klu_lines(text)) == 1 and "noise " not in text
+    lines = text.splitlines()
+    save = lines.index(frontend.AC_SAVE)
+    assert lines.index(".control") < save < min(i for i, line in enumerate(lines) if line.startswith("ac "))
+    # every vector that the measures read is saved
+    saved = set(frontend.AC_SAVE.lower().split()[1:])
+    for line in lines:
+        if line.startswith("let "):
+            for vector in re.findall(r"[vi]\([a-z]+\)", line.lower()):
+                assert vector in saved, vector
 
 
 def test_netlist_without_the_blocks_fails(tmp_path):

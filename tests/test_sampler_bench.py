@@ -352,6 +352,7 @@ def test_confirm_session_refuses_a_search_that_ended_wide(tmp_path, monkeypatch)
         pass
     session = Found()
     session.kind = kind
+    session.source = (1.296, 0.75)
     table = np.linspace(-60e-3, 60e-3, 32)
     for width, fails in ((0.49e-3, False), (0.6e-3, True)):
         monkeypatch.setattr(sb.spice, "run", lambda deck, what, done_mark=None, t=log(width): t)
@@ -441,3 +442,25 @@ def test_fixture_level_refuses_a_netlist_without_the_loads_pins(tmp_path):
     short.write_text(".subckt div4 CK RSTB CK4 VDD VSS\nXM1 a CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\n")
     with pytest.raises(BenchError):
         sb.fixture_level(sb.kind_of("sampler"), short)  # pins that the level's instance does not match
+
+
+def test_confirm_program_takes_the_threshold_sessions_common_mode_and_gain():
+    """Given the threshold session's common mode and gain, the confirmation session finds them
+    by no operating point and the idle input by one, with no idle trial; without them, four
+    operating points and the idle trial as before."""
+    kind = sb.kind_of("monitor")
+    alone = sb.confirm_program(kind, 1.8, 67, 66, 1e-3, -1e-3, False)
+    given = sb.confirm_program(kind, 1.8, 67, 66, 1e-3, -1e-3, False, given=(1.2755212345, 0.7430017))
+    start = lambda text: text.split("* search f")[0]  # noqa: E731
+    assert start(alone).count("\nop\n") == 4 and "let vidle = vin" in start(alone)
+    assert start(given).count("\nop\n") == 1 and "let vidle = vin" not in start(given)
+    assert "let vidle = v(sip) - v(sin)" in start(given)
+    assert "let vcs = 1.275521234500e+00" in given and "let gain = 7.430017000000e-01" in given
+    assert start(alone).count("echo trial at") == 1 and "echo trial at" not in start(given)  # no idle trial
+    # the rest of the session is the same
+    assert alone.split("* search f")[1] == given.split("* search f")[1]
+
+
+def test_threshold_session_prints_common_mode_and_gain_in_full():
+    text = sb.threshold_program(sb.kind_of("sampler"), 1.8)
+    assert "print source_cm_full" in text and "print gain_full" in text and "set numdgt=12" in text

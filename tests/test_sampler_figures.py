@@ -58,7 +58,8 @@ def log(figures: dict, done: str | None) -> str:
 
 def threshold_figures(c: "Circuit", deck: str) -> dict:
     """Session 1's echo lines for the deck's anchors and DAC codes, from the circuit's truth."""
-    figures = {"source_cm_v": 1.296, "ctle_dc_gain": c.gain, "vidle": c.vidle}
+    figures = {"source_cm_v": 1.296, "ctle_dc_gain": c.gain, "vidle": c.vidle, "source_cm_full": 1.296,
+               "gain_full": c.gain}
     figures.update({f"dac_{k}": float(c.dac[k]) for k in map(int, DECK_DAC.findall(deck))})
     for k in map(int, DECK_ANCHORS.findall(deck)):
         figures[f"thr_{k}"] = float(c.thr[k])
@@ -347,7 +348,7 @@ def test_monitor_mismatch_sample_searches_mid_0_and_top(tmp_path, monkeypatch):
 # ---- bench(): logs that must be refused ----------------------------------------------------------
 
 FIRST_NAMES = ["vidle", "ctle_dc_gain", "trials", "thr_16", "thr_0", "thr_31", "thr_8", "width_24", "dac_0", "dac_4",
-               "dac_31", "failures"]
+               "dac_31", "failures", "source_cm_full", "gain_full"]
 SECOND_NAMES = ["vidle", "thr_f", "thr_d", "thr_b", "width_f", "width_d", "width_b", "ones_f", "ones_b", "trials",
                 "failures"]
 

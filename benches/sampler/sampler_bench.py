@@ -53,8 +53,9 @@ flips with their own decisions (in the first run at tt the input at the edge wen
     Four periods, because the DAC's outputs settle under the sampler's kick-back over about
     three: at code 0 (tt, no first decision stated) the threshold after 1, 2, 4 and 8
     decisions was -53.22, -50.04, -50.34 and -50.34 mV;
-  - a search: a trial at the predicted threshold, steps of 0.4 mV (doubling; 2 mV at the mid
-    code, 1 mV at codes 0 and top) away from it until the decision turns, then bisection until
+  - a search: a trial at the predicted threshold, steps (doubling, from a first step sized to
+    the prediction's error: MID_STEP, MID_STEP_SAMPLED, END_STEP, INNER_STEP; 0.4 mV in the
+    confirmation session) away from it until the decision turns, then bisection until
     the two trials that straddle the turn lie within RESOLUTION (0.5 mV) at the sampler input;
     the threshold is their midpoint, within 0.25 mV, a fortieth of the trimmed offsets' 10 mV
     (0.2 mV, and 0.1 mV before that: one or two trials more a search, docs/failures/ci-time.md);
@@ -148,6 +149,33 @@ GAIN_DAC = {"sampler": 1.0, "monitor": 0.93}
 # 5 trials. A wrong k, again, costs trials only. The data sampler's line missed by 0.5 mV.
 CURVATURE = {"monitor": 1.55}
 SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (a tenth of RESOLUTION)
+# First steps of the threshold searches (V at the sampler input), each sized to how far its
+# prediction lies from the threshold. Every one is 0.9 RESOLUTION times a power of two, so that
+# the bracket that the step-out ends with halves to 0.9 RESOLUTION, not to RESOLUTION itself:
+# the input moves by a step's source change times the local gain, not exactly by the step, and
+# the earlier first steps of 2 and 1 mV halved to brackets of 0.504 to 0.507 mV, just over
+# RESOLUTION, in three of the five searches of that kind at tt and in tt sample 3 (of the sampler
+# and the monitor, 582f2eb), each costing one trial more. MID: the mid code from the idle input,
+# at a corner (the raw offsets 0.63 / 0.75 / 1.25 mV at tt / ss / ff) and in a mismatch sample
+# (12.1 mV rms and 25.6 mV worst over the 20 samples); END: codes 0 and top from the line
+# through mid (1.2 to 2.9 mV off at tt and in tt sample 3); INNER: the corner runs' anchors
+# between them (the sampler's line 0.2 to 1.0 mV off at tt, the monitor's bend within 0.93 mV
+# at tt; a first step of 0.9 mV there took 20 trials at the monitor's six inner anchors at tt
+# against 16 with 0.4 mV). Expected trials a search, for the step-out and bisection on thresholds drawn
+# normally about the prediction, a 1 % larger local gain at the input: 3.6 against 4.6 at 1 mV
+# rms for a mid code at a corner, 7.3 against 8.5 at 12 mV rms for a sample's, 4.4 against 5.1
+# at 1.5 mV rms for codes 0 and top. A wrong first step, again, costs trials only. The
+# confirmation session's searches keep 0.4 mV (its predictions lie within about 0.5 mV).
+MID_STEP = 0.9e-3
+# V: the first guess at the trimmed code's threshold from decisions of 1, above the one from
+# decisions of 0 (the search "d" starts there, not at that threshold itself): the band was
+# +1.0 mV in the sampler's tt run, +0.2 and -0.2 mV in its tt sample 3 (two searches of
+# different brackets) and +0.6 mV in the monitor's tt sample 3 (582f2eb; hysteresis_mv is the
+# negative of these). A wrong guess costs trials only.
+HYSTERESIS_GUESS = 0.6e-3
+MID_STEP_SAMPLED = 7.2e-3
+END_STEP = 1.8e-3
+INNER_STEP = 0.45e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -644,11 +672,23 @@ class Program:
         return "\n".join(head + made + self.body + [f"echo {done}", ".endc", ".end"]) + "\n"
 
 
-def common_start(program: Program, vdd: float) -> None:
-    """The source's common mode, the idle input and the gain from the source to SIP/SIN."""
+def common_start(program: Program, vdd: float, given: tuple[float, float] | None = None) -> None:
+    """The source's common mode, the idle input and the gain from the source to SIP/SIN.
+    given: (source common mode, gain) as a threshold session of the same run found them
+    (Thresholds.source): the confirmation session takes them, where its four operating
+    points found them again, and finds the idle input from one operating point at the idle
+    level (the operating point that starts an idle trial, whose input the trial reads, without
+    the trial's transient), which the caller holds against the threshold session's."""
     program.scalar("vcs", "vidle", "gain", "vh", "fails", "ntrial", "cmout", "vp", "vm")
     program.add(f"let vh = {vdd / 2:.6f}", "let vcs = 1.25", "let fails = 0", "let ntrial = 0",
                 f"alter vcode dc = {program.kind.mid}")
+    if given is not None:
+        vcs, gain = given
+        program.add(f"let vcs = {vcs:.12e}", "echo source_cm_v = $&vcs", f"let gain = {gain:.12e}",
+                    "echo ctle_dc_gain = $&gain")
+        program.pulse("0", "0", "40e-9")
+        program.add("op", "let vidle = v(sip) - v(sin)", "echo vidle = $&vidle")
+        return
     # Two operating points put the source's common mode at the ctle's own output common mode.
     for _ in range(2):
         program.pulse("0", "0", "40e-9")
@@ -661,6 +701,10 @@ def common_start(program: Program, vdd: float) -> None:
                 "if gain < 0.2", "  let fails = fails + 1", "  echo the ctle's gain is too low to drive the search", "end")
     program.level_trial("0")
     program.add("let vidle = vin", "echo vidle = $&vidle")
+    # both in full for a confirmation session (common_start given): echo prints six digits
+    program.scalar("source_cm_full", "gain_full")
+    program.add("set numdgt=12", "let source_cm_full = vcs", "let gain_full = gain", "print source_cm_full",
+                "print gain_full")
 
 
 def curved_gain(kind: Kind) -> list[str]:
@@ -677,9 +721,11 @@ def curved_guess(kind: Kind, code: int) -> str:
     return f"thr{kind.mid} + gk*{x}*(1 - {CURVATURE[kind.name]}*{x}*{x})"
 
 
-def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool = False) -> str:
+def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool = False,
+                      sampled: bool = False) -> str:
     """Session 1: the DAC's output at its bit codes (dac_codes; every code by dac_table), the
-    anchors' thresholds (Kind.anchors)."""
+    anchors' thresholds (Kind.anchors); sampled: a mismatch sample, whose mid code's search
+    starts with MID_STEP_SAMPLED (MID_STEP at a corner)."""
     p = Program(kind)
     common_start(p, vdd)
     measured = dac_codes(kind)
@@ -697,33 +743,36 @@ def threshold_program(kind: Kind, vdd: float, full: bool = True, mid_only: bool 
         p.set_code(str(code))
         if code == mid:
             # the idle trial of common_start was at this code and level
-            p.search(str(code), "vidle", first_step="2e-3", reuse=True)
+            p.search(str(code), "vidle", first_step=f"{MID_STEP_SAMPLED if sampled else MID_STEP:.3e}", reuse=True)
         elif code == 0:
-            p.search("0", f"thr{mid} + {g}*(dac0 - dac{mid})", first_step="1e-3")
+            p.search("0", f"thr{mid} + {g}*(dac0 - dac{mid})", first_step=f"{END_STEP:.3e}")
         elif code == top:
-            p.search(str(top), f"thr{mid} + (thr{mid} - thr0)/(dac{mid} - dac0)*(dac{top} - dac{mid})", first_step="1e-3")
+            p.search(str(top), f"thr{mid} + (thr{mid} - thr0)/(dac{mid} - dac0)*(dac{top} - dac{mid})",
+                     first_step=f"{END_STEP:.3e}")
         elif kind.name in CURVATURE:
             if "gk" not in p.scalars:
                 p.scalar("gk", "xa", "xb")
                 p.add(*curved_gain(kind))
-            p.search(str(code), curved_guess(kind, code))
+            p.search(str(code), curved_guess(kind, code), first_step=f"{INNER_STEP:.3e}")
         else:
-            p.search(str(code), f"thr0 + (thr{top} - thr0)/(dac{top} - dac0)*(dac{code} - dac0)")
+            p.search(str(code), f"thr0 + (thr{top} - thr0)/(dac{top} - dac0)*(dac{code} - dac0)",
+                     first_step=f"{INNER_STEP:.3e}")
     p.add("echo trials = $&ntrial", "echo failures = $&fails")
     return p.text("thresholds_done")
 
 
 def confirm_program(kind: Kind, vdd: float, final: int, before: int, pred_final: float, pred_before: float,
-                    timing: bool, thr_hint: float | None = None) -> str:
+                    timing: bool, thr_hint: float | None = None, given: tuple[float, float] | None = None) -> str:
     """Session 2: the thresholds at the code where the trim search ended and at the code
-    before it, and 8 decisions at idle at each; with timing, clock-to-QP at 5 mV and 10 uV and the aperture at the trimmed code."""
+    before it, and 8 decisions at idle at each; with timing, clock-to-QP at 5 mV and 10 uV and the aperture at the trimmed code.
+    given: the threshold session's source common mode and gain (common_start)."""
     p = Program(kind)
-    common_start(p, vdd)
+    common_start(p, vdd, given)
     for tag, code, pred in (("f", final, pred_final), ("b", before, pred_before)):
         p.set_code(str(code))
         p.search(tag, f"{pred:.6e}")
         if tag == "f":
-            p.search("d", "thrf", pre=+1)
+            p.search("d", f"thrf + {HYSTERESIS_GUESS:.3e}", pre=+1)
         p.pulse("0", "0", "40e-9")
         edges = list(range(SETTLE, SETTLE + 8))
         p.run(edges[-1], edges, 0)
@@ -814,6 +863,7 @@ class Thresholds:
     gain: float
     trials: int
     superposition: float = 0.0  # V: the DAC's top code, measured less superposed (dac_table)
+    source: tuple[float, float] | None = None  # the source's common mode (V) and the gain, in full (common_start)
 
 
 def check_log(text: str, what: str) -> None:
@@ -861,10 +911,11 @@ def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: boo
     if table_file.exists():
         table_file.unlink()
     deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n"
-                    + threshold_program(kind, corner.vdd, full, mid_only))
+                    + threshold_program(kind, corner.vdd, full, mid_only, sampled=corner.seed is not None))
     text = spice.run(deck, f"{kind.name} threshold session", "thresholds_done")
     check_log(text, f"{kind.name} threshold session")
-    names = ["vidle", "ctle_dc_gain", "trials"] + [f"thr_{c}" for c in anchors] + [f"width_{c}" for c in anchors]
+    names = ["vidle", "ctle_dc_gain", "trials", "source_cm_full", "gain_full"]
+    names += [f"thr_{c}" for c in anchors] + [f"width_{c}" for c in anchors]
     values = spice.measures(text, names, f"{kind.name} threshold session")
     for c in anchors:
         if not 0 <= values[f"width_{c}"] <= RESOLUTION * 1.0001:
@@ -877,7 +928,7 @@ def thresholds_session(corner: spice.Corner, kind: Kind, folder: Path, full: boo
         table, _ = fit_table(dac, searched, None)
     residual = fit_table(dac, searched, 3 if kind.bits == 5 else 5)[1] if full and not mid_only else 0.0
     return Thresholds(kind, values["vidle"], searched, dac, table, residual, values["ctle_dc_gain"], int(values["trials"]),
-                      superposition)
+                      superposition, (values["source_cm_full"], values["gain_full"]))
 
 
 def thresholds(corner: spice.Corner, kind: str, folder: Path) -> np.ndarray:
@@ -911,7 +962,7 @@ def confirm_session(corner: spice.Corner, found: Thresholds, final: int, before:
     deck = Path(folder) / f"{kind.name}_confirm.sp"
     deck.write_text("\n".join(fixture(corner.header, corner.netlist, kind)) + "\n"
                     + confirm_program(kind, corner.vdd, final, before, float(table[final]),
-                                      float(table[before]), timing))
+                                      float(table[before]), timing, given=found.source))
     text = spice.run(deck, f"{kind.name} confirmation session", "confirm_done")
     check_log(text, f"{kind.name} confirmation session")
     names = ["vidle", "thr_f", "thr_d", "thr_b", "width_f", "width_d", "width_b", "ones_f", "ones_b", "trials"]
@@ -947,7 +998,7 @@ def aperture(corner: spice.Corner, folder: Path, found: Thresholds | None = None
     elif not 0 <= code <= kind.top:
         raise BenchError(f"the sampler's codes are 0..{kind.top}, not {code}")
     else:
-        prediction, first_step = "vidle", "2e-3"
+        prediction, first_step = "vidle", f"{MID_STEP:.3e}"
     p = Program(kind)
     common_start(p, corner.vdd)
     p.set_code(str(code))
@@ -994,7 +1045,7 @@ def mid_aperture_session(corner: spice.Corner, folder: Path) -> MidAperture:
     p = Program(kind)
     common_start(p, corner.vdd)
     p.set_code(str(mid))
-    p.search(str(mid), "vidle", first_step="2e-3", reuse=True)
+    p.search(str(mid), "vidle", first_step=f"{MID_STEP:.3e}", reuse=True)
     p.search("f", f"thr{mid}", first_step="0.4e-3")
     values = aperture_run(corner, folder, p, "sampler mid-code aperture session", ["vidle", f"thr_{mid}", f"width_{mid}"])
     if not 0 <= values[f"width_{mid}"] <= RESOLUTION * 1.0001:
