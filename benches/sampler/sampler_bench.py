@@ -92,8 +92,9 @@ DC differential at electrical idle (vidle, the source at zero differential: the 
 offset); a
 second session searches the thresholds of the code it ends at and of the code before it
 directly, and takes 8 decisions at idle at each (after 3 periods for the DAC to settle), which
-must agree with them; its idle input must equal the first session's (the same mismatch draw).
-The walk is then made again with those two thresholds in the table; should it end elsewhere,
+must agree with them; it starts from the first session's source common mode and gain (four
+operating points less, common_start), and its idle input, from one operating point at the idle
+level, must equal the first session's (the same mismatch draw). The walk is then made again with those two thresholds in the table; should it end elsewhere,
 another second session follows (at most PASSES).
 """
 
@@ -150,32 +151,27 @@ GAIN_DAC = {"sampler": 1.0, "monitor": 0.93}
 CURVATURE = {"monitor": 1.55}
 SUPERPOSITION_LIMIT = 0.05e-3  # V: the DAC's top code, measured against its bits' sum (a tenth of RESOLUTION)
 # First steps of the threshold searches (V at the sampler input), each sized to how far its
-# prediction lies from the threshold. Every one is 0.9 RESOLUTION times a power of two, so that
-# the bracket that the step-out ends with halves to 0.9 RESOLUTION, not to RESOLUTION itself:
-# the input moves by a step's source change times the local gain, not exactly by the step, and
-# the earlier first steps of 2 and 1 mV halved to brackets of 0.504 to 0.507 mV, just over
-# RESOLUTION, in three of the five searches of that kind at tt and in tt sample 3 (of the sampler
-# and the monitor, 582f2eb), each costing one trial more. MID: the mid code from the idle input,
-# at a corner (the raw offsets 0.63 / 0.75 / 1.25 mV at tt / ss / ff) and in a mismatch sample
-# (12.1 mV rms and 25.6 mV worst over the 20 samples); END: codes 0 and top from the line
-# through mid (1.2 to 2.9 mV off at tt and in tt sample 3); INNER: the corner runs' anchors
-# between them (the sampler's line 0.2 to 1.0 mV off at tt, the monitor's bend within 0.93 mV
-# at tt; a first step of 0.9 mV there took 20 trials at the monitor's six inner anchors at tt
-# against 16 with 0.4 mV). Expected trials a search, for the step-out and bisection on thresholds drawn
-# normally about the prediction, a 1 % larger local gain at the input: 3.6 against 4.6 at 1 mV
-# rms for a mid code at a corner, 7.3 against 8.5 at 12 mV rms for a sample's, 4.4 against 5.1
-# at 1.5 mV rms for codes 0 and top. A wrong first step, again, costs trials only. The
-# confirmation session's searches keep 0.4 mV (its predictions lie within about 0.5 mV).
+# prediction lies from the threshold. MID_STEP, MID_STEP_SAMPLED and END_STEP are 0.9 RESOLUTION
+# times a power of two, so that the bracket that the step-out ends with halves to 0.9 RESOLUTION,
+# not to RESOLUTION itself: the input moves by a step's source change times the local gain, not
+# exactly by the step, and the first steps of 2 and 1 mV that stood before halved to brackets of
+# 0.504 to 0.507 mV, just over RESOLUTION, in three of the five such searches of the sampler's
+# and the monitor's tt corner runs and tt sample 3 (582f2eb), each costing a trial more.
+# MID: the mid code from the idle input, at a corner (the raw offsets 0.63 / 0.75 / 1.25 mV at
+# tt / ss / ff) and in a mismatch sample (12.1 mV rms and 25.6 mV worst over the 20 samples);
+# END: codes 0 and top from the line through mid (1.2 to 2.9 mV off at tt and in tt sample 3);
+# INNER: the corner runs' anchors between them, as before (the sampler's line 0.2 to 1.0 mV off
+# at tt, the monitor's bend within 0.93 mV there; 0.9 mV took 20 trials at the monitor's six
+# inner anchors at tt against 16 with 0.4 mV, and 0.4 mV halves to 0.4 mV, clear of RESOLUTION).
+# Expected trials a search (the step-out and bisection, thresholds drawn normally about the
+# prediction, the input's bracket 1.3 % wider than the source's): 3.6 against 4.6 at 1 mV rms
+# for a mid code at a corner, 7.3 against 8.5 at 12 mV rms for a sample's, 4.4 against 5.1 at
+# 1.5 mV rms for codes 0 and top. A wrong first step, again, costs trials only. The confirmation
+# session's searches keep 0.4 mV (their predictions lie within about 1.5 mV).
 MID_STEP = 0.9e-3
-# V: the first guess at the trimmed code's threshold from decisions of 1, above the one from
-# decisions of 0 (the search "d" starts there, not at that threshold itself): the band was
-# +1.0 mV in the sampler's tt run, +0.2 and -0.2 mV in its tt sample 3 (two searches of
-# different brackets) and +0.6 mV in the monitor's tt sample 3 (582f2eb; hysteresis_mv is the
-# negative of these). A wrong guess costs trials only.
-HYSTERESIS_GUESS = 0.6e-3
 MID_STEP_SAMPLED = 7.2e-3
 END_STEP = 1.8e-3
-INNER_STEP = 0.45e-3
+INNER_STEP = 0.4e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -772,7 +768,7 @@ def confirm_program(kind: Kind, vdd: float, final: int, before: int, pred_final:
         p.set_code(str(code))
         p.search(tag, f"{pred:.6e}")
         if tag == "f":
-            p.search("d", f"thrf + {HYSTERESIS_GUESS:.3e}", pre=+1)
+            p.search("d", "thrf", pre=+1)
         p.pulse("0", "0", "40e-9")
         edges = list(range(SETTLE, SETTLE + 8))
         p.run(edges[-1], edges, 0)
