@@ -13,7 +13,8 @@ A flow that stops, or a report that is missing or unread, exits non-zero with no
     flow/run_flow.py [--rtl DIR] [--sdc FILE] [--out DIR]
 
 --rtl and --sdc take another copy of the RTL or another SDC (a trial); NUM_CORES comes from the
-environment (the machine's cores by default).
+environment (the machine's cores by default); OMP_WAIT_POLICY is PASSIVE unless the environment
+sets it (WAIT_POLICY).
 """
 
 from __future__ import annotations
@@ -28,6 +29,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
+# The flow's OpenMP threads sleep when idle instead of spinning (unless the environment sets
+# OMP_WAIT_POLICY): bench flow runs beside the sign-off's other runs, where spinning threads take
+# cores that those runs need. Measured: docs/failures/ci-time.md, attempt 13.
+WAIT_POLICY = "PASSIVE"
 
 sys.path.insert(0, str(ROOT / "tb"))
 
@@ -104,6 +109,7 @@ def main(argv: list[str] | None = None) -> int:
 
     cores = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=cores)
+    env.setdefault("OMP_WAIT_POLICY", WAIT_POLICY)
     make_vars = ["-f", str(Path(flow_home) / "Makefile"),
                  f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
                  f"RX_RTL_DIR={source}", f"RX_SDC={sdc}"]

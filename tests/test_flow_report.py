@@ -176,3 +176,22 @@ def test_missing_rtl_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
     assert run_flow.main(["--rtl", str(tmp_path / "none"), "--out", str(tmp_path / "run")]) == 1
     assert "missing RTL" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("given, expected", [(None, "PASSIVE"), ("ACTIVE", "ACTIVE")])
+def test_the_flow_runs_with_passive_openmp_threads_unless_told(tmp_path, monkeypatch, given, expected):
+    """The stand-in flow records the OMP_WAIT_POLICY and NUM_CORES that make hands it."""
+    import run_flow
+
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    seen = tmp_path / "seen.txt"
+    (flow_home / "Makefile").write_text(f"finish:\n\t@echo $$OMP_WAIT_POLICY $$NUM_CORES > {seen}\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    monkeypatch.setenv("NUM_CORES", "3")
+    if given is None:
+        monkeypatch.delenv("OMP_WAIT_POLICY", raising=False)
+    else:
+        monkeypatch.setenv("OMP_WAIT_POLICY", given)
+    assert run_flow.main(["--out", str(tmp_path / "run")]) == 1  # no reports: no figure
+    assert seen.read_text().split() == [expected, "3"]

@@ -902,3 +902,104 @@ and the model bench with its ctle fault's rerun (129). Under 70 minutes needs ab
 that work gone without a check less: the flow on fewer threads, the front end's AC run (1.5 to
 1.7 GB) saving only the vectors it reads, and fewer operating points a mismatch trial are the
 next to measure.
+
+## Attempt 13: fewer trials a threshold search, the confirmation session's common start, KLU for the front end's AC run, the flow's threads passive
+
+This change, every figure still from a simulation of its own corner or sample, nothing shared or
+kept between benches or runs, no check, row, sample, corner, bit count or fault less:
+- The threshold searches of benches/sampler/sampler_bench.py (the sampler and monitor benches,
+  and the lane's and model's short sessions and aperture sessions) start with first steps sized
+  to how far each prediction lies from its threshold, each 0.9 RESOLUTION times a power of two
+  (MID_STEP 0.9 mV at a corner's mid code, MID_STEP_SAMPLED 7.2 mV at a mismatch sample's,
+  END_STEP 1.8 mV at codes 0 and top; 2, 2 and 1 mV before). The steps of 2 and 1 mV halved to
+  brackets of 0.504 to 0.507 mV at the input, just over RESOLUTION (0.5 mV), in three of the five
+  such searches of the sampler's and monitor's tt runs and tt sample 3, each costing a trial more;
+  and a mismatch sample's raw offsets (12.1 mV rms, 25.6 mV worst over the 20 samples) are far
+  from 2 mV. The inner anchors and the confirmation session keep 0.4 mV.
+- The confirmation session starts from the threshold session's source common mode and gain
+  (printed in full by the threshold session), where it found them again by four operating points,
+  and finds its idle input from one operating point at the idle level (the operating point that
+  starts an idle trial, without the trial's transient), which must still equal the threshold
+  session's within 1 uV, as before: four operating points and a transient fewer a bench run.
+- The front end's AC run (model/frontend.py, every AC run of the lane and model benches: one a
+  lane run, three a model run, the drift's two included) solves with KLU and saves only the six
+  vectors that its measures read; its .noise run keeps Sparse.
+- Bench flow's make runs with OMP_WAIT_POLICY=PASSIVE unless the environment sets it
+  (flow/run_flow.py WAIT_POLICY): its OpenMP threads sleep when idle instead of spinning.
+
+Tried and not kept: a first step of 0.9 mV at the monitor's inner anchors (20 trials at its six
+inner anchors at tt against 16 with 0.4 mV), and the trimmed code's search from decisions of 1
+started 0.6 mV above the threshold from decisions of 0 instead of at it (the band in these runs:
+-0.2 to 1.4 mV): in the first paired runs (below) it took 4, 4, 4 and 2 trials (sampler tt and
+sample 3, monitor tt and sample 3) against 4, 2, 6 and 4, within the runs' scatter.
+A trial's decision, seen in these runs, is not always monotonic in the level: in the monitor's
+tt sample 3 at code 127 the decision was 0 at a source differential of 246.58 mV, 1 from 246.92
+to 247.93 mV, 0 from 248.36 to 248.97 mV and 1 from 249.57 mV (a session that ran 250.79, 248.36
+and 246.58 mV in three orders gave each the same decision each time), so a search finds one of
+the turns: 184.44 mV at the input with the first steps before, 186.31 mV with those of this
+change (the scan range 185.87 against 187.75 mV, the trimmed code's own searches unchanged).
+
+Measured for this change, the whole CI not run on it. Bench runs: `/usr/bin/time -v` of
+`signoff sim -j 1 signoff/lane.toml BENCH --corner tt --samples 0` (the corner alone: without
+`--samples 0` signoff runs the 20 samples too), and of one mismatch sample, tt sample 3, as the
+bench's own command (`benches/sampler/run_sampler.py BENCH`) in the environment that signoff gives
+it (SIGNOFF_* with sample 3's header.spice and cells.spice from a signoff run, signoff's
+.spiceinit): signoff takes no `--corner tt_sample_3`, and `--samples` 2 or more. Each before
+(582f2eb, an export of it under build/) ran side by side with its after, the two at the same
+time, with the machine's other work on both (a load of about 5 to 10); schematic netlists. CPU
+is user seconds.
+
+| run | CPU before (s) | CPU after (s) | trials before / after | figures before / after |
+|---|---|---|---|---|
+| sampler, tt | 127.9 | 112.9 (-11.7 %) | 35 / 31 | raw offset 0.626 / 0.678 mV, trim code 16 / 16, trimmed 0.566 / 0.522 mV, trim span 61.62 / 61.86 mV |
+| sampler, tt sample 3 | 63.2 | 60.3 (-4.6 %) | 18 / 16 | raw 9.875 / 9.674 mV, code 18 / 18, trimmed 1.962 / 1.962 mV |
+| monitor, tt | 151.9 | 143.4 (-5.6 %) | 45 / 45 | raw 0.626 / 0.678 mV, code 64 / 64, trimmed 0.824 / 0.522 mV, scan range 195.21 / 195.19 mV, largest step 3.379 / 3.382 mV, LSB 3.1938 / 3.1944 mV |
+| monitor, tt sample 3 | 140.8 | 154.5 (+9.7 %) | 33 / 32 | raw 11.375 / 11.472 mV, code 67 / 67, trimmed 2.682 / 2.690 mV, scan range 185.87 / 187.75 mV, largest step 3.184 / 3.188 mV, LSB 3.110 / 3.128 mV |
+| the four | 483.8 | 471.1 (-2.6 %) | 131 / 124 | |
+
+The trials count the threshold session's idle trial; the confirmation session's is gone (its
+idle input equal to the threshold session's to the printed digit in each run after). In the
+monitor's sample 3 the threshold session took 18 trials in 75 s against 20 in 84 s, its
+confirmation session 12 in 80 s against 11 (its idle trial among them) in 58 s: the search at
+the code before the trimmed one took 4 trials against 2 (its prediction from the line through
+the other turn at code 127), and the machine's load moved a trial's time by about a third.
+Tolerance: searched thresholds and offsets within 0.5 mV (two brackets of 0.5 mV about the same
+turn), trim codes equal, the scan range within 0.5 mV but where a search found another turn
+(1.9 mV above), the largest step and the LSB within 0.02 mV. The same four runs alone on the
+machine before the change (load 2 to 7) took 133.6, 80.9, 132.6 and 102.7 s.
+
+The front end's AC deck alone at tt (model/frontend.py's deck of the leaves of build/xschem,
+`/usr/bin/time -v ngspice -b`, beside one other run): 38.3 CPU s and 1,726,536 kB of maximum RSS
+before, 37.2 s and 1,521,488 kB with the save alone, 18.6 s and 1,526,008 kB with the save and
+KLU; H within 9.4e-9 of the run before (relative), Z_in within 1.3e-16, the DC point's line
+equal. The memory is the expanded circuit (321,443 deck lines, 1.48 GB before the first
+operating point), not the vectors, so a front-end run still holds about 1.5 GB and ONE_RUN stays.
+Neither the model bench nor the lane bench was run whole on this change.
+
+Bench flow, NUM_CORES=3, `/usr/bin/time -v` of `signoff sim signoff/lane.toml flow`, one run
+after the other, the same code, with the machine's other work beside them: without
+OMP_WAIT_POLICY 39.7 minutes and 90.4 CPU minutes (5375 s user, 49 s system); with
+OMP_WAIT_POLICY=PASSIVE 30.9 minutes and 71.9 CPU minutes (4272 s, 43 s). The same result: 0
+router violations and 0 antenna nets, setup slack 0.155 / 0.5068 ns and hold slack 0.2868 /
+0.0665 ns at the slow / fast corner, 11,076 cells, 94,558 um2, the global route's result equal
+(its hash in the flow's log). The two runs did not have the same load: the single-threaded
+synthesis took 39.7 CPU s in the first and 26.1 in the second, the floorplan 15.4 and 10.4, so
+most of the 18.5 CPU minutes is the load's. Where the threads' share shows, by each step's CPU
+over its time: global placement 200 % and 151 % without (place_gp_skip_io, place_gp), 106 % and
+131 % with; the global route 230 % and 244 %, the detailed route 252 % and 253 % (66.5 and 53.1
+CPU minutes), so the router's threads were not spinning, and PASSIVE's own saving is that of
+placement, a few CPU minutes at most. It did not make the flow slower alone.
+
+What these cut of a whole CI run, by the figures above: the sampler and monitor benches' 164
+CPU minutes (daa6809's run) by some 3 to 6 % (5 to 10 CPU minutes), the lane's and model's
+threshold and aperture sessions a little; the front end's AC runs (21 in a CI run: 3 of the
+lanes, 9 of the models, 9 of the ctle fault's reruns) by 20 CPU s each alone, some 7 CPU minutes
+alone and more under CI's load; the flow's threads by up to the paired runs' 18.5 CPU minutes,
+most of it probably load. Some 15 to 35 CPU minutes in all: well short of the 150 sought. The
+CI's work stays about 700 CPU minutes; the whole CI has not been run on this change.
+
+Not done, with what each would give by these figures: one ngspice session a bench run where
+there are two (the trim walk in the control language, checked by the bench afterwards): its
+start, four operating points and the idle trial, about 8 s of a sampler sample's 60 to 80 s;
+the confirmation session's search at the code before the trimmed one from the transfer's bend
+at the mid code (CURVATURE) in a monitor sample, where the line through code 0 or top stands.
