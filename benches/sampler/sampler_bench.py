@@ -6,7 +6,8 @@ stage (the ctle cell, as stage 2 of the front end, biased from rx_bias), whose i
 from a source through 50 ohm a side at the common mode that a ctle stage gives at its output
 (found in the run by an operating point), so the ctle's own offset counts in a mismatch sample.
 SIP/SIN carry the slice's wire load (C_WL_SIP/SIN of rx_slice plus ctle 2's output stub of
-rx_afe, 41 fF a side) and five samplers:
+rx_afe, 41 fF a side; every wire load of the fixture is read from its level by spice.wire_load)
+and five samplers:
   - the one measured (DUT, instance xdut): the level, spice/sampler.spice (sa + sa_dac5 + div4 +
     demux4) for bench `sampler`, spice/monitor.spice (sa + sa_dac7 + div4 + demux4) for bench
     `monitor`, as fixture_level() holds it: its sa, DAC and wire loads as they are, its divider
@@ -19,8 +20,8 @@ rx_afe, 41 fF a side) and five samplers:
   - the other four, each an sa cell with its own DAC at its mid code (sa_dac5 at 16 for D0 D1
     E0 E1, sa_dac7 at 64 for the monitor), fed from its rx_bias output: they load the input
     pair with their input capacitance and kick-back. Their divider and demux are left out (they
-    load only their own QP, CK and CK4, not the shared input) and stand as 6 fF a side on their
-    QP/QN (4 fF of wire as in sampler.spice plus about 2 fF of the demux's pass-gate junctions);
+    load only their own QP, CK and CK4, not the shared input) and stand as 8 fF a side on their
+    QP/QN (sampler.spice's 6 fF of wire plus about 2 fF of the demux's pass-gate junctions);
     their TRP/TRN carry the wire loads of their level (sampler.spice's, monitor.spice's). With
     the whole four levels a run took 38 s to expand against 7 s, and a transient about
     three times as long (2.2 ns at a 5 ps step, tt: 10.2 s against about 3.4 s), beyond a
@@ -136,8 +137,18 @@ MEMORY = 1.5e-3
 IREF = 20e-6  # A into rx_bias
 R_SOURCE = 50.0  # ohm a side, the source in front of the ctle
 R_CODE = 1e3  # ohm, behind each code bit's level
-C_SIP = "41f"  # sampler input wire load a side: rx_slice C_WL_SIP (37 fF) + rx_afe C_WL_OUTP (4 fF)
-C_LOAD_Q = "6f"  # load samplers' QP/QN: 4 fF of wire + about 2 fF of the demux input's junctions
+C_JUNCTION_Q = 2e-15  # F, the demux input's pass-gate junctions on a load sampler's QP/QN
+
+
+def c_sip() -> str:
+    """The sampler input's wire load a side: rx_slice's C_WL_SIP and ctle 2's output stub in
+    rx_afe (C_WL_OUTP), read from the levels."""
+    return f"{spice.farads(spice.wire_load('rx_slice', 'SIP')) + spice.farads(spice.wire_load('rx_afe', 'OUTP')):.4g}"
+
+
+def c_load_q() -> str:
+    """A load sampler's QP/QN: sampler.spice's wire (C_WL_QP) and the demux input's junctions."""
+    return f"{spice.farads(spice.wire_load('sampler', 'QP')) + C_JUNCTION_Q:.4g}"
 # First guess of threshold / DAC output, for the search at code 0 (the tt corner runs: sampler
 # 65.3 mV of threshold against 65.0 mV of DAC output, monitor 199.7 against 215.2 mV); a wrong
 # guess costs trials, never a wrong threshold (the search steps out until the decision turns).
@@ -440,14 +451,6 @@ def _gate_load(cell: str, instance: list[str], cells: str) -> list[str]:
     return [f"* {instance[0]} ({cell}) as the gate load on {', '.join(net_of[p] for p in LOAD_PINS[cell])}", *lines]
 
 
-def wire_load(level: str, name: str) -> str:
-    """The value of the wire-load capacitor `name` in the level spice/LEVEL.spice."""
-    found = re.search(rf"(?im)^{re.escape(name)}\s+\S+\s+\S+\s+(\S+)\s*$", (ROOT / "spice" / f"{level}.spice").read_text())
-    if not found:
-        raise BenchError(f"spice/{level}.spice has no wire load {name}")
-    return found.group(1)
-
-
 def load_lines(kind: Kind) -> list[str]:
     """The four other samplers: sa and its DAC at the mid code, on their lane clocks."""
     loads = [("D0", "CKD", 5, "IB_TD0"), ("D1", "CKDB", 5, "IB_TD1"), ("E0", "CKE", 5, "IB_TE0"),
@@ -458,7 +461,7 @@ def load_lines(kind: Kind) -> list[str]:
             continue
         code = 1 << (bits - 1)
         dac = "sa_dac5" if bits == 5 else "sa_dac7"
-        trim_wire = wire_load("sampler" if bits == 5 else "monitor", "C_WL_TRP")
+        trim_wire = spice.wire_load("sampler" if bits == 5 else "monitor", "TRP")
         code_nets = []
         for k in range(bits):
             net = f"{name}_C{k}"
@@ -467,7 +470,7 @@ def load_lines(kind: Kind) -> list[str]:
             code_nets.append(net)
         lines += [f"xs{name} SIP SIN {clock} {name}_QP {name}_QN VDD 0 {name}_TRP {name}_TRN sa",
                   f"xd{name} {' '.join(code_nets)} {name}_TRP {name}_TRN {ib} VDD 0 {dac}",
-                  f"C_WL_{name}_QP {name}_QP 0 {C_LOAD_Q}", f"C_WL_{name}_QN {name}_QN 0 {C_LOAD_Q}",
+                  f"C_WL_{name}_QP {name}_QP 0 {c_load_q()}", f"C_WL_{name}_QN {name}_QN 0 {c_load_q()}",
                   f"C_WL_{name}_TRP {name}_TRP 0 {trim_wire}", f"C_WL_{name}_TRN {name}_TRN 0 {trim_wire}"]
     return lines
 
@@ -475,10 +478,10 @@ def load_lines(kind: Kind) -> list[str]:
 def clock_lines() -> list[str]:
     """Five clock sources through 50 ohm, with the wire loads of rx_slice."""
     high = PERIOD / 2 - EDGE
-    spec = [("CKD", 0, False, "10f"), ("CKDB", 0, True, "10f"), ("CKE", 250e-12, False, "10f"),
-            ("CKEB", 250e-12, True, "10f"), ("CKM", 0, False, "14f")]
+    spec = [("CKD", 0, False), ("CKDB", 0, True), ("CKE", 250e-12, False), ("CKEB", 250e-12, True), ("CKM", 0, False)]
     lines = []
-    for net, delay, inverted, wire in spec:
+    for net, delay, inverted in spec:
+        wire = spice.wire_load("rx_slice", net)
         low_v, high_v = ("{vdd}", "0") if inverted else ("0", "{vdd}")
         lines.append(f"vs{net} s{net} 0 pulse({low_v} {high_v} {T0 + delay:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})")
         lines.append(f"rs{net} s{net} {net} 50")
@@ -534,18 +537,18 @@ def fixture(header: Path, netlist: Path, kind: Kind) -> list[str]:
         "vsn sn 0 pulse(1.25 1.25 10n 100p 100p 10n 40n)",
         f"rsp sp CIP {R_SOURCE:g}", f"rsn sn CIN {R_SOURCE:g}",
         "* ctle 1's output wire into ctle 2 (rx_afe C_WL_M1P/N)",
-        "C_WL_CIP CIP 0 8f", "C_WL_CIN CIN 0 8f",
+        f"C_WL_CIP CIP 0 {spice.wire_load('rx_afe', 'M1P')}", f"C_WL_CIN CIN 0 {spice.wire_load('rx_afe', 'M1N')}",
         f"xctle CIP CIN SIP SIN IB_CTLE2 VDD 0 {stage2_cell()}",
-        f"C_WL_SIP SIP 0 {C_SIP}", f"C_WL_SIN SIN 0 {C_SIP}",
+        f"C_WL_SIP SIP 0 {c_sip()}", f"C_WL_SIN SIN 0 {c_sip()}",
         "* bias: rx_bias fed with 20 uA; outputs of blocks not in the fixture into kit nfet diodes",
         *bias_lines(netlist),
         "* bias wire loads (rx_slice)",
-        "C_WL_IB_CTLE2 IB_CTLE2 0 26f", "C_WL_IB_TD0 IB_TD0 0 32f", "C_WL_IB_TD1 IB_TD1 0 37f",
-        "C_WL_IB_TE0 IB_TE0 0 27f", "C_WL_IB_TE1 IB_TE1 0 42f", "C_WL_IB_TM IB_TM 0 22f",
+        *(f"C_WL_{net} {net} 0 {spice.wire_load('rx_slice', net)}"
+          for net in ("IB_CTLE2", "IB_TD0", "IB_TD1", "IB_TE0", "IB_TE1", "IB_TM")),
         f"* the DUT: spice/{kind.level}.spice, its divider and demux as their gate load (fixture_level)",
         f"v_dut_ib IB_DUT {ib_dut} 0",
         *dut_line(kind),
-        "vrst srst 0 0", "rrst srst RSTB 1k", "C_WL_RSTB RSTB 0 32f",
+        "vrst srst 0 0", "rrst srst RSTB 1k", f"C_WL_RSTB RSTB 0 {spice.wire_load('rx_slice', 'RSTB')}",
         "* the other samplers on the same input",
         *load_lines(kind),
         "* clocks",
