@@ -1,35 +1,31 @@
 # pi.tcl -- layout of the phase interpolator `pi` of xschem/pi.sch with its CMOS output buffer (SKY130).
 #
 # Every device comes from the kit's generators (magic::gencell, explicit parameters, nf 1), each MOS
-# and resistor in its own tap ring, DEV_GAP from its neighbour's, with a stub from the ring to VSS
-# (VDD for a pfet); one n-well covers neighbouring pfets. The wiring is
-# drawn by the procedures below, one rule for the whole block: each row of devices has a channel
-# under it (gates, a resistor's lower head, the MIM plates) and one over it (sources, drains, taps,
-# a resistor's upper head); a pin is a metal1 stub from its device to its net's metal2 track in
-# that channel (nets that do not overlap in x share a track, packed from the left); a net in more
-# than one channel has one metal3 riser through them, at the free column nearest its pins.
+# and resistor in its own tap ring, DEV_GAP from the next, with a stub from the ring to VSS (VDD for
+# a pfet). Rows of devices are placed at the coordinates below; between two rows lies one channel of
+# metal2 tracks, each track's place in its channel written in TRACKS (bottom up), each metal3 riser's
+# x written in COLRISE (per unit slice) and CORERISE (the core). A row is `up` (gates into the
+# channel under it, sources, drains and ring into the one over it) or `flip` (the cell turned
+# upside down: gates up, the rest down). Nothing is searched or packed: the script stops when a pin
+# has no track in its channel, two nets of one track come closer than SEG_GAP, or two risers or
+# straps come closer than their spacing.
 #
-# Floorplan (um, x right, y up; the bottom-left device ring at 0 0), rows bottom up:
-#
-#   +--------------------------------------------------------------------------------------+
-#   | MIMs   CDXP CGXP CGXN CDXN CCP CLP  CBG  CLN CCN CDYP CGYP CGYN CDYN  (mirrored X / Y) |
-#   | res    RFP    RGXP RGXN  RBT RLP | RLN RBB  RGYP RGYN    RFN   (segments of <= 10 um)  |
-#   | pfet   MBX TG(X) buffer P chain + MCKP   |   buffer N chain + MCKN TG(Y) MBY           |
-#   | nfet   MBX TG(X) buffer P chain + MCKP  MX1X MX1 MX2 MX2X MREF MY1X MY1 MY2 MY2X ... MBY |
-#   | ===== p-tap guard strip on VSS, full width, between the buffers and the unit row ===== |
-#   | unit   dummy | MU x3 (W 2 L 0.25), MSX, MSY of unit 16 14 .. 2 1 3 .. 15 | dummy        |
-#   | pfet   MRX   | the register of the same column (5 pfets)                  | MRY          |
-#   | nfet   MRX   | the register of the same column (5 nfets)                  | MRY          |
-#   +--------------------------------------------------------------------------------------+
-#   x 0 .. about 202 (18 columns of SLICE_PITCH); the size is printed at the end of a run.
-#
-# The 16 unit slices (register, three unit current devices, the X and Y switches) are drawn by one
-# procedure at a pitch of SLICE_PITCH; the thermometer order puts unit 1 at the centre and each
-# next unit alternately right and left of those before it, so that the centroid of every code's
-# units stays at the centre; a dummy slice of unit devices (every terminal on VSS) closes each end
-# of the unit row, so that every unit sees a neighbour on both sides. TX and TY, the X and Y
-# quadrant muxes, coupling caps and gate resistors are drawn alike, X on the left, Y mirrored on
-# the right. Every port of the pi is labelled on its metal2 track in the top cell.
+# Floorplan (um, x right, y up; the slices at SLICE_PITCH, XMID the block's axis), rows bottom up:
+#   9 mim   CDECX | CDXP CGXP CGXN CDXN CCP CLP  CBG  CLN CCN CDYP CGYP CGYN CDYN | CDECY
+#   8 res   RFP (above MO1) RGXP RGXN RLP | RBT RBB | RLN RGYP RGYN RFN
+#   7 pfet  MBX TG(X) MCKP MO4P MO3P MO2P MO1P   |   MO1N .. MCKN TG(Y) MBY          (p devices)
+#   6 nfet  MBX TG(X) MCKP MO4P .. MO1P MX1X MX1 MX2 MX2X MREF MY1X MY1 MY2 MY2X MO1N .. MBY
+#   5 pfet  registers: MP1 SP1 KIP KMP1 KSP1 (flip)            } 18 slices: MRX, MR16 MR14 .. MR2
+#   4 pfet  registers: MP2 SP2 IP KMP2 KSP2                    } MR1 MR3 .. MR15, MRY; CKR and CKRB
+#   3 nfet  registers: MN2 SN2 IN KMN2 KSN2 (flip)             } in the one channel between rows 3
+#   2 nfet  registers: MN1 SN1 KIN KMN1 KSN1                   } and 4, beside MCKP/MCKN above
+#   1 tap   p-tap guard strip on VSS, full width, between the registers and the units
+#   0 nfet  unit slices: dummy | MU x3, MSX, MSY of units 16 14 .. 2 1 3 .. 15 | dummy
+# The X side (left) is drawn, the Y side is its mirror image about XMID with X <-> Y and P <-> N
+# (MX1 mirrors MY2), pins and risers included. VDD and VSS: a rail track (two slots) in every
+# channel with rings, a VSS shield track between the clock, bias and signal groups, all the full
+# width, tied by metal3 straps STRAP_W wide at STRAPS (mirrored pairs) with a via2 at every one.
+# Sizes and the strap resistance: xschem/pi.sch's header.
 #
 # Run (from the project's root; make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pi.tcl
@@ -48,22 +44,21 @@ box 0um 0um 0um 0um
 # ---- rules (um), each after the one it meets
 set TRACK_W 0.30       ;# metal2 track: holds a 0.28 via2 (via2.1a + 2 * via2.4)
 set PITCH 0.50         ;# track pitch: 0.30 + 0.20 space (met2.2 0.14)
-set PWR_SLOTS 2        ;# VDD and VSS tracks take two slots: 0.8 um wide
 set SEG_GAP 0.60       ;# two nets on one track: their ends this far apart (met2.2, via pads)
 set RISER_W 0.40       ;# metal3 riser: met3.1 0.3, holds a 0.28 via2 with 0.025 (met3.4)
-set RISER_PITCH 0.80   ;# riser columns: 0.4 + 0.4 space (met3.2 0.3)
+set RISER_SP 0.80      ;# riser to riser, centre to centre: 0.4 + 0.4 space (met3.2 0.3)
+set STRAP_W 1.00       ;# metal3 supply strap
 set MARGIN 0.70        ;# a device's ring or well to the nearest track of its channel
 set MIM_GAP 1.50       ;# MIM plates apart: capm to the next plate's metal3 1.34 (capm.11) less the 0.2 of m3 beyond
 set MIM_MARGIN 2.20    ;# under a MIM row: capm 1.34 (capm.11) from the nearest riser end or via3 pad
-set DEV_GAP 0.50       ;# between two devices' tap rings: 0.33 of tap to tap (diff 0.27) + ring widths; wells merge
+set DEV_GAP 0.50       ;# between two devices' tap rings: 0.33 of tap to tap (diff 0.27) + ring widths
 set STUB_W 0.23        ;# metal1 stub: the width of a generated source, drain or gate strip
 set VIA1 0.26          ;# via1 with its metal (via.1a + 2 * via.4a)
 set VIA2 0.28          ;# via2 with its metal (via2.1a + 2 * via2.4)
 set VIA3 0.32          ;# via3 with its metal (via3.1 + 2 * via3.4)
-set SLICE_PITCH 11.20  ;# unit row 10.7 um of rings and gaps; registers 10.4 um
-set POWER {VDD VSS}
+set SLICE_PITCH 11.20  ;# unit row 10.7 um of rings and gaps; registers 9.9 um
+set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 
-proc um {v} { return [format "%.3fum" $v] }
 proc iu {v} { return [expr {round($v * 200)}] }   ;# internal units of 0.005 um
 proc at {x0 y0 x1 y1} { box values [iu $x0] [iu $y0] [iu $x1] [iu $y1] }
 proc rect {layer x0 y0 x1 y1} {
@@ -73,17 +68,15 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 proc sq {layer x y s} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
+proc die {msg} { puts "pi: $msg"; exit 1 }
 
 # ---- devices: {name type w l pin1 pin2 pin3}
 #   MOS (n, nl = lvt, p): pin1 source (left strip), pin2 gate, pin3 drain (right strip)
 #   resistor (rx = xhigh_po_0p35, rh = high_po_1p41): pin1 upper head, pin3 lower head
 #   mim (cap_mim_m3_1, w x l): pin1 top plate (metal4), pin3 bottom plate (metal3)
-# Each MOS and resistor has its own tap ring (VSS; an n-tap on VDD for a pfet), DEV_GAP from the next,
-# and a stub from the ring's left side to the ring's net; a group is devices side by side.
 array set MODEL {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8
                  rx sky130_fd_pr__res_xhigh_po_0p35 rh sky130_fd_pr__res_high_po_1p41 mim sky130_fd_pr__cap_mim_m3_1}
-# half sizes of a generated cell's fixed box
-proc half_w {type w l} {
+proc half_w {type w l} {    ;# half sizes of a generated cell's fixed box
     switch $type { tap { return [expr {$w / 2}] } rx { return 0.74 } rh { return 1.27 } mim { return [expr {($w + 1.86) / 2}] }
                    default { return [expr {$l / 2 + 0.715}] } }
 }
@@ -91,22 +84,16 @@ proc half_h {type w l} {
     switch $type { tap { return 0.4 } n - nl { return [expr {$w / 2 + 0.63}] } p { return [expr {$w / 2 + 0.655}] }
                    mim { return [expr {$l / 2 + 0.2}] } default { return [expr {$l / 2 + 2.645}] } }
 }
-
-set ROWS {}            ;# each {type groups}, bottom up; a group is {x0 devices}
-set DEVS {}
-set PINS {}            ;# {net channel x dy layer}: dy from its row's base; layer m1 or m3
-proc row {type groups} { global ROWS; lappend ROWS [list $type $groups] }
-
-# ---- the unit slice: register (rows 0 and 1), unit current devices and switches (row 2)
-proc reg_devs {pfx t dy dx} {
-    set n [list [list "${pfx}MN1" n 0.5 0.15 VSS $t ${pfx}_mn] [list "${pfx}MN2" n 0.5 0.15 ${pfx}_mn CKRB ${pfx}_M] \
-                 [list "${pfx}SN1" n 0.5 0.15 VSS ${pfx}_M ${pfx}_sn] [list "${pfx}SN2" n 0.5 0.15 ${pfx}_sn CKR $dy] \
-                 [list "${pfx}IN" n 0.5 0.15 VSS $dy $dx]]
-    set p [list [list "${pfx}MP1" p 1.0 0.15 VDD $t ${pfx}_mp] [list "${pfx}MP2" p 1.0 0.15 ${pfx}_mp CKR ${pfx}_M] \
-                 [list "${pfx}SP1" p 1.0 0.15 VDD ${pfx}_M ${pfx}_sp] [list "${pfx}SP2" p 1.0 0.15 ${pfx}_sp CKRB $dy] \
-                 [list "${pfx}IP" p 1.0 0.15 VDD $dy $dx]]
-    return [list $n $p]
+set ROWS {}            ;# each {type orient groups}, bottom up; a group is {x0 devices}
+proc row {type orient groups} { global ROWS; lappend ROWS [list $type $orient $groups] }
+proc gwidth {devs} {
+    set x 0
+    foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + $::DEV_GAP}] }
+    return [expr {$x - $::DEV_GAP}]
 }
+
+# ---- the unit slice: unit current devices and switches (row 0), register (rows 2..5)
+set ORDER {16 14 12 10 8 6 4 2 1 3 5 7 9 11 13 15}
 proc unit_devs {j} {
     if {$j eq "dummy"} {
         set d {}
@@ -114,47 +101,45 @@ proc unit_devs {j} {
         foreach k {x y} { lappend d [list "DS${k}_[incr ::NDUM]" n 0.7 0.15 VSS VSS VSS] }
         return $d
     }
-    return [list [list "MU${j}a" n 2 0.25 VSS IB C$j] [list "MU${j}b" n 2 0.25 VSS IB C$j] \
-                 [list "MU${j}c" n 2 0.25 VSS IB C$j] [list "MSX$j" n 0.7 0.15 C$j DX$j TX] \
-                 [list "MSY$j" n 0.7 0.15 C$j DY$j TY]]
+    return [list [list MU${j}a n 2 0.25 VSS IB C$j] [list MU${j}b n 2 0.25 VSS IB C$j] [list MU${j}c n 2 0.25 VSS IB C$j] \
+                 [list MSX$j n 0.7 0.15 C$j DX$j TX] [list MSY$j n 0.7 0.15 C$j DY$j TY]]
+}
+proc reg_rows {r t dy dx} {    ;# the register's four rows; each stack's two devices one above the other
+    set m ${r}_M; set mb ${r}_MB; set n {n 0.5 0.15}; set p {p 1.0 0.15}
+    set a [list [list ${r}MN1 {*}$n VSS $t ${r}_mn] [list ${r}SN1 {*}$n VSS $m ${r}_sn] [list ${r}KIN {*}$n VSS $m $mb] \
+                [list ${r}KMN1 {*}$n VSS $mb ${r}_kmn] [list ${r}KSN1 {*}$n VSS $dx ${r}_ksn]]
+    set b [list [list ${r}MN2 {*}$n $m CKRB ${r}_mn] [list ${r}SN2 {*}$n $dy CKR ${r}_sn] [list ${r}IN {*}$n VSS $dy $dx] \
+                [list ${r}KMN2 {*}$n $m CKR ${r}_kmn] [list ${r}KSN2 {*}$n $dy CKRB ${r}_ksn]]
+    set c [list [list ${r}MP2 {*}$p $m CKR ${r}_mp] [list ${r}SP2 {*}$p $dy CKRB ${r}_sp] [list ${r}IP {*}$p VDD $dy $dx] \
+                [list ${r}KMP2 {*}$p $m CKRB ${r}_kmp] [list ${r}KSP2 {*}$p $dy CKR ${r}_ksp]]
+    set d [list [list ${r}MP1 {*}$p VDD $t ${r}_mp] [list ${r}SP1 {*}$p VDD $m ${r}_sp] [list ${r}KIP {*}$p VDD $m $mb] \
+                [list ${r}KMP1 {*}$p VDD $mb ${r}_kmp] [list ${r}KSP1 {*}$p VDD $dx ${r}_ksp]]
+    return [list $a $b $c $d]
 }
 set NDUM 0
-set ORDER {16 14 12 10 8 6 4 2 1 3 5 7 9 11 13 15}
-set gN {}; set gP {}; set gU {}
-set col 0
-foreach j [concat X $ORDER Y] {
+set COLS [concat X $ORDER Y]
+set g {}; foreach k {0 1 2 3 4} { set G$k {} }
+for {set col 0} {$col < 18} {incr col} {
+    set j [lindex $COLS $col]
     set x [expr {$col * $SLICE_PITCH}]
     switch $j {
-        X { lassign [reg_devs MRX SELXN SXN1 SX] n p; set u [unit_devs dummy] }
-        Y { lassign [reg_devs MRY SELYN SYN1 SY] n p; set u [unit_devs dummy] }
-        default { lassign [reg_devs MR$j T$j DY$j DX$j] n p; set u [unit_devs $j] }
+        X { set rr [reg_rows MRX SELXN SXN1 SX]; set u [unit_devs dummy]; set CN($col) {SELXN MRX_M MRX_MB SX SXN1} }
+        Y { set rr [reg_rows MRY SELYN SYN1 SY]; set u [unit_devs dummy]; set CN($col) {SELYN MRY_M MRY_MB SY SYN1} }
+        default { set rr [reg_rows MR$j T$j DY$j DX$j]; set u [unit_devs $j]; set CN($col) [list T$j MR${j}_M MR${j}_MB DX$j DY$j] }
     }
-    lappend gN [list $x $n]; lappend gP [list $x $p]; lappend gU [list [expr {$x - 0.15}] $u]
-    incr col
+    lappend G0 [list [expr {$x - 0.15}] $u]
+    foreach k {1 2 3 4} { lappend G$k [list $x [lindex $rr [expr {$k - 1}]]] }
 }
-row n $gN
-row p $gP
-row n $gU
-# the unit row's upper channel in a fixed order: a free slot on each side of TX and TY, so that
-# neither has a track beside it (54 and 50 fF of wire against 60 and 55 with C between them)
-set SLOT_ORDER(5) {VSS - TX - C* - TY}
-# the registers' gate channels (0 under the nfet row, 2 under the pfet row): CKR and CKRB two
-# free slots apart, so that the two clocks, which switch against each other, do not load each
-# other's driver through a track beside them (40 fF from CKR to CKRB with the tracks adjacent)
-set SLOT_ORDER(0) {CKR - - CKRB}
-set SLOT_ORDER(2) {CKR - - CKRB}
-set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
-set GUARD [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
-row tap $GUARD     ;# a p-tap strip on VSS between the unit current devices and the rest
-proc gwidth {devs} {    ;# a group's width: its devices' boxes and the gaps after them
-    set x 0
-    foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + $::DEV_GAP}] }
-    return [expr {$x - $::DEV_GAP}]
-}
-proc place_at {d devs} { return [list [expr {$::XMID + $d - [gwidth $devs]}] $devs] }
-# The Y side is the X side's mirror image: X <-> Y with P <-> N (MX1, on ON from GXP and TX, mirrors
-# MY2, on OP from GYN and TY), the device order reversed and each MOS's source and drain strips
-# exchanged, so that every pin of the Y side lies where the X side's twin pin lies, mirrored.
+row n up $G0
+row tap up [list [list -0.5 [list [list GUARD tap [expr {17 * $SLICE_PITCH + 11.4}] 0 VSS - VSS]]]]
+row n up $G1
+row n flip $G2
+row p up $G3
+row p flip $G4
+# per slice, the risers of its five nets (T, M, MB, DX, DY), um from the slice's left edge
+set COLRISE {1.4 7.1 9.0 3.3 5.2}
+
+# ---- the core, X side; twin{} gives the Y side: X <-> Y with P <-> N, order reversed, S/D swapped
 array set TWIN {TX TY OP ON GXP GYN GXN GYP MXP MYN MXN MYP XP XN YP YN ZP ZN WP WN OUT OUTB
                 CKR CKRB SX SY SXN SYN CKI CKQB CKIB CKQ VBG VBG VDD VDD VSS VSS IB IB}
 foreach {a b} [array get TWIN] { set TWIN($b) $a }
@@ -171,16 +156,11 @@ proc twin {devs nmap} {
     }
     return $out
 }
-proc mirrored {d devs nmap} {    ;# {group at XMID - d} and its twin at XMID + d
+proc mirrored {d devs nmap} {    ;# {group at XMID - d} and its twin ending at XMID + d
     set tw [twin $devs $nmap]
-    return [list [list [expr {$::XMID - $d}] $devs] [place_at $d $tw]]
+    return [list [list [expr {$::XMID - $d}] $devs] [list [expr {$::XMID + $d - [gwidth $tw]}] $tw]]
 }
-
-# ---- the pairs, the reference, the quadrant muxes, select buffers, output buffer chains and clock
-# buffers: one row of nfets (the pairs in the middle) and one of pfets over it. A device wider than
-# 8 um is drawn as parallel parts of at most 5 um (LVS merges them), so that no row is taller than
-# the pairs.
-proc parts {d} {
+proc parts {d} {    ;# a device wider than 8 um as parallel parts of at most 5 um (LVS merges them)
     lassign $d name type w l p1 p2 p3
     if {$w <= 8} { return [list $d] }
     set n [expr {int(ceil($w / 5.0))}]
@@ -189,35 +169,27 @@ proc parts {d} {
     return $out
 }
 proc tg {t} {    ;# the X mux, t n|p
-    if {$t eq "n"} { set g0 SXN; set g1 SX } else { set g0 SX; set g1 SXN }
-    set w [expr {$t eq "n" ? 1.5 : 3.0}]
+    if {$t eq "n"} { set g0 SXN; set g1 SX; set w 1.5 } else { set g0 SX; set g1 SXN; set w 3.0 }
     return [list [list MTXP0$t $t $w 0.15 CKI $g0 MXP] [list MTXP1$t $t $w 0.15 CKIB $g1 MXP] \
                  [list MTXN0$t $t $w 0.15 CKIB $g0 MXN] [list MTXN1$t $t $w 0.15 CKI $g1 MXN]]
 }
-proc chain {t} {  ;# the P chain, t n|p: XP -> YP -> ZP -> WP -> OUT, WP -> CKR
-    set r [expr {$t eq "n" ? "VSS" : "VDD"}]
-    set f [expr {$t eq "n" ? 1 : 2}]
+proc chain {t} {  ;# the P chain from MCKP (outer) to MO1 (inner, beside the pair): XP -> YP -> ZP -> WP -> OUT, CKR
+    if {$t eq "n"} { set r VSS; set f 1 } else { set r VDD; set f 2 }
     set z [string toupper $t]
     set out {}
-    foreach d [list [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
-                    [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
-                    [list MCKP$z $t [expr {4.5*$f}] 0.15 $r WP CKR]] { lappend out {*}[parts $d] }
+    foreach d [list [list MCKP$z $t [expr {4.5*$f}] 0.15 $r WP CKR] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
+                    [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
+                    [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP]] { lappend out {*}[parts $d] }
     return $out
 }
-proc mb {t} {
-    set r [expr {$t eq "n" ? "VSS" : "VDD"}]
-    return [list [list MBX$t $t [expr {$t eq "n" ? 1.0 : 2.0}] 0.15 $r SX SXN]]
-}
+proc mb {t} { return [list [list MBX$t $t [expr {$t eq "n" ? 1.0 : 2.0}] 0.15 [expr {$t eq "n" ? "VSS" : "VDD"}] SX SXN]] }
 set pX {{MX1X nl 4 0.15 OP GXP OP} {MX1 nl 8 0.15 ON GXP TX} {MX2 nl 8 0.15 TX GXN OP} {MX2X nl 4 0.15 ON GXN ON}}
 set ref {{MREFa n 2 0.25 VSS IB IB} {MREFb n 2 0.25 IB IB VSS}}
-row n [concat [mirrored 62 [mb n] {X Y}] [mirrored 52 [tg n] {TXP TYN TXN TYP}] [mirrored 36 [chain n] {PN NN PP NP KP KN}] \
-              [mirrored 16 $pX {X1 Y2 X2 Y1}] [list [place_at [expr {[gwidth $ref] / 2}] $ref]]]
-row p [concat [mirrored 62 [mb p] {X Y}] [mirrored 52 [tg p] {TXP TYN TXN TYP}] [mirrored 36 [chain p] {PN NN PP NP KP KN}]]
-
-# ---- resistors: gate bias (RG), VBG divider (RBT, RBB), loads (RL), buffer feedback (RF); one longer
-# than 10 um is drawn as equal segments in series (LVS merges them), so that the row stays low; RF is
-# five equal 9 um resistors in parallel (m = 5 in the schematic)
-proc res {name type l top bot} {
+set CHN {PN NN PP NP KP KN}
+row n up [concat [mirrored 64 [mb n] {X Y}] [mirrored 58 [tg n] {TXP TYN TXN TYP}] [mirrored 37 [chain n] $CHN] \
+                 [mirrored 16 $pX {X1 Y2 X2 Y1}] [list [list [expr {$XMID - [gwidth $ref] / 2}] $ref]]]
+row p up [concat [mirrored 64 [mb p] {X Y}] [mirrored 58 [tg p] {TXP TYN TXN TYP}] [mirrored 37 [chain p] $CHN]]
+proc res {name type l top bot} {    ;# longer than 10 um: equal segments in series, heads alternating
     set n [expr {int(ceil($l / 10.0))}]
     set out {}; set a $top
     for {set k 1} {$k <= $n} {incr k} {
@@ -227,185 +199,175 @@ proc res {name type l top bot} {
     }
     return $out
 }
-row r [concat [mirrored 26 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 19 [res RGXN rx 27 VBG GXN] {XN YP}] \
-              [mirrored 46 [concat [res RFPa rx 9 YP XP] [res RFPb rx 9 YP XP] [res RFPc rx 9 YP XP] [res RFPd rx 9 YP XP] [res RFPe rx 9 YP XP]] {P N}] [mirrored 4.5 [res RLP rh 10 VDD OP] {P N}] \
-              [list [list [expr {$XMID - 10}] [res RBT rx 4.5 VDD VBG]] [list [expr {$XMID + 7}] [res RBB rx 12 VBG VSS]]]]
+set rf {}
+foreach k {a b c d e} { lappend rf {*}[res RFP$k rx 9 YP XP] }
+row r up [concat [mirrored 33 $rf {P N}] [mirrored 21 [res RGXP rx 27 VBG GXP] {XP YN}] [mirrored 14.5 [res RGXN rx 27 VBG GXN] {XN YP}] \
+                 [mirrored 7.5 [res RLP rh 10 VDD OP] {P N}] [list [list [expr {$XMID - 2.72}] [concat [res RBT rx 4.5 VDD VBG] [res RBB rx 12 VBG VSS]]]]]
+set mimX {{CDXP 3 GXP VSS} {CGXP 3.5 GXP MXP} {CGXN 3.5 GXN MXN} {CDXN 3 GXN VSS} {CCP 8.5 XP OP} {CLP 10 OP VSS}}
+proc mims {l} { set g {}; foreach m $l { lassign $m name s top bot; lappend g [list $name mim $s $s $top - $bot] }; return $g }
+proc mwidth {l} { set t 0; foreach m $l { set t [expr {$t + [lindex $m 1] + 1.86 + $::MIM_GAP}] }; return [expr {$t - $::MIM_GAP}] }
+set dX [expr {9.86 / 2 + $MIM_GAP + [mwidth $mimX]}]
+set mrow [concat [list [list 1.0 {{CDECX mim 30 10 VDD - VSS}}]] [mirrored $dX [mims $mimX] {X Y P N}] \
+                 [list [list [expr {$XMID - 4.93}] [mims {{CBG 8 VBG VSS}}]]] \
+                 [list [list [expr {2 * $XMID - 1.0 - 31.86}] {{CDECY mim 30 10 VDD - VSS}}]]]
+row mim up $mrow
 
-# ---- MIMs (top plate first): coupling CG, divider CD, bias CBG, loads CL, buffer coupling CC
-set mims {{CDXP 3 GXP VSS} {CGXP 3.5 GXP MXP} {CGXN 3.5 GXN MXN} {CDXN 3 GXN VSS} {CCP 8.5 XP OP} {CLP 10 OP VSS}
-          {CBG 8 VBG VSS} {CLN 10 ON VSS} {CCN 8.5 XN ON} {CDYP 3 GYP VSS} {CGYP 3.5 GYP MYP} {CGYN 3.5 GYN MYN} {CDYN 3 GYN VSS}}
-set total 0
-foreach m $mims { set total [expr {$total + [lindex $m 1] + 1.86 + $MIM_GAP}] }
-set g {}
-foreach m $mims { lassign $m name s top bot; lappend g [list $name mim $s $s $top - $bot] }
-row mim [list [list [expr {$XMID - ($total - $MIM_GAP) / 2}] $g]]
-
-# ---- pins of every device, by row: channel 2r under row r, 2r+1 over it
+# ---- pins of every device: {net channel x dy layer}, channel r under row r, r+1 over it
+set DEVS {}; set PINS {}
 set r 0
 foreach rw $ROWS {
-    lassign $rw rtype groups
+    lassign $rw rtype orient groups
+    set lo $r; set hi [expr {$r + 1}]
+    set RH($r) 0
+    set n0 [llength $PINS]
     foreach grp $groups {
         lassign $grp x devs
         foreach d $devs {
             lassign $d name type w l p1 p2 p3
             set b [expr {$type eq "p" ? "VDD" : "VSS"}]
             set hw [half_w $type $w $l]; set hh [half_h $type $w $l]
+            set RH($r) [expr {max($RH($r), 2*$hh)}]
             set cx [expr {$x + $hw}]
-            lappend DEVS [list $name $type $w $l $x $r $b]
+            lappend DEVS [list $name $type $w $l $x $r $orient]
             switch $type {
-                mim {
-                    lappend PINS [list $p1 [expr {2*$r}] [expr {$x + 0.2 + $w/2}] -1.35 m3] \
-                                 [list $p3 [expr {2*$r}] [expr {$x + $w + 1.86 - 0.3}] 0.2 m3]
-                }
-                tap {    ;# stubs every 10 um from its metal1 strip to the VSS track over it
-                    for {set t 1.0} {$t < $w} {set t [expr {$t + 10}]} {
-                        lappend PINS [list VSS [expr {2*$r+1}] [expr {$x + $t}] 0.5 m1] }
-                }
+                mim { lappend PINS [list $p1 $lo [expr {$x + 0.2 + $w/2}] -1.35 m3] [list $p3 $lo [expr {$x + $w + 1.56}] 0.2 m3] }
+                tap { for {set t 1.0} {$t < $w} {set t [expr {$t + 10}]} { lappend PINS [list VSS $hi [expr {$x + $t}] 0.4 m1] } }
                 rx - rh {
-                    lappend PINS [list $p1 [expr {2*$r+1}] $cx [expr {$hh + $l/2 + 1.5}] m1] \
-                                 [list $p3 [expr {2*$r}] $cx [expr {$hh - $l/2 - 1.5}] m1]
-                    lappend PINS [list $b [expr {2*$r+1}] $x [expr {2*$hh - 0.2}] m1]
+                    lappend PINS [list $p1 $hi $cx [expr {$hh + $l/2 + 1.5}] m1] [list $p3 $lo $cx [expr {$hh - $l/2 - 1.5}] m1] \
+                                 [list $b $hi $x [expr {2*$hh - 0.2}] m1]
                 }
                 default {
                     set sd [expr {$l/2 + 0.145}]
-                    lappend PINS [list $p1 [expr {2*$r+1}] [expr {$cx - $sd}] [expr {2*$hh - 0.6}] m1] \
-                                 [list $p3 [expr {2*$r+1}] [expr {$cx + $sd}] [expr {2*$hh - 0.6}] m1] \
-                                 [list $p2 [expr {2*$r}] $cx 0.55 m1]
-                    lappend PINS [list $b [expr {2*$r+1}] $x [expr {2*$hh - 0.2}] m1]
+                    if {$orient eq "up"} { set cs $hi; set cg $lo; set ys [expr {2*$hh - 0.6}]; set yg 0.55; set yb [expr {2*$hh - 0.2}]
+                    } else { set cs $lo; set cg $hi; set ys 0.6; set yg [expr {2*$hh - 0.55}]; set yb 0.2 }
+                    lappend PINS [list $p1 $cs [expr {$cx - $sd}] $ys m1] [list $p3 $cs [expr {$cx + $sd}] $ys m1] \
+                                 [list $p2 $cg $cx $yg m1] [list $b $cs $x $yb m1]
                 }
             }
             set x [expr {$x + 2*$hw + ($type eq "mim" ? $MIM_GAP : $DEV_GAP)}]
         }
     }
-    set RH($r) 0
-    foreach grp $groups { foreach d [lindex $grp 1] {
-        lassign $d name type w l
-        set RH($r) [expr {max($RH($r), 2*[half_h $type $w $l])}]
-    } }
+    for {set i $n0} {$i < [llength $PINS]} {incr i} { lset PINS $i [concat [lindex $PINS $i] $r] }
     incr r
 }
-set NCH [expr {2 * [llength $ROWS]}]
-
-# ---- risers: a net in more than one channel gets a metal3 column through them
+set NCH [expr {[llength $ROWS] + 1}]
+if {[info exists ::env(PI_PINS)]} { foreach p $PINS { if {[lindex $p 4] eq "m3"} { puts "M3 $p" } } }
 foreach p $PINS {
     lassign $p net ch x
-    lappend NX($net) $x
-    if {![info exists CH($net)] || [lsearch $CH($net) $ch] < 0} { lappend CH($net) $ch }
+    lappend PX($ch,$net) $x
+    if {![info exists CH($net)] || $ch ni $CH($net)} { lappend CH($net) $ch }
 }
-set M3 {}   ;# placed metal3 columns {x chlo chhi}
-foreach p $PINS { lassign $p net ch x dy layer; if {$layer eq "m3"} { lappend M3 [list $x $ch $ch] } }
-set order {}
+
+# ---- tracks, bottom up in each channel: =NET2 a supply rail two slots wide, =NET a one-slot shield,
+# both the full width; else the nets of one track (glob patterns), which must not meet
+set RS {T[0-9]* SELXN SELYN}; set DXS {DX* SX SY}; set DYS {DY* SXN1 SYN1}
+array set TRACKS [list \
+  0  [list =VSS2 IB =VSS {DX*} {DY*}] \
+  1  [list =VSS2 {C[0-9]*} =VSS TX =VSS TY =VSS] \
+  2  [list =VSS $RS {*_M} {*_MB} $DXS] \
+  3  [list =VSS2 {*_mn *_sn *_kmn *_ksn} {*_MB} {*_M} $DYS $DXS] \
+  4  [list =VSS CKR =VSS CKRB =VSS $DYS] \
+  5  [list =VDD2 {*_mp *_sp *_kmp *_ksp} {*_MB} {*_M} $DYS $DXS] \
+  6  [list $RS {*_M} {*_MB} {DX*} {SX SY} =VSS {SXN SYN} =VSS {WP WN} {ZP ZN} {YP YN} {XP XN} =VSS {GXP GYN} {GXN GYP} IB =VSS] \
+  7  [list =VSS2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} {SX SY} =VSS {CKR CKRB} {OUT OUTB} {WP WN} {ZP ZN} {YP YN} {XP XN} \
+           =VSS OP =VSS ON =VSS {TX TY} IB =VSS] \
+  8  [list =VDD2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} =VSS {CKR CKRB} {OUT OUTB} {WP WN} {ZP ZN} {YP YN} =VSS \
+           {XP XN} {OP ON} =VSS {GXP GYN} {GXN GYP} VBG {RG*_1 RBB_1} =VSS] \
+  9  [list =VSS2 =VDD2 {YP YN} {RG*_2} VBG =VSS {GXP GYN} {GXN GYP} {MXP MYN} {MXN MYP} =VSS {XP XN} {OP ON} =VSS] \
+  10 {} ]
+# risers of the core, X side (the Y twin at 2 XMID - x; VBG, IB on the axis); each slice's five at COLRISE
+array set CORERISE [list SXN 39.75 CKI 42.4 CKIB 46.0 MXP 46.8 MXN 50.0 CKR 66.8 OUT 67.6 WP 71.45 YP 69.55 XP 73.35 \
+                         ZP 75.25 GXP 84.55 GXN 91.95 OP 94.7 TX 99.6 IB 100.4 VBG 100.4]
+# supply straps, X side, mirrored: {x net top-channel}
+set STRAPS {{10.8 VSS 9} {22.0 VDD 9} {33.2 VSS 8} {44.4 VDD 8} {55.6 VSS 8} {78.0 VDD 8} {89.2 VSS 8}}
+set X0 -0.5; set X1 [expr {2 * $XMID + 0.5}]
+
+# the risers: each net in more than one channel, spanning its lowest to its highest
+for {set col 0} {$col < 18} {incr col} {
+    foreach net $CN($col) off $COLRISE { set RX($net) [expr {$col * $SLICE_PITCH + $off}] }
+}
+foreach net [array names CORERISE] {
+    set RX($net) $CORERISE($net)
+    if {$TWIN($net) ne $net} { set RX($TWIN($net)) [expr {2 * $XMID - $CORERISE($net)}] }
+}
+set RISERS {}
 foreach net [array names CH] {
-    if {[llength $CH($net)] < 2} continue
-    set xs [lsort -real $NX($net)]
-    lappend order [list $net [expr {[tcl::mathfunc::max {*}$CH($net)] - [tcl::mathfunc::min {*}$CH($net)]}] \
-                        [expr {[lindex $xs end] - [lindex $xs 0]}]]
+    if {$net in {VDD VSS} || [llength $CH($net)] < 2} continue
+    if {![info exists RX($net)]} { die "no riser for $net (channels $CH($net))" }
+    lappend RISERS [list $net $RX($net) [tcl::mathfunc::min {*}$CH($net)] [tcl::mathfunc::max {*}$CH($net)]]
 }
-set order [lsort -real -index 2 [lsort -integer -index 1 $order]]
-set order [lsort -integer -index 1 $order]
-proc free {x lo hi} {
-    global M3 RISER_PITCH
-    foreach m $M3 { lassign $m mx mlo mhi
-        if {abs($mx - $x) < $RISER_PITCH - 1e-6 && $lo <= $mhi && $mlo <= $hi} { return 0 } }
-    return 1
-}
-proc span {net} { return [list [tcl::mathfunc::min {*}$::CH($net)] [tcl::mathfunc::max {*}$::CH($net)]] }
-foreach o $order {    ;# a net and its twin of the other side take mirrored columns
-    set net [lindex $o 0]
-    if {[info exists RX($net)]} continue
-    lassign [span $net] lo hi
-    set tw [expr {[info exists TWIN($net)] && $TWIN($net) ne $net && [info exists CH($TWIN($net))]
-                  && [llength $CH($TWIN($net))] > 1 ? $TWIN($net) : ""}]
-    set xs $NX($net); set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    set c0 [expr {round($mean / $RISER_PITCH)}]
-    for {set k 0} {$k < 400} {incr k} {
-        set x [expr {($c0 + (($k % 2) ? -($k+1)/2 : $k/2)) * $RISER_PITCH}]
-        if {![free $x $lo $hi]} continue
-        if {$tw eq ""} break
-        lassign [span $tw] tlo thi
-        set xt [expr {2 * $XMID - $x}]
-        if {abs($xt - $x) >= $RISER_PITCH && [free $xt $tlo $thi]} break
+set SR {}
+foreach s $STRAPS { lassign $s x net top; lappend SR [list $net $x 0 $top] [list $net [expr {2 * $XMID - $x}] 0 $top] }
+set all [concat $RISERS $SR]
+for {set i 0} {$i < [llength $all]} {incr i} {
+    lassign [lindex $all $i] n1 x1 lo1 hi1
+    for {set j [expr {$i + 1}]} {$j < [llength $all]} {incr j} {
+        lassign [lindex $all $j] n2 x2 lo2 hi2
+        set need [expr {($n1 in {VDD VSS} ? $STRAP_W : $RISER_W) / 2 + ($n2 in {VDD VSS} ? $STRAP_W : $RISER_W) / 2 + 0.4}]
+        if {abs($x1 - $x2) < $need - 1e-6 && $lo1 <= $hi2 && $lo2 <= $hi1} { die "risers $n1 at $x1 and $n2 at $x2 too close" }
     }
-    set RX($net) $x
-    lappend M3 [list $x $lo $hi]
-    if {$tw ne ""} { set RX($tw) $xt; lappend M3 [list $xt $tlo $thi] }
 }
+foreach m $PINS { lassign $m net ch x dy layer
+    if {$layer ne "m3"} continue
+    foreach s $all { lassign $s sn sx lo hi
+        set w [expr {$sn in {VDD VSS} ? $STRAP_W : $RISER_W}]
+        if {$sn ne $net && $ch <= $hi && abs($sx - $x) < $w / 2 + $RISER_W / 2 + 0.3} { die "riser $sn at $sx meets the MIM pin $net at $x" } } }
 
-# ---- tracks: in each channel, each net's span of pins (and riser), packed from the left
+# the tracks: a net's segment spans its pins in the channel and its riser (if it passes)
 for {set ch 0} {$ch < $NCH} {incr ch} {
-    set spans {}
-    foreach p $PINS { lassign $p net c x; if {$c == $ch} { lappend SX($ch,$net) $x } }
-    foreach key [array names SX "$ch,*"] {
-        set net [lindex [split $key ,] 1]
-        set xs $SX($key)
-        if {[info exists RX($net)]} { lappend xs $RX($net) }
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    set slot 0
+    set NSLOT($ch) 0
+    foreach e $TRACKS($ch) {
+        if {[string index $e 0] eq "="} {
+            set n [expr {[string index $e end] eq "2" ? 2 : 1}]
+            set net [string range $e 1 3]
+            lappend RAILS($ch) [list $net [expr {$slot + ($n - 1) / 2.0}] $n]
+            incr slot $n
+            continue
+        }
+        set segs {}
+        foreach key [array names PX "$ch,*"] {
+            set net [lindex [split $key ,] 1]
+            set hit 0; foreach g $e { if {[string match $g $net]} { set hit 1 } }
+            if {!$hit || [info exists TRK($ch,$net)]} continue
+            set xs $PX($key)
+            if {[info exists RX($net)] && [llength $CH($net)] > 1} { lappend xs $RX($net) }
+            set TRK($ch,$net) [list $slot [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+            lappend segs [lrange $TRK($ch,$net) 1 2]
+        }
+        set segs [lsort -real -index 0 $segs]
+        for {set i 1} {$i < [llength $segs]} {incr i} {
+            if {[lindex $segs $i 0] - [lindex $segs [expr {$i-1}] 1] < $SEG_GAP - 1e-6} { die "channel $ch, track $slot: nets meet ($e)" }
+        }
+        incr slot
     }
-    set spans [lsort -real -index 1 $spans]
-    set ends {}     ;# per slot, the right end of its last segment
-    if {[info exists SLOT_ORDER($ch)]} {    ;# fixed slots first ("-" a free one)
-        set rest {}
-        foreach s $spans {
-            set hit 0
-            foreach g $SLOT_ORDER($ch) { if {[string match $g [lindex $s 0]]} { set hit 1 } }
-            if {!$hit} { lappend rest $s }
-        }
-        foreach g $SLOT_ORDER($ch) {
-            set t [llength $ends]
-            if {$g eq "-"} { lappend ends 1e9; continue }
-            set n [expr {[lsearch $POWER $g] >= 0 ? $PWR_SLOTS : 1}]
-            foreach s $spans {
-                lassign $s net x0 x1
-                if {[string match $g $net]} { set TRK($ch,$net) [list [expr {$t + ($n - 1) / 2.0}] $x0 $x1 $n] }
-            }
-            for {set u 0} {$u < $n} {incr u} { lappend ends 1e9 }
-        }
-        set spans $rest
-    }
-    set slots [llength $ends]
-    foreach s [concat [lsearch -all -inline -regexp $spans {^(VDD|VSS) }] [lsearch -all -inline -regexp -not $spans {^(VDD|VSS) }]] {
-        lassign $s net x0 x1
-        set n [expr {[lsearch $POWER $net] >= 0 ? $PWR_SLOTS : 1}]
-        for {set t 0} {$t <= $slots} {incr t} {
-            set ok 1
-            for {set u $t} {$u < $t + $n} {incr u} { if {$u < [llength $ends] && [lindex $ends $u] > $x0 - $SEG_GAP} { set ok 0 } }
-            if {$ok} break
-        }
-        for {set u $t} {$u < $t + $n} {incr u} {
-            while {[llength $ends] <= $u} { lappend ends -1e9 }
-            lset ends $u $x1
-        }
-        set slots [llength $ends]
-        set TRK($ch,$net) [list [expr {$t + ($n - 1) / 2.0}] $x0 $x1 $n]
-    }
-    set NSLOT($ch) [llength $ends]
+    set NSLOT($ch) $slot
 }
+foreach key [array names PX] {    ;# every pin and every riser's channel on a track
+    lassign [split $key ,] ch net
+    if {$net in {VDD VSS}} { if {![info exists RAILS($ch)] || [lsearch -index 0 $RAILS($ch) $net] < 0} { die "no $net rail in channel $ch" }; continue }
+    if {![info exists TRK($key)]} { die "no track for $net in channel $ch" }
+}
+foreach rs $RISERS { lassign $rs net x lo hi
+    for {set ch $lo} {$ch <= $hi} {incr ch} { if {$ch in $CH($net) && ![info exists TRK($ch,$net)]} { die "no track for $net in channel $ch" } } }
 
-# ---- heights: channel, row, channel, ... bottom up
+# ---- heights: channel 0, row 0, channel 1, ... bottom up
 set y 0
-set r 0
-foreach rw $ROWS {
-    foreach ch [list [expr {2*$r}]] {
-        set CY($ch) [expr {$y + $MARGIN}]
-        set y [expr {$y + 2*$MARGIN + $NSLOT($ch) * $PITCH}]
-    }
-    if {[lindex $rw 0] eq "mim"} { set y [expr {$y + $MIM_MARGIN - $MARGIN}] }
+for {set r 0} {$r <= [llength $ROWS]} {incr r} {
+    set CY($r) [expr {$y + $MARGIN}]
+    set y [expr {$y + 2*$MARGIN + $NSLOT($r) * $PITCH}]
+    if {$r == [llength $ROWS]} break
+    if {[lindex $ROWS $r 0] eq "mim"} { set y [expr {$y + $MIM_MARGIN - $MARGIN}] }
     set RY($r) $y
     set y [expr {$y + $RH($r)}]
-    set ch [expr {2*$r + 1}]
-    set CY($ch) [expr {$y + $MARGIN}]
-    set y [expr {$y + 2*$MARGIN + $NSLOT($ch) * $PITCH}]
-    incr r
 }
-set YTOP $y
-proc ytrack {ch net} {
-    global CY TRK PITCH
-    return [expr {$CY($ch) + ([lindex $TRK($ch,$net) 0] + 0.5) * $PITCH}]
-}
+if {[info exists ::env(PI_PINS)]} { puts "CY [lsort -stride 2 -integer [array get CY]]"; puts "RY [lsort -stride 2 -integer [array get RY]]" }
+proc yslot {ch s} { return [expr {$::CY($ch) + ($s + 0.5) * $::PITCH}] }
+proc ytrack {ch net} { return [yslot $ch [lindex $::TRK($ch,$net) 0]] }
 
 # ---- draw: devices
 foreach d $DEVS {
-    lassign $d name type w l x r b
+    lassign $d name type w l x r orient
     at $x $RY($r) $x $RY($r)
     switch $type {
         tap {    ;# p+ tap (psd), its licon row (psc), li, mcon row and a metal1 strip
@@ -422,6 +384,13 @@ foreach d $DEVS {
         rh  { magic::gencell sky130::$MODEL($type) $name w 1.41 l $l nx 1 guard 1 full_metal 1 viagl 100 }
         default { magic::gencell sky130::$MODEL($type) $name w $w l $l nf 1 m 1 topc 0 botc 1 guard 1 full_metal 1 viagl 100 }
     }
+    if {$orient eq "flip" && $type in {n nl p}} {    ;# turned upside down in place: its box stays where it was
+        select cell $name
+        set b0 [box values]
+        upsidedown
+        set b1 [box values]
+        move [expr {[lindex $b0 0] - [lindex $b1 0]}]i [expr {[lindex $b0 1] - [lindex $b1 1]}]i
+    }
     if {$type eq "mim"} {    ;# the top plate down on metal4 past the bottom plate, then via3 to metal3
         set xc [expr {$x + 0.2 + $w/2}]; set yb $RY($r)
         rect metal4 [expr {$xc - 0.5}] [expr {$yb + 0.9}] [expr {$xc + 0.5}] [expr {$yb - 1.6}]
@@ -429,12 +398,13 @@ foreach d $DEVS {
         sq metal3 $xc [expr {$yb - 1.35}] $RISER_W
     }
 }
+select clear
 # ---- n-wells over the pfet groups of each row; groups closer than NWELL_JOIN share one
 set NWELL_JOIN 2.1     ;# nwell.2a 1.27 between wells, plus the 0.265 of each beyond its rings
 set r 0
 foreach rw $ROWS {
     set spans {}
-    foreach grp [lindex $rw 1] {
+    foreach grp [lindex $rw 2] {
         lassign $grp x devs
         if {[lindex $devs 0 1] ne "p"} continue
         set y1 $RY($r)
@@ -455,18 +425,31 @@ foreach rw $ROWS {
     }
     incr r
 }
-# ---- draw: tracks, stubs, risers
+# ---- draw: rails and shields, tracks, stubs, risers, straps
+foreach ch [array names RAILS] {
+    foreach rl $RAILS($ch) { lassign $rl net s n
+        set yc [yslot $ch $s]; set h [expr {($TRACK_W + ($n - 1) * $PITCH) / 2}]
+        rect metal2 $X0 [expr {$yc - $h}] $X1 [expr {$yc + $h}]
+        set RAILY($ch,$net) [concat [expr {[info exists RAILY($ch,$net)] ? $RAILY($ch,$net) : {}}] $yc]
+    }
+}
 foreach key [array names TRK] {
     lassign [split $key ,] ch net
-    lassign $TRK($key) slot x0 x1 n
-    set yt [ytrack $ch $net]
-    rect metal2 $x0 [expr {$yt - ($TRACK_W + ($n-1)*$PITCH)/2}] $x1 [expr {$yt + ($TRACK_W + ($n-1)*$PITCH)/2}]
+    lassign $TRK($key) s x0 x1
+    set yt [yslot $ch $s]
+    rect metal2 $x0 [expr {$yt - $TRACK_W/2}] $x1 [expr {$yt + $TRACK_W/2}]
+}
+proc pin_y {ch net} {    ;# a pin's track, or for VDD/VSS its channel's rail of two slots
+    if {$net in {VDD VSS}} {
+        foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net && $w == 2} { return [yslot $ch $s] } }
+        foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net} { return [yslot $ch $s] } }
+    }
+    return [ytrack $ch $net]
 }
 foreach p $PINS {
-    lassign $p net ch x dy layer
-    set r [expr {$ch / 2}]
+    lassign $p net ch x dy layer r
+    set yt [pin_y $ch $net]
     set y0 [expr {$RY($r) + $dy}]
-    set yt [ytrack $ch $net]
     if {$layer eq "m1"} {
         rect metal1 [expr {$x - $STUB_W/2}] $y0 [expr {$x + $STUB_W/2}] $yt
         rect metal1 [expr {$x - $VIA1/2}] [expr {$yt - 0.16}] [expr {$x + $VIA1/2}] [expr {$yt + 0.16}]
@@ -476,22 +459,42 @@ foreach p $PINS {
         sq via2 $x $yt $VIA2
     }
 }
-foreach net [array names RX] {
+foreach rs $RISERS {
+    lassign $rs net x lo hi
     set ys {}
     foreach ch $CH($net) { lappend ys [ytrack $ch $net] }
-    set x $RX($net)
     rect metal3 [expr {$x - $RISER_W/2}] [expr {[tcl::mathfunc::min {*}$ys] - $RISER_W/2}] \
                 [expr {$x + $RISER_W/2}] [expr {[tcl::mathfunc::max {*}$ys] + $RISER_W/2}]
     foreach y $ys { sq via2 $x $y $VIA2 }
 }
+set NVIA 0
+foreach s $SR {    ;# a strap: metal3 from its net's lowest rail to its highest, a via2 pair at each
+    lassign $s net x lo hi
+    set ys {}
+    for {set ch $lo} {$ch <= $hi} {incr ch} {
+        if {![info exists RAILS($ch)]} continue
+        foreach rl $RAILS($ch) { lassign $rl n sl w
+            if {$n ne $net} continue
+            set y [yslot $ch $sl]; lappend ys $y
+            set h [expr {$w == 2 ? 0.34 : 0.14}]
+            rect via2 [expr {$x - 0.4}] [expr {$y - $h}] [expr {$x + 0.4}] [expr {$y + $h}]
+            incr NVIA
+        }
+    }
+    rect metal3 [expr {$x - $STRAP_W/2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.45}] [expr {$x + $STRAP_W/2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
+}
 
-# ---- ports: each on its lowest track, at the track's left end, in the top cell
+# ---- ports: each on its track in its lowest channel, at the track's left end; VDD and VSS on rails
 set PORTS {CKI CKIB CKQ CKQB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 SELXN SELYN OUT OUTB IB VDD VSS}
 set i 0
 foreach net $PORTS {
-    set ch [lindex [lsort -integer $CH($net)] 0]
-    lassign $TRK($ch,$net) slot x0 x1
-    set yt [ytrack $ch $net]
+    if {$net in {VDD VSS}} {
+        set ch [expr {$net eq "VSS" ? 0 : 5}]
+        set yt [pin_y $ch $net]; set x0 [expr {$X0 + 0.1}]
+    } else {
+        set ch [lindex [lsort -integer $CH($net)] 0]
+        set yt [ytrack $ch $net]; set x0 [lindex $TRK($ch,$net) 1]
+    }
     at [expr {$x0 + 0.05}] [expr {$yt - 0.1}] [expr {$x0 + 0.25}] [expr {$yt + 0.1}]
     label $net c metal2
     port make [incr i]
@@ -499,8 +502,8 @@ foreach net $PORTS {
 
 select top cell
 lassign [box values] bx0 by0 bx1 by1
-puts [format "pi: %d devices, %d channels, %d risers; %.1f x %.1f um" [llength $DEVS] $NCH [array size RX] \
-      [expr {($bx1 - $bx0) / 200.0}] [expr {($by1 - $by0) / 200.0}]]
+puts [format "pi: %d devices, %d channels, %d risers, %d straps with %d via2 groups; %.1f x %.1f um" [llength $DEVS] $NCH \
+      [llength $RISERS] [llength $SR] $NVIA [expr {($bx1 - $bx0) / 200.0}] [expr {($by1 - $by0) / 200.0}]]
 drc on
 drc style drc(full)
 drc check
