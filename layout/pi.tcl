@@ -104,16 +104,17 @@ proc unit_devs {j} {
     return [list [list MU${j}a n 2 0.25 VSS IB C$j] [list MU${j}b n 2 0.25 VSS IB C$j] [list MU${j}c n 2 0.25 VSS IB C$j] \
                  [list MSX$j n 0.7 0.15 C$j DX$j TX] [list MSY$j n 0.7 0.15 C$j DY$j TY]]
 }
-proc reg_rows {r t dy dx} {    ;# the register's four rows; each stack's two devices one above the other
+proc reg_rows {r t dy dx} {    ;# the register's four rows; each stack's two devices one above the other, and
+    # the devices that face each other across a channel with equal nets where their stubs meet
     set m ${r}_M; set mb ${r}_MB; set n {n 0.5 0.15}; set p {p 1.0 0.15}
     set a [list [list ${r}MN1 {*}$n VSS $t ${r}_mn] [list ${r}SN1 {*}$n VSS $m ${r}_sn] [list ${r}KIN {*}$n VSS $m $mb] \
                 [list ${r}KMN1 {*}$n VSS $mb ${r}_kmn] [list ${r}KSN1 {*}$n VSS $dx ${r}_ksn]]
     set b [list [list ${r}MN2 {*}$n $m CKRB ${r}_mn] [list ${r}SN2 {*}$n $dy CKR ${r}_sn] [list ${r}IN {*}$n VSS $dy $dx] \
                 [list ${r}KMN2 {*}$n $m CKR ${r}_kmn] [list ${r}KSN2 {*}$n $dy CKRB ${r}_ksn]]
-    set c [list [list ${r}MP2 {*}$p $m CKR ${r}_mp] [list ${r}SP2 {*}$p $dy CKRB ${r}_sp] [list ${r}IP {*}$p VDD $dy $dx] \
-                [list ${r}KMP2 {*}$p $m CKRB ${r}_kmp] [list ${r}KSP2 {*}$p $dy CKR ${r}_ksp]]
-    set d [list [list ${r}MP1 {*}$p VDD $t ${r}_mp] [list ${r}SP1 {*}$p VDD $m ${r}_sp] [list ${r}KIP {*}$p VDD $m $mb] \
-                [list ${r}KMP1 {*}$p VDD $mb ${r}_kmp] [list ${r}KSP1 {*}$p VDD $dx ${r}_ksp]]
+    set c [list [list ${r}SP2 {*}$p $dy CKRB ${r}_sp] [list ${r}MP2 {*}$p $m CKR ${r}_mp] [list ${r}IP {*}$p VDD $dy $dx] \
+                [list ${r}KSP2 {*}$p $dy CKR ${r}_ksp] [list ${r}KMP2 {*}$p $m CKRB ${r}_kmp]]
+    set d [list [list ${r}SP1 {*}$p VDD $m ${r}_sp] [list ${r}MP1 {*}$p VDD $t ${r}_mp] [list ${r}KIP {*}$p VDD $m $mb] \
+                [list ${r}KSP1 {*}$p VDD $dx ${r}_ksp] [list ${r}KMP1 {*}$p VDD $mb ${r}_kmp]]
     return [list $a $b $c $d]
 }
 set NDUM 0
@@ -207,7 +208,7 @@ set mimX {{CDXP 3 GXP VSS} {CGXP 3.5 GXP MXP} {CGXN 3.5 GXN MXN} {CDXN 3 GXN VSS
 proc mims {l} { set g {}; foreach m $l { lassign $m name s top bot; lappend g [list $name mim $s $s $top - $bot] }; return $g }
 proc mwidth {l} { set t 0; foreach m $l { set t [expr {$t + [lindex $m 1] + 1.86 + $::MIM_GAP}] }; return [expr {$t - $::MIM_GAP}] }
 set dX [expr {9.86 / 2 + $MIM_GAP + [mwidth $mimX]}]
-set mrow [concat [list [list 1.0 {{CDECX mim 30 10 VDD - VSS}}]] [mirrored $dX [mims $mimX] {X Y P N}] \
+set mrow [concat [list [list 1.0 {{CDECX mim 30 10 VDD - VSS}}]] [mirrored $dX [mims $mimX] {X Y P N N P}] \
                  [list [list [expr {$XMID - 4.93}] [mims {{CBG 8 VBG VSS}}]]] \
                  [list [list [expr {2 * $XMID - 1.0 - 31.86}] {{CDECY mim 30 10 VDD - VSS}}]]]
 row mim up $mrow
@@ -267,9 +268,9 @@ array set TRACKS [list \
   2  [list =VSS $RS {*_M} {*_MB} $DXS] \
   3  [list =VSS2 {*_mn *_sn *_kmn *_ksn} {*_MB} {*_M} $DYS $DXS] \
   4  [list =VSS CKR =VSS CKRB =VSS $DYS] \
-  5  [list =VDD2 {*_mp *_sp *_kmp *_ksp} {*_MB} {*_M} $DYS $DXS] \
+  5  [list {*_mp *_sp *_kmp *_ksp} $DXS {*_MB} {*_M} $DYS =VDD2] \
   6  [list $RS {*_M} {*_MB} {DX*} {SX SY} =VSS {SXN SYN} =VSS {WP WN} {ZP ZN} {YP YN} {XP XN} =VSS {GXP GYN} {GXN GYP} IB =VSS] \
-  7  [list =VSS2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} {SX SY} =VSS {CKR CKRB} {OUT OUTB} {WP WN} {ZP ZN} {YP YN} {XP XN} \
+  7  [list =VSS2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} {SX SY} =VSS {CKR CKRB} {OUT OUTB} {ZP ZN} {YP YN} {WP WN} {XP XN} \
            =VSS OP =VSS ON =VSS {TX TY} IB =VSS] \
   8  [list =VDD2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} =VSS {CKR CKRB} {OUT OUTB} {WP WN} {ZP ZN} {YP YN} =VSS \
            {XP XN} {OP ON} =VSS {GXP GYN} {GXN GYP} VBG {RG*_1 RBB_1} =VSS] \
@@ -343,6 +344,10 @@ for {set ch 0} {$ch < $NCH} {incr ch} {
     }
     set NSLOT($ch) $slot
 }
+proc track_of {ch net} {
+    if {$net in {VDD VSS}} { foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net} { return $s } } }
+    return [lindex $::TRK($ch,$net) 0]
+}
 foreach key [array names PX] {    ;# every pin and every riser's channel on a track
     lassign [split $key ,] ch net
     if {$net in {VDD VSS}} { if {![info exists RAILS($ch)] || [lsearch -index 0 $RAILS($ch) $net] < 0} { die "no $net rail in channel $ch" }; continue }
@@ -350,6 +355,18 @@ foreach key [array names PX] {    ;# every pin and every riser's channel on a tr
 }
 foreach rs $RISERS { lassign $rs net x lo hi
     for {set ch $lo} {$ch <= $hi} {incr ch} { if {$ch in $CH($net) && ![info exists TRK($ch,$net)]} { die "no track for $net in channel $ch" } } }
+
+foreach p $PINS {    ;# a stub from the row under a channel and one from the row over it, at one x: the lower one's track lower
+    lassign $p net ch x dy layer r
+    if {$layer ne "m1" || $r != $ch - 1} continue
+    lappend UP($ch) [list $net $x]
+}
+foreach p $PINS {
+    lassign $p net ch x dy layer r
+    if {$layer ne "m1" || $r != $ch || ![info exists UP($ch)]} continue
+    foreach u $UP($ch) { lassign $u n2 x2
+        if {$n2 ne $net && abs($x2 - $x) < 0.4 && [track_of $ch $n2] >= [track_of $ch $net]} { die "channel $ch at x $x: $n2 from under meets $net from over" } }
+}
 
 # ---- heights: channel 0, row 0, channel 1, ... bottom up
 set y 0
@@ -386,10 +403,11 @@ foreach d $DEVS {
     }
     if {$orient eq "flip" && $type in {n nl p}} {    ;# turned upside down in place: its box stays where it was
         select cell $name
-        set b0 [box values]
+        findbox
+        set y0 [lindex [box values] 1]
         upsidedown
-        set b1 [box values]
-        move [expr {[lindex $b0 0] - [lindex $b1 0]}]i [expr {[lindex $b0 1] - [lindex $b1 1]}]i
+        findbox
+        move n [expr {$y0 - [lindex [box values] 1]}]
     }
     if {$type eq "mim"} {    ;# the top plate down on metal4 past the bottom plate, then via3 to metal3
         set xc [expr {$x + 0.2 + $w/2}]; set yb $RY($r)
