@@ -88,8 +88,8 @@ set ROWS {}            ;# each {type orient groups}, bottom up; a group is {x0 d
 proc row {type orient groups} { global ROWS; lappend ROWS [list $type $orient $groups] }
 proc gwidth {devs} {
     set x 0
-    foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + $::DEV_GAP}] }
-    return [expr {$x - $::DEV_GAP}]
+    foreach d $devs { lassign $d name type w l; set x [expr {$x + 2*[half_w $type $w $l] + ($type eq "mim" ? $::MIM_GAP : $::DEV_GAP)}] }
+    return [expr {$x - ([lindex $devs end 1] eq "mim" ? $::MIM_GAP : $::DEV_GAP)}]
 }
 
 # ---- the unit slice: unit current devices and switches (row 0), register (rows 2..5)
@@ -153,7 +153,7 @@ proc twin {devs nmap} {
             set $v [expr {[info exists ::TWIN($n)] ? $::TWIN($n) : [string map $nmap $n]}]
         }
         if {$type in {n nl p}} { set t $p1; set p1 $p3; set p3 $t }
-        set out [linsert $out 0 [list [string map $nmap $name] $type $w $l $p1 $p2 $p3]]
+        set out [linsert $out 0 [list [string map $nmap $name] $type $w $l $p1 $p2 $p3 m]]
     }
     return $out
 }
@@ -215,6 +215,7 @@ row mim up $mrow
 
 # ---- pins of every device: {net channel x dy layer}, channel r under row r, r+1 over it
 set DEVS {}; set PINS {}
+proc mimx {x w dx mir} { return [expr {$mir eq "m" ? $x + $w + 1.86 - $dx : $x + $dx}] }   ;# a twin MIM is turned sideways
 set r 0
 foreach rw $ROWS {
     lassign $rw rtype orient groups
@@ -224,25 +225,26 @@ foreach rw $ROWS {
     foreach grp $groups {
         lassign $grp x devs
         foreach d $devs {
-            lassign $d name type w l p1 p2 p3
+            lassign $d name type w l p1 p2 p3 mir
             set b [expr {$type eq "p" ? "VDD" : "VSS"}]
             set hw [half_w $type $w $l]; set hh [half_h $type $w $l]
             set RH($r) [expr {max($RH($r), 2*$hh)}]
             set cx [expr {$x + $hw}]
-            lappend DEVS [list $name $type $w $l $x $r $orient]
+            lappend DEVS [list $name $type $w $l $x $r $orient $mir]
+            set xr [expr {$mir eq "m" ? $x + 2*$hw : $x}]   ;# a twin's ring stub on its right, where its X twin's is on the left
             switch $type {
-                mim { lappend PINS [list $p1 $lo [expr {$x + 0.2 + $w/2}] -1.35 m3] [list $p3 $lo [expr {$x + $w + 1.56}] 0.2 m3] }
+                mim { lappend PINS [list $p1 $lo [mimx $x $w [expr {0.2 + $w/2}] $mir] -1.35 m3] [list $p3 $lo [mimx $x $w [expr {$w + 1.56}] $mir] 0.2 m3] }
                 tap { for {set t 1.0} {$t < $w} {set t [expr {$t + 10}]} { lappend PINS [list VSS $hi [expr {$x + $t}] 0.4 m1] } }
                 rx - rh {
                     lappend PINS [list $p1 $hi $cx [expr {$hh + $l/2 + 1.5}] m1] [list $p3 $lo $cx [expr {$hh - $l/2 - 1.5}] m1] \
-                                 [list $b $hi $x [expr {2*$hh - 0.2}] m1]
+                                 [list $b $hi $xr [expr {2*$hh - 0.2}] m1]
                 }
                 default {
                     set sd [expr {$l/2 + 0.145}]
                     if {$orient eq "up"} { set cs $hi; set cg $lo; set ys [expr {2*$hh - 0.6}]; set yg 0.55; set yb [expr {2*$hh - 0.2}]
                     } else { set cs $lo; set cg $hi; set ys 0.6; set yg [expr {2*$hh - 0.55}]; set yb 0.2 }
                     lappend PINS [list $p1 $cs [expr {$cx - $sd}] $ys m1] [list $p3 $cs [expr {$cx + $sd}] $ys m1] \
-                                 [list $p2 $cg $cx $yg m1] [list $b $cs $x $yb m1]
+                                 [list $p2 $cg $cx $yg m1] [list $b $cs $xr $yb m1]
                 }
             }
             set x [expr {$x + 2*$hw + ($type eq "mim" ? $MIM_GAP : $DEV_GAP)}]
@@ -260,25 +262,25 @@ foreach p $PINS {
 }
 
 # ---- tracks, bottom up in each channel: =NET2 a supply rail two slots wide, =NET a one-slot shield,
-# both the full width; else the nets of one track (glob patterns), which must not meet
+# both the full width; - a free slot; else the nets of one track (glob patterns), which must not meet
 set RS {T[0-9]* SELXN SELYN}; set DXS {DX* SX SY}; set DYS {DY* SXN1 SYN1}
 array set TRACKS [list \
   0  [list =VSS2 IB =VSS {DX*} {DY*}] \
-  1  [list =VSS2 {C[0-9]*} =VSS TX =VSS TY =VSS] \
+  1  [list =VSS2 {C[0-9]*} - TX - TY] \
   2  [list =VSS $RS {*_M} {*_MB} $DXS] \
   3  [list =VSS2 {*_mn *_sn *_kmn *_ksn} {*_MB} {*_M} $DYS $DXS] \
-  4  [list =VSS CKR =VSS CKRB =VSS $DYS] \
+  4  [list CKR - $DYS - CKRB] \
   5  [list {*_mp *_sp *_kmp *_ksp} $DXS {*_MB} {*_M} $DYS =VDD2] \
   6  [list $RS {*_M} {*_MB} {DX*} {SX SY} =VSS {SXN SYN} =VSS {WP WN} {ZP ZN} {YP YN} {XP XN} =VSS {GXP GYN} {GXN GYP} IB =VSS] \
   7  [list =VSS2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} {SX SY} =VSS {CKR CKRB} {OUT OUTB} {ZP ZN} {YP YN} {WP WN} {XP XN} \
-           =VSS OP =VSS ON =VSS {TX TY} IB =VSS] \
+           =VSS OP =VSS ON =VSS {TX TY} - IB =VSS] \
   8  [list =VDD2 {CKI CKQB} {CKIB CKQ} {MXP MYN} {MXN MYP} =VSS {SXN SYN} =VSS {CKR CKRB} {OUT OUTB} {WP WN} {ZP ZN} {YP YN} =VSS \
            {XP XN} {OP ON} =VSS {GXP GYN} {GXN GYP} VBG {RG*_1 RBB_1} =VSS] \
   9  [list =VSS2 =VDD2 {YP YN} {RG*_2} VBG =VSS {GXP GYN} {GXN GYP} {MXP MYN} {MXN MYP} =VSS {XP XN} {OP ON} =VSS] \
   10 {} ]
 # risers of the core, X side (the Y twin at 2 XMID - x; VBG, IB on the axis); each slice's five at COLRISE
 array set CORERISE [list SXN 39.75 CKI 42.4 CKIB 46.0 MXP 46.8 MXN 50.0 CKR 66.8 OUT 67.6 WP 71.45 YP 69.55 XP 73.35 \
-                         ZP 75.25 GXP 84.55 GXN 91.95 OP 94.7 TX 99.6 IB 100.4 VBG 100.4]
+                         ZP 75.25 GXP 84.55 GXN 86.45 OP 94.7 TX 99.6 IB 100.4 VBG 100.4]
 # supply straps, X side, mirrored: {x net top-channel}
 set STRAPS {{10.8 VSS 9} {22.0 VDD 9} {33.2 VSS 8} {44.4 VDD 8} {55.6 VSS 8} {78.0 VDD 8} {89.2 VSS 8}}
 set X0 -0.5; set X1 [expr {2 * $XMID + 0.5}]
@@ -319,6 +321,7 @@ for {set ch 0} {$ch < $NCH} {incr ch} {
     set slot 0
     set NSLOT($ch) 0
     foreach e $TRACKS($ch) {
+        if {$e eq "-"} { incr slot; continue }    ;# a free slot
         if {[string index $e 0] eq "="} {
             set n [expr {[string index $e end] eq "2" ? 2 : 1}]
             set net [string range $e 1 3]
@@ -384,7 +387,7 @@ proc ytrack {ch net} { return [yslot $ch [lindex $::TRK($ch,$net) 0]] }
 
 # ---- draw: devices
 foreach d $DEVS {
-    lassign $d name type w l x r orient
+    lassign $d name type w l x r orient mir
     at $x $RY($r) $x $RY($r)
     switch $type {
         tap {    ;# p+ tap (psd), its licon row (psc), li, mcon row and a metal1 strip
@@ -401,16 +404,18 @@ foreach d $DEVS {
         rh  { magic::gencell sky130::$MODEL($type) $name w 1.41 l $l nx 1 guard 1 full_metal 1 viagl 100 }
         default { magic::gencell sky130::$MODEL($type) $name w $w l $l nf 1 m 1 topc 0 botc 1 guard 1 full_metal 1 viagl 100 }
     }
-    if {$orient eq "flip" && $type in {n nl p}} {    ;# turned upside down in place: its box stays where it was
+    if {$orient eq "flip" || $mir eq "m"} {    ;# turned upside down or sideways (a Y twin) in place
         select cell $name
         findbox
-        set y0 [lindex [box values] 1]
-        upsidedown
+        lassign [box values] x0 y0
+        if {$orient eq "flip"} { upsidedown }
+        if {$mir eq "m"} { sideways }
         findbox
+        move e [expr {$x0 - [lindex [box values] 0]}]
         move n [expr {$y0 - [lindex [box values] 1]}]
     }
     if {$type eq "mim"} {    ;# the top plate down on metal4 past the bottom plate, then via3 to metal3
-        set xc [expr {$x + 0.2 + $w/2}]; set yb $RY($r)
+        set xc [mimx $x $w [expr {0.2 + $w/2}] $mir]; set yb $RY($r)
         rect metal4 [expr {$xc - 0.5}] [expr {$yb + 0.9}] [expr {$xc + 0.5}] [expr {$yb - 1.6}]
         sq via3 $xc [expr {$yb - 1.35}] $VIA3
         sq metal3 $xc [expr {$yb - 1.35}] $RISER_W
