@@ -61,12 +61,7 @@ set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
 
 proc iu {v} { return [expr {round($v * 200)}] }   ;# internal units of 0.005 um
 proc at {x0 y0 x1 y1} { box values [iu $x0] [iu $y0] [iu $x1] [iu $y1] }
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
-    if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
+proc rect {layer x0 y0 x1 y1} { at [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]; paint $layer }
 proc sq {layer x y s} { rect $layer [expr {$x-$s/2}] [expr {$y-$s/2}] [expr {$x+$s/2}] [expr {$y+$s/2}] }
 proc die {msg} { puts "pi: $msg"; exit 1 }
 
@@ -95,10 +90,8 @@ proc gwidth {devs} {
 # ---- the unit slice: unit current devices and switches (row 0), register (rows 2..5)
 set ORDER {16 14 12 10 8 6 4 2 1 3 5 7 9 11 13 15}
 proc unit_devs {j} {
-    if {$j eq "dummy"} {
-        set d {}
-        foreach k {a b c} { lappend d [list "DU${k}_[incr ::NDUM]" n 2 0.25 VSS VSS VSS] }
-        foreach k {x y} { lappend d [list "DS${k}_[incr ::NDUM]" n 0.7 0.15 VSS VSS VSS] }
+    if {$j eq "dummy"} {    ;# every terminal on VSS
+        set d {}; foreach k {a b c x y} { lappend d [list "D${k}_[incr ::NDUM]" n [expr {$k in {x y} ? 0.7 : 2}] [expr {$k in {x y} ? 0.15 : 0.25}] VSS VSS VSS] }
         return $d
     }
     return [list [list MU${j}a n 2 0.25 VSS IB C$j] [list MU${j}b n 2 0.25 VSS IB C$j] [list MU${j}c n 2 0.25 VSS IB C$j] \
@@ -119,7 +112,7 @@ proc reg_rows {r t dy dx} {    ;# the register's four rows; each stack's two dev
 }
 set NDUM 0
 set COLS [concat X $ORDER Y]
-set g {}; foreach k {0 1 2 3 4} { set G$k {} }
+foreach k {0 1 2 3 4} { set G$k {} }
 for {set col 0} {$col < 18} {incr col} {
     set j [lindex $COLS $col]
     set x [expr {$col * $SLICE_PITCH}]
@@ -148,10 +141,7 @@ proc twin {devs nmap} {
     set out {}
     foreach d $devs {
         lassign $d name type w l p1 p2 p3
-        foreach v {p1 p2 p3} {
-            set n [set $v]
-            set $v [expr {[info exists ::TWIN($n)] ? $::TWIN($n) : [string map $nmap $n]}]
-        }
+        foreach v {p1 p2 p3} { set n [set $v]; set $v [expr {[info exists ::TWIN($n)] ? $::TWIN($n) : [string map $nmap $n]}] }
         if {$type in {n nl p}} { set t $p1; set p1 $p3; set p3 $t }
         set out [linsert $out 0 [list [string map $nmap $name] $type $w $l $p1 $p2 $p3 m]]
     }
@@ -164,8 +154,7 @@ proc mirrored {d devs nmap} {    ;# {group at XMID - d} and its twin ending at X
 proc parts {d} {    ;# a device wider than 8 um as parallel parts of at most 5 um (LVS merges them)
     lassign $d name type w l p1 p2 p3
     if {$w <= 8} { return [list $d] }
-    set n [expr {int(ceil($w / 5.0))}]
-    set out {}
+    set n [expr {int(ceil($w / 5.0))}]; set out {}
     for {set k 1} {$k <= $n} {incr k} { lappend out [list $name$k $type [expr {double($w) / $n}] $l $p1 $p2 $p3] }
     return $out
 }
@@ -176,8 +165,7 @@ proc tg {t} {    ;# the X mux, t n|p
 }
 proc chain {t} {  ;# the P chain from MCKP (outer) to MO1 (inner, beside the pair): XP -> YP -> ZP -> WP -> OUT, CKR
     if {$t eq "n"} { set r VSS; set f 1 } else { set r VDD; set f 2 }
-    set z [string toupper $t]
-    set out {}
+    set z [string toupper $t]; set out {}
     foreach d [list [list MCKP$z $t [expr {4.5*$f}] 0.15 $r WP CKR] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
                     [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
                     [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP]] { lappend out {*}[parts $d] }
@@ -191,12 +179,10 @@ row n up [concat [mirrored 64 [mb n] {X Y}] [mirrored 58 [tg n] {TXP TYN TXN TYP
                  [mirrored 16 $pX {X1 Y2 X2 Y1}] [list [list [expr {$XMID - [gwidth $ref] / 2}] $ref]]]
 row p up [concat [mirrored 64 [mb p] {X Y}] [mirrored 58 [tg p] {TXP TYN TXN TYP}] [mirrored 37 [chain p] $CHN]]
 proc res {name type l top bot} {    ;# longer than 10 um: equal segments in series, heads alternating
-    set n [expr {int(ceil($l / 10.0))}]
-    set out {}; set a $top
+    set n [expr {int(ceil($l / 10.0))}]; set out {}; set a $top
     for {set k 1} {$k <= $n} {incr k} {
-        set b [expr {$k == $n ? $bot : "${name}_$k"}]
-        lappend out [expr {$k % 2 ? [list $name$k $type 0 [expr {double($l) / $n}] $a - $b] : [list $name$k $type 0 [expr {double($l) / $n}] $b - $a]}]
-        set a $b
+        set b [expr {$k == $n ? $bot : "${name}_$k"}]; set s [expr {double($l) / $n}]
+        lappend out [expr {$k % 2 ? [list $name$k $type 0 $s $a - $b] : [list $name$k $type 0 $s $b - $a]}]; set a $b
     }
     return $out
 }
@@ -219,9 +205,7 @@ proc mimx {x w dx mir} { return [expr {$mir eq "m" ? $x + $w + 1.86 - $dx : $x +
 set r 0
 foreach rw $ROWS {
     lassign $rw rtype orient groups
-    set lo $r; set hi [expr {$r + 1}]
-    set RH($r) 0
-    set n0 [llength $PINS]
+    set lo $r; set hi [expr {$r + 1}]; set RH($r) 0; set n0 [llength $PINS]
     foreach grp $groups {
         lassign $grp x devs
         foreach d $devs {
@@ -235,10 +219,8 @@ foreach rw $ROWS {
             switch $type {
                 mim { lappend PINS [list $p1 $lo [mimx $x $w [expr {0.2 + $w/2}] $mir] -1.35 m3] [list $p3 $lo [mimx $x $w [expr {$w + 1.56}] $mir] 0.2 m3] }
                 tap { for {set t 1.0} {$t < $w} {set t [expr {$t + 10}]} { lappend PINS [list VSS $hi [expr {$x + $t}] 0.4 m1] } }
-                rx - rh {
-                    lappend PINS [list $p1 $hi $cx [expr {$hh + $l/2 + 1.5}] m1] [list $p3 $lo $cx [expr {$hh - $l/2 - 1.5}] m1] \
-                                 [list $b $hi $xr [expr {2*$hh - 0.2}] m1]
-                }
+                rx - rh { lappend PINS [list $p1 $hi $cx [expr {$hh + $l/2 + 1.5}] m1] [list $p3 $lo $cx [expr {$hh - $l/2 - 1.5}] m1] \
+                                       [list $b $hi $xr [expr {2*$hh - 0.2}] m1] }
                 default {
                     set sd [expr {$l/2 + 0.145}]
                     if {$orient eq "up"} { set cs $hi; set cg $lo; set ys [expr {2*$hh - 0.6}]; set yg 0.55; set yb [expr {2*$hh - 0.2}]
@@ -254,12 +236,7 @@ foreach rw $ROWS {
     incr r
 }
 set NCH [expr {[llength $ROWS] + 1}]
-if {[info exists ::env(PI_PINS)]} { foreach p $PINS { if {[lindex $p 4] eq "m3"} { puts "M3 $p" } } }
-foreach p $PINS {
-    lassign $p net ch x
-    lappend PX($ch,$net) $x
-    if {![info exists CH($net)] || $ch ni $CH($net)} { lappend CH($net) $ch }
-}
+foreach p $PINS { lassign $p net ch x; lappend PX($ch,$net) $x; if {![info exists CH($net)] || $ch ni $CH($net)} { lappend CH($net) $ch } }
 
 # ---- tracks, bottom up in each channel: =NET2 a supply rail two slots wide, =NET a one-slot shield,
 # both the full width; - a free slot; else the nets of one track (glob patterns), which must not meet
@@ -286,13 +263,8 @@ set STRAPS {{10.8 VSS 9} {22.0 VDD 9} {33.2 VSS 8} {44.4 VDD 8} {55.6 VSS 8} {78
 set X0 -0.5; set X1 [expr {2 * $XMID + 0.5}]
 
 # the risers: each net in more than one channel, spanning its lowest to its highest
-for {set col 0} {$col < 18} {incr col} {
-    foreach net $CN($col) off $COLRISE { set RX($net) [expr {$col * $SLICE_PITCH + $off}] }
-}
-foreach net [array names CORERISE] {
-    set RX($net) $CORERISE($net)
-    if {$TWIN($net) ne $net} { set RX($TWIN($net)) [expr {2 * $XMID - $CORERISE($net)}] }
-}
+for {set col 0} {$col < 18} {incr col} { foreach net $CN($col) off $COLRISE { set RX($net) [expr {$col * $SLICE_PITCH + $off}] } }
+foreach net [array names CORERISE] { set RX($net) $CORERISE($net); set RX($TWIN($net)) [expr {2 * $XMID - $CORERISE($net)}] }
 set RISERS {}
 foreach net [array names CH] {
     if {$net in {VDD VSS} || [llength $CH($net)] < 2} continue
@@ -301,33 +273,23 @@ foreach net [array names CH] {
 }
 set SR {}
 foreach s $STRAPS { lassign $s x net top; lappend SR [list $net $x 0 $top] [list $net [expr {2 * $XMID - $x}] 0 $top] }
-set all [concat $RISERS $SR]
-for {set i 0} {$i < [llength $all]} {incr i} {
-    lassign [lindex $all $i] n1 x1 lo1 hi1
-    for {set j [expr {$i + 1}]} {$j < [llength $all]} {incr j} {
-        lassign [lindex $all $j] n2 x2 lo2 hi2
-        set need [expr {($n1 in {VDD VSS} ? $STRAP_W : $RISER_W) / 2 + ($n2 in {VDD VSS} ? $STRAP_W : $RISER_W) / 2 + 0.4}]
-        if {abs($x1 - $x2) < $need - 1e-6 && $lo1 <= $hi2 && $lo2 <= $hi1} { die "risers $n1 at $x1 and $n2 at $x2 too close" }
-    }
-}
-foreach m $PINS { lassign $m net ch x dy layer
-    if {$layer ne "m3"} continue
+set all [concat $RISERS $SR]; set k 0
+proc hw3 {net} { return [expr {($net in {VDD VSS} ? $::STRAP_W : $::RISER_W) / 2}] }   ;# half the metal3 width of a riser or strap
+foreach s1 $all { lassign $s1 n1 x1 lo1 hi1
+    foreach s2 [lrange $all [incr k] end] { lassign $s2 n2 x2 lo2 hi2
+        if {abs($x1 - $x2) < [hw3 $n1] + [hw3 $n2] + 0.4 - 1e-6 && $lo1 <= $hi2 && $lo2 <= $hi1} { die "risers $n1 at $x1 and $n2 at $x2 too close" } } }
+foreach m [lsearch -all -inline -index 4 $PINS m3] { lassign $m net ch x
     foreach s $all { lassign $s sn sx lo hi
-        set w [expr {$sn in {VDD VSS} ? $STRAP_W : $RISER_W}]
-        if {$sn ne $net && $ch <= $hi && abs($sx - $x) < $w / 2 + $RISER_W / 2 + 0.3} { die "riser $sn at $sx meets the MIM pin $net at $x" } } }
+        if {$sn ne $net && $ch <= $hi && abs($sx - $x) < [hw3 $sn] + $RISER_W / 2 + 0.3} { die "riser $sn at $sx meets the MIM pin $net at $x" } } }
 
 # the tracks: a net's segment spans its pins in the channel and its riser (if it passes)
 for {set ch 0} {$ch < $NCH} {incr ch} {
     set slot 0
-    set NSLOT($ch) 0
     foreach e $TRACKS($ch) {
         if {$e eq "-"} { incr slot; continue }    ;# a free slot
         if {[string index $e 0] eq "="} {
             set n [expr {[string index $e end] eq "2" ? 2 : 1}]
-            set net [string range $e 1 3]
-            lappend RAILS($ch) [list $net [expr {$slot + ($n - 1) / 2.0}] $n]
-            incr slot $n
-            continue
+            lappend RAILS($ch) [list [string range $e 1 3] [expr {$slot + ($n - 1) / 2.0}] $n]; incr slot $n; continue
         }
         set segs {}
         foreach key [array names PX "$ch,*"] {
@@ -339,31 +301,24 @@ for {set ch 0} {$ch < $NCH} {incr ch} {
             set TRK($ch,$net) [list $slot [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
             lappend segs [lrange $TRK($ch,$net) 1 2]
         }
-        set segs [lsort -real -index 0 $segs]
-        for {set i 1} {$i < [llength $segs]} {incr i} {
+        set segs [lsort -real -index 0 $segs]; for {set i 1} {$i < [llength $segs]} {incr i} {
             if {[lindex $segs $i 0] - [lindex $segs [expr {$i-1}] 1] < $SEG_GAP - 1e-6} { die "channel $ch, track $slot: nets meet ($e)" }
         }
         incr slot
     }
     set NSLOT($ch) $slot
 }
-proc track_of {ch net} {
-    if {$net in {VDD VSS}} { foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net} { return $s } } }
+proc track_of {ch net} {    ;# a net's slot in a channel; VDD and VSS: their rail of two slots, else the first
+    if {$net in {VDD VSS}} { foreach w {2 1} { foreach rl $::RAILS($ch) { lassign $rl n s ww; if {$n eq $net && $ww == $w} { return $s } } } }
     return [lindex $::TRK($ch,$net) 0]
 }
 foreach key [array names PX] {    ;# every pin and every riser's channel on a track
     lassign [split $key ,] ch net
-    if {$net in {VDD VSS}} { if {![info exists RAILS($ch)] || [lsearch -index 0 $RAILS($ch) $net] < 0} { die "no $net rail in channel $ch" }; continue }
-    if {![info exists TRK($key)]} { die "no track for $net in channel $ch" }
+    if {$net in {VDD VSS} ? ![info exists RAILS($ch)] || [lsearch -index 0 $RAILS($ch) $net] < 0 : ![info exists TRK($key)]} { die "no track for $net in channel $ch" }
 }
-foreach rs $RISERS { lassign $rs net x lo hi
-    for {set ch $lo} {$ch <= $hi} {incr ch} { if {$ch in $CH($net) && ![info exists TRK($ch,$net)]} { die "no track for $net in channel $ch" } } }
 
 foreach p $PINS {    ;# a stub from the row under a channel and one from the row over it, at one x: the lower one's track lower
-    lassign $p net ch x dy layer r
-    if {$layer ne "m1" || $r != $ch - 1} continue
-    lappend UP($ch) [list $net $x]
-}
+    lassign $p net ch x dy layer r; if {$layer eq "m1" && $r == $ch - 1} { lappend UP($ch) [list $net $x] } }
 foreach p $PINS {
     lassign $p net ch x dy layer r
     if {$layer ne "m1" || $r != $ch || ![info exists UP($ch)]} continue
@@ -374,14 +329,11 @@ foreach p $PINS {
 # ---- heights: channel 0, row 0, channel 1, ... bottom up
 set y 0
 for {set r 0} {$r <= [llength $ROWS]} {incr r} {
-    set CY($r) [expr {$y + $MARGIN}]
-    set y [expr {$y + 2*$MARGIN + $NSLOT($r) * $PITCH}]
+    set CY($r) [expr {$y + $MARGIN}]; set y [expr {$y + 2*$MARGIN + $NSLOT($r) * $PITCH}]
     if {$r == [llength $ROWS]} break
     if {[lindex $ROWS $r 0] eq "mim"} { set y [expr {$y + $MIM_MARGIN - $MARGIN}] }
-    set RY($r) $y
-    set y [expr {$y + $RH($r)}]
+    set RY($r) $y; set y [expr {$y + $RH($r)}]
 }
-if {[info exists ::env(PI_PINS)]} { puts "CY [lsort -stride 2 -integer [array get CY]]"; puts "RY [lsort -stride 2 -integer [array get RY]]" }
 proc yslot {ch s} { return [expr {$::CY($ch) + ($s + 0.5) * $::PITCH}] }
 proc ytrack {ch net} { return [yslot $ch [lindex $::TRK($ch,$net) 0]] }
 
@@ -390,29 +342,20 @@ foreach d $DEVS {
     lassign $d name type w l x r orient mir
     at $x $RY($r) $x $RY($r)
     switch $type {
-        tap {    ;# p+ tap (psd), its licon row (psc), li, mcon row and a metal1 strip
-            set x1 [expr {$x + $w}]; set y $RY($r)
-            rect psd $x [expr {$y + 0.1}] $x1 [expr {$y + 0.7}]
-            rect psc [expr {$x + 0.2}] [expr {$y + 0.315}] [expr {$x1 - 0.2}] [expr {$y + 0.485}]
-            rect li [expr {$x + 0.1}] [expr {$y + 0.25}] [expr {$x1 - 0.1}] [expr {$y + 0.55}]
-            rect viali [expr {$x + 0.3}] [expr {$y + 0.315}] [expr {$x1 - 0.3}] [expr {$y + 0.485}]
-            rect metal1 [expr {$x + 0.1}] [expr {$y + 0.2}] [expr {$x1 - 0.1}] [expr {$y + 0.6}]
+        tap {    ;# p+ tap (psd), its licon row (psc), li, mcon row and a metal1 strip: {layer inset y0 y1}
+            foreach {ly in a b} {psd 0 0.1 0.7 psc 0.2 0.315 0.485 li 0.1 0.25 0.55 viali 0.3 0.315 0.485 metal1 0.1 0.2 0.6} {
+                rect $ly [expr {$x + $in}] [expr {$RY($r) + $a}] [expr {$x + $w - $in}] [expr {$RY($r) + $b}] }
             continue
         }
         mim { magic::gencell sky130::$MODEL($type) $name w $w l $l nx 1 ny 1 }
-        rx  { magic::gencell sky130::$MODEL($type) $name w 0.35 l $l nx 1 guard 1 full_metal 1 viagl 100 }
-        rh  { magic::gencell sky130::$MODEL($type) $name w 1.41 l $l nx 1 guard 1 full_metal 1 viagl 100 }
+        rx - rh { magic::gencell sky130::$MODEL($type) $name w [expr {$type eq "rx" ? 0.35 : 1.41}] l $l nx 1 guard 1 full_metal 1 viagl 100 }
         default { magic::gencell sky130::$MODEL($type) $name w $w l $l nf 1 m 1 topc 0 botc 1 guard 1 full_metal 1 viagl 100 }
     }
     if {$orient eq "flip" || $mir eq "m"} {    ;# turned upside down or sideways (a Y twin) in place
-        select cell $name
-        findbox
-        lassign [box values] x0 y0
+        select cell $name; findbox; lassign [box values] x0 y0
         if {$orient eq "flip"} { upsidedown }
         if {$mir eq "m"} { sideways }
-        findbox
-        move e [expr {$x0 - [lindex [box values] 0]}]
-        move n [expr {$y0 - [lindex [box values] 1]}]
+        findbox; move e [expr {$x0 - [lindex [box values] 0]}]; move n [expr {$y0 - [lindex [box values] 1]}]
     }
     if {$type eq "mim"} {    ;# the top plate down on metal4 past the bottom plate, then via3 to metal3
         set xc [mimx $x $w [expr {0.2 + $w/2}] $mir]; set yb $RY($r)
@@ -435,44 +378,24 @@ foreach rw $ROWS {
         lappend spans [list $x [expr {$x + [gwidth $devs]}] $y1]
     }
     set merged {}
-    foreach sp [lsort -real -index 0 $spans] {
-        lassign $sp a b y1
-        if {[llength $merged] && $a - [lindex $merged end 1] < $NWELL_JOIN} {
-            lassign [lindex $merged end] ma mb my
-            lset merged end [list $ma [expr {max($mb, $b)}] [expr {max($my, $y1)}]]
-        } else { lappend merged $sp }
-    }
-    foreach sp $merged {
-        lassign $sp a b y1
-        rect nwell [expr {$a - 0.265}] [expr {$RY($r) - 0.265}] [expr {$b + 0.265}] [expr {$y1 + 0.265}]
-    }
+    foreach sp [lsort -real -index 0 $spans] { lassign $sp a b y1
+        if {[llength $merged] && $a - [lindex $merged end 1] < $NWELL_JOIN} { lassign [lindex $merged end] ma mb my
+            lset merged end [list $ma [expr {max($mb, $b)}] [expr {max($my, $y1)}]] } else { lappend merged $sp } }
+    foreach sp $merged { lassign $sp a b y1; rect nwell [expr {$a - 0.265}] [expr {$RY($r) - 0.265}] [expr {$b + 0.265}] [expr {$y1 + 0.265}] }
     incr r
 }
 # ---- draw: rails and shields, tracks, stubs, risers, straps
 foreach ch [array names RAILS] {
     foreach rl $RAILS($ch) { lassign $rl net s n
         set yc [yslot $ch $s]; set h [expr {($TRACK_W + ($n - 1) * $PITCH) / 2}]
-        rect metal2 $X0 [expr {$yc - $h}] $X1 [expr {$yc + $h}]
-        set RAILY($ch,$net) [concat [expr {[info exists RAILY($ch,$net)] ? $RAILY($ch,$net) : {}}] $yc]
-    }
+        rect metal2 $X0 [expr {$yc - $h}] $X1 [expr {$yc + $h}] }
 }
-foreach key [array names TRK] {
-    lassign [split $key ,] ch net
-    lassign $TRK($key) s x0 x1
-    set yt [yslot $ch $s]
-    rect metal2 $x0 [expr {$yt - $TRACK_W/2}] $x1 [expr {$yt + $TRACK_W/2}]
-}
-proc pin_y {ch net} {    ;# a pin's track, or for VDD/VSS its channel's rail of two slots
-    if {$net in {VDD VSS}} {
-        foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net && $w == 2} { return [yslot $ch $s] } }
-        foreach rl $::RAILS($ch) { lassign $rl n s w; if {$n eq $net} { return [yslot $ch $s] } }
-    }
-    return [ytrack $ch $net]
-}
+foreach key [array names TRK] { lassign [split $key ,] ch net; lassign $TRK($key) s x0 x1
+    rect metal2 $x0 [expr {[yslot $ch $s] - $TRACK_W/2}] $x1 [expr {[yslot $ch $s] + $TRACK_W/2}] }
+proc pin_y {ch net} { return [yslot $ch [track_of $ch $net]] }
 foreach p $PINS {
     lassign $p net ch x dy layer r
-    set yt [pin_y $ch $net]
-    set y0 [expr {$RY($r) + $dy}]
+    set yt [pin_y $ch $net]; set y0 [expr {$RY($r) + $dy}]
     if {$layer eq "m1"} {
         rect metal1 [expr {$x - $STUB_W/2}] $y0 [expr {$x + $STUB_W/2}] $yt
         rect metal1 [expr {$x - $VIA1/2}] [expr {$yt - 0.16}] [expr {$x + $VIA1/2}] [expr {$yt + 0.16}]
@@ -483,8 +406,7 @@ foreach p $PINS {
     }
 }
 foreach rs $RISERS {
-    lassign $rs net x lo hi
-    set ys {}
+    lassign $rs net x lo hi; set ys {}
     foreach ch $CH($net) { lappend ys [ytrack $ch $net] }
     rect metal3 [expr {$x - $RISER_W/2}] [expr {[tcl::mathfunc::min {*}$ys] - $RISER_W/2}] \
                 [expr {$x + $RISER_W/2}] [expr {[tcl::mathfunc::max {*}$ys] + $RISER_W/2}]
@@ -492,18 +414,13 @@ foreach rs $RISERS {
 }
 set NVIA 0
 foreach s $SR {    ;# a strap: metal3 from its net's lowest rail to its highest, a via2 pair at each
-    lassign $s net x lo hi
-    set ys {}
+    lassign $s net x lo hi; set ys {}
     for {set ch $lo} {$ch <= $hi} {incr ch} {
         if {![info exists RAILS($ch)]} continue
         foreach rl $RAILS($ch) { lassign $rl n sl w
             if {$n ne $net} continue
-            set y [yslot $ch $sl]; lappend ys $y
-            set h [expr {$w == 2 ? 0.34 : 0.14}]
-            rect via2 [expr {$x - 0.4}] [expr {$y - $h}] [expr {$x + 0.4}] [expr {$y + $h}]
-            incr NVIA
-        }
-    }
+            set y [yslot $ch $sl]; lappend ys $y; set h [expr {$w == 2 ? 0.34 : 0.14}]
+            rect via2 [expr {$x - 0.4}] [expr {$y - $h}] [expr {$x + 0.4}] [expr {$y + $h}]; incr NVIA } }
     rect metal3 [expr {$x - $STRAP_W/2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.45}] [expr {$x + $STRAP_W/2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
 }
 
@@ -511,30 +428,20 @@ foreach s $SR {    ;# a strap: metal3 from its net's lowest rail to its highest,
 set PORTS {CKI CKIB CKQ CKQB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 SELXN SELYN OUT OUTB IB VDD VSS}
 set i 0
 foreach net $PORTS {
-    if {$net in {VDD VSS}} {
-        set ch [expr {$net eq "VSS" ? 0 : 5}]
-        set yt [pin_y $ch $net]; set x0 [expr {$X0 + 0.1}]
-    } else {
-        set ch [lindex [lsort -integer $CH($net)] 0]
-        set yt [ytrack $ch $net]; set x0 [lindex $TRK($ch,$net) 1]
-    }
+    if {$net in {VDD VSS}} { set ch [expr {$net eq "VSS" ? 0 : 5}]; set yt [pin_y $ch $net]; set x0 [expr {$X0 + 0.1}]
+    } else { set ch [lindex [lsort -integer $CH($net)] 0]; set yt [ytrack $ch $net]; set x0 [lindex $TRK($ch,$net) 1] }
     at [expr {$x0 + 0.05}] [expr {$yt - 0.1}] [expr {$x0 + 0.25}] [expr {$yt + 0.1}]
-    label $net c metal2
-    port make [incr i]
+    label $net c metal2; port make [incr i]
 }
 
 select top cell
 lassign [box values] bx0 by0 bx1 by1
 puts [format "pi: %d devices, %d channels, %d risers, %d straps with %d via2 groups; %.1f x %.1f um" [llength $DEVS] $NCH \
       [llength $RISERS] [llength $SR] $NVIA [expr {($bx1 - $bx0) / 200.0}] [expr {($by1 - $by0) / 200.0}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
+drc on; drc style drc(full); drc check; drc catchup
 set nerr [drc list count total]
 puts "pi: DRC errors (Magic, full rules): $nerr"
-writeall force
-gds write pi.gds
+writeall force; gds write pi.gds
 if {$nerr != 0} {
     foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) at [lrange $boxes 0 1]" }
     exit 1
