@@ -99,14 +99,14 @@ proc unit_devs {j} {
 }
 proc reg_rows {r t dy dx} {    ;# the register's four rows; each stack's two devices one above the other, and
     # the devices that face each other across a channel with equal nets where their stubs meet
-    set m ${r}_M; set mb ${r}_MB; set n {n 0.5 0.15}; set p {p 1.0 0.15}
-    set a [list [list ${r}MN1 {*}$n VSS $t ${r}_mn] [list ${r}SN1 {*}$n VSS $m ${r}_sn] [list ${r}KIN {*}$n VSS $m $mb] \
+    set m ${r}_M; set mb ${r}_MB; set n {n 1.0 0.15}; set p {p 2.0 0.15}; set n2 $n; set p2 $p
+    set a [list [list ${r}MN1 {*}$n2 VSS $t ${r}_mn] [list ${r}SN1 {*}$n2 VSS $m ${r}_sn] [list ${r}KIN {*}$n VSS $m $mb] \
                 [list ${r}KMN1 {*}$n VSS $mb ${r}_kmn] [list ${r}KSN1 {*}$n VSS $dx ${r}_ksn]]
-    set b [list [list ${r}MN2 {*}$n $m CKRB ${r}_mn] [list ${r}SN2 {*}$n $dy CKR ${r}_sn] [list ${r}IN {*}$n VSS $dy $dx] \
+    set b [list [list ${r}MN2 {*}$n2 $m CKRB ${r}_mn] [list ${r}SN2 {*}$n2 $dy CKR ${r}_sn] [list ${r}IN {*}$n VSS $dy $dx] \
                 [list ${r}KMN2 {*}$n $m CKR ${r}_kmn] [list ${r}KSN2 {*}$n $dy CKRB ${r}_ksn]]
-    set c [list [list ${r}SP2 {*}$p $dy CKRB ${r}_sp] [list ${r}MP2 {*}$p $m CKR ${r}_mp] [list ${r}IP {*}$p VDD $dy $dx] \
+    set c [list [list ${r}SP2 {*}$p2 $dy CKRB ${r}_sp] [list ${r}MP2 {*}$p2 $m CKR ${r}_mp] [list ${r}IP {*}$p VDD $dy $dx] \
                 [list ${r}KSP2 {*}$p $dy CKR ${r}_ksp] [list ${r}KMP2 {*}$p $m CKRB ${r}_kmp]]
-    set d [list [list ${r}SP1 {*}$p VDD $m ${r}_sp] [list ${r}MP1 {*}$p VDD $t ${r}_mp] [list ${r}KIP {*}$p VDD $m $mb] \
+    set d [list [list ${r}SP1 {*}$p2 VDD $m ${r}_sp] [list ${r}MP1 {*}$p2 VDD $t ${r}_mp] [list ${r}KIP {*}$p VDD $m $mb] \
                 [list ${r}KSP1 {*}$p VDD $dx ${r}_ksp] [list ${r}KMP1 {*}$p VDD $mb ${r}_kmp]]
     return [list $a $b $c $d]
 }
@@ -166,7 +166,7 @@ proc tg {t} {    ;# the X mux, t n|p
 proc chain {t} {  ;# the P chain from MCKP (outer) to MO1 (inner, beside the pair): XP -> YP -> ZP -> WP -> OUT, CKR
     if {$t eq "n"} { set r VSS; set f 1 } else { set r VDD; set f 2 }
     set z [string toupper $t]; set out {}
-    foreach d [list [list MCKP$z $t [expr {4.5*$f}] 0.15 $r WP CKR] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
+    foreach d [list [list MCKP$z $t [expr {9*$f}] 0.15 $r WP CKR] [list MO4P$z $t [expr {10*$f}] 0.15 $r WP OUT] \
                     [list MO3P$z $t [expr {4*$f}] 0.15 $r ZP WP] [list MO2P$z $t [expr {3*$f}] 0.15 $r YP ZP] \
                     [list MO1P$z $t [expr {4*$f}] 0.15 $r XP YP]] { lappend out {*}[parts $d] }
     return $out
@@ -175,9 +175,9 @@ proc mb {t} { return [list [list MBX$t $t [expr {$t eq "n" ? 1.0 : 2.0}] 0.15 [e
 set pX {{MX1X nl 4 0.15 OP GXP OP} {MX1 nl 8 0.15 ON GXP TX} {MX2 nl 8 0.15 TX GXN OP} {MX2X nl 4 0.15 ON GXN ON}}
 set ref {{MREFa n 2 0.25 VSS IB IB} {MREFb n 2 0.25 IB IB VSS}}
 set CHN {PN NN PP NP KP KN}
-row n up [concat [mirrored 64 [mb n] {X Y}] [mirrored 58 [tg n] {TXP TYN TXN TYP}] [mirrored 37 [chain n] $CHN] \
+row n up [concat [mirrored 64 [mb n] {X Y}] [mirrored 58 [tg n] {TXP TYN TXN TYP}] [mirrored 41 [chain n] $CHN] \
                  [mirrored 16 $pX {X1 Y2 X2 Y1}] [list [list [expr {$XMID - [gwidth $ref] / 2}] $ref]]]
-row p up [concat [mirrored 64 [mb p] {X Y}] [mirrored 58 [tg p] {TXP TYN TXN TYP}] [mirrored 37 [chain p] $CHN]]
+row p up [concat [mirrored 64 [mb p] {X Y}] [mirrored 58 [tg p] {TXP TYN TXN TYP}] [mirrored 41 [chain p] $CHN]]
 proc res {name type l top bot} {    ;# longer than 10 um: equal segments in series, heads alternating
     set n [expr {int(ceil($l / 10.0))}]; set out {}; set a $top
     for {set k 1} {$k <= $n} {incr k} {
