@@ -15,12 +15,14 @@
 #   8 res   RFP (above MO1) RGXP RGXN RLP | RBT RBB | RLN RGYP RGYN RFN
 #   7 pfet  MBX TG(X) MCKP MO4P MO3P MO2P MO1P   |   MO1N .. MCKN TG(Y) MBY          (p devices)
 #   6 nfet  MBX TG(X) MCKP MO4P .. MO1P MX1X MX1 MX2 MX2X MREF MY1X MY1 MY2 MY2X MO1N .. MBY
-#   5 pfet  registers: MP1 SP1 KIP KMP1 KSP1 (flip)            } 18 slices: MRX, MR16 MR14 .. MR2
-#   4 pfet  registers: MP2 SP2 IP KMP2 KSP2                    } MR1 MR3 .. MR15, MRY; CKR and CKRB
+#   5 pfet  registers: SP1 MP1 KIP KSP1 KMP1 (flip)            } 18 slices: MRX, MR16 MR14 .. MR2
+#   4 pfet  registers: SP2 MP2 IP KSP2 KMP2                    } MR1 MR3 .. MR15, MRY; CKR and CKRB
 #   3 nfet  registers: MN2 SN2 IN KMN2 KSN2 (flip)             } in the one channel between rows 3
 #   2 nfet  registers: MN1 SN1 KIN KMN1 KSN1                   } and 4, beside MCKP/MCKN above
 #   1 tap   p-tap guard strip on VSS, full width, between the registers and the units
 #   0 nfet  unit slices: dummy | MU x3, MSX, MSY of units 16 14 .. 2 1 3 .. 15 | dummy
+# Groups' left ends, X side, um before XMID (the Y twins end as far after it): MBX 64, mux 58, chain 41,
+# pair 16, MREF centred; RF 33, RGXP 21, RGXN 14.5, RLP 7.5, RBT RBB centred; the MIM row in the order above.
 # The X side (left) is drawn, the Y side is its mirror image about XMID with X <-> Y and P <-> N
 # (MX1 mirrors MY2), pins and risers included. VDD and VSS: a rail track (two slots) in every
 # channel with rings, a VSS shield track between the clock, bias and signal groups, all the full
@@ -40,7 +42,6 @@ drc off
 snap internal
 load pi -force
 box 0um 0um 0um 0um
-
 # ---- rules (um), each after the one it meets
 set TRACK_W 0.30       ;# metal2 track: holds a 0.28 via2 (via2.1a + 2 * via2.4)
 set PITCH 0.50         ;# track pitch: 0.30 + 0.20 space (met2.2 0.14)
@@ -58,7 +59,6 @@ set VIA2 0.28          ;# via2 with its metal (via2.1a + 2 * via2.4)
 set VIA3 0.32          ;# via3 with its metal (via3.1 + 2 * via3.4)
 set SLICE_PITCH 11.20  ;# unit row 10.7 um of rings and gaps; registers 9.9 um
 set XMID [expr {(17 * $SLICE_PITCH + 10.4) / 2}]
-
 proc iu {v} { return [expr {round($v * 200)}] }   ;# internal units of 0.005 um
 proc at {x0 y0 x1 y1} { box values [iu $x0] [iu $y0] [iu $x1] [iu $y1] }
 proc rect {layer x0 y0 x1 y1} { at [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]; paint $layer }
