@@ -154,19 +154,21 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 
 The drawn interpolator with its output buffer (docs/pi_layout.png, made by `make layout-png`
 with layout/render.py from the layout that `make layout` builds with layout/pi.tcl): 201.8 x
-108.1 um, 21,850 um2 (signoff's pi.area_um2), 371 devices, all from the kit's generators. Along
-the bottom, the 16 unit slices (register, current cell and its two switches) in centre-out order
-with a dummy slice at each end and the select registers at the rows' ends; a p-tap guard strip
-on VSS above them; then the pairs with the quadrant muxes, the buffers and clock buffers beside
-them; the bias and feedback resistors and the MIMs on top; X on the left, Y its mirror on the
-right. `signoff run signoff/pi.toml` in the CI run of b977c5e: DRC (Magic's full rules and the
-kit's KLayout deck), LVS and the extraction pass; pi_inl_drawn on the extracted pi 3.63 / 5.03
-/ 4.95 deg at tt / ss / ff with 0 edges outside their codes' envelope; the planted layout fault
-(tests/faults/pi_layout_tx_strap.patch: every unit's X switch drain on a net of its own slice
-instead of the TX bus) is caught by LVS; SIGNOFF PASS. The drawing moved its sizes (the pi's
-header: CG and CD, CC, the clock buffers, and RF, now five 9 um xhigh_po in parallel, about 12 k,
-so that the buffer's self-bias settles within a code's slot at ss: docs/failures/
-pi-layout-ss-settling.md).
+133.2 um, 559 devices, all from the kit's generators, every track and riser placed where the
+script says (no router). Along the bottom the 16 unit slices in centre-out order with a dummy at
+each end; a p-tap guard strip on VSS; the 18 static registers in four rows, each over its unit,
+right under the clock buffers, CKR and CKRB in one channel; the pairs, quadrant muxes and output
+buffers; the bias, load and feedback resistors and the MIMs on top, with two decoupling MIMs; X
+on the left, Y its mirror image on the right, cells turned sideways, so every twin net lies within
+2.5 % of its twin's capacitance and the buffer's nets couple 3.05 fF into the pair gates, muxes
+and clock inputs (benches/blocks/pi_wires.py on the extraction). `signoff extract signoff/pi.toml
+pi`: Magic's DRC 0, LVS matched; the planted layout fault (tests/faults/pi_layout_tx_strap.patch:
+every unit's X switch drain on its own C node instead of the TX strap) builds and fails LVS. The
+pi bench on the extracted pi (`signoff sim signoff/pi.toml pi --corner C`, at 6ad3c31): INL
+2.61 / 4.95 / 3.47 deg at tt / ss / ff, 0 wrong edges on OUT and OUTB, IDD 2.51 mA at tt, code 0
+616.3 ps after CKI at tt (783.1 at ss); the aims of 3.5 deg at ss and 1.7 mA at tt are not met.
+The registers and the layout: xschem/pi.sch's header, docs/failures/pi-layout-channel-router.md
+and the notes it names.
 
 The interpolator (bench `pi`) takes no binary code: rx_digital decodes each of its three codes
 into the cell's 18 control bits (16 thermometer units, two pair selects; rtl/rx_pi_ctl.sv, the
