@@ -115,7 +115,7 @@
 * CK250 first rising at about 10 to 11 ns: no figure depends on the absolute release time.
 * The align and phase runs above carry their own stand-in loads (div4_align.py: about 20 fF on
 * each clock, 22 fF on RSTB and R1), those of the floorplan before the one below; with its
-* loads (each divider's clock 43 fF with its row's 27, RSTB 53 fF) they have not been rerun.
+* loads (each divider's clock 33 to 48 fF with its row's 27, RSTB 53 fF) they have not been rerun.
 *
 * The wire loads below are those between blocks: the one drawn block, the pi, brings its own
 * wiring in its extracted netlist (signoff/lane.toml gives it its layout).
@@ -133,9 +133,9 @@
 *   - the four samplers' trim DACs sa_dac5 in a column of their own, 120 x 304, left of the spine
 *     above the front end (x -120..0, y 60..364; from the bottom E0's, D0's, D1's, E1's);
 *   - rx_bias below the front end, left of sa_dac7 (x -180..-60, y -60..0);
-*   - the three pi, each 202 x 108 as drawn (layout/pi.tcl), in a column right of the bank,
-*     10 um from it (x 150..352): the monitor pi at y -100..8, the edge pi at y 8..116 (its
-*     outputs opposite E0..E1), the data pi at y 116..224;
+*   - the three pi, each 202 x 133 as drawn (layout/pi.tcl), in a column right of the bank,
+*     10 um from it (x 150..352): the monitor pi at y -125..8, the edge pi at y 8..141 (its
+*     outputs opposite E0..E1), the data pi at y 141..274;
 *   - the clock pins and RSTB along the bottom edge (y -192), the logic at the right edge (x 360).
 * The routes: SIP/SIN up the spine 125 um with 10 um stubs; the clocks from each pi's left edge
 * to its rows' right ends along the bank's right edge; the quadrature clocks up the pi column;
@@ -167,31 +167,31 @@ xmon SIP SIN CKM CKM R1 TM0 TM1 TM2 TM3 TM4 TM5 TM6 IB_TM MQ0 MQ1 MQ2 MQ3 CK4_M 
 C_WL_SIP SIP VSS 37f
 C_WL_SIN SIN VSS 37f
 * Sampler clocks, from a pi's left edge to its rows' right ends (the rows' own wiring is
-* sampler.spice's): CKD from the data pi's lower end down to D0's row, 68 um; CKDB to D1's row,
-* 43 um, and on to D0's for its divider's CKR, 25 um more; CKE to E0's row and along the bank's
+* sampler.spice's): CKD from the data pi's lower end down to D0's row, 93 um; CKDB to D1's row,
+* 68 um, and on to D0's for its divider's CKR, 25 um more; CKE to E0's row and along the bank's
 * edge up to D1's and E1's for their dividers' CKR, 85 um; CKEB to E1's row, 62 um; CKM to the
 * monitor's row, 20 um.
-C_WL_CKD CKD VSS 16f
-C_WL_CKDB CKDB VSS 16f
+C_WL_CKD CKD VSS 21f
+C_WL_CKDB CKDB VSS 21f
 C_WL_CKE CKE VSS 19f
 C_WL_CKEB CKEB VSS 14f
 C_WL_CKM CKM VSS 6f
 * The monitor pi's unused output: its 10 um stub, so that its buffer sees a small load.
 C_WL_CKMB CKMB VSS 4f
-* Quadrature clocks: from the bottom pins up the pi column to the data pi, 308 um, three pi
+* Quadrature clocks: from the bottom pins up the pi column to the data pi, 333 um, three pi
 * inputs a net.
-C_WL_CKI CKI VSS 64f
-C_WL_CKIB CKIB VSS 64f
-C_WL_CKQ CKQ VSS 64f
-C_WL_CKQB CKQB VSS 64f
+C_WL_CKI CKI VSS 69f
+C_WL_CKIB CKIB VSS 69f
+C_WL_CKQ CKQ VSS 69f
+C_WL_CKQB CKQB VSS 69f
 * Bias, from rx_bias: the ctles above it, 100 and 120 um; the pis over sa_dac7 to the pi column
-* and up it, 226 um (monitor pi), 302 (edge), 410 (data); the trim DACs up the DAC column's left
+* and up it, 238 um (monitor pi), 315 (edge), 447 (data); the trim DACs up the DAC column's left
 * edge, 120 um (E0's), 194 (D0's), 270 (D1's), 346 (E1's); sa_dac7 beside it, 60 um.
 C_WL_IB_CTLE1 IB_CTLE1 VSS 22f
 C_WL_IB_CTLE2 IB_CTLE2 VSS 26f
-C_WL_IB_PID IB_PID VSS 84f
-C_WL_IB_PIE IB_PIE VSS 62f
-C_WL_IB_PIM IB_PIM VSS 47f
+C_WL_IB_PID IB_PID VSS 91f
+C_WL_IB_PIE IB_PIE VSS 65f
+C_WL_IB_PIM IB_PIM VSS 50f
 C_WL_IB_TD0 IB_TD0 VSS 41f
 C_WL_IB_TD1 IB_TD1 VSS 56f
 C_WL_IB_TE0 IB_TE0 VSS 26f

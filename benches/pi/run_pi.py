@@ -19,16 +19,16 @@ Two modes, one fixture:
 The fixture (every deck):
   - I, Q and their complements: 1 GHz rail-to-rail squares with 50 ps 20-80 % edges through 50
     ohm, Q 250 ps after I, CKI rising at n x 1 ns; each input carries a third of the pi
-    column's wire (C_WL_CKI of spice/rx_slice.spice, read from it: 64 fF, so 21.3 fF). The
+    column's wire (C_WL_CKI of spice/rx_slice.spice, read from it: 69 fF, so 23 fF). The
     clocks rest at their mean until a rising edge after 0.3 ns passes it, so that every
     AC-coupled node starts at its running mean.
-  - IB from the rx_bias cell (its IB_PID output, with C_WL_IB_PID of rx_slice, 84 fF) fed
+  - IB from the rx_bias cell (its IB_PID output, with C_WL_IB_PID of rx_slice, 91 fF) fed
     with 20 uA into IREF; the other nine outputs end in nfet diodes W 2 L 1, as in rx_bias's
     own bench.
   - OUT and OUTB each drive one sampler's clock load: the devices of sa, div4 and demux4 whose
     gate is the cell's CK pin, copied from the netlist with their sizes (pi_ck_load, drains and
     sources on their bulk's rail), with the sampler row's wire (C_WL_CK of spice/sampler.spice,
-    27 fF) and the slice's (C_WL_CKD of spice/rx_slice.spice, 16 fF), each read from its level.
+    27 fF) and the slice's (C_WL_CKD of spice/rx_slice.spice, 21 fF), each read from its level.
   - The 18 control bits T1..T16 SELXN SELYN (benches/lib/pi_controls.py, rx_digital's decoding)
     through 1 kohm from sources with 60 ps edges.
   - The clocks are smooth squares (tanh of a sine) so that their edges set no breakpoints; the
