@@ -1003,3 +1003,22 @@ there are two (the trim walk in the control language, checked by the bench after
 start, four operating points and the idle trial, about 8 s of a sampler sample's 60 to 80 s;
 the confirmation session's search at the code before the trimmed one from the transfer's bend
 at the mid code (CURVATURE) in a monitor sample, where the line through code 0 or top stands.
+
+## Attempt 14: memory of the pi drawn anew
+
+The fresh-clone `.ci/run` of e1d4373 (the pi drawn anew with static registers, its extraction
+559 devices against 371, and attempt 13's cuts) was stopped 12 minutes in, at 20:46 UTC, with
+2.8 GB of the 24 free: each ngspice run of the drawn pi now held about 0.52 GB (the three lanes'
+phase tables, nine runs, pi.toml's three corners, twelve runs at four a corner), the lanes' three
+front-end AC runs 1.5 GB each beside their tables, and a bench lane at tt run by hand beside it,
+whose transient held 2.76 GB, was killed by the kernel's out-of-memory killer (exit -9). Later
+in the spec phase the lanes' transients (about 2.8 GB each) run beside the models' blocks (a
+phase table of three runs and a front-end AC run, about 4 GB a bench), so the run would have
+passed 24 GB.
+
+The change, before its run:
+- benches/lane/blocks.py: a lane's or model's front-end AC and .noise runs start once its phase
+  table has ended, not beside it (about 2.5 GB at most a bench's blocks, against 4).
+- signoff/pi.toml: the pi bench with --jobs 2 (two of its ten transients at once a corner: about
+  3.1 GB for the three corners against 6.2), its minutes 150.
+The closing run's figures follow below when it has run.
