@@ -30,8 +30,9 @@ one drawn block (layout/pi.tcl) is simulated from its extracted netlist (capacit
 bench that holds it, the lane's three positions included, and its rows say "extracted"; the
 schematic's figure stands beside some of them in brackets, from the run the row names. Each bench runs at tt (1.8 V, 27 C), ss (1.71 V, 100 C, resistors and capacitors
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
-from the fresh-clone `.ci/run` of b977c5e on this machine (8 cores, empty HOME; its `signoff
-run`), unless the row names another run; the input impedance from its block bench. A lane run sends 300
+from the fresh-clone `.ci/run` of c2b049d on this machine (8 cores, empty HOME; its `signoff
+run`: the pi drawn anew with static registers, the area-based floorplan's wire loads), unless the
+row names another run; the input impedance from its block bench. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
 estimates, with the noise and jitter that they assume stated beside them.
@@ -68,7 +69,8 @@ scan_phase_resolution read the phase table of one upward turn alone, and the ben
 transients side by side (at tt, pi extracted, `signoff sim signoff/lane.toml pi --corner tt` on
 a55e0e1: 0 non-monotonic steps, INL 3.63 deg, 32 codes a UI, 2.5 minutes of bench with other
 work on the machine; its table within 0.18 ps of the full bench's nominal one). In
-signoff/pi.toml (pi_inl_drawn) it runs the full bench, ten transients, four at a time: the
+signoff/pi.toml (pi_inl_drawn) it runs the full bench, ten transients, two at a time (--jobs 2; each run of
+the pi drawn anew holds about 0.5 GB, docs/failures/ci-time.md attempt 14): the
 upward turn in four quarters, each ending in its quadrant's two-bit steps with the two bits 400 ps
 apart in both orders at 16 positions of the period and 11 more in the registers' window at ss,
 two turns with input errors (Q 10 ps late, a 48/52 duty), each in two parts, and two short runs
@@ -79,8 +81,13 @@ pi --corner ss`, 10.2 minutes, 34.6 CPU minutes): INL 5.03 deg, 0 wrong edges, O
 +13.4 ps after OUT's + 500 ps, IDD 1.94 mA, code 0 at 690.1 ps, -0.738 ps/mV against the pi's
 VDD (0.056 across codes 0, 20, 40, 60), the switch gates up to 0.850 V from a rail after a change
 (DY16, the dynamic registers), the two-bit steps' first bits through the registers' window by at
-most 40.8 ps. The results' interpolator rows are from
-b977c5e's run, in which lane.toml's bench pi still ran the full bench. In a mismatch sample the sampler bench searches
+most 40.8 ps; all of that on the first layout. On the pi drawn anew with its static registers and
+the area-based floorplan's wire loads (ss on e1d4373, 10.9 minutes, 40.1 CPU minutes, four at a
+time): INL 4.92 deg, 0 wrong edges, OUTB's rise -5.3 to +5.3 ps after OUT's + 500 ps, IDD 2.46 mA,
+code 0 at 792.9 ps, -0.975 ps/mV against the pi's VDD (0.134 across the four codes), the switch
+gates at most 0.055 V from a rail one period after any change, the window stepped by up to 64.5 ps
+(its places were set from the first layout's CKR: signoff/pending, pi_window_steps). The results' interpolator rows are from
+c2b049d's run (lane.toml's pi --table, pi.toml's full bench). In a mismatch sample the sampler bench searches
 the mid code alone in its first session and predicts the walk's other codes from the DAC's
 output; the codes the walk ends at are searched in the second, as at a corner. Every threshold
 search ends within 0.5 mV (the threshold within 0.25 mV, a fortieth of the trimmed offsets'
@@ -96,33 +103,33 @@ measure the aperture they use themselves).
 | figure (the specification's row) | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | errors / bits compared, D0 and D1 (lane_errors_typical, lane_errors, lane_bits) | schematic, pi extracted | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 9 / 25 / 8, 16 | 1 / 17 / 0, 16 | 51 / 3 / 51, 16 | (read beside) |
+| codes the logic found: data / edge / monitor, trims D0 D1 E0 E1 | model + logic | 4 / 20 / 3, 16 | 57 / 9 / 56, 16 | 14 / 30 / 16, 16 | (read beside) |
 | monitor at its code and trimmed zero against D0, mismatches / bits | schematic, pi extracted | 0 / 128 | 0 / 128 | 0 / 128 | (proves the monitor path) |
-| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70); the schematic pi beside it (bd1ff74, the pi's sizes before its drawing) | schematic, pi extracted (schematic) | 322.6 (325.9) mV | 352.5 (361.6) mV | 257.2 (256.9) mV | at least 50 mV at ss |
-| eye height at D0's and D1's decision instants | schematic, pi extracted | 319.7 mV | 351.1 mV | 249.2 mV | (read beside) |
-| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold; the schematic pi's width beside it (bd1ff74) | schematic, pi extracted (schematic) | 0.93, 0.92 / 0.92 UI (0.93) | 0.89, 0.88 / 0.88 UI (0.88) | 0.96, 0.96 / 0.96 UI (0.96) | at least 0.30 UI at ss |
-| D0's decision against the eye's best phase (sample_offset_ps) | schematic, pi extracted | 44 ps | -7 ps | 26 ps | (read beside) |
+| eye height at the sampler input, best phase (eye_height_slow at ss, stretch 70); the schematic pi beside it (bd1ff74, the pi's sizes before its drawing, and the floorplan's wire loads before the area-based one) | schematic, pi extracted (schematic) | 320.5 (325.9) mV | 356.9 (361.6) mV | 257.1 (256.9) mV | at least 50 mV at ss |
+| eye height at D0's and D1's decision instants | schematic, pi extracted | 319.5 mV | 351.9 mV | 249.4 mV | (read beside) |
+| eye width at the sampler input (eye_width_slow at ss), at 0 V / at D0's trimmed threshold; the schematic pi's width beside it (bd1ff74) | schematic, pi extracted (schematic) | 0.93, 0.92 / 0.92 UI (0.93) | 0.88, 0.88 / 0.88 UI (0.88) | 0.96, 0.96 / 0.96 UI (0.96) | at least 0.30 UI at ss |
+| D0's decision against the eye's best phase (sample_offset_ps, as the bench prints it; the first layout's run gave 44 / -7 / 26 ps in this row) | schematic, pi extracted | -44.8 ps | -22.8 ps | -47.7 ps | (read beside) |
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
-| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit); the schematic pi beside it (bd1ff74) | schematic, pi extracted (schematic) | 11.24 (9.37) pJ/bit | 9.40 (7.79) pJ/bit | 14.26 (12.19) pJ/bit | at most 32 pJ/bit at tt |
-| the bench's quadrature clock drive into the slice, not counted above | schematic, pi extracted | 0.47 pJ/bit | 0.51 pJ/bit | 0.43 pJ/bit | (read beside) |
+| energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit); the schematic pi beside it (bd1ff74) | schematic, pi extracted (schematic) | 12.71 (9.37) pJ/bit | 10.71 (7.79) pJ/bit | 15.87 (12.19) pJ/bit | at most 32 pJ/bit at tt |
+| the bench's quadrature clock drive into the slice, not counted above | schematic, pi extracted | 0.59 pJ/bit | 0.62 pJ/bit | 0.54 pJ/bit | (read beside) |
 | differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
-| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic, pi extracted | 6.5 %, 0.5 % | 8.3 %, 0.7 % | 4.1 %, 0.0 % | at most 20 % |
-| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic, pi extracted | 6.6 % | 7.1 % | 5.5 % | at most 15 % |
-| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.63 mV; 25.6 mV worst, 12.1 mV rms of 20 | 0.75 mV | 1.25 mV | (stated) |
-| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.57 mV; 6.48 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
-| trim reach at the sampler input, the lesser direction (sampler_trim_span; in c526d8f's samples, which still searched codes 0 and 31, 58.3 mV least of 20) | schematic | 61.6 mV | 65.9 mV | 57.5 mV | at least 40 mV |
+| model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic, pi extracted | 7.2 %, 0.5 % | 7.0 %, 0.8 % | 4.1 %, 0.1 % | at most 20 % |
+| the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic, pi extracted | 6.4 % | 5.3 % | 6.3 % | at most 15 % |
+| sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.68 mV; 24.5 mV worst, 11.6 mV rms of 20 | 0.68 mV | 1.12 mV | (stated) |
+| sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.52 mV; 6.53 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |
+| trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 59.3 mV | 66.4 mV | 53.8 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch; corners on the replica-referenced sa_dac7, docs/failures/sa-dac7-step-corner.md, `signoff sim -j 1 signoff/lane.toml monitor --corner C --samples 0`; the 20 samples from before it, not rerun) | schematic | 0.82 mV; 3.68 mV worst of 20 | 0.85 mV | 1.45 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch; corners and samples as the row above) | schematic | 188.2 mV; 168.7 mV least of 20 before the change | 186.2 mV | 181.2 mV | at least 150 mV |
-| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2, its unit current from a replica resistor, docs/failures/sa-dac7-step-corner.md; corners and samples as the rows above; benches/blocks/sa_dac7_mm_tb.sp's 20 seeds at each corner times the transfer slope: 3.89 / 3.87 / 3.88 mV worst) | schematic | 3.24 mV; 3.77 mV worst of 20 before the change | 3.24 mV | 3.24 mV | at most 4 mV |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch; on the replica-referenced sa_dac7, docs/failures/sa-dac7-step-corner.md) | schematic | 0.52 mV; 3.15 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch: 151.9 mV in sample 2, 1.9 mV above the row) | schematic | 182.7 mV; 151.9 mV least of 20 | 191.8 mV | 180.7 mV | at least 150 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the DAC of W=0.5 L=20 units, docs/failures/sa-dac7-carry-step.md attempt 2, its unit current from a replica resistor, docs/failures/sa-dac7-step-corner.md; benches/blocks/sa_dac7_mm_tb.sp's 20 seeds at each corner times the transfer slope: 3.89 / 3.87 / 3.88 mV worst) | schematic | 3.14 mV; 3.48 mV worst of 20 | 3.27 mV | 3.10 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | extracted | 0 | 0 | 0 | 0 |
-| interpolator INL of OUT, OUTB (pi_inl; pi_inl_drawn in signoff/pi.toml's own run); the schematic's OUT beside it (88d4d04, `signoff sim ... pi --schematic`; ff measured again from its waveforms with b977c5e's measurement) | extracted (schematic) | 3.63, 4.67 deg; 3.63 deg (5.33) | 5.03, 3.84 deg; 5.03 deg (2.41) | 4.95, 5.26 deg; 4.95 deg (10.39) | at most 15 deg |
+| interpolator INL of OUT, OUTB (pi_inl; pi_inl_drawn in signoff/pi.toml's own run); the schematic's OUT beside it (88d4d04, `signoff sim ... pi --schematic`, the first drawing's sizes and dynamic registers) | extracted (schematic) | 2.59, 2.43 deg; 2.58 deg (5.33) | 4.93, 4.59 deg; 4.92 deg (2.41) | 3.54, 3.42 deg; 3.52 deg (10.39) | at most 15 deg |
 | interpolator codes with a positive step a UI (scan_phase_resolution) | extracted | 32 | 32 | 32 | at least 32 |
-| interpolator code changes as the logic sends them (the two-bit steps' bits 400 ps apart in both orders at 16 positions of the period, every OUT and OUTB edge against its codes' envelope with 46.9 ps of tolerance): wrong edges, and the largest excursion after a downward / upward quadrant step | extracted | 0; 22.8 / 31.5 ps | 0; 27.0 / 41.8 ps | 0; 22.1 / 20.3 ps | (wrong edges: 0) |
-| interpolator INL with the quadrature inputs 10 ps late / with a 48/52 duty, OUT (the cases' largest slot spread) | extracted | 4.44 / 3.41 deg (3.5 ps) | 7.29 / 3.67 deg (26.2 ps) | 6.15 / 5.15 deg (2.1 ps) | (read beside) |
-| interpolator delay at code 0 after CKI, and its supply current; the schematic's beside it (88d4d04) | extracted (schematic) | 544 ps, 2.07 mA (343 ps, 1.49 mA) | 690 ps, 1.94 mA (457 ps, 1.39 mA) | 384 ps, 2.40 mA (240 ps, 1.80 mA) | (read beside) |
-| statistical eye height at 1e-12 (model_eye_height, stated) | model | 287 mV | 311 mV | 217 mV | (stated) |
-| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.676 UI | 0.615 UI | 0.724 UI | at least 0.15 UI |
+| interpolator code changes as the logic sends them (the two-bit steps' bits 400 ps apart in both orders at 16 positions of the period and 11 more in the registers' window, every OUT and OUTB edge against its codes' envelope with 46.9 ps of tolerance): wrong edges, and the largest excursion after a downward / upward quadrant step; the switch gates' largest distance from a rail one period after a change | extracted | 0; 19.2 / 33.4 ps; 0.071 V | 0; 23.3 / 45.3 ps; 0.055 V | 0; 20.5 / 21.4 ps; 0.077 V | (wrong edges: 0) |
+| interpolator INL with the quadrature inputs 10 ps late / with a 48/52 duty, OUT (the cases' largest slot spread) | extracted | 4.22 / 2.85 deg (8.4 ps) | 6.69 / 4.56 deg (20.1 ps) | 5.11 / 4.45 deg (1.5 ps) | (read beside) |
+| interpolator delay at code 0 after CKI, and its supply current (aim 1.7 mA at tt, signoff/pending); OUTB's rise against OUT's + 500 ps over the codes; the delay's slope against the pi's VDD (and its spread over codes 0, 20, 40, 60); the schematic's delay and current beside them (88d4d04) | extracted (schematic) | 624 ps, 2.61 mA; -3.6 to +5.1 ps; -0.736 (0.055) ps/mV (343 ps, 1.49 mA) | 793 ps, 2.46 mA; -5.3 to +5.3 ps; -0.975 (0.134) ps/mV (457 ps, 1.39 mA) | 440 ps, 2.98 mA; -3.5 to +5.1 ps; -0.416 (0.021) ps/mV (240 ps, 1.80 mA) | (read beside) |
+| statistical eye height at 1e-12 (model_eye_height, stated) | model | 287 mV | 313 mV | 217 mV | (stated) |
+| timing margin at 1e-12, CDR tracking included (model_timing_margin) | model | 0.675 UI | 0.620 UI | 0.720 UI | at least 0.15 UI |
 | noise assumed: front end .noise with a stated 1.0 mV of sampler noise (model_noise) | model | 1.78 mV rms | 1.85 mV rms | 1.72 mV rms | (stated) |
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator (model_rj) | model | 1.12 ps rms | 1.12 ps rms | 1.12 ps rms | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
@@ -130,7 +137,7 @@ measure the aperture they use themselves).
 | logic bench around the model, failed checks of 147, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 37fe0e4, its tests in four simulations side by side) | logic | 0 | | | 0 |
 | outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
 
-Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in b977c5e's run. In an
+Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in c2b049d's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
 on the sampler's memory at idle; the bench's fix is in docs/failures/sampler-bench-idle-memory.md.
 
@@ -147,7 +154,7 @@ corner's aperture comes from their block runs: the two sessions' searches end wi
 brackets).
 
 The eye at the sampler input at tt, with the bits it was measured over (docs/eye_tt.png, made
-by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of b977c5e, the pi
+by benches/lane/plot_eye.py from bench `lane` at tt of the fresh-clone CI run of c2b049d, the pi
 extracted), the
 CDR's training trace on the model at tt, +300 ppm (docs/training_trace.png, made by tb/train.py's
 cdr_run in bench `model` at tt of the same run, captioned by benches/lane/caption.py), and the
@@ -160,7 +167,7 @@ channel's loss (docs/channel_loss.png, made by channel/plot_loss.py from channel
 
 The drawn interpolator with its output buffer (docs/pi_layout.png, made by `make layout-png`
 with layout/render.py from the layout that `make layout` builds with layout/pi.tcl): 201.8 x
-133.2 um, 559 devices, all from the kit's generators, every track and riser placed where the
+133.2 um (26,915 um2, signoff's pi.area_um2 in c2b049d's run), 559 devices, all from the kit's generators, every track and riser placed where the
 script says (no router). Along the bottom the 16 unit slices in centre-out order with a dummy at
 each end; a p-tap guard strip on VSS; the 18 static registers in four rows, each over its unit,
 right under the clock buffers, CKR and CKRB in one channel; the pairs, quadrant muxes and output

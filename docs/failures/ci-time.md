@@ -1007,7 +1007,7 @@ at the mid code (CURVATURE) in a monitor sample, where the line through code 0 o
 ## Attempt 14: memory of the pi drawn anew
 
 The fresh-clone `.ci/run` of e1d4373 (the pi drawn anew with static registers, its extraction
-559 devices against 371, and attempt 13's cuts) was stopped 12 minutes in, at 20:46 UTC, with
+559 devices against 371, and attempt 13's cuts), started 20:33:46 UTC, was stopped 4 minutes in, with
 2.8 GB of the 24 free: each ngspice run of the drawn pi now held about 0.52 GB (the three lanes'
 phase tables, nine runs, pi.toml's three corners, twelve runs at four a corner), the lanes' three
 front-end AC runs 1.5 GB each beside their tables, and a bench lane at tt run by hand beside it,
@@ -1022,3 +1022,39 @@ The change, before its run:
 - signoff/pi.toml: the pi bench with --jobs 2 (two of its ten transients at once a corner: about
   3.1 GB for the three corners against 6.2), its minutes 150.
 The closing run's figures follow below when it has run.
+
+The closing run: the fresh-clone `.ci/run` of c2b049d on this machine (8 cores, empty HOME,
+nothing else running but a sampler of /proc summing each process's CPU time by its run folder,
+and a log of free memory) started 20:39:30 UTC and passed in 85.8 minutes: `time` gave 628.5
+minutes of user and 4.5 of system CPU. lane.toml SIGNOFF PASS (spec 29 of 29 items, 4512 s;
+faults 3 of 3, 556 s), pi.toml SIGNOFF PASS (spec 3078 s, the layout fault caught), make test
+green (its two scans 9.0 and 10.0 minutes beside the sign-off). The least free memory was
+3.2 GB (21:36:57 UTC: the lanes' three transients, two models' phase tables beside their drift
+AC runs, pi.toml's runs and a pi --table); no process was killed. The CPU by run folder (the
+/proc sampler; minutes), against daa6809's run of attempt 11:
+
+| runs | CPU minutes | in daa6809's run |
+|---|---|---|
+| pi.toml's pi bench, 3 corners (the pi drawn anew, ten transients a corner, two at a time) | 136.5 | 105.1 |
+| bench lane, 3 corners | 123.2 | 130.0 |
+| bench monitor, 3 corners and 20 samples | 89.3 | 95.1 |
+| bench flow (NUM_CORES = 8, OMP_WAIT_POLICY=PASSIVE) | 56.9 | 99.7 |
+| bench model, 3 corners | 53.0 | 65.2 |
+| bench sampler, 3 corners and 20 samples | 51.9 | 68.6 |
+| fault ctle_stage2_from_pads (bench model, 3 corners) | 50.1 | 64.1 |
+| bench pi --table, 3 corners | 27.2 | 22.9 |
+| fault dac5_msb_weight, fault logic_pd_sign, bench logic, bench reset | 9.1 + 6.6 + 6.7 + 1.2 | 11.9 + 9.5 + 9.5 + 1.8 |
+| all the sampled processes | 633.9 | about 704 |
+
+The spec phase's runs (benches/lib/run_times.py): lanes 59.3 / 59.5 / 64.9 minutes (ss / tt /
+ff), model 8.6 to 11.9, pi --table 7.8 to 8.7, logic 5.8, reset 3.0, flow 15.8 (28.7 in
+daa6809's run), all 58 runs from first start to last end 75.2 minutes; pi.toml's three corners
+48.2 / 49.8 / 51.0 minutes (ss / tt / ff, two transients at a time). What it showed: the flow's
+passive threads halved its CPU (99.7 to 56.9 minutes) and its time (28.7 to 15.8), more than its
+alone trials showed (attempt 13); the sampler's and monitor's search steps and the front end's KLU
+took some 40 CPU minutes off the sampler, monitor and model benches with the fault's rerun; the
+pi drawn anew (559 devices against 371, about 0.52 GB a run) added some 35 CPU minutes to
+pi.toml's bench and the phase tables. 85.8 minutes is within the bound of 90, not the 70 of the
+bound's aim: CI is still bound by its work (634 CPU minutes, 79 minutes on 8 cores with none
+idle). Next: pi.toml's ten transients of the drawn pi (136.5, the largest now), the lanes'
+transients.

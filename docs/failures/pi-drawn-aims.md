@@ -10,7 +10,7 @@ Neither is met. The attempts:
 | 1 | first layout, channel router, dynamic registers, RF 12 k (0d661c3) | 3.63 / 5.03 / 4.95 | 2.06 | 543 |
 | 2 | RF 62 k on the static registers of n 0.5 / p 1 (pidraw branch, before 6ad3c31), ss only | refused at ss: a code's delays 12.16 ps apart over its settled periods (7.69 ps with 12 k) | - | - |
 | 3 | layout/pi.tcl drawn anew (X and Y mirrored, twins within 2.54 %, 3.05 fF from the buffer's nets to the inputs), static registers n 1 / p 2, MCKP MCKN n 9 / p 18, RF 12 k (6ad3c31) | 2.61 / 4.95 / 3.47 | 2.51 | 616.3 |
-| 3, in the slice's loads | the same pi with the fixture's wire loads of the area-based floorplan (inputs 23 fF, each output 48 fF, IB 91 fF; e1d4373), ss only | - / 4.92 / - | 2.46 at ss | 792.9 at ss |
+| 3, in the slice's loads | the same pi with the fixture's wire loads of the area-based floorplan (inputs 23 fF, each output 48 fF, IB 91 fF), the fresh-clone CI run of c2b049d | 2.58 / 4.92 / 3.52 | 2.61 | 624.1 |
 
 What the runs show:
 - Mirrored wiring and the input nets kept from the buffer's (attempt 3) took INL down at tt and ff
