@@ -109,7 +109,7 @@ def test_rail_levels_refuse_garbage():
         pm.rail_levels(t, columns, [1e-9], 0.0)
 
 
-# ---- the registers' window: leads before CKR and their steps through the window --------------
+# ---- the registers' window: advances before CKR and their steps through the window --------------
 
 def test_time_to_next_event_and_an_event_at_the_time():
     events = np.array([1.0, 2.0, 3.0]) * 1e-9
@@ -139,14 +139,14 @@ def test_window_pairs_halve_the_steps_through_the_window_at_ss():
     for quadrant in range(4):
         plan = run_pi.nominal_plan(quadrant)
         a = run_pi.TWO_BIT[quadrant]
-        leads, before = {}, plan.start
+        advances, before = {}, plan.start
         for change in plan.changes:
             if change.first is not None:
                 ckr = run_pi.CKR_CODE0_SS + before * T / 64
-                leads.setdefault((before, change.first), []).append((ckr - change.time) % T)
+                advances.setdefault((before, change.first), []).append((ckr - change.time) % T)
             before = change.code
-        assert set(leads) == {(c, f) for c in (a, (a + 1) % 64) for f in ("T16", "SEL")}
-        for (_, first), found in leads.items():
+        assert set(advances) == {(c, f) for c in (a, (a + 1) % 64) for f in ("T16", "SEL")}
+        for (_, first), found in advances.items():
             assert len(found) == 16 + (7 if first == "T16" else 4)
             assert pm.largest_gap(found, *run_pi.WINDOW) <= T / 32 + 1e-15
             assert pm.largest_gap(found[:16], *run_pi.WINDOW) > T / 16 - 1e-15 - 20 * PS

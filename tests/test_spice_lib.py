@@ -96,3 +96,11 @@ def test_farads():
     for text in ("27", "x", "2n", ""):
         with pytest.raises(spice.BenchError):
             spice.farads(text)
+
+
+def test_subckt_body_joins_continuations_and_skips_the_ports():
+    text = ".subckt c A B\n+ C\nX1 A B\n+ C m\n.ends\n.subckt d A\nX2 A\n.ends\n"
+    assert spice.subckt_body(text, "c").splitlines() == ["X1 A B  C m"]
+    assert spice.subckt_body(text, "d").splitlines() == ["X2 A"]
+    with pytest.raises(spice.BenchError):
+        spice.subckt_body(text, "e")

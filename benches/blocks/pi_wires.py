@@ -13,11 +13,12 @@ COUPLING_LIMIT_FF at most). Exits 1 when the netlist cannot be read or a limit i
 
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import spice  # noqa: E402
 # X/Y and P/N twins of the pi's layout (layout/pi.tcl TWIN), lower case as the extraction names them
 TWINS = [("op", "on"), ("tx", "ty"), ("gxp", "gyn"), ("gxn", "gyp"), ("mxp", "myn"), ("mxn", "myp"),
          ("xp", "xn"), ("yp", "yn"), ("zp", "zn"), ("wp", "wn"), ("out", "outb"), ("ckr", "ckrb"),
@@ -33,11 +34,12 @@ def capacitors(text: str) -> dict[tuple[str, str], float]:
     """Capacitance (F) between each pair of nets (names in lower case, the pair sorted) of the
     capacitors inside .subckt pi; raises ValueError on no subckt pi, no capacitor, or a
     capacitor line that is not `Cname net net value`."""
-    found = re.search(r"(?ims)^\.subckt\s+pi\b(.*?)^\.ends", text)
-    if not found:
-        raise ValueError("no .subckt pi in the netlist")
+    try:
+        body = spice.subckt_body(text, "pi")
+    except spice.BenchError:
+        raise ValueError("no .subckt pi in the netlist") from None
     caps: dict[tuple[str, str], float] = {}
-    for line in found.group(1).splitlines():
+    for line in body.splitlines():
         if not line[:1] in ("C", "c"):
             continue
         words = line.split()

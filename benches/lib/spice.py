@@ -167,6 +167,15 @@ def levels(*names: str) -> list[str]:
     return [f".include {ROOT / 'spice' / name}.spice" for name in names]
 
 
+def subckt_body(netlist_text: str, cell: str) -> str:
+    """The lines between `.subckt cell ...` (its port lines left out) and its `.ends`, each
+    continuation line joined to the line it continues; BenchError if the netlist lacks the cell."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?\n(?!\+)(.*?)^\.ends", netlist_text)
+    if not body:
+        raise BenchError(f"the netlist lacks the block {cell}")
+    return re.sub(r"\n\+", " ", body.group(1))
+
+
 def gate_load(netlist_text: str, cell: str, net_of: dict[str, str], vdd: str = "VDD", vss: str = "VSS",
               prefix: str | None = None) -> list[str]:
     """The gate load that a cell of the netlist puts on the nets it is given: every device of
@@ -174,12 +183,9 @@ def gate_load(netlist_text: str, cell: str, net_of: dict[str, str], vdd: str = "
     gate on that net, its drain, source and bulk on the rail of its bulk (an nfet's on vss, a
     pfet's on vdd); named prefix + the device's name less its X (prefix: X<cell>_). Raises
     BenchError if the netlist lacks the cell or no device of it has its gate on those pins."""
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+.*?\n(.*?)^\.ends", netlist_text)
-    if not body:
-        raise BenchError(f"the netlist lacks the block {cell}")
     prefix = f"X{cell}_" if prefix is None else prefix
     lines = []
-    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+    for line in subckt_body(netlist_text, cell).splitlines():
         words = line.split()
         if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5] and words[2] in net_of:
             rail = vdd if "pfet" in words[5] else vss

@@ -46,7 +46,7 @@ The full bench's runs (all_plans(), ten transients, at most four at once, one ng
     that fall in the registers' window at ss (window_positions: 150 to 350 ps before CKR's
     mid-rise, CKR the clock that the pi derives from its output for its registers), and 3 with
     T16 first between those of the upward steps that the downward step's transient moves
-    (T16_UP_LEADS), in the order that ends them soonest (window_order; the hold after such a
+    (T16_UP_ADVANCES), in the order that ends them soonest (window_order; the hold after such a
     pair's upward step 3 1/32 to 4 1/32 ns), so that at ss each step's first bit, in each order,
     steps through that window by about 31 ps against 62.5 (window_step_max_ps; the second bit,
     400 ps later, is printed beside it, at about 62.5 ps steps);
@@ -101,7 +101,7 @@ and of the full bench alone:
                        runs (gate_levels); printed, judged by no limit (today's registers are
                        dynamic: at ss the slaves hold a gate mid-way for a period after a window
                        hit, and DY1 sits about 0.14 V off its rail in every hold)
-  window_step_max_ps   the largest step, through WINDOW, of the leads of the two-bit steps' first
+  window_step_max_ps   the largest step, through WINDOW, of the advances of the two-bit steps' first
                        bits before CKR's next mid-rise (OUT's + CKR_AFTER_OUT), over the 8 steps
                        and both orders (window_figures): at ss on the extraction (`signoff sim
                        signoff/pi.toml pi --corner ss` at 260f897) 40.8 ps (T16 first, 15 -> 16;
@@ -284,11 +284,8 @@ def switch_gates(netlist: Path) -> list[str]:
     units = sorted(int(m.group(1)) for m in (re.fullmatch(r"(?i)t(\d+)", port) for port in ports) if m)
     if not units:
         raise spice.BenchError(f"the pi of {netlist} has no T ports: no unit to look up")
-    body = re.search(r"(?ims)^\.subckt\s+pi\s.*?\n(.*?)^\.ends", Path(netlist).read_text())
-    if not body:
-        raise spice.BenchError(f"the netlist {netlist} lacks the block pi")
     nets = {}
-    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
+    for line in spice.subckt_body(Path(netlist).read_text(), "pi").splitlines():
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
@@ -585,11 +582,11 @@ CKR_CODE0_SS = 755.7e-12  # s, CKR's mid-rise after CKI's at code 0 (ss, extract
 
 # With T16 first, an upward step comes TRAIL after the downward one while that step's one-unit
 # transient still holds OUT (and CKR with it) late: at ss on the extraction (the full bench at
-# 963c5cd) 13 ps at the line's leads of 183 ps and 25 to 47 ps from 245 ps on, so that its leads
+# 963c5cd) 13 ps at the line's advances of 183 ps and 25 to 47 ps from 245 ps on, so that its advances
 # stepped by up to 51 ps through the window with the places of the line alone. Three more places
-# each quadrant, half-way between those of the upward steps whose lead by the line lies in
-# T16_UP_LEADS, halve those steps again.
-T16_UP_LEADS = (190e-12, 270e-12)
+# each quadrant, half-way between those of the upward steps whose advance by the line lies in
+# T16_UP_ADVANCES, halve those steps again.
+T16_UP_ADVANCES = (190e-12, 270e-12)
 
 
 def window_positions(quadrant: int, first: str = "SEL") -> list[float]:
@@ -599,8 +596,8 @@ def window_positions(quadrant: int, first: str = "SEL") -> list[float]:
     first bit, or whose upward step's (TRAIL later), falls WINDOW before CKR's mid-rise at the
     step's old code as the line CKR_CODE0_SS + code T/64 gives it at ss. With the 16 positions
     that halves the steps through the window to T/32 (31.25 ps) at ss: four phases a quadrant.
-    With T16 first, also the places T/64 after the 32 (16 and 16 more) whose upward step's lead by
-    the line lies in T16_UP_LEADS: three more."""
+    With T16 first, also the places T/64 after the 32 (16 and 16 more) whose upward step's advance by
+    the line lies in T16_UP_ADVANCES: three more."""
     if first not in ("T16", "SEL"):
         raise ValueError(f"the first bit of a two-bit step is T16 or SEL, not {first!r}")
     a = TWO_BIT[quadrant]
@@ -617,7 +614,7 @@ def window_positions(quadrant: int, first: str = "SEL") -> list[float]:
         for k in range(2 * POSITIONS):
             place = (start + (k + 0.5) * PERIOD / (2 * POSITIONS)) % PERIOD
             lead_up = (CKR_CODE0_SS + a * PERIOD / 64 - place - TRAIL) % PERIOD
-            if T16_UP_LEADS[0] <= lead_up <= T16_UP_LEADS[1]:
+            if T16_UP_ADVANCES[0] <= lead_up <= T16_UP_ADVANCES[1]:
                 found.append(place)
     return sorted(found)
 
@@ -644,8 +641,8 @@ def bits_of_change(before: int, change: Change) -> dict[int, float]:
         return {t16: change.time, sel[0]: change.time}
     if change.first not in ("T16", "SEL"):
         raise ValueError(f"the first bit of a two-bit step is T16 or SEL, not {change.first!r}")
-    lead, late = (t16, sel[0]) if change.first == "T16" else (sel[0], t16)
-    return {lead: change.time, late: change.time + SKEW}
+    early, late = (t16, sel[0]) if change.first == "T16" else (sel[0], t16)
+    return {early: change.time, late: change.time + SKEW}
 
 
 def plan_pwl(bit: int, plan: Plan, vdd: float) -> str:
@@ -1119,21 +1116,21 @@ def gate_figures(runs: list[RunResult]) -> float:
 
 def window_figures(nominal: list[RunResult]) -> float:
     """How finely the two-bit steps sweep the registers' window: for each step (old, new) and
-    order, the lead of its first bit (and, printed, of its second, SKEW later) before CKR's next
+    order, the advance of its first bit (and, printed, of its second, SKEW later) before CKR's next
     mid-rise, taken as OUT's rising crossing + CKR_AFTER_OUT (pimeasure.time_to_next), and the
-    largest step of those leads through WINDOW (pimeasure.largest_gap). Returns the largest
+    largest step of those advances through WINDOW (pimeasure.largest_gap). Returns the largest
     step (s) of the first bits over the 8 steps and both orders; refused when a step or order has
     no change."""
-    leads = {}
+    advances = {}
     for r in nominal:
         ckr = r.edges["out", "rise"] + CKR_AFTER_OUT
         before = r.plan.start
         for change in r.plan.changes:
             if change.first is not None:
                 times = np.array([change.time, change.time + SKEW])
-                leads.setdefault((before, change.code, change.first), []).append(pimeasure.time_to_next(times, ckr))
+                advances.setdefault((before, change.code, change.first), []).append(pimeasure.time_to_next(times, ckr))
             before = change.code
-    print(f"two-bit steps: the largest step (ps) of their bits' leads through {WINDOW[0] * 1e12:.0f} .. "
+    print(f"two-bit steps: the largest step (ps) of their bits' advances through {WINDOW[0] * 1e12:.0f} .. "
           f"{WINDOW[1] * 1e12:.0f} ps before CKR's mid-rise (OUT's + {CKR_AFTER_OUT * 1e12:.0f} ps), "
           "first bit / second bit, T16 first and select first:")
     largest = 0.0
@@ -1141,9 +1138,9 @@ def window_figures(nominal: list[RunResult]) -> float:
         for old, new in ((a, (a + 1) % 64), ((a + 1) % 64, a)):
             cells = []
             for first in ("T16", "SEL"):
-                if (old, new, first) not in leads:
+                if (old, new, first) not in advances:
                     raise MeasureError(f"no two-bit step {old} -> {new} with {first} first")
-                found = np.array(leads[old, new, first])
+                found = np.array(advances[old, new, first])
                 gaps = [pimeasure.largest_gap(found[:, k], *WINDOW) for k in (0, 1)]
                 largest = max(largest, gaps[0])
                 cells.append(f"{gaps[0] * 1e12:5.1f} / {gaps[1] * 1e12:5.1f}")
