@@ -392,6 +392,13 @@ def offset_times(phase, pid: int) -> np.ndarray:
     return (phase[(pid + o) % CODES] - phase[pid] + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
+def row_instant(times: np.ndarray, o: int) -> float:
+    """s: the instant of phase offset o of the row walked circularly (offset_times's instant of
+    the offset o wraps to in -16 .. 15, a UI added for each turn of 32 codes past the row's ends)."""
+    wrapped = (o - PHASE_MIN) % UI_CODES + PHASE_MIN
+    return float(times[wrapped - PHASE_MIN]) + (o - wrapped) // UI_CODES * UI
+
+
 def read_eye(counts: dict[tuple[int, int], int], threshold, zero: int, phase, pid: int,
              resolution: int = 1) -> EyeRead:
     """The scan's eye read off a map of counts at (phase offset, threshold offset).
@@ -425,16 +432,12 @@ def read_eye(counts: dict[tuple[int, int], int], threshold, zero: int, phase, pi
     def dirty(o: int) -> bool:
         return counts[((o - PHASE_MIN) % UI_CODES + PHASE_MIN, 0)] > 0
 
-    def when(o: int) -> float:
-        wrapped = (o - PHASE_MIN) % UI_CODES + PHASE_MIN
-        return float(times[wrapped - PHASE_MIN]) + (o - wrapped) // UI_CODES * UI
-
     right = next((o for o in range(1, UI_CODES) if dirty(o)), None)
     left = next((o for o in range(-1, -UI_CODES, -1) if dirty(o)), None)
     if right is None or left is None:
         raise ScanError("the row at the trimmed zero has no mismatch within a UI: no edge to take the width from")
-    t_right = 0.5 * (when(right - 1) + when(right))
-    t_left = 0.5 * (when(left + 1) + when(left))
+    t_right = 0.5 * (row_instant(times, right - 1) + row_instant(times, right))
+    t_left = 0.5 * (row_instant(times, left + 1) + row_instant(times, left))
     return EyeRead(height=heights[best], best_phase=best, top=cols[best].top, bottom=cols[best].bottom,
                    width=(t_right - t_left) / UI, left=t_left, right=t_right, heights=heights)
 

@@ -229,7 +229,9 @@ def test_scan_on_nominal_against_the_models_eye(nominal):
 
 @pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending, scan_width_stated_noise): at "
                    "model/nominal.py's own noise and jitter the scan reads the width 28 of 32 codes against "
-                   "the model's noiseless 30.2, beyond the 2 codes that the tolerance above allows")
+                   "the model's noiseless 30.2, beyond the 2 codes that the tolerance above allows; what the scan's "
+                   "rule reads under noise and the data code's dither is derived in tb/scan_expect.py and met in "
+                   "tests/test_scan_expect.py")
 def test_scan_on_nominal_at_its_own_noise_against_the_models_eye(tmp_path):
     """The case above at model/nominal.py's own noise and random jitter (2.04 mV and 1.5 ps rms
     since the stated sampler noise is its bench's 1.78 mV), with the same tolerances."""
