@@ -28,6 +28,9 @@ Statistical eye (stat_eye), at each sampling phase tau (s after the far end star
             (j here binned to the phase grid), the zeros' level being -v1 by symmetry;
   span      the contiguous phases about the best where BER < ber (UI); the timing margin is the
             span less the CDR's tracking error.
+  map       (ber_map) BER(tau, v) = sum_j w_j BER_v(tau + j; v), BER_v(tau; v) = 1/2 P(p(tau) + X < v)
+            + 1/2 P(-p(tau) + X > v): the same ISI, noise and jitter at a threshold v with no
+            offset (the bathtub is the worse of v = +/-(offset + kick), jittered).
 Check: no ISI, noise sigma, no jitter or offset: H = 2 (A - 7.034 sigma) at 1e-12
 (Q^-1(1e-12) = 7.034).
 """
@@ -219,6 +222,25 @@ def _cdf_at(cdf: np.ndarray, m: int, dv: float, x: np.ndarray | float) -> np.nda
     return np.where(np.asarray(x) < edges[0] - dv, 0.0, value)
 
 
+def _rows(pulse: Pulse, noise: float, reach: float, ui: float, dv: float,
+          dphase: float) -> tuple[float, np.ndarray, list, np.ndarray]:
+    """The main cursor's peak (s) and, at the phases taus = peak + k dphase over +/-(ui + reach),
+    the CDF of each phase's ISI and noise (_isi_cdf) and its main cursor h0 (V)."""
+    peak, _ = main_cursor(pulse, ui)
+    if not np.max(np.abs(pulse.v)) > 0:
+        raise EyeError("the pulse is zero")
+    rows = int(math.ceil((ui + reach) / dphase)) + 2
+    taus = peak + dphase * np.arange(-rows, rows + 1)
+    span_end = pulse.t0 + pulse.dt * (len(pulse.v) - 1)
+    cdfs, h0 = [], np.empty(len(taus))
+    for index, tau in enumerate(taus):
+        n = np.arange(-int(tau // ui), int((span_end - tau) // ui) + 1)
+        values = pulse.at(tau + n * ui)
+        h0[index] = values[n == 0][0]
+        cdfs.append(_isi_cdf(values[n != 0], noise, dv))
+    return peak, taus, cdfs, h0
+
+
 def stat_eye(pulse: Pulse, noise: float, jitter: Jitter, offset: float = 0.0, tracking: float = 0.0,
              ui: float = UI, ber: float = 1e-12, dv: float = DV, dphase: float = DPHASE,
              kick: float = 0.0) -> StatEye:
@@ -230,20 +252,8 @@ def stat_eye(pulse: Pulse, noise: float, jitter: Jitter, offset: float = 0.0, tr
     offset = offset + kick  # both bounded, both taken at their bound against the bit
     if not 0 < ber < 0.5:
         raise EyeError(f"a target BER lies between 0 and 0.5, not {ber}")
-    peak, main = main_cursor(pulse, ui)
-    if not np.max(np.abs(pulse.v)) > 0:
-        raise EyeError("the pulse is zero")
     offsets, weights = jitter.distribution()
-    reach = float(np.max(np.abs(offsets)))
-    rows = int(math.ceil((ui + reach) / dphase)) + 2
-    taus = peak + dphase * np.arange(-rows, rows + 1)
-    span_end = pulse.t0 + pulse.dt * (len(pulse.v) - 1)
-    cdfs, h0 = [], np.empty(len(taus))
-    for index, tau in enumerate(taus):
-        n = np.arange(-int(tau // ui), int((span_end - tau) // ui) + 1)
-        values = pulse.at(tau + n * ui)
-        h0[index] = values[n == 0][0]
-        cdfs.append(_isi_cdf(values[n != 0], noise, dv))
+    peak, taus, cdfs, h0 = _rows(pulse, noise, float(np.max(np.abs(offsets))), ui, dv, dphase)
 
     def ber_v(th: float) -> np.ndarray:
         return np.array([0.5 * (_cdf_at(c, m, dv, th - h) + _cdf_at(c, m, dv, -th - h)) for (c, m), h in zip(cdfs, h0)])
@@ -305,6 +315,30 @@ def stat_eye(pulse: Pulse, noise: float, jitter: Jitter, offset: float = 0.0, tr
         span = (right - left) / ui
     return StatEye(phases=phases, ber=jittered, height=height, best_phase=float(phases[best]), span=span,
                    margin=span - tracking / ui, ber_target=ber)
+
+
+@dataclasses.dataclass
+class BerMap:
+    phases: np.ndarray  # s: sampling phases (after the far end starts the bit)
+    levels: np.ndarray  # V: thresholds at the sampler input
+    ber: np.ndarray  # BER at each phase (rows) and threshold (columns)
+
+
+def ber_map(pulse: Pulse, noise: float, jitter: Jitter, levels: np.ndarray, ui: float = UI, dv: float = DV,
+            dphase: float = DPHASE, every: int = 4) -> BerMap:
+    """BER(tau, v) of the module's docstring at the thresholds `levels` (V) and at every
+    `every`-th phase of stat_eye's bathtub (peak +/- ui on its grid of dphase); noise V rms."""
+    levels = np.asarray(levels, float)
+    if not (noise >= 0 and jitter.rj >= 0) or levels.ndim != 1 or levels.size == 0 or every < 1:
+        raise EyeError("a map needs noise and rj of zero or more, a list of thresholds and a step of 1 or more")
+    offsets, weights = jitter.distribution()
+    peak, taus, cdfs, h0 = _rows(pulse, noise, float(np.max(np.abs(offsets))), ui, dv, dphase)
+    logs = np.log(np.maximum([0.5 * (_cdf_at(c, m, dv, levels - h) + _cdf_at(c, m, dv, -levels - h))
+                              for (c, m), h in zip(cdfs, h0)], FLOOR))
+    phases = taus[np.abs(taus - peak) <= ui + 1e-15][::every]
+    moved = phases[:, None] + offsets[None, :]
+    out = np.array([np.exp(np.interp(moved, taus, logs[:, k])) @ weights for k in range(len(levels))]).T
+    return BerMap(phases=phases, levels=levels, ber=out)
 
 
 def _middle(mask: np.ndarray, index: int) -> int:

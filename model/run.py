@@ -21,6 +21,12 @@ run_model(params, bits):
                           (model/stated.py: one mean step of the phase table)
   bathtub                 BER against the sampling phase (s after the far end starts the bit)
 
+stat_eye_map(params): the statistical eye's BER over the sampling phase and the threshold
+(model/eye.py ber_map) with the same noise and jitter, on a grid of 1 mV to 10 mV beyond the
+pulse's peak either way, the phases every 10 ps; stat_eye_record(figures, found): the bathtub,
+that map and the eye's figures as the JSON that bench model writes (stat_eye.json, for the
+datasheet's plots: model/plot_stat_eye.py).
+
 params_at(corner, folder, ...): LinkParams from this corner's ngspice runs of the front end
 (model/frontend.py AC and .noise: front_end_runs) and the figures of the other block benches, given as
 arguments (phase table, samplers, aperture, t_launch).
@@ -63,20 +69,49 @@ def run_model(params: LinkParams, bits: list[int] | np.ndarray, ber: float = sta
               tracking: float | None = None) -> Figures:
     """The figures of the module's docstring; tracking (s) defaults to one mean phase step."""
     det = eye.det_eye(params.pulse, bits)
-    dj, weights = eye.deterministic_jitter(params.phase, excursion=params.excursion, far=params.far_dj,
-                                           supply=params.supply_jitter, d1_shift=params.d1_shift)
+    jitter = _jitter(params)
     data = [params.samplers[name].threshold for name in ("D0", "D1") if name in params.samplers]
     if len(data) != 2:
         raise eye.EyeError("the parameters lack the data samplers D0 and D1")
     offset = eye.residual_offset(data)
     tracking = eye.mean_step(params.phase) if tracking is None else tracking
-    found = eye.stat_eye(params.pulse, params.noise, eye.Jitter(params.rj, dj, weights), offset, tracking, UI, ber,
-                         kick=params.kick)
+    found = eye.stat_eye(params.pulse, params.noise, jitter, offset, tracking, UI, ber, kick=params.kick)
     return Figures(eye_height=found.height, timing_margin=found.margin, det_height=det.height, det_width=det.width,
                    span=found.span, best_phase=found.best_phase, bathtub_phase=found.phases, bathtub_ber=found.ber,
-                   noise=params.noise, rj=params.rj, dj=float(np.max(np.abs(dj))), offset=offset, kick=params.kick,
+                   noise=params.noise, rj=params.rj, dj=float(np.max(np.abs(jitter.dj))), offset=offset, kick=params.kick,
                    tracking=tracking,
                    eye_bits=det.bits, ber=ber)
+
+
+def _jitter(params: LinkParams) -> eye.Jitter:
+    """The eye's jitter: params.rj and the deterministic jitter of the phase table and the stated terms."""
+    dj, weights = eye.deterministic_jitter(params.phase, excursion=params.excursion, far=params.far_dj,
+                                           supply=params.supply_jitter, d1_shift=params.d1_shift)
+    return eye.Jitter(params.rj, dj, weights)
+
+
+MAP_STEP = 1e-3  # V: the map's threshold grid
+MAP_EVERY = 4  # the map's phases: every 4th of the bathtub's (10 ps)
+
+
+def stat_eye_map(params: LinkParams) -> eye.BerMap:
+    """The map of the module's docstring."""
+    top = int(np.ceil(np.max(np.abs(params.pulse.v)) / MAP_STEP)) + 10
+    return eye.ber_map(params.pulse, params.noise, _jitter(params), MAP_STEP * np.arange(-top, top + 1), UI,
+                       every=MAP_EVERY)
+
+
+def stat_eye_record(figures: Figures, found: eye.BerMap) -> dict:
+    """The bathtub and the map about the best phase (time in UI, threshold in mV, BER; the map's
+    as log10, two decimals, down to 1e-30) with the eye's figures, as bench model writes them."""
+    about = lambda phases: [round(float(x), 6) for x in (np.asarray(phases) - figures.best_phase) / UI]  # noqa: E731
+    return {"ber_target": figures.ber, "ui_s": UI, "best_phase_s": figures.best_phase,
+            "timing_margin_ui": figures.timing_margin, "span_ui": figures.span, "tracking_ui": figures.tracking / UI,
+            "eye_height_mv": figures.eye_height * 1e3, "offset_mv": figures.offset * 1e3, "kick_mv": figures.kick * 1e3,
+            "noise_mv": figures.noise * 1e3, "rj_ps": figures.rj * 1e12, "dj_ps": figures.dj * 1e12,
+            "bathtub": {"time_ui": about(figures.bathtub_phase), "ber": [float(b) for b in figures.bathtub_ber]},
+            "map": {"time_ui": about(found.phases), "v_mv": [round(float(v) * 1e3, 3) for v in found.levels],
+                    "log10_ber": np.round(np.log10(np.maximum(found.ber, 1e-30)), 2).tolist()}}
 
 
 @dataclasses.dataclass

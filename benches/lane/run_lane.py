@@ -12,7 +12,8 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
  2. bench `model` (--model-only; its blocks without the monitor, which none of its figures
     reads) stops after the model's figures, the slow-to-fast drift (front end's AC and the
     sampler's aperture at ss and ff at the mid code, run here) and the real rx_cdr in Icarus on
-    the model through +300 and -300 ppm plus that drift over 200,000 bits each;
+    the model through +300 and -300 ppm plus that drift over 200,000 bits each; it writes the
+    statistical eye's bathtub and BER map as stat_eye.json (for the datasheet's plots alone);
  3. bench `lane`: rx_digital's calibration and CDR in Icarus on the model (tb/train.py) give
     the codes and trims; the transistor lane runs at them, and prints
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
@@ -69,7 +70,7 @@ import pi_controls  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import corners, drift, stated  # noqa: E402
-from model.run import run_model  # noqa: E402
+from model.run import run_model, stat_eye_map, stat_eye_record  # noqa: E402
 from prbs import SEED, prbs7  # noqa: E402
 from tb import train  # noqa: E402
 
@@ -362,12 +363,16 @@ def stated_lines(params, front_noise: float) -> list[str]:
 def model_bench(corner: spice.Corner, folder: Path, params, figures, others: dict[str, Future],
                 fronts: Future, front_noise: float) -> None:
     """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
-    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp.
+    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp; it writes
+    stat_eye.json (model/run.py stat_eye_record: the bathtub and the BER map) into its folder.
     front_noise: the front end's .noise at this corner (V rms).
     others: drift_aperture() at the corners not this one's, and fronts: drift.front_ends(), each
     run beside the blocks. The two CDR runs (each an Icarus simulation in its own folder) run side
     by side; their traces are plotted after them, one at a time (pyplot is not thread-safe)."""
     try:
+        # the statistical eye's bathtub and BER map, for the datasheet's plots (read by no bench)
+        record = stat_eye_record(figures, stat_eye_map(params))
+        (folder / "stat_eye.json").write_text(json.dumps(record, separators=(",", ":")))
         apertures = {name: job.result() for name, job in others.items()}
         if corner.name in ("ss", "ff"):
             apertures[corner.name] = params.aperture
