@@ -127,15 +127,19 @@ docs: $(VENV)
 	$(PYTHON) benches/lane/caption.py $(MODEL_TT)/training_trace_+300ppm.png docs/training_trace.png \
 	  "Made by tb/train.py cdr_run in bench model at tt, +300 ppm, of $(RUN) (model and logic)"
 
-# The datasheet and its plot of the ngspice eyes above the scan's eye maps, from the whole
-# sign-off run under build/signoff (make signoff, or .ci/run, which writes them under build/);
-# RUN names that run, DATASHEET and EYE_SCAN are where they go (side by side: the one links the other).
+# The datasheet and its plots (the ngspice eyes above the scan's eye maps; the model's bathtubs and
+# BER contours; the samplers' offsets before and after trim), from the whole sign-off run under
+# build/signoff (make signoff, or .ci/run, which writes them under build/); RUN names that run,
+# DATASHEET and EYE_SCAN are where they go, the other plots beside them (the datasheet links them).
 DATASHEET ?= docs/datasheet.md
 EYE_SCAN ?= $(dir $(DATASHEET))eye_scan.png
 datasheet: $(VENV)
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the run that made build/signoff"; exit 1; }
 	$(PYTHON) benches/lane/plot_scan.py build/signoff/lane/spec/lane $(EYE_SCAN) \
 	  "Above: ngspice, schematic with the pi extracted; below: rx_scan on the model; bench lane of $(RUN)"
+	$(PYTHON) model/plot_stat_eye.py build/signoff/lane/spec/model $(dir $(DATASHEET))bathtub.png \
+	  $(dir $(DATASHEET))ber_contour.png "$(RUN)"
+	$(PYTHON) benches/sampler/plot_offset.py build/signoff/lane/spec $(dir $(DATASHEET))sampler_offset.png "$(RUN)"
 	$(PYTHON) docs/datasheet.py --run "$(RUN)" --signoff build/signoff --out $(DATASHEET)
 
 # The specification's long sweeps, outside CI (no row, no .ci/run): each runs its signoff sim

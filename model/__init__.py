@@ -4,8 +4,10 @@ and the bit-level link that the logic's loops close around. SI units throughout 
 channel.py   the bench's channel (channel/channel.sp) and board caps as scikit-rf networks
 frontend.py  the front end's AC transfer, input impedance and .noise at a corner (ngspice)
 pulse.py     the pulse response at the sampler input by IFFT of the whole chain
-eye.py       the deterministic eye (the lane's measure) and the statistical eye at 1e-12
-run.py       run_model(params, bits): the eyes' figures; params_at(corner, ...): LinkParams
+eye.py       the deterministic eye (the lane's measure) and the statistical eye at 1e-12, its BER map
+run.py       run_model(params, bits): the eyes' figures; params_at(corner, ...): LinkParams;
+             stat_eye_record: bench model's stat_eye.json
+plot_stat_eye.py  the datasheet's bathtubs and BER contours from bench model's stat_eye.json
 drift.py     the slow-to-fast delay shift (ss against ff) for the CDR's drift ramp
 nominal.py   a typical corner's LinkParams without ngspice: a stand-in for the logic's bench
 corners.py   the corners' headers from the kit's combined library, outside signoff

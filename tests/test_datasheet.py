@@ -98,6 +98,7 @@ def test_bits_and_bench_figures_are_printed(tmp_path):
     text = build(tmp_path)
     assert row_cells(text, "bits compared in the transistor lane (D0 and D1)")[2:5] == ["256", "256", "256"]
     assert "| figure_ss |" in text and "Bench pi of signoff/pi.toml:" in text
+    assert all(f"]({name}.png)" in text for name in ("eye_scan", "bathtub", "ber_contour", "sampler_offset"))
 
 
 def test_ports_registers_and_pending_come_from_the_sources(tmp_path):

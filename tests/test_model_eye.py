@@ -307,3 +307,25 @@ def test_the_stated_terms_are_one_figure_each_from_their_sources():
     assert stated.DJ_FAR * 1e12 == pytest.approx(8.0)
     for name in ("SAMPLER_NOISE", "RJ_FAR", "DJ_FAR", "PI_SUPPLY_JITTER", "D1_SHIFT", "KICK"):
         assert isinstance(getattr(stated, name), float) and getattr(stated, name) > 0, name
+
+
+def test_the_map_counts_a_cursor_half_the_time_each_way():
+    # ones at A +/- c: errors below v of 1/2 Q((A + c - v)/sigma) + 1/2 Q((A - c - v)/sigma), the
+    # zeros' likewise above v; at v = 50 mV (A 100, c 20, sigma 10 mV) the zeros' is nil
+    a, c, sigma = 0.1, 0.02, 0.01
+    found = eye.ber_map(rect(a, [(1, c)]), sigma, NONE, np.array([-0.05, 0.0, 0.05]))
+    best = np.argmin(np.abs(found.phases - (1e-9 + UI / 2)))
+    ones = lambda v: 0.5 * q(a + c - v, sigma) + 0.5 * q(a - c - v, sigma)  # noqa: E731
+    for k, v in enumerate(found.levels):
+        assert found.ber[best, k] == pytest.approx(0.5 * (ones(v) + ones(-v)), rel=0.02)
+    assert found.ber[best, 2] == pytest.approx(0.25 * (q(0.03, sigma) + q(0.07, sigma)), rel=0.02)
+    assert found.ber.shape == (len(found.phases), 3) and np.max(found.ber) == pytest.approx(0.5, abs=0.01)
+
+
+def q(x, sigma):
+    return 0.5 * math.erfc(x / sigma / math.sqrt(2))
+
+
+def test_a_map_without_thresholds_fails():
+    with pytest.raises(eye.EyeError):
+        eye.ber_map(rect(0.1), 1e-3, NONE, np.array([]))

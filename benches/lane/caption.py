@@ -43,6 +43,31 @@ def save(fig, out: Path, caption: str) -> None:
     plt.close(fig)
 
 
+def plot_arguments(parser, argv: list[str] | None, corners: tuple[str, ...]):
+    """A plot script's arguments with the two that every such script takes: `run`, the run that
+    made its inputs, in words (an empty one is refused), and --corners (a comma-separated list,
+    `corners` by default), returned as a tuple."""
+    parser.add_argument("run", help="the run that made the inputs, in words")
+    parser.add_argument("--corners", default=",".join(corners), help="the corners to plot, comma-separated")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("an empty run names no run")
+    args.corners = tuple(args.corners.split(","))
+    return args
+
+
+def save_lines(fig, out: Path, lines: list[str], band: float) -> None:
+    """A plot saved with a caption of several lines in small type along its foot, its lower
+    `band` (a fraction of its height), the plot laid out above it."""
+    if not lines or not all(line.strip() for line in lines):
+        raise ValueError("an empty caption names no run")
+    step = band / (len(lines) + 0.5)
+    for number, line in enumerate(lines):
+        fig.text(0.01, band - step * (number + 1), line, fontsize=6)
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
