@@ -5,6 +5,8 @@
 #   make model sampler monitor pi   the model bench and the block benches at the typical corner
 #   make sampler-timing             the sampler bench with its clock-to-QP and aperture, at tt, ss
 #                                   and ff (not in CI: no row judges them; about 15 minutes a corner)
+#   make pi-inl-schematic           the pi bench's phase table (run_pi.py --table) on the schematic
+#                                   pi at tt, ss and ff -> docs/pi_inl_schematic.json (not in CI)
 #   make sampler-noise              the sampler's input-referred noise at tt, ss and ff
 #                                   (benches/blocks/sa_noise.py; not in CI: model/stated.py states it)
 #   make logic reset                the logic's self-checking bench and its reset test (Icarus)
@@ -27,7 +29,7 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists venv layout layout-png lane model sampler monitor pi sampler-timing sampler-noise logic reset flow jtol test signoff docs datasheet clean \
+.PHONY: netlists venv layout layout-png lane model sampler monitor pi pi-inl-schematic sampler-timing sampler-noise logic reset flow jtol test signoff docs datasheet clean \
   sweep-lane-ss sweep-mismatch sweep-pi-mismatch sweep-logic
 netlists: $(NETLISTS)
 
@@ -61,6 +63,18 @@ lane model sampler monitor pi: netlists $(VENV)
 
 sampler-timing: netlists $(VENV)
 	@for corner in tt ss ff; do SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner $$corner --samples 0 || exit 1; done
+
+# The phase table of lane.toml's bench pi (run_pi.py --table: its fixture, its three transients
+# side by side) on the schematic pi, not in CI: --schematic has signoff simulate
+# build/xschem/pi.spice where lane.toml gives the pi's layout; its run folder's tables go into
+# docs/pi_inl_schematic.json (generated, committed), which make datasheet plots beside the
+# extracted tables of the sign-off run. PI_INL_JOBS corners at a time (each runs three ngspice).
+PI_INL_RUN ?= build/pi-inl-schematic
+PI_INL_JOBS ?= 1
+pi-inl-schematic: netlists $(VENV)
+	signoff sim signoff/lane.toml pi --schematic --corner tt,ss,ff -j $(PI_INL_JOBS) --out $(PI_INL_RUN)
+	$(PYTHON) benches/pi/inl_data.py $(PI_INL_RUN) docs/pi_inl_schematic.json \
+	  --command "make pi-inl-schematic (signoff sim signoff/lane.toml pi --schematic --corner tt,ss,ff)"
 
 sampler-noise: netlists $(VENV)
 	$(PYTHON) benches/blocks/sa_noise.py tt ss ff
@@ -130,12 +144,16 @@ docs: $(VENV)
 # The datasheet and its plot of the ngspice eyes above the scan's eye maps, from the whole
 # sign-off run under build/signoff (make signoff, or .ci/run, which writes them under build/);
 # RUN names that run, DATASHEET and EYE_SCAN are where they go (side by side: the one links the other).
+# PI_INL beside them: the pi's INL, the extracted tables of that run against the schematic's of
+# docs/pi_inl_schematic.json (make pi-inl-schematic).
 DATASHEET ?= docs/datasheet.md
 EYE_SCAN ?= $(dir $(DATASHEET))eye_scan.png
+PI_INL ?= $(dir $(DATASHEET))pi_inl.png
 datasheet: $(VENV)
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the run that made build/signoff"; exit 1; }
 	$(PYTHON) benches/lane/plot_scan.py build/signoff/lane/spec/lane $(EYE_SCAN) \
 	  "Above: ngspice, schematic with the pi extracted; below: rx_scan on the model; bench lane of $(RUN)"
+	$(PYTHON) benches/pi/plot_inl.py docs/pi_inl_schematic.json build/signoff/lane $(PI_INL) "$(RUN)"
 	$(PYTHON) docs/datasheet.py --run "$(RUN)" --signoff build/signoff --out $(DATASHEET)
 
 # The specification's long sweeps, outside CI (no row, no .ci/run): each runs its signoff sim

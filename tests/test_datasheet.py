@@ -98,6 +98,7 @@ def test_bits_and_bench_figures_are_printed(tmp_path):
     text = build(tmp_path)
     assert row_cells(text, "bits compared in the transistor lane (D0 and D1)")[2:5] == ["256", "256", "256"]
     assert "| figure_ss |" in text and "Bench pi of signoff/pi.toml:" in text
+    assert "](pi_inl.png)" in text and "signoff/lane.toml in a test run" in text
 
 
 def test_ports_registers_and_pending_come_from_the_sources(tmp_path):

@@ -52,6 +52,16 @@ def test_inl_of_one_bump_and_factor_two():
     assert pm.inl_deg(table, T) == pytest.approx(16 - 16 / 64)
 
 
+def test_inl_by_code_is_signed_and_its_peak_is_the_inl():
+    table = 0.2 + STEP * np.arange(64)
+    table[20] += 8 / 360 * T  # 8 deg late at code 20
+    by_code = pm.inl_by_code_deg(table, T)
+    assert by_code[20] == pytest.approx(8 - 8 / 64) and by_code[0] == pytest.approx(-8 / 64)
+    assert np.max(np.abs(by_code)) == pm.inl_deg(table, T)
+    with pytest.raises(MeasureError):
+        pm.inl_by_code_deg(table[:63], T)
+
+
 @pytest.mark.parametrize("first, second", [(3.0, -6.0), (-6.0, 3.0)])
 def test_inl_picks_the_worst_in_both_orders(first, second):
     table = 0.2 + STEP * np.arange(64)

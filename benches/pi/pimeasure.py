@@ -96,12 +96,20 @@ def nonmonotonic_steps(steps_deg) -> int:
     return int(np.count_nonzero(s <= 0))
 
 
-def inl_deg(table, period: float) -> float:
-    """Largest distance, in deg, of the unwrapped phase from the line of 360/64 deg a code
-    whose offset fits best (least squares): e_c = phi_c - 5.625 c - mean(phi - 5.625 c)."""
+def inl_by_code_deg(table, period: float) -> np.ndarray:
+    """The 64 distances, in deg, of the unwrapped phase from the line of 360/64 deg a code whose
+    offset fits best (least squares): e_c = phi_c - 5.625 c - mean(phi - 5.625 c), signed
+    (+ where the phase is late)."""
+    if period <= 0:
+        raise MeasureError("the period must be positive")
     u = _finite_1d(table, "the phase table", CODES) * 360.0 / period
     error = u - STEP_DEG * np.arange(CODES)
-    return float(np.max(np.abs(error - error.mean())))
+    return error - error.mean()
+
+
+def inl_deg(table, period: float) -> float:
+    """Largest |e_c| of inl_by_code_deg, in deg."""
+    return float(np.max(np.abs(inl_by_code_deg(table, period))))
 
 
 def dnl_max_deg(steps_deg) -> float:
