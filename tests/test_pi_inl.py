@@ -25,17 +25,19 @@ def table_ps(bump_deg: float, start: float = 690.1) -> np.ndarray:
     return table
 
 
+NOTES = {"extracted": "* pi, extracted by Magic", "schematic": "* pi"}
+
+
 def make_run(top: Path, netlist: str = "extracted", bumps=BUMP) -> Path:
-    """A run folder of bench pi in signoff's layout: values.csv's pi_inl at each corner and a
-    phase_table.txt a corner as run_pi.table_run writes it."""
-    lines = ["row,where,value,unit,netlist", "pi_monotonic,tt,0,,schematic"]
+    """A run folder of bench pi in signoff's layout: at each corner a phase_table.txt as
+    run_pi.table_run writes it and the cells.spice that signoff gave the bench."""
     for corner, bump in bumps.items():
         folder = top / "spec" / "pi" / corner
         folder.mkdir(parents=True)
         np.savetxt(folder / "phase_table.txt", np.column_stack([np.arange(64), table_ps(bump)]), fmt=["%d", "%.3f"],
                    header="code, delay after CKI rising (ps)")
-        lines.append(f"pi_inl,{corner},{abs(bump) * 63 / 64:.4f},deg,{netlist}")
-    (top / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench pi\n{NOTES[netlist]}\n.subckt pi A B\n.ends pi\n"
+                                            "* rx_bias\n.subckt rx_bias A\n.ends rx_bias\n")
     return top
 
 
@@ -60,13 +62,20 @@ def test_a_missing_or_garbled_table_fails(tmp_path, garble, message):
         inl_data.run_tables(tmp_path, "extracted")
 
 
-def test_a_run_on_the_other_netlist_or_without_values_fails(tmp_path):
+def test_a_run_on_the_other_netlist_or_without_one_fails(tmp_path):
     make_run(tmp_path, netlist="schematic")
     assert set(inl_data.run_tables(tmp_path, "schematic")) == {"tt", "ss", "ff"}
-    with pytest.raises(InlDataError, match="stands on schematic, not on the extracted"):
+    with pytest.raises(InlDataError, match="simulated the schematic pi, not the extracted"):
         inl_data.run_tables(tmp_path, "extracted")
-    (tmp_path / "spec" / "values.csv").unlink()
-    with pytest.raises(InlDataError, match="not a signoff run"):
+    netlist = tmp_path / "spec" / "pi" / "ff" / "cells.spice"
+    netlist.write_text(netlist.read_text().replace("* pi\n", "* pi, estimated\n"))
+    with pytest.raises(InlDataError, match="neither its schematic nor its extraction"):
+        inl_data.run_tables(tmp_path, "schematic")
+    netlist.write_text(".subckt pi A B\n.ends pi\n")
+    with pytest.raises(InlDataError, match="names no pi"):
+        inl_data.run_tables(tmp_path, "schematic")
+    netlist.unlink()
+    with pytest.raises(InlDataError, match="not a corner of a signoff run"):
         inl_data.run_tables(tmp_path, "schematic")
 
 
@@ -140,6 +149,10 @@ def test_the_plot_is_drawn_and_a_missing_table_fails(tmp_path):
     (run / "spec" / "pi" / "ff" / "phase_table.txt").unlink()
     with pytest.raises(InlDataError, match="no phase table at .*ff"):
         plot_inl.main(data, run, tmp_path / "again.png", "a test run")
+    other, extracted = make_run(tmp_path / "other"), tmp_path / "extracted.json"
+    assert inl_data.main([str(other), str(extracted), "--command", "x", "--netlist", "extracted"]) == 0
+    with pytest.raises(InlDataError, match="not the schematic's"):
+        plot_inl.main(extracted, other, tmp_path / "again.png", "a test run")
     with pytest.raises(InlDataError, match="empty run name"):
         plot_inl.main(data, run, tmp_path / "again.png", " ")
     assert not (tmp_path / "again.png").exists()

@@ -7,27 +7,28 @@ tables (docs/pi_inl_schematic.json), written from such a run and read back.
 RUN_FOLDER is signoff's out folder of the run (`signoff sim signoff/lane.toml pi --schematic
 --corner tt,ss,ff --out RUN_FOLDER`, or build/signoff/lane of a whole `signoff run`): it holds
 spec/pi/CORNER/phase_table.txt (code, OUT rising after CKI rising in ps, written by
-run_pi.table_run) at tt, ss and ff, and signoff's spec/values.csv, whose row pi_inl names the
-netlist that signoff simulated at each corner (schematic or extracted); a run whose pi_inl
-stands on another netlist than the one asked for is refused.
+run_pi.table_run) at tt, ss and ff, beside cells.spice, the netlist that signoff gave the bench
+there, whose header names each cell it holds ("* pi" for the schematic pi, "* pi, extracted by
+Magic" for its layout's extraction); a corner whose pi is not the one asked for is refused.
 
 Generated file: OUT.json is made by this script alone. It holds, at each corner, the 64 delays
 (ps) of the table as phase_table.txt gives them, the INL of each code (deg,
 pimeasure.inl_by_code_deg) and the table's figures (run_pi.table_figures), with the command,
-the commit and the netlist that made them. A missing or garbled table, values.csv or data file
+the commit and the netlist that made them. A missing or garbled table, netlist or data file
 fails (InlDataError; exit 1).
 """
 from __future__ import annotations
 
 import argparse
-import csv
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pimeasure  # noqa: E402
 import run_pi  # noqa: E402
@@ -35,7 +36,8 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss", "ff")
-ROW = "pi_inl"  # the row of signoff/lane.limits.toml whose netlist column names what was simulated
+ROW = "pi_inl"  # the row of signoff/lane.limits.toml that the INL is judged by
+PI_NOTE = re.compile(r"^\*\s*pi(?:,\s*(.*?))?\s*$", re.MULTILINE)  # signoff's line naming the pi in cells.spice
 RECORD_KEYS = ("delays_ps", "inl_by_code_deg", "figures")
 HEADER_KEYS = ("generated_by", "command", "commit", "netlist", "corners")
 
@@ -61,29 +63,33 @@ def read_phase_table(path: Path) -> np.ndarray:
     return rows[:, 1] * 1e-12
 
 
-def run_netlists(run_folder: Path) -> dict[str, str]:
-    """The netlist (signoff's values.csv column) of row pi_inl at each corner of a run."""
-    path = Path(run_folder) / "spec" / "values.csv"
+def corner_netlist(folder: Path) -> str:
+    """Which pi the bench simulated in a corner's folder: "schematic" or "extracted", as the
+    header of the netlist that signoff gave it (cells.spice) names it."""
+    path = Path(folder) / "cells.spice"
     if not path.is_file():
-        raise InlDataError(f"no {path}: not a signoff run's folder")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "netlist"} <= set(reader.fieldnames):
-            raise InlDataError(f"{path}: no columns row, where and netlist")
-        return {line["where"]: line["netlist"] for line in reader if line["row"] == ROW}
+        raise InlDataError(f"no {path}: not a corner of a signoff run of bench pi")
+    note = PI_NOTE.search(path.read_text())
+    if note is None:
+        raise InlDataError(f"{path} names no pi in its header")
+    if note.group(1) is None:
+        return "schematic"
+    if note.group(1).startswith("extracted"):
+        return "extracted"
+    raise InlDataError(f"{path} names its pi '{note.group(0)}': neither its schematic nor its extraction")
 
 
 def run_tables(run_folder: Path, netlist: str) -> dict[str, np.ndarray]:
     """The phase table (64 delays, s) at each of CORNERS of a run of bench pi, each checked to
-    stand on `netlist` ("schematic" or "extracted") by the run's values.csv."""
-    run_folder = Path(run_folder)
-    netlists = run_netlists(run_folder)
+    stand on `netlist` ("schematic" or "extracted") by the corner's cells.spice."""
     tables = {}
     for corner in CORNERS:
-        if netlists.get(corner) != netlist:
-            raise InlDataError(f"{run_folder}: row {ROW} at {corner} stands on "
-                               f"{netlists.get(corner, 'no netlist')}, not on the {netlist}")
-        tables[corner] = read_phase_table(run_folder / "spec" / "pi" / corner / "phase_table.txt")
+        folder = Path(run_folder) / "spec" / "pi" / corner
+        table = read_phase_table(folder / "phase_table.txt")
+        simulated = corner_netlist(folder)
+        if simulated != netlist:
+            raise InlDataError(f"{folder}: the bench simulated the {simulated} pi, not the {netlist}")
+        tables[corner] = table
     return tables
 
 

@@ -53,6 +53,8 @@ def main(schematic_file: Path, run_folder: Path, out: Path, run: str) -> None:
     if not run.strip():
         raise InlDataError("an empty run name names no run")
     header, schematic_tables = inl_data.read_data(schematic_file)
+    if header["netlist"] != "schematic":
+        raise InlDataError(f"{schematic_file} holds the {header['netlist']} pi's tables, not the schematic's")
     schematic = inl_curves(schematic_tables)
     extracted = inl_curves(inl_data.run_tables(run_folder, "extracted"))
     limit = inl_limit_deg()
