@@ -73,8 +73,7 @@ PI_INL_RUN ?= build/pi-inl-schematic
 PI_INL_JOBS ?= 1
 pi-inl-schematic: netlists $(VENV)
 	signoff sim signoff/lane.toml pi --schematic --corner tt,ss,ff -j $(PI_INL_JOBS) --out $(PI_INL_RUN)
-	$(PYTHON) benches/pi/inl_data.py $(PI_INL_RUN) docs/pi_inl_schematic.json \
-	  --command "make pi-inl-schematic (signoff sim signoff/lane.toml pi --schematic --corner tt,ss,ff)"
+	$(PYTHON) benches/pi/inl_data.py $(PI_INL_RUN) docs/pi_inl_schematic.json --command "make pi-inl-schematic"
 
 sampler-noise: netlists $(VENV)
 	$(PYTHON) benches/blocks/sa_noise.py tt ss ff

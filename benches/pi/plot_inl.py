@@ -59,7 +59,7 @@ def main(schematic_file: Path, run_folder: Path, out: Path, run: str) -> None:
     extracted = inl_curves(inl_data.run_tables(run_folder, "extracted"))
     limit = inl_limit_deg()
     codes = np.arange(pimeasure.CODES)
-    fig, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.6), dpi=90, sharey=True)
+    fig, axes = plt.subplots(1, len(CORNERS), figsize=(11, 3.8), dpi=90, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         axis.plot(codes, extracted[corner], "-", color="C0", lw=1.4,
                   label=f"extracted, peak {np.abs(extracted[corner]).max():.2f} deg")
@@ -74,8 +74,9 @@ def main(schematic_file: Path, run_folder: Path, out: Path, run: str) -> None:
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="lower right")
     axes[0].set_ylabel("INL (deg of the 1 GHz period)")
-    caption_.save(fig, out, f"Interpolator INL, OUT rising, one upward turn (run_pi.py --table). Extracted: bench pi "
-                            f"of signoff/lane.toml in {run}. Schematic: {header['command']} at {header['commit'][:7]}{header['commit'][40:]}.")
+    commit = header["commit"][:7] + header["commit"][40:]
+    caption_.save(fig, out, f"INL of OUT rising, one upward turn (run_pi.py --table). Extracted: bench pi of "
+                            f"signoff/lane.toml in {run}. Schematic: the same bench, {header['command']} at {commit}.")
 
 
 if __name__ == "__main__":
