@@ -345,6 +345,77 @@ def check_lines(report: dict) -> list[str]:
     return out
 
 
+# Bench lane's power groups (benches/lane/block_power.py), in the order of its lines.
+POWER_GROUPS = (
+    ("afe", "front end: pads and ESD, termination, ctle 1 and 2"),
+    ("bias", "bias mirrors (rx_bias)"),
+    ("pi_d", "data interpolator"),
+    ("pi_e", "edge interpolator"),
+    ("pi_m", "monitor interpolator"),
+    ("samplers", "data and edge samplers D0, D1, E0, E1, each with its trim DAC, divider and demux"),
+    ("monitor", "monitor path: its sampler, threshold DAC, divider and demux"),
+    ("rest", "rest of the top level: IREF's input power, the VDD ties"),
+)
+# Bench model's input match (model/input_match.py): its frequency tags in MHz, in words.
+MATCH_FREQS = (("100", "100 MHz"), ("500", "500 MHz"), ("1000", "1 GHz (Nyquist)"), ("2000", "2 GHz"))
+
+
+def bench_figure(run: Run, bench: str, corner: str, name: str) -> str:
+    """A figure that a bench's log at a corner must print: DatasheetError if it does not."""
+    value = run.figures.get((bench, corner), {}).get(name)
+    if value is None:
+        raise DatasheetError(f"bench {bench}'s log at {corner} prints no {name}")
+    return value
+
+
+def bench_corners(run: Run, bench: str) -> list[str]:
+    names = [c["name"] for c in run.corners if (bench, c["name"]) in run.figures]
+    if not names:
+        raise DatasheetError(f"bench {bench} left no log in this run")
+    return names
+
+
+def power_section(run: Run, run_name: str) -> list[str]:
+    """Power by block: bench lane's power_<group>_uw and share_<group>_pct at each corner, and the
+    whole (power_total_uw, energy_pj_bit)."""
+    names = bench_corners(run, "lane")
+    drawn = drawn_cells(run.config).get("lane", [])
+    kinds = f"schematic leaves, {', '.join(drawn)} extracted" if drawn else "schematic leaves"
+    fig = lambda c, name: bench_figure(run, "lane", c, name)  # noqa: E731
+    rows = [[what] + [f"{fig(c, f'power_{group}_uw')} uW, {fig(c, f'share_{group}_pct')} %" for c in names]
+            for group, what in POWER_GROUPS]
+    rows.append(["whole slice (energy per bit at 2 Gb/s)"]
+                + [f"{fig(c, 'power_total_uw')} uW, {fig(c, 'energy_pj_bit')} pJ/bit" for c in names])
+    return ["## Power by block", "",
+            "Each block's mean supply power and its share of the slice's whole, over the window of",
+            "energy_pj_bit, in bench lane's transient (PRBS7 at 2 Gb/s through the channel, the whole",
+            "slice in ngspice at the logic's codes), each block's supply pin fed through a 0 V meter of",
+            f"its own (benches/lane/block_power.py); transistors ({kinds}); from {run_name}.", "",
+            *md_table(["block"] + names, rows), ""]
+
+
+def impedance_section(run: Run, run_name: str) -> list[str]:
+    """Input impedance: bench model's zin_<f>mhz_re_ohm, _im_ohm and return_loss_<f>mhz_db at
+    each corner, and the worst return loss up to Nyquist."""
+    names = bench_corners(run, "model")
+    fig = lambda c, name: bench_figure(run, "model", c, name)  # noqa: E731
+
+    def cell(c: str, tag: str) -> str:
+        imag = fig(c, f"zin_{tag}mhz_im_ohm")
+        sign = "-" if imag.startswith("-") else "+"
+        return f"{fig(c, f'zin_{tag}mhz_re_ohm')} {sign} j{imag.lstrip('+-')} ohm, {fig(c, f'return_loss_{tag}mhz_db')} dB"
+    rows = [[words] + [cell(c, tag) for c in names] for tag, words in MATCH_FREQS]
+    rows.append(["worst from DC to 1 GHz"]
+                + [f"{fig(c, 'return_loss_worst_db')} dB at {fig(c, 'return_loss_worst_mhz')} MHz" for c in names])
+    return ["## Input impedance", "",
+            "The differential input impedance at the pads and the return loss against 100 ohm,",
+            "20 log10 |(Z - 100) / (Z + 100)|, from bench model's AC run of the front end's schematic",
+            "(pads, termination, ctle 1 and 2, loaded by the five samplers held in reset: clocks low),",
+            "ngspice; Z between the model grid's bins (24.4 MHz apart) taken linearly",
+            f"(model/input_match.py); from {run_name}.", "",
+            *md_table(["frequency"] + names, rows), ""]
+
+
 def write(runs: list[Run], run_name: str) -> str:
     lane = runs[0]
     names = [c["name"] for c in lane.corners]
@@ -421,7 +492,8 @@ def write(runs: list[Run], run_name: str) -> str:
     out.append(f"The phase interpolator with its CMOS output buffer (layout/pi.tcl): "
                f"{float(pi.report['figures']['pi.area_um2']):,.0f} um2 (signoff's pi.area_um2); its DRC, LVS "
                "and extraction are the checks of signoff/pi.toml above.")
-    out += ["", "## Figures the benches print beside the rows", "",
+    out += ["", *power_section(lane, run_name), *impedance_section(lane, run_name)]
+    out += ["## Figures the benches print beside the rows", "",
             "Each bench's 'name = number' lines at each corner of this run, as its header defines",
             "them (the lane bench's in benches/lane/run_lane.py, the pi bench's in benches/pi/run_pi.py,",
             "the sampler's and monitor's in benches/sampler/run_sampler.py); a blank cell: the bench did",

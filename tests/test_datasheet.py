@@ -39,6 +39,7 @@ def make_run(top: Path, config: str, value_of=None, status_of=None, samples=("1.
             log = folder / "spec" / bench / corner / "command.log"
             log.parent.mkdir(parents=True)
             figures = [f"{name} = 256" for name in bits.get(bench, [])] + [f"figure_{corner} = 2.5"]
+            figures += [f"{name} = {value}" for name, value in MORE_FIGURES.get(bench, {}).items()]
             log.write_text("a line of text\n" + "\n".join(figures) + "\n")
     report = {"verdict": "PASS", "checks": {"spec": {"status": "pass", "items": []}},
               "figures": {"pi.area_um2": 26915.08} if config == "pi" else {}}
@@ -149,3 +150,40 @@ def test_a_garbled_bench_figure_or_report_fails(tmp_path):
 def test_main_fails_on_an_empty_run_folder(tmp_path, capsys):
     assert datasheet.main(["--run", "none", "--signoff", str(tmp_path), "--out", str(tmp_path / "d.md")]) == 1
     assert "missing" in capsys.readouterr().err and not (tmp_path / "d.md").exists()
+
+
+# ---- power by block (bench lane) and input impedance (bench model) -------------------------
+MORE_FIGURES = {
+    "lane": {**{f"power_{g}_uw": f"{100 + k}.5" for k, (g, _) in enumerate(datasheet.POWER_GROUPS)},
+             **{f"share_{g}_pct": f"{10 + k}.25" for k, (g, _) in enumerate(datasheet.POWER_GROUPS)},
+             "power_total_uw": "25410.0", "energy_pj_bit": "12.705"},
+    "model": {**{f"zin_{t}mhz_re_ohm": f"9{k}.50" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
+              **{f"zin_{t}mhz_im_ohm": f"{'-' if k else ''}{k}.25" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
+              **{f"return_loss_{t}mhz_db": f"-2{k}.10" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
+              "return_loss_worst_db": "-17.40", "return_loss_worst_mhz": "1000.0"},
+}
+
+
+def test_power_by_block_and_input_impedance_at_each_corner(tmp_path):
+    text = build(tmp_path)
+    power = text[text.index("## Power by block"):text.index("## Input impedance")]
+    assert "schematic leaves, pi extracted" in power and "a test run" in power
+    assert row_cells(power, "data interpolator") == ["data interpolator"] + ["102.5 uW, 12.25 %"] * 3
+    assert row_cells(power, "whole slice (energy per bit at 2 Gb/s)")[1:] == ["25410.0 uW, 12.705 pJ/bit"] * 3
+    match = text[text.index("## Input impedance"):text.index("## Figures the benches")]
+    assert "samplers held in reset" in match and "ngspice" in match
+    assert row_cells(match, "1 GHz (Nyquist)")[1:] == ["92.50 - j2.25 ohm, -22.10 dB"] * 3
+    assert row_cells(match, "100 MHz")[1] == "90.50 + j0.25 ohm, -20.10 dB"  # a positive imaginary part
+    assert row_cells(match, "worst from DC to 1 GHz")[1:] == ["-17.40 dB at 1000.0 MHz"] * 3
+
+
+@pytest.mark.parametrize("bench, name", [("lane", "share_pi_e_pct"), ("lane", "power_total_uw"),
+                                         ("model", "return_loss_2000mhz_db"), ("model", "zin_500mhz_im_ohm")])
+def test_a_power_or_impedance_figure_missing_at_a_corner_fails(tmp_path, bench, name):
+    make_run(tmp_path, "lane")
+    make_run(tmp_path, "pi")
+    log = tmp_path / "lane" / "spec" / bench / "ss" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name + " ")))
+    runs = [datasheet.read_run(tmp_path, c) for c in datasheet.CONFIGS]
+    with pytest.raises(datasheet.DatasheetError, match=f"bench {bench}'s log at ss prints no {name}"):
+        datasheet.write(runs, "a test run")

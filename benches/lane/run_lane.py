@@ -12,7 +12,9 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
  2. bench `model` (--model-only; its blocks without the monitor, which none of its figures
     reads) stops after the model's figures, the slow-to-fast drift (front end's AC and the
     sampler's aperture at ss and ff at the mid code, run here) and the real rx_cdr in Icarus on
-    the model through +300 and -300 ppm plus that drift over 200,000 bits each;
+    the model through +300 and -300 ppm plus that drift over 200,000 bits each; it prints the
+    differential input impedance and return loss against 100 ohm from the front end's AC run
+    at 100 MHz, 500 MHz, 1 and 2 GHz and the worst up to 1 GHz (model/input_match.py);
  3. bench `lane`: rx_digital's calibration and CDR in Icarus on the model (tb/train.py) give
     the codes and trims; the transistor lane runs at them, and prints
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
@@ -26,6 +28,9 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
   eye_width_zero_ui, eye_width_threshold_ui   widths at 0 V and at D0's trimmed threshold
   energy_pj_bit         mean supply power of the slice (IREF included) / 2 Gb/s; the bench's
                         quadrature clock drive into the slice is printed beside it (clock_pj_bit)
+  power_<group>_uw, share_<group>_pct, power_total_uw   that power by block over the same
+                        window, each block's supply pin on a 0 V meter of its own (groups afe,
+                        bias, pi_d, pi_e, pi_m, samplers, monitor, rest: block_power.py)
   monitor_mismatches    the monitor, at the logic's monitor code and its trimmed zero, against D0
   height_error_pct, width_error_pct   the model's deterministic eye (same node, bits, corner)
                         against this eye
@@ -60,6 +65,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sampler"))
+import block_power  # noqa: E402
 import blocks  # noqa: E402
 from run_pi import TANH_K  # noqa: E402  (the pi bench's smooth clocks: 50 ps from 20 to 80 %)
 import farend  # noqa: E402
@@ -68,7 +74,7 @@ import sampler_bench  # noqa: E402
 import pi_controls  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import corners, drift, stated  # noqa: E402
+from model import corners, drift, input_match, stated  # noqa: E402
 from model.run import run_model  # noqa: E402
 from prbs import SEED, prbs7  # noqa: E402
 from tb import train  # noqa: E402
@@ -207,9 +213,21 @@ def clock_source(name: str, inverted: bool, delay: float) -> str:
             f"rck_{name} s_{name} {name} 50")
 
 
-def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str, int]) -> str:
+def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str, int],
+         metered: block_power.Metered | None = None) -> str:
+    """The lane's deck; with metered, the slice called as rx_slice_metered (block_power.py),
+    each block's supply pin fed from the supply through its own 0 V meter, and the meters'
+    currents in the table after VECTORS."""
     points = farend.levels(bits, T_DATA)
     clock = clock_source
+    vectors = VECTORS + (metered.vectors() if metered else [])
+    if metered:
+        call = [*metered.subckt.rstrip("\n").split("\n"),
+                "* Block supply meters: 0 V sources from the supply into each block's own supply pin",
+                *metered.feeds(SUPPLY),
+                f"xslice {slice_ports()} {metered.nodes()} {block_power.METERED}"]
+    else:
+        call = [f"xslice {slice_ports()} rx_slice"]
 
     lines = [
         "* lane: PRBS7 at 2 Gb/s through board and channel into rx_slice in transistors",
@@ -237,17 +255,17 @@ def deck(header: str, netlist: str, out: Path, bits: list[int], codes: dict[str,
         f"iiref 0 IREF {IREF}",
         "riref IREF 0 100meg",
         f"vdd {SUPPLY} 0 {{vdd}}",
-        f"xslice {slice_ports()} rx_slice",
+        *call,
         "* KLU: the first 20 ns of this deck took 263 s with it and had not ended after 360 s without it",
         ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(VECTORS),
+        "save " + " ".join(vectors),
         f"tran {STEP:.3e} {T_STOP:.4e} 0 {MAX_STEP:.3e}",
-        "linearize " + " ".join(VECTORS),
-        f"wrdata {out} " + " ".join(VECTORS),
+        "linearize " + " ".join(vectors),
+        f"wrdata {out} " + " ".join(vectors),
         "echo lane_deck_done",
         ".endc",
         ".end",
@@ -360,14 +378,16 @@ def stated_lines(params, front_noise: float) -> list[str]:
 
 
 def model_bench(corner: spice.Corner, folder: Path, params, figures, others: dict[str, Future],
-                fronts: Future, front_noise: float) -> None:
+                fronts: Future, front_noise: float, front) -> None:
     """Bench `model`: the model's figures at this corner, the slow-to-fast drift measured in
-    this run, and the real rx_cdr on the model through +/-300 ppm plus that drift ramp.
-    front_noise: the front end's .noise at this corner (V rms).
+    this run, the real rx_cdr on the model through +/-300 ppm plus that drift ramp, and the
+    input impedance and return loss from the front end's AC run (model/input_match.py).
+    front_noise: the front end's .noise at this corner (V rms); front: its AC run (FrontEnd).
     others: drift_aperture() at the corners not this one's, and fronts: drift.front_ends(), each
     run beside the blocks. The two CDR runs (each an Icarus simulation in its own folder) run side
     by side; their traces are plotted after them, one at a time (pyplot is not thread-safe)."""
     try:
+        match = input_match.match_lines(front.freqs, front.z_in)
         apertures = {name: job.result() for name, job in others.items()}
         if corner.name in ("ss", "ff"):
             apertures[corner.name] = params.aperture
@@ -405,6 +425,8 @@ def model_bench(corner: spice.Corner, folder: Path, params, figures, others: dic
         print(f"cdr_lock_cycles_{name} = {run.lock_cycles}")
     print(f"cdr_slips = {sum(run.slips for run in runs.values())}")
     print(f"cdr_bits = {min(run.bits for run in runs.values())}")
+    for line in match:
+        print(line)
 
 
 def scan_map(scan: train.ScanEye, threshold, phase, eye: dict) -> dict:
@@ -468,8 +490,12 @@ def main() -> None:
                 figures = run_model(found.at.params, bits)
             except (spice.BenchError, MeasureError, ValueError) as error:
                 fail(f"the block runs or the model failed: {error}")
-            model_bench(corner, folder, found.at.params, figures, others, fronts, found.at.front_noise)
+            model_bench(corner, folder, found.at.params, figures, others, fronts, found.at.front_noise, found.at.front)
         return
+    try:
+        metered = block_power.metered_from_files(ROOT / LEVELS[-1], [corner.netlist, *(ROOT / l for l in LEVELS[:-1])])
+    except spice.BenchError as error:
+        fail(f"the slice's supply meters: {error}")
     try:
         found = blocks.measure_blocks(corner, folder / "blocks")
         params = found.at.params
@@ -491,7 +517,7 @@ def main() -> None:
         loss_job = pool.submit(channel_loss, folder)
         out = folder / "lane.txt"
         path = folder / "lane.sp"
-        path.write_text(deck(corner.header, corner.netlist, out, bits, codes))
+        path.write_text(deck(corner.header, corner.netlist, out, bits, codes, metered))
         ngspice(path, "lane's transient")
         try:
             scan = scan_job.result()
@@ -499,7 +525,7 @@ def main() -> None:
             fail(f"the eye scan on the model failed: {error}")
         loss = loss_job.result()
     try:
-        wave = measure.load_table(out, VECTORS)
+        wave = measure.load_table(out, VECTORS + metered.vectors())
         t = wave["time"]
         measure.uniform_step(t)
         half = vdd / 2
@@ -529,6 +555,9 @@ def main() -> None:
         crossing_centre = measure.crossing_centre(t, diff, t_from, t_to, UI, best + offset)
         window = (reads[0] - 4e-9, reads[-1])
         energy = measure.energy_per_bit(t, wave["i(vdd)"], vdd, wave["v(iref)"], IREF, *window, BIT_RATE)
+        total = energy * BIT_RATE
+        powers = block_power.block_powers(t, {label: wave[f"i({metered.meter(label)})"] for label in metered.labels},
+                                          vdd, total, *window)
         clock = sum(measure.source_power(t, wave[f"v({n.lower()})"], wave[f"i(bck_{n.lower()})"], *window)
                     for n in CLOCKS) / BIT_RATE
         height_error = percent_error(figures.det_height, opening.height)
@@ -560,6 +589,8 @@ def main() -> None:
     print(f"decision_against_crossings_ps = {-crossing_centre * 1e12:.1f}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
     print(f"clock_pj_bit = {clock * 1e12:.3f}")
+    for line in block_power.power_lines(powers, total):
+        print(line)
     print(f"model_det_height_mv = {figures.det_height * 1e3:.2f}")
     print(f"model_det_width_ui = {figures.det_width:.3f}")
     print(f"height_error_pct = {height_error:.2f}")

@@ -1,0 +1,159 @@
+"""The lane's power by block: rx_slice's top level with each block's supply pin on a meter.
+
+ngspice gives the branch current of a source at a deck's top level, and its .probe I(inst,pin)
+works on top-level instances only, so the lane's deck calls rx_slice_metered: a copy of
+rx_slice's body (spice/rx_slice.spice, read when the deck is written) in which the supply pin of
+each top-level instance, the port named VDD on the called subckt's .subckt line, is on a port of
+its own, SUP_<label>; the deck feeds each of these from the supply node through a 0 V source
+vm_<label>, an ammeter on the supply feed (no element between blocks: the circuit's equations
+are unchanged). A VDD on any other pin (a tie: sampler D0's SYNC) and every other element of the
+top level stay on the common VDD.
+
+Groups, printed as power_<group>_uw (mean supply power over energy_pj_bit's window, vdd times
+the mean current of the group's meters) and share_<group>_pct (of power_total_uw, the power
+behind energy_pj_bit):
+  afe       xafe: the pads and their ESD, the termination, ctle stages 1 and 2
+  bias      xbias: rx_bias's mirrors (the reference current's own input power is in rest)
+  pi_d, pi_e, pi_m   xpid, xpie, xpim: the data, edge and monitor interpolators
+  samplers  xd0, xd1, xe0, xe1: the data and edge samplers, each an sa with its sa_dac5 trim
+            DAC, div4 and demux4
+  monitor   xmon: the monitor's sa, sa_dac7, div4 and demux4
+  rest      power_total_uw less the groups: IREF's input power (v(IREF) x 20 uA) and whatever
+            draws on the common VDD (the ties)
+An instance of rx_slice's top level under no label above gets a group of its own, its label
+less the x.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+from measure import MeasureError
+
+SLICE = "rx_slice"
+METERED = "rx_slice_metered"
+SUPPLY_PORT = "VDD"  # the supply port's name on every block's .subckt line, and rx_slice's own
+GROUPS = {"xafe": "afe", "xbias": "bias", "xpid": "pi_d", "xpie": "pi_e", "xpim": "pi_m",
+          "xd0": "samplers", "xd1": "samplers", "xe0": "samplers", "xe1": "samplers", "xmon": "monitor"}
+
+
+@dataclasses.dataclass
+class Metered:
+    """rx_slice_metered's text, and the labels of the instances it meters, in the order of its
+    extra ports (SUP_<label>, after rx_slice's own ports)."""
+    subckt: str
+    labels: list[str]
+
+    def meter(self, label: str) -> str:
+        return f"vm_{label}"
+
+    def vectors(self) -> list[str]:
+        return [f"i({self.meter(label)})" for label in self.labels]
+
+    def feeds(self, supply: str) -> list[str]:
+        """The 0 V sources from the deck's supply node to each block's own supply node."""
+        return [f"{self.meter(label)} {supply} sup_{label} 0" for label in self.labels]
+
+    def nodes(self) -> str:
+        """The extra nodes of the call, after rx_slice's own."""
+        return " ".join(f"sup_{label}" for label in self.labels)
+
+
+def ports_of(texts: list[str], cell: str, where: str = "the netlists that rx_slice's instances call") -> list[str]:
+    """The ports of `.subckt cell` (continuation lines joined, parameters left out) in the first
+    of texts that holds it; BenchError if none does."""
+    for text in texts:
+        found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text)
+        if found:
+            return [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+    raise spice.BenchError(f"no .subckt {cell} in {where}")
+
+
+def metered_slice(slice_text: str, texts: list[str]) -> Metered:
+    """rx_slice_metered from rx_slice's text and the texts of the netlists its instances call
+    (the leaves and the levels): each instance line of rx_slice's top level with the node at its
+    cell's VDD port turned to SUP_<label>. BenchError for an instance whose cell has no VDD
+    port or has it more than once, whose nodes do not match its cell's ports in number, or whose
+    VDD port is not on rx_slice's VDD, or a top level with no instance."""
+    own = ports_of([slice_text], SLICE, "the slice's text")
+    if SUPPLY_PORT not in [port.upper() for port in own]:
+        raise spice.BenchError(f"{SLICE} has no port {SUPPLY_PORT}")
+    lines, labels = [], []
+    for line in spice.subckt_body(slice_text, SLICE).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            lines.append(line)
+            continue
+        label = words[0].lower()
+        names = [word for word in words[1:] if "=" not in word]
+        if len(names) < 2:
+            raise spice.BenchError(f"{SLICE}'s instance line {line.strip()!r} names no nodes and cell")
+        nodes, cell = names[:-1], names[-1]
+        ports = ports_of(texts, cell)
+        if len(nodes) != len(ports):
+            raise spice.BenchError(f"{SLICE}'s instance {label} has {len(nodes)} nodes and {cell} {len(ports)} ports")
+        supply = [index for index, port in enumerate(ports) if port.upper() == SUPPLY_PORT]
+        if len(supply) != 1:
+            raise spice.BenchError(f"{cell} (instance {label}) has {len(supply)} ports named {SUPPLY_PORT}, not one")
+        if nodes[supply[0]].upper() != SUPPLY_PORT:
+            raise spice.BenchError(f"{SLICE}'s instance {label} has its {SUPPLY_PORT} port on {nodes[supply[0]]}, "
+                                   f"not on {SLICE}'s {SUPPLY_PORT}")
+        nodes[supply[0]] = f"SUP_{label}"
+        params = [word for word in words[1:] if "=" in word]
+        lines.append(" ".join([words[0], *nodes, cell, *params]))
+        labels.append(label)
+    if not labels:
+        raise spice.BenchError(f"{SLICE}'s top level has no instance")
+    header = f".subckt {METERED} {' '.join(own)} {' '.join(f'SUP_{label}' for label in labels)}"
+    text = "\n".join([f"* {SLICE}'s body, each block's supply pin on its own port (benches/lane/block_power.py)",
+                      header, *lines, f".ends {METERED}"]) + "\n"
+    return Metered(subckt=text, labels=labels)
+
+
+def metered_from_files(slice_path: Path, paths: list[Path]) -> Metered:
+    return metered_slice(Path(slice_path).read_text(), [Path(path).read_text() for path in paths])
+
+
+def group_of(label: str) -> str:
+    return GROUPS.get(label, label[1:])
+
+
+def block_powers(t: np.ndarray, currents: dict[str, np.ndarray], vdd: float, total: float,
+                 t_from: float, t_to: float) -> dict[str, float]:
+    """Each group's mean supply power in W over [t_from, t_to] (s): vdd (V) times the mean of its
+    meters' currents (A, ngspice's branch currents of the 0 V sources, positive into the
+    block), in the groups' order (GROUPS, then any other label's), then 'rest', total (W, the
+    slice's whole power) less their sum. MeasureError for a group that takes no power (a
+    current's sign swapped) or a rest below zero (the blocks drawing more than the whole)."""
+    if not currents or total <= 0:
+        raise MeasureError(f"no meters, or a whole power of {total:.3g} W")
+    order = list(dict.fromkeys([group_of(label) for label in GROUPS if label in currents]
+                               + [group_of(label) for label in currents]))
+    powers = {name: 0.0 for name in order}
+    for label, current in currents.items():
+        powers[group_of(label)] += vdd * measure.window_mean(t, np.asarray(current, float), t_from, t_to)
+    for name, power in powers.items():
+        if power <= 0:
+            raise MeasureError(f"the block group {name} draws {power:.3g} W: the meter's sign or node is wrong")
+    blocks = sum(powers.values())
+    if blocks > total:
+        raise MeasureError(f"the blocks draw {blocks:.4g} W, more than the slice's whole {total:.4g} W")
+    powers["rest"] = total - blocks
+    return powers
+
+
+def power_lines(powers: dict[str, float], total: float) -> list[str]:
+    """The bench's lines: power_<group>_uw and share_<group>_pct for each group and the rest,
+    then power_total_uw."""
+    lines = []
+    for name, power in powers.items():
+        lines.append(f"power_{name}_uw = {power * 1e6:.1f}")
+        lines.append(f"share_{name}_pct = {100 * power / total:.2f}")
+    lines.append(f"power_total_uw = {total * 1e6:.1f}")
+    return lines
