@@ -348,13 +348,13 @@ def check_lines(report: dict) -> list[str]:
 # Bench lane's power groups (benches/lane/block_power.py), in the order of its lines.
 POWER_GROUPS = (
     ("afe", "front end: pads and ESD, termination, ctle 1 and 2"),
-    ("bias", "bias mirrors (rx_bias)"),
+    ("bias", "bias mirrors (rx_bias), on the common supply: the whole supply less the meters"),
     ("pi_d", "data interpolator"),
     ("pi_e", "edge interpolator"),
     ("pi_m", "monitor interpolator"),
     ("samplers", "data and edge samplers D0, D1, E0, E1, each with its trim DAC, divider and demux"),
     ("monitor", "monitor path: its sampler, threshold DAC, divider and demux"),
-    ("rest", "rest of the top level: IREF's input power, the VDD ties"),
+    ("rest", "the rest: IREF's input power"),
 )
 # Bench model's input match (model/input_match.py): its frequency tags in MHz, in words.
 MATCH_FREQS = (("100", "100 MHz"), ("500", "500 MHz"), ("1000", "1 GHz (Nyquist)"), ("2000", "2 GHz"))
@@ -375,6 +375,10 @@ def bench_corners(run: Run, bench: str) -> list[str]:
     return names
 
 
+def section(title: str, words: list[str], header: list[str], rows: list[list[str]]) -> list[str]:
+    return [f"## {title}", "", *words, "", *md_table(header, rows), ""]
+
+
 def power_section(run: Run, run_name: str) -> list[str]:
     """Power by block: bench lane's power_<group>_uw and share_<group>_pct at each corner, and the
     whole (power_total_uw, energy_pj_bit)."""
@@ -386,12 +390,12 @@ def power_section(run: Run, run_name: str) -> list[str]:
             for group, what in POWER_GROUPS]
     rows.append(["whole slice (energy per bit at 2 Gb/s)"]
                 + [f"{fig(c, 'power_total_uw')} uW, {fig(c, 'energy_pj_bit')} pJ/bit" for c in names])
-    return ["## Power by block", "",
-            "Each block's mean supply power and its share of the slice's whole, over the window of",
-            "energy_pj_bit, in bench lane's transient (PRBS7 at 2 Gb/s through the channel, the whole",
-            "slice in ngspice at the logic's codes), each block's supply pin fed through a 0 V meter of",
-            f"its own (benches/lane/block_power.py); transistors ({kinds}); from {run_name}.", "",
-            *md_table(["block"] + names, rows), ""]
+    return section("Power by block", [
+        "Each block's mean supply power and its share of the slice's whole, over the window of",
+        "energy_pj_bit, in bench lane's transient (PRBS7 at 2 Gb/s through the channel, the whole",
+        "slice in ngspice at the logic's codes), each block's supply pin fed through a 0 V meter of",
+        "its own but the bias's (benches/lane/block_power.py); transistors",
+        f"({kinds}); from {run_name}."], ["block"] + names, rows)
 
 
 def impedance_section(run: Run, run_name: str) -> list[str]:
@@ -407,13 +411,12 @@ def impedance_section(run: Run, run_name: str) -> list[str]:
     rows = [[words] + [cell(c, tag) for c in names] for tag, words in MATCH_FREQS]
     rows.append(["worst from DC to 1 GHz"]
                 + [f"{fig(c, 'return_loss_worst_db')} dB at {fig(c, 'return_loss_worst_mhz')} MHz" for c in names])
-    return ["## Input impedance", "",
-            "The differential input impedance at the pads and the return loss against 100 ohm,",
-            "20 log10 |(Z - 100) / (Z + 100)|, from bench model's AC run of the front end's schematic",
-            "(pads, termination, ctle 1 and 2, loaded by the five samplers held in reset: clocks low),",
-            "ngspice; Z between the model grid's bins (24.4 MHz apart) taken linearly",
-            f"(model/input_match.py); from {run_name}.", "",
-            *md_table(["frequency"] + names, rows), ""]
+    return section("Input impedance", [
+        "The differential input impedance at the pads and the return loss against 100 ohm,",
+        "20 log10 |(Z - 100) / (Z + 100)|, from bench model's AC run of the front end's schematic",
+        "(pads, termination, ctle 1 and 2, loaded by the five samplers held in reset: clocks low),",
+        "ngspice; Z between the model grid's bins (24.4 MHz apart) taken linearly",
+        f"(model/input_match.py); from {run_name}."], ["frequency"] + names, rows)
 
 
 def write(runs: list[Run], run_name: str) -> str:

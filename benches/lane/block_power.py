@@ -7,19 +7,23 @@ each top-level instance, the port named VDD on the called subckt's .subckt line,
 its own, SUP_<label>; the deck feeds each of these from the supply node through a 0 V source
 vm_<label>, an ammeter on the supply feed (no element between blocks: the circuit's equations
 are unchanged). A VDD on any other pin (a tie: sampler D0's SYNC) and every other element of the
-top level stay on the common VDD.
+top level stay on the common VDD, and so does the supply pin of rx_bias (COMMON): a 0 V source
+there sent ngspice's operating point of the lane's deck into another state of the samplers' and
+demuxes' latches, or through failed gmin and source stepping (docs/failures, 'lane: a meter on
+the bias's supply moves the operating point'); the bias's power is the supply's whole less the
+meters'.
 
 Groups, printed as power_<group>_uw (mean supply power over energy_pj_bit's window, vdd times
 the mean current of the group's meters) and share_<group>_pct (of power_total_uw, the power
 behind energy_pj_bit):
   afe       xafe: the pads and their ESD, the termination, ctle stages 1 and 2
-  bias      xbias: rx_bias's mirrors (the reference current's own input power is in rest)
+  bias      xbias: rx_bias's mirrors, on the common VDD: vdd times the mean supply current less
+            the meters' (with it the VDD ties, CMOS gate inputs, which draw no mean current)
   pi_d, pi_e, pi_m   xpid, xpie, xpim: the data, edge and monitor interpolators
   samplers  xd0, xd1, xe0, xe1: the data and edge samplers, each an sa with its sa_dac5 trim
             DAC, div4 and demux4
   monitor   xmon: the monitor's sa, sa_dac7, div4 and demux4
-  rest      power_total_uw less the groups: IREF's input power (v(IREF) x 20 uA) and whatever
-            draws on the common VDD (the ties)
+  rest      power_total_uw less the supply's: IREF's input power (v(IREF) x 20 uA)
 An instance of rx_slice's top level under no label above gets a group of its own, its label
 less the x.
 """
@@ -39,16 +43,18 @@ from measure import MeasureError
 SLICE = "rx_slice"
 METERED = "rx_slice_metered"
 SUPPLY_PORT = "VDD"  # the supply port's name on every block's .subckt line, and rx_slice's own
+COMMON = ("xbias",)  # instances whose supply pin stays on the common VDD
 GROUPS = {"xafe": "afe", "xbias": "bias", "xpid": "pi_d", "xpie": "pi_e", "xpim": "pi_m",
           "xd0": "samplers", "xd1": "samplers", "xe0": "samplers", "xe1": "samplers", "xmon": "monitor"}
 
 
 @dataclasses.dataclass
 class Metered:
-    """rx_slice_metered's text, and the labels of the instances it meters, in the order of its
-    extra ports (SUP_<label>, after rx_slice's own ports)."""
+    """rx_slice_metered's text, the labels of the instances it meters, in the order of its
+    extra ports (SUP_<label>, after rx_slice's own ports), and those left on the common VDD."""
     subckt: str
     labels: list[str]
+    common: list[str] = dataclasses.field(default_factory=list)
 
     def meter(self, label: str) -> str:
         return f"vm_{label}"
@@ -75,16 +81,18 @@ def ports_of(texts: list[str], cell: str, where: str = "the netlists that rx_sli
     raise spice.BenchError(f"no .subckt {cell} in {where}")
 
 
-def metered_slice(slice_text: str, texts: list[str]) -> Metered:
+def metered_slice(slice_text: str, texts: list[str], common: tuple[str, ...] = COMMON) -> Metered:
     """rx_slice_metered from rx_slice's text and the texts of the netlists its instances call
     (the leaves and the levels): each instance line of rx_slice's top level with the node at its
-    cell's VDD port turned to SUP_<label>. BenchError for an instance whose cell has no VDD
-    port or has it more than once, whose nodes do not match its cell's ports in number, or whose
-    VDD port is not on rx_slice's VDD, or a top level with no instance."""
+    cell's VDD port turned to SUP_<label>, but those labelled in common, left on the common VDD.
+    BenchError for an instance whose cell has no VDD port or has it more than once, whose nodes
+    do not match its cell's ports in number, or whose VDD port is not on rx_slice's VDD; for a
+    top level with no instance to meter; for a label of common that is no instance, or common
+    labels of more than one group."""
     own = ports_of([slice_text], SLICE, "the slice's text")
     if SUPPLY_PORT not in [port.upper() for port in own]:
         raise spice.BenchError(f"{SLICE} has no port {SUPPLY_PORT}")
-    lines, labels = [], []
+    lines, labels, kept = [], [], []
     for line in spice.subckt_body(slice_text, SLICE).splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -104,16 +112,23 @@ def metered_slice(slice_text: str, texts: list[str]) -> Metered:
         if nodes[supply[0]].upper() != SUPPLY_PORT:
             raise spice.BenchError(f"{SLICE}'s instance {label} has its {SUPPLY_PORT} port on {nodes[supply[0]]}, "
                                    f"not on {SLICE}'s {SUPPLY_PORT}")
+        if label in common:
+            lines.append(line)
+            kept.append(label)
+            continue
         nodes[supply[0]] = f"SUP_{label}"
         params = [word for word in words[1:] if "=" in word]
         lines.append(" ".join([words[0], *nodes, cell, *params]))
         labels.append(label)
     if not labels:
-        raise spice.BenchError(f"{SLICE}'s top level has no instance")
+        raise spice.BenchError(f"{SLICE}'s top level has no instance to meter")
+    if set(kept) != set(common) or len({group_of(label) for label in kept}) > 1:
+        raise spice.BenchError(f"the instances left on the common {SUPPLY_PORT} are {kept or 'none'}, not {list(common)} "
+                               "of one group")
     header = f".subckt {METERED} {' '.join(own)} {' '.join(f'SUP_{label}' for label in labels)}"
     text = "\n".join([f"* {SLICE}'s body, each block's supply pin on its own port (benches/lane/block_power.py)",
                       header, *lines, f".ends {METERED}"]) + "\n"
-    return Metered(subckt=text, labels=labels)
+    return Metered(subckt=text, labels=labels, common=kept)
 
 
 def metered_from_files(slice_path: Path, paths: list[Path]) -> Metered:
@@ -124,27 +139,37 @@ def group_of(label: str) -> str:
     return GROUPS.get(label, label[1:])
 
 
-def block_powers(t: np.ndarray, currents: dict[str, np.ndarray], vdd: float, total: float,
-                 t_from: float, t_to: float) -> dict[str, float]:
-    """Each group's mean supply power in W over [t_from, t_to] (s): vdd (V) times the mean of its
-    meters' currents (A, ngspice's branch currents of the 0 V sources, positive into the
-    block), in the groups' order (GROUPS, then any other label's), then 'rest', total (W, the
-    slice's whole power) less their sum. MeasureError for a group that takes no power (a
-    current's sign swapped) or a rest below zero (the blocks drawing more than the whole)."""
-    if not currents or total <= 0:
-        raise MeasureError(f"no meters, or a whole power of {total:.3g} W")
-    order = list(dict.fromkeys([group_of(label) for label in GROUPS if label in currents]
-                               + [group_of(label) for label in currents]))
+def block_powers(t: np.ndarray, currents: dict[str, np.ndarray], vdd: float, i_vdd: np.ndarray, iref_power: float,
+                 t_from: float, t_to: float, common: list[str] = list(COMMON)) -> dict[str, float]:
+    """Each group's mean supply power in W over [t_from, t_to] (s), in the groups' order
+    (GROUPS, then any other label's), then 'rest':
+        metered group   vdd (V) times the mean of its meters' currents (A, ngspice's branch
+                        currents of the 0 V sources, positive into the block)
+        common's group  vdd times the mean of -i_vdd (ngspice's branch current of the supply
+                        source, negative while it delivers) less the metered groups
+        rest            iref_power (W, the reference current's input power), and with no
+                        common instance, the supply's power that no meter carries (the ties)
+    MeasureError for a group that takes no power (a current's sign swapped, or the meters
+    drawing more than the supply gives), a negative iref_power or no meters."""
+    if not currents or iref_power < 0:
+        raise MeasureError(f"no meters, or a reference input power of {iref_power:.3g} W")
+    labels = [*currents, *common]
+    order = list(dict.fromkeys([group_of(label) for label in GROUPS if label in labels]
+                               + [group_of(label) for label in labels]))
     powers = {name: 0.0 for name in order}
     for label, current in currents.items():
         powers[group_of(label)] += vdd * measure.window_mean(t, np.asarray(current, float), t_from, t_to)
+    supply = vdd * measure.window_mean(t, -np.asarray(i_vdd, float), t_from, t_to)
+    metered = sum(powers.values())
+    if common:
+        powers[group_of(common[0])] += supply - metered
     for name, power in powers.items():
         if power <= 0:
-            raise MeasureError(f"the block group {name} draws {power:.3g} W: the meter's sign or node is wrong")
-    blocks = sum(powers.values())
-    if blocks > total:
-        raise MeasureError(f"the blocks draw {blocks:.4g} W, more than the slice's whole {total:.4g} W")
-    powers["rest"] = total - blocks
+            raise MeasureError(f"the block group {name} draws {power:.3g} W: a meter's sign or node is wrong, or "
+                               f"the meters draw more than the supply's {supply:.4g} W")
+    if metered > supply:
+        raise MeasureError(f"the meters draw {metered:.4g} W, more than the supply's {supply:.4g} W")
+    powers["rest"] = supply + iref_power - sum(powers.values())
     return powers
 
 

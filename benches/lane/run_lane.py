@@ -29,8 +29,9 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
   energy_pj_bit         mean supply power of the slice (IREF included) / 2 Gb/s; the bench's
                         quadrature clock drive into the slice is printed beside it (clock_pj_bit)
   power_<group>_uw, share_<group>_pct, power_total_uw   that power by block over the same
-                        window, each block's supply pin on a 0 V meter of its own (groups afe,
-                        bias, pi_d, pi_e, pi_m, samplers, monitor, rest: block_power.py)
+                        window, each block's supply pin on a 0 V meter of its own, rx_bias's on
+                        the common supply (groups afe, bias, pi_d, pi_e, pi_m, samplers,
+                        monitor, rest: block_power.py)
   monitor_mismatches    the monitor, at the logic's monitor code and its trimmed zero, against D0
   height_error_pct, width_error_pct   the model's deterministic eye (same node, bits, corner)
                         against this eye
@@ -557,7 +558,8 @@ def main() -> None:
         energy = measure.energy_per_bit(t, wave["i(vdd)"], vdd, wave["v(iref)"], IREF, *window, BIT_RATE)
         total = energy * BIT_RATE
         powers = block_power.block_powers(t, {label: wave[f"i({metered.meter(label)})"] for label in metered.labels},
-                                          vdd, total, *window)
+                                          vdd, wave["i(vdd)"], measure.window_mean(t, wave["v(iref)"], *window) * IREF,
+                                          *window, metered.common)
         clock = sum(measure.source_power(t, wave[f"v({n.lower()})"], wave[f"i(bck_{n.lower()})"], *window)
                     for n in CLOCKS) / BIT_RATE
         height_error = percent_error(figures.det_height, opening.height)
