@@ -77,7 +77,27 @@ Monitor's largest threshold step (scan_voltage_step_mismatch): 3.482 mV at tt sa
 <!-- sweep pi-mismatch: written by benches/sweeps/sweep_doc.py -->
 ## `make sweep-pi-mismatch`: bench pi over mismatch seeds at tt
 
-Not run: no time was left after the mismatch sweep, and bench pi (benches/pi/run_pi.py --table) runs its three transients side by side (TABLE_PARTS = 3), more than the sweeps' two simulations at once. What signoff does with it: no pi row of signoff/lane.limits.toml has samples, and signoff's sim command gives a bench none of whose rows has samples a nameless row with --samples N, so the N samples would run and be printed in its summary but judged by no row and written to no spec/values.csv (read in signoff's own sim command, not confirmed by a run). No pi mismatch result exists yet.
+Run: `make sweep-pi-mismatch PI_SAMPLES=5` on commit fa623f7 (no tracked file changed), 2 runs in flight (at most 2 cores), nice 10, from 2026-12-22 11:11 UTC: 12.6 minutes of wall time, on a machine shared with other work (load average 6.0 at the start).
+
+| command | exit | minutes | runs |
+|---|---|---|---|
+| `signoff sim signoff/lane.toml pi --corner tt --samples 5 -j 2 --out build/sweeps/pi-mismatch/tt` | 0 | 12.6 | 6 runs, 24.9 run minutes |
+
+Every command exited 0.
+
+Extent: 5 mismatch samples of bench pi at tt. No pi row has samples, so signoff runs them under a nameless row and judges none: the figures are its printed summary's. Figures: ngspice, the pi's extracted netlist.
+
+signoff's summary of `tt`:
+
+```
+pi tt: nonmonotonic_steps=0, inl_deg=2.5924, dnl_max_deg=1.397, codes_per_ui=32, delay_code0_ps=624.06
+pi tt mismatch: nonmonotonic_steps=0, inl_deg=2.4657..3.8604(sigma 0.54), dnl_max_deg=1.6649..2.2012(sigma 0.22), codes_per_ui=32, delay_code0_ps=622.65..630.54(sigma 3.3)
+row pi_monotonic, met on the schematic: 0 (at most 0) at tt
+row pi_inl, met on the schematic: 2.59236 deg (at most 15) at tt
+row scan_phase_resolution, met on the schematic: 32 (at least 32) at tt
+Not a sign-off. Schematic of rx_bias, sa, div4, demux4; runs in build/sweeps/pi-mismatch/tt/spec
+```
+
 <!-- end of sweep pi-mismatch -->
 
 <!-- sweep logic: written by benches/sweeps/sweep_doc.py -->
