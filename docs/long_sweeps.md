@@ -10,7 +10,48 @@ every failure. A section is replaced only by its own sweep's next run. None is a
 <!-- sweep lane-ss: written by benches/sweeps/sweep_doc.py -->
 ## `make sweep-lane-ss`: the transistor lane at ss over more bits
 
-Not run: it does not fit on the sweeps' two cores within the time that the mismatch sweep left. Its transient at LANE_READS=128 runs to 527 ns (1068 bits sent, 1024 compared; the deck is held by tests/test_run_lane.py), and the lane's transient costs about 13.5 s of one core a nanosecond at tt (docs/failures/ci-time.md): about two hours of one core for the transient alone, after the block runs. The bench's block phase also runs up to six ngspice runs at once (benches/lane/blocks.py: the phase table's three transients, the sampler's threshold session and its aperture, the monitor's session), more than the sweeps' two simulations at once. No lane result over more than CI's 256 bits exists yet.
+Run: `make sweep-lane-ss LANE_READS=128` on commit fa623f7 (no tracked file changed), 2 runs in flight (at most 2 cores), nice 10, from 2026-12-22 10:56 UTC: 58.6 minutes of wall time, on a machine shared with other work (load average 0.6 at the start).
+
+| command | exit | minutes | runs |
+|---|---|---|---|
+| `LANE_READS=128 signoff sim signoff/lane.toml lane --corner ss -j 2 --out build/sweeps/lane-ss/ss` | 0 | 58.6 | 1 run, 58.5 run minutes |
+
+Every command exited 0.
+
+Extent: LANE_READS=128: 128 CK250 periods compared, 1024 bits of PRBS7 (period 127) in one transient at ss; a transistor run of this length shows no low error rate. Figures: ngspice, the schematic leaves with the pi's extracted netlist.
+
+signoff's summary of `ss`:
+
+```
+lane ss: channel_loss_db=14.341, bits=1024, errors=0, latency_bits=13, monitor_bits=512, monitor_mismatches=0, eye_height_mv=353.51, eye_width_ui=0.884, eye_width_zero_ui=0.88, eye_width_threshold_ui=0.878, eye_threshold_mv=-0.68, eye_bits=1022, eye_decision_height_mv=352.18, eye_decision_bits=1024, sample_offset_ps=37, decision_against_crossings_ps=16.1, energy_pj_bit=10.697, clock_pj_bit=0.617, model_det_height_mv=381.7, model_det_width_ui=0.891, height_error_pct=7.98, width_error_pct=0.73, scan_height_mv=369.71, scan_width_ui=0.872, scan_dwell_bits=128, scan_height_error_pct=4.59, code_pid=58, code_pie=10, code_pim=57, code_td0=16 and 6 more
+row lane_errors_typical, met on the schematic: 0 (at most 0) at ss
+row lane_errors, met on the schematic: 0 (at most 0) at ss
+row lane_bits, met on the schematic: 1024 (at least 254) at ss
+row channel_loss, met on the schematic: 14.341 dB (at least 14) at ss
+row eye_height_slow, met on the schematic: 353.51 mV (at least 50) at ss
+row eye_width_slow, met on the schematic: 0.884 UI (at least 0.3) at ss
+row eye_height_slow_stretch, met on the schematic: 353.51 mV (at least 70) at ss
+row energy_per_bit, met on the schematic: 10.697 pJ/bit (at most 32) at ss
+row model_vs_lane_height, met on the schematic: 7.98 % (at most 20) at ss
+row model_vs_lane_width, met on the schematic: 0.73 % (at most 20) at ss
+row scan_vs_lane_height, met on the schematic: 4.59 % (at most 15) at ss
+Not a sign-off. Schematic of rx_pad, rx_term, ctle, ctle2, sa and 5 more; runs in build/sweeps/lane-ss/ss/spec
+```
+
+| row | where | value | unit |
+|---|---|---|---|
+| lane_errors_typical | ss | 0 |  |
+| lane_errors | ss | 0 |  |
+| lane_bits | ss | 1024 |  |
+| channel_loss | ss | 14.341 | dB |
+| eye_height_slow | ss | 353.51 | mV |
+| eye_width_slow | ss | 0.884 | UI |
+| eye_height_slow_stretch | ss | 353.51 | mV |
+| energy_per_bit | ss | 10.697 | pJ/bit |
+| model_vs_lane_height | ss | 7.98 | % |
+| model_vs_lane_width | ss | 0.73 | % |
+| scan_vs_lane_height | ss | 4.59 | % |
+
 <!-- end of sweep lane-ss -->
 
 <!-- sweep mismatch: written by benches/sweeps/sweep_doc.py -->
