@@ -32,5 +32,7 @@ but the slow operating point would have added minutes to every lane run.
 **Fix.** rx_bias's supply pin stays on the common supply (block_power.COMMON); its power is the
 supply's whole less the nine meters' (with it the VDD ties on the common supply, CMOS gate
 inputs that draw no mean current). With the other nine metered, the operating point is the
-unmetered deck's, to 2e-9 relative in i(vdd), by the same dynamic gmin stepping. Not tried at
-ss and ff: the whole lane at those corners was not run with the meters.
+unmetered deck's, to 2e-9 relative in i(vdd), by the same dynamic gmin stepping. At ss and ff
+the whole lane ran with these meters (`signoff sim signoff/lane.toml lane --corner ss,ff -j 4` at
+e989553): 0 errors of 256 at both, energy 10.698 and 15.872 pJ/bit, as without the meters in
+the fresh-clone CI run of cd05744.
