@@ -139,10 +139,12 @@
 *   - the sampler bank: the five rows of sampler.spice, 140 x 25 each, stacked on a 25 um pitch
 *     (140 x 125, y 0..125), from the bottom MON, E0, D0, D1, E1; each row's sa at its left
 *     end, on the input spine that runs up the bank's left edge; its div4 at its right end;
-*   - under the monitor's row its DAC sa_dac7 (monitor.spice), 200 x 192: x -60..140, y -192..0;
+*   - under the monitor's row its DAC sa_dac7 (monitor.spice): its switch strip 200 x 60
+*     (x -60..140, y -60..0), its unit array 320 x 132 below the strip and rx_bias
+*     (x -180..140, y -192..-60);
 *   - the four samplers' trim DACs sa_dac5 in a column of their own, 120 x 304, left of the spine
 *     above the front end (x -120..0, y 60..364; from the bottom E0's, D0's, D1's, E1's);
-*   - rx_bias below the front end, left of sa_dac7 (x -180..-60, y -60..0);
+*   - rx_bias below the front end, left of sa_dac7's strip, above its array (x -180..-60, y -60..0);
 *   - the three pi, each 202 x 133 as drawn (layout/pi.tcl), in a column right of the bank,
 *     10 um from it (x 150..352): the monitor pi at y -125..8, the edge pi at y 8..141 (its
 *     outputs opposite E0..E1), the data pi at y 141..274;

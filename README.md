@@ -352,7 +352,6 @@ sweep ran.
 Not built yet, and listed in `signoff/pending`: the datasheet's remaining parts (power by block,
 the input impedance in the run, the model's bathtub and BER contour, the pi's INL schematic
 against extracted, the sampler offset plot) and the long sweeps that have not run in full. Not
-met yet: CI's time (ci_time), the drawn pi's INL and current aims, and two findings: the pi's
+met yet: CI's time (ci_time), the drawn pi's INL and current aims, and one finding: the pi's
 retiming registers regenerate slowly enough that a code change leaves a switch gate off its rail
-for a period with a chance of 3e-3 at ss (pi_register_metastable), and the monitor's scan reach
-falls below 150 mV in 2 of 80 mismatch seeds (scan_range_mismatch_sweep).
+for a period with a chance of 3e-3 at ss (pi_register_metastable).
