@@ -12,8 +12,8 @@ ff without mismatch. CI's 20 seeds all met the row (151.9 mV least, sample 2).
 **Cause.** The DAC that scans the threshold also trims the monitor's offset, so the reach on the
 side toward which the offset lies is the DAC's half range less the offset: about 183 mV less
 |offset| at tt, the offset (the sampler's own and the ctle's, offset_raw_signed_mv) spreading by
-13.6 mV (sd) over the 80 seeds. At 2.6 to 2.8 sd, the extremes of 80 to 100 seeds, that leaves 145
-to 148 mV. The half range cannot simply grow with the LSB: the largest step under mismatch is the
+13.8 mV (sd) over the 80 seeds. At 2.6 to 2.8 sd, the extremes of 80 to 100 seeds, that leaves 144
+to 147 mV. The half range cannot simply grow with the LSB: the largest step under mismatch is the
 binary DAC's 63 -> 64 carry (64 units against 63, the spread of 127 units), and
 benches/blocks/sa_dac7_mm_tb.sp's seed 5 already put it at 3.788 mV of DAC output at tt, 3.89 mV at
 the sampler input at the larger transfer slope (sa_dac7.sch): a step 5 % larger would take it
@@ -41,7 +41,7 @@ the monitor: `signoff sim signoff/lane.toml monitor --corner C --samples N -j 3 
 | 3 | as 2, M0 18 units | DAC alone: step 3.531 / 3.749 / 3.373 mV nom, worst 3.846 mV over seeds 1..100 at tt, 3.955 / 3.612 mV over 1..20 at ss / ff: 3.95 mV at the input at tt at sa_dac7_tb.sp's slope of 1.027 | no: too near 4 mV |
 | 4 | as 2, MX 20 single devices | common mode 1.261 / 1.192 / 1.282 V at tt / ss / ff (1.257 / 1.189 / 1.277 with 40 stacks, 1.260 / 1.195 / 1.280 before); 60 devices and 6,900 um2 of floorplan fewer than 2 | yes |
 | 5 | (weighed, not kept) the DAC's common mode: RS L=0.5 or 3.2 um in place of 1.82, with 2 | benches/blocks/sa_dac7_tb.sp at tt: CM 1.297 / 1.216 V; the transfer's compression at the ends unchanged (the mean step from code 114 to 127 over that from 64 to 114: 0.908 / 0.902 against 0.903) | no |
-| 6 | (weighed, not kept) a sampler of lower offset: sa's latch (M3..M6) W=4, or its input pair W=8 nf=4 | benches/blocks/sa_offset_mc_tb.sp, the sa's own threshold, seeds 1 / 2 / 3: 9.54 / 36.17 / -2.52 mV as it stands; latch W=4 9.81 / 26.34 / 1.91; input pair W=8 -: 7.26 / 26.84 / not run; no consistent fall in three seeds, and each would change the load and kick on SIP/SIN that the lane sees | no |
+| 6 | (weighed, not kept) a sampler of lower offset: sa's latch (M3..M6) W=4, or its input pair W=8 nf=4 | benches/blocks/sa_offset_mc_tb.sp, the sa's own threshold, seeds 1 / 2 / 3: 9.54 / 36.17 / -2.52 mV as it stands; latch W=4 9.81 / 26.34 / 1.91; input pair W=8 nf=4 7.26 / 26.84 / not run; no consistent fall in three seeds, and each would change the load and kick on SIP/SIN that the lane sees | no |
 
 Attempt 2's reach rose less than its step: 2.8 % against 4.8 %. The monitor's threshold bends
 about the DAC's output (the bench's CURVATURE: the ends of the scan compressed), so a larger step
@@ -53,7 +53,8 @@ does not straighten it.
   --out build/mine/mon100`, 38.8 minutes, 112.7 CPU minutes): scan_half_range_mv 156.28 to 191.55 mV,
   mean 180.17, sd 8.14 (mean - 3 sd 155.7), none under 150 or 155, the least at sample 46 again (its
   offset +33.1 mV; 147.04 mV before); samples 1 to 20, CI's: 158.92 mV least (sample 2). The raw offset
-  13.4 mV (sd of offset_raw_signed_mv) as before: the change is the DAC's reach, not the offset.
+  spreads by 13.4 mV (sd of offset_raw_signed_mv; 13.8 over the 80 seeds before): the change is the
+  DAC's reach, not the offset.
   Largest step 2.95 to 3.36 mV (3.48 worst of 80 before), trimmed offset 0.19 to 4.80 mV (4.34 of 80
   before), all rows of the bench met.
 - bench monitor at the corners (`--corner tt --samples 0` within the run above; `--corner ss,ff --samples 0
@@ -69,6 +70,16 @@ does not straighten it.
   codes 0 / 127 at tt, -219.4 / +213.2 at ss, -206.8 / +202.4 at ff; common mode 1.261 / 1.192 / 1.282 V;
   the DAC's supply 124.0 / 111.9 / 139.8 uA (118.9 / 108.0 / 133.6 before: 5 to 6 uA more, about 0.005
   pJ/bit of the slice's energy).
+- the lane at tt (`signoff sim signoff/lane.toml lane --corner tt -j 2 --out build/mine/lane`, pi
+  extracted, 13.6 minutes): 0 errors of 256 bits, the monitor 0 mismatches of 128 at its code 3 and
+  trim code 64, eye 320.53 mV and 0.929 UI at the sampler input, energy 12.709 pJ/bit, model against
+  lane 7.24 % / 0.51 % (height / width), the scan against the lane 6.02 %, codes 4 / 20 / 3 and trims
+  16; the fresh-clone CI run of cd05744 (README) gave 0 / 256, 0 / 128, 320.5 mV, 0.93 UI, 12.71
+  pJ/bit, 7.2 % / 0.5 % and 6.4 %, the same codes.
+- the sampler bench (its fixture's load monitor holds sa_dac7 at code 64; `signoff sim
+  signoff/lane.toml sampler --corner tt --samples 20 -j 2` and `--corner ss,ff --samples 0 -j 2`):
+  every figure as in make sweep-mismatch's and CI's runs before (trimmed offset 0.52 / 0.52 / 1.32 mV,
+  6.53 mV worst of 20; trim span 59.3 / 66.4 / 53.8 mV; raw offset 24.5 mV worst, 11.6 mV sd).
 
 Not run on this change: the lane at ss and ff, the whole sign-off and CI, and
 make sweep-mismatch itself (bench monitor alone ran its 100 seeds above).
