@@ -56,8 +56,9 @@
 *   dac7_step_63_64_mv        the step from 63 to 64
 *   dac7_nonmonotonic         steps of zero or less
 *   dac7_cm_v, dac7_idd_ua    common mode and VDDD current at code 64; dac7_vib_v the IB pin
-*   dac7_sink_vd_c64_v, _c127_v, dac7_sink_vdsat_v   bit 6's sink drain (MC6) at codes 64, 127
-*                             and its Vdsat; dac7_cmn_v, dac7_cmr_v; dac7_mpf_vsd_v and
+*   dac7_sink_vd_c64_v, _c127_v, dac7_sink_vdsat_v   bit 6's sink drain (MC6's, the upper device
+*                             of its stack over MC6L) at codes 64, 127 and MC6's Vdsat;
+*                             dac7_cmn_v, dac7_cmr_v; dac7_mpf_vsd_v and
 *                             dac7_mpf_vdsat_v (MPF's headroom), all at code 64
 *   dac7_iu_ua                the unit current at code 64 (bit 6's sink over its 64 units)
 *   dac7_ref_rx_v, dac7_ref_err_mv   the replica resistor's top RX at code 64 and its distance from
@@ -188,7 +189,7 @@ if b64 < 0.99 or b127 < 0.99 or bl[64] > 0.01
   echo the code inputs did not take the levels of codes 64 and 127
   let fails = fails + 1
 end
-* headroom: bit 6's sink MC6 (on, to ON, from code 64 up) and MPF
+* headroom: bit 6's sink, MC6 over MC6L (on, to ON, from code 64 up), and MPF
 let vdsk = v(xdac.cs6)
 let vdsatk = @m.xdac.xmc6.msky130_fd_pr__nfet_01v8[vdsat]
 let vcmn = v(xdac.cmn)
