@@ -81,5 +81,11 @@ does not straighten it.
   every figure as in make sweep-mismatch's and CI's runs before (trimmed offset 0.52 / 0.52 / 1.32 mV,
   6.53 mV worst of 20; trim span 59.3 / 66.4 / 53.8 mV; raw offset 24.5 mV worst, 11.6 mV sd).
 
+- time: bench monitor at tt without samples, the old and the new sa_dac7 side by side on one core each
+  (`signoff sim signoff/lane.toml monitor --corner tt --samples 0 -j 1`, the old netlist built from
+  the schematic of fa623f7, the same as ada6f62's): 72.5 s with 51 level trials against 71.8 s with 49
+  (the old run's figures those of ada6f62: 182.73 mV, 3.136 mV): the fixture's trial costs
+  what it did (the lane and the sampler bench, which hold sa_dac7 too, were not timed against the old).
+
 Not run on this change: the lane at ss and ff, the whole sign-off and CI, and
 make sweep-mismatch itself (bench monitor alone ran its 100 seeds above).
