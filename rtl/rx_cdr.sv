@@ -22,12 +22,16 @@
 //            the three votes (-1, 0, +1); pd selects: freq_q and inc_q take them
 //   stage 3  acc + inc_q: its whole code steps c (up, down or not), the rest stays in acc
 // These are the loop's equations above, with each update's vote reaching the code two updates
-// later than in a detector that steps the code on the word's own clock edge (the integral path
-// one update later): an added latency of 2 updates (16 ns). kp x latency stays under a code: at
-// the register block's kp of 16384 the votes in flight when the loop turns round move the
-// phase by 2 x 0.25 = 0.5 code (under a code for any kp below 32768). pd itself is not
-// registered whole: a sum of 16 votes and its sign do not fit one cycle beside nothing else,
-// and a third update of latency widens the dither past what the scan allows
+// later than in a loop whose detector and update sit between the word's register and the code
+// register (the integral path one update later): an added latency of 2 updates (16 ns). The
+// whole loop, from the code register's edge to the edge whose code answers it, is 4 updates
+// for a word's last 8 UI and 5 for its first 8: the samplers take the code in the CK250 period
+// after its edge, the gearbox registers the word at the next edge (slot B) or the one after
+// (slot A), and the three stages take three edges more. So the votes in flight when the loop
+// turns round move the phase by 4 to 5 x kp: 1 to 1.25 codes at the register block's kp of
+// 16384 (the two added updates 0.5 code of it), under a code only for kp up to 13107. pd itself
+// is not registered whole: a sum of 16 votes and its sign do not fit one cycle beside nothing
+// else, and a third update of latency widens the dither past what the scan allows
 // (docs/failures/rtl-cdr-pipeline-timing.md: tests/test_scan_eye.py read an eye 2.19 codes
 // narrower than the model's with 3, limit 2; 1.19 with these 2, 0.19 before).
 // The code register's step (step_a_o or step_b_o, chosen by sel_o, the accumulator's carry)

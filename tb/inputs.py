@@ -120,8 +120,9 @@ def bench_params() -> tuple[LinkParams, LinkParams]:
 # over the bus each 2 updates (a read takes two clk125 cycles); its target is the word that
 # tracks the offset, -ppm * 1e-6 * 16 UI * 32 codes * 2^16 (tb/cdr_model.py ppm_units: -23,488
 # at +700 ppm; 33.55 units a ppm), and it is judged by the mean of consecutive reads, so that
-# its dither (the integral path steps ki = 1.9 ppm a vote; about 1.7 ppm rms at 700 ppm in the
-# model) is averaged out:
+# its dither (the integral path steps ki = 1.9 ppm a vote; 4.2 ppm rms at +/-700 ppm in the
+# model: tb/cdr_model.py dither_ppm over the last 1024 updates of a 4096-update run from the eye
+# centre) is averaged out:
 #   reach   the first update at which the mean of the last 32 reads (64 updates) lies within
 #           10 ppm of the target, within the window `reach` below
 #   freq    the mean of the last 512 reads (1024 updates) of the run within 10 ppm
@@ -129,9 +130,9 @@ def bench_params() -> tuple[LinkParams, LinkParams]:
 #           the checker locked and no error
 # The window comes from the loop's equations (tb/cdr_model.py: the RTL's arithmetic, pipeline
 # and gains; the detector a sign over the UI, no noise) at the register block's gains (kp 16384,
-# ki 64), over 16 start phases 2 codes apart and both offsets: the reach at ki is 1012 .. 1148
-# updates, at 2 ki 330 .. 616, at ki / 2 2148 .. 2362. Each end of the window is the geometric
-# mean of the neighbouring extremes (sqrt(616 * 1012) = 790, sqrt(1148 * 2148) = 1570), so a
+# ki 64), over 16 start phases 2 codes apart and both offsets: the reach at ki is 1024 .. 1186
+# updates, at 2 ki 292 .. 594, at ki / 2 2154 .. 2352. Each end of the window is the geometric
+# mean of the neighbouring extremes (sqrt(594 * 1024) = 780, sqrt(1186 * 2154) = 1598), so a
 # loop whose integral gain is doubled reaches the target too early and one whose gain is halved
 # too late, and the RTL's detector (noise, inter-symbol interference, words of few transitions)
 # may move the reach by a factor of about 1.3 either way before the case fails.
