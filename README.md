@@ -331,7 +331,7 @@ its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment
 | benches/behavioural/ | behavioural twins of the leaves, bench models used to close the lane before the transistors |
 | model/ | the statistical-eye model: channel (scikit-rf), front end, pulse, eyes, drift, the bit-level link |
 | rtl/ | the logic in SystemVerilog (its README lists the blocks, clocks and lint commands) |
-| flow/ | the logic through the kit's stock OpenROAD flow: the script, the flow's configuration, the SDC and the report parser |
+| flow/ | the logic through the kit's stock OpenROAD flow: the script, the flow's configuration, the SDC and the report parser; the crossings' structure check (cdc_check.py) |
 | tb/ | the logic's cocotb benches on Icarus, training, CDR run and eye scan around the model |
 | layout/ | the pi's Magic Tcl layout script (make layout) and its renderer (make layout-png) |
 | signoff/ | sign-off configurations (lane.toml, pi.toml for the drawn pi alone), the locked limits, and `pending` |

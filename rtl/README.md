@@ -31,6 +31,29 @@ and the bus's reset synchroniser; the two domains meet only in rx_bus_cdc, whose
 `snap_q` to `snap_shadow_q`) are timed as bounded paths of one destination period, not as false
 paths.
 
+The crossings' structure (flow/cdc_check.py, run by `make test` in tests/test_cdc_check.py):
+Yosys synthesises rx_digital to generic gates (read_slang, `synth -flatten -noabc -nofsm`, no
+Liberty; about 2 s) into a JSON netlist, and the check traces each flop's clock to its root port
+(clk250_i for the lane, the divider's clk125 included; bus_clk_i for the bus) and each flop's
+input cone back to flops. Every flop whose D, enable or synchronous reset cone holds a flop of
+the other domain must be a synchroniser's first flop (its D a function of that one source flop
+alone, no enable, its output driving only the D of a second flop on the same clock and edge
+with no enable) or a handshake's load (an enable, whose cone holds no flop of the other domain
+and reaches a synchroniser's output of the flop's own domain); every flop whose asynchronous
+reset cone holds one must be a reset synchroniser's first flop (a constant D, then a second flop
+on the same clock and reset). It prints each crossing (destination, its clock, sources, kind)
+and fails on any other, or when it cannot run (Yosys missing or stopping, a file missing, a
+netlist it cannot read, a clock from logic, a latch). On this tree: 248 crossing flops, none
+failing: the 24 first flops of the 2-flop synchronisers of rx_bus_cdc's header (set_req, set_ack,
+the three pulse toggles, the scan ack, the 15 flags, snap_req, snap_ack, lane_in_rst), set_lane_q
+(107 flops) under set_req_sync_q[1], snap_shadow_q (116) under snap_ack_sync_q[1], and
+bus_rst_lane_sync_q, the bus's reset into the lane. Its tests apply three planted bugs to copies
+of the RTL (tests/cases/cdc_*.patch: an inverter between the flags' synchroniser flops, a flag
+read after one flop, the snapshot copied without the acknowledgement), each of which it fails.
+What it does not check: the handshakes' protocol (that the word is still while it is taken:
+rx_bus_cdc's rules, in simulation), the ports' own timing (the SDC's), and the flow's mapped
+netlist (it reads its own synthesis).
+
 Lint, from the project's root (all three clean on this tree):
 
     iverilog -g2012 -Wall -o /tmp/rx_digital.vvp -s rx_digital rtl/rx_gearbox.sv rtl/rx_cdr.sv \
