@@ -9,7 +9,7 @@ that Yosys wrote before instead. Then, bit by bit:
 
 - Domains. A flop's clock is traced back through buffers and inverters to an input port, or to
   a flop's output and on to that flop's clock (a divider: its clock is of its source's domain).
-  The root port is the domain: in rx_digital clk250_i (the lane: CK250, its falling edge and
+  The root port is the domain: in rx_digital clk250_i (the lane: CK250 on either edge, and
   clk125, the divider's output) and bus_clk_i (the bus). A clock from any other logic fails.
 - Crossings. A flop's input cone is traced back through the logic to flops and ports. A flop
   whose data cone (its D, enable and synchronous reset pins) holds a flop of another domain is
@@ -27,6 +27,9 @@ that Yosys wrote before instead. Then, bit by bit:
 - Each reset crossing must be a reset synchroniser: its D a constant, its output driving only
   the D of a second flop on the same clock net and edge whose asynchronous reset is the same
   net.
+
+Not checked: the handshakes' protocol (that a word is still while it is taken), and whether
+bits synchronised one by one belong together (each is taken as a single flag).
 
 It prints each crossing, grouped by destination vector (source, destination, kind), then one
 line of counts, and fails (exit 1) on any crossing that is none of these, naming the flop and the

@@ -37,7 +37,7 @@ Liberty; about 2 s) into a JSON netlist, and the check traces each flop's clock 
 (clk250_i for the lane, the divider's clk125 included; bus_clk_i for the bus) and each flop's
 input cone back to flops. Every flop whose D, enable or synchronous reset cone holds a flop of
 the other domain must be a synchroniser's first flop (its D a function of that one source flop
-alone, no enable, its output driving only the D of a second flop on the same clock and edge
+alone, no enable: lane_in_rst_sync_q[0]'s D, ~lane_run_q, is one, its output driving only the D of a second flop on the same clock and edge
 with no enable) or a handshake's load (an enable, whose cone holds no flop of the other domain
 and reaches a synchroniser's output of the flop's own domain); every flop whose asynchronous
 reset cone holds one must be a reset synchroniser's first flop (a constant D, then a second flop
@@ -51,7 +51,8 @@ bus_rst_lane_sync_q, the bus's reset into the lane. Its tests apply three plante
 of the RTL (tests/cases/cdc_*.patch: an inverter between the flags' synchroniser flops, a flag
 read after one flop, the snapshot copied without the acknowledgement), each of which it fails.
 What it does not check: the handshakes' protocol (that the word is still while it is taken:
-rx_bus_cdc's rules, in simulation), the ports' own timing (the SDC's), and the flow's mapped
+rx_bus_cdc's rules, in simulation), whether bits synchronised one by one belong together (it
+takes them as single flags, which rx_bus_cdc's flags and toggles are), the ports' own timing (the SDC's), and the flow's mapped
 netlist (it reads its own synthesis).
 
 Lint, from the project's root (all three clean on this tree):
