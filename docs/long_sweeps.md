@@ -57,34 +57,34 @@ Not a sign-off. Schematic of rx_pad, rx_term, ctle, ctle2, sa and 5 more; runs i
 <!-- sweep mismatch: written by benches/sweeps/sweep_doc.py -->
 ## `make sweep-mismatch`: benches sampler and monitor over mismatch seeds at tt
 
-Run: `make sweep-mismatch MISMATCH_SAMPLES=80` on commit ada6f62 (no tracked file changed), 2 runs in flight (at most 2 cores), nice 10, from 2026-12-22 06:28 UTC: 88.6 minutes of wall time, on a machine shared with other work (load average 5.6 at the start).
+Run: `make sweep-mismatch MISMATCH_SAMPLES=100` on commit 4b96693 (no tracked file changed), 4 runs in flight (at most 4 cores), nice 10, from 2026-12-22 12:17 UTC: 69.3 minutes of wall time, on a machine shared with other work (load average 2.8 at the start).
 
 | command | exit | minutes | runs |
 |---|---|---|---|
-| `signoff sim signoff/lane.toml sampler monitor --corner tt --samples 80 -j 2 --out build/sweeps/mismatch/tt` | 1 | 87.4 | 162 runs, 173.9 run minutes |
-| `signoff sim signoff/lane.toml sampler --corner ss,ff --samples 0 -j 2 --out build/sweeps/mismatch/corners` | 0 | 1.2 | 2 runs, 2.0 run minutes |
+| `signoff sim signoff/lane.toml sampler monitor --corner tt --samples 100 -j 4 --out build/sweeps/mismatch/tt` | 0 | 68.4 | 202 runs, 271.6 run minutes |
+| `signoff sim signoff/lane.toml sampler --corner ss,ff --samples 0 -j 4 --out build/sweeps/mismatch/corners` | 0 | 1.0 | 2 runs, 1.7 run minutes |
 
-Commands that failed: tt.
+Every command exited 0.
 
-Extent: 80 of the specification's 100 mismatch seeds (signoff's samples 1 to 80 at tt, MC_MM_SWITCH=1, one fixed seed a sample); samples 81 to 100 did not run. The trim's reach comes from bench sampler's plain runs at tt, ss and ff. Figures: ngspice on the schematics of the leaves (the configured netlists of benches sampler and monitor; no drawn block).
+Extent: 100 of the specification's 100 mismatch seeds (signoff's samples 1 to 100 at tt, MC_MM_SWITCH=1, one fixed seed a sample). The trim's reach comes from bench sampler's plain runs at tt, ss and ff. Figures: ngspice on the schematics of the leaves (the configured netlists of benches sampler and monitor; no drawn block).
 
 signoff's summary of `tt`:
 
 ```
 sampler tt: offset_raw_mv=0.6782, trim_code=16, trim_timeout=0, offset_trimmed_mv=0.5217, trim_span_mv=59.3, ctle_dc_gain=0.7452, dac_superposition_mv=0.0002, hysteresis_mv=-0.9986, offset_raw_signed_mv=-0.6782, table_fit_mv=0.4401, trials=31, vidle_mv=-0
-sampler tt mismatch: offset_raw_mv=0.2243..34.871(sigma 8.03), trim_code=8..21(sigma 2.96), trim_timeout=0, offset_trimmed_mv=0.2206..6.5307(sigma 1.21), ctle_dc_gain=0.7376..0.755(sigma 0.00364), dac_superposition_mv=-0.0008..0.001(sigma 0.00046), hysteresis_mv=-0.6053..1.0016(sigma 0.244), offset_raw_signed_mv=-24.524..34.871(sigma 13.6), table_fit_mv=0, trials=14..26(sigma 3.32), vidle_mv=-11.022..10.435(sigma 4.81)
-monitor tt: offset_raw_mv=0.6782, trim_code=64, trim_timeout=0, offset_trimmed_mv=0.5217, scan_half_range_mv=182.73, max_step_mv=3.1358, lsb_mv=2.9456, ctle_dc_gain=0.7452, dac_superposition_mv=0, hysteresis_mv=-0.9986, offset_raw_signed_mv=-0.6782, scan_steps=103, table_fit_mv=0.3351, trials=51, vidle_mv=-0
-monitor tt mismatch: offset_raw_mv=0.2231..35.322(sigma 8.13), trim_code=53..73(sigma 4.03), trim_timeout=0, offset_trimmed_mv=0.1229..4.3405(sigma 0.995), scan_half_range_mv=147.04..184.46(sigma 8.28), max_step_mv=2.8498..3.4824(sigma 0.13), lsb_mv=2.7855..2.9845(sigma 0.0447), ctle_dc_gain=0.7376..0.755(sigma 0.00364), dac_superposition_mv=-0.0042..0.0056(sigma 0.00218), hysteresis_mv=-1.4028..0.2031(sigma 0.326), offset_raw_signed_mv=-25.877..35.322(sigma 13.8), scan_steps=101..109(sigma 1.64), table_fit_mv=0, trials=24..42(sigma 3.94), vidle_mv=-11.022..10.435(sigma 4.81)
+sampler tt mismatch: offset_raw_mv=0.2243..34.871(sigma 7.87), trim_code=8..21(sigma 2.86), trim_timeout=0, offset_trimmed_mv=0.2206..6.5307(sigma 1.31), ctle_dc_gain=0.7376..0.755(sigma 0.00345), dac_superposition_mv=-0.0008..0.001(sigma 0.000448), hysteresis_mv=-0.6015..0.2047(sigma 0.223), offset_raw_signed_mv=-24.524..34.871(sigma 13.1), table_fit_mv=0, trials=14..26(sigma 3.13), vidle_mv=-11.022..10.435(sigma 4.74)
+monitor tt: offset_raw_mv=0.6782, trim_code=64, trim_timeout=0, offset_trimmed_mv=0.5217, scan_half_range_mv=190.17, max_step_mv=3.2827, lsb_mv=3.0867, ctle_dc_gain=0.7452, dac_superposition_mv=0.004, hysteresis_mv=-0.9986, offset_raw_signed_mv=-0.6782, scan_steps=98, table_fit_mv=0.3585, trials=49, vidle_mv=-0
+monitor tt mismatch: offset_raw_mv=0.226..34.424(sigma 8.03), trim_code=54..72(sigma 3.66), trim_timeout=0, offset_trimmed_mv=0.1851..4.7983(sigma 0.986), scan_half_range_mv=156.28..191.55(sigma 8.14), max_step_mv=2.9538..3.3584(sigma 0.0754), lsb_mv=2.8952..3.1203(sigma 0.0443), ctle_dc_gain=0.7376..0.755(sigma 0.00345), dac_superposition_mv=-0.0034..0.0049(sigma 0.00198), hysteresis_mv=-1.0021..0.2043(sigma 0.237), offset_raw_signed_mv=-27.225..34.424(sigma 13.4), scan_steps=97..104(sigma 1.48), table_fit_mv=0, trials=24..40(sigma 3.71), vidle_mv=-11.022..10.435(sigma 4.74)
 row sampler_offset_trimmed, met on the schematic: 0.5217 mV (at most 10) at tt
-row sampler_offset_trimmed_mismatch, met on the schematic: 6.5307 mV (at most 10) at tt sample 20; 80 values from 0.2206 to 6.5307
-row sampler_offset_untrimmed, measured on the schematic: 0.2275 mV (no limit) at tt sample 1; 80 values from 0.2243 to 34.871
+row sampler_offset_trimmed_mismatch, met on the schematic: 6.5307 mV (at most 10) at tt sample 20; 100 values from 0.2206 to 6.5307
+row sampler_offset_untrimmed, measured on the schematic: 0.2275 mV (no limit) at tt sample 1; 100 values from 0.2243 to 34.871
 row sampler_trim_span, met on the schematic: 59.3005 mV (at least 40) at tt
 row monitor_offset_trimmed, met on the schematic: 0.5217 mV (at most 10) at tt
-row monitor_offset_trimmed_mismatch, met on the schematic: 4.3405 mV (at most 10) at tt sample 27; 80 values from 0.1229 to 4.3405
-row scan_voltage_range, met on the schematic: 182.731 mV (at least 150) at tt
-row scan_voltage_range_mismatch, missed on the schematic: 147.0388 mV (at least 150) at tt sample 46; 80 values from 147.04 to 184.46, 2 outside
-row scan_voltage_step, met on the schematic: 3.1358 mV (at most 4) at tt
-row scan_voltage_step_mismatch, met on the schematic: 3.4824 mV (at most 4) at tt sample 7; 80 values from 2.8498 to 3.4824
+row monitor_offset_trimmed_mismatch, met on the schematic: 4.7983 mV (at most 10) at tt sample 71; 100 values from 0.1851 to 4.7983
+row scan_voltage_range, met on the schematic: 190.167 mV (at least 150) at tt
+row scan_voltage_range_mismatch, met on the schematic: 156.2782 mV (at least 150) at tt sample 46; 100 values from 156.28 to 191.55
+row scan_voltage_step, met on the schematic: 3.2827 mV (at most 4) at tt
+row scan_voltage_step_mismatch, met on the schematic: 3.3584 mV (at most 4) at tt sample 34; 100 values from 2.9538 to 3.3584
 Not a sign-off. Schematic of sa, sa_dac5, sa_dac7, div4, demux4 and 3 more; runs in build/sweeps/mismatch/tt/spec
 ```
 
@@ -102,16 +102,16 @@ Figures (benches/sweeps/mismatch_stats.py on the two runs' spec/values.csv):
 
 | row | figure | samples | worst | where | mean | std | limit | outside it |
 |---|---|---|---|---|---|---|---|---|
-| sampler_offset_trimmed_mismatch | sampler.offset_trimmed_mv | 80 | 6.531 mV | tt sample 20 | 2.293 | 1.21 | at most 10 | 0 |
-| sampler_offset_untrimmed | sampler.offset_raw_mv | 80 | 34.87 mV | tt sample 44 | 10.99 | 8.03 | none (stated) | 0 |
-| monitor_offset_trimmed_mismatch | monitor.offset_trimmed_mv | 80 | 4.34 mV | tt sample 27 | 1.654 | 0.995 | at most 10 | 0 |
-| scan_voltage_range_mismatch | monitor.scan_half_range_mv | 80 | 147 mV | tt sample 46 | 172.5 | 8.28 | at least 150 | 2 |
-| scan_voltage_step_mismatch | monitor.max_step_mv | 80 | 3.482 mV | tt sample 7 | 3.08 | 0.13 | at most 4 | 0 |
+| sampler_offset_trimmed_mismatch | sampler.offset_trimmed_mv | 100 | 6.531 mV | tt sample 20 | 2.211 | 1.31 | at most 10 | 0 |
+| sampler_offset_untrimmed | sampler.offset_raw_mv | 100 | 34.87 mV | tt sample 44 | 10.44 | 7.87 | none (stated) | 0 |
+| monitor_offset_trimmed_mismatch | monitor.offset_trimmed_mv | 100 | 4.798 mV | tt sample 71 | 1.774 | 0.986 | at most 10 | 0 |
+| scan_voltage_range_mismatch | monitor.scan_half_range_mv | 100 | 156.3 mV | tt sample 46 | 180.2 | 8.14 | at least 150 | 0 |
+| scan_voltage_step_mismatch | monitor.max_step_mv | 100 | 3.358 mV | tt sample 34 | 3.109 | 0.0754 | at most 4 | 0 |
 
 Trim reach (sampler_trim_span, plain corner runs): tt 59.30, ss 66.42, ff 53.82 mV; least 53.82 mV at ff.
-Untrimmed offset (sampler_offset_untrimmed, 80 samples at tt): largest |x| 34.87 mV; folded spread sqrt(mean x^2) 13.576 mV; its one-sided 99% upper bound 16.596 mV (chi-square, 80 degrees of freedom); 3-sigma offset bound 49.79 mV.
-Reach less the 3-sigma bound: +4.03 mV (the trim reaches it).
-Monitor's largest threshold step (scan_voltage_step_mismatch): 3.482 mV at tt sample 7 over 80 samples (mean 3.080, std 0.13); 3.136 mV at tt without mismatch.
+Untrimmed offset (sampler_offset_untrimmed, 100 samples at tt): largest |x| 34.87 mV; folded spread sqrt(mean x^2) 13.050 mV; its one-sided 99% upper bound 15.590 mV (chi-square, 100 degrees of freedom); 3-sigma offset bound 46.77 mV.
+Reach less the 3-sigma bound: +7.05 mV (the trim reaches it).
+Monitor's largest threshold step (scan_voltage_step_mismatch): 3.358 mV at tt sample 34 over 100 samples (mean 3.109, std 0.0754); 3.283 mV at tt without mismatch.
 
 <!-- end of sweep mismatch -->
 
