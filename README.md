@@ -32,7 +32,7 @@ schematic's figure stands beside some of them in brackets, from the run the row 
 high) and ff (1.89 V, 0 C, low); mismatch samples run at tt with fixed seeds. Every row comes
 from the fresh-clone `.ci/run` of cd05744 on this machine (8 cores, empty HOME; its `signoff
 run`: the pi drawn anew with static registers, the area-based floorplan's wire loads), unless the
-row names another run; the input impedance from its block bench. A lane run sends 300
+row names another run. A lane run sends 300
 bits of PRBS7 through the far end, the 100 nF couplings, the 14 dB channel and the whole slice
 in transistors and compares 256: that proves no low error rate. Figures of the model are
 estimates, with the noise and jitter that they assume stated beside them.
@@ -120,6 +120,8 @@ measure the aperture they use themselves).
 | channel SDD21 loss at 1 GHz (channel_loss) | bench model | 14.34 dB | 14.34 dB | 14.34 dB | at least 14 dB |
 | energy, all supply power of the slice and IREF over 2 Gb/s (energy_per_bit); the schematic pi beside it (bd1ff74) | schematic, pi extracted (schematic) | 12.71 (9.37) pJ/bit | 10.71 (7.79) pJ/bit | 15.87 (12.19) pJ/bit | at most 32 pJ/bit at tt |
 | the bench's quadrature clock drive into the slice, not counted above | schematic, pi extracted | 0.59 pJ/bit | 0.62 pJ/bit | 0.54 pJ/bit | (read beside) |
+| power by block in the lane's transient, the same window as energy_per_bit (benches/lane/block_power.py: each block's supply pin on a 0 V meter of its own, the bias's the whole less the meters; the fresh-clone CI run of 2450168): front end / data, edge and monitor interpolators / D0, D1, E0, E1 samplers with their DACs, dividers and demuxes / monitor path / bias, in mW | schematic, pi extracted | 6.84 / 4.72, 4.79, 4.38 / 3.32 / 0.94 / 0.43 of 25.42 | 4.69 / 4.21, 4.27, 3.90 / 3.06 / 0.85 / 0.41 of 21.40 | 10.19 / 5.60, 5.67, 5.22 / 3.58 / 1.04 / 0.45 of 31.76 | (read beside) |
+| differential input impedance at the pads, its real part and -imaginary part at 1 GHz, and the return loss against 100 ohm at 1 GHz (Nyquist, the worst from DC to it) / 2 GHz (bench model's AC run of the front end, the samplers held in reset; model/input_match.py; the fresh-clone CI run of 2450168) | schematic | 101.4, 7.7 ohm; -28.2 / -22.4 dB | 118.4, 11.9 ohm; -20.0 / -17.9 dB | 86.5, 4.9 ohm; -22.3 / -20.6 dB | (read beside) |
 | differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
 | model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic, pi extracted | 7.2 %, 0.5 % | 7.1 %, 0.7 % | 4.4 %, 0.1 % | at most 20 % |
 | the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic, pi extracted | 6.4 % | 3.8 % | 6.6 % | at most 15 % |
@@ -127,9 +129,9 @@ measure the aperture they use themselves).
 | sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.52 mV; 6.53 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |
 | trim reach at the sampler input, the lesser direction (sampler_trim_span) | schematic | 59.3 mV | 66.4 mV | 53.8 mV | at least 40 mV |
 | sampler clock-to-QP at 5 mV / 10 uV of overdrive (not in CI: `SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner C --samples 0` on 7d04a65, the commands of `make sampler-timing`; the 10 uV figure moves by tens of ps with the searched threshold, 478 ps at tt in 951852d's run) | schematic | 284 / 521 ps | 383 / 631 ps | 227 / 351 ps | (read beside) |
-| monitor offset after the trim search (monitor_offset_trimmed, _mismatch; on the replica-referenced sa_dac7, docs/failures/sa-dac7-step-corner.md) | schematic | 0.52 mV; 3.15 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |
-| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch), on sa_dac7 of two-device unit sinks and 19 units in the mirror's diode (docs/failures/monitor-scan-range-mismatch.md; `signoff sim signoff/lane.toml monitor --corner tt --samples 100` and `--corner ss,ff --samples 0` on ee4f2a7: 156.3 mV least of 100 samples, mean 180.2, sd 8.1; 158.9 mV least of CI's 20; before it 182.7 / 191.8 / 180.7 mV and 151.9 mV least of 20 in cd05744's run) | schematic | 190.2 mV; 156.3 mV least of 100 | 199.3 mV | 188.2 mV | at least 150 mV |
-| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the runs of the row above; the DAC alone, benches/blocks/sa_dac7_mm_tb.sp, 3.631 mV worst of its output over seeds 1..100 at tt, 3.796 / 3.468 mV over 1..20 at ss / ff, 3.72 / 3.71 / 3.56 mV at the sampler input at the steeper transfer slope; 3.14 / 3.27 / 3.10 mV and 3.48 mV worst of 20 on the single-device units of cd05744's run) | schematic | 3.28 mV; 3.36 mV worst of 100 | 3.39 mV | 3.24 mV | at most 4 mV |
+| monitor offset after the trim search (monitor_offset_trimmed, _mismatch; the fresh-clone CI run of 2450168, on the stacked-unit sa_dac7; 4.80 mV worst of 100 in make sweep-mismatch on 4b96693) | schematic | 0.52 mV; 3.47 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |
+| monitor threshold reach about its trimmed zero, the lesser side (scan_voltage_range, _mismatch), on sa_dac7 of two-device unit sinks and 19 units in the mirror's diode (docs/failures/monitor-scan-range-mismatch.md; the fresh-clone CI run of 2450168; over 100 seeds, make sweep-mismatch on 4b96693: 156.3 mV least, mean 180.2, sd 8.1, docs/long_sweeps.md; before it 182.7 / 191.8 / 180.7 mV, 151.9 mV least of 20, and 147.0 mV least of 80, in cd05744's and ada6f62's runs) | schematic | 190.2 mV; 158.9 mV least of 20 | 199.3 mV | 188.2 mV | at least 150 mV |
+| largest threshold step within +/-150 mV of the trimmed zero (scan_voltage_step, _mismatch; the runs of the row above: 3.358 mV worst of 100; the DAC alone, benches/blocks/sa_dac7_mm_tb.sp, 3.631 mV worst of its output over seeds 1..100 at tt, 3.796 / 3.468 mV over 1..20 at ss / ff, 3.72 / 3.71 / 3.56 mV at the sampler input at the steeper transfer slope; 3.14 / 3.27 / 3.10 mV and 3.48 mV worst of 20 on the single-device units of cd05744's run) | schematic | 3.28 mV; 3.35 mV worst of 20 | 3.39 mV | 3.24 mV | at most 4 mV |
 | interpolator: steps with no phase advance over 64 codes and the wrap (pi_monotonic) | extracted | 0 | 0 | 0 | 0 |
 | interpolator INL of OUT, OUTB (pi_inl; pi_inl_drawn in signoff/pi.toml's own run); the schematic's OUT beside it (88d4d04, `signoff sim ... pi --schematic`, the first drawing's sizes and dynamic registers) | extracted (schematic) | 2.59, 2.43 deg; 2.58 deg (5.33) | 4.93, 4.59 deg; 4.92 deg (2.41) | 3.54, 3.42 deg; 3.52 deg (10.39) | at most 15 deg |
 | interpolator codes with a positive step a UI (scan_phase_resolution) | extracted | 32 | 32 | 32 | at least 32 |

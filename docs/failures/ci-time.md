@@ -1092,3 +1092,21 @@ hour. The fresh-clone `.ci/run` of 6c21f7a (the same, with --jobs 1; free memory
 PASS (spec 2143 s: 32.1 / 32.4 / 35.6 minutes at ss / tt / ff, no longer than two at a time beside
 the rest), make test green; its least free memory 2.57 GB (19 minutes in). CI is within its
 bound of 70, not its aim of 30.
+
+A run that shared the machine (not an attempt at the aim): the fresh-clone `.ci/run` of ed75a83,
+started 12:53 UTC beside the long mismatch sweep (four monitor runs niced, about 0.35 GB each),
+two workers' Icarus and Yosys runs and a `make test` of 26e5aa5 on two cores, ran out of memory
+19 minutes in: available memory fell to 0.30 GB at 13:11:50 and the kernel killed the lane
+transients at tt and ss (2.7 GB each, exit -9; the lane bench failed at both corners). The run was
+stopped there and its result is not counted. CI alone leaves about 2.6 GB of the 24 GB free at
+its peak (6c21f7a's run), so nothing may run beside it: the next runs had the machine to
+themselves but for light work held back by memory (a watch that stops other workers' simulators
+below 6 GB available).
+
+The fresh-clone `.ci/run` of 2450168 (8 cores, empty HOME; beside it only a worker's Icarus and
+flow runs, stopped by that watch for 2 minutes at 13:45 UTC, when available memory fell to 3.0 GB)
+started 13:27:48 UTC and passed in 39.8 minutes: lane.toml SIGNOFF PASS (spec 29 of 29, 2057 s;
+faults 3 of 3, 287 s), pi.toml SIGNOFF PASS (spec 2002 s), make test green, make datasheet wrote
+the datasheet and its plots. Its lanes 32.0 / 29.9 / 34.1 minutes (tt / ss / ff), pi.toml's pi
+32.5 / 32.4 / 33.2, flow 14.6, model 4.6 to 6.2; lane.toml's 65 runs 262.2 run minutes, 39.0 from
+first start to last end; least free memory 2.43 GB (13:46 UTC).
