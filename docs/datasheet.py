@@ -51,6 +51,7 @@ BITS = {
     "lane.eye_decision_bits": "bits of the eye at D0's and D1's decision instants",
     "lane.monitor_bits": "monitor bits compared with D0's",
     "lane.scan_dwell_bits": "bits a point of the scan on the model (its dwell)",
+    "lane.cursor_bits": "samples of the lane's cursor fit (one a UI over its eye's window)",
     "model.det_bits": "bits of the model's noiseless eye",
     "model.cdr_bits": "bits of each CDR run on the model (+300 and -300 ppm with the drift)",
 }
@@ -419,6 +420,29 @@ def impedance_section(run: Run, run_name: str) -> list[str]:
         f"(model/input_match.py); from {run_name}."], ["frequency"] + names, rows)
 
 
+CURSORS = (("pre1", "h-1, the pre-cursor"), ("main", "h0, the main cursor"), ("post1", "h1"), ("post2", "h2"),
+           ("post3", "h3"))
+
+
+def cursor_section(run: Run, run_name: str) -> list[str]:
+    """The model's cursors against the lane's: bench lane's cursor_<k>_lane_mv and
+    cursor_<k>_model_mv at each corner, the main cursor's and first post-cursor's error."""
+    names = bench_corners(run, "lane")
+    fig = lambda c, name: bench_figure(run, "lane", c, name)  # noqa: E731
+    rows = [[words] + [f"{fig(c, f'cursor_{k}_lane_mv')} / {fig(c, f'cursor_{k}_model_mv')} mV" for c in names]
+            for k, words in CURSORS]
+    rows.append(["main cursor, first post-cursor: model against lane"]
+                + [f"{fig(c, 'cursor_main_error_pct')} %, {fig(c, 'cursor_post1_error_pct')} %" for c in names])
+    rows.append(["lane samples fitted, the fit's residual"]
+                + [f"{fig(c, 'cursor_bits')}, {fig(c, 'cursor_lane_residual_mv')} mV rms" for c in names])
+    return section("Cursors: the model against the lane", [
+        "The pulse's cursors at the sampler input (h_k, k UIs after the main cursor: half the swing a",
+        "lone bit adds k UIs later), fitted by least squares on the bits sent (benches/lib/measure.py",
+        "cursors) to the lane's ngspice waveform at its eye's best phase (transistors: schematic",
+        "leaves, pi extracted) and to the model's noiseless waveform of the same bits at its own",
+        f"eye's best phase (model), lane / model; from {run_name}."], ["cursor"] + names, rows)
+
+
 def write(runs: list[Run], run_name: str) -> str:
     lane = runs[0]
     names = [c["name"] for c in lane.corners]
@@ -495,7 +519,7 @@ def write(runs: list[Run], run_name: str) -> str:
     out.append(f"The phase interpolator with its CMOS output buffer (layout/pi.tcl): "
                f"{float(pi.report['figures']['pi.area_um2']):,.0f} um2 (signoff's pi.area_um2); its DRC, LVS "
                "and extraction are the checks of signoff/pi.toml above.")
-    out += ["", *power_section(lane, run_name), *impedance_section(lane, run_name)]
+    out += ["", *power_section(lane, run_name), *impedance_section(lane, run_name), *cursor_section(lane, run_name)]
     out += ["## Figures the benches print beside the rows", "",
             "Each bench's 'name = number' lines at each corner of this run, as its header defines",
             "them (the lane bench's in benches/lane/run_lane.py, the pi bench's in benches/pi/run_pi.py,",

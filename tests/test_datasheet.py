@@ -158,7 +158,11 @@ def test_main_fails_on_an_empty_run_folder(tmp_path, capsys):
 MORE_FIGURES = {
     "lane": {**{f"power_{g}_uw": f"{100 + k}.5" for k, (g, _) in enumerate(datasheet.POWER_GROUPS)},
              **{f"share_{g}_pct": f"{10 + k}.25" for k, (g, _) in enumerate(datasheet.POWER_GROUPS)},
-             "power_total_uw": "25410.0", "energy_pj_bit": "12.705"},
+             "power_total_uw": "25410.0", "energy_pj_bit": "12.705",
+             **{f"cursor_{k}_lane_mv": f"{k2}1.50" for k2, (k, _) in enumerate(datasheet.CURSORS)},
+             **{f"cursor_{k}_model_mv": f"-{k2}2.25" for k2, (k, _) in enumerate(datasheet.CURSORS)},
+             "cursor_main_error_pct": "4.10", "cursor_post1_error_pct": "12.30",
+             "cursor_lane_residual_mv": "3.51", "cursor_bits": "257"},
     "model": {**{f"zin_{t}mhz_re_ohm": f"9{k}.50" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
               **{f"zin_{t}mhz_im_ohm": f"{'-' if k else ''}{k}.25" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
               **{f"return_loss_{t}mhz_db": f"-2{k}.10" for k, (t, _) in enumerate(datasheet.MATCH_FREQS)},
@@ -188,4 +192,24 @@ def test_a_power_or_impedance_figure_missing_at_a_corner_fails(tmp_path, bench, 
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name + " ")))
     runs = [datasheet.read_run(tmp_path, c) for c in datasheet.CONFIGS]
     with pytest.raises(datasheet.DatasheetError, match=f"bench {bench}'s log at ss prints no {name}"):
+        datasheet.write(runs, "a test run")
+
+
+def test_cursors_lane_against_model_at_each_corner(tmp_path):
+    text = build(tmp_path)
+    part = text[text.index("## Cursors: the model against the lane"):text.index("## Figures the benches")]
+    assert row_cells(part, "h0, the main cursor")[1:] == ["11.50 / -12.25 mV"] * 3
+    assert row_cells(part, "h1")[1:] == ["21.50 / -22.25 mV"] * 3
+    assert row_cells(part, "main cursor, first post-cursor: model against lane")[1:] == ["4.10 %, 12.30 %"] * 3
+    assert row_cells(part, "lane samples fitted, the fit's residual")[1] == "257, 3.51 mV rms"
+
+
+def test_a_cursor_missing_at_a_corner_fails(tmp_path):
+    make_run(tmp_path, "lane")
+    make_run(tmp_path, "pi")
+    log = tmp_path / "lane" / "spec" / "lane" / "ff" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith("cursor_post2_model_mv ")))
+    runs = [datasheet.read_run(tmp_path, c) for c in datasheet.CONFIGS]
+    with pytest.raises(datasheet.DatasheetError, match="bench lane's log at ff prints no cursor_post2_model_mv"):
         datasheet.write(runs, "a test run")

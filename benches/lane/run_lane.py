@@ -36,6 +36,13 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
   monitor_mismatches    the monitor, at the logic's monitor code and its trimmed zero, against D0
   height_error_pct, width_error_pct   the model's deterministic eye (same node, bits, corner)
                         against this eye
+  cursor_<k>_lane_mv, cursor_<k>_model_mv   the pulse's cursors (k: pre1, main, post1, post2,
+                        post3), fitted by least squares on the bits sent (measure.cursors) to the
+                        lane's waveform at the sampler input at its eye's best phase over the
+                        eye's window (cursor_bits samples; cursor_lane_residual_mv what the fit
+                        leaves) and to the model's noiseless waveform of the same bits at its own
+                        eye's best phase; cursor_main_error_pct, cursor_post1_error_pct the
+                        model's main cursor and first post-cursor against the lane's
 and, to read beside them: latency_bits, sample_offset_ps (where D0 decides against the eye's
 best phase), decision_against_crossings_ps (where D0 decides against the middle between the
 input's crossings of 0 V, the place an Alexander loop on this waveform would sample:
@@ -76,7 +83,7 @@ import sampler_bench  # noqa: E402
 import pi_controls  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import corners, drift, input_match, stated  # noqa: E402
+from model import corners, drift, eye as model_eye, input_match, stated  # noqa: E402
 from model.run import run_model, stat_eye_map, stat_eye_record  # noqa: E402
 from prbs import SEED, prbs7  # noqa: E402
 from tb import train  # noqa: E402
@@ -346,6 +353,10 @@ def codes_of(trained) -> dict[str, int]:
             "TE0": trained.te0, "TE1": trained.te1, "TM": trained.tm}
 
 
+# the cursors printed (measure.cursors, k: the UIs after the main cursor)
+CURSOR_NAMES = {-1: "pre1", 0: "main", 1: "post1", 2: "post2", 3: "post3"}
+
+
 def percent_error(model: float, lane: float) -> float:
     """100 |model - lane| / |lane|: the model's figure against the transistors'."""
     if lane == 0 or not np.isfinite(model) or not np.isfinite(lane):
@@ -554,6 +565,12 @@ def main() -> None:
         opening = measure.eye(t, diff, bits, UI, t_from, t_to, latency=compared.latency,
                               t_decision=instants[0], threshold=trimmed)
         best = t_from + opening.phase
+        # the cursors of the lane at its eye's best phase and of the model's noiseless waveform
+        # of the same bits at its own eye's best phase, by the same fit (measure.cursors)
+        lane_cursors = measure.cursors(t, diff, bits, best, UI, int((t_to - best) / UI))
+        det = model_eye.det_eye(params.pulse, bits)
+        model_t, model_v = model_eye.waveform(params.pulse, bits)
+        model_cursors = measure.cursors(model_t, model_v, bits, model_eye.SETTLE + det.phase, UI, model_eye.EYE_UIS)
         inside = ckd[(ckd > t_from) & (ckd < t_to)] + params.aperture
         offset = ((inside - best + UI / 2) % UI - UI / 2).mean()
         # D0's decision against the middle between the input's crossings of 0 V (where an
@@ -602,6 +619,13 @@ def main() -> None:
     print(f"model_det_width_ui = {figures.det_width:.3f}")
     print(f"height_error_pct = {height_error:.2f}")
     print(f"width_error_pct = {width_error:.2f}")
+    for k, name in CURSOR_NAMES.items():
+        print(f"cursor_{name}_lane_mv = {lane_cursors.h[k] * 1e3:.2f}")
+        print(f"cursor_{name}_model_mv = {model_cursors.h[k] * 1e3:.2f}")
+    print(f"cursor_main_error_pct = {percent_error(model_cursors.h[0], lane_cursors.h[0]):.2f}")
+    print(f"cursor_post1_error_pct = {percent_error(model_cursors.h[1], lane_cursors.h[1]):.2f}")
+    print(f"cursor_lane_residual_mv = {lane_cursors.residual * 1e3:.2f}")
+    print(f"cursor_bits = {lane_cursors.samples}")
     print(f"scan_height_mv = {scan.height * 1e3:.2f}")
     print(f"scan_width_ui = {scan.width:.3f}")
     print(f"scan_dwell_bits = {scan.dwell_bits}")

@@ -366,6 +366,60 @@ def decision_eye(t: np.ndarray, v: np.ndarray, sent: np.ndarray, instants: np.nd
                        worst_zero=float(instants[high]), bits=len(instants))
 
 
+
+# ---- cursors -----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Cursors:
+    """The cursors of a sampled NRZ waveform: v_n = c + sum_k h_k s_(n + L - k), s = 2 b - 1."""
+    h: dict[int, float]  # V: cursor k (k < 0 before the main cursor, 0 the main, k > 0 after)
+    dc: float  # V: c, the constant term (an offset of the node)
+    latency: int  # L: the sample n holds the bit sent[n + L] as its main cursor
+    residual: float  # V rms: what the fit leaves (noise, the cursors beyond the fit, nonlinearity)
+    samples: int  # samples fitted
+
+
+def cursors(t: np.ndarray, v: np.ndarray, sent: np.ndarray, t0: float, ui: float, count: int,
+            pre: int = 1, post: int = 3) -> Cursors:
+    """The cursors h_-pre .. h_post of v (V) sampled at t0 + n ui for n = 0 .. count - 1 (v
+    linearly interpolated), by least squares against the bits sent (0/1): v_n = c + sum_k h_k
+    s_(n + L - k), s = 2 b - 1, so that a lone 1 in zeros gives c + h_0 - sum_(k != 0) h_k at
+    its main sample; h_0 is half the main sample's swing between a lone 1 and a lone 0. The
+    latency L is searched over every alignment that keeps each sample's bits inside sent, the
+    least residual winning, with the largest h_0 of the same residual (to 1e-9 V) before it.
+    Fails on a waveform whose times are not increasing, samples outside it, bits other than 0
+    and 1, or fewer samples than four times the unknowns."""
+    t, v, sent = np.asarray(t, dtype=float), np.asarray(v, dtype=float), np.asarray(sent)
+    if len(t) != len(v) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the waveform's times are too few, not increasing, or not one a value")
+    if sent.size == 0 or not np.isin(sent, (0, 1)).all():
+        raise MeasureError("bits must be 0 or 1")
+    if pre < 0 or post < 0:
+        raise MeasureError("the cursors before and after the main one are counted from 0")
+    unknowns = pre + post + 2
+    if count < 4 * unknowns:
+        raise MeasureError(f"{count} samples are too few to fit {unknowns} unknowns")
+    times = t0 + ui * np.arange(count)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("a sample of the cursor fit lies outside the waveform")
+    values = np.interp(times, t, v)
+    signs = 2.0 * sent.astype(float) - 1.0
+    ks = list(range(-pre, post + 1))
+    best = None
+    for latency in range(post, len(sent) - count - pre + 1):
+        design = np.column_stack([np.ones(count)] + [signs[latency - k: latency - k + count] for k in ks])
+        fit, *_ = np.linalg.lstsq(design, values, rcond=None)
+        residual = float(np.sqrt(np.mean((design @ fit - values) ** 2)))
+        key = (round(residual, 9), -fit[1 + ks.index(0)])
+        if best is None or key < best[0]:
+            best = (key, latency, fit, residual)
+    if best is None:
+        raise MeasureError(f"{len(sent)} bits sent are too few for {count} samples and {pre} + {post} cursors")
+    _, latency, fit, residual = best
+    return Cursors(h={k: float(fit[1 + i]) for i, k in enumerate(ks)}, dc=float(fit[0]), latency=latency,
+                   residual=residual, samples=count)
+
+
 # ---- energy ------------------------------------------------------------------------------
 
 def window_mean(t: np.ndarray, values: np.ndarray, t_from: float, t_to: float) -> float:
