@@ -124,7 +124,7 @@ measure the aperture they use themselves).
 | differential input impedance at the pads, its real part and -imaginary part at 1 GHz, and the return loss against 100 ohm at 1 GHz (Nyquist, the worst from DC to it) / 2 GHz (bench model's AC run of the front end, the samplers held in reset; model/input_match.py; the fresh-clone CI run of 2450168) | schematic | 101.4, 7.7 ohm; -28.2 / -22.4 dB | 118.4, 11.9 ohm; -20.0 / -17.9 dB | 86.5, 4.9 ohm; -22.3 / -20.6 dB | (read beside) |
 | differential input impedance at the pads, DC; SDD11 with the pads at 1 / 2 / 4 GHz (benches/blocks/rx_term_tb.sp, at the sign-off corners with their resistor corners) | schematic | 102.0 ohm; -28.1 / -22.2 / -16.3 dB | 119.5 ohm; -19.9 / -17.8 / -13.8 dB | 86.8 ohm; -22.3 / -20.6 / -17.0 dB | (read beside: 87 to 120 ohm over the corners) |
 | model's noiseless eye over the same bits against the lane: height, width (model_vs_lane_*) | model vs schematic, pi extracted | 7.2 %, 0.5 % | 7.1 %, 0.7 % | 4.4 %, 0.1 % | at most 20 % |
-| the pulse's cursors at the sampler input, lane / model, h-1, h0, h1, h2, h3 (cursor_*; each fitted by least squares on the bits sent at its own eye's best phase, benches/lib/measure.py cursors; `signoff sim signoff/lane.toml lane --corner tt` on c529db2's sources, pi extracted; ss and ff in the datasheet of the run that closes this work): the model's eye reads high by its larger main cursor (2.7 %) and its smaller pre-cursor (half the lane's) | model vs schematic, pi extracted | 12.3 / 5.9, 191.4 / 196.6, 3.6 / 5.1, -6.9 / -7.1, -3.5 / -3.8 mV | | | (read beside) |
+| the pulse's cursors at the sampler input, lane / model, h-1, h0, h1, h2, h3 (cursor_*; each fitted by least squares on the bits sent at its own eye's best phase, benches/lib/measure.py cursors; `signoff sim signoff/lane.toml lane --corner tt` on c529db2's sources, pi extracted, the same in the fresh-clone CI run of 9a917a0, whose datasheet gives ss and ff): the model's eye reads high by its larger main cursor (2.7 %) and its smaller pre-cursor (half the lane's) | model vs schematic, pi extracted | 12.3 / 5.9, 191.4 / 196.6, 3.6 / 5.1, -6.9 / -7.1, -3.5 / -3.8 mV | | | (read beside) |
 | the scan's eye height on the model against the lane (scan_vs_lane_height, stretch) | model + logic vs schematic, pi extracted | 6.4 % | 3.8 % | 6.6 % | at most 15 % |
 | sampler offset before trim, corners / 20 mismatch samples, worst and rms (sampler_offset_untrimmed, stated) | schematic | 0.68 mV; 24.5 mV worst, 11.6 mV rms of 20 | 0.68 mV | 1.12 mV | (stated) |
 | sampler offset after the trim search (sampler_offset_trimmed, _mismatch) | schematic | 0.52 mV; 6.53 mV worst of 20 | 0.52 mV | 1.32 mV | at most 10 mV |

@@ -1110,3 +1110,9 @@ faults 3 of 3, 287 s), pi.toml SIGNOFF PASS (spec 2002 s), make test green, make
 the datasheet and its plots. Its lanes 32.0 / 29.9 / 34.1 minutes (tt / ss / ff), pi.toml's pi
 32.5 / 32.4 / 33.2, flow 14.6, model 4.6 to 6.2; lane.toml's 65 runs 262.2 run minutes, 39.0 from
 first start to last end; least free memory 2.43 GB (13:46 UTC).
+
+The fresh-clone `.ci/run` of 9a917a0 (the same with the lane's cursor fit, the logic bench's
+zero-run case, the crossing check and the CDR model's delay; nothing else running) started
+14:44:36 UTC and passed in 39.7 minutes: lane.toml SIGNOFF PASS (spec 29 of 29, 2075 s; faults 3
+of 3, 256 s), pi.toml SIGNOFF PASS (spec 2032 s), make test green, the datasheet made; least free
+memory 2.50 GB (15:03 UTC). docs/datasheet.md and its plots are generated from it.
