@@ -380,38 +380,51 @@ def section(title: str, words: list[str], header: list[str], rows: list[list[str
     return [f"## {title}", "", *words, "", *md_table(header, rows), ""]
 
 
+def corner_rows(run: Run, bench: str, cells) -> tuple[list[str], list[list[str]]]:
+    """The corners of a bench's logs and a row for each (label, cell) of cells: the label, then
+    cell(figure) at each corner, figure(name) being that corner's printed figure (bench_figure:
+    DatasheetError where the log does not print it)."""
+    names = bench_corners(run, bench)
+    return names, [[label] + [cell(lambda name, c=c: bench_figure(run, bench, c, name)) for c in names]
+                   for label, cell in cells]
+
+
+def lane_kinds(run: Run) -> str:
+    """What bench lane simulates: the schematic leaves, with the drawn cells extracted."""
+    drawn = drawn_cells(run.config).get("lane", [])
+    return f"schematic leaves, {', '.join(drawn)} extracted" if drawn else "schematic leaves"
+
+
 def power_section(run: Run, run_name: str) -> list[str]:
     """Power by block: bench lane's power_<group>_uw and share_<group>_pct at each corner, and the
     whole (power_total_uw, energy_pj_bit)."""
-    names = bench_corners(run, "lane")
-    drawn = drawn_cells(run.config).get("lane", [])
-    kinds = f"schematic leaves, {', '.join(drawn)} extracted" if drawn else "schematic leaves"
-    fig = lambda c, name: bench_figure(run, "lane", c, name)  # noqa: E731
-    rows = [[what] + [f"{fig(c, f'power_{group}_uw')} uW, {fig(c, f'share_{group}_pct')} %" for c in names]
-            for group, what in POWER_GROUPS]
-    rows.append(["whole slice (energy per bit at 2 Gb/s)"]
-                + [f"{fig(c, 'power_total_uw')} uW, {fig(c, 'energy_pj_bit')} pJ/bit" for c in names])
+    cells = [(what, lambda f, g=group: f"{f(f'power_{g}_uw')} uW, {f(f'share_{g}_pct')} %")
+             for group, what in POWER_GROUPS]
+    cells.append(("whole slice (energy per bit at 2 Gb/s)",
+                  lambda f: f"{f('power_total_uw')} uW, {f('energy_pj_bit')} pJ/bit"))
+    names, rows = corner_rows(run, "lane", cells)
     return section("Power by block", [
         "Each block's mean supply power and its share of the slice's whole, over the window of",
         "energy_pj_bit, in bench lane's transient (PRBS7 at 2 Gb/s through the channel, the whole",
         "slice in ngspice at the logic's codes), each block's supply pin fed through a 0 V meter of",
         "its own but the bias's (benches/lane/block_power.py); transistors",
-        f"({kinds}); from {run_name}."], ["block"] + names, rows)
+        f"({lane_kinds(run)}); from {run_name}."], ["block"] + names, rows)
+
+
+def impedance_cell(f, tag: str) -> str:
+    """Z at a frequency tag as re +/- j|im| ohm with its return loss, from figure getter f."""
+    imag = f(f"zin_{tag}mhz_im_ohm")
+    sign = "-" if imag.startswith("-") else "+"
+    return f"{f(f'zin_{tag}mhz_re_ohm')} {sign} j{imag.lstrip('+-')} ohm, {f(f'return_loss_{tag}mhz_db')} dB"
 
 
 def impedance_section(run: Run, run_name: str) -> list[str]:
     """Input impedance: bench model's zin_<f>mhz_re_ohm, _im_ohm and return_loss_<f>mhz_db at
     each corner, and the worst return loss up to Nyquist."""
-    names = bench_corners(run, "model")
-    fig = lambda c, name: bench_figure(run, "model", c, name)  # noqa: E731
-
-    def cell(c: str, tag: str) -> str:
-        imag = fig(c, f"zin_{tag}mhz_im_ohm")
-        sign = "-" if imag.startswith("-") else "+"
-        return f"{fig(c, f'zin_{tag}mhz_re_ohm')} {sign} j{imag.lstrip('+-')} ohm, {fig(c, f'return_loss_{tag}mhz_db')} dB"
-    rows = [[words] + [cell(c, tag) for c in names] for tag, words in MATCH_FREQS]
-    rows.append(["worst from DC to 1 GHz"]
-                + [f"{fig(c, 'return_loss_worst_db')} dB at {fig(c, 'return_loss_worst_mhz')} MHz" for c in names])
+    cells = [(words, lambda f, tag=tag: impedance_cell(f, tag)) for tag, words in MATCH_FREQS]
+    cells.append(("worst from DC to 1 GHz",
+                  lambda f: f"{f('return_loss_worst_db')} dB at {f('return_loss_worst_mhz')} MHz"))
+    names, rows = corner_rows(run, "model", cells)
     return section("Input impedance", [
         "The differential input impedance at the pads and the return loss against 100 ohm,",
         "20 log10 |(Z - 100) / (Z + 100)|, from bench model's AC run of the front end's schematic",
@@ -427,20 +440,19 @@ CURSORS = (("pre1", "h-1, the pre-cursor"), ("main", "h0, the main cursor"), ("p
 def cursor_section(run: Run, run_name: str) -> list[str]:
     """The model's cursors against the lane's: bench lane's cursor_<k>_lane_mv and
     cursor_<k>_model_mv at each corner, the main cursor's and first post-cursor's error."""
-    names = bench_corners(run, "lane")
-    fig = lambda c, name: bench_figure(run, "lane", c, name)  # noqa: E731
-    rows = [[words] + [f"{fig(c, f'cursor_{k}_lane_mv')} / {fig(c, f'cursor_{k}_model_mv')} mV" for c in names]
-            for k, words in CURSORS]
-    rows.append(["main cursor, first post-cursor: model against lane"]
-                + [f"{fig(c, 'cursor_main_error_pct')} %, {fig(c, 'cursor_post1_error_pct')} %" for c in names])
-    rows.append(["lane samples fitted, the fit's residual"]
-                + [f"{fig(c, 'cursor_bits')}, {fig(c, 'cursor_lane_residual_mv')} mV rms" for c in names])
+    cells = [(words, lambda f, k=k: f"{f(f'cursor_{k}_lane_mv')} / {f(f'cursor_{k}_model_mv')} mV")
+             for k, words in CURSORS]
+    cells.append(("main cursor, first post-cursor: model against lane",
+                  lambda f: f"{f('cursor_main_error_pct')} %, {f('cursor_post1_error_pct')} %"))
+    cells.append(("lane samples fitted, the fit's residual",
+                  lambda f: f"{f('cursor_bits')}, {f('cursor_lane_residual_mv')} mV rms"))
+    names, rows = corner_rows(run, "lane", cells)
     return section("Cursors: the model against the lane", [
         "The pulse's cursors at the sampler input (h_k, k UIs after the main cursor: half the swing a",
         "lone bit adds k UIs later), fitted by least squares on the bits sent (benches/lib/measure.py",
-        "cursors) to the lane's ngspice waveform at its eye's best phase (transistors: schematic",
-        "leaves, pi extracted) and to the model's noiseless waveform of the same bits at its own",
-        f"eye's best phase (model), lane / model; from {run_name}."], ["cursor"] + names, rows)
+        f"cursors) to the lane's ngspice waveform at its eye's best phase (transistors: {lane_kinds(run)})",
+        "and to the model's noiseless waveform of the same bits at its own eye's best phase (model),",
+        f"lane / model; from {run_name}."], ["cursor"] + names, rows)
 
 
 def write(runs: list[Run], run_name: str) -> str:

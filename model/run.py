@@ -51,6 +51,7 @@ class Figures:
     timing_margin: float  # UI: span less tracking
     det_height: float  # V
     det_width: float  # UI
+    det_phase: float  # s: the noiseless eye's best phase after eye.SETTLE (eye.det_eye's)
     span: float  # UI: phases with BER below the target
     best_phase: float  # s: the statistical eye's best phase, after the far end starts the bit
     bathtub_phase: np.ndarray  # s
@@ -76,7 +77,7 @@ def run_model(params: LinkParams, bits: list[int] | np.ndarray, ber: float = sta
     offset = eye.residual_offset(data)
     tracking = eye.mean_step(params.phase) if tracking is None else tracking
     found = eye.stat_eye(params.pulse, params.noise, jitter, offset, tracking, UI, ber, kick=params.kick)
-    return Figures(eye_height=found.height, timing_margin=found.margin, det_height=det.height, det_width=det.width,
+    return Figures(eye_height=found.height, timing_margin=found.margin, det_height=det.height, det_width=det.width, det_phase=det.phase,
                    span=found.span, best_phase=found.best_phase, bathtub_phase=found.phases, bathtub_ber=found.ber,
                    noise=params.noise, rj=params.rj, dj=float(np.max(np.abs(jitter.dj))), offset=offset, kick=params.kick,
                    tracking=tracking,

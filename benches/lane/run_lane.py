@@ -568,9 +568,9 @@ def main() -> None:
         # the cursors of the lane at its eye's best phase and of the model's noiseless waveform
         # of the same bits at its own eye's best phase, by the same fit (measure.cursors)
         lane_cursors = measure.cursors(t, diff, bits, best, UI, int((t_to - best) / UI))
-        det = model_eye.det_eye(params.pulse, bits)
         model_t, model_v = model_eye.waveform(params.pulse, bits)
-        model_cursors = measure.cursors(model_t, model_v, bits, model_eye.SETTLE + det.phase, UI, model_eye.EYE_UIS)
+        model_cursors = measure.cursors(model_t, model_v, bits, model_eye.SETTLE + figures.det_phase, UI,
+                                        model_eye.EYE_UIS)
         inside = ckd[(ckd > t_from) & (ckd < t_to)] + params.aperture
         offset = ((inside - best + UI / 2) % UI - UI / 2).mean()
         # D0's decision against the middle between the input's crossings of 0 V (where an
