@@ -51,6 +51,12 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               at electrical idle from the CDR's lock on: neither flag
   scan_clamp  points beyond the monitor DAC's top and bottom codes: SCAN_POINT's threshold
               offset the clamped one (the DAC's end code minus the trimmed zero)
+  prbs_zero_run the checker locked on PRBS7 (the CDR locked), then runs of zeros placed in the
+              received stream by flips of the bits ahead (tb/zero_run.py; at most 7 replaced ones
+              in a word, bounded by ones): after 30 zeros locked throughout and the replaced ones
+              counted as errors; after 31, locked through the second cycle after the word that
+              holds the 31st zero and unlocked in the third (that word's stages 1 to 3), read
+              mid-cycle from the checker's own input word and flag
 """
 
 from __future__ import annotations
@@ -61,6 +67,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 import cdr_model
 import harness
+import zero_run
 from harness import Bus, Flip, Results, Slice, cycles, reset, signed
 from measures import circular_mean, code_distance, scan_edges
 from model.link import Link
@@ -712,6 +719,95 @@ async def dead_link(dut):
                   f"STATUS mon_aligned {bit(status, harness.ST_MON_ALIGNED)}, mon_misaligned "
                   f"{bit(status, harness.ST_MON_MISALIGNED)} (a dead link decides nothing)")
     results.done("dead_link")
+
+
+async def watch_checker(dut, record: list) -> None:
+    """Each clk125 cycle, read mid-cycle (falling edge): the PRBS checker's input word (valid,
+    data), its lock flag and its error count."""
+    while True:
+        await FallingEdge(dut.clk125_o)
+        prbs = dut.u_prbs
+        record.append((int(prbs.valid_i.value), int(prbs.data_i.value), int(prbs.locked_o.value),
+                       int(prbs.errors_o.value)))
+
+
+async def zero_run_case(dut, results: Results, slice_: Slice, nibbles: list, length: int) -> None:
+    """A run of `length` zeros in the PRBS7 stream of a locked checker, placed ahead by flips
+    (tb/zero_run.py), and the checker's flag and count around it (see prbs_zero_run)."""
+    drop = LIMITS["zero_run"]
+    label = f"prbs_zero_run.{length}"
+    try:
+        stream = zero_run.stream_bits(nibbles)  # the periods made so far, the next one's included
+        origin = len(stream) - 127  # the last period of PRBS7, continued 64 periods ahead
+        bits = stream[:origin] + zero_run.prbs7_continue(stream[origin:], 8 * 64)
+        start = zero_run.plan_zero_run(bits, 8 * (slice_.period + 4), length, LIMITS["zero_run_errors"])
+    except zero_run.ZeroRunError as error:
+        results.check(label, False, f"no run placed: {error}")
+        return
+    replaced = sum(bits[start:start + length])
+    for period, field, mask in zero_run.flips(bits, start, length):
+        slice_.flip(Flip(period, field, mask))
+    record: list = []
+    watcher = cocotb.start_soon(watch_checker(dut, record))
+    last_period = (start + length) // 8
+    await cycles(dut, (last_period - slice_.period) // 2 + LIMITS["zero_run_after_cycles"])
+    watcher.cancel()
+    valid = [n for n, sample in enumerate(record) if sample[0]]
+    words = [record[n][1] for n in valid]
+    longest = zero_run.longest_run(words)
+    at = zero_run.run_word(words, drop)
+    flags = [sample[2] for sample in record]
+    errors = record[-1][3] - record[0][3]
+    delay = LIMITS["zero_run_drop_cycles"]
+    if length < drop:
+        results.check(label, longest == length and at < 0 and all(flags) and errors == replaced,
+                      f"a run of {longest} zeros placed (asked {length}), replacing {replaced} ones: the checker "
+                      f"locked in {sum(flags)} of {len(flags)} cycles around it, {errors} errors counted")
+    else:
+        word = valid[at] if at >= 0 else -1
+        held = word >= 0 and all(flags[:word + delay])
+        fell = word >= 0 and word + delay < len(flags) and flags[word + delay] == 0  # then it hunts again
+        results.check(label, longest == length and held and fell,
+                      f"a run of {longest} zeros placed (asked {length}), replacing {replaced} ones; zero "
+                      f"{drop} of the run in the word of cycle {word}: the checker locked through cycle "
+                      f"{word + delay - 1} {held}, unlocked at {word + delay} {fell} (lock flags from the "
+                      f"word on: {flags[max(word, 0):max(word, 0) + delay + 3]})")
+
+
+@cocotb.test()
+async def prbs_zero_run(dut):
+    """The PRBS checker locked on PRBS7, then a run of 30 zeros (held) and of 31 (dropped) (see
+    the module's docstring)."""
+    results = Results()
+    link = round_link(PARAMS, INPUTS["prbs7"], seed=30)
+    nibbles: list[tuple[int, int]] = []  # each period's (D0, D1) as the link made them, before flips
+    made_by = link.step
+
+    def step(codes):
+        made = made_by(codes)
+        nibbles.append((made.d0, made.d1))
+        return made
+
+    link.step = step
+    slice_, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    locked_at = -1
+    for cycle in range(LIMITS["prbs_lock_words"]):
+        if int(dut.u_prbs.locked_o.value):
+            locked_at = cycle
+            break
+        await cycles(dut, 1)
+    results.check("prbs_zero_run.locked", taken > 0 and locked_at >= 0,
+                  f"CDR locked after {taken} cycles, the checker locked {locked_at} cycles after (limit "
+                  f"{LIMITS['prbs_lock_words']})")
+    for length in (LIMITS["zero_run"] - 1, LIMITS["zero_run"]):
+        await zero_run_case(dut, results, slice_, nibbles, length)
+        for _ in range(LIMITS["prbs_lock_words"]):  # the hunt again after a drop
+            if int(dut.u_prbs.locked_o.value):
+                break
+            await cycles(dut, 1)
+    results.done("prbs_zero_run")
 
 
 async def swapped_case(dut, results: Results, label: str, bits, ctrl: int, seed: int) -> None:

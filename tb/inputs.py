@@ -57,6 +57,15 @@ LIMITS = {
     "align_cycles": 160,
     "refuse_cycles": 64,     # cycles a refused scan is watched for not starting
     "clamp_codes": 5,        # the scan's points this far beyond the DAC's top and bottom codes
+    # rx_prbs_check's drop on a run of zeros: neither sequence holds more than 30 (PRBS31's
+    # longest), so 31 consecutive received zeros drop the lock, counted bit by bit across the
+    # words: on the word that holds the 31st zero, whose stages 1 to 3 (three cycles) then clear
+    # locked_o, and a run of 30 bounded by ones leaves it locked. The run is placed with at most
+    # 7 of its replaced ones in any word (the checker drops its lock on a word of 8 mismatches).
+    "zero_run": 31,
+    "zero_run_errors": 7,
+    "zero_run_drop_cycles": 3,
+    "zero_run_after_cycles": 64,  # cycles watched after the run's last period
 }
 # The scan's grid: phase offsets -16 .. 14 codes in steps of 2 (the UI about the data code),
 # threshold offsets -52 .. 72 DAC codes in steps of 4 (about -166 to +230 mV about the trimmed
@@ -67,7 +76,7 @@ SCAN_GRID = {"ph_min": -16, "ph_max": 14, "ph_step": 2, "thr_min": -52, "thr_max
 
 
 # ---- the rounds of the logic bench (tb/run_logic.py; make sweep-logic runs rounds 1 .. N) ----
-# Round 0, CI's: the link's fixed seeds 11 .. 29 (tb/cocotb_logic.py, one a link) and cdr_lock's
+# Round 0, CI's: the link's fixed seeds 11 .. 30 (tb/cocotb_logic.py, one a link) and cdr_lock's
 # starting data codes 0, 8, .., 56. Round N: each seed plus SEED_STEP N (no two rounds share a
 # seed while the fixed ones span fewer than SEED_STEP), each starting code plus N (mod 64), so
 # that rounds 0 .. 7 start the CDR from every code once.

@@ -31,7 +31,8 @@ from patterns import prbs31  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
 TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm", "scan", "lane_stopped",
-         "lane_reset", "crossing", "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp"]
+         "lane_reset", "crossing", "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp",
+         "prbs_zero_run"]
 # The tests in four simulations side by side, each its own build and log in a folder of its own
 # (each test resets the logic and reads nothing that another left). Grouped by their times in
 # one simulation of them all, in order (ce88fe2's RTL, 497 s in all): scan 129 s, cdr_lock 108,
@@ -40,7 +41,7 @@ TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm
 GROUPS = [["scan", "registers", "calibration", "cal_timeout"],
           ["cdr_lock", "mon_reach", "lane_stopped", "lane_reset", "scan_clamp"],
           ["cdr_ppm", "crossing", "mon_align"],
-          ["swapped_pair", "dead_link", "prbs"]]
+          ["swapped_pair", "dead_link", "prbs", "prbs_zero_run"]]
 assert sorted(sum(GROUPS, [])) == sorted(TESTS)
 
 

@@ -80,3 +80,10 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
 - tb/train.py: `train(params, folder)` and `cdr_run(params, ppm, ramp_s, bits, folder)` for the
   lane and model benches.
 - tests/faults/logic_pd_sign.patch: the phase detector's sign reversed; the logic bench fails on it.
+- tests/cases/prbs_zero_run_short.patch (rx_prbs_check's ZeroRun 30) and
+  tests/cases/prbs_zero_run_late.patch (its zero-run compare `>` for `>=`: 32 zeros to drop):
+  the logic bench's case prbs_zero_run fails on each, a one-off run on a patched copy of the tree
+  (not in CI: `patch -p1` in the copy, then tb/sim.py's simulate of that test alone): with the
+  first, `prbs_zero_run.30` fails (locked in 65 of 70 cycles around a run of 30); with the
+  second, `prbs_zero_run.31` fails (still locked three cycles after the word of the 31st zero)
+  and rx_prbs_check's rule 4 prints an error.
