@@ -50,8 +50,27 @@
 //     bounds the integral's wind-up; the proportional path alone slews 0.25 code a update.
 //
 // Lock flag: over each window of 256 updates, locked when at least half the words gave a vote
-// (pd != 0) and |sum of pd| <= 64 (votes balanced); judged from the window's registered sums on
-// the cycle after its last update (the sums of the next window start with that cycle's vote).
+// (pd != 0), |sum of pd| <= 64 (votes balanced) and the window held at most LockMaxStrays = 64
+// stray edges; judged from the window's registered sums on the cycle after its last update (the
+// sums of the next window start with that cycle's vote and strays).
+// A stray edge is an edge sample that differs from the two equal data bits around it
+// (d[i] == d[i+1], e[i] != d[i]): between two equal bits of an open eye the signal stays on
+// their side, so a locked lane gives none but where noise or inter-symbol interference crosses
+// zero there (none in 16,383 UI of PRBS7, nor of PRBS31, at each data code from the eye centre
+// - 2 to + 2 on the bench's link model). An idle far end (electrical idle) is what the vote
+// count and balance cannot see: the offset calibration trims each sampler at idle to the code
+// where its decisions on noise turn over, so at idle the samplers decide on noise, the data
+// bits change as often as PRBS7's do (0.52 a UI on the bench's link model at idle with the
+// calibration's codes, PRBS7 0.50: a count of transitions, or of the words that voted, cannot
+// tell the two apart) and the votes are balanced. The edge samples are noise there too: with
+// each data sampler at P(1) = p and the edge sampler at q, strays come at p^2 (1 - q) +
+// (1 - p)^2 q a UI. The search ends within a trim step (3.2 mV) of the middle of a sampler's
+// noise (2.04 mV rms on the model), so p and q lie in 0.06 .. 0.94, and strays come at 0.055
+// a UI or more (p = q at an end), 224 a window of 4096 UI, 3.5 times the threshold (0.246 a
+// UI, 1000 a window, on the bench's link at idle). Samplers farther off the middle of their
+// noise (untrimmed, or a far end standing at a level: a dead link of zeros) give few
+// transitions and fail the vote count instead. The threshold, 1 in 64 UI of the window, is room
+// for a locked lane's rare strays. A window's strays count to StrayTop (127) and stay there.
 //
 // Rules, checked in simulation (numbered below):
 //   1 the code moves by at most one step a cycle (mod 64), the loop open or closed
@@ -67,6 +86,8 @@
 //   8 the code register takes code_o stepped by the step chosen (step_a_o where sel_o, else
 //     step_b_o), each -1, 0 or +1
 //   9 the lock flag changes only on the cycle after a window's last update
+//  10 a lock flag up after a window's judgement had at most LockMaxStrays stray edges in that
+//     window, counted here edge by edge
 module rx_cdr (
   input  logic        clk_i,       // 125 MHz
   input  logic        rst_ni,
@@ -92,6 +113,8 @@ module rx_cdr (
   localparam int unsigned LockWindowUpdates = 256;
   localparam int unsigned LockMinVotes = 128;
   localparam int signed   LockMaxSum = 64;
+  localparam int unsigned LockMaxStrays = 64;  // stray edges a window (1 in 64 UI; see the header)
+  localparam int unsigned StrayTop = 127;      // a window's count stays here
 
   // ---- stage 1: the phase detector, the word's 16 edges (one closed by the previous word) ----
   logic        d_prev_q, e_prev_q;  // the previous word's last data bit and the edge after it
@@ -104,6 +127,8 @@ module rx_cdr (
   assign trans      = d_ext[16:1] ^ d_ext[15:0];
   assign up_votes   = trans & ~(e_ext ^ d_ext[15:0]);  // edge sample still the old bit: early
   assign down_votes = trans & (e_ext ^ d_ext[15:0]);   // edge sample already the new bit: late
+  logic [15:0] strays;  // no transition, and the edge sample differs from both bits: a stray edge
+  assign strays     = ~trans & (e_ext ^ d_ext[15:0]);
 
   // The votes summed, ups less downs: stage 1 sums each group of four edges (-4 .. 4) and
   // carry-saves three of the groups, stage 2 sums the rest. A group's sum is a table of its
@@ -143,6 +168,14 @@ module rx_cdr (
   logic [3:0] vote4_q;               // and its fourth group (all 0 for a word not valid)
   logic       vote_q;                // they are a valid word's (an update of the loop)
 
+  // The word's stray edges counted in groups of four edges (0 .. 4 each), registered beside the
+  // votes; stage 2 sums the four groups (stray_q), the lock flag's window adds them.
+  function automatic logic [2:0] count4(input logic [3:0] b);
+    return 3'(b[0]) + 3'(b[1]) + 3'(b[2]) + 3'(b[3]);
+  endfunction
+  logic [2:0] stray4_q [4];  // all 0 for a word not valid
+  logic [4:0] stray_q;       // the word's stray edges, 0 .. 16, registered with pd_q
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       d_prev_q  <= 1'b0;
@@ -151,6 +184,7 @@ module rx_cdr (
       vote_k1_q <= '0;
       vote4_q   <= '0;
       vote_q    <= 1'b0;
+      for (int m = 0; m < 4; m++) stray4_q[m] <= '0;
     end else begin
       if (valid_i) begin
         d_prev_q <= d_ext[16];
@@ -160,6 +194,7 @@ module rx_cdr (
       vote_k1_q <= valid_i ? vote_k1 : 6'd0;
       vote4_q   <= valid_i ? vote4[3] : 4'd0;
       vote_q    <= valid_i;
+      for (int m = 0; m < 4; m++) stray4_q[m] <= valid_i ? count4(strays[4*m +: 4]) : 3'd0;
     end
   end
 
@@ -376,6 +411,7 @@ module rx_cdr (
       walk_q  <= '0;
       pd_q    <= '0;
       lvote_q <= 1'b0;
+      stray_q <= '0;
     end else begin
       if (!en_i) begin
         fofs_q <= 16'h8000;
@@ -391,6 +427,7 @@ module rx_cdr (
       walk_q  <= walk_d;
       pd_q    <= pd;
       lvote_q <= vote_q;
+      stray_q <= 5'(stray4_q[0]) + 5'(stray4_q[1]) + 5'(stray4_q[2]) + 5'(stray4_q[3]);
     end
   end
 
@@ -402,6 +439,8 @@ module rx_cdr (
   logic              locked_q;
   logic [8:0]        votes_add, votes_new;
   logic signed [9:0] sum_add, sum_new;
+  logic [6:0]        strays_q, strays_new;  // the window's stray edges, staying at StrayTop
+  logic [7:0]        strays_add;
 
   // This cycle's vote (none where lvote_q is low) added to the sums, or, a window judged, the
   // next window's sums started with it (the choice last, after the additions).
@@ -409,6 +448,10 @@ module rx_cdr (
   assign sum_add   = sum_q + (lvote_q ? 10'(pd_q) : 10'sd0);
   assign votes_new = judge_q ? ((lvote_q && pd_q != 2'sd0) ? 9'd1 : 9'd0) : votes_add;
   assign sum_new   = judge_q ? (lvote_q ? 10'(pd_q) : 10'sd0) : sum_add;
+  // stray_q is 0 where lvote_q is low (stage 1 registers 0 for a word not valid)
+  assign strays_add = 8'(strays_q) + 8'(stray_q);
+  assign strays_new = judge_q ? 7'(stray_q)
+                    : (strays_add > 8'(StrayTop)) ? 7'(StrayTop) : strays_add[6:0];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -417,19 +460,23 @@ module rx_cdr (
       sum_q     <= '0;
       judge_q   <= 1'b0;
       locked_q  <= 1'b0;
+      strays_q  <= '0;
     end else if (!en_i) begin
       win_cnt_q <= '0;
       votes_q   <= '0;
       sum_q     <= '0;
       judge_q   <= 1'b0;
       locked_q  <= 1'b0;
+      strays_q  <= '0;
     end else begin
       if (judge_q) begin
         locked_q <= (votes_q >= 9'(LockMinVotes)) &&
-                    (sum_q <= 10'(LockMaxSum)) && (sum_q >= -10'(LockMaxSum));
+                    (sum_q <= 10'(LockMaxSum)) && (sum_q >= -10'(LockMaxSum)) &&
+                    (strays_q <= 7'(LockMaxStrays));
       end
-      votes_q <= votes_new;
-      sum_q   <= sum_new;
+      votes_q  <= votes_new;
+      sum_q    <= sum_new;
+      strays_q <= strays_new;
       judge_q <= lvote_q && (win_cnt_q == 8'(LockWindowUpdates - 1));
       if (lvote_q) win_cnt_q <= win_cnt_q + 8'd1;  // wraps after LockWindowUpdates
     end
@@ -451,6 +498,19 @@ module rx_cdr (
   logic signed [16:0] inc_last_q, acc_last_q;
   logic [15:0]        kp_last_q, ki_last_q;
   logic signed [31:0] freq_ref, inc_ref, phase_now, phase_last, phase_step;
+  // Rule 10's own count of a word's stray edges, bit by bit, carried down the pipeline to the
+  // cycle whose vote the window adds, and summed over the windows that judge_q closes.
+  int unsigned        stray_ref, stray_ref1_q, stray_ref2_q, stray_win_q, stray_judged_q;
+  logic               d_lo, d_hi, e_mid;
+  always_comb begin
+    stray_ref = 0;
+    for (int i = 0; i < 16; i++) begin
+      d_lo = (i == 0) ? d_prev_q : data_i[i - 1];
+      d_hi = data_i[i];
+      e_mid = (i == 0) ? e_prev_q : edge_i[i - 1];
+      if (d_lo == d_hi && e_mid != d_lo) stray_ref++;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -466,6 +526,10 @@ module rx_cdr (
       acc_last_q  <= '0;
       kp_last_q   <= '0;
       ki_last_q   <= '0;
+      stray_ref1_q   <= 0;
+      stray_ref2_q   <= 0;
+      stray_win_q    <= 0;
+      stray_judged_q <= 0;
     end else begin
       chk_q       <= 1'b1;
       en_last_q   <= en_i;
@@ -479,6 +543,11 @@ module rx_cdr (
       acc_last_q  <= acc_q;
       kp_last_q   <= kp_i;
       ki_last_q   <= ki_i;
+      stray_ref1_q <= valid_i ? stray_ref : 0;
+      stray_ref2_q <= stray_ref1_q;
+      if (!en_i) stray_win_q <= 0;
+      else stray_win_q <= judge_q ? stray_ref2_q : stray_win_q + stray_ref2_q;
+      if (judge_q) stray_judged_q <= stray_win_q;
     end
   end
 
@@ -527,6 +596,9 @@ module rx_cdr (
                     up_last_q, down_last_q);
       Rule9_lock_at_window_end: assert (locked_q == locked_last_q || judge_last_q || !en_last_q)
         else $error("rx_cdr rule 9: lock flag %b -> %b outside a window's end", locked_last_q, locked_q);
+      Rule10_lock_strays: assert (!(judge_last_q && locked_q) || stray_judged_q <= LockMaxStrays)
+        else $error("rx_cdr rule 10: locked on a window of %0d stray edges (at most %0d)", stray_judged_q,
+                    LockMaxStrays);
     end
   end
 `endif

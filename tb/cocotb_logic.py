@@ -48,15 +48,22 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
   mon_align   the monitor's nibble as the link gives it: flagged aligned within the stated
               cycles of the CDR's lock, and a scan taken; one bit late (the slice's monitor
               divider a period off): flagged misaligned, and a scan start refused; the far end
-              at electrical idle from the CDR's lock on: neither flag
+              at electrical idle from the CDR's lock on: neither flag, and the CDR's lock flag
+              down from the second window judgement after the idle began on (the first window
+              wholly idle; tb/inputs.py cdr_window), watched 64 cycles past it (idle_cdr)
   scan_clamp  points beyond the monitor DAC's top and bottom codes: SCAN_POINT's threshold
               offset the clamped one (the DAC's end code minus the trimmed zero)
+  cdr_idle    the samplers with no offset (tb/inputs.py no_offset_params): calibrated to their
+              mid codes, so that at idle their decisions, and the CDR's votes, are balanced;
+              the CDR locked on PRBS7, then the far end at electrical idle: the lock flag down
+              from the second window judgement after the idle began on, as in mon_align
   prbs_zero_run the checker locked on PRBS7 (the CDR locked), then runs of zeros placed in the
               received stream by flips of the bits ahead (tb/zero_run.py; at most 7 replaced ones
               in a word, bounded by ones): after 30 zeros locked throughout and the replaced ones
               counted as errors; after 31, locked through the second cycle after the word that
               holds the 31st zero and unlocked in the third (that word's stages 1 to 3), read
-              mid-cycle from the checker's own input word and flag
+              mid-cycle from the checker's own input word and flag; then the far end all zeros:
+              the CDR's lock flag down from the second window judgement on (dead_cdr)
 """
 
 from __future__ import annotations
@@ -776,8 +783,8 @@ async def zero_run_case(dut, results: Results, slice_: Slice, nibbles: list, len
 
 @cocotb.test()
 async def prbs_zero_run(dut):
-    """The PRBS checker locked on PRBS7, then a run of 30 zeros (held) and of 31 (dropped) (see
-    the module's docstring)."""
+    """The PRBS checker locked on PRBS7, then a run of 30 zeros (held) and of 31 (dropped), then
+    the far end dead (all zeros): the CDR's lock flag down (see the module's docstring)."""
     results = Results()
     link = round_link(PARAMS, INPUTS["prbs7"], seed=30)
     nibbles: list[tuple[int, int]] = []  # each period's (D0, D1) as the link made them, before flips
@@ -807,6 +814,8 @@ async def prbs_zero_run(dut):
             if int(dut.u_prbs.locked_o.value):
                 break
             await cycles(dut, 1)
+    link.symbols[:] = -1.0  # the far end dead from here on: all zeros
+    idle_check(results, "prbs_zero_run.dead_cdr", "all zeros", taken, await lock_after_idle(dut))
     results.done("prbs_zero_run")
 
 
@@ -966,19 +975,72 @@ async def mon_align(dut):
     await calibrate(dut, bus, link)
     taken = await lock(dut, bus, INPUTS["eye_centre"])
     link.idle = True
-    watched = 2 * LIMITS["align_cycles"]
-    flagged = cdr_up = 0
-    for _ in range(watched):
-        await cycles(dut, 1)
-        flagged += int(dut.u_align.aligned_o.value) | int(dut.u_align.misaligned_o.value)
-        cdr_up += int(dut.u_cdr.locked_o.value)
+    flagged = []
+    verdict_ = await lock_after_idle(dut, lambda: int(dut.u_align.aligned_o.value) | int(dut.u_align.misaligned_o.value),
+                                     flagged)
     status = await bus.read(harness.STATUS)
-    results.check("mon_align.idle", taken > 0 and flagged == 0 and bit(status, harness.ST_MON_ALIGNED) == 0
+    results.check("mon_align.idle", taken > 0 and sum(flagged) == 0 and bit(status, harness.ST_MON_ALIGNED) == 0
                   and bit(status, harness.ST_MON_MISALIGNED) == 0,
-                  f"CDR locked after {taken} cycles, then the far end idle: a flag up in {flagged} of {watched} "
-                  f"cycles (the CDR's lock flag up in {cdr_up}), STATUS mon_aligned {bit(status, harness.ST_MON_ALIGNED)}, "
+                  f"CDR locked after {taken} cycles, then the far end idle: a flag up in {sum(flagged)} of "
+                  f"{len(flagged)} cycles, STATUS mon_aligned {bit(status, harness.ST_MON_ALIGNED)}, "
                   f"mon_misaligned {bit(status, harness.ST_MON_MISALIGNED)}")
+    idle_check(results, "mon_align.idle_cdr", "electrical idle", taken, verdict_)
     results.done("mon_align")
+
+
+@cocotb.test()
+async def cdr_idle(dut):
+    """The CDR locked on PRBS7 with samplers of no offset, then the far end at electrical idle
+    (see the module's docstring)."""
+    results = Results()
+    params = INPUTS["params_no_offset"]
+    link = round_link(params, INPUTS["prbs7"], seed=31)
+    _, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    found = await trims(bus)
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    link.idle = True
+    best = {trim: best_code(params, name) for trim, name in zip(TRIMS, SAMPLERS)}
+    verdict_ = await lock_after_idle(dut)
+    results.check("cdr_idle.trims", found == best, f"trims {found}, the model's best {best}")
+    idle_check(results, "cdr_idle.cdr", "electrical idle", taken, verdict_)
+    results.done("cdr_idle")
+
+
+async def lock_after_idle(dut, other=None, others: list | None = None) -> dict:
+    """The CDR's lock flag after the far end stopped, read mid-cycle (clk125 falling) from now
+    until LIMITS['idle_after_cycles'] past the second window judgement (rx_cdr's judge_q; the
+    watch ends at three windows and that at most). The window that the first judgement closes
+    may hold words from before the stop; the second's is all after it (its first word is at most
+    the pipeline's few cycles old at the first). Returns the flag at the start, the cycles to
+    each judgement, the cycles the flag was up after the second and the cycle of its last fall.
+    `other`, where given, is read each cycle into `others`."""
+    window = LIMITS["cdr_window"]
+    after = LIMITS["idle_after_cycles"]
+    flags, judges = [], []
+    while len(flags) < 3 * window + after and (len(judges) < 2 or len(flags) <= judges[1] + after):
+        await FallingEdge(dut.clk125_o)
+        if int(dut.u_cdr.judge_q.value):
+            judges.append(len(flags))
+        flags.append(int(dut.u_cdr.locked_o.value))
+        if other is not None:
+            others.append(other())
+    falls = [n for n in range(1, len(flags)) if flags[n - 1] and not flags[n]]
+    second = judges[1] if len(judges) >= 2 else -1
+    return {"start": flags[0], "judges": judges[:2], "up_after": sum(flags[second + 1:]) if second >= 0 else -1,
+            "fall": falls[-1] if falls else -1, "watched": len(flags)}
+
+
+def idle_check(results: Results, name: str, what: str, taken: int, found: dict) -> None:
+    """The CDR's lock flag up when the far end stopped and down from the judgement of the first
+    window wholly after the stop on (the second judgement, within two windows and the pipeline)."""
+    bound = 2 * LIMITS["cdr_window"] + LIMITS["cdr_pipeline_cycles"]
+    judges = found["judges"]
+    results.check(name, taken > 0 and found["start"] == 1 and len(judges) == 2 and judges[1] <= bound
+                  and found["up_after"] == 0,
+                  f"CDR locked after {taken} cycles, its flag {found['start']} when the far end went to {what}; "
+                  f"window judgements {judges} cycles after (the second within {bound}), the flag up in "
+                  f"{found['up_after']} cycles after the second, last fall at cycle {found['fall']} of {found['watched']}")
 
 
 @cocotb.test()

@@ -66,6 +66,13 @@ LIMITS = {
     "zero_run_errors": 7,
     "zero_run_drop_cycles": 3,
     "zero_run_after_cycles": 64,  # cycles watched after the run's last period
+    # rx_cdr's lock flag after the far end stops: judged over windows of 256 updates (one a
+    # cycle); the second judgement after the stop closes a window that holds only words after it,
+    # less the few in the pipeline (the link's next period, the gearbox, the detector's stages:
+    # 8 cycles at most), so the flag is down by then and stays down; watched 64 cycles after it.
+    "cdr_window": 256,
+    "cdr_pipeline_cycles": 8,
+    "idle_after_cycles": 64,
 }
 # The scan's grid: phase offsets -16 .. 14 codes in steps of 2 (the UI about the data code),
 # threshold offsets -52 .. 72 DAC codes in steps of 4 (about -166 to +230 mV about the trimmed
@@ -76,7 +83,7 @@ SCAN_GRID = {"ph_min": -16, "ph_max": 14, "ph_step": 2, "thr_min": -52, "thr_max
 
 
 # ---- the rounds of the logic bench (tb/run_logic.py; make sweep-logic runs rounds 1 .. N) ----
-# Round 0, CI's: the link's fixed seeds 11 .. 30 (tb/cocotb_logic.py, one a link) and cdr_lock's
+# Round 0, CI's: the link's fixed seeds 11 .. 31 (tb/cocotb_logic.py, one a link) and cdr_lock's
 # starting data codes 0, 8, .., 56. Round N: each seed plus SEED_STEP N (no two rounds share a
 # seed while the fixed ones span fewer than SEED_STEP), each starting code plus N (mod 64), so
 # that rounds 0 .. 7 start the CDR from every code once.
@@ -114,6 +121,13 @@ def mon_params(base: LinkParams) -> dict[str, LinkParams]:
     """The bench's parameters with the monitor at each of MON_REACH's offsets instead of its
     stated one."""
     return {name: with_offsets(base, {"MON": offset - OFFSETS["MON"]}) for name, offset in MON_REACH.items()}
+
+
+def no_offset_params() -> LinkParams:
+    """The stand-in parameters with no sampler offset (every trim's best code its mid code): at
+    electrical idle each sampler then decides ones and zeros alike, so the CDR's votes are
+    balanced there (tb/cocotb_logic.py cdr_idle)."""
+    return nominal_params()
 
 
 def bench_params() -> tuple[LinkParams, LinkParams]:

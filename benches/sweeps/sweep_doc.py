@@ -137,7 +137,7 @@ def mismatch_section(root: Path, record: dict) -> list[str]:
 
 def logic_section(root: Path, record: dict) -> list[str]:
     lines = [f"Extent: rounds 1 to {record['rounds']} of the logic bench (LOGIC_ROUND; round 0 is CI's); round N's "
-             f"link seeds are the fixed 11 to 30 plus {inputs.SEED_STEP} N, cdr_lock's starting codes 0, 8, .., 56 plus N "
+             f"link seeds are the fixed 11 to 31 plus {inputs.SEED_STEP} N, cdr_lock's starting codes 0, 8, .., 56 plus N "
              "(tb/inputs.py; the codes below are those the bench's checks name). "
              "Figures: rx_digital's RTL in Icarus around the bit-level link (model), no transistor.", "",
              "| round | link seeds | cdr_lock's starting codes | checks | failed checks | exit |", "|---|---|---|---|---|---|"]

@@ -3,7 +3,7 @@
 | file | block |
 |---|---|
 | rx_gearbox.sv | CK250 nibbles to the 16-UI word at 125 MHz (the only 250 MHz register, on CK250 falling, its slot select its own toggle flop) |
-| rx_cdr.sv | Alexander bang-bang detector, proportional plus integral loop, data code c and edge code c + 16 |
+| rx_cdr.sv | Alexander bang-bang detector, proportional plus integral loop, data code c and edge code c + 16, lock flag (votes, their balance, and stray edges, which an idle far end gives) |
 | rx_trim_search.sv | the trim search of one sampler (docs/contracts.md), used five times by rx_offset_cal |
 | rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
 | rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag (never on an all-zero stream), polarity bit |
@@ -87,3 +87,8 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
   first, `prbs_zero_run.30` fails (locked in 65 of 70 cycles around a run of 30); with the
   second, `prbs_zero_run.31` fails (still locked three cycles after the word of the 31st zero)
   and rx_prbs_check's rule 4 prints an error.
+- rx_cdr's lock flag at electrical idle: the logic bench's case cdr_idle (samplers of no offset,
+  so that the votes are balanced at idle) fails on rx_cdr without the stray-edge count (a one-off
+  run on a copy with the earlier rx_cdr.sv: the flag up through the 575 cycles watched after the
+  far end went idle); mon_align's idle case did not show it, its E1 trim one code off its best
+  unbalancing the votes at idle (sums 91 and 118 of 220 votes, over the limit of 64).

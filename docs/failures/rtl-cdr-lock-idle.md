@@ -1,0 +1,30 @@
+# rtl: the CDR's lock flag up with the far end at electrical idle
+
+**Version that failed.** rx_cdr of 26e5aa5: locked over a window of 256 updates when at least
+128 words voted and the votes' sum stood within +/-64.
+
+**What was seen.** The logic bench's mon_align case (the far end at electrical idle from the
+CDR's lock on) recorded the lock flag up in 255 of the 320 cycles it watched, without judging
+it; the flag fell at the first window's end there only because the calibration had left E1 one
+code off its best (20 for 21): the votes at idle then summed to 91 and 118 over 223 and 220
+votes (a one-off run of the case on 26e5aa5's rx_cdr with the window's sums printed). With the
+samplers of no offset (case cdr_idle, every trim at its mid code) the same rx_cdr kept its flag
+up through all 575 cycles watched after the far end went idle (a one-off run of the case on a
+copy of the tree with 26e5aa5's rx_cdr.sv).
+
+**Cause.** The offset calibration trims each sampler at idle to where its decisions on noise
+turn over, so at idle the samplers decide on noise: the data bits change 0.52 times a UI
+(PRBS7 0.50, on the bench's link model), so a count of transitions or of the words that voted
+does not tell idle from data, and the votes are balanced wherever the samplers' leanings cancel
+(the mean vote a UI is (2 q - 1)(p_i - p_i+1), p the data samplers' and q the edge sampler's
+P(1)).
+
+**Fix.** rx_cdr counts the window's stray edges, edge samples that differ from two equal data
+bits around them, and is locked only with at most 64 of them in the window (the header derives
+it: none on a locked lane of the model, 0.055 a UI or more at idle after the calibration, 0.246
+on the bench's link, 1000 a window); the count is four 4-edge groups in stage 1, their sum in
+stage 2 and a saturating 7-bit window count beside the votes', judged at the same window end;
+rule 10 checks the flag against its own edge-by-edge count. The bench judges the flag: down from
+the second window judgement after the idle began on (mon_align.idle_cdr, cdr_idle.cdr) and after
+the far end goes to all zeros (prbs_zero_run.dead_cdr). A copy whose flag ignores the count
+fails cdr_idle.cdr and rule 10 (983 stray edges in a locked window).
