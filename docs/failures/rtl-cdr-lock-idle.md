@@ -22,7 +22,10 @@ P(1)).
 **Fix.** rx_cdr counts the window's stray edges, edge samples that differ from two equal data
 bits around them, and is locked only with at most 64 of them in the window (the header derives
 it: none on a locked lane of the model, 0.055 a UI or more at idle after the calibration, 0.246
-on the bench's link, 1000 a window); the count is four 4-edge groups in stage 1, their sum in
+on the bench's link, 1000 a window; the model's figures, here and in the header, from a one-off
+script on model/link.py, not kept: the bench's parameters, seed 5, 2048 CK250 periods, the
+trims at the model's best codes, the data code at the eye centre, 16, and 14 to 18 for PRBS7 and
+PRBS31); the count is four 4-edge groups in stage 1, their sum in
 stage 2 and a saturating 7-bit window count beside the votes', judged at the same window end;
 rule 10 checks the flag against its own edge-by-edge count. The bench judges the flag: down from
 the second window judgement after the idle began on (mon_align.idle_cdr, cdr_idle.cdr) and after
