@@ -50,9 +50,9 @@
 //     bounds the integral's wind-up; the proportional path alone slews 0.25 code a update.
 //
 // Lock flag: over each window of 256 updates, locked when at least half the words gave a vote
-// (pd != 0), |sum of pd| <= 64 (votes balanced) and the window held at most LockMaxStrays = 64
-// stray edges; judged from the window's registered sums on the cycle after its last update (the
-// sums of the next window start with that cycle's vote and strays).
+// (pd != 0), |sum of pd| <= 64 (votes balanced) and at most LockMaxStrayWords = 32 of its words
+// held a stray edge; judged from the window's registered sums on the cycle after its last update
+// (the sums of the next window start with that cycle's vote and stray word).
 // A stray edge is an edge sample that differs from the two equal data bits around it
 // (d[i] == d[i+1], e[i] != d[i]): between two equal bits of an open eye the signal stays on
 // their side, so a locked lane gives none but where noise or inter-symbol interference crosses
@@ -64,13 +64,14 @@
 // calibration's codes, PRBS7 0.50: a count of transitions, or of the words that voted, cannot
 // tell the two apart) and the votes are balanced. The edge samples are noise there too: with
 // each data sampler at P(1) = p and the edge sampler at q, strays come at p^2 (1 - q) +
-// (1 - p)^2 q a UI. The search ends within a trim step (3.2 mV) of the middle of a sampler's
-// noise (2.04 mV rms on the model), so p and q lie in 0.06 .. 0.94, and strays come at 0.055
-// a UI or more (p = q at an end), 224 a window of 4096 UI, 3.5 times the threshold (0.246 a
-// UI, 1000 a window, on the bench's link at idle). Samplers farther off the middle of their
-// noise (untrimmed, or a far end standing at a level: a dead link of zeros) give few
-// transitions and fail the vote count instead. The threshold, 1 in 64 UI of the window, is room
-// for a locked lane's rare strays. A window's strays count to StrayTop (127) and stay there.
+// (1 - p)^2 q a UI s, and a word of 16 UI holds one with 1 - (1 - s)^16. The search ends within
+// a trim step (3.2 mV) of the middle of a sampler's noise (2.04 mV rms on the model), so p and q
+// lie in 0.06 .. 0.94, and s is 0.055 or more (p = q at an end): 0.59 of the words, 152 of a
+// window's 256 (sd 8), 4.7 times the threshold (s 0.246 on the bench's link at idle: 0.99 of
+// the words). Samplers farther off the middle of their noise (untrimmed, or a far end standing
+// at a level: a dead link of zeros) give few transitions and fail the vote count instead. The
+// threshold, 1 in 8 words, is room for a locked lane's rare strays. A window's count of words
+// with a stray edge stays at StrayTop (63) once there.
 //
 // Rules, checked in simulation (numbered below):
 //   1 the code moves by at most one step a cycle (mod 64), the loop open or closed
@@ -86,8 +87,8 @@
 //   8 the code register takes code_o stepped by the step chosen (step_a_o where sel_o, else
 //     step_b_o), each -1, 0 or +1
 //   9 the lock flag changes only on the cycle after a window's last update
-//  10 a lock flag up after a window's judgement had at most LockMaxStrays stray edges in that
-//     window, counted here edge by edge
+//  10 a lock flag up after a window's judgement had at most LockMaxStrayWords words with a
+//     stray edge in that window, the edges counted here one by one
 module rx_cdr (
   input  logic        clk_i,       // 125 MHz
   input  logic        rst_ni,
@@ -113,8 +114,8 @@ module rx_cdr (
   localparam int unsigned LockWindowUpdates = 256;
   localparam int unsigned LockMinVotes = 128;
   localparam int signed   LockMaxSum = 64;
-  localparam int unsigned LockMaxStrays = 64;  // stray edges a window (1 in 64 UI; see the header)
-  localparam int unsigned StrayTop = 127;      // a window's count stays here
+  localparam int unsigned LockMaxStrayWords = 32;  // words with a stray edge a window (see the header)
+  localparam int unsigned StrayTop = 63;           // a window's count stays here
 
   // ---- stage 1: the phase detector, the word's 16 edges (one closed by the previous word) ----
   logic        d_prev_q, e_prev_q;  // the previous word's last data bit and the edge after it
@@ -168,13 +169,10 @@ module rx_cdr (
   logic [3:0] vote4_q;               // and its fourth group (all 0 for a word not valid)
   logic       vote_q;                // they are a valid word's (an update of the loop)
 
-  // The word's stray edges counted in groups of four edges (0 .. 4 each), registered beside the
-  // votes; stage 2 sums the four groups (stray_q), the lock flag's window adds them.
-  function automatic logic [2:0] count4(input logic [3:0] b);
-    return 3'(b[0]) + 3'(b[1]) + 3'(b[2]) + 3'(b[3]);
-  endfunction
-  logic [2:0] stray4_q [4];  // all 0 for a word not valid
-  logic [4:0] stray_q;       // the word's stray edges, 0 .. 16, registered with pd_q
+  // Whether the word held a stray edge, registered beside the votes (stray1_q) and again with
+  // pd_q (stray_q); the lock flag's window counts the words.
+  logic stray1_q;  // 0 for a word not valid
+  logic stray_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -184,7 +182,7 @@ module rx_cdr (
       vote_k1_q <= '0;
       vote4_q   <= '0;
       vote_q    <= 1'b0;
-      for (int m = 0; m < 4; m++) stray4_q[m] <= '0;
+      stray1_q  <= 1'b0;
     end else begin
       if (valid_i) begin
         d_prev_q <= d_ext[16];
@@ -194,7 +192,7 @@ module rx_cdr (
       vote_k1_q <= valid_i ? vote_k1 : 6'd0;
       vote4_q   <= valid_i ? vote4[3] : 4'd0;
       vote_q    <= valid_i;
-      for (int m = 0; m < 4; m++) stray4_q[m] <= valid_i ? count4(strays[4*m +: 4]) : 3'd0;
+      stray1_q  <= valid_i && (strays != '0);
     end
   end
 
@@ -411,7 +409,7 @@ module rx_cdr (
       walk_q  <= '0;
       pd_q    <= '0;
       lvote_q <= 1'b0;
-      stray_q <= '0;
+      stray_q <= 1'b0;
     end else begin
       if (!en_i) begin
         fofs_q <= 16'h8000;
@@ -427,7 +425,7 @@ module rx_cdr (
       walk_q  <= walk_d;
       pd_q    <= pd;
       lvote_q <= vote_q;
-      stray_q <= 5'(stray4_q[0]) + 5'(stray4_q[1]) + 5'(stray4_q[2]) + 5'(stray4_q[3]);
+      stray_q <= stray1_q;
     end
   end
 
@@ -439,8 +437,7 @@ module rx_cdr (
   logic              locked_q;
   logic [8:0]        votes_add, votes_new;
   logic signed [9:0] sum_add, sum_new;
-  logic [6:0]        strays_q, strays_new;  // the window's stray edges, staying at StrayTop
-  logic [7:0]        strays_add;
+  logic [5:0]        strays_q, strays_new;  // the window's words with a stray edge, staying at StrayTop
 
   // This cycle's vote (none where lvote_q is low) added to the sums, or, a window judged, the
   // next window's sums started with it (the choice last, after the additions).
@@ -449,9 +446,7 @@ module rx_cdr (
   assign votes_new = judge_q ? ((lvote_q && pd_q != 2'sd0) ? 9'd1 : 9'd0) : votes_add;
   assign sum_new   = judge_q ? (lvote_q ? 10'(pd_q) : 10'sd0) : sum_add;
   // stray_q is 0 where lvote_q is low (stage 1 registers 0 for a word not valid)
-  assign strays_add = 8'(strays_q) + 8'(stray_q);
-  assign strays_new = judge_q ? 7'(stray_q)
-                    : (strays_add > 8'(StrayTop)) ? 7'(StrayTop) : strays_add[6:0];
+  assign strays_new = judge_q ? 6'(stray_q) : (strays_q == 6'(StrayTop)) ? strays_q : strays_q + 6'(stray_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -472,7 +467,7 @@ module rx_cdr (
       if (judge_q) begin
         locked_q <= (votes_q >= 9'(LockMinVotes)) &&
                     (sum_q <= 10'(LockMaxSum)) && (sum_q >= -10'(LockMaxSum)) &&
-                    (strays_q <= 7'(LockMaxStrays));
+                    (strays_q <= 6'(LockMaxStrayWords));
       end
       votes_q  <= votes_new;
       sum_q    <= sum_new;
@@ -499,7 +494,8 @@ module rx_cdr (
   logic [15:0]        kp_last_q, ki_last_q;
   logic signed [31:0] freq_ref, inc_ref, phase_now, phase_last, phase_step;
   // Rule 10's own count of a word's stray edges, bit by bit, carried down the pipeline to the
-  // cycle whose vote the window adds, and summed over the windows that judge_q closes.
+  // cycle whose vote the window adds; the words that held one summed over the windows that
+  // judge_q closes.
   int unsigned        stray_ref, stray_ref1_q, stray_ref2_q, stray_win_q, stray_judged_q;
   logic               d_lo, d_hi, e_mid;
   always_comb begin
@@ -546,7 +542,7 @@ module rx_cdr (
       stray_ref1_q <= valid_i ? stray_ref : 0;
       stray_ref2_q <= stray_ref1_q;
       if (!en_i) stray_win_q <= 0;
-      else stray_win_q <= judge_q ? stray_ref2_q : stray_win_q + stray_ref2_q;
+      else stray_win_q <= (judge_q ? 0 : stray_win_q) + ((stray_ref2_q != 0) ? 1 : 0);
       if (judge_q) stray_judged_q <= stray_win_q;
     end
   end
@@ -596,9 +592,9 @@ module rx_cdr (
                     up_last_q, down_last_q);
       Rule9_lock_at_window_end: assert (locked_q == locked_last_q || judge_last_q || !en_last_q)
         else $error("rx_cdr rule 9: lock flag %b -> %b outside a window's end", locked_last_q, locked_q);
-      Rule10_lock_strays: assert (!(judge_last_q && locked_q) || stray_judged_q <= LockMaxStrays)
-        else $error("rx_cdr rule 10: locked on a window of %0d stray edges (at most %0d)", stray_judged_q,
-                    LockMaxStrays);
+      Rule10_lock_strays: assert (!(judge_last_q && locked_q) || stray_judged_q <= LockMaxStrayWords)
+        else $error("rx_cdr rule 10: locked on a window of %0d words with a stray edge (at most %0d)",
+                    stray_judged_q, LockMaxStrayWords);
     end
   end
 `endif

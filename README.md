@@ -313,7 +313,16 @@ rest 0.8): 8,567 cells and 85,882 um2 after synthesis, 11,076 cells and 94,558 u
 corner timed alone: +0.155 / +0.507 ns setup, +0.287 / +0.067 ns hold; the same figures in the
 fresh-clone CI run of daa6809, 28.7 minutes on 8 cores): flow_route, flow_setup and flow_hold
 are met (docs/failures/flow-setup-closure.md, attempt 4: the CDR's vote groups
-as tables, the gearbox's inputs into flops with no gate before them). The logic's area grew from 37,518 um2
+as tables, the gearbox's inputs into flops with no gate before them). With rx_cdr's lock flag
+counting stray edges (docs/failures/rtl-cdr-lock-idle.md) the flow no longer closes: the
+divider clk125_o's own toggle path stays negative after the clock tree's repair, its source net
+is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edges counted,
+`NUM_CORES=4 signoff sim signoff/lane.toml flow`, 12.1 minutes): setup -0.169 ns at ss, hold
+-0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
+(flow/run_flow.py --rtl on a copy of that RTL, NUM_CORES=4, 12.6 minutes): setup -0.057 ns at ss,
+hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
+the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
+on this tree. The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
 

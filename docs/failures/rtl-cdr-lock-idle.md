@@ -19,15 +19,21 @@ does not tell idle from data, and the votes are balanced wherever the samplers' 
 (the mean vote a UI is (2 q - 1)(p_i - p_i+1), p the data samplers' and q the edge sampler's
 P(1)).
 
-**Fix.** rx_cdr counts the window's stray edges, edge samples that differ from two equal data
-bits around them, and is locked only with at most 64 of them in the window (the header derives
-it: none on a locked lane of the model, 0.055 a UI or more at idle after the calibration, 0.246
-on the bench's link, 1000 a window; the model's figures, here and in the header, from a one-off
-script on model/link.py, not kept: the bench's parameters, seed 5, 2048 CK250 periods, the
-trims at the model's best codes, the data code at the eye centre, 16, and 14 to 18 for PRBS7 and
-PRBS31); the count is four 4-edge groups in stage 1, their sum in
-stage 2 and a saturating 7-bit window count beside the votes', judged at the same window end;
-rule 10 checks the flag against its own edge-by-edge count. The bench judges the flag: down from
-the second window judgement after the idle began on (mon_align.idle_cdr, cdr_idle.cdr) and after
-the far end goes to all zeros (prbs_zero_run.dead_cdr). A copy whose flag ignores the count
-fails cdr_idle.cdr and rule 10 (983 stray edges in a locked window).
+**Fix.** rx_cdr marks each word that holds a stray edge, an edge sample that differs from the
+two equal data bits around it, and is locked only where at most 32 of the window's 256 words
+held one (the header derives it: none on a locked lane of the model; at idle after the
+calibration a stray edge comes at 0.055 a UI or more, so 0.59 of the words or more hold one,
+152 a window; 0.246 a UI and 0.99 of the words on the bench's link; the model's figures, here
+and in the header, from a one-off script on model/link.py, not kept: the bench's parameters,
+seed 5, 2048 CK250 periods, the trims at the model's best codes, the data code at the eye
+centre, 16, and 14 to 18 for PRBS7 and PRBS31). The mark is an OR of the word's 16 stray bits in
+stage 1, registered again beside the vote, and a 6-bit window count beside the votes', judged
+at the same window end; rule 10 checks the flag against its own edge-by-edge count. The bench
+judges the flag: down from the second window judgement after the idle began on
+(mon_align.idle_cdr, cdr_idle.cdr) and after the far end goes to all zeros
+(prbs_zero_run.dead_cdr). A copy whose flag ignores the count fails cdr_idle.cdr and rule 10.
+
+| attempt | what | flow (ss setup / ff hold, the flow's session) |
+|---|---|---|
+| 1 | the window's stray edges counted (four 4-edge popcounts in stage 1, their sum in stage 2, a saturating 7-bit count), at most 64 | -0.169 / -0.132 ns: the divider clk125_o's own toggle path left at -0.330 ns after the clock tree's repair (26e5aa5's RTL: +0.059), its source net rebuffered, the gearbox's slot paths then held up with delay cells and late at ss |
+| 2, kept | the words with a stray edge counted, at most 32 | see the README's flow paragraph |
