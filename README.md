@@ -142,7 +142,7 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator, 1.0 ps far end (model_rj); deterministic jitter in all (dj_ps) | model | 1.50 ps rms; 70.0 ps | 1.50 ps rms; 71.3 ps | 1.50 ps rms; 69.7 ps | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.5 ppm | (read beside) |
-| logic bench around the model, failed checks of 154, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on aa45e27, its tests in four simulations side by side, two at a time) | logic | 0 | | | 0 |
+| logic bench around the model, failed checks of 154, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 5bb87d1, its tests in four simulations side by side) | logic | 0 | | | 0 |
 | outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in cd05744's run. In an
@@ -319,7 +319,7 @@ divider clk125_o's own toggle path stays negative after the clock tree's repair,
 is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edges counted,
 `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 12.1 minutes): setup -0.169 ns at ss, hold
 -0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
-(flow/run_flow.py --rtl on a copy of that RTL, NUM_CORES=4, 12.6 minutes): setup -0.057 ns at ss,
+(5bb87d1: flow/run_flow.py --rtl on a copy of its RTL, NUM_CORES=4, 10.9 minutes): setup -0.057 ns at ss,
 hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
 the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
 on this tree. The logic's area grew from 37,518 um2
