@@ -319,7 +319,7 @@ divider clk125_o's own toggle path stays negative after the clock tree's repair,
 is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edges counted,
 `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 12.1 minutes): setup -0.169 ns at ss, hold
 -0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
-(5bb87d1: flow/run_flow.py --rtl on a copy of its RTL, NUM_CORES=4, 10.9 minutes): setup -0.057 ns at ss,
+(5bb87d1, `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 10.3 minutes, the same figures as a trial of flow/run_flow.py --rtl before it): setup -0.057 ns at ss,
 hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
 the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
 on this tree. The logic's area grew from 37,518 um2
