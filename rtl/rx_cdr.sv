@@ -50,8 +50,28 @@
 //     bounds the integral's wind-up; the proportional path alone slews 0.25 code a update.
 //
 // Lock flag: over each window of 256 updates, locked when at least half the words gave a vote
-// (pd != 0) and |sum of pd| <= 64 (votes balanced); judged from the window's registered sums on
-// the cycle after its last update (the sums of the next window start with that cycle's vote).
+// (pd != 0), |sum of pd| <= 64 (votes balanced) and at most LockMaxStrayWords = 32 of its words
+// held a stray edge; judged from the window's registered sums on the cycle after its last update
+// (the sums of the next window start with that cycle's vote and stray word).
+// A stray edge is an edge sample that differs from the two equal data bits around it
+// (d[i] == d[i+1], e[i] != d[i]): between two equal bits of an open eye the signal stays on
+// their side, so a locked lane gives none but where noise or inter-symbol interference crosses
+// zero there (none in 16,383 UI of PRBS7, nor of PRBS31, at each data code from the eye centre
+// - 2 to + 2 on the bench's link model). An idle far end (electrical idle) is what the vote
+// count and balance cannot see: the offset calibration trims each sampler at idle to the code
+// where its decisions on noise turn over, so at idle the samplers decide on noise, the data
+// bits change as often as PRBS7's do (0.52 a UI on the bench's link model at idle with the
+// calibration's codes, PRBS7 0.50: a count of transitions, or of the words that voted, cannot
+// tell the two apart) and the votes are balanced. The edge samples are noise there too: with
+// each data sampler at P(1) = p and the edge sampler at q, strays come at p^2 (1 - q) +
+// (1 - p)^2 q a UI s, and a word of 16 UI holds one with 1 - (1 - s)^16. The search ends within
+// a trim step (3.2 mV) of the middle of a sampler's noise (2.04 mV rms on the model), so p and q
+// lie in 0.06 .. 0.94, and s is 0.055 or more (p = q at an end): 0.59 of the words, 152 of a
+// window's 256 (sd 8), 4.7 times the threshold (s 0.246 on the bench's link at idle: 0.99 of
+// the words). Samplers farther off the middle of their noise (untrimmed, or a far end standing
+// at a level: a dead link of zeros) give few transitions and fail the vote count instead. The
+// threshold, 1 in 8 words, is room for a locked lane's rare strays. A window's count of words
+// with a stray edge stays at StrayTop (63) once there.
 //
 // Rules, checked in simulation (numbered below):
 //   1 the code moves by at most one step a cycle (mod 64), the loop open or closed
@@ -67,6 +87,8 @@
 //   8 the code register takes code_o stepped by the step chosen (step_a_o where sel_o, else
 //     step_b_o), each -1, 0 or +1
 //   9 the lock flag changes only on the cycle after a window's last update
+//  10 a lock flag up after a window's judgement had at most LockMaxStrayWords words with a
+//     stray edge in that window, the edges counted here one by one
 module rx_cdr (
   input  logic        clk_i,       // 125 MHz
   input  logic        rst_ni,
@@ -92,6 +114,8 @@ module rx_cdr (
   localparam int unsigned LockWindowUpdates = 256;
   localparam int unsigned LockMinVotes = 128;
   localparam int signed   LockMaxSum = 64;
+  localparam int unsigned LockMaxStrayWords = 32;  // words with a stray edge a window (see the header)
+  localparam int unsigned StrayTop = 63;           // a window's count stays here
 
   // ---- stage 1: the phase detector, the word's 16 edges (one closed by the previous word) ----
   logic        d_prev_q, e_prev_q;  // the previous word's last data bit and the edge after it
@@ -104,6 +128,8 @@ module rx_cdr (
   assign trans      = d_ext[16:1] ^ d_ext[15:0];
   assign up_votes   = trans & ~(e_ext ^ d_ext[15:0]);  // edge sample still the old bit: early
   assign down_votes = trans & (e_ext ^ d_ext[15:0]);   // edge sample already the new bit: late
+  logic [15:0] strays;  // no transition, and the edge sample differs from both bits: a stray edge
+  assign strays     = ~trans & (e_ext ^ d_ext[15:0]);
 
   // The votes summed, ups less downs: stage 1 sums each group of four edges (-4 .. 4) and
   // carry-saves three of the groups, stage 2 sums the rest. A group's sum is a table of its
@@ -143,6 +169,11 @@ module rx_cdr (
   logic [3:0] vote4_q;               // and its fourth group (all 0 for a word not valid)
   logic       vote_q;                // they are a valid word's (an update of the loop)
 
+  // Whether the word held a stray edge, registered beside the votes (stray1_q) and again with
+  // pd_q (stray_q); the lock flag's window counts the words.
+  logic stray1_q;  // 0 for a word not valid
+  logic stray_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       d_prev_q  <= 1'b0;
@@ -151,6 +182,7 @@ module rx_cdr (
       vote_k1_q <= '0;
       vote4_q   <= '0;
       vote_q    <= 1'b0;
+      stray1_q  <= 1'b0;
     end else begin
       if (valid_i) begin
         d_prev_q <= d_ext[16];
@@ -160,6 +192,7 @@ module rx_cdr (
       vote_k1_q <= valid_i ? vote_k1 : 6'd0;
       vote4_q   <= valid_i ? vote4[3] : 4'd0;
       vote_q    <= valid_i;
+      stray1_q  <= valid_i && (strays != '0);
     end
   end
 
@@ -376,6 +409,7 @@ module rx_cdr (
       walk_q  <= '0;
       pd_q    <= '0;
       lvote_q <= 1'b0;
+      stray_q <= 1'b0;
     end else begin
       if (!en_i) begin
         fofs_q <= 16'h8000;
@@ -391,6 +425,7 @@ module rx_cdr (
       walk_q  <= walk_d;
       pd_q    <= pd;
       lvote_q <= vote_q;
+      stray_q <= stray1_q;
     end
   end
 
@@ -402,6 +437,7 @@ module rx_cdr (
   logic              locked_q;
   logic [8:0]        votes_add, votes_new;
   logic signed [9:0] sum_add, sum_new;
+  logic [5:0]        strays_q, strays_new;  // the window's words with a stray edge, staying at StrayTop
 
   // This cycle's vote (none where lvote_q is low) added to the sums, or, a window judged, the
   // next window's sums started with it (the choice last, after the additions).
@@ -409,6 +445,8 @@ module rx_cdr (
   assign sum_add   = sum_q + (lvote_q ? 10'(pd_q) : 10'sd0);
   assign votes_new = judge_q ? ((lvote_q && pd_q != 2'sd0) ? 9'd1 : 9'd0) : votes_add;
   assign sum_new   = judge_q ? (lvote_q ? 10'(pd_q) : 10'sd0) : sum_add;
+  // stray_q is 0 where lvote_q is low (stage 1 registers 0 for a word not valid)
+  assign strays_new = judge_q ? 6'(stray_q) : (strays_q == 6'(StrayTop)) ? strays_q : strays_q + 6'(stray_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -417,19 +455,23 @@ module rx_cdr (
       sum_q     <= '0;
       judge_q   <= 1'b0;
       locked_q  <= 1'b0;
+      strays_q  <= '0;
     end else if (!en_i) begin
       win_cnt_q <= '0;
       votes_q   <= '0;
       sum_q     <= '0;
       judge_q   <= 1'b0;
       locked_q  <= 1'b0;
+      strays_q  <= '0;
     end else begin
       if (judge_q) begin
         locked_q <= (votes_q >= 9'(LockMinVotes)) &&
-                    (sum_q <= 10'(LockMaxSum)) && (sum_q >= -10'(LockMaxSum));
+                    (sum_q <= 10'(LockMaxSum)) && (sum_q >= -10'(LockMaxSum)) &&
+                    (strays_q <= 6'(LockMaxStrayWords));
       end
-      votes_q <= votes_new;
-      sum_q   <= sum_new;
+      votes_q  <= votes_new;
+      sum_q    <= sum_new;
+      strays_q <= strays_new;
       judge_q <= lvote_q && (win_cnt_q == 8'(LockWindowUpdates - 1));
       if (lvote_q) win_cnt_q <= win_cnt_q + 8'd1;  // wraps after LockWindowUpdates
     end
@@ -451,6 +493,20 @@ module rx_cdr (
   logic signed [16:0] inc_last_q, acc_last_q;
   logic [15:0]        kp_last_q, ki_last_q;
   logic signed [31:0] freq_ref, inc_ref, phase_now, phase_last, phase_step;
+  // Rule 10's own count of a word's stray edges, bit by bit, carried down the pipeline to the
+  // cycle whose vote the window adds; the words that held one summed over the windows that
+  // judge_q closes.
+  int unsigned        stray_ref, stray_ref1_q, stray_ref2_q, stray_win_q, stray_judged_q;
+  logic               d_lo, d_hi, e_mid;
+  always_comb begin
+    stray_ref = 0;
+    for (int i = 0; i < 16; i++) begin
+      d_lo = (i == 0) ? d_prev_q : data_i[i - 1];
+      d_hi = data_i[i];
+      e_mid = (i == 0) ? e_prev_q : edge_i[i - 1];
+      if (d_lo == d_hi && e_mid != d_lo) stray_ref++;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -466,6 +522,10 @@ module rx_cdr (
       acc_last_q  <= '0;
       kp_last_q   <= '0;
       ki_last_q   <= '0;
+      stray_ref1_q   <= 0;
+      stray_ref2_q   <= 0;
+      stray_win_q    <= 0;
+      stray_judged_q <= 0;
     end else begin
       chk_q       <= 1'b1;
       en_last_q   <= en_i;
@@ -479,6 +539,11 @@ module rx_cdr (
       acc_last_q  <= acc_q;
       kp_last_q   <= kp_i;
       ki_last_q   <= ki_i;
+      stray_ref1_q <= valid_i ? stray_ref : 0;
+      stray_ref2_q <= stray_ref1_q;
+      if (!en_i) stray_win_q <= 0;
+      else stray_win_q <= (judge_q ? 0 : stray_win_q) + ((stray_ref2_q != 0) ? 1 : 0);
+      if (judge_q) stray_judged_q <= stray_win_q;
     end
   end
 
@@ -527,6 +592,9 @@ module rx_cdr (
                     up_last_q, down_last_q);
       Rule9_lock_at_window_end: assert (locked_q == locked_last_q || judge_last_q || !en_last_q)
         else $error("rx_cdr rule 9: lock flag %b -> %b outside a window's end", locked_last_q, locked_q);
+      Rule10_lock_strays: assert (!(judge_last_q && locked_q) || stray_judged_q <= LockMaxStrayWords)
+        else $error("rx_cdr rule 10: locked on a window of %0d words with a stray edge (at most %0d)",
+                    stray_judged_q, LockMaxStrayWords);
     end
   end
 `endif
