@@ -14,8 +14,11 @@ Anything missing, non-numeric, infinite (an unconstrained design) or disagreeing
 ReportError: such a run gives no figure.
 
 alone_slacks(text) reads the worst setup and hold slack that flow/corner_sta.tcl prints for the
-final layout timed at one corner alone (read beside the flow's figures: in the flow's session
-both corners are loaded, and a generated clock's latency up to its divider mixes them).
+final layout timed at one corner alone. These are the judged figures: in the flow's session both
+corners are loaded, and a generated clock's latency up to its divider mixes them (clk125's, from
+CK250 through the divider, takes the other corner's delays), so lines() prints setup_slack_ns and
+hold_slack_ns as the worst of the two corners each timed alone, and the session's figures beside
+them (*_session_ns).
 """
 
 from __future__ import annotations
@@ -164,17 +167,23 @@ def read_run(work: Path) -> dict:
 
 
 def lines(figures: dict) -> list[str]:
-    """The bench's printed figures, `name = value`."""
+    """The bench's printed figures, `name = value`: setup_slack_ns and hold_slack_ns the worst of
+    the corners each timed alone (figures['alone'], which must hold both corners), the flow
+    session's per corner beside them."""
+    alone = figures.get("alone") or {}
+    if sorted(alone) != sorted(CORNERS):
+        raise ReportError(f"the one-corner timing holds corners {sorted(alone)}, not {sorted(CORNERS)}")
     out = [f"route_drc = {figures['route_drc']}", f"route_antenna_nets = {figures['route_antenna_nets']}"]
     for kind in ("setup", "hold"):
         for corner in CORNERS:
-            out.append(f"{kind}_slack_{corner}_ns = {figures[kind][corner]:.4f}")
+            out.append(f"{kind}_slack_{corner}_session_ns = {figures[kind][corner]:.4f}")
     out += [f"synth_cells = {figures['synth_cells']}", f"synth_area_um2 = {figures['synth_area_um2']:.1f}",
             f"cells = {figures['cells']}", f"area_um2 = {figures['area_um2']:.1f}"]
-    for corner, (setup, hold) in figures.get("alone", {}).items():
+    for corner in CORNERS:
+        setup, hold = alone[corner]
         out += [f"setup_slack_{corner}_alone_ns = {setup:.4f}", f"hold_slack_{corner}_alone_ns = {hold:.4f}"]
     out += [f"minutes_{stage} = {value:.2f}" for stage, value in figures["minutes"].items()]
     out += [f"route_violations = {figures['route_violations']}",
-            f"setup_slack_ns = {figures['setup']['worst']:.4f}",
-            f"hold_slack_ns = {figures['hold']['worst']:.4f}"]
+            f"setup_slack_ns = {min(alone[corner][0] for corner in CORNERS):.4f}",
+            f"hold_slack_ns = {min(alone[corner][1] for corner in CORNERS):.4f}"]
     return out

@@ -4,10 +4,12 @@ Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in a run folder 
 sources ($SIGNOFF_DIR when signoff runs it, else build/flow), on a copy of the logic's RTL (every
 .sv file of rtl/, which holds the logic alone; each file of tb/sim.py's RTL list must be there)
 and of the SDC taken into that folder, then prints the figures of the flow's own reports
-(flow/flow_report.py): the router's violations, the worst setup and hold slack of the slow and
-fast corners, the cells and area after synthesis and at the end, and each stage's minutes. Read
-beside them: the final layout timed at each corner alone (flow/corner_sta.tcl), where a
-generated clock's latency is that corner's own (the flow's session loads both corners).
+(flow/flow_report.py): the router's violations, the cells and area after synthesis and at the
+end, each stage's minutes, and the worst setup and hold slack of the final layout timed at each
+corner alone (flow/corner_sta.tcl), where a generated clock's latency is that corner's own; the
+judged setup_slack_ns and hold_slack_ns are the worst of the two corners so timed. Printed
+beside them: the flow session's own slack at each corner (*_session_ns), where both corners are
+loaded and clk125's latency up to its divider mixes them.
 A flow that stops, or a report that is missing or unread, exits non-zero with no figure.
 
     flow/run_flow.py [--rtl DIR] [--sdc FILE] [--out DIR]
@@ -130,12 +132,13 @@ def main(argv: list[str] | None = None) -> int:
     try:
         figures = flow_report.read_run(work)
         figures["alone"] = {corner: corner_alone(out, work, corner, make_vars, env) for corner in flow_report.CORNERS}
+        printed = flow_report.lines(figures)
     except flow_report.ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print(f"cores = {cores}")
     print(f"flow_minutes = {minutes:.1f}")
-    for line in flow_report.lines(figures):
+    for line in printed:
         print(line)
     return 0
 

@@ -32,15 +32,38 @@ proc rx_ports {patterns} {
 # CK250: sampler D0's divided clock from rx_slice, 250 MHz.
 create_clock -name CK250 -period 4.0 [rx_ports clk250_i]
 
-# clk125: CK250 divided by two by the flop clk125_q (rx_digital.sv). The synthesised flop drives
-# the port clk125_o and takes its name; the generated clock stands on its Q pin, the driver of
-# the clock net (exception: a clock created on an inner pin, the divider's output).
-set rx_divider [get_cells -quiet {clk125_o$_DFF_PN0_}]
-if {[llength $rx_divider] != 1} {
-  error "rx_digital.sdc: no divider flop clk125_o\$_DFF_PN0_ (clk125_q of rx_digital.sv) in the netlist"
+# clk125: CK250 divided by two by the flop clk125_q (rx_digital.sv), which drives the port
+# clk125_o. The generated clock stands on that flop's Q pin, the root of the clock net
+# (exception: a clock created on an inner pin, the divider's output). The flop is found from the
+# port's net, whatever the synthesised cell is named: the net's one driver, followed back through
+# single-input cells (the flow's output buffer, the clock tree's buffers once it is built) to
+# the first register. Anything else (no driver or several, a gate of more inputs, no register
+# within eight cells) stops the flow here.
+proc rx_divider_q {port} {
+  set registers [dict create]
+  foreach register [all_registers -cells] { dict set registers [get_full_name $register] 1 }
+  set net [get_nets -quiet $port]
+  if {[llength $net] != 1} {
+    error "rx_digital.sdc: no net $port (the divider's output, clk125_q of rx_digital.sv)"
+  }
+  for {set step 0} {$step < 8} {incr step} {
+    set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
+    if {[llength $drivers] != 1} {
+      error "rx_digital.sdc: net [get_full_name $net] toward $port has [llength $drivers] drivers"
+    }
+    set cell [get_cells -of_objects $drivers]
+    if {[dict exists $registers [get_full_name $cell]]} {
+      return $drivers
+    }
+    set inputs [get_pins -quiet -of_objects $cell -filter "direction == input"]
+    if {[llength $inputs] != 1} {
+      error "rx_digital.sdc: [get_full_name $cell] drives $port through [llength $inputs] inputs, not as a buffer"
+    }
+    set net [get_nets -of_objects $inputs]
+  }
+  error "rx_digital.sdc: no register within eight cells before $port"
 }
-create_generated_clock -name clk125 -source [rx_ports clk250_i] -divide_by 2 \
-  [get_pins {clk125_o$_DFF_PN0_/Q}]
+create_generated_clock -name clk125 -source [rx_ports clk250_i] -divide_by 2 [rx_divider_q clk125_o]
 
 # bus_clk: the SoC's register-bus clock, 125 MHz, asynchronous to CK250 (and so to clk125).
 create_clock -name bus_clk -period 8.0 [rx_ports bus_clk_i]

@@ -65,10 +65,12 @@ def test_known_answer(tmp_path):
     assert minutes["synth"] == pytest.approx(19.18 / 60, abs=1e-9)
     assert minutes["route"] == pytest.approx(62.05, abs=1e-9)
     assert minutes["finish"] == pytest.approx(0.7, abs=1e-9)
+    figures["alone"] = {"slow": (-1.10, 0.15), "fast": (-0.30, 0.04)}
     printed = dict(line.split(" = ") for line in flow_report.lines(figures))
     assert printed["route_violations"] == "5"
-    assert printed["setup_slack_ns"] == "-1.2500" and printed["hold_slack_ns"] == "0.0310"
-    assert printed["setup_slack_fast_ns"] == "-0.4000" and printed["hold_slack_slow_ns"] == "0.1200"
+    # judged: the worst of the corners each timed alone, not the session's -1.25 / 0.031
+    assert printed["setup_slack_ns"] == "-1.1000" and printed["hold_slack_ns"] == "0.0400"
+    assert printed["setup_slack_fast_session_ns"] == "-0.4000" and printed["hold_slack_slow_session_ns"] == "0.1200"
     assert printed["cells"] == "5123" and printed["area_um2"] == "48211.5"
 
 
@@ -140,14 +142,27 @@ def test_one_corner_timing_missing_or_garbled_fails(text):
         flow_report.alone_slacks(text)
 
 
-def test_one_corner_figures_are_printed_beside():
-    figures = {"route_drc": 0, "route_antenna_nets": 0, "route_violations": 0,
-               "setup": {"slow": -1.0, "fast": 0.5, "worst": -1.0}, "hold": {"slow": 0.3, "fast": 0.1, "worst": 0.1},
-               "synth_cells": 1, "synth_area_um2": 2.0, "cells": 3, "area_um2": 4.0, "minutes": {},
-               "alone": {"slow": (-0.9, 0.31), "fast": (0.6, 0.2)}}
-    printed = dict(line.split(" = ") for line in flow_report.lines(figures))
-    assert printed["setup_slack_slow_alone_ns"] == "-0.9000" and printed["hold_slack_fast_alone_ns"] == "0.2000"
-    assert printed["setup_slack_ns"] == "-1.0000" and printed["hold_slack_ns"] == "0.1000"
+def one_corner_figures(alone):
+    return {"route_drc": 0, "route_antenna_nets": 0, "route_violations": 0,
+            "setup": {"slow": -1.0, "fast": 0.5, "worst": -1.0}, "hold": {"slow": 0.3, "fast": 0.1, "worst": 0.1},
+            "synth_cells": 1, "synth_area_um2": 2.0, "cells": 3, "area_um2": 4.0, "minutes": {}, "alone": alone}
+
+
+@pytest.mark.parametrize("slow_worse", [True, False])
+def test_judged_slack_is_the_worst_corner_timed_alone_in_both_orders(slow_worse):
+    """setup_slack_ns and hold_slack_ns: the worse of the two corners each timed alone, whichever
+    corner it is; the session's figures (-1.0 setup, 0.1 hold) printed beside, not judged."""
+    pair = ((-0.9, 0.31), (0.6, 0.02)) if slow_worse else ((0.6, 0.02), (-0.9, 0.31))
+    printed = dict(line.split(" = ") for line in flow_report.lines(one_corner_figures(dict(zip(("slow", "fast"), pair)))))
+    assert printed["setup_slack_ns"] == "-0.9000" and printed["hold_slack_ns"] == "0.0200"
+    assert printed["setup_slack_slow_alone_ns"] == f"{pair[0][0]:.4f}" and printed["hold_slack_fast_alone_ns"] == f"{pair[1][1]:.4f}"
+    assert printed["setup_slack_slow_session_ns"] == "-1.0000" and printed["hold_slack_fast_session_ns"] == "0.1000"
+
+
+@pytest.mark.parametrize("alone", [None, {}, {"slow": (0.1, 0.1)}, {"fast": (0.1, 0.1)}])
+def test_no_judged_slack_without_both_corners_timed_alone(alone):
+    with pytest.raises(flow_report.ReportError, match="one-corner"):
+        flow_report.lines(one_corner_figures(alone))
 
 
 @pytest.mark.parametrize("recipe", ["@echo stopped; exit 3", "@true"])

@@ -303,29 +303,20 @@ the tree built, then the flow's timing repair runs (flow/post_cts.tcl). The flow
 repairs two corners, the kit's hd Liberty at ss 100 C 1.60 V and ff -40 C 1.95 V, both beyond
 the specification's (slow 1.71 V 100 C, fast 1.89 V 0 C), so its setup slack at the slow corner
 and hold slack at the fast one are pessimistic; the SDC derates every delay by 5 %, early and
-late. The bench prints the router's violations and the
-worst setup and hold slack of the two corners from the flow's final report on its extracted
-parasitics (flow/flow_report.py), and, beside them, the final layout timed at each corner alone
-(in the flow's session a generated clock's latency up to its divider mixes the corners). On the
-RTL of 189d1c0 with the committed SDC (`signoff sim signoff/lane.toml flow`, NUM_CORES=5, beside
-other work on the machine) the flow took 29.8 minutes (synthesis 0.7, floorplan 0.4, placement
-2.4, clock tree and its repair 1.0, global route and its repair 4.6, detailed route 19.3, the
-rest 0.8): 8,567 cells and 85,882 um2 after synthesis, 11,076 cells and 94,558 um2 at the end
-(tap cells and the flow's buffers included, fill excluded), 0 router violations, setup slack
-+0.155 ns at ss and +0.507 ns at ff, hold slack +0.287 ns at ss and +0.067 ns at ff (each
-corner timed alone: +0.155 / +0.507 ns setup, +0.287 / +0.067 ns hold; the same figures in the
-fresh-clone CI run of daa6809, 28.7 minutes on 8 cores): flow_route, flow_setup and flow_hold
-are met (docs/failures/flow-setup-closure.md, attempt 4: the CDR's vote groups
-as tables, the gearbox's inputs into flops with no gate before them). With rx_cdr's lock flag
-counting stray edges (docs/failures/rtl-cdr-lock-idle.md) the flow no longer closes: the
-divider clk125_o's own toggle path stays negative after the clock tree's repair, its source net
-is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edges counted,
-`NUM_CORES=4 signoff sim signoff/lane.toml flow`, 12.1 minutes): setup -0.169 ns at ss, hold
--0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
-(5bb87d1, `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 10.3 minutes, the same figures as a trial of flow/run_flow.py --rtl before it): setup -0.057 ns at ss,
-hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
-the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
-on this tree. The logic's area grew from 37,518 um2
+late. The bench prints the router's violations and, as the judged slack, the worst setup and
+hold slack of the final layout timed at each corner alone (flow/corner_sta.tcl on the flow's
+final database, SDC and extracted parasitics, with one corner's Liberty), the worse of the two
+corners; beside them the flow's own figures of its two-corner session, where the timer gives
+clk125's latency up to its divider the other corner's delays
+(docs/failures/flow-session-generated-clock-corners.md), which judge nothing. The SDC puts
+clk125 on the register found from the port clk125_o back through buffers, whatever the
+synthesised cell's name. On the RTL of 5d35571 with this SDC (rx_cdr's lock flag with its stray-edge count,
+`NUM_CORES=2 signoff sim signoff/lane.toml flow`, 18.6 minutes, detailed route 13.5 of them):
+8,610 cells and 85,216 um2 after synthesis, 11,167 cells and 94,673 um2 at the end (tap cells
+and the flow's buffers included, fill excluded), 0 router violations, setup slack +0.287 ns at
+ss and +0.501 ns at ff, hold slack +0.213 ns at ss and +0.063 ns at ff, each corner alone:
+flow_route, flow_setup and flow_hold are met (the session: -0.057 ns setup at ss, -0.046 ns
+hold at ff; docs/failures/flow-setup-closure.md for the closure's earlier attempts). The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
 

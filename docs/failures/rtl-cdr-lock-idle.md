@@ -36,4 +36,4 @@ judges the flag: down from the second window judgement after the idle began on
 | attempt | what | flow (ss setup / ff hold, the flow's session) |
 |---|---|---|
 | 1 | the window's stray edges counted (four 4-edge popcounts in stage 1, their sum in stage 2, a saturating 7-bit count), at most 64 | -0.169 / -0.132 ns: the divider clk125_o's own toggle path left at -0.330 ns after the clock tree's repair (26e5aa5's RTL: +0.059), its source net rebuffered, the gearbox's slot paths then held up with delay cells and late at ss |
-| 2, kept | the words with a stray edge counted, at most 32 | see the README's flow paragraph |
+| 2, kept | the words with a stray edge counted, at most 32 | -0.057 / -0.046 ns in the session; each corner timed alone +0.287 / +0.063 ns (5d35571, `NUM_CORES=2 signoff sim signoff/lane.toml flow`): met, now that the rows read each corner alone (docs/failures/flow-session-generated-clock-corners.md: the session times clk125 with the other corner's clock delays) |
