@@ -1,6 +1,6 @@
 # rtl: the CDR's lock flag up with the far end at electrical idle
 
-**Version that failed.** rx_cdr of 26e5aa5: locked over a window of 256 updates when at least
+**Version that failed.** rx_cdr of 26e5aa5 (its logic that of a072eac: the two files differ in comments alone): locked over a window of 256 updates when at least
 128 words voted and the votes' sum stood within +/-64.
 
 **What was seen.** The logic bench's mon_align case (the far end at electrical idle from the
