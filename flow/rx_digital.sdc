@@ -125,7 +125,12 @@ set_output_delay {*}$rx_at_bus -min 0.0 $rx_bus_out
 # synchronisers and handshakes: every path between them, into a synchroniser's first flop or a
 # handshake's data register, is timed with no clock latency and bounded by the capturing side's
 # period, so that it lands within one destination period; hold has no meaning across an
-# asynchronous crossing.
+# asynchronous crossing. No skew between crossing paths is bounded, and none needs to be: the
+# bits that belong together cross as one word under a handshake (the settings; STATUS's flags
+# with the status words in the snapshot, rtl/rx_bus_cdc.sv), taken two destination cycles or
+# more after the word last changed, and every bit that crosses on a synchroniser of its own is
+# read alone (the request and acknowledgement levels, the pulses' and the scan ack's toggles,
+# and lane_run_q into lane_in_rst_sync_q, LANE[1]).
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks bus_clk] -to [get_clocks clk125]
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks clk125] -to [get_clocks bus_clk]
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks bus_clk] -to [get_clocks CK250]

@@ -20,20 +20,27 @@
 //   scan ack (bus -> lane)  the read of SCAN_COUNT, a toggle synchroniser: ack_tgl_q flips on a
 //       read of SCAN_COUNT while the bus reads the point ready (bus_point_valid_o), the lane's
 //       ack_sync_q against ack_seen_q pulses rx_scan's ack once.
-//   flags (lane -> bus)     single status bits: each launched from a lane flop (flag_launch_q)
-//       into a 2-flop synchroniser (flag_sync_q).
-//   words (lane -> bus)     the status words, one coherent snapshot, repeating: the bus flips
-//       snap_req_q; the lane takes its words into snap_q when snap_req_sync_q[1] differs from
-//       snap_ack_q, and sets snap_ack_q to it; the bus, seeing snap_ack_sync_q[1] equal to
-//       snap_req_q, copies snap_q into snap_shadow_q and flips snap_req_q again. snap_q is
-//       still from its take until the next request reaches the lane. The snapshot holds the
-//       words, rx_scan's point_valid and ack_seen_q taken on the same lane edge, so the bus
-//       reads a point ready (bus_point_valid_o) only from a snapshot taken after the lane had
-//       passed on every ack sent and with the point valid: a point is never read twice, and,
-//       as the ack is sent only for a point read ready and rx_scan waits for it, never skipped.
+//   flags and words (lane -> bus) the status bits (STATUS) and the status words, one
+//       coherent snapshot, repeating: the bus flips snap_req_q; the lane takes its flags,
+//       words, rx_scan's point_valid and ack_seen_q into snap_q on one lane edge, when
+//       snap_req_sync_q[1] differs from snap_ack_q, and sets snap_ack_q to it; the bus, seeing
+//       snap_ack_sync_q[1] equal to snap_req_q, copies snap_q into snap_shadow_q and flips
+//       snap_req_q again. snap_q is still from its take until the next request reaches the
+//       lane. No flag crosses on a synchroniser of its own: flags that belong together (a
+//       calibration's done with its time-out flags, busy with done for the calibration and
+//       for the scan, the scan's point ready with its point) change on one lane edge, and two
+//       synchronisers may resolve them a bus cycle apart, so that a read between would show a
+//       state the lane never held (done with no time-out for a calibration that timed out,
+//       busy and done both low or both high). So every read of STATUS shows the flags of one
+//       lane edge, the edge of the words of the same snapshot. The bus reads a point ready
+//       (bus_point_valid_o) only from a snapshot taken after the lane had passed on every ack
+//       sent and with the point valid: a point is never read twice, and, as the ack is sent
+//       only for a point read ready and rx_scan waits for it, never skipped.
 //   lane state (lane -> bus) lane_in_rst_sync_q, a 2-flop synchroniser of lane_run_q (low
 //       while the lane's logic is in reset); alive_cnt_q, bus cycles since the last snapshot
-//       arrived.
+//       arrived. lane_run_q is the one lane bit that crosses alone, and may: it is LANE[1],
+//       read with no other lane bit (LANE[0] is the bus's own count), and it must reach the
+//       bus while the lane is held in reset, when no snapshot is taken.
 //   reset (bus -> lane)     bus_rst_lane_sync_q, the bus's reset synchronised to the lane's
 //       clock (a reset synchroniser: asserted at once, released on the lane's second edge).
 // Every 2-flop synchroniser is a pair named *_sync_q, [0] the flop that may go metastable,
@@ -61,18 +68,16 @@
 //             settings load, 8 L + 5 B, its acknowledgement, 4 B, the toggle's synchroniser,
 //             4 L).
 //   scan ack  rx_scan takes the ack of a read at bus edge R at most 4 L after R.
-//   flags     a flag set at lane edge S is in flag_sync_q[1] by S + 1 L + 3 B; a read taken
-//             after that reads it.
-//   words     a snapshot is taken every 4 L + 4 B at most while the lane runs, and copied to
-//             the bus at most 4 B after its take: a word's value at lane edge S is in the
-//             shadow by S + 4 L + 8 B.
+//   flags, words  a snapshot is taken every 4 L + 4 B at most while the lane runs, and
+//             copied to the bus at most 4 B after its take: a flag's or a word's value at lane
+//             edge S is in the shadow by S + 4 L + 8 B (a STATUS bit 4 L + 8 B behind the lane,
+//             where a synchroniser of its own gave 1 L + 3 B).
 //   LANE      the lane's reset reaches lane_in_rst_sync_q[1] within 3 B; LANE[0] (a snapshot
 //             arrived within AliveCycles bus cycles, 32: four of the longest snapshot
 //             round trips) falls AliveCycles bus cycles after the last arrival.
-// While the lane's clock is stopped or its logic in reset, the bus keeps working: the words
-// and the point read the last snapshot, the flags their last values taken while the lane ran
-// (flag_launch_q holds), settings and pulses written wait on the bus side and arrive when the
-// lane runs again.
+// While the lane's clock is stopped or its logic in reset, the bus keeps working: the flags,
+// the words and the point read the last snapshot, taken while the lane ran; settings and
+// pulses written wait on the bus side and arrive when the lane runs again.
 //
 // Rules, checked in simulation (counts kept on each side, compared across):
 // Rule #1: every settings load is taken by the lane exactly once, before the next load.
@@ -84,6 +89,8 @@
 //          only a snapshot taken since its request.
 // Rule #5: every scan ack sent reaches the lane exactly once, while rx_scan's point is valid
 //          (unless the lane's logic was reset since it was sent: rx_scan then has none).
+// Rule #6: the flags and words that the bus reads change only at the copy of a snapshot (no
+//          lane bit reaches them but in a snapshot, taken on one lane edge).
 module rx_bus_cdc #(
   parameter int unsigned          SettingsW     = 1,
   parameter logic [SettingsW-1:0] SettingsReset = '0,
@@ -114,7 +121,7 @@ module rx_bus_cdc #(
   input  logic                 lane_point_valid_i // rx_scan's point_valid
 );
 
-  localparam int unsigned SnapW = WordsW + 2;  // {words, point_valid, ack_seen}
+  localparam int unsigned SnapW = FlagsN + WordsW + 2;  // {flags, words, point_valid, ack_seen}
   localparam int unsigned AliveW = $clog2(AliveCycles + 1);
 
   // ---- the lane side's reset: the bus's, synchronised to the lane's clock ----
@@ -141,7 +148,6 @@ module rx_bus_cdc #(
   logic [1:0]           set_ack_sync_q;
   logic [PulsesN-1:0]   pulse_pend_q, pulse_sent_q, pulse_tgl_q;
   logic                 ack_tgl_q;
-  logic [1:0][FlagsN-1:0] flag_sync_q;
   logic                 snap_req_q, snap_asked_q;
   logic [1:0]           snap_ack_sync_q;
   logic [SnapW-1:0]     snap_shadow_q;
@@ -156,7 +162,6 @@ module rx_bus_cdc #(
   logic [PulsesN-1:0]   pulse_seen_q;
   logic [1:0]           ack_sync_q;
   logic                 ack_seen_q;
-  logic [FlagsN-1:0]    flag_launch_q;
   logic [1:0]           snap_req_sync_q;
   logic                 snap_ack_q;
   logic [SnapW-1:0]     snap_q;
@@ -190,7 +195,7 @@ module rx_bus_cdc #(
     end
   end
 
-  // ---- bus side: the scan's ack, the flags, the snapshot, the lane's state ----
+  // ---- bus side: the scan's ack, the snapshot (flags and words), the lane's state ----
   assign point_ready = snap_shadow_q[1] && (snap_shadow_q[0] == ack_tgl_q);
   assign ack_send    = bus_scan_ack_i && point_ready;
   assign snap_idle    = (snap_ack_sync_q[1] == snap_req_q);
@@ -199,7 +204,6 @@ module rx_bus_cdc #(
   always_ff @(posedge bus_clk_i or negedge bus_rst_ni) begin
     if (!bus_rst_ni) begin
       ack_tgl_q          <= 1'b0;
-      flag_sync_q        <= '0;
       snap_req_q         <= 1'b0;
       snap_asked_q       <= 1'b0;
       snap_ack_sync_q    <= '0;
@@ -208,7 +212,6 @@ module rx_bus_cdc #(
       alive_cnt_q        <= AliveW'(AliveCycles);
     end else begin
       if (ack_send) ack_tgl_q <= ~ack_tgl_q;
-      flag_sync_q        <= {flag_sync_q[0], flag_launch_q};
       lane_in_rst_sync_q <= {lane_in_rst_sync_q[0], ~lane_run};
       snap_ack_sync_q    <= {snap_ack_sync_q[0], snap_ack_q};
       if (snap_idle) begin
@@ -222,8 +225,8 @@ module rx_bus_cdc #(
     end
   end
 
-  assign bus_flags_o       = flag_sync_q[1];
-  assign bus_words_o       = snap_shadow_q[SnapW-1:2];
+  assign bus_flags_o       = snap_shadow_q[SnapW-1 -: FlagsN];
+  assign bus_words_o       = snap_shadow_q[WordsW+1:2];
   assign bus_point_valid_o = point_ready;
   assign bus_lane_alive_o  = (alive_cnt_q != AliveW'(AliveCycles));
   assign bus_lane_rst_o    = lane_in_rst_sync_q[1];
@@ -241,7 +244,6 @@ module rx_bus_cdc #(
       pulse_seen_q    <= '0;
       ack_sync_q      <= '0;
       ack_seen_q      <= 1'b0;
-      flag_launch_q   <= '0;
       snap_req_sync_q <= '0;
       snap_ack_q      <= 1'b0;
       snap_q          <= '0;
@@ -257,10 +259,9 @@ module rx_bus_cdc #(
       if (lane_run) begin
         pulse_seen_q  <= pulse_sync_q[1];
         ack_seen_q    <= ack_sync_q[1];
-        flag_launch_q <= lane_flags_i;
       end
       if (snap_take) begin
-        snap_q     <= {lane_words_i, lane_point_valid_i, ack_seen_q};
+        snap_q     <= {lane_flags_i, lane_words_i, lane_point_valid_i, ack_seen_q};
         snap_ack_q <= snap_req_sync_q[1];
       end
     end
@@ -278,6 +279,8 @@ module rx_bus_cdc #(
   int unsigned resets_q, resets_at_ack_q;  // lane edges with the lane's logic in reset
   logic        bus_chk_q, lane_chk_q;
   logic [PulsesN-1:0] tgl_last_q, flip_ok_q;  // the toggles an edge ago; those it could flip
+  logic [FlagsN+WordsW-1:0] read_last_q;       // the flags and words the bus read an edge ago
+  logic               arrived_last_q;          // a snapshot was copied at that edge
   always_ff @(posedge bus_clk_i or negedge bus_rst_ni) begin
     if (!bus_rst_ni) begin
       loads_q     <= 0;
@@ -289,9 +292,13 @@ module rx_bus_cdc #(
       bus_chk_q   <= 1'b0;
       tgl_last_q  <= '0;
       flip_ok_q   <= '0;
+      read_last_q <= '0;
+      arrived_last_q <= 1'b0;
     end else begin
       bus_chk_q  <= 1'b1;
       tgl_last_q <= pulse_tgl_q;
+      read_last_q    <= {bus_flags_o, bus_words_o};
+      arrived_last_q <= snap_arrived;
       flip_ok_q  <= set_idle ? pulse_sent_q : '0;
       if (set_load)     loads_q     <= loads_q + 1;
       if (snap_arrived) copies_q    <= copies_q + 1;
@@ -336,6 +343,8 @@ module rx_bus_cdc #(
       Rule5_ack_sent: assert (!ack_send || acks_got_q == acks_sent_q)
         else $error("rx_bus_cdc rule 5: an ack sent with %0d of %0d delivered", acks_got_q,
                     acks_sent_q);
+      Rule6_read_at_copy: assert (arrived_last_q || {bus_flags_o, bus_words_o} == read_last_q)
+        else $error("rx_bus_cdc rule 6: the bus's flags or words changed with no snapshot copied");
     end
   end
   always @(posedge lane_clk_i) begin

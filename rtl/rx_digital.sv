@@ -32,10 +32,11 @@
 //                toggles pulse_tgl_q -> pulse_sync_q and the scan ack's ack_tgl_q ->
 //                ack_sync_q (toggle synchronisers); the bus's reset into the reset
 //                synchroniser bus_rst_lane_sync_q
-//   lane -> bus  the flags flag_launch_q -> flag_sync_q (2-flop synchronisers); the words
-//                snap_q into snap_shadow_q under a snapshot handshake (snap_req_q ->
-//                snap_req_sync_q, snap_ack_q -> snap_ack_sync_q); lane_run_q (reset by
-//                rst125_n) -> lane_in_rst_sync_q (a 2-flop synchroniser, for LANE[1])
+//   lane -> bus  the flags (STATUS) and the words together, snap_q into snap_shadow_q under
+//                a snapshot handshake (snap_req_q -> snap_req_sync_q, snap_ack_q ->
+//                snap_ack_sync_q), so that a read of STATUS shows its bits as the lane held
+//                them on one edge; lane_run_q (reset by rst125_n) -> lane_in_rst_sync_q (a
+//                2-flop synchroniser, for LANE[1], the one lane bit that crosses alone)
 // The flow times these as bounded paths (rx_bus_cdc: one destination period into each
 // synchroniser's first flop and across each handshake's data), not as false paths.
 //
@@ -162,7 +163,7 @@ module rx_digital (
     logic       scan_busy;
     logic       prbs_locked;
     logic       cdr_locked;
-    logic [4:0] cal_timeout;  // five flags, each its own synchroniser
+    logic [4:0] cal_timeout;  // five flags
     logic       cal_busy;
     logic       cal_done;
   } flags_t;
@@ -404,16 +405,26 @@ module rx_digital (
   //          read on the bus (its phase, threshold and count), so none goes unread.
   // Rule #4: when the bus's reset releases, rx_regs' settings are rx_bus_cdc's reset settings
   //          (SettingsReset), which the lane's side took at the same reset.
+  // Rule #5: the bus's STATUS holds the lane's relations between its flags (rx_offset_cal's
+  //          rule 3, rx_scan's states), as one snapshot carries them: never the calibration's
+  //          busy and done together, nor the scan's, and the time-out flags still while the
+  //          calibration's done reads high.
   logic       chk_q;
   logic [5:0] pim_last_q;
   logic        bus_first_q;   // high through the bus's reset and its first edge after it
   logic [29:0] point_read_q;  // the point of the last read of SCAN_COUNT that released one
+  logic        bus_done_last_q;        // the bus's cal_done an edge ago
+  logic [4:0]  bus_timeout_last_q;     // its time-out flags an edge ago
   always_ff @(posedge bus_clk_i or negedge bus_rst_n) begin
     if (!bus_rst_n) begin
       bus_first_q  <= 1'b1;
       point_read_q <= '0;
+      bus_done_last_q    <= 1'b0;
+      bus_timeout_last_q <= '0;
     end else begin
       bus_first_q <= 1'b0;
+      bus_done_last_q    <= flag_bus.cal_done;
+      bus_timeout_last_q <= flag_bus.cal_timeout;
       if (scan_ack_bus && point_valid_bus)
         point_read_q <= {word_bus.point_ph, word_bus.point_thr, word_bus.point_count};
     end
@@ -443,6 +454,14 @@ module rx_digital (
       Rule4_settings_reset: assert (set_bus == SettingsReset)
         else $error("rx_digital rule 4: rx_regs' settings at reset %h, the crossing's %h", set_bus,
                     SettingsReset);
+    end else if (!bus_first_q) begin  // (not before the bus's first reset: unknown then)
+      Rule5_status_groups: assert (!(flag_bus.cal_busy && flag_bus.cal_done) &&
+                                   !(flag_bus.scan_busy && flag_bus.scan_done) &&
+                                   (!(bus_done_last_q && flag_bus.cal_done) ||
+                                    flag_bus.cal_timeout == bus_timeout_last_q))
+        else $error("rx_digital rule 5: STATUS cal busy %0b done %0b time-outs %05b (%05b before), %s",
+                    flag_bus.cal_busy, flag_bus.cal_done, flag_bus.cal_timeout, bus_timeout_last_q,
+                    $sformatf("scan busy %0b done %0b", flag_bus.scan_busy, flag_bus.scan_done));
     end
   end
 `endif

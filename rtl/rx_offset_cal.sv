@@ -64,15 +64,33 @@ module rx_offset_cal (
   // Rules of the calibration, checked in simulation:
   // Rule #1: done and busy never hold together (done means all five searches have ended).
   // Rule #2: a time-out flag is only ever set on a sampler whose search has ended.
-  logic chk_q;
+  // Rule #3: from the first start on, busy or done at every cycle, and the time-out flags still
+  //          while done holds: busy falls as done rises, with the last time-out flag, on one
+  //          edge (rx_bus_cdc carries them to the bus in one snapshot, so the bus reads them
+  //          so too).
+  logic       chk_q, started_q, done_last_q;
+  logic [4:0] timeout_last_q;
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) chk_q <= 1'b0;
-    else         chk_q <= 1'b1;
+    if (!rst_ni) begin
+      chk_q          <= 1'b0;
+      started_q      <= 1'b0;
+      done_last_q    <= 1'b0;
+      timeout_last_q <= '0;
+    end else begin
+      chk_q          <= 1'b1;
+      if (start_i) started_q <= 1'b1;
+      done_last_q    <= done_o;
+      timeout_last_q <= timeout_o;
+    end
   end
   always @(posedge clk_i) begin
     if (chk_q) begin
       Rule1_done_not_busy: assert (!(done_o && busy_o)) else $error("rx_offset_cal rule 1");
       Rule2_timeout_done: assert ((timeout_o & ~done) == '0) else $error("rx_offset_cal rule 2");
+      Rule3_busy_or_done: assert ((!started_q || busy_o || done_o) &&
+                                  (!(done_last_q && done_o) || timeout_o == timeout_last_q))
+        else $error("rx_offset_cal rule 3: busy %0b done %0b, time-outs %05b after %05b", busy_o,
+                    done_o, timeout_o, timeout_last_q);
     end
   end
 `endif

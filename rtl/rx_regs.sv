@@ -9,17 +9,19 @@
 // the clock edge), bus_re_i (read: bus_rdata_o holds the register from the next cycle until
 // the next read). Writes to read-only or unused addresses are ignored; unused addresses read 0.
 //
-// Status (0x10 .. 0x19) as the bus reads it: the single bits of STATUS through 2-flop
-// synchronisers, up to 1 lane + 3 bus cycles behind the lane; the words (0x11 .. 0x19) and
-// STATUS[11] from one snapshot of the lane, repeated, up to 4 lane + 8 bus cycles behind it,
-// each read one coherent sample. While the lane's clock is stopped or its logic is in reset,
-// every status field reads its last value taken while the lane ran (the words and the point
-// the last snapshot, the bits the last values launched), not its reset value, and LANE says
-// why; after a reset of the bus, the words and bits read 0 until the running lane sends them
-// (its first snapshot, its bits launched again). Controls written reach the lane after the
-// latency stated in rx_bus_cdc (a setting within 8 lane + 5 bus cycles, a pulse within 12 + 9,
-// after every setting written before it); written while the lane is stopped or in reset,
-// they wait and arrive when it runs, and the lane keeps the settings through its own reset.
+// Status (0x10 .. 0x19) as the bus reads it: STATUS whole and the words (0x11 .. 0x19) from one
+// snapshot of the lane, repeated, up to 4 lane + 8 bus cycles behind it, each read one coherent
+// sample: STATUS's bits as the lane held them on one edge, the edge of the words of the same
+// snapshot, so that bits that belong together read together (a calibration's done with its
+// time-out flags, busy with done for the calibration and for the scan, the scan's point ready
+// with its point); no bit reaches a read alone. While the lane's clock is stopped or its logic
+// is in reset, every status field reads its last value taken while the lane ran (the last
+// snapshot), not its reset value, and LANE says why (LANE[1] through a 2-flop synchroniser of
+// its own); after a reset of the bus, the words and bits read 0 until the running lane sends
+// them (its first snapshot). Controls written reach the lane after the latency stated in
+// rx_bus_cdc (a setting within 8 lane + 5 bus cycles, a pulse within 12 + 9, after every
+// setting written before it); written while the lane is stopped or in reset, they wait and
+// arrive when it runs, and the lane keeps the settings through its own reset.
 // A read of SCAN_COUNT releases the scan only while STATUS[11] reads 1 (the point it reads is
 // the ready one): a point is never released unread or twice.
 //

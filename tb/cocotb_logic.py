@@ -64,6 +64,13 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               holds the 31st zero and unlocked in the third (that word's stages 1 to 3), read
               mid-cycle from the checker's own input word and flag; then the far end all zeros:
               the CDR's lock flag down from the second window judgement on (dead_cdr)
+  status_coherent STATUS read at every bus cycle, the first flops of rx_bus_cdc's
+              synchronisers resolving a cycle late at random (tb/harness.py Metastability, a
+              fixed seed): over calibrations that time out (E1 beyond its reach), read from the
+              write of each start until well after its end, done never without E1's time-out
+              flag, busy and done never both high nor, from the first start on, both low; over
+              short scans (tb/inputs.py STATUS_CASE), the same for the scan's busy and done, and
+              each point read ready the grid's next one
 """
 
 from __future__ import annotations
@@ -74,6 +81,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 import cdr_model
 import harness
+import measures
 import zero_run
 from harness import Bus, Flip, Results, Slice, cycles, reset, signed
 from measures import circular_mean, code_distance, scan_edges
@@ -1064,3 +1072,105 @@ async def scan_clamp(dut):
                 break
             await cycles(dut, 1)
     results.done("scan_clamp")
+
+
+# ---- STATUS read at every bus cycle, the crossing's synchronisers resolving late ----
+
+ST_CAL_DONE, ST_CAL_BUSY, ST_TIMEOUTS = 0, 1, 2  # STATUS's calibration bits (rtl/rx_regs.sv)
+
+
+def group_detail(found, label: str, statuses) -> str:
+    """A status group's faults in one run (measures.GroupReads): the first reads of each, by
+    their index from the run's start, and STATUS there; '' for none."""
+    parts = [f"{what} at reads {[(n, f'{statuses[n]:#06x}') for n in where[:2]]}"
+             for what, where in (("busy and done both high", found.both_high),
+                                 ("both low after a start", found.both_low),
+                                 ("done without its flags", found.flags_off)) if where]
+    return f"{label}: {', '.join(parts)}" if parts else ""
+
+
+@cocotb.test()
+async def status_coherent(dut):
+    """STATUS read at every bus cycle while rx_bus_cdc's synchronisers' first flops resolve a
+    cycle late at random (tb/harness.py Metastability; tb/inputs.py STATUS_CASE): calibrations
+    with E1 beyond its trim's reach, each timing out, never read done without E1's time-out flag
+    (nor with another's), their busy and done never both high nor, from the first start on, both
+    low, each seen busy and then done; then scans of two points, the same for the scan's busy
+    and done, each point read ready read at once from SCAN_POINT as its grid point, in order,
+    and each scan ending done. The model must have made some first flop resolve late."""
+    results = Results()
+    case = INPUTS["status_case"]
+    params = INPUTS["params_out_of_reach"]
+    want = 1 << SAMPLERS.index(INPUTS["out_of_reach"])
+    link = round_link(params, INPUTS["prbs7"], seed=32)
+    _, bus = await start(dut, link)
+    model = harness.Metastability(dut, seed=case["seed"] + INPUTS["seed_offset"], chance=case["chance"])
+    model.start()
+    link.idle = True
+    count = LIMITS["timeout_cycles"] + harness.CROSSING_BUS_CYCLES + case["after_bus_cycles"]
+    started, faults, runs, details = False, {"both_high": 0, "both_low": 0, "flags_off": 0}, [], []
+    for run in range(case["cal_runs"]):
+        await bus.write(harness.CTRL, harness.CAL_START)
+        statuses = [value for _, value in await bus.read_every_cycle(count, lambda reads: harness.STATUS)]
+        found = measures.status_group(statuses, ST_CAL_BUSY, ST_CAL_DONE, started, (ST_TIMEOUTS, 31, want))
+        started = started or found.busy_seen
+        for key in faults:
+            faults[key] += len(getattr(found, key))
+        runs.append(found.busy_seen and found.ended and not found.flags_off)
+        details.append(group_detail(found, f"run {run}", statuses))
+    link.idle = False
+    reads = case["cal_runs"] * count
+    faulty = "; ".join(detail for detail in details if detail) or "none"
+    results.check("status_coherent.cal_done_flags", faults["flags_off"] == 0 and all(runs),
+                  f"{faults['flags_off']} of {reads} STATUS reads (one a bus cycle over {case['cal_runs']} "
+                  f"timed-out calibrations) show done without E1's time-out flag alone ({want:05b}); each "
+                  f"calibration seen busy, then done with its flag: {sum(runs)} of {len(runs)}; runs with a "
+                  f"fault: {faulty}")
+    results.check("status_coherent.cal_busy_done", faults["both_high"] == 0 and faults["both_low"] == 0,
+                  f"busy and done both high in {faults['both_high']}, both low after a start in "
+                  f"{faults['both_low']} of {reads} reads")
+    # The scan: two points, each read at once when STATUS shows it ready.
+    (ph, thr0), (_, thr1) = case["scan_points"]
+    await bus.write(harness.SCAN_PH, (ph & 63) | (ph & 63) << 8)
+    await bus.write(harness.SCAN_THR_MIN, thr0 & 255)
+    await bus.write(harness.SCAN_THR_MAX, thr1 & 255)
+    await bus.write(harness.SCAN_STEP, 1 | (thr1 - thr0) << 8)
+    await bus.write(harness.SCAN_DWELL, 1)
+
+    def follow(reads):
+        """STATUS, but SCAN_POINT after a STATUS that shows a point ready, then SCAN_COUNT."""
+        if reads and reads[-1][0] == harness.STATUS and bit(reads[-1][1], harness.ST_POINT):
+            return harness.SCAN_POINT
+        if reads and reads[-1][0] == harness.SCAN_POINT:
+            return harness.SCAN_COUNT
+        return harness.STATUS
+
+    started, scan_faults, scans = False, {"both_high": 0, "both_low": 0}, []
+    faulty, missed, status_reads = [], [], 0
+    for run in range(case["scan_runs"]):
+        await bus.write(harness.CTRL, harness.SCAN_START)
+        read = await bus.read_every_cycle(case["scan_reads"], follow)
+        statuses = [value for addr, value in read if addr == harness.STATUS]
+        points = [(signed(value, 6), signed(value >> 8, 8)) for addr, value in read if addr == harness.SCAN_POINT]
+        status_reads += len(statuses)
+        found = measures.status_group(statuses, harness.ST_SCAN_BUSY, harness.ST_SCAN_DONE, started)
+        started = started or found.busy_seen
+        for key in scan_faults:
+            scan_faults[key] += len(getattr(found, key))
+        scans.append(found.busy_seen and found.ended and points == [tuple(p) for p in case["scan_points"]])
+        if group_detail(found, f"scan {run}", statuses):
+            faulty.append(group_detail(found, f"scan {run}", statuses))
+        if not scans[-1]:
+            missed.append(f"scan {run}: points read {points}, busy seen {found.busy_seen}, ended done {found.ended}")
+    model.stop()
+    results.check("status_coherent.scan_busy_done", scan_faults["both_high"] == 0 and scan_faults["both_low"] == 0,
+                  f"busy and done both high in {scan_faults['both_high']}, both low after a start in "
+                  f"{scan_faults['both_low']} of {status_reads} STATUS reads over {case['scan_runs']} scans; "
+                  f"scans with a fault: {'; '.join(faulty) or 'none'}")
+    results.check("status_coherent.scan_points", all(scans),
+                  f"scans seen busy, their points read ready {case['scan_points']} in order, then done: "
+                  f"{sum(scans)} of {len(scans)}; {'; '.join(missed) or 'none missed'}")
+    results.check("status_coherent.model", model.changed > 0 and sum(model.late.values()) > 0,
+                  f"first-flop bits that took a new value at an edge {model.changed}, of which resolved a cycle "
+                  f"late {model.late} (synchronisers {', '.join(model.names)})")
+    results.done("status_coherent")

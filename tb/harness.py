@@ -19,6 +19,7 @@ import dataclasses
 import json
 import os
 import pickle
+import random
 from pathlib import Path
 
 import cocotb
@@ -51,8 +52,8 @@ BUS_RESET_CYCLES = 4  # bus cycles that Bus holds bus_rst_ni low when it starts
 BUS_SYNC_CYCLES = 3   # bus cycles after bus_rst_ni rises before Bus drives the bus (rx_digital's
                       # bus reset synchroniser releases on the second)
 # The crossing's latency (rtl/rx_bus_cdc.sv, L a lane and B a bus cycle): a pulse written reaches
-# the lane's logic within 12 L + 9 B, a setting within 8 L + 5 B; a word reaches the bus within
-# 4 L + 8 B of its change, a flag within 1 L + 3 B. A check that reads a status register for
+# the lane's logic within 12 L + 9 B, a setting within 8 L + 5 B; a word or a STATUS bit reaches
+# the bus within 4 L + 8 B of its change (one snapshot). A check that reads a status register for
 # the effect of a control it wrote waits CROSSING_BUS_CYCLES bus cycles after the write (and
 # after whatever the lane must do): 12 L + 9 B, 2 L of the lane's own reaction, 4 L + 8 B back,
 # 18 L + 17 B = 35.1 bus cycles at these clocks.
@@ -239,6 +240,112 @@ class Bus:
         await FallingEdge(dut.bus_clk_i)
         dut.bus_re_i.value = 0
         return int(dut.bus_rdata_o.value)
+
+    async def read_every_cycle(self, count: int, next_addr) -> list[tuple[int, int]]:
+        """`count` reads, one at each of `count` consecutive bus edges (bus_re_i held high):
+        next_addr(reads) gives each read's address from the (address, value) pairs read before
+        it, so that a read can follow what the one before it showed. Returns those pairs."""
+        dut = self.dut
+        await self._up.wait()
+        reads: list[tuple[int, int]] = []
+        await FallingEdge(dut.bus_clk_i)
+        addr = next_addr(reads)
+        dut.bus_addr_i.value = addr
+        dut.bus_re_i.value = 1
+        for n in range(count):
+            await FallingEdge(dut.bus_clk_i)  # bus_rdata_o holds the read of the edge before
+            reads.append((addr, int(dut.bus_rdata_o.value)))
+            if n + 1 < count:
+                addr = next_addr(reads)
+                dut.bus_addr_i.value = addr
+        dut.bus_re_i.value = 0
+        return reads
+
+
+class Metastability:
+    """A model of metastability in the first flops of rx_bus_cdc's 2-flop synchronisers (each
+    `*_sync_q`, [0] the flop that may go metastable), which a zero-delay simulation does not
+    show on its own: after each edge of a synchroniser's own clock on which a bit of its first
+    flop took a new value, the model puts the old value back with the chance `chance` (a fixed
+    seed), so that the bit resolves to the old level and takes the new one at the next edge, a
+    cycle late: the third edge of rx_bus_cdc's latency (a bit put back is not put back again at
+    that next edge, so none is later than that). The bits of one vector, and of
+    different synchronisers, resolve independently. A *_sync_q of rx_bus_cdc whose clock is not
+    known here stops the model (ValueError), as does a design with none.
+
+    The first flop's bits are the vector's lower half (`logic [1:0][N-1:0] x_sync_q`: [0] is
+    bits N-1 .. 0). Each is put back 10 ps after the edge, long before the next edge of either
+    clock reads it."""
+
+    # rx_bus_cdc's synchronisers by the clock of their flops (its header): the bus's, the lane's.
+    BUS_SIDE = ("set_ack_sync_q", "flag_sync_q", "snap_ack_sync_q", "lane_in_rst_sync_q")
+    LANE_SIDE = ("set_req_sync_q", "pulse_sync_q", "ack_sync_q", "snap_req_sync_q", "bus_rst_lane_sync_q")
+    SETTLE_PS = 10
+
+    def __init__(self, dut, seed: int, chance: float = 0.5):
+        self.dut = dut
+        self.random = random.Random(seed)
+        self.chance = chance
+        self.changed = 0  # first-flop bits that took a new value at an edge
+        self.late: dict[str, int] = {}  # of those, the bits put back, by synchroniser
+        found = sorted(handle._name for handle in dut.u_cdc if handle._name.endswith("_sync_q"))
+        unknown = [name for name in found if name not in self.BUS_SIDE + self.LANE_SIDE]
+        if unknown or not found:
+            raise ValueError(f"rx_bus_cdc's synchronisers {unknown or 'none'}: no clock known for them here")
+        self.bus = [getattr(dut.u_cdc, name) for name in found if name in self.BUS_SIDE]
+        self.lane = [getattr(dut.u_cdc, name) for name in found if name in self.LANE_SIDE]
+        self.names = found
+        self._tasks = []
+        self._back: dict[str, int] = {}  # a synchroniser's bits put back at the last edge
+
+    def start(self) -> None:
+        self._tasks = [cocotb.start_soon(self._watch(self.dut.bus_clk_i, self.bus)),
+                       cocotb.start_soon(self._watch(self.dut.clk125_o, self.lane))]
+
+    def stop(self) -> None:
+        for task in self._tasks:
+            task.cancel()
+
+    async def _watch(self, clock, handles) -> None:
+        while True:
+            await RisingEdge(clock)
+            before = [handle.value for handle in handles]  # the flops before this edge's update
+            await Timer(self.SETTLE_PS, unit="ps")
+            for handle, old in zip(handles, before):
+                new = handle.value
+                if not (old.is_resolvable and new.is_resolvable):
+                    continue
+                name = handle._name
+                again = self._back.pop(name, 0)
+                moved = first_flop_moved(int(old), int(new), len(new)) & ~again
+                self.changed += bin(moved).count("1")
+                back = late_bits(moved, self.random.random, self.chance)
+                if back:
+                    self.late[name] = self.late.get(name, 0) + bin(back).count("1")
+                    self._back[name] = back
+                    handle.value = (int(new) & ~back) | (int(old) & back)
+
+
+def first_flop_moved(old: int, new: int, width: int) -> int:
+    """The bits of a 2-flop synchroniser's first flop that took a new value at an edge: the
+    vector's lower half (width // 2 bits: `logic [1:0][N-1:0]`, [0] is bits N-1 .. 0) where the
+    values before (old) and after (new) the edge differ. A width that is not even raises."""
+    if width <= 0 or width % 2:
+        raise ValueError(f"a synchroniser of {width} bits is no pair of flops")
+    return (old ^ new) & ((1 << (width // 2)) - 1)
+
+
+def late_bits(moved: int, draw, chance: float) -> int:
+    """Of the bits that moved, those that resolve a cycle late: each where its draw (draw(), a
+    number in [0, 1), one a moved bit from the lowest up) is below `chance`."""
+    if not 0.0 <= chance <= 1.0:
+        raise ValueError(f"a chance of {chance}")
+    back, bit = 0, 0
+    while moved >> bit:
+        if moved >> bit & 1 and draw() < chance:
+            back |= 1 << bit
+        bit += 1
+    return back
 
 
 async def bus_cycles(dut, count: int) -> None:

@@ -50,7 +50,7 @@ LIMITS = {
     "dead_cycles": 2000,     # cycles a dead link is watched for a lock (CDR: lock_cycles; checker: 4 words)
     "swapped_words": 1000,   # 16,000 bits without an error once the polarity bit is set
     "prbs_lock_words": 16,   # the checker locked within, after a restart (the history re-seeded, 5 clean words, its pipeline)
-    "status_cycles": 16,     # cycles a flag has stood when STATUS is read after it (a read's own latency)
+    "status_cycles": 16,     # cycles a flag has stood when STATUS is read after it (its snapshot: 12 or fewer)
     # rx_mon_align's verdict after the CDR's lock flag: 110 cycles from its conditions' first
     # (its header: the conditions' register 1, settling 40, 4 windows of 16 words, the pipeline
     # 5), with room for the bus's reads of STATUS.
@@ -74,6 +74,16 @@ LIMITS = {
     "cdr_pipeline_cycles": 8,
     "idle_after_cycles": 64,
 }
+# STATUS read at every bus cycle (tb/cocotb_logic.py status_coherent), with the first flops of
+# rx_bus_cdc's synchronisers resolving a cycle late at random (tb/harness.py Metastability:
+# each bit that takes a new value at an edge, with the chance below, the model's seed plus the
+# round's offset): cal_runs calibrations with E1 beyond its trim's reach (each timing out), read
+# from the write of its start through the time-out's stated cycles, the crossing's 40 bus
+# cycles and after_bus_cycles more; then scan_runs scans of two points (phase 0, threshold
+# offsets 0 and 4, a word's dwell), each read for scan_reads bus cycles from its start (a point
+# ready read at once: SCAN_POINT, then SCAN_COUNT, in the next two cycles).
+STATUS_CASE = {"chance": 0.5, "seed": 7, "cal_runs": 16, "after_bus_cycles": 64, "scan_runs": 4,
+               "scan_reads": 300, "scan_points": [(0, 0), (0, 4)]}
 # The scan's grid: phase offsets -16 .. 14 codes in steps of 2 (the UI about the data code),
 # threshold offsets -52 .. 72 DAC codes in steps of 4 (about -166 to +230 mV about the trimmed
 # zero, 52 with MON's +40 mV: the DAC's reach); the dwell in words (128 monitor bits: every UI
@@ -83,7 +93,7 @@ SCAN_GRID = {"ph_min": -16, "ph_max": 14, "ph_step": 2, "thr_min": -52, "thr_max
 
 
 # ---- the rounds of the logic bench (tb/run_logic.py; make sweep-logic runs rounds 1 .. N) ----
-# Round 0, CI's: the link's fixed seeds 11 .. 31 (tb/cocotb_logic.py, one a link) and cdr_lock's
+# Round 0, CI's: the link's fixed seeds 11 .. 32 (tb/cocotb_logic.py, one a link) and cdr_lock's
 # starting data codes 0, 8, .., 56. Round N: each seed plus SEED_STEP N (no two rounds share a
 # seed while the fixed ones span fewer than SEED_STEP), each starting code plus N (mod 64), so
 # that rounds 0 .. 7 start the CDR from every code once.

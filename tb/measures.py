@@ -6,6 +6,7 @@ D1 take alternate UIs.
 
 from __future__ import annotations
 
+import dataclasses
 import math
 
 import numpy as np
@@ -73,6 +74,51 @@ def scan_edges(counts: dict, earliest: dict, latest: dict, grid: dict) -> dict[s
         detail = f"{compared} edges compared" + (f"; beyond a step: {'; '.join(beyond)}" if beyond else "")
         edges[label] = (worst if compared else None, step, detail if compared else detail + ", no edge found")
     return edges
+
+
+# ---- a status group read at every bus cycle ------------------------------------------------
+
+@dataclasses.dataclass
+class GroupReads:
+    """One group of STATUS's bits judged over consecutive reads (indices into the reads):
+    both_high, reads with busy and done both high; both_low, both low once a busy has been seen
+    (the group started); flags_off, reads with done high and the group's flags not the ones
+    expected; busy_seen, a busy read among these; ended, the last read done and not busy."""
+    reads: int
+    both_high: list[int]
+    both_low: list[int]
+    flags_off: list[int]
+    busy_seen: bool
+    ended: bool
+
+    def coherent(self) -> bool:
+        return not (self.both_high or self.both_low or self.flags_off)
+
+
+def status_group(statuses, busy_bit: int, done_bit: int, started: bool = False,
+                 flags: tuple[int, int, int] | None = None) -> GroupReads:
+    """A busy / done pair of STATUS (bit numbers busy_bit, done_bit) over consecutive reads, as
+    a start and its end show them: never both high, never both low from the first busy on
+    (`started`: a busy seen before these reads), and, where flags = (shift, mask, want) is
+    given, the flags (status >> shift) & mask equal to want at every read that shows done (a
+    calibration's done with its time-out flags). An empty list of reads raises."""
+    if len(statuses) == 0:
+        raise ValueError("no STATUS reads to judge")
+    both_high, both_low, flags_off = [], [], []
+    busy_seen = False
+    for n, status in enumerate(statuses):
+        busy, done = status >> busy_bit & 1, status >> done_bit & 1
+        busy_seen = busy_seen or bool(busy)
+        started = started or bool(busy)
+        if busy and done:
+            both_high.append(n)
+        elif started and not busy and not done:
+            both_low.append(n)
+        if done and flags is not None and (status >> flags[0]) & flags[1] != flags[2]:
+            flags_off.append(n)
+    last = statuses[-1]
+    return GroupReads(len(statuses), both_high, both_low, flags_off, busy_seen,
+                      bool(last >> done_bit & 1) and not last >> busy_bit & 1)
 
 
 # ---- slips of a CDR run -------------------------------------------------------------------

@@ -32,16 +32,16 @@ from prbs import prbs7  # noqa: E402
 
 TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm", "scan", "lane_stopped",
          "lane_reset", "crossing", "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp",
-         "prbs_zero_run", "cdr_idle"]
+         "prbs_zero_run", "cdr_idle", "status_coherent"]
 # The tests in four simulations side by side, each its own build and log in a folder of its own
 # (each test resets the logic and reads nothing that another left). Grouped by their times in
 # one simulation of them all, in order (ce88fe2's RTL, 497 s in all): scan 129 s, cdr_lock 108,
 # cdr_ppm 88, swapped_pair 56, crossing 32, dead_link 23, mon_align 18, prbs 16, the rest 10 or
-# less; about 140 s a group.
+# less; about 140 s a group. status_coherent (about 17 s) joins the shortest group.
 GROUPS = [["scan", "registers", "calibration", "cal_timeout"],
           ["cdr_lock", "mon_reach", "lane_stopped", "lane_reset", "scan_clamp"],
           ["cdr_ppm", "crossing", "mon_align"],
-          ["swapped_pair", "dead_link", "prbs", "prbs_zero_run", "cdr_idle"]]
+          ["swapped_pair", "dead_link", "prbs", "prbs_zero_run", "cdr_idle", "status_coherent"]]
 assert sorted(sum(GROUPS, [])) == sorted(TESTS)
 
 
@@ -75,6 +75,7 @@ def main() -> int:
         "params_mon": inputs.mon_params(params), "mon_reach": inputs.MON_REACH,
         "ppm_case": inputs.PPM_CASE, "ppm_reach": inputs.ppm_reach_window(),
         "seed_offset": round_["seed_offset"], "start_codes": round_["start_codes"],
+        "status_case": inputs.STATUS_CASE,
     }
     folders = [folder / f"group{index + 1}" for index in range(len(GROUPS))]
     for group_folder in folders:  # the RTL's rule checks are read from this run's logs alone

@@ -60,7 +60,6 @@ def test_the_real_netlist_passes_and_names_every_crossing(tmp_path, capsys):
             ("u_cdc.set_ack_sync_q[0]", "u_cdc.set_ack_q (clk250_i)", "u_cdc.set_ack_sync_q[1]"),
             ("u_cdc.pulse_sync_q[0:2]", "u_cdc.pulse_tgl_q[0:2] (bus_clk_i)", "u_cdc.pulse_sync_q[3:5]"),
             ("u_cdc.ack_sync_q[0]", "u_cdc.ack_tgl_q (bus_clk_i)", "u_cdc.ack_sync_q[1]"),
-            ("u_cdc.flag_sync_q[0:14]", "u_cdc.flag_launch_q[0:14] (clk250_i)", "u_cdc.flag_sync_q[15:29]"),
             ("u_cdc.snap_req_sync_q[0]", "u_cdc.snap_req_q (bus_clk_i)", "u_cdc.snap_req_sync_q[1]"),
             ("u_cdc.snap_ack_sync_q[0]", "u_cdc.snap_ack_q (clk250_i)", "u_cdc.snap_ack_sync_q[1]"),
             ("u_cdc.lane_in_rst_sync_q[0]", "u_cdc.lane_run_q (clk250_i)", "u_cdc.lane_in_rst_sync_q[1]")]:
@@ -68,20 +67,22 @@ def test_the_real_netlist_passes_and_names_every_crossing(tmp_path, capsys):
     # The two handshakes' words, each under its synchronised request or acknowledgement.
     assert line(out, "handshake", "u_cdc.set_lane_q[0:106] (clk250_i; clk125_q rising; 107 flops)").endswith(
         "<- u_cdc.set_hold_q[0:106] (bus_clk_i): enable from u_cdc.set_req_sync_q[1]")
-    assert line(out, "handshake", "u_cdc.snap_shadow_q[0:115] (bus_clk_i; bus_clk_i rising; 116 flops)").endswith(
-        "<- u_cdc.snap_q[0:115] (clk250_i): enable from u_cdc.snap_ack_sync_q[1]")
+    # The flags (STATUS) ride the snapshot with the words: no flag has a synchroniser of its own.
+    assert line(out, "handshake", "u_cdc.snap_shadow_q[0:130] (bus_clk_i; bus_clk_i rising; 131 flops)").endswith(
+        "<- u_cdc.snap_q[0:130] (clk250_i): enable from u_cdc.snap_ack_sync_q[1]")
+    assert "flag_sync_q" not in out and "flag_launch_q" not in out
     assert line(out, "reset synchroniser", "u_cdc.bus_rst_lane_sync_q[0] ").endswith(
         "<- bus_rst_sync_q[1] (bus_clk_i): output u_cdc.bus_rst_lane_sync_q[1]")
-    assert "crossings = 248 (handshake 223, reset synchroniser 1, synchroniser 24)" in out
+    assert "crossings = 248 (handshake 238, reset synchroniser 1, synchroniser 9)" in out
 
 
 @pytest.mark.parametrize("patch, violation, count", [
-    ("cdc_sync_inverter.patch", "u_cdc.flag_sync_q[0:14] (bus_clk_i; bus_clk_i rising; 15 flops) <- "
-     "u_cdc.flag_launch_q[0:14] (clk250_i): its output drives a $_NOT_", 15),
-    ("cdc_flag_one_flop.patch", "u_cdc.flag_sync_q[0] (bus_clk_i; bus_clk_i rising; 1 flops) <- "
-     "u_cdc.flag_launch_q[0] (clk250_i): its output drives a ", 1),
-    ("cdc_word_no_handshake.patch", "u_cdc.snap_shadow_q[0:115] (bus_clk_i; bus_clk_i rising; 116 flops) <- "
-     "u_cdc.snap_q[0:115] (clk250_i): its enable reaches no synchroniser's output of its domain", 116),
+    ("cdc_sync_inverter.patch", "u_cdc.pulse_sync_q[0:2] (clk250_i; clk125_q rising; 3 flops) <- "
+     "u_cdc.pulse_tgl_q[0:2] (bus_clk_i): its output drives a $_NOT_", 3),
+    ("cdc_flag_one_flop.patch", "u_cdc.lane_in_rst_sync_q[0] (bus_clk_i; bus_clk_i rising; 1 flops) <- "
+     "u_cdc.lane_run_q (clk250_i): its output drives a ", 1),
+    ("cdc_word_no_handshake.patch", "u_cdc.snap_shadow_q[0:130] (bus_clk_i; bus_clk_i rising; 131 flops) <- "
+     "u_cdc.snap_q[0:130] (clk250_i): its enable reaches no synchroniser's output of its domain", 131),
 ])
 def test_a_planted_crossing_bug_fails(tmp_path, capsys, patch, violation, count):
     code, out, err = run(capsys, "--rtl", patched(tmp_path, patch))

@@ -341,3 +341,54 @@ def test_bench_offsets_move_the_best_code():
     assert best["D0"] == 13 and best["E1"] == 21 and best["MON"] == 52
     assert out.samplers["E1"].threshold[0] == pytest.approx(80e-3 - 16 * 3.2e-3, abs=1e-9)
     assert int(np.argmin(np.abs(out.samplers["E1"].threshold))) == 0
+
+
+# STATUS's bits as status_coherent reads them: the calibration's busy 1 and done 0, its time-out
+# flags 2 .. 6 (E1's, bit 3 of them, is 0x20), the scan's busy 9 and done 10.
+CAL = dict(busy_bit=1, done_bit=0)
+E1_FLAG = (2, 31, 1 << 3)
+
+
+def test_a_status_group_read_as_the_lane_holds_it_is_coherent():
+    """Idle, busy, then done with E1's flag: no fault, busy seen, ended."""
+    found = measures.status_group([0x0000, 0x0002, 0x0002, 0x0021, 0x0021], flags=E1_FLAG, **CAL)
+    assert found.coherent() and found.busy_seen and found.ended and found.reads == 5
+    assert (found.both_high, found.both_low, found.flags_off) == ([], [], [])
+
+
+def test_each_incoherent_read_is_found_where_it_is():
+    """Done without its flag, busy with done, both low after the start: each at its read."""
+    assert measures.status_group([0x0002, 0x0001, 0x0021], flags=E1_FLAG, **CAL).flags_off == [1]
+    assert measures.status_group([0x0002, 0x0021 | 0x0004, 0x0021], flags=E1_FLAG, **CAL).flags_off == [1]
+    high = measures.status_group([0x0002, 0x0023, 0x0021], flags=E1_FLAG, **CAL)
+    assert high.both_high == [1] and high.both_low == [] and not high.coherent()
+    low = measures.status_group([0x0002, 0x0000, 0x0000, 0x0021], flags=E1_FLAG, **CAL)
+    assert low.both_low == [1, 2] and low.both_high == [] and low.ended
+    # Without flags to judge, done alone is no fault.
+    assert measures.status_group([0x0002, 0x0001], **CAL).coherent()
+
+
+def test_both_low_counts_only_from_a_start():
+    """Before any busy both low is the state out of reset; with a start seen before, it is not."""
+    assert measures.status_group([0x0000, 0x0000, 0x0002], **CAL).both_low == []
+    assert measures.status_group([0x0000, 0x0000, 0x0002], started=True, **CAL).both_low == [0, 1]
+    unended = measures.status_group([0x0000, 0x0002], **CAL)
+    assert unended.busy_seen and not unended.ended
+    assert not measures.status_group([0x0001, 0x0001], **CAL).busy_seen
+
+
+def test_the_group_reads_its_own_bits():
+    """The scan's busy 9 and done 10: read with those bits, a busy scan is busy; swapped, the
+    same reads show done and then busy with done."""
+    scan = [0x0000, 0x0200, 0x0400]
+    right = measures.status_group(scan, busy_bit=9, done_bit=10)
+    swapped = measures.status_group(scan, busy_bit=10, done_bit=9)
+    assert right.coherent() and right.ended
+    assert swapped.busy_seen and not swapped.ended and swapped.both_low == []
+    assert measures.status_group([0x0600], busy_bit=9, done_bit=10).both_high == [0]
+    assert measures.status_group([0x0003], busy_bit=9, done_bit=10).coherent()
+
+
+def test_no_status_reads_fail():
+    with pytest.raises(ValueError):
+        measures.status_group([], **CAL)

@@ -327,7 +327,7 @@ hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e
 the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
 on this tree. The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
-its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
+its crossing (rtl/rx_bus_cdc.sv, 522 flops in its synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
 
 ## Where things are
 

@@ -10,7 +10,7 @@
 | rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; refuses a start while the monitor is misaligned |
 | rx_mon_align.sv | the check that the monitor's nibble lines up with D0's (aligned / misaligned flags) |
 | rx_regs.sv | the register block and its bus, on the bus's own clock (the register map is in its header) |
-| rx_bus_cdc.sv | the crossing between the bus's clock and the lane's: settings, pulses, status flags and the status snapshot (its header names every crossing flop and states the latency) |
+| rx_bus_cdc.sv | the crossing between the bus's clock and the lane's: settings, pulses, and the status snapshot, STATUS's flags with the words (its header names every crossing flop and states the latency) |
 | rx_pi_ctl.sv | an interpolator's code decoded into its 18 control bits, from flops (used three times) |
 | rx_digital.sv | the top: ports, the 125 MHz clock (CK250 divided by two), both domains' reset synchronisers, the crossing's structs |
 
@@ -44,16 +44,18 @@ reset cone holds one must be a reset synchroniser's first flop (a constant D, th
 on the same clock and reset). It prints each crossing (destination, its clock, sources, kind)
 and fails on any other, or when it cannot run (Yosys missing or stopping, a file missing, a
 netlist it cannot read, a clock from logic, a latch). On this tree: 248 crossing flops, none
-failing: the 24 first flops of the 2-flop synchronisers of rx_bus_cdc's header (set_req, set_ack,
-the three pulse toggles, the scan ack, the 15 flags, snap_req, snap_ack, lane_in_rst), set_lane_q
-(107 flops) under set_req_sync_q[1], snap_shadow_q (116) under snap_ack_sync_q[1], and
-bus_rst_lane_sync_q, the bus's reset into the lane. Its tests apply three planted bugs to copies
-of the RTL (tests/cases/cdc_*.patch: an inverter between the flags' synchroniser flops, a flag
-read after one flop, the snapshot copied without the acknowledgement), each of which it fails.
-What it does not check: the handshakes' protocol (that the word is still while it is taken:
-rx_bus_cdc's rules, in simulation), whether bits synchronised one by one belong together (it
-takes them as single flags, which rx_bus_cdc's flags and toggles are), the ports' own timing (the SDC's), and the flow's mapped
-netlist (it reads its own synthesis).
+failing: the 9 first flops of the 2-flop synchronisers of rx_bus_cdc's header (set_req, set_ack,
+the three pulse toggles, the scan ack, snap_req, snap_ack, lane_in_rst), set_lane_q (107 flops)
+under set_req_sync_q[1], snap_shadow_q (131: STATUS's 15 flags, the words, the point's valid and
+ack bits) under snap_ack_sync_q[1], and bus_rst_lane_sync_q, the bus's reset into the lane. Its
+tests apply three planted bugs to copies of the RTL (tests/cases/cdc_*.patch: an inverter between
+the pulses' synchroniser flops, LANE[1] read after one flop, the snapshot copied without the
+acknowledgement), each of which it fails. What it does not check: the handshakes' protocol (that
+the word is still while it is taken: rx_bus_cdc's rules, in simulation), whether bits
+synchronised one by one belong together (it takes them as single bits, which rx_bus_cdc's
+toggles and lane_in_rst are; STATUS's flags, which do belong together, cross in the snapshot
+alone), the ports' own timing (the SDC's), and the flow's mapped netlist (it reads its own
+synthesis).
 
 Lint, from the project's root (all three clean on this tree):
 
@@ -87,6 +89,13 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
   first, `prbs_zero_run.30` fails (locked in 65 of 70 cycles around a run of 30); with the
   second, `prbs_zero_run.31` fails (still locked three cycles after the word of the 31st zero)
   and rx_prbs_check's rule 4 prints an error.
+- STATUS across the crossing (the logic bench's case status_coherent): STATUS read at every bus
+  cycle over calibrations that time out and over short scans, with the first flops of
+  rx_bus_cdc's synchronisers resolving a cycle late at random (tb/harness.py Metastability, a
+  fixed seed; a zero-delay simulation shows no skew of its own). It fails on the RTL of a072eac,
+  whose flags crossed on synchronisers of their own (a one-off run on a copy with that rtl/:
+  done read without its time-out flag, busy and done both high and both low, for the
+  calibration and the scan; docs/failures/rtl-status-coherent.md).
 - rx_cdr's lock flag at electrical idle: the logic bench's case cdr_idle (samplers of no offset,
   so that the votes are balanced at idle) fails on rx_cdr without the stray-edge count (a one-off
   run on a copy with the earlier rx_cdr.sv: the flag up through the 575 cycles watched after the
