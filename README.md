@@ -145,8 +145,8 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator, 1.0 ps far end (model_rj); deterministic jitter in all (dj_ps) | model | 1.50 ps rms; 70.0 ps | 1.50 ps rms; 71.3 ps | 1.50 ps rms; 69.7 ps | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.5 ppm | (read beside) |
-| logic bench around the model, failed checks of 154, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 5bb87d1, its tests in four simulations side by side) | logic | 0 | | | 0 |
-| outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
+| logic bench around the model, failed checks of 159, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 87e9acd, its tests in four simulations, three at a time: LOGIC_JOBS=3) | logic | 0 | | | 0 |
+| outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on 87e9acd) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in cd05744's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
@@ -324,8 +324,12 @@ is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edge
 -0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
 (5bb87d1, `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 10.3 minutes, the same figures as a trial of flow/run_flow.py --rtl before it): setup -0.057 ns at ss,
 hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
-the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
-on this tree. The logic's area grew from 37,518 um2
+the same way on the same machine gave +0.155 / +0.067 ns. With STATUS taken whole in the
+crossing's snapshot (87e9acd: the flags' 45 synchroniser and launch flops gone, 30 snapshot
+flops added; `NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.6 minutes, one run) the flow
+meets again: setup +0.285 ns at ss, hold +0.081 ns at ff, each corner alone +0.285 / +0.494 ns
+setup and +0.242 / +0.084 ns hold at ss / ff, 0 router violations, 8,692 cells and 85,393 um2
+after synthesis, 11,273 cells and 95,244 um2 at the end. The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 522 flops in its synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
 

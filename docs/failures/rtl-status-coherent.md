@@ -11,7 +11,7 @@ the first flops of the synchronisers resolving a cycle late at random (tb/harnes
 Metastability, chance 0.5, seed 7; 3273 first-flop bits took a new value at an edge, 58 of the
 flags' among those put back). It failed 3 of its 5 checks:
 - status_coherent.cal_done_flags: 3 of 8064 reads showed done without E1's time-out flag, STATUS
-  0x1003 (busy, done, no flag) at the start of a run and at the end of one;
+  0x1003 (busy, done, no flag) at the start of two runs and at the end of one;
 - status_coherent.cal_busy_done: busy and done both high in 9 reads, both low after a start in 8;
 - status_coherent.scan_busy_done: the scan's busy and done both high in 1 of 1184 reads, both
   low in 3.
@@ -34,10 +34,10 @@ bit that still crosses alone is LANE[1] (lane_run_q into lane_in_rst_sync_q), re
 lane bit. New rules: rx_offset_cal rule 3 (from the first start, busy or done at every cycle,
 the time-out flags still while done holds), rx_digital rule 5 (the bus's STATUS never shows
 either group's busy and done together, and the time-out flags still while done reads high),
-rx_bus_cdc rule 6 (the bus's flags and words change only at a snapshot's copy). The same run
-on the tree as committed: status_coherent's 5 checks pass (3161 first-flop bits, 1635 of them
-put back), and the whole logic bench (`LOGIC_JOBS=3 signoff sim signoff/lane.toml logic`)
-gives failures = 0 of 159 checks.
+rx_bus_cdc rule 6 (the bus's flags and words change only at a snapshot's copy). The whole
+logic bench on 87e9acd (`LOGIC_JOBS=3 signoff sim signoff/lane.toml logic`) gives failures = 0
+of 159 checks, status_coherent's 5 among them (3163 first-flop bits took a new value at an edge,
+1631 of them put back), and no rule error.
 
 The new rules were tried once each on a copy of the committed RTL with a planted fault (not
 kept): the bus's cal_done taken from snap_q instead of the copy fails status_coherent's two
