@@ -181,6 +181,8 @@ module rx_digital (
     logic [5:0]  point_ph;
     logic [7:0]  point_thr;
     logic [15:0] point_count;
+    logic        cal_refused;   // SCAN_STATUS [2]
+    logic [1:0]  scan_cause;    // SCAN_STATUS [1:0]
   } words_t;
 
   settings_t   set_bus, set_lane;
@@ -192,6 +194,8 @@ module rx_digital (
   // The lane's signals, named as before the crossing.
   logic        cal_start, cdr_en, scan_start, prbs_sel, prbs_clear;
   logic        prbs_invert, mon_aligned, mon_misaligned, scan_refused;
+  logic        cal_go, cal_refused;  // the calibration's start as rx_scan passes it on; refused
+  logic [1:0]  scan_cause;
   logic [15:0] cdr_kp, cdr_ki, scan_dwell;
   logic [5:0]  code_init;
   logic signed [5:0] mon_ph_idle, scan_ph_min, scan_ph_max, mon_ph, point_ph;
@@ -232,6 +236,7 @@ module rx_digital (
     .point_ph_i(word_bus.point_ph), .point_thr_i(word_bus.point_thr),
     .point_count_i(word_bus.point_count), .mon_aligned_i(flag_bus.mon_aligned),
     .mon_misaligned_i(flag_bus.mon_misaligned), .scan_refused_i(flag_bus.scan_refused),
+    .cal_refused_i(word_bus.cal_refused), .scan_cause_i(word_bus.scan_cause),
     .lane_alive_i(lane_alive),
     .lane_in_reset_i(lane_in_reset));
 
@@ -292,6 +297,8 @@ module rx_digital (
   assign word_lane.point_ph    = point_ph;
   assign word_lane.point_thr   = point_thr;
   assign word_lane.point_count = point_count;
+  assign word_lane.cal_refused = cal_refused;
+  assign word_lane.scan_cause  = scan_cause;
 
   // ---- the loops ----
   rx_cdr u_cdr (
@@ -300,8 +307,11 @@ module rx_digital (
     .code_o(pid), .edge_code_o(pie), .step_a_o(pid_step_a), .step_b_o(pid_step_b), .sel_o(pid_sel),
     .freq_o(cdr_freq), .locked_o(cdr_locked));
 
+  // The calibration starts on rx_scan's cal_start_o: a calibration start while a scan runs is
+  // refused there (rx_scan's header: the interlock), and a scan start while the calibration
+  // runs or starts.
   rx_offset_cal u_cal (
-    .clk_i(clk125_q), .rst_ni(rst125_n), .start_i(cal_start),
+    .clk_i(clk125_q), .rst_ni(rst125_n), .start_i(cal_go),
     .data_i(data), .edge_i(edges), .mon_i(mon), .valid_i(valid),
     .td0_o(td0), .td1_o(td1), .te0_o(te0), .te1_o(te1), .tm_o(cal_tm),
     .busy_o(cal_busy), .done_o(cal_done), .timeout_o(cal_timeout));
@@ -316,21 +326,23 @@ module rx_digital (
     .thr_min_i(scan_thr_min), .thr_max_i(scan_thr_max), .thr_step_i(scan_thr_step),
     .dwell_i(scan_dwell), .mon_ph_idle_i(mon_ph_idle), .mon_thr_idle_i(mon_thr_idle),
     .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid), .ack_i(scan_ack),
-    .mon_misaligned_i(mon_misaligned),
+    .mon_aligned_i(mon_aligned), .mon_misaligned_i(mon_misaligned),
+    .cal_start_i(cal_start), .cal_busy_i(cal_busy), .cal_start_o(cal_go), .cal_refused_o(cal_refused),
     .mon_ph_o(mon_ph), .tm_o(scan_tm), .busy_o(scan_busy), .done_o(scan_done), .refused_o(scan_refused),
+    .cause_o(scan_cause),
     .point_valid_o(point_valid), .point_ph_o(point_ph), .point_thr_o(point_thr),
     .point_count_o(point_count));
 
   // The monitor's nibble against D0's (rx_mon_align), at phase offset 0 and the trimmed zero.
   rx_mon_align u_align (
-    .clk_i(clk125_q), .rst_ni(rst125_n), .rearm_i(cal_start), .cal_done_i(cal_done),
+    .clk_i(clk125_q), .rst_ni(rst125_n), .rearm_i(cal_go), .cal_done_i(cal_done),
     .cdr_locked_i(cdr_locked), .scan_busy_i(scan_busy), .mon_ph_i(mon_ph), .tm_i(tm_q),
     .mon_zero_i(cal_tm), .data_i(data), .mon_i(mon), .valid_i(valid),
     .aligned_o(mon_aligned), .misaligned_o(mon_misaligned));
 
   // ---- the monitor's codes, registered toward the slice ----
   // While the calibration runs its search drives the monitor's DAC; after it, the scan (the
-  // trimmed zero plus the threshold offset). The monitor's code follows the data code plus the
+  // trimmed zero plus the threshold offset). The two never run together (rx_scan's interlock). The monitor's code follows the data code plus the
   // phase offset (mod 64) one step a cycle, the shortest way round, as the data code moves:
   // one interpolator step at a time (docs/failures/pi-code-glitch.md). At reset both codes are
   // 0, so the monitor's divider starts at the data phase (rx_slice: MQk = D0Qk).

@@ -9,9 +9,9 @@
 // the clock edge), bus_re_i (read: bus_rdata_o holds the register from the next cycle until
 // the next read). Writes to read-only or unused addresses are ignored; unused addresses read 0.
 //
-// Status (0x10 .. 0x19) as the bus reads it: the single bits of STATUS through 2-flop
-// synchronisers, up to 1 lane + 3 bus cycles behind the lane; the words (0x11 .. 0x19) and
-// STATUS[11] from one snapshot of the lane, repeated, up to 4 lane + 8 bus cycles behind it,
+// Status (0x10 .. 0x19, 0x1b) as the bus reads it: the single bits of STATUS through 2-flop
+// synchronisers, up to 1 lane + 3 bus cycles behind the lane; the words (0x11 .. 0x19, 0x1b)
+// and STATUS[11] from one snapshot of the lane, repeated, up to 4 lane + 8 bus cycles behind it,
 // each read one coherent sample. While the lane's clock is stopped or its logic is in reset,
 // every status field reads its last value taken while the lane ran (the words and the point
 // the last snapshot, the bits the last values launched), not its reset value, and LANE says
@@ -43,7 +43,7 @@
 //                       [11] scan point ready [12] word valid [13] mon_aligned (the
 //                       alignment check found the monitor's nibble in line with D0's)
 //                       [14] mon_misaligned (found it off) [15] scan_refused (the last
-//                       scan start was refused: the monitor misaligned)
+//                       scan start was refused; its cause in SCAN_STATUS)
 //  0x11  PRBS_ERRORS    the checker's error count (saturating)
 //  0x12  CODES_D (ro)   [5:0] data code, [13:8] edge code
 //  0x13  CODES_M (ro)   [5:0] monitor code, [14:8] monitor DAC code
@@ -58,6 +58,14 @@
 //                       lane runs); [1] the lane's logic in reset (rx_digital's rst125_n,
 //                       through a 2-flop synchroniser). A lane whose clock is stopped reads
 //                       LANE = 0, one held in reset LANE = 2, a running one LANE = 1
+//  0x1b  SCAN_STATUS (ro) the scan's interlock (rx_scan's header), from the snapshot:
+//                       [1:0] why the last scan start was refused: 0 none (the last start
+//                       was taken, or none came since the lane's reset), 1 a calibration
+//                       running or starting, 2 no alignment verdict yet (rx_mon_align, after
+//                       reset or a calibration start), 3 the monitor misaligned; cleared by
+//                       the next start taken, as STATUS[15]
+//                       [2] cal_refused: the last calibration start (CTRL[0]) was refused, a
+//                       scan running; cleared by the next calibration start taken
 module rx_regs (
   input  logic        clk_i,  // the bus's clock, 125 MHz (bus_clk_i)
   input  logic        rst_ni, // the bus's reset, released on clk_i
@@ -114,6 +122,8 @@ module rx_regs (
   input  logic        mon_aligned_i,
   input  logic        mon_misaligned_i,
   input  logic        scan_refused_i,
+  input  logic        cal_refused_i,  // SCAN_STATUS [2]
+  input  logic [1:0]  scan_cause_i,   // SCAN_STATUS [1:0]
   input  logic        lane_alive_i,   // LANE [0]
   input  logic        lane_in_reset_i // LANE [1]
 );
@@ -124,7 +134,8 @@ module rx_regs (
                          AddrScanDwell = 6'h0a, AddrStatus = 6'h10, AddrPrbsErrors = 6'h11,
                          AddrCodesD = 6'h12, AddrCodesM = 6'h13, AddrTrimD = 6'h14,
                          AddrTrimE = 6'h15, AddrMonZero = 6'h16, AddrCdrFreq = 6'h17,
-                         AddrScanPoint = 6'h18, AddrScanCount = 6'h19, AddrLane = 6'h1a;
+                         AddrScanPoint = 6'h18, AddrScanCount = 6'h19, AddrLane = 6'h1a,
+                         AddrScanStatus = 6'h1b;
   localparam logic [15:0] KpReset = 16'd16384;
   localparam logic [15:0] KiReset = 16'd64;
   localparam logic [5:0]  PhMinReset = 6'h30;  // -16
@@ -223,6 +234,7 @@ module rx_regs (
       AddrScanPoint:  rdata_d = {point_thr_i, 2'd0, point_ph_i};
       AddrScanCount:  rdata_d = point_count_i;
       AddrLane:       rdata_d = {14'd0, lane_in_reset_i, lane_alive_i};
+      AddrScanStatus: rdata_d = {13'd0, cal_refused_i, scan_cause_i};
       default:        rdata_d = '0;
     endcase
   end

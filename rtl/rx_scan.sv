@@ -12,9 +12,36 @@
 // ack_i (rx_regs reads the count): the scan then goes on, so no point is lost. point_thr_o is
 // the threshold offset that the point really used: the DAC code it was counted at (clamped to
 // 0..127) minus the trimmed zero, which differs from the grid's where the DAC clamps.
-// A start while mon_misaligned_i is high (rx_mon_align: the monitor's nibble found out of line
-// with D0's, so every point would be compared with the wrong UI) is refused: the scan stays
-// idle and refused_o is set, until the next start that is taken.
+// The grid is latched at the start: ph_max_i, ph_step_i, thr_min_i, thr_max_i, thr_step_i and
+// dwell_i are taken into the scan's own registers (grid_*_q) by the start that is taken, and
+// ph_min_i is the first point's phase; the scan reads nothing else of its grid, so a setting
+// written during a scan changes nothing of that scan and applies from the next start.
+// (mon_ph_idle_i and mon_thr_idle_i are not the grid's: they stay live, for the idle monitor.)
+//
+// The interlock with the calibration and the alignment check. The monitor's DAC has one owner
+// at a time: the calibration's search while it runs, else the scan (rx_digital's mux), and the
+// calibration replaces the trimmed zero that every point's threshold stands on. So:
+//   - a scan start (start_i, while Idle) is taken only when the alignment check has given its
+//     verdict aligned (mon_aligned_i) and no calibration runs or starts (cal_busy_i, or
+//     cal_start_i in the same cycle: the calibration goes first). Else it is refused: the scan
+//     stays idle, refused_o is set and cause_o says why (CauseCal a calibration running or
+//     starting, CauseMisaligned the monitor found off D0's nibble, every point would be
+//     compared with the wrong UI; CauseNoVerdict no verdict yet: after reset or a calibration
+//     start, before the check's first windows, or with its conditions unmet, as with the CDR
+//     not locked; the first that holds, in that order). A refused start clears done_o and any
+//     point ready (none can be: the scan leaves Report only once its point is read), so no
+//     earlier scan's end is read as this start's. refused_o and cause_o stand until the next
+//     start that is taken, which clears them. A start while the scan runs (not Idle) is
+//     ignored: the running scan goes on, and busy_o says so.
+//   - a calibration start (cal_start_i) while the scan runs (busy_o, Return included) is
+//     refused: not passed on to the calibration (cal_start_o, which rx_digital gives to
+//     rx_offset_cal and, as its re-arm, to rx_mon_align), and cal_refused_o is set; it stands
+//     until the next calibration start that is passed on, which clears it. The calibration is
+//     refused rather than the scan aborted: the scan's points then all stand for the threshold
+//     and phase they report, none half-counted, and a user who wants the calibration sees its
+//     command refused (cal_refused_o) and the scan's busy flag, and writes it again once the
+//     scan has ended; an abort would throw away a scan that may have run for seconds for a
+//     command the user can repeat in microseconds.
 //
 // Pipeline (for timing at 125 MHz; each stage a register):
 //   the count: a word's mismatches against its reference bits (mism_q), their popcount
@@ -80,12 +107,18 @@ module rx_scan (
   input  logic [7:0]        mon_i,
   input  logic              valid_i,
   input  logic              ack_i,          // a pulse: the point's count was read
+  input  logic              mon_aligned_i,  // rx_mon_align: the monitor's nibble is in line with D0's
   input  logic              mon_misaligned_i, // rx_mon_align: the monitor's nibble is off D0's
+  input  logic              cal_start_i,    // a pulse: the calibration's start as written
+  input  logic              cal_busy_i,     // rx_offset_cal runs
+  output logic              cal_start_o,    // the calibration's start, passed on (a pulse)
+  output logic              cal_refused_o,  // the last calibration start was refused (a scan ran)
   output logic signed [5:0] mon_ph_o,       // the monitor code = data code + mon_ph_o (mod 64)
   output logic [6:0]        tm_o,           // the monitor's DAC code
   output logic              busy_o,
   output logic              done_o,         // the last scan has ended
-  output logic              refused_o,      // the last start was refused (monitor misaligned)
+  output logic              refused_o,      // the last start was refused (cause_o says why)
+  output logic [1:0]        cause_o,        // the refusal's cause (Cause*), 0 with none
   output logic              point_valid_o,
   output logic signed [5:0] point_ph_o,
   output logic signed [7:0] point_thr_o,    // the DAC code the point used minus the zero
@@ -95,6 +128,9 @@ module rx_scan (
   localparam int unsigned SettleCycles = 8;
   localparam int signed   UiHalfCodes = 16;
   localparam int unsigned LowBits = 6;  // the count's low part
+  // cause_o: why the last start was refused
+  localparam logic [1:0] CauseNone = 2'd0, CauseCal = 2'd1, CauseNoVerdict = 2'd2,
+                         CauseMisaligned = 2'd3;
 
   typedef enum logic [2:0] {Idle, Walk, Settle, Dwell, Tally, Report, Return} state_e;
 
@@ -115,6 +151,14 @@ module rx_scan (
   logic              dwell_hi_zero_q;         // the high bits are 0 (a cycle ago)
   logic [15:0]       dwell_load;
   logic              valid_q, valid_d, done_q, done_d, refused_q, refused_d;
+  logic [1:0]        cause_q, cause_d, cause_now;  // cause_now: why a start now would be refused
+  logic              cal_refused_q, cal_refused_d;
+  logic              take;                 // a start taken this cycle: the grid is latched
+  // The grid, latched at the start that is taken.
+  logic signed [5:0] grid_ph_max_q;
+  logic signed [7:0] grid_thr_min_q, grid_thr_max_q;
+  logic [3:0]        grid_ph_step_q, grid_thr_step_q;
+  logic [15:0]       grid_dwell_q;
   logic              d_prev_q;             // the previous word's last data bit
   logic              idle;                 // the monitor at its idle phase and threshold
 
@@ -156,8 +200,23 @@ module rx_scan (
   logic signed [6:0] ph_next_q;
   logic signed [8:0] thr_next_q;
   logic              ph_more_q, thr_more_q;
-  assign ph_step  = (ph_step_i == '0) ? 4'd1 : ph_step_i;
-  assign thr_step = (thr_step_i == '0) ? 4'd1 : thr_step_i;
+  assign ph_step  = (grid_ph_step_q == '0) ? 4'd1 : grid_ph_step_q;
+  assign thr_step = (grid_thr_step_q == '0) ? 4'd1 : grid_thr_step_q;
+
+  // ---- the interlock ----
+  always_comb begin
+    if (cal_busy_i || cal_start_i) cause_now = CauseCal;
+    else if (mon_misaligned_i)     cause_now = CauseMisaligned;
+    else if (!mon_aligned_i)       cause_now = CauseNoVerdict;
+    else                           cause_now = CauseNone;
+  end
+  assign take = (state_q == Idle) && start_i && (cause_now == CauseNone);
+  // A calibration start goes on only while the scan is idle.
+  assign cal_start_o = cal_start_i && (state_q == Idle);
+  always_comb begin
+    cal_refused_d = cal_refused_q;
+    if (cal_start_i) cal_refused_d = (state_q != Idle);
+  end
 
   always_comb begin
     state_d   = state_q;
@@ -170,6 +229,7 @@ module rx_scan (
     valid_d   = valid_q;
     done_d    = done_q;
     refused_d = refused_q;
+    cause_d   = cause_q;
     // The monitor's phase walks one code a cycle toward its target.
     if (mon_ph_q == target_q || target_q != target_last_q) mon_ph_d = mon_ph_q;
     else if (walk_up_q)                                    mon_ph_d = mon_ph_q + 6'sd1;
@@ -177,15 +237,19 @@ module rx_scan (
     if (ack_i) valid_d = 1'b0;
     case (state_q)
       Idle: begin
-        if (start_i && mon_misaligned_i) begin
-          refused_d = 1'b1;  // the monitor would compare its bits with the wrong UI
-        end else if (start_i) begin
+        if (take) begin
           state_d   = Walk;
           ph_d      = ph_min_i;
           thr_d     = thr_min_i;
           done_d    = 1'b0;
           valid_d   = 1'b0;
           refused_d = 1'b0;
+          cause_d   = CauseNone;
+        end else if (start_i) begin  // refused: no earlier scan's end or point stands
+          refused_d = 1'b1;
+          cause_d   = cause_now;
+          done_d    = 1'b0;
+          valid_d   = 1'b0;
         end
       end
       Walk: begin
@@ -224,7 +288,7 @@ module rx_scan (
             thr_d   = 8'(thr_next_q);
             state_d = Settle;
           end else if (ph_more_q) begin
-            thr_d   = thr_min_i;
+            thr_d   = grid_thr_min_q;
             ph_d    = 6'(ph_next_q);
             state_d = Walk;
           end else begin
@@ -243,7 +307,7 @@ module rx_scan (
   end
 
   assign count_clear = (state_q == Settle);
-  assign dwell_load  = (dwell_i == '0) ? 16'd1 : dwell_i;
+  assign dwell_load  = (grid_dwell_q == '0) ? 16'd1 : grid_dwell_q;
 
   // ---- the DAC code's pipeline ----
   logic signed [7:0] thr_a_q;    // the offset in use
@@ -282,6 +346,14 @@ module rx_scan (
       valid_q     <= 1'b0;
       done_q      <= 1'b0;
       refused_q   <= 1'b0;
+      cause_q     <= CauseNone;
+      cal_refused_q <= 1'b0;
+      grid_ph_max_q   <= '0;
+      grid_thr_min_q  <= '0;
+      grid_thr_max_q  <= '0;
+      grid_ph_step_q  <= '0;
+      grid_thr_step_q <= '0;
+      grid_dwell_q    <= '0;
       d_prev_q    <= 1'b0;
       mism_q      <= '0;
       add1_q      <= 1'b0;
@@ -325,6 +397,16 @@ module rx_scan (
       valid_q   <= valid_d;
       done_q    <= done_d;
       refused_q <= refused_d;
+      cause_q   <= cause_d;
+      cal_refused_q <= cal_refused_d;
+      if (take) begin
+        grid_ph_max_q   <= ph_max_i;
+        grid_thr_min_q  <= thr_min_i;
+        grid_thr_max_q  <= thr_max_i;
+        grid_ph_step_q  <= ph_step_i;
+        grid_thr_step_q <= thr_step_i;
+        grid_dwell_q    <= dwell_i;
+      end
       if (valid_i) d_prev_q <= data_i[15];
       // the count
       mism_q   <= mon_i ^ refs;
@@ -350,8 +432,8 @@ module rx_scan (
       // the grid's next point
       ph_next_q  <= 7'(ph_q) + 7'(ph_step);
       thr_next_q <= 9'(thr_q) + 9'(thr_step);
-      ph_more_q  <= (ph_next_q <= 7'(ph_max_i));
-      thr_more_q <= (thr_next_q <= 9'(thr_max_i));
+      ph_more_q  <= (ph_next_q <= 7'(grid_ph_max_q));
+      thr_more_q <= (thr_next_q <= 9'(grid_thr_max_q));
       // the DAC code
       thr_a_q    <= idle ? mon_thr_idle_i : thr_q;
       thr_b_q    <= thr_a_q;
@@ -373,6 +455,8 @@ module rx_scan (
   assign busy_o        = (state_q != Idle);
   assign done_o        = done_q;
   assign refused_o     = refused_q;
+  assign cause_o       = cause_q;
+  assign cal_refused_o = cal_refused_q;
   assign point_valid_o = valid_q;
   assign point_ph_o    = ph_q;
   assign point_thr_o   = point_thr_q;
@@ -385,33 +469,43 @@ module rx_scan (
   // Rule #3: a point's result is not overwritten before it is read.
   // Rule #4: a reported point's count is the sum of its words' mismatches (summed here in each
   //          word's own cycle, saturated at 65535), and its threshold offset is the DAC code
-  //          that its words were counted at minus the trimmed zero, where the zero and the
-  //          scan's settings stood still over the point (a calibration started during a scan
-  //          moves the zero and drives the monitor's DAC itself meanwhile, and a reset of the
-  //          bus's domain returns the settings to their reset values: such a point's count
-  //          stands for no threshold; rule 9 likewise).
-  // Rule #5: a start while the monitor is misaligned is refused: the scan stays idle and says so.
+  //          that its words were counted at minus the trimmed zero (rule 10 holds the zero
+  //          still over a scan; the grid is the scan's own, rule 11).
+  // Rule #5: a start while idle is taken exactly when the alignment check says aligned and no
+  //          calibration runs or starts; a refused one leaves the scan idle with refused_o set,
+  //          cause_o the first cause that held (a calibration, misaligned, no verdict), done_o
+  //          and the point ready cleared; a start taken clears refused_o and cause_o.
   // Rule #6: at a carry of the count's low part, high_inc_q is the high part + 1.
-  // Rule #7: the next point registered ahead is the one the grid gives at a report.
+  // Rule #7: the next point registered ahead is the one the grid gives at a report (the grid
+  //          as it stood at the scan's start).
   // Rule #8: the DAC code is the trimmed zero of two cycles before plus the offset in use three
   //          cycles before, clamped to 0..127 (computed here in one step): the offset is
   //          registered a stage ahead of the zero (thr_a_q), so a change of the zero reaches
   //          the code a cycle sooner than a change of the offset.
-  // Rule #9: a point counts as many words as its dwell (0 taken as 1), counted here.
-  logic              chk_q, start_last_q, misaligned_last_q;
+  // Rule #9: a point counts as many words as the dwell at the scan's start (0 taken as 1).
+  // Rule #10: while the scan runs, no calibration runs and the trimmed zero is the one of the
+  //          scan's start.
+  // Rule #11: a calibration start while the scan runs is not passed on and sets cal_refused_o;
+  //          one while it is idle is passed on and clears it.
+  logic              chk_q, start_last_q, cal_start_last_q;
+  logic              cause_cal_q, cause_mis_q, cause_none_q;  // a cycle before: each cause held
   state_e            state_last_q;
   logic signed [5:0] mon_ph_last_q;
   int unsigned       sum_q, words_q;
   logic [6:0]        tm_dwell_q;
   int                tm_want, tm_want1_q, tm_want2_q, thr_want, ph_want;
   logic signed [7:0] offset_d1_q;  // the offset in use a cycle before
-  logic [72:0]       inputs_last_q;
-  logic              inputs_moved_q; // the zero or a setting moved since the point's settling began
-  logic [72:0]       inputs_now;
-  assign inputs_now = {mon_zero_i, dwell_i, thr_min_i, thr_max_i, thr_step_i, ph_min_i, ph_max_i, ph_step_i,
-                       mon_thr_idle_i, mon_ph_idle_i};
-  assign thr_want = int'(thr_q) + int'(thr_step);
-  assign ph_want  = int'(ph_q) + int'(ph_step);
+  // the settings and the zero as they stood at the start that was taken
+  logic signed [5:0] at_ph_max_q;
+  logic signed [7:0] at_thr_max_q;
+  logic [3:0]        at_ph_step_q, at_thr_step_q;
+  logic [15:0]       at_dwell_q;
+  logic [6:0]        at_zero_q;
+  logic [1:0]        cause_want;
+  assign thr_want = int'(thr_q) + ((at_thr_step_q == '0) ? 1 : int'(at_thr_step_q));
+  assign ph_want  = int'(ph_q) + ((at_ph_step_q == '0) ? 1 : int'(at_ph_step_q));
+  assign cause_want = cause_cal_q ? CauseCal : cause_mis_q ? CauseMisaligned :
+                      cause_none_q ? CauseNone : CauseNoVerdict;
   logic signed [7:0] offset_now;
   assign offset_now = idle ? mon_thr_idle_i : thr_q;
   always_comb begin
@@ -424,7 +518,10 @@ module rx_scan (
       chk_q             <= 1'b0;
       mon_ph_last_q     <= '0;
       start_last_q      <= 1'b0;
-      misaligned_last_q <= 1'b0;
+      cal_start_last_q  <= 1'b0;
+      cause_cal_q       <= 1'b0;
+      cause_mis_q       <= 1'b0;
+      cause_none_q      <= 1'b0;
       state_last_q      <= Idle;
       sum_q             <= 0;
       words_q           <= 0;
@@ -432,18 +529,30 @@ module rx_scan (
       tm_want1_q        <= 64;
       tm_want2_q        <= 64;
       offset_d1_q       <= '0;
-      inputs_last_q     <= '0;
-      inputs_moved_q    <= 1'b0;
+      at_ph_max_q       <= '0;
+      at_thr_max_q      <= '0;
+      at_ph_step_q      <= '0;
+      at_thr_step_q     <= '0;
+      at_dwell_q        <= '0;
+      at_zero_q         <= '0;
     end else begin
       chk_q             <= 1'b1;
       mon_ph_last_q     <= mon_ph_q;
       start_last_q      <= start_i;
-      misaligned_last_q <= mon_misaligned_i;
+      cal_start_last_q  <= cal_start_i;
+      cause_cal_q       <= cal_busy_i || cal_start_i;
+      cause_mis_q       <= mon_misaligned_i;
+      cause_none_q      <= mon_aligned_i && !mon_misaligned_i && !cal_busy_i && !cal_start_i;
       state_last_q      <= state_q;
       offset_d1_q       <= offset_now;
-      inputs_last_q     <= inputs_now;
-      if (state_q == Settle && state_last_q != Settle) inputs_moved_q <= 1'b0;
-      else if (inputs_now != inputs_last_q)            inputs_moved_q <= 1'b1;
+      if (state_q == Idle && start_i) begin  // every start in Idle: rule 5 judges which was taken
+        at_ph_max_q   <= ph_max_i;
+        at_thr_max_q  <= thr_max_i;
+        at_ph_step_q  <= ph_step_i;
+        at_thr_step_q <= thr_step_i;
+        at_dwell_q    <= dwell_i;
+        at_zero_q     <= mon_zero_i;
+      end
       tm_want1_q        <= tm_want;
       tm_want2_q        <= tm_want1_q;
       if (state_q == Settle) begin
@@ -467,19 +576,28 @@ module rx_scan (
       if (state_q == Report && valid_q) begin
         Rule4_count: assert (32'(point_count_o) == ((sum_q > 32'hffff) ? 32'hffff : sum_q))
           else $error("rx_scan rule 4: count %0d, the words' sum %0d", point_count_o, sum_q);
-        Rule9_words: assert (inputs_moved_q || words_q == ((dwell_i == '0) ? 1 : 32'(dwell_i)))
-          else $error("rx_scan rule 9: %0d words counted, dwell %0d", words_q, dwell_i);
-        Rule4_threshold: assert (inputs_moved_q || point_thr_q == 8'(tm_dwell_q) - 8'(mon_zero_i))
+        Rule9_words: assert (words_q == ((at_dwell_q == '0) ? 1 : 32'(at_dwell_q)))
+          else $error("rx_scan rule 9: %0d words counted, dwell %0d at the start", words_q, at_dwell_q);
+        Rule4_threshold: assert (point_thr_q == 8'(tm_dwell_q) - 8'(mon_zero_i))
           else $error("rx_scan rule 4: threshold offset %0d at DAC code %0d, zero %0d", point_thr_q,
                       tm_dwell_q, mon_zero_i);
       end
-      if (start_last_q && misaligned_last_q && state_last_q == Idle) begin
-        Rule5_refused: assert (state_q == Idle && refused_q) else $error("rx_scan rule 5");
+      if (start_last_q && state_last_q == Idle) begin
+        if (cause_want == CauseNone) begin
+          Rule5_taken: assert (state_q == Walk && !refused_q && cause_q == CauseNone)
+            else $error("rx_scan rule 5: a start not taken (state %0d, refused %0b, cause %0d)", state_q,
+                        refused_q, cause_q);
+        end else begin
+          Rule5_refused: assert (state_q == Idle && refused_q && cause_q == cause_want && !done_q && !valid_q)
+            else $error("rx_scan rule 5: a start refused for cause %0d: state %0d, refused %0b, cause %0d, done %0b",
+                        cause_want, state_q, refused_q, cause_q, done_q);
+        end
       end
       Rule6_high_inc: assert (!(add_q && low_carry) || high_inc_q == high_q + 10'd1)
         else $error("rx_scan rule 6");
       if (state_q == Report) begin
-        Rule7_next: assert (thr_more_q == (thr_want <= int'(thr_max_i)) && ph_more_q == (ph_want <= int'(ph_max_i)) &&
+        Rule7_next: assert (thr_more_q == (thr_want <= int'(at_thr_max_q)) &&
+                            ph_more_q == (ph_want <= int'(at_ph_max_q)) &&
                             int'(thr_next_q) == thr_want && int'(ph_next_q) == ph_want)
           else $error("rx_scan rule 7: next threshold %0d (%0d), phase %0d (%0d)", thr_next_q, thr_want,
                       ph_next_q, ph_want);
@@ -487,6 +605,16 @@ module rx_scan (
       if (state_q == Dwell || state_q == Tally || state_q == Report) begin
         Rule8_dac: assert (int'(tm_q) == tm_want2_q)
           else $error("rx_scan rule 8: DAC code %0d, zero + offset clamped %0d", tm_q, tm_want2_q);
+      end
+      if (state_q != Idle) begin
+        Rule10_owner: assert (!cal_busy_i && mon_zero_i == at_zero_q)
+          else $error("rx_scan rule 10: calibration busy %0b, zero %0d (%0d at the start)", cal_busy_i,
+                      mon_zero_i, at_zero_q);
+      end
+      if (cal_start_last_q) begin
+        Rule11_cal_refused: assert (cal_refused_q == (state_last_q != Idle))
+          else $error("rx_scan rule 11: a calibration start with the scan %0s, cal_refused %0b",
+                      (state_last_q != Idle) ? "running" : "idle", cal_refused_q);
       end
     end
   end

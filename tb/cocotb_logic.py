@@ -47,7 +47,8 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               four calibrated in both
   mon_align   the monitor's nibble as the link gives it: flagged aligned within the stated
               cycles of the CDR's lock, and a scan taken; one bit late (the slice's monitor
-              divider a period off): flagged misaligned, and a scan start refused; the far end
+              divider a period off): flagged misaligned, and a scan start refused (SCAN_STATUS's
+              cause misaligned); the far end
               at electrical idle from the CDR's lock on: neither flag, and the CDR's lock flag
               down from the second window judgement after the idle began on (the first window
               wholly idle; tb/inputs.py cdr_window), watched 64 cycles past it (idle_cdr)
@@ -64,6 +65,17 @@ Checks (each named in the results; the limits come from the inputs, stated in tb
               holds the 31st zero and unlocked in the third (that word's stages 1 to 3), read
               mid-cycle from the checker's own input word and flag; then the far end all zeros:
               the CDR's lock flag down from the second window judgement on (dead_cdr)
+  scan_interlock the scan against the calibration and the alignment check (rtl/rx_scan.sv's
+              header), on one link: a start before the alignment verdict refused (SCAN_STATUS's
+              cause: no verdict); a scan whose settings are written over after its first point
+              reports the grid of its start, each point over the start's dwell; a start refused
+              with the monitor slipped a period clears scan_done (cause: misaligned); a
+              calibration start during a scan refused (SCAN_STATUS cal_refused), the calibration
+              never busy, the trims kept and every point counted at the DAC code of the zero
+              plus its threshold; a scan start during a calibration refused (cause:
+              calibration), and that calibration's start, taken, clears cal_refused
+The scans of scan, crossing, scan_clamp and mon_align start after the alignment check's verdict
+aligned (lock_aligned, verdict), which rx_scan needs to take a start.
 """
 
 from __future__ import annotations
@@ -140,6 +152,17 @@ async def lock(dut, bus: Bus, code: int, ctrl_extra: int = 0) -> int:
         if int(dut.u_cdr.locked_o.value):
             return cycle + 1
     return -1
+
+
+async def lock_aligned(dut, bus: Bus, code: int) -> tuple[int, int]:
+    """Close the CDR from the data code (lock), then wait for the alignment check's verdict
+    aligned, without which rx_scan refuses a start: the cycles to the lock flag and from it to
+    the verdict aligned, each -1 where it did not come (a verdict misaligned included)."""
+    taken = await lock(dut, bus, code)
+    after = await verdict(dut) if taken > 0 else -1
+    if after > 0 and not int(dut.u_align.aligned_o.value):
+        after = -1
+    return taken, after
 
 
 async def mean_code(dut, count: int, apart: list | None = None) -> float:
@@ -353,13 +376,9 @@ async def scan(dut):
     link = round_link(PARAMS, INPUTS["prbs7"], seed=17)
     _, bus = await start(dut, link)
     await calibrate(dut, bus, link)
-    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    taken, aligned = await lock_aligned(dut, bus, INPUTS["eye_centre"])
     grid = INPUTS["scan_grid"]
-    await bus.write(harness.SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
-    await bus.write(harness.SCAN_THR_MIN, grid["thr_min"] & 255)
-    await bus.write(harness.SCAN_THR_MAX, grid["thr_max"] & 255)
-    await bus.write(harness.SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
-    await bus.write(harness.SCAN_DWELL, grid["dwell"])
+    await write_grid(bus, grid)
     zero = (await bus.read(harness.MON_ZERO)) & 127
     await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
     counts: dict[tuple[int, int], int] = {}
@@ -376,8 +395,9 @@ async def scan(dut):
         elif (status >> 10) & 1 and len(counts) == points:
             break
     sampler.cancel()
-    results.check("scan.points", taken > 0 and len(counts) == points,
-                  f"{len(counts)} points read of {points} (CDR locked after {taken} cycles)")
+    results.check("scan.points", taken > 0 and aligned > 0 and len(counts) == points,
+                  f"{len(counts)} points read of {points} (CDR locked after {taken} cycles, the monitor found "
+                  f"aligned {aligned} cycles later)")
     if len(counts) != points:
         results.done("scan")
         return
@@ -599,7 +619,7 @@ async def crossing(dut):
     link = round_link(PARAMS, INPUTS["prbs7"], seed=20)
     slice_, bus = await start(dut, link)
     await calibrate(dut, bus, link)
-    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    taken, aligned = await lock_aligned(dut, bus, INPUTS["eye_centre"])  # before MON_THR moves
     await cycles(dut, 64)
     zero = (await bus.read(harness.MON_ZERO)) & 127
     edges = {"n": 0}
@@ -675,8 +695,9 @@ async def crossing(dut):
     watcher.cancel()
     results.check("crossing.pulse_after_settings", starts == list(range(1, 17)),
                   f"rx_scan's dwell at each scan_start: {starts} (written 1 .. 16 just before each)")
-    results.check("crossing.points_once", read_counts == [1] * 16,
-                  f"points read ready in each scan of one point: {read_counts}")
+    results.check("crossing.points_once", aligned > 0 and read_counts == [1] * 16,
+                  f"points read ready in each scan of one point: {read_counts} (the monitor found aligned "
+                  f"{aligned} cycles after the CDR's lock)")
     results.done("crossing")
 
 
@@ -963,6 +984,9 @@ async def mon_align(dut):
             results.check(f"{label}.scan_refused", busy == 0 and refused == 1 and bit(status, harness.ST_POINT) == 0,
                           f"scan busy in {busy} of {LIMITS['refuse_cycles']} cycles after its start, STATUS "
                           f"scan_refused {refused}, point ready {bit(status, harness.ST_POINT)}")
+            cause = await bus.read(harness.SCAN_STATUS) & harness.SCAN_CAUSE_MASK
+            results.check(f"{label}.cause", cause == harness.CAUSE_MISALIGNED,
+                          f"SCAN_STATUS's cause {cause} (misaligned: {harness.CAUSE_MISALIGNED})")
         else:
             point = await read_point(bus, 64)
             results.check(f"{label}.scan_taken", busy > 0 and refused == 0 and point is not None and point[:2] == (0, 0),
@@ -1049,18 +1073,258 @@ async def scan_clamp(dut):
     link = round_link(PARAMS, INPUTS["prbs7"], seed=29)
     _, bus = await start(dut, link)
     await calibrate(dut, bus, link)
-    taken = await lock(dut, bus, INPUTS["eye_centre"])
+    taken, aligned = await lock_aligned(dut, bus, INPUTS["eye_centre"])
     zero = (await bus.read(harness.MON_ZERO)) & 127
     beyond = LIMITS["clamp_codes"]
     for end, asked, clamped in (("top", 127 - zero + beyond, 127 - zero), ("bottom", -zero - beyond, -zero)):
         await one_point(bus, 0, asked)
         await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
         point = await read_point(bus, 64)
-        results.check(f"scan_clamp.{end}", taken > 0 and point is not None and point[:2] == (0, clamped),
+        results.check(f"scan_clamp.{end}", taken > 0 and aligned > 0 and point is not None and point[:2] == (0, clamped),
                       f"a point asked at threshold offset {asked} (trimmed zero {zero}): SCAN_POINT {point}, "
-                      f"expected phase 0 and the clamped offset {clamped}")
+                      f"expected phase 0 and the clamped offset {clamped} (the monitor found aligned {aligned} "
+                      f"cycles after the CDR's lock)")
         for _ in range(64):  # the scan returns to its idle phase
             if not int(dut.u_scan.busy_o.value):
                 break
             await cycles(dut, 1)
     results.done("scan_clamp")
+
+
+# ---- the scan's interlock with the calibration and the alignment check ----
+
+DWELL_STATE = 3  # rx_scan's state_e: Idle, Walk, Settle, Dwell, ..
+
+
+async def watch_interlock(dut, log: list[dict]) -> None:
+    """Each clk125 cycle, read mid-cycle (its falling edge): rx_scan's state, point and grid
+    inputs, the monitor's DAC code on the pins, the calibration's start pulse and busy flag,
+    the alignment check's flags."""
+    while True:
+        await FallingEdge(dut.clk125_o)
+        scan = dut.u_scan
+        log.append({"dwell": int(scan.state_q.value) == DWELL_STATE, "valid": int(scan.valid_i.value),
+                    "point": (signed(int(scan.ph_q.value), 6), signed(int(scan.thr_q.value), 8)),
+                    "dwell_in": int(scan.dwell_i.value), "tm": int(dut.tm_o.value),
+                    "scan_busy": int(scan.busy_o.value), "scan_start": int(dut.scan_start.value),
+                    "cal_start": int(dut.cal_start.value), "cal_busy": int(dut.u_cal.busy_o.value),
+                    "aligned": int(dut.u_align.aligned_o.value), "misaligned": int(dut.u_align.misaligned_o.value)})
+
+
+async def write_grid(bus: Bus, grid: dict) -> None:
+    """The scan's settings registers from a grid (tb/inputs.py's keys)."""
+    await bus.write(harness.SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
+    await bus.write(harness.SCAN_THR_MIN, grid["thr_min"] & 255)
+    await bus.write(harness.SCAN_THR_MAX, grid["thr_max"] & 255)
+    await bus.write(harness.SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
+    await bus.write(harness.SCAN_DWELL, grid["dwell"])
+
+
+def grid_order(grid: dict) -> list[tuple[int, int]]:
+    """The grid's points in the order rx_scan reports them (phase outer, threshold inner)."""
+    return [(ph, thr) for ph in range(grid["ph_min"], grid["ph_max"] + 1, grid["ph_step"])
+            for thr in range(grid["thr_min"], grid["thr_max"] + 1, grid["thr_step"])]
+
+
+async def read_scan(bus: Bus, grid: dict, after_first=None) -> list[tuple[int, int, int]]:
+    """Read a running scan's points as they come, (phase, threshold, count) each, until STATUS
+    reads it done with the grid's count read, polling at most (dwell + 40) times a point;
+    after_first(), where given, is awaited once the first point has been read."""
+    points = len(grid_order(grid))
+    got: list[tuple[int, int, int]] = []
+    for _ in range(points * (grid["dwell"] + 40)):
+        status = await bus.read(harness.STATUS)
+        if bit(status, harness.ST_POINT):
+            point = await bus.read(harness.SCAN_POINT)
+            count = await bus.read(harness.SCAN_COUNT)
+            got.append((signed(point, 6), signed(point >> 8, 8), count))
+            if len(got) == 1 and after_first is not None:
+                await after_first()
+        elif bit(status, harness.ST_SCAN_DONE) and len(got) >= points:
+            break
+    return got
+
+
+def dwell_words(log: list[dict]) -> dict[tuple[int, int], dict]:
+    """Per point of a scan's log: the words counted, the monitor's DAC codes on the pins while
+    they were, and the scan's dwell input seen meanwhile."""
+    found: dict[tuple[int, int], dict] = {}
+    for cycle in log:
+        if cycle["dwell"]:
+            entry = found.setdefault(cycle["point"], {"words": 0, "tm": set(), "dwell_in": set()})
+            entry["words"] += cycle["valid"]
+            entry["tm"].add(cycle["tm"])
+            entry["dwell_in"].add(cycle["dwell_in"])
+    return found
+
+
+async def refused_start(dut, bus: Bus, ctrl: int, log: list[dict]) -> dict:
+    """A scan start written (CTRL = ctrl | SCAN_START), watched for LIMITS['refuse_cycles']
+    cycles after its write, then read after the crossing's latency: the log's cycles at which
+    it reached rx_scan, the cycles the scan was busy, STATUS and SCAN_STATUS."""
+    first = len(log)
+    await bus.write(harness.CTRL, ctrl | harness.SCAN_START)
+    await cycles(dut, LIMITS["refuse_cycles"])
+    await harness.crossed(dut)
+    status = await bus.read(harness.STATUS)
+    scan_status = await bus.read(harness.SCAN_STATUS)
+    watched = log[first:]
+    return {"arrived": [c for c in watched if c["scan_start"]], "busy": sum(c["scan_busy"] for c in watched),
+            "status": status, "scan_status": scan_status}
+
+
+async def reverdict(dut, flag: str) -> int:
+    """Cycles until rx_mon_align's flag (aligned_o or misaligned_o) is up, -1 past the stated
+    cycles."""
+    for cycle in range(LIMITS["reverdict_cycles"]):
+        if int(getattr(dut.u_align, flag).value):
+            return cycle
+        await cycles(dut, 1)
+    return -1
+
+
+@cocotb.test()
+async def scan_interlock(dut):
+    """The scan interlocked with the alignment check and the calibration (rtl/rx_scan.sv's
+    header), on one link, in turn:
+      early         a start right after the CDR's lock, before the alignment check's verdict:
+                    refused, cause no verdict (SCAN_STATUS)
+      settings      once aligned, a scan of tb/inputs.py's interlock grid, its settings written
+                    over after its first point: the points reported are the grid's at its start,
+                    in order, each counted over the start's dwell; the write reached rx_scan
+                    while it ran; the start taken cleared STATUS's refused and the cause
+      done_cleared  the monitor's nibble then slipped a period (the verdict misaligned): a start
+                    refused, cause misaligned, and the last scan's scan_done (and any point
+                    ready) cleared
+      cal_refused   the nibble back in line (aligned), a scan of the grid with a calibration
+                    start written after its first point: the calibration never runs, SCAN_STATUS
+                    cal_refused, the trims and the trimmed zero unchanged, the scan's points all
+                    reported, in order, at the monitor DAC code of the zero plus the point's
+                    threshold throughout their words
+      during_cal    a calibration (the far end idle), a scan start written while it runs:
+                    refused, cause calibration; the calibration start taken cleared cal_refused
+    """
+    results = Results()
+    case = INPUTS["interlock"]
+    grid, moved = case["grid"], case["moved"]
+    link = round_link(PARAMS, INPUTS["prbs7"], seed=32)
+    slice_, bus = await start(dut, link)
+    await calibrate(dut, bus, link)
+    log: list[dict] = []
+    watcher = cocotb.start_soon(watch_interlock(dut, log))
+    taken = await lock(dut, bus, INPUTS["eye_centre"])
+
+    # early: the start before any verdict
+    await one_point(bus, 0, 0)
+    early = await refused_start(dut, bus, harness.CDR_EN, log)
+    undecided = [c for c in early["arrived"] if not c["aligned"] and not c["misaligned"]]
+    cause = early["scan_status"] & harness.SCAN_CAUSE_MASK
+    results.check("scan_interlock.early", taken > 0 and len(early["arrived"]) == 1 and len(undecided) == 1
+                  and early["busy"] == 0 and bit(early["status"], harness.ST_SCAN_REFUSED) == 1
+                  and cause == harness.CAUSE_NO_VERDICT,
+                  f"a start {len(early['arrived'])} time(s) at rx_scan, {len(undecided)} of them with no verdict "
+                  f"(CDR locked after {taken} cycles): busy in {early['busy']} cycles, STATUS scan_refused "
+                  f"{bit(early['status'], harness.ST_SCAN_REFUSED)}, SCAN_STATUS cause {cause} (no verdict: "
+                  f"{harness.CAUSE_NO_VERDICT})")
+    if early["busy"]:  # a start taken: its point read, so that the next cases start from idle
+        await read_point(bus, 64)
+
+    # settings: written over while the scan runs
+    aligned = await verdict(dut)
+    aligned = aligned if aligned > 0 and int(dut.u_align.aligned_o.value) else -1
+    await write_grid(bus, grid)
+    first = len(log)
+    await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+    got = await read_scan(bus, grid, lambda: write_grid(bus, moved))
+    await harness.crossed(dut)
+    status = await bus.read(harness.STATUS)
+    scan_status = await bus.read(harness.SCAN_STATUS)
+    words = dwell_words(log[first:])
+    order = grid_order(grid)
+    reached = [n for n, key in enumerate(order) if moved["dwell"] in words.get(key, {}).get("dwell_in", set())]
+    results.check("scan_interlock.settings", aligned > 0 and [g[:2] for g in got] == order
+                  and all(words.get(key, {}).get("words") == grid["dwell"] for key in order)
+                  and reached and reached[0] < len(order) - 1,
+                  f"verdict aligned {aligned} cycles after the early start's watch; points read {[g[:2] for g in got]}, "
+                  f"the grid's at the start {order}; words a point {[words.get(k, {}).get('words') for k in order]} "
+                  f"(dwell {grid['dwell']} at the start, {moved['dwell']} written after the first point, at rx_scan "
+                  f"from point {reached[0] if reached else None} on)")
+    results.check("scan_interlock.refusal_cleared", bit(status, harness.ST_SCAN_REFUSED) == 0
+                  and scan_status & harness.SCAN_CAUSE_MASK == harness.CAUSE_NONE,
+                  f"after a start taken: STATUS scan_refused {bit(status, harness.ST_SCAN_REFUSED)}, SCAN_STATUS "
+                  f"cause {scan_status & harness.SCAN_CAUSE_MASK}")
+
+    # done_cleared: a refused start after a scan's end
+    done_before = bit(status, harness.ST_SCAN_DONE)
+    slice_.mon_late = True
+    slipped = await reverdict(dut, "misaligned_o")
+    refused = await refused_start(dut, bus, harness.CDR_EN, log)
+    slice_.mon_late = False
+    cause = refused["scan_status"] & harness.SCAN_CAUSE_MASK
+    results.check("scan_interlock.done_cleared", done_before == 1 and slipped >= 0 and refused["busy"] == 0
+                  and bit(refused["status"], harness.ST_SCAN_REFUSED) == 1
+                  and bit(refused["status"], harness.ST_SCAN_DONE) == 0 and bit(refused["status"], harness.ST_POINT) == 0
+                  and cause == harness.CAUSE_MISALIGNED,
+                  f"scan_done {done_before} after the scan; the monitor a period late: misaligned {slipped} cycles "
+                  f"later; a start: busy in {refused['busy']} cycles, STATUS scan_refused "
+                  f"{bit(refused['status'], harness.ST_SCAN_REFUSED)}, scan_done {bit(refused['status'], harness.ST_SCAN_DONE)}, "
+                  f"point ready {bit(refused['status'], harness.ST_POINT)}, SCAN_STATUS cause {cause} (misaligned: "
+                  f"{harness.CAUSE_MISALIGNED})")
+
+    # cal_refused: a calibration start during a scan
+    back = await reverdict(dut, "aligned_o")
+    before = await trims(bus)
+    await write_grid(bus, grid)
+    first = len(log)
+    await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+    got = await read_scan(bus, grid, lambda: bus.write(harness.CTRL, harness.CDR_EN | harness.CAL_START))
+    await harness.crossed(dut)
+    scan_status = await bus.read(harness.SCAN_STATUS)
+    after = await trims(bus)
+    watched = log[first:]
+    at_scan = [c for c in watched if c["cal_start"] and c["scan_busy"]]
+    cal_busy = sum(c["cal_busy"] for c in watched)
+    results.check("scan_interlock.cal_refused", back >= 0 and len(at_scan) == 1 and cal_busy == 0
+                  and scan_status & harness.SCAN_CAL_REFUSED,
+                  f"aligned again {back} cycles after the nibble slipped back; a calibration start at rx_scan "
+                  f"{len(at_scan)} time(s) while it ran: the calibration busy in {cal_busy} cycles, SCAN_STATUS "
+                  f"cal_refused {int(bool(scan_status & harness.SCAN_CAL_REFUSED))}")
+    words = dwell_words(watched)
+    zero = before["tm"]
+    astray = {key: sorted(words.get(key, {}).get("tm", set())) for key in order
+              if words.get(key, {}).get("tm") != {min(max(zero + key[1], 0), 127)}}
+    results.check("scan_interlock.cal_points", [g[:2] for g in got] == order and not astray and after == before,
+                  f"points read {[g[:2] for g in got]} (counts {[g[2] for g in got]}), the grid's {order}; points "
+                  f"whose words were not all counted at the DAC code zero + threshold: {astray or 'none'}; trims "
+                  f"{before} before, {after} after")
+
+    # during_cal: a scan start while the calibration runs
+    link.idle = True
+    first = len(log)
+    await bus.write(harness.CTRL, harness.CAL_START)
+    for _ in range(LIMITS["cal_busy_cycles"]):
+        if int(dut.u_cal.busy_o.value):
+            break
+        await cycles(dut, 1)
+    during = await refused_start(dut, bus, 0, log)
+    for _ in range(LIMITS["cal_cycles"]):
+        if int(dut.u_cal.done_o.value):
+            break
+        await cycles(dut, 1)
+    link.idle = False
+    await harness.crossed(dut)
+    scan_status = await bus.read(harness.SCAN_STATUS)
+    watcher.cancel()
+    in_cal = [c for c in during["arrived"] if c["cal_busy"]]
+    cause = during["scan_status"] & harness.SCAN_CAUSE_MASK
+    results.check("scan_interlock.during_cal", len(during["arrived"]) == 1 and len(in_cal) == 1 and during["busy"] == 0
+                  and bit(during["status"], harness.ST_SCAN_REFUSED) == 1 and cause == harness.CAUSE_CAL,
+                  f"a start {len(during['arrived'])} time(s) at rx_scan, {len(in_cal)} of them with the calibration "
+                  f"busy: the scan busy in {during['busy']} cycles, STATUS scan_refused "
+                  f"{bit(during['status'], harness.ST_SCAN_REFUSED)}, SCAN_STATUS cause {cause} (calibration: "
+                  f"{harness.CAUSE_CAL})")
+    started = any(c["cal_busy"] for c in log[first:])
+    results.check("scan_interlock.cal_refused_cleared", started and not scan_status & harness.SCAN_CAL_REFUSED,
+                  f"a calibration start taken (the calibration busy: {started}): SCAN_STATUS cal_refused "
+                  f"{int(bool(scan_status & harness.SCAN_CAL_REFUSED))} after it")
+    results.done("scan_interlock")

@@ -1,6 +1,7 @@
 """The reset test's cocotb tests: every output of rx_digital is known (no x or z) at every CK250
 period from the moment the reset is asserted, through the reset, and for the stated cycles after
-its release, while the registers start the calibration, the CDR and a scan; then once more
+its release, while the registers start the calibration, the CDR and a scan (which rx_scan
+refuses, the calibration running: the refusal's flags and SCAN_STATUS are read); then once more
 after a second reset in the middle of that activity (reset_known: both domains' resets at the
 start, the lane's alone the second time). domain_resets resets each clock domain alone and both
 together, with reads during each reset, and watches bus_rdata_o on the bus clock's edges too.
@@ -43,13 +44,14 @@ async def watch(dut, names: list[str], periods: int, tally: dict[str, int]) -> i
 
 
 async def exercise(dut, bus: Bus) -> None:
-    """Registers that set the logic going: calibration, then the CDR, the checker and a scan."""
+    """Registers that set the logic going: calibration, then the CDR, the checker and a scan
+    start (refused while the calibration runs, rtl/rx_scan.sv's interlock), and the status read."""
     await bus.write(harness.CTRL, harness.CAL_START)
     await bus.write(harness.SCAN_DWELL, 2)
     await bus.write(harness.CTRL, harness.CDR_EN)
     await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
     for addr in (harness.STATUS, harness.PRBS_ERRORS, harness.CODES_D, harness.CODES_M,
-                 harness.SCAN_POINT, harness.SCAN_COUNT):
+                 harness.SCAN_POINT, harness.SCAN_COUNT, harness.SCAN_STATUS):
         await bus.read(addr)
 
 
@@ -74,7 +76,7 @@ async def watch_bus(dut, periods: int, tally: dict[str, int]) -> None:
             tally[f"{name}@bus"] = tally.get(f"{name}@bus", 0) + count
 
 
-READS = [harness.STATUS, harness.CODES_D, harness.SCAN_COUNT, harness.LANE, harness.CDR_KP]
+READS = [harness.STATUS, harness.CODES_D, harness.SCAN_COUNT, harness.LANE, harness.CDR_KP, harness.SCAN_STATUS]
 
 
 @cocotb.test()

@@ -6,8 +6,10 @@
            over the run and the SJ of `sj_pp` UI pp at `sj_freq` Hz from the run's start
            (model/link.py's j(t)); records each 125 MHz update's data code, frequency word, PRBS error
            count and checker lock
-  scan_eye the same bring-up (the CDR from INPUTS["start_code"], else code 0), the codes read,
-           then rx_scan through the registers over tb/train.py's stages with PRBS7 flowing and
+  scan_eye the same bring-up (the CDR from INPUTS["start_code"], else code 0), the codes read
+           (the alignment check's verdict aligned among them, which rx_scan needs to take a
+           start: 110 cycles after the lock, within the bring-up's 256), then rx_scan through the
+           registers over tb/train.py's stages with PRBS7 flowing and
            the CDR closed: the map and the row at the trimmed zero (map_grids), then the edge
            windows that the map points to (edge_grids); records every point's phase offset,
            threshold offset and mismatch count, each stage's grid, and what stopped it early
@@ -62,7 +64,8 @@ async def read_codes(bus: Bus) -> dict:
     return {"pid": d & 63, "pie": (d >> 8) & 63, "pim": m & 63, "tm": (m >> 8) & 127,
             "td0": td & 31, "td1": (td >> 8) & 31, "te0": te & 31, "te1": (te >> 8) & 31,
             "mon_zero": zero & 127, "locked": bool((status >> 7) & 1),
-            "cal_done": bool(status & 1), "timeouts": (status >> 2) & 31}
+            "cal_done": bool(status & 1), "timeouts": (status >> 2) & 31,
+            "aligned": bool((status >> harness.ST_MON_ALIGNED) & 1)}
 
 
 @cocotb.test()
@@ -135,6 +138,9 @@ async def scan_eye(dut):
     stopped = training.bring_up_differs(codes, INPUTS.get("trained"))
     if found["lock_cycles"] < 0 or not codes["cal_done"]:
         stopped = f"no scan: calibration done {codes['cal_done']}, CDR lock after {found['lock_cycles']} cycles"
+    elif not codes["aligned"]:  # rx_scan refuses a start before the verdict aligned
+        stopped = (f"no scan: the alignment check's verdict not aligned {SETTLE_CYCLES} cycles after the CDR's "
+                   f"lock (STATUS mon_aligned 0)")
     if not stopped:
         dwell = INPUTS["scan_dwell"]
         threshold = params.samplers["MON"].threshold

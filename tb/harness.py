@@ -43,8 +43,11 @@ def pi_code(dut, port: str) -> int:
 CTRL, CDR_KP, CDR_KI, CODE_INIT, MON_PH, MON_THR = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 SCAN_PH, SCAN_THR_MIN, SCAN_THR_MAX, SCAN_STEP, SCAN_DWELL = 0x06, 0x07, 0x08, 0x09, 0x0A
 STATUS, PRBS_ERRORS, CODES_D, CODES_M, TRIM_D, TRIM_E = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15
-MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT, LANE = 0x16, 0x17, 0x18, 0x19, 0x1A
+MON_ZERO, CDR_FREQ, SCAN_POINT, SCAN_COUNT, LANE, SCAN_STATUS = 0x16, 0x17, 0x18, 0x19, 0x1A, 0x1B
 LANE_ALIVE, LANE_IN_RESET = 1, 2  # LANE's bits
+# SCAN_STATUS: [1:0] the last refused scan start's cause, [2] the last calibration start refused
+CAUSE_NONE, CAUSE_CAL, CAUSE_NO_VERDICT, CAUSE_MISALIGNED = 0, 1, 2, 3
+SCAN_CAUSE_MASK, SCAN_CAL_REFUSED = 3, 4
 
 BUS_PERIOD_PS = 7970  # the bus clock's period (see the module's docstring)
 BUS_RESET_CYCLES = 4  # bus cycles that Bus holds bus_rst_ni low when it starts

@@ -73,6 +73,11 @@ LIMITS = {
     "cdr_window": 256,
     "cdr_pipeline_cycles": 8,
     "idle_after_cycles": 64,
+    # rx_mon_align's verdict turned by the monitor's nibble slipping (or slipping back) while
+    # the check runs: the window under way (16 words) and four more (64), the pipeline (5),
+    # with room for the bus's reads.
+    "reverdict_cycles": 320,
+    "cal_busy_cycles": 64,   # a calibration start written: rx_offset_cal busy within (a pulse's 12 L + 9 B)
 }
 # The scan's grid: phase offsets -16 .. 14 codes in steps of 2 (the UI about the data code),
 # threshold offsets -52 .. 72 DAC codes in steps of 4 (about -166 to +230 mV about the trimmed
@@ -80,10 +85,19 @@ LIMITS = {
 # position of PRBS7's 127, at the monitor's even UIs, once).
 SCAN_GRID = {"ph_min": -16, "ph_max": 14, "ph_step": 2, "thr_min": -52, "thr_max": 72, "thr_step": 4,
              "dwell": 16}
+# The interlock's case (tb/cocotb_logic.py scan_interlock): a scan of 9 points about the eye's
+# centre (phase offsets -2, 0, 2 codes, threshold offsets -8, 0, 8 DAC codes, 4 words a point),
+# and the settings written while it runs, each field unlike the grid's; both maxima below every
+# point of the grid, so that a scan that read them live would end at the point under way (and
+# the cases after it start from a scan ended, as with the settings latched).
+INTERLOCK = {"grid": {"ph_min": -2, "ph_max": 2, "ph_step": 2, "thr_min": -8, "thr_max": 8, "thr_step": 8,
+                      "dwell": 4},
+             "moved": {"ph_min": 10, "ph_max": -16, "ph_step": 1, "thr_min": 20, "thr_max": -16, "thr_step": 1,
+                       "dwell": 2}}
 
 
 # ---- the rounds of the logic bench (tb/run_logic.py; make sweep-logic runs rounds 1 .. N) ----
-# Round 0, CI's: the link's fixed seeds 11 .. 31 (tb/cocotb_logic.py, one a link) and cdr_lock's
+# Round 0, CI's: the link's fixed seeds 11 .. 32 (tb/cocotb_logic.py, one a link) and cdr_lock's
 # starting data codes 0, 8, .., 56. Round N: each seed plus SEED_STEP N (no two rounds share a
 # seed while the fixed ones span fewer than SEED_STEP), each starting code plus N (mod 64), so
 # that rounds 0 .. 7 start the CDR from every code once.

@@ -32,7 +32,7 @@ from prbs import prbs7  # noqa: E402
 
 TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm", "scan", "lane_stopped",
          "lane_reset", "crossing", "dead_link", "swapped_pair", "mon_reach", "mon_align", "scan_clamp",
-         "prbs_zero_run", "cdr_idle"]
+         "prbs_zero_run", "cdr_idle", "scan_interlock"]
 # The tests in four simulations side by side, each its own build and log in a folder of its own
 # (each test resets the logic and reads nothing that another left). Grouped by their times in
 # one simulation of them all, in order (ce88fe2's RTL, 497 s in all): scan 129 s, cdr_lock 108,
@@ -41,7 +41,7 @@ TESTS = ["registers", "calibration", "cal_timeout", "cdr_lock", "prbs", "cdr_ppm
 GROUPS = [["scan", "registers", "calibration", "cal_timeout"],
           ["cdr_lock", "mon_reach", "lane_stopped", "lane_reset", "scan_clamp"],
           ["cdr_ppm", "crossing", "mon_align"],
-          ["swapped_pair", "dead_link", "prbs", "prbs_zero_run", "cdr_idle"]]
+          ["swapped_pair", "dead_link", "prbs", "prbs_zero_run", "cdr_idle", "scan_interlock"]]
 assert sorted(sum(GROUPS, [])) == sorted(TESTS)
 
 
@@ -71,7 +71,7 @@ def main() -> int:
         "params": params, "params_out_of_reach": out_of_reach, "out_of_reach": inputs.OUT_OF_REACH[0],
         "params_no_offset": inputs.no_offset_params(),
         "prbs7": bits7, "prbs31": prbs31(302000)[2000:], "eye_centre": centre,
-        "limits": inputs.LIMITS, "scan_grid": inputs.SCAN_GRID,
+        "limits": inputs.LIMITS, "scan_grid": inputs.SCAN_GRID, "interlock": inputs.INTERLOCK,
         "params_mon": inputs.mon_params(params), "mon_reach": inputs.MON_REACH,
         "ppm_case": inputs.PPM_CASE, "ppm_reach": inputs.ppm_reach_window(),
         "seed_offset": round_["seed_offset"], "start_codes": round_["start_codes"],

@@ -1,6 +1,6 @@
 """The reset test (signoff bench `reset`): rx_digital in Icarus, every output checked for x or z
 at every CK250 period through a reset, the stated periods after it (with the calibration, the
-CDR and a scan started from the registers), a second reset in the middle of that and the same
+CDR and a scan start from the registers, the scan refused while the calibration runs), a second reset in the middle of that and the same
 periods after it (cocotb_reset.reset_known); then each clock domain's reset alone and both
 together, with bus reads during each, bus_rdata_o also checked at each bus clock's fall
 (cocotb_reset.domain_resets). Prints `unknown_outputs = N`: output bits found unknown, summed

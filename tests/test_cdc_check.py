@@ -68,11 +68,11 @@ def test_the_real_netlist_passes_and_names_every_crossing(tmp_path, capsys):
     # The two handshakes' words, each under its synchronised request or acknowledgement.
     assert line(out, "handshake", "u_cdc.set_lane_q[0:106] (clk250_i; clk125_q rising; 107 flops)").endswith(
         "<- u_cdc.set_hold_q[0:106] (bus_clk_i): enable from u_cdc.set_req_sync_q[1]")
-    assert line(out, "handshake", "u_cdc.snap_shadow_q[0:115] (bus_clk_i; bus_clk_i rising; 116 flops)").endswith(
-        "<- u_cdc.snap_q[0:115] (clk250_i): enable from u_cdc.snap_ack_sync_q[1]")
+    assert line(out, "handshake", "u_cdc.snap_shadow_q[0:118] (bus_clk_i; bus_clk_i rising; 119 flops)").endswith(
+        "<- u_cdc.snap_q[0:118] (clk250_i): enable from u_cdc.snap_ack_sync_q[1]")
     assert line(out, "reset synchroniser", "u_cdc.bus_rst_lane_sync_q[0] ").endswith(
         "<- bus_rst_sync_q[1] (bus_clk_i): output u_cdc.bus_rst_lane_sync_q[1]")
-    assert "crossings = 248 (handshake 223, reset synchroniser 1, synchroniser 24)" in out
+    assert "crossings = 251 (handshake 226, reset synchroniser 1, synchroniser 24)" in out
 
 
 @pytest.mark.parametrize("patch, violation, count", [
@@ -80,8 +80,8 @@ def test_the_real_netlist_passes_and_names_every_crossing(tmp_path, capsys):
      "u_cdc.flag_launch_q[0:14] (clk250_i): its output drives a $_NOT_", 15),
     ("cdc_flag_one_flop.patch", "u_cdc.flag_sync_q[0] (bus_clk_i; bus_clk_i rising; 1 flops) <- "
      "u_cdc.flag_launch_q[0] (clk250_i): its output drives a ", 1),
-    ("cdc_word_no_handshake.patch", "u_cdc.snap_shadow_q[0:115] (bus_clk_i; bus_clk_i rising; 116 flops) <- "
-     "u_cdc.snap_q[0:115] (clk250_i): its enable reaches no synchroniser's output of its domain", 116),
+    ("cdc_word_no_handshake.patch", "u_cdc.snap_shadow_q[0:118] (bus_clk_i; bus_clk_i rising; 119 flops) <- "
+     "u_cdc.snap_q[0:118] (clk250_i): its enable reaches no synchroniser's output of its domain", 119),
 ])
 def test_a_planted_crossing_bug_fails(tmp_path, capsys, patch, violation, count):
     code, out, err = run(capsys, "--rtl", patched(tmp_path, patch))

@@ -1,5 +1,5 @@
 """The logic bench's rounds (tb/inputs.py logic_round and round_inputs, tb/run_logic.py
-logic_jobs): round 0, CI's bench, keeps the link's fixed seeds 11 .. 31 and cdr_lock's starting
+logic_jobs): round 0, CI's bench, keeps the link's fixed seeds 11 .. 32 and cdr_lock's starting
 codes 0, 8, .., 56; make sweep-logic's rounds move both; a garbled round or job count fails."""
 import pickle
 import re
@@ -59,8 +59,8 @@ def test_every_link_of_a_test_takes_its_seed_through_the_round():
     assert 'Link(PARAMS, INPUTS["prbs7"])\n' in SOURCE
     assert "seed=seed + INPUTS[\"seed_offset\"]" in SOURCE
     assert 'for code in INPUTS["start_codes"]:' in SOURCE
-    # today's seeds: 11 .. 31, 18 and 19 twice (cdr_ppm's two links beside lane_stopped's and lane_reset's)
-    assert fixed_seeds() == sorted(list(range(11, 32)) + [18, 19])
+    # today's seeds: 11 .. 32, 18 and 19 twice (cdr_ppm's two links beside lane_stopped's and lane_reset's)
+    assert fixed_seeds() == sorted(list(range(11, 33)) + [18, 19])
 
 
 def test_round_link_adds_the_offset_and_round_zero_leaves_the_seed(tmp_path, monkeypatch):

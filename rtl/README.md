@@ -7,7 +7,7 @@
 | rx_trim_search.sv | the trim search of one sampler (docs/contracts.md), used five times by rx_offset_cal |
 | rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
 | rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag (never on an all-zero stream), polarity bit |
-| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; refuses a start while the monitor is misaligned |
+| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; its grid (limits, steps, dwell) latched at its start; the monitor's DAC interlocked with the calibration: a scan start refused while a calibration runs or starts, or until the alignment check says aligned (the cause in SCAN_STATUS), a calibration start refused while a scan runs (cal_refused); a refused start clears scan_done |
 | rx_mon_align.sv | the check that the monitor's nibble lines up with D0's (aligned / misaligned flags) |
 | rx_regs.sv | the register block and its bus, on the bus's own clock (the register map is in its header) |
 | rx_bus_cdc.sv | the crossing between the bus's clock and the lane's: settings, pulses, status flags and the status snapshot (its header names every crossing flop and states the latency) |
@@ -43,10 +43,10 @@ and reaches a synchroniser's output of the flop's own domain); every flop whose 
 reset cone holds one must be a reset synchroniser's first flop (a constant D, then a second flop
 on the same clock and reset). It prints each crossing (destination, its clock, sources, kind)
 and fails on any other, or when it cannot run (Yosys missing or stopping, a file missing, a
-netlist it cannot read, a clock from logic, a latch). On this tree: 248 crossing flops, none
+netlist it cannot read, a clock from logic, a latch). On this tree: 251 crossing flops, none
 failing: the 24 first flops of the 2-flop synchronisers of rx_bus_cdc's header (set_req, set_ack,
 the three pulse toggles, the scan ack, the 15 flags, snap_req, snap_ack, lane_in_rst), set_lane_q
-(107 flops) under set_req_sync_q[1], snap_shadow_q (116) under snap_ack_sync_q[1], and
+(107 flops) under set_req_sync_q[1], snap_shadow_q (119) under snap_ack_sync_q[1], and
 bus_rst_lane_sync_q, the bus's reset into the lane. Its tests apply three planted bugs to copies
 of the RTL (tests/cases/cdc_*.patch: an inverter between the flags' synchroniser flops, a flag
 read after one flop, the snapshot copied without the acknowledgement), each of which it fails.
