@@ -145,7 +145,7 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator, 1.0 ps far end (model_rj); deterministic jitter in all (dj_ps) | model | 1.50 ps rms; 70.0 ps | 1.50 ps rms; 71.3 ps | 1.50 ps rms; 69.7 ps | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.5 ppm | (read beside) |
-| logic bench around the model, failed checks of 154, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 5bb87d1, its tests in four simulations side by side) | logic | 0 | | | 0 |
+| logic bench around the model, failed checks of 163, the RTL's own rule errors counted among them (logic_bench; `LOGIC_JOBS=3 signoff sim` of bench logic on 865be75, its tests in four simulations, three at a time, 86.8 s) | logic | 0 | | | 0 |
 | outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on ce88fe2) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in cd05744's run. In an

@@ -92,3 +92,9 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
   run on a copy with the earlier rx_cdr.sv: the flag up through the 575 cycles watched after the
   far end went idle); mon_align's idle case did not show it, its E1 trim one code off its best
   unbalancing the votes at idle (sums 91 and 118 of 220 votes, over the limit of 64).
+- rx_scan's interlock with the calibration and the alignment check: the logic bench's case
+  scan_interlock (a start before the verdict, settings written during a scan, a refused start
+  after a scan's end, a calibration start during a scan, a scan start during a calibration) and
+  mon_align's check of the refusal's cause fail on a072eac's RTL, which had no interlock (a
+  one-off run on a copy of 865be75's tree with a072eac's rtl/: 8 failed checks of 163, cdr_idle's
+  among them, rx_cdr's fix being later; docs/failures/rtl-scan-interlock.md).
