@@ -37,8 +37,9 @@
 // A slip of two or more periods agrees with none of the three and is not flagged.
 //
 // It re-arms, both flags cleared and the runs restarted, at reset and at each calibration
-// start (rearm_i): the divider's alignment is set when RSTB (the logic's reset) rises and moves
-// at no other time, while a calibration replaces the trimmed zero that the check reads at.
+// start that rx_scan passes on (rearm_i; one refused during a scan re-arms nothing): the
+// divider's alignment is set when RSTB (the logic's reset) rises and moves at no other time,
+// while a calibration replaces the trimmed zero that the check reads at.
 // Between verdicts it keeps checking, so a later slip is flagged too; undecided windows leave a
 // verdict standing.
 //
@@ -50,7 +51,7 @@
 module rx_mon_align (
   input  logic              clk_i,        // 125 MHz
   input  logic              rst_ni,
-  input  logic              rearm_i,      // a pulse: clear the flags, start again (cal_start)
+  input  logic              rearm_i,      // a pulse: clear the flags, start again (the calibration's start)
   input  logic              cal_done_i,   // the calibration has ended: a trimmed zero exists
   input  logic              cdr_locked_i,
   input  logic              scan_busy_i,

@@ -26,11 +26,12 @@
 //     cal_start_i in the same cycle: the calibration goes first). Else it is refused: the scan
 //     stays idle, refused_o is set and cause_o says why (CauseCal a calibration running or
 //     starting, CauseMisaligned the monitor found off D0's nibble, every point would be
-//     compared with the wrong UI; CauseNoVerdict no verdict yet: after reset or a calibration
-//     start, before the check's first windows, or with its conditions unmet, as with the CDR
-//     not locked; the first that holds, in that order). A refused start clears done_o and any
-//     point ready (none can be: the scan leaves Report only once its point is read), so no
-//     earlier scan's end is read as this start's. refused_o and cause_o stand until the next
+//     compared with the wrong UI; CauseNoVerdict no verdict yet: the check has decided nothing
+//     since reset or the last calibration start taken, its windows not yet counted or its
+//     conditions unmet, as with the CDR not locked; the first that holds, in that order; a
+//     verdict, once given, stands until the other or a re-arm). A refused start clears done_o
+//     and any point ready (none can be: the scan leaves Report only once its point is read),
+//     so no earlier scan's end is read as this start's. refused_o and cause_o stand until the next
 //     start that is taken, which clears them. A start while the scan runs (not Idle) is
 //     ignored: the running scan goes on, and busy_o says so.
 //   - a calibration start (cal_start_i) while the scan runs (busy_o, Return included) is
