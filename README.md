@@ -324,8 +324,16 @@ is rebuffered and the gearbox's slot paths then miss. On aa45e27 (the stray edge
 -0.132 ns at ff, each corner alone +0.355 / +0.093 ns; on the words with a stray edge counted
 (5bb87d1, `NUM_CORES=4 signoff sim signoff/lane.toml flow`, 10.3 minutes, the same figures as a trial of flow/run_flow.py --rtl before it): setup -0.057 ns at ss,
 hold -0.046 ns at ff, alone +0.287 / +0.063 ns, 0 router violations in both; 26e5aa5's RTL in
-the same way on the same machine gave +0.155 / +0.067 ns. flow_setup and flow_hold are missed
-on this tree. The logic's area grew from 37,518 um2
+the same way on the same machine gave +0.155 / +0.067 ns. With the scan's interlock (865be75,
+`NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.4 minutes): setup -0.153 ns at ss, hold
++0.076 ns at ff, each corner alone +0.178 / +0.084 ns (ss setup +0.178, hold +0.250; ff setup
++0.481, hold +0.084), 0 router violations, 8,835 cells after synthesis; 5d35571's RTL through
+`flow/run_flow.py --rtl` in the same way on the same machine (18.2 minutes) gave -0.057 /
+-0.046 ns, alone +0.287 / +0.063 ns, 8,610 cells. On 865be75 the worst setup path is the
+gearbox's slot_a_q[2] to data_o[4] at ss through two hold buffers (dlygate4sd3_1, 2.5 ns), and
+alone at ss the alignment check's popcount, u_align.trans_1_q[0] to trans_w_q[2], through two,
+its capturing clock behind two rebuffers of clk125's source net. flow_setup is missed on this
+tree and flow_hold met. The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 537 flops), and the pipelines and the alignment check add theirs.
 
