@@ -321,9 +321,13 @@ taken whole in the crossing's snapshot (87e9acd: the flags' 45 synchroniser and 
 gone, 30 snapshot flops added; `NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.6 minutes):
 each corner alone +0.285 / +0.494 ns setup and +0.242 / +0.084 ns hold at ss / ff, 0 router
 violations, 8,692 cells and 85,393 um2 after synthesis, 11,273 cells and 95,244 um2 at the end
-(the session +0.285 ns setup at ss, +0.081 ns hold at ff). The logic's area grew from 37,518 um2
+(the session +0.285 ns setup at ss, +0.081 ns hold at ff). With the scan's interlock (865be75,
+`NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.4 minutes): each corner alone +0.178 / +0.481
+ns setup and +0.250 / +0.084 ns hold at ss / ff, 0 router violations, 8,835 cells after
+synthesis (the session -0.153 ns setup at ss, through two hold buffers the session's repair put
+on the gearbox's slot_a_q[2] to data_o[4]). The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
-its crossing (rtl/rx_bus_cdc.sv, 522 flops in its synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
+its crossing (rtl/rx_bus_cdc.sv, 528 flops in its synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
 
 ## Where things are
 

@@ -7,7 +7,7 @@
 | rx_trim_search.sv | the trim search of one sampler (docs/contracts.md), used five times by rx_offset_cal |
 | rx_offset_cal.sv | offset calibration of D0 D1 E0 E1 MON at electrical idle, done and time-out flags |
 | rx_prbs_check.sv | PRBS7 / PRBS31 checker, self-synchronising, saturating error counter, lock flag (never on an all-zero stream), polarity bit |
-| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; refuses a start while the monitor is misaligned |
+| rx_scan.sv | eye scan: monitor phase and threshold over a grid, mismatches against the data bit of its UI; its grid (limits, steps, dwell) latched at its start; the monitor's DAC interlocked with the calibration: a scan start refused while a calibration runs or starts, or until the alignment check says aligned (the cause in SCAN_STATUS), a calibration start refused while a scan runs (cal_refused); a refused start clears scan_done |
 | rx_mon_align.sv | the check that the monitor's nibble lines up with D0's (aligned / misaligned flags) |
 | rx_regs.sv | the register block and its bus, on the bus's own clock (the register map is in its header) |
 | rx_bus_cdc.sv | the crossing between the bus's clock and the lane's: settings, pulses, and the status snapshot, STATUS's flags with the words (its header names every crossing flop and states the latency) |
@@ -43,10 +43,10 @@ and reaches a synchroniser's output of the flop's own domain); every flop whose 
 reset cone holds one must be a reset synchroniser's first flop (a constant D, then a second flop
 on the same clock and reset). It prints each crossing (destination, its clock, sources, kind)
 and fails on any other, or when it cannot run (Yosys missing or stopping, a file missing, a
-netlist it cannot read, a clock from logic, a latch). On this tree: 248 crossing flops, none
+netlist it cannot read, a clock from logic, a latch). On this tree: 251 crossing flops, none
 failing: the 9 first flops of the 2-flop synchronisers of rx_bus_cdc's header (set_req, set_ack,
 the three pulse toggles, the scan ack, snap_req, snap_ack, lane_in_rst), set_lane_q (107 flops)
-under set_req_sync_q[1], snap_shadow_q (131: STATUS's 15 flags, the words, the point's valid and
+under set_req_sync_q[1], snap_shadow_q (134: STATUS's 15 flags, the words with SCAN_STATUS's 3 bits, the point's valid and
 ack bits) under snap_ack_sync_q[1], and bus_rst_lane_sync_q, the bus's reset into the lane. Its
 tests apply three planted bugs to copies of the RTL (tests/cases/cdc_*.patch: an inverter between
 the pulses' synchroniser flops, LANE[1] read after one flop, the snapshot copied without the
@@ -101,3 +101,9 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
   run on a copy with the earlier rx_cdr.sv: the flag up through the 575 cycles watched after the
   far end went idle); mon_align's idle case did not show it, its E1 trim one code off its best
   unbalancing the votes at idle (sums 91 and 118 of 220 votes, over the limit of 64).
+- rx_scan's interlock with the calibration and the alignment check: the logic bench's case
+  scan_interlock (a start before the verdict, settings written during a scan, a refused start
+  after a scan's end, a calibration start during a scan, a scan start during a calibration) and
+  mon_align's check of the refusal's cause fail on a072eac's RTL, which had no interlock (a
+  one-off run on a copy of 865be75's tree with a072eac's rtl/: 8 failed checks of 163, cdr_idle's
+  among them, rx_cdr's fix being later; docs/failures/rtl-scan-interlock.md).
