@@ -2,8 +2,9 @@
 period from the moment the reset is asserted, through the reset, and for the stated cycles after
 its release, while the registers start the calibration, the CDR and a scan (which rx_scan
 refuses, the calibration running: the refusal's flags and SCAN_STATUS are read); then once more
-after a second reset in the middle of that activity (reset_known: both domains' resets at the
-start, the lane's alone the second time). domain_resets resets each clock domain alone and both
+after a second reset in the middle of that activity, and a third with a scan running (the
+calibration ended, the CDR locked and the alignment check's verdict aligned, a scan started)
+(reset_known: both domains' resets at the start, the lane's alone the second and third time). domain_resets resets each clock domain alone and both
 together, with reads during each reset, and watches bus_rdata_o on the bus clock's edges too.
 It runs first, from the simulator's power-up. Run by tb/run_reset.py, which states the outputs
 (from rtl/rx_digital.sv's port list) and the counts.
@@ -12,7 +13,7 @@ It runs first, from the simulator's power-up. Run by tb/run_reset.py, which stat
 from __future__ import annotations
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import harness
 from harness import Bus, Results, Slice
@@ -53,6 +54,22 @@ async def exercise(dut, bus: Bus) -> None:
     for addr in (harness.STATUS, harness.PRBS_ERRORS, harness.CODES_D, harness.CODES_M,
                  harness.SCAN_POINT, harness.SCAN_COUNT, harness.SCAN_STATUS):
         await bus.read(addr)
+
+
+async def start_scan(dut, bus: Bus, found: dict) -> None:
+    """A scan started once rx_scan can take it: the CDR closed, then, once the calibration has
+    ended and the alignment check says aligned, a scan start; found['cycles'] the clk125
+    cycles from the call to the scan's busy flag."""
+    await bus.write(harness.CTRL, harness.CDR_EN)
+    cycles = 0
+    while int(dut.u_cal.busy_o.value) or not int(dut.u_align.aligned_o.value):
+        await RisingEdge(dut.clk125_o)
+        cycles += 1
+    await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
+    while not int(dut.u_scan.busy_o.value):
+        await RisingEdge(dut.clk125_o)
+        cycles += 1
+    found["cycles"] = cycles
 
 
 async def raw_reads(dut, addrs: list[int], rounds: int) -> None:
@@ -163,6 +180,21 @@ async def reset_known(dut):
     samples += await watch(dut, names, counts["after_periods"], tally)
     exercising.cancel()
     # A second reset in the middle of the activity, then the same again.
+    dut.rst_ni.value = 0
+    samples += await watch(dut, names, counts["reset_periods"], tally)
+    dut.rst_ni.value = 1
+    exercising = cocotb.start_soon(exercise(dut, bus))
+    samples += await watch(dut, names, counts["after_periods"], tally)
+    exercising.cancel()
+    # A third reset with a scan running, then the same again.
+    found = {"cycles": -1}
+    starting = cocotb.start_soon(start_scan(dut, bus, found))
+    samples += await watch(dut, names, counts["scan_periods"], tally)
+    starting.cancel()
+    running = int(dut.u_scan.busy_o.value)
+    results.check("reset.scan_running", found["cycles"] >= 0 and running == 1,
+                  f"a scan started {found['cycles']} cycles into {counts['scan_periods']} CK250 periods (-1: not "
+                  f"started), running at the reset: {running}")
     dut.rst_ni.value = 0
     samples += await watch(dut, names, counts["reset_periods"], tally)
     dut.rst_ni.value = 1

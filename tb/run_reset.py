@@ -1,9 +1,10 @@
 """The reset test (signoff bench `reset`): rx_digital in Icarus, every output checked for x or z
 at every CK250 period through a reset, the stated periods after it (with the calibration, the
-CDR and a scan start from the registers, the scan refused while the calibration runs), a second reset in the middle of that and the same
-periods after it (cocotb_reset.reset_known); then each clock domain's reset alone and both
-together, with bus reads during each, bus_rdata_o also checked at each bus clock's fall
-(cocotb_reset.domain_resets). Prints `unknown_outputs = N`: output bits found unknown, summed
+CDR and a scan start from the registers, the scan refused while the calibration runs), a second
+reset in the middle of that and the same periods after it, a third with a scan running and the
+same after it (cocotb_reset.reset_known, which fails when no scan runs at the third); then each
+clock domain's reset alone and both together, with bus reads during each, bus_rdata_o also
+checked at each bus clock's fall (cocotb_reset.domain_resets). Prints `unknown_outputs = N`: output bits found unknown, summed
 over the samples of both tests. The outputs are rtl/rx_digital.sv's output ports, read from its
 port list.
 
@@ -27,7 +28,11 @@ import sim  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
 COUNTS = {"reset_periods": 16,     # CK250 periods in reset (64 ns), each checked
-          "after_periods": 4000}   # CK250 periods after each release (16 us, 2000 cycles at 125 MHz)
+          "after_periods": 4000,   # CK250 periods after each release (16 us, 2000 cycles at 125 MHz)
+          # CK250 periods from the second release's activity to the third reset (32 us): the
+          # calibration's end, the CDR's lock and the alignment check's verdict, then a scan
+          # started and running (its grid of 3232 points at a dwell of 2 words lasts far longer)
+          "scan_periods": 8000}
 TESTS = ["reset_known", "domain_resets"]
 
 
@@ -65,9 +70,12 @@ def main() -> int:
     print(f"seconds = {time.time() - started:.1f}")
     unknown = sum(recorded.values["unknown"].values()) + sum(recorded.values["unknown_domains"].values())
     print(f"unknown_outputs = {unknown}")
-    broken = [check for check in recorded.checks if check["name"] == "rtl_rules" and not check["passed"]]
+    # The RTL's own rules broken, or no scan running at the third reset (the state the test must
+    # reach to reset it): the test fails whatever the outputs.
+    broken = [check for check in recorded.checks if check["name"] in ("rtl_rules", "reset.scan_running")
+              and not check["passed"]]
     if broken:
-        print(f"reset test failed: {broken[0]['detail']}", file=sys.stderr)
+        print(f"reset test failed: {broken[0]['name']}: {broken[0]['detail']}", file=sys.stderr)
         return 1
     return 0
 
