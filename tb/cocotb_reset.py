@@ -174,18 +174,25 @@ async def reset_known(dut):
     slice_.start()
     await Timer(1, unit="ns")  # the reset is asserted at t = 0; the first check is at CK250's first fall
     tally: dict[str, int] = {}
+
+    async def released() -> int:
+        """The lane's reset released, the activity started and the outputs watched after it."""
+        dut.rst_ni.value = 1
+        exercising = cocotb.start_soon(exercise(dut, bus))
+        taken = await watch(dut, names, counts["after_periods"], tally)
+        exercising.cancel()
+        return taken
+
+    async def reset_again() -> int:
+        """The lane's reset asserted in the middle of the activity, then released as above."""
+        dut.rst_ni.value = 0
+        taken = await watch(dut, names, counts["reset_periods"], tally)
+        return taken + await released()
+
     samples = await watch(dut, names, counts["reset_periods"], tally)
-    dut.rst_ni.value = 1
-    exercising = cocotb.start_soon(exercise(dut, bus))
-    samples += await watch(dut, names, counts["after_periods"], tally)
-    exercising.cancel()
+    samples += await released()
     # A second reset in the middle of the activity, then the same again.
-    dut.rst_ni.value = 0
-    samples += await watch(dut, names, counts["reset_periods"], tally)
-    dut.rst_ni.value = 1
-    exercising = cocotb.start_soon(exercise(dut, bus))
-    samples += await watch(dut, names, counts["after_periods"], tally)
-    exercising.cancel()
+    samples += await reset_again()
     # A third reset with a scan running, then the same again.
     found = {"cycles": -1}
     starting = cocotb.start_soon(start_scan(dut, bus, found))
@@ -195,12 +202,7 @@ async def reset_known(dut):
     results.check("reset.scan_running", found["cycles"] >= 0 and running == 1,
                   f"a scan started {found['cycles']} cycles into {counts['scan_periods']} CK250 periods (-1: not "
                   f"started), running at the reset: {running}")
-    dut.rst_ni.value = 0
-    samples += await watch(dut, names, counts["reset_periods"], tally)
-    dut.rst_ni.value = 1
-    exercising = cocotb.start_soon(exercise(dut, bus))
-    samples += await watch(dut, names, counts["after_periods"], tally)
-    exercising.cancel()
+    samples += await reset_again()
     results.value("unknown", tally)
     results.value("samples", samples)
     results.check("reset.known", not tally, f"{samples} samples of {len(names)} outputs; unknown bits: {tally or 'none'}")
