@@ -74,8 +74,10 @@ Benches (tb/, cocotb 2.1 on Icarus 13, around the bit-level link model/link.py):
   limits in tb/cocotb_logic.py and tb/inputs.py), prints `failures = N`; each error line that the
   RTL's own rules print in the simulator's log is a failed check too (tb/rtl_log.py).
 - `signoff sim signoff/lane.toml reset`: tb/run_reset.py, prints `unknown_outputs = N` (both
-  domains' resets, each alone and together, with reads during them); a broken numbered rule of
-  the RTL in its log fails it (tb/sim.py).
+  domains' resets, each alone and together, with reads during them; the lane's reset in the
+  middle of the calibration and the CDR's start, and again with a scan running); a broken
+  numbered rule of the RTL in its log fails it (tb/sim.py), and so does a scan not running at
+  that reset.
 - The benches drive bus_clk_i free-running at 7.97 ns, asynchronous to CK250 (tb/harness.py's
   Bus), and wait the crossing's stated latency, by count, before a status read that reports a
   control they wrote (harness.CROSSING_BUS_CYCLES).
