@@ -145,8 +145,8 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator, 1.0 ps far end (model_rj); deterministic jitter in all (dj_ps) | model | 1.50 ps rms; 70.0 ps | 1.50 ps rms; 71.3 ps | 1.50 ps rms; 69.7 ps | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.5 ppm | (read beside) |
-| logic bench around the model, failed checks of 159, the RTL's own rule errors counted among them (logic_bench; `signoff sim` of bench logic on 87e9acd, its tests in four simulations, three at a time: LOGIC_JOBS=3) | logic | 0 | | | 0 |
-| outputs unknown after reset, both domains' resets alone and together, Icarus (logic_reset; `signoff sim` of bench reset on 87e9acd) | logic | 0 of 13 | | | 0 |
+| logic bench around the model, failed checks of 169, the RTL's own rule errors counted among them (logic_bench; `LOGIC_JOBS=4 signoff sim` of bench logic on 3092d05, its tests in four simulations side by side, 63.5 s) | logic | 0 | | | 0 |
+| outputs unknown after reset, both domains' resets alone and together, the lane's again mid-activity and with a scan running, Icarus (logic_reset; `signoff sim` of bench reset on efff5ae, 36,144 samples) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in cd05744's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
@@ -310,22 +310,19 @@ corners; beside them the flow's own figures of its two-corner session, where the
 clk125's latency up to its divider the other corner's delays
 (docs/failures/flow-session-generated-clock-corners.md), which judge nothing. The SDC puts
 clk125 on the register found from the port clk125_o back through buffers, whatever the
-synthesised cell's name. On the RTL of 5d35571 with this SDC (rx_cdr's lock flag with its stray-edge count,
-`NUM_CORES=2 signoff sim signoff/lane.toml flow`, 18.6 minutes, detailed route 13.5 of them):
-8,610 cells and 85,216 um2 after synthesis, 11,167 cells and 94,673 um2 at the end (tap cells
-and the flow's buffers included, fill excluded), 0 router violations, setup slack +0.287 ns at
-ss and +0.501 ns at ff, hold slack +0.213 ns at ss and +0.063 ns at ff, each corner alone:
-flow_route, flow_setup and flow_hold are met (the session: -0.057 ns setup at ss, -0.046 ns
-hold at ff; docs/failures/flow-setup-closure.md for the closure's earlier attempts). With STATUS
-taken whole in the crossing's snapshot (87e9acd: the flags' 45 synchroniser and launch flops
-gone, 30 snapshot flops added; `NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.6 minutes):
-each corner alone +0.285 / +0.494 ns setup and +0.242 / +0.084 ns hold at ss / ff, 0 router
-violations, 8,692 cells and 85,393 um2 after synthesis, 11,273 cells and 95,244 um2 at the end
-(the session +0.285 ns setup at ss, +0.081 ns hold at ff). With the scan's interlock (865be75,
-`NUM_CORES=3 signoff sim signoff/lane.toml flow`, 13.4 minutes): each corner alone +0.178 / +0.481
-ns setup and +0.250 / +0.084 ns hold at ss / ff, 0 router violations, 8,835 cells after
-synthesis (the session -0.153 ns setup at ss, through two hold buffers the session's repair put
-on the gearbox's slot_a_q[2] to data_o[4]). The logic's area grew from 37,518 um2
+synthesised cell's name. On the RTL of 3092d05 (rx_cdr's lock flag with its stray-edge count,
+STATUS whole in the crossing's snapshot, the scan's interlock; `NUM_CORES=6 signoff sim
+signoff/lane.toml flow`, 8.0 minutes, detailed route 4.6 of them): 8,773 cells and 86,773 um2
+after synthesis, 11,335 cells and 96,269 um2 at the end (tap cells and the flow's buffers
+included, fill excluded), 0 router violations, each corner alone setup +0.380 ns at ss and +0.528
+ns at ff, hold +0.202 ns at ss and +0.071 ns at ff: flow_route, flow_setup and flow_hold are met
+(the session: -0.333 ns setup at ss, +0.019 ns hold at ff). On the way: 5d35571 (the lock flag
+alone; `NUM_CORES=2`, 18.6 minutes) +0.287 / +0.501 ns setup, +0.213 / +0.063 ns hold alone, the
+session -0.057 / -0.046 ns; 87e9acd (STATUS in the snapshot; `NUM_CORES=3`, 13.6 minutes) +0.285
+/ +0.494 and +0.242 / +0.084 ns; 865be75 (the interlock; `NUM_CORES=3`, 13.4 minutes) +0.178 /
++0.481 and +0.250 / +0.084 ns. The figures move by a tenth of a nanosecond from one run to the
+next with the logic's small changes (docs/failures/flow-setup-closure.md for the closure's
+earlier attempts). The logic's area grew from 37,518 um2
 after synthesis on 0d661c3: the bus's own clock doubles the settings and status words across
 its crossing (rtl/rx_bus_cdc.sv, 528 flops in its synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
 
