@@ -36,7 +36,7 @@ def test_a_logic_round_with_its_failures_and_the_other_sections_kept(tmp_path):
     assert sweep_doc.write("logic", top, doc) == 0
     text = doc.read_text()
     assert text.startswith("# Long sweeps") and "Not run: no time on two cores" in text
-    assert "| 1 | 111 to 129 | 1, 9, 17, 25, 33, 41, 49, 57 | 147 | 2 | 1 |" in text
+    assert "| 1 | 100 | 1, 9, 17, 25, 33, 41, 49, 57 | 147 | 2 | 1 |" in text
     assert "- round 1: FAIL cdr_lock.1.locked: locked after 0 cycles" in text
     assert "Commands that failed: round1." in text and "on commit abc1234 (no tracked file changed)" in text
     assert "`make sweep-logic LOGIC_ROUNDS=1`" in text and "2.1 minutes" in text

@@ -137,10 +137,10 @@ def mismatch_section(root: Path, record: dict) -> list[str]:
 
 def logic_section(root: Path, record: dict) -> list[str]:
     lines = [f"Extent: rounds 1 to {record['rounds']} of the logic bench (LOGIC_ROUND; round 0 is CI's); round N's "
-             f"link seeds are the fixed 11 to 33 plus {inputs.SEED_STEP} N, cdr_lock's starting codes 0, 8, .., 56 plus N "
-             "(tb/inputs.py; the codes below are those the bench's checks name). "
+             f"link seeds are the fixed ones of tb/cocotb_logic.py at the run's commit plus {inputs.SEED_STEP} N, cdr_lock's "
+             "starting codes 0, 8, .., 56 plus N (tb/inputs.py; the codes below are those the bench's checks name). "
              "Figures: rx_digital's RTL in Icarus around the bit-level link (model), no transistor.", "",
-             "| round | link seeds | cdr_lock's starting codes | checks | failed checks | exit |", "|---|---|---|---|---|---|"]
+             "| round | added to each link seed | cdr_lock's starting codes | checks | failed checks | exit |", "|---|---|---|---|---|---|"]
     fails = []
     for step in record["steps"]:
         n = int(step["env"]["LOGIC_ROUND"])
@@ -150,7 +150,7 @@ def logic_section(root: Path, record: dict) -> list[str]:
         failures = re.search(r"(?m)^failures = (\d+)$", text)
         codes = ", ".join(dict.fromkeys(re.findall(r"(?m)^(?:pass|FAIL) cdr_lock\.(\d+)\.locked", text))) or "none printed"
         offset = inputs.round_inputs(n)["seed_offset"]
-        lines.append(f"| {n} | {11 + offset} to {29 + offset} | {codes} | {checks.group(1) if checks else 'none printed'} | "
+        lines.append(f"| {n} | {offset} | {codes} | {checks.group(1) if checks else 'none printed'} | "
                      f"{failures.group(1) if failures else 'none printed (the bench did not end)'} | {step['rc']} |")
         fails += [f"round {n}: {line}" for line in text.splitlines() if line.startswith("FAIL")]
     lines += ["", "Failed checks, each as the bench printed it:" if fails else "No check failed in any round.", ""]
