@@ -369,7 +369,9 @@ sweep ran. All four have run in full: the lane at ss over 1024 bits, 0 errors, t
 512 (fa623f7); the sampler and monitor over 100 seeds at tt, every sampled row met in each (the
 scan's reach 156.3 mV least, its largest step 3.358 mV, the trimmed offsets 6.53 and 4.80 mV
 worst; 4b96693, the stacked-unit sa_dac7); the interpolator over 5 seeds at tt, INL 2.47 to 3.86
-deg, monotonic (fa623f7); the logic bench's seven rounds, 0 failed checks of 147 in each.
+deg, monotonic (fa623f7); the logic bench's seven rounds (b84c2e1): 0 failed checks of 169 in
+rounds 1 to 5, one in each of rounds 6 and 7, the trim search's E1 two codes off the model's best
+(signoff/pending trim_search_bias).
 
 Not met yet, and listed in `signoff/pending` with their records: CI's time (ci_time), the drawn
 pi's INL and current aims, the pi's retiming registers, which regenerate slowly enough that a
