@@ -1116,3 +1116,18 @@ zero-run case, the crossing check and the CDR model's delay; nothing else runnin
 14:44:36 UTC and passed in 39.7 minutes: lane.toml SIGNOFF PASS (spec 29 of 29, 2075 s; faults 3
 of 3, 256 s), pi.toml SIGNOFF PASS (spec 2032 s), make test green, the datasheet made; least free
 memory 2.50 GB (15:03 UTC). docs/datasheet.md and its plots are generated from it.
+
+The fresh-clone `.ci/run` of 07bebb2 (the CDR's idle-aware lock flag, STATUS in the crossing's
+snapshot, the scan's interlock, the flow judged on each corner alone, the reset test with a scan
+running; nothing else running) started 18:20:13 UTC and passed in 48.3 minutes: lane.toml
+SIGNOFF PASS (spec 29 of 29, 2447 s; faults 3 of 3, 384 s), pi.toml SIGNOFF PASS (spec 2678 s),
+make test green, the datasheet made; least free memory 2.19 GB (18:41 UTC). It is 8.6 minutes
+longer than 9a917a0's 39.7, and the runs that set it changed in nothing they simulate: pi.toml's
+pi took 40.7 / 40.7 / 44.4 minutes at tt / ss / ff against 33.0 / 33.6 / 33.7 in 9a917a0's run,
+the lanes 37.1 / 35.3 / 40.6 against 30.7 / 29.4 / 34.4, the sampler bench at tt 5.4 against 3.7
+and the model bench at tt 10.0 against 7.7 (each run's minutes from its command.log's start and
+end in the two runs' folders), 20 to 45 % longer on the same netlists and decks. The benches
+that changed end before the longest runs: the logic bench 4.0 minutes (2.8 in 9a917a0's run:
+169 checks against 150, and the same slowing), the reset test 3.2 (1.8), the flow 14.2 (12.0),
+all done by 38 minutes. The run is within the bound, not the aim; the slowing of unchanged runs
+is the machine's, not a change of this tree's (not otherwise explained here).
