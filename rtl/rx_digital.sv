@@ -345,8 +345,9 @@ module rx_digital (
   // While the calibration runs its search drives the monitor's DAC; after it, the scan (the
   // trimmed zero plus the threshold offset); the two never run together (rx_scan's interlock).
   // The monitor's code follows the data code plus the phase offset (mod 64) one step a cycle,
-  // the shortest way round, as the data code moves: one interpolator step at a time (docs/failures/pi-code-glitch.md). At reset both codes are
-  // 0, so the monitor's divider starts at the data phase (rx_slice: MQk = D0Qk).
+  // the shortest way round, as the data code moves: one interpolator step at a time
+  // (docs/failures/pi-code-glitch.md). At reset both codes are 0, so the monitor's divider
+  // starts at the data phase (rx_slice: MQk = D0Qk).
   // The gap g = pid + mon_ph - pim_q (mod 64), from registers alone: one carry-save level gives
   // g - 1 = pim_s + pim_c (-pim_q = ~pim_q + 1), whose carry into bit 5 with no carry in and with
   // one give the top bits of g - 1 and g: down where g[5] (32 .. 63), hold where (g - 1)[5]
