@@ -94,8 +94,9 @@ from cocotb.triggers import FallingEdge, RisingEdge
 import cdr_model
 import harness
 import measures
+import train as training
 import zero_run
-from harness import Bus, Flip, Results, Slice, cycles, reset, signed
+from harness import Bus, Flip, Results, Slice, cycles, reset, signed, write_grid
 from measures import circular_mean, code_distance, scan_edges
 from model.link import Link
 from model.params import CODES, PERIOD
@@ -945,11 +946,8 @@ async def verdict(dut) -> int:
 
 async def one_point(bus: Bus, phase: int, threshold: int) -> None:
     """Set a grid of the one point (phase, threshold), a word's dwell."""
-    await bus.write(harness.SCAN_PH, (phase & 63) | (phase & 63) << 8)
-    await bus.write(harness.SCAN_THR_MIN, threshold & 255)
-    await bus.write(harness.SCAN_THR_MAX, threshold & 255)
-    await bus.write(harness.SCAN_STEP, 0x0101)
-    await bus.write(harness.SCAN_DWELL, 1)
+    await write_grid(bus, {"ph_min": phase, "ph_max": phase, "thr_min": threshold, "thr_max": threshold,
+                           "ph_step": 1, "thr_step": 1, "dwell": 1})
 
 
 async def read_point(bus: Bus, polls: int) -> tuple[int, int, int] | None:
@@ -1161,11 +1159,8 @@ async def status_coherent(dut):
                   f"the CDR locked after {taken} cycles and the alignment check said aligned {aligned} cycles later "
                   "(-1: did not), before the scans")
     (ph, thr0), (_, thr1) = case["scan_points"]
-    await bus.write(harness.SCAN_PH, (ph & 63) | (ph & 63) << 8)
-    await bus.write(harness.SCAN_THR_MIN, thr0 & 255)
-    await bus.write(harness.SCAN_THR_MAX, thr1 & 255)
-    await bus.write(harness.SCAN_STEP, 1 | (thr1 - thr0) << 8)
-    await bus.write(harness.SCAN_DWELL, 1)
+    await write_grid(bus, {"ph_min": ph, "ph_max": ph, "thr_min": thr0, "thr_max": thr1, "ph_step": 1,
+                           "thr_step": thr1 - thr0, "dwell": 1})
 
     def follow(reads):
         """STATUS, but SCAN_POINT after a STATUS that shows a point ready, then SCAN_COUNT."""
@@ -1226,26 +1221,11 @@ async def watch_interlock(dut, log: list[dict]) -> None:
                     "aligned": int(dut.u_align.aligned_o.value), "misaligned": int(dut.u_align.misaligned_o.value)})
 
 
-async def write_grid(bus: Bus, grid: dict) -> None:
-    """The scan's settings registers from a grid (tb/inputs.py's keys)."""
-    await bus.write(harness.SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
-    await bus.write(harness.SCAN_THR_MIN, grid["thr_min"] & 255)
-    await bus.write(harness.SCAN_THR_MAX, grid["thr_max"] & 255)
-    await bus.write(harness.SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
-    await bus.write(harness.SCAN_DWELL, grid["dwell"])
-
-
-def grid_order(grid: dict) -> list[tuple[int, int]]:
-    """The grid's points in the order rx_scan reports them (phase outer, threshold inner)."""
-    return [(ph, thr) for ph in range(grid["ph_min"], grid["ph_max"] + 1, grid["ph_step"])
-            for thr in range(grid["thr_min"], grid["thr_max"] + 1, grid["thr_step"])]
-
-
 async def read_scan(bus: Bus, grid: dict, after_first=None) -> list[tuple[int, int, int]]:
     """Read a running scan's points as they come, (phase, threshold, count) each, until STATUS
     reads it done with the grid's count read, polling at most (dwell + 40) times a point;
     after_first(), where given, is awaited once the first point has been read."""
-    points = len(grid_order(grid))
+    points = len(training.grid_points(grid))
     got: list[tuple[int, int, int]] = []
     for _ in range(points * (grid["dwell"] + 40)):
         status = await bus.read(harness.STATUS)
@@ -1355,7 +1335,7 @@ async def scan_interlock(dut):
     status = await bus.read(harness.STATUS)
     scan_status = await bus.read(harness.SCAN_STATUS)
     words = dwell_words(log[first:])
-    order = grid_order(grid)
+    order = training.grid_points(grid)
     reached = [n for n, key in enumerate(order) if moved["dwell"] in words.get(key, {}).get("dwell_in", set())]
     results.check("scan_interlock.settings", aligned > 0 and [g[:2] for g in got] == order
                   and all(words.get(key, {}).get("words") == grid["dwell"] for key in order)

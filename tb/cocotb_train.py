@@ -107,11 +107,7 @@ async def scan_grid(dut, bus: Bus, grid: dict) -> tuple[list[list[int]], str]:
     """One rx_scan run over grid (tb/train.py's keys) through the registers, the CDR kept
     closed; returns [phase, threshold, count] a point in the order read, and '' or what went
     wrong. Polls STATUS at most (dwell + 40) times a point (by count, never by time)."""
-    await bus.write(harness.SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
-    await bus.write(harness.SCAN_THR_MIN, grid["thr_min"] & 255)
-    await bus.write(harness.SCAN_THR_MAX, grid["thr_max"] & 255)
-    await bus.write(harness.SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
-    await bus.write(harness.SCAN_DWELL, grid["dwell"])
+    await harness.write_grid(bus, grid)
     await bus.write(harness.CTRL, harness.CDR_EN | harness.SCAN_START)
     points = training.grid_points(grid)
     got: list[list[int]] = []

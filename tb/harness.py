@@ -265,6 +265,16 @@ class Bus:
         return reads
 
 
+async def write_grid(bus: Bus, grid: dict) -> None:
+    """The scan's settings registers from a grid: ph_min, ph_max, thr_min, thr_max (signed
+    codes), ph_step, thr_step and dwell (tb/inputs.py's and tb/train.py's keys)."""
+    await bus.write(SCAN_PH, (grid["ph_min"] & 63) | (grid["ph_max"] & 63) << 8)
+    await bus.write(SCAN_THR_MIN, grid["thr_min"] & 255)
+    await bus.write(SCAN_THR_MAX, grid["thr_max"] & 255)
+    await bus.write(SCAN_STEP, grid["ph_step"] | grid["thr_step"] << 8)
+    await bus.write(SCAN_DWELL, grid["dwell"])
+
+
 class Metastability:
     """A model of metastability in the first flops of rx_bus_cdc's 2-flop synchronisers (each
     `*_sync_q`, [0] the flop that may go metastable), which a zero-delay simulation does not
@@ -281,6 +291,8 @@ class Metastability:
     clock reads it."""
 
     # rx_bus_cdc's synchronisers by the clock of their flops (its header): the bus's, the lane's.
+    # flag_sync_q: the flags' synchronisers of the RTL before STATUS crossed in the snapshot
+    # (a072eac's), kept so that the model runs on that RTL too (docs/failures/rtl-status-coherent.md).
     BUS_SIDE = ("set_ack_sync_q", "flag_sync_q", "snap_ack_sync_q", "lane_in_rst_sync_q")
     LANE_SIDE = ("set_req_sync_q", "pulse_sync_q", "ack_sync_q", "snap_req_sync_q", "bus_rst_lane_sync_q")
     SETTLE_PS = 10
