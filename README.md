@@ -145,8 +145,8 @@ measure the aperture they use themselves).
 | random jitter assumed: 1.0 ps clock source, 0.5 ps interpolator, 1.0 ps far end (model_rj); deterministic jitter in all (dj_ps) | model | 1.50 ps rms; 70.0 ps | 1.50 ps rms; 71.3 ps | 1.50 ps rms; 69.7 ps | (stated) |
 | CDR through +300 and -300 ppm plus the slow-to-fast drift (37.1 ps) over 100 us: slips / bits (model_cdr_lock, model_cdr_bits) | model + logic | 0 / 200,000 | 0 / 200,000 | 0 / 200,000 | 0 slips, 200,000 bits |
 | the frequency the loop found, +300 / -300 ppm runs | model + logic | 299.6 / -300.5 ppm | 299.5 / -300.4 ppm | 299.5 / -300.5 ppm | (read beside) |
-| logic bench around the model, failed checks of 169, the RTL's own rule errors counted among them (logic_bench; the fresh-clone CI run of 07bebb2, its tests in four simulations side by side, 4.0 minutes) | logic | 0 | | | 0 |
-| outputs unknown after reset, both domains' resets alone and together, the lane's again mid-activity and with a scan running, Icarus (logic_reset; the fresh-clone CI run of 07bebb2, 36,144 samples) | logic | 0 of 13 | | | 0 |
+| logic bench around the model, failed checks of 169, the RTL's own rule errors counted among them (logic_bench; the fresh-clone CI run of 18b6ec9, its tests in four simulations side by side, 2.6 minutes) | logic | 0 | | | 0 |
+| outputs unknown after reset, both domains' resets alone and together, the lane's again mid-activity and with a scan running, Icarus (logic_reset; the fresh-clone CI run of 18b6ec9, 36,144 samples) | logic | 0 of 13 | | | 0 |
 
 Mismatch samples (20 at tt, fixed seeds): all 20 of each bench ran in cd05744's run. In an
 earlier run (b13467d), sample 3 of the sampler bench and sample 8 of the monitor bench stopped
@@ -290,10 +290,11 @@ tests; the same work ran about a third faster run by run than in the 85.8 minute
 run on the machine of before. Its memory came within 126 MB of the machine's 24 GB, 27 minutes
 in, so pi.toml's bench now runs one transient at a time: the fresh-clone run of 6c21f7a passed
 in 38.2 minutes (pi.toml's corners 32.1 to 35.6 minutes), its least free memory 2.57 GB
-(attempt 15). The latest, 07bebb2's, passed in 48.3 minutes (lane.toml's spec phase 40.8,
-faults 6.4, pi.toml's pi 40.7 to 44.4 minutes a corner beside it, least free memory 2.19 GB),
-its analog runs 20 to 45 % longer than in 9a917a0's 39.7-minute run on the same netlists and
-decks (docs/failures/ci-time.md). Every bench makes every run it reads: no run is
+(attempt 15). 07bebb2's passed in 48.3 minutes (lane.toml's spec phase 40.8, faults 6.4,
+pi.toml's pi 40.7 to 44.4 minutes a corner beside it, least free memory 2.19 GB), its analog runs
+20 to 45 % longer than in 9a917a0's 39.7-minute run on the same netlists and decks; the latest,
+18b6ec9's, in 44.2 minutes (spec phase 37.8, faults 5.5, pi.toml's pi 36.8 to 39.2 minutes a
+corner; least free memory 2.43 GB; docs/failures/ci-time.md). Every bench makes every run it reads: no run is
 shared or kept between benches, corners, samples or the faults' reruns.
 Python packages (numpy, matplotlib,
 pytest, scikit-rf, cocotb) are pinned in requirements.txt and go into build/venv.
@@ -313,14 +314,16 @@ corners; beside them the flow's own figures of its two-corner session, where the
 clk125's latency up to its divider the other corner's delays
 (docs/failures/flow-session-generated-clock-corners.md), which judge nothing. The SDC puts
 clk125 on the register found from the port clk125_o back through buffers, whatever the
-synthesised cell's name. In the fresh-clone CI run of 07bebb2 (rx_cdr's lock flag with its
-stray-edge count, STATUS whole in the crossing's snapshot, the scan's interlock; 8 cores, 14.1
-minutes, detailed route 7.4 of them): 8,773 cells and 86,773 um2 after synthesis, 11,309 cells and
-95,853 um2 at the end (tap cells and the flow's buffers included, fill excluded), 0 router
-violations, each corner alone setup +0.344 ns at ss and +0.521 ns at ff, hold +0.118 ns at ss and
-+0.050 ns at ff: flow_route, flow_setup and flow_hold are met (the session: -0.226 ns setup at
-ss, -0.018 ns hold at ff). The same RTL by `NUM_CORES=6 signoff sim signoff/lane.toml flow`
-(3092d05, 8.0 minutes): +0.380 / +0.528 ns setup, +0.202 / +0.071 ns hold alone. On the way: 5d35571 (the lock flag
+synthesised cell's name. In the fresh-clone CI run of 18b6ec9 (rx_cdr's lock flag with its
+stray-edge count, STATUS whole in the crossing's snapshot, the scan's interlock; 8 cores, 11.3
+minutes, detailed route 6.0 of them): 8,773 cells and 86,773 um2 after synthesis, 11,335 cells and
+96,269 um2 at the end (tap cells and the flow's buffers included, fill excluded), 0 router
+violations, each corner alone setup +0.380 ns at ss and +0.528 ns at ff, hold +0.202 ns at ss and
++0.071 ns at ff: flow_route, flow_setup and flow_hold are met (the session: -0.333 ns setup at
+ss, +0.019 ns hold at ff). The same figures came from `NUM_CORES=6 signoff sim
+signoff/lane.toml flow` on 3092d05 (the same RTL but for comments); the fresh-clone CI run of
+07bebb2, on that RTL too, gave +0.344 / +0.521 ns setup and +0.118 / +0.050 ns hold alone (the
+session -0.226 / -0.018 ns): the flow's result is not the same from run to run. On the way: 5d35571 (the lock flag
 alone; `NUM_CORES=2`, 18.6 minutes) +0.287 / +0.501 ns setup, +0.213 / +0.063 ns hold alone, the
 session -0.057 / -0.046 ns; 87e9acd (STATUS in the snapshot; `NUM_CORES=3`, 13.6 minutes) +0.285
 / +0.494 and +0.242 / +0.084 ns; 865be75 (the interlock; `NUM_CORES=3`, 13.4 minutes) +0.178 /

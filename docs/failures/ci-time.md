@@ -1131,3 +1131,13 @@ that changed end before the longest runs: the logic bench 4.0 minutes (2.8 in 9a
 169 checks against 150, and the same slowing), the reset test 3.2 (1.8), the flow 14.2 (12.0),
 all done by 38 minutes. The run is within the bound, not the aim; the slowing of unchanged runs
 is the machine's, not a change of this tree's (not otherwise explained here).
+
+The fresh-clone `.ci/run` of 18b6ec9 (07bebb2's tree with the review's changes to the logic
+bench's helpers and comments; nothing else running) started 19:20:37 UTC and passed in 44.2
+minutes: lane.toml SIGNOFF PASS (spec 29 of 29, 2268 s; faults 3 of 3, 329 s), pi.toml SIGNOFF
+PASS (spec 2367 s), make test green; least free memory 2.43 GB (19:41 UTC). Its longest runs:
+pi.toml's pi 38.2 / 36.8 / 39.2 minutes (tt / ss / ff), the lanes 34.6 / 32.2 / 37.6, the flow
+11.4, the model 8.4, the monitor 6.9, the pi bench's table 5.9, the sampler 5.3, the logic 2.6,
+the reset test 2.3: each half its time-out or less. Still 9 to 27 % longer than 9a917a0's on
+the same analog runs (the pi at ff 39.2 against 33.7, the lane at ff 37.6 against 34.4, the
+sampler at tt 4.7 against 3.7), less so than 07bebb2's an hour before.
