@@ -29,6 +29,18 @@ PYTHON := build/venv/bin/python
 VENV := build/venv/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The memory pool (benches/lib/memory_pool.py): every ngspice run of every target takes its
+# deck's estimated peak from it before it starts (benches/lib/spice.py run), and the flow and
+# the logic's simulations their stated shares, so that the runs in flight at once hold at most
+# MEMORY_POOL_MB between them, however they overlap. One pool for the whole tree, exported to
+# every command: make signoff's two configurations, their planted faults (signoff runs them in
+# copies of the project with this environment) and make test, which .ci/run starts beside it,
+# all draw from the same folder. 18,000 MB of this machine's 24 GB, or three quarters of a
+# smaller machine's memory; the rest is left to the benches' Python, signoff and the system.
+MEMORY_POOL_MB ?= $(shell awk '/^MemTotal/ {mb = int($$2 / 1024 * 3 / 4); print (mb < 18000 ? mb : 18000)}' /proc/meminfo)
+export VERNIER_MEMORY_POOL ?= $(CURDIR)/build/memory-pool
+export VERNIER_MEMORY_MB ?= $(MEMORY_POOL_MB)
+
 .PHONY: netlists venv layout layout-png lane model sampler monitor pi pi-inl-schematic sampler-timing sampler-noise logic reset flow jtol test signoff docs datasheet clean \
   sweep-lane-ss sweep-mismatch sweep-pi-mismatch sweep-logic
 netlists: $(NETLISTS)
@@ -58,10 +70,12 @@ $(VENV): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-lane model sampler monitor pi: netlists $(VENV)
+# Each bench's target builds all that signoff reads for its cells: the netlists, the venv and
+# the drawn pi's layout (lane.toml gives the pi's layout, which every bench's netlist takes).
+lane model sampler monitor pi: netlists $(VENV) layout
 	signoff sim signoff/lane.toml $@ --corner tt
 
-sampler-timing: netlists $(VENV)
+sampler-timing: netlists $(VENV) layout
 	@for corner in tt ss ff; do SAMPLER_TIMING=1 signoff sim signoff/lane.toml sampler --corner $$corner --samples 0 || exit 1; done
 
 # The phase table of lane.toml's bench pi (run_pi.py --table: its fixture, its three transients
@@ -114,7 +128,8 @@ test: netlists $(VENV)
 # (signoff run -j), one more than the machine's cores, so that each of lane.toml's three faults
 # reruns its benches on 3 (9 // 3 on 8 cores): the ctle fault's three model runs in one round
 # rather than two. With twelve in flight the lanes took 67 to 69 minutes and the peak memory left
-# 1 GB of this machine's 24 GB free (docs/failures/ci-time.md, attempt 11).
+# 1 GB of this machine's 24 GB free (docs/failures/ci-time.md, attempt 11). The count sets the
+# runs signoff keeps going, not the memory: a run waits for its share of the pool above.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 signoff: netlists $(VENV) layout
 	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
@@ -169,7 +184,7 @@ MISMATCH_SAMPLES ?= 100
 PI_SAMPLES ?= 5
 LOGIC_ROUNDS ?= 7
 SWEEP := $(PYTHON) benches/sweeps/run_sweep.py
-sweep-lane-ss sweep-mismatch sweep-pi-mismatch sweep-logic: netlists $(VENV)
+sweep-lane-ss sweep-mismatch sweep-pi-mismatch sweep-logic: netlists $(VENV) layout
 	@sweep=$(patsubst sweep-%,%,$@); status=0; \
 	$(SWEEP) run $$sweep --reads $(LANE_READS) --samples $(if $(filter sweep-pi-mismatch,$@),$(PI_SAMPLES),$(MISMATCH_SAMPLES)) \
 	  --rounds $(LOGIC_ROUNDS) || status=$$?; \

@@ -9,12 +9,15 @@ from __future__ import annotations
 
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import memory_pool  # noqa: E402
 CHANNEL = ROOT / "channel" / "channel.sp"
 
 FIXTURE = """\
@@ -32,7 +35,8 @@ rln d 0 50
 def _run(deck: str, folder: Path) -> str:
     path = folder / "deck.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    with memory_pool.share(memory_pool.deck_share_mb(path, ROOT), "channel's ngspice run"):
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"(?im)^\s*error\b|aborted", text):
         raise RuntimeError(f"ngspice failed on the channel:\n{text[-2000:]}")

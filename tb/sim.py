@@ -14,15 +14,23 @@ import dataclasses
 import json
 import os
 import pickle
+import sys
 from pathlib import Path
 
 import rtl_log
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
+import memory_pool  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rx_gearbox", "rx_cdr", "rx_trim_search", "rx_offset_cal", "rx_prbs_check", "rx_scan",
        "rx_mon_align", "rx_regs", "rx_bus_cdc", "rx_pi_ctl", "rx_digital"]
 TOP = "rx_digital"
 SEED = 1  # the simulator's seed (the link has its own)
+# A simulation's share of the memory pool (benches/lib/memory_pool.py), MB: no process of the
+# logic bench (four simulations side by side) held more than 101 MB (signoff sim of bench logic
+# on d0c4f7c, /usr/bin/time's maximum resident set of the bench and its children).
+SIM_SHARE_MB = 250
 
 
 class SimError(RuntimeError):
@@ -88,10 +96,11 @@ def simulate(folder: Path, module: str, inputs: dict, testcase: str | None = Non
            "PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tb"), str(ROOT / "benches" / "lib"),
                                           os.environ.get("PYTHONPATH", "")])}
     try:
-        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, seed=SEED,
-                    build_dir=folder / "sim_build", test_dir=folder, extra_env=env,
-                    results_xml=str(folder / f"{module}.xml"), timescale=("1ns", "1ps"),
-                    log_file=folder / f"{module}.log")
+        with memory_pool.share(SIM_SHARE_MB, f"simulation of {module}"):
+            runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, seed=SEED,
+                        build_dir=folder / "sim_build", test_dir=folder, extra_env=env,
+                        results_xml=str(folder / f"{module}.xml"), timescale=("1ns", "1ps"),
+                        log_file=folder / f"{module}.log")
     except Exception as error:
         raise SimError(f"the simulation of {module} failed ({error}); see {folder / (module + '.log')}") from None
     if not results.is_file():

@@ -115,7 +115,7 @@ class Circuit:
         if self.vidle_2 is None:
             self.vidle_2 = self.vidle
 
-    def ngspice(self, deck_path: Path) -> tuple[str, int]:
+    def ngspice(self, deck_path: Path) -> tuple[str, int, float, float]:
         deck = Path(deck_path).read_text()
         if f"echo {THRESHOLD_DONE}" in deck:
             figures, extra, done = {**threshold_figures(self, deck), **self.first}, self.first_extra, self.first_done
@@ -126,7 +126,8 @@ class Circuit:
             self.asked.append(("confirm", final, before))
         else:
             raise AssertionError(f"a deck of no known session: {deck_path}")
-        return log(figures, None) + "".join(f"{line}\n" for line in extra) + (f"{done}\n" if done else ""), 0
+        # the log, exit code 0, and no peak memory or CPU time (spice._ngspice's return)
+        return log(figures, None) + "".join(f"{line}\n" for line in extra) + (f"{done}\n" if done else ""), 0, 0.0, 0.0
 
 
 def binary_dac(kind: sb.Kind, lsb: float, extra: dict[int, float] | None = None) -> np.ndarray:

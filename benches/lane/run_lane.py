@@ -19,6 +19,10 @@ leaf cells), adds the levels above from spice/, and works in $SIGNOFF_DIR:
  3. bench `lane`: rx_digital's calibration and CDR in Icarus on the model (tb/train.py) give
     the codes and trims; the transistor lane runs at them, and prints
   errors, bits          compared bits of D0/D1 after the latency search, and the wrong ones
+  lane_peak_mb, lane_cpu_s, lane_cpu_s_bit   the transient's peak resident set (MB), its CPU
+                        seconds (user and system), and those over the bits its time spans
+                        (T_STOP at 2 Gb/s: 286 at 32 reads); lane_share_mb its share of the
+                        memory pool (benches/lib/memory_pool.py), which the peak must not pass
   channel_loss_db       the channel's SDD21 loss at 1 GHz (ngspice AC of channel/channel.sp)
   eye_height_mv, eye_width_ui   the eye at the sampler input (ctle stage 2's output), at the
                         best phase (the shared measure of 'Blocks and ports of the receiver
@@ -535,7 +539,10 @@ def main() -> None:
         out = folder / "lane.txt"
         path = folder / "lane.sp"
         path.write_text(deck(corner.header, corner.netlist, out, bits, codes, metered))
-        ngspice(path, "lane's transient")
+        try:
+            _, usage = spice.run_measured(path, "lane's transient")
+        except spice.BenchError as error:
+            fail(str(error))
         try:
             scan = scan_job.result()
         except train.TrainError as error:
@@ -596,6 +603,10 @@ def main() -> None:
         fail(str(error))
 
     print(f"channel_loss_db = {loss:.3f}")
+    print(f"lane_peak_mb = {usage.peak_mb:.0f}")
+    print(f"lane_share_mb = {usage.share_mb}")
+    print(f"lane_cpu_s = {usage.cpu_s:.1f}")
+    print(f"lane_cpu_s_bit = {usage.cpu_s / (T_STOP * BIT_RATE):.2f}")
     print(f"bits = {compared.bits}")
     print(f"errors = {compared.errors}")
     print(f"latency_bits = {compared.latency}")

@@ -13,7 +13,10 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
+
+import memory_pool
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -32,20 +35,59 @@ def fail(bench: str, message: str) -> None:
     sys.exit(1)
 
 
+@dataclasses.dataclass(frozen=True)
+class Usage:
+    """What one ngspice run took: its share of the memory pool (MB, benches/lib/memory_pool.py),
+    its peak resident set (MB) and its CPU time (user and system, s)."""
+    share_mb: int
+    peak_mb: float
+    cpu_s: float
+
+
 def run(deck_path: Path, what: str, done_mark: str | None = None) -> str:
     """Run ngspice in batch on deck_path in its folder; returns the log (also written beside
     the deck as .log). Raises BenchError on a non-zero exit, an error line, or a missing
     done_mark (an echo that the deck's control section prints last). Every call makes its run:
     nothing is kept between runs or benches."""
+    return run_measured(deck_path, what, done_mark)[0]
+
+
+def run_measured(deck_path: Path, what: str, done_mark: str | None = None) -> tuple[str, Usage]:
+    """run(), and what the run took (Usage). The run first takes its deck's share of the memory
+    pool (memory_pool.deck_share_mb; it waits for it where a pool is set) and gives it back when
+    ngspice ends; a run whose peak resident set is above its share raises BenchError, since the
+    pool's bound rests on every run staying within its share. The .log's last line states the
+    peak, the share and the CPU time."""
     deck_path = Path(deck_path)
-    return _checked(*_ngspice(deck_path), deck_path, what, done_mark)
+    try:
+        need = memory_pool.deck_share_mb(deck_path, ROOT)
+        with memory_pool.share(need, what):
+            text, code, peak_mb, cpu_s = _ngspice(deck_path)
+    except memory_pool.PoolError as error:
+        raise BenchError(f"the {what}: {error}") from None
+    usage = Usage(share_mb=need, peak_mb=peak_mb, cpu_s=cpu_s)
+    with deck_path.with_suffix(".log").open("a") as log:
+        log.write(f"\n* ngspice peak {peak_mb:.0f} MB of its share {need} MB, CPU {cpu_s:.1f} s\n")
+    text = _checked(text, code, deck_path, what, done_mark)
+    if peak_mb > need:
+        raise BenchError(f"the {what} held {peak_mb:.0f} MB at its peak, above its share of {need} MB "
+                         f"(benches/lib/memory_pool.py): the memory pool's bound does not hold for it")
+    return text, usage
 
 
-def _ngspice(deck_path: Path) -> tuple[str, int]:
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+def _ngspice(deck_path: Path) -> tuple[str, int, float, float]:
+    """ngspice's log (stdout, then stderr), exit code, peak resident set (MB) and CPU time (s)
+    of one run, from the kernel's account of that child alone (os.wait4)."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        text = out.read().decode(errors="replace") + err.read().decode(errors="replace")
     deck_path.with_suffix(".log").write_text(text)
-    return text, done.returncode
+    return text, process.returncode, usage.ru_maxrss / 1024.0, usage.ru_utime + usage.ru_stime
 
 
 def _checked(text: str, code: int, deck_path: Path, what: str, done_mark: str | None) -> str:
