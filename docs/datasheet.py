@@ -249,16 +249,53 @@ def pending_rows(path: Path) -> list[tuple[str, str]]:
     return rows
 
 
+def read_config(config: str) -> dict:
+    """signoff/CONFIG.toml, the configuration itself (not its locked limits)."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def drawn_cells(config: str) -> dict[str, list[str]]:
     """signoff/CONFIG.toml: for each bench, the drawn cells it holds (a [[cell]] with a layout),
     which signoff hands to it extracted whatever the row's netlist column says of the rest."""
-    path = ROOT / "signoff" / f"{config}.toml"
-    try:
-        data = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    data = read_config(config)
     drawn = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
     return {bench["name"]: sorted(drawn & set(bench.get("cell", []))) for bench in data.get("bench", [])}
+
+
+# A drawn cell's `parasitics` in signoff/CONFIG.toml ("c" unless it says otherwise), in words.
+PARASITICS = {"c": "capacitance", "rc": "resistance and capacitance"}
+
+
+def extraction_of(config: str) -> dict[str, str]:
+    """signoff/CONFIG.toml: each drawn cell's extraction in words ('capacitance' for "c")."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    out = {}
+    for cell in read_config(config).get("cell", []):
+        if "layout" in cell:
+            kind = cell.get("parasitics", "c")
+            if kind not in PARASITICS:
+                raise DatasheetError(f"{path}: cell {cell['name']}'s parasitics {kind!r} is not one of {sorted(PARASITICS)}")
+            out[cell["name"]] = PARASITICS[kind]
+    return out
+
+
+ON_SCHEMATIC = "on the schematic"
+
+
+def status_text(status: str, drawn: list[str] = (), extraction: dict[str, str] | None = None) -> str:
+    """signoff's status of a row as its table.md gives it; where it says 'on the schematic' and
+    the row's bench holds drawn cells (which signoff hands to it extracted), what the bench
+    simulated stands beside it: 'met on the schematic; simulated: schematic leaves, the pi
+    extracted (capacitance)'. Any other status is left as signoff wrote it."""
+    if not drawn or ON_SCHEMATIC not in status:
+        return status
+    extraction = extraction or {}
+    cells = ", ".join(f"the {cell} extracted ({extraction.get(cell, PARASITICS['c'])})" for cell in drawn)
+    return f"{status}; simulated: schematic leaves, {cells}"
 
 
 def source_of(row: Row, netlists: set[str], drawn: list[str] = ()) -> str:
@@ -502,10 +539,13 @@ def write(runs: list[Run], run_name: str) -> str:
     out += ["```", ""]
     out += ["## The specification's rows at every corner", "",
             "Each value as signoff's values.csv gives it, at each corner and over the fixed-seed",
-            "mismatch samples; the status is signoff's. A row marked stretch or stated gates nothing.", ""]
+            "mismatch samples; the status is signoff's. A row marked stretch or stated gates nothing.",
+            "Where signoff's status says \"on the schematic\" of a bench that holds the drawn pi, what",
+            "that bench simulated stands beside it: schematic leaves with the pi extracted.", ""]
     table = []
     for run in runs:
         drawn = drawn_cells(run.config)
+        extraction = extraction_of(run.config)
         for row in run.rows:
             values = run.values[row.name]
             at, samples = corner_cells(values, tuple(names))
@@ -513,7 +553,7 @@ def write(runs: list[Run], run_name: str) -> str:
             table.append([row.name, row.about, source_of(row, {v.netlist for v in values}, drawn.get(row.bench, [])), kind,
                           row.limit if row.limit == "stated" else f"{row.limit} {row.unit}".strip()]
                          + [at.get(c, "") for c in names]
-                         + [samples, run.status[row.about]])
+                         + [samples, status_text(run.status[row.about], drawn.get(row.bench, []), extraction)])
     out += md_table(["row", "what", "source", "kind", "limit"] + names + ["mismatch", "status"], table)
     out += ["", "## Bits and words simulated", ""]
     bits = []

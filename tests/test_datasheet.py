@@ -213,3 +213,33 @@ def test_a_cursor_missing_at_a_corner_fails(tmp_path):
     runs = [datasheet.read_run(tmp_path, c) for c in datasheet.CONFIGS]
     with pytest.raises(datasheet.DatasheetError, match="bench lane's log at ff prints no cursor_post2_model_mv"):
         datasheet.write(runs, "a test run")
+
+
+# ---- signoff's status of a row whose bench holds the drawn pi, extracted -------------------
+PI_BESIDE = "; simulated: schematic leaves, the pi extracted (capacitance)"
+
+
+@pytest.mark.parametrize("order", [("eye_height_slow", "sampler_trim_span"), ("sampler_trim_span", "eye_height_slow")])
+def test_status_on_the_schematic_says_what_was_simulated(order):
+    # bench lane holds the drawn pi (signoff/lane.toml, parasitics "c"); bench sampler does not
+    drawn, extraction = datasheet.drawn_cells("lane"), datasheet.extraction_of("lane")
+    bench = {"eye_height_slow": "lane", "sampler_trim_span": "sampler"}
+    expect = {"eye_height_slow": "met on the schematic" + PI_BESIDE, "sampler_trim_span": "met on the schematic"}
+    for row in order:
+        assert datasheet.status_text("met on the schematic", drawn[bench[row]], extraction) == expect[row]
+    assert datasheet.status_text("met", drawn["lane"], extraction) == "met"
+    assert (datasheet.status_text("met on the schematic (stretch)", ["pi"], {"pi": "resistance and capacitance"})
+            == "met on the schematic (stretch); simulated: schematic leaves, the pi extracted (resistance and capacitance)")
+
+
+def test_the_datasheets_status_column_names_the_extracted_pi(tmp_path):
+    text = build(tmp_path, status_of=lambda row: "measured on the schematic (stretch)" if row == "model_rj"
+                 else "met on the schematic")
+    header = row_cells(text, "row")
+    status = lambda name: row_cells(text, name)[header.index("status")]  # noqa: E731
+    assert status("eye_height_slow") == "met on the schematic" + PI_BESIDE      # bench lane
+    assert status("pi_inl") == "met on the schematic" + PI_BESIDE               # bench pi (--table)
+    assert status("model_rj") == "measured on the schematic (stretch)" + PI_BESIDE  # bench model
+    assert status("sampler_trim_span") == "met on the schematic"                # bench sampler
+    assert status("scan_voltage_range") == "met on the schematic"               # bench monitor
+    assert status("logic_bench") == "met on the schematic"                      # bench logic
