@@ -54,6 +54,30 @@ as in CI; make sweep-lane-ss sets 128), and the bits sent with them.
 It exits non-zero, naming the cause, when ngspice fails or aborts, a measure fails, the
 netlist lacks a block, the logic does not train, or no latency aligns the bits.
 
+How a corner runs. The logic trains on the model in Icarus: offset calibration with the far end
+idle, then the CDR on PRBS7; the transistor lane then runs at the codes and trims it found. The
+interpolator's phase table is measured as the pi bench's nominal turn is (run_pi.phase_table):
+6 ns slots after 24 ns of settling (within 1.13 ps of the earlier live sweep of 8 ns slots after
+40 ns at every corner, docs/failures/pi-table-short-slots.md), an upward turn cut into three
+transients side by side, each settling at the code where the one before it ends; each DAC's
+output is measured at code 0, its one-bit codes and its top code, the other codes by
+superposition (sampler_bench.dac_table). Bench `model` takes the sampler's aperture for the
+drift at its own corner from its block runs and at the other extremes at the mid code. Both
+benches run their block measurements side by side (the phase table's three runs, the sampler's
+session with the mid-code aperture session beside it, the monitor's session, the front end's AC
+and .noise runs), bench `model` its drift's apertures and AC runs beside them (one front-end run
+of about 1.5 GB at a time in a bench) and its two CDR runs side by side; bench `lane` runs its
+eye scan on the model and the channel's AC run beside its transient. The mid-code aperture
+session searches the mid code's threshold as the threshold session does, then the aperture
+there; it stands when the trim walk ends at the mid code with the same threshold (at every
+corner), else the aperture at the walk's code follows (docs/failures/ci-time.md, attempt 7).
+Each bench makes every run it reads, at every corner and in every planted fault's rerun: no run
+is shared or kept between benches. The lane's transient runs at a 20 ps largest step (MAX_STEP),
+its four clock sources smooth squares (the pi bench's) with the same mid-points and 50 ps edges
+(docs/failures/ci-time.md, attempt 3), and ends 1 ns after the latest its last read can fall
+(143 ns at 32 reads). A lane run sends 300 bits of PRBS7 and compares 256 of them: that proves no
+low error rate.
+
 --dev runs it outside signoff at the typical corner, for closing the lane: the leaves come from
 build/xschem, or from the behavioural twins in benches/behavioural for the blocks named in
 --twins; --set overrides a code that the logic found.
