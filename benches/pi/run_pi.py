@@ -2,6 +2,14 @@
 its code changed as rx_digital's flops send it: one control bit a step within a quadrant, two bits
 (T16 and a select) 400 ps apart in either order across one.
 
+The cell takes no binary code: rx_digital decodes each of its three codes into the cell's 18
+control bits (16 thermometer units, two pair selects; rtl/rx_pi_ctl.sv, the same table in
+benches/lib/pi_controls.py, held to the RTL over all 64 codes by tests/test_pi_controls.py) and
+sends them from flops on the code registers' edge, so rx_slice takes PID0..17, PIE0..17 and
+PIM0..17. The cell moves one unit a code step, swaps a pair's clock only while it carries no
+current, and retimes its controls on its own output; its largest step is 1.5 / 1.7 / 1.7 deg
+from the ideal 5.625 deg (tt / ss / ff).
+
 Two modes, one fixture:
   - the full bench (no flag; signoff/pi.toml's bench `pi`): the ten transients of all_plans()
     below, with every figure of the list at the end (--jobs N: N of them at once, 1 to 4).
@@ -137,7 +145,31 @@ Run it through signoff (the table: signoff sim signoff/lane.toml pi --corner tt;
 on the drawn pi: signoff sim signoff/pi.toml pi --corner tt), or outside it with
 `build/venv/bin/python benches/pi/run_pi.py --dev build/pi/dev` (tt, the netlists in
 build/xschem; add --table for the table alone). phase_table(corner, folder) is the shared entry
-for the lane bench, the model and --table.
+for the lane bench, the model and --table. signoff/pi.toml runs the full bench one transient at
+a time (--jobs 1; that file says why).
+
+Runs of this bench on the drawn pi, extracted (each with other work on the machine):
+  - --table at tt on a55e0e1 (`signoff sim signoff/lane.toml pi --corner tt`, the first layout):
+    0 non-monotonic steps, INL 3.63 deg, 32 codes a UI, 2.5 minutes; its table within 0.18 ps of
+    the full bench's nominal one. The full bench at tt on a55e0e1 (`signoff sim signoff/pi.toml
+    pi --corner tt`): INL 3.63 deg, 0 wrong edges, 9.3 minutes.
+  - the full bench at ss on 260f897 (the first layout, its dynamic registers; 10.2 minutes, 34.6
+    CPU minutes): INL 5.03 deg, 0 wrong edges, OUTB's rise +0.9 to +13.4 ps after OUT's + 500 ps,
+    IDD 1.94 mA, code 0 at 690.1 ps, -0.738 ps/mV against the pi's VDD (0.056 across codes 0, 20,
+    40, 60), the switch gates up to 0.850 V from a rail after a change (DY16), the two-bit steps'
+    first bits through the registers' window by at most 40.8 ps.
+  - the pi drawn anew with its static registers and the area-based floorplan's wire loads, ss on
+    e1d4373 (10.9 minutes, 40.1 CPU minutes, four at a time): INL 4.92 deg, 0 wrong edges, OUTB's
+    rise -5.3 to +5.3 ps after OUT's + 500 ps, IDD 2.46 mA, code 0 at 792.9 ps, -0.975 ps/mV
+    against the pi's VDD (0.134 across the four codes), the switch gates at most 0.055 V from a
+    rail one period after any change, the window stepped by up to 64.5 ps (its places set from the
+    first layout's CKR).
+  - with the bench reading CKR itself and the window's places set from CKR as measured on the pi
+    drawn anew, ss on fd0184f (9.6 minutes, 18.8 CPU minutes, two at a time, the machine busy):
+    INL, wrong edges and IDD as on e1d4373 (4.92 deg, 0, 2.46 mA), the window, CKR and switch-gate
+    figures as given under window_step_max_ps, ckr_after_* and switch_half_level_max_v above (the
+    half-resolved register: DX16 0.826 V from a rail at OUT's second rising edge after the change,
+    its edges within the envelope's tolerance); at tt the same command took 11.4 minutes.
 """
 
 from __future__ import annotations
