@@ -27,7 +27,11 @@ prints `name = value`:
   dac_superposition_mv (the DAC's top code measured, less the sum of its bits' steps that the
   table's other codes are made of), trials (transients run), the clock-to-QP and aperture of
   each direction.
-offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1).
+offset_trimmed_mv is the worse of the trimmed code's two thresholds (from 0 and from 1). The
+fixture's four load samplers sit at their DACs' mid codes, and near the DUT's mid code they ring
+with it (docs/failures/sampler-fixture-load-ring.md): the band between the thresholds searched
+from decisions of 0 and of 1 is the ring's, and the trimmed offsets, the worse edge of it, stand
+0.7 to 1.3 mV above the sampler's own (on the safe side of their rows).
 Clock-to-QP and the aperture (the confirmation session's timing, 56 short transients, about
 half of a corner run) are made only with SAMPLER_TIMING=1 in the environment (`make
 sampler-timing`: the three corners, outside CI): no row judges them, the lane and model benches
@@ -37,6 +41,18 @@ searches the mid code alone in its first session, the walk's other codes predict
 DAC's output (sampler_bench.predicted_table), so trim_span_mv is not made: the sampled rows
 judge the raw and trimmed offsets only (the trim span is judged at the corners); the second
 session searches the codes that the walk ends at, as at a corner. The searches at codes 0 and 31 were 14 of a sample's 36 trials.
+All 20 mismatch samples of each bench ran in the fresh-clone CI run of cd05744; in an earlier run
+(b13467d) sample 3 of the sampler bench and sample 8 of the monitor bench stopped on the
+sampler's memory at idle (the fix: docs/failures/sampler-bench-idle-memory.md).
+From the decision to the nibble: with the clock-to-QP of `make sampler-timing` (284 / 383 ps at
+5 mV and 521 / 631 ps at 10 uV of overdrive at tt / ss, on 7d04a65), demux4 takes QP 736 / 806 /
+691 ps after CK rises (tt / ss / ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both
+signs reach their nibble bit at every corner, with 276 ps of setup at 0.1 mV at ss
+(benches/blocks/sampler_nibble.py, schematic, the sampler's instance built from its subcircuit's
+ports with SYNC low: 134 of 134 checks at tt, ss and ff on 75cba62, capture setup 327.9 / 275.7 /
+377.3 ps and hold 444.0 / 426.5 / 452.0 ps; at ss again with the row's wire loads of the
+area-based floorplan (CK 27 fF, QP 6 fF), on 6a279de: 134 of 134, capture setup 271.4 ps, hold
+430.5 ps; tt and ff not rerun; docs/failures/demux-capture-before-slow-decision.md).
 It exits non-zero, naming the cause, when ngspice fails, a measure or a search fails, the
 netlist lacks a block, or the two sessions disagree.
 
