@@ -17,6 +17,36 @@ A flow that stops, or a report that is missing or unread, exits non-zero with no
 --rtl and --sdc take another copy of the RTL or another SDC (a trial); NUM_CORES comes from the
 environment (the machine's cores by default); OMP_WAIT_POLICY is PASSIVE unless the environment
 sets it (WAIT_POLICY).
+
+The flow: ORFS on sky130hd from Yosys (read_slang, -noabc: flow/config.mk) to a detail-routed
+layout; after the clock tree the SDC is read again with the tree built, then the flow's timing
+repair runs (flow/post_cts.tcl). It times and repairs two corners, the kit's hd Liberty at ss
+100 C 1.60 V and ff -40 C 1.95 V, both beyond the specification's (slow 1.71 V 100 C, fast 1.89 V
+0 C), so its setup slack at the slow corner and hold slack at the fast one are pessimistic; the
+SDC derates every delay by 5 %, early and late, and puts clk125 on the register found from the
+port clk125_o back through buffers, whatever the synthesised cell's name. The session's own
+figures, where the timer gives clk125's latency up to its divider the other corner's delays,
+judge nothing (docs/failures/flow-session-generated-clock-corners.md).
+
+Runs (setup slack at ss / ff, hold slack at ss / ff, each corner alone; the session's in brackets):
+  - the fresh-clone CI run of 18b6ec9 (rx_cdr's lock flag with its stray-edge count, STATUS whole
+    in the crossing's snapshot, the scan's interlock; 8 cores, 11.3 minutes, detailed route 6.0 of
+    them): 8,773 cells and 86,773 um2 after synthesis, 11,335 cells and 96,269 um2 at the end (tap
+    cells and the flow's buffers included, fill excluded), 0 router violations, setup +0.380 /
+    +0.528 ns, hold +0.202 / +0.071 ns (the session: -0.333 ns setup at ss, +0.019 ns hold at ff).
+    The same figures came from `NUM_CORES=6 signoff sim signoff/lane.toml flow` on 3092d05 (the
+    same RTL but for comments); the fresh-clone CI run of 07bebb2, on that RTL too, gave +0.344 /
+    +0.521 ns setup and +0.118 / +0.050 ns hold (the session -0.226 / -0.018 ns): the flow's
+    result is not the same from run to run.
+  - on the way: 5d35571 (the lock flag alone; NUM_CORES=2, 18.6 minutes) +0.287 / +0.501 ns
+    setup, +0.213 / +0.063 ns hold, the session -0.057 / -0.046 ns; 87e9acd (STATUS in the
+    snapshot; NUM_CORES=3, 13.6 minutes) +0.285 / +0.494 and +0.242 / +0.084 ns; 865be75 (the
+    interlock; NUM_CORES=3, 13.4 minutes) +0.178 / +0.481 and +0.250 / +0.084 ns. The figures move
+    by a tenth of a nanosecond from one run to the next with the logic's small changes
+    (docs/failures/flow-setup-closure.md for the closure's earlier attempts).
+  - the logic's area grew from 37,518 um2 after synthesis on 0d661c3: the bus's own clock doubles
+    the settings and status words across its crossing (rtl/rx_bus_cdc.sv, 528 flops in its
+    synthesis by flow/cdc_check.py), and the pipelines and the alignment check add theirs.
 """
 
 from __future__ import annotations
