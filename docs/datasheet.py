@@ -15,8 +15,10 @@ stops (DatasheetError) on any of them missing, empty or garbled:
   (what is not met or not built), the block diagram (README.md's first fenced block), the
   slice's ports (spice/rx_slice.spice's "Ports, in order:" comment), the logic's ports
   (rtl/rx_digital.sv) and its register map (rtl/rx_regs.sv's table of addresses).
-It judges nothing: a row's status is the one that signoff's table.md gives it, and every value
-is written as signoff's values.csv or the bench's log prints it.
+It judges nothing: a row's status is the one that signoff's table.md gives it (with what was
+simulated beside it where the bench holds the drawn pi), and every value is written as signoff's
+values.csv or the bench's log prints it. `.ci/run` makes the datasheet and its plots under build/
+from its own run (`make datasheet`), so a run whose outputs the generator cannot read fails.
 """
 from __future__ import annotations
 
@@ -610,14 +612,88 @@ def write(runs: list[Run], run_name: str) -> str:
             "by `make pi-inl-schematic` into pi_inl_schematic.json, which names its commit), with the row's",
             "limit, made by benches/pi/plot_inl.py (`make datasheet`):", "",
             "![INL of the interpolator, schematic and extracted](pi_inl.png)", "",
-            "Made by `make docs RUN=...` and `make layout-png` (each plot names the run that made it):", "",
+            "Made by `make docs RUN=...` and `make layout-png` (each plot names the run that made it): the",
+            "channel's loss by channel/plot_loss.py from channel/channel.sp; the eye at the sampler input at tt,",
+            "with the bits it was measured over, by benches/lane/plot_eye.py from bench lane at tt, and the CDR's",
+            "training trace on the model at tt, +300 ppm, by tb/train.py's cdr_run in bench model at tt,",
+            "captioned by benches/lane/caption.py (both from the fresh-clone CI run of c2b049d, the pi",
+            "extracted); the drawn pi's layout by layout/render.py from the layout that `make layout` builds:", "",
             "![channel loss](channel_loss.png)", "![eye at the sampler input, tt](eye_tt.png)",
             "![training trace of the CDR on the model](training_trace.png)",
             "![layout of the drawn interpolator](pi_layout.png)", "",
             "The CDR's jitter tolerance, an estimate on the model with the logic's loop in Icarus, made by",
             "`make jtol` out of CI (jtol.md gives its run, the bits a point and the noise and jitter it",
             "assumes):", "", "![jitter tolerance of the CDR on the model](jtol.png)", ""]
+    out += ["## Notes", ""]
+    for title, text in NOTES:
+        out += [f"### {title}", "", *text.strip().splitlines(), ""]
     return "\n".join(out)
+
+
+# The datasheet's notes: how some rows are made and what they assume, each figure with its run
+# (text, written as it stands).
+NOTES = (
+    ("The model's rows (model_noise, model_rj, model_eye_height, model_timing_margin)", """
+The model's figures (bench `model`, `signoff sim signoff/lane.toml model`) are estimates at a BER
+of 1e-12 and assume (model/stated.py gives each source and run; each is one figure for every
+corner, the largest of tt, ss and ff where measured): Gaussian noise, the front end's .noise
+integrated from 1 MHz to 20 GHz in root-sum-square with 1.78 mV rms of sampler input noise (the
+input and trim pairs' noise, kT/C and the trim DAC referred through the integration phase,
+benches/blocks/sa_noise.py at ss, schematic; `make sampler-noise`, not in CI); 1.5 ps rms of
+random jitter (stated, not simulated: 1.0 ps of the clock source, 0.5 ps of the interpolator,
+1.0 ps of the far end's transmitter); deterministic jitter from the interpolator's phase table
+(its largest step, as the bang-bang dither, or the pi bench's stated excursion of a step across
+a quadrant where larger, and its INL), convolved with the far end's 8 ps peak to peak (a
+transmitter's DCD and DDJ as the Open-SERDES Tutorial, Chapter 14: The Open-SERDES Architecture,
+section "Block specifications", budgets it for its serializer: an assumption), +/-9.75 ps of the
+interpolator's delay under 10 mV peak of supply ripple (an assumption, times the drawn pi's
+0.975 ps/mV at ss) and D1's instant 5.3 ps from D0's plus one UI (the drawn pi's OUTB against
+OUT at ss); a residual offset of one trim step with 4.82 mV of decision-dependent kick-back
+beside it, both at their bound (benches/blocks/sa_kick_tb.sp at ss, schematic); and one phase
+step of CDR tracking error.
+
+The README's model rows are the fresh-clone CI run of cd05744's, with these terms (c2b049d's,
+with 1.0 mV of sampler noise, 1.12 ps of random jitter and none of the four bounded terms, gave
+0.675 / 0.620 / 0.720 UI of timing margin at tt / ss / ff). Bench model at tt on a80400f
+(`signoff sim signoff/lane.toml model --corner tt`, the pi extracted, 3.3 minutes) gives a timing
+margin of 0.541 UI (c2b049d: 0.675 UI; 0.629 UI from the same run's blocks with the earlier
+assumptions and the 45.3 ps excursion, model/run.py outside the bench), a statistical eye of
+252 mV, 2.31 mV rms of noise (1.47 mV of it the front end's) and 1.5 ps rms of random jitter,
+all estimates at 1e-12; of the 0.088 UI, the supply ripple's term takes 0.038 and the kick-back
+0.016. The drift ramp is the slow-to-fast shift measured in the same run: 24.7 ps of the front
+end's pulse peak and 12.4 ps of the sampler's aperture in 247f923's tt run (12.1 ps in its ss and
+ff runs, whose own corner's aperture comes from their block runs: the two sessions' searches end
+within their brackets).
+"""),
+    ("The drawn block", """
+The drawn interpolator with its output buffer (layout/pi.tcl, `make layout`; pi_layout.png):
+201.8 x 133.2 um (26,915 um2, signoff's pi.area_um2 in the fresh-clone CI run of c2b049d), 559
+devices, all from the kit's generators, every track and riser placed where the script says (no
+router). Along the bottom the 16 unit slices in centre-out order with a dummy at each end; a p-tap
+guard strip on VSS; the 18 static registers in four rows, each over its unit, right under the
+clock buffers, CKR and CKRB in one channel; the pairs, quadrant muxes and output buffers; the
+bias, load and feedback resistors and the MIMs on top, with two decoupling MIMs; X on the left, Y
+its mirror image on the right, cells turned sideways, so every twin net lies within 2.5 % of its
+twin's capacitance and the buffer's nets couple 3.05 fF into the pair gates, muxes and clock
+inputs (benches/blocks/pi_wires.py on the extraction). `signoff extract signoff/pi.toml pi`:
+Magic's DRC 0, LVS matched; the planted layout fault (tests/faults/pi_layout_tx_strap.patch:
+every unit's X switch drain on its own C node instead of the TX strap) builds and fails LVS. The
+pi bench on the extracted pi (`signoff sim signoff/pi.toml pi --corner C`, at 6ad3c31): INL
+2.61 / 4.95 / 3.47 deg at tt / ss / ff, 0 wrong edges on OUT and OUTB, IDD 2.51 mA at tt, code 0
+616.3 ps after CKI at tt (783.1 at ss); the aims of 3.5 deg at ss and 1.7 mA at tt are not met
+(signoff/pending). The registers and the layout: xschem/pi.sch's header,
+docs/failures/pi-layout-channel-router.md and the notes it names.
+"""),
+    ("Planted faults", """
+Each planted fault (tests/faults) is caught in CI by the row or check it names in
+signoff/lane.toml or signoff/pi.toml, each rerun making every simulation it reads (the fault
+phase of the CI run of b977c5e): sa_dac5's top bit of half its weight (sampler_trim_span, 30.8 mV
+at ff against 40), the phase detector's sign reversed (logic_bench, 20 failed checks), ctle stage
+2 wired to the pads' side (model_timing_margin, 0.055 UI at ff against the row's 0.15), and in
+the drawn pi's script every unit's X switch drain on its own slice's net instead of the TX bus
+(lvs).
+"""),
+)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -243,3 +243,11 @@ def test_the_datasheets_status_column_names_the_extracted_pi(tmp_path):
     assert status("sampler_trim_span") == "met on the schematic"                # bench sampler
     assert status("scan_voltage_range") == "met on the schematic"               # bench monitor
     assert status("logic_bench") == "met on the schematic"                      # bench logic
+
+
+def test_the_notes_follow_the_plots(tmp_path):
+    text = build(tmp_path)
+    notes = text[text.index("## Notes"):]
+    assert text.index("## Plots") < text.index("## Notes")
+    assert [line for line in notes.splitlines() if line.startswith("### ")] == [f"### {t}" for t, _ in datasheet.NOTES]
+    assert "0.541 UI" in notes and "26,915 um2" in notes and "b977c5e" in notes
