@@ -52,12 +52,12 @@ runs in flight of attempt 11 (not kept). The minutes of a run come from its run 
 | 12 | SIGNOFF_JOBS one more than the cores (9): each of three faults on 3 cores, the ctle fault's three model runs in one round; every bench's `minutes` at least twice its longest run in daa6809's run | not run as a whole before it landed | none |
 | 13 | first search steps sized to each prediction's error (MID_STEP 0.9 mV, MID_STEP_SAMPLED 7.2, END_STEP 1.8; 2, 2 and 1 before); the confirmation session from the threshold session's common mode and gain, its idle input from one operating point; the front end's AC run with KLU, saving its six vectors (18.6 CPU s and 1,526,008 kB of maximum RSS against 38.3 s and 1,726,536 kB); bench flow with OMP_WAIT_POLICY=PASSIVE (NUM_CORES=3: 30.9 minutes and 71.9 CPU minutes against 39.7 and 90.4, the same result, most of the difference the machine's load) | whole CI not run; four sampler and monitor bench runs 471.1 CPU s against 483.8 (-2.6 %); some 15 to 35 CPU minutes of about 700 by these figures | bench runs against 582f2eb |
 | 14 | with the pi drawn anew (559 devices against 371, about 0.52 GB a run): a bench's front-end AC and .noise runs after its phase table (about 2.5 GB at most a bench's blocks, against 4); pi.toml's bench two transients at a time (--jobs 2) | e1d4373's run stopped 4 minutes in with 2.8 GB free (a bench lane at tt beside it, its transient 2.76 GB, killed, exit -9); c2b049d's 85.8 minutes, both SIGNOFF PASS, least free 3.2 GB; 628.5 minutes of user and 4.5 of system CPU; the flow's passive threads 56.9 CPU minutes against 99.7; lanes 59.3 / 59.5 / 64.9 minutes (ss / tt / ff), span 75.2, pi.toml's corners 48.2 to 51.0 | fresh clones of e1d4373, c2b049d |
-| 15 | the same work on another, faster machine of 8 cores, about 35 % faster run by run (with pi.toml's twelve window pairs and four T16-first pairs a quadrant, about 10 % longer q runs; one more scan in `make test`; the datasheet made in CI); then pi.toml's bench one transient at a time (--jobs 1) | cd05744's 46.9 minutes, both SIGNOFF PASS, 126 MB available 27 minutes in (three lane transients at 2.7 GB each); with --jobs 1 6c21f7a's 38.2 minutes, both PASS, least free 2.57 GB | fresh clones of cd05744, 6c21f7a |
+| 15 | the same work on another, faster machine of 8 cores, about 35 % faster run by run (with pi.toml's twelve window pairs and four T16-first pairs a quadrant, about 10 % longer q runs; one more scan in `make test`; the datasheet made in CI); then pi.toml's bench one transient at a time (--jobs 1) | cd05744's 46.9 minutes, both SIGNOFF PASS (lane.toml's spec 2454 s, faults 313 s; pi.toml's spec 1965 s), 126 MB available 27 minutes in (three lane transients at 2.7 GB each); with --jobs 1 6c21f7a's 38.2 minutes, both PASS (lane.toml's spec 1957 s, faults 286 s; pi.toml's spec 2143 s), least free 2.57 GB | fresh clones of cd05744, 6c21f7a |
 | 15, runs since | beside other work (the long mismatch sweep, other Icarus and Yosys runs, a `make test` of 26e5aa5) | out of memory 19 minutes in: 0.30 GB available, the lane transients at tt and ss killed (exit -9); stopped, not counted | fresh clone of ed75a83 |
-| 15, runs since | beside it only other Icarus and flow runs, paused for 2 minutes when available memory fell to 3.0 GB | 39.8 minutes, both SIGNOFF PASS; least free 2.43 GB | fresh clone of 2450168 |
-| 15, runs since | the lane's cursor fit, the logic bench's zero-run case, the crossing check, the CDR model's delay | 39.7 minutes, both SIGNOFF PASS; least free 2.50 GB | fresh clone of 9a917a0 |
-| 15, runs since | the logic's lock flag, STATUS in the snapshot, the scan's interlock, the flow on each corner alone, the reset test with a scan | 48.3 minutes, both SIGNOFF PASS; least free 2.19 GB; its unchanged analog runs 20 to 45 % longer than in 9a917a0's | fresh clone of 07bebb2 |
-| 15, runs since | the logic bench's helpers and comments | 44.2 minutes, both SIGNOFF PASS; least free 2.43 GB | fresh clone of 18b6ec9 |
+| 15, runs since | beside it only other Icarus and flow runs, paused for 2 minutes when available memory fell to 3.0 GB | 39.8 minutes, both SIGNOFF PASS (lane.toml's spec 2057 s, faults 287 s; pi.toml's spec 2002 s); lanes 32.0 / 29.9 / 34.1 minutes (tt / ss / ff), pi.toml's pi 32.5 / 32.4 / 33.2, flow 14.6; runs 262.2 minutes, span 39.0; least free 2.43 GB | fresh clone of 2450168 |
+| 15, runs since | the lane's cursor fit, the logic bench's zero-run case, the crossing check, the CDR model's delay | 39.7 minutes, both SIGNOFF PASS (lane.toml's spec 2075 s, faults 256 s; pi.toml's spec 2032 s); least free 2.50 GB | fresh clone of 9a917a0 |
+| 15, runs since | the logic's lock flag, STATUS in the snapshot, the scan's interlock, the flow on each corner alone, the reset test with a scan | 48.3 minutes, both SIGNOFF PASS (lane.toml's spec 2447 s, faults 384 s; pi.toml's spec 2678 s); least free 2.19 GB; its unchanged analog runs 20 to 45 % longer than in 9a917a0's; the logic bench 4.0 minutes, the reset test 3.2, the flow 14.2 | fresh clone of 07bebb2 |
+| 15, runs since | the logic bench's helpers and comments | 44.2 minutes, both SIGNOFF PASS (lane.toml's spec 2268 s, faults 329 s; pi.toml's spec 2367 s); least free 2.43 GB; the flow 11.4 minutes, the model 8.4, the monitor 6.9, the pi bench's table 5.9, the sampler 5.3, the logic 2.6, the reset test 2.3 | fresh clone of 18b6ec9 |
 | 15, runs since | no change to CI's work; a slower machine of the same kind, nothing beside it | killed for memory: the lane's transient at ss killed 39 minutes in (exit -9, 2.77 GB resident); 54 minutes into the run 1 GB of the 24 free | fresh clone of d0c4f7c |
 | 16 | memory bounded by count (this change): figures from its fresh-clone run | | |
 
