@@ -19,4 +19,4 @@ the mean clock arrival at the registers (at_mean_arrival of signoff's /opt/signo
 clock alone before the tree, a -reference_pin on the register nearest the mean once the tree is
 built, when flow/post_cts.tcl reads the SDC again); the slice's ports keep CK250 at clk250_i, as
 the slice launches the nibbles from the divider that drives clk250_i. The rerun's figures are
-in the README's flow paragraph.
+in flow/run_flow.py's header (its runs).
