@@ -48,10 +48,10 @@ runs in flight of attempt 11 (not kept). The minutes of a run come from its run 
 | 8 | the fixture's DUT with its divider and demux as their gate load (sampler_bench.fixture_level: a level trial 8.5 s of analysis against 15.1 s; the divider and demux are 296 of the fixture's 681 transistors) | 56 minutes (3379 s), SIGNOFF OPEN (only the flow rows), all three faults caught: spec phase 45 (2718 s), faults 9 (528 s); runs 348.6 minutes (the sampler's 75, the monitor's 98), the lane at ff 43.8 the longest | fresh clone of 247f923 |
 | 9 | the pi's 140-transistor decoder moved into the logic; the lane, model and pi benches on the drawn pi's extraction; the pi bench judges code changes as the logic sends them (1955 ns a corner against 1184); lane.toml and pi.toml side by side | 73 minutes (4395 s), lane.toml SIGNOFF OPEN (only the flow rows), pi.toml SIGNOFF PASS, all four faults caught: lane.toml's spec phase 60.3 (runs 454.2 minutes), pi.toml's 24.5 beside it; 26 ngspice processes on the 8 cores for the first half hour | fresh clone of b977c5e (a lane and a pi run beside it for its first 10 minutes) |
 | 10 | lane.toml's bench pi makes the phase table alone (`run_pi.py --table`; 2.5 minutes alone at tt); bench flow in lane.toml (29.5 minutes alone on 4 cores) | not ended 76 minutes in: the lanes 52 to 60 minutes, the flow started 71 minutes in, after all else; the landing's run of 0af26fb passed in 98.5 minutes (5913 s) | fresh clone of 8bf47d9 (trial work beside it at times); 0af26fb |
-| 11 | `signoff run -j 12`; the logic bench's fifteen tests in four simulations side by side (311.8 s against 608.1 s); `make test` beside `make signoff` | 100.0 minutes, both SIGNOFF PASS; 698.8 minutes of user and 5.8 of system CPU; lanes 67.3 / 68.8 / 72.7 minutes at ss / tt / ff, the flow started 58.4 minutes into the spec phase; runs 802.8 minutes, span 87.1; least free 0.97 GB: twelve in flight not kept | fresh clone of daa6809 |
+| 11 | `signoff run -j 12`; the logic bench's fifteen tests in four simulations side by side (311.8 s against 608.1 s); `make test` beside `make signoff` | 100.0 minutes, both SIGNOFF PASS; 698.8 minutes of user and 5.8 of system CPU; lanes 67.3 / 68.8 / 72.7 minutes at ss / tt / ff, the flow started 58.4 minutes into the spec phase; runs 802.8 minutes, span 87.1; least free 0.97 GB: twelve in flight not kept. CPU minutes by run folder: the lanes 130.0, pi.toml's pi 105.1, the flow (8 threads) 99.7, the monitor 95.1, the sampler 68.6, the model 65.2, the ctle fault's reruns 64.1, pi --table 22.9, the dac5 fault 11.9, the logic bench and its fault 9.5 + 9.5, the reset test 1.8 | fresh clone of daa6809 |
 | 12 | SIGNOFF_JOBS one more than the cores (9): each of three faults on 3 cores, the ctle fault's three model runs in one round; every bench's `minutes` at least twice its longest run in daa6809's run | not run as a whole before it landed | none |
 | 13 | first search steps sized to each prediction's error (MID_STEP 0.9 mV, MID_STEP_SAMPLED 7.2, END_STEP 1.8; 2, 2 and 1 before); the confirmation session from the threshold session's common mode and gain, its idle input from one operating point; the front end's AC run with KLU, saving its six vectors (18.6 CPU s and 1,526,008 kB of maximum RSS against 38.3 s and 1,726,536 kB); bench flow with OMP_WAIT_POLICY=PASSIVE (NUM_CORES=3: 30.9 minutes and 71.9 CPU minutes against 39.7 and 90.4, the same result, most of the difference the machine's load) | whole CI not run; four sampler and monitor bench runs 471.1 CPU s against 483.8 (-2.6 %); some 15 to 35 CPU minutes of about 700 by these figures | bench runs against 582f2eb |
-| 14 | with the pi drawn anew (559 devices against 371, about 0.52 GB a run): a bench's front-end AC and .noise runs after its phase table (about 2.5 GB at most a bench's blocks, against 4); pi.toml's bench two transients at a time (--jobs 2) | e1d4373's run stopped 4 minutes in with 2.8 GB free (a bench lane at tt beside it, its transient 2.76 GB, killed, exit -9); c2b049d's 85.8 minutes, both SIGNOFF PASS, least free 3.2 GB; 628.5 minutes of user and 4.5 of system CPU; the flow's passive threads 56.9 CPU minutes against 99.7; lanes 59.3 / 59.5 / 64.9 minutes (ss / tt / ff), span 75.2, pi.toml's corners 48.2 to 51.0 | fresh clones of e1d4373, c2b049d |
+| 14 | with the pi drawn anew (559 devices against 371, about 0.52 GB a run): a bench's front-end AC and .noise runs after its phase table (about 2.5 GB at most a bench's blocks, against 4); pi.toml's bench two transients at a time (--jobs 2) | e1d4373's run stopped 4 minutes in with 2.8 GB free (a bench lane at tt beside it, its transient 2.76 GB, killed, exit -9); c2b049d's 85.8 minutes, both SIGNOFF PASS, least free 3.2 GB; 628.5 minutes of user and 4.5 of system CPU; CPU minutes by run folder: pi.toml's pi 136.5, the lanes 123.2, the monitor 89.3, the flow's passive threads 56.9 (99.7 before), the model 53.0, the sampler 51.9, the ctle fault's reruns 50.1, pi --table 27.2; lanes 59.3 / 59.5 / 64.9 minutes (ss / tt / ff), span 75.2, pi.toml's corners 48.2 to 51.0 | fresh clones of e1d4373, c2b049d |
 | 15 | the same work on another, faster machine of 8 cores, about 35 % faster run by run (with pi.toml's twelve window pairs and four T16-first pairs a quadrant, about 10 % longer q runs; one more scan in `make test`; the datasheet made in CI); then pi.toml's bench one transient at a time (--jobs 1) | cd05744's 46.9 minutes, both SIGNOFF PASS (lane.toml's spec 2454 s, faults 313 s; pi.toml's spec 1965 s), 126 MB available 27 minutes in (three lane transients at 2.7 GB each); with --jobs 1 6c21f7a's 38.2 minutes, both PASS (lane.toml's spec 1957 s, faults 286 s; pi.toml's spec 2143 s), least free 2.57 GB | fresh clones of cd05744, 6c21f7a |
 | 15, runs since | beside other work (the long mismatch sweep, other Icarus and Yosys runs, a `make test` of 26e5aa5) | out of memory 19 minutes in: 0.30 GB available, the lane transients at tt and ss killed (exit -9); stopped, not counted | fresh clone of ed75a83 |
 | 15, runs since | beside it only other Icarus and flow runs, paused for 2 minutes when available memory fell to 3.0 GB | 39.8 minutes, both SIGNOFF PASS (lane.toml's spec 2057 s, faults 287 s; pi.toml's spec 2002 s); lanes 32.0 / 29.9 / 34.1 minutes (tt / ss / ff), pi.toml's pi 32.5 / 32.4 / 33.2, flow 14.6; runs 262.2 minutes, span 39.0; least free 2.43 GB | fresh clone of 2450168 |
@@ -68,7 +68,7 @@ corners, and the planted faults' reruns take runs of the unpatched spec phase (t
 every simulation it reads, so benches share no results and keep no cache; the time is won back by
 the other attempts.
 
-**Tried and not kept** (each measured beside its run without the change):
+**Tried and not kept** (each against a run without it):
 - Smooth clocks in the sampler fixture: the threshold at code 0 moved by 9.5 mV
   (docs/failures/sampler-fixture-smooth-clocks.md; attempt 3).
 - The lane's transient at a larger largest step or Gear (its first 24 ns at tt, five decks side by
@@ -104,24 +104,25 @@ with fewer searched codes (its largest step then resting on straight lines over 
 **What is known now.** CI is bound by its CPU minutes, not by the order of its runs: daa6809's run
 took 704 CPU minutes, 88 minutes on 8 cores with none idle, and twelve runs in flight only made
 each slower; attempt 13's cuts and the flow's passive threads brought it to 634 CPU minutes in
-c2b049d's run (the pi drawn anew adding some 35 CPU minutes), and a faster machine did the rest (attempt 15:
-the same work about 35 % faster run by run). The last passing runs took 39.7 minutes (9a917a0), 48.3 (07bebb2)
-and 44.2 (18b6ec9, least free memory 2.43 GB): within the bound of 70, not the aim of 30. Their
-longest runs are pi.toml's pi bench (38.2 / 36.8 / 39.2 minutes at tt / ss / ff in 18b6ec9's run)
-and the three lanes (34.6 / 32.2 / 37.6), beside each other from the start.
+c2b049d's run (the pi drawn anew adding some 35 CPU minutes), and a faster machine did the rest
+(attempt 15: the same work about 35 % faster run by run). The last passing runs took 39.7
+minutes (9a917a0), 48.3 (07bebb2) and 44.2 (18b6ec9, least free memory 2.43 GB): within the
+bound of 70, not the aim of 30. Their longest runs are pi.toml's pi bench (38.2 / 36.8 / 39.2
+minutes at tt / ss / ff in 18b6ec9's run) and the three lanes (34.6 / 32.2 / 37.6), beside each
+other from the start.
 
-Runs overlap, and a run's time is what runs beside it: 07bebb2's analog runs, unchanged on the
-same netlists and decks, took 20 to 45 % longer than 9a917a0's (pi.toml's pi 40.7 / 40.7 / 44.4
-minutes against 33.0 / 33.6 / 33.7, the lanes 37.1 / 35.3 / 40.6 against 30.7 / 29.4 / 34.4), and
-18b6ec9's 9 to 27 % longer (the pi at ff 39.2 against 33.7, the lane at ff 37.6 against 34.4, the
-sampler at tt 4.7 against 3.7): the machine's pace, not a change of the tree's (not otherwise
-explained here).
+Runs overlap, and their times vary from one whole run to the next with no change of what they
+simulate: 07bebb2's analog runs, on the same netlists and decks as 9a917a0's, took 20 to 45 %
+longer (pi.toml's pi 40.7 / 40.7 / 44.4 minutes against 33.0 / 33.6 / 33.7, the lanes 37.1 / 35.3
+/ 40.6 against 30.7 / 29.4 / 34.4), and 18b6ec9's 9 to 27 % longer (the pi at ff 39.2 against
+33.7, the lane at ff 37.6 against 34.4, the sampler at tt 4.7 against 3.7): the machine's, not a
+change of the tree's (not otherwise explained here).
 
-Memory sets the margin: the peak comes when the three lane transients (2.7 to 2.8 GB each) run
-beside the model benches' front-end runs (about 1.5 GB) and the drawn pi's runs (about 0.5 GB
-each). On the faster machine, since pi.toml's bench runs one transient at a time, the least free
-memory of the passing runs was 2.19 to 2.57 GB of 24;
-on a slower machine of the same kind the runs overlapped more, and d0c4f7c's fresh clone, with
-nothing beside it, had 1 GB free 54 minutes in when the kernel killed the lane's transient at ss
-(39 minutes in, exit -9, 2.77 GB resident). What is in flight at the peak follows the timing of
-the runs, not a count: attempt 16 bounds the memory in flight by count.
+Memory sets the margin. Where it was read, the least free memory came when the three lane
+transients (2.7 to 2.8 GB each) ran beside the model benches' front-end runs (about 1.5 GB) and
+the drawn pi's runs (about 0.5 GB each). On the faster machine, since pi.toml's bench runs one
+transient at a time, the least free memory of the passing runs was 2.19 to 2.57 GB of 24; on a
+slower machine of the same kind the runs overlapped more, and d0c4f7c's fresh clone, with nothing
+beside it, had 1 GB free 54 minutes in when the kernel killed the lane's transient at ss (39
+minutes in, exit -9, 2.77 GB resident). What is in flight at the peak follows the timing of the
+runs, not a count: attempt 16 bounds the memory in flight by count.
