@@ -53,6 +53,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -67,8 +68,15 @@ sys.path.insert(0, str(ROOT / "flow"))
 WAIT_POLICY = "PASSIVE"
 
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+# The flow's share of the memory pool (benches/lib/memory_pool.py), MB, held from its make to its
+# last timing run: its largest step, the detailed route, held 1082 MB at NUM_CORES=2 (signoff sim
+# of bench flow on d0c4f7c's RTL, ORFS's own 'Peak memory' of each step); its memory grows with
+# its threads, so the share leaves room for the machine's eight. A larger step fails the bench.
+SHARE_MB = 2500
 
 import flow_report  # noqa: E402
+import memory_pool  # noqa: E402
 from sim import RTL  # noqa: E402  (the logic's files, as the benches build them)
 
 
@@ -104,6 +112,16 @@ def corner_alone(out: Path, work: Path, corner: str, make_vars: list[str], env: 
     if done.returncode != 0:
         raise flow_report.ReportError(f"the one-corner timing at {corner} stopped (exit {done.returncode}); see {log}")
     return flow_report.alone_slacks(log.read_text(errors="replace"), f"{log}")
+
+
+def peak_mb(work: Path) -> float:
+    """The largest peak resident set (MB) of the flow's steps, from the 'Peak memory: NKB' line
+    that ORFS's time wrapper writes into each step's log; ReportError if no log has one."""
+    peaks = [int(found) / 1024 for path in sorted(work.glob("logs/**/*.log"))
+             for found in re.findall(r"Peak memory: (\d+)KB", path.read_text(errors="replace"))]
+    if not peaks:
+        raise flow_report.ReportError(f"no step log under {work / 'logs'} states its peak memory")
+    return max(peaks)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -149,25 +167,32 @@ def main(argv: list[str] | None = None) -> int:
     print("flow: " + " ".join(command), flush=True)
     log = out / "flow.log"
     started = time.time()
-    with open(log, "w") as handle:
-        done = subprocess.run(command, cwd=out, env=env, stdout=handle, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    minutes = (time.time() - started) / 60
-    if done.returncode != 0:
-        tail = log.read_text(errors="replace").splitlines()[-30:]
-        print("\n".join(tail), file=sys.stderr)
-        print(f"flow: make stopped (exit {done.returncode}) after {minutes:.1f} minutes; see {log}",
-              file=sys.stderr)
-        return 1
     try:
-        figures = flow_report.read_run(work)
-        figures["alone"] = {corner: corner_alone(out, work, corner, make_vars, env) for corner in flow_report.CORNERS}
-        printed = flow_report.lines(figures)
-    except flow_report.ReportError as error:
+        with memory_pool.share(SHARE_MB, "flow"):
+            with open(log, "w") as handle:
+                done = subprocess.run(command, cwd=out, env=env, stdout=handle, stderr=subprocess.STDOUT,
+                                      stdin=subprocess.DEVNULL)
+            minutes = (time.time() - started) / 60
+            if done.returncode != 0:
+                tail = log.read_text(errors="replace").splitlines()[-30:]
+                print("\n".join(tail), file=sys.stderr)
+                print(f"flow: make stopped (exit {done.returncode}) after {minutes:.1f} minutes; see {log}",
+                      file=sys.stderr)
+                return 1
+            figures = flow_report.read_run(work)
+            figures["alone"] = {corner: corner_alone(out, work, corner, make_vars, env) for corner in flow_report.CORNERS}
+            printed = flow_report.lines(figures)
+        peak = peak_mb(work)
+    except (flow_report.ReportError, memory_pool.PoolError) as error:
         print(f"flow: {error}", file=sys.stderr)
+        return 1
+    if peak > SHARE_MB:
+        print(f"flow: a step held {peak:.0f} MB, above the flow's share of {SHARE_MB} MB of the memory pool",
+              file=sys.stderr)
         return 1
     print(f"cores = {cores}")
     print(f"flow_minutes = {minutes:.1f}")
+    print(f"flow_peak_mb = {peak:.0f}")
     for line in printed:
         print(line)
     return 0

@@ -210,3 +210,20 @@ def test_the_flow_runs_with_passive_openmp_threads_unless_told(tmp_path, monkeyp
         monkeypatch.setenv("OMP_WAIT_POLICY", given)
     assert run_flow.main(["--out", str(tmp_path / "run")]) == 1  # no reports: no figure
     assert seen.read_text().split() == [expected, "3"]
+
+
+def test_peak_memory_of_the_steps(tmp_path):
+    """run_flow.peak_mb: the largest 'Peak memory' of the step logs, in MB (KB / 1024), whichever
+    log holds it; none found fails."""
+    import run_flow
+    logs = tmp_path / "logs" / "sky130hd" / "rx_digital" / "base"
+    logs.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text("Elapsed time: 0:10.00[h:]min:sec. CPU time: user 9 sys 1 (99%). Peak memory: 2097152KB.\n")
+    (logs / "1_synth.log").write_text("Elapsed time: 0:01.00[h:]min:sec. Peak memory: 1024KB.\n")
+    assert run_flow.peak_mb(tmp_path) == 2048.0
+    (logs / "6_report.log").write_text("Peak memory: 3145728KB.\n")
+    assert run_flow.peak_mb(tmp_path) == 3072.0
+    for path in logs.iterdir():
+        path.write_text("no figure\n")
+    with pytest.raises(flow_report.ReportError, match="states its peak memory"):
+        run_flow.peak_mb(tmp_path)
