@@ -228,14 +228,15 @@ takes PID0..17, PIE0..17 and PIM0..17. The cell moves one unit a code step, swap
 only while it carries no current, and retimes its controls on its own output; its largest step is
 1.5 / 1.7 / 1.7 deg from the ideal 5.625 deg (tt / ss / ff). The sampler
 decides 284 ps after its clock at 5 mV of overdrive (ss 383 ps) and 521 ps at 10 uV (ss 631 ps;
-the runs that the table names); demux4 takes QP 736 / 806 / 691 ps after CK rises (tt / ss /
-ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble bit at
-every corner, with 276 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic,
-the sampler's instance built from its subcircuit's ports with SYNC low: 134 of 134 checks at tt,
-ss and ff on 75cba62, capture setup 327.9 / 275.7 / 377.3 ps and hold 444.0 / 426.5 / 452.0 ps;
-at ss again with the row's wire loads of the area-based floorplan (CK 27 fF, QP 6 fF), on
-6a279de: 134 of 134, capture setup 271.4 ps, hold 430.5 ps; tt and ff not rerun;
-docs/failures/demux-capture-before-slow-decision.md). The order in which the blocks went from
+the runs that the table names); demux4 (96 MOS: dynamic latches but for its four output
+latches) takes QP 723-728 / 792-799 / 677-681 ps after CK rises (tt / ss / ff), so that decisions
+at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble bit at every corner, with 263 ps
+of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py, schematic, the sampler's instance
+built from its subcircuit's ports with SYNC low and the row's wire loads of the area-based
+floorplan: 134 of 134 checks at tt, ss and ff on 7c3f59f, capture setup 316.9 / 262.9 / 366.0 ps
+and hold 454.7 / 439.0 / 464.1 ps; the static cell of 144 MOS before it, the same bench on
+d0c4f7c: 324.3 / 271.4 / 374.7 and 447.5 / 430.5 / 454.9 ps;
+docs/failures/demux-capture-before-slow-decision.md, docs/failures/demux4-fewer-devices.md). The order in which the blocks went from
 behavioural twins to transistors, and the repaired leaves of the second lane, with the lane's
 figures at each step, are in docs/lane_closure.md; the contracts between blocks, benches,
 model and logic (the trim sign, the trim search, the time reference) in docs/contracts.md.
