@@ -28,12 +28,14 @@
 * (99.5 ns, written 100ns); float_from_mid_mv_GROUP_100ns: the nearest that a group's node comes
 * to VDD / 2 at the end of its stop; hold_errors, hold_bits. Each node must be within 20 % of a
 * rail at the start of its float, or the bench fails.
-* Run at ss (ngspice, the schematic netlist of build/xschem, demux4 of 96 MOS): hold_errors 0 of
-* 64; float_drift_mv_sh_m_1ns 1.19, _100ns 60.6, float_from_mid_mv_sh_m_100ns 864; ld_m 3.15 in
-* 2 ns, 72.3, 868; sh_s 6.89 in 1 ns, 147.2, 879 (VDD / 2 is 855 mV: after 100 ns every node still
-* lies at or beyond its rail). A pass gate's shutting leaves its node beyond the rail (up to
-* 0.18 V above VDD and 0.10 V below VSS on the shift slaves), from where it leaks back: the
-* drifts are measured from there. tt and ff not run.
+* Runs (ngspice, the schematic netlist of build/xschem, demux4 of 96 MOS), ss / tt / ff:
+* hold_errors 0 of 64 at each; float_drift_mv_sh_m_1ns 1.19 / 0.20 / 0.32, _100ns 60.6 / 16.4 /
+* 24.0; float_drift_mv_ld_m_2ns 3.15 / 0.12 / 0.11, _100ns 72.3 / 5.5 / 5.7;
+* float_drift_mv_sh_s_1ns 6.89 / 2.11 / 3.74, _100ns 147.2 / 83.8 / 108.0; float_from_mid_mv at
+* least 864 / 918 / 895 (VDD / 2 is 855 / 900 / 945 mV: after 100 ns at ss every node still lies
+* at or beyond its rail). A pass gate's shutting leaves its node beyond the rail (at ss up to
+* 0.18 V above VDD and 0.10 V below VSS on the shift slaves), from where it leaks back: the drifts
+* are measured from there.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../build/xschem/demux4.spice
