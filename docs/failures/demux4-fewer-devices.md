@@ -33,3 +33,9 @@ float with no bound; every other latch floats at most 2 ns (demux4.sch: timing, 
 All runs on schematic netlists; demux4_tb's timing figures (CK4 to Q, Q's edges) read from a copy
 of the deck that writes its waveforms. Attempts 3 and 4 were run at ss and ff only, and not on
 sampler_nibble.
+
+Memory: the copy of demux4_tb (div4 + demux4) held at most 402 MB with the kept version against
+472 MB with the static cell, at each corner (the maximum resident size of ngspice under
+/usr/bin/time), 69 MB for 48 MOS. Not run on the kept version: the lane, the monitor bench and a
+whole sign-off; `signoff sim signoff/lane.toml sampler --corner tt --samples 0` gave the figures
+of the CI run of 18b6ec9 at tt (offset after trim 0.5217 mV, trim span 59.30 mV, 31 trials).
