@@ -85,7 +85,7 @@ def drift(netlist: Path, folder: Path, aperture: dict[str, float],
 
 def front_ends(netlist: Path, folder: Path, ac: Callable[..., FrontEnd] = frontend.ac_front_end) -> dict[str, FrontEnd]:
     """The front end's AC runs at ss and then ff (headers from model/corners.py, the leaves of
-    `netlist`) in folder/ss and folder/ff, one after the other (each holds about 1.5 GB, and takes
+    `netlist`) in folder/ss and folder/ff, one after the other (each holds about 0.46 GB, and takes
     its turn with the bench's other front-end runs: frontend.ONE_RUN)."""
     fronts = {}
     for name in ("ss", "ff"):

@@ -1,22 +1,53 @@
 """The front end's transfer and noise from the pads to the sampler input, at one corner, by ngspice.
 
 Units: Hz, V, A, ohm. The deck (frontend_deck) holds the corner's header and the leaves' netlist
-that it is given (a benches/lib/spice.py Corner), the levels spice/rx_afe, sampler and monitor,
-and this circuit:
+that it is given (a benches/lib/spice.py Corner), the level spice/rx_afe, the sampler and monitor
+levels as HELD, and this circuit:
 
     vsp/vsn (ac +/-0.5 V) -> 50 ohm a side (the channel's termination: its 50 ohm lines)
       -> 100 nF a side (the board caps, which keep the bench's 0 V off the pads' common mode)
       -> 0 V current probes -> PADP/PADN of rx_afe -> SIP/SIN
-    SIP/SIN loaded by four samplers and the monitor (spice/sampler.spice, spice/monitor.spice:
-      sa, its DAC, div4, demux4) and the slice's wire load C_WL_SIP/C_WL_SIN, read from
-      spice/rx_slice.spice; rx_bias from 20 uA of IREF biases the ctle stages and the DACs; its
-      three interpolator outputs go into kit nfet diodes (W=2 L=1), standing for the pi's IB diode.
+    SIP/SIN loaded by four samplers and the monitor and the slice's wire load C_WL_SIP/C_WL_SIN,
+      read from spice/rx_slice.spice; rx_bias from 20 uA of IREF biases the ctle stages and the
+      DACs; its three interpolator outputs go into kit nfet diodes (W=2 L=1), standing for the
+      pi's IB diode.
     Samplers: every clock held low (the StrongARM's reset phase), RSTB low, trims at their mid
       codes (16; 64 for the monitor). A latch in evaluation has, at DC, its balanced and
       unstable point, which an AC run cannot use; the evaluating input pair's larger gate
       capacitance (D1 and E1 evaluate while D0 decides) is therefore not counted.
+    Each sampler and the monitor as the sampler bench's fixture holds its DUT (HELD;
+      benches/lib/sampler_level.py held_subckt, the one implementation of both): its sa, its DAC
+      and their wire loads as spice/sampler.spice and spice/monitor.spice hold them, its div4 and
+      demux4 as their gate load (every device of theirs whose gate is on CK, CKR or the demux's
+      data input QP, its drain, source and bulk on its bulk's rail). The divider is held in reset
+      and the demux idles behind the latch: they reach SIP/SIN only through what they load on QP
+      and the clock. Their 248 MOS a level, 1240 of the deck's 1651, stand as 30 (the deck 561),
+      and ngspice holds about 0.8 MB a MOS instance under the kit's models, whatever its size.
     The levels' ports are joined by name from their .subckt lines (instance()), outputs left
     on nodes of their own, so a level that gains a port needs no change here.
+
+What holding them so changes (front-end runs alone, schematic leaves of build/xschem, headers of
+model/corners.py; the deck with the whole levels, as it stood at d0c4f7c and fb13fa9, against
+this one; peak resident set and CPU time from benches/lib/spice.py run_measured):
+
+    corner  run     peak MB     CPU s        largest |dH|/|H|  largest |dZ_in|/|Z_in|  onoise_total (V rms)
+    tt      AC      1314 -> 455  10.3 -> 2.3   1.9e-5 (20 GHz)   2.6e-8                  -
+            .noise  1309 -> 453   6.9 -> 1.7   -                 -                       1.472578e-3 -> 1.472567e-3
+    ss      AC      1314 -> 455  11.5 -> 2.5   8.8e-6 (20 GHz)   1.0e-8                  -
+            .noise  1309 -> 453   8.2 -> 2.1   -                 -                       1.554271e-3 -> 1.554266e-3
+    ff      AC      1314 -> 455  10.5 -> 2.0   2.7e-5 (20 GHz)   4.2e-8                  -
+            .noise  1309 -> 453   7.5 -> 1.5   -                 -                       1.399242e-3 -> 1.399227e-3
+
+H at f_dc moved by at most 6.3e-9 (relative), Z_in at f_dc not at the printed digit, the noise
+total by at most 1.1e-5 (ff); H's change grows with frequency to its largest at f_max. The whole
+of it is the demux's: its data input D enters a transmission gate (no gate on D), so the held
+level puts nothing of the demux on QP, where the whole cell put the gate's channel and the latch
+node behind it; QP sits at the sampler latch's balanced point in reset (1.132 V on QP and QN at
+tt). At tt the deck with the whole div4 and the held demux gave H within 9.4e-9 of the whole
+deck's, and the held deck less every gate-load device gave H equal to the held deck's at every
+printed digit. The operating point at tt (SIP, SIN, the pads, QP/QN and TRP/TRN of D0 and the
+monitor, the bias outputs) was equal at the printed digit; only the supply current fell by the
+dividers' and demuxes' own 94 uA (5.015 -> 4.921 mA), which no figure reads.
 
 AC (ac_front_end): at f_dc and at the grid's bins up to f_max (model/pulse.py Grid.ac_freqs()),
     H = (V(SIP) - V(SIN)) / (V(PADP) - V(PADN)),   Z_in = (V(PADP) - V(PADN)) / I_d,
@@ -40,6 +71,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "lib"))
+import sampler_level  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, Corner  # noqa: E402
 
@@ -49,12 +81,17 @@ from model.pulse import GRID, FrontEnd, Grid  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SLICE = ROOT / "spice" / "rx_slice.spice"
 LEVELS = ("rx_afe", "sampler", "monitor")
+# The samplers' levels as the deck holds them (benches/lib/sampler_level.py held_subckt): sa, DAC
+# and wire loads as they are, div4 and demux4 as their gate load: level -> the held subckt's name.
+HELD = {"sampler": "sampler_held", "monitor": "monitor_held"}
 IREF = 20e-6  # A
 DONE = "frontend_deck_done"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # One front-end run at a time in a bench's process: a run of the front end with its five
-# samplers holds about 1.5 GB, and three model runs each running four at once at the end of a
-# sign-off's spec phase ran the machine out of memory (docs/failures/ci-time.md, attempt 6).
+# samplers held about 1.5 GB while it held their whole dividers and demuxes (0.46 GB as HELD:
+# the module's docstring), and three model runs each running four at once at the end of a
+# sign-off's spec phase ran the machine out of memory (CI takes far longer than its aim of 30
+# minutes, attempt 6).
 # Any chain of a bench may start one (the blocks' AC and .noise, bench `model`'s drift AC runs at
 # ss and ff); they take turns here.
 ONE_RUN = threading.Lock()
@@ -64,7 +101,8 @@ ONE_RUN = threading.Lock()
 # vector kept, 37.2 s and 1.52 GB with the save alone, 18.6 s and 1.53 GB with both; H within
 # 1e-8 of Sparse's (relative), Z_in and the DC point equal to the printed digit. The 1.5 GB is
 # the expanded circuit (321,443 deck lines; 1.48 GB before the first operating point), not the
-# vectors. The .noise run keeps Sparse (KLU breaks .noise in ngspice).
+# vectors. The .noise run keeps Sparse (KLU breaks .noise in ngspice). Those runs held the whole
+# dividers and demuxes; the module's docstring has the runs as HELD.
 AC_ONLY_OPTIONS = ["* KLU for the AC run alone (model/frontend.py AC_ONLY_OPTIONS)", ".option klu"]
 AC_SAVE = "save v(PADP) v(PADN) v(SIP) v(SIN) i(vip) i(vin)"
 
@@ -111,13 +149,15 @@ def ports(level: str) -> list[str]:
 
 
 def instance(level: str, name: str, tag: str, joined: dict[str, str]) -> str:
-    """An instance of a level, its ports joined by name: `joined` first (port: node), then
-    INP/INN to SIP/SIN, every clock input (CK, CKR) held low, RSTB low, VDD, VSS to ground; any
-    other port (a nibble, CK4, RSTBO: outputs) on a node of its own, <tag>_<port>."""
+    """An instance of a level (of the held level for a sampler or the monitor: HELD), its ports
+    joined by name: `joined` first (port: node), then INP/INN to SIP/SIN, every clock input (CK,
+    CKR) held low, RSTB low, VDD, VSS to ground; any other port (SYNC, which only the divider
+    reads, or an output) on a node of its own, <tag>_<port>."""
     fixed = {"INP": "SIP", "INN": "SIN", "CK": "CKLOW", "CKR": "CKLOW", "RSTB": "RSTB", "VDD": "VDD", "VSS": "0",
              **joined}
-    nodes = [fixed.get(port.upper(), f"{tag}_{port}") for port in ports(level)]
-    return f"{name} {' '.join(nodes)} {level}"
+    level_ports = sampler_level.held_ports(ports(level)) if level in HELD else ports(level)
+    nodes = [fixed.get(port.upper(), f"{tag}_{port}") for port in level_ports]
+    return f"{name} {' '.join(nodes)} {HELD.get(level, level)}"
 
 
 def _code_lines(prefix: str, count: int, code: int, vdd: float) -> list[str]:
@@ -141,7 +181,8 @@ def circuit(corner: Corner) -> list[str]:
         "* front end: pads to the sampler input, loaded by the five samplers and the wire load",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *spice.levels(*LEVELS),
+        *spice.levels("rx_afe"),
+        *(line for level, held in HELD.items() for line in sampler_level.held_subckt(level, corner.netlist, held)),
         "* source: +/-0.5 V AC through 50 ohm a side (the channel's termination), board caps, probes",
         "vsp sp 0 dc 0 ac 0.5", "vsn sn 0 dc 0 ac -0.5",
         "rsp sp cp 50", "rsn sn cn 50",
@@ -153,7 +194,7 @@ def circuit(corner: Corner) -> list[str]:
         f"iiref 0 IREF {IREF:g}", "riref IREF 0 100meg",
         "* the interpolators' bias diodes",
         *(f"xd_{name} {name} {name} 0 0 {diode}" for name in ("IB_PID", "IB_PIE", "IB_PIM")),
-        "* samplers: clocks low (reset phase), dividers in reset, trims at mid code",
+        "* samplers: clocks low (reset phase), trims at mid code; div4 and demux4 as their gate load",
         "vck ck_s 0 dc 0", "rck ck_s CKLOW 50",
         "vrst rst_s 0 dc 0", "rrst rst_s RSTB 1k",
     ]

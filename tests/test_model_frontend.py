@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import memory_pool  # noqa: E402
 from spice import BenchError, Corner  # noqa: E402
 
 from model import corners, frontend, pulse  # noqa: E402
@@ -94,6 +95,51 @@ def test_ac_deck_alone_has_klu_and_saves_what_it_reads(tmp_path, monkeypatch):
 def test_netlist_without_the_blocks_fails(tmp_path):
     (tmp_path / "n.spice").write_text(".subckt ctle INP INN OUTP OUTN IB VDD VSS\n.ends\n")
     with pytest.raises(BenchError, match="lacks the blocks"):
+        frontend.circuit(fake_corner(tmp_path))
+
+
+STUB = CASES / "sampler_cells_stub.spice"  # div4 and demux4 as an inverter on each load pin
+FRONT_CELLS = ".subckt rx_pad PAD INT VDD VSS\n.ends\n.subckt rx_term INP INN VDD VSS\n.ends\n"
+
+
+def test_deck_holds_the_samplers_divider_and_demux_as_their_gate_load(tmp_path):
+    """The four samplers and the monitor as the sampler bench's fixture holds its DUT: no div4 or
+    demux4 instance, no level that instances them, and their gate load in the held levels."""
+    (tmp_path / "n.spice").write_text(STUB.read_text() + FRONT_CELLS)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(frontend.circuit(fake_corner(tmp_path))) + "\n.end\n")
+    lines = deck.read_text().splitlines()
+    assert not [line for line in lines if line[:1].lower() == "x" and line.split()[-1] in ("div4", "demux4")]
+    included = [line for line in lines if line.startswith(".include")]
+    assert not [line for line in included if line.endswith(("sampler.spice", "monitor.spice"))]
+    for level in ("sampler", "monitor"):  # the stub's gates on CK, CKR and CK (not RSTB, not CK4)
+        body = lines[lines.index(next(l for l in lines if l.startswith(f".subckt {level}_held "))):]
+        body = body[:body.index(f".ends {level}_held")]
+        assert [l.split()[:6] for l in body if l.startswith(("Xdiv_", "Xdmx_"))] == [
+            ["Xdiv_M1", "VDD", "CK", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"],
+            ["Xdiv_M2", "VSS", "CK", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"],
+            ["Xdiv_M3", "VSS", "CKR", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"],
+            ["Xdmx_M1", "VDD", "CK", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"],
+            ["Xdmx_M2", "VSS", "QP", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]]
+        assert "xsa INP INN CK QP QN VDD VSS TRP TRN sa" in body and "C_WL_CK4 CK4 VSS 8f" not in body
+    held = [line for line in lines if line[:1] == "x" and line.split()[-1] in ("sampler_held", "monitor_held")]
+    assert [line.split()[0] for line in held] == ["xd0", "xd1", "xe0", "xe1", "xmon"]
+    assert all(line.split()[1:5] == ["SIP", "SIN", "CKLOW", "CKLOW"] for line in held)
+    # what the deck expands to: 5 gate-load devices a level and the three pi bias diodes (the
+    # stub's sa and DACs are empty); with the whole div4 and demux4 it would be 7 a level
+    assert memory_pool.device_counts(deck, ROOT) == (5 * 5 + 3, 0)
+
+
+def test_deck_without_a_divider_or_demux_cell_fails(tmp_path):
+    text = STUB.read_text() + FRONT_CELLS
+    no_demux = re.sub(r"(?s)\.subckt demux4 .*?\.ends\n", "", text)
+    assert ".subckt demux4" not in no_demux
+    (tmp_path / "n.spice").write_text(no_demux)
+    with pytest.raises(BenchError, match="demux4"):
+        frontend.circuit(fake_corner(tmp_path))
+    # a div4 with no device on CK or CKR gives no gate load: refused, not left out
+    (tmp_path / "n.spice").write_text(re.sub(r"(?m)^XM[123] .*\n", "", text, count=3))
+    with pytest.raises(BenchError, match="div4"):
         frontend.circuit(fake_corner(tmp_path))
 
 

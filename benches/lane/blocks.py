@@ -94,12 +94,13 @@ def measure_blocks(corner: spice.Corner, folder: Path, monitor: bool = True) -> 
     # The chains share nothing but the corner: each a sequence of ngspice runs of one thread (the
     # sampler's two sessions side by side), so that the bench's own wait is the longest chain, not
     # their sum (the phase table is itself three runs side by side, run_pi.TABLE_PARTS; the front
-    # end's AC and .noise one after the other, each AC run holding about 1.5 GB). The front end
-    # starts once the phase table has ended: the table's three runs of the drawn pi hold about
-    # 0.5 GB each, so the two together held about 3 GB of a bench's 4, and six benches' blocks
-    # beside the lanes' transients (about 2.8 GB each) and pi.toml's pi runs approached the
-    # machine's 24 GB (docs/failures/ci-time.md, attempt 14). The front end's two runs take about a
-    # minute of the blocks' several.
+    # end's AC and .noise one after the other, each holding about 0.46 GB: model/frontend.py). The
+    # front end starts once the phase table has ended: the table's three runs of the drawn pi hold
+    # about 0.5 GB each, and while a front-end run held 1.5 GB (the samplers' whole dividers and
+    # demuxes) the two together held about 3 GB of a bench's 4, and six benches' blocks beside the
+    # lanes' transients (about 2.8 GB each) and pi.toml's pi runs approached the machine's 24 GB
+    # (CI takes far longer than its aim of 30 minutes, attempt 14). The front end's two runs take a few CPU seconds of
+    # the blocks' several minutes.
     with ThreadPoolExecutor(max_workers=4) as pool:
         phase_job = pool.submit(run_pi.phase_table, corner, folder / "pi")
         sampler_job = pool.submit(sampler_and_aperture)

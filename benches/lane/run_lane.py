@@ -70,11 +70,12 @@ drift at its own corner from its block runs and at the other extremes at the mid
 benches run their block measurements side by side (the phase table's three runs, the sampler's
 session with the mid-code aperture session beside it, the monitor's session, the front end's AC
 and .noise runs), bench `model` its drift's apertures and AC runs beside them (one front-end run
-of about 1.5 GB at a time in a bench) and its two CDR runs side by side; bench `lane` runs its
-eye scan on the model and the channel's AC run beside its transient. The mid-code aperture
-session searches the mid code's threshold as the threshold session does, then the aperture
-there; it stands when the trim walk ends at the mid code with the same threshold (at every
-corner), else the aperture at the walk's code follows (docs/failures/ci-time.md, attempt 7).
+of about 0.46 GB at a time in a bench: model/frontend.py) and its two CDR runs side by side;
+bench `lane` runs its eye scan on the model and the channel's AC run beside its transient. The
+mid-code aperture session searches the mid code's threshold as the threshold session does, then
+the aperture there; it stands when the trim walk ends at the mid code with the same threshold
+(at every corner), else the aperture at the walk's code follows (docs/failures/ci-time.md,
+attempt 7).
 Each bench makes every run it reads, at every corner and in every planted fault's rerun: no run
 is shared or kept between benches. The lane's transient runs at a 20 ps largest step (MAX_STEP),
 its four clock sources smooth squares (the pi bench's) with the same mid-points and 50 ps edges
@@ -524,8 +525,9 @@ def main() -> None:
         # The drift's apertures at the other corners and its front-end AC runs at ss and ff need
         # nothing of the blocks: they run beside them, each aperture session a chain of its own,
         # the AC runs a chain that takes turns with the blocks' own front-end runs, so that one
-        # front-end run of about 1.5 GB runs at a time (model/frontend.py ONE_RUN;
-        # docs/failures/ci-time.md, attempt 6).
+        # front-end run (about 0.46 GB, 1.5 GB when it held the samplers' whole dividers and
+        # demuxes) runs at a time (model/frontend.py ONE_RUN; CI takes far longer than its aim of
+        # 30 minutes, attempt 6).
         with ThreadPoolExecutor(max_workers=3) as pool:
             others = {name: pool.submit(drift_aperture, corner, folder, name)
                       for name in ("ss", "ff") if name != corner.name}

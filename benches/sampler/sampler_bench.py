@@ -110,6 +110,7 @@ from typing import Callable, Sequence
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import sampler_level  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -387,68 +388,29 @@ def dut_line(kind: Kind) -> list[str]:
     return lines
 
 
-# The level's outputs that only its divider and demux drive: the fixture holds neither (they
-# stand as their gate load, fixture_level), so these are not its ports.
-NIBBLE_PORTS = {"Q0", "Q1", "Q2", "Q3", "CK4", "RSTBO"}
-# The pins of the level's divider and demux whose gates the fixture keeps as their load: the
-# clocks, and the demux's data input on QP. The divider's RSTB and SYNC, static here, are left out.
-LOAD_PINS = {"div4": ("CK", "CKR"), "demux4": ("D", "CK")}
+# The level's divider and demux as the fixture holds them (benches/lib/sampler_level.py): the
+# outputs that only they drive are no ports of the fixture's level, and the pins whose gates
+# stand as their load.
+NIBBLE_PORTS = sampler_level.NIBBLE_PORTS
+LOAD_PINS = sampler_level.LOAD_PINS
 
 
 def fixture_ports(kind: Kind) -> list[str]:
     """The ports of the fixture's level: the level's, less NIBBLE_PORTS."""
-    return [p for p in level_ports(kind.level) if p.upper() not in NIBBLE_PORTS]
+    return sampler_level.held_ports(level_ports(kind.level))
 
 
 def fixture_level(kind: Kind, netlist: Path) -> list[str]:
-    """The DUT level as the fixture holds it, a subckt LEVEL_fixture: spice/LEVEL.spice's sa, DAC
-    and wire loads as they are, its div4 and demux4 (the divider held in reset, the demux idle:
-    the bench reads QP, not the nibble) replaced by their load, every device of theirs whose gate
-    is a pin of LOAD_PINS, copied from the netlist with its sizes and junctions, its gate on the
-    level's net at that pin, its drain, source and bulk on the rail of its bulk (an nfet's on VSS,
-    a pfet's on VDD): so that QP, CK and CKR see the gates and overlaps of the level's own next
-    stages (the way the pi bench makes its clock load). Without them a level trial took 8.5 s of
-    analysis against 15.1 s (docs/failures/ci-time.md). Raises BenchError where the level or a
-    cell is not as this expects."""
-    text = (ROOT / "spice" / f"{kind.level}.spice").read_text()
-    body = re.search(rf"(?ims)^\.subckt\s+{kind.level}\s+.*?\n(.*?)^\.ends", text)
-    if not body:
-        raise BenchError(f"spice/{kind.level}.spice has no .subckt {kind.level} ... .ends")
-    cells = Path(netlist).read_text()
-    ports = fixture_ports(kind)
-    lines = [f"* {kind.level} as the fixture holds it (benches/sampler/sampler_bench.py fixture_level)",
-             f".subckt {kind.level}_fixture {' '.join(ports)}"]
-    held = {"div4": 0, "demux4": 0}
-    for line in re.sub(r"\n\+", " ", body.group(1)).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        cell = words[-1] if words[0].upper().startswith("X") else ""
-        if cell in LOAD_PINS:
-            held[cell] += 1
-            lines += _gate_load(cell, words, cells)
-        elif set(w.upper() for w in words[1:3]) & NIBBLE_PORTS:
-            continue  # a wire load on a net that only the divider or demux drives
-        else:
-            lines.append(line)
-    if held != {"div4": 1, "demux4": 1}:
-        raise BenchError(f"spice/{kind.level}.spice holds {held} instances of div4 and demux4, not one each")
-    return lines + [f".ends {kind.level}_fixture"]
-
-
-def _gate_load(cell: str, instance: list[str], cells: str) -> list[str]:
-    """The gate load of one div4 or demux4 instance (its line's words): see fixture_level."""
-    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", cells)
-    if not found:
-        raise BenchError(f"the netlist lacks the block {cell}")
-    pins = found.group(1).split()
-    nets = instance[1:-1]
-    if len(pins) != len(nets):
-        raise BenchError(f"{instance[0]} gives {cell} {len(nets)} nets for its {len(pins)} pins")
-    net_of = dict(zip(pins, nets))
-    lines = spice.gate_load(cells, cell, {pin: net_of[pin] for pin in LOAD_PINS[cell]},
-                            vdd=net_of.get("VDD", "VDD"), vss=net_of.get("VSS", "VSS"), prefix=f"X{instance[0][1:]}_")
-    return [f"* {instance[0]} ({cell}) as the gate load on {', '.join(net_of[p] for p in LOAD_PINS[cell])}", *lines]
+    """The DUT level as the fixture holds it, a subckt LEVEL_fixture (benches/lib/sampler_level.py
+    held_subckt): spice/LEVEL.spice's sa, DAC and wire loads as they are, its div4 and demux4 (the
+    divider held in reset, the demux idle: the bench reads QP, not the nibble) replaced by their
+    load, every device of theirs whose gate is a pin of LOAD_PINS, copied from the netlist with
+    its sizes and junctions, its gate on the level's net at that pin, its drain, source and bulk
+    on the rail of its bulk (an nfet's on VSS, a pfet's on VDD): so that QP, CK and CKR see the
+    gates and overlaps of the level's own next stages (the way the pi bench makes its clock
+    load). Without them a level trial took 8.5 s of analysis against 15.1 s (CI takes far longer than its aim of 30 minutes,
+    attempt 8). Raises BenchError where the level or a cell is not as this expects."""
+    return sampler_level.held_subckt(kind.level, netlist, f"{kind.level}_fixture", fixture_ports(kind))
 
 
 def load_lines(kind: Kind) -> list[str]:

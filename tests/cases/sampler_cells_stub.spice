@@ -1,5 +1,6 @@
 * Stub netlist for tests/test_sampler_bench.py: the .subckt lines of the blocks the bench requires (copied from build/xschem),
-* and for div4 and demux4 one inverter on each pin whose gates the fixture keeps as their load (sampler_bench.fixture_level).
+* and for div4 and demux4 one inverter on each pin whose gates a held level keeps as their load (benches/lib/sampler_level.py
+* held_subckt: the sampler bench's fixture_level and the front end's deck, tests/test_model_frontend.py).
 .subckt div4 CK CKR RSTB SYNC CK4 RSTBO VDD VSS
 XM1 ck_n CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1
 XM2 ck_n CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1
