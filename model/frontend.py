@@ -26,28 +26,35 @@ levels as HELD, and this circuit:
     The levels' ports are joined by name from their .subckt lines (instance()), outputs left
     on nodes of their own, so a level that gains a port needs no change here.
 
-What holding them so changes (front-end runs alone, schematic leaves of build/xschem, headers of
-model/corners.py; the deck with the whole levels, as it stood at d0c4f7c and fb13fa9, against
-this one; peak resident set and CPU time from benches/lib/spice.py run_measured):
+What holding them so changes (the front end's runs by themselves, three at once, on the
+schematic leaves of fb13fa9's build/xschem with the headers of model/corners.py: the deck with
+the whole levels, as it stood at d0c4f7c and fb13fa9, against this one; peak resident set and CPU
+time from benches/lib/spice.py run_measured):
 
-    corner  run     peak MB     CPU s        largest |dH|/|H|  largest |dZ_in|/|Z_in|  onoise_total (V rms)
-    tt      AC      1314 -> 455  10.3 -> 2.3   1.9e-5 (20 GHz)   2.6e-8                  -
-            .noise  1309 -> 453   6.9 -> 1.7   -                 -                       1.472578e-3 -> 1.472567e-3
-    ss      AC      1314 -> 455  11.5 -> 2.5   8.8e-6 (20 GHz)   1.0e-8                  -
-            .noise  1309 -> 453   8.2 -> 2.1   -                 -                       1.554271e-3 -> 1.554266e-3
-    ff      AC      1314 -> 455  10.5 -> 2.0   2.7e-5 (20 GHz)   4.2e-8                  -
-            .noise  1309 -> 453   7.5 -> 1.5   -                 -                       1.399242e-3 -> 1.399227e-3
+    corner run     peak MB      CPU s        max |dH|/|H|     max |dZ|/|Z|  onoise_total (mV rms)
+    tt     AC      1314 -> 455  10.3 -> 2.3  1.9e-5 (20 GHz)  2.6e-8
+           .noise  1309 -> 453   6.9 -> 1.7                               1.472578 -> 1.472567
+    ss     AC      1314 -> 455  11.5 -> 2.5  8.8e-6 (20 GHz)  1.0e-8
+           .noise  1309 -> 453   8.2 -> 2.1                               1.554271 -> 1.554266
+    ff     AC      1314 -> 455  10.5 -> 2.0  2.7e-5 (20 GHz)  4.2e-8
+           .noise  1309 -> 453   7.5 -> 1.5                               1.399242 -> 1.399227
 
 H at f_dc moved by at most 6.3e-9 (relative), Z_in at f_dc not at the printed digit, the noise
-total by at most 1.1e-5 (ff); H's change grows with frequency to its largest at f_max. The whole
-of it is the demux's: its data input D enters a transmission gate (no gate on D), so the held
-level puts nothing of the demux on QP, where the whole cell put the gate's channel and the latch
-node behind it; QP sits at the sampler latch's balanced point in reset (1.132 V on QP and QN at
-tt). At tt the deck with the whole div4 and the held demux gave H within 9.4e-9 of the whole
-deck's, and the held deck less every gate-load device gave H equal to the held deck's at every
-printed digit. The operating point at tt (SIP, SIN, the pads, QP/QN and TRP/TRN of D0 and the
-monitor, the bias outputs) was equal at the printed digit; only the supply current fell by the
-dividers' and demuxes' own 94 uA (5.015 -> 4.921 mA), which no figure reads.
+total by at most 1.1e-5 (ff); H's change grows with frequency to its largest at f_max. The whole of
+it is the demux's: its data input D enters a transmission gate (no gate on D), so the held level
+puts nothing of the demux on QP, where the whole cell put that gate's channel and the latch node
+behind it; QP sits at the sampler latch's balanced point in reset (1.132 V on QP and QN at tt). At
+tt the deck with the whole div4 and the held demux gave H within 9.4e-9 of the whole deck's, and
+the held deck less every gate-load device gave H equal to the held deck's at every printed digit.
+The operating point at tt (SIP, SIN, the pads, QP/QN and TRP/TRN of D0 and the monitor, the bias
+outputs) was equal at the printed digit; only the supply current fell by the dividers' and demuxes'
+own 94 uA (5.015 -> 4.921 mA), which no figure reads. With d0c4f7c's demux4 (144 MOS, its D into a
+transmission gate too) the tt runs gave the same figures (H within 1.9e-5, the whole deck 1503 MB).
+Bench model at tt (signoff sim signoff/lane.toml model --corner tt, schematic, both trees): its 43
+printed figures equal at every printed digit (the eye, noise, drift, CDR and input-match lines;
+eye_height_mv 252.01, drift_front_end_ps 24.65; in its stat_eye.json the eye height 252.012753 ->
+252.012176 mV, 2.3e-6), its front-end runs at tt, ss and ff 454 to 456 MB against 1310 to 1315 MB.
+Not run on this deck: bench lane, the planted ctle fault's reruns, a whole sign-off.
 
 AC (ac_front_end): at f_dc and at the grid's bins up to f_max (model/pulse.py Grid.ac_freqs()),
     H = (V(SIP) - V(SIN)) / (V(PADP) - V(PADN)),   Z_in = (V(PADP) - V(PADN)) / I_d,
