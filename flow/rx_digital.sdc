@@ -97,17 +97,16 @@ set_load 0.022 [rx_ports {pid_ctl_o[*] pie_ctl_o[*] pim_ctl_o[*] td0_o[*] td1_o[
 # by 250, 500 and 750 ps (rx_slice's header); the monitor's lags by phi up to its step phase
 # (969 ps at most, at ss) or leads by up to 219 ps above it. The demux4 load register's CK4 to Q
 # into 20 fF (benches/blocks/demux4_tb.sp, schematic, at ss 1.71 V 100 C and ff 1.89 V 0 C, every
-# Q change of its 18 nibbles read from the waveforms at half VDD): 365 to 399 ps at ss, 221 to
-# 230 ps at ff, with demux4's dynamic masters (396 to 417 and 237 to 242 ps with the static cell
-# before it; the latest bound, 0.42 ns, is kept from then); then 100 um of route, 0.05 ns. The
-# gearbox reads them on CK250 falling, 2 ns after the rise, so:
-#   D0, D1, E0, E1: latest 0.75 + 0.42 + 0.05 = 1.22 ns, earliest 0 + 0.22 = 0.22 ns
-#   MON:            latest 0.97 + 0.42 + 0.05 = 1.44 ns, earliest -0.22 + 0.22 = 0.00 ns
+# Q change of its 18 nibbles read from the waveforms at half VDD): 396 to 417 ps at ss, 237 to
+# 242 ps at ff; then 100 um of route, 0.05 ns. The gearbox reads them on CK250 falling, 2 ns
+# after the rise, so:
+#   D0, D1, E0, E1: latest 0.75 + 0.42 + 0.05 = 1.22 ns, earliest 0 + 0.24 = 0.24 ns
+#   MON:            latest 0.97 + 0.42 + 0.05 = 1.44 ns, earliest -0.22 + 0.24 = 0.02 ns
 # Hold: the earliest change must come after the falling edge before the rise (-2 ns).
 set_input_delay -clock CK250 -max 1.22 $rx_de_nibbles
-set_input_delay -clock CK250 -min 0.22 $rx_de_nibbles
+set_input_delay -clock CK250 -min 0.24 $rx_de_nibbles
 set_input_delay -clock CK250 -max 1.44 [rx_ports {mq_i[*]}]
-set_input_delay -clock CK250 -min 0.00 [rx_ports {mq_i[*]}]
+set_input_delay -clock CK250 -min 0.02 [rx_ports {mq_i[*]}]
 
 # ---- the codes and trims, against clk125, which launches them ----
 # The interpolators retime their 18 controls on their own output clock, at any moment against

@@ -16,19 +16,15 @@
 * drives the demux4 and a kit MIM capacitor of about 25 fF (logic clock pin and wire).
 * Figures: demux_errors, demux_nibbles, ck_cin_ff (charge drawn on CK by div4 + demux4 over a CK
 * rising edge / VDD, mean of four edges; ck_cin_div4_ff and ck_cin_demux4_ff split it),
-* ck4_cin_demux4_ff (charge drawn by demux4 on CK4 over a CK4 rising edge / VDD, mean of four),
 * div4_idd_ua and demux4_idd_ua (mean supply currents, 8 CK4 periods).
-* Runs (ngspice, the schematic netlists of build/xschem), tt / ss / ff: demux_errors 0 of 18
-* nibbles at each; ck_cin_ff 22.2 / 21.9 / 22.8 (div4 19.0 / 18.8 / 19.6, its CK and CKR together,
-* with its synchroniser and SYNC low; demux4 3.19 / 3.17 / 3.28); ck4_cin_demux4_ff
-* 1.92 / 1.90 / 1.97; div4_idd_ua 78.0 / 76.0 / 82.5; demux4_idd_ua 81.1 / 78.9 / 84.9 with
-* demux4's dynamic latches (96 MOS), 118.9 / 115.6 / 124.7 with the static cell before it (144 MOS;
-* its ck_cin and ck4_cin the same to 0.01 fF). Earlier, at tt: demux4_idd_ua 94.3 before demux4's
-* shift-register clock got its delay chain, which left ck_cin_ff as it was; div4_idd_ua 71.6
-* before div4's synchroniser; CK4 first rising 106 ps after edge 8 (a meas added to a copy of the
-* deck, before the synchroniser, whose SYNC low leaves that path as it was). Before div4's reset
-* retiming (ports CK RSTB CK4, same bench): ck_cin_ff 13.6 (10.4; 3.2), div4_idd_ua 63.3 and
-* demux4_idd_ua 92.7, CK4 first on edge 7.
+* Run at tt (ngspice, the schematic netlists of build/xschem): demux_errors 0 of 18 nibbles;
+* ck_cin_ff 22.2 (div4 19.0, its CK and CKR together, with its synchroniser and SYNC low;
+* demux4 3.2); div4_idd_ua 78.0 (71.6 before the synchroniser); demux4_idd_ua 118.9 (94.3 before
+* demux4's shift-register clock got its delay chain, which left ck_cin_ff as it was); these
+* figures from one run with both changes; CK4 first
+* rising 106 ps after edge 8 (a meas added to a copy of the deck, before the synchroniser, whose
+* SYNC low leaves that path as it was). Before div4's reset retiming (ports CK RSTB CK4, same
+* bench): 13.6 (10.4; 3.2), 63.3 and 92.7, CK4 first on edge 7.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/div4.spice
 .include ../../build/xschem/demux4.spice
@@ -62,9 +58,7 @@ Rd ds d 50
 
 XDIV ckd ckd rstb 0 ck4 ro vddd 0 div4
 C_WL_RO ro 0 2f
-* ammeter on CK4 into demux4
-Vic4 ck4 ck4m 0
-XDMX d ckm ck4m q0 q1 q2 q3 vddm 0 demux4
+XDMX d ckm ck4 q0 q1 q2 q3 vddm 0 demux4
 
 XC4 ck4 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 XCQ0 q0 0 sky130_fd_pr__cap_mim_m3_1 W=3.0 L=3.0 MF=1 m=1
@@ -150,23 +144,6 @@ let cind = qsd / 4 / vd / 1f
 let cinm = qsm / 4 / vd / 1f
 let cin = cind + cinm
 
-* input capacitance on CK4 (demux4 alone): charge into demux4's CK4 over four CK4 rising edges
-* (after CK edges 40, 44, 48, 52), / VDD
-let qs4 = 0
-let m = 40
-while m < 56
-  let ta = 0.4583n + m * 1n - 20p
-  let tb = ta + 0.45n
-  let qe = -1
-  meas tran qe integ i(Vic4) from=$&ta to=$&tb
-  if qe < 0
-    let ok = 0
-  end
-  let qs4 = qs4 + qe
-  let m = m + 4
-end
-let cin4 = qs4 / 4 / vd / 1f
-
 let id = -1
 meas tran id avg i(Vddd) from=39.5n to=71.5n
 let im = -1
@@ -182,7 +159,6 @@ echo "demux_nibbles = $&nchk"
 echo "ck_cin_ff = $&cin"
 echo "ck_cin_div4_ff = $&cind"
 echo "ck_cin_demux4_ff = $&cinm"
-echo "ck4_cin_demux4_ff = $&cin4"
 echo "div4_idd_ua = $&idu"
 echo "demux4_idd_ua = $&imu"
 echo "demux_measures_ok = $&ok"

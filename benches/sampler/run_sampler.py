@@ -45,15 +45,14 @@ All 20 mismatch samples of each bench ran in the fresh-clone CI run of cd05744; 
 (b13467d) sample 3 of the sampler bench and sample 8 of the monitor bench stopped on the
 sampler's memory at idle (the fix: docs/failures/sampler-bench-idle-memory.md).
 From the decision to the nibble: with the clock-to-QP of `make sampler-timing` (284 / 383 ps at
-5 mV and 521 / 631 ps at 10 uV of overdrive at tt / ss, on 7d04a65), demux4 (96 MOS: dynamic
-latches but for its four output latches) takes QP 723-728 / 792-799 / 677-681 ps after CK rises
-(tt / ss / ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both signs reach their nibble
-bit at every corner, with 263 ps of setup at 0.1 mV at ss (benches/blocks/sampler_nibble.py,
-schematic, the sampler's instance built from its subcircuit's ports with SYNC low and the row's
-wire loads of the area-based floorplan: 134 of 134 checks at tt, ss and ff on 7c3f59f, capture
-setup 316.9 / 262.9 / 366.0 ps and hold 454.7 / 439.0 / 464.1 ps; the static cell of 144 MOS
-before it, the same bench on d0c4f7c: 324.3 / 271.4 / 374.7 and 447.5 / 430.5 / 454.9 ps;
-docs/failures/demux-capture-before-slow-decision.md, docs/failures/demux4-fewer-devices.md).
+5 mV and 521 / 631 ps at 10 uV of overdrive at tt / ss, on 7d04a65), demux4 takes QP 736 / 806 /
+691 ps after CK rises (tt / ss / ff), so that decisions at 5, 1 and 0.1 mV of overdrive of both
+signs reach their nibble bit at every corner, with 276 ps of setup at 0.1 mV at ss
+(benches/blocks/sampler_nibble.py, schematic, the sampler's instance built from its subcircuit's
+ports with SYNC low: 134 of 134 checks at tt, ss and ff on 75cba62, capture setup 327.9 / 275.7 /
+377.3 ps and hold 444.0 / 426.5 / 452.0 ps; at ss again with the row's wire loads of the
+area-based floorplan (CK 27 fF, QP 6 fF), on 6a279de: 134 of 134, capture setup 271.4 ps, hold
+430.5 ps; tt and ff not rerun; docs/failures/demux-capture-before-slow-decision.md).
 It exits non-zero, naming the cause, when ngspice fails, a measure or a search fails, the
 netlist lacks a block, or the two sessions disagree.
 
