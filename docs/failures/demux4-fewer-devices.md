@@ -7,7 +7,7 @@ cut to 24 ns, beside the same deck with the static demux4, both at once on this 
 static cell, dynamic gmin stepping found the operating point and the 24 ns took 180 s of CPU; with
 the dynamic cell, dynamic gmin stepping, true gmin stepping and source stepping each failed
 (singular matrix at an extracted node of the data pi), and ngspice's transient operating point
-had not ended after 9 minutes of CPU, when it was stopped. The whole lane at ss on the same tree
+had not ended after 22 minutes of CPU, when it was stopped. The whole lane at ss on the same tree
 (`signoff sim signoff/lane.toml lane --corner ss`) was stopped after 53 minutes of CPU in its
 transient (a whole ss lane took 32.2 minutes, block runs included, in the fresh-clone CI run of
 18b6ec9 with every core busy). Its memory had fallen to 2522 MB from 2710.
@@ -28,7 +28,7 @@ bench choosing the circuit's state). The block-level work of the attempts is rec
 | 2 | load slaves with the clocked keeper of the static cell; c4_p driver n 0.84 / p 1.68 um as before (96 MOS) | demux4_tb 0 errors at tt, ss, ff; sampler_nibble 134 of 134 at each corner; kept |
 | 3 | as 2, c4_p driver n 0.42 / p 0.84 um | CK4 to Q 217 to 237 ps at ff, a wider spread than 2 (221 to 230); not kept |
 | 4 | as 2, load-slave keeper with no pass gate, nfet L 1.5 / pfet L 0.5 um (88 MOS) | 0 errors at ss and ff; CK4 to Q up to 529 ps and Q edges up to 178 ps at ss; not kept |
-| 5 | attempt 2 in the lane (merged, then reverted) | the lane's operating point at ss found by no stepping method; its transient op not ended after 9 CPU minutes (24 ns deck), the whole ss lane stopped after 53 CPU minutes; not kept |
+| 5 | attempt 2 in the lane (merged, then reverted) | the lane's operating point at ss found by no stepping method; its transient op not ended after 22 CPU minutes (24 ns deck), the whole ss lane stopped after 53 CPU minutes; not kept |
 
 All runs on schematic netlists; demux4_tb's timing figures (CK4 to Q, Q's edges) read from a copy
 of the deck that writes its waveforms. Attempts 3 and 4 were run at ss and ff only, and not on

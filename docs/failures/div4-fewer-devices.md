@@ -5,7 +5,7 @@
 deck at ss (bench lane's own, schematic leaves, the pi extracted, on 472720d) cut to 24 ns, with
 d0c4f7c's static div4 and with the TSPC div4 in its cells, both on this machine with one or two
 other runs beside them: the static cell's operating point by dynamic gmin stepping and the 24 ns
-in 180 CPU seconds (2776 MB); the TSPC cell's after dynamic gmin stepping failed, by true gmin
+in 180 and 175 CPU seconds in two runs (2776 MB); the TSPC cell's after dynamic gmin stepping failed, by true gmin
 stepping, and the run stopped unfinished after 11 CPU minutes (2534 MB, 242 MB less). Why it is
 slower was not measured (no step counts were read); the likeliest cause, from the block benches'
 figures below: a TSPC stage's nodes are pushed towards the rails' middle at every clock edge

@@ -5,7 +5,10 @@ kernel killed the ss lane's transient for memory (ngspice exit -9, 2.77 GB resid
 twenty other runs were in flight. The same deck at tt, `make lane` in a fresh clone of dd95eb0
 (empty HOME, four to eight other runs on the machine): 2719 MB at its peak, 882 CPU seconds, 3.08
 CPU seconds a bit over the 286 bits its 143 ns span (bench lane's lane_peak_mb, lane_cpu_s,
-lane_cpu_s_bit); in a072eac's fresh-clone CI run, every core busy, about 8.2 CPU seconds a bit.
+lane_cpu_s_bit); in a072eac's fresh-clone CI run, every core busy, about 8.2 CPU seconds a bit
+were read. In the fresh-clone CI run of 48feafb (every core busy, the memory pool bounding what
+ran beside it): 2719 MB at tt, ss and ff, of a share of 3254 MB, and 3.15 / 2.88 / 3.72 CPU
+seconds a bit (tt / ss / ff): the aim of 5 at tt met there, the aim of 1.8 GB not.
 
 **Cause.** With the kit's models as signoff's header loads them, ngspice holds about 0.78 MB a MOS
 instance before the first time point, whatever the instance's size or how many are alike:
@@ -27,3 +30,10 @@ memory_pool.py: each run takes its deck's estimated peak from one pool before it
 |---|---|---|
 | 1 | demux4 of dynamic latches but for its four output latches: 96 MOS against 144 (docs/failures/demux4-fewer-devices.md) | the lane at ss (signoff sim, schematic leaves, pi extracted, on 472720d): 2522 MB against 2710 MB with the static demux4 (3196 MOS against 3436), but its operating point found by no stepping method and the transient stopped after 53 CPU minutes; not kept |
 | 2 | div4 with its counter and retiming flip-flops in true single-phase clocking: 108 devices against 152 (docs/failures/div4-fewer-devices.md) | the lane's deck at ss cut to 24 ns (on 472720d's deck): 2534 MB against 2776 MB with the static div4, but unfinished after 11 CPU minutes against 180 CPU seconds; not kept |
+
+A third attempt is not yet made. Each of the two kept its cell's block benches at every corner and
+took about 240 MB off the lane; each lost more in the lane than it gave (an operating point that no
+stepping method found, a transient several times slower). What is left to try, with its price: the
+synchroniser's two static flip-flops and their gates in D0's divider alone (about 50 MOS, by the cell's text, in each of the other four,
+some 170 MB, at the price of a second divider cell and its alignment benches); fewer of the pis'
+devices, with their redrawing.
