@@ -12,11 +12,15 @@ had not ended after 22 minutes of CPU, when it was stopped. The whole lane at ss
 transient (a whole ss lane took 32.2 minutes, block runs included, in the fresh-clone CI run of
 18b6ec9 with every core busy). Its memory had fallen to 2522 MB from 2710.
 
-**Cause.** At DC half of a dynamic cell's latch nodes sit behind a pass gate that is off: a node
-held by nothing but junction leakage and gmin. Twenty such nodes in each of the five demuxes on top
-of the slice's own ill-conditioned nodes (the interpolators' floating nets, which the static cell's
-operating point already warned of) left no stepping method that converged; the block benches
-(demux4_tb, sampler_nibble), with one demux and no pi, found their operating points.
+**Cause.** Not established. Every lane deck's operating point warns of a singular matrix at
+nets of the extracted data pi (mid-nodes of its poly-resistor chains from its net vbg), and
+ngspice needs gmin stepping to pass them; d0c4f7c's cells get there by dynamic gmin stepping. With the dynamic
+demux4, whose latch nodes behind an off pass gate are held by nothing but junction leakage and
+gmin at DC, no method converged. A static change failed the same way: the same tt deck with the
+synchroniser's 52 devices taken out of the four dividers that do not use it (a copy of the deck,
+docs/failures/lane-transient-memory.md, attempt 3) lost its operating point too, so the dynamic
+nodes are not shown to be the whole cause; the block benches (demux4_tb, sampler_nibble), with
+one demux and no pi, found theirs.
 
 **Fix.** None kept: the static demux4 of 144 MOS stays. A dynamic latch needs a DC path or a start
 state that a sign-off deck does not give it (a .nodeset or .ic in the lane's deck would be the

@@ -30,10 +30,13 @@ memory_pool.py: each run takes its deck's estimated peak from one pool before it
 |---|---|---|
 | 1 | demux4 of dynamic latches but for its four output latches: 96 MOS against 144 (docs/failures/demux4-fewer-devices.md) | the lane at ss (signoff sim, schematic leaves, pi extracted, on 472720d): 2522 MB against 2710 MB with the static demux4 (3196 MOS against 3436), but its operating point found by no stepping method and the transient stopped after 53 CPU minutes; not kept |
 | 2 | div4 with its counter and retiming flip-flops in true single-phase clocking: 108 devices against 152 (docs/failures/div4-fewer-devices.md) | the lane's deck at ss cut to 24 ns (on 472720d's deck): 2534 MB against 2776 MB with the static div4, but unfinished after 11 CPU minutes against 180 CPU seconds; not kept |
+| 3 | the synchroniser's 52 devices (s1, s2, their clears and rt1's input gate) taken out of the four dividers that hold SYNC low, rt1's input tied high as SYNC low makes it: a copy of the fresh-clone CI run's tt deck (48feafb) with a div4 without them in D1, E0, E1 and the monitor, not a cell of the tree | 3228 MOS, 2608 MB against 2773 MB for the same deck unchanged (both cut to 0.2 ns and to 24 ns, side by side on this machine); but its operating point found by no stepping method and the transient's own operating point stopped on a time step too small (at a node of D0's demux), so no figure of its transient; not kept |
 
-A third attempt is not yet made. Each of the two kept its cell's block benches at every corner and
-took about 240 MB off the lane; each lost more in the lane than it gave (an operating point that no
-stepping method found, a transient several times slower). What is left to try, with its price: the
-synchroniser's two static flip-flops and their gates in D0's divider alone (about 50 MOS, by the cell's text, in each of the other four,
-some 170 MB, at the price of a second divider cell and its alignment benches); fewer of the pis'
-devices, with their redrawing.
+**What the three show.** Each took 165 to 240 MB off the lane, and each lost the lane's operating
+point or its speed: the operating point of every lane deck already warns of a singular matrix at
+nets of the extracted data pi (mid-nodes of its poly-resistor chains from its net vbg) and
+passes them only by gmin stepping, and the three changes, one of them static, each tipped that over or slowed the
+transient several times. With the three drawn pis as they stand the aim is out of reach by the
+figures above (at most about 730 MOS for every other leaf against 1888, at least 408 of them the
+samplers, DACs, bias and front end); the pis' redrawing is where the memory is (1548 MOS, about
+1.2 GB), and the singular nets are the data pi's too.
