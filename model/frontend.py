@@ -21,7 +21,7 @@ levels as HELD, and this circuit:
       demux4 as their gate load (every device of theirs whose gate is on CK, CKR or the demux's
       data input QP, its drain, source and bulk on its bulk's rail). The divider is held in reset
       and the demux idles behind the latch: they reach SIP/SIN only through what they load on QP
-      and the clock. Their 248 MOS a level, 1240 of the deck's 1651, stand as 30 (the deck 561),
+      and the clock. Their 296 MOS a level, 1480 of the deck's 1891, stand as 30 (the deck 561),
       and ngspice holds about 0.8 MB a MOS instance under the kit's models, whatever its size.
     The levels' ports are joined by name from their .subckt lines (instance()), outputs left
     on nodes of their own, so a level that gains a port needs no change here.
@@ -54,7 +54,9 @@ Bench model at tt (signoff sim signoff/lane.toml model --corner tt, schematic, b
 printed figures equal at every printed digit (the eye, noise, drift, CDR and input-match lines;
 eye_height_mv 252.01, drift_front_end_ps 24.65; in its stat_eye.json the eye height 252.012753 ->
 252.012176 mV, 2.3e-6), its front-end runs at tt, ss and ff 454 to 456 MB against 1310 to 1315 MB.
-Not run on this deck: bench lane, the planted ctle fault's reruns, a whole sign-off.
+In the fresh-clone CI run of 48feafb (d0c4f7c's cells, a whole sign-off with the planted ctle
+fault's reruns, which it caught) the held front-end runs held 453 to 456 MB and 1.8 to 3.5 CPU s
+each, and the model's figures at every corner were those of 18b6ec9's run at the printed digit.
 
 AC (ac_front_end): at f_dc and at the grid's bins up to f_max (model/pulse.py Grid.ac_freqs()),
     H = (V(SIP) - V(SIN)) / (V(PADP) - V(PADN)),   Z_in = (V(PADP) - V(PADN)) / I_d,

@@ -12,7 +12,7 @@ from the netlist with its sizes and junctions, its gate on the level's net at th
 drain, source and bulk on the rail of its bulk (an nfet's on VSS, a pfet's on VDD), the way the
 pi bench makes its clock load (benches/lib/spice.py gate_load). The level's outputs that only
 the divider and demux drive (NIBBLE_PORTS) are no ports of the held level, and their wire loads
-go with them. The demux4 of build/xschem (96 MOS, and d0c4f7c's of 144 too) takes D into a
+go with them. demux4 (its static cell of 144 MOS, and the dynamic one of 96 that was tried) takes D into a
 transmission gate, no gate: of the demux only its two CK devices stand, nothing on QP (the front
 end's runs with and without the whole cells: model/frontend.py).
 """
