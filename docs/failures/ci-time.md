@@ -59,7 +59,7 @@ runs in flight of attempt 11 (not kept). The minutes of a run come from its run 
 | 15, runs since | the logic's lock flag, STATUS in the snapshot, the scan's interlock, the flow on each corner alone, the reset test with a scan | 48.3 minutes, both SIGNOFF PASS (lane.toml's spec 2447 s, faults 384 s; pi.toml's spec 2678 s); least free 2.19 GB; its unchanged analog runs 20 to 45 % longer than in 9a917a0's; the logic bench 4.0 minutes, the reset test 3.2, the flow 14.2 | fresh clone of 07bebb2 |
 | 15, runs since | the logic bench's helpers and comments | 44.2 minutes, both SIGNOFF PASS (lane.toml's spec 2268 s, faults 329 s; pi.toml's spec 2367 s); least free 2.43 GB; the flow 11.4 minutes, the model 8.4, the monitor 6.9, the pi bench's table 5.9, the sampler 5.3, the logic 2.6, the reset test 2.3 | fresh clone of 18b6ec9 |
 | 15, runs since | no change to CI's work; a slower machine of the same kind, nothing beside it | killed for memory: the lane's transient at ss killed 39 minutes in (exit -9, 2.77 GB resident); 54 minutes into the run 1 GB of the 24 free | fresh clone of d0c4f7c |
-| 16 | memory bounded by count: every ngspice run takes its deck's estimated peak (150 MB and 0.9 MB a kit MOS instance) from one pool of 18,000 MB before it starts, first come first served, and its measured peak is held to that share (benches/lib/memory_pool.py, benches/lib/spice.py); bench flow holds 2500 MB and each Icarus run 250 MB; the front end's AC and .noise runs with the dividers and demuxes as their gate load (455 against 1314 MB, 2.3 against 10.3 CPU s at tt) | 39.9 minutes, both SIGNOFF PASS (lane.toml's spec 2059 s, faults 283 s; pi.toml's spec 2059 s), 302.2 CPU minutes of user and system (half of c2b049d's 634 or less), least available memory 8.81 GB 20 minutes in; the 229 ngspice runs of the sign-off peaked at 58 to 84 % of their shares; lanes 30.0 / 27.7 / 32.9 minutes (tt / ss / ff), each transient 2719 MB, pi.toml's pi 33.7 / 33.6 / 34.2, the flow 9.4 (its largest step 1803 MB on 8 cores), the model 7.6, the monitor 8.3; runs 279.7 minutes, span 39.0 | fresh clone of 48feafb, empty HOME |
+| 16 | memory bounded by count: every ngspice run takes its deck's estimated peak (150 MB and 0.9 MB a kit MOS instance) from one pool of 18,000 MB before it starts, first come first served, and its measured peak is held to that share (benches/lib/memory_pool.py, benches/lib/spice.py); bench flow holds 2500 MB and each Icarus run 250 MB; the front end's AC and .noise runs with the dividers and demuxes as their gate load (455 against 1314 MB, 2.3 against 10.3 CPU s at tt) | 39.9 minutes, both SIGNOFF PASS (lane.toml's spec 2059 s, faults 283 s; pi.toml's spec 2059 s), 302.2 CPU minutes of user and system (half of c2b049d's 634 or less), least available memory 8.81 GB 20 minutes in; the 229 ngspice runs of the sign-off peaked at 58 to 84 % of their shares; lanes 30.0 / 27.7 / 32.9 minutes (tt / ss / ff), each transient 2719 MB, pi.toml's pi 33.7 / 33.6 / 34.2, the flow 9.4 (its largest step 1803 MB on 8 cores), the model 7.6, the monitor 8.3; runs 279.7 minutes, span 39.0; bfffa9e's (docstrings and docs after it): 40.5 minutes, both SIGNOFF PASS (lane.toml's spec 2069 s, faults 311 s; pi.toml's spec 2319 s), 310.1 CPU minutes, least available 8.82 GB | fresh clones of 48feafb and bfffa9e, empty HOME |
 
 **The run cache, withdrawn.** Attempt 5's cache (benches/lib/runcache.py, set by `make signoff`)
 let the lane and model benches share block runs, bench model share the drift's runs between
