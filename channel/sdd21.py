@@ -8,7 +8,6 @@ fft_pulse(...): the pulse that SDD21 predicts, Vout = IFFT(SDD21/2 * FFT(Vs)).
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -17,7 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
-import memory_pool  # noqa: E402
+import spice  # noqa: E402
 CHANNEL = ROOT / "channel" / "channel.sp"
 
 FIXTURE = """\
@@ -35,10 +34,11 @@ rln d 0 50
 def _run(deck: str, folder: Path) -> str:
     path = folder / "deck.sp"
     path.write_text(deck)
-    with memory_pool.share(memory_pool.deck_share_mb(path, ROOT), "channel's ngspice run"):
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|aborted", text):
+    try:  # spice.run: the memory pool's share, the run's peak held to it, the log's checks
+        text = spice.run(path, "channel's ngspice run")
+    except spice.BenchError as error:
+        raise RuntimeError(f"ngspice failed on the channel: {error}") from None
+    if re.search(r"(?im)^\s*error\b|aborted", text):
         raise RuntimeError(f"ngspice failed on the channel:\n{text[-2000:]}")
     return text
 
