@@ -166,8 +166,9 @@ set_false_path -hold -from [get_clocks {clk125 CK250}] -to [get_clocks bus_clk]
 # is released through two flops on CK250, then two on clk125: the released reset (rst250_n,
 # rst125_n) is timed for recovery and removal as launched by the synchronisers. rst_ni itself
 # has no window against any clock (rx_slice: RSTB, which is rst_ni passed through, may rise at
-# any moment). Exception: its paths (into the first synchroniser's clears and on to rstb_o) are
-# bounded by a CK250 period with no clock latency, and have no hold or removal check.
+# any moment once the interpolators have settled after the clocks start). Exception: its paths
+# (into the first synchroniser's clears and on to rstb_o) are bounded by a CK250 period with no
+# clock latency, and have no hold or removal check.
 set_input_delay -clock CK250 0.0 [rx_ports rst_ni]
 set_output_delay -clock CK250 0.0 [rx_ports rstb_o]
 set_max_delay 4.0 -ignore_clock_latency -from [rx_ports rst_ni]

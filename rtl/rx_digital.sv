@@ -42,14 +42,15 @@
 //
 // Reset: RSTB must let the dividers go before CK250 runs at all, so it can come from no flop
 // clocked by CK250: rstb_o is rst_ni itself (exception: a port passed through). rx_slice's
-// header lets RSTB rise at any moment (the dividers retime its rise) and asks that it rise
-// with PIM = PID: in reset both codes are 0, and they stay equal until the registers move
-// them, so the monitor's divider starts at the data phase (MQk = D0Qk). Inside, rst_ni resets
-// every flop of the lane at once and is released through two flops on CK250, then two on
-// clk125 (rst125_n); clk125 is held low while rst250_n is low, so the lane's logic takes no
-// edge in its reset. bus_rst_ni resets every flop of the bus domain at once and is released
-// through two flops on bus_clk_i (bus_rst_n); it resets both sides of rx_bus_cdc (the lane's
-// side through its own synchroniser), so the crossing's handshakes always start together.
+// header lets RSTB rise at any moment once the interpolators have settled after the clocks
+// start (the dividers retime its rise), and asks that it rise with PIM = PID: in reset both
+// codes are 0, and they stay equal until the registers move them, so the monitor's divider
+// starts at the data phase (MQk = D0Qk). Inside, rst_ni resets every flop of the lane at once
+// and is released through two flops on CK250, then two on clk125 (rst125_n); clk125 is held low
+// while rst250_n is low, so the lane's logic takes no edge in its reset. bus_rst_ni resets
+// every flop of the bus domain at once and is released through two flops on bus_clk_i
+// (bus_rst_n); it resets both sides of rx_bus_cdc (the lane's side through its own
+// synchroniser), so the crossing's handshakes always start together.
 // rst_ni resets neither rx_regs nor rx_bus_cdc (but its lane_run_q, which holds the lane side):
 // with the lane in reset the bus reads LANE[1] = 1 and the last status taken, and the settings
 // written survive into the lane's next run.

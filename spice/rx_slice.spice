@@ -13,7 +13,8 @@
 *   PADP PADN               the pads
 *   CKI CKIB CKQ CKQB       1 GHz quadrature clocks, CMOS, from outside the slice
 *   IREF                    20 uA reference current, pushed in
-*   RSTB                    divider reset, active low, asynchronous (its rise is retimed inside)
+*   RSTB                    divider reset, active low, asynchronous (its rise is retimed inside);
+*                           it may rise once the interpolators have settled after the clocks start
 *   PID0..17 PIE0..17 PIM0..17  the three interpolators' control bits, each pi's T1..T16 SELXN
 *                           SELYN in that order (rx_digital decodes the codes: rtl/rx_pi_ctl.sv)
 *   TD0_0..4 TD1_0..4 TE0_0..4 TE1_0..4   the samplers' trim codes (16 = no trim)
@@ -26,23 +27,25 @@
 * rising (code + 16: 250 ps after CKD, the edge between D0's bit and D1's), E1 on CKEB, the
 * monitor on CKM. Each sampler's demux4 loads its nibble on its own CK4 rising, Q0 the
 * earliest of its four bits.
-* Reset: RSTB (active low) may rise at any moment, from the logic or a pin: no window against
-* any clock. Its fall clears every divider at once (asynchronous). Its rise is synchronised,
-* then retimed: D0's div4 (SYNC high) takes it into a two-flop synchroniser on CKDB rising (s1
-* at N0 - 3.5 ns, s2 at N0 - 2.5 ns), its rt1 takes s2's output on CKDB rising and passes it
-* on as R1 (D0's RSTBO); each other divider (SYNC low: R1 is already synchronous) takes R1 on
-* its CKR, D0 its own rt1's output, and each lets its counter go at its own CK falling edge
-* (rt2), and its CK4 first rises on the next CK rising edge. Calling N0 the CKD rising edge on
-* which CK250 first rises, D0's s1 took RSTB at N0 - 3.5 ns (on CKDB; an RSTB rise at any
-* moment lands on one CKDB edge or the next, and either is fine, as everything after it counts
-* from that edge: a rise close to the edge may leave s1 slow to resolve, and s2 gives it one
-* more period, so that rt1, the only flop whose output leaves D0, never sees it) and rt1 took
-* s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the
-* route: 0.30 ns at tt, 0.40 ns at ss, 0.24 ns at ff after CKDB's source mid-point, D0 alone
-* in div4_align.py with 72 fF on R1: C_WL_R1 and five dividers' RSTB pins), the same
-* whatever moment RSTB rose. The clocks, chosen so
-* that no data or edge divider takes R1 or its own rt1 output within about 100 ps of the moment
-* it changes:
+* Reset: RSTB (active low) may rise at any moment once the quadrature clocks have run long
+* enough for the interpolators' outputs to settle, from the logic or a pin: no window against
+* any clock. A rise while they start up, with codes other than the logic's reset codes (data 0,
+* edge 16, monitor 0), has been seen to leave D1's divider a period early and the monitor's a
+* period late at ss, 1.71 V, 0 C. Its fall clears every divider at once (asynchronous). Its rise
+* is synchronised, then retimed: D0's div4 (SYNC high) takes it into a two-flop synchroniser on
+* CKDB rising (s1 at N0 - 3.5 ns, s2 at N0 - 2.5 ns), its rt1 takes s2's output on CKDB rising
+* and passes it on as R1 (D0's RSTBO); each other divider (SYNC low: R1 is already synchronous)
+* takes R1 on its CKR, D0 its own rt1's output, and each lets its counter go at its own CK
+* falling edge (rt2), and its CK4 first rises on the next CK rising edge. Calling N0 the CKD
+* rising edge on which CK250 first rises, D0's s1 took RSTB at N0 - 3.5 ns (on CKDB; an RSTB
+* rise at any moment lands on one CKDB edge or the next, and either is fine, as everything after
+* it counts from that edge: a rise close to the edge may leave s1 slow to resolve, and s2 gives
+* it one more period, so that rt1, the only flop whose output leaves D0, never sees it) and rt1
+* took s2's output at N0 - 1.5 ns; R1 then changes at N0 - 1.5 ns + t_R1 (t_R1, rt1 and the
+* route: 0.30 ns at tt, 0.40 ns at ss, 0.24 ns at ff after CKDB's source mid-point, D0 alone in
+* div4_align.py with 72 fF on R1: C_WL_R1 and five dividers' RSTB pins), the same whatever
+* moment RSTB rose. The clocks, chosen so that no data or edge divider takes R1 or its own rt1
+* output within about 100 ps of the moment it changes:
 *   D0  CK = CKD   CKR = CKDB  s1, s2 at N0 - 3.5, N0 - 2.5 ns (RSTB), rt1 at N0 - 1.5 ns,
 *                              rt2 at N0 - 0.5 ns, CK4 at N0
 *   E0  CK = CKE   CKR = CKE   rt1 at N0 - 0.75 ns (R1), rt2 at N0 - 0.25 ns, CK4 at N0 + 0.25 ns
@@ -64,13 +67,13 @@
 * phase, the monitor's later margin) between 791.02 and 792.97 ps at tt (code 50.7), 882.81 and
 * 884.77 ps at ss (56.6), 732.42 and 734.38 ps at ff (46.9). So, over the three corners, a code
 * difference of 0 to 46 gives a lag of phi (46, 718.75 ps, lies 13.7 ps or more below ff's
-* step), 57 to 63 a lag of phi - 1 ns (57, 890.625 ps, lies 5.9 to 7.8 ps above ss's step),
-* and 47 to 56 one or the other by corner and temperature (47, 734.375 ps, gave phi - 1 ns at
-* ff). At
-* every code the alignment is set by the clocks and the R1 path alone, never by the moment RSTB
-* rose; the logic releases RSTB with PIM = PID and moves PIM afterwards: a running divider
-* follows its clock's phase, so the monitor's alignment then follows the unwrapped phase (one
-* monitor sample more of lag for each full turn of PIM upwards).
+* step), 57 to 63 a lag of phi - 1 ns (57, 890.625 ps, lies 5.9 to 7.8 ps above ss's step), and
+* 47 to 56 one or the other by corner and temperature (47, 734.375 ps, gave phi - 1 ns at ff).
+* Once the interpolators have settled, at every code the alignment is set by the clocks and the
+* R1 path alone, never by the moment RSTB rose; the logic releases RSTB with PIM = PID and moves
+* PIM afterwards: a running divider follows its clock's phase, so the monitor's alignment then
+* follows the unwrapped phase (one monitor sample more of lag for each full turn of PIM
+* upwards).
 * Phase margins: how far each divider's clocks may move from their nominal phase, earlier and
 * later, before its CK4 lag leaves the stated one (div4_align.py phase: its CK and CKR moved
 * together, against D0's CKD and CKDB and R1, which stay: E0 its CKE, D1 its CKDB with its CKE,
