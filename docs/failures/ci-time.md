@@ -131,3 +131,11 @@ The same run took 302.2 CPU minutes against 634 in c2b049d's: its front-end runs
 their former CPU, but most of the difference is not explained here (its lane transients took 2.88
 to 3.72 CPU seconds a bit, where 8.2 at tt were read from a072eac's run);
 the wall time, 39.9 minutes, is still above the aim of 30.
+
+The fresh-clone run of 61f827e (comments changed from 1066856's, no netlist, deck or bench) passed
+in 52.4 minutes with 399.3 CPU minutes, least available 8.93 GB: lane.toml's spec took 2648 s
+against 2178 in 1066856's run, pi.toml's 3071 s against 2432, and the lane transients 4.10 / 3.75
+/ 4.93 CPU seconds a bit at tt / ss / ff against 3.15 / 2.88 / 3.72 in 48feafb's, so the same work
+took about 20 to 30 % more CPU time; the machine's, as above, not the tree's (not otherwise
+explained here). Its longest runs, from the first and last file times of each run folder: pi.toml's
+pi about 50 minutes at each corner, the lanes 36 / 34 / 40.
