@@ -31,9 +31,9 @@ slow-cold. Every pi output came within 10 ps of its settled spacing to CKD only 
 against 3.4 / 7.4 / 3.9 / 3.9 ns at tt / ss / ff / ff at 100 C. Until about 8 ns CKDB missed
 edges (gaps of 2.2 to 3.3 ns), and until about 10 ns CKE ran within 20 ps of CKD instead of 250
 ps. D0's synchroniser on CKDB and the other dividers took RSTB's rise from these clocks, and a
-running divider keeps its count. The pair gates' AC coupling (CG into RG, 199 kohm to VBG, about
-14 ns) starts away from its running mean when a clock starts from a rail, the mechanism of
-docs/failures/lane-ss-clock-start.md.
+running divider keeps its count. The pair gates' AC coupling (CG into RG, 199 kohm to VBG: about
+a 15 ns time constant with CG, CD and the wire, xschem/pi.sch's header) starts away from its
+running mean when a clock starts from a rail, the mechanism of docs/failures/lane-ss-clock-start.md.
 
 **Why the project's runs did not show it.** The lane runs at tt, ss (100 C) and ff (0 C) only,
 and the pi and lane benches start their clocks at their mean (lane-ss-clock-start.md's fix), so
