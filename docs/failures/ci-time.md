@@ -139,3 +139,6 @@ against 2178 in 1066856's run, pi.toml's 3071 s against 2432, and the lane trans
 took about 20 to 30 % more CPU time; the machine's, as above, not the tree's (not otherwise
 explained here). Its longest runs, from the first and last file times of each run folder: pi.toml's
 pi about 50 minutes at each corner, the lanes 36 / 34 / 40.
+50695b8's run, on the same netlists and decks again, passed in 37.9 minutes with 286.6 CPU minutes
+(least available 8.78 GB; the lanes 2.77 to 3.55 CPU seconds a bit), its longest runs pi.toml's
+pi 31.5 minutes and the lane 31.3, both at ff, read the same way.
